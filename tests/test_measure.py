@@ -1,0 +1,186 @@
+# ----------------------------------------------------------------------------
+# test_measure.py  Known-answer tests of the bench measurements
+# ----------------------------------------------------------------------------
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def square(frequency, duty=0.5, stop=10e-9, step=1e-12, delay=0.0):
+    time = np.arange(0.0, stop, step)
+    phase = ((time - delay) * frequency) % 1.0
+    return time, np.where(phase < duty, 0.7, 0.0)
+
+
+# ---------------------------------------------------------------- files
+def test_read_wrdata_columns():
+    data = measure.read_wrdata(CASES / "wave_clock.txt", ["v(clk)", "v(ref)"])
+    assert data["v(clk)"][1] == 0.7 and data["v(ref)"][2] == 0.7
+    assert data["time"][-1] == pytest.approx(4e-10)
+
+
+@pytest.mark.parametrize("name", ["wave_garbled.txt", "wave_short_row.txt", "absent.txt"])
+def test_read_wrdata_rejects_bad_files(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(CASES / name, ["v(clk)"])
+
+
+def test_read_wrdata_rejects_missing_column():
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(CASES / "wave_clock.txt", ["v(fb)"])
+
+
+def test_require_end():
+    measure.require_end(np.array([0, 1e-9]), 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.require_end(np.array([0, 0.5e-9]), 1e-9)
+
+
+# ---------------------------------------------------------------- edges
+def test_edge_times_interpolate_and_keep_direction():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    voltage = np.array([0.0, 0.7, 0.7, 0.0])
+    assert measure.edge_times(time, voltage, 0.35) == pytest.approx([0.5])
+    assert measure.edge_times(time, voltage, 0.35, rising=False) == pytest.approx([2.5])
+
+
+def test_edge_times_rejects_nan():
+    with pytest.raises(measure.MeasureError):
+        measure.edge_times([0, 1, 2], [0, float("nan"), 1], 0.5)
+
+
+def test_frequency_of_a_known_clock():
+    time, voltage = square(5e9)
+    edges = measure.edge_times(time, voltage, 0.35)
+    assert measure.frequency(edges) == pytest.approx(5e9, rel=1e-4)
+    halved = measure.frequency(edges[::2])
+    assert halved == pytest.approx(2.5e9, rel=1e-4)
+
+
+def test_frequency_needs_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.frequency([1e-9, 2e-9])
+
+
+def test_duty_cycle_known_and_swapped():
+    time, voltage = square(1e9, duty=0.3)
+    rising = measure.edge_times(time, voltage, 0.35)
+    falling = measure.edge_times(time, voltage, 0.35, rising=False)
+    assert measure.duty_cycle(rising, falling) == pytest.approx(0.3, abs=2e-3)
+    assert measure.duty_cycle(falling, rising) == pytest.approx(0.7, abs=2e-3)
+
+
+# ---------------------------------------------------------------- phase
+def test_phase_errors_sign():
+    reference = np.arange(10) * 4e-9 + 1e-9
+    late = measure.phase_errors(reference, reference + 30e-12)
+    early = measure.phase_errors(reference, reference - 30e-12)
+    assert late == pytest.approx(np.full(10, 30e-12))
+    assert early == pytest.approx(np.full(10, -30e-12))
+
+
+def test_phase_errors_picks_nearest_edge():
+    reference = np.array([1e-9, 5e-9, 9e-9])
+    feedback = np.array([0.2e-9, 1.05e-9, 4.9e-9, 8.1e-9, 9.02e-9])
+    assert measure.phase_errors(reference, feedback) == pytest.approx([50e-12, -100e-12, 20e-12])
+
+
+def test_phase_errors_missing_feedback_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_errors(np.array([1e-9, 5e-9, 9e-9]), np.array([1e-9, 5e-9]) + 0)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_errors(np.array([1e-9, 5e-9, 9e-9]), np.array([3e-9]))
+
+
+@pytest.mark.parametrize("values, worst", [([3.0, -7.0, 5.0], -7.0), ([-7.0, 3.0, 8.0], 8.0), ([8.0, -7.0], 8.0)])
+def test_worst_magnitude_in_both_orders(values, worst):
+    assert measure.worst_magnitude(values) == worst
+    assert measure.worst_magnitude(values[::-1]) == worst
+
+
+# ---------------------------------------------------------------- tuning
+def test_band_overlap_known():
+    ranges = [(4.4e9, 5.6e9), (4.0e9, 5.0e9), (3.7e9, 4.5e9)]
+    # pairs: (5.0 - 4.4) / 4.4 = 13.6 %, (4.5 - 4.0) / 4.0 = 12.5 %
+    assert measure.band_overlap(ranges) == pytest.approx(12.5)
+    assert measure.band_overlap(ranges[:2]) == pytest.approx(100 * 0.6 / 4.4)
+
+
+def test_band_overlap_worst_in_both_orders():
+    first = [(4.4e9, 5.6e9), (4.0e9, 4.5e9), (3.0e9, 4.2e9)]
+    # pairs: 1.4 %, 5 %
+    assert measure.band_overlap(first) == pytest.approx(100 * 0.1 / 4.4)
+    second = [(4.4e9, 5.6e9), (4.0e9, 5.0e9), (3.9e9, 4.02e9)]
+    # pairs: 13.6 %, 0.5 %
+    assert measure.band_overlap(second) == pytest.approx(0.5)
+
+
+def test_band_overlap_gap_and_swapped_order_are_negative():
+    ranges = [(5.0e9, 5.5e9), (4.0e9, 4.5e9)]
+    assert measure.band_overlap(ranges) == pytest.approx(-10.0)
+    assert measure.band_overlap([(4.0e9, 4.5e9), (5.0e9, 5.5e9)]) == pytest.approx(37.5)
+
+
+def test_band_overlap_rejects_bad_ranges():
+    with pytest.raises(measure.MeasureError):
+        measure.band_overlap([(5e9, 4e9), (3e9, 4e9)])
+    with pytest.raises(measure.MeasureError):
+        measure.band_overlap([(5e9, 6e9)])
+
+
+def test_largest_band_step_both_orders():
+    assert measure.largest_band_step([5.5e9, 5.0e9, 4.9e9]) == pytest.approx(10.0)
+    assert measure.largest_band_step([5.0e9, 4.9e9, 4.41e9]) == pytest.approx(100 * (4.9 / 4.41 - 1))
+
+
+# ---------------------------------------------------------------- spur
+def modulated_edges(carrier, reference, peak_seconds, cycles=40):
+    count = np.arange(int(cycles * carrier / reference))
+    ideal = count / carrier
+    return ideal + peak_seconds * np.sin(2 * math.pi * reference * ideal)
+
+
+def test_spur_known_tone():
+    carrier, reference = 5e9, 250e6
+    peak = 1e-12
+    beta = 2 * math.pi * carrier * peak
+    edges = modulated_edges(carrier, reference, peak)
+    assert measure.spur_dbc(edges, reference, 0, 1) == pytest.approx(20 * math.log10(beta / 2), abs=0.1)
+    doubled = measure.spur_dbc(modulated_edges(carrier, reference, 2 * peak), reference, 0, 1)
+    assert doubled - measure.spur_dbc(edges, reference, 0, 1) == pytest.approx(6.02, abs=0.1)
+
+
+def test_spur_ignores_other_tones_and_ramp():
+    carrier, reference = 5e9, 250e6
+    count = np.arange(800)
+    ideal = count / carrier * 1.001
+    edges = ideal + 1e-12 * np.sin(2 * math.pi * 2 * reference * ideal)
+    assert measure.spur_dbc(edges, reference, 0, 1) < -60
+
+
+def test_spur_needs_cycles():
+    with pytest.raises(measure.MeasureError):
+        measure.spur_dbc(np.arange(10) * 2e-10, 250e6, 0, 1)
+
+
+# ---------------------------------------------------------------- power
+def test_average_power_known():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    current = np.array([-1e-3, -1e-3, -3e-3, -3e-3])
+    assert measure.average_power(time, current, 0.7, 0, 1e-9) == pytest.approx(0.7e-3)
+    assert measure.average_power(time, current, 0.7, 2e-9, 3e-9) == pytest.approx(2.1e-3)
+    assert measure.average_power(time, -current, 0.7, 0, 1e-9) == pytest.approx(-0.7e-3)
+
+
+def test_average_power_window_outside_run():
+    with pytest.raises(measure.MeasureError):
+        measure.average_power([0.0, 1e-9], [-1e-3, -1e-3], 0.7, 0, 2e-9)

@@ -1,0 +1,13 @@
+# ----------------------------------------------------------------------------
+# xschemrc  Symbol paths and netlist settings for the leaf cells
+# ----------------------------------------------------------------------------
+
+set XSCHEM_LIBRARY_PATH {}
+append XSCHEM_LIBRARY_PATH [file dirname [info script]]
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]/symbols
+append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library/devices
+
+set netlist_type spice
+set top_subckt 1
+set spiceprefix 1
+set undo_type memory
