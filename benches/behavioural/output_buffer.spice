@@ -1,0 +1,9 @@
+* ----------------------------------------------------------------------------
+* output_buffer.spice  Stand-in output buffer, a light load
+* ----------------------------------------------------------------------------
+* Not part of the product.
+
+.subckt output_buffer vdd vss in out
+rout in out 1k
+cout out vss 20f
+.ends output_buffer

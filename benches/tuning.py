@@ -1,0 +1,220 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# tuning.py  Band tuning curves of the ring with its DAC
+# ----------------------------------------------------------------------------
+"""Command bench: frequency of every band at the lowest and highest DAC code.
+
+The ring runs with its integral DAC, fine transconductor, bias, filter and
+pump, and drives the feedback and output dividers as its load. One transient
+steps through every band at DAC code 0 and 1023, with band and code bits
+driven through kit inverters, because a separate operating point for each of
+the 64 settings would cost most of the run. A second run starts the ring from
+the common-mode latched state. Prints bottom_ghz, top_ghz, overlap_pct and
+common_mode_start.
+"""
+
+import sys
+
+import decks
+import measure
+from ngspice import BenchError, Corner, leaf_netlist, run
+
+SETTLE = 0.3e-9
+CYCLES = 4
+GROUP = 8
+# Lowest frequency each band may show at any corner and code, for the window lengths.
+TOP_GUESS = 4.5e9
+BAND_SPREAD = 0.155
+
+
+def window_length(band):
+    slowest = TOP_GUESS / (1 + BAND_SPREAD * band)
+    return SETTLE + (CYCLES + 1) / slowest
+
+
+def settings(bands=32):
+    """(band, code, start, stop) of each window, every band at code 0 then 1023."""
+    windows, time = [], 0.0
+    for band in range(bands):
+        for code in (0, 1023):
+            length = window_length(band)
+            windows.append((band, code, time, time + length))
+            time += length
+    return windows
+
+
+def pwl(levels, windows, edge=20e-12):
+    """A PWL source that holds levels[i] through window i, with 20 ps transitions."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(windows)):
+        start = windows[index][2]
+        if levels[index] != levels[index - 1]:
+            points += [(start - edge, levels[index - 1]), (start, levels[index])]
+    text = " ".join(f"{time:.6e} {'{vdd}' if level else '0'}" for time, level in points)
+    return f"pwl({text})"
+
+
+def group_nets(name):
+    """Net of the kit inverter that drives each DAC input."""
+    return [f"{name}_group{index // GROUP}" for index in range(len(decks.THERMOMETER + decks.BINARY))]
+
+
+def ring_bench(corner, netlist, dac_inputs, stand_ins=()):
+    """Ring, DAC, transconductor, bias, filter and idle pump, with both dividers as load."""
+    therm = " ".join(dac_inputs)
+    return f"""{decks.includes(corner, netlist, stand_ins)}
+
+vsupply vdd 0 {{vdd}}
+vlogic vdd_logic 0 {{vdd}}
+
+* bias, filter and pump held off
+xbias   vdd 0 ib_pump ib_dac ib_gm vcm bias
+xfilter 0 vprop vcm proportional_filter
+xpump   vdd 0 up upb dn dnb pump_enable icp0 icp1 icp2 icp3 icp4 ib_pump vprop charge_pump
+
+* ring with its tail sources
+xdac    vdd 0 ib_dac {therm} tail integral_dac
+xgm     vdd 0 vprop vcm ib_gm tail fine_transconductor
+xring   vdd 0 tail {' '.join(decks.BAND)} clk clkb ring_oscillator
+
+* next stages
+xdivider vdd 0 clk clkb n0 n1 n2 n3 n4 fb fbb feedback_divider
+xoutdiv  vdd 0 clk clkb sel0 sel1 divided output_divider
+xoutbuf  vdd 0 divided clk_out output_buffer
+cload    clk_out 0 20f
+xfb      0 vdd_logic fb fb_load {decks.KIT_INVERTER}
+xfbb     0 vdd_logic fbb fbb_load {decks.KIT_INVERTER}
+
+* registers
+{decks.static_drivers(["n0", "n1", "n2", "n3", "n4"], [0, 0, 1, 0, 1])}
+{decks.static_drivers(["sel0", "sel1"], [0, 0])}
+{decks.static_drivers(["icp0", "icp1", "icp2", "icp3", "icp4"], [0, 0, 1, 0, 1])}
+"""
+
+
+def code_drivers(source_name, levels_text):
+    """One kit inverter for each group of eight DAC inputs, whose bits are active low.
+
+    All bits move together between code 0 and 1023, so a group shares a driver.
+    """
+    lines = [f"v{source_name} {source_name} 0 {levels_text}"]
+    for group in sorted(set(group_nets(source_name))):
+        lines.append(f"xdrive_{group} 0 vdd_logic {source_name} {group} {decks.KIT_INVERTER}")
+    return "\n".join(lines)
+
+
+def sweep_deck(corner, netlist, windows, stand_ins=()):
+    stop = windows[-1][3]
+    bands = "\n".join(
+        f"vband_set{bit} band_set{bit} 0 {pwl([not (band >> bit) & 1 for band, _, _, _ in windows], windows)}\n"
+        f"xband_drive{bit} 0 vdd_logic band_set{bit} band{bit} {decks.KIT_INVERTER}" for bit in range(5))
+    code = code_drivers("code_set", pwl([code > 0 for _, code, _, _ in windows], windows))
+    return f"""tuning sweep of every band
+{ring_bench(corner, netlist, group_nets("code_set"), stand_ins)}
+{decks.static_drivers(["up", "dn", "pump_enable"], [0, 0, 0])}
+{decks.static_drivers(["upb", "dnb"], [1, 1])}
+
+* band and code steps
+{bands}
+{code}
+
+{"" if "ring_oscillator" in stand_ins else ring_start("xring")}
+.options method=trap
+.tran 1p {stop:.6e} 0 1p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata clk.txt v(clk)
+echo BENCH_DONE
+.endc
+.end
+"""
+
+
+def ring_start(ring):
+    """A differential kick on the first ring node pair, so the ring starts at once."""
+    return f".ic v({ring}.node1p)=0 v({ring}.node1n)=0.4"
+
+
+def common_mode_start(ring):
+    """Outputs of successive stages at 1,1 / 0,0 / 1,1 / 0,0, the state the latch must break."""
+    lines = []
+    for stage in range(1, 5):
+        level = "0.5" if stage % 2 else "0"
+        lines.append(f".ic v({ring}.node{stage}p)={level} v({ring}.node{stage}n)={level}")
+    return "\n".join(lines)
+
+
+def common_mode_deck(corner, netlist, band, code, stop):
+    if code not in (0, 1023):
+        raise BenchError("the common-mode start runs at code 0 or 1023")
+    return f"""tuning start from the common-mode state, band {band} code {code}
+{ring_bench(corner, netlist, group_nets("code_set"))}
+{decks.static_drivers(["up", "dn", "pump_enable"], [0, 0, 0])}
+{decks.static_drivers(["upb", "dnb"], [1, 1])}
+{decks.static_drivers(decks.BAND, decks.band_bits(band))}
+{code_drivers("code_set", "{vdd}" if code else "0")}
+
+{common_mode_start("xring")}
+.options method=trap
+.tran 1p {stop:.6e} 0 1p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata clk.txt v(clk)
+echo BENCH_DONE
+.endc
+.end
+"""
+
+
+def window_frequencies(time, clk, windows, half):
+    edges = measure.edge_times(time, clk, half)
+    found = []
+    for band, code, start, stop in windows:
+        found.append(measure.frequency(edges, first=start + SETTLE, last=stop))
+    return found
+
+
+def main():
+    corner = Corner.from_environment()
+    netlist = leaf_netlist(corner)
+    print(f"* tuning bench at {corner.describe()}")
+    half = corner.vdd / 2
+
+    windows = settings()
+    folder = corner.folder / "tuning" / "sweep"
+    run(sweep_deck(corner, netlist, windows), folder, "sweep")
+    data = measure.read_wrdata(folder / "clk.txt", ["v(clk)"])
+    measure.require_end(data["time"], float(f"{windows[-1][3]:.6e}"), "the band sweep")
+    frequencies = window_frequencies(data["time"], data["v(clk)"], windows, half)
+    ranges = [(frequencies[2 * band], frequencies[2 * band + 1]) for band in range(32)]
+    for band, (low, high) in enumerate(ranges):
+        print(f"* band {band:2d}: {low / 1e9:6.3f} to {high / 1e9:6.3f} GHz, span {200 * (high - low) / (high + low):5.1f} %")
+
+    centres = [(low * high) ** 0.5 for low, high in ranges]
+    print(f"largest_band_step_pct = {measure.largest_band_step(centres):.3f}")
+    print(f"bottom_ghz = {ranges[-1][0] / 1e9:.4f}")
+    print(f"top_ghz = {ranges[0][1] / 1e9:.4f}")
+    print(f"overlap_pct = {measure.band_overlap(ranges):.3f}")
+
+    # slowest band, where the latch has the most capacitance to fight
+    stop = float(f"{SETTLE + 12 / ranges[-1][0]:.6e}")
+    folder = corner.folder / "tuning" / "common_mode"
+    run(common_mode_deck(corner, netlist, 31, 0, stop), folder, "common_mode")
+    data = measure.read_wrdata(folder / "clk.txt", ["v(clk)"])
+    measure.require_end(data["time"], stop, "the common-mode start")
+    edges = measure.edge_times(data["time"], data["v(clk)"], half)
+    started = int(edges.size >= 6 and edges[-1] > stop - 3 / ranges[-1][0])
+    print(f"* common-mode start at band 31 code 0: {edges.size} rising clk edges in {stop * 1e9:.2f} ns")
+    print(f"common_mode_start = {started}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError) as error:
+        print(f"tuning bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

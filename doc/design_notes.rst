@@ -1,0 +1,198 @@
+.. ----------------------------------------------------------------------------
+.. design_notes.rst  Design failures met, with cause and fix
+.. ----------------------------------------------------------------------------
+
+==============================
+Clock generator design notes
+==============================
+
+Each note records a failure met while the first cut was built, its cause and
+the fix that was kept. Figures are from schematic runs at tt unless a corner is
+named. Notes are grouped by block, in signal order.
+
+1. Kit cells and tools
+======================
+
+1.1 Kit standard cells refused by the device models
+---------------------------------------------------
+
+The kit's cell netlist writes its transistors as M devices with W=, which
+ngspice's OSDI BSIM-CMG refuses ("incorrect model type"). The benches list
+INVx1_ASAP7_75t_R among their cells, so signoff's netlist renames the devices to
+N and drops W=. Block decks that include the kit file directly must do the same.
+
+1.2 Wide d_cosim output ports scrambled
+---------------------------------------
+
+With one 87-bit output port the integral path's bits reached ngspice at the
+wrong positions and the upper ones were lost. ngspice's Icarus interface carries
+each port in one 32-bit word. The wrapper now splits its output vector into
+ports of at most 32 bits, declared most significant first, so the node list of
+the d_cosim instance still runs from the top bit down.
+
+1.3 Logic outputs unknown until the first reference edge
+--------------------------------------------------------
+
+For about 1 ns every DAC bit was asserted, because d_cosim starts its outputs at
+0 and the wrapper inverts them. A reset level set at time 0 came before the
+flops waited for it. The wrapper now asserts reset 1 ps after time 0 and ignores
+the false reference edge at time 0.
+
+1.4 Time step collapse at reference edges with bridged DAC bits
+---------------------------------------------------------------
+
+Runs with dac_bridge outputs into kit inverters stopped with "timestep too
+small" at 11 ns or 15 ns, after DAC bits had switched. The cause was not found.
+.option chgtol=1e-16 runs through, and is set in the loop deck. The option
+irreversible=0 only hides the fault by freezing the co-simulation and is not
+used.
+
+2. Bias
+=======
+
+2.1 Start-up circuit never switched off
+---------------------------------------
+
+The kick node stayed at 0.51 V (tt) and 0.60 V (ff) and the sinks gave 15 uA.
+The pull-up stack had its gates on vss and overpowered the 2-fin pull-down. Its
+gates now go to vn, so the pull-up weakens as the core starts, and the
+pull-down has 4 fins. The kick node settles at 5 to 7 mV.
+
+2.2 vcm buffer rang
+-------------------
+
+A 50 uA step on vcm rang at about 520 MHz with 41 degrees of phase margin (36
+degrees while sourcing 80 uA). With the decoupling capacitor as the dominant
+pole, the crossover sat too close to the pole at the drive node. The input stage
+current was doubled, the decoupling raised to 5 pF and a series 40 kOhm and
+120 fF lag network added at the drive node. Phase margin is now 70 degrees or
+more at every corner and load. A plain damping resistor was tried first and
+raised the DC output resistance to 100 to 170 Ohm, so it was dropped.
+
+2.3 Core current off by half
+----------------------------
+
+R1 = 4.5 kOhm from a hand estimate gave 14.6 uA. The core runs close to weak
+inversion, where the current follows roughly 1/R. R1 = 6.2 kOhm gives 10.1 uA at
+tt.
+
+3. Phase detectors and pump
+===========================
+
+3.1 PFD reset pulse at the top of its window
+--------------------------------------------
+
+The reset pulse was 40 ps at tt and 54.5 ps at ss. The reset NAND and inverter
+were too small for the four reset gates. With 4 and 6 fins the pulse is 33, 44
+and 25.5 ps at tt, ss and ff.
+
+3.2 Bang-bang detector sampling 12 ps late
+------------------------------------------
+
+With the StrongARM input pair wired straight to fb and its complement, the
+decision flipped at +12.3 ps at tt. The latch integrates the input difference
+over a window that opens after the clock edge. An inverter on each input,
+crossed over to keep the polarity, cancels that delay. The offset is now 0.4 to
+1.1 ps over corners and both wire loads.
+
+3.3 Bang-bang detector slow near metastability
+----------------------------------------------
+
+Inputs within femtoseconds of the decision point took 430 to 480 ps to settle.
+The full-swing inputs cross during evaluation and cut off one side of the
+regenerative loop. Two switches driven by the delayed clock ground both stack
+nodes after the sampling window, which restores a 2.2 ps time constant. The
+worst settle is 123 ps (ss, doubled wire load).
+
+3.4 Kickback onto fb
+--------------------
+
+With the pair gates on the pins, kickback on fb reached 18 mV. The input
+inverters of note 3.2 isolate the pair, and kickback is now at most 2.4 mV.
+
+4. Integral DAC
+===============
+
+4.1 Binary cells drifting against unit cells with tail voltage
+--------------------------------------------------------------
+
+With the unit cell at 9.6 uA per fin, the 15 to 16 step was -0.4 LSB at a tail
+of 0.55 V. The strongly driven unit source entered triode while the 1-fin binary
+source stayed flat. The unit cell now runs at 2.4 uA per fin, and the binary
+bias is set by 17 parallel copies.
+
+4.2 One gain error shared by every binary cell
+----------------------------------------------
+
+Any offset in the path from the unit bias to the binary bias scales all 15
+binary cells together and enters the 15 to 16 step 15 times. Separate parallel
+devices in that path average it, but it still contributes 0.67 LSB sigma.
+
+5. Ring oscillator
+==================
+
+5.1 Tail voltage far above range
+--------------------------------
+
+With stage devices of 16 and 8 fins the tail sat at 1.0 to 1.2 V for 1.7 to
+2.3 mA. At a supply of 0.35 to 0.45 V the ring draws mostly latch contention
+current. The stages were scaled to 320 and 160 fins, which puts the tail at
+0.34 to 0.37 V.
+
+5.2 No headroom for a tailed pair at vcm
+----------------------------------------
+
+An lvt NMOS pair left its tail sink in triode at vcm = 0.35 V, and a PMOS pair
+starved the tail source. The fine transconductor uses an slvt NMOS pair with a
+16-fin tail and subtracts the mirrored vcm-side current, which doubles the
+slope and keeps it linear.
+
+5.3 Fine gain too high
+----------------------
+
+Kv_fine was 2.7 per volt at band 16 with a 24x output mirror. A 16x mirror
+gives 1.80 per volt.
+
+5.4 Ring buffer duty at 9 GHz
+-----------------------------
+
+Symmetric buffer inverters gave 53.5 to 53.8% duty at 9 GHz because of unequal
+rise and fall delays. The first inverter is skewed (3 P, 6 N fins), the second
+stage's pull-up strengthened and a weak 2/2 latch added, which gives 50.4%.
+
+6. Dividers
+===========
+
+6.1 N = 15 counted 7 + 4
+------------------------
+
+The extension stage kept running while it was off and entered the 8-cycle half
+in the wrong phase, and the mode bit was read after the program state changed.
+The extension stage's output is now held low while it is off, and all program
+bits for one half load on the rising edge of modulus1.
+
+6.2 N = 10 divided by 8 at 5 GHz
+--------------------------------
+
+During the long clock-high phase at low frequency, coupling lifted a TSPC input
+node to 0.24 V, which slowly discharged the evaluate node and lost the extra
+count. An rvt keeper on every evaluate node, gated by the stage output, holds
+it. TSPC checks must include the lowest ring frequency, because this fault only
+shows there.
+
+6.3 Odd ratios divided as N - 1
+-------------------------------
+
+After the keepers were added, a 1-fin lvt keeper beat the two-transistor
+evaluate stack of the odd-half latch, which never set. The keepers are rvt and
+that stack has 2 fins.
+
+6.4 Output buffer pulling the divide-by-1 duty low
+--------------------------------------------------
+
+With equal fins in every buffer stage, the duty at divide-by-1 fell by 0.44% at
+tt and 1.61% at ss with doubled wire load. The last stage's PMOS drives 20 fF and
+was not cancelled by the lighter inner stages. It now has 34 fins against 28,
+and the buffer adds between -0.4% and +0.5% over corners. Skewing the first
+stage instead made it worse, because its threshold acts on the slow edges out of
+the transmission-gate multiplexer.
