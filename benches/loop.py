@@ -1,21 +1,26 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# loop.py  Closed transistor loop at N = 20 from its own lock code
+# loop.py  Closed loop at N = 20 from the deck's own lock code
 # ----------------------------------------------------------------------------
-"""Command bench: the whole clock generator locking at N = 20.
+"""Command bench: the clock generator locking at N = 20.
 
-The bench first measures what the preset needs on the leaf cells (the band and
-a model code at 5 GHz), then runs the whole deck twice open-loop at the model
-code +- 32 LSB to find the deck's own lock code. The closed loop then starts
-from that code at tracking gain with vprop at vcm and 100 ps of phase error,
-settles for 40 reference cycles, takes a 40 ps step of the reference phase and
-runs 40 more cycles.
+The whole transistor deck costs about 45 ms of CPU per time point here, so 80
+reference cycles at 1 ps would take about four hours a corner. Two runs serve
+in its place, and each figure names its run:
+
+- settling run: behavioural oscillator (ring, DAC and fine transconductor) and
+  dividers, fitted at this corner to the transistor ring bench and to two
+  open-loop runs of the transistor deck; bias, filter, PFD, pump, detector and
+  the logic are the real ones. It starts at the deck's own lock code with vprop
+  at vcm and 100 ps of phase error, settles 40 reference cycles, takes a 40 ps
+  step of the reference phase and runs 40 more.
+- transistor run: the whole transistor deck, started in lock at the same code
+  with 30 ps of phase error, for ten reference cycles. It shows the count of
+  ring cycles per fb period and the sign of each correction.
 """
 
 import argparse
-import math
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -23,6 +28,7 @@ import decks
 import measure
 import tuning
 from ngspice import ROOT, BenchError, Corner, leaf_netlist, run
+from vcd import read_bus
 
 REFERENCE = 250e6
 PERIOD = 1 / REFERENCE
@@ -31,70 +37,121 @@ TARGET = RATIO * REFERENCE
 ICP_CODE = 20
 TRACKING_EXPONENT = 8
 OPEN_LOOP_SPAN = 32
-INITIAL_ERROR = 100e-12
+SETTLING_ERROR = 100e-12
+TRANSISTOR_ERROR = 30e-12
 STEP = 40e-12
 SETTLE_CYCLES = 40
 STEP_CYCLES = 40
+TRANSISTOR_CYCLES = 10
 LOCK_WINDOW = 10
+SPUR_WINDOW = 20
 DIRECTION_THRESHOLD = 15e-12
+SIGN_THRESHOLD = 5e-12
+# The pump is enabled after two reference edges. fb edges that come before any
+# reference edge leave the PFD one fb edge ahead, and a reference edge half a
+# period early, with no fb edge before the next one, brings it back.
+CLOSE_EDGE = 2
+EARLIEST_FB = 6.3e-9
+OPEN_LOOP_STOP = 10.6e-9
 
-# Two preset edges load the code, then the regular reference grid starts.
-PRESET_EDGES = (0.2e-9, 1.0e-9)
-GRID_START = 2.0e-9
-CLOSE_EDGE = 7
-
-LEAF_STAND_INS = {"pfd", "charge_pump", "bang_bang_detector", "fine_transconductor", "bias", "output_divider",
-                  "output_buffer"}
+BEHAVIOURAL = ("ring_oscillator", "feedback_divider", "integral_dac", "fine_transconductor", "output_divider",
+               "output_buffer")
 
 
-# ---------------------------------------------------------------- preset from the leaves
-def preset(corner, netlist, stand_ins):
-    """Band with 5 GHz at or below its mid code, and a model code there, from ring and DAC runs."""
+# ---------------------------------------------------------------- ring bench fits
+def dac_drivers(codes, windows):
+    """Each DAC input through its own kit inverter, stepping with the windows. Inputs are active low."""
+    bits = [decks.code_bits(code) for code in codes]
+    lines = []
+    for index, net in enumerate(decks.THERMOMETER + decks.BINARY):
+        levels = [column[index] for column in bits]
+        lines.append(f"vset_{net} set_{net} 0 {tuning.pwl(levels, windows)}")
+        lines.append(f"xdrive_{net} 0 vdd_logic set_{net} {net} {decks.KIT_INVERTER}")
+    return "\n".join(lines)
+
+
+def ring_fit(corner, netlist, band, codes, pump_up, name, settle=1.0e-9):
+    """Ring bench at one band, one window per code; pump_up[i] holds the pump's up switch on in window i.
+
+    settle covers vprop, which follows a forced pump through 2 kOhm and 250 fF.
+    """
+    windows, time = [], 0.0
+    for code in codes:
+        length = tuning.SETTLE + settle + 6 / TARGET
+        windows.append((band, code, time, time + length))
+        time += length
+    stop = float(f"{time:.6e}")
+    up = [bool(flag) for flag in pump_up]
+    deck = f"""loop bench ring fit, {name}
+{tuning.ring_bench(corner, netlist, decks.THERMOMETER + decks.BINARY)}
+{decks.static_drivers(decks.BAND, decks.band_bits(band))}
+{decks.static_drivers(["dn"], [0])}
+{decks.static_drivers(["dnb"], [1])}
+vset_up set_up 0 {tuning.pwl([not flag for flag in up], windows)}
+xdrive_up 0 vdd_logic set_up up {decks.KIT_INVERTER}
+vset_upb set_upb 0 {tuning.pwl(up, windows)}
+xdrive_upb 0 vdd_logic set_upb upb {decks.KIT_INVERTER}
+vset_enable set_enable 0 {tuning.pwl([not flag for flag in up], windows)}
+xdrive_enable 0 vdd_logic set_enable pump_enable {decks.KIT_INVERTER}
+{dac_drivers(codes, windows)}
+
+{tuning.ring_start("xring")}
+{decks.OPTIONS}
+.tran 1p {stop:.6e} 0 1p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata ring.txt v(clk) v(vprop) v(vcm)
+echo BENCH_DONE
+.endc
+.end
+"""
+    folder = corner.folder / "loop" / name
+    run(deck, folder, "ring")
+    data = measure.read_wrdata(folder / "ring.txt", ["v(clk)", "v(vprop)", "v(vcm)"])
+    measure.require_end(data["time"], stop, name)
+    edges = measure.edge_times(data["time"], data["v(clk)"], corner.vdd / 2)
+    frequencies, offsets = [], []
+    for _, _, start, end in windows:
+        frequencies.append(measure.frequency(edges, first=end - 6 / TARGET, last=end))
+        inside = (data["time"] > end - 0.5e-9) & (data["time"] <= end)
+        offsets.append(float(np.mean(data["v(vprop)"][inside] - data["v(vcm)"][inside])))
+    return frequencies, offsets
+
+
+def band_search(corner, netlist):
+    """Highest band code (lowest frequency) whose mid-code frequency is still at or above 5 GHz."""
     band = 0
     for bit in reversed(range(5)):
         trial = band | (1 << bit)
-        if tuning.simulate(corner, netlist, trial, 512, TARGET, stand_ins=stand_ins) >= TARGET:
+        (frequency,), _ = ring_fit(corner, netlist, trial, [512], [0], f"band{trial:02d}", settle=0.0)
+        print(f"* band {trial:2d} at code 512: {frequency / 1e9:.4f} GHz")
+        if frequency >= TARGET:
             band = trial
-    low = tuning.simulate(corner, netlist, band, 256, TARGET, stand_ins=stand_ins)
-    high = tuning.simulate(corner, netlist, band, 768, TARGET, stand_ins=stand_ins)
-    code = 256 + 512 * (TARGET - low) / (high - low)
-    print(f"* preset band {band}: {low / 1e9:.4f} GHz at code 256, {high / 1e9:.4f} GHz at code 768")
-    if not OPEN_LOOP_SPAN <= code <= 1023 - OPEN_LOOP_SPAN:
-        raise BenchError(f"model code {code:.1f} for 5 GHz lies outside the DAC range in band {band}")
-    return band, int(round(code))
+    return band
 
 
-# ---------------------------------------------------------------- reference
-def reference_edges(grid_offset, cycles, step_cycle=None):
-    """Rising edges of the reference: two preset edges, then a 4 ns grid."""
-    edges = list(PRESET_EDGES)
-    for index in range(1, cycles + 1):
-        edge = GRID_START + grid_offset + index * PERIOD
-        if step_cycle is not None and index >= step_cycle:
-            edge += STEP
-        edges.append(edge)
-    return edges
-
-
+# ---------------------------------------------------------------- decks
 def reference_source(edges, stop):
-    """PWL of the reference before its driver: 20 ps edges, high for 2 ns or half the gap."""
-    points = [("0", "0")]
+    """PWL of the reference before its driver: 20 ps edges, high for half a period or half the gap."""
+    points = ["0 0"]
     for index, edge in enumerate(edges):
-        following = edges[index + 1] if index + 1 < len(edges) else stop
-        width = min(PERIOD / 2, (following - edge) / 2)
-        points += [(edge - 10e-12, "0"), (edge + 10e-12, "{vdd}"), (edge + width - 10e-12, "{vdd}"),
-                   (edge + width + 10e-12, "0")]
-    text = " ".join(f"{time if isinstance(time, str) else f'{time:.6e}'} {level}" for time, level in points)
-    return f"vreference_source reference_source 0 pwl({text})"
+        following = edges[index + 1] if index + 1 < len(edges) else edge + PERIOD
+        width = min(PERIOD, following - edge) / 2
+        for time, level in ((edge - 10e-12, "0"), (edge + 10e-12, "{vdd}"), (edge + width - 10e-12, "{vdd}"),
+                            (edge + width + 10e-12, "0")):
+            if time < stop:
+                points.append(f"{time:.6e} {level}")
+    return f"vreference_source reference_source 0 pwl({' '.join(points)})"
 
 
-# ---------------------------------------------------------------- deck
 def logic(code, close_edge):
     """The integral path in d_cosim, behind kit inverters on both sides.
 
     ivlng hands d_cosim the output vector most significant bit first: the
-    accumulator monitor (bits 87 to 68), then the pump enable, the binary and
-    the thermometer bits, each of the last three inverted for its kit inverter.
+    accumulator monitor (bits 87 to 68), the inverted pump enable, then the
+    binary and thermometer bits, which the kit inverters turn active low.
     """
     cosim = ROOT / "build" / "cosim" / "integral_path_cosim.vvp"
     if not cosim.is_file():
@@ -126,12 +183,15 @@ def logic(code, close_edge):
     return "\n".join(lines)
 
 
-def loop_deck(corner, netlist_text, stand_ins, band, code, edges, stop, close_edge, name):
+def loop_deck(corner, netlist_text, stand_ins, band, code, edges, stop, close_edge, name, parameters=""):
     therm = " ".join(decks.THERMOMETER)
     icp = [(ICP_CODE >> bit) & 1 for bit in range(5)]
     ratio = [(RATIO >> bit) & 1 for bit in range(5)]
+    behavioural = "ring_oscillator" in stand_ins
+    waves = "v(ref) v(xcg.fb) v(xcg.vprop) v(xcg.vcm) i(vsupply)" + ("" if behavioural else " v(xcg.clk)")
     return f"""clock generator loop, {name}
 {decks.includes(corner, netlist_text, stand_ins)}
+{parameters}
 
 vsupply vdd 0 {{vdd}}
 vlogic  vdd_logic 0 {{vdd}}
@@ -153,14 +213,15 @@ cload clk_out 0 20f
 
 {logic(code, close_edge)}
 
-{"" if "ring_oscillator" in stand_ins else tuning.ring_start("xcg.xring")}
-.options method=trap
-.tran 1p {stop:.6e} 0 1p
+{"" if behavioural else tuning.ring_start("xcg.xring")}
+{decks.OPTIONS}
+.tran 1p {stop:.6e} 0 {"20p" if behavioural else "1p"}
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata waves.txt v(ref) v(xcg.fb) v(xcg.clk) i(vsupply)
+wrdata waves.txt {waves}
+{"eprvcd xcg.clk > clk.vcd" if behavioural else ""}
 eprvcd {' '.join(f"accumulator{bit}" for bit in reversed(range(20)))} > accumulator.vcd
 echo BENCH_DONE
 .endc
@@ -169,115 +230,77 @@ echo BENCH_DONE
 
 
 # ---------------------------------------------------------------- runs
-def waves(folder, stop, name):
-    data = measure.read_wrdata(folder / "waves.txt", ["v(ref)", "v(xcg.fb)", "v(xcg.clk)", "i(vsupply)"])
+WAVES = ["v(ref)", "v(xcg.fb)", "v(xcg.vprop)", "v(xcg.vcm)", "i(vsupply)"]
+
+
+def simulate(corner, netlist_text, stand_ins, band, code, edges, stop, close_edge, name, parameters=""):
+    folder = corner.folder / "loop" / name
+    run(loop_deck(corner, netlist_text, stand_ins, band, code, edges, stop, close_edge, name, parameters), folder, "loop")
+    names = WAVES + ([] if "ring_oscillator" in stand_ins else ["v(xcg.clk)"])
+    data = measure.read_wrdata(folder / "waves.txt", names)
     measure.require_end(data["time"], stop, name)
-    return data
+    return folder, data
 
 
-def open_loop(corner, netlist_text, stand_ins, band, code):
-    stop = float(f"{GRID_START + (CLOSE_EDGE + 1) * PERIOD:.6e}")
-    edges = reference_edges(0.0, CLOSE_EDGE)
-    folder = corner.folder / "loop" / f"open_code{code:04d}"
-    run(loop_deck(corner, netlist_text, stand_ins, band, code, edges, stop, 10 ** 6, f"open loop at code {code}"),
-        folder, "open")
-    data = waves(folder, stop, f"open loop at code {code}")
-    half = corner.vdd / 2
-    fb = measure.edge_times(data["time"], data["v(xcg.fb)"], half)
-    clk = measure.edge_times(data["time"], data["v(xcg.clk)"], half)
-    frequency = measure.frequency(clk, first=stop - 3 * PERIOD)
-    return frequency, fb
+def open_loop(corner, netlist_text, stand_ins, band, code, name, parameters=""):
+    """The deck with the pump never enabled: fb edges, and the ring frequency late in the run."""
+    stop = OPEN_LOOP_STOP
+    edges = [0.5e-9 + index * PERIOD for index in range(3)]
+    folder, data = simulate(corner, netlist_text, stand_ins, band, code, edges, stop, 10 ** 6, name, parameters)
+    fb = measure.edge_times(data["time"], data["v(xcg.fb)"], corner.vdd / 2)
+    # fb is aligned against the reference at the detector, behind its driver
+    reference = measure.edge_times(data["time"], data["v(ref)"], corner.vdd / 2)
+    if reference.size != len(edges):
+        raise BenchError(f"{reference.size} reference edges at the detector where {len(edges)} were driven")
+    driver = float(np.median(reference - np.array(edges)))
+    if "ring_oscillator" in stand_ins:
+        clk = clock_edges(folder)
+    else:
+        clk = measure.edge_times(data["time"], data["v(xcg.clk)"], corner.vdd / 2)
+    frequency = measure.frequency(clk, first=stop - 2.5e-9)
+    delays = [edge - clk[clk <= edge][-1] for edge in fb if np.any(clk <= edge)]
+    return frequency, fb - driver, float(np.median(delays))
 
 
-def accumulator_trace(path):
-    """The accumulator monitor from the VCD that eprvcd wrote, as (time, value in LSB)."""
-    from vcd import read_bus
-    return read_bus(path, [f"accumulator{bit}" for bit in range(20)], scale=1 / 1024)
+def clock_edges(folder):
+    times, values = read_bus(folder / "clk.vcd", ["xcg.clk"])
+    rising = np.nonzero(np.diff(values) > 0)[0] + 1
+    return times[rising]
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--stand-in", default="", help="comma-separated blocks to replace by their behavioural stand-ins")
-    parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES, help="settling and post-step cycles (design runs)")
-    options = parser.parse_args()
-    stand_ins = [name for name in options.stand_in.split(",") if name]
-    corner = Corner.from_environment()
-    netlist_text = leaf_netlist(corner, [name for name in stand_ins if name in LEAF_STAND_INS])
-    print(f"* loop bench at {corner.describe()}" + (f", stand-ins: {', '.join(stand_ins)}" if stand_ins else ""))
-
-    band, model_code = preset(corner, netlist_text, stand_ins)
-    print(f"preset_band = {band}")
-    print(f"model_code = {model_code}")
-
-    low_code, high_code = model_code - OPEN_LOOP_SPAN, model_code + OPEN_LOOP_SPAN
-    low_frequency, low_fb = open_loop(corner, netlist_text, stand_ins, band, low_code)
-    high_frequency, high_fb = open_loop(corner, netlist_text, stand_ins, band, high_code)
-    slope = (high_frequency - low_frequency) / (high_code - low_code)
-    if slope == 0:
-        raise BenchError("the open-loop runs show no change of frequency with code")
-    lock_code = low_code + (TARGET - low_frequency) / slope
-    print(f"* open loop: {low_frequency / 1e9:.5f} GHz at {low_code}, {high_frequency / 1e9:.5f} GHz at {high_code}")
-    if not 0 <= lock_code <= 1023:
-        raise BenchError(f"lock code {lock_code:.1f} lies outside the DAC range")
-    preset_code = int(round(lock_code))
-    print(f"lock_code = {lock_code:.2f}")
-    print(f"preset_code = {preset_code}")
-
-    # closing edge: the reference grid edge CLOSE_EDGE + 1 lands INITIAL_ERROR before fb
-    close_time = GRID_START + (CLOSE_EDGE + 1) * PERIOD
-    share = (preset_code - low_code) / (high_code - low_code)
-    count = min(low_fb.size, high_fb.size)
-    predicted = (1 - share) * low_fb[:count] + share * high_fb[:count]
-    fb_edge = predicted[np.argmin(np.abs(predicted - close_time))]
-    offset = fb_edge - INITIAL_ERROR - close_time
-    cycles = CLOSE_EDGE + 1 + 2 * options.cycles
-    step_cycle = CLOSE_EDGE + 1 + options.cycles
-    edges = reference_edges(offset, cycles, step_cycle)
-    stop = float(f"{edges[-1] + PERIOD / 2:.6e}")
-    folder = corner.folder / "loop" / "closed"
-    run(loop_deck(corner, netlist_text, stand_ins, band, preset_code, edges, stop, len(PRESET_EDGES) + CLOSE_EDGE,
-                  "closed loop"), folder, "closed")
-    data = waves(folder, stop, "closed loop")
-    report(corner, data, edges, step_cycle, slope, folder)
+def aligned_edges(fb, error, cycles):
+    """Reference grid whose first active edge lands error before the first fb edge after EARLIEST_FB."""
+    later = fb[fb >= EARLIEST_FB]
+    if later.size == 0:
+        raise BenchError(f"no fb edge after {EARLIEST_FB * 1e9:.1f} ns in the open-loop run")
+    grid = later[0] - error - PERIOD
+    return [grid - PERIOD / 2] + [grid + index * PERIOD for index in range(cycles + 1)]
 
 
-def report(corner, data, edges, step_cycle, slope, folder):
+def closed_errors(corner, data, edges):
+    """Reference edges from the first active one, and the phase error at each."""
     half = corner.vdd / 2
     reference = measure.edge_times(data["time"], data["v(ref)"], half)
     fb = measure.edge_times(data["time"], data["v(xcg.fb)"], half)
-    grid = reference[len(PRESET_EDGES):]
-    closed = grid[CLOSE_EDGE:]
-    errors = measure.phase_errors(closed, fb)
-    before_step = step_cycle - CLOSE_EDGE - 1
-    for index, error in enumerate(errors):
-        print(f"* cycle {index:3d}: phase error {error * 1e12:8.2f} ps")
-    lock_error = measure.worst_magnitude(errors[before_step - LOCK_WINDOW:before_step])
-    print(f"lock_error_ps = {abs(lock_error) * 1e12:.3f}")
+    if reference.size != len(edges):
+        raise BenchError(f"{reference.size} reference edges at the detector where {len(edges)} were driven")
+    active = reference[CLOSE_EDGE - 1:]
+    return active, measure.phase_errors(active[1:], fb)
 
-    settled_first, settled_last = closed[before_step - 20], closed[before_step]
-    clk = measure.edge_times(data["time"], data["v(xcg.clk)"], half)
-    print(f"spur_dbc = {measure.spur_dbc(clk, REFERENCE, settled_first, settled_last):.2f}")
-    power = measure.average_power(data["time"], data["i(vsupply)"], corner.vdd, settled_first, settled_last)
-    print("* power_mw counts every analog block of clock_generator with the 20 fF output load;")
-    print("* the logic, its kit interface inverters and the reference driver sit on another supply")
-    print(f"power_mw = {power * 1e3:.4f}")
 
-    times, values = accumulator_trace(folder / "accumulator.vcd")
-    falling = measure.edge_times(data["time"], data["v(ref)"], half, rising=False)
-    wrong = 0
-    for index, edge in enumerate(closed[:-2]):
-        if abs(errors[index]) <= DIRECTION_THRESHOLD:
+def accumulator_changes(folder, data, reference, corner):
+    """Accumulator change caused by each active reference edge, sampled at the falling edges around it."""
+    times, values = read_bus(folder / "accumulator.vcd", [f"accumulator{bit}" for bit in range(20)], scale=1 / 1024)
+    falling = measure.edge_times(data["time"], data["v(ref)"], corner.vdd / 2, rising=False)
+    changes = []
+    for edge, following in zip(reference[1:-1], reference[2:]):
+        before = falling[(falling > edge) & (falling < following)]
+        after = falling[falling > following]
+        if before.size == 0 or after.size == 0:
+            changes.append(None)
             continue
-        after = falling[falling > closed[index + 1]]
-        before = falling[falling > edge]
-        if after.size == 0 or before.size == 0:
-            raise BenchError("no falling reference edge to sample the accumulator")
-        change = sample(times, values, after[0]) - sample(times, values, before[0])
-        # a late fb (positive error) needs a faster ring
-        if change * errors[index] * slope <= 0:
-            wrong += 1
-            print(f"* cycle {index}: accumulator moved {change:+.4f} LSB against {errors[index] * 1e12:+.1f} ps")
-    print(f"wrong_direction_cycles = {wrong}")
+        changes.append(sample(times, values, after[0]) - sample(times, values, before[0]))
+    return changes
 
 
 def sample(times, values, when):
@@ -285,6 +308,141 @@ def sample(times, values, when):
     if index < 0:
         raise BenchError(f"the accumulator has no value at {when:.4g} s")
     return values[index]
+
+
+def wrong_direction(errors, changes, slope, threshold):
+    """Cycles over threshold in which the accumulator moved so as to grow the error."""
+    wrong = 0
+    for index, change in enumerate(changes):
+        if change is None or abs(errors[index]) <= threshold:
+            continue
+        # a late fb (positive error) needs a faster ring
+        if change * errors[index] * slope <= 0:
+            wrong += 1
+            print(f"* cycle {index}: accumulator moved {change:+.4f} LSB against {errors[index] * 1e12:+.1f} ps")
+    return wrong
+
+
+# ---------------------------------------------------------------- main
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES, help="settling and post-step cycles (design runs)")
+    parser.add_argument("--skip-transistor", action="store_true", help="leave out the ten-cycle transistor run (design runs)")
+    options = parser.parse_args()
+    corner = Corner.from_environment()
+    netlist = leaf_netlist(corner)
+    print(f"* loop bench at {corner.describe()}")
+
+    # preset from the ring bench
+    band = band_search(corner, netlist)
+    (low, high, raised), (_, _, offset) = ring_fit(corner, netlist, band, [256, 768, 512], [0, 0, 1], "fit")
+    model_code = 256 + 512 * (TARGET - low) / (high - low)
+    middle = (low + high) / 2
+    fine_gain = (raised - middle) / offset / middle
+    print(f"* ring bench at band {band}: {low / 1e9:.4f} GHz at 256, {high / 1e9:.4f} GHz at 768, "
+          f"{raised / 1e9:.4f} GHz at 512 with vprop {offset * 1e3:+.1f} mV")
+    print(f"preset_band = {band}")
+    print(f"model_code = {model_code:.1f}")
+    print(f"fine_gain_per_volt = {fine_gain:.3f}")
+    if not OPEN_LOOP_SPAN <= model_code <= 1023 - OPEN_LOOP_SPAN:
+        raise BenchError(f"model code {model_code:.1f} lies outside the DAC range in band {band}")
+
+    # deck's own lock code from two open-loop transistor runs
+    model = int(round(model_code))
+    low_code, high_code = model - OPEN_LOOP_SPAN, model + OPEN_LOOP_SPAN
+    low_frequency, low_fb, low_delay = open_loop(corner, netlist, (), band, low_code, "open_low")
+    high_frequency, high_fb, high_delay = open_loop(corner, netlist, (), band, high_code, "open_high")
+    slope = (high_frequency - low_frequency) / (high_code - low_code)
+    if slope <= 0:
+        raise BenchError("the open-loop runs show no rise of frequency with code")
+    lock_code = low_code + (TARGET - low_frequency) / slope
+    preset = int(round(lock_code))
+    delay = (low_delay + high_delay) / 2
+    print(f"* open loop: {low_frequency / 1e9:.5f} GHz at {low_code}, {high_frequency / 1e9:.5f} GHz at {high_code}, "
+          f"clk to fb {delay * 1e12:.1f} ps")
+    print(f"lock_code = {lock_code:.2f}")
+    print(f"preset_code = {preset}")
+    if not 0 <= preset <= 1023:
+        raise BenchError(f"lock code {lock_code:.1f} lies outside the DAC range")
+
+    settling(corner, netlist, band, preset, slope, fine_gain * TARGET, delay, lock_code, options.cycles)
+    if not options.skip_transistor:
+        share = (preset - low_code) / (high_code - low_code)
+        count = min(low_fb.size, high_fb.size)
+        fb = (1 - share) * low_fb[:count] + share * high_fb[:count]
+        transistor_cycles(corner, netlist, band, preset, fb, slope)
+
+
+def settling(corner, netlist, band, preset, slope, fine_gain, delay, lock_code, cycles):
+    parameters = (f".param osc_f0={TARGET + slope * (preset - lock_code):.9e} osc_slope={slope:.6e} "
+                  f"osc_code={preset} osc_kv={fine_gain:.6e} div_delay={delay:.4e}")
+    netlist_text = leaf_netlist(corner, [name for name in BEHAVIOURAL if name not in decks.LEVELS])
+    print("* settling run: behavioural oscillator and dividers fitted above, every other block transistors")
+    _, fb, _ = open_loop(corner, netlist_text, BEHAVIOURAL, band, preset, "settling_open", parameters)
+    total = 1 + 2 * cycles
+    edges = aligned_edges(fb, SETTLING_ERROR, total)
+    # errors[k] belongs to edges[k + CLOSE_EDGE], so the step starts at errors[cycles]
+    edges = [edge + (STEP if index >= cycles + CLOSE_EDGE else 0.0) for index, edge in enumerate(edges)]
+    stop = float(f"{edges[-1] + PERIOD / 2:.6e}")
+    folder, data = simulate(corner, netlist_text, BEHAVIOURAL, band, preset, edges, stop, CLOSE_EDGE, "settling",
+                            parameters)
+    reference, errors = closed_errors(corner, data, edges)
+    for index, error in enumerate(errors):
+        print(f"* settling cycle {index:3d}: phase error {error * 1e12:8.2f} ps")
+    window = errors[cycles - LOCK_WINDOW:cycles]
+    print("* lock_error_ps is from the settling run")
+    print(f"lock_error_ps = {abs(measure.worst_magnitude(window)) * 1e12:.3f}")
+    changes = accumulator_changes(folder, data, reference, corner)
+    print("* wrong_direction_cycles is from the settling run")
+    print(f"wrong_direction_cycles = {wrong_direction(errors, changes, slope, DIRECTION_THRESHOLD)}")
+    clk = clock_edges(folder)
+    first, last = reference[1 + cycles - min(SPUR_WINDOW, cycles // 2)], reference[1 + cycles]
+    print(f"settling_spur_dbc = {measure.spur_dbc(clk, REFERENCE, first, last):.2f}")
+
+
+def transistor_cycles(corner, netlist, band, preset, fb, slope):
+    print("* transistor run: the whole transistor deck, started in lock")
+    edges = aligned_edges(fb, TRANSISTOR_ERROR, TRANSISTOR_CYCLES)
+    stop = float(f"{edges[-1] + PERIOD / 2:.6e}")
+    folder, data = simulate(corner, netlist, (), band, preset, edges, stop, CLOSE_EDGE, "transistor")
+    reference, errors = closed_errors(corner, data, edges)
+    half = corner.vdd / 2
+    clk = measure.edge_times(data["time"], data["v(xcg.clk)"], half)
+    fb_edges = measure.edge_times(data["time"], data["v(xcg.fb)"], half)
+    for index, error in enumerate(errors):
+        print(f"* transistor cycle {index:2d}: phase error {error * 1e12:8.2f} ps")
+
+    miscounts = 0
+    for start, end in zip(fb_edges[:-1], fb_edges[1:]):
+        if start < reference[1]:
+            continue
+        count = int(np.sum((clk > start) & (clk <= end)))
+        if count != RATIO:
+            miscounts += 1
+            print(f"* fb period from {start * 1e9:.3f} ns holds {count} ring cycles")
+    print(f"count_errors = {miscounts}")
+
+    changes = accumulator_changes(folder, data, reference, corner)
+    wrong = wrong_direction(errors, changes, slope, SIGN_THRESHOLD)
+    for index, error in enumerate(errors):
+        if abs(error) <= SIGN_THRESHOLD:
+            continue
+        # the proportional path holds no charge, so the pump's sign shows only around its pulse
+        start, end = reference[index + 1] - 0.2e-9, reference[index + 1] + 1.5e-9
+        inside = (data["time"] > start) & (data["time"] < end)
+        held = float(np.mean(data["v(xcg.vprop)"][inside] - data["v(xcg.vcm)"][inside]))
+        if held * error <= 0:
+            wrong += 1
+            print(f"* cycle {index}: vprop moved {held * 1e3:+.2f} mV against {error * 1e12:+.1f} ps")
+    print(f"wrong_sign_corrections = {wrong}")
+
+    first, last = reference[-6], reference[-1]
+    print("* spur_dbc and power_mw are from the transistor run, over its last five cycles")
+    print(f"spur_dbc = {measure.spur_dbc(clk, REFERENCE, first, last):.2f}")
+    power = measure.average_power(data["time"], data["i(vsupply)"], corner.vdd, first, last)
+    print("* power_mw counts every analog block of clock_generator with the 20 fF output load;")
+    print("* the logic, its kit interface inverters and the reference driver sit on another supply")
+    print(f"power_mw = {power * 1e3:.4f}")
 
 
 if __name__ == "__main__":

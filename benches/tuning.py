@@ -19,17 +19,18 @@ import decks
 import measure
 from ngspice import BenchError, Corner, leaf_netlist, run
 
-SETTLE = 0.3e-9
-CYCLES = 4
+SETTLE = 0.25e-9
+CYCLES = 3.5
 GROUP = 8
-# Lowest frequency each band may show at any corner and code, for the window lengths.
-TOP_GUESS = 4.5e9
+# Lowest frequency each band may show at any corner and code, for the window
+# lengths: band 0 near 6 GHz, falling about 15% of that per band code.
+TOP_GUESS = 6.0e9
 BAND_SPREAD = 0.155
 
 
 def window_length(band):
     slowest = TOP_GUESS / (1 + BAND_SPREAD * band)
-    return SETTLE + (CYCLES + 1) / slowest
+    return SETTLE + CYCLES / slowest
 
 
 def settings(bands=32):
@@ -119,8 +120,8 @@ def sweep_deck(corner, netlist, windows, stand_ins=()):
 {code}
 
 {"" if "ring_oscillator" in stand_ins else ring_start("xring")}
-.options method=trap
-.tran 1p {stop:.6e} 0 1p
+{decks.OPTIONS}
+.tran 1p {stop:.6e}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -157,7 +158,7 @@ def common_mode_deck(corner, netlist, band, code, stop):
 {code_drivers("code_set", "{vdd}" if code else "0")}
 
 {common_mode_start("xring")}
-.options method=trap
+{decks.OPTIONS}
 .tran 1p {stop:.6e} 0 1p
 .control
 set wr_singlescale

@@ -196,3 +196,76 @@ was not cancelled by the lighter inner stages. It now has 34 fins against 28,
 and the buffer adds between -0.4% and +0.5% over corners. Skewing the first
 stage instead made it worse, because its threshold acts on the slow edges out of
 the transmission-gate multiplexer.
+
+4.3 Base current lagging after a thermometer toggle
+---------------------------------------------------
+
+With the base source's gate on ib, a 16 LSB step reached only 8.4 LSB after
+1 ns. A switching cell kicked ib by about 0.1 mV, which the 35 mS base device
+turned into 3 to 4 uA that recovered slowly through the diode. The base gate
+now sits behind 20 kOhm and 2 pF, and a turn-on settles within 1 LSB in 130 ps.
+
+4.4 DAC device count against simulation time
+--------------------------------------------
+
+The first DAC had 533 transistors (six per cell and a 65-device binary bias
+chain that averaged offsets), which made it the largest cost of every bench that
+runs the ring. The cells now steer with one active-low input (a PMOS switch to
+the tail and an NMOS dump, both gated by it) behind a two-device source stack,
+and the binary cells run from the unit cells' gate voltage at the same current
+per fin, 315 transistors in all. Nominal steps are 1.0 LSB at every tail voltage
+and corner, but the lower current density raises the unit cell's mismatch to
+about 14% per 10 mV, and over 20 seeds the 15 to 16 step spans -4.6 to +5.8 LSB.
+
+3.5 Charge pump device count and static offset
+----------------------------------------------
+
+The first pump built each binary branch from repeated 2.5 uA unit stacks with
+their own switches, 305 transistors, and parked its idle drains at 0.31 V and
+0.40 V, away from the output. Its net charge was zero only at -7.5 ps. Branches
+are now fin-scaled two-device stacks behind one shared switch pair, and both
+idle currents steer into a node that a unity-gain replica holds at the output,
+80 transistors in all. The offset is -3.5 ps at tt, -4.3 ps at ss and -1.3 ps
+at ff. From simulated sensitivities a 10 mV offset per device gives about 18%
+(one sigma) up/down mismatch at code 20, beyond the 10% target, because the
+bias mirrors and the 16x branch carry whole-device offsets.
+
+7. Benches
+==========
+
+7.1 Simulation time of the whole transistor deck
+------------------------------------------------
+
+The plan budgeted 5 us of CPU per device per time point. A 10 ns run of the
+whole transistor deck (about 1,150 devices) took 512 s for 10,713 time points
+and 32,512 Newton iterations, about 10 us per device per iteration and three
+iterations per point. Eighty reference cycles at 1 ps would take close to five
+hours a corner. The loop bench therefore uses the specification's two runs in
+place of one: a settling run with the oscillator and dividers behavioural and
+fitted at the corner, and ten reference cycles on transistors alone.
+
+7.2 Operating point of the whole deck
+-------------------------------------
+
+The operating point failed outright once the slimmer DAC was in (NaN at the
+bias core after gmin and source stepping). The TSPC divider's dynamic nodes
+have no DC path. A 10 GOhm shunt on every node (.options rshunt=1e10) lets
+source stepping finish in about 3,300 iterations.
+
+7.3 Tuning bench run time
+-------------------------
+
+With a separate operating point and transient for each of the 64 band and code
+settings, the tuning bench would have taken over an hour a corner, of which the
+operating points alone were 45 s each. The bench now steps band and code bits
+through kit inverters inside one transient, with a window per setting sized for
+the slowest frequency that band can show.
+
+7.4 Reference PWL corrupted by a text substitution
+---------------------------------------------------
+
+The first reference source wrote its levels as 1.0 and replaced ' 1.0' by the
+supply parameter, which also rewrote times such as 1.000000e-09 and produced
+non-increasing PWL points. No reference edge reached the logic, so the preset
+code was never loaded and both open-loop runs showed the same frequency. The
+levels are now written directly.

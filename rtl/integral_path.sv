@@ -2,6 +2,8 @@
 // integral_path.sv  Accumulator, delta-sigma and DAC decoding
 // ----------------------------------------------------------------------------
 
+`timescale 1ps/1ps
+
 module integral_path (
     input  logic        clk,
     input  logic        reset_n,
@@ -48,20 +50,19 @@ module integral_path (
     assign sum = early_retimed ? {2'b00, accumulator} - {2'b00, gain}
                                : {2'b00, accumulator} + {2'b00, gain};
 
-    always_comb
-        if (sum[21])               sum_saturated = 20'h00000;
-        else if (sum > UPPER_RAIL) sum_saturated = UPPER_RAIL[19:0];
-        else                       sum_saturated = sum[19:0];
+    assign sum_saturated = sum[21]            ? 20'h00000
+                         : (sum > UPPER_RAIL) ? UPPER_RAIL[19:0]
+                         :                      sum[19:0];
 
     // ------------------------------------------------------------ acquisition window
-    logic                       tracking_previous;
-    logic                       tracking_entry;
-    logic                       window_step;
-    logic [WINDOW_BITS-1:0]     window_count;
-    logic [19+WINDOW_BITS:0]    window_sum;
-    logic [19+WINDOW_BITS:0]    window_total;
-    logic [19:0]                window_mean;
-    logic                       window_valid;
+    logic                    tracking_previous;
+    logic                    tracking_entry;
+    logic                    window_step;
+    logic [WINDOW_BITS-1:0]  window_count;
+    logic [19+WINDOW_BITS:0] window_sum;
+    logic [19+WINDOW_BITS:0] window_total;
+    logic [19:0]             window_mean;
+    logic                    window_valid;
 
     assign tracking_entry = tracking && !tracking_previous;
     assign window_step    = !tracking && !hold && !code_load;
@@ -97,11 +98,11 @@ module integral_path (
     // On entry to tracking the accumulator takes the mean over the last full
     // window instead of its current value, which may sit at one end of a hunt.
     always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n)                          accumulator <= MID_CODE;
-        else if (code_load)                    accumulator <= {code_value, {FRACTION_BITS{1'b0}}};
-        else if (hold)                         accumulator <= accumulator;
+        if (!reset_n)                            accumulator <= MID_CODE;
+        else if (code_load)                      accumulator <= {code_value, {FRACTION_BITS{1'b0}}};
+        else if (hold)                           accumulator <= accumulator;
         else if (tracking_entry && window_valid) accumulator <= window_mean;
-        else                                   accumulator <= sum_saturated;
+        else                                     accumulator <= sum_saturated;
 
     // ------------------------------------------------------------ delta-sigma
     logic [FRACTION_BITS-1:0] residue;
@@ -120,9 +121,9 @@ module integral_path (
     // it, so the DAC sees every bit change on the same edge without glitches.
     logic [62:0] thermometer_next;
 
-    always_comb
-        for (int i = 0; i < 63; i++)
-            thermometer_next[i] = (code_next[9:4] > i);
+    for (genvar i = 0; i < 63; i++) begin : decode
+        assign thermometer_next[i] = (code_next[9:4] > i);
+    end
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin

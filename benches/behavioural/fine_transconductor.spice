@@ -1,9 +1,11 @@
 * ----------------------------------------------------------------------------
-* fine_transconductor.spice  Stand-in fine transconductor
+* fine_transconductor.spice  Behavioural fine transconductor
 * ----------------------------------------------------------------------------
-* Not part of the product. 0.3 mA at vprop = vcm, 4.5 mS around it.
+* Not part of the product. Adds osc_kv / osc_slope LSB of code per volt of
+* vprop - vcm, as 1 uA per LSB into tail.
 
 .subckt fine_transconductor vdd vss vprop vcm ib tail
 rib vdd ib 30k
-bgm vdd tail i = max(0, 0.3e-3 + 4.5e-3 * (v(vprop) - v(vcm)))
+cvprop vprop vss 1f
+bgm vss tail i = 1e-6 * osc_kv / osc_slope * (v(vprop) - v(vcm))
 .ends fine_transconductor

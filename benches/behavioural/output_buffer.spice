@@ -5,5 +5,4 @@
 
 .subckt output_buffer vdd vss in out
 rout in out 1k
-cout out vss 20f
 .ends output_buffer
