@@ -13,8 +13,9 @@ BAND = [f"band{index}" for index in range(5)]
 LEVELS = ["ring_oscillator", "feedback_divider", "integral_dac", "clock_generator"]
 
 # The TSPC divider's dynamic nodes have no DC path, and the operating point
-# fails on them. A 10 GOhm shunt on every node (70 pA at 0.7 V) gives one.
-OPTIONS = ".options method=trap rshunt=1e10"
+# fails on them at ss and ff. A 100 MOhm shunt on every node (7 nA at 0.7 V,
+# under 0.1% of any bias current) gives one.
+OPTIONS = ".options method=trap rshunt=1e8"
 
 
 def includes(corner, netlist_text, stand_ins=()):

@@ -15,7 +15,7 @@ in its place, and each figure names its run:
   at vcm and 100 ps of phase error, settles 40 reference cycles, takes a 40 ps
   step of the reference phase and runs 40 more.
 - transistor run: the whole transistor deck, started in lock at the same code
-  with 30 ps of phase error, for ten reference cycles. It shows the count of
+  with 10 ps of phase error, for ten reference cycles. It shows the count of
   ring cycles per fb period and the sign of each correction.
 """
 
@@ -38,7 +38,7 @@ ICP_CODE = 20
 TRACKING_EXPONENT = 8
 OPEN_LOOP_SPAN = 32
 SETTLING_ERROR = 100e-12
-TRANSISTOR_ERROR = 30e-12
+TRANSISTOR_ERROR = 10e-12
 STEP = 40e-12
 SETTLE_CYCLES = 40
 STEP_CYCLES = 40

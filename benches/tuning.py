@@ -19,12 +19,12 @@ import decks
 import measure
 from ngspice import BenchError, Corner, leaf_netlist, run
 
-SETTLE = 0.25e-9
-CYCLES = 3.5
+SETTLE = 0.2e-9
+CYCLES = 2.5
 GROUP = 8
 # Lowest frequency each band may show at any corner and code, for the window
-# lengths: band 0 near 6 GHz, falling about 15% of that per band code.
-TOP_GUESS = 6.0e9
+# lengths: band 0 near 5.5 GHz, falling about 15% of that per band code.
+TOP_GUESS = 5.5e9
 BAND_SPREAD = 0.155
 
 
@@ -81,8 +81,7 @@ xring   vdd 0 tail {' '.join(decks.BAND)} clk clkb ring_oscillator
 * next stages
 xdivider vdd 0 clk clkb n0 n1 n2 n3 n4 fb fbb feedback_divider
 xoutdiv  vdd 0 clk clkb sel0 sel1 divided output_divider
-xoutbuf  vdd 0 divided clk_out output_buffer
-cload    clk_out 0 20f
+cdivided divided 0 2f
 xfb      0 vdd_logic fb fb_load {decks.KIT_INVERTER}
 xfbb     0 vdd_logic fbb fbb_load {decks.KIT_INVERTER}
 

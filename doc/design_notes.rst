@@ -110,6 +110,19 @@ worst settle is 123 ps (ss, doubled wire load).
 With the pair gates on the pins, kickback on fb reached 18 mV. The input
 inverters of note 3.2 isolate the pair, and kickback is now at most 2.4 mV.
 
+3.5 Charge pump device count and static offset
+----------------------------------------------
+
+The first pump built each binary branch from repeated 2.5 uA unit stacks with
+their own switches, 305 transistors, and parked its idle drains at 0.31 V and
+0.40 V, away from the output. Its net charge was zero only at -7.5 ps. Branches
+are now fin-scaled two-device stacks behind one shared switch pair, and both
+idle currents steer into a node that a unity-gain replica holds at the output,
+80 transistors in all. The offset is -3.5 ps at tt, -4.3 ps at ss and -1.3 ps
+at ff. From simulated sensitivities a 10 mV offset per device gives about 18%
+(one sigma) up/down mismatch at code 20, beyond the 10% target, because the
+bias mirrors and the 16x branch carry whole-device offsets.
+
 4. Integral DAC
 ===============
 
@@ -127,6 +140,26 @@ bias is set by 17 parallel copies.
 Any offset in the path from the unit bias to the binary bias scales all 15
 binary cells together and enters the 15 to 16 step 15 times. Separate parallel
 devices in that path average it, but it still contributes 0.67 LSB sigma.
+
+4.3 Base current lagging after a thermometer toggle
+---------------------------------------------------
+
+With the base source's gate on ib, a 16 LSB step reached only 8.4 LSB after
+1 ns. A switching cell kicked ib by about 0.1 mV, which the 35 mS base device
+turned into 3 to 4 uA that recovered slowly through the diode. The base gate
+now sits behind 20 kOhm and 2 pF, and a turn-on settles within 1 LSB in 130 ps.
+
+4.4 DAC device count against simulation time
+--------------------------------------------
+
+The first DAC had 533 transistors (six per cell and a 65-device binary bias
+chain that averaged offsets), which made it the largest cost of every bench that
+runs the ring. The cells now steer with one active-low input (a PMOS switch to
+the tail and an NMOS dump, both gated by it) behind a two-device source stack,
+and the binary cells run from the unit cells' gate voltage at the same current
+per fin, 315 transistors in all. Nominal steps are 1.0 LSB at every tail voltage
+and corner, but the lower current density raises the unit cell's mismatch to
+about 14% per 10 mV, and over 20 seeds the 15 to 16 step spans -4.6 to +5.8 LSB.
 
 5. Ring oscillator
 ==================
@@ -197,39 +230,6 @@ and the buffer adds between -0.4% and +0.5% over corners. Skewing the first
 stage instead made it worse, because its threshold acts on the slow edges out of
 the transmission-gate multiplexer.
 
-4.3 Base current lagging after a thermometer toggle
----------------------------------------------------
-
-With the base source's gate on ib, a 16 LSB step reached only 8.4 LSB after
-1 ns. A switching cell kicked ib by about 0.1 mV, which the 35 mS base device
-turned into 3 to 4 uA that recovered slowly through the diode. The base gate
-now sits behind 20 kOhm and 2 pF, and a turn-on settles within 1 LSB in 130 ps.
-
-4.4 DAC device count against simulation time
---------------------------------------------
-
-The first DAC had 533 transistors (six per cell and a 65-device binary bias
-chain that averaged offsets), which made it the largest cost of every bench that
-runs the ring. The cells now steer with one active-low input (a PMOS switch to
-the tail and an NMOS dump, both gated by it) behind a two-device source stack,
-and the binary cells run from the unit cells' gate voltage at the same current
-per fin, 315 transistors in all. Nominal steps are 1.0 LSB at every tail voltage
-and corner, but the lower current density raises the unit cell's mismatch to
-about 14% per 10 mV, and over 20 seeds the 15 to 16 step spans -4.6 to +5.8 LSB.
-
-3.5 Charge pump device count and static offset
-----------------------------------------------
-
-The first pump built each binary branch from repeated 2.5 uA unit stacks with
-their own switches, 305 transistors, and parked its idle drains at 0.31 V and
-0.40 V, away from the output. Its net charge was zero only at -7.5 ps. Branches
-are now fin-scaled two-device stacks behind one shared switch pair, and both
-idle currents steer into a node that a unity-gain replica holds at the output,
-80 transistors in all. The offset is -3.5 ps at tt, -4.3 ps at ss and -1.3 ps
-at ff. From simulated sensitivities a 10 mV offset per device gives about 18%
-(one sigma) up/down mismatch at code 20, beyond the 10% target, because the
-bias mirrors and the 16x branch carry whole-device offsets.
-
 7. Benches
 ==========
 
@@ -249,8 +249,10 @@ fitted at the corner, and ten reference cycles on transistors alone.
 
 The operating point failed outright once the slimmer DAC was in (NaN at the
 bias core after gmin and source stepping). The TSPC divider's dynamic nodes
-have no DC path. A 10 GOhm shunt on every node (.options rshunt=1e10) lets
-source stepping finish in about 3,300 iterations.
+have no DC path. A 10 GOhm shunt on every node (.options rshunt=1e10) let
+source stepping finish at tt but not at ss or ff. A 100 MOhm shunt (7 nA at
+0.7 V, under 0.1% of any bias current) converges at all three corners in about
+3,400 iterations.
 
 7.3 Tuning bench run time
 -------------------------
@@ -269,3 +271,43 @@ supply parameter, which also rewrote times such as 1.000000e-09 and produced
 non-increasing PWL points. No reference edge reached the logic, so the preset
 code was never loaded and both open-loop runs showed the same frequency. The
 levels are now written directly.
+
+7.5 PFD one fb edge ahead when the loop closed
+----------------------------------------------
+
+The first settling run closed the loop with 380 ps of error and drifted away.
+The divider's first fb edge came before any reference edge, so the PFD held
+its down state, and each later reference edge only cleared the stale state
+before its own fb edge set it again. When the pump was enabled it saw a 2 ns
+down pulse. The bench now places one reference edge half a period early, with
+no fb edge before the next reference edge, which brings the PFD back into step,
+and enables the pump after the second reference edge. In the product the
+startup sequencer must likewise enable the pump only once the PFD has seen a
+reference edge without an fb edge between.
+
+7.6 Behavioural oscillator with a negative frequency
+----------------------------------------------------
+
+The behavioural oscillator's frequency table spanned 4,000 LSB either side of
+the lock code, which at 1.6 MHz per LSB reached below zero. d_osc refused the
+table and the settling run drifted to over 400 ps of error. The table now spans
+2,000 LSB either side.
+
+7.7 Settling run held to 1 ps steps
+-----------------------------------
+
+With the 1 ps step limit of the transistor decks, the settling run took 9.4 s
+of CPU per nanosecond, although no ring edge reaches the analog solver. Its
+step limit is 20 ps, which gives 1.5 s per nanosecond. Time steps stay short
+around every PFD, pump and detector edge through the truncation error control.
+
+7.8 Closing the loop in steps
+-----------------------------
+
+The loop was first closed with behavioural stand-ins for every analog block
+(benches/behavioural/) around the real integral path in d_cosim, 10 cycles
+before and after the step. It settled by about 18% per cycle. The settling run
+then put the bias, filter, PFD, pump and detector back as transistors, with
+the oscillator and dividers behavioural, and the transistor run puts back every
+block. Swapping one block at a time through full 80-cycle runs was not done,
+because of the simulation time of note 7.1.

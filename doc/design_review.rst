@@ -88,3 +88,50 @@ finding exists now, or which part will bring it.
      - minor
      - Budget corrected to -42 dBc.
      - reference_spur (loop bench). Covered now.
+
+2. Findings from a second reading of the plan
+=============================================
+
+A second reading of the plan and the specification, with no simulation, gave
+the cases below. Each was checked with the shortest run that shows it where its
+part exists. The table gives the case, the outcome and where it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - S1
+     - With fb and its complement swapped at the BBPD, the loop run at tracking gain still settles on the proportional path alone, because the accumulator moves only 1/256 LSB a cycle. On silicon acquisition would drive the code to a rail.
+     - serious
+     - The loop bench counts the cycles with over 15 ps of phase error in which the accumulator moves so as to grow the error, with the DAC's direction taken from the open-loop runs. The project row integral_direction requires none.
+     - Shown by a 10-cycle settling run at tt with the pins swapped in a copy: the same phase error sequence within 1 ps (99.7 ps falling to 19 ps), and 13 cycles the wrong way. integral_direction (loop bench). Covered now.
+   * - S2
+     - An agreement figure taken as the RMS difference over 40 mostly settled cycles passes a model whose bandwidth is off by a factor of two (11.7% against the 20% row).
+     - serious
+     - Subtract each sequence's settled value and divide the RMS difference by the RMS of the transistor response over the same cycles. The factor-of-two case then reads 56%.
+     - model_agreement waits for the loop model; the rule is in its pending row. Pending.
+   * - S3
+     - At N = 10 the bang-bang loop hunts by about 5 LSB, lock is flagged at 11.5 us and the gain drops with the code 5 LSB off, which holds 55 ps and clears only after 23 us, while a lock_us taken from the flag passes.
+     - serious
+     - On entry to tracking the accumulator loads the mean code of the last 64 acquisition cycles. lock_us ends only once lock is high and the phase error stays within 25 ps.
+     - The mean load is built into integral_path and covered by its testbench. The lock_us rule waits for the lock detector and the model. Partly covered, rest pending.
+   * - S4
+     - A ring latched in common mode at power-up (1,1 / 0,0 / 1,1 / 0,0) leaves fb static, so the counter's done flag never comes and calibration hangs without a failure flag.
+     - serious
+     - The tuning bench starts the ring from that state in the slowest band at every corner and requires oscillation (project row ring_common_mode_start). Each count gets a reference-clocked timeout.
+     - ring_common_mode_start (tuning bench), covered now. Block runs started the ring from that state at tt, ss and ff. The timeout waits for the frequency counter. Pending.
+   * - S5
+     - Band steps counted on fb over 256 cycles have 16 LSB of resolution, which holds 88 ps at N = 20 after a locked band step, and only the first band's neighbours are measured.
+     - serious
+     - Count the undivided ring clock for band steps, record every step the temperature range can need at start-up, and correct each record from the settled code after a locked step.
+     - Waits for the band search; the rule is in its pending row. Pending.
+   * - S6
+     - The plan's CPU budget of 5 us per device per time point left out Newton iterations. The whole transistor deck takes about 30 to 45 ms a time point, so 80 reference cycles at 1 ps run for about four hours a corner.
+     - serious
+     - The loop bench uses the specification's two runs in place of one (settling run with behavioural oscillator and dividers fitted at the corner, ten reference cycles on transistors alone), and the DAC and pump were cut to 315 and 80 transistors.
+     - transistor_lock_typical and transistor_lock (loop bench), each figure naming its run. Covered now.
