@@ -16,22 +16,22 @@ BITS = ["a0", "a1", "a2"]
 
 
 def test_bus_values_and_times():
-    times, values = vcd.read_bus(CASES / "bus.vcd", BITS)
+    times, values = vcd.read_bus(CASES / "bus_vcd.txt", BITS)
     assert list(values) == [5, 6, 7]
     assert times == pytest.approx([0, 4e-9, 8e-9])
 
 
 def test_bit_order_matters():
-    times, values = vcd.read_bus(CASES / "bus.vcd", BITS[::-1])
+    times, values = vcd.read_bus(CASES / "bus_vcd.txt", BITS[::-1])
     assert list(values) == [5, 3, 7]
 
 
 def test_scale():
-    _, values = vcd.read_bus(CASES / "bus.vcd", BITS, scale=0.5)
+    _, values = vcd.read_bus(CASES / "bus_vcd.txt", BITS, scale=0.5)
     assert list(values) == [2.5, 3.0, 3.5]
 
 
-@pytest.mark.parametrize("name", ["bus_unknown.vcd", "bus_garbled.vcd", "absent.vcd"])
+@pytest.mark.parametrize("name", ["bus_unknown_vcd.txt", "bus_garbled_vcd.txt", "absent_vcd.txt"])
 def test_bad_files_fail(name):
     with pytest.raises(measure.MeasureError):
         vcd.read_bus(CASES / name, BITS)
@@ -39,4 +39,4 @@ def test_bad_files_fail(name):
 
 def test_missing_bit_fails():
     with pytest.raises(measure.MeasureError):
-        vcd.read_bus(CASES / "bus.vcd", BITS + ["a3"])
+        vcd.read_bus(CASES / "bus_vcd.txt", BITS + ["a3"])
