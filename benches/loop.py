@@ -235,7 +235,10 @@ WAVES = ["v(ref)", "v(xcg.fb)", "v(xcg.vprop)", "v(xcg.vcm)", "i(vsupply)"]
 
 def simulate(corner, netlist_text, stand_ins, band, code, edges, stop, close_edge, name, parameters=""):
     folder = corner.folder / "loop" / name
-    run(loop_deck(corner, netlist_text, stand_ins, band, code, edges, stop, close_edge, name, parameters), folder, "loop")
+    log = run(loop_deck(corner, netlist_text, stand_ins, band, code, edges, stop, close_edge, name, parameters),
+              folder, "loop")
+    if "integral_path_cosim: code" not in log:
+        raise BenchError(f"d_cosim did not load the integral path in {name}; see {folder / 'loop.log'}")
     names = WAVES + ([] if "ring_oscillator" in stand_ins else ["v(xcg.clk)"])
     data = measure.read_wrdata(folder / "waves.txt", names)
     measure.require_end(data["time"], stop, name)

@@ -64,25 +64,47 @@ def leaf_netlist(corner, replaced=()):
     return text
 
 
+# The operating point of the whole deck can fail with one node shunt and pass
+# with another, so a failed operating point is tried again with the next.
+SHUNTS = ("1e8", "1e9", "1e10", "1e7")
+OPERATING_POINT_FAILED = re.compile(r"(?i)operating point could not be simulated|transient op failed")
+
+
 def run(deck_text, folder, name):
     """Write and run one deck. Returns the log, or raises on any sign of a failed run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    shunts = SHUNTS if "rshunt=1e8" in deck_text else (None,)
+    for attempt, shunt in enumerate(shunts):
+        text = deck_text if shunt is None else deck_text.replace("rshunt=1e8", f"rshunt={shunt}")
+        log_text = _run_once(text, folder, name)
+        if not OPERATING_POINT_FAILED.search(log_text) or attempt == len(shunts) - 1:
+            break
+        (folder / f"{name}.log").rename(folder / f"{name}_shunt{shunt}.log")
+        print(f"* {name}: operating point failed with rshunt={shunt}, trying the next shunt")
+    return _check(log_text, folder / f"{name}.sp", folder / f"{name}.log")
+
+
+def _run_once(deck_text, folder, name):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
                           stderr=subprocess.STDOUT, text=True)
     log.write_text(done.stdout)
-    if done.returncode != 0:
+    if done.returncode != 0 and not OPERATING_POINT_FAILED.search(done.stdout):
         raise BenchError(f"ngspice exited {done.returncode} on {deck}; see {log}")
-    if problems := [line.strip() for line in done.stdout.split("\n") if FATAL.search(line)]:
-        raise BenchError(f"ngspice on {deck}: {problems[0][:160]}; see {log}")
-    if failed := [a or b for a, b in FAILED_MEASURE.findall(done.stdout)]:
-        raise BenchError(f"measure {', '.join(failed)} failed in {deck}; see {log}")
-    if "BENCH_DONE" not in done.stdout:
-        raise BenchError(f"{deck} stopped before the end of its control block; see {log}")
     return done.stdout
+
+
+def _check(log_text, deck, log):
+    if problems := [line.strip() for line in log_text.split("\n") if FATAL.search(line)]:
+        raise BenchError(f"ngspice on {deck}: {problems[0][:160]}; see {log}")
+    if failed := [a or b for a, b in FAILED_MEASURE.findall(log_text)]:
+        raise BenchError(f"measure {', '.join(failed)} failed in {deck}; see {log}")
+    if "BENCH_DONE" not in log_text:
+        raise BenchError(f"{deck} stopped before the end of its control block; see {log}")
+    return log_text
 
 
 def measures(log):

@@ -4,8 +4,8 @@
 # ----------------------------------------------------------------------------
 """Command bench: frequency of every band at the lowest and highest DAC code.
 
-The ring runs with its integral DAC, fine transconductor, bias, filter and
-pump, and drives the feedback and output dividers as its load. One transient
+The ring runs with its integral DAC, fine transconductor, bias and filter, and
+drives the feedback divider as its load. One transient
 steps through every band at DAC code 0 and 1023, with band and code bits
 driven through kit inverters, because a separate operating point for each of
 the 64 settings would cost most of the run. A second run starts the ring from
@@ -60,35 +60,35 @@ def group_nets(name):
     return [f"{name}_group{index // GROUP}" for index in range(len(decks.THERMOMETER + decks.BINARY))]
 
 
-def ring_bench(corner, netlist, dac_inputs, stand_ins=()):
-    """Ring, DAC, transconductor, bias, filter and idle pump, with both dividers as load."""
+def ring_bench(corner, netlist, dac_inputs, stand_ins=(), pump=True):
+    """Ring, DAC, transconductor, bias and filter, with the feedback divider as load.
+
+    The pump is left out of the tuning sweep to save time, and its bias output
+    then has no load. The loop bench's fits keep it, to force vprop.
+    """
     therm = " ".join(dac_inputs)
+    pump_lines = f"""xpump   vdd 0 up upb dn dnb pump_enable icp0 icp1 icp2 icp3 icp4 ib_pump vprop charge_pump
+{decks.static_drivers(["icp0", "icp1", "icp2", "icp3", "icp4"], [0, 0, 1, 0, 1])}""" if pump else ""
     return f"""{decks.includes(corner, netlist, stand_ins)}
 
 vsupply vdd 0 {{vdd}}
 vlogic vdd_logic 0 {{vdd}}
 
-* bias, filter and pump held off
+* bias and filter
 xbias   vdd 0 ib_pump ib_dac ib_gm vcm bias
 xfilter 0 vprop vcm proportional_filter
-xpump   vdd 0 up upb dn dnb pump_enable icp0 icp1 icp2 icp3 icp4 ib_pump vprop charge_pump
+{pump_lines}
 
 * ring with its tail sources
 xdac    vdd 0 ib_dac {therm} tail integral_dac
 xgm     vdd 0 vprop vcm ib_gm tail fine_transconductor
 xring   vdd 0 tail {' '.join(decks.BAND)} clk clkb ring_oscillator
 
-* next stages
+* feedback divider as load
 xdivider vdd 0 clk clkb n0 n1 n2 n3 n4 fb fbb feedback_divider
-xoutdiv  vdd 0 clk clkb sel0 sel1 divided output_divider
-cdivided divided 0 2f
 xfb      0 vdd_logic fb fb_load {decks.KIT_INVERTER}
 xfbb     0 vdd_logic fbb fbb_load {decks.KIT_INVERTER}
-
-* registers
 {decks.static_drivers(["n0", "n1", "n2", "n3", "n4"], [0, 0, 1, 0, 1])}
-{decks.static_drivers(["sel0", "sel1"], [0, 0])}
-{decks.static_drivers(["icp0", "icp1", "icp2", "icp3", "icp4"], [0, 0, 1, 0, 1])}
 """
 
 
@@ -110,9 +110,7 @@ def sweep_deck(corner, netlist, windows, stand_ins=()):
         f"xband_drive{bit} 0 vdd_logic band_set{bit} band{bit} {decks.KIT_INVERTER}" for bit in range(5))
     code = code_drivers("code_set", pwl([code > 0 for _, code, _, _ in windows], windows))
     return f"""tuning sweep of every band
-{ring_bench(corner, netlist, group_nets("code_set"), stand_ins)}
-{decks.static_drivers(["up", "dn", "pump_enable"], [0, 0, 0])}
-{decks.static_drivers(["upb", "dnb"], [1, 1])}
+{ring_bench(corner, netlist, group_nets("code_set"), stand_ins, pump=False)}
 
 * band and code steps
 {bands}
@@ -150,9 +148,7 @@ def common_mode_deck(corner, netlist, band, code, stop):
     if code not in (0, 1023):
         raise BenchError("the common-mode start runs at code 0 or 1023")
     return f"""tuning start from the common-mode state, band {band} code {code}
-{ring_bench(corner, netlist, group_nets("code_set"))}
-{decks.static_drivers(["up", "dn", "pump_enable"], [0, 0, 0])}
-{decks.static_drivers(["upb", "dnb"], [1, 1])}
+{ring_bench(corner, netlist, group_nets("code_set"), pump=False)}
 {decks.static_drivers(decks.BAND, decks.band_bits(band))}
 {code_drivers("code_set", "{vdd}" if code else "0")}
 
