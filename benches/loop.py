@@ -21,6 +21,7 @@ in its place, and each figure names its run:
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -313,7 +314,7 @@ def sample(times, values, when):
     return values[index]
 
 
-def wrong_direction(errors, changes, slope, threshold):
+def wrong_direction(errors, changes, slope, threshold, lines):
     """Cycles over threshold in which the accumulator moved so as to grow the error."""
     wrong = 0
     for index, change in enumerate(changes):
@@ -322,7 +323,7 @@ def wrong_direction(errors, changes, slope, threshold):
         # a late fb (positive error) needs a faster ring
         if change * errors[index] * slope <= 0:
             wrong += 1
-            print(f"* cycle {index}: accumulator moved {change:+.4f} LSB against {errors[index] * 1e12:+.1f} ps")
+            lines.append(f"* cycle {index}: accumulator moved {change:+.4f} LSB against {errors[index] * 1e12:+.1f} ps")
     return wrong
 
 
@@ -353,8 +354,12 @@ def main():
     # deck's own lock code from two open-loop transistor runs
     model = int(round(model_code))
     low_code, high_code = model - OPEN_LOOP_SPAN, model + OPEN_LOOP_SPAN
-    low_frequency, low_fb, low_delay = open_loop(corner, netlist, (), band, low_code, "open_low")
-    high_frequency, high_fb, high_delay = open_loop(corner, netlist, (), band, high_code, "open_high")
+    # The two open-loop runs, and later the settling and transistor runs, are
+    # independent, so each pair runs side by side to shorten the bench.
+    with ThreadPoolExecutor(2) as pool:
+        low = pool.submit(open_loop, corner, netlist, (), band, low_code, "open_low")
+        high = pool.submit(open_loop, corner, netlist, (), band, high_code, "open_high")
+    (low_frequency, low_fb, low_delay), (high_frequency, high_fb, high_delay) = low.result(), high.result()
     slope = (high_frequency - low_frequency) / (high_code - low_code)
     if slope <= 0:
         raise BenchError("the open-loop runs show no rise of frequency with code")
@@ -368,19 +373,25 @@ def main():
     if not 0 <= preset <= 1023:
         raise BenchError(f"lock code {lock_code:.1f} lies outside the DAC range")
 
-    settling(corner, netlist, band, preset, slope, fine_gain * TARGET, delay, lock_code, options.cycles)
-    if not options.skip_transistor:
-        share = (preset - low_code) / (high_code - low_code)
-        count = min(low_fb.size, high_fb.size)
-        fb = (1 - share) * low_fb[:count] + share * high_fb[:count]
-        transistor_cycles(corner, netlist, band, preset, fb, slope)
+    share = (preset - low_code) / (high_code - low_code)
+    count = min(low_fb.size, high_fb.size)
+    fb = (1 - share) * low_fb[:count] + share * high_fb[:count]
+    with ThreadPoolExecutor(2) as pool:
+        settled = pool.submit(settling, corner, netlist, band, preset, slope, fine_gain * TARGET, delay, lock_code,
+                              options.cycles)
+        transistor = None if options.skip_transistor else pool.submit(transistor_cycles, corner, netlist, band,
+                                                                      preset, fb, slope)
+    for part in (settled, transistor):
+        if part is not None:
+            print("\n".join(part.result()))
 
 
 def settling(corner, netlist, band, preset, slope, fine_gain, delay, lock_code, cycles):
+    lines = []
     parameters = (f".param osc_f0={TARGET + slope * (preset - lock_code):.9e} osc_slope={slope:.6e} "
                   f"osc_code={preset} osc_kv={fine_gain:.6e} div_delay={delay:.4e}")
     netlist_text = leaf_netlist(corner, [name for name in BEHAVIOURAL if name not in decks.LEVELS])
-    print("* settling run: behavioural oscillator and dividers fitted above, every other block transistors")
+    lines.append("* settling run: behavioural oscillator and dividers fitted above, every other block transistors")
     _, fb, _ = open_loop(corner, netlist_text, BEHAVIOURAL, band, preset, "settling_open", parameters)
     total = 1 + 2 * cycles
     edges = aligned_edges(fb, SETTLING_ERROR, total)
@@ -391,20 +402,22 @@ def settling(corner, netlist, band, preset, slope, fine_gain, delay, lock_code, 
                             parameters)
     reference, errors = closed_errors(corner, data, edges)
     for index, error in enumerate(errors):
-        print(f"* settling cycle {index:3d}: phase error {error * 1e12:8.2f} ps")
+        lines.append(f"* settling cycle {index:3d}: phase error {error * 1e12:8.2f} ps")
     window = errors[cycles - LOCK_WINDOW:cycles]
-    print("* lock_error_ps is from the settling run")
-    print(f"lock_error_ps = {abs(measure.worst_magnitude(window)) * 1e12:.3f}")
+    lines.append("* lock_error_ps is from the settling run")
+    lines.append(f"lock_error_ps = {abs(measure.worst_magnitude(window)) * 1e12:.3f}")
     changes = accumulator_changes(folder, data, reference, corner)
-    print("* wrong_direction_cycles is from the settling run")
-    print(f"wrong_direction_cycles = {wrong_direction(errors, changes, slope, DIRECTION_THRESHOLD)}")
+    lines.append("* wrong_direction_cycles is from the settling run")
+    lines.append(f"wrong_direction_cycles = {wrong_direction(errors, changes, slope, DIRECTION_THRESHOLD, lines)}")
     clk = clock_edges(folder)
     first, last = reference[1 + cycles - min(SPUR_WINDOW, cycles // 2)], reference[1 + cycles]
-    print(f"settling_spur_dbc = {measure.spur_dbc(clk, REFERENCE, first, last):.2f}")
+    lines.append(f"settling_spur_dbc = {measure.spur_dbc(clk, REFERENCE, first, last):.2f}")
+    return lines
 
 
 def transistor_cycles(corner, netlist, band, preset, fb, slope):
-    print("* transistor run: the whole transistor deck, started in lock")
+    lines = []
+    lines.append("* transistor run: the whole transistor deck, started in lock")
     edges = aligned_edges(fb, TRANSISTOR_ERROR, TRANSISTOR_CYCLES)
     stop = float(f"{edges[-1] + PERIOD / 2:.6e}")
     folder, data = simulate(corner, netlist, (), band, preset, edges, stop, CLOSE_EDGE, "transistor")
@@ -413,7 +426,7 @@ def transistor_cycles(corner, netlist, band, preset, fb, slope):
     clk = measure.edge_times(data["time"], data["v(xcg.clk)"], half)
     fb_edges = measure.edge_times(data["time"], data["v(xcg.fb)"], half)
     for index, error in enumerate(errors):
-        print(f"* transistor cycle {index:2d}: phase error {error * 1e12:8.2f} ps")
+        lines.append(f"* transistor cycle {index:2d}: phase error {error * 1e12:8.2f} ps")
 
     miscounts = 0
     for start, end in zip(fb_edges[:-1], fb_edges[1:]):
@@ -422,11 +435,11 @@ def transistor_cycles(corner, netlist, band, preset, fb, slope):
         count = int(np.sum((clk > start) & (clk <= end)))
         if count != RATIO:
             miscounts += 1
-            print(f"* fb period from {start * 1e9:.3f} ns holds {count} ring cycles")
-    print(f"count_errors = {miscounts}")
+            lines.append(f"* fb period from {start * 1e9:.3f} ns holds {count} ring cycles")
+    lines.append(f"count_errors = {miscounts}")
 
     changes = accumulator_changes(folder, data, reference, corner)
-    wrong = wrong_direction(errors, changes, slope, SIGN_THRESHOLD)
+    wrong = wrong_direction(errors, changes, slope, SIGN_THRESHOLD, lines)
     for index, error in enumerate(errors):
         if abs(error) <= SIGN_THRESHOLD:
             continue
@@ -436,16 +449,17 @@ def transistor_cycles(corner, netlist, band, preset, fb, slope):
         held = float(np.mean(data["v(xcg.vprop)"][inside] - data["v(xcg.vcm)"][inside]))
         if held * error <= 0:
             wrong += 1
-            print(f"* cycle {index}: vprop moved {held * 1e3:+.2f} mV against {error * 1e12:+.1f} ps")
-    print(f"wrong_sign_corrections = {wrong}")
+            lines.append(f"* cycle {index}: vprop moved {held * 1e3:+.2f} mV against {error * 1e12:+.1f} ps")
+    lines.append(f"wrong_sign_corrections = {wrong}")
 
     first, last = reference[-6], reference[-1]
-    print("* spur_dbc and power_mw are from the transistor run, over its last five cycles")
-    print(f"spur_dbc = {measure.spur_dbc(clk, REFERENCE, first, last):.2f}")
+    lines.append("* spur_dbc and power_mw are from the transistor run, over its last five cycles")
+    lines.append(f"spur_dbc = {measure.spur_dbc(clk, REFERENCE, first, last):.2f}")
     power = measure.average_power(data["time"], data["i(vsupply)"], corner.vdd, first, last)
-    print("* power_mw counts every analog block of clock_generator with the 20 fF output load;")
-    print("* the logic, its kit interface inverters and the reference driver sit on another supply")
-    print(f"power_mw = {power * 1e3:.4f}")
+    lines.append("* power_mw counts every analog block of clock_generator with the 20 fF output load;")
+    lines.append("* the logic, its kit interface inverters and the reference driver sit on another supply")
+    lines.append(f"power_mw = {power * 1e3:.4f}")
+    return lines
 
 
 if __name__ == "__main__":
