@@ -21,6 +21,7 @@ from ngspice import BenchError, Corner, leaf_netlist, run
 
 SETTLE = 0.2e-9
 CYCLES = 2.5
+LEAD = 1.0e-9
 GROUP = 8
 # Lowest frequency each band may show at any corner and code, for the window
 # lengths: band 0 near 5.5 GHz, falling about 15% of that per band code.
@@ -34,8 +35,12 @@ def window_length(band):
 
 
 def settings(bands=32):
-    """(band, code, start, stop) of each window, every band at code 0 then 1023."""
-    windows, time = [], 0.0
+    """(band, code, start, stop) of each window, every band at code 0 then 1023.
+
+    The first window starts after a lead-in, in which the ring starts up from its
+    operating point (at ss it ran at half speed for the first 0.6 ns).
+    """
+    windows, time = [], LEAD
     for band in range(bands):
         for code in (0, 1023):
             length = window_length(band)

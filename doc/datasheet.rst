@@ -125,4 +125,156 @@ integral path drives the DAC bits and the pump enable through kit inverters.
 4. Results at tt
 ================
 
-RESULTS_SECTION
+The figures in this section are from the schematic at tt (transistor netlists
+with estimated wire loads, no layout) unless a corner is named. Each names its
+run. Block figures come from first-cut block runs (scratch characterisation
+decks, not kept in the project, with kit inverters as drivers and the next stage
+as load). Loop figures come from the loop bench (signoff sim, tt). No figure
+comes from a model yet, and no random jitter or phase noise is given, because
+the noise budget is not built.
+
+4.1 Loop
+--------
+
+The loop bench finds the band and a model code on the ring bench, then the
+deck's own lock code from two open-loop runs of the whole transistor deck. The
+table below lists the loop figures at N = 20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 25 30
+
+   * - Quantity
+     - Result
+     - Run
+   * - Band for 5 GHz, model code
+     - band 7, code 369
+     - loop bench, ring fit
+   * - Frequency at codes 337 and 401 (open loop)
+     - 4.946 and 5.048 GHz
+     - loop bench, open-loop transistor runs
+   * - Lock code
+     - 370.8
+     - loop bench, open-loop transistor runs
+   * - DAC gain at band 7
+     - 1.59 MHz per LSB (0.032% of 5 GHz)
+     - loop bench, open-loop transistor runs
+   * - Fine gain Kv_fine
+     - 1.74 per volt
+     - loop bench, ring fit with the pump forcing vprop up 94 mV
+   * - clk to fb delay
+     - 36.6 ps
+     - loop bench, open-loop transistor runs
+   * - Phase error after closing with 100 ps
+     - 99.6, 83.5, 69.7, 58.0 ps ..., about 17% less each cycle
+     - loop bench, settling run (10-cycle design run)
+   * - Phase error after a 40 ps reference step
+     - -24.3 ps, falling to -3.6 ps in 10 cycles
+     - loop bench, settling run (10-cycle design run)
+   * - Whole transistor deck started 30 ps from lock
+     - 29.2 ps, then 23.1 ps; 20 ring cycles per fb period
+     - loop bench, transistor run (2-cycle design run)
+   * - Supply current of the whole deck, open loop
+     - 3.4 mA (2.4 mW)
+     - loop bench, open-loop transistor run
+
+4.2 Ring and tuning
+-------------------
+
+The ring's frequency follows its tail current, so the table below gives it at
+three tail currents. The tail current is 1.4 mA of base plus 0.6 uA per LSB
+plus the fine transconductor's 0.3 mA at vprop = vcm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Band
+     - 1.7 mA
+     - 2.0 mA
+     - 2.31 mA
+   * - 0
+     - 7.26 GHz
+     - 8.10 GHz
+     - 8.92 GHz
+   * - 16
+     - 2.16 GHz
+     - 2.51 GHz
+     - 2.89 GHz
+   * - 31
+     - 1.23 GHz
+     - 1.40 GHz
+     - 1.58 GHz
+
+The largest band step is 9.45% (band 7 to 8, block run at 2.0 mA). The tail sits
+at 0.34 to 0.37 V. At ss the top reaches 8.62 GHz and the bottom 1.06 GHz, at ff
+8.96 and 1.48 GHz (block runs). The ring starts from the common-mode latched
+state at tt, ss and ff (block run, band 31). The ring draws 2.0 mA (1.4 mW) at
+band 16.
+
+4.3 Blocks
+----------
+
+The table below gives the first-cut block figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Result
+     - Run
+   * - Bias sink current, tt / ss / ff
+     - 10.06 / 10.40 / 10.69 uA
+     - bias block run
+   * - vcm, tt / ss / ff
+     - 349.6 / 331.5 / 367.2 mV
+     - bias block run
+   * - vcm shift for +80 / -80 uA, ss
+     - +5.4 / -3.5 mV
+     - bias block run
+   * - PFD reset pulse, tt / ss / ff
+     - 33.1 / 44.2 / 25.5 ps
+     - PFD block run (3 fF loads)
+   * - Pump current at code 20, up / down at vcm
+     - 49.05 / 49.68 uA
+     - pump block run
+   * - Pump mismatch over vcm +- 100 mV
+     - at most 7.3% at tt, 13.7% at ss (out at 0.45 V)
+     - pump block run
+   * - Pump static offset, tt / ss / ff
+     - -3.5 / -4.3 / -1.3 ps
+     - pump block run with the PFD
+   * - Detector offset, tt / ss / ff
+     - 0.92 / 0.79 / 1.04 ps
+     - detector block run, bisection
+   * - Detector worst settle within 1 ps
+     - 77.7 ps tt, 123 ps ss with doubled wire load
+     - detector block run
+   * - DAC step 15 to 16 and 511 to 512
+     - 1.00 LSB at tt, ss and ff, tail 0.25 to 0.55 V
+     - DAC block run
+   * - DAC step 15 to 16 over 20 mismatch seeds
+     - -4.57 to +5.80 LSB (sigma 2.83 LSB)
+     - DAC block run, 10 mV sigma per device
+   * - fb duty, N = 10 to 20
+     - 49.6 to 54.2%
+     - divider block run, 5 GHz
+   * - Highest divider input, tt / ss / ff
+     - 13 / 10 / 19 GHz or more
+     - divider block run
+   * - Output duty at divide-by-1, tt / ss / ff
+     - 49.39 / 48.08 / 50.01%
+     - output block run, no mismatch
+   * - Output rise / fall into 20 fF
+     - 15.3 / 14.9 ps
+     - output block run
+
+4.4 Rows not yet met
+--------------------
+
+Every row that is not met or not yet built is listed in signoff/pending with its
+reason. The pump's up/down mismatch under 10 mV per device is about 18% (one
+sigma, from simulated sensitivities), and the DAC's 15 to 16 step reaches 5.8
+LSB over 20 seeds against the project's 4 LSB, so both blocks will need more
+devices or a different bias when the mismatch benches are built.

@@ -311,3 +311,11 @@ then put the bias, filter, PFD, pump and detector back as transistors, with
 the oscillator and dividers behavioural, and the transistor run puts back every
 block. Swapping one block at a time through full 80-cycle runs was not done,
 because of the simulation time of note 7.1.
+
+7.9 Tuning sweep too short for the ring's start-up at ss
+--------------------------------------------------------
+
+In the first sign-off run the ss sweep failed with two clk edges in its first
+window. At ss the ring's first period after the operating point is 403 ps, three
+times the settled 113 to 136 ps, and the first window started at time 0. The
+sweep now has a 1 ns lead-in before the first window.

@@ -25,7 +25,26 @@ loop. The design is pre-layout, on the kit's predictive models.
 
 ## Results
 
-RESULTS_TABLE
+The figures below are from the schematic (pre-layout transistor netlists with
+estimated wire loads) at tt unless a corner is named. Runs named "loop bench"
+are `make loop` (signoff sim of the loop bench at tt) and "block run" figures
+come from the first-cut block characterisation decks recorded in
+doc/datasheet.rst. Model figures do not exist yet, because the loop model is not
+built.
+
+| Quantity | Result | Limit | Source and run |
+|---|---|---|---|
+| Settling of 100 ps phase error, N = 20 | 99.6 ps, then about 17% less each reference cycle | lock error 25 ps | loop bench, settling run (behavioural oscillator and dividers, other blocks transistors) |
+| Whole transistor deck started in lock | 29.2 ps, then 23.1 ps; 20 ring cycles per fb period; pump and accumulator corrections of the right sign | count and sign | loop bench, transistor run (2-cycle design run) |
+| Lock code at 5 GHz, band 7 | 370.8 (open loop: 4.946 GHz at 337, 5.048 GHz at 401) | inside 0 to 1023 | loop bench, open-loop transistor runs |
+| Fine gain Kv_fine | 1.74 per volt of vprop | about 1.8 per volt | loop bench, ring fit |
+| Whole-deck supply current, open loop at 5 GHz | 3.4 mA (2.4 mW) | 20 mW | loop bench, open-loop transistor run |
+| Ring range at 2.0 mA tail current | 1.40 GHz (band 31) to 8.10 GHz (band 0) | 2.5 to 5.0 GHz covered | ring block run |
+| Largest band step | 9.45% | 10% | ring block run |
+| Integral path wired backwards (fb and fbb swapped at the detector) | 13 wrong-direction cycles, same phase sequence | integral_direction: none | loop bench settling run on a copy, 10 cycles |
+
+The sign-off run of CI gives the figures at tt, ss and ff; its table is left in
+build/signoff/clockgen/spec/table.md.
 
 Rows not yet met or not yet built are listed in [signoff/pending](signoff/pending),
 each with its reason. doc/datasheet.rst holds the full results and
