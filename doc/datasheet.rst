@@ -181,36 +181,50 @@ table below lists the loop figures at N = 20.
 4.2 Ring and tuning
 -------------------
 
-The ring's frequency follows its tail current, so the table below gives it at
-three tail currents. The tail current is 1.4 mA of base plus 0.6 uA per LSB
-plus the fine transconductor's 0.3 mA at vprop = vcm.
+The tuning bench steps every band through DAC code 0 and 1023 in one transient,
+with the ring driving the feedback divider. The table below gives its figures
+from the sign-off run on a clean clone. The ss point of that run failed on its
+first window, because the ring's start-up fell into it. The bench now starts
+with a 1 ns lead-in, and the ss figures are not yet measured.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 25 25
+   :widths: 34 22 22 22
 
-   * - Band
-     - 1.7 mA
-     - 2.0 mA
-     - 2.31 mA
-   * - 0
-     - 7.26 GHz
-     - 8.10 GHz
-     - 8.92 GHz
-   * - 16
-     - 2.16 GHz
-     - 2.51 GHz
-     - 2.89 GHz
-   * - 31
-     - 1.23 GHz
-     - 1.40 GHz
-     - 1.58 GHz
+   * - Quantity
+     - tt
+     - ff
+     - Limit
+   * - Lowest band at code 0
+     - 1.316 GHz
+     - 1.738 GHz
+     - at most 2.5 GHz
+   * - Highest band at code 1023
+     - 9.093 GHz
+     - 9.780 GHz
+     - at least 5.0 GHz
+   * - Least overlap of adjacent bands
+     - 14.3%
+     - 12.4%
+     - at least 5%
+   * - Highest band, every wire load doubled
+     - 8.945 GHz
+     - 9.627 GHz
+     - at least 5.0 GHz
+   * - Least overlap, every wire load doubled
+     - 14.9%
+     - 12.7%
+     - at least 5%
+   * - Start from the common-mode latched state, band 31
+     - oscillates
+     - oscillates
+     - oscillates
 
-The largest band step is 9.45% (band 7 to 8, block run at 2.0 mA). The tail sits
-at 0.34 to 0.37 V. At ss the top reaches 8.62 GHz and the bottom 1.06 GHz, at ff
-8.96 and 1.48 GHz (block runs). The ring starts from the common-mode latched
-state at tt, ss and ff (block run, band 31). The ring draws 2.0 mA (1.4 mW) at
-band 16.
+The largest band step is 9.07% at tt (band 7 to 8). The DAC span is 17.6% of
+the band centre at band 0 and 30% at band 8, so bands 0 and 1 fall short of
++-12% but lie above 7 GHz. doc/plots/tuning_tt.png shows the bands at tt. The
+ring draws 2.0 mA (1.4 mW) at band 16, and its tail sits at 0.34 to 0.37 V
+(ring block run).
 
 4.3 Blocks
 ----------

@@ -26,8 +26,10 @@ loop. The design is pre-layout, on the kit's predictive models.
 ## Results
 
 The figures below are from the schematic (pre-layout transistor netlists with
-estimated wire loads) at tt unless a corner is named. Runs named "loop bench"
-are `make loop` (signoff sim of the loop bench at tt) and "block run" figures
+estimated wire loads) at tt unless a corner is named. Runs named "sign-off
+run" are the benches inside `signoff run` on a clean clone (the ss tuning point
+of that run failed on its first window, since fixed and not yet rerun), "loop
+bench" runs are design runs of the loop bench at tt, and "block run" figures
 come from the first-cut block characterisation decks recorded in
 doc/datasheet.rst. Model figures do not exist yet, because the loop model is not
 built.
@@ -39,8 +41,11 @@ built.
 | Lock code at 5 GHz, band 7 | 370.8 (open loop: 4.946 GHz at 337, 5.048 GHz at 401) | inside 0 to 1023 | loop bench, open-loop transistor runs |
 | Fine gain Kv_fine | 1.74 per volt of vprop | about 1.8 per volt | loop bench, ring fit |
 | Whole-deck supply current, open loop at 5 GHz | 3.4 mA (2.4 mW) | 20 mW | loop bench, open-loop transistor run |
-| Ring range at 2.0 mA tail current | 1.40 GHz (band 31) to 8.10 GHz (band 0) | 2.5 to 5.0 GHz covered | ring block run |
-| Largest band step | 9.45% | 10% | ring block run |
+| Range, lowest band at code 0 to highest band at code 1023 | 1.316 to 9.093 GHz at tt, 1.738 to 9.780 GHz at ff | bottom at most 2.5, top at least 5.0 GHz | tuning bench, sign-off run |
+| Least band overlap | 14.3% at tt, 12.4% at ff | at least 5% | tuning bench, sign-off run |
+| With every wire load doubled | top 8.945 GHz at tt, 9.627 GHz at ff; overlap 14.9% and 12.7% | as above | tuning bench, sign-off run |
+| Largest band step | 9.07% | 10% | tuning bench, sign-off run, tt |
+| Start from the common-mode latched state, band 31 | oscillates at tt and ff | oscillates | tuning bench, sign-off run |
 | Integral path wired backwards (fb and fbb swapped at the detector) | 13 wrong-direction cycles, same phase sequence | integral_direction: none | loop bench settling run on a copy, 10 cycles |
 
 The sign-off run of CI gives the figures at tt, ss and ff; its table is left in
@@ -64,7 +69,12 @@ ngspice 45 (BSIM-CMG through OSDI), xschem, Icarus Verilog, Yosys and the ASAP7
 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed
 off. While rows stand in signoff/pending the run ends in `SIGNOFF OPEN`.
 
-CI_TIME
+CI time: on this machine's 8 cores the tuning bench took 35 minutes a corner
+point and the loop bench runs for about an hour a corner, one core each.
+signoff runs eight of the nine bench points at once, so the ninth (the loop at
+ff) starts when the first tuning point ends, and `.ci/run` is estimated at 100
+to 110 minutes. The whole wall time of a clean run has not been recorded yet,
+because the last clean run was still going when this was written.
 
 ## Layout
 
