@@ -166,11 +166,14 @@ table below lists the loop figures at N = 20.
      - 36.6 ps
      - loop bench, open-loop transistor runs
    * - Phase error after closing with 100 ps
-     - 99.6, 83.5, 69.7, 58.0 ps ..., about 17% less each cycle
-     - loop bench, settling run (10-cycle design run)
+     - 99.9, 84.3, 71.2, 59.9 ps ..., about 15% less each cycle
+     - loop bench settling run, sign-off run at tt
+   * - Largest phase error over the last 10 cycles before the step
+     - 5.2 ps (limit 25 ps)
+     - loop bench settling run, sign-off run at tt
    * - Phase error after a 40 ps reference step
-     - -24.3 ps, falling to -3.6 ps in 10 cycles
-     - loop bench, settling run (10-cycle design run)
+     - -36.5 ps, back to 4.3 ps after 40 cycles
+     - loop bench settling run, sign-off run at tt
    * - Whole transistor deck started 30 ps from lock
      - 29.2 ps, then 23.1 ps; 20 ring cycles per fb period
      - loop bench, transistor run (2-cycle design run)
