@@ -36,7 +36,7 @@ built.
 
 | Quantity | Result | Limit | Source and run |
 |---|---|---|---|
-| Phase error after closing with 100 ps, N = 20 | 99.9 ps, then about 15% less each reference cycle; at most 5.2 ps over the last 10 cycles before the step | lock error at most 25 ps | loop bench settling run in the sign-off run at tt (behavioural oscillator and dividers, other blocks transistors) |
+| Phase error after closing with 100 ps, N = 20 | 99.9 ps, then about 15% less each reference cycle; at most 5.2 ps at tt and 7.6 ps at ss over the last 10 cycles before the step | lock error at most 25 ps | loop bench settling runs in the sign-off run (behavioural oscillator and dividers, other blocks transistors) |
 | After a 40 ps reference step | -36.5 ps, back to 4.3 ps in 40 cycles | | same run |
 | Whole transistor deck started in lock | 29.2 ps, then 23.1 ps; 20 ring cycles per fb period; pump and accumulator corrections of the right sign | count and sign | loop bench, transistor run (2-cycle design run) |
 | Lock code at 5 GHz, band 7 | 370.8 (open loop: 4.946 GHz at 337, 5.048 GHz at 401) | inside 0 to 1023 | loop bench, open-loop transistor runs |
