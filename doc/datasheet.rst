@@ -174,9 +174,15 @@ table below lists the loop figures at N = 20.
    * - Phase error after a 40 ps reference step
      - -36.5 ps, back to 4.3 ps after 40 cycles
      - loop bench settling run, sign-off run at tt
-   * - Whole transistor deck started 30 ps from lock
-     - 29.2 ps, then 23.1 ps; 20 ring cycles per fb period
-     - loop bench, transistor run (2-cycle design run)
+   * - Whole transistor deck started 10 ps from lock
+     - 9.4, 6.6, 4.6, 3.2 ps ... 1.6 ps; 0 miscounted fb periods; 0 wrong-sign corrections
+     - loop bench transistor run, sign-off run at tt
+   * - Reference spur at 5 GHz, last five cycles
+     - -53.0 dBc (limit -35 dBc)
+     - loop bench transistor run, sign-off run at tt
+   * - Power at 5 GHz, every analog block and the 20 fF load
+     - 2.51 mW (limit 20 mW)
+     - loop bench transistor run, sign-off run at tt
    * - Supply current of the whole deck, open loop
      - 3.4 mA (2.4 mW)
      - loop bench, open-loop transistor run
@@ -225,7 +231,7 @@ with a 1 ns lead-in, and the ss figures are not yet measured.
 
 The largest band step is 9.07% at tt (band 7 to 8). The DAC span is 17.6% of
 the band centre at band 0 and 30% at band 8, so bands 0 and 1 fall short of
-+-12% but lie above 7 GHz. doc/plots/tuning_tt.png shows the bands at tt. The
++-12% but lie above 7 GHz. doc/plots/tuning_tt.png shows the bands at tt and doc/plots/lock_transient_tt.png the settling run at tt, both from the sign-off run by doc/plots/make_plots.py. The
 ring draws 2.0 mA (1.4 mW) at band 16, and its tail sits at 0.34 to 0.37 V
 (ring block run).
 

@@ -38,7 +38,9 @@ built.
 |---|---|---|---|
 | Phase error after closing with 100 ps, N = 20 | 99.9 ps, then about 15% less each reference cycle; at most 5.2 ps at tt and 7.6 ps at ss over the last 10 cycles before the step | lock error at most 25 ps | loop bench settling runs in the sign-off run (behavioural oscillator and dividers, other blocks transistors) |
 | After a 40 ps reference step | -36.5 ps, back to 4.3 ps in 40 cycles | | same run |
-| Whole transistor deck started in lock | 29.2 ps, then 23.1 ps; 20 ring cycles per fb period; pump and accumulator corrections of the right sign | count and sign | loop bench, transistor run (2-cycle design run) |
+| Whole transistor deck started 10 ps from lock, 10 cycles | 9.4, 6.6, 4.6, 3.2 ps ... 1.6 ps; 0 fb periods without 20 ring cycles; 0 corrections of the wrong sign | none | loop bench transistor run, sign-off run at tt |
+| Reference spur at 5 GHz | -53.0 dBc | at most -35 dBc | loop bench transistor run, sign-off run at tt, last five cycles |
+| Power at 5 GHz (every analog block, 20 fF output load) | 2.51 mW | at most 20 mW | loop bench transistor run, sign-off run at tt |
 | Lock code at 5 GHz, band 7 | 370.8 (open loop: 4.946 GHz at 337, 5.048 GHz at 401) | inside 0 to 1023 | loop bench, open-loop transistor runs |
 | Fine gain Kv_fine | 1.74 per volt of vprop | about 1.8 per volt | loop bench, ring fit |
 | Whole-deck supply current, open loop at 5 GHz | 3.4 mA (2.4 mW) | 20 mW | loop bench, open-loop transistor run |
