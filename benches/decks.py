@@ -13,8 +13,10 @@ BAND = [f"band{index}" for index in range(5)]
 LEVELS = ["ring_oscillator", "feedback_divider", "integral_dac", "clock_generator"]
 
 # The TSPC divider's dynamic nodes have no DC path, and the operating point
-# fails on them at ss and ff. A 100 MOhm shunt on every node (7 nA at 0.7 V,
-# under 0.1% of any bias current) gives one.
+# fails on them at ss and ff. A 100 MOhm shunt on every node gives one. A 10 MOhm
+# shunt raised the whole deck's supply current by 3.4% at ss, so 100 MOhm costs
+# about 0.3% by scaling (not simulated on its own).
+# Where the operating point still fails, ngspice.run seeds it (see there).
 OPTIONS = ".options method=trap rshunt=1e8"
 
 
@@ -56,3 +58,15 @@ def static_drivers(nets, values, supply="vdd_logic"):
         lines.append(f"vset_{net} set_{net} 0 {level}")
         lines.append(f"xdrive_{net} 0 {supply} set_{net} {net} {KIT_INVERTER}")
     return "\n".join(lines)
+
+
+def transient(stop, waves, file_name, tmax="1p", extra=()):
+    """Options, the transient and the control block that writes the waves and marks the end.
+
+    tmax None leaves ngspice its own largest step. ngspice.run needs BENCH_DONE
+    in the log, so a run that aborts is never read as finished.
+    """
+    lines = [OPTIONS, f".tran 1p {stop:.6e}" + ("" if tmax is None else f" 0 {tmax}"), ".control",
+             "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {file_name} {waves}", *extra,
+             "echo BENCH_DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"

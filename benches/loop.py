@@ -52,6 +52,8 @@ SIGN_THRESHOLD = 5e-12
 # reference edge leave the PFD one fb edge ahead, and a reference edge half a
 # period early, with no fb edge before the next one, brings it back.
 CLOSE_EDGE = 2
+# Bands that the band search surveys first, four apart, around those that hold 5 GHz.
+SURVEY = (2, 6, 10, 14)
 EARLIEST_FB = 6.3e-9
 OPEN_LOOP_STOP = 10.6e-9
 
@@ -71,21 +73,28 @@ def dac_drivers(codes, windows):
     return "\n".join(lines)
 
 
-def ring_fit(corner, netlist, band, codes, pump_up, name, settle=1.0e-9):
-    """Ring bench at one band, one window per code; pump_up[i] holds the pump's up switch on in window i.
+def ring_fit(corner, netlist, settings, name, settle=0.0, cycles=6):
+    """Ring bench with one window per (band, code, pump_up) setting; pump_up holds the pump's up switch on.
 
-    settle covers vprop, which follows a forced pump through 2 kOhm and 250 fF.
+    Each window measures the last `cycles` periods at 5 GHz, after SETTLE and
+    settle (which covers vprop, following a forced pump through 2 kOhm and
+    250 fF). The first window starts after a lead-in for the ring's start-up.
+    Band, code and pump inputs step between windows through kit inverters.
     """
-    windows, time = [], 0.0
-    for code in codes:
-        length = tuning.SETTLE + settle + 6 / TARGET
+    windows, time = [], tuning.LEAD
+    for band, code, _ in settings:
+        length = tuning.SETTLE + settle + cycles / TARGET
         windows.append((band, code, time, time + length))
         time += length
+    windows[0] = (windows[0][0], windows[0][1], 0.0, windows[0][3])
     stop = float(f"{time:.6e}")
-    up = [bool(flag) for flag in pump_up]
+    up = [bool(flag) for _, _, flag in settings]
+    bands = "\n".join(
+        f"vband_set{bit} band_set{bit} 0 {tuning.pwl([not (band >> bit) & 1 for band, _, _ in settings], windows)}\n"
+        f"xband_drive{bit} 0 vdd_logic band_set{bit} band{bit} {decks.KIT_INVERTER}" for bit in range(5))
     deck = f"""loop bench ring fit, {name}
 {tuning.ring_bench(corner, netlist, decks.THERMOMETER + decks.BINARY)}
-{decks.static_drivers(decks.BAND, decks.band_bits(band))}
+{bands}
 {decks.static_drivers(["dn"], [0])}
 {decks.static_drivers(["dnb"], [1])}
 vset_up set_up 0 {tuning.pwl([not flag for flag in up], windows)}
@@ -94,20 +103,10 @@ vset_upb set_upb 0 {tuning.pwl(up, windows)}
 xdrive_upb 0 vdd_logic set_upb upb {decks.KIT_INVERTER}
 vset_enable set_enable 0 {tuning.pwl([not flag for flag in up], windows)}
 xdrive_enable 0 vdd_logic set_enable pump_enable {decks.KIT_INVERTER}
-{dac_drivers(codes, windows)}
+{dac_drivers([code for _, code, _ in settings], windows)}
 
 {tuning.ring_start("xring")}
-{decks.OPTIONS}
-.tran 1p {stop:.6e} 0 1p
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata ring.txt v(clk) v(vprop) v(vcm)
-echo BENCH_DONE
-.endc
-.end
-"""
+{decks.transient(stop, "v(clk) v(vprop) v(vcm)", "ring.txt")}"""
     folder = corner.folder / "loop" / name
     run(deck, folder, "ring")
     data = measure.read_wrdata(folder / "ring.txt", ["v(clk)", "v(vprop)", "v(vcm)"])
@@ -115,22 +114,82 @@ echo BENCH_DONE
     edges = measure.edge_times(data["time"], data["v(clk)"], corner.vdd / 2)
     frequencies, offsets = [], []
     for _, _, start, end in windows:
-        frequencies.append(measure.frequency(edges, first=end - 6 / TARGET, last=end))
+        frequencies.append(measure.frequency(edges, first=end - cycles / TARGET, last=end))
         inside = (data["time"] > end - 0.5e-9) & (data["time"] <= end)
         offsets.append(float(np.mean(data["v(vprop)"][inside] - data["v(vcm)"][inside])))
     return frequencies, offsets
 
 
+def next_band(measured):
+    """Band to try next, from the mid-code frequency of every band measured so far.
+
+    1/f is interpolated between the fastest measured band under the target and
+    the slowest one at or above it. 1/f bends upward with the band code, so a
+    straight line through two bands four apart lands within one band of the
+    answer, where the slope of two neighbours had overshot by one at ss.
+    Without a bracket the two measured bands nearest the target extrapolate.
+    """
+    fast = [band for band, frequency in measured.items() if frequency >= TARGET]
+    slow = [band for band, frequency in measured.items() if frequency < TARGET]
+    if 0 in slow:
+        raise BenchError(f"band 0 runs at {measured[0] / 1e9:.4f} GHz at code 512, under the target")
+    if fast and slow:
+        low, high = max(fast), min(slow)
+    elif fast:
+        low, high = sorted(fast)[-2:] if len(fast) > 1 else (fast[0], fast[0])
+    else:
+        low, high = sorted(slow)[:2] if len(slow) > 1 else (slow[0], slow[0])
+    if low == high:
+        raise BenchError(f"one band measured ({low}); the band search needs two")
+    slope = (1 / measured[high] - 1 / measured[low]) / (high - low)
+    if slope <= 0:
+        raise BenchError(f"band {high} is not slower than band {low}")
+    guess = int(np.floor(low + (1 / TARGET - 1 / measured[low]) / slope))
+    if fast and slow:
+        guess = min(max(guess, low), high - 1)
+    return min(31, max(0, guess))
+
+
 def band_search(corner, netlist):
-    """Highest band code (lowest frequency) whose mid-code frequency is still at or above 5 GHz."""
-    band = 0
-    for bit in reversed(range(5)):
-        trial = band | (1 << bit)
-        (frequency,), _ = ring_fit(corner, netlist, trial, [512], [0], f"band{trial:02d}", settle=0.0)
-        print(f"* band {trial:2d} at code 512: {frequency / 1e9:.4f} GHz")
-        if frequency >= TARGET:
-            band = trial
-    return band
+    """Highest band code (lowest frequency) whose mid-code frequency is still at or above 5 GHz.
+
+    A survey run measures four bands four apart at code 512 in short windows,
+    and a confirming run measures the chosen band at codes 512, 256 and 768 and
+    its slower neighbour at 512, which both decides the band and fits the code.
+    A confirming run that finds the band wrong moves to the band that all
+    measured bands predict. Each window costs about 35 s of CPU a nanosecond at
+    ss, so this takes 8 windows where a binary search and a separate fit took 8
+    windows in 6 runs, and fewer operating points.
+    """
+    survey, _ = ring_fit(corner, netlist, [(band, 512, 0) for band in SURVEY], "band_survey", cycles=4)
+    measured = dict(zip(SURVEY, survey))
+    print("* band survey at code 512: " + ", ".join(f"band {band} {frequency / 1e9:.4f} GHz"
+                                                    for band, frequency in measured.items()))
+    tried = set()
+    band = next_band(measured)
+    while band not in tried:
+        tried.add(band)
+        neighbour = min(band + 1, 31)
+        settings = [(band, 512, 0), (neighbour, 512, 0), (band, 256, 0), (band, 768, 0)]
+        (middle, slower, low, high), _ = ring_fit(corner, netlist, settings, f"band{band:02d}")
+        print(f"* band {band:2d}: {low / 1e9:.4f} GHz at 256, {middle / 1e9:.4f} GHz at 512, "
+              f"{high / 1e9:.4f} GHz at 768; band {neighbour:2d} at 512: {slower / 1e9:.4f} GHz")
+        measured[band] = middle
+        if band < 31:
+            measured[neighbour] = slower
+        if middle >= TARGET and (band == 31 or slower < TARGET):
+            return band, low, high, middle
+        band = next_band(measured)
+    raise BenchError(f"the band search came back to band {band} without a decision")
+
+
+def fine_gain_fit(corner, netlist, band):
+    """Ring frequency at code 512 with vprop at vcm, then with the pump's up switch held on."""
+    (still, raised), (_, offset) = ring_fit(corner, netlist, [(band, 512, 0), (band, 512, 1)], "fine_gain",
+                                            settle=1.0e-9)
+    print(f"* ring bench at band {band}: {still / 1e9:.4f} GHz at 512, {raised / 1e9:.4f} GHz "
+          f"with vprop {offset * 1e3:+.1f} mV")
+    return (raised - still) / offset / still
 
 
 # ---------------------------------------------------------------- decks
@@ -190,6 +249,8 @@ def loop_deck(corner, netlist_text, stand_ins, band, code, edges, stop, close_ed
     ratio = [(RATIO >> bit) & 1 for bit in range(5)]
     behavioural = "ring_oscillator" in stand_ins
     waves = "v(ref) v(xcg.fb) v(xcg.vprop) v(xcg.vcm) i(vsupply)" + ("" if behavioural else " v(xcg.clk)")
+    vcd = (["eprvcd xcg.clk > clk.vcd"] if behavioural else []) + [
+        f"eprvcd {' '.join(f'accumulator{bit}' for bit in reversed(range(20)))} > accumulator.vcd"]
     return f"""clock generator loop, {name}
 {decks.includes(corner, netlist_text, stand_ins)}
 {parameters}
@@ -215,19 +276,7 @@ cload clk_out 0 20f
 {logic(code, close_edge)}
 
 {"" if behavioural else tuning.ring_start("xcg.xring")}
-{decks.OPTIONS}
-.tran 1p {stop:.6e} 0 {"20p" if behavioural else "1p"}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata waves.txt {waves}
-{"eprvcd xcg.clk > clk.vcd" if behavioural else ""}
-eprvcd {' '.join(f"accumulator{bit}" for bit in reversed(range(20)))} > accumulator.vcd
-echo BENCH_DONE
-.endc
-.end
-"""
+{decks.transient(stop, waves, "waves.txt", tmax="20p" if behavioural else "1p", extra=vcd)}"""
 
 
 # ---------------------------------------------------------------- runs
@@ -338,27 +387,24 @@ def main():
     print(f"* loop bench at {corner.describe()}")
 
     # preset from the ring bench
-    band = band_search(corner, netlist)
-    (low, high, raised), (_, _, offset) = ring_fit(corner, netlist, band, [256, 768, 512], [0, 0, 1], "fit")
+    band, low, high, _ = band_search(corner, netlist)
     model_code = 256 + 512 * (TARGET - low) / (high - low)
-    middle = (low + high) / 2
-    fine_gain = (raised - middle) / offset / middle
-    print(f"* ring bench at band {band}: {low / 1e9:.4f} GHz at 256, {high / 1e9:.4f} GHz at 768, "
-          f"{raised / 1e9:.4f} GHz at 512 with vprop {offset * 1e3:+.1f} mV")
     print(f"preset_band = {band}")
     print(f"model_code = {model_code:.1f}")
-    print(f"fine_gain_per_volt = {fine_gain:.3f}")
     if not OPEN_LOOP_SPAN <= model_code <= 1023 - OPEN_LOOP_SPAN:
         raise BenchError(f"model code {model_code:.1f} lies outside the DAC range in band {band}")
 
-    # deck's own lock code from two open-loop transistor runs
+    # deck's own lock code from two open-loop transistor runs, beside the fit of the fine gain
     model = int(round(model_code))
     low_code, high_code = model - OPEN_LOOP_SPAN, model + OPEN_LOOP_SPAN
-    # The two open-loop runs, and later the settling and transistor runs, are
-    # independent, so each pair runs side by side to shorten the bench.
-    with ThreadPoolExecutor(2) as pool:
+    # The fit and the two open-loop runs, and later the settling and transistor
+    # runs, are independent, so each group runs side by side to shorten the bench.
+    with ThreadPoolExecutor(3) as pool:
+        gain = pool.submit(fine_gain_fit, corner, netlist, band)
         low = pool.submit(open_loop, corner, netlist, (), band, low_code, "open_low")
         high = pool.submit(open_loop, corner, netlist, (), band, high_code, "open_high")
+    fine_gain = gain.result()
+    print(f"fine_gain_per_volt = {fine_gain:.3f}")
     (low_frequency, low_fb, low_delay), (high_frequency, high_fb, high_delay) = low.result(), high.result()
     slope = (high_frequency - low_frequency) / (high_code - low_code)
     if slope <= 0:

@@ -6,6 +6,7 @@
 import os
 import re
 import subprocess
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -64,25 +65,68 @@ def leaf_netlist(corner, replaced=()):
     return text
 
 
-# The operating point of the whole deck can fail with one node shunt and pass
-# with another, so a failed operating point is tried again with the next.
-SHUNTS = ("1e8", "1e9", "1e10", "1e7")
+# The operating point of the whole deck fails at ss with the 100 MOhm node
+# shunt of decks.OPTIONS, and converges with 10 MOhm. A 10 MOhm shunt left in
+# the transient moved the ring 5% (235 MHz) at ss, so it only seeds the real
+# run: an operating point found with it, under the deck's own .ic, gives a
+# .nodeset for every node, from which the 100 MOhm operating point converges.
+# A deck name that needed the seed once goes straight to it afterwards.
+SHUNT = "rshunt=1e8"
+SEED_SHUNT = "rshunt=1e7"
 OPERATING_POINT_FAILED = re.compile(r"(?i)operating point could not be simulated|transient op failed")
+_seeded = set()
+_seeded_lock = threading.Lock()
 
 
 def run(deck_text, folder, name):
     """Write and run one deck. Returns the log, or raises on any sign of a failed run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shunts = SHUNTS if "rshunt=1e8" in deck_text else (None,)
-    for attempt, shunt in enumerate(shunts):
-        text = deck_text if shunt is None else deck_text.replace("rshunt=1e8", f"rshunt={shunt}")
-        log_text = _run_once(text, folder, name)
-        if not OPERATING_POINT_FAILED.search(log_text) or attempt == len(shunts) - 1:
-            break
-        (folder / f"{name}.log").rename(folder / f"{name}_shunt{shunt}.log")
-        print(f"* {name}: operating point failed with rshunt={shunt}, trying the next shunt")
+    with _seeded_lock:
+        seed_first = name in _seeded
+    if SHUNT in deck_text and seed_first:
+        log_text = _run_once(seeded(deck_text, folder, name), folder, name)
+    else:
+        log_text = _run_once(deck_text, folder, name)
+        if SHUNT in deck_text and OPERATING_POINT_FAILED.search(log_text):
+            (folder / f"{name}.log").rename(folder / f"{name}_unseeded.log")
+            print(f"* {name}: operating point failed, seeding it from a {SEED_SHUNT.split('=')[1]} Ohm shunt run")
+            with _seeded_lock:
+                _seeded.add(name)
+            log_text = _run_once(seeded(deck_text, folder, name), folder, name)
     return _check(log_text, folder / f"{name}.sp", folder / f"{name}.log")
+
+
+def seeded(deck_text, folder, name):
+    """The deck with a .nodeset for every node, from its operating point under the seed shunt."""
+    seed = re.sub(r"(?m)^\.tran .*$", ".tran 1p 1p 0 1p", deck_text.replace(SHUNT, SEED_SHUNT))
+    control = re.search(r"(?ms)^\.control\n.*?^\.endc\n", seed)
+    if control is None or seed == deck_text.replace(SHUNT, SEED_SHUNT):
+        raise BenchError(f"deck {name} has no .tran line or control block to seed")
+    seed = (seed[:control.start()] + ".control\nset filetype=ascii\nrun\nwrite seed.raw\necho BENCH_DONE\n.endc\n"
+            + seed[control.end():])
+    seed_log = _run_once(seed, folder, f"{name}_seed")
+    if OPERATING_POINT_FAILED.search(seed_log):
+        raise BenchError(f"the operating point failed with {SEED_SHUNT} too; see {folder / (name + '_seed.log')}")
+    _check(seed_log, folder / f"{name}_seed.sp", folder / f"{name}_seed.log")
+    values = [f"{vector}={value:.6g}" for vector, value in first_point(folder / "seed.raw").items()
+              if vector.startswith("v(") and "#" not in vector]
+    nodeset = "\n".join(".nodeset " + " ".join(values[index:index + 8]) for index in range(0, len(values), 8))
+    return re.sub(r"(?m)^\.tran ", lambda _: nodeset + "\n.tran ", deck_text, count=1)
+
+
+def first_point(path):
+    """Every vector's value at the first point of an ngspice ASCII raw file."""
+    try:
+        lines = Path(path).read_text().split("\n")
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = next(index for index, line in enumerate(lines) if line.startswith("Variables:")) + 1
+        names = [lines[start + offset].split("\t")[2] for offset in range(count)]
+        first = next(index for index, line in enumerate(lines) if line.startswith("Values:")) + 1
+        values = [float(lines[first].split()[1])] + [float(lines[first + offset]) for offset in range(1, count)]
+    except (OSError, StopIteration, IndexError, ValueError) as error:
+        raise BenchError(f"{path}: no readable first point ({error.__class__.__name__})") from error
+    return dict(zip(names, values))
 
 
 def _run_once(deck_text, folder, name):

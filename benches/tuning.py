@@ -122,17 +122,7 @@ def sweep_deck(corner, netlist, windows, stand_ins=()):
 {code}
 
 {"" if "ring_oscillator" in stand_ins else ring_start("xring")}
-{decks.OPTIONS}
-.tran 1p {stop:.6e}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata clk.txt v(clk)
-echo BENCH_DONE
-.endc
-.end
-"""
+{decks.transient(stop, "v(clk)", "clk.txt", tmax=None)}"""
 
 
 def ring_start(ring):
@@ -158,17 +148,7 @@ def common_mode_deck(corner, netlist, band, code, stop):
 {code_drivers("code_set", "{vdd}" if code else "0")}
 
 {common_mode_start("xring")}
-{decks.OPTIONS}
-.tran 1p {stop:.6e} 0 1p
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata clk.txt v(clk)
-echo BENCH_DONE
-.endc
-.end
-"""
+{decks.transient(stop, "v(clk)", "clk.txt")}"""
 
 
 def window_frequencies(time, clk, windows, half):

@@ -319,3 +319,31 @@ In the first sign-off run the ss sweep failed with two clk edges in its first
 window. At ss the ring's first period after the operating point is 403 ps, three
 times the settled 113 to 136 ps, and the first window started at time 0. The
 sweep now has a 1 ns lead-in before the first window.
+
+7.10 Operating point held by a shunt that moved the ring
+--------------------------------------------------------
+
+In the first complete CI run the whole deck's operating point failed at ss with
+the 100 MOhm, 1 GOhm and 10 GOhm node shunts and passed with 10 MOhm, which the
+bench then kept for the whole transient. With 10 MOhm on every node the ring
+bench at ss ran 5% faster (4.911 against 4.676 GHz at code 256, band 10) and drew
+3.4% more supply current, so the deck's lock code came out 116 LSB below the
+ring bench's model code (308 against 424). The fb timing, extrapolated that far
+from the two open-loop runs, started the transistor run 22 ps from lock instead
+of 10 ps. Three failed operating points also cost about 4 minutes a run. The
+10 MOhm shunt now only seeds the operating point: a one-point run with it,
+under the deck's own .ic, gives a .nodeset for every node, and the deck with
+100 MOhm converges from there in 18 s. Seeded from a plain operating point
+without the .ic of the ring's start, it failed again.
+
+7.11 CI close to its time limit
+-------------------------------
+
+The first complete CI run took 6,764 s of the 7,200 s allowed. With eight bench
+points running at once each tuning point took about 35 minutes, and the ninth
+point, a loop, started only when the first tuning point ended. Apart from the
+failed operating points of note 7.10, the loop's band search cost five runs and
+its code fit a sixth, and each ring-bench window costs about 35 s of CPU per
+nanosecond at ss. The band search now surveys four bands four apart in short
+windows, then confirms one band and fits its code in a single run, and the fit
+of the fine gain runs beside the two open-loop runs.

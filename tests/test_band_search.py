@@ -1,0 +1,97 @@
+# ----------------------------------------------------------------------------
+# test_band_search.py  Known-answer tests of the loop bench's band search
+# ----------------------------------------------------------------------------
+"""The band search with a ring model in place of the ring bench.
+
+The model ring's 1/f at code 512 rises with the band code, straight or bending
+upward as the ring's own does (at ss, 1/f rose 0.0111 ns a band from band 8 to
+10 and 0.0268 ns a band from 12 to 16), and the ring is 10% faster at code 768
+than at 256 around its mid-code value.
+"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import loop  # noqa: E402
+from ngspice import BenchError  # noqa: E402
+
+
+def model(top, spread=0.15, bend=0.0):
+    def frequency(band, code):
+        return top / (1 + spread * band + bend * band ** 2) * (1 + 0.1 * (code - 512) / 512)
+    return frequency
+
+
+def search(frequency, monkeypatch):
+    runs = []
+
+    def ring_fit(corner, netlist, settings, name, settle=0.0, cycles=6):
+        runs.append([band for band, _, _ in settings])
+        return [frequency(band, code) for band, code, _ in settings], [0.0] * len(settings)
+
+    monkeypatch.setattr(loop, "ring_fit", ring_fit)
+    return loop.band_search(None, None), runs
+
+
+def answer(frequency):
+    return max(band for band in range(32) if frequency(band, 512) >= loop.TARGET)
+
+
+@pytest.mark.parametrize("top", [5.2e9, 6.0e9, 9.0e9, 12.0e9, 20.0e9, 30.0e9])
+@pytest.mark.parametrize("bend", [0.0, 0.004, 0.01])
+def test_band_is_the_slowest_at_or_above_target(top, bend, monkeypatch):
+    frequency = model(top, bend=bend)
+    (band, low, high, middle), runs = search(frequency, monkeypatch)
+    assert band == answer(frequency)
+    assert middle == frequency(band, 512) and low < middle < high
+    # the survey, then a confirming run, and at most two more
+    assert len(runs) <= 4
+
+
+def test_ring_like_the_ss_corner_takes_two_runs(monkeypatch):
+    # 1/f at code 512 of the ss ring bench, bands 8, 10, 11, 12 and 16, joined by straight pieces
+    points = {8: 1 / 5.8695e9, 10: 1 / 5.1937e9, 11: 1 / 4.8367e9, 12: 1 / 4.4512e9, 16: 1 / 3.0123e9}
+
+    def frequency(band, code):
+        bands = sorted(points)
+        low = max([b for b in bands if b <= band], default=bands[0])
+        high = min([b for b in bands if b > low], default=bands[-1])
+        period = points[low] + (points[high] - points[low]) * (band - low) / (high - low)
+        return 1 / period * (1 + 0.1 * (code - 512) / 512)
+
+    (band, _, _, _), runs = search(frequency, monkeypatch)
+    assert band == 10
+    assert runs == [list(loop.SURVEY), [10, 11, 10, 10]]
+
+
+def test_slowest_band_when_even_it_is_fast(monkeypatch):
+    frequency = model(40.0e9, spread=0.05)
+    (band, _, _, _), _ = search(frequency, monkeypatch)
+    assert band == 31
+
+
+def test_no_band_fast_enough_fails(monkeypatch):
+    with pytest.raises(BenchError):
+        search(model(4.0e9), monkeypatch)
+
+
+def test_band_that_does_not_slow_down_fails(monkeypatch):
+    with pytest.raises(BenchError):
+        search(lambda band, code: 4.0e9 + 1e6 * band, monkeypatch)
+
+
+def test_next_band_between_a_bracket():
+    # 1/f straight in the band: 5 GHz falls at band 7.5
+    measured = {band: 1 / (0.1e-9 + band * 0.0133333e-9) for band in (6, 10)}
+    assert loop.next_band(measured) == 7
+    # in either order of measurement
+    assert loop.next_band(dict(reversed(list(measured.items())))) == 7
+
+
+def test_next_band_extrapolates_both_ways():
+    period = {band: 0.1e-9 + band * 0.0133333e-9 for band in range(32)}
+    assert loop.next_band({2: 1 / period[2], 6: 1 / period[6]}) == 7
+    assert loop.next_band({10: 1 / period[10], 14: 1 / period[14]}) == 7
