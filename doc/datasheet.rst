@@ -136,9 +136,12 @@ the noise budget is not built.
 4.1 Loop
 --------
 
-The loop bench finds the band and a model code on the ring bench, then the
-deck's own lock code from two open-loop runs of the whole transistor deck. The
-table below lists the loop figures at N = 20.
+The loop bench finds the band and a model code on the ring bench (a survey of
+bands 2, 6, 10 and 14 at code 512, then one run that confirms the band and
+measures it at codes 256, 512 and 768), then the deck's own lock code from two
+open-loop runs of the whole transistor deck 32 LSB either side of the model
+code, beside a ring-bench fit of the fine gain. The table below lists the loop
+figures at N = 20.
 
 .. list-table::
    :header-rows: 1
