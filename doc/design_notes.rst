@@ -334,7 +334,13 @@ of 10 ps. Three failed operating points also cost about 4 minutes a run. The
 10 MOhm shunt now only seeds the operating point: a one-point run with it,
 under the deck's own .ic, gives a .nodeset for every node, and the deck with
 100 MOhm converges from there in 18 s. Seeded from a plain operating point
-without the .ic of the ring's start, it failed again.
+without the .ic of the ring's start, it failed again. In the loop bench at ss
+after the change (signoff sim, ss) the model code and the lock code agree
+(420.0 and 423.5), the transistor run starts 9.2 ps from lock, and the six
+wrong-sign corrections that the first CI run counted at ss are gone. In the
+shunted deck the pump's charge balanced at 6.2 ps of phase error, so vprop
+moved against errors of 6.2 to 7.5 ps in six cycles; in the deck with 100 MOhm
+it moved with every error of 6.6 to 9.7 ps.
 
 7.11 CI close to its time limit
 -------------------------------

@@ -27,7 +27,7 @@ echo BENCH_DONE
 
 
 def test_first_point_reads_the_first_values_only():
-    values = ngspice.first_point(CASES / "seed.raw")
+    values = ngspice.first_point(CASES / "seed_raw.txt")
     assert values["v(xcg.xring.node1p)"] == pytest.approx(0.331)
     assert values["i(vsupply)"] == pytest.approx(-3.4e-3)
     assert values["time"] == 0.0
@@ -35,7 +35,7 @@ def test_first_point_reads_the_first_values_only():
 
 @pytest.mark.parametrize("cut", ["No. Variables", "v(xcg.xring.node1p)", "Values:", "3.310000"])
 def test_first_point_refuses_a_cut_file(cut, tmp_path):
-    text = (CASES / "seed.raw").read_text()
+    text = (CASES / "seed_raw.txt").read_text()
     garbled = tmp_path / "seed.raw"
     garbled.write_text(text[:text.index(cut) + 4])
     with pytest.raises(ngspice.BenchError):
@@ -44,7 +44,7 @@ def test_first_point_refuses_a_cut_file(cut, tmp_path):
 
 def test_first_point_refuses_a_garbled_value(tmp_path):
     garbled = tmp_path / "seed.raw"
-    garbled.write_text((CASES / "seed.raw").read_text().replace("3.310000000000000e-01", "3.31O0e-01", 1))
+    garbled.write_text((CASES / "seed_raw.txt").read_text().replace("3.310000000000000e-01", "3.31O0e-01", 1))
     with pytest.raises(ngspice.BenchError):
         ngspice.first_point(garbled)
 
@@ -60,7 +60,7 @@ def fake_runs(monkeypatch, seed_log="BENCH_DONE\n"):
     def run_once(text, folder, name):
         decks[name] = text
         if name.endswith("_seed"):
-            shutil.copy(CASES / "seed.raw", Path(folder) / "seed.raw")
+            shutil.copy(CASES / "seed_raw.txt", Path(folder) / "seed.raw")
             return seed_log
         return "BENCH_DONE\n"
 
@@ -103,7 +103,7 @@ def test_failed_operating_point_runs_again_seeded_and_is_remembered(monkeypatch,
     def run_once(text, folder, name):
         calls.append((name, ".nodeset" in text))
         if name.endswith("_seed"):
-            shutil.copy(CASES / "seed.raw", Path(folder) / "seed.raw")
+            shutil.copy(CASES / "seed_raw.txt", Path(folder) / "seed.raw")
             return "BENCH_DONE\n"
         failing = name == "loop" and ".nodeset" not in text
         log = "Error: The operating point could not be simulated\n" if failing else "BENCH_DONE\n"
