@@ -54,6 +54,10 @@ SIGN_THRESHOLD = 5e-12
 CLOSE_EDGE = 2
 # Bands that the band search surveys first, four apart, around those that hold 5 GHz.
 SURVEY = (2, 6, 10, 14)
+# Band of the sign-off run of commit 8cfaa64 at each process, where the search
+# starts without a survey. A wrong start costs runs, never the answer: the
+# confirming run decides, and the bands it measures predict the next.
+FIRST_BAND = {"tt": 7, "ss": 10, "ff": 8}
 EARLIEST_FB = 6.3e-9
 OPEN_LOOP_STOP = 10.6e-9
 
@@ -153,20 +157,26 @@ def next_band(measured):
 def band_search(corner, netlist):
     """Highest band code (lowest frequency) whose mid-code frequency is still at or above 5 GHz.
 
-    A survey run measures four bands four apart at code 512 in short windows,
-    and a confirming run measures the chosen band at codes 512, 256 and 768 and
+    At a process with a known start band the search starts there; elsewhere a
+    survey run measures four bands four apart at code 512 in short windows. A
+    confirming run measures the chosen band at codes 512, 256 and 768 and
     its slower neighbour at 512, which both decides the band and fits the code.
     A confirming run that finds the band wrong moves to the band that all
     measured bands predict. Each window costs about 35 s of CPU a nanosecond at
     ss, so this takes 8 windows where a binary search and a separate fit took 8
     windows in 6 runs, and fewer operating points.
     """
-    survey, _ = ring_fit(corner, netlist, [(band, 512, 0) for band in SURVEY], "band_survey", cycles=4)
-    measured = dict(zip(SURVEY, survey))
-    print("* band survey at code 512: " + ", ".join(f"band {band} {frequency / 1e9:.4f} GHz"
-                                                    for band, frequency in measured.items()))
+    band = FIRST_BAND.get(getattr(corner, "process", None))
+    if band is None:
+        survey, _ = ring_fit(corner, netlist, [(band, 512, 0) for band in SURVEY], "band_survey", cycles=4)
+        measured = dict(zip(SURVEY, survey))
+        print("* band survey at code 512: " + ", ".join(f"band {band} {frequency / 1e9:.4f} GHz"
+                                                        for band, frequency in measured.items()))
+        band = next_band(measured)
+    else:
+        measured = {}
+        print(f"* band search starts at band {band}, the band of the last sign-off run at this process")
     tried = set()
-    band = next_band(measured)
     while band not in tried:
         tried.add(band)
         neighbour = min(band + 1, 31)

@@ -122,16 +122,17 @@ integral path drives the DAC bits and the pump enable through kit inverters.
      - output
      - Detector decision and its complement
 
-4. Results at tt
-================
+4. Results
+==========
 
 The figures in this section are from the schematic at tt (transistor netlists
 with estimated wire loads, no layout) unless a corner is named. Each names its
 run. Block figures come from first-cut block runs (scratch characterisation
 decks, not kept in the project, with kit inverters as drivers and the next stage
-as load). Loop figures come from the loop bench (signoff sim, tt). No figure
-comes from a model yet, and no random jitter or phase noise is given, because
-the noise budget is not built.
+as load). Loop and tuning figures come from the loop and tuning benches in the
+sign-off run of commit 8cfaa64. No figure comes from a model yet, and no random
+jitter or phase noise is given, because the noise budget is not built; when it
+is, they will be estimates from simulated sensitivities and device noise.
 
 4.1 Loop
 --------
@@ -142,99 +143,149 @@ measures it at codes 256, 512 and 768), then the deck's own lock code from two
 open-loop runs of the whole transistor deck 32 LSB either side of the model
 code, beside a ring-bench fit of the fine gain. The table below lists the loop
 figures at N = 20.
+All figures are from the sign-off run of commit 8cfaa64 (.ci/run on a clean
+clone).
 
 .. list-table::
    :header-rows: 1
-   :widths: 45 25 30
+   :widths: 31 17 17 17 18
 
    * - Quantity
-     - Result
+     - tt
+     - ss
+     - ff
      - Run
    * - Band for 5 GHz, model code
-     - band 7, code 369
-     - loop bench, ring fit
-   * - Frequency at codes 337 and 401 (open loop)
-     - 4.946 and 5.048 GHz
-     - loop bench, open-loop transistor runs
+     - band 7, 343.8
+     - band 10, 420.0
+     - band 8, 378.7
+     - ring fit
+   * - Open-loop frequency 32 LSB either side
+     - 4.927 GHz at 312, 5.029 GHz at 376
+     - 4.929 GHz at 388, 5.057 GHz at 452
+     - 4.938 GHz at 347, 5.020 GHz at 411
+     - open-loop transistor runs
    * - Lock code
-     - 370.8
-     - loop bench, open-loop transistor runs
-   * - DAC gain at band 7
-     - 1.59 MHz per LSB (0.032% of 5 GHz)
-     - loop bench, open-loop transistor runs
+     - 357.9
+     - 423.5
+     - 395.3
+     - open-loop transistor runs
    * - Fine gain Kv_fine
-     - 1.74 per volt
-     - loop bench, ring fit with the pump forcing vprop up 94 mV
+     - 1.69 per volt
+     - 1.13 per volt
+     - 2.06 per volt
+     - ring fit, pump forcing vprop up about 100 mV
    * - clk to fb delay
      - 36.6 ps
-     - loop bench, open-loop transistor runs
+     - 49.2 ps
+     - 27.8 ps
+     - open-loop transistor runs
    * - Phase error after closing with 100 ps
-     - 99.9, 84.3, 71.2, 59.9 ps ..., about 15% less each cycle
-     - loop bench settling run, sign-off run at tt
-   * - Largest phase error over the last 10 cycles before the step
-     - 5.2 ps (limit 25 ps)
-     - loop bench settling run, sign-off run at tt
-   * - Phase error after a 40 ps reference step
-     - -36.5 ps, back to 4.3 ps after 40 cycles
-     - loop bench settling run, sign-off run at tt
-   * - Whole transistor deck started 10 ps from lock
-     - 9.4, 6.6, 4.6, 3.2 ps ... 1.6 ps; 0 miscounted fb periods; 0 wrong-sign corrections
-     - loop bench transistor run, sign-off run at tt
-   * - Reference spur at 5 GHz, last five cycles
-     - -53.0 dBc (limit -35 dBc)
-     - loop bench transistor run, sign-off run at tt
-   * - Power at 5 GHz, every analog block and the 20 fF load
-     - 2.51 mW (limit 20 mW)
-     - loop bench transistor run, sign-off run at tt
-   * - Supply current of the whole deck, open loop
-     - 3.4 mA (2.4 mW)
-     - loop bench, open-loop transistor run
+     - 99.9, 84.3, 70.9, 59.6 ps ...
+     - 100.0, 88.7, 78.6, 69.8 ps ...
+     - 99.6, 85.0, 72.3, 61.4 ps ...
+     - settling run
+   * - Largest phase error over the last 10 cycles before the step (limit 25 ps)
+     - 2.3 ps
+     - 11.7 ps
+     - 4.7 ps
+     - settling run
+   * - Phase error after a 40 ps reference step, then 40 cycles later
+     - -38.5 ps, 3.1 ps
+     - -31.1 ps, 9.0 ps
+     - -36.5 ps, 3.3 ps
+     - settling run
+   * - Whole transistor deck started near 10 ps from lock, 10 cycles
+     - 8.8, 5.6, 3.3, 1.6 ... -0.4 ps
+     - 9.2, 7.6, 6.8, 6.6 ... 9.7 ps
+     - 7.8, 5.1, 2.9, 1.0 ... -5.4 ps
+     - transistor run
+   * - fb periods without 20 ring cycles; corrections of the wrong sign
+     - 0; 0
+     - 0; 0
+     - 0; 0
+     - transistor run
+   * - Reference spur at 5 GHz, last five cycles (limit -35 dBc)
+     - -49.1 dBc
+     - -50.6 dBc
+     - -44.0 dBc
+     - transistor run
+   * - Power at 5 GHz, every analog block and the 20 fF load (limit 20 mW at tt)
+     - 2.52 mW
+     - 2.30 mW
+     - 3.02 mW
+     - transistor run
+
+At ss the settling run holds about 10 ps: the behavioural oscillator starts at
+the preset code 423, 0.5 LSB (about 1 MHz) from the lock code, and at tracking
+gain the integral path removes that slowly, so the proportional path holds the
+phase error that offsets it. The transistor run at ss shows the same drift
+(6.6 ps rising to 9.7 ps).
 
 4.2 Ring and tuning
 -------------------
 
 The tuning bench steps every band through DAC code 0 and 1023 in one transient,
 with the ring driving the feedback divider. The table below gives its figures
-from the sign-off run on a clean clone. The ss point of that run failed on its
-first window, because the ring's start-up fell into it. The bench now starts
-with a 1 ns lead-in, and the ss figures are not yet measured.
+from the sign-off run of commit 8cfaa64 on a clean clone (.ci/run).
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 31 17 17 17 18
 
    * - Quantity
      - tt
+     - ss
      - ff
      - Limit
    * - Lowest band at code 0
      - 1.316 GHz
+     - 1.134 GHz
      - 1.738 GHz
      - at most 2.5 GHz
    * - Highest band at code 1023
-     - 9.093 GHz
-     - 9.780 GHz
+     - 9.099 GHz
+     - 8.831 GHz
+     - 9.781 GHz
      - at least 5.0 GHz
    * - Least overlap of adjacent bands
-     - 14.3%
-     - 12.4%
+     - 13.8%
+     - 15.4%
+     - 12.1%
      - at least 5%
    * - Highest band, every wire load doubled
-     - 8.945 GHz
-     - 9.627 GHz
+     - 8.955 GHz
+     - 8.682 GHz
+     - 9.637 GHz
      - at least 5.0 GHz
    * - Least overlap, every wire load doubled
-     - 14.9%
-     - 12.7%
+     - 14.0%
+     - 15.4%
+     - 12.4%
      - at least 5%
+   * - Largest band step (geometric band centres)
+     - 9.04%
+     - 10.10%
+     - 8.06%
+     - architecture budget 10%
+   * - Largest band step, every wire load doubled
+     - 9.34%
+     - 10.15%
+     - 8.20%
+     - architecture budget 10%
    * - Start from the common-mode latched state, band 31
      - oscillates
      - oscillates
      - oscillates
+     - oscillates
 
-The largest band step is 9.07% at tt (band 7 to 8). The DAC span is 17.6% of
+The largest band step at ss is over the architecture's 10% budget and is
+listed in signoff/pending (ring_band_step).
+The DAC span is 17.6% of
 the band centre at band 0 and 30% at band 8, so bands 0 and 1 fall short of
-+-12% but lie above 7 GHz. doc/plots/tuning_tt.png shows the bands at tt and doc/plots/lock_transient_tt.png the settling run at tt, both from the sign-off run by doc/plots/make_plots.py. The
++-12% but lie above 7 GHz. doc/plots/tuning_tt.png shows the bands at tt and
+doc/plots/lock_transient_tt.png the settling run at tt, both drawn by
+doc/plots/make_plots.py from the sign-off run of commit 8cfaa64. The
 ring draws 2.0 mA (1.4 mW) at band 16, and its tail sits at 0.34 to 0.37 V
 (ring block run).
 

@@ -342,6 +342,15 @@ shunted deck the pump's charge balanced at 6.2 ps of phase error, so vprop
 moved against errors of 6.2 to 7.5 ps in six cycles; in the deck with 100 MOhm
 it moved with every error of 6.6 to 9.7 ps.
 
+The 100 MOhm shunt is not free either. At tt the whole deck's operating point
+also fails with it, so the earlier bench had fallen back to a weaker shunt
+there (1 or 10 GOhm, the next in its list; its log was not kept). Seeded and
+held at 100 MOhm, the open-loop ring at tt runs 0.41% faster (20.5 MHz at code
+337), and the lock code moved from 370.8 to 357.9 (sign-off runs of 7caf542 and
+8cfaa64). The next step is to seed from 100 MOhm and hold 1 GOhm or more
+through the transient, where the dynamic nodes no longer need a DC path; it is
+listed in signoff/pending (loop_bench_shunt).
+
 7.11 CI close to its time limit
 -------------------------------
 
@@ -353,3 +362,10 @@ its code fit a sixth, and each ring-bench window costs about 35 s of CPU per
 nanosecond at ss. The band search now surveys four bands four apart in short
 windows, then confirms one band and fits its code in a single run, and the fit
 of the fine gain runs beside the two open-loop runs.
+
+The CI run of commit 8cfaa64 after these changes still took 7,083 s on this
+machine: the six tuning points took about 55 minutes each with every core busy,
+and the loop at ff, which starts after them, took 61 minutes, 39 of them in the
+transistor run. The band search now starts, at a known process, at the band of
+that run, which saves the survey run of about 4 minutes, and the loop bench is
+listed first in the configuration. Neither has been timed in a whole CI run.

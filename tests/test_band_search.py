@@ -95,3 +95,35 @@ def test_next_band_extrapolates_both_ways():
     period = {band: 0.1e-9 + band * 0.0133333e-9 for band in range(32)}
     assert loop.next_band({2: 1 / period[2], 6: 1 / period[6]}) == 7
     assert loop.next_band({10: 1 / period[10], 14: 1 / period[14]}) == 7
+
+
+class Process:
+    def __init__(self, name):
+        self.process = name
+
+
+def search_from(frequency, process, monkeypatch):
+    runs = []
+
+    def ring_fit(corner, netlist, settings, name, settle=0.0, cycles=6):
+        runs.append([band for band, _, _ in settings])
+        return [frequency(band, code) for band, code, _ in settings], [0.0] * len(settings)
+
+    monkeypatch.setattr(loop, "ring_fit", ring_fit)
+    return loop.band_search(Process(process), None), runs
+
+
+def test_known_process_starts_at_its_band(monkeypatch):
+    frequency = model(8.8e9, spread=0.1)
+    assert answer(frequency) == loop.FIRST_BAND["tt"] == 7
+    (band, _, _, _), runs = search_from(frequency, "tt", monkeypatch)
+    assert band == 7 and runs == [[7, 8, 7, 7]]
+
+
+@pytest.mark.parametrize("top", [5.2e9, 6.0e9, 12.0e9, 30.0e9])
+@pytest.mark.parametrize("process", ["tt", "ss", "ff", "nokit"])
+def test_wrong_start_band_still_finds_the_answer(top, process, monkeypatch):
+    frequency = model(top, bend=0.004)
+    (band, _, _, _), runs = search_from(frequency, process, monkeypatch)
+    assert band == answer(frequency)
+    assert len(runs) <= 5

@@ -26,37 +26,30 @@ loop. The design is pre-layout, on the kit's predictive models.
 ## Results
 
 The figures below are from the schematic (pre-layout transistor netlists with
-estimated wire loads) at tt unless a corner is named. Runs named "sign-off
-run" are the benches inside `signoff run` on a clean clone (the ss tuning point
-of that run failed on its first window, since fixed and not yet rerun), "loop
-bench" runs are design runs of the loop bench at tt, and "block run" figures
-come from the first-cut block characterisation decks recorded in
-doc/datasheet.rst. Model figures do not exist yet, because the loop model is not
-built.
+estimated wire loads). "Sign-off run" is `signoff run` inside `.ci/run` on a
+clean clone of commit 8cfaa64; "block run" figures come from the first-cut
+block characterisation decks recorded in doc/datasheet.rst. Model figures do
+not exist yet, because the loop model is not built. No random jitter or phase
+noise is given yet: those will be estimates from simulated sensitivities and
+device noise, once the noise budget is built.
 
 | Quantity | Result | Limit | Source and run |
 |---|---|---|---|
-| Phase error after closing with 100 ps, N = 20 | 99.9 ps, then about 15% less each reference cycle; at most 5.2 ps at tt and 7.6 ps at ss over the last 10 cycles before the step | lock error at most 25 ps | loop bench settling runs in the sign-off run (behavioural oscillator and dividers, other blocks transistors) |
-| After a 40 ps reference step | -36.5 ps, back to 4.3 ps in 40 cycles | | same run |
-| Whole transistor deck started 10 ps from lock, 10 cycles | 9.4, 6.6, 4.6, 3.2 ps ... 1.6 ps; 0 fb periods without 20 ring cycles; 0 corrections of the wrong sign | none | loop bench transistor run, sign-off run at tt |
-| Reference spur at 5 GHz | -53.0 dBc | at most -35 dBc | loop bench transistor run, sign-off run at tt, last five cycles |
-| Power at 5 GHz (every analog block, 20 fF output load) | 2.51 mW | at most 20 mW | loop bench transistor run, sign-off run at tt |
-| Lock code at 5 GHz, band 7 | 370.8 (open loop: 4.946 GHz at 337, 5.048 GHz at 401) | inside 0 to 1023 | loop bench, open-loop transistor runs |
-| Fine gain Kv_fine | 1.74 per volt of vprop | about 1.8 per volt | loop bench, ring fit |
-| Whole-deck supply current, open loop at 5 GHz | 3.4 mA (2.4 mW) | 20 mW | loop bench, open-loop transistor run |
-| Range, lowest band at code 0 to highest band at code 1023 | 1.316 to 9.093 GHz at tt, 1.738 to 9.780 GHz at ff | bottom at most 2.5, top at least 5.0 GHz | tuning bench, sign-off run |
-| Least band overlap | 14.3% at tt, 12.4% at ff | at least 5% | tuning bench, sign-off run |
-| With every wire load doubled | top 8.945 GHz at tt, 9.627 GHz at ff; overlap 14.9% and 12.7% | as above | tuning bench, sign-off run |
-| Largest band step | 9.07% | 10% | tuning bench, sign-off run, tt |
-| Start from the common-mode latched state, band 31 | oscillates at tt and ff | oscillates | tuning bench, sign-off run |
-| Integral path wired backwards (fb and fbb swapped at the detector) | 13 wrong-direction cycles, same phase sequence | integral_direction: none | loop bench settling run on a copy, 10 cycles |
+| Phase error after closing with 100 ps, N = 20 | 99.9 ps at tt, about 15% less each reference cycle; at most 2.3 ps at tt, 11.7 ps at ss and 4.7 ps at ff over the last 10 cycles before the step | lock error at most 25 ps | loop bench settling runs, sign-off run (behavioural oscillator and dividers fitted at the corner, other blocks transistors) |
+| After a 40 ps reference step, tt | -38.5 ps, back to 3.1 ps in 40 cycles | | same run |
+| Whole transistor deck started about 10 ps from lock, 10 cycles | tt 8.8, 5.6, 3.3, 1.6 ... -0.4 ps; ss 9.2, 7.6, 6.8, 6.6 ... 9.7 ps; ff 7.8, 5.1, 2.9, 1.0 ... -5.4 ps; no fb period without 20 ring cycles and no correction of the wrong sign at any corner | none (project rows) | loop bench transistor runs, sign-off run |
+| Reference spur at 5 GHz | -49.1 dBc at tt, -50.6 dBc at ss, -44.0 dBc at ff | at most -35 dBc | loop bench transistor runs, sign-off run, last five cycles |
+| Power at 5 GHz (every analog block, 20 fF output load) | 2.52 mW | at most 20 mW (tt) | loop bench transistor run, sign-off run at tt |
+| Band and lock code at 5 GHz | tt band 7, code 357.9; ss band 10, code 423.5; ff band 8, code 395.3 | inside 0 to 1023 | loop bench, open-loop transistor runs |
+| Fine gain Kv_fine | 1.69 per volt of vprop at tt, 1.13 at ss, 2.06 at ff | about 1.8 per volt | loop bench, ring fit |
+| Range, lowest band at code 0 to highest band at code 1023 | 1.316 to 9.099 GHz at tt, 1.134 to 8.831 GHz at ss, 1.738 to 9.781 GHz at ff | bottom at most 2.5, top at least 5.0 GHz | tuning bench, sign-off run |
+| Least band overlap | 13.8% at tt, 15.4% at ss, 12.1% at ff | at least 5% | tuning bench, sign-off run |
+| With every wire load doubled | top 8.955, 8.682 and 9.637 GHz; overlap 14.0%, 15.4% and 12.4% (tt, ss, ff) | as above | tuning bench, sign-off run |
+| Largest band step | 9.04% at tt, 10.10% at ss (10.15% with doubled wire load), 8.06% at ff | architecture budget 10% (missed at ss, listed in signoff/pending) | tuning bench, sign-off run |
+| Start from the common-mode latched state, band 31 | oscillates at tt, ss and ff | oscillates | tuning bench, sign-off run |
+| Integral path wired backwards (fb and fbb swapped at the detector) | 13 wrong-direction cycles, same phase sequence | integral_direction: none | loop bench settling run on a copy at tt, 10 cycles (an earlier design run) |
 
-The sign-off run of CI gives the figures at tt, ss and ff; its table is left in
-build/signoff/clockgen/spec/table.md.
-
-Rows not yet met or not yet built are listed in [signoff/pending](signoff/pending),
-each with its reason. doc/datasheet.rst holds the full results and
-doc/design_review.rst the review findings with the runs that cover them.
+The sign-off run leaves its table in build/signoff/clockgen/spec/table.md.
 
 ## Use
 
@@ -72,12 +65,15 @@ ngspice 45 (BSIM-CMG through OSDI), xschem, Icarus Verilog, Yosys and the ASAP7
 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed
 off. While rows stand in signoff/pending the run ends in `SIGNOFF OPEN`.
 
-CI time: on this machine's 8 cores the tuning bench took 35 minutes a corner
-point and the loop bench runs for about an hour a corner, one core each.
-signoff runs eight of the nine bench points at once, so the ninth (the loop at
-ff) starts when the first tuning point ends, and `.ci/run` is estimated at 100
-to 110 minutes. The whole wall time of a clean run has not been recorded yet,
-because the last clean run was still going when this was written.
+CI time: `.ci/run` on a clean clone of commit 8cfaa64, with an empty HOME on
+this machine's 8 cores, took 7,083 s of the 7,200 s that CI allows. The six
+tuning points took about 55 minutes each with every core busy, and the loop at
+ff, the ninth bench point, started only when the first of them ended and ran
+for 61 minutes, 39 of them in its ten-cycle transistor run. The commit after it
+starts the band search at the band that run found at each process (saving the
+survey run, about 4 minutes a loop point) and lists the loop bench first in
+signoff/clockgen.toml; its wall time has not been measured. Shortening the loop
+bench further is the first item of work ahead.
 
 ## Layout
 
