@@ -13,9 +13,9 @@ BAND = [f"band{index}" for index in range(5)]
 LEVELS = ["ring_oscillator", "feedback_divider", "integral_dac", "clock_generator"]
 
 # The TSPC divider's dynamic nodes have no DC path, and the operating point
-# fails on them at ss and ff. A 100 MOhm shunt on every node gives one. A 10 MOhm
-# shunt raised the whole deck's supply current by 3.4% at ss, so 100 MOhm costs
-# about 0.3% by scaling (not simulated on its own).
+# fails on them at ss and ff. A 100 MOhm shunt on every node gives one, but it
+# is not free: held through the transient it runs the whole deck's ring 0.41%
+# fast at tt against a weaker shunt (doc/design_notes.rst 7.10, pending).
 # Where the operating point still fails, ngspice.run seeds it (see there).
 OPTIONS = ".options method=trap rshunt=1e8"
 

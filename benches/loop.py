@@ -162,9 +162,8 @@ def band_search(corner, netlist):
     confirming run measures the chosen band at codes 512, 256 and 768 and
     its slower neighbour at 512, which both decides the band and fits the code.
     A confirming run that finds the band wrong moves to the band that all
-    measured bands predict. Each window costs about 35 s of CPU a nanosecond at
-    ss, so this takes 8 windows where a binary search and a separate fit took 8
-    windows in 6 runs, and fewer operating points.
+    measured bands predict. A run costs mostly its windows (about 35 s of CPU a
+    nanosecond at ss), so the start band saves the survey's five nanoseconds.
     """
     band = FIRST_BAND.get(getattr(corner, "process", None))
     if band is None:

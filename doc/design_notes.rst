@@ -369,3 +369,17 @@ and the loop at ff, which starts after them, took 61 minutes, 39 of them in the
 transistor run. The band search now starts, at a known process, at the band of
 that run, which saves the survey run of about 4 minutes, and the loop bench is
 listed first in the configuration. Neither has been timed in a whole CI run.
+
+7.12 Failures in the bench code met on the way
+----------------------------------------------
+
+The first seeded run at ss stopped with "s.control: no such command": the seed
+deck's control block was cut at offsets found in the original deck, before its
+.tran line had been shortened. The block is now found in the edited text, and
+tests/test_seed.py checks the seed deck's control block line by line. The
+band search first extrapolated from a band and its neighbour; at ss that
+overshot to band 11 where 10 was right, because 1/f rises faster at higher
+band codes, and it would have cost a third run. Bands four apart now bracket
+the answer. The first clean-clone run of the seed tests failed because the
+ignore list drops *.raw files, so the raw-file case is now
+tests/cases/seed_raw.txt.
