@@ -367,8 +367,9 @@ The CI run of commit 8cfaa64 after these changes still took 7,083 s on this
 machine: the six tuning points took about 55 minutes each with every core busy,
 and the loop at ff, which starts after them, took 61 minutes, 39 of them in the
 transistor run. The band search now starts, at a known process, at the band of
-that run, which saves the survey run of about 4 minutes, and the loop bench is
-listed first in the configuration. Neither has been timed in a whole CI run.
+that run, which saves the survey run of about 4 minutes; this has not been
+timed in a whole CI run. Listing the loop bench first in the configuration did
+not change the order: signoff still started the six tuning points first.
 
 7.12 Failures in the bench code met on the way
 ----------------------------------------------

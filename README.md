@@ -71,8 +71,9 @@ tuning points took about 55 minutes each with every core busy, and the loop at
 ff, the ninth bench point, started only when the first of them ended and ran
 for 61 minutes, 39 of them in its ten-cycle transistor run. The commit after it
 starts the band search at the band that run found at each process (saving the
-survey run, about 4 minutes a loop point) and lists the loop bench first in
-signoff/clockgen.toml; its wall time has not been measured. Shortening the loop
+survey run, about 4 minutes a loop point); its wall time has not been
+measured. Listing the loop bench first in signoff/clockgen.toml was tried and
+changes nothing: signoff still starts the six tuning points first. Shortening the loop
 bench further is the first item of work ahead.
 
 ## Layout
