@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # decks.py  Pieces of the bench decks
 # ----------------------------------------------------------------------------
-"""Deck text shared by the tuning and loop benches."""
+"""Deck text shared by the benches."""
 
 from ngspice import ROOT
 
@@ -9,6 +9,10 @@ KIT_INVERTER = "INVx1_ASAP7_75t_R"
 THERMOMETER = [f"t{index}" for index in range(63)]
 BINARY = ["b0", "b1", "b2", "b3"]
 BAND = [f"band{index}" for index in range(5)]
+
+# ring-bench windows: start-up lead-in, settling after each step
+LEAD = 1.0e-9
+SETTLE = 0.2e-9
 
 LEVELS = ["ring_oscillator", "feedback_divider", "integral_dac", "clock_generator"]
 
@@ -70,3 +74,51 @@ def transient(stop, waves, file_name, tmax="1p", extra=()):
              "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {file_name} {waves}", *extra,
              "echo BENCH_DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def pwl(levels, windows, edge=20e-12):
+    """A PWL source that holds levels[i] through window i, with 20 ps transitions."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(windows)):
+        start = windows[index][2]
+        if levels[index] != levels[index - 1]:
+            points += [(start - edge, levels[index - 1]), (start, levels[index])]
+    text = " ".join(f"{time:.6e} {'{vdd}' if level else '0'}" for time, level in points)
+    return f"pwl({text})"
+
+
+def ring_bench(corner, netlist, dac_inputs, stand_ins=(), pump=True):
+    """Ring, DAC, transconductor, bias and filter, with the feedback divider as load.
+
+    The pump is left out of the tuning sweep to save time, and its bias output
+    then has no load. The loop bench's fits keep it, to force vprop.
+    """
+    therm = " ".join(dac_inputs)
+    pump_lines = f"""xpump   vdd 0 up upb dn dnb pump_enable icp0 icp1 icp2 icp3 icp4 ib_pump vprop charge_pump
+{static_drivers(["icp0", "icp1", "icp2", "icp3", "icp4"], [0, 0, 1, 0, 1])}""" if pump else ""
+    return f"""{includes(corner, netlist, stand_ins)}
+
+vsupply vdd 0 {{vdd}}
+vlogic vdd_logic 0 {{vdd}}
+
+* bias and filter
+xbias   vdd 0 ib_pump ib_dac ib_gm vcm bias
+xfilter 0 vprop vcm proportional_filter
+{pump_lines}
+
+* ring with its tail sources
+xdac    vdd 0 ib_dac {therm} tail integral_dac
+xgm     vdd 0 vprop vcm ib_gm tail fine_transconductor
+xring   vdd 0 tail {' '.join(BAND)} clk clkb ring_oscillator
+
+* feedback divider as load
+xdivider vdd 0 clk clkb n0 n1 n2 n3 n4 fb fbb feedback_divider
+xfb      0 vdd_logic fb fb_load {KIT_INVERTER}
+xfbb     0 vdd_logic fbb fbb_load {KIT_INVERTER}
+{static_drivers(["n0", "n1", "n2", "n3", "n4"], [0, 0, 1, 0, 1])}
+"""
+
+
+def ring_start(ring):
+    """A differential kick on the first ring node pair, so the ring starts at once."""
+    return f".ic v({ring}.node1p)=0 v({ring}.node1n)=0.4"

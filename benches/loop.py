@@ -27,7 +27,6 @@ import numpy as np
 
 import decks
 import measure
-import tuning
 from ngspice import ROOT, BenchError, Corner, leaf_netlist, run
 from vcd import read_bus
 
@@ -72,7 +71,7 @@ def dac_drivers(codes, windows):
     lines = []
     for index, net in enumerate(decks.THERMOMETER + decks.BINARY):
         levels = [column[index] for column in bits]
-        lines.append(f"vset_{net} set_{net} 0 {tuning.pwl(levels, windows)}")
+        lines.append(f"vset_{net} set_{net} 0 {decks.pwl(levels, windows)}")
         lines.append(f"xdrive_{net} 0 vdd_logic set_{net} {net} {decks.KIT_INVERTER}")
     return "\n".join(lines)
 
@@ -85,31 +84,31 @@ def ring_fit(corner, netlist, settings, name, settle=0.0, cycles=6):
     250 fF). The first window starts after a lead-in for the ring's start-up.
     Band, code and pump inputs step between windows through kit inverters.
     """
-    windows, time = [], tuning.LEAD
+    windows, time = [], decks.LEAD
     for band, code, _ in settings:
-        length = tuning.SETTLE + settle + cycles / TARGET
+        length = decks.SETTLE + settle + cycles / TARGET
         windows.append((band, code, time, time + length))
         time += length
     windows[0] = (windows[0][0], windows[0][1], 0.0, windows[0][3])
     stop = float(f"{time:.6e}")
     up = [bool(flag) for _, _, flag in settings]
     bands = "\n".join(
-        f"vband_set{bit} band_set{bit} 0 {tuning.pwl([not (band >> bit) & 1 for band, _, _ in settings], windows)}\n"
+        f"vband_set{bit} band_set{bit} 0 {decks.pwl([not (band >> bit) & 1 for band, _, _ in settings], windows)}\n"
         f"xband_drive{bit} 0 vdd_logic band_set{bit} band{bit} {decks.KIT_INVERTER}" for bit in range(5))
     deck = f"""loop bench ring fit, {name}
-{tuning.ring_bench(corner, netlist, decks.THERMOMETER + decks.BINARY)}
+{decks.ring_bench(corner, netlist, decks.THERMOMETER + decks.BINARY)}
 {bands}
 {decks.static_drivers(["dn"], [0])}
 {decks.static_drivers(["dnb"], [1])}
-vset_up set_up 0 {tuning.pwl([not flag for flag in up], windows)}
+vset_up set_up 0 {decks.pwl([not flag for flag in up], windows)}
 xdrive_up 0 vdd_logic set_up up {decks.KIT_INVERTER}
-vset_upb set_upb 0 {tuning.pwl(up, windows)}
+vset_upb set_upb 0 {decks.pwl(up, windows)}
 xdrive_upb 0 vdd_logic set_upb upb {decks.KIT_INVERTER}
-vset_enable set_enable 0 {tuning.pwl([not flag for flag in up], windows)}
+vset_enable set_enable 0 {decks.pwl([not flag for flag in up], windows)}
 xdrive_enable 0 vdd_logic set_enable pump_enable {decks.KIT_INVERTER}
 {dac_drivers([code for _, code, _ in settings], windows)}
 
-{tuning.ring_start("xring")}
+{decks.ring_start("xring")}
 {decks.transient(stop, "v(clk) v(vprop) v(vcm)", "ring.txt")}"""
     folder = corner.folder / "loop" / name
     run(deck, folder, "ring")
@@ -284,7 +283,7 @@ cload clk_out 0 20f
 
 {logic(code, close_edge)}
 
-{"" if behavioural else tuning.ring_start("xcg.xring")}
+{"" if behavioural else decks.ring_start("xcg.xring")}
 {decks.transient(stop, waves, "waves.txt", tmax="20p" if behavioural else "1p", extra=vcd)}"""
 
 

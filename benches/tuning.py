@@ -19,9 +19,7 @@ import decks
 import measure
 from ngspice import BenchError, Corner, leaf_netlist, run
 
-SETTLE = 0.2e-9
 CYCLES = 2.5
-LEAD = 1.0e-9
 GROUP = 8
 # Lowest frequency each band may show at any corner and code, for the window
 # lengths: band 0 near 5.5 GHz, falling about 15% of that per band code.
@@ -31,7 +29,7 @@ BAND_SPREAD = 0.155
 
 def window_length(band):
     slowest = TOP_GUESS / (1 + BAND_SPREAD * band)
-    return SETTLE + CYCLES / slowest
+    return decks.SETTLE + CYCLES / slowest
 
 
 def settings(bands=32):
@@ -40,7 +38,7 @@ def settings(bands=32):
     The first window starts after a lead-in, in which the ring starts up from its
     operating point (at ss it ran at half speed for the first 0.6 ns).
     """
-    windows, time = [], LEAD
+    windows, time = [], decks.LEAD
     for band in range(bands):
         for code in (0, 1023):
             length = window_length(band)
@@ -49,52 +47,9 @@ def settings(bands=32):
     return windows
 
 
-def pwl(levels, windows, edge=20e-12):
-    """A PWL source that holds levels[i] through window i, with 20 ps transitions."""
-    points = [(0.0, levels[0])]
-    for index in range(1, len(windows)):
-        start = windows[index][2]
-        if levels[index] != levels[index - 1]:
-            points += [(start - edge, levels[index - 1]), (start, levels[index])]
-    text = " ".join(f"{time:.6e} {'{vdd}' if level else '0'}" for time, level in points)
-    return f"pwl({text})"
-
-
 def group_nets(name):
     """Net of the kit inverter that drives each DAC input."""
     return [f"{name}_group{index // GROUP}" for index in range(len(decks.THERMOMETER + decks.BINARY))]
-
-
-def ring_bench(corner, netlist, dac_inputs, stand_ins=(), pump=True):
-    """Ring, DAC, transconductor, bias and filter, with the feedback divider as load.
-
-    The pump is left out of the tuning sweep to save time, and its bias output
-    then has no load. The loop bench's fits keep it, to force vprop.
-    """
-    therm = " ".join(dac_inputs)
-    pump_lines = f"""xpump   vdd 0 up upb dn dnb pump_enable icp0 icp1 icp2 icp3 icp4 ib_pump vprop charge_pump
-{decks.static_drivers(["icp0", "icp1", "icp2", "icp3", "icp4"], [0, 0, 1, 0, 1])}""" if pump else ""
-    return f"""{decks.includes(corner, netlist, stand_ins)}
-
-vsupply vdd 0 {{vdd}}
-vlogic vdd_logic 0 {{vdd}}
-
-* bias and filter
-xbias   vdd 0 ib_pump ib_dac ib_gm vcm bias
-xfilter 0 vprop vcm proportional_filter
-{pump_lines}
-
-* ring with its tail sources
-xdac    vdd 0 ib_dac {therm} tail integral_dac
-xgm     vdd 0 vprop vcm ib_gm tail fine_transconductor
-xring   vdd 0 tail {' '.join(decks.BAND)} clk clkb ring_oscillator
-
-* feedback divider as load
-xdivider vdd 0 clk clkb n0 n1 n2 n3 n4 fb fbb feedback_divider
-xfb      0 vdd_logic fb fb_load {decks.KIT_INVERTER}
-xfbb     0 vdd_logic fbb fbb_load {decks.KIT_INVERTER}
-{decks.static_drivers(["n0", "n1", "n2", "n3", "n4"], [0, 0, 1, 0, 1])}
-"""
 
 
 def code_drivers(source_name, levels_text):
@@ -111,23 +66,18 @@ def code_drivers(source_name, levels_text):
 def sweep_deck(corner, netlist, windows, stand_ins=()):
     stop = windows[-1][3]
     bands = "\n".join(
-        f"vband_set{bit} band_set{bit} 0 {pwl([not (band >> bit) & 1 for band, _, _, _ in windows], windows)}\n"
+        f"vband_set{bit} band_set{bit} 0 {decks.pwl([not (band >> bit) & 1 for band, _, _, _ in windows], windows)}\n"
         f"xband_drive{bit} 0 vdd_logic band_set{bit} band{bit} {decks.KIT_INVERTER}" for bit in range(5))
-    code = code_drivers("code_set", pwl([code > 0 for _, code, _, _ in windows], windows))
+    code = code_drivers("code_set", decks.pwl([code > 0 for _, code, _, _ in windows], windows))
     return f"""tuning sweep of every band
-{ring_bench(corner, netlist, group_nets("code_set"), stand_ins, pump=False)}
+{decks.ring_bench(corner, netlist, group_nets("code_set"), stand_ins, pump=False)}
 
 * band and code steps
 {bands}
 {code}
 
-{"" if "ring_oscillator" in stand_ins else ring_start("xring")}
+{"" if "ring_oscillator" in stand_ins else decks.ring_start("xring")}
 {decks.transient(stop, "v(clk)", "clk.txt", tmax=None)}"""
-
-
-def ring_start(ring):
-    """A differential kick on the first ring node pair, so the ring starts at once."""
-    return f".ic v({ring}.node1p)=0 v({ring}.node1n)=0.4"
 
 
 def common_mode_start(ring):
@@ -143,7 +93,7 @@ def common_mode_deck(corner, netlist, band, code, stop):
     if code not in (0, 1023):
         raise BenchError("the common-mode start runs at code 0 or 1023")
     return f"""tuning start from the common-mode state, band {band} code {code}
-{ring_bench(corner, netlist, group_nets("code_set"), pump=False)}
+{decks.ring_bench(corner, netlist, group_nets("code_set"), pump=False)}
 {decks.static_drivers(decks.BAND, decks.band_bits(band))}
 {code_drivers("code_set", "{vdd}" if code else "0")}
 
@@ -155,7 +105,7 @@ def window_frequencies(time, clk, windows, half):
     edges = measure.edge_times(time, clk, half)
     found = []
     for band, code, start, stop in windows:
-        found.append(measure.frequency(edges, first=start + SETTLE, last=stop))
+        found.append(measure.frequency(edges, first=start + decks.SETTLE, last=stop))
     return found
 
 
@@ -182,7 +132,7 @@ def main():
     print(f"overlap_pct = {measure.band_overlap(ranges):.3f}")
 
     # slowest band, where the latch has the most capacitance to fight
-    stop = float(f"{SETTLE + 12 / ranges[-1][0]:.6e}")
+    stop = float(f"{decks.SETTLE + 12 / ranges[-1][0]:.6e}")
     folder = corner.folder / "tuning" / "common_mode"
     run(common_mode_deck(corner, netlist, 31, 0, stop), folder, "common_mode")
     data = measure.read_wrdata(folder / "clk.txt", ["v(clk)"])
