@@ -21,7 +21,9 @@ LEVELS = ["ring_oscillator", "feedback_divider", "integral_dac", "clock_generato
 # is not free: held through the transient it runs the whole deck's ring 0.41%
 # fast at tt against a weaker shunt (doc/design_notes.rst 7.10, pending).
 # Where the operating point still fails, ngspice.run seeds it (see there).
-OPTIONS = ".options method=trap rshunt=1e8"
+# KLU gave the same points and edges as Sparse and cut the tuning deck by 10 to
+# 24%. It breaks .noise, so it stays in these transient options.
+OPTIONS = ".options method=trap rshunt=1e8 klu"
 
 
 def includes(corner, netlist_text, stand_ins=()):

@@ -88,6 +88,25 @@ def frequency(edges, first=0.0, last=math.inf):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def crossing_frequency(crossings, first, last, periods=2):
+    """Mean frequency over the last `periods` periods of each crossing type inside a window.
+
+    crossings holds one array of times per type (rising and falling edges of
+    clk and clkb, for example). Types a quarter period apart let a window of
+    periods + 1/4 cycles hold a whole count of periods of at least one type.
+    """
+    found = []
+    for times in crossings:
+        times = np.asarray(times, dtype=float)
+        times = times[(times >= first) & (times <= last)]
+        if times.size >= periods + 1:
+            found.append(periods / (times[-1] - times[-1 - periods]))
+    if not found:
+        raise MeasureError(f"crossing_frequency: no crossing type with {periods} periods between "
+                           f"{first:.4g} s and {last:.4g} s")
+    return float(np.mean(found))
+
+
 def duty_cycle(rising, falling):
     """Share of the period spent high, from complete high pulses."""
     rising, falling = np.asarray(rising, dtype=float), np.asarray(falling, dtype=float)

@@ -5,45 +5,85 @@
 """Command bench: frequency of every band at the lowest and highest DAC code.
 
 The ring runs with its integral DAC, fine transconductor, bias and filter, and
-drives the feedback divider as its load. One transient
-steps through every band at DAC code 0 and 1023, with band and code bits
-driven through kit inverters, because a separate operating point for each of
-the 64 settings would cost most of the run. A second run starts the ring from
-the common-mode latched state. Prints bottom_ghz, top_ghz, overlap_pct and
+drives the feedback divider as its load. Band bits are driven through kit
+inverters and step inside one transient for each code, because a separate
+operating point for each of the 64 settings would cost most of the run. The
+code stays fixed through each run: after a step of every DAC bit the DAC's
+bias recovers with its gate filter over tens of nanoseconds, and a sweep that
+stepped the code read the top band 1.4% low. A short probe run measures bands
+0, 16 and 31 at code 0, the code-0 sweep sizes each band's window from the
+period the probe predicts, and the code-1023 sweep from the code-0 periods,
+which bound it. A last run starts the ring from the common-mode latched state.
+Prints bottom_ghz, top_ghz, overlap_pct, largest_band_step_pct and
 common_mode_start.
 """
 
+import resource
 import sys
+
+import numpy as np
 
 import decks
 import measure
 from ngspice import BenchError, Corner, leaf_netlist, run
 
-CYCLES = 2.5
 GROUP = 8
-# Lowest frequency each band may show at any corner and code, for the window
-# lengths: band 0 near 5.5 GHz, falling about 15% of that per band code.
+PERIODS = 2
+PROBE_BANDS = (0, 16, 31)
+# Lowest frequency each band may show at any corner, for the probe's windows:
+# band 0 near 5.5 GHz, falling about 15% of that per band code.
 TOP_GUESS = 5.5e9
 BAND_SPREAD = 0.155
+PROBE_CYCLES = 2.5
+# Sweep windows: half a period of settling after each band step, then PERIODS
+# + 1/4 periods (eight crossing types) with a margin on the predicted period.
+# The code-1023 windows take the code-0 periods, which are longer, as they are.
+SETTLE_PERIODS = 0.5
+MARGIN = 1.15
+# The ring's duty still drifts by about 1 ps a cycle 1 ns after its start, which
+# reads as a difference between rising and falling periods, so the sweeps wait
+# 2 ns. The code-1023 sweep runs from band 31 down and reaches the top band last.
+SWEEP_LEAD = 2.0e-9
+# A 2 ps largest step keeps 50 steps a cycle at the fastest band (about 10 GHz
+# at ff). Against 1 ps it read settled periods of 130 ps 0.13% long at tt.
+LARGEST_STEP = "2p"
+# Differential voltage of each stage: eight zero crossings a period, an eighth
+# of a period apart, where clk and clkb give only two distinct ones.
+STAGES = [f"stage{index}" for index in range(1, 5)]
+STAGE_WAVES = [f"let {name} = v(xring.node{index}p) - v(xring.node{index}n)"
+               for index, name in enumerate(STAGES, start=1)]
 
 
-def window_length(band):
-    slowest = TOP_GUESS / (1 + BAND_SPREAD * band)
-    return decks.SETTLE + CYCLES / slowest
-
-
-def settings(bands=32):
-    """(band, code, start, stop) of each window, every band at code 0 then 1023.
-
-    The first window starts after a lead-in, in which the ring starts up from its
-    operating point (at ss it ran at half speed for the first 0.6 ns).
-    """
+def probe_windows():
+    """(band, start, stop, measured from) of bands 0, 16 and 31, in windows sized by the guess."""
     windows, time = [], decks.LEAD
-    for band in range(bands):
-        for code in (0, 1023):
-            length = window_length(band)
-            windows.append((band, code, time, time + length))
-            time += length
+    for band in PROBE_BANDS:
+        length = decks.SETTLE + PROBE_CYCLES * (1 + BAND_SPREAD * band) / TOP_GUESS
+        windows.append((band, time, time + length, time + decks.SETTLE))
+        time += length
+    return windows
+
+
+def predicted_periods(probe, bands=32):
+    """Period of every band, quadratic in band through the probe's three bands."""
+    if sorted(probe) != sorted(PROBE_BANDS):
+        raise BenchError(f"the probe measured bands {sorted(probe)}")
+    fit = np.polyfit(list(probe), [1 / frequency for frequency in probe.values()], 2)
+    periods = [float(np.polyval(fit, band)) for band in range(bands)]
+    if min(periods) <= 0:
+        raise BenchError("the probe's periods give no usable prediction")
+    return periods
+
+
+def sweep_windows(periods, margin=MARGIN, reverse=False):
+    """(band, start, stop, measured from) of every band, sized from a period that bounds it."""
+    windows, time = [], SWEEP_LEAD
+    for band in sorted(range(len(periods)), reverse=reverse):
+        period = periods[band]
+        settle = SETTLE_PERIODS * period
+        length = settle + (PERIODS + 0.25) * period * margin
+        windows.append((band, time, time + length, time + settle))
+        time += length
     return windows
 
 
@@ -63,21 +103,23 @@ def code_drivers(source_name, levels_text):
     return "\n".join(lines)
 
 
-def sweep_deck(corner, netlist, windows, stand_ins=()):
-    stop = windows[-1][3]
+def sweep_deck(corner, netlist, windows, code, title):
+    """Band steps through kit inverters at one DAC code, held from the operating point on."""
+    stop = max(stop for _, _, stop, _ in windows)
+    steps = [(band, code, start) for band, start, *_ in windows]
     bands = "\n".join(
-        f"vband_set{bit} band_set{bit} 0 {decks.pwl([not (band >> bit) & 1 for band, _, _, _ in windows], windows)}\n"
+        f"vband_set{bit} band_set{bit} 0 {decks.pwl([not (band >> bit) & 1 for band, *_ in steps], steps)}\n"
         f"xband_drive{bit} 0 vdd_logic band_set{bit} band{bit} {decks.KIT_INVERTER}" for bit in range(5))
-    code = code_drivers("code_set", decks.pwl([code > 0 for _, code, _, _ in windows], windows))
-    return f"""tuning sweep of every band
-{decks.ring_bench(corner, netlist, group_nets("code_set"), stand_ins, pump=False)}
+    return f"""tuning {title}
+{decks.ring_bench(corner, netlist, group_nets("code_set"), pump=False)}
 
-* band and code steps
+* band steps, code {code}
 {bands}
-{code}
+{code_drivers("code_set", "{vdd}" if code else "0")}
 
-{"" if "ring_oscillator" in stand_ins else decks.ring_start("xring")}
-{decks.transient(stop, "v(clk)", "clk.txt", tmax=None)}"""
+{decks.ring_start("xring")}
+{decks.transient(stop, "v(clk)", "clk.txt", tmax=LARGEST_STEP,
+                 extra=STAGE_WAVES + ["wrdata stages.txt " + " ".join(STAGES)])}"""
 
 
 def common_mode_start(ring):
@@ -101,12 +143,21 @@ def common_mode_deck(corner, netlist, band, code, stop):
 {decks.transient(stop, "v(clk)", "clk.txt")}"""
 
 
-def window_frequencies(time, clk, windows, half):
-    edges = measure.edge_times(time, clk, half)
-    found = []
-    for band, code, start, stop in windows:
-        found.append(measure.frequency(edges, first=start + decks.SETTLE, last=stop))
-    return found
+def window_frequencies(folder, windows):
+    """Frequency of each window over its last PERIODS periods, from every zero crossing of the stages."""
+    data = measure.read_wrdata(folder / "stages.txt", STAGES)
+    stop = max(stop for _, _, stop, _ in windows)
+    measure.require_end(data["time"], float(f"{stop:.6e}"), f"the run in {folder.name}")
+    crossings = [measure.edge_times(data["time"], data[wave], 0.0, rising) for wave in STAGES for rising in (True, False)]
+    return [measure.crossing_frequency(crossings, first, stop, PERIODS) for _, _, stop, first in windows]
+
+
+def sweep(corner, netlist, windows, code, name):
+    """Frequency of each window's band at one code."""
+    folder = corner.folder / "tuning" / name
+    run(sweep_deck(corner, netlist, windows, code, name), folder, name)
+    frequencies = window_frequencies(folder, windows)
+    return dict(zip([band for band, *_ in windows], frequencies))
 
 
 def main():
@@ -115,15 +166,15 @@ def main():
     print(f"* tuning bench at {corner.describe()}")
     half = corner.vdd / 2
 
-    windows = settings()
-    folder = corner.folder / "tuning" / "sweep"
-    run(sweep_deck(corner, netlist, windows), folder, "sweep")
-    data = measure.read_wrdata(folder / "clk.txt", ["v(clk)"])
-    measure.require_end(data["time"], float(f"{windows[-1][3]:.6e}"), "the band sweep")
-    frequencies = window_frequencies(data["time"], data["v(clk)"], windows, half)
-    ranges = [(frequencies[2 * band], frequencies[2 * band + 1]) for band in range(32)]
-    for band, (low, high) in enumerate(ranges):
-        print(f"* band {band:2d}: {low / 1e9:6.3f} to {high / 1e9:6.3f} GHz, span {200 * (high - low) / (high + low):5.1f} %")
+    probe = sweep(corner, netlist, probe_windows(), 0, "probe")
+    for band, frequency in probe.items():
+        print(f"* probe band {band:2d} code 0: {frequency / 1e9:6.3f} GHz")
+
+    low = sweep(corner, netlist, sweep_windows(predicted_periods(probe)), 0, "code0")
+    high = sweep(corner, netlist, sweep_windows([1 / low[band] for band in range(32)], 1.0, reverse=True), 1023, "code1023")
+    ranges = [(low[band], high[band]) for band in range(32)]
+    for band, (slow, fast) in enumerate(ranges):
+        print(f"* band {band:2d}: {slow / 1e9:6.3f} to {fast / 1e9:6.3f} GHz, span {200 * (fast - slow) / (fast + slow):5.1f} %")
 
     centres = [(low * high) ** 0.5 for low, high in ranges]
     print(f"largest_band_step_pct = {measure.largest_band_step(centres):.3f}")
@@ -141,6 +192,7 @@ def main():
     started = int(edges.size >= 6 and edges[-1] > stop - 3 / ranges[-1][0])
     print(f"* common-mode start at band 31 code 0: {edges.size} rising clk edges in {stop * 1e9:.2f} ns")
     print(f"common_mode_start = {started}")
+    print(f"* CPU of the ngspice runs: {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f} min")
 
 
 if __name__ == "__main__":

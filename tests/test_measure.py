@@ -71,6 +71,49 @@ def test_frequency_needs_edges():
         measure.frequency([1e-9, 2e-9])
 
 
+def clock_crossings(frequency, stop, delay=0.0):
+    time, clk = square(frequency, stop=stop, delay=delay)
+    clkb = 0.7 - clk
+    return [measure.edge_times(time, wave, 0.35, rising) for wave in (clk, clkb) for rising in (True, False)]
+
+
+def test_crossing_frequency_known_clock():
+    crossings = clock_crossings(4e9, 5e-9, delay=37e-12)
+    assert measure.crossing_frequency(crossings, 1e-9, 1.5625e-9) == pytest.approx(4e9, rel=1e-3)
+    assert measure.crossing_frequency(crossings[:1], 1e-9, 4e-9, periods=4) == pytest.approx(4e9, rel=1e-3)
+
+
+def test_crossing_frequency_takes_the_last_periods():
+    # 2 GHz up to 2 ns, then 4 GHz: the window's last two periods read 4 GHz, not the mean
+    slow = np.arange(0.1e-9, 2e-9, 0.5e-9)
+    fast = slow[-1] + np.arange(1, 8) * 0.25e-9
+    edges = np.concatenate([slow, fast])
+    assert measure.crossing_frequency([edges], 0.0, 3e-9) == pytest.approx(4e9, rel=1e-6)
+    assert measure.crossing_frequency([edges], 0.0, 1.7e-9) == pytest.approx(2e9, rel=1e-6)
+
+
+def test_crossing_frequency_needs_distinct_phases():
+    # clk and clkb cross together, so a window of 2.4 periods starting just
+    # after their crossings holds two periods of no type; eight stage phases do
+    time, clk = square(1e9, stop=6e-9, delay=0.05e-9)
+    pair = [measure.edge_times(time, wave, 0.35, rising) for wave in (clk, 0.7 - clk) for rising in (True, False)]
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_frequency(pair, 1.06e-9, 3.46e-9)
+    stages = []
+    for stage in range(4):
+        time, wave = square(1e9, stop=6e-9, delay=0.05e-9 + stage * 0.125e-9)
+        stages += [measure.edge_times(time, wave, 0.35, rising) for rising in (True, False)]
+    assert measure.crossing_frequency(stages, 1.06e-9, 3.46e-9) == pytest.approx(1e9, rel=1e-3)
+
+
+def test_crossing_frequency_short_window_fails():
+    crossings = clock_crossings(1e9, 5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_frequency(crossings, 1e-9, 2.2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_frequency([], 0.0, 5e-9)
+
+
 def test_duty_cycle_known_and_swapped():
     time, voltage = square(1e9, duty=0.3)
     rising = measure.edge_times(time, voltage, 0.35)

@@ -1,0 +1,49 @@
+# ----------------------------------------------------------------------------
+# test_tuning_windows.py  Window sizing of the tuning sweeps
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import tuning  # noqa: E402
+from ngspice import BenchError  # noqa: E402
+
+
+def ring(band):
+    """1/f quadratic in band, as a banded ring with a slightly bent curve."""
+    return 1 / (130e-12 + 18e-12 * band + 0.05e-12 * band ** 2)
+
+
+def test_prediction_recovers_a_quadratic_ring():
+    periods = tuning.predicted_periods({band: ring(band) for band in tuning.PROBE_BANDS})
+    for band in (0, 5, 23, 31):
+        assert periods[band] == pytest.approx(1 / ring(band), rel=1e-9)
+
+
+def test_prediction_does_not_depend_on_probe_order():
+    forward = {band: ring(band) for band in tuning.PROBE_BANDS}
+    backward = {band: ring(band) for band in reversed(tuning.PROBE_BANDS)}
+    assert tuning.predicted_periods(forward) == pytest.approx(tuning.predicted_periods(backward))
+
+
+@pytest.mark.parametrize("probe", [{0: 7e9, 16: 2e9}, {0: 7e9, 16: 2e9, 30: 1.3e9}, {}])
+def test_prediction_rejects_a_wrong_probe(probe):
+    with pytest.raises(BenchError):
+        tuning.predicted_periods(probe)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_windows_hold_the_measured_periods(reverse):
+    periods = [1 / ring(band) for band in range(32)]
+    windows = tuning.sweep_windows(periods, reverse=reverse)
+    assert sorted(band for band, *_ in windows) == list(range(32))
+    assert windows[0][1] == tuning.SWEEP_LEAD
+    for (band, start, stop, first), following in zip(windows, windows[1:] + [None]):
+        assert first - start == pytest.approx(tuning.SETTLE_PERIODS * periods[band])
+        assert stop - first >= (tuning.PERIODS + 0.25) * periods[band]
+        if following is not None:
+            assert following[1] == stop
+    assert windows[-1][0] == (0 if reverse else 31)
