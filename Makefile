@@ -26,7 +26,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/symbols/*.
 # ---------------------------------------------------------------- logic
 cosim: $(COSIM)
 
-$(COSIM): rtl/integral_path.sv rtl/integral_path_cosim.sv tools/build_cosim.sh
+$(COSIM): rtl/integral_path.sv benches/cosim/integral_path_cosim.sv tools/build_cosim.sh
 	bash tools/build_cosim.sh build/cosim
 
 rtl-test: build/rtl/integral_path_tb.vvp

@@ -28,7 +28,7 @@ done
 mkdir -p "$output"
 iverilog -g2012 -Wall -s integral_path_cosim \
     -o "$output/integral_path_cosim.vvp" \
-    "$root/rtl/integral_path_cosim.sv" \
+    "$root/benches/cosim/integral_path_cosim.sv" \
     "$root/rtl/integral_path.sv"
 
 echo "$output/integral_path_cosim.vvp"
