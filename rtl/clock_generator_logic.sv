@@ -24,31 +24,200 @@ module clock_generator_logic (
     output logic [1:0]  output_select
 );
 
-    // Placeholder internals: the integral path runs open loop at mid-code.
-    logic [9:0]  dac_code;
+    // ------------------------------------------------------------ reset
+    logic [1:0] reset_sync;
+    logic       rst_n;
+
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n) reset_sync <= 2'b00;
+        else          reset_sync <= {reset_sync[0], 1'b1};
+
+    assign rst_n = reset_sync[1];
+
+    // ------------------------------------------------------------ registers
+    logic       enable;
+    logic       drift_enable;
+    logic       band_override_enable;
+    logic       code_override_enable;
+    logic [4:0] band_override;
+    logic [9:0] code_override;
+    logic [4:0] icp_base;
+    logic [3:0] k_base;
+    logic [3:0] k;
+    logic       restart;
+    logic       calibration_done;
+    logic       calibration_failed;
+    logic       loss_of_lock;
+    logic       acquisition_timeout;
+    logic [9:0] dac_code;
+
+    register_block registers (
+        .clk                  (ref_clk),
+        .reset_n              (rst_n),
+        .address              (address),
+        .write_data           (write_data),
+        .write                (write),
+        .read_data            (read_data),
+        .lock                 (lock),
+        .calibration_done     (calibration_done),
+        .calibration_failed   (calibration_failed),
+        .loss_of_lock         (loss_of_lock || acquisition_timeout),
+        .band_readback        (band),
+        .code_readback        (dac_code),
+        .enable               (enable),
+        .drift_enable         (drift_enable),
+        .band_override_enable (band_override_enable),
+        .code_override_enable (code_override_enable),
+        .band_override        (band_override),
+        .code_override        (code_override),
+        .divider_ratio        (divider_ratio),
+        .output_select        (output_select),
+        .icp_base             (icp_base),
+        .k_base               (k_base),
+        .icp_code             (icp_code),
+        .k                    (k),
+        .restart              (restart)
+    );
+
+    // ------------------------------------------------------------ ring counter
+    logic        ring_count_start;
+    logic [8:0]  ring_count_window;
+    logic        ring_count_busy;
+    logic        ring_count_done;
+    logic        ring_count_timeout;
+    logic [15:0] ring_count;
+
+    frequency_counter #(.RIPPLE(1'b1)) ring_counter (
+        .clk           (ref_clk),
+        .reset_n       (rst_n),
+        .counted_clk   (ring_clk),
+        .start         (ring_count_start),
+        .window_cycles (ring_count_window),
+        .busy          (ring_count_busy),
+        .done          (ring_count_done),
+        .timeout       (ring_count_timeout),
+        .count         (ring_count)
+    );
+
+    // ------------------------------------------------------------ band search
+    logic                    search_start;
+    logic                    search_abort;
+    logic                    search_busy;
+    logic                    search_done;
+    logic                    search_failed;
+    logic [9:0]              search_code;
+    logic signed [3:0][11:0] code_jump;
+    logic [3:0]              code_jump_valid;
+
+    band_search search (
+        .clk                  (ref_clk),
+        .reset_n              (rst_n),
+        .start                (search_start),
+        .abort                (search_abort),
+        .divider_ratio        (divider_ratio),
+        .band_override_enable (band_override_enable),
+        .band_override        (band_override),
+        .code_override_enable (code_override_enable),
+        .code_override        (code_override),
+        .count_start          (ring_count_start),
+        .count_window         (ring_count_window),
+        .count_done           (ring_count_done),
+        .count_timeout        (ring_count_timeout),
+        .count_value          (ring_count),
+        .band                 (band),
+        .code                 (search_code),
+        .busy                 (search_busy),
+        .done                 (search_done),
+        .failed               (search_failed),
+        .code_jump            (code_jump),
+        .code_jump_valid      (code_jump_valid)
+    );
+
+    // ------------------------------------------------------------ fb counter
+    logic        fb_count_start;
+    logic [8:0]  fb_count_window;
+    logic        fb_count_busy;
+    logic        fb_count_done;
+    logic        fb_count_timeout;
+    logic [15:0] fb_count;
+
+    frequency_counter #(.RIPPLE(1'b0)) fb_counter (
+        .clk           (ref_clk),
+        .reset_n       (rst_n),
+        .counted_clk   (fb),
+        .start         (fb_count_start),
+        .window_cycles (fb_count_window),
+        .busy          (fb_count_busy),
+        .done          (fb_count_done),
+        .timeout       (fb_count_timeout),
+        .count         (fb_count)
+    );
+
+    // ------------------------------------------------------------ lock detector
+    logic detector_enable;
+
+    lock_detector detector (
+        .clk           (ref_clk),
+        .reset_n       (rst_n),
+        .enable        (detector_enable),
+        .bbpd_early    (bbpd_early),
+        .code          (dac_code),
+        .count_start   (fb_count_start),
+        .count_window  (fb_count_window),
+        .count_busy    (fb_count_busy),
+        .count_done    (fb_count_done),
+        .count_timeout (fb_count_timeout),
+        .count_value   (fb_count),
+        .lock          (lock),
+        .loss_of_lock  (loss_of_lock)
+    );
+
+    // ------------------------------------------------------------ sequencer
+    logic       hold;
+    logic       tracking;
+    logic       code_load;
+    logic [9:0] code_value;
+
+    startup_sequencer sequencer (
+        .clk                 (ref_clk),
+        .reset_n             (rst_n),
+        .enable              (enable),
+        .restart             (restart),
+        .fb                  (fb),
+        .search_start        (search_start),
+        .search_abort        (search_abort),
+        .search_done         (search_done),
+        .search_failed       (search_failed),
+        .search_code         (search_code),
+        .lock                (lock),
+        .loss_of_lock        (loss_of_lock),
+        .detector_enable     (detector_enable),
+        .pump_enable         (pump_enable),
+        .hold                (hold),
+        .tracking            (tracking),
+        .code_load           (code_load),
+        .code_value          (code_value),
+        .calibration_done    (calibration_done),
+        .calibration_failed  (calibration_failed),
+        .acquisition_timeout (acquisition_timeout)
+    );
+
+    // ------------------------------------------------------------ integral path
     logic [19:0] accumulator;
 
     integral_path integral (
         .clk             (ref_clk),
-        .reset_n         (reset_n),
+        .reset_n         (rst_n),
         .bbpd_early      (bbpd_early),
-        .tracking        (1'b0),
-        .k               (4'd8),
-        .hold            (1'b1),
-        .code_load       (1'b0),
-        .code_value      (10'd512),
+        .tracking        (tracking),
+        .k               (k),
+        .hold            (hold),
+        .code_load       (code_load),
+        .code_value      (code_value),
         .dac_thermometer (dac_thermometer),
         .dac_binary      (dac_binary),
         .dac_code        (dac_code),
         .accumulator     (accumulator)
     );
-
-    assign read_data     = 8'd0;
-    assign lock          = 1'b0;
-    assign band          = 5'd16;
-    assign icp_code      = 5'd20;
-    assign pump_enable   = 1'b0;
-    assign divider_ratio = 5'd20;
-    assign output_select = 2'd0;
 
 endmodule

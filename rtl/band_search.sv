@@ -1,0 +1,332 @@
+// ----------------------------------------------------------------------------
+// band_search.sv  Counter search of band and DAC code
+// ----------------------------------------------------------------------------
+
+`timescale 1ps/1ps
+
+module band_search #(
+    parameter int SETTLE_CYCLES = 6
+) (
+    input  logic                    clk,
+    input  logic                    reset_n,
+    input  logic                    start,
+    input  logic                    abort,
+    input  logic [4:0]              divider_ratio,
+    input  logic                    band_override_enable,
+    input  logic [4:0]              band_override,
+    input  logic                    code_override_enable,
+    input  logic [9:0]              code_override,
+
+    output logic                    count_start,
+    output logic [8:0]              count_window,
+    input  logic                    count_done,
+    input  logic                    count_timeout,
+    input  logic [15:0]             count_value,
+
+    output logic [4:0]              band,
+    output logic [9:0]              code,
+    output logic                    busy,
+    output logic                    done,
+    output logic                    failed,
+    output logic signed [3:0][11:0] code_jump,
+    output logic [3:0]              code_jump_valid
+);
+
+    localparam logic [8:0] BAND_WINDOW = 9'd128;
+    localparam logic [8:0] DAC_WINDOW  = 9'd256;
+    localparam logic [9:0] MID_CODE    = 10'd512;
+    localparam logic [9:0] GAIN_SPAN   = 10'd512;
+    localparam logic [3:0] LEVEL_MID   = 4'b1000;
+
+    typedef enum logic [2:0] {IDLE, SETTLE, COUNT, MULTIPLY, DIVIDE, RECORD, NEXT} state_t;
+    typedef enum logic [2:0] {BAND_STEP, DAC_STEP, VERIFY, GAIN, NEIGHBOUR} step_t;
+
+    state_t      state;
+    step_t       step;
+    logic [2:0]  bit_index;
+    logic [1:0]  neighbour;
+    logic [3:0]  settle;
+    logic [4:0]  band_found;
+    logic [5:0]  level_found;
+    logic [9:0]  code_found;
+    logic [15:0] reference_count;
+    logic [15:0] scale;
+    logic        jump_negative;
+
+    // ------------------------------------------------------------ targets
+    // At lock the ring runs N times faster than ref. The band search keeps
+    // the slowest band that still reaches 0.953 of the target at mid-code,
+    // which places the target near the middle of that band's DAC span.
+    logic [15:0] band_target;
+    logic [15:0] band_threshold;
+    logic [15:0] dac_target;
+    logic [15:0] verify_error;
+
+    assign band_target    = {4'd0, divider_ratio, 7'd0};
+    assign band_threshold = band_target - (band_target >> 5) - (band_target >> 6);
+    assign dac_target     = {3'd0, divider_ratio, 8'd0};
+    assign verify_error   = (count_value > band_target) ? count_value - band_target
+                                                         : band_target - count_value;
+
+    // ------------------------------------------------------------ comparisons
+    // Frequency falls as band rises and rises with the DAC code.
+    logic       band_keep;
+    logic       level_keep;
+    logic [4:0] band_next;
+    logic [5:0] level_next;
+
+    assign band_keep  = count_value >= band_threshold;
+    assign level_keep = count_value <= dac_target;
+    assign band_next  = band_keep  ? band      : band_found;
+    assign level_next = level_keep ? code[9:4] : level_found;
+
+    // ------------------------------------------------------------ neighbours
+    // Records are kept for bands B-2, B-1, B+1 and B+2.
+    logic signed [6:0] neighbour_band;
+    logic              neighbour_valid;
+
+    always_comb begin
+        case (neighbour)
+            2'd0:    neighbour_band = $signed({2'b00, band_found}) - 7'sd2;
+            2'd1:    neighbour_band = $signed({2'b00, band_found}) - 7'sd1;
+            2'd2:    neighbour_band = $signed({2'b00, band_found}) + 7'sd1;
+            default: neighbour_band = $signed({2'b00, band_found}) + 7'sd2;
+        endcase
+        neighbour_valid = neighbour_band >= 0 && neighbour_band <= 31;
+    end
+
+    // ------------------------------------------------------------ arithmetic
+    // The DAC moves the frequency by a fixed fraction per LSB, so its gain in
+    // counts per LSB scales with the band's own frequency. With
+    //     scale = reference_count * 512 / gain_counts
+    // the code jump to band b is
+    //     (reference_count - count_b) * scale / count_b,
+    // formed by a serial multiply and a restoring division, one bit a cycle.
+    logic [15:0] difference;
+    logic [15:0] magnitude;
+    logic [15:0] gain_counts;
+    logic        gain_wrong;
+    logic [15:0] multiplier;
+    logic [31:0] operand;
+    logic [31:0] product_next;
+    logic [15:0] divisor;
+    logic [16:0] remainder;
+    logic [16:0] remainder_shifted;
+    logic [4:0]  arithmetic_count;
+    logic [11:0] jump_magnitude;
+
+    assign difference        = reference_count - count_value;
+    assign magnitude         = difference[15] ? -difference : difference;
+    assign gain_counts       = code_found[9] ? reference_count - count_value
+                                             : count_value - reference_count;
+    assign gain_wrong        = code_found[9] ? count_value >= reference_count
+                                             : count_value <= reference_count;
+    assign product_next      = (operand << 1) + (multiplier[15] ? {16'd0, scale} : 32'd0);
+    assign remainder_shifted = {remainder[15:0], operand[31]};
+    assign jump_magnitude    = (|operand[31:11]) ? 12'd2047 : operand[11:0];
+
+    // ------------------------------------------------------------ sequence
+    task automatic measure(input step_t next_step, input logic [4:0] next_band,
+                           input logic [9:0] next_code);
+        step   <= next_step;
+        band   <= next_band;
+        code   <= next_code;
+        settle <= 4'(SETTLE_CYCLES);
+        state  <= SETTLE;
+    endtask
+
+    task automatic finish(input logic success);
+        band   <= band_found;
+        code   <= code_found;
+        done   <= success;
+        failed <= !success;
+        state  <= IDLE;
+    endtask
+
+    task automatic divide(input logic [31:0] dividend, input logic [15:0] by);
+        operand          <= dividend + {17'd0, by[15:1]};
+        divisor          <= by;
+        remainder        <= '0;
+        arithmetic_count <= 5'd31;
+        state            <= DIVIDE;
+    endtask
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            state            <= IDLE;
+            step             <= BAND_STEP;
+            bit_index        <= '0;
+            neighbour        <= '0;
+            settle           <= '0;
+            band             <= 5'd16;
+            code             <= MID_CODE;
+            band_found       <= 5'd16;
+            level_found      <= '0;
+            code_found       <= MID_CODE;
+            reference_count  <= '0;
+            scale            <= '0;
+            jump_negative    <= 1'b0;
+            multiplier       <= '0;
+            operand          <= '0;
+            divisor          <= 16'd1;
+            remainder        <= '0;
+            arithmetic_count <= '0;
+            code_jump        <= '0;
+            code_jump_valid  <= '0;
+            count_start      <= 1'b0;
+            count_window     <= BAND_WINDOW;
+            done             <= 1'b0;
+            failed           <= 1'b0;
+        end else begin
+            count_start <= 1'b0;
+            done        <= 1'b0;
+            failed      <= 1'b0;
+
+            if (abort) begin
+                state <= IDLE;
+            end else case (state)
+                IDLE:
+                    if (start) begin
+                        code_jump_valid <= '0;
+                        level_found     <= '0;
+                        if (!band_override_enable) begin
+                            band_found <= '0;
+                            bit_index  <= 3'd4;
+                            measure(BAND_STEP, 5'b10000, MID_CODE);
+                        end else if (!code_override_enable) begin
+                            band_found <= band_override;
+                            bit_index  <= 3'd5;
+                            measure(DAC_STEP, band_override, {6'b100000, LEVEL_MID});
+                        end else begin
+                            band_found <= band_override;
+                            code_found <= code_override;
+                            measure(VERIFY, band_override, code_override);
+                        end
+                    end
+
+                SETTLE:
+                    if (settle == 0) begin
+                        count_start  <= 1'b1;
+                        count_window <= (step == DAC_STEP) ? DAC_WINDOW : BAND_WINDOW;
+                        state        <= COUNT;
+                    end else begin
+                        settle <= settle - 1'b1;
+                    end
+
+                COUNT:
+                    if (count_timeout) begin
+                        finish(1'b0);
+                    end else if (count_done) begin
+                        case (step)
+                            BAND_STEP: begin
+                                band_found <= band_next;
+                                if (bit_index != 0) begin
+                                    bit_index <= bit_index - 1'b1;
+                                    measure(BAND_STEP, band_next | (5'd1 << (bit_index - 1'b1)), MID_CODE);
+                                end else if (code_override_enable) begin
+                                    code_found <= code_override;
+                                    measure(VERIFY, band_next, code_override);
+                                end else begin
+                                    bit_index <= 3'd5;
+                                    measure(DAC_STEP, band_next, {6'b100000, LEVEL_MID});
+                                end
+                            end
+
+                            DAC_STEP: begin
+                                level_found <= level_next;
+                                if (bit_index != 0) begin
+                                    bit_index <= bit_index - 1'b1;
+                                    measure(DAC_STEP, band_found,
+                                            {level_next | (6'd1 << (bit_index - 1'b1)), LEVEL_MID});
+                                end else begin
+                                    code_found <= {level_next, LEVEL_MID};
+                                    measure(VERIFY, band_found, {level_next, LEVEL_MID});
+                                end
+                            end
+
+                            // A residual over 1% could let the detector read
+                            // the wrong sign once the loop closes.
+                            VERIFY: begin
+                                reference_count <= count_value;
+                                if (!code_override_enable && verify_error > {11'd0, divider_ratio})
+                                    finish(1'b0);
+                                else
+                                    measure(GAIN, band_found, code_found[9] ? code_found - GAIN_SPAN
+                                                                            : code_found + GAIN_SPAN);
+                            end
+
+                            GAIN:
+                                if (gain_wrong) finish(1'b0);
+                                else            divide({7'd0, reference_count, 9'd0}, gain_counts);
+
+                            NEIGHBOUR: begin
+                                jump_negative    <= difference[15];
+                                divisor          <= count_value;
+                                multiplier       <= magnitude;
+                                operand          <= '0;
+                                arithmetic_count <= 5'd15;
+                                state            <= MULTIPLY;
+                            end
+
+                            default: finish(1'b0);
+                        endcase
+                    end
+
+                MULTIPLY: begin
+                    multiplier <= multiplier << 1;
+                    if (arithmetic_count == 0) begin
+                        operand          <= product_next + {17'd0, divisor[15:1]};
+                        remainder        <= '0;
+                        arithmetic_count <= 5'd31;
+                        state            <= DIVIDE;
+                    end else begin
+                        operand          <= product_next;
+                        arithmetic_count <= arithmetic_count - 1'b1;
+                    end
+                end
+
+                DIVIDE: begin
+                    if (remainder_shifted >= {1'b0, divisor}) begin
+                        remainder <= remainder_shifted - {1'b0, divisor};
+                        operand   <= {operand[30:0], 1'b1};
+                    end else begin
+                        remainder <= remainder_shifted;
+                        operand   <= {operand[30:0], 1'b0};
+                    end
+                    if (arithmetic_count == 0) state <= RECORD;
+                    else                       arithmetic_count <= arithmetic_count - 1'b1;
+                end
+
+                RECORD:
+                    if (step == GAIN) begin
+                        scale     <= (|operand[31:16]) ? 16'hffff : operand[15:0];
+                        neighbour <= 2'd0;
+                        step      <= NEIGHBOUR;
+                        state     <= NEXT;
+                    end else begin
+                        code_jump[neighbour]       <= jump_negative ? -$signed(jump_magnitude)
+                                                                    :  $signed(jump_magnitude);
+                        code_jump_valid[neighbour] <= 1'b1;
+                        if (neighbour == 2'd3) finish(1'b1);
+                        else begin
+                            neighbour <= neighbour + 1'b1;
+                            state     <= NEXT;
+                        end
+                    end
+
+                // Bands beyond either end are skipped and stay invalid.
+                NEXT:
+                    if (neighbour_valid)
+                        measure(NEIGHBOUR, neighbour_band[4:0], code_found);
+                    else if (neighbour == 2'd3)
+                        finish(1'b1);
+                    else
+                        neighbour <= neighbour + 1'b1;
+
+                default: state <= IDLE;
+            endcase
+        end
+
+    assign busy = state != IDLE;
+
+endmodule
