@@ -35,11 +35,11 @@ module band_search #(
     localparam logic [8:0] BAND_WINDOW = 9'd128;
     localparam logic [8:0] DAC_WINDOW  = 9'd256;
     localparam logic [9:0] MID_CODE    = 10'd512;
-    localparam logic [9:0] GAIN_SPAN   = 10'd512;
+    localparam logic [9:0] GAIN_SPAN   = 10'd256;
     localparam logic [3:0] LEVEL_MID   = 4'b1000;
 
     typedef enum logic [2:0] {IDLE, SETTLE, COUNT, MULTIPLY, DIVIDE, RECORD, NEXT} state_t;
-    typedef enum logic [2:0] {BAND_STEP, DAC_STEP, VERIFY, GAIN, NEIGHBOUR} step_t;
+    typedef enum logic [2:0] {BAND_STEP, DAC_STEP, VERIFY, GAIN_DOWN, GAIN_UP, NEIGHBOUR} step_t;
 
     state_t      state;
     step_t       step;
@@ -50,7 +50,8 @@ module band_search #(
     logic [5:0]  level_found;
     logic [9:0]  code_found;
     logic [15:0] reference_count;
-    logic [15:0] scale;
+    logic [15:0] scale_down;
+    logic [15:0] scale_up;
     logic        jump_negative;
 
     // ------------------------------------------------------------ targets
@@ -96,15 +97,20 @@ module band_search #(
     end
 
     // ------------------------------------------------------------ arithmetic
-    // The DAC moves the frequency by a fixed fraction per LSB, so its gain in
-    // counts per LSB scales with the band's own frequency. With
-    //     scale = reference_count * 512 / gain_counts
+    // The DAC moves the frequency by about a fixed fraction per LSB, so its
+    // gain in counts per LSB scales with the band's own frequency. With
+    //     scale = reference_count * 256 / gain_counts
     // the code jump to band b is
     //     (reference_count - count_b) * scale / count_b,
     // formed by a serial multiply and a restoring division, one bit a cycle.
+    // The gain is measured 256 LSB down and 256 LSB up, and each jump uses
+    // the side it moves to, because the tuning curve bends.
     logic [15:0] difference;
     logic [15:0] magnitude;
     logic [15:0] gain_counts;
+    logic [15:0] scale;
+    logic        room_down;
+    logic        room_up;
     logic        gain_wrong;
     logic [15:0] multiplier;
     logic [31:0] operand;
@@ -114,16 +120,21 @@ module band_search #(
     logic [16:0] remainder_shifted;
     logic [4:0]  arithmetic_count;
     logic [11:0] jump_magnitude;
+    logic [15:0] operand_clamped;
 
     assign difference        = reference_count - count_value;
     assign magnitude         = difference[15] ? -difference : difference;
-    assign gain_counts       = code_found[9] ? reference_count - count_value
-                                             : count_value - reference_count;
-    assign gain_wrong        = code_found[9] ? count_value >= reference_count
-                                             : count_value <= reference_count;
+    assign gain_counts       = (step == GAIN_DOWN) ? reference_count - count_value
+                                                   : count_value - reference_count;
+    assign gain_wrong        = (step == GAIN_DOWN) ? count_value >= reference_count
+                                                   : count_value <= reference_count;
+    assign scale             = (neighbour[1]) ? scale_up : scale_down;
+    assign room_down         = code_found >= GAIN_SPAN;
+    assign room_up           = code_found <= 10'd1023 - GAIN_SPAN;
     assign product_next      = (operand << 1) + (multiplier[15] ? {16'd0, scale} : 32'd0);
     assign remainder_shifted = {remainder[15:0], operand[31]};
     assign jump_magnitude    = (|operand[31:11]) ? 12'd2047 : operand[11:0];
+    assign operand_clamped   = (|operand[31:16]) ? 16'hffff : operand[15:0];
 
     // ------------------------------------------------------------ sequence
     task automatic measure(input step_t next_step, input logic [4:0] next_band,
@@ -164,7 +175,8 @@ module band_search #(
             level_found      <= '0;
             code_found       <= MID_CODE;
             reference_count  <= '0;
-            scale            <= '0;
+            scale_down       <= '0;
+            scale_up         <= '0;
             jump_negative    <= 1'b0;
             multiplier       <= '0;
             operand          <= '0;
@@ -250,14 +262,15 @@ module band_search #(
                                 reference_count <= count_value;
                                 if (!code_override_enable && verify_error > {11'd0, divider_ratio})
                                     finish(1'b0);
+                                else if (room_down)
+                                    measure(GAIN_DOWN, band_found, code_found - GAIN_SPAN);
                                 else
-                                    measure(GAIN, band_found, code_found[9] ? code_found - GAIN_SPAN
-                                                                            : code_found + GAIN_SPAN);
+                                    measure(GAIN_UP, band_found, code_found + GAIN_SPAN);
                             end
 
-                            GAIN:
+                            GAIN_DOWN, GAIN_UP:
                                 if (gain_wrong) finish(1'b0);
-                                else            divide({7'd0, reference_count, 9'd0}, gain_counts);
+                                else            divide({8'd0, reference_count, 8'd0}, gain_counts);
 
                             NEIGHBOUR: begin
                                 jump_negative    <= difference[15];
@@ -298,8 +311,18 @@ module band_search #(
                 end
 
                 RECORD:
-                    if (step == GAIN) begin
-                        scale     <= (|operand[31:16]) ? 16'hffff : operand[15:0];
+                    if (step == GAIN_DOWN) begin
+                        scale_down <= operand_clamped;
+                        scale_up   <= operand_clamped;
+                        if (room_up) measure(GAIN_UP, band_found, code_found + GAIN_SPAN);
+                        else begin
+                            neighbour <= 2'd0;
+                            step      <= NEIGHBOUR;
+                            state     <= NEXT;
+                        end
+                    end else if (step == GAIN_UP) begin
+                        scale_up  <= operand_clamped;
+                        if (!room_down) scale_down <= operand_clamped;
                         neighbour <= 2'd0;
                         step      <= NEIGHBOUR;
                         state     <= NEXT;

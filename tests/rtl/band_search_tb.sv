@@ -1,0 +1,296 @@
+// ----------------------------------------------------------------------------
+// band_search_tb.sv  Self-checking testbench of band_search
+// ----------------------------------------------------------------------------
+
+`timescale 1ps/1fs
+
+module band_search_tb;
+
+    localparam int  PERIOD  = 4000;
+    localparam int  DRIVE   = 100;
+    localparam real FREF_HZ = 250e6;
+    localparam int  BUDGET  = 3600;
+
+    // ------------------------------------------------------------ device
+    logic                    clk = 1'b0;
+    logic                    reset_n = 1'b0;
+    logic                    start = 1'b0;
+    logic                    abort = 1'b0;
+    logic [4:0]              divider_ratio = 5'd20;
+    logic                    band_override_enable = 1'b0;
+    logic [4:0]              band_override = 5'd0;
+    logic                    code_override_enable = 1'b0;
+    logic [9:0]              code_override = 10'd0;
+    logic                    count_start;
+    logic [8:0]              count_window;
+    logic                    count_busy;
+    logic                    count_done;
+    logic                    count_timeout;
+    logic [15:0]             count_value;
+    logic [4:0]              band;
+    logic [9:0]              code;
+    logic                    busy;
+    logic                    done;
+    logic                    failed;
+    logic signed [3:0][11:0] code_jump;
+    logic [3:0]              code_jump_valid;
+    logic                    ring_clk;
+
+    band_search dut (
+        .clk                  (clk),
+        .reset_n              (reset_n),
+        .start                (start),
+        .abort                (abort),
+        .divider_ratio        (divider_ratio),
+        .band_override_enable (band_override_enable),
+        .band_override        (band_override),
+        .code_override_enable (code_override_enable),
+        .code_override        (code_override),
+        .count_start          (count_start),
+        .count_window         (count_window),
+        .count_done           (count_done),
+        .count_timeout        (count_timeout),
+        .count_value          (count_value),
+        .band                 (band),
+        .code                 (code),
+        .busy                 (busy),
+        .done                 (done),
+        .failed               (failed),
+        .code_jump            (code_jump),
+        .code_jump_valid      (code_jump_valid)
+    );
+
+    frequency_counter #(.RIPPLE(1'b1)) counter (
+        .clk           (clk),
+        .reset_n       (reset_n),
+        .counted_clk   (ring_clk),
+        .start         (count_start),
+        .window_cycles (count_window),
+        .busy          (count_busy),
+        .done          (count_done),
+        .timeout       (count_timeout),
+        .count         (count_value)
+    );
+
+    ring_model ring (
+        .band     (band),
+        .code     (code),
+        .ring_clk (ring_clk)
+    );
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    // ------------------------------------------------------------ bookkeeping
+    int    passed = 0;
+    int    failed_cases = 0;
+    int    case_errors = 0;
+    string case_name = "reset";
+
+    task automatic begin_case(input string name);
+        case_name   = name;
+        case_errors = 0;
+    endtask
+
+    task automatic end_case;
+        if (case_errors == 0) passed++;
+        else begin
+            failed_cases++;
+            $display("FAIL %s (%0d errors)", case_name, case_errors);
+        end
+    endtask
+
+    task automatic expect_true(input bit condition, input string message);
+        if (!condition) begin
+            case_errors++;
+            if (case_errors <= 5) $display("  %s: %s at %0t", case_name, message, $time);
+        end
+    endtask
+
+    task automatic next_cycle(input int count = 1);
+        repeat (count) @(posedge clk);
+        #DRIVE;
+    endtask
+
+    // ------------------------------------------------------------ search run
+    // Starts a search and waits for done or failed. Returns the cycles taken,
+    // or -1 when neither came within limit.
+    task automatic run_search(input int limit, output int cycles, output bit success);
+        start = 1'b1;
+        next_cycle();
+        start   = 1'b0;
+        cycles  = 1;
+        success = 1'b0;
+        while (cycles < limit) begin
+            if (done || failed) begin
+                success = done;
+                return;
+            end
+            next_cycle();
+            cycles++;
+        end
+        cycles = -1;
+    endtask
+
+    function automatic real error_pct(input int ratio);
+        return 100.0 * (ring.frequency_hz(band, code) / (ratio * FREF_HZ) - 1.0);
+    endfunction
+
+    int  cycles;
+    bit  success;
+    int  slowest = 0;
+    real worst_error = 0.0;
+    real worst_jump = 0.0;
+    real jump_expected;
+    real tolerance;
+    int  offset;
+    real scales[3] = '{0.75, 1.0, 1.3};
+
+    // ------------------------------------------------------------ cases
+    initial begin
+        next_cycle(3);
+        reset_n = 1'b1;
+        next_cycle(2);
+
+        begin_case("idle after reset");
+        expect_true(!busy && !done && !failed, "not idle");
+        expect_true(band == 5'd16 && code == 10'd512, "band or code not at reset value");
+        end_case();
+
+        // every ratio at three ring corners
+        foreach (scales[s]) begin
+            ring.scale = scales[s];
+            for (int ratio = 10; ratio <= 20; ratio++) begin
+                begin_case($sformatf("search N = %0d, ring scale %.2f", ratio, scales[s]));
+                divider_ratio = ratio;
+                run_search(6000, cycles, success);
+                expect_true(success, $sformatf("no success (cycles %0d)", cycles));
+                expect_true(cycles > 0 && cycles <= BUDGET, $sformatf("took %0d cycles", cycles));
+                if (cycles > slowest) slowest = cycles;
+                expect_true(error_pct(ratio) < 1.0 && error_pct(ratio) > -1.0,
+                            $sformatf("band %0d code %0d leaves %.3f%%", band, code, error_pct(ratio)));
+                if ($abs(error_pct(ratio)) > worst_error) worst_error = $abs(error_pct(ratio));
+                expect_true(code > 64 && code < 960, $sformatf("code %0d near a rail", code));
+
+                // The chosen band is the slowest that reaches 0.953 of the target.
+                expect_true(ring.frequency_hz(band, 512) >= 0.953 * ratio * FREF_HZ * 0.995,
+                            $sformatf("band %0d too slow at mid-code", band));
+                if (band < 31)
+                    expect_true(ring.frequency_hz(band + 1, 512) < 0.953 * ratio * FREF_HZ * 1.005,
+                                $sformatf("band %0d fast enough, band %0d kept", band + 1, band));
+
+                for (int i = 0; i < 4; i++) begin
+                    offset = (i < 2) ? i - 2 : i - 1;
+                    if (band + offset < 0 || band + offset > 31) begin
+                        expect_true(!code_jump_valid[i], $sformatf("record %0d valid beyond the bands", i));
+                    end else begin
+                        jump_expected = ring.jump_lsb(band, code, band + offset);
+                        expect_true(code_jump_valid[i], $sformatf("record %0d missing", i));
+                        // The model's DAC bows, and the records use one
+                        // secant of 256 LSB, so jumps over two bands carry
+                        // up to about 6% from the bow alone.
+                        tolerance = (offset == -1 || offset == 1) ? 0.03 * $abs(jump_expected) + 6.0
+                                                                  : 0.08 * $abs(jump_expected) + 6.0;
+                        expect_true($abs($signed(code_jump[i]) - jump_expected) <= tolerance,
+                                    $sformatf("jump to band %0d is %0d, model %.1f",
+                                              band + offset, $signed(code_jump[i]), jump_expected));
+                        if ($abs($signed(code_jump[i]) - jump_expected) > worst_jump)
+                            worst_jump = $abs($signed(code_jump[i]) - jump_expected);
+                    end
+                end
+                end_case();
+                next_cycle(5);
+            end
+        end
+        ring.scale = 1.0;
+
+        // targets out of reach
+        begin_case("target above the fastest band");
+        ring.scale    = 0.3;
+        divider_ratio = 5'd20;
+        run_search(6000, cycles, success);
+        expect_true(cycles > 0 && !success, "search did not fail");
+        expect_true(!busy, "still busy");
+        end_case();
+
+        begin_case("target below the slowest band");
+        ring.scale    = 3.0;
+        divider_ratio = 5'd10;
+        run_search(6000, cycles, success);
+        expect_true(cycles > 0 && !success, "search did not fail");
+        end_case();
+        ring.scale = 1.0;
+
+        // a ring that never starts
+        begin_case("latched ring fails within 200 cycles");
+        ring.latched = 1'b1;
+        run_search(6000, cycles, success);
+        expect_true(cycles > 0 && cycles <= 200 && !success, $sformatf("cycles %0d, success %0d", cycles, success));
+        ring.latched = 1'b0;
+        next_cycle(40);
+        divider_ratio = 5'd16;
+        run_search(6000, cycles, success);
+        expect_true(success && $abs(error_pct(16)) < 1.0, "no recovery once the ring runs");
+        end_case();
+
+        // abort and restart
+        begin_case("abort in the DAC search");
+        divider_ratio = 5'd12;
+        start = 1'b1;
+        next_cycle();
+        start = 1'b0;
+        next_cycle(1200);
+        expect_true(busy, "not busy before the abort");
+        abort = 1'b1;
+        next_cycle();
+        abort = 1'b0;
+        expect_true(!busy, "still busy after the abort");
+        next_cycle(300);
+        expect_true(!done && !failed, "result after the abort");
+        run_search(6000, cycles, success);
+        expect_true(success && $abs(error_pct(12)) < 1.0, "restart after abort");
+        end_case();
+
+        // overrides
+        begin_case("band override");
+        band_override_enable = 1'b1;
+        band_override        = 5'd9;
+        divider_ratio        = 5'd18;
+        run_search(6000, cycles, success);
+        expect_true(band == 5'd9, $sformatf("band %0d", band));
+        if (ring.frequency_hz(9, 0) < 18 * FREF_HZ && ring.frequency_hz(9, 1023) > 18 * FREF_HZ)
+            expect_true(success && $abs(error_pct(18)) < 1.0, "no DAC search in the override band");
+        else
+            expect_true(!success, "unreachable target in the override band passed");
+        end_case();
+
+        begin_case("band and code override");
+        code_override_enable = 1'b1;
+        band_override        = 5'd3;
+        code_override        = 10'd100;
+        divider_ratio        = 5'd10;
+        run_search(6000, cycles, success);
+        expect_true(success && band == 5'd3 && code == 10'd100,
+                    $sformatf("success %0d band %0d code %0d", success, band, code));
+        band_override_enable = 1'b0;
+        code_override_enable = 1'b0;
+        end_case();
+
+        begin_case("code override with band search");
+        code_override_enable = 1'b1;
+        code_override        = 10'd700;
+        divider_ratio        = 5'd15;
+        run_search(6000, cycles, success);
+        expect_true(success && code == 10'd700, $sformatf("success %0d code %0d", success, code));
+        expect_true(ring.frequency_hz(band, 512) >= 0.953 * 15 * FREF_HZ * 0.995, "band search skipped");
+        code_override_enable = 1'b0;
+        end_case();
+
+        $display("slowest search %0d cycles, worst residual %.3f%%, worst record error %.1f LSB",
+                 slowest, worst_error, worst_jump);
+        if (failed_cases) $fatal(0, "band_search checks failed");
+        $finish(0);
+    end
+
+    final $display("%0d passed, %0d failed", passed, failed_cases);
+
+endmodule
