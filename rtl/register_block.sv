@@ -149,6 +149,16 @@ module register_block (
         end
 
     // ------------------------------------------------------------ read mux
+    logic [7:0] code_override_low;
+    logic [1:0] code_override_high;
+    logic [7:0] code_readback_low;
+    logic [1:0] code_readback_high;
+
+    assign code_override_low  = code_override[7:0];
+    assign code_override_high = code_override[9:8];
+    assign code_readback_low  = code_readback[7:0];
+    assign code_readback_high = code_readback[9:8];
+
     always_comb
         case (address)
             CONTROL:   read_data = {3'd0, code_override_enable, band_override_enable, drift_enable, 1'b0, enable};
@@ -157,12 +167,12 @@ module register_block (
             PUMP:      read_data = {3'd0, icp_base};
             GAIN:      read_data = {4'd0, k_base};
             BAND:      read_data = {3'd0, band_override};
-            CODE_LOW:  read_data = code_override[7:0];
-            CODE_HIGH: read_data = {6'd0, code_override[9:8]};
+            CODE_LOW:  read_data = code_override_low;
+            CODE_HIGH: read_data = {6'd0, code_override_high};
             STATUS:    read_data = {3'd0, refused_seen, loss_seen, calibration_failed, calibration_done, lock};
             READ_BAND: read_data = {3'd0, band_readback};
-            READ_LOW:  read_data = code_readback[7:0];
-            READ_HIGH: read_data = {6'd0, code_readback[9:8]};
+            READ_LOW:  read_data = code_readback_low;
+            READ_HIGH: read_data = {6'd0, code_readback_high};
             default:   read_data = 8'd0;
         endcase
 

@@ -1,0 +1,238 @@
+// ----------------------------------------------------------------------------
+// frequency_counter_tb.sv  Self-checking testbench of frequency_counter
+// ----------------------------------------------------------------------------
+
+`timescale 1ps/1fs
+
+module frequency_counter_tb;
+
+    localparam int  PERIOD  = 4000;
+    localparam int  DRIVE   = 100;
+    localparam real FREF_HZ = 250e6;
+
+    // ------------------------------------------------------------ devices
+    // One counter of each kind, both counting the same clock.
+    logic        clk = 1'b0;
+    logic        reset_n = 1'b0;
+    logic        counted_clk = 1'b0;
+    logic        start = 1'b0;
+    logic [8:0]  window_cycles = 9'd128;
+    logic [1:0]  busy;
+    logic [1:0]  done;
+    logic [1:0]  timeout;
+    logic [15:0] count [2];
+
+    frequency_counter #(.RIPPLE(1'b0)) synchronous_counter (
+        .clk           (clk),
+        .reset_n       (reset_n),
+        .counted_clk   (counted_clk),
+        .start         (start),
+        .window_cycles (window_cycles),
+        .busy          (busy[0]),
+        .done          (done[0]),
+        .timeout       (timeout[0]),
+        .count         (count[0])
+    );
+
+    frequency_counter #(.RIPPLE(1'b1)) ripple_counter (
+        .clk           (clk),
+        .reset_n       (reset_n),
+        .counted_clk   (counted_clk),
+        .start         (start),
+        .window_cycles (window_cycles),
+        .busy          (busy[1]),
+        .done          (done[1]),
+        .timeout       (timeout[1]),
+        .count         (count[1])
+    );
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    // ------------------------------------------------------------ counted clock
+    real counted_hz = 1e9;
+    bit  stopped    = 1'b0;
+    real phase_ps   = 0.0;
+
+    initial forever begin
+        if (stopped) #997;
+        else begin
+            #(0.5e12 / counted_hz);
+            counted_clk = ~counted_clk;
+        end
+    end
+
+    // ------------------------------------------------------------ bookkeeping
+    int    passed = 0;
+    int    failed = 0;
+    int    case_errors = 0;
+    string case_name = "reset";
+
+    task automatic begin_case(input string name);
+        case_name   = name;
+        case_errors = 0;
+    endtask
+
+    task automatic end_case;
+        if (case_errors == 0) passed++;
+        else begin
+            failed++;
+            $display("FAIL %s (%0d errors)", case_name, case_errors);
+        end
+    endtask
+
+    task automatic expect_true(input bit condition, input string message);
+        if (!condition) begin
+            case_errors++;
+            if (case_errors <= 5) $display("  %s: %s at %0t", case_name, message, $time);
+        end
+    endtask
+
+    task automatic next_cycle(input int count = 1);
+        repeat (count) @(posedge clk);
+        #DRIVE;
+    endtask
+
+    // ------------------------------------------------------------ one count
+    // Starts both counters and waits until each gave done or timeout.
+    int  finished [2];
+    bit  got_done [2];
+    bit  got_timeout [2];
+    int  stayed_busy;
+
+    task automatic measure(input int cycles, input int limit);
+        window_cycles = cycles;
+        start = 1'b1;
+        next_cycle();
+        start = 1'b0;
+        foreach (finished[i]) begin
+            finished[i]    = -1;
+            got_done[i]    = 1'b0;
+            got_timeout[i] = 1'b0;
+        end
+        for (int cycle = 1; cycle <= limit; cycle++) begin
+            for (int i = 0; i < 2; i++)
+                if (finished[i] < 0 && (done[i] || timeout[i])) begin
+                    finished[i]    = cycle;
+                    got_done[i]    = done[i];
+                    got_timeout[i] = timeout[i];
+                end
+            if (finished[0] >= 0 && finished[1] >= 0) break;
+            next_cycle();
+        end
+        stayed_busy = busy;
+    endtask
+
+    task automatic expect_count(input int cycles, input string label);
+        real expected = cycles * counted_hz / FREF_HZ;
+        for (int i = 0; i < 2; i++) begin
+            expect_true(got_done[i] && !got_timeout[i],
+                        $sformatf("%s counter %0d: done %0d timeout %0d", label, i, got_done[i], got_timeout[i]));
+            expect_true(count[i] >= expected - 1.0 && count[i] <= expected + 1.0,
+                        $sformatf("%s counter %0d: %0d, expected %.2f", label, i, count[i], expected));
+            // Done crosses three counted-clock flops and three reference flops.
+            expect_true(finished[i] > cycles && finished[i] <= cycles + 4 + $ceil(3.0 * FREF_HZ / counted_hz),
+                        $sformatf("%s counter %0d: done after %0d cycles", label, i, finished[i]));
+        end
+    endtask
+
+    real frequencies[6] = '{200e6, 251.3e6, 2.5e9, 4.99e9, 7.3e9, 9.7e9};
+
+    // ------------------------------------------------------------ cases
+    initial begin
+        next_cycle(3);
+        begin_case("reset state");
+        expect_true(busy == 2'b00 && done == 2'b00 && timeout == 2'b00, "not idle in reset");
+        expect_true(count[0] == 0 && count[1] == 0, "count not 0");
+        end_case();
+        reset_n = 1'b1;
+        next_cycle(2);
+
+        foreach (frequencies[f]) begin
+            counted_hz = frequencies[f];
+            begin_case($sformatf("%.4g Hz over 128 and 256 cycles", counted_hz));
+            next_cycle(f);
+            measure(128, 400);
+            expect_count(128, "128");
+            expect_true(stayed_busy == 0, "busy after done");
+            measure(256, 400);
+            expect_count(256, "256");
+            end_case();
+        end
+
+        // Long windows at the top rate wrap the 16-bit counter several times.
+        begin_case("difference across counter wrap");
+        counted_hz = 9.7e9;
+        repeat (12) begin
+            measure(256, 400);
+            expect_count(256, "wrap");
+        end
+        end_case();
+
+        // A window of one cycle still opens and closes.
+        begin_case("one-cycle window");
+        counted_hz = 2.5e9;
+        measure(1, 40);
+        expect_count(1, "one");
+        end_case();
+
+        begin_case("start ignored while busy");
+        counted_hz = 1e9;
+        window_cycles = 9'd64;
+        start = 1'b1;
+        next_cycle();
+        next_cycle(10);
+        window_cycles = 9'd200;
+        next_cycle();
+        start = 1'b0;
+        measure(64, 300);
+        end_case();
+
+        // A clock that never runs gives a timeout and no done.
+        begin_case("stopped clock times out");
+        next_cycle(20);
+        stopped = 1'b1;
+        #20000;
+        measure(128, 400);
+        for (int i = 0; i < 2; i++) begin
+            expect_true(got_timeout[i] && !got_done[i], $sformatf("counter %0d: no timeout", i));
+            expect_true(finished[i] > 128 && finished[i] <= 128 + 40,
+                        $sformatf("counter %0d: timeout after %0d cycles", i, finished[i]));
+        end
+        expect_true(stayed_busy == 0, "busy after the timeout");
+        end_case();
+
+        begin_case("clock that starts again counts right");
+        stopped = 1'b0;
+        counted_hz = 3.1e9;
+        next_cycle(4);
+        measure(128, 400);
+        expect_count(128, "after stop");
+        end_case();
+
+        begin_case("clock stopping within the window");
+        counted_hz = 5e9;
+        window_cycles = 9'd128;
+        start = 1'b1;
+        next_cycle();
+        start = 1'b0;
+        next_cycle(60);
+        stopped = 1'b1;
+        for (int cycle = 0; cycle < 250; cycle++) begin
+            expect_true(!done[0] && !done[1], "done from a stopped clock");
+            if (timeout == 2'b11) break;
+            next_cycle();
+        end
+        expect_true(busy == 2'b00, "still busy");
+        stopped = 1'b0;
+        next_cycle(4);
+        measure(128, 400);
+        expect_count(128, "after a stop in the window");
+        end_case();
+
+        if (failed) $fatal(0, "frequency_counter checks failed");
+        $finish(0);
+    end
+
+    final $display("%0d passed, %0d failed", passed, failed);
+
+endmodule
