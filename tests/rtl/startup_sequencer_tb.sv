@@ -1,0 +1,306 @@
+// ----------------------------------------------------------------------------
+// startup_sequencer_tb.sv  Self-checking testbench of startup_sequencer
+// ----------------------------------------------------------------------------
+
+`timescale 1ps/1fs
+
+module startup_sequencer_tb;
+
+    localparam int PERIOD = 4000;
+    localparam int DRIVE  = 100;
+
+    // ------------------------------------------------------------ device
+    logic       clk = 1'b0;
+    logic       reset_n = 1'b0;
+    logic       enable = 1'b1;
+    logic       restart = 1'b0;
+    logic       fb = 1'b0;
+    logic       search_start;
+    logic       search_abort;
+    logic       search_done = 1'b0;
+    logic       search_failed = 1'b0;
+    logic [9:0] search_code = 10'd512;
+    logic       lock = 1'b0;
+    logic       loss_of_lock = 1'b0;
+    logic       detector_enable;
+    logic       pump_enable;
+    logic       hold;
+    logic       tracking;
+    logic       code_load;
+    logic [9:0] code_value;
+    logic       calibration_done;
+    logic       calibration_failed;
+    logic       acquisition_timeout;
+
+    startup_sequencer dut (.*);
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    // ------------------------------------------------------------ fb
+    real fb_ratio   = 0.99;
+    bit  fb_stopped = 1'b0;
+
+    initial begin
+        #1700;
+        forever begin
+            if (fb_stopped) #1000;
+            else begin
+                #(PERIOD / 2.0 / fb_ratio);
+                fb = ~fb;
+            end
+        end
+    end
+
+    // ------------------------------------------------------------ monitors
+    // fb edges per reference interval, and the rising edges of pump_enable
+    // with the intervals seen before each. The falling edges of clk fall on
+    // whole periods.
+    int  edges_in_interval = 0;
+    int  empty_intervals [$];
+    int  pump_rises = 0;
+    int  pump_early = 0;
+    int  pump_off_phase = 0;
+    int  since_empty = 1000;
+
+    always @(posedge fb) edges_in_interval++;
+
+    always @(posedge clk) begin
+        since_empty = (edges_in_interval == 0) ? 0 : since_empty + 1;
+        edges_in_interval = 0;
+    end
+
+    always @(posedge pump_enable or negedge pump_enable) begin
+        if ($time % PERIOD != 0) pump_off_phase++;
+        if (pump_enable) begin
+            pump_rises++;
+            if (!fb_stopped && since_empty > 6) pump_early++;
+        end
+    end
+
+    // ------------------------------------------------------------ bookkeeping
+    int    passed = 0;
+    int    failed = 0;
+    int    case_errors = 0;
+    string case_name = "reset";
+
+    task automatic begin_case(input string name);
+        case_name   = name;
+        case_errors = 0;
+    endtask
+
+    task automatic end_case;
+        if (case_errors == 0) passed++;
+        else begin
+            failed++;
+            $display("FAIL %s (%0d errors)", case_name, case_errors);
+        end
+    endtask
+
+    task automatic expect_true(input bit condition, input string message);
+        if (!condition) begin
+            case_errors++;
+            if (case_errors <= 5) $display("  %s: %s at %0t", case_name, message, $time);
+        end
+    endtask
+
+    task automatic next_cycle(input int count = 1);
+        repeat (count) @(posedge clk);
+        #DRIVE;
+    endtask
+
+    // Waits for a signal, giving the cycles waited or -1.
+    `define WAIT_FOR(signal, limit, cycles) \
+        for (cycles = 0; cycles < (limit) && !(signal); cycles++) next_cycle(); \
+        if (!(signal)) cycles = -1;
+
+    `define PULSE(signal) \
+        signal = 1'b1; \
+        next_cycle(); \
+        signal = 1'b0;
+
+    // Runs from a search start to tracking.
+    task automatic run_to_tracking;
+        int cycles;
+        next_cycle(20);
+        `PULSE(search_done)
+        `WAIT_FOR(pump_enable, 1500, cycles)
+        expect_true(cycles >= 0, "pump never enabled");
+        next_cycle(30);
+        lock = 1'b1;
+        next_cycle(2);
+        expect_true(tracking, "no tracking after lock");
+    endtask
+
+    int cycles;
+    int starts;
+
+    always @(posedge clk) if (search_start) starts++;
+
+    // ------------------------------------------------------------ cases
+    initial begin
+        next_cycle(2);
+
+        begin_case("reset state");
+        expect_true(!pump_enable && !detector_enable && !search_start && !tracking, "active in reset");
+        expect_true(code_load && code_value == 10'd512, "DAC not at mid-code");
+        end_case();
+
+        reset_n = 1'b1;
+        next_cycle();
+
+        begin_case("bias wait of 1 us before the search");
+        `WAIT_FOR(search_start, 400, cycles)
+        expect_true(cycles >= 249 && cycles <= 252, $sformatf("search started after %0d cycles", cycles));
+        expect_true(!pump_enable && code_load, "pump on or DAC free during the search");
+        end_case();
+
+        begin_case("DAC follows the search");
+        search_code = 10'd345;
+        next_cycle();
+        expect_true(code_load && code_value == 10'd345, $sformatf("code_value %0d", code_value));
+        end_case();
+
+        begin_case("loop closes 32 LSB low after an empty interval");
+        pump_rises = 0;
+        `PULSE(search_done)
+        expect_true(calibration_done && !calibration_failed, "calibration flags");
+        expect_true(code_load && code_value == 10'd313, $sformatf("closing code %0d", code_value));
+        `WAIT_FOR(pump_enable, 1100, cycles)
+        expect_true(cycles >= 8, $sformatf("pump enabled after %0d cycles", cycles));
+        expect_true(pump_rises == 1 && pump_early == 0, $sformatf("%0d rises, %0d without an empty interval",
+                                                                  pump_rises, pump_early));
+        expect_true(detector_enable && !hold && !code_load && !tracking, "not acquiring");
+        end_case();
+
+        begin_case("gear shift on lock");
+        next_cycle(100);
+        lock = 1'b1;
+        next_cycle();
+        expect_true(tracking && detector_enable && pump_enable && !code_load && !hold, "not tracking");
+        end_case();
+
+        begin_case("loss of lock restarts at the search");
+        starts = 0;
+        `PULSE(loss_of_lock)
+        lock = 1'b0;
+        expect_true(!tracking && !detector_enable, "still tracking");
+        next_cycle();
+        expect_true(starts == 1 && !pump_enable, $sformatf("%0d starts, pump %0d", starts, pump_enable));
+        end_case();
+
+        begin_case("abort with the loss");
+        run_to_tracking();
+        loss_of_lock = 1'b1;
+        #1;
+        expect_true(search_abort, "no abort");
+        next_cycle();
+        loss_of_lock = 1'b0;
+        lock = 1'b0;
+        end_case();
+
+        begin_case("register restart from tracking skips the bias wait");
+        run_to_tracking();
+        starts = 0;
+        restart = 1'b1;
+        #1;
+        expect_true(search_abort, "no abort");
+        next_cycle();
+        restart = 1'b0;
+        lock = 1'b0;
+        expect_true(!calibration_done && !tracking, "flags not cleared");
+        next_cycle();
+        expect_true(starts == 1, $sformatf("%0d starts", starts));
+        end_case();
+
+        begin_case("restart within the search");
+        next_cycle(50);
+        starts = 0;
+        `PULSE(restart)
+        next_cycle(2);
+        expect_true(starts == 1, $sformatf("%0d starts", starts));
+        end_case();
+
+        begin_case("acquisition without lock times out");
+        starts = 0;
+        `PULSE(search_done)
+        `WAIT_FOR(pump_enable, 1100, cycles)
+        `WAIT_FOR(acquisition_timeout, 2100, cycles)
+        expect_true(cycles >= 2040, $sformatf("timeout after %0d cycles", cycles));
+        next_cycle(2);
+        expect_true(starts == 1 && !pump_enable, "no restart after the timeout");
+        end_case();
+
+        begin_case("fb in step never closes and fails");
+        fb_ratio = 1.0;
+        next_cycle(10);
+        `PULSE(search_done)
+        `WAIT_FOR(calibration_failed, 1100, cycles)
+        expect_true(cycles >= 1000 && !pump_enable, $sformatf("failed after %0d cycles, pump %0d", cycles, pump_enable));
+        fb_ratio = 0.99;
+        end_case();
+
+        begin_case("failed state holds until a restart");
+        next_cycle(500);
+        expect_true(calibration_failed && hold && !pump_enable && !detector_enable, "not holding");
+        starts = 0;
+        `PULSE(restart)
+        next_cycle();
+        expect_true(starts == 1 && !calibration_failed, "restart from failed");
+        end_case();
+
+        begin_case("search failure");
+        next_cycle(30);
+        `PULSE(search_failed)
+        expect_true(calibration_failed && !calibration_done && hold, "failure not flagged");
+        next_cycle(100);
+        expect_true(!pump_enable, "pump on after a failure");
+        end_case();
+
+        begin_case("closing code clamps at 0");
+        `PULSE(restart)
+        next_cycle(5);
+        search_code = 10'd20;
+        `PULSE(search_done)
+        expect_true(code_value == 10'd0, $sformatf("closing code %0d", code_value));
+        search_code = 10'd512;
+        end_case();
+
+        begin_case("enable low stops, enable high waits for bias again");
+        run_to_tracking();
+        enable = 1'b0;
+        next_cycle();
+        lock = 1'b0;
+        expect_true(!detector_enable && !tracking && !calibration_done, "still active");
+        next_cycle();
+        expect_true(!pump_enable, "pump on");
+        next_cycle(50);
+        starts = 0;
+        enable = 1'b1;
+        `WAIT_FOR(search_start, 400, cycles)
+        expect_true(cycles >= 249 && cycles <= 253, $sformatf("search after %0d cycles", cycles));
+        end_case();
+
+        begin_case("restart in the bias wait keeps the wait");
+        enable = 1'b0;
+        next_cycle(2);
+        enable = 1'b1;
+        starts = 0;
+        next_cycle(100);
+        `PULSE(restart)
+        next_cycle(100);
+        expect_true(starts == 0, "search inside the bias wait");
+        next_cycle(100);
+        expect_true(starts == 1, $sformatf("%0d starts", starts));
+        end_case();
+
+        begin_case("pump switches on falling edges only");
+        expect_true(pump_off_phase == 0, $sformatf("%0d pump changes away from the falling edge", pump_off_phase));
+        end_case();
+
+        if (failed) $fatal(0, "startup_sequencer checks failed");
+        $finish(0);
+    end
+
+    final $display("%0d passed, %0d failed", passed, failed);
+
+endmodule
