@@ -13,8 +13,9 @@ module ring_model (
     localparam real TOP_HZ   = 7.5e9;
     localparam real DAC_SPAN = 0.24;
 
-    real scale   = 1.0;
-    bit  latched = 1'b0;
+    real scale        = 1.0;
+    real proportional = 1.0;
+    bit  latched      = 1'b0;
 
     // ------------------------------------------------------------ tuning
     // Band steps of 3 to 7%, unequal from band to band, and a DAC that
@@ -54,7 +55,7 @@ module ring_model (
             if (latched) begin
                 #1000;
             end else begin
-                #(0.5e12 / frequency_hz(band, code));
+                #(0.5e12 / (frequency_hz(band, code) * proportional));
                 ring_clk = ~ring_clk;
             end
         end

@@ -1,0 +1,243 @@
+// ----------------------------------------------------------------------------
+// clock_generator_logic_tb.sv  Self-checking testbench of the logic top
+// ----------------------------------------------------------------------------
+
+`timescale 1ps/1fs
+
+module clock_generator_logic_tb;
+
+    localparam int  PERIOD      = 4000;
+    localparam int  DRIVE       = 100;
+    localparam real PUMP_GAIN   = 0.18;
+    localparam real BBPD_DELAY  = 80.0;
+    localparam int  LOCK_LIMIT  = 5000;
+
+    // ------------------------------------------------------------ device
+    logic        ref_clk = 1'b0;
+    logic        reset_n = 1'b0;
+    logic [3:0]  address = 4'd0;
+    logic [7:0]  write_data = 8'd0;
+    logic        write = 1'b0;
+    logic [7:0]  read_data;
+    logic        lock;
+    logic        bbpd_early = 1'b0;
+    logic        fb = 1'b0;
+    logic        ring_clk;
+    logic [4:0]  band;
+    logic [62:0] dac_thermometer;
+    logic [3:0]  dac_binary;
+    logic [4:0]  icp_code;
+    logic        pump_enable;
+    logic [4:0]  divider_ratio;
+    logic [1:0]  output_select;
+
+    clock_generator_logic dut (.*);
+
+    always #(PERIOD / 2) ref_clk = ~ref_clk;
+
+    // ------------------------------------------------------------ loop around the logic
+    // The ring follows band and DAC code. The proportional path is averaged
+    // over each reference cycle: a phase error of one full period moves the
+    // ring by PUMP_GAIN. The detector reads fb high at the reference edge as
+    // early, as the bang-bang detector does.
+    logic [9:0] dac_value;
+    logic [4:0] band_model;
+    real        last_ref_ps = 0.0;
+    real        phase_error_ps = 0.0;
+    int         ring_edges = 0;
+
+    always_comb begin
+        int ones;
+        ones = 0;
+        for (int i = 0; i < 63; i++) ones += dac_thermometer[i];
+        dac_value = ones * 16 + dac_binary;
+    end
+
+    assign band_model = band;
+
+    ring_model ring (
+        .band     (band_model),
+        .code     (dac_value),
+        .ring_clk (ring_clk)
+    );
+
+    always @(posedge ring_clk) begin
+        ring_edges++;
+        if (ring_edges >= divider_ratio) ring_edges = 0;
+        if (ring_edges == 0)                  fb <= 1'b1;
+        if (ring_edges == divider_ratio / 2)  fb <= 1'b0;
+    end
+
+    always @(posedge ref_clk) begin
+        last_ref_ps = $realtime;
+        bbpd_early <= #(BBPD_DELAY) fb;
+    end
+
+    // Phase error taken at each fb edge against the nearest reference edge,
+    // positive when fb is late.
+    always @(posedge fb) begin
+        phase_error_ps = $realtime - last_ref_ps;
+        if (phase_error_ps > PERIOD / 2) phase_error_ps -= PERIOD;
+        ring.proportional = pump_enable ? 1.0 + PUMP_GAIN * phase_error_ps / PERIOD : 1.0;
+    end
+
+    // ------------------------------------------------------------ bookkeeping
+    int    passed = 0;
+    int    failed = 0;
+    int    case_errors = 0;
+    string case_name = "reset";
+
+    task automatic begin_case(input string name);
+        case_name   = name;
+        case_errors = 0;
+    endtask
+
+    task automatic end_case;
+        if (case_errors == 0) passed++;
+        else begin
+            failed++;
+            $display("FAIL %s (%0d errors)", case_name, case_errors);
+        end
+    endtask
+
+    task automatic expect_true(input bit condition, input string message);
+        if (!condition) begin
+            case_errors++;
+            if (case_errors <= 5) $display("  %s: %s at %0t", case_name, message, $time);
+        end
+    endtask
+
+    task automatic next_cycle(input int count = 1);
+        repeat (count) @(posedge ref_clk);
+        #DRIVE;
+    endtask
+
+    task automatic write_register(input logic [3:0] where, input logic [7:0] value);
+        address    = where;
+        write_data = value;
+        write      = 1'b1;
+        next_cycle();
+        write = 1'b0;
+    endtask
+
+    task automatic read_register(input logic [3:0] where, output logic [7:0] value);
+        address = where;
+        #1;
+        value = read_data;
+    endtask
+
+    // Waits for lock and then for 200 cycles of tracking, returning the
+    // cycles to lock and the largest phase error after it.
+    task automatic settle(input int limit, output int cycles, output real worst_ps);
+        worst_ps = 0.0;
+        for (cycles = 0; cycles < limit && !lock; cycles++) next_cycle();
+        if (!lock) begin
+            cycles = -1;
+            return;
+        end
+        repeat (200) begin
+            next_cycle();
+            if ($abs(phase_error_ps) > worst_ps) worst_ps = $abs(phase_error_ps);
+        end
+    endtask
+
+    int         cycles;
+    real        worst_ps;
+    logic [7:0] value;
+    logic [7:0] code_low;
+    logic [7:0] code_high;
+
+    // ------------------------------------------------------------ cases
+    initial begin
+        next_cycle(3);
+
+        begin_case("outputs known in reset");
+        expect_true(!$isunknown({read_data, lock, band, dac_thermometer, dac_binary, icp_code,
+                                 pump_enable, divider_ratio, output_select}), "unknown output");
+        expect_true(!pump_enable && divider_ratio == 5'd20 && output_select == 2'd0 && icp_code == 5'd20,
+                    "reset values");
+        end_case();
+
+        reset_n = 1'b1;
+
+        begin_case("cold start locks at N = 20");
+        settle(LOCK_LIMIT, cycles, worst_ps);
+        expect_true(cycles > 0, "no lock");
+        $display("cold start: lock after %.2f us, worst phase error %.1f ps in tracking",
+                 cycles * PERIOD * 1e-6, worst_ps);
+        expect_true(worst_ps < 200.0, $sformatf("phase error %.1f ps", worst_ps));
+        read_register(4'd8, value);
+        expect_true(value[1:0] == 2'b11 && !value[2], $sformatf("status %b", value));
+        end_case();
+
+        begin_case("readback matches the DAC and band");
+        read_register(4'd9, value);
+        expect_true(value == band, $sformatf("band %0d read %0d", band, value));
+        read_register(4'd10, code_low);
+        read_register(4'd11, code_high);
+        expect_true($abs(int'({code_high[1:0], code_low}) - int'(dac_value)) <= 1,
+                    $sformatf("code %0d read %0d", dac_value, {code_high[1:0], code_low}));
+        end_case();
+
+        begin_case("refused icp_base keeps lock");
+        write_register(4'd3, 8'd26);
+        next_cycle(300);
+        read_register(4'd8, value);
+        expect_true(lock && value[4] && icp_code == 5'd20, $sformatf("lock %0d status %b icp_code %0d",
+                                                                   lock, value, icp_code));
+        write_register(4'd8, 8'h18);
+        end_case();
+
+        begin_case("write of N = 11 relocks");
+        write_register(4'd1, 8'd11);
+        next_cycle(2);
+        expect_true(!lock && !pump_enable, "lock or pump held after the write");
+        settle(LOCK_LIMIT, cycles, worst_ps);
+        expect_true(cycles > 0 && divider_ratio == 5'd11 && icp_code == 5'd11, "no lock at N = 11");
+        $display("N = 11: lock after %.2f us, worst phase error %.1f ps", cycles * PERIOD * 1e-6, worst_ps);
+        expect_true(worst_ps < 400.0, $sformatf("phase error %.1f ps", worst_ps));
+        end_case();
+
+        begin_case("write of N = 15 relocks");
+        write_register(4'd1, 8'd15);
+        next_cycle(2);
+        settle(LOCK_LIMIT, cycles, worst_ps);
+        expect_true(cycles > 0, "no lock at N = 15");
+        $display("N = 15: lock after %.2f us, worst phase error %.1f ps", cycles * PERIOD * 1e-6, worst_ps);
+        end_case();
+
+        begin_case("latched ring flags loss of lock and calibration failed");
+        ring.latched = 1'b1;
+        for (cycles = 0; cycles < 2000 && lock; cycles++) next_cycle();
+        expect_true(!lock, "lock held without a ring");
+        next_cycle(1000);
+        read_register(4'd8, value);
+        expect_true(value[3] && value[2] && !pump_enable, $sformatf("status %b, pump %0d", value, pump_enable));
+        end_case();
+
+        begin_case("start bit relocks once the ring runs");
+        ring.latched = 1'b0;
+        write_register(4'd8, 8'h18);
+        write_register(4'd0, 8'h03);
+        settle(LOCK_LIMIT, cycles, worst_ps);
+        expect_true(cycles > 0, "no lock");
+        read_register(4'd8, value);
+        expect_true(value[2:0] == 3'b011, $sformatf("status %b", value));
+        end_case();
+
+        begin_case("enable low stops the loop");
+        write_register(4'd0, 8'h00);
+        next_cycle(3);
+        expect_true(!lock && !pump_enable, "still running");
+        write_register(4'd0, 8'h01);
+        settle(LOCK_LIMIT + 300, cycles, worst_ps);
+        expect_true(cycles > 0, "no lock after enable");
+        end_case();
+
+        if (failed) $fatal(0, "clock_generator_logic checks failed");
+        $finish(0);
+    end
+
+    final $display("%0d passed, %0d failed", passed, failed);
+
+endmodule
