@@ -10,7 +10,7 @@ LEAVES      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS    := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 COSIM       := build/cosim/integral_path_cosim.vvp
 
-.PHONY: all netlist cosim unit rtl-test loop tuning plots signoff test clean
+.PHONY: all netlist cosim unit rtl-test synth-check loop tuning plots signoff test clean
 
 all: netlist cosim loop
 
@@ -29,12 +29,24 @@ cosim: $(COSIM)
 $(COSIM): rtl/integral_path.sv benches/cosim/integral_path_cosim.sv tools/build_cosim.sh
 	bash tools/build_cosim.sh build/cosim
 
-rtl-test: build/rtl/integral_path_tb.vvp
-	vvp -n $<
+# Every testbench is built from all of rtl/ and the ring model, with its own top.
+RTL         := $(wildcard rtl/*.sv)
+RTL_TESTS   := integral_path register_block frequency_counter band_search \
+               lock_detector startup_sequencer clock_generator_logic
+RTL_IMAGES  := $(addprefix build/rtl/,$(addsuffix _tb.vvp,$(RTL_TESTS)))
 
-build/rtl/integral_path_tb.vvp: rtl/integral_path.sv tests/rtl/integral_path_tb.sv
+rtl-test: $(RTL_IMAGES)
+	@status=0; for image in $^; do echo "== $$image"; vvp -n $$image || status=1; done; exit $$status
+
+build/rtl/%_tb.vvp: tests/rtl/%_tb.sv tests/rtl/ring_model.sv $(RTL)
 	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ $^
+	iverilog -g2012 -Wall -s $*_tb -o $@ $(RTL) tests/rtl/ring_model.sv $<
+
+# Yosys fails on an unresolved module, a multiple driver or a latch.
+synth-check: $(RTL) tools/synth_check.ys
+	@mkdir -p build/synth
+	yosys -q -l build/synth/synth.log -p "read_slang $(RTL); script tools/synth_check.ys"
+	@awk '/cells$$/ {print "cells = " $$1; exit}' build/synth/stat.txt
 
 # ---------------------------------------------------------------- measurements
 unit:
