@@ -66,7 +66,7 @@ plots:
 signoff: netlist cosim
 	signoff run $(CONFIG)
 
-test: unit rtl-test signoff
+test: unit rtl-test synth-check signoff
 
 clean:
 	rm -rf build

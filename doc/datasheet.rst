@@ -122,6 +122,153 @@ integral path drives the DAC bits and the pump enable through kit inverters.
      - output
      - Detector decision and its complement
 
+3.1 Logic
+---------
+
+The logic (rtl/, top clock_generator_logic) is synthesisable SystemVerilog
+clocked by ref. Only two counters run in other domains, one on fb and one on
+the undivided ring clock. reset_n is asserted asynchronously and released
+through two flops on ref. From reset the bias settles for 250 reference cycles
+(1 us), the band search and the DAC search place the ring within 1% of N times
+the reference, and the loop closes at the acquisition gain of 1 LSB a cycle.
+Once locked the integral path loads the mean code of its last 64 acquisition
+cycles and steps down to the tracking gain. An accepted write of N or icp_base,
+a write of the start bit, a loss of lock and an acquisition that does not lock
+within 2048 cycles all restart the sequence at the band search. The modules
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Module
+     - Function
+   * - register_block
+     - Registers below, icp_code = round(icp_base x N / 16) held within 1 to 31, tracking exponent k = k_base + round(2 log2(20 / N)) up to 10
+   * - startup_sequencer
+     - Bias wait, search, loop closing, acquisition, tracking and restarts; pump_enable changes on the falling edge of ref
+   * - band_search
+     - Binary search of the 5 band bits at mid-code with the pump off, then of the 6 thermometer bits, then the band records
+   * - frequency_counter
+     - Count of a foreign clock over a window of reference cycles, window in through two flops, done back through two flops, timeout 32 cycles after the window
+   * - lock_detector
+     - Lock and loss of lock from the detector decisions, the DAC code and an fb count
+   * - integral_path
+     - Accumulator, delta-sigma and DAC decoding
+
+The band search counts the ring clock, because one fb cycle is N ring cycles
+and a band record from fb counts would be 16 LSB coarse. A ring count over 128
+reference cycles must reach 0.953 of N x 128 for a band bit to stay set, so the
+target falls near the middle of the chosen band's DAC span. Each DAC step keeps
+its bit while the ring count over 256 cycles is at most N x 256, and the DAC
+code is the thermometer result with the binary bits at 8. A check count then
+refuses a residual above N counts in 128 cycles (0.78%). The DAC gain is
+counted 256 LSB below and above the result, and the band records hold the code
+jump that keeps the frequency when the band moves to B-2, B-1, B+1 or B+2,
+taken from the count of that band at the same code. The ring counter is a
+ripple counter, so only its first flop runs at the ring frequency (up to about
+10 GHz at ff). The fb counter is synchronous. A counter whose clock never runs
+(a ring latched at power-up) gives a timeout in place of a count, which fails
+the calibration during the search and is a loss of lock while locked.
+
+The loop closes from a code 32 LSB below the search result, so the ring runs
+slow, and the pump is enabled after the first reference interval without an fb
+edge. The PFD then starts from a reference edge without a stale fb edge. No
+such interval within 1024 cycles fails the calibration.
+
+Lock is flagged after eight consecutive 32-cycle windows in which the detector
+said early 8 to 24 times and the DAC code stayed off 0 and 1023. Lock is lost
+when an fb count over 256 reference cycles is more than 2 away from 256, when
+the count times out, or when the code sits at 0 or 1023 for a whole window.
+
+The registers are listed below. A write of N outside 10 to 20, of icp_base of 0
+or above 25, or of k_base above 10 is refused. The register keeps its value and
+status bit 4 is set.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 46 26
+
+   * - Address
+     - Name
+     - Fields
+     - Reset value
+   * - 0
+     - control
+     - bit 0 enable, bit 1 start (reads 0), bit 2 drift tracking enable, bit 3 band override enable, bit 4 code override enable
+     - enable set, others clear
+   * - 1
+     - ratio
+     - N, 10 to 20
+     - 20
+   * - 2
+     - output
+     - output_select, 0 to 3 for division by 1, 2, 4, 8
+     - 0
+   * - 3
+     - pump
+     - icp_base, 1 to 25
+     - 16
+   * - 4
+     - gain
+     - k_base, 0 to 10
+     - 8
+   * - 5
+     - band
+     - band override
+     - 16
+   * - 6, 7
+     - code
+     - DAC code override, low 8 and high 2 bits
+     - 512
+   * - 8
+     - status
+     - bit 0 lock, bit 1 calibration done, bit 2 calibration failed, bit 3 loss of lock seen, bit 4 refused write
+     - 0
+   * - 9
+     - readback
+     - band
+     -
+   * - 10, 11
+     - readback
+     - DAC code, low 8 and high 2 bits
+     -
+
+Bits 3 and 4 of the status register are sticky. Writing a one to either bit
+clears it, and an event in the same cycle wins over the clear. An override
+replaces its search result. With the code override the DAC search and the
+residual check are skipped. Drift tracking enable is held for the drift
+tracking that steps the band while locked, which is not built yet.
+
+The logic testbenches (make rtl-test) close a behavioural loop around the top:
+a banded ring model with unequal band steps of 3 to 7% and a DAC span of
++-12% with a slight bow, a proportional path that moves the ring by 18% for a
+full-period phase error, and fb high at a reference edge read as early. These
+are RTL figures with a behavioural ring, not schematic figures. The results
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Quantity
+     - Result
+   * - Calibration time, every N at ring scales 0.75, 1.0 and 1.3
+     - 3555 reference cycles (14.2 us)
+   * - Residual frequency error after the search
+     - 0.351% worst
+   * - Band record error against the model
+     - 33.3 LSB worst over two bands
+   * - Lock after reset at N = 20
+     - 16.80 us, phase error within 11.9 ps over the next 200 cycles
+   * - Lock after a write of N = 11, N = 15
+     - 15.45 us, 15.64 us
+   * - Synthesis (make synth-check, Yosys generic cells)
+     - 2935 cells, no latch
+
+The records and their divider are not used by any output yet, so synthesis
+removes them until drift tracking reads them.
+
 4. Results
 ==========
 

@@ -384,3 +384,40 @@ band codes, and it would have cost a third run. Bands four apart now bracket
 the answer. The first clean-clone run of the seed tests failed because the
 ignore list drops *.raw files, so the raw-file case is now
 tests/cases/seed_raw.txt.
+
+8. Logic
+========
+
+8.1 Band records too large for slower bands
+-------------------------------------------
+
+The first band search took the DAC gain from one count 512 LSB away from the
+result and divided every band's count difference by it. In the band search
+testbench the records came out 5 to 18% too large, worst for jumps to slower
+bands (526 LSB against 448 in the ring model). The DAC moves the frequency by
+a fraction of the band's own frequency, so a slower band needs more LSB for
+the same step, and the tuning curve bends over 512 LSB. The gain is now counted
+256 LSB below and above the result, each jump uses the side it moves to, and
+the count difference is divided by the neighbour band's own count. The worst
+error is 33 LSB over two bands and within 3% plus 6 LSB over one band.
+
+8.2 Edge count of fb aliased when fb runs fast
+----------------------------------------------
+
+The loop-closing check samples a toggle that fb flips, once per reference
+cycle, and an interval with two fb edges reads the same as one without any.
+With fb faster than the reference, intervals without an fb edge never come and
+two-edge intervals look like them. The loop now closes from a code 32 LSB below
+the search result, so the ring is slow by about 0.4 to 1.1% and every interval
+holds at most one fb edge. The acquisition gain recovers the 32 LSB in 32
+cycles.
+
+8.3 Calibration longer than its budget
+--------------------------------------
+
+The seven counts for the band records (the residual check, two DAC gain counts
+and four neighbour bands, 128 reference cycles each) bring the calibration to
+3555 reference cycles (14.2 us) against the 9 us of the budget. In the logic
+testbench lock came 16.8 us after reset, inside the 20 us limit but with little
+margin. The records are kept at 128 cycles because shorter windows would
+double their count error.
