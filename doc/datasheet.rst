@@ -264,7 +264,7 @@ are listed below.
    * - Lock after a write of N = 11, N = 15
      - 15.45 us, 15.64 us
    * - Synthesis (make synth-check, Yosys generic cells)
-     - 2935 cells, no latch
+     - 2930 cells, no latch
 
 The records and their divider are not used by any output yet, so synthesis
 removes them until drift tracking reads them.

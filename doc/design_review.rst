@@ -37,7 +37,7 @@ finding exists now, or which part will bring it.
      - A write of N = 11 while locked at N = 10 moves the target beyond the hold range, and loss of lock never restarts the sequencer.
      - serious
      - Restart at the band search after a write of N or icp_base and after loss of lock.
-     - Logic bench cases. Pending with the sequencer.
+     - Built into the sequencer. Its testbench and the logic top testbench (writes of N = 11 and 15, each relocking) cover it. The logic bench cases are pending.
    * - R4
      - A fin-weighted binary DAC is non-monotonic under 10 mV per device: sigma of 30 to 59 LSB at the 511 to 512 step.
      - serious
@@ -62,7 +62,7 @@ finding exists now, or which part will bring it.
      - A drift-tracking band step with no code jump needs more than half a period of phase at N = 10.
      - serious
      - Calibration records the code equivalent of band steps, and band and code move on the same edge.
-     - band_step_disturbance and a ramp case in the logic bench. Pending with the band search.
+     - The band search records the code jump to bands B-2 to B+2. band_step_disturbance and a ramp case wait for drift tracking and the logic bench. Pending.
    * - R9
      - The delta-sigma carry wraps the code from 1023 to 0.
      - minor
@@ -72,7 +72,7 @@ finding exists now, or which part will bring it.
      - icp_base = 26 at N = 20 wraps icp_code to 1.
      - minor
      - Refuse icp_base above 25 and k_base above 10, clamp icp_code at 31.
-     - Logic bench cases. Pending with the register block.
+     - Built into the register block and covered by its testbench (every refused value, icp_code over all 275 pairs). The logic bench cases are pending.
    * - R11
      - bbpd_early changes 50 to 100 ps after the rising reference edge, inside the capture window.
      - minor
@@ -124,12 +124,12 @@ part exists. The table gives the case, the outcome and where it now stands.
      - A ring latched in common mode at power-up (1,1 / 0,0 / 1,1 / 0,0) leaves fb static, so the counter's done flag never comes and calibration hangs without a failure flag.
      - serious
      - The tuning bench starts the ring from that state in the slowest band at every corner and requires oscillation (project row ring_common_mode_start). Each count gets a reference-clocked timeout.
-     - ring_common_mode_start (tuning bench), covered now. Block runs started the ring from that state at tt, ss and ff. The timeout waits for the frequency counter. Pending.
+     - ring_common_mode_start (tuning bench), covered now. Block runs started the ring from that state at tt, ss and ff. The counter timeout is built and covered by the frequency counter, band search and logic top testbenches. Covered now.
    * - S5
      - Band steps counted on fb over 256 cycles have 16 LSB of resolution, which holds 88 ps at N = 20 after a locked band step, and only the first band's neighbours are measured.
      - serious
      - Count the undivided ring clock for band steps, record every step the temperature range can need at start-up, and correct each record from the settled code after a locked step.
-     - Waits for the band search; the rule is in its pending row. Pending.
+     - The band search counts the ring clock and records bands B-2 to B+2, covered by its testbench. The correction after a locked step waits for drift tracking. Partly covered, rest pending.
    * - S6
      - The plan's CPU budget of 5 us per device per time point left out Newton iterations. The whole transistor deck takes about 30 to 45 ms a time point, so 80 reference cycles at 1 ps run for about four hours a corner.
      - serious

@@ -46,14 +46,20 @@ module frequency_counter #(
         // further stage is clocked by the stage before, so the count settles
         // within a few hundred picoseconds of the last edge, long before the
         // done toggle reaches the reference side.
-        always_ff @(posedge counted_clk or negedge reset_n)
-            if (!reset_n)            edges[0] <= 1'b0;
-            else if (window_sync[1]) edges[0] <= ~edges[0];
+        for (genvar i = 0; i < WIDTH; i++) begin : stage
+            logic value;
 
-        for (genvar i = 1; i < WIDTH; i++) begin : stage
-            always_ff @(negedge edges[i-1] or negedge reset_n)
-                if (!reset_n) edges[i] <= 1'b0;
-                else          edges[i] <= ~edges[i];
+            if (i == 0) begin : first
+                always_ff @(posedge counted_clk or negedge reset_n)
+                    if (!reset_n)            value <= 1'b0;
+                    else if (window_sync[1]) value <= ~value;
+            end else begin : later
+                always_ff @(negedge stage[i-1].value or negedge reset_n)
+                    if (!reset_n) value <= 1'b0;
+                    else          value <= ~value;
+            end
+
+            assign edges[i] = value;
         end
     end else begin : synchronous_counter
         always_ff @(posedge counted_clk or negedge reset_n)

@@ -135,7 +135,7 @@ module register_block (
     assign gain_offset  = (divider_ratio <= 5'd11) ? 2'd2
                         : (divider_ratio <= 5'd16) ? 2'd1
                         :                            2'd0;
-    assign gain_sum     = k_base + gain_offset;
+    assign gain_sum     = {1'b0, k_base} + {3'd0, gain_offset};
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
