@@ -245,7 +245,7 @@ a banded ring model with unequal band steps of 3 to 7% and a DAC span of
 +-12% with a slight bow, a proportional path that moves the ring by 18% for a
 full-period phase error, and fb high at a reference edge read as early. These
 are RTL figures with a behavioural ring, not schematic figures. The results
-are listed below.
+of make rtl-test and make synth-check at commit bfb35ee are listed below.
 
 .. list-table::
    :header-rows: 1
