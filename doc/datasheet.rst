@@ -235,7 +235,9 @@ status bit 4 is set.
      -
 
 Bits 3 and 4 of the status register are sticky. Writing a one to either bit
-clears it, and an event in the same cycle wins over the clear. An override
+clears it, and an event in the same cycle wins over the clear. Reads have no
+strobe, so a read cannot clear them. An acquisition that times out also sets
+bit 3. An override
 replaces its search result. With the code override the DAC search and the
 residual check are skipped. Drift tracking enable is held for the drift
 tracking that steps the band while locked, which is not built yet.
