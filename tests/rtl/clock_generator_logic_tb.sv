@@ -143,6 +143,7 @@ module clock_generator_logic_tb;
 
     int         cycles;
     real        worst_ps;
+    real        scales[2] = '{0.75, 1.3};
     logic [7:0] value;
     logic [7:0] code_low;
     logic [7:0] code_high;
@@ -205,6 +206,27 @@ module clock_generator_logic_tb;
         expect_true(cycles > 0, "no lock at N = 15");
         $display("N = 15: lock after %.2f us, worst phase error %.1f ps", cycles * PERIOD * 1e-6, worst_ps);
         end_case();
+
+        // Slow and fast rings at both ends of N. The scale is changed while the
+        // sequence is stopped, so each run starts from the band search.
+        foreach (scales[s])
+            for (int ratio = 10; ratio <= 20; ratio += 10) begin
+                begin_case($sformatf("ring scale %.2f, N = %0d", scales[s], ratio));
+                write_register(4'd0, 8'h00);
+                ring.scale = scales[s];
+                write_register(4'd1, ratio);
+                write_register(4'd0, 8'h01);
+                settle(LOCK_LIMIT, cycles, worst_ps);
+                expect_true(cycles > 0, "no lock");
+                $display("ring scale %.2f, N = %0d: lock after %.2f us, worst phase error %.1f ps",
+                         scales[s], ratio, cycles * PERIOD * 1e-6, worst_ps);
+                expect_true(worst_ps < 400.0, $sformatf("phase error %.1f ps", worst_ps));
+                end_case();
+            end
+        ring.scale = 1.0;
+        write_register(4'd1, 8'd15);
+        next_cycle(2);
+        settle(LOCK_LIMIT, cycles, worst_ps);
 
         begin_case("latched ring flags loss of lock and calibration failed");
         ring.latched = 1'b1;
