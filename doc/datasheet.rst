@@ -167,9 +167,13 @@ counted 256 LSB below and above the result, and the band records hold the code
 jump that keeps the frequency when the band moves to B-2, B-1, B+1 or B+2,
 taken from the count of that band at the same code. The ring counter is a
 ripple counter, so only its first flop runs at the ring frequency (up to about
-10 GHz at ff). The fb counter is synchronous. A counter whose clock never runs
-(a ring latched at power-up) gives a timeout in place of a count, which fails
-the calibration during the search and is a loss of lock while locked.
+10 GHz at ff). The fb counter is synchronous, because fb runs at the reference
+rate. The window, the done toggle and the toggle that fb flips for the loop
+closing cross between domains through two flops, and a count is read only
+while it stands still, so these paths are asynchronous for timing. A counter
+whose clock never runs (a ring latched at power-up) gives a timeout in place of
+a count, which fails the calibration during the search and is a loss of lock
+while locked.
 
 The loop closes from a code 32 LSB below the search result, so the ring runs
 slow, and the pump is enabled after the first reference interval without an fb
@@ -247,7 +251,8 @@ a banded ring model with unequal band steps of 3 to 7% and a DAC span of
 +-12% with a slight bow, a proportional path that moves the ring by 18% for a
 full-period phase error, and fb high at a reference edge read as early. These
 are RTL figures with a behavioural ring, not schematic figures. The results
-of make rtl-test and make synth-check at commit bfb35ee are listed below.
+of make rtl-test at commit 8ea66f5 and make synth-check at commit bfb35ee
+(the same logic) are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -265,6 +270,8 @@ of make rtl-test and make synth-check at commit bfb35ee are listed below.
      - 16.80 us, phase error within 11.9 ps over the next 200 cycles
    * - Lock after a write of N = 11, N = 15
      - 15.45 us, 15.64 us
+   * - Lock after enable, ring scales 0.75 and 1.3, N = 10 and 20
+     - 16.56 to 16.70 us, phase error within 12.3 ps
    * - Synthesis (make synth-check, Yosys generic cells)
      - 2930 cells, no latch
 
