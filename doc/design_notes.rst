@@ -385,6 +385,39 @@ the answer. The first clean-clone run of the seed tests failed because the
 ignore list drops *.raw files, so the raw-file case is now
 tests/cases/seed_raw.txt.
 
+7.13 Tuning sweep cost and the DAC bias after a code step
+----------------------------------------------------------
+
+The tuning sweep of commit 01a5bbd ran 112.8 ns at tt with a largest step of
+1 ps, because ngspice limits the step to the print step when none is given. A
+6 ns slice of that deck, run alone on this machine, took 59.6 s of CPU with
+Sparse, 53.8 s with KLU (identical edges within 0.001 ps) and 32.5 s with KLU
+and a 2 ps largest step, which read settled periods of 130 ps 0.13% long. A
+3 ps step took 23.5 s but read 0.25% long, and a 10 ps print step with no
+largest step stopped with "timestep too small" at the bias. The whole sweep
+was therefore about 19 CPU-minutes at tt, and it took about 55 minutes of wall
+time with every core busy in CI.
+
+The same sweep also read the code-1023 windows low. Stepping every DAC bit at
+once kicks the DAC's bias, which recovers through its gate filter over tens of
+nanoseconds, and the old sweep stepped the code in every window. With the code
+held from the operating point the top band at tt reads 9.281 GHz against 9.099
+GHz, and the least overlap 15.6% against 13.8%.
+
+The bench now runs a probe of bands 0, 16 and 31 at code 0, a sweep of every
+band at code 0 with windows sized from the probe's quadratic fit of period
+against band, and a sweep at code 1023 whose windows take the code-0 periods,
+which are longer. Each window waits half a period after its band step and
+measures the last two periods. The ring's duty still drifts by about 1 ps a
+cycle 1 ns after its start, which reads as a difference between rising and
+falling periods, so each sweep has a 2 ns lead-in. The first ss run with
+doubled wire load failed in one window, because clk and clkb cross mid-supply
+at the same instants and give only two distinct crossing phases a period; the
+window then held two periods of no phase. The sweep now takes the zero
+crossings of the four stages' differential voltages, eight phases a period.
+The tuning bench now takes 7.8 CPU-minutes at tt and 9.7 at ss, both with
+seven other simulations on the machine (signoff sim of commit 4de5a9b).
+
 8. Logic
 ========
 
