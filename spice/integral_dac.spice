@@ -8,88 +8,88 @@
 + b0 b1 b2 b3 tail
 
 * ------------------------------ reference diode and base current
-xbias vdd vss ib vbias_binary tail dac_bias
+xbias vdd vss ib vbias tail dac_bias
 
 * ------------------------------ thermometer cells
-xt0    vdd vss ib           t0   tail dac_unit_cell
-xt1    vdd vss ib           t1   tail dac_unit_cell
-xt2    vdd vss ib           t2   tail dac_unit_cell
-xt3    vdd vss ib           t3   tail dac_unit_cell
-xt4    vdd vss ib           t4   tail dac_unit_cell
-xt5    vdd vss ib           t5   tail dac_unit_cell
-xt6    vdd vss ib           t6   tail dac_unit_cell
-xt7    vdd vss ib           t7   tail dac_unit_cell
-xt8    vdd vss ib           t8   tail dac_unit_cell
-xt9    vdd vss ib           t9   tail dac_unit_cell
-xt10   vdd vss ib           t10  tail dac_unit_cell
-xt11   vdd vss ib           t11  tail dac_unit_cell
-xt12   vdd vss ib           t12  tail dac_unit_cell
-xt13   vdd vss ib           t13  tail dac_unit_cell
-xt14   vdd vss ib           t14  tail dac_unit_cell
-xt15   vdd vss ib           t15  tail dac_unit_cell
-xt16   vdd vss ib           t16  tail dac_unit_cell
-xt17   vdd vss ib           t17  tail dac_unit_cell
-xt18   vdd vss ib           t18  tail dac_unit_cell
-xt19   vdd vss ib           t19  tail dac_unit_cell
-xt20   vdd vss ib           t20  tail dac_unit_cell
-xt21   vdd vss ib           t21  tail dac_unit_cell
-xt22   vdd vss ib           t22  tail dac_unit_cell
-xt23   vdd vss ib           t23  tail dac_unit_cell
-xt24   vdd vss ib           t24  tail dac_unit_cell
-xt25   vdd vss ib           t25  tail dac_unit_cell
-xt26   vdd vss ib           t26  tail dac_unit_cell
-xt27   vdd vss ib           t27  tail dac_unit_cell
-xt28   vdd vss ib           t28  tail dac_unit_cell
-xt29   vdd vss ib           t29  tail dac_unit_cell
-xt30   vdd vss ib           t30  tail dac_unit_cell
-xt31   vdd vss ib           t31  tail dac_unit_cell
-xt32   vdd vss ib           t32  tail dac_unit_cell
-xt33   vdd vss ib           t33  tail dac_unit_cell
-xt34   vdd vss ib           t34  tail dac_unit_cell
-xt35   vdd vss ib           t35  tail dac_unit_cell
-xt36   vdd vss ib           t36  tail dac_unit_cell
-xt37   vdd vss ib           t37  tail dac_unit_cell
-xt38   vdd vss ib           t38  tail dac_unit_cell
-xt39   vdd vss ib           t39  tail dac_unit_cell
-xt40   vdd vss ib           t40  tail dac_unit_cell
-xt41   vdd vss ib           t41  tail dac_unit_cell
-xt42   vdd vss ib           t42  tail dac_unit_cell
-xt43   vdd vss ib           t43  tail dac_unit_cell
-xt44   vdd vss ib           t44  tail dac_unit_cell
-xt45   vdd vss ib           t45  tail dac_unit_cell
-xt46   vdd vss ib           t46  tail dac_unit_cell
-xt47   vdd vss ib           t47  tail dac_unit_cell
-xt48   vdd vss ib           t48  tail dac_unit_cell
-xt49   vdd vss ib           t49  tail dac_unit_cell
-xt50   vdd vss ib           t50  tail dac_unit_cell
-xt51   vdd vss ib           t51  tail dac_unit_cell
-xt52   vdd vss ib           t52  tail dac_unit_cell
-xt53   vdd vss ib           t53  tail dac_unit_cell
-xt54   vdd vss ib           t54  tail dac_unit_cell
-xt55   vdd vss ib           t55  tail dac_unit_cell
-xt56   vdd vss ib           t56  tail dac_unit_cell
-xt57   vdd vss ib           t57  tail dac_unit_cell
-xt58   vdd vss ib           t58  tail dac_unit_cell
-xt59   vdd vss ib           t59  tail dac_unit_cell
-xt60   vdd vss ib           t60  tail dac_unit_cell
-xt61   vdd vss ib           t61  tail dac_unit_cell
-xt62   vdd vss ib           t62  tail dac_unit_cell
+xt0    vdd vss vbias        t0   tail dac_unit_cell
+xt1    vdd vss vbias        t1   tail dac_unit_cell
+xt2    vdd vss vbias        t2   tail dac_unit_cell
+xt3    vdd vss vbias        t3   tail dac_unit_cell
+xt4    vdd vss vbias        t4   tail dac_unit_cell
+xt5    vdd vss vbias        t5   tail dac_unit_cell
+xt6    vdd vss vbias        t6   tail dac_unit_cell
+xt7    vdd vss vbias        t7   tail dac_unit_cell
+xt8    vdd vss vbias        t8   tail dac_unit_cell
+xt9    vdd vss vbias        t9   tail dac_unit_cell
+xt10   vdd vss vbias        t10  tail dac_unit_cell
+xt11   vdd vss vbias        t11  tail dac_unit_cell
+xt12   vdd vss vbias        t12  tail dac_unit_cell
+xt13   vdd vss vbias        t13  tail dac_unit_cell
+xt14   vdd vss vbias        t14  tail dac_unit_cell
+xt15   vdd vss vbias        t15  tail dac_unit_cell
+xt16   vdd vss vbias        t16  tail dac_unit_cell
+xt17   vdd vss vbias        t17  tail dac_unit_cell
+xt18   vdd vss vbias        t18  tail dac_unit_cell
+xt19   vdd vss vbias        t19  tail dac_unit_cell
+xt20   vdd vss vbias        t20  tail dac_unit_cell
+xt21   vdd vss vbias        t21  tail dac_unit_cell
+xt22   vdd vss vbias        t22  tail dac_unit_cell
+xt23   vdd vss vbias        t23  tail dac_unit_cell
+xt24   vdd vss vbias        t24  tail dac_unit_cell
+xt25   vdd vss vbias        t25  tail dac_unit_cell
+xt26   vdd vss vbias        t26  tail dac_unit_cell
+xt27   vdd vss vbias        t27  tail dac_unit_cell
+xt28   vdd vss vbias        t28  tail dac_unit_cell
+xt29   vdd vss vbias        t29  tail dac_unit_cell
+xt30   vdd vss vbias        t30  tail dac_unit_cell
+xt31   vdd vss vbias        t31  tail dac_unit_cell
+xt32   vdd vss vbias        t32  tail dac_unit_cell
+xt33   vdd vss vbias        t33  tail dac_unit_cell
+xt34   vdd vss vbias        t34  tail dac_unit_cell
+xt35   vdd vss vbias        t35  tail dac_unit_cell
+xt36   vdd vss vbias        t36  tail dac_unit_cell
+xt37   vdd vss vbias        t37  tail dac_unit_cell
+xt38   vdd vss vbias        t38  tail dac_unit_cell
+xt39   vdd vss vbias        t39  tail dac_unit_cell
+xt40   vdd vss vbias        t40  tail dac_unit_cell
+xt41   vdd vss vbias        t41  tail dac_unit_cell
+xt42   vdd vss vbias        t42  tail dac_unit_cell
+xt43   vdd vss vbias        t43  tail dac_unit_cell
+xt44   vdd vss vbias        t44  tail dac_unit_cell
+xt45   vdd vss vbias        t45  tail dac_unit_cell
+xt46   vdd vss vbias        t46  tail dac_unit_cell
+xt47   vdd vss vbias        t47  tail dac_unit_cell
+xt48   vdd vss vbias        t48  tail dac_unit_cell
+xt49   vdd vss vbias        t49  tail dac_unit_cell
+xt50   vdd vss vbias        t50  tail dac_unit_cell
+xt51   vdd vss vbias        t51  tail dac_unit_cell
+xt52   vdd vss vbias        t52  tail dac_unit_cell
+xt53   vdd vss vbias        t53  tail dac_unit_cell
+xt54   vdd vss vbias        t54  tail dac_unit_cell
+xt55   vdd vss vbias        t55  tail dac_unit_cell
+xt56   vdd vss vbias        t56  tail dac_unit_cell
+xt57   vdd vss vbias        t57  tail dac_unit_cell
+xt58   vdd vss vbias        t58  tail dac_unit_cell
+xt59   vdd vss vbias        t59  tail dac_unit_cell
+xt60   vdd vss vbias        t60  tail dac_unit_cell
+xt61   vdd vss vbias        t61  tail dac_unit_cell
+xt62   vdd vss vbias        t62  tail dac_unit_cell
 
 * ------------------------------ binary cells
 * Weights 2, 4 and 8 are repeated 1 LSB cells, never m=, so each cell keeps its own offset.
-xb0_0   vdd vss vbias_binary b0  tail dac_binary_cell
-xb1_0   vdd vss vbias_binary b1  tail dac_binary_cell
-xb1_1   vdd vss vbias_binary b1  tail dac_binary_cell
-xb2_0   vdd vss vbias_binary b2  tail dac_binary_cell
-xb2_1   vdd vss vbias_binary b2  tail dac_binary_cell
-xb2_2   vdd vss vbias_binary b2  tail dac_binary_cell
-xb2_3   vdd vss vbias_binary b2  tail dac_binary_cell
-xb3_0   vdd vss vbias_binary b3  tail dac_binary_cell
-xb3_1   vdd vss vbias_binary b3  tail dac_binary_cell
-xb3_2   vdd vss vbias_binary b3  tail dac_binary_cell
-xb3_3   vdd vss vbias_binary b3  tail dac_binary_cell
-xb3_4   vdd vss vbias_binary b3  tail dac_binary_cell
-xb3_5   vdd vss vbias_binary b3  tail dac_binary_cell
-xb3_6   vdd vss vbias_binary b3  tail dac_binary_cell
-xb3_7   vdd vss vbias_binary b3  tail dac_binary_cell
+xb0_0   vdd vss vbias b0  tail dac_binary_cell
+xb1_0   vdd vss vbias b1  tail dac_binary_cell
+xb1_1   vdd vss vbias b1  tail dac_binary_cell
+xb2_0   vdd vss vbias b2  tail dac_binary_cell
+xb2_1   vdd vss vbias b2  tail dac_binary_cell
+xb2_2   vdd vss vbias b2  tail dac_binary_cell
+xb2_3   vdd vss vbias b2  tail dac_binary_cell
+xb3_0   vdd vss vbias b3  tail dac_binary_cell
+xb3_1   vdd vss vbias b3  tail dac_binary_cell
+xb3_2   vdd vss vbias b3  tail dac_binary_cell
+xb3_3   vdd vss vbias b3  tail dac_binary_cell
+xb3_4   vdd vss vbias b3  tail dac_binary_cell
+xb3_5   vdd vss vbias b3  tail dac_binary_cell
+xb3_6   vdd vss vbias b3  tail dac_binary_cell
+xb3_7   vdd vss vbias b3  tail dac_binary_cell
 .ends integral_dac

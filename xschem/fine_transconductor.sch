@@ -38,38 +38,38 @@ C {lab_pin.sym} 820 30 0 1 {name=l13 lab=source}
 C {lab_pin.sym} 820 90 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 820 60 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 780 60 0 0 {name=l16 lab=bias_n}
-T {nfin=4: slvt for headroom at vcm, 40 uA each} 1260 45 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 60 0 0 {name=NN3 model=nmos_slvt nfin=4}
+T {nfin=12: slvt for headroom at vcm, 3.3 uA per fin near weak inversion for more gm per uA} 1260 45 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 60 0 0 {name=NN3 model=nmos_slvt nfin=12}
 C {lab_pin.sym} 1220 30 0 1 {name=l17 lab=drain_p}
 C {lab_pin.sym} 1220 90 0 1 {name=l18 lab=source}
 C {lab_pin.sym} 1220 60 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 1180 60 0 0 {name=l20 lab=vprop}
-T {nfin=4: matches NN3} 1660 45 0 0 0.2 0.2 {}
-C {nfet.sym} 1600 60 0 0 {name=NN4 model=nmos_slvt nfin=4}
+T {nfin=12: matches NN3} 1660 45 0 0 0.2 0.2 {}
+C {nfet.sym} 1600 60 0 0 {name=NN4 model=nmos_slvt nfin=12}
 C {lab_pin.sym} 1620 30 0 1 {name=l21 lab=drain_n}
 C {lab_pin.sym} 1620 90 0 1 {name=l22 lab=source}
 C {lab_pin.sym} 1620 60 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1580 60 0 0 {name=l24 lab=vcm}
-T {nfin=3: diode load of the vprop side} 1260 -275 0 0 0.2 0.2 {}
-C {pfet.sym} 1200 -260 0 0 {name=NP3 model=pmos_lvt nfin=3}
+T {nfin=6: diode load of the vprop side, keeps drain_p high enough for NN3 at vprop = vcm + 100 mV} 1260 -275 0 0 0.2 0.2 {}
+C {pfet.sym} 1200 -260 0 0 {name=NP3 model=pmos_lvt nfin=6}
 C {lab_pin.sym} 1220 -290 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 1220 -230 0 1 {name=l26 lab=drain_p}
 C {lab_pin.sym} 1220 -260 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 1180 -260 0 0 {name=l28 lab=drain_p}
-T {nfin=3: diode load of the vcm side} 1660 -275 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 -260 0 0 {name=NP4 model=pmos_lvt nfin=3}
+T {nfin=6: matches NP3} 1660 -275 0 0 0.2 0.2 {}
+C {pfet.sym} 1600 -260 0 0 {name=NP4 model=pmos_lvt nfin=6}
 C {lab_pin.sym} 1620 -290 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 1620 -230 0 1 {name=l30 lab=drain_n}
 C {lab_pin.sym} 1620 -260 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 1580 -260 0 0 {name=l32 lab=drain_n}
-T {nfin=48: 16 x NP3, sets Kv_fine} 2060 -275 0 0 0.2 0.2 {}
+T {nfin=48: 8 x NP3, sets Kv_fine, 320 uA at vprop = vcm} 2060 -275 0 0 0.2 0.2 {}
 C {pfet.sym} 2000 -260 0 0 {name=NP5 model=pmos_lvt nfin=48}
 C {lab_pin.sym} 2020 -290 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 2020 -230 0 1 {name=l34 lab=tail}
 C {lab_pin.sym} 2020 -260 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 1980 -260 0 0 {name=l36 lab=drain_p}
-T {nfin=3: copies the vcm side} 2460 -275 0 0 0.2 0.2 {}
-C {pfet.sym} 2400 -260 0 0 {name=NP6 model=pmos_lvt nfin=3}
+T {nfin=6: copies the vcm side} 2460 -275 0 0 0.2 0.2 {}
+C {pfet.sym} 2400 -260 0 0 {name=NP6 model=pmos_lvt nfin=6}
 C {lab_pin.sym} 2420 -290 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 2420 -230 0 1 {name=l38 lab=sink_gate}
 C {lab_pin.sym} 2420 -260 0 1 {name=l39 lab=vdd}
@@ -80,17 +80,10 @@ C {lab_pin.sym} 2420 30 0 1 {name=l41 lab=sink_gate}
 C {lab_pin.sym} 2420 90 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} 2420 60 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 2380 60 0 0 {name=l44 lab=sink_gate}
-T {nfin=48: 16 x NN5, cancels NP5 at vprop = vcm} 2860 45 0 0 0.2 0.2 {}
-C {nfet.sym} 2800 60 0 0 {name=NN6 model=nmos_lvt nfin=48}
+T {nfin=24: 8 x NN5, cancels NP5 at vprop = vcm} 2860 45 0 0 0.2 0.2 {}
+C {nfet.sym} 2800 60 0 0 {name=NN6 model=nmos_lvt nfin=24}
 C {lab_pin.sym} 2820 30 0 1 {name=l45 lab=tail}
 C {lab_pin.sym} 2820 90 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 2820 60 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 2780 60 0 0 {name=l48 lab=sink_gate}
-T {nfin=60: 30 x NP1, 0.3 mA at vprop = vcm} 2860 -275 0 0 0.2 0.2 {}
-C {pfet.sym} 2800 -260 0 0 {name=NP7 model=pmos_lvt nfin=60}
-C {lab_pin.sym} 2820 -290 0 1 {name=l49 lab=vdd}
-C {lab_pin.sym} 2820 -230 0 1 {name=l50 lab=tail}
-C {lab_pin.sym} 2820 -260 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} 2780 -260 0 0 {name=l52 lab=ib}
 T {NP5 sources and NN6 sinks copies of the two pair currents, which cancel at vprop = vcm.} 0 -460 0 0 0.25 0.25 {}
-T {The slope is twice that of one side, and NP7 alone sets the 0.3 mA offset.} 0 -430 0 0 0.25 0.25 {}
