@@ -87,3 +87,39 @@ def worst_from_centre(values, centre):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise MeasureError("worst_from_centre: no values, or one is not finite")
     return float(values[np.argmax(np.abs(values - centre))])
+
+
+# ---------------------------------------------------------------- duty
+def cycle_duties(rising, falling):
+    """Percent of each complete period spent high, from rising edge to rising edge."""
+    rising, falling = np.asarray(rising, dtype=float), np.asarray(falling, dtype=float)
+    duties = []
+    for start, stop in zip(rising[:-1], rising[1:]):
+        fall = falling[(falling > start) & (falling < stop)]
+        if fall.size != 1:
+            raise MeasureError(f"cycle_duties: {fall.size} falling edges in the period at {start:.4g} s")
+        duties.append(100.0 * (fall[0] - start) / (stop - start))
+    if not duties:
+        raise MeasureError("cycle_duties: no complete period")
+    return duties
+
+
+def last_point(path):
+    """Node voltages at the last point of an ngspice binary raw file, device-internal nodes left out."""
+    try:
+        raw = open(path, "rb").read()
+        split = raw.index(b"Binary:\n")
+        lines = raw[:split].decode().split("\n")
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        names = [lines[first + offset].split("\t")[2] for offset in range(count)]
+    except (OSError, ValueError, StopIteration, IndexError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: no readable raw header ({error.__class__.__name__})") from error
+    values = np.frombuffer(raw[split + len(b"Binary:\n"):], dtype="<f8")
+    if "complex" in raw[:split].decode().lower() or values.size != count * points or points < 1:
+        raise MeasureError(f"{path}: {values.size} values where {points} real points of {count} are named")
+    last = values[-count:]
+    if not np.all(np.isfinite(last)):
+        raise MeasureError(f"{path}: a value of the last point is not finite")
+    return {name: float(value) for name, value in zip(names, last) if name.startswith("v(") and "#" not in name}

@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# duty.py  Output duty cycle at divide-by-1 under mismatch
+# ----------------------------------------------------------------------------
+"""Command bench: duty cycle of clk_out at 5 GHz, 20 seeds.
+
+The ring runs with its DAC, fine transconductor, bias and filter, loaded by the
+feedback divider, and drives the output divider at divide-by-1 and the output
+buffer into 20 fF. Band and code are the loop bench's lock code for 5 GHz at
+the default wire load, and are kept with the doubled wire load.
+
+The duty takes about 4 ns to settle after the ring's start-up kick, drifting
+from 60% towards 48.7% at tt, and 20 such runs would cost over 20 minutes. One
+run without mismatch therefore settles for 6 ns, and every seed starts from its
+last point (uic) and runs 1.6 ns. The residual drift of a seed run is about
+0.1% per cycle over the last 0.8 ns, which is averaged over four cycles.
+
+The duty figure is the seed furthest from 50%, with its sign, so a row with a
+lower and an upper limit sees both sides.
+"""
+
+import resource
+import statistics
+import sys
+
+import decks
+import matching
+import measure
+from mismatch import SEEDS, SIGMA, with_mismatch
+from ngspice import BenchError, Corner, leaf_netlist, run
+
+LOAD = 20e-15
+WINDOW = 0.8e-9
+NOMINAL_STOP = 6.0e-9
+SEED_STOP = 1.6e-9
+# Lock codes for 5 GHz of the loop bench at the default wire load
+LOCK = {"tt": (7, 358), "ss": (10, 423), "ff": (8, 395)}
+
+
+# ---------------------------------------------------------------- deck
+def dac_inputs(code):
+    """DAC input nets: the active-low bits share one driven net for low and one for high."""
+    return ["dac_low" if bit else "dac_high" for bit in decks.code_bits(code)]
+
+
+def deck(corner, netlist_text, band, code, start, stop, state=None):
+    """The output path on the ring; without a state the ring is kicked, with one it starts from it."""
+    if state is None:
+        begin = decks.ring_start("xring")
+        analysis = f".tran 1p {stop:.6e} {start:.6e} 1p"
+        save = "set filetype=binary\nwrite state.raw"
+    else:
+        values = [f"{name}={value:.6g}" for name, value in state.items()]
+        begin = "\n".join(".ic " + " ".join(values[index:index + 8]) for index in range(0, len(values), 8))
+        analysis = f".tran 1p {stop:.6e} {start:.6e} 1p uic"
+        save = ""
+    return f"""duty cycle at divide-by-1
+{decks.ring_bench(corner, netlist_text, dac_inputs(code), pump=False)}
+
+* register settings
+{decks.static_drivers(decks.BAND, decks.band_bits(band))}
+{decks.static_drivers(["dac_low", "dac_high"], [0, 1])}
+{decks.static_drivers(["sel0", "sel1"], [0, 0])}
+
+* output path
+xoutdiv  vdd 0 clk clkb sel0 sel1 divided output_divider
+xoutbuf  vdd 0 divided clk_out output_buffer
+cload    clk_out 0 {LOAD:g}
+
+{begin}
+{decks.OPTIONS}
+.options klu
+{analysis}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata out.txt v(clk_out) v(clk)
+{save}
+echo BENCH_DONE
+.endc
+.end
+"""
+
+
+def simulate(corner, netlist_text, band, code, seed, state=None):
+    """Frequency and per-cycle duty of clk_out; seed None runs without mismatch."""
+    start, stop = (NOMINAL_STOP - WINDOW, NOMINAL_STOP) if state is None else (SEED_STOP - WINDOW, SEED_STOP)
+    text = deck(corner, netlist_text, band, code, start, stop, state)
+    folder = corner.folder / "duty" / ("nominal" if seed is None else f"seed{seed}")
+    run(text if seed is None else with_mismatch(text, seed), folder, "duty")
+    data = measure.read_wrdata(folder / "out.txt", ["v(clk_out)"])
+    measure.require_end(data["time"], stop)
+    rising = measure.edge_times(data["time"], data["v(clk_out)"], corner.vdd / 2)
+    falling = measure.edge_times(data["time"], data["v(clk_out)"], corner.vdd / 2, rising=False)
+    return measure.frequency(rising), matching.cycle_duties(rising, falling), folder
+
+
+def main():
+    try:
+        corner = Corner.from_environment()
+        if corner.process not in LOCK:
+            raise BenchError(f"no lock code for process {corner.process}")
+        netlist = leaf_netlist(corner)
+        band, code = LOCK[corner.process]
+        print(f"* duty bench at {corner.describe()}, band {band} code {code}")
+        print(f"* mismatch: delvtrand of sigma {SIGMA * 1e3:g} mV on every device, seeds "
+              f"{SEEDS.start} to {SEEDS.stop - 1}")
+
+        # settled state without mismatch
+        frequency, cycles, folder = simulate(corner, netlist, band, code, None)
+        state = matching.last_point(folder / "state.raw")
+        print(f"* no mismatch: {frequency / 1e9:.4f} GHz, duty {statistics.fmean(cycles):.3f}% "
+              f"(cycles {' '.join(f'{duty:.2f}' for duty in cycles)})")
+
+        duties = []
+        for seed in SEEDS:
+            frequency, cycles, _ = simulate(corner, netlist, band, code, seed, state)
+            duties.append(statistics.fmean(cycles))
+            print(f"* seed {seed:2d}: {frequency / 1e9:.4f} GHz, duty {duties[-1]:.3f}% "
+                  f"(cycles {' '.join(f'{duty:.2f}' for duty in cycles)})")
+        print(f"* mean {statistics.fmean(duties):.3f}%, sigma {statistics.stdev(duties):.3f}%")
+        worst = matching.worst_from_centre(duties, 50.0)
+        print(f"* worst seed {SEEDS[duties.index(worst)]}, furthest from 50% with its sign")
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"* ngspice CPU {cpu.ru_utime + cpu.ru_stime:.1f} s")
+        print(f"duty_pct = {worst:.3f}")
+    except (BenchError, measure.MeasureError) as error:
+        print(f"duty bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
