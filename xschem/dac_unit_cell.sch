@@ -8,7 +8,7 @@ K {}
 V {}
 S {}
 E {}
-T {10.625k: 170k / 16, drops 100 mV at 9.4 uA, which cuts the source's offset and noise about threefold} 60 -315 0 0 0.2 0.2 {}
+T {15.94k: 255k / 16, drops 150 mV at 9.4 uA, which cuts the source offset and noise about fivefold} 60 -315 0 0 0.2 0.2 {}
 T {nfin=16: 16 copies of the binary source at 0.59 uA per fin} 60 -195 0 0 0.2 0.2 {}
 T {nfin=16: 16 copies of the binary switch} 60 -75 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=vdd}
@@ -16,7 +16,7 @@ C {iopin.sym} -300 -270 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 -240 0 0 {name=p3 lab=vbias}
 C {ipin.sym} -300 -210 0 0 {name=p4 lab=bit_b}
 C {opin.sym} -300 -180 0 0 {name=p5 lab=out}
-C {resistor.sym} 0 -300 0 0 {name=R1 value=10.625k}
+C {resistor.sym} 0 -300 0 0 {name=R1 value=15.94k}
 C {lab_pin.sym} 0 -330 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -270 0 1 {name=l2 lab=source}
 C {pfet.sym} 0 -180 0 0 {name=NP1 model=pmos_lvt nfin=16}
