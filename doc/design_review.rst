@@ -42,7 +42,7 @@ finding exists now, or which part will bring it.
      - A fin-weighted binary DAC is non-monotonic under 10 mV per device: sigma of 30 to 59 LSB at the 511 to 512 step.
      - serious
      - 63 unit cells of 16 LSB under a thermometer code plus binary cells of 1, 2, 4 and 8 LSB.
-     - Built so. dac_step_lsb over 20 seeds waits for the blocks bench. Pending (a block run shows 6.3 LSB worst over 20 seeds at 15 to 16).
+     - Built so, every cell scaled from one degenerated 1-fin source. The DAC block run of 5e3581f shows -2.06 to +3.87 LSB worst over 20 seeds at ff (design notes 4.6). dac_step_lsb waits for the blocks bench.
    * - R5
      - Peaking is about 2 dB at N = 10 with six fraction bits.
      - serious

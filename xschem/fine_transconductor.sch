@@ -87,3 +87,4 @@ C {lab_pin.sym} 2820 90 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 2820 60 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 2780 60 0 0 {name=l48 lab=sink_gate}
 T {NP5 sources and NN6 sinks copies of the two pair currents, which cancel at vprop = vcm.} 0 -460 0 0 0.25 0.25 {}
+T {The slope is twice that of one side. All standing tail current comes from the DAC base, behind its gate filter.} 0 -430 0 0 0.25 0.25 {}
