@@ -161,6 +161,157 @@ per fin, 315 transistors in all. Nominal steps are 1.0 LSB at every tail voltage
 and corner, but the lower current density raises the unit cell's mismatch to
 about 14% per 10 mV, and over 20 seeds the 15 to 16 step spans -4.6 to +5.8 LSB.
 
+4.5 Tail current noise from the mirrored reference
+--------------------------------------------------
+
+A .noise run of the DAC with its bias (code 358, tt, tail held at 0.35 V) gave
+5.15 nA/sqrt(Hz) at 10 kHz, 1.08 at 1 MHz and 0.31 at 10 MHz in 1.765 mA. The
+base source copied the 10 uA reference 64 times behind a gate filter with its
+corner near 4 MHz, where the loop suppresses oscillator noise least, and the
+cells copied it with no filter at all. Every source also passed its own noise in
+full, because an undegenerated device in weak inversion has the most gm per uA.
+
+Every source in the DAC, the base included, now has a resistor in its source
+that drops 150 mV. This cuts both the device's own noise and its gain from the
+gate line about fivefold. All sources share one gate line behind 100 kOhm and
+10 pF, a corner of 160 kHz, far below the loop bandwidth of 3.5 to 7 MHz. The
+0.3 mA that the fine transconductor used to add from its own unfiltered mirror
+is now part of the base (note 5.5), so the tail current is unchanged. The table
+below gives the tail noise density of the DAC and its bias in the same run
+before and after the change (DAC block run of 5e3581f, scratch deck).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Tail current noise, nA/sqrt(Hz)
+     - 10 kHz
+     - 1 MHz
+     - 4 MHz
+     - 10 MHz
+   * - Before (1.765 mA)
+     - 5.15
+     - 1.08
+     - 0.65
+     - 0.31
+   * - After (2.082 mA, base now 0.3 mA larger)
+     - 5.68
+     - 0.156
+     - 0.038
+     - 0.019
+
+Below the filter corner the reference noise still passes, so the density at
+10 kHz is slightly higher, and the loop suppresses it there. Between 1 and
+10 MHz it is 7 to 17 times lower.
+
+4.6 The 15 to 16 step under mismatch
+------------------------------------
+
+A cell's error is its devices' threshold offset times gm/I, and a 16-fin unit
+source has one offset, like a 1-fin source. At 0.6 uA per fin in weak inversion
+gm/I is about 30 per volt, so a unit cell carried about 14% per 10 mV, or more
+than 2 LSB, against 15 binary cells whose errors partly average. With 150 mV
+across the source resistor the relative error falls to about dVt / (150 mV +
+I/gm). The unit cell and the binary cell are exact copies of one unit source
+(1 fin with 255 kOhm, the unit cell 16 fins with 15.94 kOhm, the reference
+diode 17 fins with 15 kOhm, the base 3170 fins with 80.4 Ohm), so nominal steps
+are 1.00 to 1.01 LSB at every tail voltage from 0.25 to 0.55 V at tt, ss and
+ff. Drops of 100 and 125 mV were tried first and reached 4.34 and 4.07 LSB at
+ff, where res_factor and the cold temperature leave the least degeneration.
+
+The table below gives the steps over 20 seeds with every device of the DAC and
+its bias drawn at 10 mV sigma (benches/mismatch.py, seeds 1 to 20), in the DAC
+block run of 5e3581f (scratch deck, tail held at 0.30 and 0.40 V) and of
+af43939 for the design before the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Step, LSB over 20 seeds
+     - 15 to 16
+     - 255 to 256
+     - 511 to 512
+   * - Before, tt
+     - -2.23 to +11.85
+     - -4.42 to +7.91
+     - -3.54 to +11.27
+   * - After, tt
+     - -0.22 to +2.09
+     - -0.46 to +3.10
+     - -1.47 to +2.88
+   * - After, ss
+     - +0.10 to +1.83
+     - -0.13 to +2.33
+     - -0.84 to +2.20
+   * - After, ff
+     - -0.81 to +2.31
+     - -0.80 to +3.87
+     - -2.06 to +3.83
+
+The remaining error is set by one offset per unit cell, and it widens with the
+reference current's spread (note 4.10). With the bias drawn without mismatch the
+worst step at ff is 2.97 LSB. Splitting each unit into 16 separate sources would
+let its error scale with weight, but at about 1,000 more devices.
+
+4.7 Off cells steering current into vss
+---------------------------------------
+
+The steering cells sent every off cell's current into vss through the NMOS
+dump, 0.40 mA at code 358 and 0.61 mA at code 0. The dump is removed, and an
+off cell is switched off by its PMOS switch. Its common node floats up to vdd,
+and the charge held there returns to the tail at the next turn-on. An off
+binary cell leaks 0.12 nA at tt and 2.8 nA at ss (0.5% of an LSB). With the
+tail held at 0.35 V and the bits driven by kit inverters, a 16 LSB turn-on is
+within 0.14 LSB after 130 ps and a turn-off within 0.08 LSB after 100 ps. A
+512 LSB turn-on leaves 0.32 LSB of kick on the gate line, which decays with a
+time constant of about 20 ns.
+
+With the dump and the second source device gone, each cell has two transistors
+and a resistor. The DAC has 158 transistors against 315, and the whole
+transistor deck about 845 against 1,003 (the fine transconductor lost one as
+well). The 81 added resistors are linear elements and cost little time.
+
+4.8 Binary cells against the benches' node shunt
+-------------------------------------------------
+
+With .options rshunt=1e8, as the ring and loop benches hold it, the nominal 15
+to 16 step reads 1.47 LSB, and with rshunt=1e10 it reads 1.00 LSB. The
+shunts draw tens of nA from the cells' high-impedance nodes against 0.59 uA per
+LSB. The circuit has no such path, so nothing was changed, but a bench that
+judges DAC steps must hold a shunt of 1 GOhm or more.
+
+4.9 DAC span at the fastest and slowest bands
+---------------------------------------------
+
+The DAC spans 17.4% of the band centre at band 0, 19.4% at band 1 and 22.5% at
+bands 29 and 31 (ring block run of af43939 at tt, codes 0 and 1023), because the
+ring's frequency follows the tail current less closely at both ends of the band
+range. The stiffer base raises this to 18.5% at band 0, 22.0% at band 2, 23.0%
+at band 29 and 22.9% at band 31 (ring block run of 5e3581f at tt), but bands 0
+to 2 and 29 to 31 stay short of +-12%. The tuning bench of 5e3581f gives 16.0%
+at band 0 at ss, against 16.9% before the change (ring block run of af43939 at
+ss), because the degenerated sources lose some current at the highest tail
+voltages there, and leaves bands 0 to 5 short. At ff it leaves bands 0 to 2 and
+22 to 31 short, the latter by at most 0.8 points (23.2% at band 31), and bands
+22 to 25 cover 2.0 to 2.8 GHz. Reaching +-12% at band 0 would need about 30%
+more DAC current against the base. That would raise the LSB at the 5 GHz band
+(band 7 at tt) from about 0.031% to about 0.04% of fvco, and the phase per LSB
+at N = 20 in proportion, against the architecture's 0.024%. It was not done.
+About 4% more DAC current would cover the slow bands at ff, but it was not
+tried, because each try needs the tuning bench at three corners.
+
+4.10 Reference current under mismatch
+-------------------------------------
+
+In the mismatch runs of note 4.6 the current at code 1023 ranges from 0.53 to
+4.75 mA at tt and from 0.43 to 6.07 mA at ff over the 20 seeds. With the DAC's
+devices alone drawn it ranges from 2.33 to 2.95 mA at ff, so the spread comes
+from the bias block's 10 uA reference, whose core and sinks are undegenerated
+and run near weak inversion. Each seed therefore moves the whole tuning range,
+which the band search must absorb, and no tuning row checks this. It is listed
+in signoff/pending (bias_mismatch_range).
+
 5. Ring oscillator
 ==================
 
@@ -192,6 +343,55 @@ gives 1.80 per volt.
 Symmetric buffer inverters gave 53.5 to 53.8% duty at 9 GHz because of unequal
 rise and fall delays. The first inverter is skewed (3 P, 6 N fins), the second
 stage's pull-up strengthened and a weak 2/2 latch added, which gives 50.4%.
+
+5.5 Fine transconductor standing current and noise
+---------------------------------------------------
+
+Each output mirror (16 times a 3-fin load) stood at about 400 uA at vprop = vcm,
+and NP7 added 0.3 mA copied 30 times from the reference without any filter. The
+4-fin pair ran at 10 uA per fin in moderate inversion, which gave little gm per
+uA and needed the large mirror ratio. NP7 is removed and its 0.3 mA is part of
+the DAC base (note 4.5). The pair has 12 fins at 3.3 uA per fin, the loads have
+6 fins, which keeps drain_p high enough for NN3 at vprop = vcm + 100 mV, and
+the output mirrors copy 8 times. The table below gives the block figures at tt
+with the tail held at 0.35 V (transconductor block run of 5e3581f, scratch deck,
+with 10 mV sigma on the transconductor's own devices from benches/mismatch.py,
+seeds 1 to 20).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Before
+     - After
+   * - Slope at vcm
+     - 3.96 mA/V
+     - 4.14 mA/V
+   * - Slope at vcm - 100 mV / + 100 mV
+     - 2.46 / 2.50 mA/V
+     - 1.81 / 2.42 mA/V
+   * - Current change over vcm +- 100 mV
+     - 691 uA
+     - 686 uA
+   * - Standing current of each output mirror
+     - about 400 uA
+     - 320 uA
+   * - Supply current, of which into the tail
+     - 844 uA, 312 uA
+     - 453 uA, 13 uA
+   * - Tail current at vcm over 20 seeds, sigma
+     - 80 uA (213 to 524 uA)
+     - 65 uA (-115 to +184 uA)
+   * - Tail noise at 10 kHz, 1 MHz, 10 MHz (nA/sqrt(Hz))
+     - 1.25, 0.20, 0.16
+     - 0.42, 0.058, 0.042
+
+The slope at vcm is 4.6% higher, which puts Kv_fine near 1.77 per volt at tt
+from the block slope alone. The ring fit of the loop bench has not been rerun.
+The weaker inversion costs linearity: at vcm - 100 mV the slope falls to 44% of
+its value at vcm, against 62% before. A pair of 32 fins with 3-fin loads and 6x mirrors stood at
+240 uA, but its slope at +-100 mV fell to about 28% and it was not kept.
 
 6. Dividers
 ===========
