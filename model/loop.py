@@ -374,3 +374,58 @@ def step_response(p, step_s, cycles, linear=False):
         te -= proportional * charge + p.lsb_shift_s * applied
 
     return np.array(errors)
+
+
+# ---------------------------------------------------------------- figures over N
+# Random jitter budget at the detector, in power sum; peaking is also taken at
+# half of it, because the integral zero rises as the jitter falls.
+BUDGET_JITTER_S = 3.5e-12
+
+
+def figures(blocks, jitter_s=BUDGET_JITTER_S, k_base=8, icp_base=16):
+    """Bandwidth and peaking at every N, each at the jitter and at half of it."""
+    table = {}
+    for n in RATIOS:
+        p = parameters_for(blocks, n, jitter_s, k_base, icp_base)
+        quiet = p.with_jitter(jitter_s / 2)
+        table[n] = dict(check_hz=proportional_bandwidth_hz(p), bandwidth_hz=(bandwidth_hz(p), bandwidth_hz(quiet)),
+                        peaking_db=(peaking_db(p), peaking_db(quiet)), k=p.k, icp_a=p.icp_a,
+                        dac_step_hz=p.dac_step_hz)
+    return table
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    parser = argparse.ArgumentParser(description="Bandwidth and peaking of the loop at N = 10 to 20.")
+    parser.add_argument("parameters", help="block parameter file (JSON)")
+    parser.add_argument("--jitter", type=float, default=BUDGET_JITTER_S, help="BBPD input jitter, s rms")
+    parser.add_argument("--k-base", type=int, default=8)
+    parser.add_argument("--icp-base", type=int, default=16)
+    options = parser.parse_args(argv)
+    try:
+        blocks = read_blocks(options.parameters)
+        table = figures(blocks, options.jitter, options.k_base, options.icp_base)
+    except ModelError as error:
+        print(f"loop model failed: {error}", file=sys.stderr)
+        return 1
+    jitter_ps = options.jitter * 1e12
+    print(f"* loop model, corner {blocks['corner']}, BBPD jitter {jitter_ps:.2f} and {jitter_ps / 2:.2f} ps")
+    for n, row in table.items():
+        print(f"* N = {n:2d}: k {row['k']:2d}, Icp {row['icp_a'] * 1e6:5.1f} uA, "
+              f"DAC step {row['dac_step_hz'] / 1e6:5.3f} MHz, Icp R Kv / 2 pi N {row['check_hz'] / 1e6:6.3f} MHz, "
+              f"bandwidth {row['bandwidth_hz'][0] / 1e6:6.3f} / {row['bandwidth_hz'][1] / 1e6:6.3f} MHz, "
+              f"peaking {row['peaking_db'][0]:5.3f} / {row['peaking_db'][1]:5.3f} dB")
+    lowest = worst_over({n: min(row["bandwidth_hz"]) for n, row in table.items()}, largest=False)
+    highest = worst_over({n: max(row["bandwidth_hz"]) for n, row in table.items()})
+    peaking = worst_over({n: max(row["peaking_db"]) for n, row in table.items()})
+    print(f"* lowest bandwidth at N = {lowest[0]}, highest at N = {highest[0]}, most peaking at N = {peaking[0]}")
+    print(f"bandwidth_mhz = {lowest[1] / 1e6:.4f}")
+    print(f"bandwidth_mhz = {highest[1] / 1e6:.4f}")
+    print(f"peaking_db = {peaking[1]:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -3,16 +3,18 @@
 # ----------------------------------------------------------------------------
 
 import copy
+import importlib.util
 import json
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
-import loop  # noqa: E402
+# The bench of the same name in benches/ may already own the module name loop.
+SPEC = importlib.util.spec_from_file_location("loop_model", Path(__file__).resolve().parents[1] / "model" / "loop.py")
+loop = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(loop)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -226,3 +228,20 @@ def test_worst_over_refuses_garbage():
         loop.worst_over({})
     with pytest.raises(loop.ModelError):
         loop.worst_over({10: 1.0, 11: float("nan")})
+
+
+# ---------------------------------------------------------------- command line
+def test_command_prints_both_bandwidth_ends(capsys):
+    assert loop.main([str(CASES / "loop_blocks.json")]) == 0
+    lines = capsys.readouterr().out.split("\n")
+    bandwidths = [float(line.split("=")[1]) for line in lines if line.startswith("bandwidth_mhz =")]
+    assert len(bandwidths) == 2 and 1.5 < bandwidths[0] < bandwidths[1] < 12
+    assert sum(line.startswith("* N = ") for line in lines) == 11
+    assert sum(line.startswith("peaking_db =") for line in lines) == 1
+
+
+def test_command_fails_on_garbled_file(tmp_path, capsys):
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps({**blocks_file(), "r_ohm": "2k"}))
+    assert loop.main([str(path)]) == 1
+    assert "peaking_db" not in capsys.readouterr().out
