@@ -21,11 +21,13 @@ closed-loop transfers of model/loop.py. estimate() is the entry for the blocks
 bench; run on its own under signoff this file prints the same figures.
 """
 
+import argparse
+import importlib.util
+import json
 import math
 import re
 import resource
 import sys
-import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -34,8 +36,18 @@ import decks
 import measure
 from ngspice import ROOT, BenchError, Corner, leaf_netlist, run
 
-sys.path.insert(0, str(ROOT))
-from model import noise_budget as budget  # noqa: E402
+
+
+def model(name):
+    """A module of model/ under a name of its own, because benches/loop.py already owns "loop"."""
+    spec = importlib.util.spec_from_file_location(f"{name}_model", ROOT / "model" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+budget = model("noise_budget")
+loop_model = model("loop")
 
 RATIO = 20
 REFERENCE = 250e6
@@ -67,7 +79,7 @@ PHASES = 24
 # Every .noise output is a current into a held node, read through a unit
 # current-controlled voltage source, so no sense resistor adds its own noise.
 FREQUENCIES = "dec 10 1e3 1e10"
-OFFSET_GRID = budget.offsets(1e3, 1e9, 40)
+OFFSET_GRID = budget.offsets(1e3, 1e8, 40)
 WHITE_FREQUENCY = TARGET
 STAGE_TERMINALS = [("inp", "xring.node4p"), ("inn", "xring.node4n"), ("outp", "xring.node1n"),
                    ("outn", "xring.node1p"), ("tail", "tail")]
@@ -452,3 +464,146 @@ def measure_values(log, names):
         if not math.isfinite(found[name]):
             raise BenchError(f"{name} is not finite")
     return found
+
+
+# ---------------------------------------------------------------- estimate
+# Gate edges between the ring clock and the detectors' decisions, each with its
+# own timing noise: the divider's retiming stage (3), the PFD's fb and ref
+# sides (3 each) and the BBPD's input inverters (2). The BBPD acts only through
+# the slow integral path, so shaping it like the PFD overstates it.
+EDGE_STAGES = 11
+LIMIT_PS = 4.0
+INTEGRAL_BUDGET_PS = 1.5
+
+# Loop parameters at tt when this file runs on its own: Kv_fine 1.69 per volt
+# and the DAC step from 4.927 GHz at code 312 to 5.029 GHz at 376 (loop bench,
+# sign-off run of 8cfaa64), icp_code 20, and the budget's 3.5 ps at the BBPD.
+STANDALONE = dict(fref_hz=REFERENCE, n=RATIO, fvco_hz=TARGET, icp_a=20 * 2.5e-6, r_ohm=2000.0, c_ripple_f=250e-15,
+                  kv_fine_hz_per_v=1.69 * TARGET, dac_step_hz=(5.029e9 - 4.927e9) / 64, k=8,
+                  bbpd_jitter_s=3.5e-12, latency_s=2 / REFERENCE)
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def estimate(corner, netlist_text, folder, loop_parameters, band=None, code=None):
+    """Random jitter at N = 20, 12 kHz to 80 MHz, and each source's share.
+
+    Returns jitter_ps, <source>_ps for every source of the budget, the
+    sensitivities and densities behind them, the output spectra and the CPU
+    time of the runs.
+    """
+    started = child_cpu()
+    folder = Path(folder)
+    process = getattr(corner, "process", corner.name)
+    band = BAND.get(process) if band is None else band
+    code = CODE.get(process) if code is None else code
+    if band is None or code is None:
+        raise BenchError(f"no lock band and code known at process {process}; pass them")
+    p = loop_parameters
+    if p.n != RATIO:
+        raise BenchError(f"the estimate is made at N = {RATIO}, the loop parameters are at N = {p.n}")
+
+    # runs
+    ring = ring_sensitivity(corner, netlist_text, folder / "ring", band, code)
+    devices, densities, whites = stage_noise(corner, netlist_text, folder / "stage", band, ring["bias"])
+    groups, totals = tail_noise(corner, netlist_text, folder / "tail", band, code, ring["tail_voltage"])
+    edge = edge_timing(corner, netlist_text, folder / "edge")
+
+    # sources before the loop
+    grid = OFFSET_GRID
+    gain = ring["tail_gain"]
+    at_ring = {
+        "ring": ring_phase(ring, devices, densities, whites),
+        "dac_bias": budget.tail_current_phase(grid, groups["dac_bias"], gain),
+        "transconductor": budget.tail_current_phase(grid, groups["transconductor"], gain),
+        "filter_pump": budget.tail_current_phase(grid, groups["filter_pump"], gain),
+        "integral_quantisation": budget.delta_sigma_phase(grid, p.dac_step_hz, p.fref_hz),
+    }
+    at_detector = {
+        "bbpd_divider": budget.timing_phase(grid, math.sqrt(EDGE_STAGES) * edge, p.fref_hz),
+        "reference": budget.reference_phase(grid),
+    }
+
+    # loop shaping
+    oscillator = loop_model.oscillator_transfer(p, grid)
+    reference = loop_model.reference_transfer(p, grid)
+    output, jitter, total = budget.budget(grid, at_ring, at_detector, oscillator, reference, ring["frequency"])
+
+    # what the tail feeders may carry
+    others = budget.power_sum(value for name, value in jitter.items() if name not in ("dac_bias", "transconductor"))
+    room = math.sqrt(max(LIMIT_PS ** 2 - (others * 1e12) ** 2, 0.0)) * 1e-12
+    allowed = {
+        "allowed_tail_noise_limit": budget.allowed_tail_current(grid, oscillator, gain, ring["frequency"], room),
+        "allowed_tail_noise_integral_budget": budget.allowed_tail_current(grid, oscillator, gain, ring["frequency"],
+                                                                         INTEGRAL_BUDGET_PS * 1e-12),
+    }
+
+    isf = ring["isf"]
+    result = {
+        "jitter_ps": total * 1e12,
+        **{f"{name}_ps": value * 1e12 for name, value in jitter.items()},
+        "frequency_hz": ring["frequency"],
+        "tail_gain_hz_per_a": gain,
+        "tail_voltage_v": ring["tail_voltage"],
+        "isf_rms_s_per_c": float(np.sqrt(np.mean(isf ** 2))),
+        "isf_mean_s_per_c": float(np.mean(isf)),
+        "kick_fit_spread_s": ring["fit_spread"],
+        "edge_timing_s": edge,
+        **{f"tail_{name}_a_per_rthz_{label}": float(np.sqrt(np.interp(offset, grid, groups[name])))
+           for name in groups for label, offset in (("10k", 1e4), ("1m", 1e6), ("10m", 1e7))},
+        **allowed,
+        "band": band, "code": code,
+        "spectra": {"offset_hz": grid.tolist(), **{name: values.tolist() for name, values in output.items()}},
+        "cpu_s": child_cpu() - started,
+    }
+    return result
+
+
+def report(result):
+    """Lines for the bench log, figures last."""
+    lines = [
+        f"* noise estimate at band {result['band']}, code {result['code']}: ring at "
+        f"{result['frequency_hz'] / 1e9:.4f} GHz, tail {result['tail_voltage_v']:.4f} V",
+        f"* tail sensitivity {result['tail_gain_hz_per_a'] / 1e12:.3f} MHz/uA, node1p sensitivity rms "
+        f"{result['isf_rms_s_per_c'] * 1e-3:.3f} ps/fC (mean {result['isf_mean_s_per_c'] * 1e-3:+.3f}), "
+        f"kick fit residual {result['kick_fit_spread_s'] * 1e15:.0f} fs",
+        f"* edge timing noise {result['edge_timing_s'] * 1e15:.1f} fs per gate, {EDGE_STAGES} gates",
+    ]
+    for name in ("dac_bias", "transconductor", "filter_pump"):
+        lines.append(f"* tail noise of {name}: " + ", ".join(
+            f"{result[f'tail_{name}_a_per_rthz_{label}'] * 1e9:.3f} nA/rtHz at {text}"
+            for label, text in (("10k", "10 kHz"), ("1m", "1 MHz"), ("10m", "10 MHz"))))
+    lines.append(f"* flat tail noise for {LIMIT_PS:g} ps with the other sources as they are: "
+                 f"{result['allowed_tail_noise_limit'] * 1e9:.4f} nA/rtHz; for {INTEGRAL_BUDGET_PS:g} ps alone: "
+                 f"{result['allowed_tail_noise_integral_budget'] * 1e9:.4f} nA/rtHz")
+    lines.append(f"* CPU time of the runs {result['cpu_s']:.1f} s")
+    lines.append("* random jitter is an estimate from simulated sensitivities and device noise")
+    for name in budget.SOURCES:
+        lines.append(f"jitter_{name}_ps = {result[f'{name}_ps']:.4f}")
+    lines.append(f"jitter_ps = {result['jitter_ps']:.4f}")
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--band", type=int, help="ring band at 5 GHz (default: the process's lock band)")
+    parser.add_argument("--code", type=int, help="DAC lock code (default: the process's lock code)")
+    options = parser.parse_args()
+    corner = Corner.from_environment()
+    print(f"* noise estimate at {corner.describe()}, loop parameters of the sign-off run of 8cfaa64")
+    parameters = loop_model.LoopParameters(**STANDALONE)
+    result = estimate(corner, leaf_netlist(corner), corner.folder / "noise", parameters, options.band, options.code)
+    (corner.folder / "noise").mkdir(parents=True, exist_ok=True)
+    (corner.folder / "noise" / "phase_noise.json").write_text(json.dumps(result, indent=1))
+    print("\n".join(report(result)))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, budget.BudgetError, loop_model.ModelError) as error:
+        print(f"noise estimate failed: {error}", file=sys.stderr)
+        sys.exit(1)
