@@ -50,6 +50,13 @@ tuning: netlist
 plots:
 	$(PYTHON) doc/plots/make_plots.py
 
+# random jitter estimate at tt alone, and its phase noise plot
+.PHONY: noise
+noise: netlist
+	signoff sim signoff/noise_design.toml noise --corner tt
+	$(PYTHON) doc/plots/phase_noise.py build/signoff/noise_design.sim.noise/spec/noise/tt/noise/phase_noise.json \
+		"noise run of $$(git rev-parse --short HEAD)"
+
 # ---------------------------------------------------------------- sign-off
 signoff: netlist cosim
 	signoff run $(CONFIG)
