@@ -130,9 +130,9 @@ with estimated wire loads, no layout) unless a corner is named. Each names its
 run. Block figures come from first-cut block runs (scratch characterisation
 decks, not kept in the project, with kit inverters as drivers and the next stage
 as load). Loop and tuning figures come from the loop and tuning benches in the
-sign-off run of commit 8cfaa64. No figure comes from a model yet, and no random
-jitter or phase noise is given, because the noise budget is not built; when it
-is, they will be estimates from simulated sensitivities and device noise.
+sign-off run of commit 8cfaa64. No figure comes from a model yet. Random jitter
+and phase noise (section 4.5) are estimates from simulated sensitivities and
+device noise.
 
 4.1 Loop
 --------
@@ -355,3 +355,133 @@ reason. The pump's up/down mismatch under 10 mV per device is about 18% (one
 sigma, from simulated sensitivities), and the DAC's 15 to 16 step reaches 5.8
 LSB over 20 seeds against the project's 4 LSB, so both blocks will need more
 devices or a different bias when the mismatch benches are built.
+
+4.5 Noise budget
+----------------
+
+Random jitter and phase noise are estimates from simulated sensitivities and
+device noise. ngspice has no periodic noise analysis and its devices are silent
+in a transient, so no figure here is a measured or simulated jitter.
+benches/noise.py makes the runs and model/noise_budget.py combines them:
+
+- one transient of the ring at band 7, DAC code 358, with its DAC, fine
+  transconductor, bias, filter and the feedback divider as load (trap, 1 ps
+  largest step, about 200 steps per cycle), carrying 24 charge kicks of 2 fC
+  of alternating sign spread over the cycle at node1p, then a 20 uA step of
+  tail current. The kicks give the node's impulse sensitivity (edge shift per
+  unit charge) and the step gives the tail-current-to-frequency sensitivity.
+- .noise of one ring stage and its band capacitor with every terminal held at
+  the transient's voltages at 24 phases of the cycle. Each device's noise is
+  taken as one stationary process scaled by its density at each phase
+  (cyclostationary approximation). Its low-frequency part enters through the
+  mean of the sensitivity, and its white part folds down from the harmonics.
+  A PMOS device draws its noise current from the tail, so it is weighted by the
+  node's sensitivity less the tail's. The eight ring nodes are taken as equal.
+- .noise of the bias, filter, pump, DAC and fine transconductor into the tail
+  held at its running voltage, with the pump idle and, for the 33 ps reset
+  overlap of each reference period, with both pump switches on.
+- .noise of a kit inverter with its output held at mid-supply, integrated
+  over the duration of its edge, for the timing noise of the 11 gate edges
+  between the ring clock and the detectors' decisions.
+
+Sources that move the ring frequency are shaped by the oscillator transfer of
+model/loop.py and those at the detector by its reference transfer. The
+reference is taken at -125 dBc/Hz at 10 kHz, -145 dBc/Hz at 100 kHz and a floor
+of -155 dBc/Hz. The delta-sigma error is taken as white and uniform. The jitter
+is integrated from 12 kHz to 80 MHz at N = 20. The loop parameters for a run of
+benches/noise.py on its own are those of the loop bench in the sign-off run of
+8cfaa64 (Kv_fine 1.69 per volt, DAC step 1.59 MHz, icp_code 20, 3.5 ps at the
+BBPD), which give 7.59 MHz of bandwidth and 0.28 dB of peaking.
+
+The table below gives the jitter of each source at tt. Run A is commit d521999
+with the first-cut DAC and transconductor, and run B is commit 1022ff8 with the
+reworked ones. Both ran benches/noise.py under ``signoff sim`` at tt (run B as
+``make noise``) on the schematic at band 7, code 358. The
+budget is that of the architecture, whose integral path holds the DAC and its
+bias as well as the delta-sigma.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Source
+     - Budget
+     - Run A
+     - Run B
+   * - Ring devices
+     - 2.5 ps
+     - 0.93 ps
+     - 0.94 ps
+   * - DAC and bias
+     - 1.5 ps (integral path)
+     - 28.63 ps
+     - 5.43 ps
+   * - Delta-sigma quantisation
+     -
+     - 0.27 ps
+     - 0.26 ps
+   * - Fine transconductor
+     - 1.5 ps (with R and pump)
+     - 3.44 ps
+     - 1.86 ps
+   * - R and pump
+     -
+     - 0.97 ps
+     - 1.03 ps
+   * - BBPD, PFD and divider edges
+     - 1.0 ps
+     - 0.04 ps
+     - 0.04 ps
+   * - Reference
+     - 0.5 ps
+     - 0.07 ps
+     - 0.07 ps
+   * - Total (limit 4 ps)
+     - 3.5 ps
+     - 28.87 ps
+     - 5.92 ps
+
+Neither run meets the 4 ps limit, and the tail feeders are the cause. In run B
+the bias core's noise, which reaches the tail through the DAC's base source,
+gives 4.9 ps, the DAC's own devices and its 100 kOhm gate resistor 2.2 ps and
+the transconductor 1.9 ps (the bias core split from the DAC by a second bias
+instance in a design run). With the other sources as they are, a flat tail
+current noise of 0.090 nA/rtHz would give 4 ps.
+The sensitivities and densities behind the table are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Quantity
+     - Run A
+     - Run B
+   * - Ring frequency at code 358
+     - 5.009 GHz
+     - 5.036 GHz
+   * - Tail current to frequency
+     - 2.61 MHz/uA
+     - 2.67 MHz/uA
+   * - node1p sensitivity, rms (mean)
+     - 0.456 (-0.303) ps/fC
+     - 0.387 (-0.198) ps/fC
+   * - Tail noise of DAC and bias at 10 kHz, 1 MHz, 10 MHz
+     - 5.97, 1.21, 0.39 nA/rtHz
+     - 5.87, 0.175, 0.026 nA/rtHz
+   * - Tail noise of the transconductor at 10 kHz, 1 MHz, 10 MHz
+     - 0.86, 0.110, 0.073 nA/rtHz
+     - 0.41, 0.056, 0.040 nA/rtHz
+   * - Timing noise of one gate edge
+     - 37 fs
+     - 37 fs
+   * - CPU time of the estimate
+     - 311 s
+     - 252 s
+
+doc/plots/phase_noise_tt.png shows the output phase noise of each source in
+run B, drawn by doc/plots/phase_noise.py. The first-cut DAC with its bias alone,
+at code 358 with the tail held at 0.35 V, drew 1.757 mA and gave 5.15, 1.08 and
+0.31 nA/rtHz at 10 kHz, 1 MHz and 10 MHz (a design run of .noise on that deck).
+The BBPD's edges act only through the slow integral path, so counting them with
+the PFD's overstates them. Code 358 ran the reworked ring 0.7% above 5 GHz,
+because the lock code moved with the DAC; the blocks bench passes its own code.
