@@ -2,23 +2,12 @@
 # ----------------------------------------------------------------------------
 # noise.py  Simulated sensitivities and device noise for the budget
 # ----------------------------------------------------------------------------
-"""Random jitter estimate at 5 GHz from simulated sensitivities and device noise.
+"""Random jitter at 5 GHz, estimated from simulated sensitivities and device noise.
 
 ngspice has no periodic noise analysis and its devices are silent in a
-transient, so the estimate is put together from three kinds of run:
-
-- one transient of the ring at the lock point with small charge kicks at one
-  ring node, which gives the impulse sensitivity function, and a small step of
-  tail current, which gives the tail-current-to-frequency sensitivity;
-- .noise of one ring stage with every terminal held at the voltages of the
-  transient at each sampled phase (the cyclostationary approximation below);
-- .noise of the tail feeders (DAC with its bias, fine transconductor, filter
-  and pump), and of a kit inverter at its trip point for the edge timing noise
-  of the divider and detectors.
-
-model/noise_budget.py turns these into phase noise and shapes them with the
-closed-loop transfers of model/loop.py. estimate() is the entry for the blocks
-bench; run on its own under signoff this file prints the same figures.
+transient, so a noiseless run never gives random jitter. estimate() is the
+entry for the blocks bench. Run on its own under signoff, this file prints the
+same figures with the loop parameters of STANDALONE.
 """
 
 import argparse
@@ -37,7 +26,6 @@ import measure
 from ngspice import ROOT, BenchError, Corner, leaf_netlist, run
 
 
-
 def model(name):
     """A module of model/ under a name of its own, because benches/loop.py already owns "loop"."""
     spec = importlib.util.spec_from_file_location(f"{name}_model", ROOT / "model" / f"{name}.py")
@@ -52,6 +40,7 @@ loop_model = model("loop")
 RATIO = 20
 REFERENCE = 250e6
 TARGET = RATIO * REFERENCE
+# lock band and code of the loop bench, sign-off run of 8cfaa64
 BAND = {"tt": 7, "ss": 10, "ff": 8}
 CODE = {"tt": 358, "ss": 424, "ff": 395}
 
@@ -63,8 +52,8 @@ KICK_SPACING = 4
 # edges this soon after a kick still carry its amplitude transient
 KICK_SETTLE = 1.6
 RING_LEAD = 1.6e-9
-# The first divider stage loads clk on every other cycle, which alternates the
-# ring period by a few tenths of a picosecond, so the kick fit carries it.
+# With the divider as load the ring period alternates by about 0.4 ps between
+# odd and even cycles, so the kick fit carries a two-cycle pattern.
 PATTERN = 2
 TAIL_STEP = 20e-6
 TAIL_SETTLE = 1.2e-9
@@ -106,6 +95,7 @@ def ring_deck(corner, netlist_text, band, code, kick_times, kick_charges, step_t
 {decks.static_drivers(decks.BAND, decks.band_bits(band))}
 
 * charge kicks on one ring node, then a step of tail current
+* (stimuli of the measurement, not stand-ins for a block)
 {kick_source(kick_times, kick_charges, "xring.node1p")}
 istep 0 tail pwl(0 0 {step_time:.6e} 0 {step_time + 10e-12:.6e} {TAIL_STEP:.6e})
 
@@ -147,7 +137,7 @@ def kick_schedule():
     first = RING_LEAD + 3 * period
     times = [first + index * (KICK_SPACING + 1 / KICKS) * period for index in range(KICKS)]
     charges = [KICK_CHARGE * (1 if index % 2 == 0 else -1) for index in range(KICKS)]
-    step = times[-1] + (KICK_SPACING + 2) * period
+    step = times[-1] + (KICK_SETTLE + TAIL_WINDOW + 0.5) * period
     stop = float(f"{step + TAIL_SETTLE + (TAIL_WINDOW + 1) * period:.6e}")
     return times, charges, step, stop
 
@@ -184,7 +174,7 @@ def ring_analysis(data, threshold, kick_times, kick_charges, step_time, stop):
         kick_phases.append(((kick + KICK_WIDTH / 2 - previous) * frequency) % 1.0)
 
     # tail current to frequency
-    before = measure.frequency(edges, first=step_time - (TAIL_WINDOW + 0.5) * period, last=step_time)
+    before = measure.frequency(edges, first=kick_times[-1] + KICK_SETTLE * period, last=step_time)
     after = measure.frequency(edges, first=step_time + TAIL_SETTLE, last=stop)
     tail_gain = (after - before) / TAIL_STEP
 

@@ -220,3 +220,33 @@ def test_tail_groups():
 def test_missing_measure_fails():
     with pytest.raises(BenchError):
         noise.measure_values("white = 1e-24\n", ["white", "drive"])
+
+
+def clock_wave(edges, period, step=1e-12, ramp=10e-12):
+    """A 0.7 V clock with linear 10 ps ramps centred on each rising edge, sampled every step."""
+    time = np.arange(0.0, edges[-1] + period, step)
+    index = np.searchsorted(edges - ramp / 2, time, side="right") - 1
+    start = edges[np.maximum(index, 0)] - ramp / 2
+    rise = np.clip((time - start) / ramp, 0, 1)
+    fall = np.clip((time - start - period / 2) / ramp, 0, 1)
+    return time, np.where(index >= 0, 0.7 * (rise - fall), 0.0)
+
+
+def test_ring_analysis_recovers_sensitivity_and_tail_gain():
+    kick_times, kick_charges, step_time, stop = noise.kick_schedule()
+    period, sensitivity, faster = 200e-12, 400.0, 0.99
+    edges, time, shift = [], 0.3e-9, 0.0
+    pending = list(zip(kick_times, kick_charges))
+    while time < stop + period:
+        while pending and pending[0][0] < time:
+            shift += sensitivity * pending.pop(0)[1]
+        edges.append(time + shift)
+        time += period if time < step_time else period * faster
+    edges = np.array(edges)
+    wave_time, clock = clock_wave(edges, period)
+    data = {"time": wave_time, "v(clk)": clock}
+    data.update({f"v({node})": np.zeros(wave_time.size) for node in noise.NODES})
+    result = noise.ring_analysis(data, 0.35, kick_times, kick_charges, step_time, stop)
+    assert result["frequency"] == pytest.approx(1 / period, rel=1e-6)
+    assert result["isf"] == pytest.approx(np.full(noise.KICKS, sensitivity), rel=1e-3)
+    assert result["tail_gain"] == pytest.approx((1 / (period * faster) - 1 / period) / noise.TAIL_STEP, rel=1e-3)
