@@ -391,14 +391,19 @@ of -155 dBc/Hz. The delta-sigma error is taken as white and uniform. The jitter
 is integrated from 12 kHz to 80 MHz at N = 20. The loop parameters for a run of
 benches/noise.py on its own are those of the loop bench in the sign-off run of
 8cfaa64 (Kv_fine 1.69 per volt, DAC step 1.59 MHz, icp_code 20, 3.5 ps at the
-BBPD), which give 7.59 MHz of bandwidth and 0.28 dB of peaking.
+BBPD), which give 7.59 MHz of bandwidth and 0.28 dB of peaking. The DAC step
+of the reworked DAC was not measured here, and it sets only the delta-sigma
+share.
 
 The table below gives the jitter of each source at tt. Run A is commit d521999
-with the first-cut DAC and transconductor, and run B is commit 1022ff8 with the
+with the first-cut DAC and transconductor, and run B is commit 014d5dc with the
 reworked ones. Both ran benches/noise.py under ``signoff sim`` at tt (run B as
-``make noise``) on the schematic at band 7, code 358. The
-budget is that of the architecture, whose integral path holds the DAC and its
-bias as well as the delta-sigma.
+``make noise``) on the schematic at band 7, code 358. In run A the frequency
+before the tail step was still read over the last kick. Run A was not repeated
+after that fix, which moved the reworked design by 0.1% in tail sensitivity
+(5.918 ps at commit 1022ff8 against 5.911 ps at 014d5dc). The budget is that
+of the architecture, whose integral path holds the DAC and its bias as well as
+the delta-sigma.
 
 .. list-table::
    :header-rows: 1
@@ -439,7 +444,7 @@ bias as well as the delta-sigma.
    * - Total (limit 4 ps)
      - 3.5 ps
      - 28.87 ps
-     - 5.92 ps
+     - 5.91 ps
 
 Neither run meets the 4 ps limit, and the tail feeders are the cause. In run B
 the bias core's noise, which reaches the tail through the DAC's base source,
@@ -464,7 +469,7 @@ The sensitivities and densities behind the table are listed below.
      - 2.67 MHz/uA
    * - node1p sensitivity, rms (mean)
      - 0.456 (-0.303) ps/fC
-     - 0.387 (-0.198) ps/fC
+     - 0.386 (-0.197) ps/fC
    * - Tail noise of DAC and bias at 10 kHz, 1 MHz, 10 MHz
      - 5.97, 1.21, 0.39 nA/rtHz
      - 5.87, 0.175, 0.026 nA/rtHz
@@ -476,7 +481,7 @@ The sensitivities and densities behind the table are listed below.
      - 37 fs
    * - CPU time of the estimate
      - 311 s
-     - 252 s
+     - 302 s
 
 doc/plots/phase_noise_tt.png shows the output phase noise of each source in
 run B, drawn by doc/plots/phase_noise.py. The first-cut DAC with its bias alone,
@@ -484,4 +489,4 @@ at code 358 with the tail held at 0.35 V, drew 1.757 mA and gave 5.15, 1.08 and
 0.31 nA/rtHz at 10 kHz, 1 MHz and 10 MHz (a design run of .noise on that deck).
 The BBPD's edges act only through the slow integral path, so counting them with
 the PFD's overstates them. Code 358 ran the reworked ring 0.7% above 5 GHz,
-because the lock code moved with the DAC; the blocks bench passes its own code.
+because the lock code moved with the DAC. The blocks bench passes its own code.
