@@ -232,6 +232,13 @@ def read_noise(path):
     return table[:, 0], columns
 
 
+def noise_run(deck, folder, name):
+    """run() for a deck with .noise, which KLU breaks."""
+    if re.search(r"(?im)^\s*\.options?\b.*\bklu\b", deck):
+        raise BenchError(f"deck {name} asks for KLU, which breaks .noise")
+    return run(deck, folder, name)
+
+
 def noise_lines(output, source, name):
     """Control lines for one .noise run that writes every device's total to name.txt."""
     return [f"noise v({output}) {source} {FREQUENCIES} 1", f"setplot noise{{plot}}", f"wrdata {name}.txt all"]
@@ -277,7 +284,7 @@ rdummy dummy 0 1k
 
 def stage_noise(corner, netlist_text, folder, band, bias):
     """Current noise (A^2/Hz) into node1p of each device at each phase, and at the carrier."""
-    run(stage_deck(corner, netlist_text, band, bias), folder, "stage")
+    noise_run(stage_deck(corner, netlist_text, band, bias), folder, "stage")
     densities, whites, devices = {}, {}, None
     for index in range(len(bias["tail"])):
         frequency, columns = read_noise(Path(folder) / f"stage{index:02d}.txt")
@@ -324,7 +331,8 @@ def tail_deck(corner, netlist_text, band, code, tail_voltage):
     idle = [0, 1, 0, 1, 1]
     pumping = [1, 0, 1, 0, 1]
     changes = [f"alter vset_{net} dc = {0.0 if value else corner.vdd}" for net, value in zip(switches, pumping)]
-    blocks = [([], noise_lines("sense", "vdummy", "tail_idle")), (changes, noise_lines("sense", "vdummy", "tail_pumping"))]
+    blocks = [([], noise_lines("sense", "vdummy", "tail_idle")),
+              (changes, noise_lines("sense", "vdummy", "tail_pumping"))]
     return f"""tail feeders noise at band {band}, code {code}
 {decks.includes(corner, netlist_text)}
 vsupply vdd 0 {{vdd}}
@@ -364,7 +372,7 @@ def group_of(name):
 
 def tail_noise(corner, netlist_text, folder, band, code, tail_voltage):
     """Tail current noise (A^2/Hz) of each group on OFFSET_GRID, the pump weighted by its duty."""
-    run(tail_deck(corner, netlist_text, band, code, tail_voltage), folder, "tail")
+    noise_run(tail_deck(corner, netlist_text, band, code, tail_voltage), folder, "tail")
     groups = {"dac_bias": 0.0, "transconductor": 0.0, "filter_pump": 0.0}
     totals = {}
     duty = PUMP_ON_TIME * REFERENCE
@@ -435,7 +443,7 @@ def edge_timing(corner, netlist_text, folder):
     edge's duration and divided by the drive current:
     sigma_t = sqrt(S_i * t_edge / 2) / I_drive.
     """
-    log = run(edge_deck(corner, netlist_text), folder, "edge")
+    log = noise_run(edge_deck(corner, netlist_text), folder, "edge")
     found = measure_values(log, ["white", "drive", "edge_low", "edge_high"])
     duration = (found["edge_high"] - found["edge_low"]) / 0.6
     if duration <= 0 or found["white"] <= 0 or found["drive"] <= 0:

@@ -250,3 +250,8 @@ def test_ring_analysis_recovers_sensitivity_and_tail_gain():
     assert result["frequency"] == pytest.approx(1 / period, rel=1e-6)
     assert result["isf"] == pytest.approx(np.full(noise.KICKS, sensitivity), rel=1e-3)
     assert result["tail_gain"] == pytest.approx((1 / (period * faster) - 1 / period) / noise.TAIL_STEP, rel=1e-3)
+
+
+def test_noise_deck_with_klu_is_refused(tmp_path):
+    with pytest.raises(BenchError):
+        noise.noise_run("title\n.options klu\n.end\n", tmp_path, "deck")
