@@ -471,6 +471,7 @@ def measure_values(log, names):
 # the slow integral path, so shaping it like the PFD overstates it.
 EDGE_STAGES = 11
 LIMIT_PS = 4.0
+FREQUENCY_TOLERANCE = 0.02
 INTEGRAL_BUDGET_PS = 1.5
 
 # Loop parameters at tt when this file runs on its own: Kv_fine 1.69 per volt
@@ -506,6 +507,9 @@ def estimate(corner, netlist_text, folder, loop_parameters, band=None, code=None
 
     # runs
     ring = ring_sensitivity(corner, netlist_text, folder / "ring", band, code)
+    if abs(ring["frequency"] / TARGET - 1) > FREQUENCY_TOLERANCE:
+        raise BenchError(f"the ring runs at {ring['frequency'] / 1e9:.4f} GHz at band {band}, code {code}, "
+                         f"not within {FREQUENCY_TOLERANCE:.0%} of {TARGET / 1e9:g} GHz")
     devices, densities, whites = stage_noise(corner, netlist_text, folder / "stage", band, ring["bias"])
     groups, totals = tail_noise(corner, netlist_text, folder / "tail", band, code, ring["tail_voltage"])
     edge = edge_timing(corner, netlist_text, folder / "edge")
