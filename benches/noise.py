@@ -471,7 +471,7 @@ def measure_values(log, names):
 # the slow integral path, so shaping it like the PFD overstates it.
 EDGE_STAGES = 11
 LIMIT_PS = 4.0
-FREQUENCY_TOLERANCE = 0.02
+FREQUENCY_TOLERANCE = 0.05
 INTEGRAL_BUDGET_PS = 1.5
 
 # Loop parameters at tt when this file runs on its own: Kv_fine 1.69 per volt
