@@ -47,7 +47,7 @@ from simulated sensitivities and device noise (doc/datasheet.rst, 4.5).
 | Largest band step | 9.04% at tt, 10.10% at ss (10.15% with doubled wire load), 8.06% at ff | architecture budget 10% (missed at ss, listed in signoff/pending) | tuning bench, sign-off run |
 | Start from the common-mode latched state, band 31 | oscillates at tt, ss and ff | oscillates | tuning bench, sign-off run |
 | Integral path wired backwards (fb and fbb swapped at the detector) | 13 wrong-direction cycles, same phase sequence | integral_direction: none | loop bench settling run on a copy at tt, 10 cycles (an earlier design run) |
-| Random jitter at 5 GHz, 12 kHz to 80 MHz | 5.91 ps at tt, of which the DAC and its bias 5.43 ps (estimate from simulated sensitivities and device noise) | at most 4 ps (listed in signoff/pending) | noise estimate of commit 014d5dc (`make noise`) |
+| Random jitter at 5 GHz, 12 kHz to 80 MHz | 5.50 ps at tt, of which the DAC and its bias 4.99 ps (estimate from simulated sensitivities and device noise) | at most 4 ps (listed in signoff/pending) | noise estimate of commit 5da4cef (`make noise`) |
 
 The sign-off run leaves its table in build/signoff/clockgen/spec/table.md.
 
