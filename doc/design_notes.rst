@@ -384,3 +384,21 @@ band codes, and it would have cost a third run. Bands four apart now bracket
 the answer. The first clean-clone run of the seed tests failed because the
 ignore list drops *.raw files, so the raw-file case is now
 tests/cases/seed_raw.txt.
+
+7.13 Noise estimate
+-------------------
+
+The tail sensitivity first read the frequency before the tail step over a
+window that still held the last charge kick, which biased it by 5% in the
+known-answer test of the ring analysis (0.1% in the ring run of 014d5dc). The
+window now starts once the last kick has settled. The kick fit was first given
+one offset for each of the 20 positions of the divider cycle, which the kept
+edges could not resolve (a singular fit). The ring period alternates by about
+0.4 ps between odd and even cycles, and a two-cycle pattern leaves 51 to 62 fs
+of residual. Kicks of +2 fC and -2 fC gave mean sensitivities 0.12 ps/fC apart,
+a second-order effect of the kick, so their signs alternate over the cycle and
+the fit averages the pair. The timing noise of a kit inverter, integrated at its
+trip point with the input held, came out at 0.88 ps per edge, because the held
+input leaves the output its full gain and bandwidth. The estimate now integrates
+the current noise with the output held at mid-supply over the duration of the
+edge, which gives 37 fs.
