@@ -389,9 +389,10 @@ tests/cases/seed_raw.txt.
 -------------------
 
 The tail sensitivity first read the frequency before the tail step over a
-window that still held the last charge kick, which biased it by 5% in the
-known-answer test of the ring analysis (0.1% in the ring run of 014d5dc). The
-window now starts once the last kick has settled. The kick fit was first given
+window that still held the last charge kick. The known-answer test of the ring
+analysis read 5% low with it, and the reworked design moved by 0.1% when it was
+fixed (runs of 1022ff8 and 014d5dc). The window now starts once the last kick
+has settled. The kick fit was first given
 one offset for each of the 20 positions of the divider cycle, which the kept
 edges could not resolve (a singular fit). The ring period alternates by about
 0.4 ps between odd and even cycles, and a two-cycle pattern leaves 51 to 62 fs
