@@ -619,7 +619,8 @@ The tuning bench now takes 7.8 CPU-minutes at tt and 9.7 at ss, both with
 seven other simulations on the machine (signoff sim of commit 4de5a9b).
 
 8. Logic
-========
+=
+
 
 8.1 Band records too large for slower bands
 -------------------------------------------
@@ -654,3 +655,22 @@ and four neighbour bands, 128 reference cycles each) bring the calibration to
 testbench lock came 16.8 us after reset, inside the 20 us limit but with little
 margin. The records are kept at 128 cycles because shorter windows would
 double their count error.
+=======
+7.13 Noise estimate
+-------------------
+
+The tail sensitivity first read the frequency before the tail step over a
+window that still held the last charge kick. The known-answer test of the ring
+analysis read 5% low with it, and the reworked design moved by 0.1% when it was
+fixed (runs of 1022ff8 and 014d5dc). The window now starts once the last kick
+has settled. The kick fit was first given
+one offset for each of the 20 positions of the divider cycle, which the kept
+edges could not resolve (a singular fit). The ring period alternates by about
+0.4 ps between odd and even cycles, and a two-cycle pattern leaves 51 to 62 fs
+of residual. Kicks of +2 fC and -2 fC gave mean sensitivities 0.12 ps/fC apart,
+a second-order effect of the kick, so their signs alternate over the cycle and
+the fit averages the pair. The timing noise of a kit inverter, integrated at its
+trip point with the input held, came out at 0.88 ps per edge, because the held
+input leaves the output its full gain and bandwidth. The estimate now integrates
+the current noise with the output held at mid-supply over the duration of the
+edge, which gives 37 fs.
