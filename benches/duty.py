@@ -13,7 +13,8 @@ The duty takes about 4 ns to settle after the ring's start-up kick, drifting
 from 60% towards 48.7% at tt, and 20 such runs would cost over 20 minutes. One
 run without mismatch therefore settles for 6 ns, and every seed starts from its
 last point (uic) and runs 1.6 ns. The residual drift of a seed run is about
-0.1% per cycle over the last 0.8 ns, which is averaged over four cycles.
+0.1% per cycle, and the duty is the mean of the complete cycles in the last
+0.8 ns.
 
 The duty figure is the seed furthest from 50%, with its sign, so a row with a
 lower and an upper limit sees both sides.
