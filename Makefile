@@ -10,7 +10,7 @@ LEAVES      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS    := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 COSIM       := build/cosim/integral_path_cosim.vvp
 
-.PHONY: all netlist cosim unit rtl-test loop tuning plots signoff test clean
+.PHONY: all netlist cosim unit rtl-test loop tuning blocks-decks plots signoff test clean
 
 all: netlist cosim loop
 
@@ -43,6 +43,11 @@ unit:
 # ---------------------------------------------------------------- benches
 loop: netlist cosim
 	signoff sim $(CONFIG) loop --corner tt
+
+# Every deck of benches/blocks/ at one corner, with the loop model after them.
+CORNER ?= tt
+blocks-decks: netlist
+	signoff sim $(CONFIG) blocks --corner $(CORNER)
 
 tuning: netlist
 	for corner in tt ss ff; do signoff sim $(CONFIG) tuning --corner $$corner || exit 1; done

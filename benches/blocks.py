@@ -54,20 +54,20 @@ GM_STEP = 0.02
 DUTY_CLOCK = 5e9
 DUTY_PERIODS = 1.25
 TOP_RATIO = 20
-TOP_PERIODS = 3.0
+TOP_PERIODS = 2.5
 OUTPUT_CLOCK = 5e9
 OUTPUT_SELECTS = (3, 2, 1, 0)
-OUTPUT_SETTLE = 0.5e-9
-OUTPUT_PERIODS = 2.5
+OUTPUT_SETTLE = 0.4e-9
+OUTPUT_PERIODS = 2.2
 CLOCK_LEAD = 0.3e-9
 
 # The detector resets within 500 ps, so it is clocked at 1 GHz here to keep the
 # offset sweeps short. The inputs' own drivers skew fb by about 3 ps.
 BBPD_PERIOD = 1e-9
 BBPD_SKEW = 3e-12
-BBPD_COARSE = (16e-12, 8e-12, 4e-12, 2e-12, 1e-12)
-BBPD_MEDIUM = 8
-BBPD_FINE = (0.1e-12, 0.05e-12, 0.02e-12, 0.01e-12, 0.005e-12, 0.002e-12)
+BBPD_COARSE = (8e-12, 4e-12, 2e-12, 1e-12)
+BBPD_MEDIUM = 6
+BBPD_FINE = (0.05e-12, 0.02e-12, 0.01e-12, 0.005e-12)
 
 VCM_LOAD = 80e-6
 
@@ -345,17 +345,37 @@ def pump(runner):
                 vcm=echoed(log, "pump vcm")[0][0])
 
 
-def dac(runner, tail):
-    log = runner.run("dac", fill("dac", runner.corner, TAIL=f"{tail:.4f}"))
-    current = {int(row[0]): row[1] for row in echoed(log, "dac")}
-    for code in (0, 15, 16, 511, 512, 1023):
-        if code not in current:
-            raise BenchError(f"the DAC deck skipped code {code}")
+def dac_currents(log):
+    current = {}
+    for tag, codes in (("dac ends", (0, 1023)), ("dac unit", (15, 16)), ("dac middle", (511, 512))):
+        row = echoed(log, tag)[0]
+        if len(row) != 2:
+            raise BenchError(f"'{tag}' holds {len(row)} currents, not 2")
+        current.update(zip(codes, row))
     lsb = (current[1023] - current[0]) / 1023
     if lsb <= 0:
         raise BenchError("the DAC current does not rise with code")
     steps = {pair: (current[pair[1]] - current[pair[0]]) / lsb for pair in ((15, 16), (511, 512))}
     return dict(current=current, lsb=lsb, steps=steps)
+
+
+def dac(runner, tail):
+    return dac_currents(runner.run("dac", fill("dac", runner.corner, TAIL=f"{tail:.4f}")))
+
+
+def dac_mismatch(runner, tail):
+    """The 15 to 16 step under SIGMA of delvtrand on every device, one run per seed of SEEDS."""
+    from mismatch import SEEDS, SIGMA, MismatchError, with_mismatch
+    text = fill("dac", runner.corner, TAIL=f"{tail:.4f}")
+    steps = {}
+    for seed in SEEDS:
+        try:
+            seeded = with_mismatch(text, seed, SIGMA)
+        except MismatchError as error:
+            raise BenchError(f"mismatch seed {seed}: {error}") from error
+        steps[seed] = dac_currents(runner.run("dac", seeded, f"dac_seed{seed:02d}"))["steps"][15, 16]
+        runner.cpu["dac_seeds"] = runner.cpu.get("dac_seeds", 0.0) + runner.cpu.pop(f"dac_seed{seed:02d}")
+    return steps, SIGMA
 
 
 def fine_transconductor(runner, tail):
@@ -622,6 +642,13 @@ def main():
           f"{converter['current'][1023] * 1e3:.4f} mA at 1023, LSB {converter['lsb'] * 1e6:.4f} uA")
     for (low, high), step in converter["steps"].items():
         print(f"* DAC step {low} to {high}: {step:.3f} LSB (no mismatch)")
+    seeded, sigma = dac_mismatch(runner, tail)
+    for seed, step in seeded.items():
+        print(f"* DAC step 15 to 16, seed {seed:2d}: {step:+.3f} LSB")
+    worst = max(seeded.values(), key=abs)
+    print(f"* DAC step 15 to 16 over {len(seeded)} seeds of {sigma * 1e3:.0f} mV delvtrand per device: "
+          f"{min(seeded.values()):+.3f} to {max(seeded.values()):+.3f} LSB, sigma {np.std(list(seeded.values())):.3f} LSB")
+    print(f"dac_step_lsb = {abs(worst):.3f}")
 
     transconductor = fine_transconductor(runner, tail)
     kv, slope = fine_gain(frequencies, converter, transconductor)

@@ -6,7 +6,6 @@ blocks bench, integral DAC current against code
 .include "@NETLIST@"
 .include "@ROOT@/spice/integral_dac.spice"
 
-.param code=512
 
 vsupply vdd 0 {vdd}
 vlogic  vdd_logic 0 {vdd}
@@ -16,75 +15,76 @@ xbias   vdd 0 ib_pump ib_dac ib_gm vcm bias
 xfilter 0 vprop vcm proportional_filter
 xpump   vdd 0 0 vdd 0 vdd 0 0 0 vdd 0 vdd ib_pump vprop charge_pump
 
-* DAC bits through kit inverters; the inputs are active low, so a set level
-* of vdd turns a cell on
-vset_t0   set_t0   0 {floor(code/16) > 0 ? vdd : 0}
-vset_t1   set_t1   0 {floor(code/16) > 1 ? vdd : 0}
-vset_t2   set_t2   0 {floor(code/16) > 2 ? vdd : 0}
-vset_t3   set_t3   0 {floor(code/16) > 3 ? vdd : 0}
-vset_t4   set_t4   0 {floor(code/16) > 4 ? vdd : 0}
-vset_t5   set_t5   0 {floor(code/16) > 5 ? vdd : 0}
-vset_t6   set_t6   0 {floor(code/16) > 6 ? vdd : 0}
-vset_t7   set_t7   0 {floor(code/16) > 7 ? vdd : 0}
-vset_t8   set_t8   0 {floor(code/16) > 8 ? vdd : 0}
-vset_t9   set_t9   0 {floor(code/16) > 9 ? vdd : 0}
-vset_t10  set_t10  0 {floor(code/16) > 10 ? vdd : 0}
-vset_t11  set_t11  0 {floor(code/16) > 11 ? vdd : 0}
-vset_t12  set_t12  0 {floor(code/16) > 12 ? vdd : 0}
-vset_t13  set_t13  0 {floor(code/16) > 13 ? vdd : 0}
-vset_t14  set_t14  0 {floor(code/16) > 14 ? vdd : 0}
-vset_t15  set_t15  0 {floor(code/16) > 15 ? vdd : 0}
-vset_t16  set_t16  0 {floor(code/16) > 16 ? vdd : 0}
-vset_t17  set_t17  0 {floor(code/16) > 17 ? vdd : 0}
-vset_t18  set_t18  0 {floor(code/16) > 18 ? vdd : 0}
-vset_t19  set_t19  0 {floor(code/16) > 19 ? vdd : 0}
-vset_t20  set_t20  0 {floor(code/16) > 20 ? vdd : 0}
-vset_t21  set_t21  0 {floor(code/16) > 21 ? vdd : 0}
-vset_t22  set_t22  0 {floor(code/16) > 22 ? vdd : 0}
-vset_t23  set_t23  0 {floor(code/16) > 23 ? vdd : 0}
-vset_t24  set_t24  0 {floor(code/16) > 24 ? vdd : 0}
-vset_t25  set_t25  0 {floor(code/16) > 25 ? vdd : 0}
-vset_t26  set_t26  0 {floor(code/16) > 26 ? vdd : 0}
-vset_t27  set_t27  0 {floor(code/16) > 27 ? vdd : 0}
-vset_t28  set_t28  0 {floor(code/16) > 28 ? vdd : 0}
-vset_t29  set_t29  0 {floor(code/16) > 29 ? vdd : 0}
-vset_t30  set_t30  0 {floor(code/16) > 30 ? vdd : 0}
-vset_t31  set_t31  0 {floor(code/16) > 31 ? vdd : 0}
-vset_t32  set_t32  0 {floor(code/16) > 32 ? vdd : 0}
-vset_t33  set_t33  0 {floor(code/16) > 33 ? vdd : 0}
-vset_t34  set_t34  0 {floor(code/16) > 34 ? vdd : 0}
-vset_t35  set_t35  0 {floor(code/16) > 35 ? vdd : 0}
-vset_t36  set_t36  0 {floor(code/16) > 36 ? vdd : 0}
-vset_t37  set_t37  0 {floor(code/16) > 37 ? vdd : 0}
-vset_t38  set_t38  0 {floor(code/16) > 38 ? vdd : 0}
-vset_t39  set_t39  0 {floor(code/16) > 39 ? vdd : 0}
-vset_t40  set_t40  0 {floor(code/16) > 40 ? vdd : 0}
-vset_t41  set_t41  0 {floor(code/16) > 41 ? vdd : 0}
-vset_t42  set_t42  0 {floor(code/16) > 42 ? vdd : 0}
-vset_t43  set_t43  0 {floor(code/16) > 43 ? vdd : 0}
-vset_t44  set_t44  0 {floor(code/16) > 44 ? vdd : 0}
-vset_t45  set_t45  0 {floor(code/16) > 45 ? vdd : 0}
-vset_t46  set_t46  0 {floor(code/16) > 46 ? vdd : 0}
-vset_t47  set_t47  0 {floor(code/16) > 47 ? vdd : 0}
-vset_t48  set_t48  0 {floor(code/16) > 48 ? vdd : 0}
-vset_t49  set_t49  0 {floor(code/16) > 49 ? vdd : 0}
-vset_t50  set_t50  0 {floor(code/16) > 50 ? vdd : 0}
-vset_t51  set_t51  0 {floor(code/16) > 51 ? vdd : 0}
-vset_t52  set_t52  0 {floor(code/16) > 52 ? vdd : 0}
-vset_t53  set_t53  0 {floor(code/16) > 53 ? vdd : 0}
-vset_t54  set_t54  0 {floor(code/16) > 54 ? vdd : 0}
-vset_t55  set_t55  0 {floor(code/16) > 55 ? vdd : 0}
-vset_t56  set_t56  0 {floor(code/16) > 56 ? vdd : 0}
-vset_t57  set_t57  0 {floor(code/16) > 57 ? vdd : 0}
-vset_t58  set_t58  0 {floor(code/16) > 58 ? vdd : 0}
-vset_t59  set_t59  0 {floor(code/16) > 59 ? vdd : 0}
-vset_t60  set_t60  0 {floor(code/16) > 60 ? vdd : 0}
-vset_t61  set_t61  0 {floor(code/16) > 61 ? vdd : 0}
-vset_t62  set_t62  0 {floor(code/16) > 62 ? vdd : 0}
-vset_b0   set_b0   0 {vdd*(floor(code/1)-2*floor(code/2))}
-vset_b1   set_b1   0 {vdd*(floor(code/2)-2*floor(code/4))}
-vset_b2   set_b2   0 {vdd*(floor(code/4)-2*floor(code/8))}
-vset_b3   set_b3   0 {vdd*(floor(code/8)-2*floor(code/16))}
+* DAC bits through kit inverters from the code, a voltage swept in DC; the
+* inputs are active low, so a set level of vdd turns a cell on
+vcode code 0 512
+bset_t0   set_t0   0 v = v(code) > 15.5 ? {vdd} : 0
+bset_t1   set_t1   0 v = v(code) > 31.5 ? {vdd} : 0
+bset_t2   set_t2   0 v = v(code) > 47.5 ? {vdd} : 0
+bset_t3   set_t3   0 v = v(code) > 63.5 ? {vdd} : 0
+bset_t4   set_t4   0 v = v(code) > 79.5 ? {vdd} : 0
+bset_t5   set_t5   0 v = v(code) > 95.5 ? {vdd} : 0
+bset_t6   set_t6   0 v = v(code) > 111.5 ? {vdd} : 0
+bset_t7   set_t7   0 v = v(code) > 127.5 ? {vdd} : 0
+bset_t8   set_t8   0 v = v(code) > 143.5 ? {vdd} : 0
+bset_t9   set_t9   0 v = v(code) > 159.5 ? {vdd} : 0
+bset_t10  set_t10  0 v = v(code) > 175.5 ? {vdd} : 0
+bset_t11  set_t11  0 v = v(code) > 191.5 ? {vdd} : 0
+bset_t12  set_t12  0 v = v(code) > 207.5 ? {vdd} : 0
+bset_t13  set_t13  0 v = v(code) > 223.5 ? {vdd} : 0
+bset_t14  set_t14  0 v = v(code) > 239.5 ? {vdd} : 0
+bset_t15  set_t15  0 v = v(code) > 255.5 ? {vdd} : 0
+bset_t16  set_t16  0 v = v(code) > 271.5 ? {vdd} : 0
+bset_t17  set_t17  0 v = v(code) > 287.5 ? {vdd} : 0
+bset_t18  set_t18  0 v = v(code) > 303.5 ? {vdd} : 0
+bset_t19  set_t19  0 v = v(code) > 319.5 ? {vdd} : 0
+bset_t20  set_t20  0 v = v(code) > 335.5 ? {vdd} : 0
+bset_t21  set_t21  0 v = v(code) > 351.5 ? {vdd} : 0
+bset_t22  set_t22  0 v = v(code) > 367.5 ? {vdd} : 0
+bset_t23  set_t23  0 v = v(code) > 383.5 ? {vdd} : 0
+bset_t24  set_t24  0 v = v(code) > 399.5 ? {vdd} : 0
+bset_t25  set_t25  0 v = v(code) > 415.5 ? {vdd} : 0
+bset_t26  set_t26  0 v = v(code) > 431.5 ? {vdd} : 0
+bset_t27  set_t27  0 v = v(code) > 447.5 ? {vdd} : 0
+bset_t28  set_t28  0 v = v(code) > 463.5 ? {vdd} : 0
+bset_t29  set_t29  0 v = v(code) > 479.5 ? {vdd} : 0
+bset_t30  set_t30  0 v = v(code) > 495.5 ? {vdd} : 0
+bset_t31  set_t31  0 v = v(code) > 511.5 ? {vdd} : 0
+bset_t32  set_t32  0 v = v(code) > 527.5 ? {vdd} : 0
+bset_t33  set_t33  0 v = v(code) > 543.5 ? {vdd} : 0
+bset_t34  set_t34  0 v = v(code) > 559.5 ? {vdd} : 0
+bset_t35  set_t35  0 v = v(code) > 575.5 ? {vdd} : 0
+bset_t36  set_t36  0 v = v(code) > 591.5 ? {vdd} : 0
+bset_t37  set_t37  0 v = v(code) > 607.5 ? {vdd} : 0
+bset_t38  set_t38  0 v = v(code) > 623.5 ? {vdd} : 0
+bset_t39  set_t39  0 v = v(code) > 639.5 ? {vdd} : 0
+bset_t40  set_t40  0 v = v(code) > 655.5 ? {vdd} : 0
+bset_t41  set_t41  0 v = v(code) > 671.5 ? {vdd} : 0
+bset_t42  set_t42  0 v = v(code) > 687.5 ? {vdd} : 0
+bset_t43  set_t43  0 v = v(code) > 703.5 ? {vdd} : 0
+bset_t44  set_t44  0 v = v(code) > 719.5 ? {vdd} : 0
+bset_t45  set_t45  0 v = v(code) > 735.5 ? {vdd} : 0
+bset_t46  set_t46  0 v = v(code) > 751.5 ? {vdd} : 0
+bset_t47  set_t47  0 v = v(code) > 767.5 ? {vdd} : 0
+bset_t48  set_t48  0 v = v(code) > 783.5 ? {vdd} : 0
+bset_t49  set_t49  0 v = v(code) > 799.5 ? {vdd} : 0
+bset_t50  set_t50  0 v = v(code) > 815.5 ? {vdd} : 0
+bset_t51  set_t51  0 v = v(code) > 831.5 ? {vdd} : 0
+bset_t52  set_t52  0 v = v(code) > 847.5 ? {vdd} : 0
+bset_t53  set_t53  0 v = v(code) > 863.5 ? {vdd} : 0
+bset_t54  set_t54  0 v = v(code) > 879.5 ? {vdd} : 0
+bset_t55  set_t55  0 v = v(code) > 895.5 ? {vdd} : 0
+bset_t56  set_t56  0 v = v(code) > 911.5 ? {vdd} : 0
+bset_t57  set_t57  0 v = v(code) > 927.5 ? {vdd} : 0
+bset_t58  set_t58  0 v = v(code) > 943.5 ? {vdd} : 0
+bset_t59  set_t59  0 v = v(code) > 959.5 ? {vdd} : 0
+bset_t60  set_t60  0 v = v(code) > 975.5 ? {vdd} : 0
+bset_t61  set_t61  0 v = v(code) > 991.5 ? {vdd} : 0
+bset_t62  set_t62  0 v = v(code) > 1007.5 ? {vdd} : 0
+bset_b0   set_b0   0 v = {vdd} * (floor((v(code) + 0.25) / 1) - 2 * floor((v(code) + 0.25) / 2))
+bset_b1   set_b1   0 v = {vdd} * (floor((v(code) + 0.25) / 2) - 2 * floor((v(code) + 0.25) / 4))
+bset_b2   set_b2   0 v = {vdd} * (floor((v(code) + 0.25) / 4) - 2 * floor((v(code) + 0.25) / 8))
+bset_b3   set_b3   0 v = {vdd} * (floor((v(code) + 0.25) / 8) - 2 * floor((v(code) + 0.25) / 16))
 xdrive_t0   0 vdd_logic set_t0   t0   INVx1_ASAP7_75t_R
 xdrive_t1   0 vdd_logic set_t1   t1   INVx1_ASAP7_75t_R
 xdrive_t2   0 vdd_logic set_t2   t2   INVx1_ASAP7_75t_R
@@ -165,13 +165,15 @@ vtail_gm  tail_gm  0 @TAIL@
 .options rshunt=1e8
 .control
 set num_threads=1
-foreach code 0 15 16 256 511 512 768 1023
-  alterparam code=$code
-  reset
-  op
-  let amps = i(vtail_dac)
-  echo "dac $code $&amps"
-end
+dc vcode 0 1023 1023
+let amps = i(vtail_dac)
+echo "dac ends $&amps"
+dc vcode 15 16 1
+let amps = i(vtail_dac)
+echo "dac unit $&amps"
+dc vcode 511 512 1
+let amps = i(vtail_dac)
+echo "dac middle $&amps"
 echo BENCH_DONE
 .endc
 .end
