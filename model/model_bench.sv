@@ -1,0 +1,346 @@
+// ----------------------------------------------------------------------------
+// model_bench.sv  Self-checking cases of the logic around the model
+// ----------------------------------------------------------------------------
+
+`timescale 1ps/1fs
+
+module model_bench;
+
+    import model_parameters::*;
+
+    localparam logic [3:0] CONTROL = 4'd0;
+    localparam logic [3:0] RATIO   = 4'd1;
+    localparam logic [3:0] OUTPUT  = 4'd2;
+    localparam logic [3:0] PUMP    = 4'd3;
+    localparam logic [3:0] GAIN    = 4'd4;
+    localparam logic [3:0] STATUS  = 4'd8;
+
+    localparam real LOCK_WINDOW_S   = 25e-12;
+    localparam int  SETTLED_CYCLES  = 1024;
+    localparam int  LOCK_LIMIT      = 25000;
+    localparam int  FAIL_LIMIT      = 10000;
+    localparam int  RELOCK_LIMIT_US = 20;
+
+    // ------------------------------------------------------------ device
+    logic       ref_clk = 1'b0;
+    logic       reset_n = 1'b1;
+    logic [3:0] address = STATUS;
+    logic [7:0] write_data = 8'd0;
+    logic       write = 1'b0;
+    logic [7:0] read_data;
+    logic       lock;
+    logic       clk_out;
+    logic       latched = 1'b0;
+    real        drift = 0.0;
+
+    clock_generator_model model (
+        .ref_clk    (ref_clk),
+        .reset_n    (reset_n),
+        .address    (address),
+        .write_data (write_data),
+        .write      (write),
+        .read_data  (read_data),
+        .lock       (lock),
+        .clk_out    (clk_out),
+        .latched    (latched),
+        .drift      (drift)
+    );
+
+    // ------------------------------------------------------------ reference
+    real period_ps;
+
+    initial begin
+        string path;
+        if (!$value$plusargs("parameters=%s", path)) $fatal(1, "no +parameters=FILE");
+        load(path);
+        period_ps = 1e12 / fref_hz;
+        forever begin
+            #(period_ps / 2) ref_clk = 1'b1;
+            #(period_ps / 2) ref_clk = 1'b0;
+        end
+    end
+
+    // ------------------------------------------------------------ phase monitor
+    // Each fb edge is compared with the nearest reference edge. A cycle is
+    // good when lock is high and an fb edge of the last period lay within
+    // 25 ps of ref. settled_s is the start of the current run of good cycles.
+    real   reference_s;
+    real   last_fb_s;
+    real   last_error_s;
+    real   settled_s;
+    real   release_s;
+    int    good_cycles;
+    int    cycle;
+
+    initial begin
+        reference_s  = -1.0;
+        last_fb_s    = -1.0;
+        last_error_s = 1.0;
+        good_cycles  = 0;
+        cycle        = 0;
+        settled_s    = 0.0;
+        release_s    = 0.0;
+    end
+
+    always @(posedge ref_clk) begin
+        reference_s = $realtime * 1e-12;
+        cycle++;
+    end
+
+    always @(posedge model.fb) begin
+        real period_s;
+        period_s  = period_ps * 1e-12;
+        last_fb_s = $realtime * 1e-12;
+        last_error_s = last_fb_s - reference_s;
+        if (last_error_s > period_s / 2) last_error_s -= period_s;
+    end
+
+    always @(negedge ref_clk) begin
+        if (lock === 1'b1 && last_fb_s >= 0.0 && reference_s - last_fb_s < period_ps * 0.5e-12
+                && last_error_s <= LOCK_WINDOW_S && last_error_s >= -LOCK_WINDOW_S) begin
+            if (good_cycles == 0) settled_s = reference_s;
+            good_cycles++;
+        end else begin
+            good_cycles = 0;
+        end
+    end
+
+    // ------------------------------------------------------------ reporting
+    int failed_checks = 0;
+
+    function automatic void check(string name, bit passed, string detail);
+        $display("check %s %s %s", name, passed ? "pass" : "fail", detail);
+        if (!passed) failed_checks++;
+    endfunction
+
+    function automatic void figure(string name, real value);
+        $display("figure %s %0.6g", name, value);
+    endfunction
+
+    // ------------------------------------------------------------ bus
+    task automatic write_register(input logic [3:0] where, input logic [7:0] value);
+        @(negedge ref_clk);
+        address    = where;
+        write_data = value;
+        write      = 1'b1;
+        @(negedge ref_clk);
+        write      = 1'b0;
+        address    = STATUS;
+    endtask
+
+    task automatic read_register(input logic [3:0] where, output logic [7:0] value);
+        @(negedge ref_clk);
+        address = where;
+        #1;
+        value   = read_data;
+        address = STATUS;
+    endtask
+
+    task automatic cycles(input int count);
+        repeat (count) @(posedge ref_clk);
+    endtask
+
+    // ------------------------------------------------------------ steps
+    task automatic start(input int ratio);
+        reset_n = 1'b0;
+        cycles(10);
+        @(negedge ref_clk);
+        reset_n   = 1'b1;
+        release_s = $realtime * 1e-12;
+        if (ratio != 20) write_register(RATIO, 8'(ratio));
+    endtask
+
+    // Waits for lock and then for SETTLED_CYCLES good cycles, within limit
+    // cycles. Gives the time from `from_s` to the start of the settled run.
+    task automatic settle(input int limit, input real from_s, output bit locked, output real lock_us);
+        int waited;
+        waited = 0;
+        while (good_cycles < SETTLED_CYCLES && waited < limit) begin
+            @(posedge ref_clk);
+            waited++;
+        end
+        locked  = good_cycles >= SETTLED_CYCLES;
+        lock_us = locked ? (settled_s - from_s) * 1e6 : -1.0;
+    endtask
+
+    task automatic status(output logic [7:0] value);
+        read_register(STATUS, value);
+    endtask
+
+    // clk_out rising edges over 256 reference cycles
+    task automatic count_output(output int edges);
+        edges = 0;
+        fork
+            cycles(256);
+            forever @(posedge clk_out) edges++;
+        join_any
+        disable fork;
+    endtask
+
+    // ------------------------------------------------------------ cases
+    task automatic case_lock(input int ratio);
+        bit         locked;
+        real        lock_us;
+        logic [7:0] value;
+        int         select;
+        int         edges;
+
+        start(ratio);
+        settle(LOCK_LIMIT, release_s, locked, lock_us);
+        check("lock", locked, $sformatf("N = %0d, %0d cycles within 25 ps", ratio, good_cycles));
+        if (locked) figure("lock_us", lock_us);
+
+        // hold the settled run a second length
+        cycles(SETTLED_CYCLES);
+        check("held", good_cycles >= 2 * SETTLED_CYCLES, $sformatf("%0d good cycles", good_cycles));
+        status(value);
+        check("status", value[1:0] == 2'b11 && value[4:2] == 3'b000, $sformatf("status %08b", value));
+
+        // output division at one select per N
+        select = ratio % 4;
+        write_register(OUTPUT, 8'(select));
+        cycles(64);
+        count_output(edges);
+        check("output_division", edges >= (ratio * 256 >> select) - 1 && edges <= (ratio * 256 >> select) + 1,
+              $sformatf("select %0d, %0d edges in 256 cycles", select, edges));
+    endtask
+
+    task automatic case_refused();
+        bit         locked;
+        real        lock_us;
+        logic [7:0] value;
+        logic [7:0] readback;
+
+        start(20);
+        settle(LOCK_LIMIT, release_s, locked, lock_us);
+        check("lock", locked, "N = 20 before the writes");
+
+        write_register(RATIO, 8'd21);
+        status(value);
+        read_register(RATIO, readback);
+        check("refused_ratio", value[4] && readback == 8'd20, $sformatf("status %08b, N %0d", value, readback));
+        write_register(STATUS, 8'b0001_0000);
+
+        write_register(PUMP, 8'd26);
+        status(value);
+        read_register(PUMP, readback);
+        check("refused_pump", value[4] && readback == 8'd16, $sformatf("status %08b, icp_base %0d", value, readback));
+        write_register(STATUS, 8'b0001_0000);
+
+        write_register(GAIN, 8'd11);
+        status(value);
+        read_register(GAIN, readback);
+        check("refused_gain", value[4] && readback == 8'd8, $sformatf("status %08b, k_base %0d", value, readback));
+
+        cycles(256);
+        status(value);
+        check("no_restart", lock && value[3] == 1'b0 && good_cycles > SETTLED_CYCLES + 256,
+              $sformatf("status %08b, %0d good cycles", value, good_cycles));
+        check("codes_unchanged", model.divider_ratio == 5'd20 && model.icp_code == 5'd20,
+              $sformatf("N %0d, icp_code %0d", model.divider_ratio, model.icp_code));
+    endtask
+
+    task automatic case_relock(input int first, input int second);
+        bit  locked;
+        real lock_us;
+        real write_s;
+
+        start(first);
+        settle(LOCK_LIMIT, release_s, locked, lock_us);
+        check("lock", locked, $sformatf("N = %0d before the write", first));
+
+        write_register(RATIO, 8'(second));
+        write_s = $realtime * 1e-12;
+        cycles(4);
+        check("restart", lock === 1'b0, "lock falls after the write");
+        settle(LOCK_LIMIT, write_s, locked, lock_us);
+        check("relock", locked && lock_us <= RELOCK_LIMIT_US,
+              $sformatf("N = %0d to %0d, relock in %0.2f us", first, second, lock_us));
+        if (locked) figure("relock_us", lock_us);
+    endtask
+
+    // Calibration that cannot succeed must be flagged within the limit and
+    // leave the loop open.
+    task automatic case_failure(input int ratio);
+        logic [7:0] value;
+        bit         locked_ever;
+        bit         pump_ever;
+        int         waited;
+
+        start(ratio);
+        locked_ever = 1'b0;
+        pump_ever   = 1'b0;
+        waited      = 0;
+        value       = 8'd0;
+        while (!value[2] && waited < FAIL_LIMIT) begin
+            @(posedge ref_clk);
+            #1;
+            value = read_data;
+            locked_ever |= lock;
+            pump_ever   |= model.pump_enable;
+            waited++;
+        end
+        check("failure_flagged", value[2] == 1'b1, $sformatf("status %08b after %0d cycles", value, waited));
+        if (value[2]) figure("failure_us", waited * period_ps * 1e-6);
+        cycles(1000);
+        locked_ever |= lock;
+        check("loop_open", !locked_ever && !pump_ever && !lock && !model.pump_enable,
+              $sformatf("lock seen %0d, pump seen %0d", locked_ever, pump_ever));
+    endtask
+
+    // The ring drifts slow with the full tracking gain and drift tracking off,
+    // so the code runs into its upper rail, where it must stay.
+    task automatic case_rail();
+        bit         locked;
+        real        lock_us;
+        logic [7:0] value;
+        int         highest;
+        int         rail_cycles;
+
+        start(20);
+        settle(LOCK_LIMIT, release_s, locked, lock_us);
+        check("lock", locked, "N = 20 before the drift");
+        write_register(GAIN, 8'd0);
+
+        highest     = 0;
+        rail_cycles = 0;
+        repeat (6000) begin
+            @(posedge ref_clk);
+            drift = drift - 2.5e-5;
+            if (model.pump_enable && model.dac_code > highest) highest = model.dac_code;
+            if (model.pump_enable && model.dac_code == 1023) rail_cycles++;
+        end
+        status(value);
+        figure("rail_cycles", rail_cycles);
+        check("rail_reached", highest == 1023, $sformatf("highest code %0d", highest));
+        check("loss_flagged", value[3] == 1'b1, $sformatf("status %08b", value));
+    endtask
+
+    // ------------------------------------------------------------ run
+    initial begin
+        string name;
+        int    ratio;
+        int    second;
+
+        if (!$value$plusargs("case=%s", name)) $fatal(1, "no +case=NAME");
+        if (!$value$plusargs("ratio=%d", ratio)) ratio = 20;
+        if (!$value$plusargs("second=%d", second)) second = 14;
+        latched = $test$plusargs("ring_latched");
+        wait (loaded);
+
+        case (name)
+            "lock":    case_lock(ratio);
+            "refused": case_refused();
+            "relock":  case_relock(ratio, second);
+            "failure": case_failure(ratio);
+            "rail":    case_rail();
+            default:   $fatal(1, "unknown case %s", name);
+        endcase
+
+        model.report();
+        figure("simulated_us", $realtime * 1e-6);
+        $display("case done, %0d checks failed", failed_checks);
+        $finish;
+    end
+
+endmodule

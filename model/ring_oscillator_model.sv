@@ -1,0 +1,110 @@
+// ----------------------------------------------------------------------------
+// ring_oscillator_model.sv  Banded ring with integral DAC and fine gain
+// ----------------------------------------------------------------------------
+
+`timescale 1ps/1fs
+
+module ring_oscillator_model
+    import model_parameters::*;
+(
+    input  logic        latched,
+    input  logic [4:0]  band,
+    input  logic [62:0] dac_thermometer,
+    input  logic [3:0]  dac_binary,
+    input  real         offset_start,
+    input  real         offset_final,
+    input  real         segment_start_s,
+    input  int          segment,
+    input  real         drift,
+    output logic        ring_clk,
+    output int          dac_code
+);
+
+    // ------------------------------------------------------------ DAC code
+    always_comb begin
+        dac_code = dac_binary;
+        for (int i = 0; i < 63; i++) dac_code += 16 * dac_thermometer[i];
+    end
+
+    // ------------------------------------------------------------ held state
+    // The ring keeps its own copy of every input, because on a change it must
+    // first integrate up to now with the values that held before.
+    real base_hz;
+    real start_v;
+    real final_v;
+    real segment_s;
+    real tau_s;
+    real phase;
+    real last_s;
+
+    function automatic real offset_at(real time_s);
+        return final_v + (start_v - final_v) * $exp(-(time_s - segment_s) / tau_s);
+    endfunction
+
+    // cycles from from_s to to_s
+    function automatic real cycles(real from_s, real to_s);
+        real decay;
+        decay = (start_v - final_v) * tau_s
+              * ($exp(-(from_s - segment_s) / tau_s) - $exp(-(to_s - segment_s) / tau_s));
+        return base_hz * ((1.0 + kv_fine_per_v * final_v) * (to_s - from_s) + kv_fine_per_v * decay);
+    endfunction
+
+    function automatic real rate(real time_s);
+        return base_hz * (1.0 + kv_fine_per_v * offset_at(time_s));
+    endfunction
+
+    task automatic take_inputs();
+        int code;
+        code = $isunknown({dac_thermometer, dac_binary}) ? 512 : dac_code;
+        base_hz   = $isunknown(band) ? band_low_hz[31] : band_frequency(band, code);
+        base_hz   = base_hz * (1.0 + drift);
+        start_v   = offset_start;
+        final_v   = offset_final;
+        segment_s = segment_start_s;
+        tau_s     = r_ohm * c_ripple_f;
+    endtask
+
+    // time to the next half cycle, by Newton on the exact phase integral
+    function automatic real half_cycle_time(real now_s, real remaining);
+        real span;
+        span = remaining / rate(now_s);
+        repeat (4) span = span - (cycles(now_s, now_s + span) - remaining) / rate(now_s + span);
+        return span;
+    endfunction
+
+    // ------------------------------------------------------------ ring
+    real now_s;
+    real wait_s;
+
+    initial begin
+        ring_clk = 1'b0;
+        phase    = 0.0;
+        wait (loaded);
+        last_s = $realtime * 1e-12;
+        take_inputs();
+
+        // A ring latched in common mode never starts, so it has no edges at all.
+        if (latched) wait (1'b0);
+
+        forever begin
+            now_s  = $realtime * 1e-12;
+            phase  = phase + cycles(last_s, now_s);
+            last_s = now_s;
+            take_inputs();
+
+            if (phase >= 0.5 - 1e-5) begin
+                ring_clk = ~ring_clk;
+                phase    = phase - 0.5;
+            end
+
+            wait_s = half_cycle_time(now_s, 0.5 - phase);
+            if (wait_s < 1e-15) wait_s = 1e-15;
+            fork
+                #(wait_s * 1e12);
+                @(band or dac_thermometer or dac_binary or segment or drift);
+            join_any
+            disable fork;
+        end
+    end
+
+endmodule
