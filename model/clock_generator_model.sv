@@ -119,23 +119,28 @@ module clock_generator_model
     typedef enum int {UNKNOWN_OUTPUT, ICP_RANGE, CODE_WRAP, BAND_OUTSIDE_CALIBRATION,
                       PUMP_BEFORE_CALIBRATION, LOCK_WITHOUT_PUMP, ASSERTION_COUNT} assertion_t;
 
-    int  failures [ASSERTION_COUNT];
+    string names [ASSERTION_COUNT];
+    int    failures [ASSERTION_COUNT];
     bit  reset_seen;
     int  released_edges;
     int  previous_code;
     int  previous_band;
     bit  previous_pump;
+    bit  previous_lock;
 
     initial begin
+        names = '{"unknown_output", "icp_range", "code_wrap", "band_outside_calibration",
+                  "pump_before_calibration", "lock_without_pump"};
         foreach (failures[i]) failures[i] = 0;
         reset_seen     = 1'b0;
         released_edges = 0;
         previous_pump  = 1'b0;
+        previous_lock  = 1'b0;
     end
 
     function automatic void fail(assertion_t which, string message);
         failures[which]++;
-        if (failures[which] <= 3) $error("assertion %s: %s at %0.3f us", which.name(), message, $realtime * 1e-6);
+        if (failures[which] <= 3) $error("assertion %s: %s at %0.3f us", names[which], message, $realtime * 1e-6);
     endfunction
 
     always @(negedge reset_n) reset_seen = 1'b1;
@@ -149,9 +154,13 @@ module clock_generator_model
         if (released_edges > 0) begin
 
             // outputs after reset release
-            assert (!$isunknown({read_data, lock, band, dac_thermometer, dac_binary, icp_code,
-                                 pump_enable, divider_ratio, output_select}))
-                else fail(UNKNOWN_OUTPUT, "unknown logic output");
+            // Icarus 13 reports any vector over 64 bits as unknown in
+            // $isunknown, so the reduction XOR is tested instead.
+            assert ((^{read_data, lock, band, dac_thermometer, dac_binary, icp_code,
+                       pump_enable, divider_ratio, output_select}) !== 1'bx)
+                else fail(UNKNOWN_OUTPUT, $sformatf("read_data %b lock %b band %b code %b %b icp %b pump %b N %b select %b",
+                                                    read_data, lock, band, dac_thermometer, dac_binary, icp_code,
+                                                    pump_enable, divider_ratio, output_select));
 
             // pump code
             assert (icp_code >= 1 && icp_code <= 31)
@@ -177,18 +186,21 @@ module clock_generator_model
                 assert (read_data[1] && !read_data[2])
                     else fail(PUMP_BEFORE_CALIBRATION, $sformatf("status %08b", read_data));
 
-            if (lock)
-                assert (pump_enable) else fail(LOCK_WITHOUT_PUMP, "lock with the pump off");
+            // The pump switches on the falling edge of ref and lock on the
+            // rising edge, so lock may trail the pump by one edge.
+            if (lock && previous_lock)
+                assert (pump_enable || previous_pump) else fail(LOCK_WITHOUT_PUMP, "lock with the pump off");
         end
 
         previous_code = dac_code;
         previous_band = band;
         previous_pump = pump_enable === 1'b1;
+        previous_lock = lock === 1'b1;
     end
 
     function automatic void report();
         for (int i = 0; i < ASSERTION_COUNT; i++)
-            $display("assertion %s failures %0d", assertion_t'(i).name(), failures[i]);
+            $display("assertion %s failures %0d", names[i], failures[i]);
     endfunction
 
 endmodule

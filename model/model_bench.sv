@@ -147,6 +147,10 @@ module model_bench;
         @(negedge ref_clk);
         reset_n   = 1'b1;
         release_s = $realtime * 1e-12;
+
+        // The logic leaves reset two reference edges after reset_n rises and
+        // ignores writes until then.
+        cycles(3);
         if (ratio != 20) write_register(RATIO, 8'(ratio));
     endtask
 
@@ -196,13 +200,27 @@ module model_bench;
         status(value);
         check("status", value[1:0] == 2'b11 && value[4:2] == 3'b000, $sformatf("status %08b", value));
 
-        // output division at one select per N
-        select = ratio % 4;
+        // output division at /1 and at one other select per N
+        count_output(edges);
+        check("output_division_1", edges >= ratio * 256 - 1 && edges <= ratio * 256 + 1,
+              $sformatf("%0d edges in 256 cycles", edges));
+        select = (ratio / 2) % 4;
         write_register(OUTPUT, 8'(select));
         cycles(64);
         count_output(edges);
         check("output_division", edges >= (ratio * 256 >> select) - 1 && edges <= (ratio * 256 >> select) + 1,
               $sformatf("select %0d, %0d edges in 256 cycles", select, edges));
+    endtask
+
+    // Cold start alone, for the lock time at each N
+    task automatic case_cold_start(input int ratio);
+        bit  locked;
+        real lock_us;
+
+        start(ratio);
+        settle(LOCK_LIMIT, release_s, locked, lock_us);
+        check("lock", locked, $sformatf("N = %0d, %0d cycles within 25 ps", ratio, good_cycles));
+        if (locked) figure("lock_us", lock_us);
     endtask
 
     task automatic case_refused();
@@ -328,14 +346,13 @@ module model_bench;
         latched = $test$plusargs("ring_latched");
         wait (loaded);
 
-        case (name)
-            "lock":    case_lock(ratio);
-            "refused": case_refused();
-            "relock":  case_relock(ratio, second);
-            "failure": case_failure(ratio);
-            "rail":    case_rail();
-            default:   $fatal(1, "unknown case %s", name);
-        endcase
+        if      (name == "lock")    case_lock(ratio);
+        else if (name == "cold")    case_cold_start(ratio);
+        else if (name == "refused") case_refused();
+        else if (name == "relock")  case_relock(ratio, second);
+        else if (name == "failure") case_failure(ratio);
+        else if (name == "rail")    case_rail();
+        else $fatal(1, "unknown case %s", name);
 
         model.report();
         figure("simulated_us", $realtime * 1e-6);

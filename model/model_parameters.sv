@@ -33,27 +33,28 @@ package model_parameters;
         if (fd == 0) $fatal(1, "parameter file %s cannot be opened", path);
         found = 0;
         while ($fscanf(fd, "%s", key) == 1) begin
-            case (key)
-                "fref_hz":         count = $fscanf(fd, "%f", fref_hz);
-                "kv_fine_per_v":   count = $fscanf(fd, "%f", kv_fine_per_v);
-                "icp_unit_a":      count = $fscanf(fd, "%f", icp_unit_a);
-                "pump_mismatch":   count = $fscanf(fd, "%f", pump_mismatch);
-                "r_ohm":           count = $fscanf(fd, "%f", r_ohm);
-                "c_ripple_f":      count = $fscanf(fd, "%f", c_ripple_f);
-                "bbpd_offset_s":   count = $fscanf(fd, "%f", bbpd_offset_s);
-                "pfd_reset_s":     count = $fscanf(fd, "%f", pfd_reset_s);
-                "divider_delay_s": count = $fscanf(fd, "%f", divider_delay_s);
-                "vcm_v":           count = $fscanf(fd, "%f", vcm_v);
-                "band_low_hz":     for (int i = 0; i < 32; i++) count = $fscanf(fd, "%f", band_low_hz[i]);
-                "band_high_hz":    for (int i = 0; i < 32; i++) count = $fscanf(fd, "%f", band_high_hz[i]);
-                "fb_duty":         for (int i = 0; i < 11; i++) count = $fscanf(fd, "%f", fb_duty[i]);
-                default:           $fatal(1, "unknown key %s in %s", key, path);
-            endcase
-            if (count != 1) $fatal(1, "bad value of %s in %s", key, path);
+            count = 0;
+            if      (key == "fref_hz")         count = $fscanf(fd, "%f", fref_hz);
+            else if (key == "kv_fine_per_v")   count = $fscanf(fd, "%f", kv_fine_per_v);
+            else if (key == "icp_unit_a")      count = $fscanf(fd, "%f", icp_unit_a);
+            else if (key == "pump_mismatch")   count = $fscanf(fd, "%f", pump_mismatch);
+            else if (key == "r_ohm")           count = $fscanf(fd, "%f", r_ohm);
+            else if (key == "c_ripple_f")      count = $fscanf(fd, "%f", c_ripple_f);
+            else if (key == "bbpd_offset_s")   count = $fscanf(fd, "%f", bbpd_offset_s);
+            else if (key == "pfd_reset_s")     count = $fscanf(fd, "%f", pfd_reset_s);
+            else if (key == "divider_delay_s") count = $fscanf(fd, "%f", divider_delay_s);
+            else if (key == "vcm_v")           count = $fscanf(fd, "%f", vcm_v);
+            else if (key == "band_low_hz")     for (int i = 0; i < 32; i++) count += $fscanf(fd, "%f", band_low_hz[i]);
+            else if (key == "band_high_hz")    for (int i = 0; i < 32; i++) count += $fscanf(fd, "%f", band_high_hz[i]);
+            else if (key == "fb_duty")         for (int i = 0; i < 11; i++) count += $fscanf(fd, "%f", fb_duty[i]);
+            else $fatal(1, "unknown key %s in %s", key, path);
+
+            if (count != ((key == "band_low_hz" || key == "band_high_hz") ? 32 : (key == "fb_duty") ? 11 : 1))
+                $fatal(1, "bad values of %s in %s", key, path);
             found++;
         end
         $fclose(fd);
-        if (found != 14) $fatal(1, "%s holds %0d keys, 14 expected", path, found);
+        if (found != 13) $fatal(1, "%s holds %0d keys, 13 expected", path, found);
         loaded = 1'b1;
     endfunction
 

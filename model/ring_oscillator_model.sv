@@ -21,10 +21,14 @@ module ring_oscillator_model
 );
 
     // ------------------------------------------------------------ DAC code
-    always_comb begin
-        dac_code = dac_binary;
-        for (int i = 0; i < 63; i++) dac_code += 16 * dac_thermometer[i];
-    end
+    function automatic int code_of(logic [62:0] thermometer, logic [3:0] binary);
+        int units;
+        units = 0;
+        for (int i = 0; i < 63; i++) units += thermometer[i];
+        return 16 * units + binary;
+    endfunction
+
+    assign dac_code = 16 * $countones(dac_thermometer) + dac_binary;
 
     // ------------------------------------------------------------ held state
     // The ring keeps its own copy of every input, because on a change it must
@@ -55,7 +59,7 @@ module ring_oscillator_model
 
     task automatic take_inputs();
         int code;
-        code = $isunknown({dac_thermometer, dac_binary}) ? 512 : dac_code;
+        code = ((^{dac_thermometer, dac_binary}) === 1'bx) ? 512 : 16 * $countones(dac_thermometer) + dac_binary;
         base_hz   = $isunknown(band) ? band_low_hz[31] : band_frequency(band, code);
         base_hz   = base_hz * (1.0 + drift);
         start_v   = offset_start;
@@ -84,7 +88,7 @@ module ring_oscillator_model
         take_inputs();
 
         // A ring latched in common mode never starts, so it has no edges at all.
-        if (latched) wait (1'b0);
+        if (latched) wait (!latched);
 
         forever begin
             now_s  = $realtime * 1e-12;

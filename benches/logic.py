@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# logic.py  Self-checking bench of the logic around the model
+# ----------------------------------------------------------------------------
+"""Runs the logic closed around the real-number model, case by case, in Icarus.
+
+Prints one line per case, a line starting with '*' for every failed check or
+fired assertion, and `failures = K`. Exits non-zero when the model cannot be
+built or run, or a case prints something that cannot be parsed.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import simulation  # noqa: E402
+
+PARAMETERS = ROOT / "model" / "parameters"
+
+# ---------------------------------------------------------------- cases
+# (name, corner file, band scale, case, options)
+CASES = [(f"lock_{corner}_n{ratio}", corner, 1.0, "lock", [f"+ratio={ratio}"])
+         for corner in ("tt", "ss", "ff") for ratio in (10, 14, 20)]
+CASES += [
+    ("refused_writes", "tt", 1.0, "refused", []),
+    ("relock_n10_to_n11", "tt", 1.0, "relock", ["+ratio=10", "+second=11"]),
+    ("relock_n20_to_n14", "tt", 1.0, "relock", ["+ratio=20", "+second=14"]),
+
+    # every band at half its frequency, so no band reaches 5 GHz
+    ("target_above_range", "tt", 0.5, "failure", ["+ratio=20"]),
+
+    # every band at three times its frequency, so no band comes down to 2.5 GHz
+    ("target_below_range", "tt", 3.0, "failure", ["+ratio=10"]),
+
+    ("ring_latched", "tt", 1.0, "failure", ["+ratio=20", "+ring_latched"]),
+    ("upper_code_rail", "tt", 1.0, "rail", []),
+]
+
+
+def folder():
+    base = os.environ.get("SIGNOFF_DIR")
+    path = Path(base) / "logic" if base else ROOT / "build" / "logic"
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def parameter_file(work, corner, scale):
+    parameters = simulation.load_parameters(PARAMETERS / f"{corner}.json")
+    if scale != 1.0:
+        parameters = simulation.scaled(parameters, scale)
+    path = work / f"{corner}_x{scale:g}.txt"
+    simulation.write_flat(parameters, path)
+    return path
+
+
+def main():
+    work = folder()
+    try:
+        image = simulation.build(work)
+        failures = 0
+        cpu_s = 0.0
+        for name, corner, scale, case, options in CASES:
+            result = simulation.run_case(image, parameter_file(work, corner, scale), name, case, options, work)
+            cpu_s += result.cpu_s
+            figures = ", ".join(f"{key} {value:.4g}" for key, value in result.figures.items())
+            print(f"case {name}: {len(result.checks)} checks, {len(result.failures())} failed, {figures}, "
+                  f"{result.cpu_s:.1f} s CPU")
+            for what, detail in result.failures():
+                print(f"* {name}: {what} {detail}")
+            failures += len(result.failures())
+    except simulation.ModelError as error:
+        print(f"logic bench error: {error}", file=sys.stderr)
+        return 1
+    print(f"CPU time of the simulations: {cpu_s:.1f} s")
+    print(f"failures = {failures}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
