@@ -173,6 +173,7 @@ module model_bench;
 
     // clk_out rising edges over 256 reference cycles
     task automatic count_output(output int edges);
+        @(posedge ref_clk);
         edges = 0;
         fork
             cycles(256);
