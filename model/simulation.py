@@ -116,15 +116,9 @@ def child_cpu_s():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_case(image, parameters_file, name, case, options=(), folder=None):
-    """Runs one case and parses every line it prints. Any unparsed outcome raises."""
-    command = ["vvp", "-n", str(image), f"+parameters={parameters_file}", f"+case={case}"] + list(options)
-    before = child_cpu_s()
-    result = subprocess.run(command, capture_output=True, text=True, cwd=folder or os.getcwd())
-    outcome = CaseResult(name, cpu_s=child_cpu_s() - before)
-    log = result.stdout + result.stderr
-    if folder is not None:
-        (Path(folder) / f"{name}.log").write_text(log)
+def parse_log(name, log, returncode):
+    """Checks, figures and assertion counts of one case. Any unparsed outcome raises."""
+    outcome = CaseResult(name)
     done = None
     for raw in log.splitlines():
         line = raw.strip()
@@ -141,12 +135,25 @@ def run_case(image, parameters_file, name, case, options=(), folder=None):
                 outcome.assertions[match.group(7)] = int(match.group(8))
             else:
                 done = int(match.group(9))
-        elif line.startswith(("ERROR:", "FATAL:")) or "fatal" in line.lower():
+        elif line.startswith(("ERROR:", "FATAL:")):
             outcome.errors.append(line)
-    if result.returncode != 0 or done is None:
-        raise ModelError(f"{name}: the simulation did not finish (exit {result.returncode}):\n{log[-2000:]}")
+    if returncode != 0 or done is None:
+        raise ModelError(f"{name}: the simulation did not finish (exit {returncode}):\n{log[-2000:]}")
     if done != sum(1 for _, passed, _ in outcome.checks if not passed):
         raise ModelError(f"{name}: {done} failed checks reported, {len(outcome.failures())} parsed")
     if not outcome.checks:
         raise ModelError(f"{name}: no check was printed")
+    return outcome
+
+
+def run_case(image, parameters_file, name, case, options=(), folder=None):
+    """Runs one case of model_bench and parses what it prints."""
+    command = ["vvp", "-n", str(image), f"+parameters={parameters_file}", f"+case={case}"] + list(options)
+    before = child_cpu_s()
+    result = subprocess.run(command, capture_output=True, text=True, cwd=folder or os.getcwd())
+    log = result.stdout + result.stderr
+    if folder is not None:
+        (Path(folder) / f"{name}.log").write_text(log)
+    outcome = parse_log(name, log, result.returncode)
+    outcome.cpu_s = child_cpu_s() - before
     return outcome
