@@ -1,0 +1,117 @@
+# ----------------------------------------------------------------------------
+# test_model.py  Tests of the real-number model and its runner
+# ----------------------------------------------------------------------------
+
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "model" / "parameters"))
+import make_parameters  # noqa: E402
+import simulation  # noqa: E402
+
+GOOD_LOG = """check lock pass N = 20, 1024 cycles within 25 ps
+figure lock_us 16.95
+check held fail 1000 good cycles
+assertion code_wrap failures 2
+assertion icp_range failures 0
+case done, 1 checks failed
+"""
+
+
+# ---------------------------------------------------------------- parameter files
+def test_committed_files_match_generator():
+    for corner, figures in make_parameters.RECORDED.items():
+        committed = json.loads((ROOT / "model" / "parameters" / f"{corner}.json").read_text())
+        assert committed == json.loads(json.dumps(make_parameters.parameters(corner, figures)))
+
+
+def test_table_holds_recorded_figures():
+    figures = make_parameters.RECORDED["tt"]
+    low, high = make_parameters.fit(figures)
+    assert low[31] == pytest.approx(1.316e9, rel=1e-6)
+    assert high[0] == pytest.approx(9.099e9, rel=1e-6)
+    assert low[7] + (high[7] - low[7]) * 357.9 / 1023 == pytest.approx(5e9, rel=1e-6)
+    assert make_parameters.steps_pct(low, high).max() == pytest.approx(9.04, rel=1e-4)
+    # bands fall in frequency as the band code rises
+    assert all(a > b for a, b in zip(low[:-1], low[1:]))
+
+
+def test_missing_key_fails(tmp_path):
+    data = json.loads((ROOT / "model" / "parameters" / "tt.json").read_text())
+    del data["kv_fine_per_v"]
+    path = tmp_path / "p.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(simulation.ModelError, match="kv_fine_per_v"):
+        simulation.load_parameters(path)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "p.json"
+    path.write_text('{"fref_hz": 2.5e8, ')
+    with pytest.raises(simulation.ModelError):
+        simulation.load_parameters(path)
+
+
+def test_short_band_table_fails(tmp_path):
+    data = json.loads((ROOT / "model" / "parameters" / "tt.json").read_text())
+    data["band_high_hz"] = data["band_high_hz"][:31]
+    path = tmp_path / "p.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(simulation.ModelError, match="32 values"):
+        simulation.load_parameters(path)
+
+
+def test_defaults_and_flat_file(tmp_path):
+    parameters = simulation.load_parameters(ROOT / "model" / "parameters" / "ss.json")
+    assert parameters["fb_duty"] == [0.5] * 11
+    simulation.write_flat(simulation.scaled(parameters, 0.5), tmp_path / "flat.txt")
+    lines = {line.split()[0]: line.split()[1:] for line in (tmp_path / "flat.txt").read_text().splitlines()}
+    assert float(lines["band_low_hz"][31]) == pytest.approx(1.134e9 / 2, rel=1e-6)
+    assert float(lines["kv_fine_per_v"][0]) == pytest.approx(1.13)
+
+
+# ---------------------------------------------------------------- log parsing
+def test_log_parsed():
+    result = simulation.parse_log("case", GOOD_LOG, 0)
+    assert result.figures == {"lock_us": 16.95}
+    assert [what for what, _ in result.failures()] == ["held", "assertion code_wrap"]
+
+
+def test_unfinished_log_fails():
+    with pytest.raises(simulation.ModelError, match="did not finish"):
+        simulation.parse_log("case", GOOD_LOG.replace("case done, 1 checks failed\n", ""), 0)
+
+
+def test_crashed_run_fails():
+    with pytest.raises(simulation.ModelError, match="did not finish"):
+        simulation.parse_log("case", GOOD_LOG, 1)
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(simulation.ModelError, match="not a number"):
+        simulation.parse_log("case", GOOD_LOG.replace("16.95", "16.9.5"), 0)
+
+
+def test_count_mismatch_fails():
+    with pytest.raises(simulation.ModelError, match="failed checks"):
+        simulation.parse_log("case", GOOD_LOG.replace("case done, 1", "case done, 0"), 0)
+
+
+# ---------------------------------------------------------------- model blocks
+def test_model_blocks(tmp_path):
+    flat = tmp_path / "tt.txt"
+    simulation.write_flat(simulation.load_parameters(ROOT / "model" / "parameters" / "tt.json"), flat)
+    image = tmp_path / "blocks.vvp"
+    sources = [str(ROOT / "model" / name) for name in simulation.MODEL_SOURCES[:5]]
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "model_blocks_tb"] + sources
+                   + [str(ROOT / "tests" / "rtl" / "model_blocks_tb.sv")], check=True)
+    log = subprocess.run(["vvp", "-n", str(image), f"+parameters={flat}"], capture_output=True, text=True).stdout
+    checks = [line.split()[1:3] for line in log.splitlines() if line.startswith("check ")]
+    assert len(checks) == 7, log
+    assert all(state == "pass" for _, state in checks), log
