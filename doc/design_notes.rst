@@ -421,3 +421,36 @@ and four neighbour bands, 128 reference cycles each) bring the calibration to
 testbench lock came 16.8 us after reset, inside the 20 us limit but with little
 margin. The records are kept at 128 cycles because shorter windows would
 double their count error.
+
+9. Real-number model
+====================
+
+9.1 Unknown test wrong on wide vectors in Icarus
+------------------------------------------------
+
+In the first lock run at N = 20 (tt) the phase error jumped from 0.5 ps to
+123 ps in one cycle about 4 us after lock and then grew to 370 ps. The ring
+model had taken the DAC code as unknown and fallen back to mid-code, 152 LSB
+below the lock code. Icarus 13 returns true from $isunknown for a concatenation
+over 64 bits even when every bit is known, which happened here for the 67 DAC
+bits and for the no-X assertion on all logic outputs. Both now test the
+reduction XOR against 1'bx, which gives x only when a bit is x or z.
+
+9.2 Register writes lost in the reset synchroniser
+--------------------------------------------------
+
+The first bench wrote N on the first reference edge after reset_n rose. The
+logic releases reset two edges later and ignores writes until then, so every
+lock case ran at N = 20, and the case with every band at three times its
+frequency locked where it should have failed. The bench now waits three edges
+before its first write.
+
+9.3 Icarus limits met in the model
+----------------------------------
+
+A case statement on strings compared with the wrong width in Icarus 13 and
+matched nothing, so the parameter reader and the case selection use if-else
+chains. Unpacked array parameters and the name() method of an enum cast are
+not supported, so the assertion names are held in a string array. The first
+output count started half a reference period late and came out N/2 edges
+short, so it now starts on a rising reference edge.

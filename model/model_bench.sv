@@ -69,14 +69,16 @@ module model_bench;
     real   last_error_s;
     real   settled_s;
     real   release_s;
+    real   worst_error_s;
     int    good_cycles;
     int    cycle;
 
     initial begin
         reference_s  = -1.0;
         last_fb_s    = -1.0;
-        last_error_s = 1.0;
-        good_cycles  = 0;
+        last_error_s  = 1.0;
+        worst_error_s = 0.0;
+        good_cycles   = 0;
         cycle        = 0;
         settled_s    = 0.0;
         release_s    = 0.0;
@@ -93,6 +95,8 @@ module model_bench;
         last_fb_s = $realtime * 1e-12;
         last_error_s = last_fb_s - reference_s;
         if (last_error_s > period_s / 2) last_error_s -= period_s;
+        if (last_error_s > worst_error_s)  worst_error_s = last_error_s;
+        if (-last_error_s > worst_error_s) worst_error_s = -last_error_s;
     end
 
     always @(negedge ref_clk) begin
@@ -196,8 +200,10 @@ module model_bench;
         if (locked) figure("lock_us", lock_us);
 
         // hold the settled run a second length
+        worst_error_s = 0.0;
         cycles(SETTLED_CYCLES);
         check("held", good_cycles >= 2 * SETTLED_CYCLES, $sformatf("%0d good cycles", good_cycles));
+        figure("worst_error_ps", worst_error_s * 1e12);
         status(value);
         check("status", value[1:0] == 2'b11 && value[4:2] == 3'b000, $sformatf("status %08b", value));
 
