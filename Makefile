@@ -10,7 +10,7 @@ LEAVES      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS    := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 COSIM       := build/cosim/integral_path_cosim.vvp
 
-.PHONY: all netlist cosim unit rtl-test synth-check loop tuning plots signoff test clean
+.PHONY: all netlist cosim unit rtl-test synth-check loop tuning logic-bench model-parameters plots signoff test clean
 
 all: netlist cosim loop
 
@@ -55,6 +55,12 @@ unit:
 # ---------------------------------------------------------------- benches
 loop: netlist cosim
 	signoff sim $(CONFIG) loop --corner tt
+
+logic-bench:
+	signoff sim $(CONFIG) logic --corner tt
+
+model-parameters:
+	$(PYTHON) model/parameters/make_parameters.py
 
 tuning: netlist
 	for corner in tt ss ff; do signoff sim $(CONFIG) tuning --corner $$corner || exit 1; done

@@ -449,8 +449,8 @@ before its first write.
 ----------------------------------
 
 A case statement on strings compared with the wrong width in Icarus 13 and
-matched nothing, so the parameter reader and the case selection use if-else
-chains. Unpacked array parameters and the name() method of an enum cast are
+took the wrong branch, so the parameter reader and the case selection use
+if-else chains. Unpacked array parameters and the name() method of an enum cast are
 not supported, so the assertion names are held in a string array. The first
 output count started half a reference period late and came out N/2 edges
 short, so it now starts on a rising reference edge.
