@@ -122,6 +122,153 @@ integral path drives the DAC bits and the pump enable through kit inverters.
      - output
      - Detector decision and its complement
 
+3.1 Logic
+---------
+
+The logic (rtl/, top clock_generator_logic) is synthesisable SystemVerilog
+clocked by ref. Only two counters run in other domains, one on fb and one on
+the undivided ring clock. reset_n is asserted asynchronously and released
+through two flops on ref. From reset the bias settles for 250 reference cycles
+(1 us), the band search and the DAC search place the ring within 1% of N times
+the reference, and the loop closes at the acquisition gain of 1 LSB a cycle.
+Once locked the integral path loads the mean code of its last 64 acquisition
+cycles and steps down to the tracking gain. An accepted write of N or icp_base,
+a write of the start bit, a loss of lock and an acquisition that does not lock
+within 2048 cycles all restart the sequence at the band search. The modules
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Module
+     - Function
+   * - register_block
+     - Registers below, icp_code = round(icp_base x N / 16) held within 1 to 31, tracking exponent k = k_base + round(2 log2(20 / N)) up to 10
+   * - startup_sequencer
+     - Bias wait, search, loop closing, acquisition, tracking and restarts; pump_enable changes on the falling edge of ref
+   * - band_search
+     - Binary search of the 5 band bits at mid-code with the pump off, then of the 6 thermometer bits, then the band records
+   * - frequency_counter
+     - Count of a foreign clock over a window of reference cycles, window in through two flops, done back through two flops, timeout 32 cycles after the window
+   * - lock_detector
+     - Lock and loss of lock from the detector decisions, the DAC code and an fb count
+   * - integral_path
+     - Accumulator, delta-sigma and DAC decoding
+
+The band search counts the ring clock, because one fb cycle is N ring cycles
+and a band record from fb counts would be 16 LSB coarse. A ring count over 128
+reference cycles must reach 0.953 of N x 128 for a band bit to stay set, so the
+target falls near the middle of the chosen band's DAC span. Each DAC step keeps
+its bit while the ring count over 256 cycles is at most N x 256, and the DAC
+code is the thermometer result with the binary bits at 8. A check count then
+refuses a residual above N counts in 128 cycles (0.78%). The DAC gain is
+counted 256 LSB below and above the result, and the band records hold the code
+jump that keeps the frequency when the band moves to B-2, B-1, B+1 or B+2,
+taken from the count of that band at the same code. The ring counter is a
+ripple counter, so only its first flop runs at the ring frequency (up to about
+10 GHz at ff). The fb counter is synchronous. A counter whose clock never runs
+(a ring latched at power-up) gives a timeout in place of a count, which fails
+the calibration during the search and is a loss of lock while locked.
+
+The loop closes from a code 32 LSB below the search result, so the ring runs
+slow, and the pump is enabled after the first reference interval without an fb
+edge. The PFD then starts from a reference edge without a stale fb edge. No
+such interval within 1024 cycles fails the calibration.
+
+Lock is flagged after eight consecutive 32-cycle windows in which the detector
+said early 8 to 24 times and the DAC code stayed off 0 and 1023. Lock is lost
+when an fb count over 256 reference cycles is more than 2 away from 256, when
+the count times out, or when the code sits at 0 or 1023 for a whole window.
+
+The registers are listed below. A write of N outside 10 to 20, of icp_base of 0
+or above 25, or of k_base above 10 is refused. The register keeps its value and
+status bit 4 is set.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 46 26
+
+   * - Address
+     - Name
+     - Fields
+     - Reset value
+   * - 0
+     - control
+     - bit 0 enable, bit 1 start (reads 0), bit 2 drift tracking enable, bit 3 band override enable, bit 4 code override enable
+     - enable set, others clear
+   * - 1
+     - ratio
+     - N, 10 to 20
+     - 20
+   * - 2
+     - output
+     - output_select, 0 to 3 for division by 1, 2, 4, 8
+     - 0
+   * - 3
+     - pump
+     - icp_base, 1 to 25
+     - 16
+   * - 4
+     - gain
+     - k_base, 0 to 10
+     - 8
+   * - 5
+     - band
+     - band override
+     - 16
+   * - 6, 7
+     - code
+     - DAC code override, low 8 and high 2 bits
+     - 512
+   * - 8
+     - status
+     - bit 0 lock, bit 1 calibration done, bit 2 calibration failed, bit 3 loss of lock seen, bit 4 refused write
+     - 0
+   * - 9
+     - readback
+     - band
+     -
+   * - 10, 11
+     - readback
+     - DAC code, low 8 and high 2 bits
+     -
+
+Bits 3 and 4 of the status register are sticky. Writing a one to either bit
+clears it, and an event in the same cycle wins over the clear. An override
+replaces its search result. With the code override the DAC search and the
+residual check are skipped. Drift tracking enable is held for the drift
+tracking that steps the band while locked, which is not built yet.
+
+The logic testbenches (make rtl-test) close a behavioural loop around the top:
+a banded ring model with unequal band steps of 3 to 7% and a DAC span of
++-12% with a slight bow, a proportional path that moves the ring by 18% for a
+full-period phase error, and fb high at a reference edge read as early. These
+are RTL figures with a behavioural ring, not schematic figures. The results
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Quantity
+     - Result
+   * - Calibration time, every N at ring scales 0.75, 1.0 and 1.3
+     - 3555 reference cycles (14.2 us)
+   * - Residual frequency error after the search
+     - 0.351% worst
+   * - Band record error against the model
+     - 33.3 LSB worst over two bands
+   * - Lock after reset at N = 20
+     - 16.80 us, phase error within 11.9 ps over the next 200 cycles
+   * - Lock after a write of N = 11, N = 15
+     - 15.45 us, 15.64 us
+   * - Synthesis (make synth-check, Yosys generic cells)
+     - 2930 cells, no latch
+
+The records and their divider are not used by any output yet, so synthesis
+removes them until drift tracking reads them.
+
 4. Results
 ==========
 
@@ -355,3 +502,172 @@ reason. The pump's up/down mismatch under 10 mV per device is about 18% (one
 sigma, from simulated sensitivities), and the DAC's 15 to 16 step reaches 5.8
 LSB over 20 seeds against the project's 4 LSB, so both blocks will need more
 devices or a different bias when the mismatch benches are built.
+
+4.5 Real-number model and logic bench
+-------------------------------------
+
+The real-number model (model/, SystemVerilog run in Icarus 13) wraps the
+logic of rtl/ with models of the analog blocks. Icarus was chosen because it
+runs real variables and fractional delays in a femtosecond time step without a
+C++ build, and it already runs the logic's own testbenches. The ring is a phase
+integral in time. Its frequency is
+
+    f = f(band, code) x (1 + Kv_fine x (vprop - vcm))
+
+where f(band, code) runs linearly in the DAC code from the band's frequency at
+code 0 to the one at code 1023. vprop follows the pump current through R with
+Cripple exactly between pump events, and every ring edge is placed by Newton
+steps on that integral, so no time step limits the phase. The feedback divider
+counts both ring edges and delays fb by the recorded divider delay. The PFD is
+tristate with its recorded reset delay, and the pump sources Icp x (1 + m/2)
+and sinks Icp x (1 - m/2) for a mismatch m. The detector samples the fb
+waveform at the reference edge plus its offset, and bbpd_early appears 75 ps
+after the edge. A ring latched in common mode gives no edges at all.
+
+The parameters of each corner are in model/parameters/tt.json, ss.json and
+ff.json, written by model/parameters/make_parameters.py from the recorded
+figures below. The 32-band table was not recorded, so the generator builds one
+that holds exactly the recorded ends, least overlap, largest band step and lock
+point. Every band has the same span ratio, 1/f at code 0 is a cubic in the band
+code, and the largest step sits between bands 15 and 16, whose position is not
+recorded. The blocks bench writes files of the same form from its own block
+runs at its corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 24
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Run
+   * - Lowest band at code 0, highest band at code 1023
+     - 1.316, 9.099 GHz
+     - 1.134, 8.831 GHz
+     - 1.738, 9.781 GHz
+     - tuning bench, sign-off run of 8cfaa64
+   * - Least overlap, largest band step
+     - 13.8%, 9.04%
+     - 15.4%, 10.10%
+     - 12.1%, 8.06%
+     - tuning bench, sign-off run of 8cfaa64
+   * - Band and code for 5 GHz
+     - 7, 357.9
+     - 10, 423.5
+     - 8, 395.3
+     - loop bench, sign-off run of 8cfaa64
+   * - Kv_fine, clk to fb delay
+     - 1.69 /V, 36.6 ps
+     - 1.13 /V, 49.2 ps
+     - 2.06 /V, 27.8 ps
+     - loop bench, sign-off run of 8cfaa64
+   * - PFD reset, detector offset
+     - 33.1, 0.92 ps
+     - 44.2, 0.79 ps
+     - 25.5, 1.04 ps
+     - block runs (4.3)
+   * - Pump mismatch
+     - 7.3%
+     - 13.7%
+     - 7.3%
+     - pump block run, ff not recorded
+   * - R, Cripple
+     - 2.0 kOhm, 250 fF
+     - 2.4 kOhm, 300 fF
+     - 1.6 kOhm, 200 fF
+     - corner factors
+
+The model checks the logic with assertions on every reference edge after
+reset is released. They are listed below, and every case of the logic bench
+counts any assertion that fires as a failure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Assertion
+     - Condition
+   * - unknown_output
+     - No logic output is unknown
+   * - icp_range
+     - icp_code lies within 1 to 31
+   * - code_wrap
+     - With the pump on in both cycles, the DAC code never moves by 512 LSB or more in one cycle
+   * - band_outside_calibration
+     - With the pump on in both cycles, a band change is a single step with the code moved the same way on the same edge
+   * - pump_before_calibration
+     - While the pump is on, the status register shows calibration done and not failed
+   * - lock_without_pump
+     - Lock is never high on two edges in a row while the pump is off
+
+The logic bench (benches/logic.py, row logic_bench) builds model and logic and
+runs the cases below. A case locks when lock is high and every reference cycle
+has an fb edge within 25 ps of ref, and its lock time is the start of the first
+such run that lasts 1024 cycles. Time limits are counted in reference cycles.
+The lock cases also hold the settled run for 1024 more cycles, read the status
+register and count clk_out at /1 and one other division.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - Checks
+   * - lock at N = 10, 14, 20 with tt, ss, ff
+     - Lock within 25,000 cycles, held for 2048 cycles, status shows lock and calibration done only, clk_out counts
+   * - refused_writes
+     - N = 21, icp_base = 26 and k_base = 11 while locked at N = 20 set the refused bit, leave the registers at 20, 16 and 8 and do not restart
+   * - relock_n10_to_n11, relock_n20_to_n14
+     - A write of N while locked drops lock, and lock returns within 20 us of the write
+   * - target_above_range, target_below_range
+     - Every band at half (N = 20) or three times (N = 10) its tt frequency: calibration failed within 10,000 cycles, pump and lock never on
+   * - ring_latched
+     - No ring edges: calibration failed within 10,000 cycles, pump and lock never on
+   * - upper_code_rail
+     - Locked at N = 20 with k_base = 0 and drift tracking off, the ring slows by 0.0025% a cycle for 6000 cycles: the code reaches 1023, loss of lock is flagged, and code_wrap never fires
+
+The results are listed below. All are model figures from `signoff sim
+signoff/clockgen.toml logic --corner tt` on commit bbe2259, where every check
+passed (failures = 0) in 124 s of CPU.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Case
+     - tt
+     - ss
+     - ff
+   * - Lock after reset, N = 10
+     - 16.95 us
+     - 16.91 us
+     - 16.81 us
+   * - Lock after reset, N = 14
+     - 16.45 us
+     - 16.42 us
+     - 16.99 us
+   * - Lock after reset, N = 20
+     - 16.95 us
+     - 16.47 us
+     - 16.62 us
+   * - Relock after a write of N = 11 at N = 10, N = 14 at N = 20
+     - 15.69 us, 15.51 us
+     -
+     -
+   * - Calibration failed flagged, target above or below every band
+     - 10.8 us
+     -
+     -
+   * - Calibration failed flagged, ring latched
+     - 1.69 us
+     -
+     -
+   * - Cycles at code 1023 before the sequence restarted
+     - 65
+     -
+     -
+
+With tests/faults/band_search_comparison.patch applied to a copy, the same
+bench reported failures = 54: no lock case locked, and the failure cases still
+passed.

@@ -384,3 +384,73 @@ band codes, and it would have cost a third run. Bands four apart now bracket
 the answer. The first clean-clone run of the seed tests failed because the
 ignore list drops *.raw files, so the raw-file case is now
 tests/cases/seed_raw.txt.
+
+8. Logic
+========
+
+8.1 Band records too large for slower bands
+-------------------------------------------
+
+The first band search took the DAC gain from one count 512 LSB away from the
+result and divided every band's count difference by it. In the band search
+testbench the records came out 5 to 18% too large, worst for jumps to slower
+bands (526 LSB against 448 in the ring model). The DAC moves the frequency by
+a fraction of the band's own frequency, so a slower band needs more LSB for
+the same step, and the tuning curve bends over 512 LSB. The gain is now counted
+256 LSB below and above the result, each jump uses the side it moves to, and
+the count difference is divided by the neighbour band's own count. The worst
+error is 33 LSB over two bands and within 3% plus 6 LSB over one band.
+
+8.2 Edge count of fb aliased when fb runs fast
+----------------------------------------------
+
+The loop-closing check samples a toggle that fb flips, once per reference
+cycle, and an interval with two fb edges reads the same as one without any.
+With fb faster than the reference, intervals without an fb edge never come and
+two-edge intervals look like them. The loop now closes from a code 32 LSB below
+the search result, so the ring is slow by about 0.4 to 1.1% and every interval
+holds at most one fb edge. The acquisition gain recovers the 32 LSB in 32
+cycles.
+
+8.3 Calibration longer than its budget
+--------------------------------------
+
+The seven counts for the band records (the residual check, two DAC gain counts
+and four neighbour bands, 128 reference cycles each) bring the calibration to
+3555 reference cycles (14.2 us) against the 9 us of the budget. In the logic
+testbench lock came 16.8 us after reset, inside the 20 us limit but with little
+margin. The records are kept at 128 cycles because shorter windows would
+double their count error.
+
+9. Real-number model
+====================
+
+9.1 Unknown test wrong on wide vectors in Icarus
+------------------------------------------------
+
+In the first lock run at N = 20 (tt) the phase error jumped from 0.5 ps to
+123 ps in one cycle about 4 us after lock and then grew to 370 ps. The ring
+model had taken the DAC code as unknown and fallen back to mid-code, 152 LSB
+below the lock code. Icarus 13 returns true from $isunknown for a concatenation
+over 64 bits even when every bit is known, which happened here for the 67 DAC
+bits and for the no-X assertion on all logic outputs. Both now test the
+reduction XOR against 1'bx, which gives x only when a bit is x or z.
+
+9.2 Register writes lost in the reset synchroniser
+--------------------------------------------------
+
+The first bench wrote N on the first reference edge after reset_n rose. The
+logic releases reset two edges later and ignores writes until then, so every
+lock case ran at N = 20, and the case with every band at three times its
+frequency locked where it should have failed. The bench now waits three edges
+before its first write.
+
+9.3 Icarus limits met in the model
+----------------------------------
+
+A case statement on strings compared with the wrong width in Icarus 13 and
+took the wrong branch, so the parameter reader and the case selection use
+if-else chains. Unpacked array parameters and the name() method of an enum cast are
+not supported, so the assertion names are held in a string array. The first
+output count started half a reference period late and came out N/2 edges
+short, so it now starts on a rising reference edge.
