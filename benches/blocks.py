@@ -27,6 +27,7 @@ from ngspice import ROOT, BenchError, Corner, run
 
 DECKS = ROOT / "benches" / "blocks"
 MODEL = ROOT / "model" / "loop.py"
+COLD_START = ROOT / "model" / "cold_start.py"
 REFERENCE = 250e6
 RATIOS = range(10, 21)
 PLACEHOLDER = re.compile(r"@[A-Z0-9_]+@")
@@ -701,18 +702,27 @@ def main():
         "pfd_reset_s": detector["reset"], "divider_delay_s": divided["delay"],
         "fb_duty": [divided["duty"][ratio][0] for ratio in RATIOS],
         "measured_bands": {f"{band},{code}": value for (band, code), value in frequencies.items()},
-        "dac_lsb_a": converter["lsb"], "bbpd_settle_s": sampler["settle"],
+        "dac_lsb_a": converter["lsb"], "bbpd_settle_s": sampler["settle"], "vcm_v": biased["vcm"],
     }
     path = corner.folder / "blocks.json"
     path.write_text(json.dumps(blocks, indent=1) + "\n")
     print(f"* block parameter file {path}")
     print("\n".join(lsb_figures(lows, highs, blocks)))
 
+    model_cpu = cpu_seconds()
     done = subprocess.run([sys.executable, str(MODEL), str(path)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                           text=True)
     print(done.stdout.rstrip())
     if done.returncode != 0:
         raise BenchError(f"model/loop.py exited {done.returncode}")
+
+    # cold start in the real-number model, which prints lock_us itself
+    done = subprocess.run([sys.executable, str(COLD_START), str(path), "--folder", str(corner.folder / "cold_start")],
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    print("\n".join(line if line.startswith("lock_us") else f"* {line}" for line in done.stdout.rstrip().split("\n")))
+    if done.returncode != 0:
+        raise BenchError(f"model/cold_start.py exited {done.returncode}")
+    runner.cpu["models"] = cpu_seconds() - model_cpu
 
     for label, seconds in runner.cpu.items():
         print(f"* cpu {label}: {seconds:.1f} s")
