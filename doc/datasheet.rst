@@ -671,6 +671,7 @@ passed (failures = 0) in 124 s of CPU.
 With tests/faults/band_search_comparison.patch applied to a copy, the same
 bench reported failures = 54: no lock case locked, and the failure cases still
 passed.
+
 4.6 Noise budget
 ----------------
 
