@@ -10,6 +10,7 @@ block parameter file (blocks.json in the run folder), and model/loop.py gives
 bandwidth and peaking from it.
 """
 
+import importlib.util
 import json
 import math
 import os
@@ -23,7 +24,7 @@ import numpy as np
 
 import decks
 import measure
-from ngspice import ROOT, BenchError, Corner, run
+from ngspice import ROOT, BenchError, Corner, leaf_netlist, run
 
 DECKS = ROOT / "benches" / "blocks"
 MODEL = ROOT / "model" / "loop.py"
@@ -68,7 +69,7 @@ BBPD_PERIOD = 1e-9
 BBPD_SKEW = 3e-12
 BBPD_COARSE = (8e-12, 4e-12, 2e-12, 1e-12)
 BBPD_MEDIUM = 6
-BBPD_FINE = (0.05e-12, 0.02e-12, 0.01e-12, 0.005e-12)
+BBPD_FINE = (0.3e-12, 0.15e-12, 0.08e-12, 0.04e-12, 0.02e-12, 0.01e-12)
 
 VCM_LOAD = 80e-6
 
@@ -470,7 +471,9 @@ def bang_bang_detector(runner):
     """Decision point from three sweeps, each inside the last one's bracket; settling from the last.
 
     The last sweep alternates sides of the decision point, so the output moves
-    every cycle and each settling time is seen.
+    every cycle and each settling time is seen. Kickback makes the fb edge at
+    the pin depend on the last decision by about 0.1 ps, so the last sweep
+    starts 0.3 ps out and the drivers' skew is taken again from the sweep before.
     """
     coarse = [BBPD_SKEW + sign * step for step in BBPD_COARSE for sign in (1, -1)]
     measured, early, _ = bbpd_sweep(runner, "bbpd_coarse", coarse)
@@ -478,6 +481,7 @@ def bang_bang_detector(runner):
     point, width = decision_point(measured, early)
     middle = [point - width / 2 + width * (index + 0.5) / BBPD_MEDIUM + skew for index in range(BBPD_MEDIUM)]
     found, decided, _ = bbpd_sweep(runner, "bbpd_medium", middle)
+    skew = float(np.mean(np.array(middle) - np.array(found)))
     measured, early = measured + found, early + decided
     point, width = decision_point(measured, early)
     fine = [point + skew + sign * step for step in BBPD_FINE for sign in (1, -1)]
@@ -592,13 +596,17 @@ def fine_gain(frequencies, dac_figures, transconductor):
     return transconductor["gm"] * slope / ((low + high) / 2), slope
 
 
-def lsb_figures(lows, highs, blocks):
-    """DAC step in Hz and in ps held by the proportional path, at the band the model takes for each N."""
-    sys.path.insert(0, str(MODEL.parent))
-    import importlib.util
+def loop_model():
+    """model/loop.py under a name of its own, because benches/loop.py owns "loop"."""
     spec = importlib.util.spec_from_file_location("loop_model", MODEL)
-    model = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(model)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def lsb_figures(blocks):
+    """DAC step in Hz and in ps held by the proportional path, at the band the model takes for each N."""
+    model = loop_model()
     lines = []
     for ratio in RATIOS:
         p = model.parameters_for(blocks, ratio, model.BUDGET_JITTER_S)
@@ -608,6 +616,18 @@ def lsb_figures(lows, highs, blocks):
                      f"({1e6 * p.dac_step_hz / p.fvco_hz:.0f} ppm), held by the proportional path as "
                      f"{held * 1e12:.2f} ps")
     return lines
+
+
+def jitter(corner, blocks):
+    """Random jitter at N = 20 from benches/noise.py, at the band and code that hold 5 GHz here."""
+    import noise
+    model = loop_model()
+    target = 20 * REFERENCE
+    band = model.band_for(blocks, target)
+    low, high = blocks["band_low_hz"][band], blocks["band_high_hz"][band]
+    code = int(round(1023 * (target - low) / (high - low)))
+    p = model.parameters_for(blocks, 20, model.BUDGET_JITTER_S)
+    return noise.estimate(corner, leaf_netlist(corner), corner.folder / "noise", p, band, code), band, code
 
 
 # ---------------------------------------------------------------- main
@@ -707,7 +727,7 @@ def main():
     path = corner.folder / "blocks.json"
     path.write_text(json.dumps(blocks, indent=1) + "\n")
     print(f"* block parameter file {path}")
-    print("\n".join(lsb_figures(lows, highs, blocks)))
+    print("\n".join(lsb_figures(blocks)))
 
     model_cpu = cpu_seconds()
     done = subprocess.run([sys.executable, str(MODEL), str(path)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
@@ -723,6 +743,13 @@ def main():
     if done.returncode != 0:
         raise BenchError(f"model/cold_start.py exited {done.returncode}")
     runner.cpu["models"] = cpu_seconds() - model_cpu
+
+    # random jitter at the typical corner only, outside the bench's CPU count
+    if corner.name == "tt":
+        import noise
+        estimate, band, code = jitter(corner, blocks)
+        print(f"* random jitter at N = 20 from the band and code that hold 5 GHz in the fit above")
+        print("\n".join(noise.report(estimate)))
 
     for label, seconds in runner.cpu.items():
         print(f"* cpu {label}: {seconds:.1f} s")
