@@ -16,12 +16,14 @@ xfilter 0 vprop vcm proportional_filter
 xpump   vdd 0 0 vdd 0 vdd 0 0 0 vdd 0 vdd ib_pump vprop charge_pump
 
 * DAC bits through kit inverters from the code, a voltage swept in DC. Only
-* codes 0, 15, 16, 511, 512 and 1023 are run, so t0, t1 to t31, t32 to t62
-* and the binary bits move as groups, one kit inverter for each group of eight
-* inputs. The inputs are active low, so a set level of vdd turns a cell on.
+* codes 0, 15, 16, 511, 512 and 1023 are run, so t0, t1 to t30, t31, t32 to
+* t62 and the binary bits move as groups, one kit inverter for each group of
+* at most eight inputs. The inputs are active low, so a set level of vdd turns
+* a cell on.
 vcode code 0 512
 bset_t0     set_t0     0 v = v(code) > 15.5 ? {vdd} : 0
-bset_low    set_low    0 v = v(code) > 511.5 ? {vdd} : 0
+bset_low    set_low    0 v = v(code) > 495.5 ? {vdd} : 0
+bset_t31    set_t31    0 v = v(code) > 511.5 ? {vdd} : 0
 bset_high   set_high   0 v = v(code) > 1022.5 ? {vdd} : 0
 bset_binary set_binary 0 v = v(code) - 16 * floor((v(code) + 0.25) / 16) > 7.5 ? {vdd} : 0
 xdrive_t0      0 vdd_logic set_t0     t0      INVx1_ASAP7_75t_R
@@ -29,6 +31,7 @@ xdrive_low0    0 vdd_logic set_low    low0    INVx1_ASAP7_75t_R
 xdrive_low1    0 vdd_logic set_low    low1    INVx1_ASAP7_75t_R
 xdrive_low2    0 vdd_logic set_low    low2    INVx1_ASAP7_75t_R
 xdrive_low3    0 vdd_logic set_low    low3    INVx1_ASAP7_75t_R
+xdrive_t31     0 vdd_logic set_t31    t31     INVx1_ASAP7_75t_R
 xdrive_high0   0 vdd_logic set_high   high0   INVx1_ASAP7_75t_R
 xdrive_high1   0 vdd_logic set_high   high1   INVx1_ASAP7_75t_R
 xdrive_high2   0 vdd_logic set_high   high2   INVx1_ASAP7_75t_R
@@ -37,7 +40,7 @@ xdrive_binary  0 vdd_logic set_binary binary  INVx1_ASAP7_75t_R
 
 * DAC and fine transconductor into the ring tail, held at its running level
 xdac vdd 0 ib_dac
-+ t0 low0 low0 low0 low0 low0 low0 low0 low0 low1 low1 low1 low1 low1 low1 low1 low1 low2 low2 low2 low2 low2 low2 low2 low2 low3 low3 low3 low3 low3 low3 low3
++ t0 low0 low0 low0 low0 low0 low0 low0 low0 low1 low1 low1 low1 low1 low1 low1 low1 low2 low2 low2 low2 low2 low2 low2 low2 low3 low3 low3 low3 low3 low3 t31
 + high0 high0 high0 high0 high0 high0 high0 high0 high1 high1 high1 high1 high1 high1 high1 high1 high2 high2 high2 high2 high2 high2 high2 high2 high3 high3 high3 high3 high3 high3 high3
 + binary binary binary binary tail_dac integral_dac
 xgm  vdd 0 vprop vcm ib_gm tail_gm fine_transconductor
