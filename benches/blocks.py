@@ -58,18 +58,22 @@ DUTY_PERIODS = 1.25
 TOP_RATIO = 20
 TOP_PERIODS = 2.5
 OUTPUT_CLOCK = 5e9
-OUTPUT_SELECTS = (3, 2, 1, 0)
-OUTPUT_SETTLE = 0.4e-9
+# The select is retimed by the divided clock, so a new ratio shows about 1 ns
+# after its bits change, and the divider starts about 1 ns after time zero.
+OUTPUT_SELECTS = (0, 1, 2, 3)
+OUTPUT_SETTLE = 1.2e-9
 OUTPUT_PERIODS = 2.2
 CLOCK_LEAD = 0.3e-9
 
 # The detector resets within 500 ps, so it is clocked at 1 GHz here to keep the
-# offset sweeps short. The inputs' own drivers skew fb by about 3 ps.
+# offset sweeps short. The inputs' own drivers make fb about 3 ps early at the
+# pins, and the decision point lay near +3.7 ps there at tt, so the coarse
+# sweep centres 6.5 ps late at the sources.
 BBPD_PERIOD = 1e-9
-BBPD_SKEW = 3e-12
-BBPD_COARSE = (8e-12, 4e-12, 2e-12, 1e-12)
-BBPD_MEDIUM = 6
-BBPD_FINE = (0.3e-12, 0.15e-12, 0.08e-12, 0.04e-12, 0.02e-12, 0.01e-12)
+BBPD_CENTRE = 6.5e-12
+BBPD_COARSE = (-6e-12, -4e-12, -2e-12, -1e-12, 0.0, 1e-12, 2e-12, 4e-12, 6e-12)
+BBPD_ALTERNATE = (0.6e-12, 0.3e-12, 0.15e-12)
+BBPD_FINE = (0.06e-12, 0.03e-12, 0.015e-12, 0.008e-12, 0.004e-12)
 
 VCM_LOAD = 80e-6
 
@@ -468,26 +472,26 @@ def bbpd_sweep(runner, label, offsets):
 
 
 def bang_bang_detector(runner):
-    """Decision point from three sweeps, each inside the last one's bracket; settling from the last.
+    """Decision point and settling from three sweeps, each inside the last one's bracket.
 
-    The last sweep alternates sides of the decision point, so the output moves
-    every cycle and each settling time is seen. Kickback makes the fb edge at
-    the pin depend on the last decision by about 0.1 ps, so the last sweep
-    starts 0.3 ps out and the drivers' skew is taken again from the sweep before.
+    The detector remembers its last decision: a sweep that rises steadily puts
+    the decision point about 0.1 ps lower than one that alternates sides, as
+    the loop does in lock. The coarse sweep only centres the next two, which
+    alternate, so the output moves every cycle and each settling time is seen.
+    Kickback moves the fb edge at the pin with the last decision, so each sweep
+    takes the drivers' skew from the one before.
     """
-    coarse = [BBPD_SKEW + sign * step for step in BBPD_COARSE for sign in (1, -1)]
+    coarse = [BBPD_CENTRE + step for step in BBPD_COARSE]
     measured, early, _ = bbpd_sweep(runner, "bbpd_coarse", coarse)
     skew = float(np.mean(np.array(coarse) - np.array(measured)))
-    point, width = decision_point(measured, early)
-    middle = [point - width / 2 + width * (index + 0.5) / BBPD_MEDIUM + skew for index in range(BBPD_MEDIUM)]
-    found, decided, _ = bbpd_sweep(runner, "bbpd_medium", middle)
-    skew = float(np.mean(np.array(middle) - np.array(found)))
-    measured, early = measured + found, early + decided
-    point, width = decision_point(measured, early)
-    fine = [point + skew + sign * step for step in BBPD_FINE for sign in (1, -1)]
-    found, decided, settles = bbpd_sweep(runner, "bbpd_fine", fine)
-    measured, early = measured + found, early + decided
-    point, width = decision_point(measured, early)
+    point, _ = decision_point(measured, early)
+    measured, early = [], []
+    for label, steps in (("bbpd_alternate", BBPD_ALTERNATE), ("bbpd_fine", BBPD_FINE)):
+        programmed = [point + skew + sign * step for step in steps for sign in (1, -1)]
+        found, decided, settles = bbpd_sweep(runner, label, programmed)
+        skew = float(np.mean(np.array(programmed) - np.array(found)))
+        measured, early = measured + found, early + decided
+        point, width = decision_point(measured, early)
     for offset, decision, settle in zip(found, decided, settles):
         note = f"settles {settle * 1e12:.1f} ps after ref" if settle is not None else "no change"
         print(f"* detector fb {offset * 1e12:+9.4f} ps against ref: {'early' if decision else 'late'}, {note}")
