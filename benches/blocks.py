@@ -73,7 +73,7 @@ BBPD_PERIOD = 1e-9
 BBPD_CENTRE = 6.5e-12
 BBPD_COARSE = (-6e-12, -4e-12, -2e-12, -1e-12, 0.0, 1e-12, 2e-12, 4e-12, 6e-12)
 BBPD_ALTERNATE = (0.6e-12, 0.3e-12, 0.15e-12)
-BBPD_FINE = (0.06e-12, 0.03e-12, 0.015e-12, 0.008e-12, 0.004e-12)
+BBPD_FINE = (0.2e-12, 0.1e-12, 0.05e-12, 0.02e-12, 0.01e-12)
 
 VCM_LOAD = 80e-6
 
@@ -495,10 +495,11 @@ def bang_bang_detector(runner):
     for offset, decision, settle in zip(found, decided, settles):
         note = f"settles {settle * 1e12:.1f} ps after ref" if settle is not None else "no change"
         print(f"* detector fb {offset * 1e12:+9.4f} ps against ref: {'early' if decision else 'late'}, {note}")
-    times = [settle for settle in settles if settle is not None]
-    if not times:
+    moved = [(settle, abs(offset - point)) for offset, settle in zip(found, settles) if settle is not None]
+    if not moved:
         raise BenchError("the detector never changed its decision in the fine sweep")
-    return dict(offset=point, bracket=width, settle=max(times))
+    settle, distance = max(moved)
+    return dict(offset=point, bracket=width, settle=settle, distance=min(gap for _, gap in moved))
 
 
 def feedback_divider(runner):
@@ -696,7 +697,8 @@ def main():
 
     sampler = bang_bang_detector(runner)
     print(f"* detector decision point fb {sampler['offset'] * 1e12:+.3f} ps against ref "
-          f"(bracket {sampler['bracket'] * 1e12:.3f} ps), worst settle {sampler['settle'] * 1e12:.1f} ps")
+          f"(bracket {sampler['bracket'] * 1e12:.3f} ps); worst settle {sampler['settle'] * 1e12:.1f} ps, with inputs "
+          f"down to {sampler['distance'] * 1e15:.0f} fs from the decision point")
     print(f"bbpd_offset_ps = {sampler['offset'] * 1e12:.3f}")
     print(f"bbpd_settle_ps = {sampler['settle'] * 1e12:.2f}")
 
