@@ -246,9 +246,11 @@ def unit_current(codes, currents):
 def decision_point(offsets, early):
     """fb-against-ref offset at which the detector changes its decision.
 
-    offsets and early are per cycle. Every offset that reads early must lie
-    below every offset that reads late; the point is midway between the closest
-    pair. Returns (point, bracket width).
+    offsets and early are per cycle. The point is midway between the highest
+    offset read early and the lowest read late, and the width between them is
+    returned too. The detector remembers its last decision, so the two can
+    overlap by a few tens of femtoseconds; the width is then negative.
+    Returns (point, width).
     """
     offsets, early = np.asarray(offsets, dtype=float), np.asarray(early, dtype=bool)
     if offsets.size != early.size or offsets.size < 2:
@@ -256,8 +258,6 @@ def decision_point(offsets, early):
     if early.all() or not early.any():
         raise measure.MeasureError("the detector gave one decision at every offset")
     highest_early, lowest_late = offsets[early].max(), offsets[~early].min()
-    if highest_early >= lowest_late:
-        raise measure.MeasureError(f"early at {highest_early * 1e12:.3f} ps above late at {lowest_late * 1e12:.3f} ps")
     return float((highest_early + lowest_late) / 2), float(lowest_late - highest_early)
 
 
@@ -698,7 +698,7 @@ def main():
 
     sampler = bang_bang_detector(runner)
     print(f"* detector decision point fb {sampler['offset'] * 1e12:+.3f} ps against ref "
-          f"(bracket {sampler['bracket'] * 1e12:.3f} ps); worst settle {sampler['settle'] * 1e12:.1f} ps, with inputs "
+          f"(bracket {sampler['bracket'] * 1e12:+.3f} ps, negative where decisions overlap); worst settle {sampler['settle'] * 1e12:.1f} ps, with inputs "
           f"down to {sampler['distance'] * 1e15:.0f} fs from the decision point")
     print(f"bbpd_offset_ps = {sampler['offset'] * 1e12:.3f}")
     print(f"bbpd_settle_ps = {sampler['settle'] * 1e12:.2f}")

@@ -106,10 +106,17 @@ def test_decision_point_both_orders():
         assert point == pytest.approx(1e-12) and width == pytest.approx(1e-12)
 
 
-@pytest.mark.parametrize("early", [[True, True, True], [False, False, False], [False, True, True]])
+@pytest.mark.parametrize("early", [[True, True, True], [False, False, False]])
 def test_decision_point_refuses(early):
     with pytest.raises(measure.MeasureError):
         blocks.decision_point([-1e-12, 0.0, 1e-12], early)
+    with pytest.raises(measure.MeasureError):
+        blocks.decision_point([0.0], [True])
+
+
+def test_decision_point_overlap_is_negative():
+    point, width = blocks.decision_point([-1e-12, 0.0, 1e-12], [False, True, True])
+    assert point == pytest.approx(0.0) and width == pytest.approx(-2e-12)
 
 
 # ---------------------------------------------------------------- dividers
