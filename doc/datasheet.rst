@@ -274,11 +274,12 @@ removes them until drift tracking reads them.
 
 The figures in this section are from the schematic at tt (transistor netlists
 with estimated wire loads, no layout) unless a corner is named. Each names its
-run. Block figures come from first-cut block runs (scratch characterisation
-decks, not kept in the project, with kit inverters as drivers and the next stage
-as load). Loop and tuning figures come from the loop and tuning benches in the
-sign-off run of commit 8cfaa64. No figure comes from a model yet. Random jitter
-and phase noise (section 4.5) are estimates from simulated sensitivities and
+run. Block figures come from the blocks bench (section 4.3), except a few that
+remain from first-cut block runs and are named there. Loop and tuning figures
+come from the loop and tuning benches in the sign-off run of commit 8cfaa64.
+Bandwidth, peaking and lock time come from the models (section 4.7) on the
+parameters that the blocks bench fits at each corner. Random jitter and phase
+noise (sections 4.6 and 4.7) are estimates from simulated sensitivities and
 device noise.
 
 4.1 Loop
@@ -439,7 +440,181 @@ ring draws 2.0 mA (1.4 mW) at band 16, and its tail sits at 0.34 to 0.37 V
 4.3 Blocks
 ----------
 
-The table below gives the first-cut block figures.
+The blocks bench (benches/blocks.py) runs one plain ngspice deck per block from
+benches/blocks/, each driven through kit inverters and loaded with its next
+stage, at the corner that signoff hands it. `make blocks-decks CORNER=tt`
+repeats it. DC and AC runs measure the pump, DAC, fine transconductor, bias
+and filter with their outputs held at the next stage's running level (vprop
+against vcm, the ring tail at the level of the ring run). Transient runs
+measure the ring at bands 0, 4, 8, 16 and 31 at DAC codes 0 and 1023, the PFD,
+the detector, the feedback divider at a 5 GHz clock and at the ring's top
+frequency, and the output divider. The other 27 bands are a monotone cubic in
+the period over the band code through the measured five. The bench writes the
+model's parameter file (blocks.json) from these runs and runs the models on it
+(section 4.7). The table below gives its figures from `signoff sim` at each
+corner on commit db65145.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 17 19
+
+   * - Quantity
+     - tt
+     - ss
+     - ff
+     - Run
+   * - Band 0 at code 0 and 1023
+     - 7.640, 9.372 GHz
+     - 7.478, 9.128 GHz
+     - 8.105, 9.971 GHz
+     - ring run
+   * - Band 31 at code 0 and 1023
+     - 1.325, 1.681 GHz
+     - 1.170, 1.526 GHz
+     - 1.692, 2.157 GHz
+     - ring run
+   * - DAC span, bands 0 / 8 / 31
+     - +-10.2 / 16.4 / 11.8%
+     - +-9.9 / 13.3 / 13.2%
+     - +-10.3 / 13.2 / 12.1%
+     - ring run
+   * - Band for 5 GHz (N = 20), DAC step there
+     - band 8, 1.57 MHz (5.6 ps)
+     - band 11, 1.80 MHz (10.3 ps)
+     - band 8, 1.30 MHz (5.0 ps)
+     - band fit; ps held by the proportional path
+   * - Band for 2.5 GHz (N = 10), DAC step there
+     - band 18, 0.67 MHz (9.6 ps)
+     - band 20, 1.10 MHz (25.1 ps)
+     - band 22, 0.61 MHz (9.4 ps)
+     - band fit
+   * - Pump current per code
+     - 2.511 uA
+     - 2.481 uA
+     - 2.748 uA
+     - pump DC sweep, codes 1 to 31
+   * - Pump up / down at code 20, vcm
+     - 49.97 / 50.64 uA
+     - 49.53 / 50.11 uA
+     - 54.39 / 55.65 uA
+     - pump DC sweep
+   * - Pump mismatch, codes 10 to 31, vcm +- 100 mV (budget 10%)
+     - -7.6% (code 31)
+     - -13.8% (code 31)
+     - -7.9% (code 31)
+     - pump DC sweep
+   * - R, Cripple
+     - 2029 Ohm, 254 fF
+     - 2449 Ohm, 308 fF
+     - 1620 Ohm, 202 fF
+     - filter AC run
+   * - Fine transconductor gm at vcm
+     - 4.12 mS
+     - 2.71 mS
+     - 5.95 mS
+     - DC run, tail held at the ring's level
+   * - Kv_fine at band 8
+     - 2.18 per volt
+     - 1.15 per volt
+     - 2.34 per volt
+     - gm and the ring's frequency against tail current
+   * - DAC at code 0 and 1023, LSB
+     - 1.859, 2.479 mA, 0.606 uA
+     - 1.894, 2.520 mA, 0.613 uA
+     - 2.008, 2.677 mA, 0.654 uA
+     - DAC DC sweep
+   * - DAC step 15 to 16, 511 to 512, no mismatch
+     - 1.45, 1.45 LSB
+     - 1.42, 1.39 LSB
+     - 1.45, 1.45 LSB
+     - DAC DC sweep
+   * - DAC step 15 to 16 over 20 seeds (project row, 4 LSB)
+     - +0.17 to +4.54 LSB
+     - +0.44 to +3.48 LSB
+     - -0.08 to +6.08 LSB
+     - DAC DC sweep, 10 mV delvtrand per device
+   * - vcm, and its shift for 80 uA sourced / sunk
+     - 349.4 mV, +3.15 / -2.03 mV
+     - 331.3 mV, +5.44 / -3.49 mV
+     - 367.1 mV, +2.07 / -1.39 mV
+     - bias DC run
+   * - PFD reset pulse
+     - 35.1 ps
+     - 47.2 ps
+     - 27.0 ps
+     - PFD run, pump as load
+   * - Detector decision point, fb against ref
+     - +3.69 ps
+     - +5.05 ps
+     - +2.61 ps
+     - detector runs, PFD beside it
+   * - Detector worst settle, within 0.2 ps of that point
+     - 48.4 ps
+     - 69.4 ps
+     - 35.7 ps
+     - detector runs
+   * - fb duty, N = 10 to 20, either half high (45 to 55%)
+     - 45.10 to 54.19%
+     - 44.99 to 54.08%
+     - 45.20 to 54.29%
+     - divider run, 5 GHz clock
+   * - fb duty at even N
+     - 49.63 to 49.81%
+     - 49.48 to 49.73%
+     - 49.73 to 49.87%
+     - divider run
+   * - clk to fb delay
+     - 34.4 ps
+     - 46.3 ps
+     - 26.2 ps
+     - divider run
+   * - Divide by 20 at the ring's top frequency
+     - 9.37 GHz, 0 miscounts
+     - 9.13 GHz, 0 miscounts
+     - 9.97 GHz, 0 miscounts
+     - divider run
+   * - Output duty at divide by 1 / 2 / 4 / 8
+     - 50.7 / 50.1 / 50.2 / 50.2%
+     - 50.6 / 49.8 / 50.0 / 50.2%
+     - 50.7 / 50.2 / 50.3 / 50.3%
+     - output run, 20 fF, no mismatch
+
+Where these figures differ from the first-cut block runs, the blocks bench
+settles the figure. Without mismatch the DAC's 15 to 16 step is 1.45 LSB
+at tt (first-cut runs 1.00 LSB), because the four binary cells together carry
+less than one unit cell less one LSB at the ring's tail level. Over 20 seeds
+it spans +0.17 to +4.54 LSB at tt, +0.44 to +3.48 LSB at ss and
+-0.08 to +6.08 LSB at ff, so the project row dac_step (4 LSB, by magnitude) is
+missed and listed in signoff/pending. At N = 20 one LSB moves the ring by
+1.57 MHz (313 ppm) at tt, which the proportional path holds as 5.6 ps at the
+detector, against the planned 1.2 MHz (240 ppm) and 5.5 ps. The first-cut
+figure of 7.3 ps took Kv_fine as 1.69 per volt. At even N fb is high for 49.5
+to 49.9% of its period. At odd N one half holds floor(N/2) clk cycles and
+the other ceil(N/2), and which of them is high depends on the divider's state,
+so fb reads 45.1% or 54.2% at N = 11 at tt. The first-cut runs saw one
+state only (49.0 to 54.2%). The 45 to 55% of the architecture holds at every
+corner with either state (45.0% worst). The divider counted 20 clk cycles
+in every fb period at the ring's top frequency, 9.97 GHz at ff. The detector
+decides 50/50 with fb +3.69 ps late at its own pins at tt, where the first-cut
+run gave 0.92 ps. The bench measures at the pins with the PFD beside the
+detector on ref and fb, and the detector remembers its last decision, which
+moves the point by about 0.1 ps between a rising sweep and an alternating one
+(the figure is from alternating sweeps, as in lock).
+
+At ss the ring ran faster at bands 4, 8 and 16 than at tt (band 8 at code 0
+at 5.34 GHz against 4.08 GHz), and band 16 at code 1023 read 4.17 GHz, a DAC
+span of +-24.7% against about +-13% at bands 8 and 31. The cause was not found.
+The band fit at ss inherits it, and so does the DAC step that the model takes
+for N = 10 to 16 at ss (1.10 MHz at N = 10, which the proportional path holds
+as 25 ps), so the ss model figures at those N are uncertain.
+
+The ring run gives the same figures on a repeat at one commit. Design runs
+with other window orders moved band frequencies by up to 1% and Kv_fine by up
+to 7% at tt, because the DAC's base current settles for about 1 ns after a
+code step, so Kv_fine and the DAC step in Hz carry that uncertainty.
+
+The figures below remain from the first-cut block runs (scratch decks, not
+kept in the project), because the blocks bench does not measure them.
 
 .. list-table::
    :header-rows: 1
@@ -451,45 +626,15 @@ The table below gives the first-cut block figures.
    * - Bias sink current, tt / ss / ff
      - 10.06 / 10.40 / 10.69 uA
      - bias block run
-   * - vcm, tt / ss / ff
-     - 349.6 / 331.5 / 367.2 mV
-     - bias block run
-   * - vcm shift for +80 / -80 uA, ss
-     - +5.4 / -3.5 mV
-     - bias block run
-   * - PFD reset pulse, tt / ss / ff
-     - 33.1 / 44.2 / 25.5 ps
-     - PFD block run (3 fF loads)
-   * - Pump current at code 20, up / down at vcm
-     - 49.05 / 49.68 uA
-     - pump block run
-   * - Pump mismatch over vcm +- 100 mV
-     - at most 7.3% at tt, 13.7% at ss (out at 0.45 V)
-     - pump block run
    * - Pump static offset, tt / ss / ff
      - -3.5 / -4.3 / -1.3 ps
      - pump block run with the PFD
-   * - Detector offset, tt / ss / ff
-     - 0.92 / 0.79 / 1.04 ps
-     - detector block run, bisection
-   * - Detector worst settle within 1 ps
-     - 77.7 ps tt, 123 ps ss with doubled wire load
+   * - Detector worst settle, doubled wire load
+     - 123 ps at ss
      - detector block run
-   * - DAC step 15 to 16 and 511 to 512
-     - 1.00 LSB at tt, ss and ff, tail 0.25 to 0.55 V
-     - DAC block run
-   * - DAC step 15 to 16 over 20 mismatch seeds
-     - -4.57 to +5.80 LSB (sigma 2.83 LSB)
-     - DAC block run, 10 mV sigma per device
-   * - fb duty, N = 10 to 20
-     - 49.6 to 54.2%
-     - divider block run, 5 GHz
    * - Highest divider input, tt / ss / ff
      - 13 / 10 / 19 GHz or more
      - divider block run
-   * - Output duty at divide-by-1, tt / ss / ff
-     - 49.39 / 48.08 / 50.01%
-     - output block run, no mismatch
    * - Output rise / fall into 20 fF
      - 15.3 / 14.9 ps
      - output block run
@@ -499,9 +644,10 @@ The table below gives the first-cut block figures.
 
 Every row that is not met or not yet built is listed in signoff/pending with its
 reason. The pump's up/down mismatch under 10 mV per device is about 18% (one
-sigma, from simulated sensitivities), and the DAC's 15 to 16 step reaches 5.8
-LSB over 20 seeds against the project's 4 LSB, so both blocks will need more
-devices or a different bias when the mismatch benches are built.
+sigma, from simulated sensitivities), and without mismatch it reaches 13.8% at
+ss over vcm +- 100 mV (blocks bench). The DAC's 15 to 16 step reaches 4.54 LSB
+at tt and 6.08 LSB at ff over 20 seeds against the project's 4 LSB (blocks
+bench), so the project row dac_step is missed.
 
 4.5 Real-number model and logic bench
 -------------------------------------
@@ -806,3 +952,148 @@ at code 358 with the tail held at 0.35 V, drew 1.757 mA and gave 5.15, 1.08 and
 The BBPD's edges act only through the slow integral path, so counting them with
 the PFD's overstates them. Code 358 ran the reworked ring 0.7% above 5 GHz,
 because the lock code moved with the DAC. The blocks bench passes its own code.
+
+4.7 Loop model
+--------------
+
+The loop model (model/loop.py) follows the loop once per reference period T.
+The timing error at the detector is te = t_fb - t_ref, positive when fb is
+late, and a ring frequency offset df held for one period moves the next fb edge
+by -T df / fvco. The proportional path puts the charge Icp te into R and
+Cripple. The ring gains Kv_fine q R cycles from it, spread over the following
+periods as (1 - p) p^j with p = exp(-T / RC), so each period removes
+beta = Icp R Kv_fine / fvco of te, and the crossover is Icp R Kv_fine / (2 pi N).
+The integral path takes the detector as sqrt(2/pi) / sigma (0.8 / sigma for a
+jitter sigma at its input), adds 2^-k LSB per decision with
+k = k_base + round(2 log2(20 / N)) (at most 10, k_base = 8), and moves the ring
+by the DAC step of the band that holds N x 250 MHz (the band's span over its
+1023 steps). The delta-sigma is unity in the mean. A decision reaches the DAC
+two periods after its reference edge: retiming on the falling edge, the
+accumulator on the next rising edge, then the DAC register. icp_code is
+icp_base N / 16, which is N at the reset value icp_base = 16. Bandwidth is the lowest offset at which the
+reference transfer falls 3 dB below N, and peaking its largest rise, each at
+the budget's 3.5 ps at the detector and at half of it, because the integral
+zero rises as the jitter falls. A loop whose closed-loop poles leave the unit
+circle is refused. The same file gives the phase error per reference cycle
+after a reference step (step_response) for the loop bench's agreement figure.
+
+The table below gives the model's bandwidth at 3.5 ps and the larger peaking
+of the two jitters at every N, from the parameter files that the blocks bench
+wrote at each corner (commit db65145). The limits are 1.5 to 12 MHz and 1.5 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - N
+     - tt
+     - ss
+     - ff
+   * - 10
+     - 4.77 MHz, 0.27 dB
+     - 3.09 MHz, 0.92 dB
+     - 4.46 MHz, 0.28 dB
+   * - 11
+     - 5.26 MHz, 0.23 dB
+     - 3.37 MHz, 0.80 dB
+     - 4.91 MHz, 0.23 dB
+   * - 12
+     - 5.83 MHz, 0.37 dB
+     - 3.83 MHz, 1.27 dB
+     - 5.44 MHz, 0.37 dB
+   * - 13
+     - 6.34 MHz, 0.35 dB
+     - 4.13 MHz, 1.20 dB
+     - 5.91 MHz, 0.33 dB
+   * - 14
+     - 6.86 MHz, 0.32 dB
+     - 4.41 MHz, 1.05 dB
+     - 6.38 MHz, 0.30 dB
+   * - 15
+     - 7.38 MHz, 0.29 dB
+     - 4.69 MHz, 0.91 dB
+     - 6.87 MHz, 0.26 dB
+   * - 16
+     - 7.91 MHz, 0.24 dB
+     - 4.96 MHz, 0.78 dB
+     - 7.36 MHz, 0.23 dB
+   * - 17
+     - 8.53 MHz, 0.43 dB
+     - 5.47 MHz, 1.24 dB
+     - 7.93 MHz, 0.39 dB
+   * - 18
+     - 9.08 MHz, 0.40 dB
+     - 5.74 MHz, 1.08 dB
+     - 8.43 MHz, 0.35 dB
+   * - 19
+     - 9.63 MHz, 0.37 dB
+     - 6.01 MHz, 0.94 dB
+     - 8.94 MHz, 0.33 dB
+   * - 20
+     - 10.19 MHz, 0.32 dB
+     - 6.30 MHz, 0.81 dB
+     - 9.46 MHz, 0.30 dB
+
+Because the loop is sampled, the model's bandwidth lies 7 to 16% above
+Icp R Kv_fine / (2 pi N) (the proportional path alone removes 22% of te per
+period at N = 20, tt). At half the jitter the bandwidth rises by at most
+8.7%. The bandwidth row takes the lowest figure at 3.5 ps and the highest at
+1.75 ps over N.
+
+The real-number model (section 4.5) ran from reset on the same parameter files
+(model/cold_start.py), and the table below gives its lock time at every N in
+us. The limit is 20 us. Lock ends only once lock is high and the phase error
+stays within 25 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - N
+     - tt
+     - ss
+     - ff
+   * - 10
+     - 16.49
+     - 16.52
+     - 16.75
+   * - 11
+     - 16.75
+     - 16.60
+     - 16.84
+   * - 12
+     - 16.61
+     - 16.59
+     - 16.85
+   * - 13
+     - 16.47
+     - 16.66
+     - 16.66
+   * - 14
+     - 16.63
+     - 16.57
+     - 16.58
+   * - 15
+     - 16.76
+     - 16.54
+     - 16.69
+   * - 16
+     - 16.56
+     - 16.48
+     - 16.63
+   * - 17
+     - 16.56
+     - 16.64
+     - 16.67
+   * - 18
+     - 16.60
+     - 16.63
+     - 16.53
+   * - 19
+     - 16.45
+     - 16.54
+     - 16.54
+   * - 20
+     - 16.54
+     - 16.45
+     - 16.77

@@ -32,7 +32,7 @@ finding exists now, or which part will bring it.
      - After the band search at ss, N = 10, a 5.1% residual holds 0.58 of a reference period of phase, so the BBPD reads the wrong sign and drives the code to a rail.
      - serious
      - Counter search of the DAC's upper bits after the band search. fb high for 45 to 55% of the period.
-     - fb duty at every N is built into the divider (49.0 to 54.2% in block runs). The model case waits for the model and the logic bench. Pending.
+     - The blocks bench measures fb duty at every N at each corner: at odd N it is 45.0 to 54.2% depending on which half is high, 44.99% at N = 11 at ss (datasheet 4.3). The model case waits for the logic bench. Pending.
    * - R3
      - A write of N = 11 while locked at N = 10 moves the target beyond the hold range, and loss of lock never restarts the sequencer.
      - serious
@@ -42,12 +42,12 @@ finding exists now, or which part will bring it.
      - A fin-weighted binary DAC is non-monotonic under 10 mV per device: sigma of 30 to 59 LSB at the 511 to 512 step.
      - serious
      - 63 unit cells of 16 LSB under a thermometer code plus binary cells of 1, 2, 4 and 8 LSB.
-     - Built so. dac_step_lsb over 20 seeds waits for the blocks bench. Pending (a block run shows 6.3 LSB worst over 20 seeds at 15 to 16).
+     - Built so. The project row dac_step (blocks bench, 20 seeds) reads 4.54 LSB at tt against 4 LSB. Pending.
    * - R5
      - Peaking is about 2 dB at N = 10 with six fraction bits.
      - serious
      - 10 fraction bits, tracking gain 2^-k with k = k_base + round(2 log2(20/N)).
-     - The accumulator has 10 fraction bits. closed_loop_peaking waits for the model. Pending.
+     - The accumulator has 10 fraction bits. closed_loop_peaking (loop model on the blocks bench's parameters, at 3.5 and 1.75 ps at the detector) is at most 1.27 dB, at N = 12 at ss. Covered now.
    * - R6
      - One LSB holds 5.5 ps at N = 20, so a model code off by 5 LSB gives 27 ps and the transistor loop cannot settle at tracking gain.
      - serious
@@ -57,7 +57,7 @@ finding exists now, or which part will bring it.
      - During acquisition about 28 uA returns through R into vcm, and a divider-fed vcm rises by 0.28 V at ss.
      - serious
      - vcm from a buffer that sources and sinks 80 uA with under 250 Ohm.
-     - Built so (5.4 mV shift at ss for +80 uA in a block run). The printed shift waits for the blocks bench. Pending.
+     - Built so. The blocks bench prints vcm_shift_mv: 3.15 mV at tt and 5.44 mV at ss for 80 uA. Covered now.
    * - R8
      - A drift-tracking band step with no code jump needs more than half a period of phase at N = 10.
      - serious

@@ -28,8 +28,10 @@ loop. The design is pre-layout, on the kit's predictive models.
 The figures below are from the schematic (pre-layout transistor netlists with
 estimated wire loads). "Sign-off run" is `signoff run` inside `.ci/run` on a
 clean clone of commit 8cfaa64; "block run" figures come from the first-cut
-block characterisation decks recorded in doc/datasheet.rst. Model figures do
-not exist yet, because the loop model is not built. Random jitter is an estimate
+block characterisation decks recorded in doc/datasheet.rst. "Blocks bench"
+figures are from `signoff sim signoff/clockgen.toml blocks` at each corner on
+commit db65145, and the model figures come from the loop model and the
+real-number model on the parameters that run fitted. Random jitter is an estimate
 from simulated sensitivities and device noise (doc/datasheet.rst, 4.5).
 
 | Quantity | Result | Limit | Source and run |
@@ -47,6 +49,10 @@ from simulated sensitivities and device noise (doc/datasheet.rst, 4.5).
 | Largest band step | 9.04% at tt, 10.10% at ss (10.15% with doubled wire load), 8.06% at ff | architecture budget 10% (missed at ss, listed in signoff/pending) | tuning bench, sign-off run |
 | Start from the common-mode latched state, band 31 | oscillates at tt, ss and ff | oscillates | tuning bench, sign-off run |
 | Integral path wired backwards (fb and fbb swapped at the detector) | 13 wrong-direction cycles, same phase sequence | integral_direction: none | loop bench settling run on a copy at tt, 10 cycles (an earlier design run) |
+| Closed-loop bandwidth, N = 10 to 20 (model) | 4.77 to 10.19 MHz at tt, 3.09 to 6.30 MHz at ss, 4.46 to 9.46 MHz at ff, at 3.5 ps at the detector | 1.5 to 12 MHz | loop model on the blocks bench's parameters |
+| Closed-loop peaking, N = 10 to 20 (model) | at most 0.43 dB at tt, 1.27 dB at ss (N = 12), 0.39 dB at ff, at 3.5 or 1.75 ps at the detector | at most 1.5 dB | same |
+| Lock from cold start, worst N (model) | 16.76 us at tt, 16.66 us at ss, 16.85 us at ff | at most 20 us | real-number model on the blocks bench's parameters |
+| DAC 15 to 16 step over 20 seeds of 10 mV per device | +0.17 to +4.54 LSB at tt, +0.44 to +3.48 LSB at ss, -0.08 to +6.08 LSB at ff | at most 4 LSB (project row dac_step, listed in signoff/pending) | blocks bench |
 | Random jitter at 5 GHz, 12 kHz to 80 MHz | 5.91 ps at tt, of which the DAC and its bias 5.43 ps (estimate from simulated sensitivities and device noise) | at most 4 ps (listed in signoff/pending) | noise estimate of commit 014d5dc (`make noise`) |
 
 The sign-off run leaves its table in build/signoff/clockgen/spec/table.md.
