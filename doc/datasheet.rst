@@ -581,19 +581,21 @@ corner on commit db65145.
 
 Where these figures differ from the first-cut block runs, the blocks bench
 settles the figure. Without mismatch the DAC's 15 to 16 step is 1.45 LSB
-at tt (first-cut runs 1.00 LSB), because the four binary cells together carry
-less than one unit cell less one LSB at the ring's tail level. Over 20 seeds
+at tt (first-cut runs 1.00 LSB), because the four binary cells together come
+about 0.45 LSB short of 15 LSB against the unit cells at the ring's tail
+level. Over 20 seeds
 it spans +0.17 to +4.54 LSB at tt, +0.44 to +3.48 LSB at ss and
 -0.08 to +6.08 LSB at ff, so the project row dac_step (4 LSB, by magnitude) is
 missed and listed in signoff/pending. At N = 20 one LSB moves the ring by
 1.57 MHz (313 ppm) at tt, which the proportional path holds as 5.6 ps at the
-detector, against the planned 1.2 MHz (240 ppm) and 5.5 ps. The first-cut
-figure of 7.3 ps took Kv_fine as 1.69 per volt. At even N fb is high for 49.5
+detector, against the planned 1.2 MHz (240 ppm) and 5.5 ps. These replace the
+earlier listing of 1.59 MHz and 7.3 ps. At even N fb is high for 49.5
 to 49.9% of its period. At odd N one half holds floor(N/2) clk cycles and
 the other ceil(N/2), and which of them is high depends on the divider's state,
 so fb reads 45.1% or 54.2% at N = 11 at tt. The first-cut runs saw one
-state only (49.0 to 54.2%). The 45 to 55% of the architecture holds at every
-corner with either state (45.0% worst). The divider counted 20 clk cycles
+state only (49.0 to 54.2%). The 45 to 55% of the architecture holds at tt and
+ff with either state, and at ss fb reads 44.99% at N = 11 with the shorter
+half high (listed in signoff/pending). The divider counted 20 clk cycles
 in every fb period at the ring's top frequency, 9.97 GHz at ff. The detector
 decides 50/50 with fb +3.69 ps late at its own pins at tt, where the first-cut
 run gave 0.92 ps. The bench measures at the pins with the PFD beside the
