@@ -972,8 +972,9 @@ by the DAC step of the band that holds N x 250 MHz (the band's span over its
 1023 steps). The delta-sigma is unity in the mean. A decision reaches the DAC
 two periods after its reference edge: retiming on the falling edge, the
 accumulator on the next rising edge, then the DAC register. icp_code is
-icp_base N / 16, which is N at the reset value icp_base = 16. Bandwidth is the lowest offset at which the
-reference transfer falls 3 dB below N, and peaking its largest rise, each at
+icp_base N / 16, which is N at the reset value icp_base = 16. Bandwidth is the
+lowest offset at which the reference transfer falls 3 dB below N, and peaking
+its largest rise, each at
 the budget's 3.5 ps at the detector and at half of it, because the integral
 zero rises as the jitter falls. A loop whose closed-loop poles leave the unit
 circle is refused. The same file gives the phase error per reference cycle
