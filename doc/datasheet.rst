@@ -1043,6 +1043,15 @@ period at N = 20, tt). At half the jitter the bandwidth rises by at most
 8.7%. The bandwidth row takes the lowest figure at 3.5 ps and the highest at
 1.75 ps over N.
 
+At tt the blocks bench also runs the noise estimate of section 4.6 at N = 20
+with the loop parameters above, and the budget gives 5.10 ps of random jitter
+from 12 kHz to 80 MHz against the specification's 4 ps, 4.68 ps of it from the
+DAC and its bias (an estimate from simulated sensitivities and device noise,
+`signoff sim` at tt on commit db65145, 297 s of CPU). It runs at the noise
+bench's lock band and code (band 7, code 358, where the ring ran at 5.036 GHz),
+because at band 8, code 588, which the band fit gives for 5 GHz, its ring
+analysis returned 47 ns from the ring alone (a design run at commit 9de27b1).
+
 The real-number model (section 4.5) ran from reset on the same parameter files
 (model/cold_start.py), and the table below gives its lock time at every N in
 us. The limit is 20 us. Lock ends only once lock is high and the phase error

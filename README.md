@@ -53,6 +53,7 @@ from simulated sensitivities and device noise (doc/datasheet.rst, 4.5).
 | Closed-loop peaking, N = 10 to 20 (model) | at most 0.43 dB at tt, 1.27 dB at ss (N = 12), 0.39 dB at ff, at 3.5 or 1.75 ps at the detector | at most 1.5 dB | same |
 | Lock from cold start, worst N (model) | 16.76 us at tt, 16.66 us at ss, 16.85 us at ff | at most 20 us | real-number model on the blocks bench's parameters |
 | DAC 15 to 16 step over 20 seeds of 10 mV per device | +0.17 to +4.54 LSB at tt, +0.44 to +3.48 LSB at ss, -0.08 to +6.08 LSB at ff | at most 4 LSB (project row dac_step, listed in signoff/pending) | blocks bench |
+| Random jitter at 5 GHz with the blocks bench's loop parameters | 5.10 ps at tt, of which the DAC and its bias 4.68 ps (estimate from simulated sensitivities and device noise) | at most 4 ps (listed in signoff/pending) | blocks bench, noise estimate at tt |
 | Random jitter at 5 GHz, 12 kHz to 80 MHz | 5.91 ps at tt, of which the DAC and its bias 5.43 ps (estimate from simulated sensitivities and device noise) | at most 4 ps (listed in signoff/pending) | noise estimate of commit 014d5dc (`make noise`) |
 
 The sign-off run leaves its table in build/signoff/clockgen/spec/table.md.
