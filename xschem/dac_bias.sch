@@ -10,8 +10,8 @@ S {}
 E {}
 T {15k: 255k / 17, the same 150 mV drop as every source} 60 -375 0 0 0.2 0.2 {}
 T {nfin=17: 10 uA over 17 fins gives 0.59 uA per fin} 60 -255 0 0 0.2 0.2 {}
-T {100k: with C1 a 160 kHz corner, far below the loop bandwidth, so no reference or diode noise reaches the tail} 360 -375 0 0 0.2 0.2 {}
-T {10p: holds vbias against the kick of switching cells} 660 -375 0 0 0.2 0.2 {}
+T {100k: with C1 a 40 kHz corner, far below the loop bandwidth} 360 -375 0 0 0.2 0.2 {}
+T {40p: holds vbias against the kick of switching cells, and with R2 a 40 kHz corner, because at 10p diode and reference noise set most of the jitter estimate} 660 -375 0 0 0.2 0.2 {}
 T {80.4: 255k / 3170} 960 -375 0 0 0.2 0.2 {}
 T {nfin=3170: 1.86 mA base at tail = 0.35 V, an exact copy of the cells at 0.59 uA per fin} 960 -255 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=vdd}
@@ -30,7 +30,7 @@ C {lab_pin.sym} 20 -240 0 1 {name=l6 lab=vdd}
 C {resistor.sym} 300 -360 0 0 {name=R2 value=100k}
 C {lab_pin.sym} 300 -390 0 1 {name=l7 lab=ib}
 C {lab_pin.sym} 300 -330 0 1 {name=l8 lab=vbias}
-C {capacitor.sym} 600 -360 0 0 {name=C1 value=10p}
+C {capacitor.sym} 600 -360 0 0 {name=C1 value=40p}
 C {lab_pin.sym} 600 -390 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 600 -330 0 1 {name=l10 lab=vbias}
 C {resistor.sym} 900 -360 0 0 {name=R3 value=80.4}

@@ -47,7 +47,10 @@ xgm  vdd 0 vprop vcm ib_gm tail_gm fine_transconductor
 vtail_dac tail_dac 0 @TAIL@
 vtail_gm  tail_gm  0 @TAIL@
 
-.options rshunt=1e8
+* The 100 MOhm node shunt of the other decks draws enough from the 255 kOhm
+* binary cells to read the nominal 15 to 16 step as 1.46 LSB; 10 GOhm reads
+* 1.00 LSB, as no shunt does, and still converges under mismatch.
+.options rshunt=1e10
 .control
 set num_threads=1
 dc vcode 0 1023 1023
