@@ -621,11 +621,11 @@ register and count clk_out at /1 and one other division.
    * - relock_n10_to_n11, relock_n20_to_n14
      - A write of N while locked drops lock, and lock returns within 20 us of the write
    * - target_above_range, target_below_range
-     - Every band at half (N = 20) or three times (N = 10) its tt frequency: calibration failed within 10,000 cycles, pump and lock never on
+     - With every band at half (N = 20) or three times (N = 10) its tt frequency, calibration failed is flagged within 10,000 cycles and pump and lock stay off
    * - ring_latched
-     - No ring edges: calibration failed within 10,000 cycles, pump and lock never on
+     - With no ring edges, calibration failed is flagged within 10,000 cycles and pump and lock stay off
    * - upper_code_rail
-     - Locked at N = 20 with k_base = 0 and drift tracking off, the ring slows by 0.0025% a cycle for 6000 cycles: the code reaches 1023, loss of lock is flagged, and code_wrap never fires
+     - Locked at N = 20 with k_base = 0 and drift tracking off, the ring slows by 0.0025% a cycle for 6000 cycles, so the code must reach 1023 and loss of lock must be flagged without code_wrap firing
 
 The results are listed below. All are model figures from `signoff sim
 signoff/clockgen.toml logic --corner tt` on commit bbe2259, where every check

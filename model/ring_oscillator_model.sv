@@ -21,13 +21,6 @@ module ring_oscillator_model
 );
 
     // ------------------------------------------------------------ DAC code
-    function automatic int code_of(logic [62:0] thermometer, logic [3:0] binary);
-        int units;
-        units = 0;
-        for (int i = 0; i < 63; i++) units += thermometer[i];
-        return 16 * units + binary;
-    endfunction
-
     assign dac_code = 16 * $countones(dac_thermometer) + dac_binary;
 
     // ------------------------------------------------------------ held state
@@ -96,6 +89,8 @@ module ring_oscillator_model
             last_s = now_s;
             take_inputs();
 
+            // Delays round to the 1 fs step, so an edge may come up to a few
+            // fs early. The shortfall stays in the phase and does not add up.
             if (phase >= 0.5 - 1e-5) begin
                 ring_clk = ~ring_clk;
                 phase    = phase - 0.5;

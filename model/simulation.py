@@ -82,7 +82,7 @@ def build(folder):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise ModelError(f"{tool} is not installed")
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     target = folder / "model_bench.vvp"
     sources = [str(ROOT / "model" / name) for name in MODEL_SOURCES] + logic_sources()
@@ -148,7 +148,8 @@ def parse_log(name, log, returncode):
 
 def run_case(image, parameters_file, name, case, options=(), folder=None):
     """Runs one case of model_bench and parses what it prints."""
-    command = ["vvp", "-n", str(image), f"+parameters={parameters_file}", f"+case={case}"] + list(options)
+    command = ["vvp", "-n", str(Path(image).resolve()), f"+parameters={Path(parameters_file).resolve()}",
+               f"+case={case}"] + list(options)
     before = child_cpu_s()
     result = subprocess.run(command, capture_output=True, text=True, cwd=folder or os.getcwd())
     log = result.stdout + result.stderr
