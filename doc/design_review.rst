@@ -32,12 +32,12 @@ finding exists now, or which part will bring it.
      - After the band search at ss, N = 10, a 5.1% residual holds 0.58 of a reference period of phase, so the BBPD reads the wrong sign and drives the code to a rail.
      - serious
      - Counter search of the DAC's upper bits after the band search. fb high for 45 to 55% of the period.
-     - fb duty at every N is built into the divider (49.0 to 54.2% in block runs). The model case waits for the model and the logic bench. Pending.
+     - fb duty at every N is built into the divider (49.0 to 54.2% in block runs). The logic bench locks the model at ss with N = 10 after the DAC search (case lock_ss_n10). Covered now.
    * - R3
      - A write of N = 11 while locked at N = 10 moves the target beyond the hold range, and loss of lock never restarts the sequencer.
      - serious
      - Restart at the band search after a write of N or icp_base and after loss of lock.
-     - Built into the sequencer. Its testbench and the logic top testbench (writes of N = 11 and 15, each relocking) cover it. The logic bench cases are pending.
+     - Built into the sequencer. Its testbench and the logic top testbench (writes of N = 11 and 15, each relocking) cover it, and so do the logic bench cases relock_n10_to_n11 and relock_n20_to_n14 on the model. Covered now.
    * - R4
      - A fin-weighted binary DAC is non-monotonic under 10 mV per device: sigma of 30 to 59 LSB at the 511 to 512 step.
      - serious
@@ -67,12 +67,12 @@ finding exists now, or which part will bring it.
      - The delta-sigma carry wraps the code from 1023 to 0.
      - minor
      - Saturate the sum at 1023.0 before the delta-sigma.
-     - Built so. The integral path testbench covers the upper rail. Covered now at block level, logic bench pending.
+     - Built so. The integral path testbench covers the upper rail, and the logic bench case upper_code_rail drives the model's code into 1023 under the code_wrap assertion. Covered now.
    * - R10
      - icp_base = 26 at N = 20 wraps icp_code to 1.
      - minor
      - Refuse icp_base above 25 and k_base above 10, clamp icp_code at 31.
-     - Built into the register block and covered by its testbench (every refused value, icp_code over all 275 pairs). The logic bench cases are pending.
+     - Built into the register block and covered by its testbench (every refused value, icp_code over all 275 pairs) and by the logic bench case refused_writes. Covered now.
    * - R11
      - bbpd_early changes 50 to 100 ps after the rising reference edge, inside the capture window.
      - minor
@@ -119,7 +119,7 @@ part exists. The table gives the case, the outcome and where it now stands.
      - At N = 10 the bang-bang loop hunts by about 5 LSB, lock is flagged at 11.5 us and the gain drops with the code 5 LSB off, which holds 55 ps and clears only after 23 us, while a lock_us taken from the flag passes.
      - serious
      - On entry to tracking the accumulator loads the mean code of the last 64 acquisition cycles. lock_us ends only once lock is high and the phase error stays within 25 ps.
-     - The mean load is built into integral_path and covered by its testbench. The lock_us rule waits for the lock detector and the model. Partly covered, rest pending.
+     - The mean load is built into integral_path and covered by its testbench. The lock_us rule is built into model/cold_start.py and the logic bench. Covered now.
    * - S4
      - A ring latched in common mode at power-up (1,1 / 0,0 / 1,1 / 0,0) leaves fb static, so the counter's done flag never comes and calibration hangs without a failure flag.
      - serious
