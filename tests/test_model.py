@@ -115,3 +115,17 @@ def test_model_blocks(tmp_path):
     checks = [line.split()[1:3] for line in log.splitlines() if line.startswith("check ")]
     assert len(checks) == 7, log
     assert all(state == "pass" for _, state in checks), log
+
+
+def test_model_assertions(tmp_path):
+    flat = tmp_path / "tt.txt"
+    simulation.write_flat(simulation.load_parameters(ROOT / "model" / "parameters" / "tt.json"), flat)
+    image = tmp_path / "assertions.vvp"
+    sources = [str(ROOT / "model" / name) for name in simulation.MODEL_SOURCES[:6]]
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "model_assertions_tb"] + sources
+                   + [str(ROOT / "tests" / "rtl" / name) for name in ("logic_stub.sv", "model_assertions_tb.sv")],
+                   check=True)
+    log = subprocess.run(["vvp", "-n", str(image), f"+parameters={flat}"], capture_output=True, text=True).stdout
+    checks = [line.split()[1:3] for line in log.splitlines() if line.startswith("check ")]
+    assert len(checks) == 8, log
+    assert all(state == "pass" for _, state in checks), log
