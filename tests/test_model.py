@@ -123,7 +123,8 @@ def test_model_assertions(tmp_path):
     image = tmp_path / "assertions.vvp"
     sources = [str(ROOT / "model" / name) for name in simulation.MODEL_SOURCES[:6]]
     subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "model_assertions_tb"] + sources
-                   + [str(ROOT / "tests" / "rtl" / name) for name in ("logic_stub.sv", "model_assertions_tb.sv")],
+                   + [str(ROOT / "tests" / "cases" / "logic_stub.sv"),
+                      str(ROOT / "tests" / "rtl" / "model_assertions_tb.sv")],
                    check=True)
     log = subprocess.run(["vvp", "-n", str(image), f"+parameters={flat}"], capture_output=True, text=True).stdout
     checks = [line.split()[1:3] for line in log.splitlines() if line.startswith("check ")]
