@@ -20,22 +20,25 @@ import simulation  # noqa: E402
 PARAMETERS = ROOT / "model" / "parameters"
 
 # ---------------------------------------------------------------- cases
-# (name, corner file, band scale, case, options)
-CASES = [(f"lock_{corner}_n{ratio}", corner, 1.0, "lock", [f"+ratio={ratio}"])
+# (name, corner file, changed parameters, case, options)
+CASES = [(f"lock_{corner}_n{ratio}", corner, {}, "lock", [f"+ratio={ratio}"])
          for corner in ("tt", "ss", "ff") for ratio in (10, 14, 20)]
 CASES += [
-    ("refused_writes", "tt", 1.0, "refused", []),
-    ("relock_n10_to_n11", "tt", 1.0, "relock", ["+ratio=10", "+second=11"]),
-    ("relock_n20_to_n14", "tt", 1.0, "relock", ["+ratio=20", "+second=14"]),
+    # fb high for the longest duty of the divider block run
+    ("lock_ss_n10_fb_duty_54", "ss", {"fb_duty": [0.542] * 11}, "lock", ["+ratio=10"]),
+
+    ("refused_writes", "tt", {}, "refused", []),
+    ("relock_n10_to_n11", "tt", {}, "relock", ["+ratio=10", "+second=11"]),
+    ("relock_n20_to_n14", "tt", {}, "relock", ["+ratio=20", "+second=14"]),
 
     # every band at half its frequency, so no band reaches 5 GHz
-    ("target_above_range", "tt", 0.5, "failure", ["+ratio=20"]),
+    ("target_above_range", "tt", {"scale": 0.5}, "failure", ["+ratio=20"]),
 
     # every band at three times its frequency, so no band comes down to 2.5 GHz
-    ("target_below_range", "tt", 3.0, "failure", ["+ratio=10"]),
+    ("target_below_range", "tt", {"scale": 3.0}, "failure", ["+ratio=10"]),
 
-    ("ring_latched", "tt", 1.0, "failure", ["+ratio=20", "+ring_latched"]),
-    ("upper_code_rail", "tt", 1.0, "rail", []),
+    ("ring_latched", "tt", {}, "failure", ["+ratio=20", "+ring_latched"]),
+    ("upper_code_rail", "tt", {}, "rail", []),
 ]
 
 
@@ -46,11 +49,12 @@ def folder():
     return path
 
 
-def parameter_file(work, corner, scale):
+def parameter_file(work, name, corner, changes):
     parameters = simulation.load_parameters(PARAMETERS / f"{corner}.json")
-    if scale != 1.0:
-        parameters = simulation.scaled(parameters, scale)
-    path = work / f"{corner}_x{scale:g}.txt"
+    changes = dict(changes)
+    parameters = simulation.scaled(parameters, changes.pop("scale", 1.0))
+    parameters.update(changes)
+    path = work / f"{name}.txt"
     simulation.write_flat(parameters, path)
     return path
 
@@ -61,8 +65,8 @@ def main():
         image = simulation.build(work)
         failures = 0
         cpu_s = 0.0
-        for name, corner, scale, case, options in CASES:
-            result = simulation.run_case(image, parameter_file(work, corner, scale), name, case, options, work)
+        for name, corner, changes, case, options in CASES:
+            result = simulation.run_case(image, parameter_file(work, name, corner, changes), name, case, options, work)
             cpu_s += result.cpu_s
             figures = ", ".join(f"{key} {value:.4g}" for key, value in result.figures.items())
             print(f"case {name}: {len(result.checks)} checks, {len(result.failures())} failed, {figures}, "

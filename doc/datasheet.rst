@@ -625,6 +625,8 @@ register and count clk_out at /1 and one other division.
      - Checks
    * - lock at N = 10, 14, 20 with tt, ss, ff
      - Lock within 25,000 cycles, held for 2048 cycles, status shows lock and calibration done only, clk_out counts
+   * - lock_ss_n10_fb_duty_54
+     - As above at ss with N = 10, with fb high for 54.2% of the period (the longest of the divider block run)
    * - refused_writes
      - N = 21, icp_base = 26 and k_base = 11 while locked at N = 20 set the refused bit, leave the registers at 20, 16 and 8 and do not restart
    * - relock_n10_to_n11, relock_n20_to_n14
