@@ -113,7 +113,7 @@ def test_model_blocks(tmp_path):
                    + [str(ROOT / "tests" / "rtl" / "model_blocks_tb.sv")], check=True)
     log = subprocess.run(["vvp", "-n", str(image), f"+parameters={flat}"], capture_output=True, text=True).stdout
     checks = [line.split()[1:3] for line in log.splitlines() if line.startswith("check ")]
-    assert len(checks) == 7, log
+    assert len(checks) == 9, log
     assert all(state == "pass" for _, state in checks), log
 
 

@@ -34,6 +34,15 @@ module model_blocks_tb;
         .dac_code        (dac_code)
     );
 
+    // ------------------------------------------------------------ feedback divider
+    logic divided;
+
+    feedback_divider_model divider (
+        .ring_clk      (ring_clk),
+        .divider_ratio (5'd11),
+        .fb            (divided)
+    );
+
     // ------------------------------------------------------------ detector and PFD
     logic ref_clk = 1'b0;
     logic fb = 1'b0;
@@ -113,6 +122,21 @@ module model_blocks_tb;
         expected = band_frequency(7, 325) * (1.0 + kv_fine_per_v * 0.010);
         check("ring_fine_gain", measured / expected - 1.0 < 1e-4 && expected / measured - 1.0 < 1e-4,
               $sformatf("%0.6g Hz against %0.6g Hz", measured, expected));
+
+        // fb period of 11 ring periods, high for 11 of its 22 half periods
+        begin
+            real rise_s;
+            real fall_s;
+            real next_s;
+            @(posedge divided) rise_s = $realtime * 1e-12;
+            @(negedge divided) fall_s = $realtime * 1e-12;
+            @(posedge divided) next_s = $realtime * 1e-12;
+            expected = 11.0 / (band_frequency(7, 325) * (1.0 + kv_fine_per_v * 0.010));
+            check("divider_period", (next_s - rise_s) / expected - 1.0 < 1e-4 && expected / (next_s - rise_s) - 1.0 < 1e-4,
+                  $sformatf("%0.2f ps against %0.2f ps", (next_s - rise_s) * 1e12, expected * 1e12));
+            check("divider_duty", (fall_s - rise_s) / (next_s - rise_s) > 0.4999 && (fall_s - rise_s) / (next_s - rise_s) < 0.5001,
+                  $sformatf("%0.4f", (fall_s - rise_s) / (next_s - rise_s)));
+        end
 
         // fb 20 ps ahead of ref reads early, 20 ps behind reads late
         #(4000 - $realtime % 4000);
