@@ -639,8 +639,9 @@ register and count clk_out at /1 and one other division.
      - Locked at N = 20 with k_base = 0 and drift tracking off, the ring slows by 0.0025% a cycle for 6000 cycles, so the code must reach 1023 and loss of lock must be flagged without code_wrap firing
 
 The results are listed below. All are model figures from `signoff sim
-signoff/clockgen.toml logic --corner tt` on commit bbe2259, where every check
-passed (failures = 0) in 124 s of CPU.
+signoff/clockgen.toml logic --corner tt` on commit 9635767, where every check
+passed (failures = 0) in 142 s of CPU. Each lock figure is followed by the
+largest phase error at the detector over the 1024 cycles held after it.
 
 .. list-table::
    :header-rows: 1
@@ -651,17 +652,21 @@ passed (failures = 0) in 124 s of CPU.
      - ss
      - ff
    * - Lock after reset, N = 10
-     - 16.95 us
-     - 16.91 us
-     - 16.81 us
+     - 16.95 us, 1.26 ps
+     - 16.91 us, 1.25 ps
+     - 16.81 us, 1.33 ps
    * - Lock after reset, N = 14
-     - 16.45 us
-     - 16.42 us
-     - 16.99 us
+     - 16.45 us, 1.33 ps
+     - 16.42 us, 1.29 ps
+     - 16.99 us, 1.21 ps
    * - Lock after reset, N = 20
-     - 16.95 us
-     - 16.47 us
-     - 16.62 us
+     - 16.95 us, 1.54 ps
+     - 16.47 us, 1.30 ps
+     - 16.62 us, 1.66 ps
+   * - Lock after reset, N = 10, fb high for 54.2%
+     -
+     - 16.91 us, 1.25 ps
+     -
    * - Relock after a write of N = 11 at N = 10, N = 14 at N = 20
      - 15.69 us, 15.51 us
      -
@@ -679,6 +684,14 @@ passed (failures = 0) in 124 s of CPU.
      -
      -
 
-With tests/faults/band_search_comparison.patch applied to a copy, the same
-bench reported failures = 54: no lock case locked, and the failure cases still
+The figures with fb high for 54.2% equal those with 50%, because near lock
+the detector and the PFD see only the rising edge of fb. The lock time from
+model/cold_start.py at every N from 10 to 20, with the parameter files above
+(commit 6427bf5), is at most 16.95 us at tt (N = 20), 16.91 us at ss (N = 10)
+and 17.02 us at ff (N = 11). The row cold_start_lock is judged on the blocks
+bench's own parameter files, not on these.
+
+With tests/faults/band_search_comparison.patch applied to a copy of commit
+0adc5bd, the same bench reported failures = 54 in 488 s of CPU. No lock,
+relock, refused-write or rail case locked, and the three failure cases still
 passed.
