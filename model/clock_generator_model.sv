@@ -108,11 +108,6 @@ module clock_generator_model
         .bbpd_early (bbpd_early)
     );
 
-    // vprop at this instant, for probes
-    function automatic real vprop();
-        return vcm_v + proportional.offset_at($realtime * 1e-12);
-    endfunction
-
     // ------------------------------------------------------------ assertions
     // Each assertion counts its failures and prints the first few, so one
     // stuck condition cannot flood the log. report() lists the counts.
@@ -121,12 +116,12 @@ module clock_generator_model
 
     string names [ASSERTION_COUNT];
     int    failures [ASSERTION_COUNT];
-    bit  reset_seen;
-    int  released_edges;
-    int  previous_code;
-    int  previous_band;
-    bit  previous_pump;
-    bit  previous_lock;
+    bit    reset_seen;
+    int    released_edges;
+    int    previous_code;
+    int    previous_band;
+    bit    previous_pump;
+    bit    previous_lock;
 
     initial begin
         names = '{"unknown_output", "icp_range", "code_wrap", "band_outside_calibration",
@@ -153,7 +148,6 @@ module clock_generator_model
 
         if (released_edges > 0) begin
 
-            // outputs after reset release
             // Icarus 13 reports any vector over 64 bits as unknown in
             // $isunknown, so the reduction XOR is tested instead.
             assert ((^{read_data, lock, band, dac_thermometer, dac_binary, icp_code,
@@ -166,7 +160,7 @@ module clock_generator_model
             assert (icp_code >= 1 && icp_code <= 31)
                 else fail(ICP_RANGE, $sformatf("icp_code %0d", icp_code));
 
-            // The ΔΣ and one gain step move the code by a few LSB a cycle. A
+            // The delta-sigma and one gain step move the code by a few LSB a cycle. A
             // move of half the range with the pump on both cycles is a wrap.
             if (released_edges > 1 && pump_enable && previous_pump)
                 assert (dac_code - previous_code < 512 && previous_code - dac_code < 512)
