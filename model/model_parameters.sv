@@ -18,7 +18,6 @@ package model_parameters;
     real pfd_reset_s;
     real divider_delay_s;
     real fb_duty [11];
-    real vcm_v;
     bit  loaded = 1'b0;
 
     // The file holds one key per line followed by its values, written by
@@ -43,7 +42,6 @@ package model_parameters;
             else if (key == "bbpd_offset_s")   count = $fscanf(fd, "%f", bbpd_offset_s);
             else if (key == "pfd_reset_s")     count = $fscanf(fd, "%f", pfd_reset_s);
             else if (key == "divider_delay_s") count = $fscanf(fd, "%f", divider_delay_s);
-            else if (key == "vcm_v")           count = $fscanf(fd, "%f", vcm_v);
             else if (key == "band_low_hz")     for (int i = 0; i < 32; i++) count += $fscanf(fd, "%f", band_low_hz[i]);
             else if (key == "band_high_hz")    for (int i = 0; i < 32; i++) count += $fscanf(fd, "%f", band_high_hz[i]);
             else if (key == "fb_duty")         for (int i = 0; i < 11; i++) count += $fscanf(fd, "%f", fb_duty[i]);
@@ -54,7 +52,7 @@ package model_parameters;
             found++;
         end
         $fclose(fd);
-        if (found != 13) $fatal(1, "%s holds %0d keys, 13 expected", path, found);
+        if (found != 12) $fatal(1, "%s holds %0d keys, 12 expected", path, found);
         loaded = 1'b1;
     endfunction
 

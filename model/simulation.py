@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 REQUIRED = ["fref_hz", "band_low_hz", "band_high_hz", "kv_fine_per_v", "icp_unit_a", "pump_mismatch",
             "r_ohm", "c_ripple_f", "bbpd_offset_s", "pfd_reset_s", "divider_delay_s"]
-DEFAULTS = {"fb_duty": [0.5] * 11, "vcm_v": 0.35}
+DEFAULTS = {"fb_duty": [0.5] * 11}
 
 MODEL_SOURCES = ["model_parameters.sv", "proportional_path_model.sv", "ring_oscillator_model.sv",
                  "divider_model.sv", "bang_bang_detector_model.sv", "clock_generator_model.sv",

@@ -38,20 +38,20 @@ SIGNOFF_RUN = "sign-off run of commit 8cfaa64 (.ci/run on a clean clone)"
 # ---------------------------------------------------------------- recorded figures
 # bottom and top: tuning bench; overlap and step: tuning bench; band, code and
 # Kv_fine: loop bench (open-loop transistor runs and ring fit); divider delay:
-# loop bench open-loop runs (clk to fb); PFD reset, detector offset, pump and
-# vcm: first-cut block runs (datasheet 4.3).
+# loop bench open-loop runs (clk to fb); PFD reset, detector offset and pump:
+# first-cut block runs (datasheet 4.3).
 RECORDED = {
     "tt": dict(bottom_hz=1.316e9, top_hz=9.099e9, overlap_pct=13.8, step_pct=9.04,
                lock_band=7, lock_code=357.9, kv_fine_per_v=1.69, divider_delay_s=36.6e-12,
-               pfd_reset_s=33.1e-12, bbpd_offset_s=0.92e-12, pump_mismatch=0.073, vcm_v=0.3496,
+               pfd_reset_s=33.1e-12, bbpd_offset_s=0.92e-12, pump_mismatch=0.073,
                res_factor=1.0, cap_factor=1.0),
     "ss": dict(bottom_hz=1.134e9, top_hz=8.831e9, overlap_pct=15.4, step_pct=10.10,
                lock_band=10, lock_code=423.5, kv_fine_per_v=1.13, divider_delay_s=49.2e-12,
-               pfd_reset_s=44.2e-12, bbpd_offset_s=0.79e-12, pump_mismatch=0.137, vcm_v=0.3315,
+               pfd_reset_s=44.2e-12, bbpd_offset_s=0.79e-12, pump_mismatch=0.137,
                res_factor=1.2, cap_factor=1.2),
     "ff": dict(bottom_hz=1.738e9, top_hz=9.781e9, overlap_pct=12.1, step_pct=8.06,
                lock_band=8, lock_code=395.3, kv_fine_per_v=2.06, divider_delay_s=27.8e-12,
-               pfd_reset_s=25.5e-12, bbpd_offset_s=1.04e-12, pump_mismatch=0.073, vcm_v=0.3672,
+               pfd_reset_s=25.5e-12, bbpd_offset_s=1.04e-12, pump_mismatch=0.073,
                res_factor=0.8, cap_factor=0.8),
 }
 
@@ -68,7 +68,6 @@ SOURCES = {
                      "(up stronger) is not recorded",
     "icp_unit_a": "architecture value, 2.5 uA per code",
     "r_ohm, c_ripple_f": "2 kOhm and 250 fF times res_factor and cap_factor of the corner",
-    "vcm_v": "vcm, bias block run (datasheet 4.3)",
     "fb_duty": "not given: the divider block run records only a range (49.6 to 54.2% over N = 10 to 20), "
                "so the model keeps fb high for half the period",
 }
@@ -153,7 +152,6 @@ def parameters(name, figures):
         "bbpd_offset_s": figures["bbpd_offset_s"],
         "pfd_reset_s": figures["pfd_reset_s"],
         "divider_delay_s": figures["divider_delay_s"],
-        "vcm_v": figures["vcm_v"],
         "sources": SOURCES,
     }
 
