@@ -519,7 +519,7 @@ The real-number model (model/, SystemVerilog run in Icarus 13) wraps the
 logic of rtl/ with models of the analog blocks. Icarus was chosen because it
 runs real variables and fractional delays in a femtosecond time step without a
 C++ build, and it already runs the logic's own testbenches. The ring is a phase
-integral in time. Its frequency is
+integral in time. Its frequency is::
 
     f = f(band, code) x (1 + Kv_fine x (vprop - vcm))
 
