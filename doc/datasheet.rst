@@ -639,8 +639,8 @@ register and count clk_out at /1 and one other division.
      - Locked at N = 20 with k_base = 0 and drift tracking off, the ring slows by 0.0025% a cycle for 6000 cycles, so the code must reach 1023 and loss of lock must be flagged without code_wrap firing
 
 The results are listed below. All are model figures from `signoff sim
-signoff/clockgen.toml logic --corner tt` on commit 9635767, where every check
-passed (failures = 0) in 142 s of CPU. Each lock figure is followed by the
+signoff/clockgen.toml logic --corner tt` on commit b8db0cd, where every check
+passed (failures = 0) in 127 s of CPU. Each lock figure is followed by the
 largest phase error at the detector over the 1024 cycles held after it.
 
 .. list-table::
