@@ -153,8 +153,9 @@ def simulate(corner, netlist_text, seed, round_index, ref_edges):
             text = deck(corner, netlist_text, ref_edges, stop, tmax)
             run(text if seed is None else with_mismatch(text, seed), folder, f"round{round_index}")
             break
-        except BenchError as error:
-            if "timestep too small" not in str(error).lower() or tmax == TMAX[-1]:
+        except BenchError:
+            log = folder / f"round{round_index}.log"
+            if tmax == TMAX[-1] or not log.is_file() or "timestep too small" not in log.read_text().lower():
                 raise
             print(f"* seed {seed} round {round_index}: time step collapsed with a {tmax} limit, rerun at {TMAX[-1]}")
     names = ["v(ref)", "v(fb)", "v(early)", "v(earlyb)"]

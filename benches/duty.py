@@ -6,8 +6,13 @@
 
 The ring runs with its DAC, fine transconductor, bias and filter, loaded by the
 feedback divider, and drives the output divider at divide-by-1 and the output
-buffer into 20 fF. Band and code are the loop bench's lock code for 5 GHz at
-the default wire load, and are kept with the doubled wire load.
+buffer into 20 fF. The run without mismatch uses the loop bench's lock code
+for 5 GHz at the default wire load, also with the doubled wire load.
+
+Mismatch in the bias and DAC mirrors moves the whole tail current, and at the
+lock code the seeds ran from 3.9 to 5.1 GHz at tt. Each seed therefore first
+runs 0.9 ns at the lock code for its frequency, and is then retuned to 5 GHz
+in one step from the nominal DAC and band steps, which leaves a few percent.
 
 The duty takes about 4 ns to settle after the ring's start-up kick, drifting
 from 60% towards 48.7% at tt, and 20 such runs would cost over 20 minutes. One
@@ -20,6 +25,7 @@ The duty figure is the seed furthest from 50%, with its sign, so a row with a
 lower and an upper limit sees both sides.
 """
 
+import math
 import resource
 import statistics
 import sys
@@ -30,10 +36,16 @@ import measure
 from mismatch import SEEDS, SIGMA, with_mismatch
 from ngspice import BenchError, Corner, leaf_netlist, run
 
+TARGET = 5.0e9
 LOAD = 20e-15
 WINDOW = 0.8e-9
 NOMINAL_STOP = 6.0e-9
+FREQUENCY_STOP = 0.9e-9
 SEED_STOP = 1.6e-9
+# DAC step as a share of the ring frequency, and one band step in DAC steps
+# (about 9% a band), for the one retuning step of each seed
+DAC_STEP = 0.00024
+BAND_LSB = 360
 # Lock codes for 5 GHz of the loop bench at the default wire load
 LOCK = {"tt": (7, 358), "ss": (10, 423), "ff": (8, 395)}
 
@@ -84,17 +96,32 @@ echo BENCH_DONE
 """
 
 
-def simulate(corner, netlist_text, band, code, seed, state=None):
-    """Frequency and per-cycle duty of clk_out; seed None runs without mismatch."""
-    start, stop = (NOMINAL_STOP - WINDOW, NOMINAL_STOP) if state is None else (SEED_STOP - WINDOW, SEED_STOP)
-    text = deck(corner, netlist_text, band, code, start, stop, state)
+def simulate(corner, netlist_text, band, code, seed, stop, state=None, name="duty"):
+    """Frequency and per-cycle duty of clk_out over the last WINDOW; seed None runs without mismatch."""
+    text = deck(corner, netlist_text, band, code, stop - WINDOW, stop, state)
     folder = corner.folder / "duty" / ("nominal" if seed is None else f"seed{seed}")
-    run(text if seed is None else with_mismatch(text, seed), folder, "duty")
+    run(text if seed is None else with_mismatch(text, seed), folder, name)
     data = measure.read_wrdata(folder / "out.txt", ["v(clk_out)"])
     measure.require_end(data["time"], stop)
     rising = measure.edge_times(data["time"], data["v(clk_out)"], corner.vdd / 2)
     falling = measure.edge_times(data["time"], data["v(clk_out)"], corner.vdd / 2, rising=False)
     return measure.frequency(rising), matching.cycle_duties(rising, falling), folder
+
+
+def retuned(frequency, band, code):
+    """Band and code that bring the ring to 5 GHz, one prediction from the DAC and band steps.
+
+    Band codes rise as frequency falls. The code is kept inside 100 to 923 by
+    moving to the next band.
+    """
+    code = code + math.log(TARGET / frequency) / DAC_STEP
+    while code > 923 and band > 0:
+        band, code = band - 1, code - BAND_LSB
+    while code < 100 and band < 31:
+        band, code = band + 1, code + BAND_LSB
+    if not 0 <= code <= 1023:
+        raise BenchError(f"{frequency / 1e9:.3f} GHz cannot be brought to 5 GHz from band {band}")
+    return band, int(round(code))
 
 
 def main():
@@ -104,21 +131,25 @@ def main():
             raise BenchError(f"no lock code for process {corner.process}")
         netlist = leaf_netlist(corner)
         band, code = LOCK[corner.process]
-        print(f"* duty bench at {corner.describe()}, band {band} code {code}")
+        print(f"* duty bench at {corner.describe()}")
         print(f"* mismatch: delvtrand of sigma {SIGMA * 1e3:g} mV on every device, seeds "
               f"{SEEDS.start} to {SEEDS.stop - 1}")
 
         # settled state without mismatch
-        frequency, cycles, folder = simulate(corner, netlist, band, code, None)
+        frequency, cycles, folder = simulate(corner, netlist, band, code, None, NOMINAL_STOP)
         state = matching.last_point(folder / "state.raw")
-        print(f"* no mismatch: {frequency / 1e9:.4f} GHz, duty {statistics.fmean(cycles):.3f}% "
-              f"(cycles {' '.join(f'{duty:.2f}' for duty in cycles)})")
+        print(f"* no mismatch, band {band} code {code}: {frequency / 1e9:.4f} GHz, duty "
+              f"{statistics.fmean(cycles):.3f}% (cycles {' '.join(f'{duty:.2f}' for duty in cycles)})")
 
+        # each seed retuned to 5 GHz
         duties = []
         for seed in SEEDS:
-            frequency, cycles, _ = simulate(corner, netlist, band, code, seed, state)
+            first, _, _ = simulate(corner, netlist, band, code, seed, FREQUENCY_STOP, state, "frequency")
+            seed_band, seed_code = retuned(first, band, code)
+            frequency, cycles, _ = simulate(corner, netlist, seed_band, seed_code, seed, SEED_STOP, state)
             duties.append(statistics.fmean(cycles))
-            print(f"* seed {seed:2d}: {frequency / 1e9:.4f} GHz, duty {duties[-1]:.3f}% "
+            print(f"* seed {seed:2d}: {first / 1e9:.3f} GHz at the lock code, band {seed_band} code {seed_code}: "
+                  f"{frequency / 1e9:.3f} GHz, duty {duties[-1]:.3f}% "
                   f"(cycles {' '.join(f'{duty:.2f}' for duty in cycles)})")
         print(f"* mean {statistics.fmean(duties):.3f}%, sigma {statistics.stdev(duties):.3f}%")
         worst = matching.worst_from_centre(duties, 50.0)

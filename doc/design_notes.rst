@@ -384,3 +384,57 @@ band codes, and it would have cost a third run. Bands four apart now bracket
 the answer. The first clean-clone run of the seed tests failed because the
 ignore list drops *.raw files, so the raw-file case is now
 tests/cases/seed_raw.txt.
+
+8. Mismatch benches
+===================
+
+8.1 Operating point of the detector deck under mismatch
+-------------------------------------------------------
+
+With the mismatch of seed 2 at tt the operating point of the detector deck
+failed with the 100 MOhm shunt and again with the 10 MOhm seed shunt, singular
+at the detector's SR latch and at PFD nodes. The latches of the detector, the
+PFD and the divider output stage have no unique DC state. The deck now starts
+from zero with uic, sets fb low and fbb high with .ic, and leaves 800 ps for the
+rest to settle before the first decision slot.
+
+8.2 Time step collapse under the clock driver
+---------------------------------------------
+
+With a largest step of 10 or 20 ps the detector transient stopped with
+"timestep too small" at the internal drain node of the kit inverter that drives
+clk of the output stage, also with a second inverter ahead of it. A 5 ps limit
+runs, and a run that collapses is repeated at 1 ps. Note that the 1 ps print
+step of decks.transient also caps the step when no largest step is given,
+because ngspice takes the smaller of the print step and a fiftieth of the run
+as its default: an 18 ns detector run took 21,523 time points that way against
+5,537 with a 5 ps limit.
+
+8.3 Duty drifting for nanoseconds after the ring's start-up kick
+----------------------------------------------------------------
+
+At tt the duty of clk at divide-by-1 fell from 63% in the first cycle to 50.2%
+after 3 ns and reached 48.7% between 4.7 and 6 ns, while the bias, vcm and tail
+nodes were steady within 0.5 ns. The ring's two halves kept unequal mean levels
+after the differential kick (node1p 176.8 mV against node1n 169.5 mV in the
+first cycle), and that difference decays over several nanoseconds. The duty
+bench therefore settles one run without mismatch for 6 ns and starts every
+seed from its last point.
+
+8.4 Seeds far from 5 GHz at the lock code
+-----------------------------------------
+
+At the tt lock code (band 7, code 358) the first four seeds ran at 4.96, 5.11,
+4.33 and 3.87 GHz, and the fifth had too few edges to measure, so the first
+duty bench run failed. Mismatch in the bias and DAC mirrors moves the whole
+tail current. Each seed is now retuned to 5 GHz from its frequency at the lock
+code before its duty is measured.
+
+8.5 Detector flip later than in the block run
+---------------------------------------------
+
+Without mismatch the detector bench flips at fb 4.6 ps after ref at tt, against
+0.92 ps in the first-cut block run. The bench drives fb and fbb from the
+divider output stage and loads fb with the PFD input (3 plus 3 fins) and a kit
+inverter, which fbb does not carry. Which of these moves the flip has not been
+run separately.
