@@ -42,8 +42,9 @@ CHAIN_GUESS = 15e-12
 FB_GUESS = 40e-12
 
 # A 5 ps step limit costs a fifth of the 1 ps one. The kit inverter that drives
-# clk sometimes collapses the time step under it, and that run is repeated at 1 ps.
-TMAX = ("5p", "1p")
+# clk sometimes collapses the time step under it (most often at ff), and that
+# run is repeated at 3 ps, then at 1 ps.
+TMAX = ("5p", "3p", "1p")
 
 
 # ---------------------------------------------------------------- sources
@@ -157,7 +158,7 @@ def simulate(corner, netlist_text, seed, round_index, ref_edges):
             log = folder / f"round{round_index}.log"
             if tmax == TMAX[-1] or not log.is_file() or "timestep too small" not in log.read_text().lower():
                 raise
-            print(f"* seed {seed} round {round_index}: time step collapsed with a {tmax} limit, rerun at {TMAX[-1]}")
+            print(f"* seed {seed} round {round_index}: time step collapsed with a {tmax} limit")
     names = ["v(ref)", "v(fb)", "v(early)", "v(earlyb)"]
     data = measure.read_wrdata(folder / "waves.txt", names)
     measure.require_end(data["time"], stop)

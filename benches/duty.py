@@ -11,13 +11,13 @@ for 5 GHz at the default wire load, also with the doubled wire load.
 
 Mismatch in the bias and DAC mirrors moves the whole tail current, and at the
 lock code the seeds ran from 3.9 to 5.1 GHz at tt. Each seed therefore first
-runs 0.9 ns at the lock code for its frequency, and is then retuned to 5 GHz
+runs 0.8 ns at the lock code for its frequency, and is then retuned to 5 GHz
 in one step from the nominal DAC and band steps, which leaves a few percent.
 
 The duty takes about 4 ns to settle after the ring's start-up kick, drifting
 from 60% towards 48.7% at tt, and 20 such runs would cost over 20 minutes. One
 run without mismatch therefore settles for 6 ns, and every seed starts from its
-last point (uic) and runs 1.6 ns. The residual drift of a seed run is about
+last point (uic) and runs 1.4 ns. The residual drift of a seed run is about
 0.1% per cycle, and the duty is the mean of the complete cycles in the last
 0.8 ns.
 
@@ -40,8 +40,8 @@ TARGET = 5.0e9
 LOAD = 20e-15
 WINDOW = 0.8e-9
 NOMINAL_STOP = 6.0e-9
-FREQUENCY_STOP = 0.9e-9
-SEED_STOP = 1.6e-9
+FREQUENCY_STOP = 0.8e-9
+SEED_STOP = 1.4e-9
 # DAC step as a share of the ring frequency, and one band step in DAC steps
 # (about 9% a band), for the one retuning step of each seed
 DAC_STEP = 0.00024
