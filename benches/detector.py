@@ -36,6 +36,9 @@ ROUNDS = 3
 FIRST_SPAN = 20e-12
 WIDE_SPAN = 80e-12
 EDGE = 20e-12
+# Runs at different step limits disagree by tens of femtoseconds at the flip,
+# so decisions that mix within this span are taken as the flip itself.
+FLIP_TOLERANCE = 0.5e-12
 # ref source edge to ref at the detector, first guess for the first round only
 CHAIN_GUESS = 15e-12
 # clk rising at the output stage to fb at the detector, first guess
@@ -190,7 +193,8 @@ def flip_offset(corner, netlist_text, seed):
             edge = max(offset for offset, _ in tried) if decisions == {1} else min(offset for offset, _ in tried)
             targets = list(np.linspace(edge, WIDE_SPAN if decisions == {1} else -WIDE_SPAN, SLOTS + 1)[1:])
             continue
-        low, high = matching.flip_bracket([offset for offset, _ in tried], [decision for _, decision in tried])
+        low, high = matching.flip_bracket([offset for offset, _ in tried], [decision for _, decision in tried],
+                                          FLIP_TOLERANCE)
         if round_index >= ROUNDS - 1 + widened:
             return (low + high) / 2, high - low
         targets = list(np.linspace(low, high, SLOTS + 2)[1:-1])

@@ -58,11 +58,13 @@ def decision_slots(time, ref, fb, early, earlyb, vdd, starts, length):
     return slots
 
 
-def flip_bracket(offsets, decisions):
+def flip_bracket(offsets, decisions, tolerance=0.0):
     """Offsets either side of the detector's flip: the latest early decision and the earliest late one.
 
-    fb early against ref (negative offset) must read 1 and late must read 0, with
-    one change between them. A reversed, mixed or one-sided set is an error.
+    fb early against ref (negative offset) must read 1 and late must read 0.
+    Decisions that mix within tolerance of each other are taken as the flip
+    itself, and the bracket spans them. A reversed set, a mix wider than
+    tolerance or a one-sided set is an error.
     """
     if len(offsets) != len(decisions) or not offsets:
         raise MeasureError("flip_bracket: offsets and decisions differ in number or are empty")
@@ -70,14 +72,13 @@ def flip_bracket(offsets, decisions):
         raise MeasureError("flip_bracket: a decision is neither 0 nor 1")
     pairs = sorted(zip(offsets, decisions))
     ordered = [decision for _, decision in pairs]
-    changes = sum(1 for first, second in zip(ordered, ordered[1:]) if first != second)
-    if changes == 0:
+    if len(set(ordered)) == 1:
         raise MeasureError(f"flip_bracket: every decision is {ordered[0]}, no flip within the offsets tried")
-    if changes > 1 or ordered[0] != 1:
-        raise MeasureError(f"flip_bracket: decisions {ordered} by rising offset are not early, then late")
     last_early = max(offset for offset, decision in pairs if decision == 1)
     first_late = min(offset for offset, decision in pairs if decision == 0)
-    return last_early, first_late
+    if ordered[0] != 1 or ordered[-1] != 0 or last_early - first_late > tolerance:
+        raise MeasureError(f"flip_bracket: decisions {ordered} by rising offset are not early, then late")
+    return min(last_early, first_late), max(last_early, first_late)
 
 
 # ---------------------------------------------------------------- seeds

@@ -91,6 +91,16 @@ def test_flip_bracket_any_order():
     assert matching.flip_bracket([3e-12, -1e-12, 1e-12, -3e-12], [0, 1, 0, 1]) == (-1e-12, 1e-12)
 
 
+def test_flip_bracket_mix_within_tolerance_is_the_flip():
+    offsets = [-2e-12, 0.10e-12, 0.12e-12, 0.15e-12, 2e-12]
+    assert matching.flip_bracket(offsets, [1, 0, 1, 0, 0], 0.5e-12) == (0.10e-12, 0.12e-12)
+    assert matching.flip_bracket(offsets[::-1], [0, 0, 1, 0, 1], 0.5e-12) == (0.10e-12, 0.12e-12)
+    with pytest.raises(MeasureError):
+        matching.flip_bracket(offsets, [1, 0, 1, 0, 0])
+    with pytest.raises(MeasureError):
+        matching.flip_bracket([-2e-12, -1e-12, 1e-12, 2e-12], [1, 0, 1, 0], 0.5e-12)
+
+
 @pytest.mark.parametrize("offsets, decisions", [
     ([-1, 0, 1], [0, 0, 1]),
     ([-1, 0, 1], [1, 0, 1]),
