@@ -355,3 +355,62 @@ reason. The pump's up/down mismatch under 10 mV per device is about 18% (one
 sigma, from simulated sensitivities), and the DAC's 15 to 16 step reaches 5.8
 LSB over 20 seeds against the project's 4 LSB, so both blocks will need more
 devices or a different bias when the mismatch benches are built.
+
+4.5 Detector and output duty under mismatch
+-------------------------------------------
+
+Both benches give every transistor its own threshold offset (delvtrand, 10 mV
+sigma, seeds 1 to 20, benches/mismatch.py), kit inverters included, and the
+figure of a row is the worst seed. The detector bench drives fb and fbb from
+the divider output stage clocked at 5 GHz and ref through two kit inverters,
+loads fb and ref with the PFD and a logic input, and finds the fb-against-ref
+time at the detector pins at which the decision flips, untrimmed, to within
+0.2 to 0.6 ps. The table below gives its figures (positive means the
+detector reads early until fb lags ref by that much).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner and wire load
+     - No mismatch
+     - Mean, sigma
+     - Worst seed
+     - CPU
+   * - tt
+     - +4.60 ps
+     - +4.47, 0.38 ps
+     - +5.02 ps
+     - 151 s
+   * - tt, doubled wire
+     - +5.47 ps
+     - +5.44, 0.37 ps
+     - +6.15 ps
+     - 149 s
+   * - ss
+     - +6.19 ps
+     - +5.88, 0.45 ps
+     - +6.66 ps
+     - 163 s
+   * - ss, doubled wire
+     - +7.07 ps
+     - +6.94, 0.55 ps
+     - +8.09 ps
+     - 162 s
+   * - ff
+     - FF_NOMINAL
+     - FF_MEAN
+     - FF_WORST
+     - FF_CPU
+   * - ff, doubled wire
+     - +3.30 ps
+     - +3.16, 0.38 ps
+     - +3.84 ps
+     - 256 s
+
+The limit is 15 ps. The tt rows come from commit 885701b, the ss rows from
+commit f6735c0 and the doubled-wire ff row from commit cd37646, each from
+`signoff sim` of the detector bench on the schematic. The detector bench
+code did not change between them except for the reruns at a shorter step
+limit. At ff many runs collapse their time step at the 5 ps limit and are
+repeated at 3 ps, which costs the extra CPU.
