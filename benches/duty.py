@@ -11,7 +11,7 @@ for 5 GHz at the default wire load, also with the doubled wire load.
 
 Mismatch in the bias and DAC mirrors moves the whole tail current, and at the
 lock code the seeds ran from 3.9 to 5.1 GHz at tt. Each seed therefore first
-runs 0.8 ns at the lock code for its frequency, and is then retuned to 5 GHz
+runs 1.2 ns at the lock code for its frequency, and is then retuned to 5 GHz
 in one step from the nominal DAC and band steps, which leaves a few percent.
 
 The duty takes about 4 ns to settle after the ring's start-up kick, drifting
@@ -40,7 +40,8 @@ TARGET = 5.0e9
 LOAD = 20e-15
 WINDOW = 0.8e-9
 NOMINAL_STOP = 6.0e-9
-FREQUENCY_STOP = 0.8e-9
+# long enough for three rising edges down to about 2 GHz
+FREQUENCY_STOP = 1.2e-9
 SEED_STOP = 1.4e-9
 # DAC step as a share of the ring frequency, and one band step in DAC steps
 # (about 9% a band), for the one retuning step of each seed
@@ -96,9 +97,9 @@ echo BENCH_DONE
 """
 
 
-def simulate(corner, netlist_text, band, code, seed, stop, state=None, name="duty"):
-    """Frequency and per-cycle duty of clk_out over the last WINDOW; seed None runs without mismatch."""
-    text = deck(corner, netlist_text, band, code, stop - WINDOW, stop, state)
+def simulate(corner, netlist_text, band, code, seed, stop, state=None, name="duty", window=WINDOW):
+    """Frequency and per-cycle duty of clk_out over the last window; seed None runs without mismatch."""
+    text = deck(corner, netlist_text, band, code, stop - window, stop, state)
     folder = corner.folder / "duty" / ("nominal" if seed is None else f"seed{seed}")
     run(text if seed is None else with_mismatch(text, seed), folder, name)
     data = measure.read_wrdata(folder / "out.txt", ["v(clk_out)"])
@@ -144,7 +145,8 @@ def main():
         # each seed retuned to 5 GHz
         duties = []
         for seed in SEEDS:
-            first, _, _ = simulate(corner, netlist, band, code, seed, FREQUENCY_STOP, state, "frequency")
+            first, _, _ = simulate(corner, netlist, band, code, seed, FREQUENCY_STOP, state, "frequency",
+                                   FREQUENCY_STOP - 0.1e-9)
             seed_band, seed_code = retuned(first, band, code)
             frequency, cycles, _ = simulate(corner, netlist, seed_band, seed_code, seed, SEED_STOP, state)
             duties.append(statistics.fmean(cycles))

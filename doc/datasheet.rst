@@ -414,3 +414,36 @@ commit f6735c0 and the doubled-wire ff row from commit cd37646, each from
 code did not change between them except for the reruns at a shorter step
 limit. At ff many runs collapse their time step at the 5 ps limit and are
 repeated at 3 ps, which costs the extra CPU.
+
+The duty bench runs the ring with its DAC, fine transconductor, bias and
+filter, loaded by the feedback divider, through the output divider at
+divide-by-1 and the output buffer into 20 fF. At the lock code of the loop
+bench the seeds ran from 2.95 to 5.62 GHz at tt, because mismatch in the bias
+and DAC mirrors moves the whole tail current, so each seed is retuned to about
+5 GHz (band and code predicted from its frequency at the lock code) before its
+duty is measured. The run without mismatch settles for 6 ns, and every seed
+starts from its last point. The table below gives the duty of clk_out at
+half supply, averaged over the complete cycles of the last 0.8 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 16 14 16
+
+   * - Corner and wire load
+     - No mismatch
+     - Mean, sigma
+     - Worst seed
+     - CPU
+     - Seed frequencies
+   * - tt
+     - 48.83%
+     - 48.21, 0.96%
+     - 46.47%
+     - 613 s
+     - 4.87 to 5.49 GHz
+   * - tt, doubled wire
+     - DW_NOM
+     - DW_MEAN
+     - DW_WORST
+     - DW_CPU
+     - DW_FREQ
