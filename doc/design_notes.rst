@@ -438,3 +438,20 @@ Without mismatch the detector bench flips at fb 4.6 ps after ref at tt, against
 divider output stage and loads fb with the PFD input (3 plus 3 fins) and a kit
 inverter, which fbb does not carry. Which of these moves the flip has not been
 run separately.
+
+8.6 fb rising before the first clock edge
+-----------------------------------------
+
+At ff with seed 2 the detector run failed with no fb rising edge in its first
+slot. fb rose at 112 ps, before the first clk edge at 200 ps, because the
+output stage's evaluate node started at zero under uic and its pull-up raised
+toggle. The deck now starts that node high as well.
+
+8.7 Slow seeds without three edges in the frequency run
+-------------------------------------------------------
+
+With the doubled wire load at tt, the first 0.8 ns of seed 9 at the lock code
+held only two rising edges, so the duty bench stopped. With the default wire
+load the same seed ran at 2.95 GHz there.
+The frequency run is now 1.2 ns long and measures from 0.1 ns, which is enough
+down to about 2 GHz.
