@@ -36,9 +36,9 @@ ROUNDS = 3
 FIRST_SPAN = 20e-12
 WIDE_SPAN = 80e-12
 EDGE = 20e-12
-# Runs at different step limits disagree by tens of femtoseconds at the flip,
-# so decisions that mix within this span are taken as the flip itself.
-FLIP_TOLERANCE = 0.5e-12
+# Runs at different step limits can disagree by a fraction of a picosecond at
+# the flip, so decisions that mix within this span are taken as the flip itself.
+FLIP_TOLERANCE = 1.0e-12
 # ref source edge to ref at the detector, first guess for the first round only
 CHAIN_GUESS = 15e-12
 # clk rising at the output stage to fb at the detector, first guess
@@ -150,40 +150,42 @@ echo BENCH_DONE
 
 
 # ---------------------------------------------------------------- search
-def simulate(corner, netlist_text, seed, round_index, ref_edges):
-    """Offset (fb minus ref at the detector pins) and decision of every slot."""
+def simulate(corner, netlist_text, seed, round_index, ref_edges, limits=TMAX):
+    """Offset (fb minus ref at the detector pins) and decision of every slot, and the step limit used."""
     stop = (len(ref_edges) + 0.75) * SLOT
     folder = corner.folder / "detector" / ("nominal" if seed is None else f"seed{seed}")
-    for tmax in TMAX:
+    for tmax in limits:
         try:
             text = deck(corner, netlist_text, ref_edges, stop, tmax)
             run(text if seed is None else with_mismatch(text, seed), folder, f"round{round_index}")
             break
         except BenchError:
             log = folder / f"round{round_index}.log"
-            if tmax == TMAX[-1] or not log.is_file() or "timestep too small" not in log.read_text().lower():
+            if tmax == limits[-1] or not log.is_file() or "timestep too small" not in log.read_text().lower():
                 raise
             print(f"* seed {seed} round {round_index}: time step collapsed with a {tmax} limit")
     names = ["v(ref)", "v(fb)", "v(early)", "v(earlyb)"]
     data = measure.read_wrdata(folder / "waves.txt", names)
     measure.require_end(data["time"], stop)
     starts = [(slot + 1) * SLOT for slot in range(len(ref_edges))]
-    return matching.decision_slots(*(data[name] for name in ["time", *names]), corner.vdd, starts, SLOT)
+    return matching.decision_slots(*(data[name] for name in ["time", *names]), corner.vdd, starts, SLOT), tmax
 
 
 def flip_offset(corner, netlist_text, seed):
     """Flip offset of one seed (None for no mismatch), from the middle of the last bracket, and its width.
 
     Once a run has given each slot's fb time and ref driver delay, the next run
-    places its ref edges from them.
+    places its ref edges from them. A seed keeps the shortest step limit that
+    any of its runs needed, so its later runs are solved alike.
     """
     fb_times = [start + FB_GUESS for start in fb_toggles(SLOTS)[::2]]
     delays = [CHAIN_GUESS] * SLOTS
     targets = list(np.linspace(-FIRST_SPAN, FIRST_SPAN, SLOTS))
-    tried, widened = [], False
+    tried, widened, limits = [], False, TMAX
     for round_index in range(ROUNDS + 1):
         ref_edges = [fb - target - delay for fb, target, delay in zip(fb_times, targets, delays)]
-        slots = simulate(corner, netlist_text, seed, round_index, ref_edges)
+        slots, used = simulate(corner, netlist_text, seed, round_index, ref_edges, limits)
+        limits = TMAX[TMAX.index(used):]
         fb_times = [slot.fb for slot in slots]
         delays = [slot.ref - edge for slot, edge in zip(slots, ref_edges)]
         tried += [(slot.offset, slot.decision) for slot in slots]

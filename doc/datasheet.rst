@@ -454,19 +454,19 @@ half supply, averaged over the complete cycles of the last 0.8 ns.
      - 542 s
      - 4.99 to 5.56 GHz
    * - ff
-     - FF_DNOM
-     - FF_DMEAN
-     - FF_DWORST
-     - FF_DCPU
-     - FF_DFREQ
+     - 49.48%
+     - 48.98, 0.84%
+     - 47.59%
+     - 670 s
+     - 4.36 to 5.34 GHz
 
 The limits are 47% and 53%, and the worst seed misses the lower one at tt and
 ss. The duty without mismatch is already below 50% at 5 GHz (48.8% at tt),
 which leaves about 1.8% for mismatch, against a seed sigma of about 1%. The tt
-row comes from commit cd37646 and the ss row from commit 79f93ad's parent
-duty bench (identical at cd37646), each from `signoff sim` of the duty bench
-on the schematic, FF_COMMIT. The retuning is one prediction from the
-frequency in the first 0.8 ns after the start (1.2 ns from commit 79f93ad),
-which reads up to several percent off, so the seeds ran at 4.87 to 5.56 GHz
-and not at exactly 5 GHz. The ss and ff points with doubled wire load were not
-run.
+and ss rows come from the duty bench of commit cd37646, the ff row from commit
+79f93ad and the doubled-wire tt row from commit DW_COMMIT, each from `signoff
+sim` of the duty bench on the schematic. The retuning is one prediction from
+the frequency in the first 0.8 ns after the start (1.2 ns from commit 79f93ad)
+with the DAC and band steps of tt, which reads up to several percent off, so
+the seeds ran at 4.36 to 5.56 GHz and not at exactly 5 GHz. The ss and ff
+points with doubled wire load were not run.
