@@ -364,8 +364,8 @@ sigma, seeds 1 to 20, benches/mismatch.py), kit inverters included, and the
 figure of a row is the worst seed. The detector bench drives fb and fbb from
 the divider output stage clocked at 5 GHz and ref through two kit inverters,
 loads fb and ref with the PFD and a logic input, and finds the fb-against-ref
-time at the detector pins at which the decision flips, untrimmed, to within
-0.2 to 0.6 ps. The table below gives its figures (positive means the
+time at the detector pins at which the decision flips, untrimmed, within a
+bracket of under 1 ps. The table below gives its figures (positive means the
 detector reads early until fb lags ref by that much).
 
 .. list-table::
@@ -408,12 +408,16 @@ detector reads early until fb lags ref by that much).
      - +3.84 ps
      - 256 s
 
-The limit is 15 ps. The tt rows come from commit 885701b, the ss rows from
-commit f6735c0 and the doubled-wire ff row from commit cd37646, each from
-`signoff sim` of the detector bench on the schematic. The detector bench
-code did not change between them except for the reruns at a shorter step
-limit. At ff many runs collapse their time step at the 5 ps limit and are
-repeated at 3 ps, which costs the extra CPU.
+The limit is 15 ps. The tt rows come from the detector bench of commit
+885701b, the ss rows from commit f6735c0 (the same bench), the doubled-wire ff
+row from commit cd37646 and the ff row from commit e7dac96, each from `signoff
+sim` of the detector bench on the schematic. The later commits only added the
+reruns at a shorter step limit, the initial state of the output stage and the
+tolerance for mixed decisions. At ff many runs collapse their time step at the
+5 ps limit and are repeated at 3 ps, which costs the extra CPU. Mismatch moves
+the flip by only 0.37 to 0.55 ps (one sigma), so the offset without mismatch
+is most of each figure. That offset is 2.8 to 5.4 ps later than in the first-cut
+block run of section 4.3 (design notes 8.5).
 
 The duty bench runs the ring with its DAC, fine transconductor, bias and
 filter, loaded by the feedback divider, through the output divider at
@@ -442,11 +446,11 @@ half supply, averaged over the complete cycles of the last 0.8 ns.
      - 613 s
      - 4.87 to 5.49 GHz
    * - tt, doubled wire
-     - DW_NOM
-     - DW_MEAN
-     - DW_WORST
-     - DW_CPU
-     - DW_FREQ
+     - 48.56%
+     - 49.10, 1.05%
+     - 47.13%
+     - 619 s
+     - 4.75 to 5.18 GHz
    * - ss
      - 48.08%
      - 47.15, 1.12%
@@ -463,9 +467,10 @@ half supply, averaged over the complete cycles of the last 0.8 ns.
 The limits are 47% and 53%, and the worst seed misses the lower one at tt and
 ss. The duty without mismatch is already below 50% at 5 GHz (48.8% at tt),
 which leaves about 1.8% for mismatch, against a seed sigma of about 1%. The tt
-and ss rows come from the duty bench of commit cd37646, the ff row from commit
-79f93ad and the doubled-wire tt row from commit DW_COMMIT, each from `signoff
-sim` of the duty bench on the schematic. The retuning is one prediction from
+and ss rows come from the duty bench of commit cd37646, and the ff and
+doubled-wire tt rows from that of commit 79f93ad (run at commits 535e263 and
+1fb1f17, which left the duty bench as it was), each from `signoff sim` on the
+schematic. The retuning is one prediction from
 the frequency in the first 0.8 ns after the start (1.2 ns from commit 79f93ad)
 with the DAC and band steps of tt, which reads up to several percent off, so
 the seeds ran at 4.36 to 5.56 GHz and not at exactly 5 GHz. The ss and ff
