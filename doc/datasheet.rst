@@ -398,10 +398,10 @@ detector reads early until fb lags ref by that much).
      - +8.09 ps
      - 162 s
    * - ff
-     - FF_NOMINAL
-     - FF_MEAN
-     - FF_WORST
-     - FF_CPU
+     - +3.81 ps
+     - +4.00, 0.55 ps
+     - +5.02 ps
+     - 235 s
    * - ff, doubled wire
      - +3.30 ps
      - +3.16, 0.38 ps
@@ -414,7 +414,10 @@ row from commit cd37646 and the ff row from commit e7dac96, each from `signoff
 sim` of the detector bench on the schematic. The later commits only added the
 reruns at a shorter step limit, the initial state of the output stage and the
 tolerance for mixed decisions. At ff many runs collapse their time step at the
-5 ps limit and are repeated at 3 ps, which costs the extra CPU. Mismatch moves
+5 ps limit and are repeated at 3 ps, which costs the extra CPU. The step limit
+itself moves the flip by up to 0.9 ps at ff (seed 2 gave +4.36 ps with rounds
+at 5 ps and +3.43 ps with every round at 3 ps), so each figure carries about
+1 ps of numerical uncertainty, and no run at 1 ps has checked tt or ss. Mismatch moves
 the flip by only 0.37 to 0.55 ps (one sigma), so the offset without mismatch
 is most of each figure. That offset is 2.8 to 5.4 ps later than in the first-cut
 block run of section 4.3 (design notes 8.5).

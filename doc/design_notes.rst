@@ -404,7 +404,10 @@ rest to settle before the first decision slot.
 With a largest step of 10 or 20 ps the detector transient stopped with
 "timestep too small" at the internal drain node of the kit inverter that drives
 clk of the output stage, also with a second inverter ahead of it. A 5 ps limit
-runs, and a run that collapses is repeated at 1 ps. Note that the 1 ps print
+runs at tt and ss. At ff many runs still collapse, so a run that collapses is
+repeated at 3 ps, then at 1 ps, and the seed keeps the shorter limit for its
+remaining runs. The limit moves the flip by up to 0.9 ps at ff (seed 2), so
+decisions that mix within 1 ps are taken as the flip. Note that the 1 ps print
 step of decks.transient also caps the step when no largest step is given,
 because ngspice takes the smaller of the print step and a fiftieth of the run
 as its default: an 18 ns detector run took 21,523 time points that way against
