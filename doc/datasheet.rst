@@ -409,7 +409,7 @@ detector reads early until fb lags ref by that much).
      - 256 s
 
 The limit is 15 ps. The tt rows come from the detector bench of commit
-885701b, the ss rows from commit f6735c0 (the same bench), the doubled-wire ff
+885701b, the ss rows from commits f6735c0 and 6acfdb3, the doubled-wire ff
 row from commit cd37646 and the ff row from commit e7dac96, each from `signoff
 sim` of the detector bench on the schematic. The later commits only added the
 reruns at a shorter step limit, the initial state of the output stage and the
@@ -425,7 +425,8 @@ block run of section 4.3 (design notes 8.5).
 The duty bench runs the ring with its DAC, fine transconductor, bias and
 filter, loaded by the feedback divider, through the output divider at
 divide-by-1 and the output buffer into 20 fF. At the lock code of the loop
-bench the seeds ran from 2.95 to 5.62 GHz at tt, because mismatch in the bias
+bench the seeds ran from 2.95 to 5.62 GHz at tt (first 0.8 ns after the
+start), because mismatch in the bias
 and DAC mirrors moves the whole tail current, so each seed is retuned to about
 5 GHz (band and code predicted from its frequency at the lock code) before its
 duty is measured. The run without mismatch settles for 6 ns, and every seed
