@@ -461,12 +461,24 @@ half supply, averaged over the complete cycles of the last 0.8 ns.
      - 45.16%
      - 542 s
      - 4.99 to 5.56 GHz
+   * - ss, doubled wire
+     - 47.43%
+     - 47.60, 1.24%
+     - 45.34%
+     - 602 s
+     - 4.90 to 5.21 GHz
    * - ff
      - 49.48%
      - 48.98, 0.84%
      - 47.59%
      - 670 s
      - 4.36 to 5.34 GHz
+   * - ff, doubled wire
+     - 49.37%
+     - 49.97, 0.96%
+     - +51.88%
+     - 677 s
+     - 4.33 to 5.28 GHz
 
 The limits are 47% and 53%, and the worst seed misses the lower one at tt and
 ss. The duty without mismatch is already below 50% at 5 GHz (48.8% at tt),
@@ -477,5 +489,7 @@ doubled-wire tt rows from that of commit 79f93ad (run at commits 535e263 and
 schematic. The retuning is one prediction from
 the frequency in the first 0.8 ns after the start (1.2 ns from commit 79f93ad)
 with the DAC and band steps of tt, which reads up to several percent off, so
-the seeds ran at 4.36 to 5.56 GHz and not at exactly 5 GHz. The ss and ff
-points with doubled wire load were not run.
+the seeds ran at 4.33 to 5.56 GHz and not at exactly 5 GHz. The ss and ff
+rows with doubled wire load come from commit 9c0b6fa (the duty bench of
+79f93ad). At ff with doubled wire load the worst seed lies above 50%, which
+the signed figure shows.
