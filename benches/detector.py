@@ -36,14 +36,18 @@ ROUNDS = 3
 FIRST_SPAN = 20e-12
 WIDE_SPAN = 80e-12
 EDGE = 20e-12
+# Runs at different step limits can disagree by a fraction of a picosecond at
+# the flip, so decisions that mix within this span are taken as the flip itself.
+FLIP_TOLERANCE = 1.0e-12
 # ref source edge to ref at the detector, first guess for the first round only
 CHAIN_GUESS = 15e-12
 # clk rising at the output stage to fb at the detector, first guess
 FB_GUESS = 40e-12
 
 # A 5 ps step limit costs a fifth of the 1 ps one. The kit inverter that drives
-# clk sometimes collapses the time step under it, and that run is repeated at 1 ps.
-TMAX = ("5p", "1p")
+# clk sometimes collapses the time step under it (most often at ff), and that
+# run is repeated at 3 ps, then at 1 ps.
+TMAX = ("5p", "3p", "1p")
 
 
 # ---------------------------------------------------------------- sources
@@ -129,7 +133,9 @@ xlogic_late  0 vdd_logic earlyb logic_late_n {decks.KIT_INVERTER}
 * The latches of the detector, PFD and output stage left the operating point
 * singular for some seeds, so the run starts from zero with uic instead. fb
 * starts low, and the lead-in before the first slot lets the rest settle.
+* toggle_eval starts high, or its pull-up raises toggle before the first clock.
 .ic v(fb)=0 v(fbb)={{vdd}} v(xoutput.toggle)=0 v(xoutput.toggle_b)={{vdd}} v(xoutput.toggle_delayed)=0
+.ic v(xoutput.toggle_eval)={{vdd}}
 .options method=trap klu
 .tran 1p {stop:.6e} 0 {tmax} uic
 .control
@@ -144,39 +150,42 @@ echo BENCH_DONE
 
 
 # ---------------------------------------------------------------- search
-def simulate(corner, netlist_text, seed, round_index, ref_edges):
-    """Offset (fb minus ref at the detector pins) and decision of every slot."""
+def simulate(corner, netlist_text, seed, round_index, ref_edges, limits=TMAX):
+    """Offset (fb minus ref at the detector pins) and decision of every slot, and the step limit used."""
     stop = (len(ref_edges) + 0.75) * SLOT
     folder = corner.folder / "detector" / ("nominal" if seed is None else f"seed{seed}")
-    for tmax in TMAX:
+    for tmax in limits:
         try:
             text = deck(corner, netlist_text, ref_edges, stop, tmax)
             run(text if seed is None else with_mismatch(text, seed), folder, f"round{round_index}")
             break
-        except BenchError as error:
-            if "timestep too small" not in str(error).lower() or tmax == TMAX[-1]:
+        except BenchError:
+            log = folder / f"round{round_index}.log"
+            if tmax == limits[-1] or not log.is_file() or "timestep too small" not in log.read_text().lower():
                 raise
-            print(f"* seed {seed} round {round_index}: time step collapsed with a {tmax} limit, rerun at {TMAX[-1]}")
+            print(f"* seed {seed} round {round_index}: time step collapsed with a {tmax} limit")
     names = ["v(ref)", "v(fb)", "v(early)", "v(earlyb)"]
     data = measure.read_wrdata(folder / "waves.txt", names)
     measure.require_end(data["time"], stop)
     starts = [(slot + 1) * SLOT for slot in range(len(ref_edges))]
-    return matching.decision_slots(*(data[name] for name in ["time", *names]), corner.vdd, starts, SLOT)
+    return matching.decision_slots(*(data[name] for name in ["time", *names]), corner.vdd, starts, SLOT), tmax
 
 
 def flip_offset(corner, netlist_text, seed):
     """Flip offset of one seed (None for no mismatch), from the middle of the last bracket, and its width.
 
     Once a run has given each slot's fb time and ref driver delay, the next run
-    places its ref edges from them.
+    places its ref edges from them. A seed keeps the shortest step limit that
+    any of its runs needed, so its later runs are solved alike.
     """
     fb_times = [start + FB_GUESS for start in fb_toggles(SLOTS)[::2]]
     delays = [CHAIN_GUESS] * SLOTS
     targets = list(np.linspace(-FIRST_SPAN, FIRST_SPAN, SLOTS))
-    tried, widened = [], False
+    tried, widened, limits = [], False, TMAX
     for round_index in range(ROUNDS + 1):
         ref_edges = [fb - target - delay for fb, target, delay in zip(fb_times, targets, delays)]
-        slots = simulate(corner, netlist_text, seed, round_index, ref_edges)
+        slots, used = simulate(corner, netlist_text, seed, round_index, ref_edges, limits)
+        limits = TMAX[TMAX.index(used):]
         fb_times = [slot.fb for slot in slots]
         delays = [slot.ref - edge for slot, edge in zip(slots, ref_edges)]
         tried += [(slot.offset, slot.decision) for slot in slots]
@@ -188,7 +197,8 @@ def flip_offset(corner, netlist_text, seed):
             edge = max(offset for offset, _ in tried) if decisions == {1} else min(offset for offset, _ in tried)
             targets = list(np.linspace(edge, WIDE_SPAN if decisions == {1} else -WIDE_SPAN, SLOTS + 1)[1:])
             continue
-        low, high = matching.flip_bracket([offset for offset, _ in tried], [decision for _, decision in tried])
+        low, high = matching.flip_bracket([offset for offset, _ in tried], [decision for _, decision in tried],
+                                          FLIP_TOLERANCE)
         if round_index >= ROUNDS - 1 + widened:
             return (low + high) / 2, high - low
         targets = list(np.linspace(low, high, SLOTS + 2)[1:-1])
