@@ -10,7 +10,7 @@ LEAVES      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS    := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 COSIM       := build/cosim/integral_path_cosim.vvp
 
-.PHONY: all netlist cosim unit rtl-test loop tuning plots signoff test clean
+.PHONY: all netlist cosim unit rtl-test loop loop-long tuning plots signoff test clean
 
 all: netlist cosim loop
 
@@ -43,6 +43,11 @@ unit:
 # ---------------------------------------------------------------- benches
 loop: netlist cosim
 	signoff sim $(CONFIG) loop --corner tt
+
+# The longer transistor run does not fit the CI time, so it is run here and
+# its figures are recorded in doc/datasheet.rst.
+loop-long: netlist cosim
+	LOOP_LONG=1 signoff sim $(CONFIG) loop --corner $(or $(CORNER),tt)
 
 tuning: netlist
 	for corner in tt ss ff; do signoff sim $(CONFIG) tuning --corner $$corner || exit 1; done

@@ -4,64 +4,115 @@
 # ----------------------------------------------------------------------------
 """Command bench: the clock generator locking at N = 20.
 
-The whole transistor deck costs about 45 ms of CPU per time point here, so 80
-reference cycles at 1 ps would take about four hours a corner. Two runs serve
-in its place, and each figure names its run:
+The whole transistor deck costs 13 to 30 s of CPU per simulated nanosecond,
+so the closed loop is split into two runs, and each figure names its run:
 
-- settling run: behavioural oscillator (ring, DAC and fine transconductor) and
-  dividers, fitted at this corner to the transistor ring bench and to two
-  open-loop runs of the transistor deck; bias, filter, PFD, pump, detector and
-  the logic are the real ones. It starts at the deck's own lock code with vprop
-  at vcm and 100 ps of phase error, settles 40 reference cycles, takes a 40 ps
-  step of the reference phase and runs 40 more.
-- transistor run: the whole transistor deck, started in lock at the same code
-  with 10 ps of phase error, for ten reference cycles. It shows the count of
-  ring cycles per fb period and the sign of each correction.
+- settling run: behavioural ring and dividers, fitted at this corner to the
+  open-loop transistor run; the DAC, fine transconductor, bias, filter, PFD,
+  pump, detector and the logic are the real ones. It starts 8 LSB below the
+  lock code at acquisition gain, shifts to tracking gain, and takes a step of
+  the reference phase.
+- transistor run: the whole transistor deck at the lock code, started late
+  and then stepped early, for the count of ring cycles per fb period, the sign
+  of each correction, the spur and the power.
 """
 
 import argparse
+import os
+import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import time
 
 import numpy as np
 
 import decks
+import loop_measure
 import measure
-from ngspice import ROOT, BenchError, Corner, leaf_netlist, run
+from ngspice import ROOT, BenchError, Corner, leaf_netlist, run, seeded
 from vcd import read_bus
 
-REFERENCE = 250e6
-PERIOD = 1 / REFERENCE
-RATIO = 20
-TARGET = RATIO * REFERENCE
-ICP_CODE = 20
+# ---------------------------------------------------------------- loop settings
+REFERENCE         = 250e6
+PERIOD            = 1 / REFERENCE
+RATIO             = 20
+TARGET            = RATIO * REFERENCE
+ICP_CODE          = 20
 TRACKING_EXPONENT = 8
-OPEN_LOOP_SPAN = 32
-SETTLING_ERROR = 100e-12
-TRANSISTOR_ERROR = 10e-12
-STEP = 40e-12
-SETTLE_CYCLES = 40
-STEP_CYCLES = 40
-TRANSISTOR_CYCLES = 10
-LOCK_WINDOW = 10
-SPUR_WINDOW = 20
+OPEN_LOOP_SPAN    = 32
+
+# ---------------------------------------------------------------- settling run
+SETTLING_ERROR     = 100e-12
+FREQUENCY_STEP     = 8
+ACQUISITION_CYCLES = 72
+SHIFT_SETTLE       = 8
+LOCK_WINDOW        = 8
+STEP               = 40e-12
+STEP_CYCLES        = 20
 DIRECTION_THRESHOLD = 15e-12
-SIGN_THRESHOLD = 5e-12
+
+# ---------------------------------------------------------------- transistor run
+SEGMENTS        = (2, 3, 3)
+LONG_SEGMENTS   = (3, 3, 10)
+LATE_START      = 25e-12
+EARLY_STEP      = 40e-12
+SIGN_THRESHOLD  = 5e-12
+LEAST_JUDGED    = 5
+SETTLED_DRIFT   = 1e-12
+
 # The pump is enabled after two reference edges. fb edges that come before any
 # reference edge leave the PFD one fb edge ahead, and a reference edge half a
 # period early, with no fb edge before the next one, brings it back.
 CLOSE_EDGE = 2
+
 # Bands that the band search surveys first, four apart, around those that hold 5 GHz.
 SURVEY = (2, 6, 10, 14)
 # Band of the sign-off run of commit 8cfaa64 at each process, where the search
 # starts without a survey. A wrong start costs runs, never the answer: the
 # confirming run decides, and the bands it measures predict the next.
 FIRST_BAND = {"tt": 7, "ss": 10, "ff": 8}
-EARLIEST_FB = 6.3e-9
-OPEN_LOOP_STOP = 10.6e-9
+PUMP_SETTLE = 1.0e-9
 
-BEHAVIOURAL = ("ring_oscillator", "feedback_divider", "integral_dac", "fine_transconductor", "output_divider",
-               "output_buffer")
+# ---------------------------------------------------------------- open-loop run
+# vprop leaves the operating point about 2 mV below vcm and takes some 4 ns to
+# settle, so the first window starts after it and the loop closes after it.
+OPEN_LOOP_WINDOW = 4.4e-9
+SWITCH_SETTLE    = 0.5e-9
+EARLIEST_FB      = 4.4e-9
+BRIDGE_EDGE      = 15e-12
+
+# The 100 MOhm node shunt runs the ring 0.41% fast at tt, so the whole deck
+# holds 1 GOhm through its transients. Its operating point is seeded from a
+# run with the 100 MOhm shunt, itself seeded from 10 MOhm.
+HELD_SHUNT = "rshunt=1e9"
+
+BEHAVIOURAL_STEP = "20p"
+BEHAVIOURAL = ("ring_oscillator", "feedback_divider", "output_divider", "output_buffer")
+WAVES = ["v(ref)", "v(xcg.fb)", "v(xcg.fbb)", "v(xcg.vprop)", "v(xcg.vcm)", "v(xcg.tail)",
+         "i(v.xcg.vtail_sense)", "i(vsupply)"]
+
+
+# ---------------------------------------------------------------- CPU record
+class Ledger:
+    """CPU and wall time of every ngspice run of the bench, which runs them one at a time."""
+
+    def __init__(self):
+        self.cpu = 0.0
+        self.wall = 0.0
+
+    def run(self, deck, folder, name):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        start = time.monotonic()
+        log = run(deck, folder, name)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        wall = time.monotonic() - start
+        self.cpu += cpu
+        self.wall += wall
+        print(f"* run {folder.name}: {cpu:7.1f} s CPU, {wall:7.1f} s wall", flush=True)
+        return log
+
+
+LEDGER = Ledger()
 
 
 # ---------------------------------------------------------------- ring bench fits
@@ -76,28 +127,33 @@ def dac_drivers(codes, windows):
     return "\n".join(lines)
 
 
-def ring_fit(corner, netlist, settings, name, settle=0.0, cycles=6):
+def ring_fit(corner, netlist, settings, name, cycles=6):
     """Ring bench with one window per (band, code, pump_up) setting; pump_up holds the pump's up switch on.
 
-    Each window measures the last `cycles` periods at 5 GHz, after SETTLE and
-    settle (which covers vprop, following a forced pump through 2 kOhm and
-    250 fF). The first window starts after a lead-in for the ring's start-up.
-    Band, code and pump inputs step between windows through kit inverters.
+    Each window measures the last `cycles` periods at 5 GHz after SETTLE, and
+    a window with the pump up waits PUMP_SETTLE longer for vprop, which
+    follows the pump through 2 kOhm and 250 fF. The first window starts after
+    a lead-in for the ring's start-up. Returns the frequency, vprop - vcm and
+    the pump's output current of each window.
     """
-    windows, time = [], decks.LEAD
-    for band, code, _ in settings:
-        length = decks.SETTLE + settle + cycles / TARGET
-        windows.append((band, code, time, time + length))
-        time += length
+    windows, start = [], decks.LEAD
+    for band, code, up in settings:
+        length = decks.SETTLE + (PUMP_SETTLE if up else 0.0) + cycles / TARGET
+        windows.append((band, code, start, start + length))
+        start += length
     windows[0] = (windows[0][0], windows[0][1], 0.0, windows[0][3])
-    stop = float(f"{time:.6e}")
+    stop = float(f"{start:.6e}")
     up = [bool(flag) for _, _, flag in settings]
     bands = "\n".join(
         f"vband_set{bit} band_set{bit} 0 {decks.pwl([not (band >> bit) & 1 for band, _, _ in settings], windows)}\n"
         f"xband_drive{bit} 0 vdd_logic band_set{bit} band{bit} {decks.KIT_INVERTER}" for bit in range(5))
+    bench = decks.ring_bench(corner, netlist, decks.THERMOMETER + decks.BINARY)
+    pump = " ib_pump vprop charge_pump"
+    if bench.count(pump) != 1:
+        raise BenchError("the ring bench has no single pump output to sense")
+    bench = bench.replace(pump, " ib_pump pump_out charge_pump\nvpump_sense pump_out vprop 0")
     deck = f"""loop bench ring fit, {name}
-{decks.ring_bench(corner, netlist, decks.THERMOMETER + decks.BINARY)}
-{bands}
+{bench}
 {decks.static_drivers(["dn"], [0])}
 {decks.static_drivers(["dnb"], [1])}
 vset_up set_up 0 {decks.pwl([not flag for flag in up], windows)}
@@ -109,18 +165,19 @@ xdrive_enable 0 vdd_logic set_enable pump_enable {decks.KIT_INVERTER}
 {dac_drivers([code for _, code, _ in settings], windows)}
 
 {decks.ring_start("xring")}
-{decks.transient(stop, "v(clk) v(vprop) v(vcm)", "ring.txt")}"""
+{decks.transient(stop, "v(clk) v(vprop) v(vcm) i(vpump_sense)", "ring.txt")}"""
     folder = corner.folder / "loop" / name
-    run(deck, folder, "ring")
-    data = measure.read_wrdata(folder / "ring.txt", ["v(clk)", "v(vprop)", "v(vcm)"])
+    LEDGER.run(with_klu(deck), folder, "ring")
+    data = measure.read_wrdata(folder / "ring.txt", ["v(clk)", "v(vprop)", "v(vcm)", "i(vpump_sense)"])
     measure.require_end(data["time"], stop, name)
     edges = measure.edge_times(data["time"], data["v(clk)"], corner.vdd / 2)
-    frequencies, offsets = [], []
-    for _, _, start, end in windows:
+    frequencies, offsets, currents = [], [], []
+    for _, _, _, end in windows:
         frequencies.append(measure.frequency(edges, first=end - cycles / TARGET, last=end))
         inside = (data["time"] > end - 0.5e-9) & (data["time"] <= end)
         offsets.append(float(np.mean(data["v(vprop)"][inside] - data["v(vcm)"][inside])))
-    return frequencies, offsets
+        currents.append(float(np.mean(data["i(vpump_sense)"][inside])))
+    return frequencies, offsets, currents
 
 
 def next_band(measured):
@@ -158,15 +215,18 @@ def band_search(corner, netlist):
 
     At a process with a known start band the search starts there; elsewhere a
     survey run measures four bands four apart at code 512 in short windows. A
-    confirming run measures the chosen band at codes 512, 256 and 768 and
-    its slower neighbour at 512, which both decides the band and fits the code.
-    A confirming run that finds the band wrong moves to the band that all
-    measured bands predict. A run costs mostly its windows (about 35 s of CPU a
-    nanosecond at ss), so the start band saves the survey's five nanoseconds.
+    confirming run measures the chosen band at codes 512, 256 and 768, its
+    slower neighbour at 512, and the band again with the pump's up switch held
+    on, which both decides the band and fits the code, the fine gain and the
+    pump current. A confirming run that finds the band wrong moves to the band
+    that all measured bands predict.
+
+    Returns the band, its frequencies at 256, 768 and 512, the fine gain (per
+    volt of vprop - vcm) and the pump current.
     """
     band = FIRST_BAND.get(getattr(corner, "process", None))
     if band is None:
-        survey, _ = ring_fit(corner, netlist, [(band, 512, 0) for band in SURVEY], "band_survey", cycles=4)
+        survey, _, _ = ring_fit(corner, netlist, [(band, 512, 0) for band in SURVEY], "band_survey", cycles=4)
         measured = dict(zip(SURVEY, survey))
         print("* band survey at code 512: " + ", ".join(f"band {band} {frequency / 1e9:.4f} GHz"
                                                         for band, frequency in measured.items()))
@@ -178,48 +238,53 @@ def band_search(corner, netlist):
     while band not in tried:
         tried.add(band)
         neighbour = min(band + 1, 31)
-        settings = [(band, 512, 0), (neighbour, 512, 0), (band, 256, 0), (band, 768, 0)]
-        (middle, slower, low, high), _ = ring_fit(corner, netlist, settings, f"band{band:02d}")
+        settings = [(band, 512, 0), (neighbour, 512, 0), (band, 256, 0), (band, 768, 0), (band, 512, 1)]
+        (middle, slower, low, high, raised), offsets, currents = ring_fit(corner, netlist, settings,
+                                                                          f"band{band:02d}")
         print(f"* band {band:2d}: {low / 1e9:.4f} GHz at 256, {middle / 1e9:.4f} GHz at 512, "
               f"{high / 1e9:.4f} GHz at 768; band {neighbour:2d} at 512: {slower / 1e9:.4f} GHz")
         measured[band] = middle
         if band < 31:
             measured[neighbour] = slower
         if middle >= TARGET and (band == 31 or slower < TARGET):
-            return band, low, high, middle
+            offset = offsets[4] - offsets[0]
+            if offset <= 0:
+                raise BenchError(f"vprop did not rise with the pump's up switch on ({offset * 1e3:+.2f} mV)")
+            print(f"* band {band:2d} with the pump up: {raised / 1e9:.4f} GHz, vprop {offset * 1e3:+.1f} mV, "
+                  f"pump current {currents[4] * 1e6:.2f} uA")
+            return band, low, high, middle, (raised - middle) / offset / middle, currents[4]
         band = next_band(measured)
     raise BenchError(f"the band search came back to band {band} without a decision")
 
 
-def fine_gain_fit(corner, netlist, band):
-    """Ring frequency at code 512 with vprop at vcm, then with the pump's up switch held on."""
-    (still, raised), (_, offset) = ring_fit(corner, netlist, [(band, 512, 0), (band, 512, 1)], "fine_gain",
-                                            settle=1.0e-9)
-    print(f"* ring bench at band {band}: {still / 1e9:.4f} GHz at 512, {raised / 1e9:.4f} GHz "
-          f"with vprop {offset * 1e3:+.1f} mV")
-    return (raised - still) / offset / still
-
-
 # ---------------------------------------------------------------- decks
+def with_klu(deck):
+    """KLU on the transient decks, unless the deck pieces already set it."""
+    if "klu" in deck.split(".control")[0].lower():
+        return deck
+    return deck.replace(decks.OPTIONS, decks.OPTIONS + " klu", 1)
+
+
 def reference_source(edges, stop):
     """PWL of the reference before its driver: 20 ps edges, high for half a period or half the gap."""
     points = ["0 0"]
     for index, edge in enumerate(edges):
         following = edges[index + 1] if index + 1 < len(edges) else edge + PERIOD
         width = min(PERIOD, following - edge) / 2
-        for time, level in ((edge - 10e-12, "0"), (edge + 10e-12, "{vdd}"), (edge + width - 10e-12, "{vdd}"),
-                            (edge + width + 10e-12, "0")):
-            if time < stop:
-                points.append(f"{time:.6e} {level}")
+        for moment, level in ((edge - 10e-12, "0"), (edge + 10e-12, "{vdd}"), (edge + width - 10e-12, "{vdd}"),
+                              (edge + width + 10e-12, "0")):
+            if moment < stop:
+                points.append(f"{moment:.6e} {level}")
     return f"vreference_source reference_source 0 pwl({' '.join(points)})"
 
 
-def logic(code, close_edge):
+def logic(code, close_edge, tracking=1, shift=0, switch=None):
     """The integral path in d_cosim, behind kit inverters on both sides.
 
     ivlng hands d_cosim the output vector most significant bit first: the
     accumulator monitor (bits 87 to 68), the inverted pump enable, then the
     binary and thermometer bits, which the kit inverters turn active low.
+    switch is (time, code) of a second code load in an open-loop run.
     """
     cosim = ROOT / "build" / "cosim" / "integral_path_cosim.vvp"
     if not cosim.is_file():
@@ -227,6 +292,10 @@ def logic(code, close_edge):
     driven = ["pump_enable"] + decks.BINARY[::-1] + decks.THERMOMETER[::-1]
     monitors = [f"accumulator{bit}" for bit in reversed(range(20))]
     digital = " ".join(f"digital_{net}" for net in driven)
+    arguments = [f"+code={code}", f"+k={TRACKING_EXPONENT}", f"+tracking={tracking}", f"+close={close_edge}",
+                 f"+shift={shift}"]
+    if switch is not None:
+        arguments += [f"+switch={round(switch[0] * 1e12)}", f"+code2={switch[1]}"]
     lines = [
         "* reference and early into the logic",
         f"xlogic_reference 0 vdd_logic ref logic_ref_n {decks.KIT_INVERTER}",
@@ -235,7 +304,7 @@ def logic(code, close_edge):
         "alogic_inputs [logic_ref_n logic_early_n] [digital_ref_n digital_early_n] logic_adc",
         f"alogic [digital_ref_n digital_early_n] [{' '.join(monitors)} {digital}] integral_path",
         f'.model integral_path d_cosim simulation="ivlng" delay=20p sim_args=["{cosim}" '
-        f'"+code={code}" "+k={TRACKING_EXPONENT}" "+tracking=1" "+close={close_edge}"]',
+        + " ".join(f'"{argument}"' for argument in arguments) + "]",
         f"alogic_outputs [{digital}] [{' '.join('logic_' + net for net in driven)}] logic_dac",
         "* DAC bits and pump enable out of the logic",
     ]
@@ -251,16 +320,29 @@ def logic(code, close_edge):
     return "\n".join(lines)
 
 
-def loop_deck(corner, netlist_text, stand_ins, band, code, edges, stop, close_edge, name, parameters=""):
+def sensed_levels(corner, netlist_text, stand_ins):
+    """Deck includes with a 0 V source between the tail and the ring, so the tail current can be read."""
+    text = decks.includes(corner, netlist_text, stand_ins)
+    top = ROOT / "spice" / "clock_generator.spice"
+    line = f'.include "{top}"'
+    ring = "xring    vdd vss tail"
+    level = top.read_text()
+    if line not in text or level.count(ring) != 1:
+        raise BenchError("the clock generator level has no single ring instance on its tail")
+    return text.replace(line, level.replace(ring, "vtail_sense tail ring_tail 0\nxring    vdd vss ring_tail"))
+
+
+def loop_deck(corner, netlist_text, stand_ins, band, code, edges, stop, close_edge, name, parameters="",
+              tracking=1, shift=0, switch=None):
     therm = " ".join(decks.THERMOMETER)
     icp = [(ICP_CODE >> bit) & 1 for bit in range(5)]
     ratio = [(RATIO >> bit) & 1 for bit in range(5)]
     behavioural = "ring_oscillator" in stand_ins
-    waves = "v(ref) v(xcg.fb) v(xcg.vprop) v(xcg.vcm) i(vsupply)" + ("" if behavioural else " v(xcg.clk)")
-    vcd = (["eprvcd xcg.clk > clk.vcd"] if behavioural else []) + [
+    waves = " ".join(WAVES) + ("" if behavioural else " v(xcg.clk)")
+    vcd = (["eprvcd xcg.clk > clk.vcd"] if behavioural and close_edge > CLOSE_EDGE else []) + [
         f"eprvcd {' '.join(f'accumulator{bit}' for bit in reversed(range(20)))} > accumulator.vcd"]
-    return f"""clock generator loop, {name}
-{decks.includes(corner, netlist_text, stand_ins)}
+    deck = f"""clock generator loop, {name}
+{sensed_levels(corner, netlist_text, stand_ins)}
 {parameters}
 
 vsupply vdd 0 {{vdd}}
@@ -281,20 +363,31 @@ cload clk_out 0 20f
 {decks.static_drivers([f"n{bit}" for bit in range(5)], ratio)}
 {decks.static_drivers(["sel0", "sel1"], [0, 0])}
 
-{logic(code, close_edge)}
+{logic(code, close_edge, tracking, shift, switch)}
 
 {"" if behavioural else decks.ring_start("xcg.xring")}
-{decks.transient(stop, waves, "waves.txt", tmax="20p" if behavioural else "1p", extra=vcd)}"""
+{decks.transient(stop, waves, "waves.txt", tmax=BEHAVIOURAL_STEP if behavioural else "1p", extra=vcd)}"""
+    return with_klu(deck)
 
 
 # ---------------------------------------------------------------- runs
-WAVES = ["v(ref)", "v(xcg.fb)", "v(xcg.vprop)", "v(xcg.vcm)", "i(vsupply)"]
-
-
-def simulate(corner, netlist_text, stand_ins, band, code, edges, stop, close_edge, name, parameters=""):
+def simulate(corner, netlist_text, stand_ins, band, code, edges, stop, close_edge, name, parameters="", **logic_options):
+    """One loop deck, its operating point seeded, the node shunt weakened to HELD_SHUNT for the transient."""
     folder = corner.folder / "loop" / name
-    log = run(loop_deck(corner, netlist_text, stand_ins, band, code, edges, stop, close_edge, name, parameters),
-              folder, "loop")
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = loop_deck(corner, netlist_text, stand_ins, band, code, edges, stop, close_edge, name, parameters,
+                     **logic_options)
+    if decks.OPTIONS not in deck or "rshunt=1e8" not in decks.OPTIONS:
+        raise BenchError("the deck options carry no 100 MOhm node shunt to seed from")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.monotonic()
+    deck = seeded(deck, folder, "loop")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    LEDGER.cpu += cpu
+    LEDGER.wall += time.monotonic() - start
+    print(f"* run {name} seed: {cpu:7.1f} s CPU", flush=True)
+    log = LEDGER.run(deck.replace("rshunt=1e8", HELD_SHUNT), folder, "loop")
     if "integral_path_cosim: code" not in log:
         raise BenchError(f"d_cosim did not load the integral path in {name}; see {folder / 'loop.log'}")
     names = WAVES + ([] if "ring_oscillator" in stand_ins else ["v(xcg.clk)"])
@@ -303,24 +396,54 @@ def simulate(corner, netlist_text, stand_ins, band, code, edges, stop, close_edg
     return folder, data
 
 
-def open_loop(corner, netlist_text, stand_ins, band, code, name, parameters=""):
-    """The deck with the pump never enabled: fb edges, and the ring frequency late in the run."""
-    stop = OPEN_LOOP_STOP
-    edges = [0.5e-9 + index * PERIOD for index in range(3)]
-    folder, data = simulate(corner, netlist_text, stand_ins, band, code, edges, stop, 10 ** 6, name, parameters)
-    fb = measure.edge_times(data["time"], data["v(xcg.fb)"], corner.vdd / 2)
-    # fb is aligned against the reference at the detector, behind its driver
-    reference = measure.edge_times(data["time"], data["v(ref)"], corner.vdd / 2)
+def window_mean(data, name, first, last):
+    inside = (data["time"] >= first) & (data["time"] <= last)
+    if np.count_nonzero(inside) < 10:
+        raise BenchError(f"fewer than ten points of {name} between {first:.4g} and {last:.4g} s")
+    return float(np.mean(data[name][inside]))
+
+
+def open_loop(corner, netlist, band, low_code, high_code):
+    """The whole deck with the pump never enabled, at low_code and then at high_code.
+
+    Each frequency is taken over 20 ring periods, one fb period, from
+    OPEN_LOOP_WINDOW at low_code and from SWITCH_SETTLE after the code switch
+    at high_code. Each window holds one reference edge near its start, with
+    the disturbance it brings. The even count also cancels the alternating
+    period of the divider's first stage. The logic loads a code only on a
+    rising clock, so the switch falls while the reference is low.
+    """
+    switch = OPEN_LOOP_WINDOW + PERIOD + 0.05e-9
+    edges = [0.5e-9, 0.5e-9 + PERIOD, switch + SWITCH_SETTLE + 0.05e-9]
+    stop = float(f"{switch + SWITCH_SETTLE + PERIOD + 0.3e-9:.6e}")
+    folder, data = simulate(corner, netlist, (), band, low_code, edges, stop, 10 ** 6, "open_loop",
+                            switch=(switch, high_code))
+    half = corner.vdd / 2
+    reference = measure.edge_times(data["time"], data["v(ref)"], half)
+    falling = measure.edge_times(data["time"], data["v(ref)"], half, rising=False)
     if reference.size != len(edges):
         raise BenchError(f"{reference.size} reference edges at the detector where {len(edges)} were driven")
+    if not np.any((falling < switch - 0.1e-9) & (falling > reference[1])) or np.any(np.abs(reference - switch) < 0.1e-9):
+        raise BenchError("the code switch does not fall while the reference is low")
     driver = float(np.median(reference - np.array(edges)))
-    if "ring_oscillator" in stand_ins:
-        clk = clock_edges(folder)
-    else:
-        clk = measure.edge_times(data["time"], data["v(xcg.clk)"], corner.vdd / 2)
-    frequency = measure.frequency(clk, first=stop - 2.5e-9)
-    delays = [edge - clk[clk <= edge][-1] for edge in fb if np.any(clk <= edge)]
-    return frequency, fb - driver, float(np.median(delays))
+    clk = measure.edge_times(data["time"], data["v(xcg.clk)"], half)
+    fb_rise = measure.edge_times(data["time"], data["v(xcg.fb)"], half)
+    fb_fall = measure.edge_times(data["time"], data["v(xcg.fb)"], half, rising=False)
+    fbb_rise = measure.edge_times(data["time"], data["v(xcg.fbb)"], half)
+    fbb_fall = measure.edge_times(data["time"], data["v(xcg.fbb)"], half, rising=False)
+
+    result = {"driver": driver, "switch": switch, "codes": (low_code, high_code)}
+    for key, first in (("low", OPEN_LOOP_WINDOW), ("high", switch + SWITCH_SETTLE)):
+        later = np.nonzero(clk >= first)[0]
+        if later.size < RATIO + 1:
+            raise BenchError(f"fewer than {RATIO + 1} ring edges after {first * 1e9:.2f} ns in the open-loop run")
+        start, end = clk[later[0]], clk[later[0] + RATIO]
+        result[f"f_{key}"] = RATIO / (end - start)
+        result[f"v_{key}"] = window_mean(data, "v(xcg.tail)", start, end)
+        result[f"i_{key}"] = window_mean(data, "i(v.xcg.vtail_sense)", start, end)
+    result["fb"] = fb_rise[fb_rise < switch] - driver
+    result["timing"] = loop_measure.divider_timing(clk, fb_rise, fb_fall, fbb_rise, fbb_fall, 1.0e-9)
+    return result
 
 
 def clock_edges(folder):
@@ -339,7 +462,7 @@ def aligned_edges(fb, error, cycles):
 
 
 def closed_errors(corner, data, edges):
-    """Reference edges from the first active one, and the phase error at each."""
+    """Reference edges from the first active one, and the phase error at each edge after it."""
     half = corner.vdd / 2
     reference = measure.edge_times(data["time"], data["v(ref)"], half)
     fb = measure.edge_times(data["time"], data["v(xcg.fb)"], half)
@@ -349,176 +472,296 @@ def closed_errors(corner, data, edges):
     return active, measure.phase_errors(active[1:], fb)
 
 
-def accumulator_changes(folder, data, reference, corner):
-    """Accumulator change caused by each active reference edge, sampled at the falling edges around it."""
+def accumulator(folder, data, reference, corner):
+    """Accumulator change caused by each active reference edge, and the accumulator's times and values."""
     times, values = read_bus(folder / "accumulator.vcd", [f"accumulator{bit}" for bit in range(20)], scale=1 / 1024)
     falling = measure.edge_times(data["time"], data["v(ref)"], corner.vdd / 2, rising=False)
-    changes = []
-    for edge, following in zip(reference[1:-1], reference[2:]):
-        before = falling[(falling > edge) & (falling < following)]
-        after = falling[falling > following]
-        if before.size == 0 or after.size == 0:
-            changes.append(None)
-            continue
-        changes.append(sample(times, values, after[0]) - sample(times, values, before[0]))
-    return changes
+    return loop_measure.accumulator_changes(times, values, reference[1:], falling), times, values
 
 
-def sample(times, values, when):
-    index = np.searchsorted(times, when, side="right") - 1
-    if index < 0:
-        raise BenchError(f"the accumulator has no value at {when:.4g} s")
-    return values[index]
+# ---------------------------------------------------------------- settling run
+def stand_in_parameters(opened, timing, currents=None):
+    """Parameters of the behavioural ring and divider from the open-loop transistor run.
+
+    currents holds the tail currents that the stand-in deck itself draws at
+    the two codes of the open-loop run, which the frequency line then passes
+    through. Without it the transistor deck's currents are used.
+    """
+    currents = currents or (opened["i_low"], opened["i_high"])
+    half_bridge = BRIDGE_EDGE / 2
+    rise, fall = timing["rise"] - half_bridge, timing["fall"] - half_bridge
+    complement_fall, complement_rise = rise + timing["fbb_fall"], fall + timing["fbb_rise"]
+    base_rise = min(rise, complement_fall) - 1e-12
+    base_fall = min(fall, complement_rise) - 1e-12
+    if base_rise <= 0 or base_fall <= 0:
+        raise BenchError("a divider delay is shorter than half a bridge edge")
+    values = {
+        "ring_i_low": opened["i_low"], "ring_i_high": opened["i_high"],
+        "ring_v_low": opened["v_low"], "ring_v_high": opened["v_high"],
+        "ring_control_low": currents[0], "ring_control_high": currents[1],
+        "ring_f_low": opened["f_low"], "ring_f_high": opened["f_high"],
+        "div_high": timing["high"],
+        "div_base_rise": base_rise, "div_base_fall": base_fall,
+        "div_fb_rise": rise - base_rise, "div_fb_fall": fall - base_fall,
+        "div_fbb_fall": complement_fall - base_rise, "div_fbb_rise": complement_rise - base_fall,
+    }
+    return "\n".join(f".param {name}={value:.9g}" for name, value in values.items())
 
 
-def wrong_direction(errors, changes, slope, threshold, lines):
-    """Cycles over threshold in which the accumulator moved so as to grow the error."""
-    wrong = 0
-    for index, change in enumerate(changes):
-        if change is None or abs(errors[index]) <= threshold:
-            continue
-        # a late fb (positive error) needs a faster ring
-        if change * errors[index] * slope <= 0:
-            wrong += 1
-            lines.append(f"* cycle {index}: accumulator moved {change:+.4f} LSB against {errors[index] * 1e12:+.1f} ps")
-    return wrong
-
-
-# ---------------------------------------------------------------- main
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES, help="settling and post-step cycles (design runs)")
-    parser.add_argument("--skip-transistor", action="store_true", help="leave out the ten-cycle transistor run (design runs)")
-    options = parser.parse_args()
-    corner = Corner.from_environment()
-    netlist = leaf_netlist(corner)
-    print(f"* loop bench at {corner.describe()}")
-
-    # preset from the ring bench
-    band, low, high, _ = band_search(corner, netlist)
-    model_code = 256 + 512 * (TARGET - low) / (high - low)
-    print(f"preset_band = {band}")
-    print(f"model_code = {model_code:.1f}")
-    if not OPEN_LOOP_SPAN <= model_code <= 1023 - OPEN_LOOP_SPAN:
-        raise BenchError(f"model code {model_code:.1f} lies outside the DAC range in band {band}")
-
-    # deck's own lock code from two open-loop transistor runs, beside the fit of the fine gain
-    model = int(round(model_code))
-    low_code, high_code = model - OPEN_LOOP_SPAN, model + OPEN_LOOP_SPAN
-    # The fit and the two open-loop runs, and later the settling and transistor
-    # runs, are independent, so each group runs side by side to shorten the bench.
-    with ThreadPoolExecutor(3) as pool:
-        gain = pool.submit(fine_gain_fit, corner, netlist, band)
-        low = pool.submit(open_loop, corner, netlist, (), band, low_code, "open_low")
-        high = pool.submit(open_loop, corner, netlist, (), band, high_code, "open_high")
-    fine_gain = gain.result()
-    print(f"fine_gain_per_volt = {fine_gain:.3f}")
-    (low_frequency, low_fb, low_delay), (high_frequency, high_fb, high_delay) = low.result(), high.result()
-    slope = (high_frequency - low_frequency) / (high_code - low_code)
-    if slope <= 0:
-        raise BenchError("the open-loop runs show no rise of frequency with code")
-    lock_code = low_code + (TARGET - low_frequency) / slope
-    preset = int(round(lock_code))
-    delay = (low_delay + high_delay) / 2
-    print(f"* open loop: {low_frequency / 1e9:.5f} GHz at {low_code}, {high_frequency / 1e9:.5f} GHz at {high_code}, "
-          f"clk to fb {delay * 1e12:.1f} ps")
-    print(f"lock_code = {lock_code:.2f}")
-    print(f"preset_code = {preset}")
-    if not 0 <= preset <= 1023:
-        raise BenchError(f"lock code {lock_code:.1f} lies outside the DAC range")
-
-    share = (preset - low_code) / (high_code - low_code)
-    count = min(low_fb.size, high_fb.size)
-    fb = (1 - share) * low_fb[:count] + share * high_fb[:count]
-    with ThreadPoolExecutor(2) as pool:
-        settled = pool.submit(settling, corner, netlist, band, preset, slope, fine_gain * TARGET, delay, lock_code,
-                              options.cycles)
-        transistor = None if options.skip_transistor else pool.submit(transistor_cycles, corner, netlist, band,
-                                                                      preset, fb, slope)
-    for part in (settled, transistor):
-        if part is not None:
-            print("\n".join(part.result()))
-
-
-def settling(corner, netlist, band, preset, slope, fine_gain, delay, lock_code, cycles):
-    lines = []
-    parameters = (f".param osc_f0={TARGET + slope * (preset - lock_code):.9e} osc_slope={slope:.6e} "
-                  f"osc_code={preset} osc_kv={fine_gain:.6e} div_delay={delay:.4e}")
+def settling(corner, band, lock_code, opened, slope, lines):
+    """Acquisition from FREQUENCY_STEP LSB below the lock code, the gear shift, then a reference phase step."""
     netlist_text = leaf_netlist(corner, [name for name in BEHAVIOURAL if name not in decks.LEVELS])
-    lines.append("* settling run: behavioural oscillator and dividers fitted above, every other block transistors")
-    _, fb, _ = open_loop(corner, netlist_text, BEHAVIOURAL, band, preset, "settling_open", parameters)
-    total = 1 + 2 * cycles
+    parameters = stand_in_parameters(opened, opened["timing"])
+    preset = int(round(lock_code)) - FREQUENCY_STEP
+    lines.append(f"* settling run: behavioural ring and dividers, every other block transistors; "
+                 f"preset {preset} at acquisition gain")
+
+    # The stand-in deck's DAC and transconductor deliver slightly less current
+    # into the fitted tail load than into the transistor ring (5 uA of 2 mA at
+    # tt), so the frequency line is pinned to the stand-in deck's own currents
+    # at the two codes of the open-loop run.
+    low_code, high_code = opened["codes"]
+    edges = [0.5e-9, 0.5e-9 + PERIOD, opened["switch"] + SWITCH_SETTLE + 0.05e-9]
+    stop = float(f"{opened['switch'] + SWITCH_SETTLE + PERIOD + 0.3e-9:.6e}")
+    folder, data = simulate(corner, netlist_text, BEHAVIOURAL, band, low_code, edges, stop, 10 ** 6, "settling_fit",
+                            parameters, switch=(opened["switch"], high_code))
+    clk = clock_edges(folder)
+    currents = []
+    for first in (OPEN_LOOP_WINDOW, opened["switch"] + SWITCH_SETTLE):
+        later = clk[clk >= first]
+        if later.size < RATIO + 1:
+            raise BenchError(f"the stand-in ring stopped before {first * 1e9:.2f} ns")
+        currents.append(window_mean(data, "i(v.xcg.vtail_sense)", later[0], later[RATIO]))
+    lines.append(f"* stand-in tail current {currents[0] * 1e6:.2f} uA at {low_code} and {currents[1] * 1e6:.2f} uA at "
+                 f"{high_code}, against {opened['i_low'] * 1e6:.2f} and {opened['i_high'] * 1e6:.2f} uA on transistors")
+    parameters = stand_in_parameters(opened, opened["timing"], currents)
+
+    # fb timing of the stand-ins at the preset code
+    edges = [0.5e-9 + index * PERIOD for index in range(3)]
+    stop = float(f"{EARLIEST_FB + PERIOD + 0.3e-9:.6e}")
+    folder, data = simulate(corner, netlist_text, BEHAVIOURAL, band, preset, edges, stop, 10 ** 6, "settling_open",
+                            parameters)
+    reference = measure.edge_times(data["time"], data["v(ref)"], corner.vdd / 2)
+    driver = float(np.median(reference - np.array(edges)))
+    fb = measure.edge_times(data["time"], data["v(xcg.fb)"], corner.vdd / 2) - driver
+    clk = clock_edges(folder)
+    fb_fall = measure.edge_times(data["time"], data["v(xcg.fb)"], corner.vdd / 2, rising=False)
+    fbb = [measure.edge_times(data["time"], data["v(xcg.fbb)"], corner.vdd / 2, rising=rising)
+           for rising in (True, False)]
+    timing = loop_measure.divider_timing(clk, fb + driver, fb_fall, *fbb, 1.0e-9)
+    lines.append(f"* stand-in divider: fb rise {timing['rise'] * 1e12:.1f} ps, fall {timing['fall'] * 1e12:.1f} ps, "
+                 f"duty {timing['duty'] * 100:.2f}%, fbb {timing['fbb_fall'] * 1e12:+.1f} / "
+                 f"{timing['fbb_rise'] * 1e12:+.1f} ps")
+    later = clk[clk >= OPEN_LOOP_WINDOW]
+    expected = opened["f_low"] + slope * (preset - low_code)
+    lines.append(f"* stand-in ring at {preset}: {RATIO / (later[RATIO] - later[0]) / 1e9:.5f} GHz, "
+                 f"{expected / 1e9:.5f} GHz on the line through the transistor deck's two codes")
+
+    # acquisition, gear shift, lock window, step
+    shift = ACQUISITION_CYCLES
+    step_at = shift + SHIFT_SETTLE + LOCK_WINDOW
+    total = step_at + STEP_CYCLES
     edges = aligned_edges(fb, SETTLING_ERROR, total)
-    # errors[k] belongs to edges[k + CLOSE_EDGE], so the step starts at errors[cycles]
-    edges = [edge + (STEP if index >= cycles + CLOSE_EDGE else 0.0) for index, edge in enumerate(edges)]
+    # errors[k] belongs to edges[k + CLOSE_EDGE]
+    edges = [edge + (STEP if index >= step_at + CLOSE_EDGE else 0.0) for index, edge in enumerate(edges)]
     stop = float(f"{edges[-1] + PERIOD / 2:.6e}")
     folder, data = simulate(corner, netlist_text, BEHAVIOURAL, band, preset, edges, stop, CLOSE_EDGE, "settling",
-                            parameters)
+                            parameters, tracking=0, shift=shift)
     reference, errors = closed_errors(corner, data, edges)
+    changes, times, values = accumulator(folder, data, reference, corner)
     for index, error in enumerate(errors):
-        lines.append(f"* settling cycle {index:3d}: phase error {error * 1e12:8.2f} ps")
-    window = errors[cycles - LOCK_WINDOW:cycles]
-    lines.append("* lock_error_ps is from the settling run")
+        change = "" if changes[index] is None else f", accumulator {changes[index]:+.4f} LSB"
+        lines.append(f"* settling cycle {index:3d}: phase error {error * 1e12:8.2f} ps{change}")
+
+    # integral path in acquisition
+    codes = [loop_measure.sample(times, values, edge) for edge in reference[1:shift + 2]]
+    lines.append(f"* accumulator {codes[0]:.3f} at the first active edge, {max(codes):.3f} at most in acquisition, "
+                 f"{loop_measure.sample(times, values, reference[shift + 3]):.3f} after the gear shift")
+    wrong, judged, notes = loop_measure.wrong_direction(errors[:shift], changes[:shift], slope, DIRECTION_THRESHOLD)
+    lines += [f"* {note}" for note in notes]
+    if judged < LEAST_JUDGED:
+        raise BenchError(f"{judged} acquisition cycles over {DIRECTION_THRESHOLD * 1e12:.0f} ps, "
+                         f"{LEAST_JUDGED} or more needed to judge the integral path")
+    lines.append(f"* wrong_direction_cycles is from the settling run, {judged} acquisition cycles judged")
+    lines.append(f"wrong_direction_cycles = {wrong}")
+
+    window = errors[shift + SHIFT_SETTLE:step_at]
+    lines.append(f"* lock_error_ps is from the settling run, cycles {shift + SHIFT_SETTLE} to {step_at - 1}, "
+                 f"after the gear shift at cycle {shift}")
     lines.append(f"lock_error_ps = {abs(measure.worst_magnitude(window)) * 1e12:.3f}")
-    changes = accumulator_changes(folder, data, reference, corner)
-    lines.append("* wrong_direction_cycles is from the settling run")
-    lines.append(f"wrong_direction_cycles = {wrong_direction(errors, changes, slope, DIRECTION_THRESHOLD, lines)}")
-    clk = clock_edges(folder)
-    first, last = reference[1 + cycles - min(SPUR_WINDOW, cycles // 2)], reference[1 + cycles]
-    lines.append(f"settling_spur_dbc = {measure.spur_dbc(clk, REFERENCE, first, last):.2f}")
-    return lines
+
+    held = loop_measure.held_response(data["time"], data["v(xcg.vprop)"], data["v(xcg.vcm)"],
+                                      reference[1:][shift + SHIFT_SETTLE:])
+    zero, gain = loop_measure.zero_error_response(errors[shift + SHIFT_SETTLE:], held)
+    lines.append(f"* held vprop at zero phase error {zero * 1e3:+.4f} mV, {gain * 1e3 * 1e-12:.4f} mV per ps, "
+                 f"so the pump balances at {-zero / gain * 1e12:+.2f} ps (settling run, tracking cycles)")
+    settled_code = loop_measure.sample(times, values, reference[step_at])
+    lines.append(f"* settling run holds {np.mean(window) * 1e12:+.2f} ps at code {settled_code:.3f} after the gear "
+                 f"shift, against the lock code {lock_code:.2f} of the open-loop transistor run")
+    return {"step": errors[step_at:], "zero": zero, "gain": gain, "settled": float(np.mean(window)),
+            "code": settled_code}
 
 
-def transistor_cycles(corner, netlist, band, preset, fb, slope):
-    lines = []
-    lines.append("* transistor run: the whole transistor deck, started in lock")
-    edges = aligned_edges(fb, TRANSISTOR_ERROR, TRANSISTOR_CYCLES)
+# ---------------------------------------------------------------- model comparison
+def model_agreement(corner, measured, settled, pump_current, fine_gain, slope, lines):
+    """Model step response with this bench's own fits against the settling run's response."""
+    sys.path.insert(0, str(ROOT))
+    try:
+        from model import loop as model
+    except ImportError as error:
+        raise BenchError(f"the loop model cannot be imported ({error})") from error
+    parameters = model.LoopParameters(
+        fref_hz=REFERENCE, n=RATIO, fvco_hz=TARGET, icp_a=pump_current,
+        r_ohm=2000.0 * corner.params["res_factor"], c_ripple_f=250e-15 * corner.params["cap_factor"],
+        kv_fine_hz_per_v=fine_gain * TARGET, dac_step_hz=slope, k=TRACKING_EXPONENT,
+        # The noiseless step response decides by sign and never uses the jitter.
+        bbpd_jitter_s=model.BUDGET_JITTER_S,
+        # A decision reaches the DAC bits at the second rising reference edge after it.
+        latency_s=2 * PERIOD)
+    modelled = model.step_response(parameters, STEP, len(measured))
+    lines.append("* model step response: " + " ".join(f"{value * 1e12:.1f}" for value in modelled[:8]) + " ps ...")
+    lines.append(f"* model beta {parameters.beta:.4f} per cycle, Icp {pump_current * 1e6:.2f} uA, "
+                 f"Kv_fine {fine_gain * TARGET / 1e9:.3f} GHz/V, DAC step {slope / 1e6:.4f} MHz")
+    lines.append("* agreement_pct is the settling run against the model, each less its error before the step")
+    figure = loop_measure.agreement(measured, modelled, settled, modelled[0] + STEP)
+    lines.append(f"agreement_pct = {figure:.2f}")
+
+
+# ---------------------------------------------------------------- transistor run
+def transistor_cycles(corner, netlist, band, preset, fb, slope, zero, balance, lines, segments, name):
+    """The whole transistor deck at tracking gain: settled, then late, then early.
+
+    The loop closes at balance, the phase error that the settling run predicts
+    for the preset code, so the first segment is settled from its start. The
+    reference then steps LATE_START - balance early and later EARLY_STEP late.
+    """
+    settled, late, early = segments
+    lines.append(f"* {name} run: the whole transistor deck at code {preset}, {settled} cycles from "
+                 f"{balance * 1e12:+.1f} ps, {late} after a step to about {LATE_START * 1e12:+.0f} ps, "
+                 f"{early} after a {EARLY_STEP * 1e12:.0f} ps step early")
+    edges = aligned_edges(fb, balance, settled + late + early)
+    shifts = [0.0] * len(edges)
+    for index in range(len(edges)):
+        if index >= settled + CLOSE_EDGE:
+            shifts[index] -= LATE_START - balance
+        if index >= settled + late + CLOSE_EDGE:
+            shifts[index] += EARLY_STEP
+    edges = [edge + shift for edge, shift in zip(edges, shifts)]
     stop = float(f"{edges[-1] + PERIOD / 2:.6e}")
-    folder, data = simulate(corner, netlist, (), band, preset, edges, stop, CLOSE_EDGE, "transistor")
+    folder, data = simulate(corner, netlist, (), band, preset, edges, stop, CLOSE_EDGE, name)
     reference, errors = closed_errors(corner, data, edges)
     half = corner.vdd / 2
     clk = measure.edge_times(data["time"], data["v(xcg.clk)"], half)
     fb_edges = measure.edge_times(data["time"], data["v(xcg.fb)"], half)
+    changes, _, _ = accumulator(folder, data, reference, corner)
+    held = loop_measure.held_response(data["time"], data["v(xcg.vprop)"], data["v(xcg.vcm)"], reference[1:])
     for index, error in enumerate(errors):
-        lines.append(f"* transistor cycle {index:2d}: phase error {error * 1e12:8.2f} ps")
+        change = "" if changes[index] is None else f", accumulator {changes[index] * 1024:+.0f}/1024 LSB"
+        lines.append(f"* {name} cycle {index:2d}: phase error {error * 1e12:8.2f} ps, held vprop "
+                     f"{(held[index] - zero) * 1e3:+.3f} mV{change}")
 
-    miscounts = 0
-    for start, end in zip(fb_edges[:-1], fb_edges[1:]):
-        if start < reference[1]:
-            continue
-        count = int(np.sum((clk > start) & (clk <= end)))
-        if count != RATIO:
-            miscounts += 1
-            lines.append(f"* fb period from {start * 1e9:.3f} ns holds {count} ring cycles")
+    miscounts, periods, notes = loop_measure.count_errors(clk, fb_edges, reference[1], RATIO)
+    lines += [f"* {note}" for note in notes]
+    lines.append(f"* count_errors is from the {name} run, {periods} fb periods")
     lines.append(f"count_errors = {miscounts}")
 
-    changes = accumulator_changes(folder, data, reference, corner)
-    wrong = wrong_direction(errors, changes, slope, SIGN_THRESHOLD, lines)
-    for index, error in enumerate(errors):
-        if abs(error) <= SIGN_THRESHOLD:
-            continue
-        # the proportional path holds no charge, so the pump's sign shows only around its pulse
-        start, end = reference[index + 1] - 0.2e-9, reference[index + 1] + 1.5e-9
-        inside = (data["time"] > start) & (data["time"] < end)
-        held = float(np.mean(data["v(xcg.vprop)"][inside] - data["v(xcg.vcm)"][inside]))
-        if held * error <= 0:
-            wrong += 1
-            lines.append(f"* cycle {index}: vprop moved {held * 1e3:+.2f} mV against {error * 1e12:+.1f} ps")
-    lines.append(f"wrong_sign_corrections = {wrong}")
+    judged = slice(settled, None)
+    wrong_integral, judged_integral, notes = loop_measure.wrong_direction(errors[judged], changes[judged], slope,
+                                                                          SIGN_THRESHOLD)
+    lines += [f"* {note}" for note in notes]
+    wrong_pump, judged_pump, notes = loop_measure.wrong_sign(errors[judged], held[judged], zero, SIGN_THRESHOLD)
+    lines += [f"* {note}" for note in notes]
+    if min(judged_integral, judged_pump) < LEAST_JUDGED:
+        raise BenchError(f"{judged_integral} accumulator and {judged_pump} pump corrections judged, "
+                         f"{LEAST_JUDGED} or more of each needed")
+    lines.append(f"* wrong_sign_corrections is from the {name} run: {judged_integral} accumulator and "
+                 f"{judged_pump} pump corrections judged after cycle {settled - 1}, vprop less its "
+                 f"zero-error response of {zero * 1e3:+.4f} mV")
+    lines.append(f"wrong_sign_corrections = {wrong_integral + wrong_pump}")
 
-    first, last = reference[-6], reference[-1]
-    lines.append("* spur_dbc and power_mw are from the transistor run, over its last five cycles")
-    lines.append(f"spur_dbc = {measure.spur_dbc(clk, REFERENCE, first, last):.2f}")
-    power = measure.average_power(data["time"], data["i(vsupply)"], corner.vdd, first, last)
-    lines.append("* power_mw counts every analog block of clock_generator with the 20 fF output load;")
-    lines.append("* the logic, its kit interface inverters and the reference driver sit on another supply")
+    # spur and power over the settled segment
+    drift = np.abs(np.diff(errors[:settled + 1]))
+    if drift.size == 0 or np.max(drift) > SETTLED_DRIFT:
+        raise BenchError(f"the first {settled} cycles are not settled: the phase error moves "
+                         f"{np.max(drift) * 1e12:.2f} ps in a cycle, over {SETTLED_DRIFT * 1e12:.0f} ps")
+    start, end = reference[1], reference[1 + settled]
+    lines.append(f"* spur_dbc and power_mw are from the {name} run, cycles 0 to {settled - 1}, where the "
+                 f"phase error moves {np.max(drift) * 1e12:.2f} ps a cycle at most")
+    lines.append(f"spur_dbc = {measure.spur_dbc(clk, REFERENCE, start, end):.2f}")
+    power = measure.average_power(data["time"], data["i(vsupply)"], corner.vdd, start, end)
+    lines.append("* power_mw is the analog supply alone: every analog block of clock_generator and the 20 fF")
+    lines.append("* output load; the logic, its kit interface inverters and the reference driver are on another supply")
     lines.append(f"power_mw = {power * 1e3:.4f}")
-    return lines
+
+
+# ---------------------------------------------------------------- main
+def main():
+    argparse.ArgumentParser(description=__doc__, epilog="LOOP_LONG=1 runs the longer transistor run").parse_args()
+    corner = Corner.from_environment()
+    netlist = leaf_netlist(corner)
+    print(f"* loop bench at {corner.describe()}", flush=True)
+    lines = []
+
+    # preset from the ring bench
+    band, low, high, _, fine_gain, pump_current = band_search(corner, netlist)
+    model_code = 256 + 512 * (TARGET - low) / (high - low)
+    print(f"preset_band = {band}")
+    print(f"model_code = {model_code:.1f}")
+    print(f"fine_gain_per_volt = {fine_gain:.3f}")
+    print(f"pump_current_ua = {pump_current * 1e6:.3f}", flush=True)
+    if not OPEN_LOOP_SPAN <= model_code <= 1023 - OPEN_LOOP_SPAN:
+        raise BenchError(f"model code {model_code:.1f} lies outside the DAC range in band {band}")
+
+    # deck's own lock code from the open-loop transistor run
+    model = int(round(model_code))
+    low_code, high_code = model - OPEN_LOOP_SPAN, model + OPEN_LOOP_SPAN
+    opened = open_loop(corner, netlist, band, low_code, high_code)
+    slope = (opened["f_high"] - opened["f_low"]) / (high_code - low_code)
+    if slope <= 0:
+        raise BenchError("the open-loop run shows no rise of frequency with code")
+    lock_code = low_code + (TARGET - opened["f_low"]) / slope
+    preset = int(round(lock_code))
+    timing = opened["timing"]
+    print(f"* open loop: {opened['f_low'] / 1e9:.5f} GHz at {low_code}, {opened['f_high'] / 1e9:.5f} GHz at "
+          f"{high_code}; tail {opened['v_low'] * 1e3:.2f} mV {opened['i_low'] * 1e6:.1f} uA and "
+          f"{opened['v_high'] * 1e3:.2f} mV {opened['i_high'] * 1e6:.1f} uA")
+    print(f"* divider: clk to fb rise {timing['rise'] * 1e12:.1f} ps, fall {timing['fall'] * 1e12:.1f} ps, "
+          f"high {timing['high']} ring cycles, duty {timing['duty'] * 100:.2f}%, fbb after fb "
+          f"{timing['fbb_fall'] * 1e12:+.1f} ps falling, {timing['fbb_rise'] * 1e12:+.1f} ps rising")
+    print(f"dac_step_mhz = {slope / 1e6:.4f}")
+    print(f"lock_code = {lock_code:.2f}")
+    print(f"preset_code = {preset}", flush=True)
+    if not (0 <= preset - FREQUENCY_STEP and preset <= 1023):
+        raise BenchError(f"lock code {lock_code:.1f} lies outside the DAC range")
+
+    # settling run and the model
+    settled = settling(corner, band, lock_code, opened, slope, lines)
+    print("\n".join(lines), flush=True)
+    lines = []
+    try:
+        model_agreement(corner, settled["step"], settled["settled"], pump_current, fine_gain, slope, lines)
+    finally:
+        print("\n".join(lines), flush=True)
+        lines = []
+
+    # transistor run; fb at the preset code scales from the low-code part of the open-loop run
+    fb = opened["fb"] * opened["f_low"] / (opened["f_low"] + slope * (preset - low_code))
+    hold = PERIOD * slope / (pump_current * 2000.0 * corner.params["res_factor"] * fine_gain * TARGET)
+    balance = -settled["zero"] / settled["gain"] + (lock_code - preset) * hold
+    print(f"* balance at code {preset}: {balance * 1e12:+.2f} ps, the pump's balance in the settling run and "
+          f"{hold * 1e12:.2f} ps per LSB of the lock code's rounding", flush=True)
+    name, segments = ("transistor_long", LONG_SEGMENTS) if os.environ.get("LOOP_LONG") else ("transistor", SEGMENTS)
+    try:
+        transistor_cycles(corner, netlist, band, preset, fb, slope, settled["zero"], balance, lines, segments, name)
+    finally:
+        print("\n".join(lines), flush=True)
+    print(f"* loop bench total: {LEDGER.cpu / 60:.1f} CPU-minutes, {LEDGER.wall / 60:.1f} minutes in ngspice")
 
 
 if __name__ == "__main__":
     try:
         main()
     except (BenchError, measure.MeasureError) as error:
+        print(f"* loop bench total: {LEDGER.cpu / 60:.1f} CPU-minutes, {LEDGER.wall / 60:.1f} minutes in ngspice")
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

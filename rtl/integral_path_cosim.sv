@@ -24,21 +24,29 @@ module integral_path_cosim (
     assign early     = ~din[0];
 
     // ------------------------------------------------------------ register values
-    // The plusargs +code, +k, +tracking and +close of the model card stand in
-    // for the register block's writes and the sequencer's loop closing, which
-    // this wrapper does not contain.
+    // The plusargs of the model card stand in for the register block's writes
+    // and the sequencer's loop closing and gear shift, which this wrapper does
+    // not contain. +shift counts reference cycles after the loop closes, and
+    // +switch is the time in ps of a second code load (+code2), open loop only.
     int code_preset     = 512;
     int gain_exponent   = 8;
     int tracking_preset = 0;
     int close_edge      = 2;
+    int shift_cycles    = 0;
+    int switch_time     = 0;
+    int code_second     = 512;
 
     initial begin
         void'($value$plusargs("code=%d", code_preset));
         void'($value$plusargs("k=%d", gain_exponent));
         void'($value$plusargs("tracking=%d", tracking_preset));
         void'($value$plusargs("close=%d", close_edge));
-        $display("integral_path_cosim: code %0d, k %0d, tracking %0d, close %0d",
-                 code_preset, gain_exponent, tracking_preset, close_edge);
+        void'($value$plusargs("shift=%d", shift_cycles));
+        void'($value$plusargs("switch=%d", switch_time));
+        void'($value$plusargs("code2=%d", code_second));
+        $display("integral_path_cosim: code %0d, k %0d, tracking %0d, close %0d, shift %0d, switch %0d, code2 %0d",
+                 code_preset, gain_exponent, tracking_preset, close_edge, shift_cycles, switch_time,
+                 code_second);
     end
 
     // ------------------------------------------------------------ reset and preset
@@ -51,16 +59,37 @@ module integral_path_cosim (
     logic load_pulse  = 1'b0;
     logic code_load   = 1'b1;
     logic pump_enable = 1'b0;
+    logic tracking    = 1'b0;
     int   edges       = 0;
+    int   cycles      = 0;
+    int   load_code   = 512;
 
     initial begin
         #1  reset_n    = 1'b0;
+        load_code      = code_preset;
         #2  reset_n    = 1'b1;
         #37 load_pulse = 1'b1;
         #2  load_pulse = 1'b0;
         #8  load_pulse = 1'b1;
         #2  load_pulse = 1'b0;
         #5  code_load  = 1'b0;
+    end
+
+    // ------------------------------------------------------------ second code
+    // Two pulses again, 10 ps apart, load the second code and carry it to the
+    // DAC bits. The caller places them clear of any reference edge.
+    initial begin
+        #60;
+        if (switch_time > 60) begin
+            #(switch_time - 60);
+            load_code  = code_second;
+            code_load  = 1'b1;
+            #1  load_pulse = 1'b1;
+            #2  load_pulse = 1'b0;
+            #8  load_pulse = 1'b1;
+            #2  load_pulse = 1'b0;
+            #5  code_load  = 1'b0;
+        end
     end
 
     // ------------------------------------------------------------ loop closing
@@ -72,6 +101,13 @@ module integral_path_cosim (
     always @(negedge ref_clock)
         if ($time > 100 && edges >= close_edge) pump_enable <= 1'b1;
 
+    // ------------------------------------------------------------ gear shift
+    always @(posedge ref_clock)
+        if (pump_enable) cycles <= cycles + 1;
+
+    always @(negedge ref_clock)
+        tracking <= tracking_preset[0] || (shift_cycles > 0 && cycles >= shift_cycles);
+
     // ------------------------------------------------------------ integral path
     logic [62:0] dac_thermometer;
     logic [3:0]  dac_binary;
@@ -82,11 +118,11 @@ module integral_path_cosim (
         .clk             (ref_clock | load_pulse),
         .reset_n         (reset_n),
         .bbpd_early      (early),
-        .tracking        (tracking_preset[0]),
+        .tracking        (tracking),
         .k               (gain_exponent[3:0]),
         .hold            (!pump_enable),
         .code_load       (code_load),
-        .code_value      (code_preset[9:0]),
+        .code_value      (load_code[9:0]),
         .dac_thermometer (dac_thermometer),
         .dac_binary      (dac_binary),
         .dac_code        (dac_code),

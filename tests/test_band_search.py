@@ -28,9 +28,10 @@ def model(top, spread=0.15, bend=0.0):
 def search(frequency, monkeypatch):
     runs = []
 
-    def ring_fit(corner, netlist, settings, name, settle=0.0, cycles=6):
+    def ring_fit(corner, netlist, settings, name, cycles=6):
         runs.append([band for band, _, _ in settings])
-        return [frequency(band, code) for band, code, _ in settings], [0.0] * len(settings)
+        return ([frequency(band, code) * (1 + 0.017 * up) for band, code, up in settings],
+                [0.1 * up for _, _, up in settings], [50e-6 * up for _, _, up in settings])
 
     monkeypatch.setattr(loop, "ring_fit", ring_fit)
     return loop.band_search(None, None), runs
@@ -44,9 +45,10 @@ def answer(frequency):
 @pytest.mark.parametrize("bend", [0.0, 0.004, 0.01])
 def test_band_is_the_slowest_at_or_above_target(top, bend, monkeypatch):
     frequency = model(top, bend=bend)
-    (band, low, high, middle), runs = search(frequency, monkeypatch)
+    (band, low, high, middle, gain, current), runs = search(frequency, monkeypatch)
     assert band == answer(frequency)
     assert middle == frequency(band, 512) and low < middle < high
+    assert gain == pytest.approx(0.17) and current == pytest.approx(50e-6)
     # the survey, then a confirming run, and at most two more
     assert len(runs) <= 4
 
@@ -62,14 +64,14 @@ def test_ring_like_the_ss_corner_takes_two_runs(monkeypatch):
         period = points[low] + (points[high] - points[low]) * (band - low) / (high - low)
         return 1 / period * (1 + 0.1 * (code - 512) / 512)
 
-    (band, _, _, _), runs = search(frequency, monkeypatch)
+    (band, _, _, _, _, _), runs = search(frequency, monkeypatch)
     assert band == 10
-    assert runs == [list(loop.SURVEY), [10, 11, 10, 10]]
+    assert runs == [list(loop.SURVEY), [10, 11, 10, 10, 10]]
 
 
 def test_slowest_band_when_even_it_is_fast(monkeypatch):
     frequency = model(40.0e9, spread=0.05)
-    (band, _, _, _), _ = search(frequency, monkeypatch)
+    (band, _, _, _, _, _), _ = search(frequency, monkeypatch)
     assert band == 31
 
 
@@ -105,9 +107,10 @@ class Process:
 def search_from(frequency, process, monkeypatch):
     runs = []
 
-    def ring_fit(corner, netlist, settings, name, settle=0.0, cycles=6):
+    def ring_fit(corner, netlist, settings, name, cycles=6):
         runs.append([band for band, _, _ in settings])
-        return [frequency(band, code) for band, code, _ in settings], [0.0] * len(settings)
+        return ([frequency(band, code) * (1 + 0.017 * up) for band, code, up in settings],
+                [0.1 * up for _, _, up in settings], [50e-6 * up for _, _, up in settings])
 
     monkeypatch.setattr(loop, "ring_fit", ring_fit)
     return loop.band_search(Process(process), None), runs
@@ -116,14 +119,14 @@ def search_from(frequency, process, monkeypatch):
 def test_known_process_starts_at_its_band(monkeypatch):
     frequency = model(8.8e9, spread=0.1)
     assert answer(frequency) == loop.FIRST_BAND["tt"] == 7
-    (band, _, _, _), runs = search_from(frequency, "tt", monkeypatch)
-    assert band == 7 and runs == [[7, 8, 7, 7]]
+    (band, _, _, _, _, _), runs = search_from(frequency, "tt", monkeypatch)
+    assert band == 7 and runs == [[7, 8, 7, 7, 7]]
 
 
 @pytest.mark.parametrize("top", [5.2e9, 6.0e9, 12.0e9, 30.0e9])
 @pytest.mark.parametrize("process", ["tt", "ss", "ff", "nokit"])
 def test_wrong_start_band_still_finds_the_answer(top, process, monkeypatch):
     frequency = model(top, bend=0.004)
-    (band, _, _, _), runs = search_from(frequency, process, monkeypatch)
+    (band, _, _, _, _, _), runs = search_from(frequency, process, monkeypatch)
     assert band == answer(frequency)
     assert len(runs) <= 5
