@@ -154,6 +154,7 @@ def ring_fit(corner, netlist, settings, name, cycles=6):
     bench = bench.replace(pump, " ib_pump pump_out charge_pump\nvpump_sense pump_out vprop 0")
     deck = f"""loop bench ring fit, {name}
 {bench}
+{bands}
 {decks.static_drivers(["dn"], [0])}
 {decks.static_drivers(["dnb"], [1])}
 vset_up set_up 0 {decks.pwl([not flag for flag in up], windows)}
