@@ -74,10 +74,12 @@ PUMP_SETTLE = 1.0e-9
 
 # ---------------------------------------------------------------- open-loop run
 # vprop leaves the operating point about 2 mV below vcm and takes some 4 ns to
-# settle, so the first window starts after it and the loop closes after it.
+# settle, so the first window starts after it. The loop closes on the second
+# regular fb edge, because the grid needs a regular fb edge one period before
+# the first active reference edge and the first fb edge (near 0 ns) is not one.
 OPEN_LOOP_WINDOW = 4.4e-9
 SWITCH_SETTLE    = 0.5e-9
-EARLIEST_FB      = 4.4e-9
+EARLIEST_FB      = 6.3e-9
 BRIDGE_EDGE      = 15e-12
 
 # The 100 MOhm node shunt runs the ring 0.41% fast at tt, so the whole deck
@@ -459,7 +461,10 @@ def aligned_edges(fb, error, cycles):
     if later.size == 0:
         raise BenchError(f"no fb edge after {EARLIEST_FB * 1e9:.1f} ns in the open-loop run")
     grid = later[0] - error - PERIOD
-    return [grid - PERIOD / 2] + [grid + index * PERIOD for index in range(cycles + 1)]
+    edges = [grid - PERIOD / 2] + [grid + index * PERIOD for index in range(cycles + 1)]
+    if edges[0] < 0.2e-9 or not np.any(np.abs(fb - grid - error) < 0.1e-9):
+        raise BenchError("the reference grid has no early edge or no regular fb edge before its first active edge")
+    return edges
 
 
 def closed_errors(corner, data, edges):
@@ -746,7 +751,10 @@ def main():
         lines = []
 
     # transistor run; fb at the preset code scales from the low-code part of the open-loop run
-    fb = opened["fb"] * opened["f_low"] / (opened["f_low"] + slope * (preset - low_code))
+    # The low-code part ends at the switch, so the fb edges after it are carried on at the preset's frequency.
+    frequency = opened["f_low"] + slope * (preset - low_code)
+    fb = opened["fb"] * opened["f_low"] / frequency
+    fb = np.concatenate((fb, fb[-1] + RATIO / frequency * np.arange(1, 3)))
     hold = PERIOD * slope / (pump_current * 2000.0 * corner.params["res_factor"] * fine_gain * TARGET)
     balance = -settled["zero"] / settled["gain"] + (lock_code - preset) * hold
     print(f"* balance at code {preset}: {balance * 1e12:+.2f} ps, the pump's balance in the settling run and "

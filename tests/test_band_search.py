@@ -130,3 +130,30 @@ def test_wrong_start_band_still_finds_the_answer(top, process, monkeypatch):
     (band, _, _, _, _, _), runs = search_from(frequency, process, monkeypatch)
     assert band == answer(frequency)
     assert len(runs) <= 5
+
+
+class Captured(Exception):
+    pass
+
+
+def test_ring_fit_deck_drives_every_band_bit_and_senses_the_pump(monkeypatch, tmp_path):
+    decks_run = []
+
+    def capture(deck, folder, name):
+        decks_run.append(deck)
+        raise Captured
+
+    class Corner:
+        header = tmp_path / "header.spice"
+        folder = tmp_path
+
+    monkeypatch.setattr(loop.LEDGER, "run", capture)
+    with pytest.raises(Captured):
+        loop.ring_fit(Corner(), "* leaves", [(7, 512, 0), (8, 512, 0), (7, 512, 1)], "band07")
+    deck = decks_run[0]
+    for bit in range(5):
+        assert f"xband_drive{bit} 0 vdd_logic band_set{bit} band{bit}" in deck
+    # band 7 is 00111 and band 8 is 01000, so bit 3 goes high into the second window and back
+    assert deck.count("vband_set3 band_set3 0 pwl(") == 1
+    assert "vpump_sense pump_out vprop 0" in deck and "ib_pump pump_out charge_pump" in deck
+    assert " klu" in deck.split(".control")[0]
