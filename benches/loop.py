@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 """Command bench: the clock generator locking at N = 20.
 
-The whole transistor deck costs 13 to 30 s of CPU per simulated nanosecond,
+The whole transistor deck costs 15 to 25 s of CPU per simulated nanosecond,
 so the closed loop is split into two runs, and each figure names its run:
 
 - settling run: behavioural ring and dividers, fitted at this corner to the
@@ -12,9 +12,10 @@ so the closed loop is split into two runs, and each figure names its run:
   pump, detector and the logic are the real ones. It starts 8 LSB below the
   lock code at acquisition gain, shifts to tracking gain, and takes a step of
   the reference phase.
-- transistor run: the whole transistor deck at the lock code, started late
-  and then stepped early, for the count of ring cycles per fb period, the sign
-  of each correction, the spur and the power.
+- transistor run: the whole transistor deck at the lock code and tracking
+  gain, closed where the pump balances, then stepped late and then early, for
+  the count of ring cycles per fb period, the sign of each correction, the
+  spur and the power.
 """
 
 import argparse
@@ -51,8 +52,8 @@ STEP_CYCLES        = 20
 DIRECTION_THRESHOLD = 15e-12
 
 # ---------------------------------------------------------------- transistor run
-SEGMENTS        = (2, 3, 3)
-LONG_SEGMENTS   = (3, 3, 10)
+SEGMENTS        = (3, 3, 3)
+LONG_SEGMENTS   = (4, 3, 10)
 LATE_START      = 25e-12
 EARLY_STEP      = 40e-12
 SIGN_THRESHOLD  = 5e-12
@@ -653,7 +654,8 @@ def transistor_cycles(corner, netlist, band, preset, fb, slope, zero, balance, l
         if index >= settled + late + CLOSE_EDGE:
             shifts[index] += EARLY_STEP
     edges = [edge + shift for edge, shift in zip(edges, shifts)]
-    stop = float(f"{edges[-1] + PERIOD / 2:.6e}")
+    # The run ends just after the last falling reference edge, so the accumulator change of the edge before is seen.
+    stop = float(f"{edges[-1] + PERIOD / 2 + 0.1e-9:.6e}")
     folder, data = simulate(corner, netlist, (), band, preset, edges, stop, CLOSE_EDGE, name)
     reference, errors = closed_errors(corner, data, edges)
     half = corner.vdd / 2
@@ -677,19 +679,22 @@ def transistor_cycles(corner, netlist, band, preset, fb, slope, zero, balance, l
     lines += [f"* {note}" for note in notes]
     wrong_pump, judged_pump, notes = loop_measure.wrong_sign(errors[judged], held[judged], zero, SIGN_THRESHOLD)
     lines += [f"* {note}" for note in notes]
+    # A figure that cannot be judged is left out, so its row fails while the others still count.
     if min(judged_integral, judged_pump) < LEAST_JUDGED:
-        raise BenchError(f"{judged_integral} accumulator and {judged_pump} pump corrections judged, "
-                         f"{LEAST_JUDGED} or more of each needed")
-    lines.append(f"* wrong_sign_corrections is from the {name} run: {judged_integral} accumulator and "
-                 f"{judged_pump} pump corrections judged after cycle {settled - 1}, vprop less its "
-                 f"zero-error response of {zero * 1e3:+.4f} mV")
-    lines.append(f"wrong_sign_corrections = {wrong_integral + wrong_pump}")
+        lines.append(f"* wrong_sign_corrections not measured: {judged_integral} accumulator and {judged_pump} pump "
+                     f"corrections judged, {LEAST_JUDGED} or more of each needed")
+    else:
+        lines.append(f"* wrong_sign_corrections is from the {name} run: {judged_integral} accumulator and "
+                     f"{judged_pump} pump corrections judged after cycle {settled - 1}, vprop less its "
+                     f"zero-error response of {zero * 1e3:+.4f} mV")
+        lines.append(f"wrong_sign_corrections = {wrong_integral + wrong_pump}")
 
     # spur and power over the settled segment
-    drift = np.abs(np.diff(errors[:settled + 1]))
+    drift = np.abs(np.diff(errors[:settled]))
     if drift.size == 0 or np.max(drift) > SETTLED_DRIFT:
-        raise BenchError(f"the first {settled} cycles are not settled: the phase error moves "
-                         f"{np.max(drift) * 1e12:.2f} ps in a cycle, over {SETTLED_DRIFT * 1e12:.0f} ps")
+        lines.append(f"* spur_dbc and power_mw not measured: the first {settled} cycles move up to "
+                     f"{np.max(drift) * 1e12:.2f} ps a cycle, over {SETTLED_DRIFT * 1e12:.0f} ps")
+        return
     start, end = reference[1], reference[1 + settled]
     lines.append(f"* spur_dbc and power_mw are from the {name} run, cycles 0 to {settled - 1}, where the "
                  f"phase error moves {np.max(drift) * 1e12:.2f} ps a cycle at most")

@@ -129,98 +129,112 @@ The figures in this section are from the schematic at tt (transistor netlists
 with estimated wire loads, no layout) unless a corner is named. Each names its
 run. Block figures come from first-cut block runs (scratch characterisation
 decks, not kept in the project, with kit inverters as drivers and the next stage
-as load). Loop and tuning figures come from the loop and tuning benches in the
-sign-off run of commit 8cfaa64. No figure comes from a model yet, and no random
+as load). Tuning figures come from the tuning bench in the sign-off run of
+commit 8cfaa64, and loop figures from the loop bench runs named in section 4.1.
+The loop model enters only the agreement figure of section 4.1, and no random
 jitter or phase noise is given, because the noise budget is not built; when it
 is, they will be estimates from simulated sensitivities and device noise.
 
 4.1 Loop
 --------
 
-The loop bench finds the band and a model code on the ring bench (a survey of
-bands 2, 6, 10 and 14 at code 512, then one run that confirms the band and
-measures it at codes 256, 512 and 768), then the deck's own lock code from two
-open-loop runs of the whole transistor deck 32 LSB either side of the model
-code, beside a ring-bench fit of the fine gain. The table below lists the loop
-figures at N = 20.
-All figures are from the sign-off run of commit 8cfaa64 (.ci/run on a clean
-clone).
+The loop bench first finds the band and a model code on the ring bench. One
+run measures the band at codes 256, 512 and 768, its slower neighbour at 512,
+and the band again with the pump's up switch held on, which gives the fine
+gain and the pump current. One open-loop run of the whole transistor deck then
+holds the model code less 32 LSB and, after a code switch, the model code plus
+32 LSB. Its two frequencies give the DAC step and the deck's own lock code, and
+its tail currents, tail voltages and divider edges fit the stand-ins of the
+settling run. The whole deck holds a 1 GOhm shunt on every node through its
+transients.
+
+The settling run keeps every block as transistors except the ring and the
+dividers. It closes 8 LSB below the lock code with 100 ps of phase error at
+acquisition gain, shifts to tracking gain after 72 cycles, judges lock over
+cycles 80 to 87 and steps the reference phase by 40 ps at cycle 88. The
+transistor run is the whole transistor deck at the lock code and tracking
+gain. It closes at the phase error where the pump balances, runs three
+cycles that must move by 1 ps a cycle or less for the spur and power, then
+steps to about 25 ps late for three cycles and to about 25 ps early for three
+more. The table below lists the loop
+figures at N = 20 from the loop bench at commit c5031c2 (signoff sim at tt).
 
 .. list-table::
    :header-rows: 1
-   :widths: 31 17 17 17 18
+   :widths: 44 28 28
 
    * - Quantity
      - tt
-     - ss
-     - ff
      - Run
    * - Band for 5 GHz, model code
-     - band 7, 343.8
-     - band 10, 420.0
-     - band 8, 378.7
+     - band 7, 343.9
      - ring fit
-   * - Open-loop frequency 32 LSB either side
-     - 4.927 GHz at 312, 5.029 GHz at 376
-     - 4.929 GHz at 388, 5.057 GHz at 452
-     - 4.938 GHz at 347, 5.020 GHz at 411
-     - open-loop transistor runs
-   * - Lock code
-     - 357.9
-     - 423.5
-     - 395.3
-     - open-loop transistor runs
-   * - Fine gain Kv_fine
-     - 1.69 per volt
-     - 1.13 per volt
-     - 2.06 per volt
-     - ring fit, pump forcing vprop up about 100 mV
-   * - clk to fb delay
-     - 36.6 ps
-     - 49.2 ps
-     - 27.8 ps
-     - open-loop transistor runs
-   * - Phase error after closing with 100 ps
-     - 99.9, 84.3, 70.9, 59.6 ps ...
-     - 100.0, 88.7, 78.6, 69.8 ps ...
-     - 99.6, 85.0, 72.3, 61.4 ps ...
+   * - Fine gain Kv_fine; pump current at code 20
+     - 1.710 per volt; 48.0 uA at vprop +94 mV
+     - ring fit, pump up switch held on
+   * - Open-loop frequency 32 LSB either side of the model code
+     - 4.9095 GHz at 312, 5.0084 GHz at 376
+     - open-loop transistor run
+   * - DAC step; lock code
+     - 1.545 MHz per LSB; 370.55
+     - open-loop transistor run
+   * - Tail voltage and current at 312 and 376
+     - 348.66 mV, 2043.4 uA; 349.84 mV, 2080.3 uA
+     - open-loop transistor run
+   * - clk to fb delay, rising / falling; fb high; fbb after fb
+     - 36.6 / 29.7 ps; 10 ring cycles (duty 49.83%); -2.6 / -2.7 ps
+     - open-loop transistor run
+   * - Accumulator in acquisition; loaded at the gear shift
+     - 363 to 374 in 11 cycles, then a hunt between 355 and 374; 363.527
      - settling run
-   * - Largest phase error over the last 10 cycles before the step (limit 25 ps)
-     - 2.3 ps
-     - 11.7 ps
-     - 4.7 ps
+   * - Acquisition cycles over 15 ps with the accumulator moving the wrong way
+     - 0 of 42
      - settling run
-   * - Phase error after a 40 ps reference step, then 40 cycles later
-     - -38.5 ps, 3.1 ps
-     - -31.1 ps, 9.0 ps
-     - -36.5 ps, 3.3 ps
+   * - Largest phase error, cycles 80 to 87 (limit 25 ps)
+     - 11.9 ps (mean -11.3 ps)
      - settling run
-   * - Whole transistor deck started near 10 ps from lock, 10 cycles
-     - 8.8, 5.6, 3.3, 1.6 ... -0.4 ps
-     - 9.2, 7.6, 6.8, 6.6 ... 9.7 ps
-     - 7.8, 5.1, 2.9, 1.0 ... -5.4 ps
+   * - Phase error after the 40 ps step
+     - -51.3, -44.8, -38.3, -33.1 ... -12.0 ps
+     - settling run
+   * - Model agreement on the step (limit 20%)
+     - 3.84%
+     - settling run against model/loop.py
+   * - Phase error at which the pump balances
+     - +3.0 ps
+     - settling run, tracking cycles
+   * - Phase error per cycle
+     - 0.1, -1.9 (near balance), 23.2, 17.2, 12.5 (late), -31.2, -26.2, -22.0 (early) ps
      - transistor run
    * - fb periods without 20 ring cycles; corrections of the wrong sign
-     - 0; 0
-     - 0; 0
-     - 0; 0
+     - 0 of 7; none of 4 accumulator and 6 pump corrections
      - transistor run
-   * - Reference spur at 5 GHz, last five cycles (limit -35 dBc)
-     - -49.1 dBc
-     - -50.6 dBc
-     - -44.0 dBc
+   * - Reference spur at 5 GHz, settled cycles (limit -35 dBc)
+     - not measured
      - transistor run
-   * - Power at 5 GHz, every analog block and the 20 fF load (limit 20 mW at tt)
-     - 2.52 mW
-     - 2.30 mW
-     - 3.02 mW
+   * - Power at 5 GHz, analog supply (limit 20 mW)
+     - not measured
      - transistor run
 
-At ss the settling run holds about 10 ps: the behavioural oscillator starts at
-the preset code 423, 0.5 LSB (about 1 MHz) from the lock code, and at tracking
-gain the integral path removes that slowly, so the proportional path holds the
-phase error that offsets it. The transistor run at ss shows the same drift
-(6.6 ps rising to 9.7 ps).
+Only tt has been run with this bench, and ss and ff have not. The run named
+above held two cycles near balance, and ended in a bench failure after the
+figures in the table: it judged four accumulator corrections where five are
+required, because its last falling reference edge came too late to show the
+change of the edge before. Its first two cycles moved by 2.0 ps, more than the
+1 ps the spur needs, and two cycles are too few for the spur measure, so spur
+and power were not measured. The bench now runs three cycles near balance and
+ends 100 ps later, which has not been run. From its first two cycles the
+transistor deck balances near -12 ps at code 371, against the -0.35 ps that
+the pump's balance and the lock code's rounding predict. The pump balances about 3 ps late, where its window mean
+of vprop less vcm crosses zero. Power is the analog supply alone: every analog
+block of clock_generator with the 20 fF output load. The logic, its kit
+interface inverters and the reference driver are on another supply, which the
+deck does not measure yet.
+
+At acquisition gain the loop hunts by about 9 LSB either side with a period of
+about 24 cycles, and the gear shift after 72 cycles loads the mean of a window
+that still holds the walk from the preset (design note 7.17). In the settling
+run the tail current rises by about 0.2% over the first 80 ns, so the loop settles about 9 LSB below the open-loop lock code at tt
+(design note 7.18). Both are listed in signoff/pending.
 
 4.2 Ring and tuning
 -------------------

@@ -42,10 +42,19 @@ the false reference edge at time 0.
 ---------------------------------------------------------------
 
 Runs with dac_bridge outputs into kit inverters stopped with "timestep too
-small" at 11 ns or 15 ns, after DAC bits had switched. The cause was not found.
-.option chgtol=1e-16 runs through, and is set in the loop deck. The option
-irreversible=0 only hides the fault by freezing the co-simulation and is not
-used.
+small" at 11 ns or 15 ns, after DAC bits had switched. .option chgtol=1e-16
+runs through, and is set in the loop deck. The option irreversible=0 only
+hides the fault by freezing the co-simulation and is not used.
+
+The failure was reproduced in the loop bench's open-loop run at tt without
+the option. The logic loaded a second code at 8.45 ns, and the run stopped at
+the next reference edge (8.99 ns, time step 1.25e-24 s, "trouble with node
+xlogic_reference.n_m0_d", the output of the kit inverter in front of the
+logic's reference input). A deck with the logic, its bridges and inverters,
+the reference driver and 0.5 fF on every DAC bit, with the same code switch,
+ran through with and without the option, so the analog part of the deck takes
+part. The cause was not found, and the option stays. It costs about 12% of
+the CPU time of a whole-deck run (233 s against 206 s for 13.2 ns at tt).
 
 2. Bias
 =======
@@ -384,3 +393,129 @@ band codes, and it would have cost a third run. Bands four apart now bracket
 the answer. The first clean-clone run of the seed tests failed because the
 ignore list drops *.raw files, so the raw-file case is now
 tests/cases/seed_raw.txt.
+
+7.13 Settling run fitted to its own answer
+------------------------------------------
+
+Notes 7.13 to 7.19 give figures from the loop bench at tt, commit c5031c2
+(signoff sim), unless another run is named.
+
+The settling run replaced the integral DAC and the fine transconductor by
+B-sources as well as the ring and dividers, and its oscillator ran at exactly
+the lock code that the bench had interpolated, so a wrong lock code could not
+show. Only the ring and the dividers are behavioural now. The ring's tail
+draws current on a straight line through the tail voltage and current of the
+open-loop transistor run at its two codes, and the frequency follows the tail
+current. The divider takes its rising and falling delays, its high count and
+the skew of fbb from the same run. In the stand-in deck the transistor DAC and
+transconductor deliver about 5 uA (0.25%) less current into the fitted tail
+load than into the transistor ring at tt (2036.6 against 2043.4 uA at code
+312). A short stand-in run at the two codes gives its own currents, and the
+frequency line is pinned to them. At code 363 the stand-in ring then runs at
+4.98874 GHz, against 4.98833 GHz on the line through the transistor deck's two
+codes, so the DAC is linear to 0.3 LSB there.
+
+7.14 Open-loop frequency taken across a reference edge
+------------------------------------------------------
+
+The open-loop frequency came from the last 2.5 ns of the run, about 12 ring
+periods across a reference edge. With the pump off, each reference edge still
+pulls vprop down by about 0.6 mV for 1 ns. The ring period also alternates
+between 200.3 and 201.3 ps at tt with the load of the divider's first stage,
+and vprop leaves the operating point 2 mV below vcm and settles over about
+4 ns. One open-loop run now holds the low code and then the high code, and
+each frequency is taken over exactly 20 ring periods, one fb period with one
+reference edge near its start, from 4.4 ns and from 0.5 ns after the switch.
+
+7.15 Second code load lost while the reference was high
+-------------------------------------------------------
+
+The first open-loop run with a code switch showed the same frequency after
+the switch as before it. The logic wrapper's load pulses are ORed into the
+reference clock, and the switch at 8.65 ns fell while the reference was high,
+so the pulses made no rising edge. The switch now falls while the reference is
+low, and the bench refuses a run where it does not.
+
+7.16 Node shunt held at 1 GOhm
+------------------------------
+
+The whole deck's operating point is seeded from a one-point run with 10 MOhm
+(note 7.10), converges with the 100 MOhm shunt, and the transients then hold
+1 GOhm on every node. With 1 GOhm held, the operating point converged from the
+seed at tt with no retry. The open-loop ring at tt runs at 4.9095 GHz at code
+312 and 5.0084 GHz at code 376, and the lock code is 370.55, against 357.9 with
+100 MOhm held (sign-off run of 8cfaa64) and 370.8 with the weaker shunt of
+7caf542. The bench also seeds at once, because the unseeded operating point
+failed at tt and cost 74 s of CPU before the retry.
+
+7.17 Acquisition hunt and the window mean
+-----------------------------------------
+
+In the settling run at tt the loop closes 8 LSB below the lock code with
+100 ps of phase error. At acquisition gain the accumulator rises by 1 LSB a
+cycle from 363 to 374, then hunts between 355 and 374 with a period of about
+24 cycles and a phase error of up to 36 ps either side. At the gear shift
+after 72 cycles the accumulator takes the mean of the first 64-cycle window,
+which holds the walk up from the preset, and the proportional path then holds
+about -11 ps. The sequencer's acquisition of 0.5 us (125 cycles) would load the
+mean of a window without the walk. A run that long did not fit the CI budget.
+
+7.18 Tail current rising over the first 80 ns
+---------------------------------------------
+
+In the settling run at tt the tail current, corrected for the code and for
+vprop, rises by about 4.5 uA (0.2%, about 7 LSB) from 4 ns to 84 ns and then
+stays flat (2068.3 uA over the reference period from 4 ns, 2072.8 uA from
+244 ns on). The open-loop run measures before this rise, so the stand-in loop
+settles about 9 LSB below the open-loop lock code (361.6 against 370.55,
+from -11.3 ps held at code 363.48 with the pump balanced at +3.0 ps and
+7.53 ps per LSB). The time scale matches the 20 kOhm and 2 pF filter on the
+DAC base gate (note 4.3), but no internal node was probed, a stand-in run
+without the pump enabled was not run that long, and the cause is not known.
+The transistor run is too short to show whether the transistor deck rises the
+same way. It is listed in signoff/pending (loop_tail_drift).
+
+7.19 Loop bench CPU time
+------------------------
+
+At commit 01a5bbd the loop bench took 43 CPU-minutes at tt on an idle machine
+and ran up to three ngspice processes at once beside the other bench points.
+It now runs one at a time and prints the CPU and wall time of each run. The
+two fits on the ring bench are one run, the two open-loop runs are one run
+with a code switch, the whole deck runs with KLU, and the transistor run holds
+eight reference cycles (nine since, not yet run). The table below gives the CPU time of each run at tt
+in the loop bench at commit c5031c2, on a machine with a load average of about
+five. Seed runs are included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Run
+     - CPU
+     - Simulated time
+   * - band07
+     - 139 s
+     - 9.0 ns, ring bench
+   * - open_loop
+     - 290 s
+     - 13.3 ns, whole deck
+   * - settling_fit
+     - 22 s
+     - 13.3 ns, stand-ins
+   * - settling_open
+     - 18 s
+     - 10.6 ns, stand-ins
+   * - settling
+     - 504 s
+     - 436 ns, stand-ins
+   * - transistor
+     - 788 s
+     - about 38 ns, whole deck
+
+The total is 29.4 CPU-minutes, over the 25 minutes that the CI time allows a
+loop point. The settling run's 72 acquisition cycles and the transistor run
+are the largest parts. The longer transistor run (make loop-long, 17 cycles)
+has not been run. At ss the bench has not been run. At 01a5bbd the
+bench took 52 minutes of wall time at ss against 30 at tt.
+

@@ -52,7 +52,7 @@ finding exists now, or which part will bring it.
      - One LSB holds 5.5 ps at N = 20, so a model code off by 5 LSB gives 27 ps and the transistor loop cannot settle at tracking gain.
      - serious
      - The loop bench finds the deck's own code from two open-loop runs at the model code +- 32 LSB.
-     - transistor_lock_typical (loop bench), which prints the preset code. Covered now.
+     - The settling run's ring follows the transistor DAC's current, so a wrong code shows as an offset of the settled code (S7). The transistor run starts at the preset code from the open-loop run. At tt the settling run settles about 9 LSB below that code because of a tail current that rises over the first 80 ns of the run, which is open (loop_tail_drift). Partly covered, pending.
    * - R7
      - During acquisition about 28 uA returns through R into vcm, and a divider-fed vcm rises by 0.28 V at ss.
      - serious
@@ -135,3 +135,71 @@ part exists. The table gives the case, the outcome and where it now stands.
      - serious
      - The loop bench uses the specification's two runs in place of one (settling run with behavioural oscillator and dividers fitted at the corner, ten reference cycles on transistors alone), and the DAC and pump were cut to 315 and 80 transistors.
      - transistor_lock_typical and transistor_lock (loop bench), each figure naming its run. Covered now.
+
+3. Findings on the loop bench of commit 01a5bbd
+===============================================
+
+A reading of the loop bench and its sign-off figures at commit 01a5bbd gave the
+cases below. Each was shown with the shortest run that exposes it and fixed at
+its cause. Figures are from the loop bench at tt, commit c5031c2 (signoff sim),
+unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - S7
+     - The settling run replaced the DAC and the fine transconductor by B-sources as well as the ring and dividers, and placed its oscillator exactly at the interpolated lock code, so a wrong lock code (R6) could not show.
+     - serious
+     - Only the ring and dividers are behavioural. The ring follows the tail current of the transistor DAC and transconductor on a line through the open-loop run's two codes, and the divider takes its edge delays, high count and fbb skew from that run (design note 7.13).
+     - Settling run. At tt the stand-in ring runs 0.4 MHz from the transistor line at code 363, and the loop settles near code 361.6 against the open-loop lock code of 370.55 (design note 7.18, pending as loop_tail_drift). Covered now.
+   * - S8
+     - lock_error_ps was the proportional path holding the preset's rounding and the pump offset, because the accumulator moves at most 0.16 LSB in 40 cycles at tracking gain. The open-loop frequency was taken over less than one reference period, across a reference edge.
+     - serious
+     - The open-loop frequency is taken over 20 ring periods after vprop settles (design note 7.14). Lock is judged over cycles 80 to 87 of the settling run, after 72 cycles at acquisition gain and the gear shift.
+     - transistor_lock_typical and transistor_lock (settling run): 11.9 ps at tt. Covered now.
+   * - S9
+     - wrong_sign_corrections judged only two cycles at tt with its 5 ps threshold, and its vprop check compared a window mean with zero while the pump balances near +3 ps.
+     - serious
+     - The transistor run steps to about 25 ps late and then about 25 ps early. vprop is judged less its zero-error response from the settling run, and the figure is not printed, so its row fails, with fewer than five judged cycles of either kind. The measures are in benches/loop_measure.py with known-answer, swapped-sign, stuck-accumulator and garbled-input tests.
+     - transistor_correction_sign (transistor run): 4 accumulator and 6 pump corrections judged at tt, all of the right sign, in a run that ended 100 ps too early to see a fifth accumulator change; the bench now ends later, not yet run. tests/test_loop_measures.py covers the measures. Pending.
+   * - S10
+     - At tracking gain the integral path moved 0.31 LSB in 80 cycles of the settling run, so it was never seen to act.
+     - serious
+     - The settling run starts 8 LSB below the lock code at acquisition gain.
+     - integral_direction (settling run): the accumulator walks from 363 to 374 in 11 cycles at tt, and 42 cycles are judged. Covered now.
+   * - S11
+     - model_agreement had no figure, and a model with typed-in parameters would not follow the corner.
+     - serious
+     - The model's step response uses this bench's own fits at the corner (pump current and fine gain from the ring bench, DAC step from the open-loop run) on the same 40 ps step, each sequence less its error before the step.
+     - model_agreement (settling run against model/loop.py): 3.84% at tt. Covered now.
+   * - S12
+     - The 100 MOhm node shunt held through the transients ran the ring 0.41% fast at tt.
+     - serious
+     - The operating point is seeded from 10 MOhm and converges with 100 MOhm, and the transients hold 1 GOhm (design note 7.16).
+     - Lock code 370.55 at tt against 357.9 with 100 MOhm held. Covered now at tt, the other corners not yet run.
+   * - S13
+     - chgtol=1e-16 in the loop deck costs about 12% of every whole-deck run, and its cause was unknown.
+     - minor
+     - None yet. The collapse was reproduced after a code load in the open-loop run, but not in the logic and its bridges alone (design note 1.4).
+     - Pending (loop_chgtol).
+   * - S14
+     - The spur at ff (-44.0 dBc) came from the last five cycles of a transistor run that was still settling.
+     - serious
+     - The transistor run closes at the phase error where the pump balances at the preset code, and the spur is taken over its first three cycles, which must move by 1 ps a cycle or less. Otherwise spur and power are not printed and their rows fail.
+     - reference_spur (transistor run): not measured at tt, because the first two cycles moved 2.0 ps (the transistor deck balances near -12 ps at code 371, not at the predicted -0.35 ps) and two cycles are too few; the bench now runs three, not yet run. Mismatch seeds not run. Pending.
+   * - S15
+     - power_mw counts the analog supply only, which neither the row nor the datasheet said.
+     - minor
+     - The bench's printed description and the datasheet say that the logic, its interface inverters and the reference driver are on another supply, which the deck does not measure yet.
+     - power (transistor run): not measured in that run. Logic power pending with the logic flow.
+   * - S16
+     - The loop bench took 43 CPU-minutes at tt with up to three ngspice processes at once, beside bench points that signoff gives one core each.
+     - serious
+     - One ngspice run at a time, each printing its CPU time, one ring-bench run for band, code, fine gain and pump current, one open-loop run with a code switch, KLU, and eight transistor cycles (longer runs in make loop-long).
+     - 29.4 CPU-minutes at tt. Over the 25 CPU-minutes of a loop point on a loaded machine (load average about five), ss and ff not measured. Pending (loop_cpu_budget).

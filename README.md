@@ -28,20 +28,22 @@ loop. The design is pre-layout, on the kit's predictive models.
 The figures below are from the schematic (pre-layout transistor netlists with
 estimated wire loads). "Sign-off run" is `signoff run` inside `.ci/run` on a
 clean clone of commit 8cfaa64; "block run" figures come from the first-cut
-block characterisation decks recorded in doc/datasheet.rst. Model figures do
-not exist yet, because the loop model is not built. No random jitter or phase
+block characterisation decks recorded in doc/datasheet.rst. Loop bench figures
+come from `signoff sim` of the loop bench alone at tt, at the commit named in
+each row, and the ss and ff loop figures of 8cfaa64 no longer stand, because
+the bench changed. The only model figure is the agreement row. No random jitter or phase
 noise is given yet: those will be estimates from simulated sensitivities and
 device noise, once the noise budget is built.
 
 | Quantity | Result | Limit | Source and run |
 |---|---|---|---|
-| Phase error after closing with 100 ps, N = 20 | 99.9 ps at tt, about 15% less each reference cycle; at most 2.3 ps at tt, 11.7 ps at ss and 4.7 ps at ff over the last 10 cycles before the step | lock error at most 25 ps | loop bench settling runs, sign-off run (behavioural oscillator and dividers fitted at the corner, other blocks transistors) |
-| After a 40 ps reference step, tt | -38.5 ps, back to 3.1 ps in 40 cycles | | same run |
-| Whole transistor deck started about 10 ps from lock, 10 cycles | tt 8.8, 5.6, 3.3, 1.6 ... -0.4 ps; ss 9.2, 7.6, 6.8, 6.6 ... 9.7 ps; ff 7.8, 5.1, 2.9, 1.0 ... -5.4 ps; no fb period without 20 ring cycles and no correction of the wrong sign at any corner | none (project rows) | loop bench transistor runs, sign-off run |
-| Reference spur at 5 GHz | -49.1 dBc at tt, -50.6 dBc at ss, -44.0 dBc at ff | at most -35 dBc | loop bench transistor runs, sign-off run, last five cycles |
-| Power at 5 GHz (every analog block, 20 fF output load) | 2.52 mW | at most 20 mW (tt) | loop bench transistor run, sign-off run at tt |
-| Band and lock code at 5 GHz | tt band 7, code 357.9; ss band 10, code 423.5; ff band 8, code 395.3 | inside 0 to 1023 | loop bench, open-loop transistor runs |
-| Fine gain Kv_fine | 1.69 per volt of vprop at tt, 1.13 at ss, 2.06 at ff | about 1.8 per volt | loop bench, ring fit |
+| Settling run at N = 20, closed 8 LSB below the lock code with 100 ps, acquisition gain for 72 cycles, then tracking | accumulator 363 to 374 in 11 cycles, hunting about 9 LSB either side; 11.9 ps at most over cycles 80 to 87 after the gear shift; no cycle of 42 over 15 ps with the accumulator moving the wrong way | lock error at most 25 ps | loop bench settling run at tt, c5031c2 (behavioural ring and dividers fitted at the corner, other blocks transistors) |
+| After a 40 ps reference step, tt | -51.3, -44.8, -38.3, -33.1 ... -12.0 ps; model agreement 3.84% | agreement at most 20% | same run, against model/loop.py with this bench's own fits |
+| Whole transistor deck at lock code 371, 2 cycles near balance, 3 about 25 ps late, 3 about 25 ps early | 0.1, -1.9 (settled segment), 23.2, 17.2, 12.5 (late), -31.2, -26.2, -22.0 (early) ps; 0 of 7 fb periods without 20 ring cycles; every correction of the right sign (4 accumulator and 6 pump corrections judged, fewer than the 5 accumulator corrections the bench requires, so the run ended in a bench failure) | none (project rows) | loop bench transistor run at tt, c5031c2 |
+| Reference spur at 5 GHz, settled cycles | not measured: the first two cycles of the transistor run moved by 2.0 ps, and two cycles are too few for the spur measure | at most -35 dBc | loop bench transistor run at tt, c5031c2 |
+| Power at 5 GHz, analog supply (every analog block, 20 fF output load; logic not included) | not measured in this run (taken with the spur) | at most 20 mW (tt) | loop bench transistor run at tt, c5031c2 |
+| Band and lock code at 5 GHz | tt band 7, lock code 370.55 (1 GOhm node shunt held) | inside 0 to 1023 | loop bench open-loop transistor run at tt, c5031c2 |
+| Fine gain Kv_fine and pump current at code 20 | 1.710 per volt of vprop and 48.0 uA at tt | about 1.8 per volt | loop bench, ring fit at tt, c5031c2 |
 | Range, lowest band at code 0 to highest band at code 1023 | 1.316 to 9.099 GHz at tt, 1.134 to 8.831 GHz at ss, 1.738 to 9.781 GHz at ff | bottom at most 2.5, top at least 5.0 GHz | tuning bench, sign-off run |
 | Least band overlap | 13.8% at tt, 15.4% at ss, 12.1% at ff | at least 5% | tuning bench, sign-off run |
 | With every wire load doubled | top 8.955, 8.682 and 9.637 GHz; overlap 14.0%, 15.4% and 12.4% (tt, ss, ff) | as above | tuning bench, sign-off run |
@@ -72,7 +74,9 @@ ff, the ninth bench point, started only when the first of them ended and ran
 for 61 minutes, 39 of them in its ten-cycle transistor run. The commit after it
 starts the band search at the band that run found at each process (saving the
 survey run, about 4 minutes a loop point); its wall time has not been
-measured. Listing the loop bench first in signoff/clockgen.toml was tried and
+measured. The loop bench now runs one ngspice process at a time and took
+29.4 CPU-minutes at tt in c5031c2 on a loaded machine, where it had taken 43
+on an idle one at 01a5bbd (doc/design_notes.rst 7.19). Listing the loop bench first in signoff/clockgen.toml was tried and
 changes nothing: signoff still starts the six tuning points first. Shortening the loop
 bench further is the first item of work ahead.
 
