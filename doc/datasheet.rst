@@ -152,12 +152,12 @@ The settling run keeps every block as transistors except the ring and the
 dividers. It closes 8 LSB below the lock code with 100 ps of phase error at
 acquisition gain, shifts to tracking gain after 72 cycles, judges lock over
 cycles 80 to 87 and steps the reference phase by 40 ps at cycle 88. The
-transistor run is the whole transistor deck at the lock code and tracking
-gain. It closes at the phase error where the pump balances, runs three
-cycles that must move by 1 ps a cycle or less for the spur and power, then
-steps to about 25 ps late for three cycles and to about 25 ps early for three
-more. The table below lists the loop
-figures at N = 20 from the loop bench at commit c5031c2 (signoff sim at tt).
+transistor run is the whole transistor deck at the lock code and tracking gain.
+It closes at the phase error where the pump balances, runs three cycles that
+must move by 1 ps a cycle or less for the spur and power, then steps to about
+25 ps late for three cycles and to about 25 ps early for three more. The table
+below lists the loop figures at N = 20 from the loop bench at commit c5031c2
+(signoff sim at tt).
 
 .. list-table::
    :header-rows: 1
@@ -203,11 +203,11 @@ figures at N = 20 from the loop bench at commit c5031c2 (signoff sim at tt).
      - +3.0 ps
      - settling run, tracking cycles
    * - Phase error per cycle
-     - 0.1, -1.9 (near balance), 23.2, 17.2, 12.5 (late), -31.2, -26.2, -22.0 (early) ps
-     - transistor run
+     - 0.1, -1.9, -2.1 (near balance), 22.2, 16.5, 12.0 (late), -31.4, -26.2, -21.9 (early) ps
+     - transistor run alone, bd4d563
    * - fb periods without 20 ring cycles; corrections of the wrong sign
-     - 0 of 7; none of 4 accumulator and 6 pump corrections
-     - transistor run
+     - 0 of 8; 0 of 5 accumulator and 6 pump corrections
+     - transistor run alone, bd4d563
    * - Reference spur at 5 GHz, settled cycles (limit -35 dBc)
      - not measured
      - transistor run
@@ -215,26 +215,24 @@ figures at N = 20 from the loop bench at commit c5031c2 (signoff sim at tt).
      - not measured
      - transistor run
 
-Only tt has been run with this bench, and ss and ff have not. The run named
-above held two cycles near balance, and ended in a bench failure after the
-figures in the table: it judged four accumulator corrections where five are
-required, because its last falling reference edge came too late to show the
-change of the edge before. Its first two cycles moved by 2.0 ps, more than the
-1 ps the spur needs, and two cycles are too few for the spur measure, so spur
-and power were not measured. The bench now runs three cycles near balance and
-ends 100 ps later, which has not been run. From its first two cycles the
-transistor deck balances near -12 ps at code 371, against the -0.35 ps that
-the pump's balance and the lock code's rounding predict. The pump balances about 3 ps late, where its window mean
-of vprop less vcm crosses zero. Power is the analog supply alone: every analog
-block of clock_generator with the 20 fF output load. The logic, its kit
+Only tt has been run with this bench, and ss and ff have not. The transistor
+run of the table comes from commit bd4d563, run alone at tt with the fb timing,
+lock code and pump balance of the c5031c2 run, which gave the other figures;
+the whole bench at bd4d563 has not been run. Its phase error moved 2.0 ps in
+the first cycle after the loop closed and 0.14 ps in the second, over the 1 ps
+a cycle that the bench allows across its three cycles near balance, so spur and
+power were not measured. The pump balances about 3 ps late, where its window
+mean of vprop less vcm crosses zero. Power is the analog supply alone: every
+analog block of clock_generator with the 20 fF output load. The logic, its kit
 interface inverters and the reference driver are on another supply, which the
 deck does not measure yet.
 
 At acquisition gain the loop hunts by about 9 LSB either side with a period of
 about 24 cycles, and the gear shift after 72 cycles loads the mean of a window
 that still holds the walk from the preset (design note 7.17). In the settling
-run the tail current rises by about 0.2% over the first 80 ns, so the loop settles about 9 LSB below the open-loop lock code at tt
-(design note 7.18). Both are listed in signoff/pending.
+run the tail current rises by about 0.2% over the first 80 ns, so the loop
+settles about 9 LSB below the open-loop lock code at tt (design note 7.18).
+Both are listed in signoff/pending.
 
 4.2 Ring and tuning
 -------------------

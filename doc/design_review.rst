@@ -167,7 +167,7 @@ unless another run is named.
      - wrong_sign_corrections judged only two cycles at tt with its 5 ps threshold, and its vprop check compared a window mean with zero while the pump balances near +3 ps.
      - serious
      - The transistor run steps to about 25 ps late and then about 25 ps early. vprop is judged less its zero-error response from the settling run, and the figure is not printed, so its row fails, with fewer than five judged cycles of either kind. The measures are in benches/loop_measure.py with known-answer, swapped-sign, stuck-accumulator and garbled-input tests.
-     - transistor_correction_sign (transistor run): 4 accumulator and 6 pump corrections judged at tt, all of the right sign, in a run that ended 100 ps too early to see a fifth accumulator change; the bench now ends later, not yet run. tests/test_loop_measures.py covers the measures. Pending.
+     - transistor_correction_sign (transistor run alone at tt, bd4d563): 0 wrong of 5 accumulator and 6 pump corrections judged. tests/test_loop_measures.py covers the measures. Covered now at tt.
    * - S10
      - At tracking gain the integral path moved 0.31 LSB in 80 cycles of the settling run, so it was never seen to act.
      - serious
@@ -192,7 +192,7 @@ unless another run is named.
      - The spur at ff (-44.0 dBc) came from the last five cycles of a transistor run that was still settling.
      - serious
      - The transistor run closes at the phase error where the pump balances at the preset code, and the spur is taken over its first three cycles, which must move by 1 ps a cycle or less. Otherwise spur and power are not printed and their rows fail.
-     - reference_spur (transistor run): not measured at tt, because the first two cycles moved 2.0 ps (the transistor deck balances near -12 ps at code 371, not at the predicted -0.35 ps) and two cycles are too few; the bench now runs three, not yet run. Mismatch seeds not run. Pending.
+     - reference_spur (transistor run alone at tt, bd4d563): not measured, because the phase error moved 2.0 ps in the first cycle after closing and 0.14 ps in the second, over 1 ps a cycle. Mismatch seeds not run. Pending.
    * - S15
      - power_mw counts the analog supply only, which neither the row nor the datasheet said.
      - minor

@@ -39,9 +39,9 @@ device noise, once the noise budget is built.
 |---|---|---|---|
 | Settling run at N = 20, closed 8 LSB below the lock code with 100 ps, acquisition gain for 72 cycles, then tracking | accumulator 363 to 374 in 11 cycles, hunting about 9 LSB either side; 11.9 ps at most over cycles 80 to 87 after the gear shift; no cycle of 42 over 15 ps with the accumulator moving the wrong way | lock error at most 25 ps | loop bench settling run at tt, c5031c2 (behavioural ring and dividers fitted at the corner, other blocks transistors) |
 | After a 40 ps reference step, tt | -51.3, -44.8, -38.3, -33.1 ... -12.0 ps; model agreement 3.84% | agreement at most 20% | same run, against model/loop.py with this bench's own fits |
-| Whole transistor deck at lock code 371, 2 cycles near balance, 3 about 25 ps late, 3 about 25 ps early | 0.1, -1.9 (settled segment), 23.2, 17.2, 12.5 (late), -31.2, -26.2, -22.0 (early) ps; 0 of 7 fb periods without 20 ring cycles; every correction of the right sign (4 accumulator and 6 pump corrections judged, fewer than the 5 accumulator corrections the bench requires, so the run ended in a bench failure) | none (project rows) | loop bench transistor run at tt, c5031c2 |
-| Reference spur at 5 GHz, settled cycles | not measured: the first two cycles of the transistor run moved by 2.0 ps, and two cycles are too few for the spur measure | at most -35 dBc | loop bench transistor run at tt, c5031c2 |
-| Power at 5 GHz, analog supply (every analog block, 20 fF output load; logic not included) | not measured in this run (taken with the spur) | at most 20 mW (tt) | loop bench transistor run at tt, c5031c2 |
+| Whole transistor deck at lock code 371, 3 cycles near balance, 3 about 25 ps late, 3 about 25 ps early | 0.1, -1.9, -2.1 (near balance), 22.2, 16.5, 12.0 (late), -31.4, -26.2, -21.9 (early) ps; 0 of 8 fb periods without 20 ring cycles; no correction of the wrong sign in 5 accumulator and 6 pump corrections | none (project rows) | loop bench transistor run alone at tt, bd4d563, with the inputs of the c5031c2 run |
+| Reference spur at 5 GHz, settled cycles | not measured: the transistor run's phase error moved 2.0 ps in the first cycle after closing, over 1 ps a cycle | at most -35 dBc | loop bench transistor run alone at tt, bd4d563 |
+| Power at 5 GHz, analog supply (every analog block, 20 fF output load; logic not included) | not measured (taken with the spur over settled cycles) | at most 20 mW (tt) | loop bench transistor run alone at tt, bd4d563 |
 | Band and lock code at 5 GHz | tt band 7, lock code 370.55 (1 GOhm node shunt held) | inside 0 to 1023 | loop bench open-loop transistor run at tt, c5031c2 |
 | Fine gain Kv_fine and pump current at code 20 | 1.710 per volt of vprop and 48.0 uA at tt | about 1.8 per volt | loop bench, ring fit at tt, c5031c2 |
 | Range, lowest band at code 0 to highest band at code 1023 | 1.316 to 9.099 GHz at tt, 1.134 to 8.831 GHz at ss, 1.738 to 9.781 GHz at ff | bottom at most 2.5, top at least 5.0 GHz | tuning bench, sign-off run |
