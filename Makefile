@@ -10,7 +10,7 @@ LEAVES      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS    := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 COSIM       := build/cosim/integral_path_cosim.vvp
 
-.PHONY: all netlist cosim unit rtl-test synth-check loop tuning blocks-decks logic-bench model-parameters plots signoff test clean
+.PHONY: all netlist cosim unit rtl-test synth-check loop loop-long tuning blocks-decks logic-bench model-parameters plots signoff test clean
 
 all: netlist cosim loop
 
@@ -66,6 +66,11 @@ logic-bench:
 
 model-parameters:
 	$(PYTHON) model/parameters/make_parameters.py
+
+# The longer transistor run does not fit the CI time, so it is run here and
+# its figures are recorded in doc/datasheet.rst.
+loop-long: netlist cosim
+	LOOP_LONG=1 signoff sim $(CONFIG) loop --corner $(or $(CORNER),tt)
 
 tuning: netlist
 	for corner in tt ss ff; do signoff sim $(CONFIG) tuning --corner $$corner || exit 1; done
