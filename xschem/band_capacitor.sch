@@ -15,8 +15,8 @@ C {ipin.sym} -400 -310 0 0 {name=p4 lab=b1}
 C {ipin.sym} -400 -280 0 0 {name=p5 lab=b2}
 C {ipin.sym} -400 -250 0 0 {name=p6 lab=b3}
 C {ipin.sym} -400 -220 0 0 {name=p7 lab=b4}
-T {12f: weight 1 of the band code} 20 -135 0 0 0.2 0.2 {}
-C {capacitor.sym} 0 -120 0 0 {name=C0 value=12f}
+T {10.5f: weight 1, 12f made the 15 to 16 step 10.1% at ss} 20 -135 0 0 0.2 0.2 {}
+C {capacitor.sym} 0 -120 0 0 {name=C0 value=10.5f}
 C {lab_pin.sym} 0 -150 0 1 {name=l1 lab=node}
 C {lab_pin.sym} 0 -90 0 1 {name=l2 lab=plate0}
 T {nfin=2: scales with its capacitor, small junction when off} 40 -15 0 0 0.2 0.2 {}
@@ -25,8 +25,8 @@ C {lab_pin.sym} 0 -30 0 1 {name=l3 lab=plate0}
 C {lab_pin.sym} 0 30 0 1 {name=l4 lab=vss}
 C {lab_pin.sym} 0 0 0 1 {name=l5 lab=vss}
 C {lab_pin.sym} -40 0 0 0 {name=l6 lab=b0}
-T {24f: weight 2 of the band code} 420 -135 0 0 0.2 0.2 {}
-C {capacitor.sym} 400 -120 0 0 {name=C1 value=24f}
+T {21f: weight 2 of the band code} 420 -135 0 0 0.2 0.2 {}
+C {capacitor.sym} 400 -120 0 0 {name=C1 value=21f}
 C {lab_pin.sym} 400 -150 0 1 {name=l7 lab=node}
 C {lab_pin.sym} 400 -90 0 1 {name=l8 lab=plate1}
 T {nfin=4: scales with its capacitor, small junction when off} 440 -15 0 0 0.2 0.2 {}
@@ -35,8 +35,8 @@ C {lab_pin.sym} 400 -30 0 1 {name=l9 lab=plate1}
 C {lab_pin.sym} 400 30 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 400 0 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 360 0 0 0 {name=l12 lab=b1}
-T {48f: weight 4 of the band code} 820 -135 0 0 0.2 0.2 {}
-C {capacitor.sym} 800 -120 0 0 {name=C2 value=48f}
+T {42f: weight 4 of the band code} 820 -135 0 0 0.2 0.2 {}
+C {capacitor.sym} 800 -120 0 0 {name=C2 value=42f}
 C {lab_pin.sym} 800 -150 0 1 {name=l13 lab=node}
 C {lab_pin.sym} 800 -90 0 1 {name=l14 lab=plate2}
 T {nfin=8: scales with its capacitor, small junction when off} 840 -15 0 0 0.2 0.2 {}
@@ -45,8 +45,8 @@ C {lab_pin.sym} 800 -30 0 1 {name=l15 lab=plate2}
 C {lab_pin.sym} 800 30 0 1 {name=l16 lab=vss}
 C {lab_pin.sym} 800 0 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 760 0 0 0 {name=l18 lab=b2}
-T {96f: weight 8 of the band code} 1220 -135 0 0 0.2 0.2 {}
-C {capacitor.sym} 1200 -120 0 0 {name=C3 value=96f}
+T {84f: weight 8 of the band code} 1220 -135 0 0 0.2 0.2 {}
+C {capacitor.sym} 1200 -120 0 0 {name=C3 value=84f}
 C {lab_pin.sym} 1200 -150 0 1 {name=l19 lab=node}
 C {lab_pin.sym} 1200 -90 0 1 {name=l20 lab=plate3}
 T {nfin=16: scales with its capacitor, small junction when off} 1240 -15 0 0 0.2 0.2 {}
@@ -55,8 +55,8 @@ C {lab_pin.sym} 1200 -30 0 1 {name=l21 lab=plate3}
 C {lab_pin.sym} 1200 30 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 1200 0 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1160 0 0 0 {name=l24 lab=b3}
-T {192f: weight 16 of the band code} 1620 -135 0 0 0.2 0.2 {}
-C {capacitor.sym} 1600 -120 0 0 {name=C4 value=192f}
+T {168f: weight 16 of the band code} 1620 -135 0 0 0.2 0.2 {}
+C {capacitor.sym} 1600 -120 0 0 {name=C4 value=168f}
 C {lab_pin.sym} 1600 -150 0 1 {name=l25 lab=node}
 C {lab_pin.sym} 1600 -90 0 1 {name=l26 lab=plate4}
 T {nfin=32: scales with its capacitor, small junction when off} 1640 -15 0 0 0.2 0.2 {}
