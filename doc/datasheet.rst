@@ -52,7 +52,7 @@ The table below lists the blocks with their device counts.
      - Tristate PFD of dynamic flip-flops, reset pulse 33 ps at tt (38 transistors)
    * - charge_pump
      - xschem/charge_pump.sch
-     - 2.5 uA per code, code 1 to 31, idle currents steered into a replica-held node (80 transistors)
+     - 2.5 uA per code, code 1 to 31, gate-switched degenerated branches, sink bias trimmed by a replica at vprop (128 transistors)
    * - bang_bang_detector
      - xschem/bang_bang_detector.sch
      - Input inverters, StrongARM latch with regeneration switches, NOR SR latch (33 transistors)
@@ -67,7 +67,7 @@ The table below lists the blocks with their device counts.
      - Four ring_stage cells, eight band_capacitor cells, ring_buffer (88 transistors)
    * - ring_stage, band_capacitor, ring_buffer
      - xschem/*.sch
-     - Stage of 320-fin inverters with a 160-fin latch, 12 to 192 fF band capacitors, AC-coupled clock buffer
+     - Stage of 320-fin inverters with a 160-fin latch, 10.5 to 168 fF band capacitors, AC-coupled clock buffer
    * - fine_transconductor
      - xschem/fine_transconductor.sch
      - slvt pair on vprop against vcm, 16x output copies into the tail (13 transistors)
@@ -129,7 +129,9 @@ The figures in this section are from the schematic at tt (transistor netlists
 with estimated wire loads, no layout) unless a corner is named. Each names its
 run. Block figures come from first-cut block runs (scratch characterisation
 decks, not kept in the project, with kit inverters as drivers and the next stage
-as load). Loop and tuning figures come from the loop and tuning benches in the
+as load), except the pump figures, which come from the pump testbench
+benches/blocks/charge_pump.spice at commit 8241861 (vprop held about vcm by a
+source, the PFD and the proportional filter for the static offset). Loop and tuning figures come from the loop and tuning benches in the
 sign-off run of commit 8cfaa64. No figure comes from a model yet, and no random
 jitter or phase noise is given, because the noise budget is not built; when it
 is, they will be estimates from simulated sensitivities and device noise.
@@ -279,8 +281,31 @@ from the sign-off run of commit 8cfaa64 on a clean clone (.ci/run).
      - oscillates
      - oscillates
 
-The largest band step at ss is over the architecture's 10% budget and is
-listed in signoff/pending (ring_band_step).
+The table above is from band capacitors of 12 to 192 fF. With the present
+10.5 to 168 fF, the tuning bench at ss (signoff sim at the nominal wire load,
+commit 8241861) gives the figures below. The other corners and the doubled
+wire load have not been rerun, so the row ring_band_step stays in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Quantity at ss
+     - 12 to 192 fF
+     - 10.5 to 168 fF
+   * - Lowest band at code 0
+     - 1.134 GHz
+     - 1.265 GHz
+   * - Highest band at code 1023
+     - 8.831 GHz
+     - 8.830 GHz
+   * - Least overlap of adjacent bands
+     - 15.4%
+     - 15.3%
+   * - Largest band step (bands 15 to 16)
+     - 10.10%
+     - 8.67%
 The DAC span is 17.6% of
 the band centre at band 0 and 30% at band 8, so bands 0 and 1 fall short of
 +-12% but lie above 7 GHz. doc/plots/tuning_tt.png shows the bands at tt and
@@ -313,15 +338,21 @@ The table below gives the first-cut block figures.
    * - PFD reset pulse, tt / ss / ff
      - 33.1 / 44.2 / 25.5 ps
      - PFD block run (3 fF loads)
-   * - Pump current at code 20, up / down at vcm
-     - 49.05 / 49.68 uA
-     - pump block run
-   * - Pump mismatch over vcm +- 100 mV
-     - at most 7.3% at tt, 13.7% at ss (out at 0.45 V)
-     - pump block run
+   * - Pump current at code 20, up / down at vcm, tt
+     - 48.57 / 48.49 uA
+     - pump testbench
+   * - Pump current at code 1 and 31, up, tt
+     - 2.44 / 75.00 uA
+     - pump testbench
+   * - Pump mismatch over vcm +- 100 mV, code 20
+     - at most 0.4% at tt, 2.8% at ss, 0.2% at ff
+     - pump testbench
+   * - Pump mismatch at vcm over 20 seeds, tt
+     - sigma 5.0%, -9.1 to +10.2%
+     - pump scratch run, 10 mV sigma per device
    * - Pump static offset, tt / ss / ff
-     - -3.5 / -4.3 / -1.3 ps
-     - pump block run with the PFD
+     - -1.8 / -3.0 / -1.1 ps
+     - pump testbench with the PFD
    * - Detector offset, tt / ss / ff
      - 0.92 / 0.79 / 1.04 ps
      - detector block run, bisection
@@ -351,7 +382,7 @@ The table below gives the first-cut block figures.
 --------------------
 
 Every row that is not met or not yet built is listed in signoff/pending with its
-reason. The pump's up/down mismatch under 10 mV per device is about 18% (one
-sigma, from simulated sensitivities), and the DAC's 15 to 16 step reaches 5.8
-LSB over 20 seeds against the project's 4 LSB, so both blocks will need more
-devices or a different bias when the mismatch benches are built.
+reason. The pump's up/down mismatch under 10 mV per device reaches 10.2% in
+20 seeds at tt (5.0% one sigma), just over the architecture's 10%, and the
+DAC's 15 to 16 step reaches 5.8 LSB over 20 seeds against the project's
+4 LSB.

@@ -123,6 +123,66 @@ at ff. From simulated sensitivities a 10 mV offset per device gives about 18%
 (one sigma) up/down mismatch at code 20, beyond the 10% target, because the
 bias mirrors and the 16x branch carry whole-device offsets.
 
+3.6 Charge pump headroom and mismatch
+-------------------------------------
+
+The pump of note 3.5 showed up/down mismatch of 7.0% at tt and 11.3% at ss
+with vprop 100 mV above vcm, and 20.3% one sigma at vcm under 10 mV per device
+(20 seeds at tt). Each up branch stacked four PMOS from vdd to vprop (two source devices,
+the bit select and the up switch), so at ss the sources left saturation as
+vprop rose, while the sinks, copied through a second mirror, held their
+current. The random part came from single instances that each carried a whole
+10 mV offset: the 16x branches and the mirror that set nbias.
+
+The select logic now switches the gates of each branch (ib or vdd, nbias or
+vss), so three devices stand between vdd and vprop. A replica branch, built
+like an up source and switch feeding a down switch and sink, runs beside the
+output, and a small amplifier trims the sink diode's current until the
+replica's middle node sits at vprop. The sinks then match the sources at the
+output voltage at every corner. Every source and sink carries 24 kOhm per
+2.5 uA (60 mV at tt), which about halves the current error of a threshold
+offset, and the 4x, 8x and 16x branches and the replica are split into 2, 2, 4
+and 4 separate copies, so their offsets average. The pump has 128 transistors.
+Resistor mismatch is not modelled, so the resistors' share of the improvement
+is optimistic.
+
+The table below compares the two pumps at code 20 in the pump testbench
+(benches/blocks/charge_pump.spice), schematic, vprop held at vcm and 100 mV
+either side. Mismatch is (Iup - Idn) over their mean.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Note 3.5 pump
+     - Now
+   * - Mismatch at vcm - 100 mV, vcm, vcm + 100 mV, tt
+     - +3.5, -1.3, -7.0%
+     - +0.4, +0.2, -0.2%
+   * - Same, ss
+     - +5.7, -1.1, -11.3%
+     - +2.8, +0.8, -1.6%
+   * - Same, ff
+     - +2.7, -2.2, -7.6%
+     - +0.2, +0.1, -0.1%
+   * - Mismatch at vcm over 20 seeds, tt
+     - sigma 20.3%, -44.4 to +30.3%
+     - sigma 5.0%, -9.1 to +10.2%
+   * - Up current at vcm, tt
+     - 49.9 uA
+     - 48.6 uA
+   * - Static offset, tt / ss / ff
+     - -3.6 / -5.8 / -1.2 ps
+     - -1.8 / -3.0 / -1.1 ps
+
+The seeded figures come from a scratch run of the pump and bias alone with one
+draw of 10 mV sigma per device (random.Random(seed), seeds 1 to 20), not from
+the shared mismatch module, whose run was stopped because single seeds took
+minutes to converge. The up current is 2.9% under 2.5 uA per code at tt,
+because the branches run at a lower drain voltage than the reference diode.
+
+
 4. Integral DAC
 ===============
 
@@ -192,6 +252,26 @@ gives 1.80 per volt.
 Symmetric buffer inverters gave 53.5 to 53.8% duty at 9 GHz because of unequal
 rise and fall delays. The first inverter is skewed (3 P, 6 N fins), the second
 stage's pull-up strengthened and a weak 2/2 latch added, which gives 50.4%.
+
+5.5 Band step over 10% at ss
+----------------------------
+
+The largest band step was 10.10% at ss (10.15% with every wire load doubled)
+against the 10% budget. It lay between bands 15 and 16, where the weight-16
+capacitor replaces the four smaller ones, and not at the top band, as a fixed
+node capacitance would give. At ss the period that one LSB of band
+capacitance adds grows from about 5 ps at band 0 to about 30 ps at bands 15
+to 31, so the relative step is largest in the middle bands (3.3% between
+bands 0 and 1, 9.9% between 15 and 16 and 3.4% between 30 and 31 in a short
+run at ss). All five weights were scaled by 7/8, to 10.5, 21, 42, 84 and
+168 fF, which shrinks every step by about as much and raises the lowest band.
+
+The tuning bench at ss (signoff sim, one point at the nominal wire load)
+gives a largest step of 8.67% against 10.10% before, with the lowest band at
+1.265 GHz (1.134 GHz before), the highest at 8.830 GHz and the least overlap
+15.3%. In the short run the 15 to 16 step fell from 9.94% to 8.66%. The bench
+was not rerun at tt, ff or with doubled wire load.
+
 
 6. Dividers
 ===========

@@ -45,7 +45,7 @@ device noise, once the noise budget is built.
 | Range, lowest band at code 0 to highest band at code 1023 | 1.316 to 9.099 GHz at tt, 1.134 to 8.831 GHz at ss, 1.738 to 9.781 GHz at ff | bottom at most 2.5, top at least 5.0 GHz | tuning bench, sign-off run |
 | Least band overlap | 13.8% at tt, 15.4% at ss, 12.1% at ff | at least 5% | tuning bench, sign-off run |
 | With every wire load doubled | top 8.955, 8.682 and 9.637 GHz; overlap 14.0%, 15.4% and 12.4% (tt, ss, ff) | as above | tuning bench, sign-off run |
-| Largest band step | 9.04% at tt, 10.10% at ss (10.15% with doubled wire load), 8.06% at ff | architecture budget 10% (missed at ss, listed in signoff/pending) | tuning bench, sign-off run |
+| Largest band step | 9.04% at tt, 10.10% at ss (10.15% with doubled wire load), 8.06% at ff; 8.67% at ss with the present 10.5 to 168 fF band capacitors | architecture budget 10% (tt, ff and doubled wire load not rerun, listed in signoff/pending) | tuning bench, sign-off run; ss with the present capacitors: tuning bench at commit 8241861, nominal wire load |
 | Start from the common-mode latched state, band 31 | oscillates at tt, ss and ff | oscillates | tuning bench, sign-off run |
 | Integral path wired backwards (fb and fbb swapped at the detector) | 13 wrong-direction cycles, same phase sequence | integral_direction: none | loop bench settling run on a copy at tt, 10 cycles (an earlier design run) |
 
