@@ -2,15 +2,15 @@ charge pump: currents against vprop, code range and static offset with the PFD
 * ----------------------------------------------------------------------------
 * charge_pump.spice  Charge pump characterisation testbench
 * ----------------------------------------------------------------------------
-* The runner supplies the corner header and the leaf netlist, kit inverter
-* included, ahead of this deck.
+.include "@HEADER@"
+.include "@NETLIST@"
 
 vsupply vdd 0 {vdd}
 
 * ---------------------------------------------------------------- DC pump
-* vprop is held at vcm plus the vforce offset, so i(vforce) is the pump's
-* output current.
-xbias   vdd 0 ib_pump ib_dac ib_gm vcm bias
+* The bias sinks for the DAC and transconductor draw from vdd. vprop is held
+* at vcm plus the vforce offset, so i(vforce) is the pump's output current.
+xbias   vdd 0 ib_pump vdd vdd vcm bias
 xpump   vdd 0 up upb dn dnb pump_enable icp0 icp1 icp2 icp3 icp4 ib_pump vprop charge_pump
 vforce  vprop vcm dc 0
 
@@ -40,7 +40,7 @@ xdrive_dnb         0 vdd set_dnb         dnb         INVx1_ASAP7_75t_R
 * ---------------------------------------------------------------- pump with PFD
 * Reference edges every 4 ns. fb follows ref by 0 ps at 1 and 5 ns and by
 * 10 ps at 9 ns, and the net charge is taken over the cycles at 5 and 9 ns.
-xbias2  vdd 0 ib_pump2 ib_dac2 ib_gm2 vcm2 bias
+xbias2  vdd 0 ib_pump2 vdd vdd vcm2 bias
 xpfd    vdd 0 ref fb up2 upb2 dn2 dnb2 pfd
 xpump2  vdd 0 up2 upb2 dn2 dnb2 pump_enable icp0 icp1 icp2 icp3 icp4 ib_pump2 pump_out charge_pump
 vsense  pump_out vprop2 dc 0
