@@ -272,6 +272,16 @@ gives a largest step of 8.67% against 10.10% before, with the lowest band at
 15.3%. In the short run the 15 to 16 step fell from 9.94% to 8.66%. The bench
 was not rerun at tt, ff or with doubled wire load.
 
+The planted fault tests/faults/band_capacitor_bit.patch must fail
+band_overlap. A first version switched the weight-8 capacitor with b4, which
+left bands 15 and 16 49% apart at tt, but the tuning bench stopped with two
+clk edges in the band 16 window. The bench sizes each window for the slowest
+frequency that its band can show, and that fault made bands 16 to 23 slower
+than that, so a crash hid the gap. The fault now switches the weight-4
+capacitor with b3, which makes no band slower than band code + 4. In the
+tuning bench at tt on a patched copy, band 8 spans 3.19 to 4.20 GHz below
+band 7 at 6.24 to 7.85 GHz, and the least overlap is -32.7%.
+
 
 6. Dividers
 ===========
