@@ -191,7 +191,6 @@ the shared mismatch module, whose run was stopped because single seeds took
 minutes to converge. The up current is 2.9% under 2.5 uA per code at tt,
 because the branches run at a lower drain voltage than the reference diode.
 
-
 4. Integral DAC
 ===============
 
@@ -342,7 +341,7 @@ transistor deck about 845 against 1,003 (the fine transconductor lost one as
 well). The 81 added resistors are linear elements and cost little time.
 
 4.8 Binary cells against the benches' node shunt
--------------------------------------------------
+------------------------------------------------
 
 With .options rshunt=1e8, as the ring and loop benches hold it, the nominal 15
 to 16 step reads 1.47 LSB, and with rshunt=1e10 it reads 1.00 LSB. The
@@ -414,7 +413,7 @@ rise and fall delays. The first inverter is skewed (3 P, 6 N fins), the second
 stage's pull-up strengthened and a weak 2/2 latch added, which gives 50.4%.
 
 5.5 Fine transconductor standing current and noise
----------------------------------------------------
+--------------------------------------------------
 
 Each output mirror (16 times a 3-fin load) stood at about 400 uA at vprop = vcm,
 and NP7 added 0.3 mA copied 30 times from the reference without any filter. The
@@ -462,7 +461,7 @@ The weaker inversion costs linearity: at vcm - 100 mV the slope falls to 44% of
 its value at vcm, against 62% before. A pair of 32 fins with 3-fin loads and 6x mirrors stood at
 240 uA, but its slope at +-100 mV fell to about 28% and it was not kept.
 
-5.5 Band step over 10% at ss
+5.6 Band step over 10% at ss
 ----------------------------
 
 The largest band step was 10.10% at ss (10.15% with every wire load doubled)
@@ -490,7 +489,6 @@ than that, so a crash hid the gap. The fault now switches the weight-4
 capacitor with b3, which makes no band slower than band code + 4. In the
 tuning bench at tt on a patched copy, band 8 spans 3.19 to 4.20 GHz below
 band 7 at 6.24 to 7.85 GHz, and the least overlap is -32.7%.
-
 
 6. Dividers
 ===========
@@ -563,7 +561,7 @@ through kit inverters inside one transient, with a window per setting sized for
 the slowest frequency that band can show.
 
 7.4 Reference PWL corrupted by a text substitution
----------------------------------------------------
+--------------------------------------------------
 
 The first reference source wrote its levels as 1.0 and replaced ' 1.0' by the
 supply parameter, which also rewrote times such as 1.000000e-09 and produced
@@ -685,7 +683,7 @@ ignore list drops *.raw files, so the raw-file case is now
 tests/cases/seed_raw.txt.
 
 7.13 Tuning sweep cost and the DAC bias after a code step
-----------------------------------------------------------
+---------------------------------------------------------
 
 The tuning sweep of commit 01a5bbd ran 112.8 ns at tt with a largest step of
 1 ps, because ngspice limits the step to the print step when none is given. A
@@ -717,46 +715,7 @@ crossings of the four stages' differential voltages, eight phases a period.
 The tuning bench now takes 7.8 CPU-minutes at tt and 9.7 at ss, both with
 seven other simulations on the machine (signoff sim of commit 4de5a9b).
 
-8. Logic
-=
-
-
-8.1 Band records too large for slower bands
--------------------------------------------
-
-The first band search took the DAC gain from one count 512 LSB away from the
-result and divided every band's count difference by it. In the band search
-testbench the records came out 5 to 18% too large, worst for jumps to slower
-bands (526 LSB against 448 in the ring model). The DAC moves the frequency by
-a fraction of the band's own frequency, so a slower band needs more LSB for
-the same step, and the tuning curve bends over 512 LSB. The gain is now counted
-256 LSB below and above the result, each jump uses the side it moves to, and
-the count difference is divided by the neighbour band's own count. The worst
-error is 33 LSB over two bands and within 3% plus 6 LSB over one band.
-
-8.2 Edge count of fb aliased when fb runs fast
-----------------------------------------------
-
-The loop-closing check samples a toggle that fb flips, once per reference
-cycle, and an interval with two fb edges reads the same as one without any.
-With fb faster than the reference, intervals without an fb edge never come and
-two-edge intervals look like them. The loop now closes from a code 32 LSB below
-the search result, so the ring is slow by about 0.4 to 1.1% and every interval
-holds at most one fb edge. The acquisition gain recovers the 32 LSB in 32
-cycles.
-
-8.3 Calibration longer than its budget
---------------------------------------
-
-The seven counts for the band records (the residual check, two DAC gain counts
-and four neighbour bands, 128 reference cycles each) bring the calibration to
-3555 reference cycles (14.2 us) against the 9 us of the budget. In the logic
-testbench lock came 16.8 us after reset, inside the 20 us limit but with little
-margin. The records are kept at 128 cycles because shorter windows would
-double their count error.
-
-
-7.13 Noise estimate
+7.14 Noise estimate
 -------------------
 
 The tail sensitivity first read the frequency before the tail step over a
@@ -775,119 +734,10 @@ input leaves the output its full gain and bandwidth. The estimate now integrates
 the current noise with the output held at mid-supply over the duration of the
 edge, which gives 37 fs.
 
-
-9. Real-number model
-=============
-
-
-9.1 Unknown test wrong on wide vectors in Icarus
-------------------------------------------------
-
-In the first lock run at N = 20 (tt) the phase error jumped from 0.5 ps to
-123 ps in one cycle about 4 us after lock and then grew to 370 ps. The ring
-model had taken the DAC code as unknown and fallen back to mid-code, 152 LSB
-below the lock code. Icarus 13 returns true from $isunknown for a concatenation
-over 64 bits even when every bit is known, which happened here for the 67 DAC
-bits and for the no-X assertion on all logic outputs. Both now test the
-reduction XOR against 1'bx, which gives x only when a bit is x or z.
-
-9.2 Register writes lost in the reset synchroniser
---------------------------------------------------
-
-The first bench wrote N on the first reference edge after reset_n rose. The
-logic releases reset two edges later and ignores writes until then, so every
-lock case ran at N = 20, and the case with every band at three times its
-frequency locked where it should have failed. The bench now waits three edges
-before its first write.
-
-9.3 Icarus limits met in the model
-----------------------------------
-
-A case statement on strings compared with the wrong width in Icarus 13 and
-took the wrong branch, so the parameter reader and the case selection use
-if-else chains. Unpacked array parameters and the name() method of an enum cast are
-not supported, so the assertion names are held in a string array. The first
-output count started half a reference period late and came out N/2 edges
-short, so it now starts on a rising reference edge.
-=======
-8. Mismatch benches
-===================
-
-8.1 Operating point of the detector deck under mismatch
--------------------------------------------------------
-
-With the mismatch of seed 2 at tt the operating point of the detector deck
-failed with the 100 MOhm shunt and again with the 10 MOhm seed shunt, singular
-at the detector's SR latch and at PFD nodes. The latches of the detector, the
-PFD and the divider output stage have no unique DC state. The deck now starts
-from zero with uic, sets fb low and fbb high with .ic, and leaves 800 ps for the
-rest to settle before the first decision slot.
-
-8.2 Time step collapse under the clock driver
----------------------------------------------
-
-With a largest step of 10 or 20 ps the detector transient stopped with
-"timestep too small" at the internal drain node of the kit inverter that drives
-clk of the output stage, also with a second inverter ahead of it. A 5 ps limit
-runs at tt and ss. At ff many runs still collapse, so a run that collapses is
-repeated at 3 ps, then at 1 ps, and the seed keeps the shorter limit for its
-remaining runs. The limit moves the flip by up to 0.9 ps at ff (seed 2), so
-decisions that mix within 1 ps are taken as the flip. Note that the 1 ps print
-step of decks.transient also caps the step when no largest step is given,
-because ngspice takes the smaller of the print step and a fiftieth of the run
-as its default: an 18 ns detector run took 21,523 time points that way against
-5,537 with a 5 ps limit.
-
-8.3 Duty drifting for nanoseconds after the ring's start-up kick
-----------------------------------------------------------------
-
-At tt the duty of clk at divide-by-1 fell from 63% in the first cycle to 50.2%
-after 3 ns and reached 48.7% between 4.7 and 6 ns, while the bias, vcm and tail
-nodes were steady within 0.5 ns. The ring's two halves kept unequal mean levels
-after the differential kick (node1p 176.8 mV against node1n 169.5 mV in the
-first cycle), and that difference decays over several nanoseconds. The duty
-bench therefore settles one run without mismatch for 6 ns and starts every
-seed from its last point.
-
-8.4 Seeds far from 5 GHz at the lock code
------------------------------------------
-
-At the tt lock code (band 7, code 358) the first four seeds ran at 4.96, 5.11,
-4.33 and 3.87 GHz, and the fifth had too few edges to measure, so the first
-duty bench run failed. Mismatch in the bias and DAC mirrors moves the whole
-tail current. Each seed is now retuned to 5 GHz from its frequency at the lock
-code before its duty is measured.
-
-8.5 Detector flip later than in the block run
----------------------------------------------
-
-Without mismatch the detector bench flips at fb 4.6 ps after ref at tt, against
-0.92 ps in the first-cut block run. The bench drives fb and fbb from the
-divider output stage and loads fb with the PFD input (3 plus 3 fins) and a kit
-inverter, which fbb does not carry. Which of these moves the flip has not been
-run separately.
-
-8.6 fb rising before the first clock edge
------------------------------------------
-
-At ff with seed 2 the detector run failed with no fb rising edge in its first
-slot. fb rose at 112 ps, before the first clk edge at 200 ps, because the
-output stage's evaluate node started at zero under uic and its pull-up raised
-toggle. The deck now starts that node high as well.
-
-8.7 Slow seeds without three edges in the frequency run
--------------------------------------------------------
-
-With the doubled wire load at tt, the first 0.8 ns of seed 9 at the lock code
-held only two rising edges, so the duty bench stopped. With the default wire
-load the same seed ran at 2.95 GHz there.
-The frequency run is now 1.2 ns long and measures from 0.1 ns, which is enough
-down to about 2 GHz.
-=======
-7.13 Settling run fitted to its own answer
+7.15 Settling run fitted to its own answer
 ------------------------------------------
 
-Notes 7.13 to 7.19 give figures from the loop bench at tt, commit c5031c2
+Notes 7.15 to 7.21 give figures from the loop bench at tt, commit c5031c2
 (signoff sim), unless another run is named.
 
 The settling run replaced the integral DAC and the fine transconductor by
@@ -905,7 +755,7 @@ frequency line is pinned to them. At code 363 the stand-in ring then runs at
 4.98874 GHz, against 4.98833 GHz on the line through the transistor deck's two
 codes, so the DAC is linear to 0.3 LSB there.
 
-7.14 Open-loop frequency taken across a reference edge
+7.16 Open-loop frequency taken across a reference edge
 ------------------------------------------------------
 
 The open-loop frequency came from the last 2.5 ns of the run, about 12 ring
@@ -917,7 +767,7 @@ and vprop leaves the operating point 2 mV below vcm and settles over about
 each frequency is taken over exactly 20 ring periods, one fb period with one
 reference edge near its start, from 4.4 ns and from 0.5 ns after the switch.
 
-7.15 Second code load lost while the reference was high
+7.17 Second code load lost while the reference was high
 -------------------------------------------------------
 
 The first open-loop run with a code switch showed the same frequency after
@@ -926,7 +776,7 @@ reference clock, and the switch at 8.65 ns fell while the reference was high,
 so the pulses made no rising edge. The switch now falls while the reference is
 low, and the bench refuses a run where it does not.
 
-7.16 Node shunt held at 1 GOhm
+7.18 Node shunt held at 1 GOhm
 ------------------------------
 
 The whole deck's operating point is seeded from a one-point run with 10 MOhm
@@ -938,7 +788,7 @@ seed at tt with no retry. The open-loop ring at tt runs at 4.9095 GHz at code
 7caf542. The bench also seeds at once, because the unseeded operating point
 failed at tt and cost 74 s of CPU before the retry.
 
-7.17 Acquisition hunt and the window mean
+7.19 Acquisition hunt and the window mean
 -----------------------------------------
 
 In the settling run at tt the loop closes 8 LSB below the lock code with
@@ -950,7 +800,7 @@ which holds the walk up from the preset, and the proportional path then holds
 about -11 ps. The sequencer's acquisition of 0.5 us (125 cycles) would load the
 mean of a window without the walk. A run that long did not fit the CI budget.
 
-7.18 Tail current rising over the first 80 ns
+7.20 Tail current rising over the first 80 ns
 ---------------------------------------------
 
 In the settling run at tt the tail current, corrected for the code and for
@@ -965,7 +815,7 @@ without the pump enabled was not run that long, and the cause is not known.
 The transistor run is too short to show whether the transistor deck rises the
 same way. It is listed in signoff/pending (loop_tail_drift).
 
-7.19 Loop bench CPU time
+7.21 Loop bench CPU time
 ------------------------
 
 At commit 01a5bbd the loop bench took 43 CPU-minutes at tt on an idle machine
@@ -1009,3 +859,146 @@ are the largest parts. The longer transistor run (make loop-long, 17 cycles)
 has not been run. At ss the bench has not been run. At 01a5bbd the
 bench took 52 minutes of wall time at ss against 30 at tt.
 
+8. Logic
+========
+
+8.1 Band records too large for slower bands
+-------------------------------------------
+
+The first band search took the DAC gain from one count 512 LSB away from the
+result and divided every band's count difference by it. In the band search
+testbench the records came out 5 to 18% too large, worst for jumps to slower
+bands (526 LSB against 448 in the ring model). The DAC moves the frequency by
+a fraction of the band's own frequency, so a slower band needs more LSB for
+the same step, and the tuning curve bends over 512 LSB. The gain is now counted
+256 LSB below and above the result, each jump uses the side it moves to, and
+the count difference is divided by the neighbour band's own count. The worst
+error is 33 LSB over two bands and within 3% plus 6 LSB over one band.
+
+8.2 Edge count of fb aliased when fb runs fast
+----------------------------------------------
+
+The loop-closing check samples a toggle that fb flips, once per reference
+cycle, and an interval with two fb edges reads the same as one without any.
+With fb faster than the reference, intervals without an fb edge never come and
+two-edge intervals look like them. The loop now closes from a code 32 LSB below
+the search result, so the ring is slow by about 0.4 to 1.1% and every interval
+holds at most one fb edge. The acquisition gain recovers the 32 LSB in 32
+cycles.
+
+8.3 Calibration longer than its budget
+--------------------------------------
+
+The seven counts for the band records (the residual check, two DAC gain counts
+and four neighbour bands, 128 reference cycles each) bring the calibration to
+3555 reference cycles (14.2 us) against the 9 us of the budget. In the logic
+testbench lock came 16.8 us after reset, inside the 20 us limit but with little
+margin. The records are kept at 128 cycles because shorter windows would
+double their count error.
+
+9. Real-number model
+====================
+
+9.1 Unknown test wrong on wide vectors in Icarus
+------------------------------------------------
+
+In the first lock run at N = 20 (tt) the phase error jumped from 0.5 ps to
+123 ps in one cycle about 4 us after lock and then grew to 370 ps. The ring
+model had taken the DAC code as unknown and fallen back to mid-code, 152 LSB
+below the lock code. Icarus 13 returns true from $isunknown for a concatenation
+over 64 bits even when every bit is known, which happened here for the 67 DAC
+bits and for the no-X assertion on all logic outputs. Both now test the
+reduction XOR against 1'bx, which gives x only when a bit is x or z.
+
+9.2 Register writes lost in the reset synchroniser
+--------------------------------------------------
+
+The first bench wrote N on the first reference edge after reset_n rose. The
+logic releases reset two edges later and ignores writes until then, so every
+lock case ran at N = 20, and the case with every band at three times its
+frequency locked where it should have failed. The bench now waits three edges
+before its first write.
+
+9.3 Icarus limits met in the model
+----------------------------------
+
+A case statement on strings compared with the wrong width in Icarus 13 and
+took the wrong branch, so the parameter reader and the case selection use
+if-else chains. Unpacked array parameters and the name() method of an enum cast are
+not supported, so the assertion names are held in a string array. The first
+output count started half a reference period late and came out N/2 edges
+short, so it now starts on a rising reference edge.
+
+10. Mismatch benches
+====================
+
+10.1 Operating point of the detector deck under mismatch
+--------------------------------------------------------
+
+With the mismatch of seed 2 at tt the operating point of the detector deck
+failed with the 100 MOhm shunt and again with the 10 MOhm seed shunt, singular
+at the detector's SR latch and at PFD nodes. The latches of the detector, the
+PFD and the divider output stage have no unique DC state. The deck now starts
+from zero with uic, sets fb low and fbb high with .ic, and leaves 800 ps for the
+rest to settle before the first decision slot.
+
+10.2 Time step collapse under the clock driver
+----------------------------------------------
+
+With a largest step of 10 or 20 ps the detector transient stopped with
+"timestep too small" at the internal drain node of the kit inverter that drives
+clk of the output stage, also with a second inverter ahead of it. A 5 ps limit
+runs at tt and ss. At ff many runs still collapse, so a run that collapses is
+repeated at 3 ps, then at 1 ps, and the seed keeps the shorter limit for its
+remaining runs. The limit moves the flip by up to 0.9 ps at ff (seed 2), so
+decisions that mix within 1 ps are taken as the flip. Note that the 1 ps print
+step of decks.transient also caps the step when no largest step is given,
+because ngspice takes the smaller of the print step and a fiftieth of the run
+as its default: an 18 ns detector run took 21,523 time points that way against
+5,537 with a 5 ps limit.
+
+10.3 Duty drifting for nanoseconds after the ring's start-up kick
+-----------------------------------------------------------------
+
+At tt the duty of clk at divide-by-1 fell from 63% in the first cycle to 50.2%
+after 3 ns and reached 48.7% between 4.7 and 6 ns, while the bias, vcm and tail
+nodes were steady within 0.5 ns. The ring's two halves kept unequal mean levels
+after the differential kick (node1p 176.8 mV against node1n 169.5 mV in the
+first cycle), and that difference decays over several nanoseconds. The duty
+bench therefore settles one run without mismatch for 6 ns and starts every
+seed from its last point.
+
+10.4 Seeds far from 5 GHz at the lock code
+------------------------------------------
+
+At the tt lock code (band 7, code 358) the first four seeds ran at 4.96, 5.11,
+4.33 and 3.87 GHz, and the fifth had too few edges to measure, so the first
+duty bench run failed. Mismatch in the bias and DAC mirrors moves the whole
+tail current. Each seed is now retuned to 5 GHz from its frequency at the lock
+code before its duty is measured.
+
+10.5 Detector flip later than in the block run
+----------------------------------------------
+
+Without mismatch the detector bench flips at fb 4.6 ps after ref at tt, against
+0.92 ps in the first-cut block run. The bench drives fb and fbb from the
+divider output stage and loads fb with the PFD input (3 plus 3 fins) and a kit
+inverter, which fbb does not carry. Which of these moves the flip has not been
+run separately.
+
+10.6 fb rising before the first clock edge
+------------------------------------------
+
+At ff with seed 2 the detector run failed with no fb rising edge in its first
+slot. fb rose at 112 ps, before the first clk edge at 200 ps, because the
+output stage's evaluate node started at zero under uic and its pull-up raised
+toggle. The deck now starts that node high as well.
+
+10.7 Slow seeds without three edges in the frequency run
+--------------------------------------------------------
+
+With the doubled wire load at tt, the first 0.8 ns of seed 9 at the lock code
+held only two rising edges, so the duty bench stopped. With the default wire
+load the same seed ran at 2.95 GHz there.
+The frequency run is now 1.2 ns long and measures from 0.1 ns, which is enough
+down to about 2 GHz.

@@ -156,12 +156,12 @@ unless another run is named.
    * - S7
      - The settling run replaced the DAC and the fine transconductor by B-sources as well as the ring and dividers, and placed its oscillator exactly at the interpolated lock code, so a wrong lock code (R6) could not show.
      - serious
-     - Only the ring and dividers are behavioural. The ring follows the tail current of the transistor DAC and transconductor on a line through the open-loop run's two codes, and the divider takes its edge delays, high count and fbb skew from that run (design note 7.13).
-     - Settling run. At tt the stand-in ring runs 0.4 MHz from the transistor line at code 363, and the loop settles near code 361.6 against the open-loop lock code of 370.55 (design note 7.18, pending as loop_tail_drift). Covered now.
+     - Only the ring and dividers are behavioural. The ring follows the tail current of the transistor DAC and transconductor on a line through the open-loop run's two codes, and the divider takes its edge delays, high count and fbb skew from that run (design note 7.15).
+     - Settling run. At tt the stand-in ring runs 0.4 MHz from the transistor line at code 363, and the loop settles near code 361.6 against the open-loop lock code of 370.55 (design note 7.20, pending as loop_tail_drift). Covered now.
    * - S8
      - lock_error_ps was the proportional path holding the preset's rounding and the pump offset, because the accumulator moves at most 0.16 LSB in 40 cycles at tracking gain. The open-loop frequency was taken over less than one reference period, across a reference edge.
      - serious
-     - The open-loop frequency is taken over 20 ring periods after vprop settles (design note 7.14). Lock is judged over cycles 80 to 87 of the settling run, after 72 cycles at acquisition gain and the gear shift.
+     - The open-loop frequency is taken over 20 ring periods after vprop settles (design note 7.16). Lock is judged over cycles 80 to 87 of the settling run, after 72 cycles at acquisition gain and the gear shift.
      - transistor_lock_typical and transistor_lock (settling run): 11.9 ps at tt. Covered now.
    * - S9
      - wrong_sign_corrections judged only two cycles at tt with its 5 ps threshold, and its vprop check compared a window mean with zero while the pump balances near +3 ps.
@@ -181,7 +181,7 @@ unless another run is named.
    * - S12
      - The 100 MOhm node shunt held through the transients ran the ring 0.41% fast at tt.
      - serious
-     - The operating point is seeded from 10 MOhm and converges with 100 MOhm, and the transients hold 1 GOhm (design note 7.16).
+     - The operating point is seeded from 10 MOhm and converges with 100 MOhm, and the transients hold 1 GOhm (design note 7.18).
      - Lock code 370.55 at tt against 357.9 with 100 MOhm held. Covered now at tt, the other corners not yet run.
    * - S13
      - chgtol=1e-16 in the loop deck costs about 12% of every whole-deck run, and its cause was unknown.

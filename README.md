@@ -88,7 +88,7 @@ starts the band search at the band that run found at each process (saving the
 survey run, about 4 minutes a loop point); its wall time has not been
 measured. The loop bench now runs one ngspice process at a time and took
 29.4 CPU-minutes at tt in c5031c2 on a loaded machine, where it had taken 43
-on an idle one at 01a5bbd (doc/design_notes.rst 7.19). Listing the loop bench first in signoff/clockgen.toml was tried and
+on an idle one at 01a5bbd (doc/design_notes.rst 7.21). Listing the loop bench first in signoff/clockgen.toml was tried and
 changes nothing: signoff still starts the six tuning points first. Shortening the loop
 bench further is the first item of work ahead.
 
