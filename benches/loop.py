@@ -29,7 +29,7 @@ import numpy as np
 import decks
 import loop_measure
 import measure
-from ngspice import ROOT, BenchError, Corner, leaf_netlist, run, seeded
+from ngspice import OPERATING_POINT_FAILED, ROOT, BenchError, Corner, leaf_netlist, run, seeded
 from vcd import read_bus
 
 # ---------------------------------------------------------------- loop settings
@@ -391,7 +391,17 @@ def simulate(corner, netlist_text, stand_ins, band, code, edges, stop, close_edg
     LEDGER.cpu += cpu
     LEDGER.wall += time.monotonic() - start
     print(f"* run {name} seed: {cpu:7.1f} s CPU", flush=True)
-    log = LEDGER.run(deck.replace("rshunt=1e8", HELD_SHUNT), folder, "loop")
+    try:
+        log = LEDGER.run(deck.replace("rshunt=1e8", HELD_SHUNT), folder, "loop")
+    except BenchError:
+        # At ss the reworked DAC's operating point fails with the 1 GOhm hold
+        # even from the seed, and converges with the 100 MOhm it was seeded at.
+        held = folder / "loop.log"
+        if not (held.is_file() and OPERATING_POINT_FAILED.search(held.read_text())):
+            raise
+        held.rename(folder / "loop_held.log")
+        print(f"* run {name}: operating point failed with {HELD_SHUNT}, held at rshunt=1e8", flush=True)
+        log = LEDGER.run(deck, folder, "loop")
     if "integral_path_cosim: code" not in log:
         raise BenchError(f"d_cosim did not load the integral path in {name}; see {folder / 'loop.log'}")
     names = WAVES + ([] if "ring_oscillator" in stand_ins else ["v(xcg.clk)"])

@@ -73,6 +73,9 @@ def leaf_netlist(corner, replaced=()):
 # A deck name that needed the seed once goes straight to it afterwards.
 SHUNT = "rshunt=1e8"
 SEED_SHUNT = "rshunt=1e7"
+# After the DAC rework the whole deck's seed failed at ff with 10 MOhm and
+# converged with 1 MOhm, so a failed seed is retried once with the stronger one.
+LAST_SEED_SHUNT = "rshunt=1e6"
 OPERATING_POINT_FAILED = re.compile(r"(?i)operating point could not be simulated|transient op failed")
 _seeded = set()
 _seeded_lock = threading.Lock()
@@ -98,16 +101,26 @@ def run(deck_text, folder, name):
 
 
 def seeded(deck_text, folder, name):
-    """The deck with a .nodeset for every node, from its operating point under the seed shunt."""
-    seed = re.sub(r"(?m)^\.tran .*$", ".tran 1p 1p 0 1p", deck_text.replace(SHUNT, SEED_SHUNT))
-    control = re.search(r"(?ms)^\.control\n.*?^\.endc\n", seed)
-    if control is None or seed == deck_text.replace(SHUNT, SEED_SHUNT):
-        raise BenchError(f"deck {name} has no .tran line or control block to seed")
-    seed = (seed[:control.start()] + ".control\nset filetype=ascii\nrun\nwrite seed.raw\necho BENCH_DONE\n.endc\n"
-            + seed[control.end():])
-    seed_log = _run_once(seed, folder, f"{name}_seed")
-    if OPERATING_POINT_FAILED.search(seed_log):
-        raise BenchError(f"the operating point failed with {SEED_SHUNT} too; see {folder / (name + '_seed.log')}")
+    """The deck with a .nodeset for every node, from its operating point under a seed shunt."""
+    for shunt in (SEED_SHUNT, LAST_SEED_SHUNT):
+        seed = re.sub(r"(?m)^\.tran .*$", ".tran 1p 1p 0 1p", deck_text.replace(SHUNT, shunt))
+        # KLU failed the whole deck's operating point at tt and ff after the DAC
+        # rework, where Sparse converges, so the seed runs without it.
+        seed = re.sub(r"(?m)^(\.options? .*?)\s+klu\b", r"\1", seed)
+        control = re.search(r"(?ms)^\.control\n.*?^\.endc\n", seed)
+        if control is None or seed == deck_text.replace(SHUNT, shunt):
+            raise BenchError(f"deck {name} has no .tran line or control block to seed")
+        seed = (seed[:control.start()] + ".control\nset filetype=ascii\nrun\nwrite seed.raw\necho BENCH_DONE\n.endc\n"
+                + seed[control.end():])
+        seed_log = _run_once(seed, folder, f"{name}_seed")
+        if not OPERATING_POINT_FAILED.search(seed_log):
+            break
+        failed = folder / f"{name}_seed.log"
+        if failed.is_file():
+            failed.rename(folder / f"{name}_seed_{shunt.split('=')[1]}.log")
+        print(f"* {name}: the seed's operating point failed with {shunt}")
+    else:
+        raise BenchError(f"the operating point failed with {LAST_SEED_SHUNT} too; see {folder}")
     _check(seed_log, folder / f"{name}_seed.sp", folder / f"{name}_seed.log")
     values = [f"{vector}={value:.6g}" for vector, value in first_point(folder / "seed.raw").items()
               if vector.startswith("v(") and "#" not in vector]

@@ -85,10 +85,19 @@ def test_seeded_deck_sets_node_voltages_before_the_transient(monkeypatch, tmp_pa
     assert text.index(".nodeset") < text.index(".tran")
 
 
+def test_seed_runs_without_klu_and_the_deck_keeps_it(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch)
+    text = ngspice.seeded(DECK.replace("rshunt=1e8", "rshunt=1e8 klu"), tmp_path, "loop")
+    assert ".options method=trap rshunt=1e7\n" in decks["loop_seed"]
+    assert ".options method=trap rshunt=1e8 klu\n" in text
+
+
 def test_seed_that_fails_its_operating_point_fails(monkeypatch, tmp_path):
-    fake_runs(monkeypatch, "Error: The operating point could not be simulated successfully.\nBENCH_DONE\n")
+    decks = fake_runs(monkeypatch, "Error: The operating point could not be simulated successfully.\nBENCH_DONE\n")
     with pytest.raises(ngspice.BenchError):
         ngspice.seeded(DECK, tmp_path, "loop")
+    # the stronger seed shunt was tried last
+    assert "rshunt=1e6" in decks["loop_seed"]
 
 
 def test_deck_without_transient_cannot_be_seeded(monkeypatch, tmp_path):
