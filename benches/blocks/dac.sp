@@ -48,9 +48,9 @@ vtail_dac tail_dac 0 @TAIL@
 vtail_gm  tail_gm  0 @TAIL@
 
 * The 100 MOhm node shunt of the other decks draws enough from the 255 kOhm
-* binary cells to read the nominal 15 to 16 step as 1.46 LSB; 10 GOhm reads
-* 1.00 LSB, as no shunt does, and still converges under mismatch.
-.options rshunt=1e10
+* binary cells to read the nominal 15 to 16 step as 1.46 LSB. 1 GOhm reads it
+* within 0.05 LSB of no shunt, and 10 GOhm failed one mismatch seed at tt.
+.options rshunt=1e9
 .control
 set num_threads=1
 dc vcode 0 1023 1023
