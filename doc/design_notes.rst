@@ -859,6 +859,25 @@ are the largest parts. The longer transistor run (make loop-long, 17 cycles)
 has not been run. At ss the bench has not been run. At 01a5bbd the
 bench took 52 minutes of wall time at ss against 30 at tt.
 
+7.22 Operating point of the whole deck after the DAC rework
+------------------------------------------------------------
+
+The first loop runs with the reworked DAC stopped at the open-loop run at every
+corner (signoff sim of the merged design). At tt and ff the seed's operating
+point failed with the 10 MOhm shunt, and at ss the seeded deck failed with the
+1 GOhm hold. The seed decks converged without KLU at tt, and only with a
+1 MOhm shunt at ff, while the ss deck converged when it kept the 100 MOhm it
+was seeded at. The seed now runs on Sparse (ngspice.seeded removes KLU from
+its options), retries once with 1 MOhm, and the loop bench holds 100 MOhm
+where the 1 GOhm hold fails, printing which it held. In the check run after
+the change tt held 1 GOhm, ss and ff held 100 MOhm, so at ss and ff the DAC's
+binary cells still see the shunt of note 4.8.
+
+The DAC block deck failed the same way under mismatch: seed 7 at tt stopped in
+its DC sweep at code 511 with the 10 GOhm shunt that was set to read the
+binary cells without the 100 MOhm error. It holds 1 GOhm, which reads the
+nominal 15 to 16 step as 1.04 to 1.06 LSB against 1.46 LSB at 100 MOhm.
+
 8. Logic
 ========
 
