@@ -38,9 +38,9 @@ RTL_IMAGES  := $(addprefix build/rtl/,$(addsuffix _tb.vvp,$(RTL_TESTS)))
 rtl-test: $(RTL_IMAGES)
 	@status=0; for image in $^; do echo "== $$image"; vvp -n $$image || status=1; done; exit $$status
 
-build/rtl/%_tb.vvp: tests/rtl/%_tb.sv tests/rtl/ring_model.sv $(RTL)
+build/rtl/%_tb.vvp: tests/rtl/%_tb.sv tests/rtl/ring_model.sv tests/rtl/case_tasks.svh $(RTL)
 	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -s $*_tb -o $@ $(RTL) tests/rtl/ring_model.sv $<
+	iverilog -g2012 -Wall -I tests/rtl -s $*_tb -o $@ $(RTL) tests/rtl/ring_model.sv $<
 
 # Yosys fails on an unresolved module, a multiple driver or a latch.
 synth-check: $(RTL) tools/synth_check.ys
