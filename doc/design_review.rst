@@ -32,7 +32,7 @@ finding exists now, or which part will bring it.
      - After the band search at ss, N = 10, a 5.1% residual holds 0.58 of a reference period of phase, so the BBPD reads the wrong sign and drives the code to a rail.
      - serious
      - Counter search of the DAC's upper bits after the band search. fb high for 45 to 55% of the period.
-     - The blocks bench measures fb duty at every N at each corner: at odd N it is 45.0 to 54.2% depending on which half is high, 44.99% at N = 11 at ss (datasheet 4.3, pending fb_duty_odd_n). The logic bench locks the model at ss with N = 10 after the DAC search (case lock_ss_n10). Covered, with the duty listed.
+     - The blocks bench measures fb duty at every N at each corner: at odd N it is 44.99 to 54.29% over the corners, depending on which half is high, 44.99% at N = 11 at ss (datasheet 4.3, pending fb_duty_odd_n). The logic bench locks the model at ss with N = 10 after the DAC search (case lock_ss_n10). Covered, with the duty listed.
    * - R3
      - A write of N = 11 while locked at N = 10 moves the target beyond the hold range, and loss of lock never restarts the sequencer.
      - serious
@@ -42,7 +42,7 @@ finding exists now, or which part will bring it.
      - A fin-weighted binary DAC is non-monotonic under 10 mV per device: sigma of 30 to 59 LSB at the 511 to 512 step.
      - serious
      - 63 unit cells of 16 LSB under a thermometer code plus binary cells of 1, 2, 4 and 8 LSB.
-     - Built so, every cell scaled from one degenerated 1-fin source. The project row dac_step (blocks bench, 20 seeds) reads 4.54 LSB at tt against 4 LSB. Pending.
+     - Built so, every cell scaled from one degenerated 1-fin source. The project row dac_step (blocks bench at db65145, 20 seeds) reads 4.54 LSB at tt and 6.08 LSB at ff against 4 LSB, taken with a 100 MOhm node shunt that reads the nominal step 0.46 LSB high. The DAC deck holds 1 GOhm from f8a09ce, and no seed figures with it are recorded yet. Pending.
    * - R5
      - Peaking is about 2 dB at N = 10 with six fraction bits.
      - serious
@@ -87,7 +87,7 @@ finding exists now, or which part will bring it.
      - The spur budget of -45 dBc did not follow from 9 ps of equivalent error.
      - minor
      - Budget corrected to -42 dBc.
-     - reference_spur (loop bench). Covered now.
+     - reference_spur (loop bench) was not measured in the transistor run of bd4d563 (S14). Pending.
 
 2. Findings from a second reading of the plan
 =============================================
@@ -114,7 +114,7 @@ part exists. The table gives the case, the outcome and where it now stands.
      - An agreement figure taken as the RMS difference over 40 mostly settled cycles passes a model whose bandwidth is off by a factor of two (11.7% against the 20% row).
      - serious
      - Subtract each sequence's settled value and divide the RMS difference by the RMS of the transistor response over the same cycles. The factor-of-two case then reads 56%.
-     - model_agreement waits for the loop model; the rule is in its pending row. Pending.
+     - The rule is built into the loop bench. model_agreement (settling run against model/loop.py): 3.84% at tt (S11). Covered now at tt.
    * - S3
      - At N = 10 the bang-bang loop hunts by about 5 LSB, lock is flagged at 11.5 us and the gain drops with the code 5 LSB off, which holds 55 ps and clears only after 23 us, while a lock_us taken from the flag passes.
      - serious
@@ -133,8 +133,8 @@ part exists. The table gives the case, the outcome and where it now stands.
    * - S6
      - The plan's CPU budget of 5 us per device per time point left out Newton iterations. The whole transistor deck takes about 30 to 45 ms a time point, so 80 reference cycles at 1 ps run for about four hours a corner.
      - serious
-     - The loop bench uses the specification's two runs in place of one (settling run with behavioural oscillator and dividers fitted at the corner, ten reference cycles on transistors alone), and the DAC and pump were cut to 315 and 80 transistors.
-     - transistor_lock_typical and transistor_lock (loop bench), each figure naming its run. Covered now.
+     - The loop bench uses the specification's two runs in place of one (settling run with behavioural oscillator and dividers fitted at the corner, nine reference cycles on transistors alone, ten at first), and the DAC and pump were cut to 315 and 80 transistors. The DAC now has 158 and the reworked pump 128.
+     - transistor_lock_typical and transistor_lock (loop bench), each figure naming its run. The bench's CPU time is still over its share (S16). Covered now at tt.
 
 3. Findings on the loop bench of commit 01a5bbd
 ===============================================
@@ -157,7 +157,7 @@ unless another run is named.
      - The settling run replaced the DAC and the fine transconductor by B-sources as well as the ring and dividers, and placed its oscillator exactly at the interpolated lock code, so a wrong lock code (R6) could not show.
      - serious
      - Only the ring and dividers are behavioural. The ring follows the tail current of the transistor DAC and transconductor on a line through the open-loop run's two codes, and the divider takes its edge delays, high count and fbb skew from that run (design note 7.15).
-     - Settling run. At tt the stand-in ring runs 0.4 MHz from the transistor line at code 363, and the loop settles near code 361.6 against the open-loop lock code of 370.55 (design note 7.20, pending as loop_tail_drift). Covered now.
+     - Settling run. At tt the stand-in ring runs 0.4 MHz from the transistor line at code 363. The loop settles near code 361.6 against the open-loop lock code of 370.55, which is pending as loop_tail_drift under R6 (design note 7.20). Covered now.
    * - S8
      - lock_error_ps was the proportional path holding the preset's rounding and the pump offset, because the accumulator moves at most 0.16 LSB in 40 cycles at tracking gain. The open-loop frequency was taken over less than one reference period, across a reference edge.
      - serious
@@ -181,8 +181,8 @@ unless another run is named.
    * - S12
      - The 100 MOhm node shunt held through the transients ran the ring 0.41% fast at tt.
      - serious
-     - The operating point is seeded from 10 MOhm and converges with 100 MOhm, and the transients hold 1 GOhm (design note 7.18).
-     - Lock code 370.55 at tt against 357.9 with 100 MOhm held. Covered now at tt, the other corners not yet run.
+     - The operating point is seeded from 10 MOhm and converges with 100 MOhm, and the transients hold 1 GOhm (design note 7.18). Where the operating point fails with 1 GOhm held (at ss with the reworked DAC), the run falls back to 100 MOhm and its log says so (commit cda7f3c).
+     - Lock code 370.55 at tt against 357.9 with 100 MOhm held. Covered now at tt, the other corners not yet run (loop_bench_shunt).
    * - S13
      - chgtol=1e-16 in the loop deck costs about 12% of every whole-deck run, and its cause was unknown.
      - minor
