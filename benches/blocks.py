@@ -364,8 +364,30 @@ def dac_currents(log):
     return dict(current=current, lsb=lsb, steps=steps)
 
 
+# The DC sweep of the DAC deck stopped at a code step for one mismatch seed at
+# tt with 10 GOhm and for another at ff with 1 GOhm, and each passed with the
+# other shunt, so a failed sweep is run once more with 10 GOhm.
+DAC_SHUNT = "rshunt=1e9"
+DAC_RETRY_SHUNT = "rshunt=1e10"
+
+
+def dac_run(runner, text, label):
+    """Currents of one DAC deck, retried with the weaker shunt where the DC sweep fails."""
+    if DAC_SHUNT not in text:
+        raise BenchError(f"the DAC deck has no {DAC_SHUNT} to retry from")
+    try:
+        return dac_currents(runner.run("dac", text, label))
+    except BenchError:
+        log = runner.folder(label) / "dac.log"
+        if not (log.is_file() and "timestep too small" in log.read_text().lower()):
+            raise
+        log.rename(runner.folder(label) / "dac_failed.log")
+        print(f"* {label}: DC sweep failed with {DAC_SHUNT}, run again with {DAC_RETRY_SHUNT}")
+        return dac_currents(runner.run("dac", text.replace(DAC_SHUNT, DAC_RETRY_SHUNT), label))
+
+
 def dac(runner, tail):
-    return dac_currents(runner.run("dac", fill("dac", runner.corner, TAIL=f"{tail:.4f}")))
+    return dac_run(runner, fill("dac", runner.corner, TAIL=f"{tail:.4f}"), "dac")
 
 
 def dac_mismatch(runner, tail):
@@ -378,7 +400,7 @@ def dac_mismatch(runner, tail):
             seeded = with_mismatch(text, seed, SIGMA)
         except MismatchError as error:
             raise BenchError(f"mismatch seed {seed}: {error}") from error
-        steps[seed] = dac_currents(runner.run("dac", seeded, f"dac_seed{seed:02d}"))["steps"][15, 16]
+        steps[seed] = dac_run(runner, seeded, f"dac_seed{seed:02d}")["steps"][15, 16]
         runner.cpu["dac_seeds"] = runner.cpu.get("dac_seeds", 0.0) + runner.cpu.pop(f"dac_seed{seed:02d}")
     return steps, SIGMA
 

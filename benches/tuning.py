@@ -47,6 +47,9 @@ SWEEP_LEAD = 2.0e-9
 # A 2 ps largest step keeps 50 steps a cycle at the fastest band (about 10 GHz
 # at ff). Against 1 ps it read settled periods of 130 ps 0.13% long at tt.
 LARGEST_STEP = "2p"
+# At tt with the 7/8 band capacitors the code-0 sweep stopped once with "timestep
+# too small" at a kit inverter's gate, so a collapsed sweep is run again at 1 ps.
+RETRY_STEP = "1p"
 # Differential voltage of each stage: eight zero crossings a period, an eighth
 # of a period apart, where clk and clkb give only two distinct ones.
 STAGES = [f"stage{index}" for index in range(1, 5)]
@@ -103,7 +106,7 @@ def code_drivers(source_name, levels_text):
     return "\n".join(lines)
 
 
-def sweep_deck(corner, netlist, windows, code, title):
+def sweep_deck(corner, netlist, windows, code, title, largest_step=LARGEST_STEP):
     """Band steps through kit inverters at one DAC code, held from the operating point on."""
     stop = max(stop for _, _, stop, _ in windows)
     steps = [(band, code, start) for band, start, *_ in windows]
@@ -118,7 +121,7 @@ def sweep_deck(corner, netlist, windows, code, title):
 {code_drivers("code_set", "{vdd}" if code else "0")}
 
 {decks.ring_start("xring")}
-{decks.transient(stop, "v(clk)", "clk.txt", tmax=LARGEST_STEP,
+{decks.transient(stop, "v(clk)", "clk.txt", tmax=largest_step,
                  extra=STAGE_WAVES + ["wrdata stages.txt " + " ".join(STAGES)])}"""
 
 
@@ -155,7 +158,15 @@ def window_frequencies(folder, windows):
 def sweep(corner, netlist, windows, code, name):
     """Frequency of each window's band at one code."""
     folder = corner.folder / "tuning" / name
-    run(sweep_deck(corner, netlist, windows, code, name), folder, name)
+    try:
+        run(sweep_deck(corner, netlist, windows, code, name), folder, name)
+    except BenchError:
+        log = folder / f"{name}.log"
+        if not (log.is_file() and "timestep too small" in log.read_text().lower()):
+            raise
+        log.rename(folder / f"{name}_collapsed.log")
+        print(f"* {name}: time step collapsed with a {LARGEST_STEP}s largest step, run again at {RETRY_STEP}s")
+        run(sweep_deck(corner, netlist, windows, code, name, RETRY_STEP), folder, name)
     frequencies = window_frequencies(folder, windows)
     return dict(zip([band for band, *_ in windows], frequencies))
 
