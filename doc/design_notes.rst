@@ -878,6 +878,43 @@ its DC sweep at code 511 with the 10 GOhm shunt that was set to read the
 binary cells without the 100 MOhm error. It holds 1 GOhm, which reads the
 nominal 15 to 16 step as 1.04 to 1.06 LSB against 1.46 LSB at 100 MOhm.
 
+7.23 CI time per bench point
+----------------------------
+
+The table below gives the CPU of each bench point as the bench printed it in
+the clean-clone .ci/run of commit f935097 (every core busy), against the same
+bench before this work where it was measured. The whole run took not known at the time of writing (the run had passed 50 minutes, with only the planted faults left) of
+wall time against 7,083 s for commit 8cfaa64, over the 45-minute target
+(listed in signoff/pending as ci_time). The loop points start after the six
+tuning points and run about 31 to 33 CPU-minutes each, most of it in the
+settling run and the transistor run, so they set the wall time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Bench point
+     - Before
+     - CPU in the run of f935097
+   * - tuning, each of six points
+     - about 19 CPU-minutes at tt (from a 6 ns slice), 55 minutes of wall time in CI
+     - 5.8 to 6.7 at ss and ff, 10.1 and 10.9 at tt (one sweep rerun at 1 ps)
+   * - loop, each corner
+     - 43 CPU-minutes at tt, idle machine (01a5bbd)
+     - 28.4 at tt, 25.9 at ss, 34.3 at ff
+   * - blocks, each corner
+     - not built
+     - 7.3 to 7.9 minutes of decks, plus the noise estimate at tt
+   * - detector, each of six points
+     - not built
+     - about 2.8 minutes (167 s at tt)
+   * - duty, each of six points
+     - not built
+     - about 9 minutes (522 s at tt)
+   * - logic, logic_reset
+     - not built
+     - about 2 minutes and 1 s
+
 8. Logic
 ========
 

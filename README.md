@@ -71,20 +71,13 @@ The commands below are used.
 | `make unit rtl-test synth-check` | The quick checks alone: pytest on tests/, the logic testbenches and the Yosys synthesis check |
 | `make noise` | The random jitter estimate at tt and its phase noise plot |
 
-CI time of the last clean-clone run: 7,083 s of the 7,200 s that CI allows
-(`.ci/run` on a clean clone of commit 8cfaa64, with an empty HOME on this
-machine's 8 cores). The six tuning points took about 55 minutes each with
-every core busy, and the loop at ff, the ninth bench point, started only when
-the first of them ended and ran for 61 minutes, 39 of them in its ten-cycle
-transistor run. The commit after 8cfaa64 starts the band search at the band that
-run found at each process, which saves the survey run (about 4 minutes a loop
-point). Listing the loop bench first in signoff/clockgen.toml was tried
-and changes nothing, because signoff still starts the six tuning points first.
-The loop bench has since been cut to one ngspice process at a time and took
-29.4 CPU-minutes at tt in c5031c2 on a loaded machine, where it had taken 43
-on an idle one at 01a5bbd (doc/design_notes.rst 7.21). The tuning bench now
-runs a probe and one sweep per code (doc/design_notes.rst 7.13). Shortening
-the loop bench further is the first item of work ahead.
+CI time of the last clean-clone run: not known at the time of writing (the run had passed 50 minutes, with only the planted faults left) (`.ci/run` on a clean clone of
+commit f935097, with an empty HOME on this machine's 8 cores), against 7,083 s
+for commit 8cfaa64 and a target of 45 minutes (2,700 s). The tuning points now
+take 6 to 11 CPU-minutes each, and the three loop points, about 31 to 33
+CPU-minutes each, set the wall time because signoff starts them after the
+tuning points. The per-bench table is doc/design_notes.rst 7.23, and the miss
+of the 45-minute target is listed in signoff/pending (ci_time).
 
 The project needs `signoff`, the sign-off command installed on the machine,
 with ngspice 45 (BSIM-CMG through OSDI), xschem, Icarus Verilog, Yosys and the
