@@ -132,7 +132,7 @@ xlogic_late  0 vdd_logic earlyb logic_late_n {decks.KIT_INVERTER}
 
 * The latches of the detector, PFD and output stage left the operating point
 * singular for some seeds, so the run starts from zero with uic instead. fb
-* starts low, and the lead-in before the first slot lets the rest settle.
+* starts low, and the settling time before the first slot lets the rest settle.
 * toggle_eval starts high, or its pull-up raises toggle before the first clock.
 .ic v(fb)=0 v(fbb)={{vdd}} v(xoutput.toggle)=0 v(xoutput.toggle_b)={{vdd}} v(xoutput.toggle_delayed)=0
 .ic v(xoutput.toggle_eval)={{vdd}}
