@@ -10,7 +10,7 @@ THERMOMETER = [f"t{index}" for index in range(63)]
 BINARY = ["b0", "b1", "b2", "b3"]
 BAND = [f"band{index}" for index in range(5)]
 
-# ring-bench windows: start-up lead-in, settling after each step
+# ring-bench windows: start-up interval, settling after each step
 LEAD = 1.0e-9
 SETTLE = 0.2e-9
 

@@ -136,7 +136,7 @@ def ring_fit(corner, netlist, settings, name, cycles=6):
     Each window measures the last `cycles` periods at 5 GHz after SETTLE, and
     a window with the pump up waits PUMP_SETTLE longer for vprop, which
     follows the pump through 2 kOhm and 250 fF. The first window starts after
-    a lead-in for the ring's start-up. Returns the frequency, vprop - vcm and
+    a start-up interval for the ring's start-up. Returns the frequency, vprop - vcm and
     the pump's output current of each window.
     """
     windows, start = [], decks.LEAD
