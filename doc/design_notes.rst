@@ -883,7 +883,7 @@ nominal 15 to 16 step as 1.04 to 1.06 LSB against 1.46 LSB at 100 MOhm.
 
 The table below gives the CPU of each bench point as the bench printed it in
 the clean-clone .ci/run of commit f935097 (every core busy), against the same
-bench before this work where it was measured. The whole run took not known at the time of writing (the run had passed 50 minutes, with only the planted faults left) of
+bench before this work where it was measured. The whole run took 3,416 s, ending SIGNOFF OPEN of
 wall time against 7,083 s for commit 8cfaa64, over the 45-minute target
 (listed in signoff/pending as ci_time). The loop points start after the six
 tuning points and run about 31 to 33 CPU-minutes each, most of it in the

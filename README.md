@@ -71,7 +71,7 @@ The commands below are used.
 | `make unit rtl-test synth-check` | The quick checks alone: pytest on tests/, the logic testbenches and the Yosys synthesis check |
 | `make noise` | The random jitter estimate at tt and its phase noise plot |
 
-CI time of the last clean-clone run: not known at the time of writing (the run had passed 50 minutes, with only the planted faults left) (`.ci/run` on a clean clone of
+CI time of the last clean-clone run: 3,416 s, ending SIGNOFF OPEN (`.ci/run` on a clean clone of
 commit f935097, with an empty HOME on this machine's 8 cores), against 7,083 s
 for commit 8cfaa64 and a target of 45 minutes (2,700 s). The tuning points now
 take 6 to 11 CPU-minutes each, and the three loop points, about 31 to 33
