@@ -615,7 +615,7 @@ because of the simulation time of note 7.1.
 In the first sign-off run the ss sweep failed with two clk edges in its first
 window. At ss the ring's first period after the operating point is 403 ps, three
 times the settled 113 to 136 ps, and the first window started at time 0. The
-sweep now has a 1 ns lead-in before the first window.
+sweep now has a 1 ns start-up interval before the first window.
 
 7.10 Operating point held by a shunt that moved the ring
 --------------------------------------------------------
@@ -707,7 +707,7 @@ against band, and a sweep at code 1023 whose windows take the code-0 periods,
 which are longer. Each window waits half a period after its band step and
 measures the last two periods. The ring's duty still drifts by about 1 ps a
 cycle 1 ns after its start, which reads as a difference between rising and
-falling periods, so each sweep has a 2 ns lead-in. The first ss run with
+falling periods, so each sweep has a 2 ns start-up interval. The first ss run with
 doubled wire load failed in one window, because clk and clkb cross mid-supply
 at the same instants and give only two distinct crossing phases a period; the
 window then held two periods of no phase. The sweep now takes the zero
