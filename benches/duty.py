@@ -23,6 +23,11 @@ last point (uic) and runs 1.4 ns. The residual drift of a seed run is about
 
 The duty figure is the seed furthest from 50%, with its sign, so a row with a
 lower and an upper limit sees both sides.
+
+The run without mismatch is also retuned to 5 GHz, in up to two steps, and
+gives the supply power of the ring, its DAC, bias and filter, the dividers and
+the output buffer there. The doubled wire load needs a higher code for 5 GHz,
+and the power figure shows what that costs.
 """
 
 import math
@@ -43,6 +48,9 @@ NOMINAL_STOP = 6.0e-9
 # long enough for three rising edges down to about 2 GHz
 FREQUENCY_STOP = 1.2e-9
 SEED_STOP = 1.4e-9
+# retuning of the run without mismatch for the power figure
+POWER_STEPS = 2
+POWER_TOLERANCE = 0.005
 # DAC step as a share of the ring frequency, and one band step in DAC steps
 # (about 9% a band), for the one retuning step of each seed
 DAC_STEP = 0.00024
@@ -89,7 +97,7 @@ cload    clk_out 0 {LOAD:g}
 set wr_singlescale
 set wr_vecnames
 run
-wrdata out.txt v(clk_out) v(clk)
+wrdata out.txt v(clk_out) v(clk) i(vsupply)
 {save}
 echo BENCH_DONE
 .endc
@@ -97,16 +105,24 @@ echo BENCH_DONE
 """
 
 
-def simulate(corner, netlist_text, band, code, seed, stop, state=None, name="duty", window=WINDOW):
-    """Frequency and per-cycle duty of clk_out over the last window; seed None runs without mismatch."""
+def simulate(corner, netlist_text, band, code, seed, stop, state=None, name="duty", window=WINDOW,
+             label=None):
+    """Frequency, per-cycle duty and supply power of clk_out over the last window.
+
+    seed None runs without mismatch. The power is taken over whole periods,
+    from the first to the last rising edge of the window.
+    """
     text = deck(corner, netlist_text, band, code, stop - window, stop, state)
-    folder = corner.folder / "duty" / ("nominal" if seed is None else f"seed{seed}")
+    folder = corner.folder / "duty" / (label or ("nominal" if seed is None else f"seed{seed}"))
     run(text if seed is None else with_mismatch(text, seed), folder, name)
-    data = measure.read_wrdata(folder / "out.txt", ["v(clk_out)"])
+    data = measure.read_wrdata(folder / "out.txt", ["v(clk_out)", "i(vsupply)"])
     measure.require_end(data["time"], stop)
     rising = measure.edge_times(data["time"], data["v(clk_out)"], corner.vdd / 2)
     falling = measure.edge_times(data["time"], data["v(clk_out)"], corner.vdd / 2, rising=False)
-    return measure.frequency(rising), matching.cycle_duties(rising, falling), folder
+    if len(rising) < 2:
+        raise measure.MeasureError(f"{folder.name}: fewer than two rising edges of clk_out")
+    power = measure.average_power(data["time"], data["i(vsupply)"], corner.vdd, rising[0], rising[-1])
+    return measure.frequency(rising), matching.cycle_duties(rising, falling), folder, power
 
 
 def retuned(frequency, band, code):
@@ -137,18 +153,30 @@ def main():
               f"{SEEDS.start} to {SEEDS.stop - 1}")
 
         # settled state without mismatch
-        frequency, cycles, folder = simulate(corner, netlist, band, code, None, NOMINAL_STOP)
+        frequency, cycles, folder, power = simulate(corner, netlist, band, code, None, NOMINAL_STOP)
         state = matching.last_point(folder / "state.raw")
         print(f"* no mismatch, band {band} code {code}: {frequency / 1e9:.4f} GHz, duty "
-              f"{statistics.fmean(cycles):.3f}% (cycles {' '.join(f'{duty:.2f}' for duty in cycles)})")
+              f"{statistics.fmean(cycles):.3f}% (cycles {' '.join(f'{duty:.2f}' for duty in cycles)}), "
+              f"supply {power * 1e3:.3f} mW")
+
+        # the same retuned to 5 GHz for the power
+        tuned_band, tuned_code, tuned = band, code, frequency
+        for step in range(1, POWER_STEPS + 1):
+            if abs(tuned / TARGET - 1.0) <= POWER_TOLERANCE:
+                break
+            tuned_band, tuned_code = retuned(tuned, tuned_band, tuned_code)
+            tuned, cycles, _, power = simulate(corner, netlist, tuned_band, tuned_code, None, SEED_STOP, state,
+                                               label=f"retuned{step}")
+            print(f"* no mismatch retuned, band {tuned_band} code {tuned_code}: {tuned / 1e9:.4f} GHz, duty "
+                  f"{statistics.fmean(cycles):.3f}%, supply {power * 1e3:.3f} mW")
 
         # each seed retuned to 5 GHz
         duties = []
         for seed in SEEDS:
-            first, _, _ = simulate(corner, netlist, band, code, seed, FREQUENCY_STOP, state, "frequency",
+            first, _, _, _ = simulate(corner, netlist, band, code, seed, FREQUENCY_STOP, state, "frequency",
                                    FREQUENCY_STOP - 0.1e-9)
             seed_band, seed_code = retuned(first, band, code)
-            frequency, cycles, _ = simulate(corner, netlist, seed_band, seed_code, seed, SEED_STOP, state)
+            frequency, cycles, _, _ = simulate(corner, netlist, seed_band, seed_code, seed, SEED_STOP, state)
             duties.append(statistics.fmean(cycles))
             print(f"* seed {seed:2d}: {first / 1e9:.3f} GHz at the lock code, band {seed_band} code {seed_code}: "
                   f"{frequency / 1e9:.3f} GHz, duty {duties[-1]:.3f}% "
@@ -159,6 +187,8 @@ def main():
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"* ngspice CPU {cpu.ru_utime + cpu.ru_stime:.1f} s")
         print(f"duty_pct = {worst:.3f}")
+        print(f"* supply power at {tuned / 1e9:.4f} GHz without mismatch")
+        print(f"power_mw = {power * 1e3:.4f}")
     except (BenchError, measure.MeasureError) as error:
         print(f"duty bench failed: {error}", file=sys.stderr)
         return 1
