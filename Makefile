@@ -49,7 +49,8 @@ synth-check: $(RTL) tools/synth_check.ys
 	@awk '/cells$$/ {print "cells = " $$1; exit}' build/synth/stat.txt
 
 # ---------------------------------------------------------------- measurements
-unit:
+# tests/test_wire_load.py reads the built leaves.
+unit: netlist
 	$(PYTHON) -m pytest -q tests
 
 # ---------------------------------------------------------------- benches
