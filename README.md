@@ -26,37 +26,43 @@ loop. The design is pre-layout, on the kit's predictive models.
 ## Results
 
 The figures below are from the schematic (pre-layout transistor netlists with
-estimated wire loads) unless the model is named, and each row names its run.
-"Sign-off run" is `signoff run` inside `.ci/run` on a clean clone of commit
-8cfaa64. Other runs are `signoff sim` of one bench at the commit named. Model
-figures come from the loop model and the real-number model on the parameters
-that the blocks bench fitted at each corner. Random jitter is an estimate from
-simulated sensitivities and device noise, not a simulated jitter. The full
-listing, with every run, is in doc/datasheet.rst.
+estimated wire loads) unless the model is named. "Sign-off run" is `signoff
+run` inside `.ci/run` on a clean clone of commit f935097, with an empty HOME.
+Model figures come from the loop model and the real-number model on the
+parameters that the blocks bench fitted at each corner. Random jitter is an
+estimate from simulated sensitivities and device noise, not a simulated
+jitter. The full listing, with every run, is in doc/datasheet.rst.
 
-| Quantity | Result | Limit | Source and run |
+| Quantity | tt | ss | ff | Limit | Source |
+|---|---|---|---|---|---|
+| Lowest band at code 0 | 1.489 GHz | 1.309 GHz | 1.891 GHz | at most 2.5 GHz | tuning bench, sign-off run |
+| Highest band at code 1023 | 9.315 GHz | 8.976 GHz | 9.890 GHz | at least 5.0 GHz | same |
+| Least band overlap | 14.28% | 13.96% | 14.63% | at least 5% | same |
+| Lock from cold start, worst N (model) | 16.90 us | 16.74 us | 16.81 us | at most 20 us | blocks bench, sign-off run |
+| Closed-loop bandwidth over N (model) | 4.04 to 8.68 MHz | 2.88 to 6.14 MHz | 3.95 to 8.44 MHz | 1.5 to 12 MHz | same |
+| Closed-loop peaking, worst N (model) | 0.51 dB | 1.26 dB | 0.44 dB | at most 1.5 dB | same |
+| Random jitter at 5 GHz, 12 kHz to 80 MHz (estimate) | 2.74 ps | | | at most 4 ps | same |
+| Settled phase error, transistor loop | 8.82 ps | 10.22 ps | 5.71 ps | at most 25 ps | loop bench settling run, sign-off run |
+| Model against transistors on a phase step | 7.96% | 18.19% | 15.15% | at most 20% | same |
+| Reference spur at 5 GHz | -52.96 dBc | not measured | not measured | at most -35 dBc | loop bench transistor run, sign-off run |
+| Power at 5 GHz, analog supply | 2.09 mW | | | at most 20 mW | same |
+| Static phase error under mismatch, worst of 20 seeds | 5.02 ps | 6.66 ps | 5.02 ps | at most 15 ps | detector bench, sign-off run |
+| Output duty at divide-by-1 under mismatch, worst of 20 seeds | 46.99% | 44.75% | 52.11% | 47 to 53% (not met, listed) | duty bench, sign-off run |
+| DAC 15 to 16 step under mismatch, worst of 20 seeds | 3.13 LSB | 2.55 LSB | 3.88 LSB | at most 4 LSB | blocks bench, sign-off run |
+| Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | logic and logic_reset benches, sign-off run |
+
+The wire study doubles every estimated wire load (0.15 to 0.3 fF on every
+local net). The table below gives the rows it moves, from the same sign-off
+run, and the supply power of the ring and output path at 5 GHz from the duty
+bench (`signoff sim`, commit a140583, tt).
+
+| Quantity, default / doubled load | tt | ss | ff |
 |---|---|---|---|
-| Settling run at N = 20, closed 8 LSB below the lock code with 100 ps, acquisition gain for 72 cycles, then tracking | accumulator 363 to 374 in 11 cycles, hunting about 9 LSB either side; 11.9 ps at most over cycles 80 to 87 after the gear shift; no cycle of 42 over 15 ps with the accumulator moving the wrong way | lock error at most 25 ps | loop bench settling run at tt, c5031c2 (behavioural ring and dividers fitted at the corner, other blocks transistors) |
-| After a 40 ps reference step | -51.3, -44.8, -38.3, -33.1 ... -12.0 ps; model agreement 3.84% | agreement at most 20% | same run, against model/loop.py with this bench's own fits |
-| Whole transistor deck at lock code 371, 3 cycles near balance, 3 about 25 ps late, 3 about 25 ps early | 0.1, -1.9, -2.1 (near balance), 22.2, 16.5, 12.0 (late), -31.4, -26.2, -21.9 (early) ps; 0 of 8 fb periods without 20 ring cycles; no correction of the wrong sign in 5 accumulator and 6 pump corrections | none (project rows) | loop bench transistor run alone at tt, bd4d563, with the inputs of the c5031c2 run |
-| Reference spur at 5 GHz, settled cycles | not measured, because the transistor run's phase error moved 2.0 ps in the first cycle after closing, over 1 ps a cycle | at most -35 dBc | loop bench transistor run alone at tt, bd4d563 |
-| Power at 5 GHz, analog supply (every analog block, 20 fF output load, logic not included) | not measured (taken with the spur over settled cycles) | at most 20 mW (tt) | loop bench transistor run alone at tt, bd4d563 |
-| Band and lock code at 5 GHz | band 7, lock code 370.55 at tt (1 GOhm node shunt held) | inside 0 to 1023 | loop bench open-loop transistor run at tt, c5031c2 |
-| Fine gain Kv_fine and pump current at code 20 | 1.710 per volt of vprop and 48.0 uA at tt | about 1.8 per volt | loop bench ring fit at tt, c5031c2 |
-| Range, lowest band at code 0 to highest band at code 1023 | 1.336 to 9.345 GHz at tt, 1.705 to 9.946 GHz at ff; 1.265 to 8.830 GHz at ss | bottom at most 2.5, top at least 5.0 GHz | tuning bench at tt and ff, 5e3581f; at ss with the 10.5 to 168 fF band capacitors, 8241861 |
-| Least band overlap | 14.99% at tt, 15.38% at ff; 15.3% at ss | at least 5% | as above |
-| With every wire load doubled | top 9.192, 8.840 and 9.790 GHz; overlap 15.15%, 14.62% and 15.60% (tt, ss, ff) | as above | tuning bench, 5e3581f (12 to 192 fF band capacitors) |
-| Largest band step | 9.00% at tt, 8.18% at ff; 8.67% at ss; with doubled wire load 9.29%, 10.39% and 8.27% (tt, ss, ff) | architecture budget 10% (pending as ring_band_step until every corner is rerun) | tuning bench at tt and ff and doubled wire, 5e3581f; at ss with the 10.5 to 168 fF band capacitors, 8241861 |
-| Start from the common-mode latched state, band 31 | oscillates at tt, ss and ff | oscillates | tuning bench, 5e3581f |
-| Integral path wired backwards (fb and fbb swapped at the detector) | 13 wrong-direction cycles, same phase sequence | integral_direction: none | loop bench settling run on a copy at tt, 10 cycles (an earlier design run) |
-| Random jitter at 5 GHz, 12 kHz to 80 MHz | 2.96 ps at tt, of which the DAC and its bias 1.86 ps (estimate from simulated sensitivities and device noise); the blocks bench gave 5.10 ps at db65145, before the 40 pF DAC gate filter | at most 4 ps | noise estimate at tt, 430bf67 (`make noise`) |
-| Closed-loop bandwidth, N = 10 to 20 (model) | 4.77 to 10.19 MHz at tt, 3.09 to 6.30 MHz at ss, 4.46 to 9.46 MHz at ff, at 3.5 ps at the detector | 1.5 to 12 MHz | loop model on the blocks bench's parameters, db65145 |
-| Closed-loop peaking, N = 10 to 20 (model) | at most 0.43 dB at tt, 1.27 dB at ss (N = 12), 0.39 dB at ff, at 3.5 or 1.75 ps at the detector | at most 1.5 dB | same |
-| Lock from cold start, worst N (model) | 16.76 us at tt, 16.66 us at ss, 16.85 us at ff | at most 20 us | real-number model on the blocks bench's parameters, db65145 |
-| Logic bench around the real-number model | no failure in any case | failures = 0 | logic bench, b8db0cd |
-| DAC 15 to 16 step over 20 seeds of 10 mV per device | +0.17 to +4.54 LSB at tt, +0.44 to +3.48 LSB at ss, -0.08 to +6.08 LSB at ff, with a 100 MOhm node shunt that reads the nominal step 0.46 LSB high | at most 4 LSB (project row dac_step, listed in signoff/pending) | blocks bench, db65145 |
-| Static phase error under mismatch, worst of 20 seeds | +5.02, +6.66 and +5.02 ps (tt, ss, ff); +6.15, +8.09 and +3.84 ps with doubled wire load | at most 15 ps | detector bench, commits named in doc/datasheet.rst 4.4 |
-| Output duty at divide-by-1 under mismatch, worst of 20 seeds | 46.47%, 45.16% and 47.59% (tt, ss, ff); 47.13%, 45.34% and 51.88% with doubled wire load | 47 to 53% (listed in signoff/pending) | duty bench, cd37646, 79f93ad and 9c0b6fa |
+| Highest band at code 1023 | 9.315 / 9.163 GHz | 8.976 / 8.825 GHz | 9.890 / 9.736 GHz |
+| Least band overlap | 14.28 / 14.45% | 13.96 / 14.03% | 14.63 / 14.89% |
+| Static phase error, worst seed | 5.02 / 6.15 ps | 6.66 / 7.99 ps | 5.02 / 3.79 ps |
+| Output duty, worst seed | 46.99 / 46.44% | 44.75 / 44.70% | 52.11 / 47.19% |
+| Ring and output path power at 5 GHz, no mismatch | 2.005 / 2.030 mW | | |
 
 The sign-off run leaves its table in build/signoff/clockgen/spec/table.md.
 
