@@ -85,6 +85,38 @@ noise: netlist
 	$(PYTHON) doc/plots/phase_noise.py build/signoff/noise_design.sim.noise/spec/noise/tt/noise/phase_noise.json \
 		"noise run of $$(git rev-parse --short HEAD)"
 
+# ---------------------------------------------------------------- corner crossings
+# Each block's shortest bench at the crossings of the specification's ranges,
+# run outside CI. One crossing or bench alone: make crossings CROSSINGS=ss_cold
+# BENCHES=duty. make crossings-table rebuilds the table from the folders present.
+CROSSINGS        ?= ss_cold ff_hot_low rc_high rc_low
+BENCHES          ?= tuning detector duty blocks
+CROSSING_ss_cold    := --corner ss --at temp=-40 --at cwire=1.5e-16
+CROSSING_ff_hot_low := --corner ff --at temp=110 --at vdd=0.665 --at cwire=1.5e-16
+CROSSING_rc_high    := --corner tt --at res_factor=1.2 --at cap_factor=1.2 --at cwire=1.5e-16
+CROSSING_rc_low     := --corner tt --at res_factor=0.8 --at cap_factor=0.8 --at cwire=1.5e-16
+CROSSING_RUNS    := $(foreach crossing,$(CROSSINGS),$(addprefix crossings/$(crossing)/,$(BENCHES)))
+
+.PHONY: crossings crossings-table $(CROSSING_RUNS)
+
+crossings: netlist
+	$(MAKE) -j 4 $(CROSSING_RUNS)
+	$(MAKE) crossings-table
+
+# A failing run does not stop the others. Its exit status, CPU time and log
+# stay beside its folder, because signoff empties the folder first.
+$(CROSSING_RUNS): crossings/%:
+	@mkdir -p build/crossings/$(dir $*)
+	@echo "== $*"
+	@/usr/bin/time -f "%U %S" -o build/crossings/$*.time \
+		signoff sim $(CONFIG) $(notdir $*) $(CROSSING_$(patsubst %/,%,$(dir $*))) \
+		--out build/crossings/$* -j 1 > build/crossings/$*.log 2>&1; \
+		echo $$? > build/crossings/$*.status; \
+		echo "== $* exit $$(cat build/crossings/$*.status)"
+
+crossings-table:
+	$(PYTHON) tools/crossings_table.py build/crossings doc/crossings.rst
+
 # ---------------------------------------------------------------- sign-off
 signoff: netlist cosim
 	signoff run $(CONFIG)
