@@ -103,11 +103,12 @@ crossings: netlist
 	$(MAKE) -j 4 $(CROSSING_RUNS)
 	$(MAKE) crossings-table
 
-# A failing run does not stop the others. Its exit status, CPU time and log
-# stay beside its folder, because signoff empties the folder first.
+# A failing run does not stop the others. Its exit status, commit, CPU time
+# and log stay beside its folder, because signoff empties the folder first.
 $(CROSSING_RUNS): crossings/%:
 	@mkdir -p build/crossings/$(dir $*)
 	@echo "== $*"
+	@git describe --always --dirty --abbrev=7 > build/crossings/$*.commit
 	@/usr/bin/time -f "%U %S" -o build/crossings/$*.time \
 		signoff sim $(CONFIG) $(notdir $*) $(CROSSING_$(patsubst %/,%,$(dir $*))) \
 		--out build/crossings/$* -j 1 > build/crossings/$*.log 2>&1; \
