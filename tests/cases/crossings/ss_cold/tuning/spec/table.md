@@ -1,0 +1,4 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Lowest band at the lowest integral code (transistors) | at most 2.5 |  | GHz |  |  |  | not measured |
+| Highest band at the highest integral code (transistors) | at least 5 |  | GHz |  |  |  | not measured |
