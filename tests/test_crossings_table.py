@@ -40,7 +40,8 @@ def test_known_table_gives_its_rows(runs):
 
 def test_unmeasured_rows_fail_with_their_reason(runs):
     run = run_of(crossings_table.read_runs(runs), "ss_cold", "tuning")
-    assert [row.name for row in run.rows] == ["band_bottom", "band_top"]
+    assert [row.name for row in run.rows] == ["band_bottom", "band_top", "ring_common_mode_start"]
+    assert run.rows[2].status == "not measured (stretch)"
     assert run.failed
     assert all("no crossing type with 2 periods" in row.reason for row in run.rows)
 
@@ -49,7 +50,7 @@ def test_document_shows_failures_and_statuses(runs):
     text = crossings_table.render(crossings_table.read_runs(runs), "abc1234", "runs")
     assert "tools/crossings_table.py at commit abc1234" in text.splitlines()[3]
     assert "failed: no table.md or values.csv: RuntimeError: ngspice on ring.sp" in text
-    assert "failed: not measured, 1 of 1 runs gave no value" in text
+    assert "failed: not measured, tuning bench failed: crossing_frequency: no crossing type" in text
     assert "     - missed" in text and "     - met" in text
 
 
@@ -127,3 +128,11 @@ def test_unknown_crossing_fails(runs):
 def test_empty_run_folder_fails(tmp_path):
     with pytest.raises(Garbled):
         crossings_table.read_runs(tmp_path)
+
+
+def test_reason_drops_wrapping_and_paths():
+    text = ("1 of 1 runs gave no value: at ss cwire=1.5e-16 temp=-40.0, the command of bench blocks exited "
+            "with 1: blocks bench failed: ngspice on /work/x/blocks/ring/ring.sp: Error: Transient op failed, "
+            "timestep too small; see /work/x/blocks/ring/rin; see build/x/command.log")
+    assert crossings_table.short_reason(text) == (
+        "blocks bench failed: ngspice on ring.sp: Error: Transient op failed, timestep too small")

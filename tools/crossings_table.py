@@ -76,6 +76,10 @@ class Run:
 
 
 # ---------------------------------------------------------------- signoff's files
+def unmeasured(status):
+    return status.startswith("not measured")
+
+
 def read_table(path):
     """Rows of spec/table.md as lists of eight cells."""
     lines = path.read_text().splitlines()
@@ -90,7 +94,7 @@ def read_table(path):
         if not STATUS.fullmatch(cells[7]):
             raise Garbled(f"{path}:{number}: unknown status {cells[7]!r}")
         numbers = [cells[2], cells[5], cells[6]]
-        if cells[7] == "not measured":
+        if unmeasured(cells[7]):
             if any(numbers):
                 raise Garbled(f"{path}:{number}: figures on a row not measured")
         else:
@@ -128,12 +132,20 @@ def row_lines(log_text):
     return [match.groups() for match in map(ROW_LINE.match, log_text.splitlines()) if match]
 
 
+def short_reason(text):
+    """A failure without signoff's wrapping and with file names for paths."""
+    text = re.sub(r"^\d+ of \d+ runs gave no value: ", "", text)
+    text = re.sub(r"^.*?the command of bench \w+ exited with \d+: ", "", text)
+    text = re.sub(r"; see [^;\s]+", "", text)
+    return re.sub(r"(?:/?[\w.+-]+/)+([\w.+-]+)", r"\1", text).strip()
+
+
 def last_error(log_text):
     lines = [line.strip() for line in log_text.splitlines() if line.strip()]
     errors = [line for line in lines if ERROR_WORDS.search(line)]
     if errors:
-        return errors[-1]
-    return lines[-1] if lines else "empty log"
+        return short_reason(errors[-1])
+    return short_reason(lines[-1]) if lines else "empty log"
 
 
 # ---------------------------------------------------------------- one run
@@ -145,12 +157,13 @@ def read_run(runs, crossing, bench):
 
     commit_file = base.with_suffix(".commit")
     run.commit = commit_file.read_text().strip() if commit_file.is_file() else "not recorded"
-    run.cpu_seconds = read_time(base.with_suffix(".time"))
 
+    # /usr/bin/time writes its file when the run ends
     status_file = base.with_suffix(".status")
     if not status_file.is_file():
         run.failure = "no exit status, the run did not finish"
         return run
+    run.cpu_seconds = read_time(base.with_suffix(".time"))
     try:
         run.exit_status = int(status_file.read_text().strip())
     except ValueError:
@@ -165,7 +178,7 @@ def read_run(runs, crossing, bench):
 
     run.rows = matched_rows(read_table(table_file), read_values(values_file), row_lines(log_text), base)
     for row in run.rows:
-        if row.status == "not measured":
+        if unmeasured(row.status):
             row.reason = row.reason or (last_error(log_text) if log_text else "no log")
     if run.exit_status != 0 and not any(row.reason or row.status.startswith("missed") for row in run.rows):
         run.failure = f"exit status {run.exit_status}: {last_error(log_text) if log_text else 'no log'}"
@@ -174,7 +187,7 @@ def read_run(runs, crossing, bench):
 
 def matched_rows(table, values, logged, base):
     """Table rows with their names, checked against values.csv and the log."""
-    measured = [cells for cells in table if cells[7] != "not measured"]
+    measured = [cells for cells in table if not unmeasured(cells[7])]
     if len(measured) != len(values):
         raise Garbled(f"{base}: {len(measured)} measured rows in table.md against {len(values)} in values.csv")
     names = iter(values.items())
@@ -185,19 +198,19 @@ def matched_rows(table, values, logged, base):
     for index, cells in enumerate(table):
         about, limit, worst, unit, where, least, greatest, status = cells
         name, reason = about, ""
-        if status != "not measured":
+        if not unmeasured(status):
             name, numbers = next(names)
             if (f"{min(numbers):.5g}", f"{max(numbers):.5g}") != (least, greatest):
                 raise Garbled(f"{base}: row {name} spans {least} to {greatest} in table.md "
                               f"but {min(numbers):.5g} to {max(numbers):.5g} in values.csv")
         if logged:
             logged_name, logged_status, text = logged[index]
-            if status != "not measured" and logged_name != name or logged_status != status.replace(" (stretch)", ""):
+            if not unmeasured(status) and logged_name != name or logged_status != status.replace(" (stretch)", ""):
                 raise Garbled(f"{base}: row {index + 1} is {name} {status} in table.md "
                               f"but {logged_name} {logged_status} in the log")
             name = logged_name
-            if status == "not measured":
-                reason = text
+            if unmeasured(status):
+                reason = short_reason(text)
         rows.append(Row(name, about, limit, worst, unit, where, status, reason))
     return rows
 
