@@ -30,11 +30,13 @@ from ngspice import BenchError, Corner, leaf_netlist, run
 GROUP = 8
 PERIODS = 2
 PROBE_BANDS = (0, 16, 31)
-# Lowest frequency each band may show at any corner, for the probe's windows:
-# band 0 near 5.5 GHz, falling about 15% of that per band code.
+# Guessed ring for the probe's windows: band 0 near 5.5 GHz, falling about 15%
+# of that per band code. At ss and -40 C band 31 ran at 0.77 GHz against the
+# guess's 0.95 GHz, so each window holds three guessed cycles, which leaves
+# PERIODS + 1/4 periods down to 0.75 of the guess.
 TOP_GUESS = 5.5e9
 BAND_SPREAD = 0.155
-PROBE_CYCLES = 2.5
+PROBE_CYCLES = 3.0
 # Sweep windows: half a period of settling after each band step, then PERIODS
 # + 1/4 periods (eight crossing types) with a margin on the predicted period.
 # The code-1023 windows take the code-0 periods, which are longer, as they are.

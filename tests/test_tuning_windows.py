@@ -47,3 +47,10 @@ def test_windows_hold_the_measured_periods(reverse):
         if following is not None:
             assert following[1] == stop
     assert windows[-1][0] == (0 if reverse else 31)
+
+
+@pytest.mark.parametrize("band, frequency", [(0, 5.2e9), (16, 1.34e9), (31, 0.77e9)])
+def test_probe_windows_hold_the_slow_cold_ring(band, frequency):
+    """Probe bands at ss, 0.665 V, -40 C and passives x 1.2, code 0."""
+    _, _, stop, first = next(window for window in tuning.probe_windows() if window[0] == band)
+    assert (stop - first) * frequency >= tuning.PERIODS + 0.25
