@@ -49,6 +49,14 @@ DAC_STEP = 0.00024
 BAND_LSB = 360
 # Lock codes for 5 GHz of the loop bench at the default wire load
 LOCK = {"tt": (7, 358), "ss": (10, 423), "ff": (8, 395)}
+# The lock codes hold at the sign-off corners alone. With ff transistors at
+# 110 C and 0.665 V the ff code ran the ring at 8.2 GHz, so a run without
+# mismatch more than 5% from 5 GHz is retuned and run again. Its frequency is
+# taken over the last 2.4 ns, three rising edges down to about 1 GHz, and its
+# duty over the last 0.8 ns as for the seeds.
+NOMINAL_TOLERANCE = 0.05
+NOMINAL_TRIES = 5
+NOMINAL_WINDOW = 2.4e-9
 
 
 # ---------------------------------------------------------------- deck
@@ -97,8 +105,12 @@ echo BENCH_DONE
 """
 
 
-def simulate(corner, netlist_text, band, code, seed, stop, state=None, name="duty", window=WINDOW):
-    """Frequency and per-cycle duty of clk_out over the last window; seed None runs without mismatch."""
+def simulate(corner, netlist_text, band, code, seed, stop, state=None, name="duty", window=WINDOW,
+             duty_window=None):
+    """Frequency of clk_out over the last window and its per-cycle duty over the last duty_window.
+
+    seed None runs without mismatch. duty_window defaults to window.
+    """
     text = deck(corner, netlist_text, band, code, stop - window, stop, state)
     folder = corner.folder / "duty" / ("nominal" if seed is None else f"seed{seed}")
     run(text if seed is None else with_mismatch(text, seed), folder, name)
@@ -106,23 +118,48 @@ def simulate(corner, netlist_text, band, code, seed, stop, state=None, name="dut
     measure.require_end(data["time"], stop)
     rising = measure.edge_times(data["time"], data["v(clk_out)"], corner.vdd / 2)
     falling = measure.edge_times(data["time"], data["v(clk_out)"], corner.vdd / 2, rising=False)
-    return measure.frequency(rising), matching.cycle_duties(rising, falling), folder
+    late = stop - (window if duty_window is None else duty_window)
+    return measure.frequency(rising), matching.cycle_duties(rising[rising >= late], falling[falling >= late]), folder
 
 
-def retuned(frequency, band, code):
+def retuned(frequency, band, code, dac_step=DAC_STEP, band_lsb=BAND_LSB):
     """Band and code that bring the ring to 5 GHz, one prediction from the DAC and band steps.
 
     Band codes rise as frequency falls. The code is kept inside 100 to 923 by
     moving to the next band.
     """
-    code = code + math.log(TARGET / frequency) / DAC_STEP
+    code = code + math.log(TARGET / frequency) / dac_step
     while code > 923 and band > 0:
-        band, code = band - 1, code - BAND_LSB
+        band, code = band - 1, code - band_lsb
     while code < 100 and band < 31:
-        band, code = band + 1, code + BAND_LSB
+        band, code = band + 1, code + band_lsb
     if not 0 <= code <= 1023:
         raise BenchError(f"{frequency / 1e9:.3f} GHz cannot be brought to 5 GHz from band {band}")
     return band, int(round(code))
+
+
+def nominal_setting(frequency_at, band, code):
+    """Band, code and frequency within NOMINAL_TOLERANCE of 5 GHz, retuned from frequency_at(band, code).
+
+    The first step takes the DAC and band steps of tt. Each later one takes
+    the DAC step, or the band step in DAC steps, from the last two settings.
+    """
+    dac_step, band_lsb, last = DAC_STEP, BAND_LSB, None
+    for _ in range(NOMINAL_TRIES):
+        frequency = frequency_at(band, code)
+        if abs(frequency / TARGET - 1) <= NOMINAL_TOLERANCE:
+            return band, code, frequency
+        if last:
+            last_band, last_code, last_frequency = last
+            change = math.log(frequency / last_frequency)
+            if band == last_band and code != last_code and change / (code - last_code) > 0:
+                dac_step = change / (code - last_code)
+            elif band != last_band:
+                steps = (dac_step * (code - last_code) - change) / (dac_step * (band - last_band))
+                band_lsb = steps if steps > 0 else band_lsb
+        last = band, code, frequency
+        band, code = retuned(frequency, band, code, dac_step, band_lsb)
+    raise BenchError(f"the run without mismatch is still at {frequency / 1e9:.3f} GHz after {NOMINAL_TRIES} settings")
 
 
 def main():
@@ -136,8 +173,17 @@ def main():
         print(f"* mismatch: delvtrand of sigma {SIGMA * 1e3:g} mV on every device, seeds "
               f"{SEEDS.start} to {SEEDS.stop - 1}")
 
-        # settled state without mismatch
-        frequency, cycles, folder = simulate(corner, netlist, band, code, None, NOMINAL_STOP)
+        # settled state without mismatch, at 5 GHz
+        runs = {}
+
+        def frequency_at(band, code):
+            runs[band, code] = simulate(corner, netlist, band, code, None, NOMINAL_STOP,
+                                        window=NOMINAL_WINDOW, duty_window=WINDOW)
+            print(f"* no mismatch, band {band} code {code}: {runs[band, code][0] / 1e9:.4f} GHz")
+            return runs[band, code][0]
+
+        band, code, _ = nominal_setting(frequency_at, band, code)
+        frequency, cycles, folder = runs[band, code]
         state = matching.last_point(folder / "state.raw")
         print(f"* no mismatch, band {band} code {code}: {frequency / 1e9:.4f} GHz, duty "
               f"{statistics.fmean(cycles):.3f}% (cycles {' '.join(f'{duty:.2f}' for duty in cycles)})")
