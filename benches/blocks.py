@@ -657,6 +657,23 @@ def jitter(corner, blocks):
     return noise.estimate(corner, leaf_netlist(corner), corner.folder / "noise", p)
 
 
+def jitter_lines(corner, blocks, estimate=jitter):
+    """The jitter estimate's report, or a note without jitter_ps where the estimate stops.
+
+    The estimate runs at the tt lock band and code, which hold 5 GHz at tt
+    alone. With tt transistors and the passives 20% high the ring ran there at
+    4.03 GHz and the estimate stopped, which took every other figure of the
+    bench with it. A stopped estimate now leaves only random_jitter unmeasured.
+    """
+    import noise
+    try:
+        found = estimate(corner, blocks)
+    except BenchError as error:
+        return [f"* random jitter not estimated: {error}"]
+    return ["* random jitter at N = 20 with the loop parameters above, at the noise bench's lock band and code",
+            *noise.report(found)]
+
+
 # ---------------------------------------------------------------- main
 def main():
     os.environ["OMP_NUM_THREADS"] = "1"
@@ -774,10 +791,7 @@ def main():
 
     # random jitter at the typical corner only, outside the bench's CPU count
     if corner.name == "tt":
-        import noise
-        estimate = jitter(corner, blocks)
-        print("* random jitter at N = 20 with the loop parameters above, at the noise bench's lock band and code")
-        print("\n".join(noise.report(estimate)))
+        print("\n".join(jitter_lines(corner, blocks)))
 
     for label, seconds in runner.cpu.items():
         print(f"* cpu {label}: {seconds:.1f} s")

@@ -174,3 +174,20 @@ def test_step_pwl_levels():
     text = blocks.step_pwl([True, False, False, True], [0.0, 1e-9, 2e-9, 3e-9])
     assert text.startswith("pwl(0 {vdd}")
     assert "1.000000e-09 0" in text and "3.000000e-09 {vdd}" in text and "2.000000e-09" not in text
+
+
+# ---------------------------------------------------------------- jitter step
+def test_stopped_jitter_estimate_prints_no_figure():
+    def stopped(corner, parameters):
+        raise BenchError("the ring runs at 4.0344 GHz at band 7, code 358, not within 5% of 5 GHz")
+    lines = blocks.jitter_lines(None, {}, stopped)
+    assert lines == ["* random jitter not estimated: the ring runs at 4.0344 GHz at band 7, code 358, "
+                     "not within 5% of 5 GHz"]
+    assert not any(line.startswith("jitter_ps") for line in lines)
+
+
+def test_jitter_estimate_report_is_printed(monkeypatch):
+    import noise
+    monkeypatch.setattr(noise, "report", lambda estimate: [f"jitter_ps = {estimate['jitter_ps']:.3f}"])
+    lines = blocks.jitter_lines(None, {}, lambda corner, parameters: {"jitter_ps": 2.96})
+    assert lines[-1] == "jitter_ps = 2.960"
