@@ -105,12 +105,8 @@ echo BENCH_DONE
 """
 
 
-def simulate(corner, netlist_text, band, code, seed, stop, state=None, name="duty", window=WINDOW,
-             duty_window=None):
-    """Frequency of clk_out over the last window and its per-cycle duty over the last duty_window.
-
-    seed None runs without mismatch. duty_window defaults to window.
-    """
+def edges(corner, netlist_text, band, code, seed, stop, state=None, name="duty", window=WINDOW):
+    """Rising and falling edges of clk_out over the last window; seed None runs without mismatch."""
     text = deck(corner, netlist_text, band, code, stop - window, stop, state)
     folder = corner.folder / "duty" / ("nominal" if seed is None else f"seed{seed}")
     run(text if seed is None else with_mismatch(text, seed), folder, name)
@@ -118,8 +114,13 @@ def simulate(corner, netlist_text, band, code, seed, stop, state=None, name="dut
     measure.require_end(data["time"], stop)
     rising = measure.edge_times(data["time"], data["v(clk_out)"], corner.vdd / 2)
     falling = measure.edge_times(data["time"], data["v(clk_out)"], corner.vdd / 2, rising=False)
-    late = stop - (window if duty_window is None else duty_window)
-    return measure.frequency(rising), matching.cycle_duties(rising[rising >= late], falling[falling >= late]), folder
+    return rising, falling, folder
+
+
+def simulate(corner, netlist_text, band, code, seed, stop, state=None, name="duty", window=WINDOW):
+    """Frequency and per-cycle duty of clk_out over the last window; seed None runs without mismatch."""
+    rising, falling, folder = edges(corner, netlist_text, band, code, seed, stop, state, name, window)
+    return measure.frequency(rising), matching.cycle_duties(rising, falling), folder
 
 
 def retuned(frequency, band, code, dac_step=DAC_STEP, band_lsb=BAND_LSB):
@@ -177,13 +178,15 @@ def main():
         runs = {}
 
         def frequency_at(band, code):
-            runs[band, code] = simulate(corner, netlist, band, code, None, NOMINAL_STOP,
-                                        window=NOMINAL_WINDOW, duty_window=WINDOW)
-            print(f"* no mismatch, band {band} code {code}: {runs[band, code][0] / 1e9:.4f} GHz")
-            return runs[band, code][0]
+            runs[band, code] = edges(corner, netlist, band, code, None, NOMINAL_STOP, window=NOMINAL_WINDOW)
+            frequency = measure.frequency(runs[band, code][0])
+            print(f"* no mismatch, band {band} code {code}: {frequency / 1e9:.4f} GHz")
+            return frequency
 
-        band, code, _ = nominal_setting(frequency_at, band, code)
-        frequency, cycles, folder = runs[band, code]
+        band, code, frequency = nominal_setting(frequency_at, band, code)
+        rising, falling, folder = runs[band, code]
+        late = NOMINAL_STOP - WINDOW
+        cycles = matching.cycle_duties(rising[rising >= late], falling[falling >= late])
         state = matching.last_point(folder / "state.raw")
         print(f"* no mismatch, band {band} code {code}: {frequency / 1e9:.4f} GHz, duty "
               f"{statistics.fmean(cycles):.3f}% (cycles {' '.join(f'{duty:.2f}' for duty in cycles)})")
