@@ -108,6 +108,7 @@ crossings: netlist
 $(CROSSING_RUNS): crossings/%:
 	@mkdir -p build/crossings/$(dir $*)
 	@echo "== $*"
+	@rm -f build/crossings/$*.status
 	@git describe --always --dirty --abbrev=7 > build/crossings/$*.commit
 	@/usr/bin/time -f "%U %S" -o build/crossings/$*.time \
 		signoff sim $(CONFIG) $(notdir $*) $(CROSSING_$(patsubst %/,%,$(dir $*))) \
