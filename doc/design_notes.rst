@@ -1058,3 +1058,90 @@ held only two rising edges, so the duty bench stopped. With the default wire
 load the same seed ran at 2.95 GHz there.
 The frequency run is now 1.2 ns long and measures from 0.1 ns, which is enough
 down to about 2 GHz.
+
+11. Corner crossings
+====================
+
+The notes below come from the crossing runs of doc/crossings.rst (make
+crossings), where ss transistors meet -40 C, ff transistors meet 110 C at
+0.665 V, and the resistors and capacitors sit 20% above or below their typical
+value with tt transistors.
+
+11.1 Tuning probe windows too short when slow and cold
+------------------------------------------------------
+
+At ss, 0.665 V and -40 C the tuning bench stopped in its probe run, because
+band 31 ran at 0.769 GHz at code 0 against the 0.947 GHz that the window
+guess allowed for, and its window held fewer than two periods of every
+crossing type. Band 16 (1.344 GHz) was also short of the guess. Each probe
+window now holds three guessed cycles in place of 2.5, which leaves two and a
+quarter periods down to 0.75 of the guess, at about 1 ns more of probe run.
+The probe then measured 5.218, 1.344 and 0.769 GHz at bands 0, 16 and 31.
+
+11.2 Sign-off lock codes away from 5 GHz at the crossings
+---------------------------------------------------------
+
+The duty bench started its run without mismatch at the loop bench's lock code
+for the process, which ran the ring at 2.17 GHz when slow and cold, 8.20 GHz
+when fast and hot at low supply, 4.04 GHz with the passives high and 6.77 GHz
+with them low. Slow and cold had too few edges to measure, and elsewhere every
+seed was retuned from the wrong point, so the duty was taken at 5.9 to 6.2 GHz
+(fast and hot). The run without mismatch is now retuned until it is within 5%
+of 5 GHz, taking the DAC and band steps from its own previous settings after
+the first step. It reached 5.08, 5.13 and 5.03 GHz in two or three settings,
+and the seeds then ran at 4.96 to 5.20 GHz.
+
+11.3 Jitter estimate taking the blocks bench down
+-------------------------------------------------
+
+With the passives 20% high the blocks bench stopped at its last step, the
+random jitter estimate, because the tt lock band and code ran the ring at
+4.03 GHz and the estimate refuses a ring more than 5% from 5 GHz. Every other
+figure of the bench was lost with it. A stopped estimate now prints its reason
+and no jitter_ps, so random_jitter alone is left unmeasured. The estimate is
+specified at tt only and was not made at the crossings.
+
+11.4 Operating point at ss and -40 C
+------------------------------------
+
+Slow and cold, the operating point of the whole ring deck failed with the
+100 MOhm node shunt, failed again when seeded with 10 MOhm, and failed from
+the .nodeset of the 1 MOhm seed (transient op failed, timestep too small, with
+a singular matrix at internal nodes of the ring's last stage and the
+divider's output stage). It stopped three benches: the tuning bench at its
+common-mode start (after the sweeps, which converged from the 10 MOhm seed),
+the duty bench at its retuned setting in band 1, and the blocks bench at its
+ring run. In a copy of the blocks ring deck the operating point converged
+only with the 1 MOhm shunt held through the transient, or with the seed's node
+voltages given as .ic, and not with 10 MOhm held, without the .nodeset, or
+with itl1=1000, gminsteps=100 and srcsteps=100, gmin=1e-9 or method=gear. At
+the failed point ngspice printed NaN for vdd and every bias node. A 1 MOhm shunt
+moves the bias core, and an .ic start leaves the slow bias and DAC filter nodes
+off their operating point for tens of nanoseconds, so neither is kept. The
+cause is not found and the case stays listed.
+
+11.5 Lowest band too fast with hot ff transistors at low supply
+---------------------------------------------------------------
+
+With ff transistors at 110 C and 0.665 V the ring ran 2.822 to 12.376 GHz, so
+band 31 at code 0 stays 13% above the 2.5 GHz bottom of the range. The
+devices are faster hot than cold at this supply. The blocks bench's model then
+found no band for N = 10 and stopped. Widening the range needs more band
+capacitance or a lower DAC floor, which moves every band at every corner, and
+is left to the ring.
+
+11.6 Closed-loop bandwidth over 12 MHz with the passives high
+-------------------------------------------------------------
+
+With the resistors and capacitors 20% high the loop model gave 12.24 MHz at
+N = 20, against the 12 MHz limit, and 5.61 MHz at N = 10. The fine gain was
+2.667 per volt (1.71 at tt) because N = 20 falls in band 5, and the filter
+resistor is 20% larger. The pump current schedule is not changed here.
+
+11.7 Duty under mismatch below 47% at two crossings
+---------------------------------------------------
+
+The worst of 20 seeds gave 46.33% fast and hot at low supply and 46.21% with
+the passives low, at 5 GHz after the retuning of 11.2. As at tt and ss, the
+duty without mismatch is already below 50% (48.36% and 48.68%), which leaves
+under 2% for a seed sigma of about 1%.

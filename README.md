@@ -70,6 +70,7 @@ The commands below are used.
 | `make test` | What `.ci/run` calls: the measurement unit tests, the logic testbenches in Icarus, the synthesis check and the whole sign-off, `signoff run signoff/clockgen.toml` |
 | `make unit rtl-test synth-check` | The quick checks alone: pytest on tests/, the logic testbenches and the Yosys synthesis check |
 | `make noise` | The random jitter estimate at tt and its phase noise plot |
+| `make crossings` | Each block's shortest bench at the four corner crossings, four runs at a time, and their table in doc/crossings.rst (one part alone: `make crossings CROSSINGS=ss_cold BENCHES=duty`; the table alone: `make crossings-table`) |
 
 CI time of the last clean-clone run: 3,416 s, ending SIGNOFF OPEN (`.ci/run` on a clean clone of
 commit f935097, with an empty HOME on this machine's 8 cores), against 7,083 s
