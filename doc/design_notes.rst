@@ -1109,7 +1109,9 @@ Slow and cold, the operating point of the whole ring deck failed with the
 the .nodeset of the 1 MOhm seed (transient op failed, timestep too small, with
 a singular matrix at internal nodes of the ring's last stage and the
 divider's output stage). It stopped three benches: the tuning bench at its
-common-mode start (after the sweeps, which converged from the 10 MOhm seed),
+common-mode start (after the sweeps, which converged from the 10 MOhm seed
+and gave 0.769 to 6.393 GHz, 13.45% least overlap and an 11.60% largest band
+step against the architecture's 10%),
 the duty bench at its retuned setting in band 1, and the blocks bench at its
 ring run. In a copy of the blocks ring deck the operating point converged
 only with the 1 MOhm shunt held through the transient, or with the seed's node

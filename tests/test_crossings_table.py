@@ -136,3 +136,9 @@ def test_reason_drops_wrapping_and_paths():
             "timestep too small; see /work/x/blocks/ring/rin; see build/x/command.log")
     assert crossings_table.short_reason(text) == (
         "blocks bench failed: ngspice on ring.sp: Error: Transient op failed, timestep too small")
+
+
+def test_reason_drops_the_point_and_the_printed_names():
+    text = ("1 of 1 runs gave no value: at tt cap_factor=1.2 cwire=1.5e-16 res_factor=1.2, no line "
+            "'jitter_ps = number' was printed (only: pump_mismatch_pct, dac_step_lsb, kv_fine_per_v, vcm_shift_mv and 4 more); see build/x/command.log")
+    assert crossings_table.short_reason(text) == "no line 'jitter_ps = number' was printed"

@@ -136,7 +136,9 @@ def short_reason(text):
     """A failure without signoff's wrapping and with file names for paths."""
     text = re.sub(r"^\d+ of \d+ runs gave no value: ", "", text)
     text = re.sub(r"^.*?the command of bench \w+ exited with \d+: ", "", text)
+    text = re.sub(r"^at [^,]*, ", "", text)
     text = re.sub(r"; see [^;\s]+", "", text)
+    text = re.sub(r" \(only: [^)]*\)?$", "", text)
     return re.sub(r"(?:/?[\w.+-]+/)+([\w.+-]+)", r"\1", text).strip()
 
 
