@@ -1117,10 +1117,13 @@ ring run. In a copy of the blocks ring deck the operating point converged
 only with the 1 MOhm shunt held through the transient, or with the seed's node
 voltages given as .ic, and not with 10 MOhm held, without the .nodeset, or
 with itl1=1000, gminsteps=100 and srcsteps=100, gmin=1e-9 or method=gear. At
-the failed point ngspice printed NaN for vdd and every bias node. A 1 MOhm shunt
-moves the bias core, and an .ic start leaves the slow bias and DAC filter nodes
-off their operating point for tens of nanoseconds, so neither is kept. The
-cause is not found and the case stays listed.
+the failed point ngspice printed NaN for vdd and every bias node. The same deck
+without the feedback divider converged at once, and the bias block alone
+converged too, so the divider's dynamic TSPC nodes, which have no DC path but
+the node shunt and leak far less at -40 C, are the likely cause. A 1 MOhm
+shunt would discharge those nodes within about 1 ns, and an .ic start leaves
+the slow bias and DAC filter nodes off their operating point for tens of
+nanoseconds, so neither is kept and the case stays listed.
 
 11.5 Lowest band too fast with hot ff transistors at low supply
 ---------------------------------------------------------------
