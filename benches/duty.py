@@ -24,10 +24,10 @@ last point (uic) and runs 1.4 ns. The residual drift of a seed run is about
 The duty figure is the seed furthest from 50%, with its sign, so a row with a
 lower and an upper limit sees both sides.
 
-The run without mismatch is also retuned to 5 GHz, in up to two steps, and
-gives the supply power of the ring, its DAC, bias and filter, the dividers and
-the output buffer there. The doubled wire load needs a higher code for 5 GHz,
-and the power figure shows what that costs.
+The run without mismatch is also retuned to 5 GHz within 0.5%, in up to two
+more steps, and gives the supply power of the ring, its DAC, bias and filter,
+the dividers and the output buffer there. The doubled wire load needs a higher
+code for 5 GHz, and the power figure shows what that costs.
 """
 
 import math
@@ -48,15 +48,23 @@ NOMINAL_STOP = 6.0e-9
 # long enough for three rising edges down to about 2 GHz
 FREQUENCY_STOP = 1.2e-9
 SEED_STOP = 1.4e-9
-# retuning of the run without mismatch for the power figure
-POWER_STEPS = 2
-POWER_TOLERANCE = 0.005
 # DAC step as a share of the ring frequency, and one band step in DAC steps
 # (about 9% a band), for the one retuning step of each seed
 DAC_STEP = 0.00024
 BAND_LSB = 360
 # Lock codes for 5 GHz of the loop bench at the default wire load
 LOCK = {"tt": (7, 358), "ss": (10, 423), "ff": (8, 395)}
+# The lock codes hold at the sign-off corners alone. With ff transistors at
+# 110 C and 0.665 V the ff code ran the ring at 8.2 GHz, so a run without
+# mismatch more than 5% from 5 GHz is retuned and run again. Its frequency is
+# taken over the last 2.4 ns, three rising edges down to about 1 GHz, and its
+# duty over the last 0.8 ns as for the seeds.
+NOMINAL_TOLERANCE = 0.05
+NOMINAL_TRIES = 5
+NOMINAL_WINDOW = 2.4e-9
+# retuning of the run without mismatch for the power figure
+POWER_STEPS = 2
+POWER_TOLERANCE = 0.005
 
 
 # ---------------------------------------------------------------- deck
@@ -105,13 +113,8 @@ echo BENCH_DONE
 """
 
 
-def simulate(corner, netlist_text, band, code, seed, stop, state=None, name="duty", window=WINDOW,
-             label=None):
-    """Frequency, per-cycle duty and supply power of clk_out over the last window.
-
-    seed None runs without mismatch. The power is taken over whole periods,
-    from the first to the last rising edge of the window.
-    """
+def edges(corner, netlist_text, band, code, seed, stop, state=None, name="duty", window=WINDOW, label=None):
+    """Edges of clk_out and the supply current over the last window; seed None runs without mismatch."""
     text = deck(corner, netlist_text, band, code, stop - window, stop, state)
     folder = corner.folder / "duty" / (label or ("nominal" if seed is None else f"seed{seed}"))
     run(text if seed is None else with_mismatch(text, seed), folder, name)
@@ -119,26 +122,62 @@ def simulate(corner, netlist_text, band, code, seed, stop, state=None, name="dut
     measure.require_end(data["time"], stop)
     rising = measure.edge_times(data["time"], data["v(clk_out)"], corner.vdd / 2)
     falling = measure.edge_times(data["time"], data["v(clk_out)"], corner.vdd / 2, rising=False)
+    return rising, falling, folder, (data["time"], data["i(vsupply)"])
+
+
+def supply_power(corner, supply, rising):
+    """Mean supply power over whole periods, first to last rising edge."""
     if len(rising) < 2:
-        raise measure.MeasureError(f"{folder.name}: fewer than two rising edges of clk_out")
-    power = measure.average_power(data["time"], data["i(vsupply)"], corner.vdd, rising[0], rising[-1])
-    return measure.frequency(rising), matching.cycle_duties(rising, falling), folder, power
+        raise measure.MeasureError("fewer than two rising edges of clk_out for the supply power")
+    return measure.average_power(*supply, corner.vdd, rising[0], rising[-1])
 
 
-def retuned(frequency, band, code):
+def simulate(corner, netlist_text, band, code, seed, stop, state=None, name="duty", window=WINDOW, label=None):
+    """Frequency, per-cycle duty and supply power of clk_out over the last window."""
+    rising, falling, folder, supply = edges(corner, netlist_text, band, code, seed, stop, state, name, window,
+                                            label)
+    frequency = measure.frequency(rising)
+    return frequency, matching.cycle_duties(rising, falling), folder, supply_power(corner, supply, rising)
+
+
+def retuned(frequency, band, code, dac_step=DAC_STEP, band_lsb=BAND_LSB):
     """Band and code that bring the ring to 5 GHz, one prediction from the DAC and band steps.
 
     Band codes rise as frequency falls. The code is kept inside 100 to 923 by
     moving to the next band.
     """
-    code = code + math.log(TARGET / frequency) / DAC_STEP
+    code = code + math.log(TARGET / frequency) / dac_step
     while code > 923 and band > 0:
-        band, code = band - 1, code - BAND_LSB
+        band, code = band - 1, code - band_lsb
     while code < 100 and band < 31:
-        band, code = band + 1, code + BAND_LSB
+        band, code = band + 1, code + band_lsb
     if not 0 <= code <= 1023:
         raise BenchError(f"{frequency / 1e9:.3f} GHz cannot be brought to 5 GHz from band {band}")
     return band, int(round(code))
+
+
+def nominal_setting(frequency_at, band, code):
+    """Band, code and frequency within NOMINAL_TOLERANCE of 5 GHz, retuned from frequency_at(band, code).
+
+    The first step takes the DAC and band steps of tt. Each later one takes
+    the DAC step, or the band step in DAC steps, from the last two settings.
+    """
+    dac_step, band_lsb, last = DAC_STEP, BAND_LSB, None
+    for _ in range(NOMINAL_TRIES):
+        frequency = frequency_at(band, code)
+        if abs(frequency / TARGET - 1) <= NOMINAL_TOLERANCE:
+            return band, code, frequency
+        if last:
+            last_band, last_code, last_frequency = last
+            change = math.log(frequency / last_frequency)
+            if band == last_band and code != last_code and change / (code - last_code) > 0:
+                dac_step = change / (code - last_code)
+            elif band != last_band:
+                steps = (dac_step * (code - last_code) - change) / (dac_step * (band - last_band))
+                band_lsb = steps if steps > 0 else band_lsb
+        last = band, code, frequency
+        band, code = retuned(frequency, band, code, dac_step, band_lsb)
+    raise BenchError(f"the run without mismatch is still at {frequency / 1e9:.3f} GHz after {NOMINAL_TRIES} settings")
 
 
 def main():
@@ -152,8 +191,20 @@ def main():
         print(f"* mismatch: delvtrand of sigma {SIGMA * 1e3:g} mV on every device, seeds "
               f"{SEEDS.start} to {SEEDS.stop - 1}")
 
-        # settled state without mismatch
-        frequency, cycles, folder, power = simulate(corner, netlist, band, code, None, NOMINAL_STOP)
+        # settled state without mismatch, at 5 GHz
+        runs = {}
+
+        def frequency_at(band, code):
+            runs[band, code] = edges(corner, netlist, band, code, None, NOMINAL_STOP, window=NOMINAL_WINDOW)
+            frequency = measure.frequency(runs[band, code][0])
+            print(f"* no mismatch, band {band} code {code}: {frequency / 1e9:.4f} GHz")
+            return frequency
+
+        band, code, frequency = nominal_setting(frequency_at, band, code)
+        rising, falling, folder, supply = runs[band, code]
+        late = NOMINAL_STOP - WINDOW
+        cycles = matching.cycle_duties(rising[rising >= late], falling[falling >= late])
+        power = supply_power(corner, supply, rising[rising >= late])
         state = matching.last_point(folder / "state.raw")
         print(f"* no mismatch, band {band} code {code}: {frequency / 1e9:.4f} GHz, duty "
               f"{statistics.fmean(cycles):.3f}% (cycles {' '.join(f'{duty:.2f}' for duty in cycles)}), "
@@ -165,10 +216,10 @@ def main():
             if abs(tuned / TARGET - 1.0) <= POWER_TOLERANCE:
                 break
             tuned_band, tuned_code = retuned(tuned, tuned_band, tuned_code)
-            tuned, cycles, _, power = simulate(corner, netlist, tuned_band, tuned_code, None, SEED_STOP, state,
-                                               label=f"retuned{step}")
+            tuned, tuned_cycles, _, power = simulate(corner, netlist, tuned_band, tuned_code, None, SEED_STOP,
+                                                     state, label=f"retuned{step}")
             print(f"* no mismatch retuned, band {tuned_band} code {tuned_code}: {tuned / 1e9:.4f} GHz, duty "
-                  f"{statistics.fmean(cycles):.3f}%, supply {power * 1e3:.3f} mW")
+                  f"{statistics.fmean(tuned_cycles):.3f}%, supply {power * 1e3:.3f} mW")
 
         # each seed retuned to 5 GHz
         duties = []
