@@ -28,6 +28,8 @@ from ngspice import ROOT, BenchError, Corner, leaf_netlist, run
 DECKS = ROOT / "benches" / "blocks"
 MODEL = ROOT / "model" / "loop.py"
 COLD_START = ROOT / "model" / "cold_start.py"
+# exit status of model/cold_start.py when an N does not lock
+COLD_START_UNLOCKED = 3
 REFERENCE = 250e6
 RATIOS = range(10, 21)
 PLACEHOLDER = re.compile(r"@[A-Z0-9_]+@")
@@ -405,17 +407,27 @@ def dac_mismatch(runner, tail):
     return steps, SIGMA
 
 
+def transconductance(currents, step=GM_STEP, swing=VPROP_SWING):
+    """Slope of the tail current against vprop - vcm at vcm, with its sign.
+
+    currents runs from vprop = vcm - swing to vcm + swing in steps of step. A
+    slope that falls as vprop rises is kept negative, so the model sees a
+    proportional path of the wrong sign and does not lock.
+    """
+    count = int(round(2 * swing / step)) + 1
+    if len(currents) != count:
+        raise BenchError(f"the transconductor deck gave {len(currents)} points, not {count}")
+    if not all(math.isfinite(value) for value in currents):
+        raise BenchError("the transconductor deck gave a current that is not a number")
+    middle = count // 2
+    return (currents[middle + 1] - currents[middle - 1]) / (2 * step)
+
+
 def fine_transconductor(runner, tail):
     log = runner.run("fine_transconductor", fill("fine_transconductor", runner.corner, TAIL=f"{tail:.4f}"))
     currents = echoed(log, "gm")[0]
-    count = int(round(2 * VPROP_SWING / GM_STEP)) + 1
-    if len(currents) != count:
-        raise BenchError(f"the transconductor deck gave {len(currents)} points, not {count}")
-    middle = count // 2
-    slope = (currents[middle + 1] - currents[middle - 1]) / (2 * GM_STEP)
-    if slope <= 0:
-        raise BenchError("the fine transconductor's current falls as vprop rises")
-    return dict(gm=slope, at_vcm=currents[middle], low=currents[0], high=currents[-1])
+    slope = transconductance(currents)
+    return dict(gm=slope, at_vcm=currents[len(currents) // 2], low=currents[0], high=currents[-1])
 
 
 def bias(runner, tail):
@@ -636,11 +648,10 @@ def lsb_figures(blocks):
     lines = []
     for ratio in RATIOS:
         p = model.parameters_for(blocks, ratio, model.BUDGET_JITTER_S)
-        held = p.lsb_shift_s / p.beta
         band = model.band_for(blocks, ratio * REFERENCE)
+        held = f"{p.lsb_shift_s / p.beta * 1e12:.2f} ps" if p.beta > 0 else "nothing, its sign is wrong"
         lines.append(f"* N = {ratio:2d}: band {band:2d}, DAC step {p.dac_step_hz / 1e6:.3f} MHz "
-                     f"({1e6 * p.dac_step_hz / p.fvco_hz:.0f} ppm), held by the proportional path as "
-                     f"{held * 1e12:.2f} ps")
+                     f"({1e6 * p.dac_step_hz / p.fvco_hz:.0f} ppm), held by the proportional path as {held}")
     return lines
 
 
@@ -702,6 +713,9 @@ def main():
     kv, slope = fine_gain(frequencies, converter, transconductor)
     print(f"* fine transconductor gm {transconductor['gm'] * 1e3:.3f} mS at vcm, "
           f"{transconductor['at_vcm'] * 1e6:.1f} uA into the tail; ring {slope / 1e12:.4f} GHz per mA at band {KV_BAND}")
+    if kv <= 0:
+        print("* the fine transconductor's current does not rise with vprop, so the proportional path "
+              "has the wrong sign")
     print(f"kv_fine_per_v = {kv:.4f}")
 
     biased = bias(runner, tail)
@@ -757,23 +771,28 @@ def main():
     print(f"* block parameter file {path}")
     print("\n".join(lsb_figures(blocks)))
 
+    # An unstable loop is a result: its rows get no figure and fail, and the
+    # cold start below still gives lock_us.
     model_cpu = cpu_seconds()
     done = subprocess.run([sys.executable, str(MODEL), str(path)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                           text=True)
     print(done.stdout.rstrip())
-    if done.returncode != 0:
+    stable = done.returncode == 0
+    if done.returncode not in (0, loop_model().UNSTABLE):
         raise BenchError(f"model/loop.py exited {done.returncode}")
 
-    # cold start in the real-number model, which prints lock_us itself
+    # cold start in the real-number model, which prints lock_us itself, also where an N does not lock
     done = subprocess.run([sys.executable, str(COLD_START), str(path), "--folder", str(corner.folder / "cold_start")],
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     print("\n".join(line if line.startswith("lock_us") else f"* {line}" for line in done.stdout.rstrip().split("\n")))
-    if done.returncode != 0:
+    if done.returncode not in (0, COLD_START_UNLOCKED):
         raise BenchError(f"model/cold_start.py exited {done.returncode}")
     runner.cpu["models"] = cpu_seconds() - model_cpu
 
     # random jitter at the typical corner only, outside the bench's CPU count
-    if corner.name == "tt":
+    if corner.name == "tt" and not stable:
+        print("* no random jitter estimate, because the loop model is unstable")
+    elif corner.name == "tt":
         import noise
         estimate = jitter(corner, blocks)
         print("* random jitter at N = 20 with the loop parameters above, at the noise bench's lock band and code")

@@ -22,6 +22,8 @@ With w = 1/z the open loop, from te back to te, is
 
 where latency_s = (q + r) T. The crossover of the proportional path alone is
 Icp R Kv_fine / (2 pi N), which proportional_bandwidth_hz gives as a check.
+Kv_fine keeps the sign that the blocks bench measured, so a fine transconductor
+that slows the ring as vprop rises makes beta negative and the loop unstable.
 """
 
 import json
@@ -37,6 +39,8 @@ K_LIMIT = 10
 RATIOS = range(10, 21)
 ICP_CODE_LIMIT = 31
 BANDS = 32
+# exit status of main() for a loop that is unstable at some N
+UNSTABLE = 3
 
 
 class ModelError(Exception):
@@ -66,7 +70,7 @@ class LoopParameters:
             value = getattr(self, field.name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ModelError(f"{field.name} = {value!r} is not a finite number")
-        positive = ("fref_hz", "fvco_hz", "icp_a", "r_ohm", "c_ripple_f", "kv_fine_hz_per_v", "bbpd_jitter_s")
+        positive = ("fref_hz", "fvco_hz", "icp_a", "r_ohm", "c_ripple_f", "bbpd_jitter_s")
         for name in positive:
             if getattr(self, name) <= 0:
                 raise ModelError(f"{name} = {getattr(self, name)!r} must be positive")
@@ -175,7 +179,7 @@ def check_blocks(blocks, source="parameters"):
     for band, (low, high) in enumerate(zip(blocks["band_low_hz"], blocks["band_high_hz"])):
         if not 0 < low < high:
             raise ModelError(f"{source}: band {band} runs from {low:.4g} to {high:.4g} Hz")
-    for key in ("fref_hz", "kv_fine_per_v", "icp_unit_a", "r_ohm", "c_ripple_f"):
+    for key in ("fref_hz", "icp_unit_a", "r_ohm", "c_ripple_f"):
         if blocks[key] <= 0:
             raise ModelError(f"{source}: {key} = {blocks[key]!r} must be positive")
     return blocks
@@ -394,6 +398,16 @@ def figures(blocks, jitter_s=BUDGET_JITTER_S, k_base=8, icp_base=16):
     return table
 
 
+def unstable_ratios(blocks, jitter_s=BUDGET_JITTER_S, k_base=8, icp_base=16):
+    """N at which the loop is unstable, at the jitter or at half of it."""
+    found = []
+    for n in RATIOS:
+        p = parameters_for(blocks, n, jitter_s, k_base, icp_base)
+        if not (is_stable(p) and is_stable(p.with_jitter(jitter_s / 2))):
+            found.append(n)
+    return found
+
+
 def main(argv=None):
     import argparse
     import sys
@@ -406,6 +420,11 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         blocks = read_blocks(options.parameters)
+        unstable = unstable_ratios(blocks, options.jitter, options.k_base, options.icp_base)
+        if unstable:
+            print(f"* loop model, corner {blocks['corner']}: unstable at N = {', '.join(map(str, unstable))} "
+                  f"with Kv_fine {blocks['kv_fine_per_v']:+.4f} per volt, so no bandwidth or peaking is given")
+            return UNSTABLE
         table = figures(blocks, options.jitter, options.k_base, options.icp_base)
     except ModelError as error:
         print(f"loop model failed: {error}", file=sys.stderr)

@@ -228,6 +228,7 @@ module model_bench;
         settle(LOCK_LIMIT, release_s, locked, lock_us);
         check("lock", locked, $sformatf("N = %0d, %0d cycles within 25 ps", ratio, good_cycles));
         if (locked) figure("lock_us", lock_us);
+        else        figure("waited_us", LOCK_LIMIT * period_ps * 1e-6);
     endtask
 
     task automatic case_refused();

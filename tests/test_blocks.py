@@ -174,3 +174,17 @@ def test_step_pwl_levels():
     text = blocks.step_pwl([True, False, False, True], [0.0, 1e-9, 2e-9, 3e-9])
     assert text.startswith("pwl(0 {vdd}")
     assert "1.000000e-09 0" in text and "3.000000e-09 {vdd}" in text and "2.000000e-09" not in text
+
+
+# ---------------------------------------------------------------- fine transconductor
+def test_transconductance_keeps_its_sign():
+    vprop = np.linspace(-0.1, 0.1, 11)
+    currents = list(320e-6 + 4.1e-3 * vprop + 2e-3 * vprop ** 2)
+    assert blocks.transconductance(currents) == pytest.approx(4.1e-3, rel=1e-9)
+    assert blocks.transconductance(currents[::-1]) == pytest.approx(-4.1e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("currents", [[1e-4] * 10, [1e-4] * 5 + [float("nan")] + [1e-4] * 5, []])
+def test_transconductance_refuses(currents):
+    with pytest.raises(BenchError):
+        blocks.transconductance(currents)

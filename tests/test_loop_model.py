@@ -245,3 +245,28 @@ def test_command_fails_on_garbled_file(tmp_path, capsys):
     path.write_text(json.dumps({**blocks_file(), "r_ohm": "2k"}))
     assert loop.main([str(path)]) == 1
     assert "peaking_db" not in capsys.readouterr().out
+
+
+# ---------------------------------------------------------------- sign of the proportional path
+def test_negative_fine_gain_makes_the_loop_unstable():
+    assert loop.is_stable(proportional())
+    p = proportional(kv_fraction=-1.69)
+    assert p.beta == pytest.approx(-proportional().beta)
+    assert not loop.is_stable(p)
+
+
+def test_negative_fine_gain_is_carried_from_the_parameter_file():
+    blocks = {**blocks_file(), "kv_fine_per_v": -1.69}
+    p = loop.parameters_for(blocks, 20, 3.5e-12)
+    assert p.kv_fine_hz_per_v == pytest.approx(-1.69 * 5e9)
+    assert loop.unstable_ratios(blocks) == list(loop.RATIOS)
+    assert loop.unstable_ratios(blocks_file()) == []
+
+
+def test_command_gives_no_bandwidth_for_an_unstable_loop(tmp_path, capsys):
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps({**blocks_file(), "kv_fine_per_v": -1.69}))
+    assert loop.main([str(path)]) == loop.UNSTABLE
+    out = capsys.readouterr().out
+    assert "unstable at N = 10" in out
+    assert "bandwidth_mhz" not in out and "peaking_db" not in out

@@ -12,6 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "model" / "parameters"))
+import cold_start  # noqa: E402
 import make_parameters  # noqa: E402
 import simulation  # noqa: E402
 
@@ -130,3 +131,50 @@ def test_model_assertions(tmp_path):
     checks = [line.split()[1:3] for line in log.splitlines() if line.startswith("check ")]
     assert len(checks) == 8, log
     assert all(state == "pass" for _, state in checks), log
+
+
+# ---------------------------------------------------------------- cold start figure
+def case(locked, **figures):
+    result = simulation.CaseResult("cold")
+    result.checks.append(("lock", locked, ""))
+    result.figures.update(figures)
+    return result
+
+
+def test_lock_outcome_locked_and_not():
+    assert cold_start.lock_outcome(case(True, lock_us=16.8)) == (True, 16.8)
+    assert cold_start.lock_outcome(case(False, waited_us=100.0)) == (False, 100.0)
+
+
+@pytest.mark.parametrize("result", [
+    case(True), case(False), case(True, waited_us=100.0), case(False, lock_us=16.8),
+    case(True, lock_us=16.8, waited_us=100.0), simulation.CaseResult("cold", figures={"lock_us": 16.8}),
+])
+def test_lock_outcome_refuses_a_contradiction(result):
+    assert cold_start.lock_outcome(result) is None
+
+
+@pytest.mark.parametrize("times", [{10: 16.7, 15: 12.0, 20: 14.2}, {20: 14.2, 15: 12.0, 10: 16.7}])
+def test_worst_lock_in_both_orders(times):
+    figure, about = cold_start.worst_lock(times, None)
+    assert figure == 16.7 and "N = 10" in about
+
+
+def test_worst_lock_is_the_time_waited_without_lock():
+    figure, about = cold_start.worst_lock({10: 16.7}, (11, 100.0))
+    assert figure == 100.0 and "lower bound" in about
+
+
+def test_worst_lock_needs_a_run():
+    with pytest.raises(simulation.ModelError):
+        cold_start.worst_lock({}, None)
+
+
+def test_cold_start_without_lock_for_a_negative_fine_gain(tmp_path):
+    parameters = json.loads((ROOT / "model" / "parameters" / "tt.json").read_text())
+    parameters["kv_fine_per_v"] = -parameters["kv_fine_per_v"]
+    path = tmp_path / "negative.json"
+    path.write_text(json.dumps(parameters))
+    times, unlocked, failures = cold_start.cold_start(path, [10, 20], tmp_path)
+    assert times == {} and failures == []
+    assert unlocked == (10, pytest.approx(100.0))
