@@ -41,7 +41,7 @@ LOW, HIGH = 0.2, 0.8
 # Band and code for 5 GHz in this bench, and one retuning step from the DAC
 # step as a share of the ring frequency and one band step in DAC steps
 # (about 9% a band), where the ring lands further off than TOLERANCE.
-CODES = {"tt": (7, 239), "ss": (10, 423), "ff": (8, 395)}
+CODES = {"tt": (7, 239), "ss": (10, 371), "ff": (8, 305)}
 TOLERANCE = 0.01
 DAC_STEP = 0.00024
 BAND_LSB = 360
