@@ -10,7 +10,7 @@ LEAVES      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS    := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 COSIM       := build/cosim/integral_path_cosim.vvp
 
-.PHONY: all netlist cosim unit rtl-test synth-check loop loop-long tuning blocks-decks logic-bench model-parameters plots signoff test clean
+.PHONY: all netlist cosim unit rtl-test synth-check loop loop-long tuning blocks-decks logic-bench model-parameters plots ratios signoff test clean
 
 all: netlist cosim loop
 
@@ -78,6 +78,15 @@ tuning: netlist
 
 plots:
 	$(PYTHON) doc/plots/make_plots.py
+
+# Output ratios at every corner. RATIOS_CLOCK_GHZ=2.5 runs the ring at 2.5 GHz,
+# which CI leaves out for its time; its figures are recorded in doc/datasheet.rst.
+RATIOS_CLOCK_GHZ ?= 5
+ratios: netlist
+	for corner in tt ss ff; do \
+		RATIOS_CLOCK_GHZ=$(RATIOS_CLOCK_GHZ) signoff sim $(CONFIG) ratios --corner $$corner \
+			--out build/ratios/$(RATIOS_CLOCK_GHZ)ghz/$$corner || exit 1; \
+	done
 
 # random jitter estimate at tt alone, and its phase noise plot
 .PHONY: noise

@@ -2,14 +2,15 @@
 # ----------------------------------------------------------------------------
 # ratios.py  Output frequency, duty and edges at every ratio
 # ----------------------------------------------------------------------------
-"""Command bench: clk_out into 20 fF at divide-by-8, 4, 2 and 1 from the ring at 5 GHz.
+"""Command bench: clk_out into 20 fF at divide-by-8, 4, 2 and 1, clocked by the ring.
 
 The ring runs with its DAC, fine transconductor, bias and filter, loaded by the
-feedback divider, at a band and code for 5 GHz, and clocks the output divider,
-whose buffer drives 20 fF. The select bits come through kit inverters and step
-once per segment, slowest ratio first. The ring's duty settles for about 4 ns
-after its start-up kick, so divide-by-1, whose duty follows the ring's, comes
-last. A ring more than 1% off 5 GHz is retuned in one step and run again.
+feedback divider, at a band and code for 5 GHz (2.5 GHz where RATIOS_CLOCK_GHZ
+is 2.5), and clocks the output divider, whose buffer drives 20 fF. The select
+bits come through kit inverters and step once per segment, slowest ratio
+first. The ring's duty settles for about 4 ns after its start-up kick, so
+divide-by-1, whose duty follows the ring's, comes last. A ring more than 1%
+off its clock is retuned and run again, at most twice.
 
 Each segment waits for the retimed select and then measures its last two
 output periods: clk cycles per output period, output frequency, duty at half
@@ -18,6 +19,7 @@ selected count of clk cycles fails the bench.
 """
 
 import math
+import os
 import re
 import resource
 import sys
@@ -38,11 +40,16 @@ FIRST_SETTLE = 1.0e-9
 # a new ratio showed 0.5 to 1.73 ns after its bits changed at 5 GHz (tt).
 SETTLE_CYCLES = 10
 LOW, HIGH = 0.2, 0.8
-# Band and code for 5 GHz in this bench, and one retuning step from the DAC
-# step as a share of the ring frequency and one band step in DAC steps
-# (about 9% a band), where the ring lands further off than TOLERANCE.
-CODES = {"tt": (7, 239), "ss": (10, 371), "ff": (8, 305)}
+# Band and code for each ring clock in this bench, and up to two retuning
+# steps from the DAC step as a share of the ring frequency and one band step
+# in DAC steps (about 9% a band), where the ring lands further off than
+# TOLERANCE. RATIOS_CLOCK_GHZ = 2.5 runs the ring at 2.5 GHz (make ratios).
+CODES = {
+    5.0e9: {"tt": (7, 239), "ss": (10, 371), "ff": (8, 305)},
+    2.5e9: {"tt": (19, 400), "ss": (20, 512), "ff": (22, 512)},
+}
 TOLERANCE = 0.01
+RETUNES = 2
 DAC_STEP = 0.00024
 BAND_LSB = 360
 
@@ -228,30 +235,45 @@ def simulate(corner, netlist_text, band, code, plan, stop, label):
     return rows
 
 
+def clock_target():
+    """The ring clock in Hz, 5 GHz unless RATIOS_CLOCK_GHZ names another clock of CODES."""
+    text = os.environ.get("RATIOS_CLOCK_GHZ", "5")
+    try:
+        target = float(text) * 1e9
+    except ValueError:
+        raise BenchError(f"RATIOS_CLOCK_GHZ = {text!r} is not a number") from None
+    if target not in CODES:
+        raise BenchError(f"no band and code for a {text} GHz ring clock")
+    return target
+
+
 def main():
     try:
         corner = Corner.from_environment()
-        if corner.process not in CODES:
-            raise BenchError(f"no band and code for 5 GHz at process {corner.process}")
+        target = clock_target()
+        if corner.process not in CODES[target]:
+            raise BenchError(f"no band and code for {target / 1e9:g} GHz at process {corner.process}")
         netlist = leaf_netlist(corner)
-        band, code = CODES[corner.process]
-        plan, stop = segments()
-        print(f"* ratios bench at {corner.describe()}")
+        band, code = CODES[target][corner.process]
+        plan, stop = segments(target)
+        print(f"* ratios bench at {corner.describe()}, ring at {target / 1e9:g} GHz")
         print(f"* 20 fF on clk_out, selects stepped through kit inverters, {PERIODS} output periods measured "
               f"per ratio, edges 20 to 80% of vdd")
 
-        # one retuning step where the ring lands off 5 GHz
+        # up to two retuning steps where the ring lands off its clock
         rows = simulate(corner, netlist, band, code, plan, stop, "first")
         clock = rows[1]["clock_hz"]
         print(f"* band {band} code {code}: clk {clock / 1e9:.4f} GHz")
-        if abs(clock / TARGET - 1) > TOLERANCE:
-            band, code = retuned(clock, band, code)
-            rows = simulate(corner, netlist, band, code, plan, stop, "retuned")
+        for step in range(1, RETUNES + 1):
+            if abs(clock / target - 1) <= TOLERANCE:
+                break
+            band, code = retuned(clock, band, code, target)
+            rows = simulate(corner, netlist, band, code, plan, stop, f"retuned{step}")
             clock = rows[1]["clock_hz"]
             print(f"* retuned to band {band} code {code}: clk {clock / 1e9:.4f} GHz")
-            if abs(clock / TARGET - 1) > TOLERANCE:
-                raise BenchError(f"clk at {clock / 1e9:.4f} GHz after one retuning step, "
-                                 f"more than {100 * TOLERANCE:g}% from 5 GHz")
+        if abs(clock / target - 1) > TOLERANCE:
+            raise BenchError(f"clk at {clock / 1e9:.4f} GHz after {RETUNES} retuning steps, "
+                             f"more than {100 * TOLERANCE:g}% from {target / 1e9:g} GHz")
 
         errors = 0
         for ratio, row in rows.items():

@@ -188,3 +188,19 @@ def test_retuned_moves_the_code_the_right_way():
     assert band == 7 and code == round(358 + math.log(5.0 / 5.15) / ratios.DAC_STEP)
     band, code = ratios.retuned(4.8e9, 7, 900)
     assert band == 6 and code == round(900 + math.log(5.0 / 4.8) / ratios.DAC_STEP - ratios.BAND_LSB)
+
+
+@pytest.mark.parametrize("text, target", [(None, 5e9), ("5", 5e9), ("2.5", 2.5e9)])
+def test_clock_target(monkeypatch, text, target):
+    if text is None:
+        monkeypatch.delenv("RATIOS_CLOCK_GHZ", raising=False)
+    else:
+        monkeypatch.setenv("RATIOS_CLOCK_GHZ", text)
+    assert ratios.clock_target() == target
+
+
+@pytest.mark.parametrize("text", ["3", "five", ""])
+def test_clock_target_refuses(monkeypatch, text):
+    monkeypatch.setenv("RATIOS_CLOCK_GHZ", text)
+    with pytest.raises(BenchError):
+        ratios.clock_target()
