@@ -49,6 +49,7 @@ listing, with every run, is in doc/datasheet.rst.
 | Largest band step | 9.00% at tt, 8.18% at ff; 8.67% at ss; with doubled wire load 9.29%, 10.39% and 8.27% (tt, ss, ff) | architecture budget 10% (pending as ring_band_step until every corner is rerun) | tuning bench at tt and ff and doubled wire, 5e3581f; at ss with the 10.5 to 168 fF band capacitors, 8241861 |
 | Start from the common-mode latched state, band 31 | oscillates at tt, ss and ff | oscillates | tuning bench, 5e3581f |
 | Integral path wired backwards (fb and fbb swapped at the detector) | 13 wrong-direction cycles, same phase sequence | integral_direction: none | loop bench settling run on a copy at tt, 10 cycles (an earlier design run) |
+| Fine transconductor inputs swapped (planted fault) | Kv_fine -1.88 per volt, loop model unstable at every N, no lock within 100 us at N = 10 (model) | cold_start_lock fails | blocks bench on a patched copy at tt, 75446ee |
 | Random jitter at 5 GHz, 12 kHz to 80 MHz | 2.96 ps at tt, of which the DAC and its bias 1.86 ps (estimate from simulated sensitivities and device noise); the blocks bench gave 5.10 ps at db65145, before the 40 pF DAC gate filter | at most 4 ps | noise estimate at tt, 430bf67 (`make noise`) |
 | Closed-loop bandwidth, N = 10 to 20 (model) | 4.77 to 10.19 MHz at tt, 3.09 to 6.30 MHz at ss, 4.46 to 9.46 MHz at ff, at 3.5 ps at the detector | 1.5 to 12 MHz | loop model on the blocks bench's parameters, db65145 |
 | Closed-loop peaking, N = 10 to 20 (model) | at most 0.43 dB at tt, 1.27 dB at ss (N = 12), 0.39 dB at ff, at 3.5 or 1.75 ps at the detector | at most 1.5 dB | same |
@@ -57,6 +58,7 @@ listing, with every run, is in doc/datasheet.rst.
 | DAC 15 to 16 step over 20 seeds of 10 mV per device | +0.17 to +4.54 LSB at tt, +0.44 to +3.48 LSB at ss, -0.08 to +6.08 LSB at ff, with a 100 MOhm node shunt that reads the nominal step 0.46 LSB high | at most 4 LSB (project row dac_step, listed in signoff/pending) | blocks bench, db65145 |
 | Static phase error under mismatch, worst of 20 seeds | +5.02, +6.66 and +5.02 ps (tt, ss, ff); +6.15, +8.09 and +3.84 ps with doubled wire load | at most 15 ps | detector bench, commits named in doc/datasheet.rst 4.4 |
 | Output duty at divide-by-1 under mismatch, worst of 20 seeds | 46.47%, 45.16% and 47.59% (tt, ss, ff); 47.13%, 45.34% and 51.88% with doubled wire load | 47 to 53% (listed in signoff/pending) | duty bench, cd37646, 79f93ad and 9c0b6fa |
+| Output at divide-by-1, 2, 4 and 8, ring at 5 GHz, 20 fF, no mismatch | every output period holds exactly the selected count of ring cycles; duty 47.42 to 50.31%; 20 to 80% rise / fall 10.2 / 10.0 ps at tt, 15.2 / 13.9 ps at ss, 7.1 / 7.3 ps at ff | output_ratio_count: none off (project row) | ratios bench at tt, ss and ff, 0b4f56a (doc/datasheet.rst 4.9) |
 
 The sign-off run leaves its table in build/signoff/clockgen/spec/table.md.
 
@@ -70,6 +72,7 @@ The commands below are used.
 | `make test` | What `.ci/run` calls: the measurement unit tests, the logic testbenches in Icarus, the synthesis check and the whole sign-off, `signoff run signoff/clockgen.toml` |
 | `make unit rtl-test synth-check` | The quick checks alone: pytest on tests/, the logic testbenches and the Yosys synthesis check |
 | `make noise` | The random jitter estimate at tt and its phase noise plot |
+| `make ratios` | The output at every ratio at tt, ss and ff; `RATIOS_CLOCK_GHZ=2.5` runs the ring at 2.5 GHz, which CI leaves out |
 
 CI time of the last clean-clone run: 3,416 s, ending SIGNOFF OPEN (`.ci/run` on a clean clone of
 commit f935097, with an empty HOME on this machine's 8 cores), against 7,083 s
