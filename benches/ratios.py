@@ -46,7 +46,7 @@ LOW, HIGH = 0.2, 0.8
 # TOLERANCE. RATIOS_CLOCK_GHZ = 2.5 runs the ring at 2.5 GHz (make ratios).
 CODES = {
     5.0e9: {"tt": (7, 239), "ss": (10, 371), "ff": (8, 305)},
-    2.5e9: {"tt": (19, 400), "ss": (20, 450), "ff": (24, 336)},
+    2.5e9: {"tt": (19, 400), "ss": (20, 591), "ff": (24, 336)},
 }
 TOLERANCE = 0.01
 RETUNES = 2
