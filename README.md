@@ -58,7 +58,7 @@ listing, with every run, is in doc/datasheet.rst.
 | DAC 15 to 16 step over 20 seeds of 10 mV per device | +0.17 to +4.54 LSB at tt, +0.44 to +3.48 LSB at ss, -0.08 to +6.08 LSB at ff, with a 100 MOhm node shunt that reads the nominal step 0.46 LSB high | at most 4 LSB (project row dac_step, listed in signoff/pending) | blocks bench, db65145 |
 | Static phase error under mismatch, worst of 20 seeds | +5.02, +6.66 and +5.02 ps (tt, ss, ff); +6.15, +8.09 and +3.84 ps with doubled wire load | at most 15 ps | detector bench, commits named in doc/datasheet.rst 4.4 |
 | Output duty at divide-by-1 under mismatch, worst of 20 seeds | 46.47%, 45.16% and 47.59% (tt, ss, ff); 47.13%, 45.34% and 51.88% with doubled wire load | 47 to 53% (listed in signoff/pending) | duty bench, cd37646, 79f93ad and 9c0b6fa |
-| Output at divide-by-1, 2, 4 and 8, ring at 5 GHz, 20 fF, no mismatch | every output period holds exactly the selected count of ring cycles; duty 47.42 to 50.31%; 20 to 80% rise / fall 10.2 / 10.0 ps at tt, 15.2 / 13.9 ps at ss, 7.1 / 7.3 ps at ff | output_ratio_count: none off (project row) | ratios bench at tt, ss and ff, 0b4f56a (doc/datasheet.rst 4.9) |
+| Output at divide-by-1, 2, 4 and 8, ring at 5 and 2.5 GHz, 20 fF, no mismatch | every output period holds exactly the selected count of ring cycles; duty 47.42 to 50.31%; 20 to 80% rise / fall 10.2 / 10.0 ps at tt, 15.2 / 13.9 ps at ss, 7.1 / 7.3 ps at ff; divide-by-8 of 2.5 GHz 309.8 to 312.0 MHz | output_ratio_count: none off (project row) | ratios bench at tt, ss and ff, 0b4f56a (5 GHz) and 59b7bb9 (2.5 GHz, `make ratios`), doc/datasheet.rst 4.9 |
 
 The sign-off run leaves its table in build/signoff/clockgen/spec/table.md.
 
