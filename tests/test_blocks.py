@@ -191,3 +191,17 @@ def test_jitter_estimate_report_is_printed(monkeypatch):
     monkeypatch.setattr(noise, "report", lambda estimate: [f"jitter_ps = {estimate['jitter_ps']:.3f}"])
     lines = blocks.jitter_lines(None, {}, lambda corner, parameters: {"jitter_ps": 2.96})
     assert lines[-1] == "jitter_ps = 2.960"
+
+
+# ---------------------------------------------------------------- fine transconductor
+def test_transconductance_keeps_its_sign():
+    vprop = np.linspace(-0.1, 0.1, 11)
+    currents = list(320e-6 + 4.1e-3 * vprop + 2e-3 * vprop ** 2)
+    assert blocks.transconductance(currents) == pytest.approx(4.1e-3, rel=1e-9)
+    assert blocks.transconductance(currents[::-1]) == pytest.approx(-4.1e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("currents", [[1e-4] * 10, [1e-4] * 5 + [float("nan")] + [1e-4] * 5, []])
+def test_transconductance_refuses(currents):
+    with pytest.raises(BenchError):
+        blocks.transconductance(currents)

@@ -51,6 +51,13 @@ jitter. The full listing, with every run, is in doc/datasheet.rst.
 | DAC 15 to 16 step under mismatch, worst of 20 seeds | 3.13 LSB | 2.55 LSB | 3.88 LSB | at most 4 LSB | blocks bench, sign-off run |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | logic and logic_reset benches, sign-off run |
 
+The output ratios and the planted fault on the fine transconductor are below.
+
+| Quantity | Result | Limit | Source and run |
+|---|---|---|---|
+| Output at divide-by-1, 2, 4 and 8, ring at 5 and 2.5 GHz, 20 fF, no mismatch | every output period holds exactly the selected count of ring cycles; duty 47.42 to 50.31%; 20 to 80% rise / fall 10.2 / 10.0 ps at tt, 15.2 / 13.9 ps at ss, 7.1 / 7.3 ps at ff; divide-by-8 of 2.5 GHz 309.8 to 312.0 MHz | output_ratio_count: none off (project row) | ratios bench at tt, ss and ff, 0b4f56a (5 GHz) and 59b7bb9 (2.5 GHz, `make ratios`), doc/datasheet.rst 4.9 |
+| Fine transconductor inputs swapped (planted fault) | Kv_fine -1.88 per volt, loop model unstable at every N, no lock within 100 us at N = 10 (model) | cold_start_lock fails | blocks bench on a patched copy at tt, 75446ee |
+
 The wire study doubles every estimated wire load (0.15 to 0.3 fF on every
 local net). The table below gives the rows it moves, from the same sign-off
 run, and the supply power of the ring and output path at 5 GHz from the duty
@@ -77,6 +84,7 @@ The commands below are used.
 | `make unit rtl-test synth-check` | The quick checks alone: pytest on tests/, the logic testbenches and the Yosys synthesis check |
 | `make noise` | The random jitter estimate at tt and its phase noise plot |
 | `make crossings` | Each block's shortest bench at the four corner crossings, four runs at a time, and their table in doc/crossings.rst (one part alone: `make crossings CROSSINGS=ss_cold BENCHES=duty`; the table alone: `make crossings-table`) |
+| `make ratios` | The output at every ratio at tt, ss and ff; `RATIOS_CLOCK_GHZ=2.5` runs the ring at 2.5 GHz, which CI leaves out |
 
 CI time of the last clean-clone run: 3,416 s, ending SIGNOFF OPEN (`.ci/run` on a clean clone of
 commit f935097, with an empty HOME on this machine's 8 cores), against 7,083 s
