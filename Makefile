@@ -86,6 +86,15 @@ noise: netlist
 	$(PYTHON) doc/plots/phase_noise.py build/signoff/noise_design.sim.noise/spec/noise/tt/noise/phase_noise.json \
 		"noise run of $$(git rev-parse --short HEAD)"
 
+# ---------------------------------------------------------------- layout of the logic
+# The stock ORFS flow in build/flow, on one core, then its layout plot.
+.PHONY: flow layout-plot
+flow:
+	$(PYTHON) flow/flow.py
+
+layout-plot:
+	$(PYTHON) doc/plots/logic_layout.py build/flow "flow run of $$(git rev-parse --short HEAD)"
+
 # ---------------------------------------------------------------- sign-off
 signoff: netlist cosim
 	signoff run $(CONFIG)

@@ -1,0 +1,27 @@
+# ----------------------------------------------------------------------------
+# config.mk  ORFS configuration of the clock generator logic
+# ----------------------------------------------------------------------------
+
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+
+# ---------------------------------------------------------------- design
+export PLATFORM           = asap7
+export DESIGN_NAME        = clock_generator_logic
+export DESIGN_NICKNAME    = clock_generator_logic
+export VERILOG_FILES      = $(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(FLOW_DIR)/clock_generator_logic.sdc
+
+# ---------------------------------------------------------------- corners
+# The platform synthesises at its fast corner unless told otherwise.
+export CORNER            = WC
+export CORNERS           = slow fast
+export SLOW_LIB_FILES    = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES    = $(BC_NLDM_LIB_FILES)
+export HOLD_SLACK_MARGIN = 10
+
+# ---------------------------------------------------------------- floorplan
+export CORE_UTILIZATION  = 30
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.45

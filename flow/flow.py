@@ -1,0 +1,241 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# flow.py  Logic through the ORFS flow, timed per corner
+# ----------------------------------------------------------------------------
+"""Command bench: the logic through the kit's stock OpenROAD flow.
+
+The stock flow (ORFS, asap7) synthesises, places, builds the clock trees and
+routes clock_generator_logic on one core. OpenSTA then times the routed
+netlist with its extracted parasitics, one corner at a time (slow and fast
+Liberty), under the SDC's 5% derate. The figures are the worse setup and hold
+slack of the two corners in ns, and the detailed-route DRC count plus the
+unrouted nets.
+"""
+
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+CONFIG = ROOT / "flow" / "config.mk"
+SDC = ROOT / "flow" / "clock_generator_logic.sdc"
+TOP = "clock_generator_logic"
+CORNERS = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES"}
+CLOCKS = ("ref_clk", "ring_clk", "fb")
+STAGES = ("results", "logs", "reports", "objects")
+
+UNIT = re.compile(r"^\s*time\s+1(ps|ns|fs|s)\s*$", re.M)
+WORST = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.M)
+SCALE_NS = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0, "s": 1e9}
+CLOCK_SLACK = re.compile(r"^clock slack (\S+) (max|min) ?(\S*)\s*$", re.M)
+DRC_ENTRY = re.compile(r"^\s*violation type:", re.M)
+DRC_TOTAL = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?\s*$", re.M)
+UNROUTED = re.compile(r"^\s*unrouted nets\s*=\s*(\d+)\s*$", re.M)
+
+STA_SCRIPT = """\
+foreach library {{{libraries}}} {{ read_liberty $library }}
+read_verilog {netlist}
+link_design {top}
+read_sdc {sdc}
+set_propagated_clock [all_clocks]
+read_spef {spef}
+report_units
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4
+foreach clock {{{clocks}}} {{
+    foreach delay {{max min}} {{
+        set worst ""
+        foreach path [find_timing_paths -to [get_clocks $clock] -path_delay $delay -group_path_count 1] {{
+            set slack [get_property $path slack]
+            if {{$worst eq "" || $slack < $worst}} {{ set worst $slack }}
+        }}
+        puts "clock slack $clock $delay $worst"
+    }}
+}}
+report_checks -path_delay max -group_path_count 3 -digits 3
+report_checks -path_delay min -group_path_count 3 -digits 3
+check_setup -verbose
+"""
+
+CHECK_SCRIPT = """\
+read_db {odb}
+set unrouted 0
+foreach net [[ord::get_db_block] getNets] {{
+    if {{[$net getSigType] in {{POWER GROUND}}}} continue
+    if {{[llength [$net getITerms]] + [llength [$net getBTerms]] < 2}} continue
+    if {{[$net getWire] eq "NULL"}} {{ incr unrouted }}
+}}
+puts "unrouted nets = $unrouted"
+"""
+
+
+class FlowError(Exception):
+    pass
+
+
+# ============================================================ report parsing
+def time_scale_ns(text):
+    """ns per time unit of an OpenSTA log, from report_units."""
+    units = UNIT.findall(text)
+    if len(units) != 1:
+        raise FlowError(f"expected one time unit in the STA log, found {len(units)}")
+    return SCALE_NS[units[0]]
+
+
+def worst_slacks_ns(text):
+    """Worst setup and hold slack of one STA log, in ns."""
+    scale = time_scale_ns(text)
+    found = {}
+    for kind, value in WORST.findall(text):
+        if kind in found:
+            raise FlowError(f"two worst {kind} slacks in one STA log")
+        try:
+            slack = float(value)
+        except ValueError:
+            raise FlowError(f"unreadable worst {kind} slack {value!r}") from None
+        # OpenSTA gives an unconstrained design a slack of about 1e30.
+        if not math.isfinite(slack) or abs(slack) >= 1e20:
+            raise FlowError(f"worst {kind} slack {value} means no timed path")
+        found[kind] = slack * scale
+    if set(found) != {"max", "min"}:
+        raise FlowError("the STA log lacks a worst max or min slack")
+    return found["max"], found["min"]
+
+
+def clock_slacks_ns(text):
+    """Worst setup and hold slack of each clock in one STA log, in ns."""
+    scale = time_scale_ns(text)
+    found = {}
+    for clock, kind, value in CLOCK_SLACK.findall(text):
+        try:
+            found[clock, kind] = float(value) * scale
+        except ValueError:
+            raise FlowError(f"no timed path or an unreadable slack at {clock} ({kind})") from None
+    return found
+
+
+def worst_of_corners(slacks):
+    """Least setup and least hold slack over corners {name: (setup, hold)}."""
+    if not slacks:
+        raise FlowError("no corner was timed")
+    setup = min(setup for setup, _ in slacks.values())
+    hold = min(hold for _, hold in slacks.values())
+    return setup, hold
+
+
+def drc_count(report, log):
+    """Detailed-route DRC count, from its report and the router's log."""
+    entries = len(DRC_ENTRY.findall(report))
+    totals = DRC_TOTAL.findall(log)
+    if not totals:
+        raise FlowError("the detailed-route log gives no violation count")
+    if int(totals[-1]) != entries:
+        raise FlowError(f"the router logs {totals[-1]} violations but its report lists {entries}")
+    return entries
+
+
+def unrouted_count(text):
+    counts = UNROUTED.findall(text)
+    if len(counts) != 1:
+        raise FlowError(f"expected one unrouted net count, found {len(counts)}")
+    return int(counts[0])
+
+
+# ============================================================ tools
+def run(command, log, cwd=None):
+    with open(log, "w") as stream:
+        result = subprocess.run(command, cwd=cwd, stdout=stream, stderr=subprocess.STDOUT, text=True)
+    if result.returncode != 0:
+        raise FlowError(f"{command[0]} exited with {result.returncode}, see {log}")
+    return Path(log).read_text()
+
+
+def make(work, *targets, log):
+    command = ["make", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
+               "NUM_CORES=1", *targets]
+    return run(command, log)
+
+
+def libraries(work, variable):
+    text = make(work, "-s", f"print-{variable}", log=work / f"print_{variable}.log")
+    match = re.search(rf"^{variable}\s*[:=]\s*(.+)$", text, re.M)
+    if not match or not match.group(1).split():
+        raise FlowError(f"the flow lists no {variable}")
+    return match.group(1).split()
+
+
+def time_corner(work, results, corner, variable):
+    script = work / f"sta_{corner}.tcl"
+    script.write_text(STA_SCRIPT.format(
+        libraries=" ".join(libraries(work, variable)), netlist=results / "6_final.v", top=TOP,
+        sdc=SDC, spef=results / "6_final.spef", clocks=" ".join(CLOCKS)))
+    return run(["sta", "-no_splash", "-threads", "1", "-exit", str(script)], work / f"sta_{corner}.log")
+
+
+def count_unrouted(work, results):
+    script = work / "unrouted.tcl"
+    script.write_text(CHECK_SCRIPT.format(odb=results / "6_final.odb"))
+    return run(["openroad", "-no_splash", "-no_init", "-threads", "1", "-exit", str(script)],
+               work / "unrouted.log")
+
+
+# ============================================================ flow
+def main():
+    work = Path(os.environ["SIGNOFF_DIR"]) / "flow" if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "flow"
+    work = work.resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    for stage in STAGES:
+        shutil.rmtree(work / stage, ignore_errors=True)
+    results = work / "results" / "asap7" / TOP / "base"
+    reports = work / "reports" / "asap7" / TOP / "base"
+    logs = work / "logs" / "asap7" / TOP / "base"
+    start = time.time()
+
+    # stock flow, synthesis to the routed and extracted layout
+    make(work, "finish", log=work / "make.log")
+    for name in ("6_final.v", "6_final.spef", "6_final.odb"):
+        if not (results / name).is_file():
+            raise FlowError(f"the flow left no {name}")
+
+    # one corner for each STA run
+    slacks = {}
+    for corner, variable in CORNERS.items():
+        log = time_corner(work, results, corner, variable)
+        slacks[corner] = worst_slacks_ns(log)
+        print(f"{corner:5s} corner:  setup {slacks[corner][0]:+.4f} ns  hold {slacks[corner][1]:+.4f} ns")
+        by_clock = clock_slacks_ns(log)
+        for clock in CLOCKS:
+            if (clock, "max") not in by_clock or (clock, "min") not in by_clock:
+                raise FlowError(f"no slack of {clock} at the {corner} corner")
+            print(f"  {clock:8s}    setup {by_clock[clock, 'max']:+.4f} ns  hold {by_clock[clock, 'min']:+.4f} ns")
+    setup, hold = worst_of_corners(slacks)
+
+    # routing
+    report = reports / "5_route_drc.rpt"
+    route_log = logs / "5_2_route.log"
+    for path in (report, route_log):
+        if not path.is_file():
+            raise FlowError(f"the flow left no {path.name}")
+    drc = drc_count(report.read_text(), route_log.read_text())
+    unrouted = unrouted_count(count_unrouted(work, results))
+    print(f"detailed-route DRC {drc}, unrouted nets {unrouted}")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"flow wall {time.time() - start:.0f} s, CPU {usage.ru_utime + usage.ru_stime:.0f} s")
+    print(f"setup_slack_ns = {setup:.4f}")
+    print(f"hold_slack_ns = {hold:.4f}")
+    print(f"violations = {drc + unrouted}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except FlowError as error:
+        sys.exit(f"flow: {error}")
