@@ -106,11 +106,11 @@ def main():
                    f"{run}, drawn by doc/plots/logic_layout.py", fontsize=9)
     figure.tight_layout()
 
-    # A palette of 64 colours keeps the file small.
+    # A palette of 128 colours keeps the file small.
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png")
     buffer.seek(0)
-    Image.open(buffer).convert("RGB").quantize(colors=64).save(OUTPUT, optimize=True)
+    Image.open(buffer).convert("RGB").quantize(colors=128).save(OUTPUT, optimize=True)
     print(f"wrote {OUTPUT.relative_to(ROOT)}")
 
 

@@ -70,6 +70,7 @@ The commands below are used.
 | `make test` | What `.ci/run` calls: the measurement unit tests, the logic testbenches in Icarus, the synthesis check and the whole sign-off, `signoff run signoff/clockgen.toml` |
 | `make unit rtl-test synth-check` | The quick checks alone: pytest on tests/, the logic testbenches and the Yosys synthesis check |
 | `make noise` | The random jitter estimate at tt and its phase noise plot |
+| `make flow layout-plot` | The logic through the stock OpenROAD flow for ASAP7 in build/flow, timed at the slow and fast corners, about 12 minutes of CPU on one core, then the plot of its routed layout |
 
 CI time of the last clean-clone run: 3,416 s, ending SIGNOFF OPEN (`.ci/run` on a clean clone of
 commit f935097, with an empty HOME on this machine's 8 cores), against 7,083 s
@@ -97,6 +98,7 @@ The folders of the repository are listed below.
 | xschem/ | leaf cells and the ASAP7 device symbols (symbols/) |
 | spice/ | hand-written levels above the leaves |
 | rtl/ | SystemVerilog logic |
+| flow/ | OpenROAD flow script of the logic, its ORFS configuration and SDC |
 | model/ | loop model, noise budget, real-number model and its parameter files (parameters/) |
 | benches/ | command benches and measurements, block decks (blocks/), behavioural stand-ins that are not part of the product (behavioural/), the d_cosim wrapper of the integral path (cosim/) |
 | tests/ | measurement and model tests, test inputs (cases/), logic testbenches (rtl/), planted faults (faults/) |
