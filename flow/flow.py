@@ -37,6 +37,7 @@ SCALE_NS = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0, "s": 1e9}
 CLOCK_SLACK = re.compile(r"^clock slack (\S+) (max|min) ?(\S*)\s*$", re.M)
 DRC_ENTRY = re.compile(r"^\s*violation type:", re.M)
 DRC_TOTAL = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?\s*$", re.M)
+UNANNOTATED = re.compile(r"^unannotated drivers = (\S+)\s*$", re.M)
 UNROUTED = re.compile(r"^\s*unrouted nets\s*=\s*(\d+)\s*$", re.M)
 
 STA_SCRIPT = """\
@@ -47,6 +48,25 @@ read_sdc {sdc}
 set_propagated_clock [all_clocks]
 read_spef {spef}
 report_units
+
+# Drivers without parasitics count only where their net has a load.
+sta::redirect_string_begin
+report_parasitic_annotation -report_unannotated
+set annotation [sta::redirect_string_end]
+set unannotated 0
+foreach line [split $annotation "\n"] {{
+    set name [string trim $line]
+    if {{$name eq "" || [string match "Found *" $name]}} continue
+    set net [get_nets -quiet -of_objects [get_pins $name]]
+    if {{$net eq "" || $net eq "NULL"}} continue
+    set ends [expr {{[llength [get_pins -quiet -of_objects $net]] + [llength [get_ports -quiet -of_objects $net]]}}]
+    if {{$ends > 1}} {{
+        puts "no parasitics at $name"
+        incr unannotated
+    }}
+}}
+puts "unannotated drivers = $unannotated"
+
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 foreach clock {{{clocks}}} {{
@@ -107,6 +127,15 @@ def worst_slacks_ns(text):
     if set(found) != {"max", "min"}:
         raise FlowError("the STA log lacks a worst max or min slack")
     return found["max"], found["min"]
+
+
+def check_annotation(text):
+    """The routed parasitics must reach every driver that has a load."""
+    counts = UNANNOTATED.findall(text)
+    if len(counts) != 1:
+        raise FlowError(f"expected one count of unannotated drivers, found {len(counts)}")
+    if counts[0] != "0":
+        raise FlowError(f"{counts[0]} loaded drivers have no parasitics from the SPEF")
 
 
 def clock_slacks_ns(text):
@@ -208,6 +237,7 @@ def main():
     slacks = {}
     for corner, variable in CORNERS.items():
         log = time_corner(work, results, corner, variable)
+        check_annotation(log)
         slacks[corner] = worst_slacks_ns(log)
         print(f"{corner:5s} corner:  setup {slacks[corner][0]:+.4f} ns  hold {slacks[corner][1]:+.4f} ns")
         by_clock = clock_slacks_ns(log)

@@ -100,3 +100,14 @@ def test_clock_slacks_in_ns():
 def test_clock_without_a_timed_path_fails():
     with pytest.raises(flow.FlowError):
         flow.clock_slacks_ns(case("flow_sta_no_path.log"))
+
+
+# ---------------------------------------------------------------- parasitics
+def test_annotated_log_passes():
+    flow.check_annotation(case("flow_sta_slow.log"))
+
+
+@pytest.mark.parametrize("name", ["flow_sta_unannotated.log", "flow_sta_fast.log"])
+def test_driver_without_parasitics_or_no_count_fails(name):
+    with pytest.raises(flow.FlowError):
+        flow.check_annotation(case(name))
