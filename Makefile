@@ -128,6 +128,14 @@ $(CROSSING_RUNS): crossings/%:
 
 crossings-table:
 	$(PYTHON) tools/crossings_table.py build/crossings doc/crossings.rst
+# ---------------------------------------------------------------- layout of the logic
+# The stock ORFS flow in build/flow, on one core, then its layout plot.
+.PHONY: flow layout-plot
+flow:
+	$(PYTHON) flow/flow.py
+
+layout-plot:
+	$(PYTHON) doc/plots/logic_layout.py build/flow "flow run of $$(git rev-parse --short HEAD)"
 
 # ---------------------------------------------------------------- sign-off
 signoff: netlist cosim

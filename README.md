@@ -85,6 +85,7 @@ The commands below are used.
 | `make noise` | The random jitter estimate at tt and its phase noise plot |
 | `make crossings` | Each block's shortest bench at the four corner crossings, four runs at a time, and their table in doc/crossings.rst (one part alone: `make crossings CROSSINGS=ss_cold BENCHES=duty`; the table alone: `make crossings-table`) |
 | `make ratios` | The output at every ratio at tt, ss and ff; `RATIOS_CLOCK_GHZ=2.5` runs the ring at 2.5 GHz, which CI leaves out |
+| `make flow layout-plot` | The logic through the stock OpenROAD flow for ASAP7 in build/flow, timed at the slow and fast corners, about 12 minutes of CPU on one core, then the plot of its routed layout |
 
 CI time of the last clean-clone run: 3,416 s, ending SIGNOFF OPEN (`.ci/run` on a clean clone of
 commit f935097, with an empty HOME on this machine's 8 cores), against 7,083 s
@@ -112,6 +113,7 @@ The folders of the repository are listed below.
 | xschem/ | leaf cells and the ASAP7 device symbols (symbols/) |
 | spice/ | hand-written levels above the leaves |
 | rtl/ | SystemVerilog logic |
+| flow/ | OpenROAD flow script of the logic, its ORFS configuration and SDC |
 | model/ | loop model, noise budget, real-number model and its parameter files (parameters/) |
 | benches/ | command benches and measurements, block decks (blocks/), behavioural stand-ins that are not part of the product (behavioural/), the d_cosim wrapper of the integral path (cosim/) |
 | tests/ | measurement and model tests, test inputs (cases/), logic testbenches (rtl/), planted faults (faults/) |
