@@ -16,6 +16,9 @@ module band_search #(
     input  logic [4:0]              band_override,
     input  logic                    code_override_enable,
     input  logic [9:0]              code_override,
+    input  logic                    step_down,
+    input  logic                    step_up,
+    input  logic [9:0]              jump_code,
 
     output logic                    count_start,
     output logic [8:0]              count_window,
@@ -32,14 +35,16 @@ module band_search #(
     output logic [3:0]              code_jump_valid
 );
 
-    localparam logic [8:0] BAND_WINDOW = 9'd128;
-    localparam logic [8:0] DAC_WINDOW  = 9'd256;
-    localparam logic [9:0] MID_CODE    = 10'd512;
-    localparam logic [9:0] GAIN_SPAN   = 10'd256;
-    localparam logic [3:0] LEVEL_MID   = 4'b1000;
+    localparam logic [8:0]  BAND_WINDOW   = 9'd128;
+    localparam logic [8:0]  DAC_WINDOW    = 9'd256;
+    localparam logic [9:0]  MID_CODE      = 10'd512;
+    localparam logic [9:0]  GAIN_SPAN     = 10'd256;
+    localparam logic [3:0]  LEVEL_MID     = 4'b1000;
+    localparam int          FRACTION_BITS = 15;
+    localparam logic [16:0] ONE_FRACTION  = 17'd32768;
 
-    typedef enum logic [2:0] {IDLE, SETTLE, COUNT, MULTIPLY, DIVIDE, RECORD, NEXT} state_t;
-    typedef enum logic [2:0] {BAND_STEP, DAC_STEP, VERIFY, GAIN_DOWN, GAIN_UP, NEIGHBOUR} step_t;
+    typedef enum logic [2:0] {IDLE, SETTLE, COUNT, DIVIDE, RECORD, NEXT} state_t;
+    typedef enum logic [2:0] {BAND_STEP, DAC_STEP, VERIFY, GAIN_DOWN, GAIN_UP, NEIGHBOUR, RECENTRE} step_t;
 
     state_t      state;
     step_t       step;
@@ -53,6 +58,10 @@ module band_search #(
     logic [15:0] scale_down;
     logic [15:0] scale_up;
     logic        jump_negative;
+
+    logic signed [3:0][16:0] record;
+    logic signed [16:0]      pivot;
+    logic [3:0]              pending;
 
     // ------------------------------------------------------------ targets
     // At lock the ring runs N times faster than ref. The band search keeps
@@ -97,44 +106,62 @@ module band_search #(
     end
 
     // ------------------------------------------------------------ arithmetic
-    // The DAC moves the frequency by about a fixed fraction per LSB, so its
-    // gain in counts per LSB scales with the band's own frequency. With
-    //     scale = reference_count * 256 / gain_counts
-    // the code jump to band b is
-    //     (reference_count - count_b) * scale / count_b,
-    // formed by a serial multiply and a restoring division, one bit a cycle.
-    // The gain is measured 256 LSB down and 256 LSB up, and each jump uses
-    // the side it moves to, because the tuning curve bends.
+    // The DAC moves the frequency by about a fixed fraction per LSB, so the
+    // frequency is proportional to (offset + code) with one offset for the
+    // ring, and the gain counted 256 LSB down and 256 LSB up gives
+    //     offset + code_found = reference_count * 256 / gain_counts.
+    // Each record holds the frequency ratio to its band less one,
+    //     (reference_count - count_b) / count_b,
+    // in 15 fractional bits from a restoring division, one bit a cycle. The
+    // jump at any code is then ratio * (offset + code). Each side keeps its
+    // own offset, because the tuning curve bends.
     logic [15:0] difference;
     logic [15:0] magnitude;
     logic [15:0] gain_counts;
-    logic [15:0] scale;
     logic        room_down;
     logic        room_up;
     logic        gain_wrong;
-    logic [15:0] multiplier;
     logic [31:0] operand;
-    logic [31:0] product_next;
     logic [15:0] divisor;
     logic [16:0] remainder;
     logic [16:0] remainder_shifted;
     logic [4:0]  arithmetic_count;
-    logic [11:0] jump_magnitude;
     logic [15:0] operand_clamped;
+    logic [16:0] numerator;
+    logic [15:0] numerator_magnitude;
+    logic [16:0] pivot_divisor;
 
-    assign difference        = reference_count - count_value;
-    assign magnitude         = difference[15] ? -difference : difference;
-    assign gain_counts       = (step == GAIN_DOWN) ? reference_count - count_value
-                                                   : count_value - reference_count;
-    assign gain_wrong        = (step == GAIN_DOWN) ? count_value >= reference_count
-                                                   : count_value <= reference_count;
-    assign scale             = (neighbour[1]) ? scale_up : scale_down;
-    assign room_down         = code_found >= GAIN_SPAN;
-    assign room_up           = code_found <= 10'd1023 - GAIN_SPAN;
-    assign product_next      = (operand << 1) + (multiplier[15] ? {16'd0, scale} : 32'd0);
-    assign remainder_shifted = {remainder[15:0], operand[31]};
-    assign jump_magnitude    = (|operand[31:11]) ? 12'd2047 : operand[11:0];
-    assign operand_clamped   = (|operand[31:16]) ? 16'hffff : operand[15:0];
+    assign difference          = reference_count - count_value;
+    assign magnitude           = difference[15] ? -difference : difference;
+    assign gain_counts         = (step == GAIN_DOWN) ? reference_count - count_value
+                                                     : count_value - reference_count;
+    assign gain_wrong          = (step == GAIN_DOWN) ? count_value >= reference_count
+                                                     : count_value <= reference_count;
+    assign room_down           = code_found >= GAIN_SPAN;
+    assign room_up             = code_found <= 10'd1023 - GAIN_SPAN;
+    assign remainder_shifted   = {remainder[15:0], operand[31]};
+    assign operand_clamped     = (|operand[31:16]) ? 16'hffff : operand[15:0];
+    assign numerator           = record[neighbour];
+    assign numerator_magnitude = numerator[16] ? 16'(-numerator) : numerator[15:0];
+    assign pivot_divisor       = 17'(ONE_FRACTION + pivot);
+
+    // ------------------------------------------------------------ jumps at a code
+    logic [16:0] offset_down;
+    logic [16:0] offset_up;
+
+    assign offset_down = (scale_down > {6'd0, code_found}) ? {1'b0, scale_down - {6'd0, code_found}} : '0;
+    assign offset_up   = (scale_up   > {6'd0, code_found}) ? {1'b0, scale_up   - {6'd0, code_found}} : '0;
+
+    for (genvar i = 0; i < 4; i++) begin : jumps
+        logic signed [35:0] product;
+        logic signed [35:0] rounded;
+
+        assign product = 36'($signed(record[i])) * $signed({18'd0, (i < 2 ? offset_down : offset_up) + {7'd0, jump_code}});
+        assign rounded = (product + 36'sd16384) >>> FRACTION_BITS;
+        assign code_jump[i] = (rounded >  36'sd2047) ? 12'sd2047
+                            : (rounded < -36'sd2047) ? -12'sd2047
+                            :                          rounded[11:0];
+    end
 
     // ------------------------------------------------------------ sequence
     task automatic measure(input step_t next_step, input logic [4:0] next_band,
@@ -178,12 +205,13 @@ module band_search #(
             scale_down       <= '0;
             scale_up         <= '0;
             jump_negative    <= 1'b0;
-            multiplier       <= '0;
+            record           <= '0;
+            pivot            <= '0;
+            pending          <= '0;
             operand          <= '0;
             divisor          <= 16'd1;
             remainder        <= '0;
             arithmetic_count <= '0;
-            code_jump        <= '0;
             code_jump_valid  <= '0;
             count_start      <= 1'b0;
             count_window     <= BAND_WINDOW;
@@ -214,6 +242,30 @@ module band_search #(
                             code_found <= code_override;
                             measure(VERIFY, band_override, code_override);
                         end
+
+                    // A drift step moves to a recorded neighbour at once. The
+                    // records are then taken over by the new band, as ratios
+                    // to it, in the divisions that follow.
+                    end else if (step_down && band != 5'd0 && code_jump_valid[1]) begin
+                        band            <= band - 1'b1;
+                        band_found      <= band - 1'b1;
+                        pivot           <= record[1];
+                        record          <= {record[2] - record[1], -record[1], record[0] - record[1], 17'd0};
+                        pending         <= {code_jump_valid[2], 1'b1, code_jump_valid[0], 1'b0};
+                        code_jump_valid <= '0;
+                        neighbour       <= 2'd0;
+                        step            <= RECENTRE;
+                        state           <= NEXT;
+                    end else if (step_up && band != 5'd31 && code_jump_valid[2]) begin
+                        band            <= band + 1'b1;
+                        band_found      <= band + 1'b1;
+                        pivot           <= record[2];
+                        record          <= {17'd0, record[3] - record[2], -record[2], record[1] - record[2]};
+                        pending         <= {1'b0, code_jump_valid[3], 1'b1, code_jump_valid[1]};
+                        code_jump_valid <= '0;
+                        neighbour       <= 2'd0;
+                        step            <= RECENTRE;
+                        state           <= NEXT;
                     end
 
                 SETTLE:
@@ -273,30 +325,13 @@ module band_search #(
                                 else            divide({8'd0, reference_count, 8'd0}, gain_counts);
 
                             NEIGHBOUR: begin
-                                jump_negative    <= difference[15];
-                                divisor          <= count_value;
-                                multiplier       <= magnitude;
-                                operand          <= '0;
-                                arithmetic_count <= 5'd15;
-                                state            <= MULTIPLY;
+                                jump_negative <= difference[15];
+                                divide({1'b0, magnitude, 15'd0}, count_value);
                             end
 
                             default: finish(1'b0);
                         endcase
                     end
-
-                MULTIPLY: begin
-                    multiplier <= multiplier << 1;
-                    if (arithmetic_count == 0) begin
-                        operand          <= product_next + {17'd0, divisor[15:1]};
-                        remainder        <= '0;
-                        arithmetic_count <= 5'd31;
-                        state            <= DIVIDE;
-                    end else begin
-                        operand          <= product_next;
-                        arithmetic_count <= arithmetic_count - 1'b1;
-                    end
-                end
 
                 DIVIDE: begin
                     if (remainder_shifted >= {1'b0, divisor}) begin
@@ -327,24 +362,39 @@ module band_search #(
                         step      <= NEIGHBOUR;
                         state     <= NEXT;
                     end else begin
-                        code_jump[neighbour]       <= jump_negative ? -$signed(jump_magnitude)
-                                                                    :  $signed(jump_magnitude);
+                        record[neighbour]          <= jump_negative ? -$signed({1'b0, operand_clamped})
+                                                                    :  $signed({1'b0, operand_clamped});
                         code_jump_valid[neighbour] <= 1'b1;
-                        if (neighbour == 2'd3) finish(1'b1);
-                        else begin
+                        if (neighbour != 2'd3) begin
                             neighbour <= neighbour + 1'b1;
                             state     <= NEXT;
+                        end else if (step == RECENTRE) begin
+                            state <= IDLE;
+                        end else begin
+                            finish(1'b1);
                         end
                     end
 
-                // Bands beyond either end are skipped and stay invalid.
+                // Bands beyond either end are skipped and stay invalid. After a
+                // drift step each record is divided by 1 + pivot, the ratio of
+                // the band stepped to.
                 NEXT:
-                    if (neighbour_valid)
+                    if (step == RECENTRE) begin
+                        if (pending[neighbour]) begin
+                            jump_negative <= numerator[16];
+                            divide({1'b0, numerator_magnitude, 15'd0}, pivot_divisor[15:0]);
+                        end else if (neighbour == 2'd3) begin
+                            state <= IDLE;
+                        end else begin
+                            neighbour <= neighbour + 1'b1;
+                        end
+                    end else if (neighbour_valid) begin
                         measure(NEIGHBOUR, neighbour_band[4:0], code_found);
-                    else if (neighbour == 2'd3)
+                    end else if (neighbour == 2'd3) begin
                         finish(1'b1);
-                    else
+                    end else begin
                         neighbour <= neighbour + 1'b1;
+                    end
 
                 default: state <= IDLE;
             endcase

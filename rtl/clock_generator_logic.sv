@@ -50,6 +50,7 @@ module clock_generator_logic (
     logic       loss_of_lock;
     logic       acquisition_timeout;
     logic [9:0] dac_code;
+    logic       drift_limit;
 
     register_block registers (
         .clk                  (ref_clk),
@@ -62,6 +63,7 @@ module clock_generator_logic (
         .calibration_done     (calibration_done),
         .calibration_failed   (calibration_failed),
         .loss_of_lock         (loss_of_lock || acquisition_timeout),
+        .drift_limit          (drift_limit),
         .band_readback        (band),
         .code_readback        (dac_code),
         .enable               (enable),
@@ -108,6 +110,9 @@ module clock_generator_logic (
     logic [9:0]              search_code;
     logic signed [3:0][11:0] code_jump;
     logic [3:0]              code_jump_valid;
+    logic                    step_down;
+    logic                    step_up;
+    logic [19:0]             accumulator;
 
     band_search search (
         .clk                  (ref_clk),
@@ -119,6 +124,9 @@ module clock_generator_logic (
         .band_override        (band_override),
         .code_override_enable (code_override_enable),
         .code_override        (code_override),
+        .step_down            (step_down),
+        .step_up              (step_up),
+        .jump_code            (accumulator[19:10]),
         .count_start          (ring_count_start),
         .count_window         (ring_count_window),
         .count_done           (ring_count_done),
@@ -202,9 +210,27 @@ module clock_generator_logic (
         .acquisition_timeout (acquisition_timeout)
     );
 
-    // ------------------------------------------------------------ integral path
-    logic [19:0] accumulator;
+    // ------------------------------------------------------------ drift tracking
+    logic        jump_load;
+    logic [11:0] jump;
 
+    drift_tracker drift (
+        .enable          (drift_enable),
+        .tracking        (tracking),
+        .lock            (lock),
+        .search_busy     (search_busy),
+        .band            (band),
+        .code            (accumulator[19:10]),
+        .code_jump       (code_jump),
+        .code_jump_valid (code_jump_valid),
+        .step_down       (step_down),
+        .step_up         (step_up),
+        .jump_load       (jump_load),
+        .jump            (jump),
+        .limit           (drift_limit)
+    );
+
+    // ------------------------------------------------------------ integral path
     integral_path integral (
         .clk             (ref_clk),
         .reset_n         (rst_n),
@@ -214,6 +240,8 @@ module clock_generator_logic (
         .hold            (hold),
         .code_load       (code_load),
         .code_value      (code_value),
+        .jump_load       (jump_load),
+        .jump            (jump),
         .dac_thermometer (dac_thermometer),
         .dac_binary      (dac_binary),
         .dac_code        (dac_code),

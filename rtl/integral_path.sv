@@ -13,6 +13,8 @@ module integral_path (
     input  logic        hold,
     input  logic        code_load,
     input  logic [9:0]  code_value,
+    input  logic        jump_load,
+    input  logic [11:0] jump,
     output logic [62:0] dac_thermometer,
     output logic [3:0]  dac_binary,
     output logic [9:0]  dac_code,
@@ -53,6 +55,18 @@ module integral_path (
     assign sum_saturated = sum[21]            ? 20'h00000
                          : (sum > UPPER_RAIL) ? UPPER_RAIL[19:0]
                          :                      sum[19:0];
+
+    // ------------------------------------------------------------ band step jump
+    // A drift step moves the whole accumulator, fraction included, so the
+    // delta-sigma carries on where it was.
+    logic [22:0] jumped;
+    logic [19:0] jumped_saturated;
+
+    assign jumped = {3'b000, accumulator} + {jump[11], jump, {FRACTION_BITS{1'b0}}};
+
+    assign jumped_saturated = jumped[22]                      ? 20'h00000
+                            : (jumped > {1'b0, UPPER_RAIL}) ? UPPER_RAIL[19:0]
+                            :                                 jumped[19:0];
 
     // ------------------------------------------------------------ acquisition window
     logic                    tracking_previous;
@@ -101,6 +115,7 @@ module integral_path (
         if (!reset_n)                            accumulator <= MID_CODE;
         else if (code_load)                      accumulator <= {code_value, {FRACTION_BITS{1'b0}}};
         else if (hold)                           accumulator <= accumulator;
+        else if (jump_load)                      accumulator <= jumped_saturated;
         else if (tracking_entry && window_valid) accumulator <= window_mean;
         else                                     accumulator <= sum_saturated;
 

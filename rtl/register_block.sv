@@ -16,6 +16,7 @@ module register_block (
     input  logic       calibration_done,
     input  logic       calibration_failed,
     input  logic       loss_of_lock,
+    input  logic       drift_limit,
     input  logic [4:0] band_readback,
     input  logic [9:0] code_readback,
 
@@ -65,6 +66,7 @@ module register_block (
     // ------------------------------------------------------------ registers
     logic loss_seen;
     logic refused_seen;
+    logic limit_seen;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
@@ -81,6 +83,7 @@ module register_block (
             restart              <= 1'b0;
             loss_seen            <= 1'b0;
             refused_seen         <= 1'b0;
+            limit_seen           <= 1'b0;
         end else begin
             restart <= 1'b0;
 
@@ -116,9 +119,11 @@ module register_block (
             if (write && address == STATUS) begin
                 if (write_data[3]) loss_seen    <= 1'b0;
                 if (write_data[4]) refused_seen <= 1'b0;
+                if (write_data[5]) limit_seen   <= 1'b0;
             end
             if (loss_of_lock) loss_seen    <= 1'b1;
             if (refused)      refused_seen <= 1'b1;
+            if (drift_limit)  limit_seen   <= 1'b1;
         end
 
     // ------------------------------------------------------------ derived codes
@@ -169,7 +174,7 @@ module register_block (
             BAND:      read_data = {3'd0, band_override};
             CODE_LOW:  read_data = code_override_low;
             CODE_HIGH: read_data = {6'd0, code_override_high};
-            STATUS:    read_data = {3'd0, refused_seen, loss_seen, calibration_failed, calibration_done, lock};
+            STATUS:    read_data = {2'd0, limit_seen, refused_seen, loss_seen, calibration_failed, calibration_done, lock};
             READ_BAND: read_data = {3'd0, band_readback};
             READ_LOW:  read_data = code_readback_low;
             READ_HIGH: read_data = {6'd0, code_readback_high};

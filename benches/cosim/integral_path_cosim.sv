@@ -123,6 +123,8 @@ module integral_path_cosim (
         .hold            (!pump_enable),
         .code_load       (code_load),
         .code_value      (load_code[9:0]),
+        .jump_load       (1'b0),
+        .jump            (12'd0),
         .dac_thermometer (dac_thermometer),
         .dac_binary      (dac_binary),
         .dac_code        (dac_code),

@@ -35,6 +35,8 @@ module band_search_tb;
     logic signed [3:0][11:0] code_jump;
     logic [3:0]              code_jump_valid;
     logic                    ring_clk;
+    logic                    step_down = 1'b0;
+    logic                    step_up = 1'b0;
 
     band_search dut (
         .clk                  (clk),
@@ -46,6 +48,9 @@ module band_search_tb;
         .band_override        (band_override),
         .code_override_enable (code_override_enable),
         .code_override        (code_override),
+        .step_down            (step_down),
+        .step_up              (step_up),
+        .jump_code            (code),
         .count_start          (count_start),
         .count_window         (count_window),
         .count_done           (count_done),

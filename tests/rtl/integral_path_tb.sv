@@ -21,6 +21,8 @@ module integral_path_tb;
     logic        hold = 1'b0;
     logic        code_load = 1'b0;
     logic [9:0]  code_value = 10'd0;
+    logic        jump_load = 1'b0;
+    logic [11:0] jump = 12'd0;
     logic [62:0] dac_thermometer;
     logic [3:0]  dac_binary;
     logic [9:0]  dac_code;
@@ -35,6 +37,8 @@ module integral_path_tb;
         .hold            (hold),
         .code_load       (code_load),
         .code_value      (code_value),
+        .jump_load       (jump_load),
+        .jump            (jump),
         .dac_thermometer (dac_thermometer),
         .dac_binary      (dac_binary),
         .dac_code        (dac_code),
@@ -101,6 +105,11 @@ module integral_path_tb;
                 model_accumulator = code_value * ONE;
             else if (hold)
                 model_accumulator = model_accumulator;
+            else if (jump_load) begin
+                model_accumulator += $signed(jump) * ONE;
+                if (model_accumulator < 0)          model_accumulator = 0;
+                if (model_accumulator > UPPER_RAIL) model_accumulator = UPPER_RAIL;
+            end
             else if (tracking && !model_tracking_previous && entry_valid)
                 model_accumulator = entry_mean;
             else begin
@@ -396,6 +405,52 @@ module integral_path_tb;
         tracking = 1'b0;
         end_case();
 
+        // band step jumps
+        begin_case("band step jump keeps the fraction, both signs");
+        k = 4'd2;
+        bbpd_early = 1'b0;
+        load(700, 1'b1);
+        next_cycle();
+        first = accumulator;
+        jump_load = 1'b1;
+        jump      = -12'sd311;
+        next_cycle();
+        expect_true(accumulator == first - 311 * ONE, $sformatf("jump down gave %s from %s", lsb(accumulator), lsb(first)));
+        first = accumulator;
+        jump  = 12'sd287;
+        next_cycle();
+        jump_load = 1'b0;
+        expect_true(accumulator == first + 287 * ONE, $sformatf("jump up gave %s from %s", lsb(accumulator), lsb(first)));
+        next_cycle();
+        expect_true(dac_code == 676 || dac_code == 677, $sformatf("dac_code %0d after the jumps", dac_code));
+        end_case();
+
+        begin_case("band step jump clamped at both rails");
+        load(100, 1'b1);
+        jump_load = 1'b1;
+        jump      = -12'sd400;
+        next_cycle();
+        expect_true(accumulator == 0, $sformatf("jump below 0 gave %s", lsb(accumulator)));
+        load(900, 1'b1);
+        jump_load = 1'b1;
+        jump      = 12'sd2047;
+        next_cycle();
+        jump_load = 1'b0;
+        expect_true(accumulator == UPPER_RAIL, $sformatf("jump above 1023 gave %s", lsb(accumulator)));
+        k = 4'd8;
+        end_case();
+
+        begin_case("code load wins over a jump");
+        jump_load  = 1'b1;
+        jump       = 12'sd100;
+        code_load  = 1'b1;
+        code_value = 10'd345;
+        next_cycle();
+        code_load = 1'b0;
+        jump_load = 1'b0;
+        expect_true(accumulator == 345 * ONE, $sformatf("load with a jump gave %s", lsb(accumulator)));
+        end_case();
+
         // asynchronous reset
         begin_case("asynchronous reset");
         load(100);
@@ -417,6 +472,8 @@ module integral_path_tb;
             if (draw() % 500 == 0) k = draw();
             hold = (draw() % 100 == 0) ? ~hold : hold && (draw() % 8 != 0);
             code_load = (draw() % 400 == 0);
+            jump_load = (draw() % 200 == 0);
+            jump      = draw();
             case (draw() % 4)
                 0:       code_value = 10'd0;
                 1:       code_value = 10'd1023;
