@@ -152,11 +152,19 @@ module band_search #(
     assign offset_down = (scale_down > {6'd0, code_found}) ? {1'b0, scale_down - {6'd0, code_found}} : '0;
     assign offset_up   = (scale_up   > {6'd0, code_found}) ? {1'b0, scale_up   - {6'd0, code_found}} : '0;
 
+    // Away from the search code the jump takes the gain of the side the code
+    // is on, which is nearer the DAC's slope there.
+    logic [16:0] offset_here [4];
+
     for (genvar i = 0; i < 4; i++) begin : jumps
         logic signed [35:0] product;
         logic signed [35:0] rounded;
 
-        assign product = 36'($signed(record[i])) * $signed({18'd0, (i < 2 ? offset_down : offset_up) + {7'd0, jump_code}});
+        assign offset_here[i] = (jump_code < code_found) ? offset_down
+                              : (jump_code > code_found) ? offset_up
+                              : (i < 2)                  ? offset_down
+                              :                            offset_up;
+        assign product = 36'($signed(record[i])) * $signed({18'd0, offset_here[i] + {7'd0, jump_code}});
         assign rounded = (product + 36'sd16384) >>> FRACTION_BITS;
         assign code_jump[i] = (rounded >  36'sd2047) ? 12'sd2047
                             : (rounded < -36'sd2047) ? -12'sd2047

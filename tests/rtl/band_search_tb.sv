@@ -116,6 +116,42 @@ module band_search_tb;
         #DRIVE;
     endtask
 
+    // ------------------------------------------------------------ drift steps
+    // One step request, then the wait for the records of the new band.
+    task automatic drift_step(input bit down, output int cycles);
+        step_down = down;
+        step_up   = !down;
+        next_cycle();
+        step_down = 1'b0;
+        step_up   = 1'b0;
+        for (cycles = 1; cycles < 1000 && busy; cycles++) next_cycle();
+    endtask
+
+    // Every valid record of the present band against the ring model at the
+    // present code, with the tolerances of the search's own records.
+    task automatic check_records(input int from_band, output real worst);
+        int  neighbour_offset;
+        real expected;
+        real allowed;
+
+        worst = 0.0;
+        for (int i = 0; i < 4; i++) begin
+            neighbour_offset = (i < 2) ? i - 2 : i - 1;
+            if (code_jump_valid[i]) begin
+                expect_true(band + neighbour_offset >= 0 && band + neighbour_offset <= 31,
+                            $sformatf("record %0d valid beyond the bands", i));
+                expected = ring.jump_lsb(band, code, band + neighbour_offset);
+                allowed  = (neighbour_offset == -1 || neighbour_offset == 1) ? 0.03 * $abs(expected) + 6.0
+                                                                             : 0.08 * $abs(expected) + 6.0;
+                expect_true($abs($signed(code_jump[i]) - expected) <= allowed,
+                            $sformatf("after the step from band %0d, jump to band %0d is %0d, model %.1f",
+                                      from_band, band + neighbour_offset, $signed(code_jump[i]), expected));
+                if ($abs($signed(code_jump[i]) - expected) > worst)
+                    worst = $abs($signed(code_jump[i]) - expected);
+            end
+        end
+    endtask
+
     // ------------------------------------------------------------ search run
     // Starts a search and waits for done or failed. Returns the cycles taken,
     // or -1 when neither came within limit.
@@ -145,6 +181,9 @@ module band_search_tb;
     int  slowest = 0;
     real worst_error = 0.0;
     real worst_jump = 0.0;
+    real worst_step = 0.0;
+    real step_error;
+    int  first_band;
     real jump_expected;
     real tolerance;
     int  offset;
@@ -290,8 +329,78 @@ module band_search_tb;
         code_override_enable = 1'b0;
         end_case();
 
-        $display("slowest search %0d cycles, worst residual %.3f%%, worst record error %.1f LSB",
-                 slowest, worst_error, worst_jump);
+        // drift steps while idle, two each way from the searched band
+        begin_case("drift steps move the band and the records");
+        divider_ratio = 5'd16;
+        run_search(6000, cycles, success);
+        expect_true(success && &code_jump_valid, "search without four records");
+        first_band = band;
+        drift_step(1'b1, cycles);
+        expect_true(band == first_band - 1, $sformatf("band %0d after a step down from %0d", band, first_band));
+        expect_true(cycles > 1 && cycles < 200 && !busy, $sformatf("records took %0d cycles", cycles));
+        expect_true(code_jump_valid == 4'b1110, $sformatf("valid records %b after a step down", code_jump_valid));
+        check_records(first_band, step_error);
+        if (step_error > worst_step) worst_step = step_error;
+        drift_step(1'b1, cycles);
+        expect_true(band == first_band - 2 && code_jump_valid == 4'b1100,
+                    $sformatf("band %0d, records %b after two steps down", band, code_jump_valid));
+        check_records(first_band - 1, step_error);
+        if (step_error > worst_step) worst_step = step_error;
+
+        // Past the recorded neighbours a request changes nothing.
+        drift_step(1'b1, cycles);
+        expect_true(band == first_band - 2 && cycles == 1, "step down without a record taken");
+        drift_step(1'b0, cycles);
+        drift_step(1'b0, cycles);
+        expect_true(band == first_band && code_jump_valid == 4'b0011,
+                    $sformatf("band %0d, records %b after two steps back", band, code_jump_valid));
+        check_records(first_band - 1, step_error);
+        if (step_error > worst_step) worst_step = step_error;
+
+        // The record of band B + 1 was dropped at band B - 2.
+        drift_step(1'b0, cycles);
+        expect_true(band == first_band && cycles == 1, "step up without a record taken");
+
+        run_search(6000, cycles, success);
+        expect_true(success && band == first_band, "second search");
+        drift_step(1'b0, cycles);
+        expect_true(band == first_band + 1 && code_jump_valid == 4'b0111,
+                    $sformatf("band %0d, records %b after a step up", band, code_jump_valid));
+        check_records(first_band, step_error);
+        if (step_error > worst_step) worst_step = step_error;
+        drift_step(1'b1, cycles);
+        expect_true(band == first_band && code_jump_valid == 4'b1110,
+                    $sformatf("band %0d, records %b after the step back", band, code_jump_valid));
+        check_records(first_band + 1, step_error);
+        if (step_error > worst_step) worst_step = step_error;
+        end_case();
+
+        begin_case("no drift step past band 0 or 31");
+        band_override_enable = 1'b1;
+        code_override_enable = 1'b1;
+        code_override        = 10'd512;
+        band_override        = 5'd1;
+        run_search(6000, cycles, success);
+        expect_true(success && code_jump_valid == 4'b1110, $sformatf("records %b at band 1", code_jump_valid));
+        drift_step(1'b1, cycles);
+        expect_true(band == 5'd0 && code_jump_valid == 4'b1100, $sformatf("band %0d, records %b", band, code_jump_valid));
+        check_records(1, step_error);
+        drift_step(1'b1, cycles);
+        expect_true(band == 5'd0 && cycles == 1, $sformatf("band %0d after a step down at band 0", band));
+        band_override = 5'd30;
+        run_search(6000, cycles, success);
+        expect_true(success && code_jump_valid == 4'b0111, $sformatf("records %b at band 30", code_jump_valid));
+        drift_step(1'b0, cycles);
+        expect_true(band == 5'd31 && code_jump_valid == 4'b0011, $sformatf("band %0d, records %b", band, code_jump_valid));
+        check_records(30, step_error);
+        drift_step(1'b0, cycles);
+        expect_true(band == 5'd31 && cycles == 1, $sformatf("band %0d after a step up at band 31", band));
+        band_override_enable = 1'b0;
+        code_override_enable = 1'b0;
+        end_case();
+
+        $display("slowest search %0d cycles, worst residual %.3f%%, worst record error %.1f LSB, %.1f LSB after steps",
+                 slowest, worst_error, worst_jump, worst_step);
         if (failed_cases) $fatal(0, "band_search checks failed");
         $finish(0);
     end

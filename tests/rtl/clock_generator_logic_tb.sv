@@ -118,6 +118,41 @@ module clock_generator_logic_tb;
         end
     endtask
 
+    // Ramps the ring scale by rate a cycle until count band steps have come
+    // or limit cycles have passed. Each step must move band and code on one
+    // edge, the code the way the band went, with lock held throughout.
+    task automatic drift_ramp(input real rate, input int count, input int limit,
+                              output int steps, output real worst_ps);
+        logic [4:0] band_before;
+        int         code_before;
+        int         accumulator_before;
+        real        expected;
+
+        steps    = 0;
+        worst_ps = 0.0;
+        for (int cycle = 0; cycle < limit && steps < count; cycle++) begin
+            band_before        = band;
+            code_before        = dac_value;
+            accumulator_before = dut.accumulator[19:10];
+            ring.scale += rate;
+            next_cycle();
+            expect_true(lock, "lock lost in the ramp");
+            if ($abs(phase_error_ps) > worst_ps) worst_ps = $abs(phase_error_ps);
+            if (band != band_before) begin
+                steps++;
+                expected = ring.jump_lsb(band_before, accumulator_before, band);
+                expect_true((rate > 0.0 && band == band_before + 1) || (rate < 0.0 && band == band_before - 1),
+                            $sformatf("band %0d to %0d", band_before, band));
+                expect_true($abs(int'(dut.accumulator[19:10]) - accumulator_before - expected) <= 0.1 * $abs(expected) + 6.0,
+                            $sformatf("accumulator %0d to %0d, model jump %.1f", accumulator_before,
+                                      dut.accumulator[19:10], expected));
+                $display("drift step: band %0d to %0d, accumulator %0d to %0d (model jump %.1f), DAC %0d before",
+                         band_before, band, accumulator_before, dut.accumulator[19:10], expected, code_before);
+            end
+        end
+    endtask
+
+    int         steps;
     int         cycles;
     real        worst_ps;
     real        scales[2] = '{0.75, 1.3};
@@ -231,6 +266,81 @@ module clock_generator_logic_tb;
         write_register(4'd0, 8'h01);
         settle(LOCK_LIMIT + 300, cycles, worst_ps);
         expect_true(cycles > 0, "no lock after enable");
+        end_case();
+
+        // drift tracking at the acquisition gain, so the ramps stay short
+        begin_case("drift tracking steps the band both ways while locked");
+        write_register(4'd0, 8'h00);
+        ring.scale = 1.0;
+        write_register(4'd1, 8'd20);
+        write_register(4'd4, 8'd0);
+        write_register(4'd0, 8'h05);
+        settle(LOCK_LIMIT, cycles, worst_ps);
+        expect_true(cycles > 0, "no lock");
+        write_register(4'd8, 8'h38);
+        drift_ramp(4e-5, 2, 40000, steps, worst_ps);
+        expect_true(steps == 2, $sformatf("%0d steps to slower bands", steps));
+        drift_ramp(-4e-5, 2, 40000, steps, worst_ps);
+        expect_true(steps == 2, $sformatf("%0d steps to faster bands", steps));
+        read_register(4'd8, value);
+        expect_true(value[5:3] == 3'b000 && lock, $sformatf("status %b", value));
+        $display("drift ramps: worst phase error %.1f ps", worst_ps);
+        expect_true(worst_ps < 400.0, $sformatf("phase error %.1f ps", worst_ps));
+        end_case();
+
+        begin_case("drift tracking off keeps the band");
+        write_register(4'd0, 8'h01);
+        value = band;
+        for (cycles = 0; cycles < 40000 && band == value && lock; cycles++) begin
+            ring.scale += 4e-5;
+            next_cycle();
+        end
+        expect_true(band == value, "band stepped with drift tracking off");
+        next_cycle(2);
+        read_register(4'd8, value);
+        expect_true(value[3] && !value[5], $sformatf("status %b, the code should reach its rail", value));
+        end_case();
+
+        // Band overrides hold the loop at either end of the bands.
+        begin_case("band 31 flags the limit and keeps its band");
+        write_register(4'd0, 8'h00);
+        write_register(4'd1, 8'd10);
+        write_register(4'd5, 8'd31);
+        ring.scale = 2.5e9 / ring.frequency_hz(31, 600) * ring.scale;
+        write_register(4'd0, 8'h0D);
+        settle(LOCK_LIMIT, cycles, worst_ps);
+        expect_true(cycles > 0 && band == 5'd31, $sformatf("no lock at band %0d", band));
+        write_register(4'd8, 8'h38);
+        for (cycles = 0; cycles < 40000 && dac_value > 100; cycles++) begin
+            ring.scale += 4e-5;
+            next_cycle();
+        end
+        read_register(4'd8, value);
+        expect_true(band == 5'd31 && value[5], $sformatf("band %0d, status %b", band, value));
+        end_case();
+
+        begin_case("band 0 flags the limit and keeps its band");
+        write_register(4'd0, 8'h00);
+        write_register(4'd1, 8'd20);
+        write_register(4'd5, 8'd0);
+        ring.scale = 5e9 / ring.frequency_hz(0, 400) * ring.scale;
+        write_register(4'd0, 8'h0D);
+        settle(LOCK_LIMIT, cycles, worst_ps);
+        expect_true(cycles > 0 && band == 5'd0, $sformatf("no lock at band %0d", band));
+        write_register(4'd8, 8'h38);
+        for (cycles = 0; cycles < 40000 && dac_value < 920; cycles++) begin
+            ring.scale -= 4e-5;
+            next_cycle();
+        end
+        read_register(4'd8, value);
+        expect_true(band == 5'd0 && value[5], $sformatf("band %0d, status %b", band, value));
+        write_register(4'd0, 8'h00);
+        ring.scale = 1.0;
+        write_register(4'd4, 8'd8);
+        write_register(4'd8, 8'h38);
+        write_register(4'd0, 8'h01);
+        settle(LOCK_LIMIT, cycles, worst_ps);
+        expect_true(cycles > 0, "no lock after the overrides");
         end_case();
 
         if (failed) $fatal(0, "clock_generator_logic checks failed");
