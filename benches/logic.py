@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import simulation  # noqa: E402
 
 PARAMETERS = ROOT / "model" / "parameters"
+RAMP_LEG_CYCLES = 4000
 
 # ---------------------------------------------------------------- cases
 # (name, corner file, changed parameters, case, options)
@@ -39,7 +40,34 @@ CASES += [
 
     ("ring_latched", "tt", {}, "failure", ["+ratio=20", "+ring_latched"]),
     ("upper_code_rail", "tt", {}, "rail", []),
+
+    # -40 to 110 C and back twice with drift tracking, ring drift from the corner files
+    ("temperature_ramp_n20", "tt", {}, "ramp", ["+ratio=20", f"+leg_cycles={RAMP_LEG_CYCLES}"]),
 ]
+
+
+def ramp_drift(ratio):
+    """Ring drift at -40 and 110 C for the ramp case.
+
+    The corner files stand for ff at -40 C, tt at 25 C and ss at 110 C. The
+    drift at each end is the ff or ss frequency against tt at the band and
+    code where the tt table holds N x fref, with the band the search takes.
+    """
+    files = {corner: simulation.load_parameters(PARAMETERS / f"{corner}.json") for corner in ("tt", "ss", "ff")}
+    typical = files["tt"]
+    target = ratio * typical["fref_hz"]
+    middles = [low + (high - low) * 512 / 1023 for low, high in zip(typical["band_low_hz"], typical["band_high_hz"])]
+    bands = [band for band, middle in enumerate(middles) if middle >= 0.953 * target]
+    if not bands:
+        raise simulation.ModelError(f"no tt band reaches {target / 1e9:.3f} GHz")
+    band = max(bands)
+    low, high = typical["band_low_hz"][band], typical["band_high_hz"][band]
+    code = (target - low) / (high - low) * 1023
+
+    def frequency(corner):
+        return files[corner]["band_low_hz"][band] + (files[corner]["band_high_hz"][band]
+                                                     - files[corner]["band_low_hz"][band]) * code / 1023
+    return frequency("ff") / target - 1, frequency("ss") / target - 1
 
 
 def folder():
@@ -66,6 +94,9 @@ def main():
         failures = 0
         cpu_s = 0.0
         for name, corner, changes, case, options in CASES:
+            if case == "ramp":
+                cold, hot = ramp_drift(int(options[0].split("=")[1]))
+                options = options + [f"+drift_cold={cold:.6f}", f"+drift_hot={hot:.6f}"]
             result = simulation.run_case(image, parameter_file(work, name, corner, changes), name, case, options, work)
             cpu_s += result.cpu_s
             figures = ", ".join(f"{key} {value:.4g}" for key, value in result.figures.items())

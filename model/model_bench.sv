@@ -20,6 +20,7 @@ module model_bench;
     localparam int  LOCK_LIMIT      = 25000;
     localparam int  FAIL_LIMIT      = 10000;
     localparam int  RELOCK_LIMIT_US = 20;
+    localparam int  STEP_LIMIT      = 20000;
 
     // ------------------------------------------------------------ device
     logic       ref_clk = 1'b0;
@@ -341,15 +342,164 @@ module model_bench;
         check("loss_flagged", value[3] == 1'b1, $sformatf("status %08b", value));
     endtask
 
+    // ------------------------------------------------------------ drift tracking
+    // Drift that moves the lock code by one LSB at the present band and code.
+    function automatic real drift_per_lsb();
+        int code;
+        code = model.dac_code;
+        return (band_high_hz[model.band] - band_low_hz[model.band]) / 1023.0 / band_frequency(model.band, code)
+               * (1.0 + drift);
+    endfunction
+
+    function automatic real drift_at(input real celsius, input real drift_cold, input real drift_hot);
+        return (celsius <= 25.0) ? drift_cold * (25.0 - celsius) / 65.0 : drift_hot * (celsius - 25.0) / 85.0;
+    endfunction
+
+    // Temperature ramp from -40 to 110 C and back, twice, with drift tracking
+    // on. The ring's drift follows the corner files: drift_cold at -40 C,
+    // none at 25 C and drift_hot at 110 C, straight in between. The band
+    // search runs at -40 C. The tracking gain is 1 LSB a cycle (k_base = 0),
+    // because at the reset gain the code moves 1 LSB a microsecond and the
+    // ramp would take milliseconds of simulated time.
+    task automatic case_ramp(input int ratio, input real drift_cold, input real drift_hot, input int leg_cycles);
+        bit         locked;
+        real        lock_us;
+        logic [7:0] value;
+        real        temperature;
+        int         slower;
+        int         faster;
+        int         lost;
+        int         start_good;
+        int         previous_band;
+
+        drift = drift_at(-40.0, drift_cold, drift_hot);
+        start(ratio);
+        write_register(GAIN, 8'd0);
+        write_register(CONTROL, 8'h05);
+        settle(LOCK_LIMIT, release_s, locked, lock_us);
+        check("lock", locked, $sformatf("N = %0d at -40 C, %0d cycles within 25 ps", ratio, good_cycles));
+
+        slower        = 0;
+        faster        = 0;
+        lost          = 0;
+        start_good    = good_cycles;
+        previous_band = model.band;
+        worst_error_s = 0.0;
+        for (int leg = 0; leg < 4; leg++)
+            for (int cycle = 1; cycle <= leg_cycles; cycle++) begin
+                temperature = (leg % 2 == 0) ? -40.0 + 150.0 * cycle / leg_cycles : 110.0 - 150.0 * cycle / leg_cycles;
+                @(posedge ref_clk);
+                drift = drift_at(temperature, drift_cold, drift_hot);
+                if (lock !== 1'b1) lost++;
+                if (model.band > previous_band) slower++;
+                if (model.band < previous_band) faster++;
+                previous_band = model.band;
+            end
+        @(negedge ref_clk);
+        status(value);
+        figure("steps_slower", slower);
+        figure("steps_faster", faster);
+        figure("worst_error_ps", worst_error_s * 1e12);
+        figure("ramp_us", 4 * leg_cycles * period_ps * 1e-6);
+        check("lock_held", lost == 0 && good_cycles >= start_good + 4 * leg_cycles,
+              $sformatf("%0d cycles without lock, %0d good cycles of %0d", lost, good_cycles - start_good, 4 * leg_cycles));
+        check("two_steps_each_way", slower >= 2 && faster >= 2, $sformatf("%0d steps slower, %0d faster", slower, faster));
+        check("status", value[5:2] == 4'b0000 && value[1:0] == 2'b11, $sformatf("status %08b", value));
+    endtask
+
+    // One band step to a slower band and one back at the reset gain. Each
+    // threshold is approached at 1 LSB a cycle, then the gain is restored and
+    // the drift moves the code a quarter of the tracking slew until the step.
+    // The disturbance is the largest phase error over the 1024 cycles after
+    // the step, taken against its mean over the 64 cycles before it.
+    task automatic step_once(input bit to_slower, output real disturbance_s, output int jump);
+        real history [64];
+        real before_s;
+        int  band_before;
+        int  accumulator_before;
+        int  waited;
+
+        write_register(GAIN, 8'd0);
+        while (to_slower ? model.logic_core.accumulator[19:10] > 10'd134 : model.logic_core.accumulator[19:10] < 10'd890) begin
+            @(posedge ref_clk);
+            drift += (to_slower ? 0.25 : -0.25) * drift_per_lsb();
+        end
+        write_register(GAIN, 8'd8);
+        cycles(SETTLED_CYCLES);
+
+        band_before = model.band;
+        waited      = 0;
+        foreach (history[i]) history[i] = 0.0;
+        while (model.band == band_before && waited < STEP_LIMIT) begin
+            @(posedge ref_clk);
+            history[waited % 64] = last_error_s;
+            accumulator_before   = model.logic_core.accumulator[19:10];
+            drift += (to_slower ? 1.0 : -1.0) / 1024.0 * drift_per_lsb();
+            waited++;
+        end
+        check(to_slower ? "step_to_slower_band" : "step_to_faster_band",
+              model.band == band_before + (to_slower ? 1 : -1), $sformatf("band %0d after %0d, %0d cycles", model.band,
+                                                                       band_before, waited));
+        jump = model.logic_core.accumulator[19:10] - accumulator_before;
+
+        before_s = 0.0;
+        foreach (history[i]) before_s += history[i] / 64.0;
+        disturbance_s = 0.0;
+        repeat (SETTLED_CYCLES) begin
+            @(posedge ref_clk);
+            drift += (to_slower ? 1.0 : -1.0) / 1024.0 * drift_per_lsb();
+            if ($abs(last_error_s - before_s) > disturbance_s) disturbance_s = $abs(last_error_s - before_s);
+        end
+    endtask
+
+    task automatic case_band_step(input int ratio);
+        bit         locked;
+        real        lock_us;
+        logic [7:0] value;
+        real        slower_s;
+        real        faster_s;
+        int         slower_jump;
+        int         faster_jump;
+        int         start_good;
+        int         start_cycle;
+
+        start(ratio);
+        write_register(CONTROL, 8'h05);
+        settle(LOCK_LIMIT, release_s, locked, lock_us);
+        check("lock", locked, $sformatf("N = %0d, %0d cycles within 25 ps", ratio, good_cycles));
+
+        start_good    = good_cycles;
+        start_cycle   = cycle;
+        worst_error_s = 0.0;
+        step_once(1'b1, slower_s, slower_jump);
+        step_once(1'b0, faster_s, faster_jump);
+        status(value);
+        figure("band_step_slower_ps", slower_s * 1e12);
+        figure("band_step_faster_ps", faster_s * 1e12);
+        figure("jump_slower_lsb", slower_jump);
+        figure("jump_faster_lsb", faster_jump);
+        figure("band_step_ps", (slower_s > faster_s ? slower_s : faster_s) * 1e12);
+        figure("worst_error_ps", worst_error_s * 1e12);
+        check("lock_held", good_cycles >= start_good + (cycle - start_cycle) - 2,
+              $sformatf("%0d good cycles of %0d", good_cycles - start_good, cycle - start_cycle));
+        check("status", value[5:2] == 4'b0000 && value[1:0] == 2'b11, $sformatf("status %08b", value));
+    endtask
+
     // ------------------------------------------------------------ run
     initial begin
         string name;
         int    ratio;
         int    second;
+        real   drift_cold;
+        real   drift_hot;
+        int    leg_cycles;
 
         if (!$value$plusargs("case=%s", name)) $fatal(1, "no +case=NAME");
         if (!$value$plusargs("ratio=%d", ratio)) ratio = 20;
         if (!$value$plusargs("second=%d", second)) second = 14;
+        if (!$value$plusargs("drift_cold=%f", drift_cold)) drift_cold = 0.0;
+        if (!$value$plusargs("drift_hot=%f", drift_hot)) drift_hot = 0.0;
+        if (!$value$plusargs("leg_cycles=%d", leg_cycles)) leg_cycles = 4000;
         latched = $test$plusargs("ring_latched");
         wait (loaded);
 
@@ -359,6 +509,8 @@ module model_bench;
         else if (name == "relock")  case_relock(ratio, second);
         else if (name == "failure") case_failure(ratio);
         else if (name == "rail")    case_rail();
+        else if (name == "ramp")    case_ramp(ratio, drift_cold, drift_hot, leg_cycles);
+        else if (name == "band_step") case_band_step(ratio);
         else $fatal(1, "unknown case %s", name);
 
         model.report();

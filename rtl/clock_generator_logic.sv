@@ -112,6 +112,8 @@ module clock_generator_logic (
     logic [3:0]              code_jump_valid;
     logic                    step_down;
     logic                    step_up;
+    logic                    band_step_down;
+    logic                    band_step_up;
     logic [19:0]             accumulator;
 
     band_search search (
@@ -124,8 +126,8 @@ module clock_generator_logic (
         .band_override        (band_override),
         .code_override_enable (code_override_enable),
         .code_override        (code_override),
-        .step_down            (step_down),
-        .step_up              (step_up),
+        .step_down            (band_step_down),
+        .step_up              (band_step_up),
         .jump_code            (accumulator[19:10]),
         .count_start          (ring_count_start),
         .count_window         (ring_count_window),
@@ -229,6 +231,17 @@ module clock_generator_logic (
         .jump            (jump),
         .limit           (drift_limit)
     );
+
+    // The DAC bits leave the integral path one cycle after its accumulator,
+    // so the band follows the jump one cycle later to change on the same edge.
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n) begin
+            band_step_down <= 1'b0;
+            band_step_up   <= 1'b0;
+        end else begin
+            band_step_down <= step_down;
+            band_step_up   <= step_up;
+        end
 
     // ------------------------------------------------------------ integral path
     integral_path integral (

@@ -119,14 +119,17 @@ module clock_generator_logic_tb;
     endtask
 
     // Ramps the ring scale by rate a cycle until count band steps have come
-    // or limit cycles have passed. Each step must move band and code on one
-    // edge, the code the way the band went, with lock held throughout.
+    // or limit cycles have passed. A step loads the accumulator with the jump
+    // on one edge, and band and DAC code change together on the next, the
+    // code the way the band went. Lock must hold throughout.
     task automatic drift_ramp(input real rate, input int count, input int limit,
                               output int steps, output real worst_ps);
         logic [4:0] band_before;
         int         code_before;
         int         accumulator_before;
         real        expected;
+        int         moved;
+        bit         loading;
 
         steps    = 0;
         worst_ps = 0.0;
@@ -134,20 +137,29 @@ module clock_generator_logic_tb;
             band_before        = band;
             code_before        = dac_value;
             accumulator_before = dut.accumulator[19:10];
+            loading            = dut.jump_load;
             ring.scale += rate;
             next_cycle();
             expect_true(lock, "lock lost in the ramp");
             if ($abs(phase_error_ps) > worst_ps) worst_ps = $abs(phase_error_ps);
-            if (band != band_before) begin
+            expect_true(band == band_before, "band moved before the accumulator");
+            moved = dut.accumulator[19:10];
+            moved = moved - accumulator_before;
+            expect_true(loading || (moved < 32 && moved > -32), $sformatf("accumulator moved %0d without a jump", moved));
+            if (loading) begin
                 steps++;
-                expected = ring.jump_lsb(band_before, accumulator_before, band);
-                expect_true((rate > 0.0 && band == band_before + 1) || (rate < 0.0 && band == band_before - 1),
-                            $sformatf("band %0d to %0d", band_before, band));
-                expect_true($abs(int'(dut.accumulator[19:10]) - accumulator_before - expected) <= 0.1 * $abs(expected) + 6.0,
+                expected = ring.jump_lsb(band_before, accumulator_before, band_before + (rate > 0.0 ? 1 : -1));
+                expect_true($abs(moved - expected) <= 0.1 * $abs(expected) + 6.0,
                             $sformatf("accumulator %0d to %0d, model jump %.1f", accumulator_before,
                                       dut.accumulator[19:10], expected));
-                $display("drift step: band %0d to %0d, accumulator %0d to %0d (model jump %.1f), DAC %0d before",
-                         band_before, band, accumulator_before, dut.accumulator[19:10], expected, code_before);
+                expect_true(dac_value <= code_before + 2 && dac_value + 2 >= code_before,
+                            $sformatf("DAC code %0d to %0d with the accumulator", code_before, dac_value));
+                next_cycle();
+                expect_true(band == band_before + (rate > 0.0 ? 1 : -1), $sformatf("band %0d to %0d", band_before, band));
+                expect_true((rate > 0.0) ? dac_value > code_before + 100 : dac_value + 100 < code_before,
+                            $sformatf("DAC code %0d to %0d with the band", code_before, dac_value));
+                $display("drift step: band %0d to %0d, accumulator %0d to %0d (model jump %.1f), DAC %0d to %0d",
+                         band_before, band, accumulator_before, dut.accumulator[19:10], expected, code_before, dac_value);
             end
         end
     endtask
