@@ -28,6 +28,7 @@ from ngspice import ROOT, BenchError, Corner, leaf_netlist, run
 DECKS = ROOT / "benches" / "blocks"
 MODEL = ROOT / "model" / "loop.py"
 COLD_START = ROOT / "model" / "cold_start.py"
+BAND_STEP = ROOT / "model" / "band_step.py"
 REFERENCE = 250e6
 RATIOS = range(10, 21)
 PLACEHOLDER = re.compile(r"@[A-Z0-9_]+@")
@@ -770,6 +771,13 @@ def main():
     print("\n".join(line if line.startswith("lock_us") else f"* {line}" for line in done.stdout.rstrip().split("\n")))
     if done.returncode != 0:
         raise BenchError(f"model/cold_start.py exited {done.returncode}")
+
+    # drift-tracking band step in the real-number model, which prints band_step_ps itself
+    done = subprocess.run([sys.executable, str(BAND_STEP), str(path), "--folder", str(corner.folder / "band_step")],
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    print("\n".join(line if line.startswith("band_step_ps") else f"* {line}" for line in done.stdout.rstrip().split("\n")))
+    if done.returncode != 0:
+        raise BenchError(f"model/band_step.py exited {done.returncode}")
     runner.cpu["models"] = cpu_seconds() - model_cpu
 
     # random jitter at the typical corner only, outside the bench's CPU count

@@ -371,6 +371,8 @@ module model_bench;
         int         lost;
         int         start_good;
         int         previous_band;
+        int         since_step;
+        real        step_error_s;
 
         drift = drift_at(-40.0, drift_cold, drift_hot);
         start(ratio);
@@ -385,6 +387,8 @@ module model_bench;
         start_good    = good_cycles;
         previous_band = model.band;
         worst_error_s = 0.0;
+        step_error_s  = 0.0;
+        since_step    = SETTLED_CYCLES;
         for (int leg = 0; leg < 4; leg++)
             for (int cycle = 1; cycle <= leg_cycles; cycle++) begin
                 temperature = (leg % 2 == 0) ? -40.0 + 150.0 * cycle / leg_cycles : 110.0 - 150.0 * cycle / leg_cycles;
@@ -393,6 +397,8 @@ module model_bench;
                 if (lock !== 1'b1) lost++;
                 if (model.band > previous_band) slower++;
                 if (model.band < previous_band) faster++;
+                since_step = (model.band != previous_band) ? 0 : since_step + 1;
+                if (since_step < 256 && $abs(last_error_s) > step_error_s) step_error_s = $abs(last_error_s);
                 previous_band = model.band;
             end
         @(negedge ref_clk);
@@ -400,6 +406,7 @@ module model_bench;
         figure("steps_slower", slower);
         figure("steps_faster", faster);
         figure("worst_error_ps", worst_error_s * 1e12);
+        figure("worst_step_error_ps", step_error_s * 1e12);
         figure("ramp_us", 4 * leg_cycles * period_ps * 1e-6);
         check("lock_held", lost == 0 && good_cycles >= start_good + 4 * leg_cycles,
               $sformatf("%0d cycles without lock, %0d good cycles of %0d", lost, good_cycles - start_good, 4 * leg_cycles));
@@ -417,30 +424,37 @@ module model_bench;
         real before_s;
         int  band_before;
         int  accumulator_before;
+        int  accumulator_previous;
+        int  accumulator_now;
         int  waited;
 
         write_register(GAIN, 8'd0);
-        while (to_slower ? model.logic_core.accumulator[19:10] > 10'd134 : model.logic_core.accumulator[19:10] < 10'd890) begin
+        while (to_slower ? model.logic_core.accumulator[19:10] > 10'd131 : model.logic_core.accumulator[19:10] < 10'd893) begin
             @(posedge ref_clk);
             drift += (to_slower ? 0.25 : -0.25) * drift_per_lsb();
         end
         write_register(GAIN, 8'd8);
         cycles(SETTLED_CYCLES);
 
-        band_before = model.band;
-        waited      = 0;
+        band_before          = model.band;
+        waited               = 0;
+        accumulator_previous = model.logic_core.accumulator[19:10];
+        accumulator_now      = accumulator_previous;
         foreach (history[i]) history[i] = 0.0;
         while (model.band == band_before && waited < STEP_LIMIT) begin
-            @(posedge ref_clk);
+            @(negedge ref_clk);
             history[waited % 64] = last_error_s;
-            accumulator_before   = model.logic_core.accumulator[19:10];
+            accumulator_before   = accumulator_previous;
+            accumulator_previous = accumulator_now;
+            accumulator_now      = model.logic_core.accumulator[19:10];
             drift += (to_slower ? 1.0 : -1.0) / 1024.0 * drift_per_lsb();
             waited++;
         end
         check(to_slower ? "step_to_slower_band" : "step_to_faster_band",
               model.band == band_before + (to_slower ? 1 : -1), $sformatf("band %0d after %0d, %0d cycles", model.band,
                                                                        band_before, waited));
-        jump = model.logic_core.accumulator[19:10] - accumulator_before;
+        // The jump lands one edge before the band moves.
+        jump = accumulator_previous - accumulator_before;
 
         before_s = 0.0;
         foreach (history[i]) before_s += history[i] / 64.0;
