@@ -46,14 +46,14 @@ CASES += [
 ]
 
 
-def ramp_drift(ratio):
+def ramp_drift(ratio, folder=PARAMETERS):
     """Ring drift at -40 and 110 C for the ramp case.
 
     The corner files stand for ff at -40 C, tt at 25 C and ss at 110 C. The
     drift at each end is the ff or ss frequency against tt at the band and
     code where the tt table holds N x fref, with the band the search takes.
     """
-    files = {corner: simulation.load_parameters(PARAMETERS / f"{corner}.json") for corner in ("tt", "ss", "ff")}
+    files = {corner: simulation.load_parameters(Path(folder) / f"{corner}.json") for corner in ("tt", "ss", "ff")}
     typical = files["tt"]
     target = ratio * typical["fref_hz"]
     middles = [low + (high - low) * 512 / 1023 for low, high in zip(typical["band_low_hz"], typical["band_high_hz"])]

@@ -951,6 +951,56 @@ and four neighbour bands, 128 reference cycles each) bring the calibration to
 testbench lock came 16.8 us after reset, inside the 20 us limit but with little
 margin. The records are kept at 128 cycles because shorter windows would
 double their count error.
+Since the records became ratios (8.5), each takes one division and no
+multiply, and the calibration takes 3491 cycles (14.0 us, band search
+testbench at commit 7607fb5).
+
+8.4 Band moved one cycle before the DAC code
+--------------------------------------------
+
+In the first run of the logic bench's temperature ramp, the phase error at the
+detector reached 249 ps at band steps and the model's band_outside_calibration
+assertion fired five times. The drift step loaded the accumulator and moved
+the band on the same edge, but the DAC bits are registered from the
+accumulator one cycle later, so the ring ran one reference cycle in the new
+band at the old code, about 6.5% off frequency. The band now follows the step
+request through one flop, so band and DAC bits change on the same edge. The
+largest phase error of the same case fell to 22.35 ps, and the testbench
+checks that the DAC code holds on the jump's edge and moves with the band.
+
+8.5 Code jump taken at the search code
+--------------------------------------
+
+The band search recorded each jump at the code where the search ended. The
+DAC's frequency step per LSB is a fraction of the band's frequency at the
+code, so the jump to a given band is proportional to (K + code), with K about
+4250 LSB at tt, and it is about 10% smaller at code 128 than at 896. At the
+drift thresholds, 300 to 400 LSB from the search code, a fixed record would
+have been 20 to 30 LSB off, about 100 ps of phase error at N = 20. The records
+now hold frequency ratios, K comes from the two gain counts, and the jump is
+formed at the present code. After a step the records are divided by one plus
+the ratio of the band stepped to, so they refer to the new band.
+
+8.6 Negative records read as positive
+-------------------------------------
+
+The first build gave +2047 for every jump to a faster band in the band search
+testbench. An element selected from a packed signed array is unsigned in
+SystemVerilog, so the product of a negative ratio and (K + code) was taken as
+a large positive number and clamped. The element is now cast with $signed
+before the product.
+
+8.7 DAC bow at the thresholds
+-----------------------------
+
+The testbench ring's DAC bows by 0.01 x^2 on its 24% span. With the upper
+side's gain for every jump to a slower band, the jumps at code 127 came out
+10 to 16% short of the ring model (128 LSB against 153). The jump now takes
+the gain of the side of the search code that the present code lies on, which
+left the four steps of the testbench ramp 12 and 15 LSB short at code 127 and
+4 and 6 LSB long at 896. The records still assume a straight DAC between the
+search code and a threshold, and how far the transistor DAC bends there has
+not been run.
 
 9. Real-number model
 ====================
@@ -984,6 +1034,15 @@ if-else chains. Unpacked array parameters and the name() method of an enum cast 
 not supported, so the assertion names are held in a string array. The first
 output count started half a reference period late and came out N/2 edges
 short, so it now starts on a rising reference edge.
+
+9.4 Band step jump read on the wrong edge
+-----------------------------------------
+
+The first band step case reported jumps of 0 LSB. It read the accumulator on
+the rising edge of ref, before the logic's own updates, and the jump lands one
+edge before the band moves (8.4), so both samples it compared already held the
+jumped code. The case now samples on the falling edge and keeps the last three
+samples, and the jump is the difference of the two before the band moved.
 
 10. Mismatch benches
 ====================

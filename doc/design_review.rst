@@ -62,7 +62,7 @@ finding exists now, or which part will bring it.
      - A drift-tracking band step with no code jump needs more than half a period of phase at N = 10.
      - serious
      - Calibration records the code equivalent of band steps, and band and code move on the same edge.
-     - The band search records the code jump to bands B-2 to B+2. band_step_disturbance and a ramp case wait for drift tracking and the logic bench. Pending.
+     - Built so. The band search records bands B-2 to B+2, the jump is formed at the present code, and band and DAC bits change on the same edge (design note 8.4). The logic bench's ramp case holds lock and the 25 ps window over two band steps each way at N = 20, and the blocks bench prints band_step_ps at N = 20. N = 10 is not run with a step. Partly covered, pending (drift_ramp_corners).
    * - R9
      - The delta-sigma carry wraps the code from 1023 to 0.
      - minor
@@ -129,7 +129,7 @@ part exists. The table gives the case, the outcome and where it now stands.
      - Band steps counted on fb over 256 cycles have 16 LSB of resolution, which holds 88 ps at N = 20 after a locked band step, and only the first band's neighbours are measured.
      - serious
      - Count the undivided ring clock for band steps, record every step the temperature range can need at start-up, and correct each record from the settled code after a locked step.
-     - The band search counts the ring clock and records bands B-2 to B+2, covered by its testbench. The correction after a locked step waits for drift tracking. Partly covered, rest pending.
+     - The band search counts the ring clock and records bands B-2 to B+2, covered by its testbench, and moves the records to the new band after each drift step. The correction from the settled code after a locked step is not built. Partly covered, rest pending (band_step_records).
    * - S6
      - The plan's CPU budget of 5 us per device per time point left out Newton iterations. The whole transistor deck takes about 30 to 45 ms a time point, so 80 reference cycles at 1 ps run for about four hours a corner.
      - serious
