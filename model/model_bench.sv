@@ -111,7 +111,8 @@ module model_bench;
     end
 
     // ------------------------------------------------------------ reporting
-    int failed_checks = 0;
+    int  failed_checks = 0;
+    real reset_gain_error_s;
 
     function automatic void check(string name, bit passed, string detail);
         $display("check %s %s %s", name, passed ? "pass" : "fail", detail);
@@ -415,11 +416,13 @@ module model_bench;
     endtask
 
     // One band step to a slower band and one back at the reset gain. Each
-    // threshold is approached at 1 LSB a cycle, then the gain is restored and
-    // the drift moves the code a quarter of the tracking slew until the step.
-    // The disturbance is the largest phase error over the 1024 cycles after
-    // the step, taken against its mean over the 64 cycles before it.
-    task automatic step_once(input bit to_slower, output real disturbance_s, output int jump);
+    // threshold is approached to 10 LSB at 1 LSB a cycle, then the gain is
+    // restored and the drift moves the code at half the tracking slew until
+    // the step. The disturbance is the largest phase error over the 1024
+    // cycles after the step, taken against its mean over the 64 cycles before
+    // it. worst_error_s covers the cycles at the reset gain alone.
+    task automatic step_once(input bit to_slower, output real disturbance_s, output int jump,
+                             output bit approached);
         real history [64];
         real before_s;
         int  band_before;
@@ -429,14 +432,16 @@ module model_bench;
         int  waited;
 
         write_register(GAIN, 8'd0);
-        while (to_slower ? model.logic_core.accumulator[19:10] > 10'd131 : model.logic_core.accumulator[19:10] < 10'd893) begin
+        band_before = model.band;
+        while (to_slower ? model.logic_core.accumulator[19:10] > 10'd138 : model.logic_core.accumulator[19:10] < 10'd886) begin
             @(posedge ref_clk);
             drift += (to_slower ? 0.25 : -0.25) * drift_per_lsb();
         end
         write_register(GAIN, 8'd8);
         cycles(SETTLED_CYCLES);
+        approached    = model.band == band_before;
+        worst_error_s = 0.0;
 
-        band_before          = model.band;
         waited               = 0;
         accumulator_previous = model.logic_core.accumulator[19:10];
         accumulator_now      = accumulator_previous;
@@ -447,7 +452,8 @@ module model_bench;
             accumulator_before   = accumulator_previous;
             accumulator_previous = accumulator_now;
             accumulator_now      = model.logic_core.accumulator[19:10];
-            drift += (to_slower ? 1.0 : -1.0) / 1024.0 * drift_per_lsb();
+            drift += (to_slower ? 1.0 : -1.0) / 512.0 * drift_per_lsb();
+            if (worst_error_s > reset_gain_error_s) reset_gain_error_s = worst_error_s;
             waited++;
         end
         check(to_slower ? "step_to_slower_band" : "step_to_faster_band",
@@ -461,9 +467,10 @@ module model_bench;
         disturbance_s = 0.0;
         repeat (SETTLED_CYCLES) begin
             @(posedge ref_clk);
-            drift += (to_slower ? 1.0 : -1.0) / 1024.0 * drift_per_lsb();
+            drift += (to_slower ? 1.0 : -1.0) / 512.0 * drift_per_lsb();
             if ($abs(last_error_s - before_s) > disturbance_s) disturbance_s = $abs(last_error_s - before_s);
         end
+        if (worst_error_s > reset_gain_error_s) reset_gain_error_s = worst_error_s;
     endtask
 
     task automatic case_band_step(input int ratio);
@@ -474,28 +481,38 @@ module model_bench;
         real        faster_s;
         int         slower_jump;
         int         faster_jump;
-        int         start_good;
-        int         start_cycle;
+        bit         slower_approached;
+        bit         faster_approached;
+        int         lost;
 
         start(ratio);
         write_register(CONTROL, 8'h05);
         settle(LOCK_LIMIT, release_s, locked, lock_us);
         check("lock", locked, $sformatf("N = %0d, %0d cycles within 25 ps", ratio, good_cycles));
 
-        start_good    = good_cycles;
-        start_cycle   = cycle;
-        worst_error_s = 0.0;
-        step_once(1'b1, slower_s, slower_jump);
-        step_once(1'b0, faster_s, faster_jump);
+        reset_gain_error_s = 0.0;
+        lost               = 0;
+        fork
+            begin
+                step_once(1'b1, slower_s, slower_jump, slower_approached);
+                step_once(1'b0, faster_s, faster_jump, faster_approached);
+            end
+            forever @(posedge ref_clk) if (lock !== 1'b1) lost++;
+        join_any
+        disable fork;
         status(value);
         figure("band_step_slower_ps", slower_s * 1e12);
         figure("band_step_faster_ps", faster_s * 1e12);
         figure("jump_slower_lsb", slower_jump);
         figure("jump_faster_lsb", faster_jump);
         figure("band_step_ps", (slower_s > faster_s ? slower_s : faster_s) * 1e12);
-        figure("worst_error_ps", worst_error_s * 1e12);
-        check("lock_held", good_cycles >= start_good + (cycle - start_cycle) - 2,
-              $sformatf("%0d good cycles of %0d", good_cycles - start_good, cycle - start_cycle));
+        figure("worst_error_ps", reset_gain_error_s * 1e12);
+        check("approach_without_step", slower_approached && faster_approached,
+              $sformatf("band kept while nearing the threshold: %0d to the slower, %0d to the faster band",
+                        slower_approached, faster_approached));
+        check("lock_held", lost == 0, $sformatf("%0d cycles without lock", lost));
+        check("window_at_reset_gain", reset_gain_error_s <= LOCK_WINDOW_S,
+              $sformatf("phase error %.2f ps at the reset gain", reset_gain_error_s * 1e12));
         check("status", value[5:2] == 4'b0000 && value[1:0] == 2'b11, $sformatf("status %08b", value));
     endtask
 
