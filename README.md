@@ -53,8 +53,8 @@ listing, with every run, is in doc/datasheet.rst.
 | Closed-loop bandwidth, N = 10 to 20 (model) | 4.77 to 10.19 MHz at tt, 3.09 to 6.30 MHz at ss, 4.46 to 9.46 MHz at ff, at 3.5 ps at the detector | 1.5 to 12 MHz | loop model on the blocks bench's parameters, db65145 |
 | Closed-loop peaking, N = 10 to 20 (model) | at most 0.43 dB at tt, 1.27 dB at ss (N = 12), 0.39 dB at ff, at 3.5 or 1.75 ps at the detector | at most 1.5 dB | same |
 | Lock from cold start, worst N (model) | 16.76 us at tt, 16.66 us at ss, 16.85 us at ff | at most 20 us | real-number model on the blocks bench's parameters, db65145 |
-| Logic bench around the real-number model | no failure in any case | failures = 0 | logic bench, LOGIC_COMMIT |
-| Temperature ramp -40 to 110 C and back twice with drift tracking, N = 20 (model) | 2 band steps to slower and 3 to faster bands, lock held, 22.35 ps at most at the detector | no loss of lock, within 25 ps | logic bench case temperature_ramp_n20, LOGIC_COMMIT |
+| Logic bench around the real-number model | no failure in any case | failures = 0 | logic bench, 9c1e69e |
+| Temperature ramp -40 to 110 C and back twice with drift tracking, N = 20 (model) | 2 band steps to slower and 3 to faster bands, lock held, 22.35 ps at most at the detector | no loss of lock, within 25 ps | logic bench case temperature_ramp_n20, 9c1e69e |
 | Phase disturbance of a drift-tracking band step while locked, N = 20 (model) | 20.52 ps at tt (17.76 ps to the slower band) | at most 20 ps (stretch) | blocks bench model run at tt, 97cbda7 |
 | DAC 15 to 16 step over 20 seeds of 10 mV per device | +0.17 to +4.54 LSB at tt, +0.44 to +3.48 LSB at ss, -0.08 to +6.08 LSB at ff, with a 100 MOhm node shunt that reads the nominal step 0.46 LSB high | at most 4 LSB (project row dac_step, listed in signoff/pending) | blocks bench, db65145 |
 | Static phase error under mismatch, worst of 20 seeds | +5.02, +6.66 and +5.02 ps (tt, ss, ff); +6.15, +8.09 and +3.84 ps with doubled wire load | at most 15 ps | detector bench, commits named in doc/datasheet.rst 4.4 |
