@@ -527,6 +527,152 @@ and the buffer adds between -0.4% and +0.5% over corners. Skewing the first
 stage instead made it worse, because its threshold acts on the slow edges out of
 the transmission-gate multiplexer.
 
+6.5 Duty at divide-by-1 under mismatch
+--------------------------------------
+
+After note 6.4 the worst of the 20 seeds of the duty bench was 47.0% at tt,
+44.75% at ss and 52.1% at ff (clean-clone run of f935097), against 47 to 53%.
+Both the spread and the offset without mismatch were too large.
+
+The spread was split by cell in scratch runs at tt on the schematics of
+a140583, with delvtrand on the devices of one cell only, seeds 1 to 10, each
+seed started from the settled run as in the bench. The table below gives the
+standard deviation of the duty over those seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Cell with mismatch
+     - Sigma
+     - Remark
+   * - ring_stage
+     - 0.78%
+     - seeds retuned to 5 GHz as in the bench
+   * - ring_buffer
+     - 0.62%
+     - clk path and latch
+   * - output_buffer
+     - 0.40%
+     - mean 0.29% below the run without mismatch
+   * - output_divider
+     - 0.03%
+     - transmission gates only on the divide-by-1 path
+
+The bench gives every device its own 10 mV offset, so a 320-fin ring inverter
+is matched no better than a 1-fin device. The ring stage now builds each
+320-fin inverter device from four 80-fin devices and each 160-fin latch device
+from two, every ring buffer device is split into 1-fin devices, and the output
+buffer into 1-fin devices in its first two stages and 2-fin devices in the
+last two. The fins on every node are unchanged, so the ring and the divider see
+the same gate load. The extra diffusion ends and the new self-bias below lower
+the ring by 0.4% at the tt lock code (5.146 to 5.124 GHz), which the bench's
+retuning takes up. In the
+same scratch runs the sigma over all devices fell from 0.96% (clean-clone run)
+to 0.46% at tt (seeds 1 to 5) and 0.34% at ss (seeds 1 to 6).
+
+The offset left was corner dependent. Each seed starts from the settled state
+and is retuned, and without mismatch such a 1.4 ns run gave 46.83% at ss
+against 47.85% at the end of the 6 ns settled run. The 200 kOhm self-bias of
+the ring buffer's first stage, 2 ns with the 10 fF coupling capacitor, had not
+recovered from the step. It is now 50 kOhm (0.5 ns, corner under 320 MHz, far
+under the lowest band). The pull-ups of the ring buffer's second stage have 4
+fins instead of 5 and the output buffer's last PMOS has 42 fins instead of 34.
+The table below gives the effect of each change in those 1.4 ns runs without
+mismatch (scratch, split devices, from the settled state of each corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Duty without mismatch
+     - tt
+     - ss
+     - ff
+   * - Split devices, 200 kOhm, 5 and 34 fins
+     - 48.97%
+     - 46.83%
+     - 49.75%
+   * - Last PMOS 46 fins
+     - 50.15%
+     - 48.53%
+     - not run
+   * - Second-stage pull-ups 4 fins
+     - 49.63%
+     - 47.73%
+     - not run
+   * - Both
+     - 50.81%
+     - 49.43%
+     - not run
+   * - Both, and 50 kOhm
+     - 50.49%
+     - 49.77%
+     - 50.77%
+
+The last PMOS was then set to 42 fins, about 0.1% per fin, to centre the three
+corners near 50%.
+
+The table below gives the duty bench with these changes (`signoff sim` on the
+schematic, commit fb98891). The run without mismatch is the 6 ns settled run
+at the lock code, and the CPU is what the bench printed for its ngspice runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 16 14 12 22
+
+   * - Corner and wire load
+     - No mismatch
+     - Mean, sigma
+     - Worst seed
+     - CPU
+     - Seed frequencies
+   * - tt
+     - 49.95%
+     - 50.33, 0.42%
+     - 51.04%
+     - 709 s
+     - 4.95 to 5.12 GHz
+   * - tt, doubled wire
+     - 49.72%
+     - 49.97, 0.46%
+     - 48.88%
+     - 691 s
+     - 4.95 to 5.11 GHz
+   * - ss
+     - 49.34%
+     - 49.19, 0.54%
+     - 47.95%
+     - 648 s
+     - 4.84 to 5.18 GHz
+   * - ss, doubled wire
+     - 48.73%
+     - 49.04, 0.62%
+     - 47.49%
+     - 611 s
+     - 4.94 to 5.25 GHz
+   * - ff
+     - 50.33%
+     - 50.59, 0.40%
+     - 51.29%
+     - 716 s
+     - 4.94 to 5.16 GHz
+   * - ff, doubled wire
+     - 50.33%
+     - 50.34, 0.42%
+     - 51.03%
+     - 700 s
+     - 4.93 to 5.15 GHz
+
+Every seed is inside 47 to 53% at every point. The margin is smallest at ss
+with doubled wire load (0.49%), where seed 4 is the worst at both wire loads.
+The supply power at 5 GHz without mismatch is 2.02 mW at tt against 2.01 mW
+before (duty bench of a140583, 2.005 mW at 5.015 GHz), 1.95 mW at ss and
+2.34 mW at ff. The duty bench takes about 15% more CPU than in the run of
+cd37646 (709 against 613 s at tt), because the deck holds 167 more
+transistors. The ring's new frequency at each code has not been run in the
+tuning, loop and detector benches.
+
 7. Benches
 ==========
 
