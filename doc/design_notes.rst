@@ -670,8 +670,8 @@ The supply power at 5 GHz without mismatch is 2.02 mW at tt against 2.01 mW
 before (duty bench of a140583, 2.005 mW at 5.015 GHz), 1.95 mW at ss and
 2.34 mW at ff. The duty bench takes about 15% more CPU than in the run of
 cd37646 (709 against 613 s at tt), because the deck holds 167 more
-transistors. The ring's new frequency at each code has not been run in the
-tuning, loop and detector benches.
+transistors. The tuning and loop benches, whose decks hold the ring, have not
+been run with these changes.
 
 7. Benches
 ==========
