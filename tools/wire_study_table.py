@@ -23,7 +23,7 @@ QUANTITIES = [
     ("Least band overlap", "band_overlap", "band_overlap_doubled_wire", "%"),
     ("Static phase error, worst seed", "static_phase_error", "static_phase_error_doubled_wire", "ps"),
     ("Duty cycle, worst seed", "duty_cycle", "duty_cycle_doubled_wire", "%"),
-    ("Ring and output path power at 5 GHz", "output_path_power", "output_path_power", "mW"),
+    ("Ring and output path power at 5 GHz", "output_path_power", "output_path_power_doubled_wire", "mW"),
 ]
 
 
