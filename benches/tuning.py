@@ -46,6 +46,10 @@ MARGIN = 1.15
 # reads as a difference between rising and falling periods, so the sweeps wait
 # 2 ns. The code-1023 sweep runs from band 31 down and reaches the top band last.
 SWEEP_LEAD = 2.0e-9
+# A band far slower than its prediction (a band capacitor on the wrong bit, for
+# one) holds too few periods in its window. Those bands alone are run again,
+# with windows twice as long each time.
+REPAIRS = 2
 # A 2 ps largest step keeps 50 steps a cycle at the fastest band (about 10 GHz
 # at ff). Against 1 ps it read settled periods of 130 ps 0.13% long at tt.
 LARGEST_STEP = "2p"
@@ -81,9 +85,14 @@ def predicted_periods(probe, bands=32):
 
 
 def sweep_windows(periods, margin=MARGIN, reverse=False):
-    """(band, start, stop, measured from) of every band, sized from a period that bounds it."""
+    """(band, start, stop, measured from) of every band, sized from a period that bounds it.
+
+    periods is a list over every band, or a dict of some bands.
+    """
+    if not isinstance(periods, dict):
+        periods = dict(enumerate(periods))
     windows, time = [], SWEEP_LEAD
-    for band in sorted(range(len(periods)), reverse=reverse):
+    for band in sorted(periods, reverse=reverse):
         period = periods[band]
         settle = SETTLE_PERIODS * period
         length = settle + (PERIODS + 0.25) * period * margin
@@ -149,12 +158,26 @@ def common_mode_deck(corner, netlist, band, code, stop):
 
 
 def window_frequencies(folder, windows):
-    """Frequency of each window over its last PERIODS periods, from every zero crossing of the stages."""
+    """Frequency of each window over its last PERIODS periods, from every zero crossing of the stages.
+
+    A window that holds too few periods gives None.
+    """
     data = measure.read_wrdata(folder / "stages.txt", STAGES)
     stop = max(stop for _, _, stop, _ in windows)
     measure.require_end(data["time"], float(f"{stop:.6e}"), f"the run in {folder.name}")
     crossings = [measure.edge_times(data["time"], data[wave], 0.0, rising) for wave in STAGES for rising in (True, False)]
-    return [measure.crossing_frequency(crossings, first, stop, PERIODS) for _, _, stop, first in windows]
+    frequencies = []
+    for _, _, stop, first in windows:
+        try:
+            frequencies.append(measure.crossing_frequency(crossings, first, stop, PERIODS))
+        except measure.MeasureError:
+            frequencies.append(None)
+    return frequencies
+
+
+def repair_periods(periods, frequencies, attempt):
+    """Longer periods for the bands that a sweep could not measure, 2**attempt times their first ones."""
+    return {band: periods[band] * 2 ** attempt for band, frequency in frequencies.items() if frequency is None}
 
 
 def sweep(corner, netlist, windows, code, name):
@@ -173,6 +196,22 @@ def sweep(corner, netlist, windows, code, name):
     return dict(zip([band for band, *_ in windows], frequencies))
 
 
+def measured_sweep(corner, netlist, periods, code, name, margin=MARGIN, reverse=False):
+    """Frequency of every band at one code, with the bands that held too few periods run again."""
+    found = sweep(corner, netlist, sweep_windows(periods, margin, reverse), code, name)
+    for attempt in range(1, REPAIRS + 1):
+        longer = repair_periods(periods, found, attempt)
+        if not longer:
+            return found
+        print(f"* {name}: band {', '.join(str(band) for band in longer)} held under {PERIODS} periods, "
+              f"run again with windows {2 ** attempt} times as long")
+        found.update(sweep(corner, netlist, sweep_windows(longer, margin, reverse), code, f"{name}_repair{attempt}"))
+    missing = [band for band, frequency in found.items() if frequency is None]
+    if missing:
+        raise BenchError(f"{name}: band {', '.join(str(band) for band in missing)} still held under {PERIODS} periods")
+    return found
+
+
 def main():
     corner = Corner.from_environment()
     netlist = leaf_netlist(corner)
@@ -180,11 +219,14 @@ def main():
     half = corner.vdd / 2
 
     probe = sweep(corner, netlist, probe_windows(), 0, "probe")
+    if None in probe.values():
+        raise BenchError(f"the probe held under {PERIODS} periods at band "
+                         f"{', '.join(str(band) for band, frequency in probe.items() if frequency is None)}")
     for band, frequency in probe.items():
         print(f"* probe band {band:2d} code 0: {frequency / 1e9:6.3f} GHz")
 
-    low = sweep(corner, netlist, sweep_windows(predicted_periods(probe)), 0, "code0")
-    high = sweep(corner, netlist, sweep_windows([1 / low[band] for band in range(32)], 1.0, reverse=True), 1023, "code1023")
+    low = measured_sweep(corner, netlist, predicted_periods(probe), 0, "code0")
+    high = measured_sweep(corner, netlist, [1 / low[band] for band in range(32)], 1023, "code1023", 1.0, reverse=True)
     ranges = [(low[band], high[band]) for band in range(32)]
     for band, (slow, fast) in enumerate(ranges):
         print(f"* band {band:2d}: {slow / 1e9:6.3f} to {fast / 1e9:6.3f} GHz, span {200 * (fast - slow) / (fast + slow):5.1f} %")

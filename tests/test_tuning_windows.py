@@ -5,6 +5,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
@@ -54,3 +55,32 @@ def test_probe_windows_hold_the_slow_cold_ring(band, frequency):
     """Probe bands at ss, 0.665 V, -40 C and passives x 1.2, code 0."""
     _, _, stop, first = next(window for window in tuning.probe_windows() if window[0] == band)
     assert (stop - first) * frequency >= tuning.PERIODS + 0.25
+
+
+# ---------------------------------------------------------------- repair sweeps
+def test_windows_of_some_bands_only():
+    windows = tuning.sweep_windows({8: 200e-12, 3: 100e-12})
+    assert [band for band, *_ in windows] == [3, 8]
+    assert windows[0][1] == pytest.approx(tuning.SWEEP_LEAD)
+    assert windows[1][2] - windows[1][1] == pytest.approx(2 * (windows[0][2] - windows[0][1]))
+
+
+def test_repair_takes_only_the_unmeasured_bands_longer_each_time():
+    periods = [100e-12, 150e-12, 200e-12]
+    found = {0: 10e9, 1: None, 2: None}
+    assert tuning.repair_periods(periods, found, 1) == pytest.approx({1: 300e-12, 2: 400e-12})
+    assert tuning.repair_periods(periods, found, 2) == pytest.approx({1: 600e-12, 2: 800e-12})
+    assert tuning.repair_periods(periods, {0: 10e9, 1: 6e9, 2: 5e9}, 1) == {}
+
+
+def test_window_without_enough_periods_reads_none(tmp_path):
+    times = np.arange(0, 3e-9, 1e-12)
+    slow = np.sin(2 * np.pi * 1e9 * times)
+    lines = ["time " + " ".join(tuning.STAGES)]
+    lines += [f"{time:.6e} " + " ".join(f"{value:.6f}" for value in [slow[index]] * 4)
+              for index, time in enumerate(times)]
+    (tmp_path / "stages.txt").write_text("\n".join(lines) + "\n")
+    windows = [(0, 0.0, 3e-9 - 1e-12, 0.2e-9), (1, 0.0, 3e-9 - 1e-12, 2.5e-9)]
+    frequencies = tuning.window_frequencies(tmp_path, windows)
+    assert frequencies[0] == pytest.approx(1e9, rel=1e-3)
+    assert frequencies[1] is None
