@@ -54,3 +54,13 @@ def test_garbled_or_absent_file_fails(tmp_path):
         study.read_values(headless)
     with pytest.raises(study.TableError, match="missing"):
         study.read_values(tmp_path / "none.csv")
+
+
+def test_default_load_named_or_not_reads_the_same(tmp_path):
+    named = tmp_path / "values.csv"
+    named.write_text(CASE.read_text().replace("output_path_power,tt,", "output_path_power,tt cwire=1.5e-16,"))
+    assert study.read_values(named)[("output_path_power", "tt")] == 1.5
+    twice = tmp_path / "twice.csv"
+    twice.write_text(CASE.read_text() + "output_path_power,tt cwire=1.5e-16,1.7,u,schematic\n")
+    with pytest.raises(study.TableError, match="twice"):
+        study.read_values(twice)

@@ -12,6 +12,7 @@ import sys
 from pathlib import Path
 
 CORNERS = ["tt", "ss", "ff"]
+DEFAULT = "cwire=1.5e-16"
 DOUBLED = "cwire=3e-16"
 TARGET_GHZ = 5.0
 # an extracted ring runs at this share of its schematic's frequency
@@ -45,9 +46,14 @@ def read_values(path):
             if line["value"] in ("", None):
                 continue
             try:
-                values[(line["row"], line["where"])] = float(line["value"])
+                value = float(line["value"])
             except ValueError:
                 raise TableError(f"{path}: {line['row']} at {line['where']} reads {line['value']!r}") from None
+            # a row that names the default load is read as the corner's own
+            where = line["where"].replace(f" {DEFAULT}", "")
+            if (line["row"], where) in values:
+                raise TableError(f"{path}: {line['row']} at {where} is given twice")
+            values[(line["row"], where)] = value
     return values
 
 
