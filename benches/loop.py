@@ -594,7 +594,12 @@ def settling(corner, band, lock_code, opened, slope, lines):
     codes = [loop_measure.sample(times, values, edge) for edge in reference[1:shift + 2]]
     lines.append(f"* accumulator {codes[0]:.3f} at the first active edge, {max(codes):.3f} at most in acquisition, "
                  f"{loop_measure.sample(times, values, reference[shift + 3]):.3f} after the gear shift")
-    wrong, judged, notes = loop_measure.wrong_direction(errors[:shift], changes[:shift], slope, DIRECTION_THRESHOLD)
+    # The accumulator change at edge shift - 1 is the load of the window mean at
+    # the gear shift (doc/design_notes.rst 7.19), not a decision at acquisition
+    # gain, so it is not judged.
+    acquisition = shift - 1
+    wrong, judged, notes = loop_measure.wrong_direction(errors[:acquisition], changes[:acquisition], slope,
+                                                        DIRECTION_THRESHOLD)
     lines += [f"* {note}" for note in notes]
     if judged < LEAST_JUDGED:
         raise BenchError(f"{judged} acquisition cycles over {DIRECTION_THRESHOLD * 1e12:.0f} ps, "
@@ -699,20 +704,24 @@ def transistor_cycles(corner, netlist, band, preset, fb, slope, zero, balance, l
                      f"zero-error response of {zero * 1e3:+.4f} mV")
         lines.append(f"wrong_sign_corrections = {wrong_integral + wrong_pump}")
 
-    # spur and power over the settled segment
+    # power over the cycles near balance, and the spur where they have settled
+    # The supply current does not follow a phase error of a few ps, so power
+    # is taken over those cycles whether or not they move. The spur is read
+    # from settled cycles alone.
+    start, end = reference[1], reference[1 + settled]
+    power = measure.average_power(data["time"], data["i(vsupply)"], corner.vdd, start, end)
+    lines.append(f"* power_mw is from the {name} run, cycles 0 to {settled - 1}, the analog supply alone: every")
+    lines.append("* analog block of clock_generator and the 20 fF output load; the logic, its kit interface")
+    lines.append("* inverters and the reference driver are on another supply")
+    lines.append(f"power_mw = {power * 1e3:.4f}")
     drift = np.abs(np.diff(errors[:settled]))
     if drift.size == 0 or np.max(drift) > SETTLED_DRIFT:
-        lines.append(f"* spur_dbc and power_mw not measured: the first {settled} cycles move up to "
+        lines.append(f"* spur_dbc not measured: the first {settled} cycles move up to "
                      f"{np.max(drift) * 1e12:.2f} ps a cycle, over {SETTLED_DRIFT * 1e12:.0f} ps")
         return
-    start, end = reference[1], reference[1 + settled]
-    lines.append(f"* spur_dbc and power_mw are from the {name} run, cycles 0 to {settled - 1}, where the "
-                 f"phase error moves {np.max(drift) * 1e12:.2f} ps a cycle at most")
+    lines.append(f"* spur_dbc is from the same cycles, where the phase error moves {np.max(drift) * 1e12:.2f} ps "
+                 "a cycle at most")
     lines.append(f"spur_dbc = {measure.spur_dbc(clk, REFERENCE, start, end):.2f}")
-    power = measure.average_power(data["time"], data["i(vsupply)"], corner.vdd, start, end)
-    lines.append("* power_mw is the analog supply alone: every analog block of clock_generator and the 20 fF")
-    lines.append("* output load; the logic, its kit interface inverters and the reference driver are on another supply")
-    lines.append(f"power_mw = {power * 1e3:.4f}")
 
 
 # ---------------------------------------------------------------- main
