@@ -1061,6 +1061,44 @@ settling run and the transistor run, so they set the wall time.
      - not built
      - about 2 minutes and 1 s
 
+7.24 Gear-shift load judged as an acquisition decision
+------------------------------------------------------
+
+After the ring stage was split into parallel devices, the settling run at tt
+reported one wrong-direction cycle: at cycle 71 the phase error was +16.5 ps
+and the accumulator moved -0.19 LSB. That move is the load of the window mean
+at the gear shift, not a decision at acquisition gain. In every earlier run
+cycle 71 held the load too (+4.50 LSB at tt, +4.97 at ss, -1.19 at ff in the
+sign-off run of f935097), with errors under 15 ps by chance. The bench now
+judges the acquisition cycles before the gear shift, 0 to 70.
+
+7.25 Loop power tied to a settled spur
+--------------------------------------
+
+With the split ring stage the transistor run's cycles near balance at tt moved
+1.09 ps a cycle, over the 1 ps at which the spur counts as settled, and the
+bench then printed neither the spur nor the power. The supply current does not
+follow a phase error of a few picoseconds, so power_mw is now taken over those
+cycles whether or not they have settled, and the spur alone waits for them.
+
+7.26 Blocks bench over its time-out
+-----------------------------------
+
+In the clean-clone run of f766708 the blocks bench at tt had not finished
+after its 20 minutes, so every blocks row at tt failed. Its decks take about 9
+CPU-minutes, the models 3 and the noise estimate 5, and the machine also ran
+other jobs then, so the wall time passed 20 minutes. The time-out is now 40
+minutes.
+
+7.27 Tuning sweep stopped by a band far off its prediction
+----------------------------------------------------------
+
+In the same run the planted band-capacitor fault was not caught at ss,
+because the tuning bench stopped: a band that the fault made much slower than
+the probe's prediction held too few periods in its window. Bands that hold too
+few periods are now swept again alone, with windows twice and then four times
+as long, and the bench stops only if one still does.
+
 8. Logic
 ========
 
@@ -1147,6 +1185,40 @@ left the four steps of the testbench ramp 12 and 15 LSB short at code 127 and
 4 and 6 LSB long at 896. The records still assume a straight DAC between the
 search code and a threshold, and how far the transistor DAC bends there has
 not been run.
+
+8.8 Ring counter too slow at the slow corner
+--------------------------------------------
+
+The ring counter's window synchroniser, window_late, done_toggle and first
+ripple stage are clocked by ring_clk, the ring itself, which the flow's SDC
+times at 100 ps, the ring's top at ff. Every flop maps to DFFASRHQNx1, whose
+clock-to-output is about 95 ps at the slow Liberty corner (0.63 V, 100 C), so
+the domain reaches 4.47 GHz there and 9.81 GHz at the fast corner. The worst
+path runs from window_sync[1] through three gates to done_toggle. Even a bare
+toggle flop with asynchronous reset does not fit 100 ps at the slow corner,
+so the counted clock must be prescaled ahead of the logic.
+
+8.9 Slow and fast Liberty differ on XOR arcs
+--------------------------------------------
+
+With both corners in one OpenSTA session, 28 arcs of XOR2, XNOR2 and HAxp5
+gave STA-1111. The fast file has an unconditional non-unate arc from A and B
+to Y that the slow file lacks. The flow bench times each corner in its own
+session, where the warning does not arise.
+
+8.10 Detailed routing sets the flow's run time
+----------------------------------------------
+
+At 40% utilisation the flow took 822 s of CPU, 580 s of it in detailed
+routing, and pin access ran twice. At 30% utilisation and a placement density
+of 0.45 it takes 677 s, 475 s of it in detailed routing, which clears 599
+violations to 0 in five iterations.
+
+8.11 One tie cell for each flop
+-------------------------------
+
+Each DFFASRHQNx1 ties its unused asynchronous set or reset with its own
+TIEHIx1, which gives 474 tie cells, 20.7 um2 or 4% of the cell area.
 
 9. Real-number model
 ====================
