@@ -55,7 +55,7 @@ The output ratios and the planted fault on the fine transconductor are below.
 
 | Quantity | Result | Limit | Source and run |
 |---|---|---|---|
-| Output at divide-by-1, 2, 4 and 8, ring at 5 and 2.5 GHz, 20 fF, no mismatch | every output period holds exactly the selected count of ring cycles; duty 47.42 to 50.31%; 20 to 80% rise / fall 10.2 / 10.0 ps at tt, 15.2 / 13.9 ps at ss, 7.1 / 7.3 ps at ff; divide-by-8 of 2.5 GHz 309.8 to 312.0 MHz | output_ratio_count: none off (project row) | ratios bench at tt, ss and ff, 0b4f56a (5 GHz) and 59b7bb9 (2.5 GHz, `make ratios`), doc/datasheet.rst 4.9 |
+| Output at divide-by-1, 2, 4 and 8, ring at 5 and 2.5 GHz, 20 fF, no mismatch | every output period holds exactly the selected count of ring cycles; duty 47.42 to 50.31%; 20 to 80% rise / fall 10.2 / 10.0 ps at tt, 15.2 / 13.9 ps at ss, 7.1 / 7.3 ps at ff; divide-by-8 of 2.5 GHz 309.8 to 312.0 MHz | output_ratio_count: none off (project row) | ratios bench at tt, ss and ff, 0b4f56a (5 GHz) and 59b7bb9 (2.5 GHz, `make ratios`), doc/datasheet.rst 4.8 |
 | Fine transconductor inputs swapped (planted fault) | Kv_fine -1.88 per volt, loop model unstable at every N, no lock within 100 us at N = 10 (model) | cold_start_lock fails | blocks bench on a patched copy at tt, 75446ee |
 | Temperature ramp -40 to 110 C and back twice with drift tracking, N = 20 (model) | 2 band steps to slower and 3 to faster bands, lock held, 22.35 ps at most at the detector | no loss of lock, within 25 ps | logic bench case temperature_ramp_n20, 9c1e69e |
 | Phase disturbance of a drift-tracking band step while locked, N = 20 (model) | 20.52 ps at tt (17.76 ps to the slower band) | at most 20 ps (stretch) | blocks bench model run at tt, 97cbda7 |
