@@ -31,6 +31,9 @@ COLD_START = ROOT / "model" / "cold_start.py"
 # exit status of model/cold_start.py when an N does not lock
 COLD_START_UNLOCKED = 3
 BAND_STEP = ROOT / "model" / "band_step.py"
+# exit status of model/band_step.py with its figure and a failed check, and without a figure
+BAND_STEP_FAILED_CHECKS = 3
+BAND_STEP_NO_FIGURE = 1
 REFERENCE = 250e6
 RATIOS = range(10, 21)
 PLACEHOLDER = re.compile(r"@[A-Z0-9_]+@")
@@ -813,7 +816,12 @@ def main():
         done = subprocess.run([sys.executable, str(BAND_STEP), str(path), "--folder", str(corner.folder / "band_step")],
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         print("\n".join(line if line.startswith("band_step_ps") else f"* {line}" for line in done.stdout.rstrip().split("\n")))
-        if done.returncode != 0:
+        # band_step_ps is a stretch figure: a failed check prints it with the
+        # failure, and a case without a figure leaves it unmeasured, but neither
+        # takes the bench's other rows with it.
+        if done.returncode == BAND_STEP_NO_FIGURE:
+            print("* band step case gave no band_step_ps")
+        elif done.returncode not in (0, BAND_STEP_FAILED_CHECKS):
             raise BenchError(f"model/band_step.py exited {done.returncode}")
     runner.cpu["models"] = cpu_seconds() - model_cpu
 

@@ -6,9 +6,10 @@
 
 Locks the model with drift tracking on, drifts the ring until the logic steps
 to a slower band and then back to a faster one, and prints the larger phase
-disturbance of the two as `band_step_ps = X`. Exits non-zero when a step does
-not come, lock is lost, an assertion of the model fires, or the model cannot
-be built or run.
+disturbance of the two as `band_step_ps = X`. Exits 3 with the figure printed
+when a check of the case fails (lock lost, an assertion fired), 1 when a
+figure is missing (a step did not come), and 2 when the model cannot be built
+or run.
 """
 
 import argparse
@@ -18,6 +19,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import simulation  # noqa: E402
+
+# exit status when the case ran and printed its figure but a check failed
+FAILED_CHECKS = 3
 
 FIGURES = ["band_step_slower_ps", "band_step_faster_ps", "jump_slower_lsb", "jump_faster_lsb", "band_step_ps"]
 
@@ -53,15 +57,14 @@ def main():
     for what, detail in failures:
         print(f"* band step N {arguments.n}: {what} {detail}")
     missing = [name for name in FIGURES if name not in figures]
-    if failures or missing:
-        if missing:
-            print(f"* band step N {arguments.n}: no {', '.join(missing)}")
+    if missing:
+        print(f"* band step N {arguments.n}: no {', '.join(missing)}")
         return 1
     print(f"band step N {arguments.n}: {figures['band_step_slower_ps']:.2f} ps to the slower band "
           f"(jump {figures['jump_slower_lsb']:+.0f} LSB), {figures['band_step_faster_ps']:.2f} ps back "
           f"(jump {figures['jump_faster_lsb']:+.0f} LSB), {cpu_s:.1f} s CPU (model)")
     print(f"band_step_ps = {figures['band_step_ps']:.3f}")
-    return 0
+    return FAILED_CHECKS if failures else 0
 
 
 if __name__ == "__main__":

@@ -93,6 +93,6 @@ def test_band_step_missing_figure_fails(monkeypatch, capsys):
     assert code == 1 and "band_step_ps =" not in out
 
 
-def test_band_step_failed_check_fails(monkeypatch, capsys):
+def test_band_step_failed_check_prints_its_figure_and_fails(monkeypatch, capsys):
     code, out = run_main(monkeypatch, capsys, FIGURES, [("lock_held", "100 good cycles of 200")])
-    assert code == 1 and "band_step_ps =" not in out and "lock_held" in out
+    assert code == band_step.FAILED_CHECKS and "band_step_ps = 13.400" in out and "lock_held" in out
