@@ -1220,6 +1220,34 @@ violations to 0 in five iterations.
 Each DFFASRHQNx1 ties its unused asynchronous set or reset with its own
 TIEHIx1, which gives 474 tie cells, 20.7 um2 or 4% of the cell area.
 
+8.12 Band step disturbance at ss
+--------------------------------
+
+With the parameters that the blocks bench fits at ss, the band step case
+disturbed the phase by 51.3 ps on the step to the slower band (jump +218 LSB)
+and 191.9 ps on the step back (jump -258 LSB), against 17.8 and 20.5 ps at tt
+and 1.1 ps at ff (blocks bench of 6457067 at ss and ff, `signoff sim`). The
+case failed its 25 ps window at the reset gain, and the blocks bench then
+stopped with every other row. A failed check of the case now prints its
+figure, which only the stretch row band_step_disturbance reads. The ss fit is
+the likely cause, because the blocks bench's ring run reads bands 4, 8 and 16
+at ss off their tuning-bench frequencies (ring_band_ss), so the records that
+the model's band search takes at ss are off too. It has not been run further.
+
+8.13 Ring counter with a prescaler
+----------------------------------
+
+A divide-by-4 prescaler of TSPC toggle flops between the ring and the logic,
+with the band search's windows rescaled (64, 128 and 256 reference cycles for
+band, DAC and record counts), brought the ring counter's domain to a 246 ps
+minimum period at the slow corner after global routing, against a 400 ps
+constraint. The same run showed the reference domain failing by 118 ps at
+the slow corner, in the drift tracker's jump (multiply, round and clamp) into
+the accumulator in one cycle, which came with drift tracking after the last
+complete flow run. Registering the jump broke a one-cycle read in the band
+search testbench. Neither change is in the design yet, and the flow run was
+stopped in detailed routing, so no routed slack of it exists.
+
 9. Real-number model
 ====================
 
