@@ -51,9 +51,9 @@ def read_values(path):
                 raise TableError(f"{path}: {line['row']} at {line['where']} reads {line['value']!r}") from None
             # a row that names the default load is read as the corner's own
             where = line["where"].replace(f" {DEFAULT}", "")
-            if (line["row"], where) in values:
+            if where != line["where"] and (line["row"], where) in values:
                 raise TableError(f"{path}: {line['row']} at {where} is given twice")
-            values[(line["row"], where)] = value
+            values.setdefault((line["row"], where), value)
     return values
 
 

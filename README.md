@@ -27,29 +27,31 @@ loop. The design is pre-layout, on the kit's predictive models.
 
 The figures below are from the schematic (pre-layout transistor netlists with
 estimated wire loads) unless the model is named. "Sign-off run" is `signoff
-run` inside `.ci/run` on a clean clone of commit f935097, with an empty HOME.
+run` inside `.ci/run` on a clean clone of commit 0f6c7dc, with an empty HOME.
 Model figures come from the loop model and the real-number model on the
 parameters that the blocks bench fitted at each corner. Random jitter is an
 estimate from simulated sensitivities and device noise, not a simulated
 jitter. The full listing, with every run, is in doc/datasheet.rst.
 
-| Quantity | tt | ss | ff | Limit | Source |
+| Quantity | tt | ss | ff | Limit | Source (sign-off run) |
 |---|---|---|---|---|---|
-| Lowest band at code 0 | 1.489 GHz | 1.309 GHz | 1.891 GHz | at most 2.5 GHz | tuning bench, sign-off run |
-| Highest band at code 1023 | 9.315 GHz | 8.976 GHz | 9.890 GHz | at least 5.0 GHz | same |
-| Least band overlap | 14.28% | 13.96% | 14.63% | at least 5% | same |
-| Lock from cold start, worst N (model) | 16.90 us | 16.74 us | 16.81 us | at most 20 us | blocks bench, sign-off run |
-| Closed-loop bandwidth over N (model) | 4.04 to 8.68 MHz | 2.88 to 6.14 MHz | 3.95 to 8.44 MHz | 1.5 to 12 MHz | same |
-| Closed-loop peaking, worst N (model) | 0.51 dB | 1.26 dB | 0.44 dB | at most 1.5 dB | same |
-| Random jitter at 5 GHz, 12 kHz to 80 MHz (estimate) | 2.74 ps | | | at most 4 ps | same |
-| Settled phase error, transistor loop | 8.82 ps | 10.22 ps | 5.71 ps | at most 25 ps | loop bench settling run, sign-off run |
-| Model against transistors on a phase step | 7.96% | 18.19% | 15.15% | at most 20% | same |
-| Reference spur at 5 GHz | -52.96 dBc | not measured | not measured | at most -35 dBc | loop bench transistor run, sign-off run |
-| Power at 5 GHz, analog supply | 2.09 mW | | | at most 20 mW | same |
-| Static phase error under mismatch, worst of 20 seeds | 5.02 ps | 6.66 ps | 5.02 ps | at most 15 ps | detector bench, sign-off run |
-| Output duty at divide-by-1 under mismatch, worst of 20 seeds | 46.99% | 44.75% | 52.11% | 47 to 53% (not met, listed) | duty bench, sign-off run |
-| DAC 15 to 16 step under mismatch, worst of 20 seeds | 3.13 LSB | 2.55 LSB | 3.88 LSB | at most 4 LSB | blocks bench, sign-off run |
-| Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | logic and logic_reset benches, sign-off run |
+| Lowest band at code 0 | 1.484 GHz | 1.306 GHz | 1.884 GHz | at most 2.5 GHz | tuning bench |
+| Highest band at code 1023 | 9.279 GHz | 8.943 GHz | 9.849 GHz | at least 5.0 GHz | same |
+| Least band overlap | 14.44% | 13.99% | 14.71% | at least 5% | same |
+| Lock from cold start, worst N (model) | 16.57 us | 16.53 us | 16.46 us | at most 20 us | blocks bench |
+| Closed-loop bandwidth over N (model) | 4.08 to 8.75 MHz | 3.27 to 7.01 MHz | 4.10 to 8.78 MHz | 1.5 to 12 MHz | same |
+| Closed-loop peaking, worst N (model) | 0.51 dB | 0.99 dB | 0.42 dB | at most 1.5 dB | same |
+| Random jitter at 5 GHz, 12 kHz to 80 MHz (estimate) | 2.71 ps |  |  | at most 4 ps | same |
+| Settled phase error, transistor loop | 5.75 ps | 12.91 ps | 4.37 ps | at most 25 ps | loop bench settling run |
+| Model against transistors on a phase step | 13.58% | 18.09% | 23.95% | at most 20% | same |
+| Reference spur at 5 GHz | not measured | not measured | not measured | at most -35 dBc | loop bench transistor run |
+| Power at 5 GHz, analog supply | 2.11 mW |  |  | at most 20 mW | same |
+| Static phase error under mismatch, worst of 20 seeds | 5.02 ps | 6.66 ps | 5.02 ps | at most 15 ps | detector bench |
+| Output duty at divide-by-1 under mismatch, worst of 20 seeds | 51.04% | 47.95% | 51.28% | 47 to 53% | duty bench |
+| DAC 15 to 16 step under mismatch, worst of 20 seeds | 3.13 LSB | 2.56 LSB | 3.88 LSB | at most 4 LSB | blocks bench |
+| Output periods with a wrong count at ratios 1 to 8 | 0 | 0 | not measured (operating point fails) | 0 | ratios bench (tt and ss from its logs) |
+| Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | logic and logic_reset benches |
+| Routed logic: setup slack, hold slack, violations | -0.125 ns, 0.023 ns, 0 | | | at least 0, at least 0, 0 | flow bench |
 
 The output ratios and the planted fault on the fine transconductor are below.
 
@@ -63,15 +65,15 @@ The output ratios and the planted fault on the fine transconductor are below.
 The wire study doubles every estimated wire load (0.15 to 0.3 fF on every
 local net). The table below gives the rows it moves, from the same sign-off
 run, and the supply power of the ring and output path at 5 GHz from the duty
-bench (`signoff sim`, commit a140583, tt).
+bench in the same run.
 
 | Quantity, default / doubled load | tt | ss | ff |
 |---|---|---|---|
-| Highest band at code 1023 | 9.315 / 9.163 GHz | 8.976 / 8.825 GHz | 9.890 / 9.736 GHz |
-| Least band overlap | 14.28 / 14.45% | 13.96 / 14.03% | 14.63 / 14.89% |
+| Highest band at code 1023 | 9.279 / 9.128 GHz | 8.943 / 8.794 GHz | 9.849 / 9.697 GHz |
+| Least band overlap | 14.44 / 14.60% | 13.99 / 14.06% | 14.71 / 14.96% |
 | Static phase error, worst seed | 5.02 / 6.15 ps | 6.66 / 7.99 ps | 5.02 / 3.79 ps |
-| Output duty, worst seed | 46.99 / 46.44% | 44.75 / 44.70% | 52.11 / 47.19% |
-| Ring and output path power at 5 GHz, no mismatch | 2.005 / 2.030 mW | | |
+| Output duty, worst seed | 51.04 / 48.88% | 47.95 / 47.49% | 51.28 / 51.03% |
+| Ring and output path power at 5 GHz, no mismatch | 2.023 / 2.050 mW | 1.947 / 1.970 mW | 2.343 / 2.374 mW |
 
 The sign-off run leaves its table in build/signoff/clockgen/spec/table.md.
 
@@ -89,13 +91,15 @@ The commands below are used.
 | `make ratios` | The output at every ratio at tt, ss and ff; `RATIOS_CLOCK_GHZ=2.5` runs the ring at 2.5 GHz, which CI leaves out |
 | `make flow layout-plot` | The logic through the stock OpenROAD flow for ASAP7 in build/flow, timed at the slow and fast corners, about 12 minutes of CPU on one core, then the plot of its routed layout |
 
-CI time of the last clean-clone run: 3,416 s, ending SIGNOFF OPEN (`.ci/run` on a clean clone of
-commit f935097, with an empty HOME on this machine's 8 cores), against 7,083 s
-for commit 8cfaa64 and a target of 45 minutes (2,700 s). The tuning points now
-take 6 to 11 CPU-minutes each, and the three loop points, about 31 to 33
-CPU-minutes each, set the wall time because signoff starts them after the
-tuning points. The per-bench table is doc/design_notes.rst 7.23, and the miss
-of the 45-minute target is listed in signoff/pending (ci_time).
+CI time of the last clean-clone run: over 4,600 s (`.ci/run` on a clean clone
+of commit 0f6c7dc, with an empty HOME on this machine's 8 cores, with other
+runs beside it for its first 10 minutes), against 3,416 s for commit f935097
+and a target of 45 minutes (2,700 s). That run gained the flow bench (about 28
+CPU-minutes on one core, started late by signoff and ending after the loop
+points), the ratios bench and four more planted faults. It did not end green:
+the ratios bench's operating point failed at ff after the device split, which
+signoff/pending lists since. The miss of the time target is listed in
+signoff/pending (ci_time).
 
 The project needs `signoff`, the sign-off command installed on the machine,
 with ngspice 45 (BSIM-CMG through OSDI), xschem, Icarus Verilog, Yosys and the
