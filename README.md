@@ -91,8 +91,8 @@ The commands below are used.
 | `make ratios` | The output at every ratio at tt, ss and ff; `RATIOS_CLOCK_GHZ=2.5` runs the ring at 2.5 GHz, which CI leaves out |
 | `make flow layout-plot` | The logic through the stock OpenROAD flow for ASAP7 in build/flow, timed at the slow and fast corners, about 12 minutes of CPU on one core, then the plot of its routed layout |
 
-CI time of the last clean-clone run: over 4,600 s (`.ci/run` on a clean clone
-of commit 0f6c7dc, with an empty HOME on this machine's 8 cores, with other
+CI time of the last clean-clone run: over 5,500 s, still in its planted faults
+when its wall time was last read (`.ci/run` on a clean clone of commit 0f6c7dc, with an empty HOME on this machine's 8 cores, with other
 runs beside it for its first 10 minutes), against 3,416 s for commit f935097
 and a target of 45 minutes (2,700 s). That run gained the flow bench (about 28
 CPU-minutes on one core, started late by signoff and ending after the loop
