@@ -76,6 +76,12 @@ SEED_SHUNT = "rshunt=1e7"
 # After the DAC rework the whole deck's seed failed at ff with 10 MOhm and
 # converged with 1 MOhm, so a failed seed is retried once with the stronger one.
 LAST_SEED_SHUNT = "rshunt=1e6"
+# After the ring stage split, the ratios bench's deck at ff (-40 C) failed its
+# operating point under every shunt with the ring's 0.4 V kick, converged with
+# a 0.2 V or 0.3 V kick, and from that point converged at 0.4 V without any
+# stepping. The last seeds therefore hold the deck's own shunt and scale its
+# .ic kick down: a continuation on the kick.
+SEEDS = ((SEED_SHUNT, 1.0), (LAST_SEED_SHUNT, 1.0), (SHUNT, 0.5), (SHUNT, 0.75))
 OPERATING_POINT_FAILED = re.compile(r"(?i)operating point could not be simulated|transient op failed")
 _seeded = set()
 _seeded_lock = threading.Lock()
@@ -101,31 +107,57 @@ def run(deck_text, folder, name):
 
 
 def seeded(deck_text, folder, name):
-    """The deck with a .nodeset for every node, from its operating point under a seed shunt."""
-    for shunt in (SEED_SHUNT, LAST_SEED_SHUNT):
-        seed = re.sub(r"(?m)^\.tran .*$", ".tran 1p 1p 0 1p", deck_text.replace(SHUNT, shunt))
+    """The deck with a .nodeset for every node, from its operating point under a seed.
+
+    The seeds are tried in turn: the stronger node shunts, then the deck's own
+    shunt with its .ic kick scaled down (continuation on the kick).
+    """
+    for shunt, kick in SEEDS:
+        seed, transients = re.subn(r"(?m)^\.tran .*$", ".tran 1p 1p 0 1p", deck_text.replace(SHUNT, shunt))
+        if kick != 1.0:
+            if not re.search(r"(?m)^\.ic ", seed):
+                continue
+            seed = re.sub(r"(?m)^\.ic .*$", lambda line: scaled_ic(line.group(0), kick), seed)
         # KLU failed the whole deck's operating point at tt and ff after the DAC
         # rework, where Sparse converges, so the seed runs without it.
         seed = re.sub(r"(?m)^(\.options? .*?)\s+klu\b", r"\1", seed)
         control = re.search(r"(?ms)^\.control\n.*?^\.endc\n", seed)
-        if control is None or seed == deck_text.replace(SHUNT, shunt):
+        if control is None or transients == 0:
             raise BenchError(f"deck {name} has no .tran line or control block to seed")
         seed = (seed[:control.start()] + ".control\nset filetype=ascii\nrun\nwrite seed.raw\necho BENCH_DONE\n.endc\n"
                 + seed[control.end():])
         seed_log = _run_once(seed, folder, f"{name}_seed")
         if not OPERATING_POINT_FAILED.search(seed_log):
             break
+        label = f"{shunt.split('=')[1]}" + ("" if kick == 1.0 else f"_kick{kick:g}")
         failed = folder / f"{name}_seed.log"
         if failed.is_file():
-            failed.rename(folder / f"{name}_seed_{shunt.split('=')[1]}.log")
-        print(f"* {name}: the seed's operating point failed with {shunt}")
+            failed.rename(folder / f"{name}_seed_{label}.log")
+        print(f"* {name}: the seed's operating point failed with {shunt}"
+              + ("" if kick == 1.0 else f" and the .ic kick at {kick:g} of its value"))
     else:
-        raise BenchError(f"the operating point failed with {LAST_SEED_SHUNT} too; see {folder}")
+        raise BenchError(f"the operating point failed with every seed ({LAST_SEED_SHUNT}, and the kick "
+                         f"scaled to {' and '.join(f'{kick:g}' for _, kick in SEEDS if kick != 1.0)}); see {folder}")
     _check(seed_log, folder / f"{name}_seed.sp", folder / f"{name}_seed.log")
     values = [f"{vector}={value:.6g}" for vector, value in first_point(folder / "seed.raw").items()
               if vector.startswith("v(") and "#" not in vector]
     nodeset = "\n".join(".nodeset " + " ".join(values[index:index + 8]) for index in range(0, len(values), 8))
     return re.sub(r"(?m)^\.tran ", lambda _: nodeset + "\n.tran ", deck_text, count=1)
+
+
+def scaled_ic(line, factor):
+    """An .ic line with every value times factor; a {parameter expression} is scaled inside its braces."""
+    def scale(match):
+        if match.group(2).startswith("{") and match.group(2).endswith("}"):
+            return f"{match.group(1)}={{({match.group(2)[1:-1]})*{factor:g}}}"
+        try:
+            return f"{match.group(1)}={float(match.group(2)) * factor:.6g}"
+        except ValueError as error:
+            raise BenchError(f"cannot scale the .ic value in {line!r}") from error
+    text, count = re.subn(r"(v\([^)]+\))\s*=\s*([^\s]+)", scale, line)
+    if count == 0:
+        raise BenchError(f"no value to scale in {line!r}")
+    return text
 
 
 def first_point(path):

@@ -96,8 +96,8 @@ def test_seed_that_fails_its_operating_point_fails(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, "Error: The operating point could not be simulated successfully.\nBENCH_DONE\n")
     with pytest.raises(ngspice.BenchError):
         ngspice.seeded(DECK, tmp_path, "loop")
-    # the stronger seed shunt was tried last
-    assert "rshunt=1e6" in decks["loop_seed"]
+    # the kick continuation, under the deck's own shunt, was tried last
+    assert "rshunt=1e8" in decks["loop_seed"] and "rshunt=1e6" not in decks["loop_seed"]
 
 
 def test_deck_without_transient_cannot_be_seeded(monkeypatch, tmp_path):
@@ -130,3 +130,41 @@ def test_failed_operating_point_runs_again_seeded_and_is_remembered(monkeypatch,
     calls.clear()
     ngspice.run(DECK, tmp_path / "third", "ring")
     assert calls == [("ring", False)]
+
+
+def test_kick_is_scaled_in_every_value_and_expression():
+    line = ".ic v(xring.node1p)=0 v(xring.node1n)=0.4 v(fbb)={vdd}"
+    assert ngspice.scaled_ic(line, 0.5) == ".ic v(xring.node1p)=0 v(xring.node1n)=0.2 v(fbb)={(vdd)*0.5}"
+
+
+@pytest.mark.parametrize("line", [".ic v(a)=0.4x", ".ic nothing here"])
+def test_kick_that_cannot_be_scaled_fails(line):
+    with pytest.raises(ngspice.BenchError):
+        ngspice.scaled_ic(line, 0.5)
+
+
+def test_kick_continuation_seeds_after_both_shunts(monkeypatch, tmp_path):
+    seeds = []
+
+    def run_once(text, folder, name):
+        seeds.append(text)
+        if "node1n)=0.2" in text:
+            shutil.copy(CASES / "seed_raw.txt", Path(folder) / "seed.raw")
+            return "BENCH_DONE\n"
+        return "Error: The operating point could not be simulated successfully.\nBENCH_DONE\n"
+
+    monkeypatch.setattr(ngspice, "_run_once", run_once)
+    kicked = DECK.replace(".ic v(xcg.xring.node1p)=0", ".ic v(xcg.xring.node1p)=0 v(xcg.xring.node1n)=0.4")
+    text = ngspice.seeded(kicked, tmp_path, "ratios")
+    assert ["rshunt=1e7" in seeds[0], "rshunt=1e6" in seeds[1], "rshunt=1e8" in seeds[2]] == [True] * 3
+    assert "node1n)=0.4" in seeds[1] and "node1n)=0.2" in seeds[2]
+    # the real deck keeps its full kick and its own shunt, seeded from the scaled one
+    assert ".ic v(xcg.xring.node1p)=0 v(xcg.xring.node1n)=0.4" in text and "rshunt=1e8" in text
+    assert ".nodeset" in text and len(seeds) == 3
+
+
+def test_every_seed_failing_fails_and_names_the_kicks(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, "Error: The operating point could not be simulated successfully.\nBENCH_DONE\n")
+    kicked = DECK.replace(".ic v(xcg.xring.node1p)=0", ".ic v(xcg.xring.node1p)=0 v(xcg.xring.node1n)=0.4")
+    with pytest.raises(ngspice.BenchError, match="0.5 and 0.75"):
+        ngspice.seeded(kicked, tmp_path, "ratios")
