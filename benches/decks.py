@@ -3,7 +3,9 @@
 # ----------------------------------------------------------------------------
 """Deck text shared by the benches."""
 
-from ngspice import ROOT
+import math
+
+from ngspice import ROOT, BenchError
 
 KIT_INVERTER = "INVx1_ASAP7_75t_R"
 THERMOMETER = [f"t{index}" for index in range(63)]
@@ -124,3 +126,26 @@ xfbb     0 vdd_logic fbb fbb_load {KIT_INVERTER}
 def ring_start(ring):
     """A differential kick on the first ring node pair, so the ring starts at once."""
     return f".ic v({ring}.node1p)=0 v({ring}.node1n)=0.4"
+
+
+# ---------------------------------------------------------------- retuning
+# DAC step as a share of the ring frequency, and one band step in DAC steps
+# (about 9% a band), both at tt
+DAC_STEP = 0.00024
+BAND_LSB = 360
+
+
+def retuned(frequency, band, code, target, dac_step=DAC_STEP, band_lsb=BAND_LSB):
+    """Band and code that bring the ring from frequency to target, one prediction from the DAC and band steps.
+
+    Band codes rise as frequency falls. The code is kept inside 100 to 923 by
+    moving to the next band.
+    """
+    code = code + math.log(target / frequency) / dac_step
+    while code > 923 and band > 0:
+        band, code = band - 1, code - band_lsb
+    while code < 100 and band < 31:
+        band, code = band + 1, code + band_lsb
+    if not 0 <= code <= 1023:
+        raise BenchError(f"{frequency / 1e9:.3f} GHz cannot be brought to {target / 1e9:g} GHz from band {band}")
+    return band, int(round(code))

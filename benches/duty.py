@@ -48,10 +48,6 @@ NOMINAL_STOP = 6.0e-9
 # long enough for three rising edges down to about 2 GHz
 FREQUENCY_STOP = 1.2e-9
 SEED_STOP = 1.4e-9
-# DAC step as a share of the ring frequency, and one band step in DAC steps
-# (about 9% a band), for the one retuning step of each seed
-DAC_STEP = 0.00024
-BAND_LSB = 360
 # Lock codes for 5 GHz of the loop bench at the default wire load
 LOCK = {"tt": (7, 358), "ss": (10, 423), "ff": (8, 395)}
 # The lock codes hold at the sign-off corners alone. With ff transistors at
@@ -140,29 +136,13 @@ def simulate(corner, netlist_text, band, code, seed, stop, state=None, name="dut
     return frequency, matching.cycle_duties(rising, falling), folder, supply_power(corner, supply, rising)
 
 
-def retuned(frequency, band, code, dac_step=DAC_STEP, band_lsb=BAND_LSB):
-    """Band and code that bring the ring to 5 GHz, one prediction from the DAC and band steps.
-
-    Band codes rise as frequency falls. The code is kept inside 100 to 923 by
-    moving to the next band.
-    """
-    code = code + math.log(TARGET / frequency) / dac_step
-    while code > 923 and band > 0:
-        band, code = band - 1, code - band_lsb
-    while code < 100 and band < 31:
-        band, code = band + 1, code + band_lsb
-    if not 0 <= code <= 1023:
-        raise BenchError(f"{frequency / 1e9:.3f} GHz cannot be brought to 5 GHz from band {band}")
-    return band, int(round(code))
-
-
 def nominal_setting(frequency_at, band, code):
     """Band, code and frequency within NOMINAL_TOLERANCE of 5 GHz, retuned from frequency_at(band, code).
 
     The first step takes the DAC and band steps of tt. Each later one takes
     the DAC step, or the band step in DAC steps, from the last two settings.
     """
-    dac_step, band_lsb, last = DAC_STEP, BAND_LSB, None
+    dac_step, band_lsb, last = decks.DAC_STEP, decks.BAND_LSB, None
     for _ in range(NOMINAL_TRIES):
         frequency = frequency_at(band, code)
         if abs(frequency / TARGET - 1) <= NOMINAL_TOLERANCE:
@@ -176,7 +156,7 @@ def nominal_setting(frequency_at, band, code):
                 steps = (dac_step * (code - last_code) - change) / (dac_step * (band - last_band))
                 band_lsb = steps if steps > 0 else band_lsb
         last = band, code, frequency
-        band, code = retuned(frequency, band, code, dac_step, band_lsb)
+        band, code = decks.retuned(frequency, band, code, TARGET, dac_step, band_lsb)
     raise BenchError(f"the run without mismatch is still at {frequency / 1e9:.3f} GHz after {NOMINAL_TRIES} settings")
 
 
@@ -215,7 +195,7 @@ def main():
         for step in range(1, POWER_STEPS + 1):
             if abs(tuned / TARGET - 1.0) <= POWER_TOLERANCE:
                 break
-            tuned_band, tuned_code = retuned(tuned, tuned_band, tuned_code)
+            tuned_band, tuned_code = decks.retuned(tuned, tuned_band, tuned_code, TARGET)
             tuned, tuned_cycles, _, power = simulate(corner, netlist, tuned_band, tuned_code, None, SEED_STOP,
                                                      state, label=f"retuned{step}")
             print(f"* no mismatch retuned, band {tuned_band} code {tuned_code}: {tuned / 1e9:.4f} GHz, duty "

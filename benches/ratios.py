@@ -18,7 +18,6 @@ supply and 20 to 80% rise and fall times. A period without exactly the
 selected count of clk cycles fails the bench.
 """
 
-import math
 import os
 import re
 import resource
@@ -41,17 +40,14 @@ FIRST_SETTLE = 1.0e-9
 SETTLE_CYCLES = 10
 LOW, HIGH = 0.2, 0.8
 # Band and code for each ring clock in this bench, and up to two retuning
-# steps from the DAC step as a share of the ring frequency and one band step
-# in DAC steps (about 9% a band), where the ring lands further off than
-# TOLERANCE. RATIOS_CLOCK_GHZ = 2.5 runs the ring at 2.5 GHz (make ratios).
+# steps (decks.retuned) where the ring lands further off than TOLERANCE.
+# RATIOS_CLOCK_GHZ = 2.5 runs the ring at 2.5 GHz (make ratios).
 CODES = {
     5.0e9: {"tt": (7, 239), "ss": (10, 371), "ff": (8, 305)},
     2.5e9: {"tt": (19, 400), "ss": (20, 591), "ff": (24, 336)},
 }
 TOLERANCE = 0.01
 RETUNES = 2
-DAC_STEP = 0.00024
-BAND_LSB = 360
 
 
 # ---------------------------------------------------------------- measurements
@@ -163,22 +159,6 @@ def segments(target=TARGET):
     return found, time
 
 
-def retuned(frequency, band, code, target=TARGET):
-    """Band and code that bring the ring from frequency to target, one prediction.
-
-    Band codes rise as frequency falls. The code is kept inside 100 to 923 by
-    moving to the next band.
-    """
-    code = code + math.log(target / frequency) / DAC_STEP
-    while code > 923 and band > 0:
-        band, code = band - 1, code - BAND_LSB
-    while code < 100 and band < 31:
-        band, code = band + 1, code + BAND_LSB
-    if not 0 <= code <= 1023:
-        raise BenchError(f"{frequency / 1e9:.3f} GHz cannot be brought to {target / 1e9:g} GHz from band {band}")
-    return band, int(round(code))
-
-
 def deck(corner, netlist_text, band, code, plan, stop):
     select_lines = []
     for bit in range(2):
@@ -267,7 +247,7 @@ def main():
         for step in range(1, RETUNES + 1):
             if abs(clock / target - 1) <= TOLERANCE:
                 break
-            band, code = retuned(clock, band, code, target)
+            band, code = decks.retuned(clock, band, code, target)
             rows = simulate(corner, netlist, band, code, plan, stop, f"retuned{step}")
             clock = rows[1]["clock_hz"]
             print(f"* retuned to band {band} code {code}: clk {clock / 1e9:.4f} GHz")

@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import decks  # noqa: E402
 import measure  # noqa: E402
 import ratios  # noqa: E402
 from ngspice import BenchError  # noqa: E402
@@ -184,10 +185,10 @@ def test_segments_leave_the_select_time_to_settle():
 
 
 def test_retuned_moves_the_code_the_right_way():
-    band, code = ratios.retuned(5.15e9, 7, 358)
-    assert band == 7 and code == round(358 + math.log(5.0 / 5.15) / ratios.DAC_STEP)
-    band, code = ratios.retuned(4.8e9, 7, 900)
-    assert band == 6 and code == round(900 + math.log(5.0 / 4.8) / ratios.DAC_STEP - ratios.BAND_LSB)
+    band, code = decks.retuned(5.15e9, 7, 358, 5.0e9)
+    assert band == 7 and code == round(358 + math.log(5.0 / 5.15) / decks.DAC_STEP)
+    band, code = decks.retuned(4.8e9, 7, 900, 5.0e9)
+    assert band == 6 and code == round(900 + math.log(5.0 / 4.8) / decks.DAC_STEP - decks.BAND_LSB)
 
 
 @pytest.mark.parametrize("text, target", [(None, 5e9), ("5", 5e9), ("2.5", 2.5e9)])
