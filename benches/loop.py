@@ -58,7 +58,10 @@ LATE_START      = 25e-12
 EARLY_STEP      = 40e-12
 SIGN_THRESHOLD  = 5e-12
 LEAST_JUDGED    = 5
-SETTLED_DRIFT   = 1e-12
+# The spur fit takes out a quadratic trend, and a loop settling with a first
+# move of 2 ps a cycle puts at most -54.6 dBc into its tone over three
+# cycles, for time constants of 0.1 to 20 cycles (tests/test_measure.py).
+SETTLED_DRIFT   = 2e-12
 
 # The pump is enabled after two reference edges. fb edges that come before any
 # reference edge leave the PFD one fb edge ahead, and a reference edge half a

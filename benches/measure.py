@@ -182,25 +182,32 @@ def largest_band_step(centres):
 def spur_dbc(edges, reference_frequency, first, last):
     """Reference spur from the output's rising edges between first and last.
 
-    The edge times, less their straight-line fit, give the output phase once per
-    output cycle. The phase tone at the reference frequency, of peak amplitude
-    beta radians, puts each sideband at beta / 2 of the carrier.
+    The edge times give the output phase once per output cycle. A quadratic in
+    time and the tone at the reference frequency are fitted to them together,
+    so a steady frequency offset and a settling loop's curvature over the
+    window stay out of the tone. A phase tone of peak amplitude beta radians
+    puts each sideband at beta / 2 of the carrier.
     """
     edges = np.asarray(edges, dtype=float)
     edges = edges[(edges >= first) & (edges <= last)]
     if edges.size < 16:
         raise MeasureError(f"spur_dbc: {edges.size} edges in the window, 16 or more needed")
     count = np.arange(edges.size)
-    slope, offset = np.polyfit(count, edges, 1)
+    slope, _ = np.polyfit(count, edges, 1)
     carrier = 1.0 / slope
     ratio = carrier / reference_frequency
     cycles = (edges.size - 1) / ratio
     if cycles < 2:
         raise MeasureError("spur_dbc: fewer than two reference cycles in the window")
     whole = int(round(math.floor(cycles) * ratio))
-    phase = 2 * math.pi * carrier * (edges[:whole] - (offset + slope * count[:whole]))
-    tone = np.exp(-2j * math.pi * count[:whole] / ratio)
-    beta = 2.0 * abs(np.sum(phase * tone)) / whole
+    count, edges = count[:whole], edges[:whole]
+    scaled = count / whole
+    angle = 2 * math.pi * count / ratio
+    basis = np.column_stack([np.ones(whole), scaled, scaled ** 2, np.cos(angle), np.sin(angle)])
+    fit, _, rank, _ = np.linalg.lstsq(basis, edges, rcond=None)
+    if rank < basis.shape[1]:
+        raise MeasureError("spur_dbc: the trend and the reference tone cannot be told apart in the window")
+    beta = 2 * math.pi * carrier * math.hypot(fit[3], fit[4])
     if beta <= 0:
         return -math.inf
     return 20.0 * math.log10(beta / 2.0)

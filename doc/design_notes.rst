@@ -1099,6 +1099,35 @@ the probe's prediction held too few periods in its window. Bands that hold too
 few periods are now swept again alone, with windows twice and then four times
 as long, and the bench stops only if one still does.
 
+7.28 Operating point lost at ff after the device split
+------------------------------------------------------
+
+In the sign-off run of 0f6c7dc the ratios bench at ff, and the tuning bench at
+ff with the planted band-capacitor fault (code 1023), stopped on an operating
+point that failed with the 100 MOhm shunt and from both seed shunts. The
+planted fault was therefore not caught, because one of its three runs gave no
+value. In the ratios deck at ff the operating point converged with the ring's
+differential kick at 0.2 or 0.3 V, failed at 0.1 and 0.4 V, and from the
+0.3 V point converged at 0.4 V without any stepping. After both shunt seeds,
+benches/ngspice.py now seeds with the deck's own shunt and its .ic kick at
+0.5 and then 0.75 of its value. The ratios bench at ff then ran through with
+no wrong count, and the patched tuning bench at ff gave an overlap of
+-27.5% (signoff sim at commit 92a4ed4).
+
+7.29 Reference spur not measured in a dithering loop
+----------------------------------------------------
+
+After the ring stage split, the transistor run's first three cycles moved
+1.09 ps a cycle at tt, 1.67 ps at ss and 1.18 ps at ff, over the bench's 1 ps
+for a settled spur, so no corner gave spur_dbc. The spur fit removed only a
+straight line, against which a settling curve leaks into the reference tone
+(a 2 ps first move leaked up to -49.7 dBc). The fit now removes a quadratic
+together with the tone, which leaves a settling loop with a 2 ps first move
+at -54.6 dBc at most for time constants of 0.1 to 20 cycles, and a tone alone
+within 0.1 dB (tests/test_measure.py). The settled bound is 2 ps a cycle. On
+the saved transistor runs of the sign-off run of 0f6c7dc the new fit gives
+-51.99 dBc at tt, -52.44 dBc at ss and -51.10 dBc at ff.
+
 8. Logic
 ========
 

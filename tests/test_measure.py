@@ -210,6 +210,31 @@ def test_spur_ignores_other_tones_and_ramp():
     assert measure.spur_dbc(edges, reference, 0, 1) < -60
 
 
+def test_spur_holds_under_a_settling_curve():
+    # 3 reference cycles of a loop settling from 2 ps a cycle (time constant 0.5 cycle)
+    carrier, reference = 5e9, 250e6
+    ideal = np.arange(61) / carrier
+    settling = 2e-12 / (1 - math.exp(-2)) * np.exp(-2 * reference * ideal)
+    assert measure.spur_dbc(ideal + settling, reference, 0, 1) < -60
+    peak = 0.1e-12
+    tone = peak * np.sin(2 * math.pi * reference * ideal + 0.3)
+    expected = 20 * math.log10(math.pi * carrier * peak)
+    assert measure.spur_dbc(ideal + tone, reference, 0, 1) == pytest.approx(expected, abs=0.1)
+    # near the -35 dBc limit the settling moves the figure by 0.5 dB at most
+    near_limit = 10 * tone
+    assert measure.spur_dbc(ideal + near_limit + settling, reference, 0, 1) == pytest.approx(expected + 20, abs=0.6)
+    curved = ideal + tone + 1e-12 * (reference * ideal) ** 2
+    assert measure.spur_dbc(curved, reference, 0, 1) == pytest.approx(expected, abs=0.1)
+
+
+@pytest.mark.parametrize("constant", [0.1, 0.2, 0.3, 0.5, 1, 2, 5, 20])
+def test_spur_of_a_settling_loop_moving_2ps_a_cycle(constant):
+    carrier, reference = 5e9, 250e6
+    ideal = np.arange(61) / carrier
+    settling = 2e-12 / (1 - math.exp(-1 / constant)) * np.exp(-reference * ideal / constant)
+    assert measure.spur_dbc(ideal + settling, reference, 0, 1) < -54.5
+
+
 def test_spur_needs_cycles():
     with pytest.raises(measure.MeasureError):
         measure.spur_dbc(np.arange(10) * 2e-10, 250e6, 0, 1)
