@@ -206,7 +206,7 @@ def main():
         for seed in SEEDS:
             first, _, _, _ = simulate(corner, netlist, band, code, seed, FREQUENCY_STOP, state, "frequency",
                                    FREQUENCY_STOP - 0.1e-9)
-            seed_band, seed_code = retuned(first, band, code)
+            seed_band, seed_code = decks.retuned(first, band, code, TARGET)
             frequency, cycles, _, _ = simulate(corner, netlist, seed_band, seed_code, seed, SEED_STOP, state)
             duties.append(statistics.fmean(cycles))
             print(f"* seed {seed:2d}: {first / 1e9:.3f} GHz at the lock code, band {seed_band} code {seed_code}: "
