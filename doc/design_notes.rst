@@ -1266,16 +1266,29 @@ the model's band search takes at ss are off too. It has not been run further.
 8.13 Ring counter with a prescaler
 ----------------------------------
 
-A divide-by-4 prescaler of TSPC toggle flops between the ring and the logic,
-with the band search's windows rescaled (64, 128 and 256 reference cycles for
-band, DAC and record counts), brought the ring counter's domain to a 246 ps
-minimum period at the slow corner after global routing, against a 400 ps
-constraint. The same run showed the reference domain failing by 118 ps at
-the slow corner, in the drift tracker's jump (multiply, round and clamp) into
-the accumulator in one cycle, which came with drift tracking after the last
-complete flow run. Registering the jump broke a one-cycle read in the band
-search testbench. Neither change is in the design yet, and the flow run was
-stopped in detailed routing, so no routed slack of it exists.
+A divide-by-4 prescaler of static master-slave toggle flops between the ring
+and the logic, with the band search's windows rescaled (64, 128 and 256
+reference cycles for band, DAC and record counts) and ring_clk timed at
+400 ps, brought the ring counter's domain to a 246 ps minimum period at the
+slow corner after global routing. The reference domain then failed by 118 ps
+at the slow corner, in the drift tracker's jump (multiply, round and clamp)
+into the accumulator in one cycle. With the step and the jump registered in
+the drift tracker, and its decisions held off for the two cycles after one,
+the routed flow met at both corners: setup +0.104 ns, hold +0.024 ns and no
+violations (flow bench on the prescaler design at commit 6863949, 29.5
+CPU-minutes). The logic testbenches and the logic bench passed on it, and the
+tuning bench at tt gave the figures of the design without it.
+
+The loop deck with the prescaler in the clock generator level did not hold.
+At tt its operating point failed from every seed until a .nodeset of one
+consistent state of the prescaler's latches was added, after which the loop
+bench at tt ran to its transistor run with agreement_pct 13.61. At ss the same
+deck gave agreement_pct 21.15, over the 20% limit. At ff the open-loop run's
+operating point failed from every seed, with the latch .nodeset, and with a
+.nodeset of every node from the converged point of the deck without the
+prescaler (singular matrix at the feedback divider's output stage and at the
+ring's fourth stage). The prescaler is therefore not in the design: the ring
+counter still runs at the full ring rate, and flow_setup_slack stays unmet.
 
 9. Real-number model
 ====================

@@ -27,7 +27,7 @@ loop. The design is pre-layout, on the kit's predictive models.
 
 The figures below are from the schematic (pre-layout transistor netlists with
 estimated wire loads) unless the model is named. "Sign-off run" is `signoff
-run` inside `.ci/run` on a clean clone of commit 0f6c7dc, with an empty HOME.
+run` inside `.ci/run` on a clean clone of commit 913f5aa, with an empty HOME.
 Model figures come from the loop model and the real-number model on the
 parameters that the blocks bench fitted at each corner. Random jitter is an
 estimate from simulated sensitivities and device noise, not a simulated
@@ -44,12 +44,12 @@ jitter. The full listing, with every run, is in doc/datasheet.rst.
 | Random jitter at 5 GHz, 12 kHz to 80 MHz (estimate) | 2.71 ps |  |  | at most 4 ps | same |
 | Settled phase error, transistor loop | 5.75 ps | 12.91 ps | 4.37 ps | at most 25 ps | loop bench settling run |
 | Model against transistors on a phase step | 13.58% | 18.09% | 23.95% | at most 20% | same |
-| Reference spur at 5 GHz | not measured | not measured | not measured | at most -35 dBc | loop bench transistor run |
+| Reference spur at 5 GHz | -51.99 dBc | -52.44 dBc | -51.10 dBc | at most -35 dBc | loop bench transistor run |
 | Power at 5 GHz, analog supply | 2.11 mW |  |  | at most 20 mW | same |
 | Static phase error under mismatch, worst of 20 seeds | 5.02 ps | 6.66 ps | 5.02 ps | at most 15 ps | detector bench |
 | Output duty at divide-by-1 under mismatch, worst of 20 seeds | 51.04% | 47.95% | 51.28% | 47 to 53% | duty bench |
 | DAC 15 to 16 step under mismatch, worst of 20 seeds | 3.13 LSB | 2.56 LSB | 3.88 LSB | at most 4 LSB | blocks bench |
-| Output periods with a wrong count at ratios 1 to 8 | 0 | 0 | not measured (operating point fails) | 0 | ratios bench (tt and ss from its logs) |
+| Output periods with a wrong count at ratios 1 to 8 | 0 | 0 | 0 | 0 | ratios bench |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | logic and logic_reset benches |
 | Routed logic: setup slack, hold slack, violations | -0.125 ns, 0.023 ns, 0 | | | at least 0, at least 0, 0 | flow bench |
 
@@ -57,7 +57,7 @@ The output ratios and the planted fault on the fine transconductor are below.
 
 | Quantity | Result | Limit | Source and run |
 |---|---|---|---|
-| Output at divide-by-1, 2, 4 and 8, ring at 5 and 2.5 GHz, 20 fF, no mismatch | every output period holds exactly the selected count of ring cycles; duty 47.42 to 50.31%; 20 to 80% rise / fall 10.2 / 10.0 ps at tt, 15.2 / 13.9 ps at ss, 7.1 / 7.3 ps at ff; divide-by-8 of 2.5 GHz 309.8 to 312.0 MHz | output_ratio_count: none off (project row) | ratios bench at tt, ss and ff, 0b4f56a (5 GHz) and 59b7bb9 (2.5 GHz, `make ratios`), doc/datasheet.rst 4.8 |
+| Output at divide-by-1, 2, 4 and 8, ring at 5 and 2.5 GHz, 20 fF, no mismatch | every output period holds exactly the selected count of ring cycles; duty 49.36 to 50.46%; 20 to 80% rise / fall 9.0 / 10.6 ps at tt, 13.3 / 14.7 ps at ss, 6.3 / 7.8 ps at ff; divide-by-8 of 2.5 GHz 309.6 to 311.2 MHz | output_ratio_count: none off | ratios bench at tt, ss and ff, 5 GHz in the sign-off run of 913f5aa and 2.5 GHz from `make ratios` at 913f5aa, doc/datasheet.rst 4.8 |
 | Fine transconductor inputs swapped (planted fault) | Kv_fine -1.88 per volt, loop model unstable at every N, no lock within 100 us at N = 10 (model) | cold_start_lock fails | blocks bench on a patched copy at tt, 75446ee |
 | Temperature ramp -40 to 110 C and back twice with drift tracking, N = 20 (model) | 2 band steps to slower and 3 to faster bands, lock held, 22.35 ps at most at the detector | no loss of lock, within 25 ps | logic bench case temperature_ramp_n20, 9c1e69e |
 | Phase disturbance of a drift-tracking band step while locked, N = 20 (model) | 20.52 ps at tt (17.76 ps to the slower band) | at most 20 ps (stretch) | blocks bench model run at tt, 97cbda7 |
