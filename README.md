@@ -91,13 +91,13 @@ The commands below are used.
 | `make ratios` | The output at every ratio at tt, ss and ff; `RATIOS_CLOCK_GHZ=2.5` runs the ring at 2.5 GHz, which CI leaves out |
 | `make flow layout-plot` | The logic through the stock OpenROAD flow for ASAP7 in build/flow, timed at the slow and fast corners, about 12 minutes of CPU on one core, then the plot of its routed layout |
 
-CI time of the last clean-clone run: 6,475 s for `.ci/run` on a clean clone of
-commit 913f5aa with an empty HOME on this machine's 8 cores, which ended with
-SIGNOFF OPEN. Up to four other runs shared the machine with it for most of
-that time (a stopped sign-off run, a flow run and three loop runs of the
-prescaler study in doc/design_notes.rst 8.13). The project's CI ran commit
-59f0185 in 4,862 s. Both are over the target of 45 minutes (2,700 s) and over
-the 3,416 s of commit f935097, which signoff/pending lists (ci_time).
+CI time of the last clean-clone run: 6,007 s for `.ci/run` on a clean clone of
+commit 44ebe78 with an empty HOME on this machine's 8 cores, with nothing else
+running, which ended with SIGNOFF OPEN (bench points 3,883 s, planted faults
+1,884 s). The run of 913f5aa took 6,475 s with other runs beside it, and the
+project's CI ran commit 59f0185 in 4,862 s. All are over the target of 45
+minutes (2,700 s) and over the 3,416 s of commit f935097, which
+signoff/pending lists (ci_time).
 
 The project needs `signoff`, the sign-off command installed on the machine,
 with ngspice 45 (BSIM-CMG through OSDI), xschem, Icarus Verilog, Yosys and the
