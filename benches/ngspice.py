@@ -112,6 +112,7 @@ def seeded(deck_text, folder, name):
     The seeds are tried in turn: the stronger node shunts, then the deck's own
     shunt with its .ic kick scaled down (continuation on the kick).
     """
+    tried = []
     for shunt, kick in SEEDS:
         seed, transients = re.subn(r"(?m)^\.tran .*$", ".tran 1p 1p 0 1p", deck_text.replace(SHUNT, shunt))
         if kick != 1.0:
@@ -129,6 +130,7 @@ def seeded(deck_text, folder, name):
         seed_log = _run_once(seed, folder, f"{name}_seed")
         if not OPERATING_POINT_FAILED.search(seed_log):
             break
+        tried.append(shunt.split("=")[1] + ("" if kick == 1.0 else f" with the kick at {kick:g}"))
         label = f"{shunt.split('=')[1]}" + ("" if kick == 1.0 else f"_kick{kick:g}")
         failed = folder / f"{name}_seed.log"
         if failed.is_file():
@@ -136,8 +138,7 @@ def seeded(deck_text, folder, name):
         print(f"* {name}: the seed's operating point failed with {shunt}"
               + ("" if kick == 1.0 else f" and the .ic kick at {kick:g} of its value"))
     else:
-        raise BenchError(f"the operating point failed with every seed ({LAST_SEED_SHUNT}, and the kick "
-                         f"scaled to {' and '.join(f'{kick:g}' for _, kick in SEEDS if kick != 1.0)}); see {folder}")
+        raise BenchError(f"the operating point failed with every seed ({', '.join(tried)} Ohm); see {folder}")
     _check(seed_log, folder / f"{name}_seed.sp", folder / f"{name}_seed.log")
     values = [f"{vector}={value:.6g}" for vector, value in first_point(folder / "seed.raw").items()
               if vector.startswith("v(") and "#" not in vector]

@@ -166,5 +166,12 @@ def test_kick_continuation_seeds_after_both_shunts(monkeypatch, tmp_path):
 def test_every_seed_failing_fails_and_names_the_kicks(monkeypatch, tmp_path):
     fake_runs(monkeypatch, "Error: The operating point could not be simulated successfully.\nBENCH_DONE\n")
     kicked = DECK.replace(".ic v(xcg.xring.node1p)=0", ".ic v(xcg.xring.node1p)=0 v(xcg.xring.node1n)=0.4")
-    with pytest.raises(ngspice.BenchError, match="0.5 and 0.75"):
+    with pytest.raises(ngspice.BenchError, match="1e6, 1e8 with the kick at 0.5, 1e8 with the kick at 0.75"):
         ngspice.seeded(kicked, tmp_path, "ratios")
+
+
+def test_deck_without_a_kick_names_only_the_shunt_seeds(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, "Error: The operating point could not be simulated successfully.\nBENCH_DONE\n")
+    unkicked = DECK.replace(".ic v(xcg.xring.node1p)=0\n", "")
+    with pytest.raises(ngspice.BenchError, match=r"\(1e7, 1e6 Ohm\)"):
+        ngspice.seeded(unkicked, tmp_path, "loop")
