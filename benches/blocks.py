@@ -10,20 +10,22 @@ block parameter file (blocks.json in the run folder), and model/loop.py gives
 bandwidth and peaking from it.
 """
 
+import collections
 import importlib.util
 import json
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
+import threading
 
 import numpy as np
 
 import decks
 import measure
-from ngspice import ROOT, BenchError, Corner, leaf_netlist, run
+import spare
+from ngspice import ROOT, BenchError, Corner, leaf_netlist, run, thread_cpu
 
 DECKS = ROOT / "benches" / "blocks"
 MODEL = ROOT / "model" / "loop.py"
@@ -103,24 +105,36 @@ def fill(name, corner, **values):
     return text
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+ModelRun = collections.namedtuple("ModelRun", "stdout returncode cpu")
+
+
+def model_run(argv):
+    """A model script's run, with its output, exit code and own CPU time."""
+    process = subprocess.Popen(argv, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    output = process.stdout.read().decode(errors="replace")
+    process.stdout.close()
+    _, status, usage = os.wait4(process.pid, 0)
+    return ModelRun(output, os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime)
 
 
 class Runner:
-    """Runs the decks of one corner and keeps the CPU time of each."""
+    """Runs the decks of one corner, from any thread, and keeps the CPU time of each."""
 
     def __init__(self, corner):
         self.corner = corner
         self.cpu = {}
+        self.lock = threading.Lock()
 
     def run(self, name, text, label=None):
         label = label or name
-        start = cpu_seconds()
+        start = thread_cpu()
         log = run(text, self.corner.folder / "blocks" / label, name)
-        self.cpu[label] = self.cpu.get(label, 0.0) + cpu_seconds() - start
+        self.add(label, thread_cpu() - start)
         return log
+
+    def add(self, label, seconds):
+        with self.lock:
+            self.cpu[label] = self.cpu.get(label, 0.0) + seconds
 
     def folder(self, label):
         return self.corner.folder / "blocks" / label
@@ -400,14 +414,16 @@ def dac_mismatch(runner, tail):
     """The 15 to 16 step under SIGMA of delvtrand on every device, one run per seed of SEEDS."""
     from mismatch import SEEDS, SIGMA, MismatchError, with_mismatch
     text = fill("dac", runner.corner, TAIL=f"{tail:.4f}")
-    steps = {}
+    queued = {}
     for seed in SEEDS:
         try:
             seeded = with_mismatch(text, seed, SIGMA)
         except MismatchError as error:
             raise BenchError(f"mismatch seed {seed}: {error}") from error
-        steps[seed] = dac_run(runner, seeded, f"dac_seed{seed:02d}")["steps"][15, 16]
-        runner.cpu["dac_seeds"] = runner.cpu.get("dac_seeds", 0.0) + runner.cpu.pop(f"dac_seed{seed:02d}")
+        queued[seed] = spare.submit(dac_run, runner, seeded, f"dac_seed{seed:02d}")
+    steps = {seed: spare.result(task)["steps"][15, 16] for seed, task in queued.items()}
+    with runner.lock:
+        runner.cpu["dac_seeds"] = sum(runner.cpu.pop(f"dac_seed{seed:02d}") for seed in SEEDS)
     return steps, SIGMA
 
 
@@ -529,14 +545,15 @@ def bang_bang_detector(runner):
         skew = float(np.mean(np.array(programmed) - np.array(found)))
         measured, early = measured + found, early + decided
         point, width = decision_point(measured, early)
+    lines = []
     for offset, decision, settle in zip(found, decided, settles):
         note = f"settles {settle * 1e12:.1f} ps after ref" if settle is not None else "no change"
-        print(f"* detector fb {offset * 1e12:+9.4f} ps against ref: {'early' if decision else 'late'}, {note}")
+        lines.append(f"* detector fb {offset * 1e12:+9.4f} ps against ref: {'early' if decision else 'late'}, {note}")
     moved = [(settle, abs(offset - point)) for offset, settle in zip(found, settles) if settle is not None]
     if not moved:
         raise BenchError("the detector never changed its decision in the fine sweep")
     settle, distance = max(moved)
-    return dict(offset=point, bracket=width, settle=settle, distance=min(gap for _, gap in moved))
+    return dict(offset=point, bracket=width, settle=settle, distance=min(gap for _, gap in moved), lines=lines)
 
 
 def feedback_divider(runner):
@@ -659,7 +676,13 @@ def lsb_figures(blocks):
     return lines
 
 
-def jitter(corner, blocks):
+def noise_decks(corner):
+    """The runs of the noise estimate, which need no figure of this bench."""
+    import noise
+    return noise.runs(corner, leaf_netlist(corner), corner.folder / "noise")
+
+
+def jitter(corner, blocks, runs=None):
     """Random jitter at N = 20 from benches/noise.py, with the loop parameters fitted here.
 
     The estimate runs at the noise bench's own lock band and code. At band 8,
@@ -669,7 +692,8 @@ def jitter(corner, blocks):
     import noise
     model = loop_model()
     p = model.parameters_for(blocks, 20, model.BUDGET_JITTER_S)
-    return noise.estimate(corner, leaf_netlist(corner), corner.folder / "noise", p)
+    done = None if runs is None else spare.result(runs)
+    return noise.estimate(corner, leaf_netlist(corner), corner.folder / "noise", p, done=done)
 
 
 def jitter_lines(corner, blocks, estimate=jitter):
@@ -696,6 +720,13 @@ def main():
     runner = Runner(corner)
     print(f"* blocks bench at {corner.describe()}")
 
+    # Runs that need neither the ring's tail voltage nor the loop model wait
+    # for idle cores while the ring runs; the noise runs are the longest.
+    noise_runs = spare.submit(noise_decks, corner) if corner.name == "tt" else None
+    queued = {name: spare.submit(function, runner) for name, function in (
+        ("pump", pump), ("pfd", pfd), ("detector", bang_bang_detector), ("divider", feedback_divider),
+        ("outputs", output_divider))}
+
     frequencies, tails = ring(runner)
     tail = (tails[KV_BAND, 0] + tails[KV_BAND, 1023]) / 2
     lows, highs = band_fit(frequencies)
@@ -710,14 +741,18 @@ def main():
               f"GHz, +-{50 * span / centre:.1f} % of the centre")
     print(f"* top of band 0 {frequencies[0, 1023] / 1e9:.4f} GHz, bottom of band 31 {frequencies[31, 0] / 1e9:.4f} GHz")
 
-    pumped = pump(runner)
+    late = {name: spare.submit(function, runner, tail) for name, function in (
+        ("dac", dac), ("transconductor", fine_transconductor), ("bias", bias), ("filter", proportional_filter))}
+    late["top"] = spare.submit(divider_top, runner, frequencies[0, 1023])
+
+    pumped = spare.result(queued["pump"])
     print(f"* pump unit current {pumped['unit'] * 1e6:.4f} uA per code, vcm {pumped['vcm'] * 1e3:.1f} mV")
     print(f"* pump mismatch at vcm, code {PUMP_CODE}: {100 * pumped['mismatch_at_vcm']:+.2f} %")
     print(f"* worst pump mismatch over vcm +-100 mV, codes 10 to 31: {100 * pumped['worst_mismatch']:+.2f} % "
           f"at code {pumped['worst_code']}")
     print(f"pump_mismatch_pct = {100 * abs(pumped['worst_mismatch']):.3f}")
 
-    converter = dac(runner, tail)
+    converter = spare.result(late["dac"])
     print(f"* DAC at tail {tail:.3f} V: {converter['current'][0] * 1e3:.4f} mA at code 0, "
           f"{converter['current'][1023] * 1e3:.4f} mA at 1023, LSB {converter['lsb'] * 1e6:.4f} uA")
     for (low, high), step in converter["steps"].items():
@@ -730,7 +765,7 @@ def main():
           f"{min(seeded.values()):+.3f} to {max(seeded.values()):+.3f} LSB, sigma {np.std(list(seeded.values())):.3f} LSB")
     print(f"dac_step_lsb = {abs(worst):.3f}")
 
-    transconductor = fine_transconductor(runner, tail)
+    transconductor = spare.result(late["transconductor"])
     kv, slope = fine_gain(frequencies, converter, transconductor)
     print(f"* fine transconductor gm {transconductor['gm'] * 1e3:.3f} mS at vcm, "
           f"{transconductor['at_vcm'] * 1e6:.1f} uA into the tail; ring {slope / 1e12:.4f} GHz per mA at band {KV_BAND}")
@@ -739,27 +774,28 @@ def main():
               "has the wrong sign")
     print(f"kv_fine_per_v = {kv:.4f}")
 
-    biased = bias(runner, tail)
+    biased = spare.result(late["bias"])
     print(f"* vcm {biased['vcm'] * 1e3:.1f} mV; sourcing 80 uA moves it {biased['shift_sourced'] * 1e3:+.2f} mV, "
           f"sinking 80 uA {biased['shift_sunk'] * 1e3:+.2f} mV")
     print(f"vcm_shift_mv = {1e3 * max(abs(biased['shift_sourced']), abs(biased['shift_sunk'])):.3f}")
 
-    filtered = proportional_filter(runner, tail)
+    filtered = spare.result(late["filter"])
     print(f"* filter: {filtered['r']:.1f} Ohm from vprop, 3 dB at {filtered['corner'] / 1e6:.1f} MHz, "
           f"so {filtered['c'] * 1e15:.1f} fF")
 
-    detector = pfd(runner)
+    detector = spare.result(queued["pfd"])
     print(f"* PFD reset pulse {detector['reset'] * 1e12:.1f} ps; a 20 ps late fb widens up over down by "
           f"{detector['late'] * 1e12:.1f} ps, a 20 ps early fb down over up by {detector['early'] * 1e12:.1f} ps")
 
-    sampler = bang_bang_detector(runner)
+    sampler = spare.result(queued["detector"])
+    print("\n".join(sampler["lines"]))
     print(f"* detector decision point fb {sampler['offset'] * 1e12:+.3f} ps against ref "
           f"(bracket {sampler['bracket'] * 1e12:+.3f} ps, negative where decisions overlap); worst settle {sampler['settle'] * 1e12:.1f} ps, with inputs "
           f"down to {sampler['distance'] * 1e15:.0f} fs from the decision point")
     print(f"bbpd_offset_ps = {sampler['offset'] * 1e12:.3f}")
     print(f"bbpd_settle_ps = {sampler['settle'] * 1e12:.2f}")
 
-    divided = feedback_divider(runner)
+    divided = spare.result(queued["divider"])
     for ratio, (measured_duty, other) in divided["duty"].items():
         print(f"* fb duty at N = {ratio:2d}: {100 * measured_duty:.2f} %, {100 * other:.2f} % with the other half high")
     print(f"* clk to fb delay {divided['delay'] * 1e12:.1f} ps")
@@ -767,12 +803,12 @@ def main():
     print(f"fb_duty_pct = {100 * min(every):.3f}")
     print(f"fb_duty_pct = {100 * max(every):.3f}")
     top = frequencies[0, 1023]
-    miscounts, counts = divider_top(runner, top)
+    miscounts, counts = spare.result(late["top"])
     print(f"* divider at the ring's top frequency {top / 1e9:.3f} GHz, N = {TOP_RATIO}: clk cycles per fb period "
           f"{', '.join(map(str, counts))}")
     print(f"divide_errors = {miscounts}")
 
-    outputs = output_divider(runner)
+    outputs = spare.result(queued["outputs"])
     for ratio, (counts, duty) in outputs.items():
         print(f"* output divide-by-{ratio}: clk cycles per output period {', '.join(map(str, counts))}, "
               f"duty {100 * duty:.2f} %")
@@ -794,17 +830,17 @@ def main():
 
     # An unstable loop is a result: its rows get no figure and fail, and the
     # cold start below still gives lock_us.
-    model_cpu = cpu_seconds()
-    done = subprocess.run([sys.executable, str(MODEL), str(path)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                          text=True)
+    model_cpu = 0.0
+    done = model_run([sys.executable, str(MODEL), str(path)])
+    model_cpu += done.cpu
     print(done.stdout.rstrip())
     stable = done.returncode == 0
     if done.returncode not in (0, loop_model().UNSTABLE):
         raise BenchError(f"model/loop.py exited {done.returncode}")
 
     # cold start in the real-number model, which prints lock_us itself, also where an N does not lock
-    done = subprocess.run([sys.executable, str(COLD_START), str(path), "--folder", str(corner.folder / "cold_start")],
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    done = model_run([sys.executable, str(COLD_START), str(path), "--folder", str(corner.folder / "cold_start")])
+    model_cpu += done.cpu
     print("\n".join(line if line.startswith("lock_us") else f"* {line}" for line in done.stdout.rstrip().split("\n")))
     if done.returncode not in (0, COLD_START_UNLOCKED):
         raise BenchError(f"model/cold_start.py exited {done.returncode}")
@@ -813,8 +849,8 @@ def main():
     if done.returncode == COLD_START_UNLOCKED:
         print("* no band step run, because the cold start did not lock")
     else:
-        done = subprocess.run([sys.executable, str(BAND_STEP), str(path), "--folder", str(corner.folder / "band_step")],
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        done = model_run([sys.executable, str(BAND_STEP), str(path), "--folder", str(corner.folder / "band_step")])
+        model_cpu += done.cpu
         print("\n".join(line if line.startswith("band_step_ps") else f"* {line}" for line in done.stdout.rstrip().split("\n")))
         # band_step_ps is a stretch figure: a failed check prints it with the
         # failure, and a case without a figure leaves it unmeasured, but neither
@@ -823,13 +859,14 @@ def main():
             print("* band step case gave no band_step_ps")
         elif done.returncode not in (0, BAND_STEP_FAILED_CHECKS):
             raise BenchError(f"model/band_step.py exited {done.returncode}")
-    runner.cpu["models"] = cpu_seconds() - model_cpu
+    runner.cpu["models"] = model_cpu
 
     # random jitter at the typical corner only, outside the bench's CPU count
     if corner.name == "tt" and not stable:
+        spare.drop(noise_runs)
         print("* no random jitter estimate, because the loop model is unstable")
     elif corner.name == "tt":
-        print("\n".join(jitter_lines(corner, blocks)))
+        print("\n".join(jitter_lines(corner, blocks, lambda corner, blocks: jitter(corner, blocks, noise_runs))))
 
     for label, seconds in runner.cpu.items():
         print(f"* cpu {label}: {seconds:.1f} s")

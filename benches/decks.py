@@ -68,16 +68,26 @@ def static_drivers(nets, values, supply="vdd_logic"):
     return "\n".join(lines)
 
 
-def transient(stop, waves, file_name, tmax="1p", extra=()):
+def transient(stop, waves, file_name, tmax="1p", extra=(), keep=()):
     """Options, the transient and the control block that writes the waves and marks the end.
 
     tmax None leaves ngspice its own largest step. ngspice.run needs BENCH_DONE
-    in the log, so a run that aborts is never read as finished.
+    in the log, so a run that aborts is never read as finished. Only the waves
+    and the vectors in keep are saved, which the extra lines may use.
     """
     lines = [OPTIONS, f".tran 1p {stop:.6e}" + ("" if tmax is None else f" 0 {tmax}"), ".control",
-             "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {file_name} {waves}", *extra,
-             "echo BENCH_DONE", ".endc", ".end"]
+             "set wr_singlescale", "set wr_vecnames", saved(waves, keep), "run", f"wrdata {file_name} {waves}",
+             *extra, "echo BENCH_DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def saved(waves, keep=()):
+    """The control block's save line for the waves and the kept vectors.
+
+    Saving every node cost about 11% of the CPU of a tuning sweep and four
+    times its memory, and gives the same waves.
+    """
+    return "save " + " ".join([*waves.split(), *keep])
 
 
 def pwl(levels, windows, edge=20e-12):

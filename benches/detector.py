@@ -141,6 +141,7 @@ xlogic_late  0 vdd_logic earlyb logic_late_n {decks.KIT_INVERTER}
 .control
 set wr_singlescale
 set wr_vecnames
+{decks.saved("v(ref) v(fb) v(early) v(earlyb)")}
 run
 wrdata waves.txt v(ref) v(fb) v(early) v(earlyb)
 echo BENCH_DONE

@@ -80,6 +80,8 @@ def deck(corner, netlist_text, band, code, start, stop, state=None):
         begin = "\n".join(".ic " + " ".join(values[index:index + 8]) for index in range(0, len(values), 8))
         analysis = f".tran 1p {stop:.6e} {start:.6e} 1p uic"
         save = ""
+    # The run without a state writes every node for the seeds' .ic, so it saves them all.
+    keep = "" if state is None else decks.saved("v(clk_out) v(clk) i(vsupply)")
     return f"""duty cycle at divide-by-1
 {decks.ring_bench(corner, netlist_text, dac_inputs(code), pump=False)}
 
@@ -100,6 +102,7 @@ cload    clk_out 0 {LOAD:g}
 .control
 set wr_singlescale
 set wr_vecnames
+{keep}
 run
 wrdata out.txt v(clk_out) v(clk) i(vsupply)
 {save}

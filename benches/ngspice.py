@@ -85,6 +85,7 @@ SEEDS = ((SEED_SHUNT, 1.0), (LAST_SEED_SHUNT, 1.0), (SHUNT, 0.5), (SHUNT, 0.75))
 OPERATING_POINT_FAILED = re.compile(r"(?i)operating point could not be simulated|transient op failed")
 _seeded = set()
 _seeded_lock = threading.Lock()
+_usage = threading.local()
 
 
 def run(deck_text, folder, name):
@@ -175,16 +176,27 @@ def first_point(path):
     return dict(zip(names, values))
 
 
+def thread_cpu():
+    """CPU seconds of the ngspice runs started from this thread so far."""
+    return getattr(_usage, "cpu", 0.0)
+
+
 def _run_once(deck_text, folder, name):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True)
-    log.write_text(done.stdout)
-    if done.returncode != 0 and not OPERATING_POINT_FAILED.search(done.stdout):
-        raise BenchError(f"ngspice exited {done.returncode} on {deck}; see {log}")
-    return done.stdout
+    # wait4 gives this run's own CPU time, which RUSAGE_CHILDREN mixes with runs in other threads.
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT)
+    output = process.stdout.read().decode(errors="replace")
+    process.stdout.close()
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    _usage.cpu = thread_cpu() + usage.ru_utime + usage.ru_stime
+    log.write_text(output)
+    if process.returncode != 0 and not OPERATING_POINT_FAILED.search(output):
+        raise BenchError(f"ngspice exited {process.returncode} on {deck}; see {log}")
+    return output
 
 
 def _check(log_text, deck, log):

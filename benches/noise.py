@@ -15,7 +15,6 @@ import importlib.util
 import json
 import math
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -23,7 +22,7 @@ import numpy as np
 
 import decks
 import measure
-from ngspice import ROOT, BenchError, Corner, leaf_netlist, run
+from ngspice import ROOT, BenchError, Corner, leaf_netlist, run, thread_cpu
 
 
 def model(name):
@@ -482,30 +481,15 @@ STANDALONE = dict(fref_hz=REFERENCE, n=RATIO, fvco_hz=TARGET, icp_a=20 * 2.5e-6,
                   bbpd_jitter_s=3.5e-12, latency_s=2 / REFERENCE)
 
 
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def estimate(corner, netlist_text, folder, loop_parameters, band=None, code=None):
-    """Random jitter at N = 20, 12 kHz to 80 MHz, and each source's share.
-
-    Returns jitter_ps, <source>_ps for every source of the budget, the
-    sensitivities and densities behind them, the output spectra and the CPU
-    time of the runs.
-    """
-    started = child_cpu()
+def runs(corner, netlist_text, folder, band=None, code=None):
+    """The ring, stage, tail and edge runs of the estimate at the process's lock band and code."""
+    started = thread_cpu()
     folder = Path(folder)
     process = getattr(corner, "process", corner.name)
     band = BAND.get(process) if band is None else band
     code = CODE.get(process) if code is None else code
     if band is None or code is None:
         raise BenchError(f"no lock band and code known at process {process}; pass them")
-    p = loop_parameters
-    if p.n != RATIO:
-        raise BenchError(f"the estimate is made at N = {RATIO}, the loop parameters are at N = {p.n}")
-
-    # runs
     ring = ring_sensitivity(corner, netlist_text, folder / "ring", band, code)
     if abs(ring["frequency"] / TARGET - 1) > FREQUENCY_TOLERANCE:
         raise BenchError(f"the ring runs at {ring['frequency'] / 1e9:.4f} GHz at band {band}, code {code}, "
@@ -513,6 +497,24 @@ def estimate(corner, netlist_text, folder, loop_parameters, band=None, code=None
     devices, densities, whites = stage_noise(corner, netlist_text, folder / "stage", band, ring["bias"])
     groups, totals = tail_noise(corner, netlist_text, folder / "tail", band, code, ring["tail_voltage"])
     edge = edge_timing(corner, netlist_text, folder / "edge")
+    return dict(band=band, code=code, ring=ring, devices=devices, densities=densities, whites=whites, groups=groups,
+                edge=edge, cpu_s=thread_cpu() - started)
+
+
+def estimate(corner, netlist_text, folder, loop_parameters, band=None, code=None, done=None):
+    """Random jitter at N = 20, 12 kHz to 80 MHz, and each source's share.
+
+    done holds the result of runs() where the caller has made them already.
+    Returns jitter_ps, <source>_ps for every source of the budget, the
+    sensitivities and densities behind them, the output spectra and the CPU
+    time of the runs.
+    """
+    p = loop_parameters
+    if p.n != RATIO:
+        raise BenchError(f"the estimate is made at N = {RATIO}, the loop parameters are at N = {p.n}")
+    done = done or runs(corner, netlist_text, folder, band, code)
+    band, code, ring, groups, edge = done["band"], done["code"], done["ring"], done["groups"], done["edge"]
+    devices, densities, whites = done["devices"], done["densities"], done["whites"]
 
     # sources before the loop
     grid = OFFSET_GRID
@@ -559,7 +561,7 @@ def estimate(corner, netlist_text, folder, loop_parameters, band=None, code=None
         **allowed,
         "band": band, "code": code,
         "spectra": {"offset_hz": grid.tolist(), **{name: values.tolist() for name, values in output.items()}},
-        "cpu_s": child_cpu() - started,
+        "cpu_s": done["cpu_s"],
     }
     return result
 

@@ -192,6 +192,7 @@ cload    clk_out 0 {LOAD:g}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+{decks.saved("v(clk_out) v(clk)")}
 run
 wrdata out.txt v(clk_out) v(clk)
 echo BENCH_DONE

@@ -11,9 +11,10 @@ operating point for each of the 64 settings would cost most of the run. The
 code stays fixed through each run: after a step of every DAC bit the DAC's
 bias recovers with its gate filter over tens of nanoseconds, and a sweep that
 stepped the code read the top band 1.4% low. A short probe run measures bands
-0, 16 and 31 at code 0, the code-0 sweep sizes each band's window from the
-period the probe predicts, and the code-1023 sweep from the code-0 periods,
-which bound it. A last run starts the ring from the common-mode latched state.
+0, 16 and 31 at code 0, and both sweeps size each band's window from the
+code-0 period that the probe predicts, which bounds the code-1023 period, so
+they need not wait for each other. A last run starts the ring from the
+common-mode latched state.
 Prints bottom_ghz, top_ghz, overlap_pct, largest_band_step_pct and
 common_mode_start.
 """
@@ -25,6 +26,7 @@ import numpy as np
 
 import decks
 import measure
+import spare
 from ngspice import BenchError, Corner, leaf_netlist, run
 
 GROUP = 8
@@ -39,7 +41,6 @@ BAND_SPREAD = 0.155
 PROBE_CYCLES = 3.0
 # Sweep windows: half a period of settling after each band step, then PERIODS
 # + 1/4 periods (eight crossing types) with a margin on the predicted period.
-# The code-1023 windows take the code-0 periods, which are longer, as they are.
 SETTLE_PERIODS = 0.5
 MARGIN = 1.15
 # The ring's duty still drifts by about 1 ps a cycle 1 ns after its start, which
@@ -61,6 +62,7 @@ RETRY_STEP = "1p"
 STAGES = [f"stage{index}" for index in range(1, 5)]
 STAGE_WAVES = [f"let {name} = v(xring.node{index}p) - v(xring.node{index}n)"
                for index, name in enumerate(STAGES, start=1)]
+STAGE_NODES = [f"v(xring.node{index}{side})" for index in range(1, 5) for side in "pn"]
 
 
 def probe_windows():
@@ -133,7 +135,7 @@ def sweep_deck(corner, netlist, windows, code, title, largest_step=LARGEST_STEP)
 
 {decks.ring_start("xring")}
 {decks.transient(stop, "v(clk)", "clk.txt", tmax=largest_step,
-                 extra=STAGE_WAVES + ["wrdata stages.txt " + " ".join(STAGES)])}"""
+                 extra=STAGE_WAVES + ["wrdata stages.txt " + " ".join(STAGES)], keep=STAGE_NODES)}"""
 
 
 def common_mode_start(ring):
@@ -212,11 +214,20 @@ def measured_sweep(corner, netlist, periods, code, name, margin=MARGIN, reverse=
     return found
 
 
+def common_mode(corner, netlist, stop):
+    """Rising clk edges of the slowest band started from the common-mode state, where the latch has the most
+    capacitance to fight."""
+    folder = corner.folder / "tuning" / "common_mode"
+    run(common_mode_deck(corner, netlist, 31, 0, stop), folder, "common_mode")
+    data = measure.read_wrdata(folder / "clk.txt", ["v(clk)"])
+    measure.require_end(data["time"], stop, "the common-mode start")
+    return measure.edge_times(data["time"], data["v(clk)"], corner.vdd / 2), stop
+
+
 def main():
     corner = Corner.from_environment()
     netlist = leaf_netlist(corner)
     print(f"* tuning bench at {corner.describe()}")
-    half = corner.vdd / 2
 
     probe = sweep(corner, netlist, probe_windows(), 0, "probe")
     if None in probe.values():
@@ -225,8 +236,13 @@ def main():
     for band, frequency in probe.items():
         print(f"* probe band {band:2d} code 0: {frequency / 1e9:6.3f} GHz")
 
-    low = measured_sweep(corner, netlist, predicted_periods(probe), 0, "code0")
-    high = measured_sweep(corner, netlist, [1 / low[band] for band in range(32)], 1023, "code1023", 1.0, reverse=True)
+    # The sweeps and the common-mode start take idle cores beside each other.
+    periods = predicted_periods(probe)
+    stop = float(f"{decks.SETTLE + 12 * periods[-1]:.6e}")
+    queued = [spare.submit(measured_sweep, corner, netlist, periods, 0, "code0"),
+              spare.submit(measured_sweep, corner, netlist, periods, 1023, "code1023", reverse=True),
+              spare.submit(common_mode, corner, netlist, stop)]
+    low, high, (edges, stop) = [spare.result(task) for task in queued]
     ranges = [(low[band], high[band]) for band in range(32)]
     for band, (slow, fast) in enumerate(ranges):
         print(f"* band {band:2d}: {slow / 1e9:6.3f} to {fast / 1e9:6.3f} GHz, span {200 * (fast - slow) / (fast + slow):5.1f} %")
@@ -237,13 +253,6 @@ def main():
     print(f"top_ghz = {ranges[0][1] / 1e9:.4f}")
     print(f"overlap_pct = {measure.band_overlap(ranges):.3f}")
 
-    # slowest band, where the latch has the most capacitance to fight
-    stop = float(f"{decks.SETTLE + 12 / ranges[-1][0]:.6e}")
-    folder = corner.folder / "tuning" / "common_mode"
-    run(common_mode_deck(corner, netlist, 31, 0, stop), folder, "common_mode")
-    data = measure.read_wrdata(folder / "clk.txt", ["v(clk)"])
-    measure.require_end(data["time"], stop, "the common-mode start")
-    edges = measure.edge_times(data["time"], data["v(clk)"], half)
     started = int(edges.size >= 6 and edges[-1] > stop - 3 / ranges[-1][0])
     print(f"* common-mode start at band 31 code 0: {edges.size} rising clk edges in {stop * 1e9:.2f} ns")
     print(f"common_mode_start = {started}")

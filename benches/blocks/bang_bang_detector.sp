@@ -32,6 +32,7 @@ xlate  0 vdd_logic late  late_load  INVx1_ASAP7_75t_R
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(ref) v(fb) v(early)
 run
 wrdata bbpd.txt v(ref) v(fb) v(early)
 echo BENCH_DONE

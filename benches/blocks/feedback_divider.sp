@@ -43,6 +43,7 @@ xfbb     0 vdd_logic fbb fbb_load INVx1_ASAP7_75t_R
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(clk) v(fb)
 run
 wrdata divider.txt v(clk) v(fb)
 echo BENCH_DONE

@@ -36,6 +36,7 @@ cload   clk_out 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(clk) v(clk_out)
 run
 wrdata output.txt v(clk) v(clk_out)
 echo BENCH_DONE

@@ -33,6 +33,7 @@ rgm     vdd ib_gm 30k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(ref) v(fb) v(up) v(dn)
 run
 wrdata pfd.txt v(ref) v(fb) v(up) v(dn)
 echo BENCH_DONE

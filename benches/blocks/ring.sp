@@ -74,6 +74,7 @@ xdrive_n4 0 vdd_logic set_n4 n4 INVx1_ASAP7_75t_R
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(clk) v(clkb) v(tail)
 run
 wrdata ring.txt v(clk) v(clkb) v(tail)
 echo BENCH_DONE
