@@ -1128,6 +1128,41 @@ within 0.1 dB (tests/test_measure.py). The settled bound is 2 ps a cycle. On
 the saved transistor runs of the sign-off run of 0f6c7dc the new fit gives
 -51.99 dBc at tt, -52.44 dBc at ss and -51.10 dBc at ff.
 
+7.30 Bench time with cores left idle
+------------------------------------
+
+In the clean-clone .ci/run of commit 44ebe78 the bench points ended after
+64.7 minutes and the planted faults after 31.3 more. Each fault's own sign-off
+run gets one core (eight cores over six faults), so the band-capacitor fault
+ran its three tuning points one after another, 9.2 minutes each, and the
+fine-transconductor fault its three blocks points, while six cores stood idle.
+Three changes were made, none of which moves a deck's solution.
+
+Every transient deck now saves only the vectors that it writes (a save line in
+its control block, decks.saved). On a tuning sweep this cut the CPU by 11% and
+the memory from 93 MB to 22 MB, and the written waves were identical to the
+byte. Runs that do not depend on each other are queued in benches/spare.py. A
+queued run starts beside the bench's own thread only while the machine has an
+idle core over the last 2 s poll, and one that no idle core has taken runs in
+the bench's own thread when its result is needed, so a full machine sees no
+more runs than before. The blocks bench queues the noise runs at tt, the pump,
+PFD, detector and divider runs, and after the ring run the DAC, its 20 seeds
+and the tail-fed blocks. Its figures at tt were identical, and the point took
+5.9 minutes against 16.9 (signoff sim of commit b8f5197, with a loop point
+beside it). The tuning bench sizes the code-1023 sweep's windows from the
+probe, as the code-0 sweep, so both sweeps and the common-mode start can run
+beside each other. The code-1023 windows are about 15% longer than when they
+took the measured code-0 periods, and at tt the top moved from 9.2788 to
+9.2786 GHz and the overlap from 14.439 to 14.443% (14.596 to 14.606% with
+the doubled wire load). The tt point took 5.8 minutes against 9.5.
+
+The flow bench starts after the detector and most duty points, and in the run
+of 44ebe78 it took 1937 s of wall time on one thread, most of it in detailed
+routing, which made it the last bench point. It now gives ORFS four threads.
+On the design of b8f5197 that gave the same slack, hold and violations at four
+digits (-0.1252 ns, +0.0228 ns, 0) in 879 s of wall time and 1754 s of CPU,
+with loop, duty and tuning points running beside it.
+
 8. Logic
 ========
 

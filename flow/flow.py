@@ -30,6 +30,10 @@ TOP = "clock_generator_logic"
 CORNERS = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES"}
 CLOCKS = ("ref_clk", "ring_clk", "fb")
 STAGES = ("results", "logs", "reports", "objects")
+# Detailed routing sets the flow's time (note 8.10). With four threads the
+# flow bench gave the slack and violations of one thread in 879 s of wall time
+# on a shared machine, against 1937 s on one thread in a full CI run.
+FLOW_THREADS = 4
 
 UNIT = re.compile(r"^\s*time\s+1(ps|ns|fs|s)\s*$", re.M)
 WORST = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.M)
@@ -188,7 +192,7 @@ def run(command, log, cwd=None):
 
 def make(work, *targets, log):
     command = ["make", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
-               "NUM_CORES=1", *targets]
+               f"NUM_CORES={FLOW_THREADS}", *targets]
     return run(command, log)
 
 

@@ -89,7 +89,7 @@ The commands below are used.
 | `make noise` | The random jitter estimate at tt and its phase noise plot |
 | `make crossings` | Each block's shortest bench at the four corner crossings, four runs at a time, and their table in doc/crossings.rst (one part alone: `make crossings CROSSINGS=ss_cold BENCHES=duty`; the table alone: `make crossings-table`) |
 | `make ratios` | The output at every ratio at tt, ss and ff; `RATIOS_CLOCK_GHZ=2.5` runs the ring at 2.5 GHz, which CI leaves out |
-| `make flow layout-plot` | The logic through the stock OpenROAD flow for ASAP7 in build/flow, timed at the slow and fast corners, about 12 minutes of CPU on one core, then the plot of its routed layout |
+| `make flow layout-plot` | The logic through the stock OpenROAD flow for ASAP7 in build/flow, timed at the slow and fast corners, about 12 minutes of CPU on four threads, then the plot of its routed layout |
 
 CI time of the last clean-clone run: 6,007 s for `.ci/run` on a clean clone of
 commit 44ebe78 with an empty HOME on this machine's 8 cores, with nothing else
