@@ -1325,6 +1325,41 @@ prescaler (singular matrix at the feedback divider's output stage and at the
 ring's fourth stage). The prescaler is therefore not in the design: the ring
 counter still runs at the full ring rate, and flow_setup_slack stays unmet.
 
+8.14 Ring counter on the output divider's divide-by-4 stage
+-----------------------------------------------------------
+
+The output divider's divide-by-2, 4 and 8 stages toggle at every select, so
+its divide-by-4 stage was given a port to clock the ring counter in place of
+a prescaler of its own, with the logic of 8.13 (branch count_tap, not
+merged). The logic testbenches, the synthesis check and the logic bench
+passed on it. The loop deck at ff then failed its operating point from every
+seed, with a kit inverter as the logic's pin and also with a 2.34 fF
+capacitor in its place (signoff sim of the loop bench at ff, the second at
+commit 395ee5f). The failure is the one of 8.13, a singular matrix at the
+feedback divider's output stage (xoutput.np13, a gate-load device with drain,
+source and body on vdd). With that device made a dummy inverter in a scratch
+copy, the singular node moved to the ring's fourth stage. A 100 kOhm shunt
+gave an operating point, and the 100 MOhm deck did not converge from it. The
+loop deck at ff therefore converges as it is and fails after a change that
+adds no device at DC. This is listed in signoff/pending as
+loop_ff_operating_point.
+
+8.15 Ring prescaler in the logic
+--------------------------------
+
+A prescaler of two toggle flops without reset was then placed in the logic
+ahead of the ring counter (branch slvt, commit 8e03cb2, not merged), which
+leaves every deck as it is. The logic testbenches passed. In the flow,
+ring_clk stayed at 100 ps and the two stages were generated clocks. Yosys
+mapped the first stage to DFFHQx4_ASAP7_75t_R with an inverter, and after
+clock tree synthesis its own toggle path missed 100 ps by 100.7 ps, and by
+32.8 ps after the repair (slow corner, propagated clocks). OpenROAD then
+stopped with a segmentation fault while reporting the paths of the generated
+clocks, so the flow gave no figure. From the slow Liberty, the clock-to-output
+of DFFHQNx1 is 69 to 77 ps in RVT and 42 to 47 ps in SLVT, with a setup of 15
+to 20 ps and 8 to 13 ps, so an SLVT first stage is the remaining way to a
+100 ps toggle at the slow corner. It has not been tried.
+
 9. Real-number model
 ====================
 

@@ -27,7 +27,7 @@ loop. The design is pre-layout, on the kit's predictive models.
 
 The figures below are from the schematic (pre-layout transistor netlists with
 estimated wire loads) unless the model is named. "Sign-off run" is `signoff
-run` inside `.ci/run` on a clean clone of commit 913f5aa, with an empty HOME.
+run` inside `.ci/run` on a clean clone of commit 25e43bc, with an empty HOME.
 Model figures come from the loop model and the real-number model on the
 parameters that the blocks bench fitted at each corner. Random jitter is an
 estimate from simulated sensitivities and device noise, not a simulated
@@ -37,7 +37,7 @@ jitter. The full listing, with every run, is in doc/datasheet.rst.
 |---|---|---|---|---|---|
 | Lowest band at code 0 | 1.484 GHz | 1.306 GHz | 1.884 GHz | at most 2.5 GHz | tuning bench |
 | Highest band at code 1023 | 9.279 GHz | 8.943 GHz | 9.849 GHz | at least 5.0 GHz | same |
-| Least band overlap | 14.44% | 13.99% | 14.71% | at least 5% | same |
+| Least band overlap | 14.44% | 13.98% | 14.71% | at least 5% | same |
 | Lock from cold start, worst N (model) | 16.57 us | 16.53 us | 16.46 us | at most 20 us | blocks bench |
 | Closed-loop bandwidth over N (model) | 4.08 to 8.75 MHz | 3.27 to 7.01 MHz | 4.10 to 8.78 MHz | 1.5 to 12 MHz | same |
 | Closed-loop peaking, worst N (model) | 0.51 dB | 0.99 dB | 0.42 dB | at most 1.5 dB | same |
@@ -69,8 +69,8 @@ bench in the same run.
 
 | Quantity, default / doubled load | tt | ss | ff |
 |---|---|---|---|
-| Highest band at code 1023 | 9.279 / 9.128 GHz | 8.943 / 8.794 GHz | 9.849 / 9.697 GHz |
-| Least band overlap | 14.44 / 14.60% | 13.99 / 14.06% | 14.71 / 14.96% |
+| Highest band at code 1023 | 9.279 / 9.128 GHz | 8.943 / 8.793 GHz | 9.849 / 9.697 GHz |
+| Least band overlap | 14.44 / 14.61% | 13.98 / 14.06% | 14.71 / 14.97% |
 | Static phase error, worst seed | 5.02 / 6.15 ps | 6.66 / 7.99 ps | 5.02 / 3.79 ps |
 | Output duty, worst seed | 51.04 / 48.88% | 47.95 / 47.49% | 51.28 / 51.03% |
 | Ring and output path power at 5 GHz, no mismatch | 2.023 / 2.050 mW | 1.947 / 1.970 mW | 2.343 / 2.374 mW |
@@ -91,13 +91,13 @@ The commands below are used.
 | `make ratios` | The output at every ratio at tt, ss and ff; `RATIOS_CLOCK_GHZ=2.5` runs the ring at 2.5 GHz, which CI leaves out |
 | `make flow layout-plot` | The logic through the stock OpenROAD flow for ASAP7 in build/flow, timed at the slow and fast corners, about 12 minutes of CPU on four threads, then the plot of its routed layout |
 
-CI time of the last clean-clone run: 6,007 s for `.ci/run` on a clean clone of
-commit 44ebe78 with an empty HOME on this machine's 8 cores, with nothing else
-running, which ended with SIGNOFF OPEN (bench points 3,883 s, planted faults
-1,884 s). The run of 913f5aa took 6,475 s with other runs beside it, and the
-project's CI ran commit 59f0185 in 4,862 s. All are over the target of 45
-minutes (2,700 s) and over the 3,416 s of commit f935097, which
-signoff/pending lists (ci_time).
+CI time of the last clean-clone run: 3,484 s for `.ci/run` on a clean clone of
+commit 25e43bc with an empty HOME on this machine's 8 cores, which ended with
+SIGNOFF OPEN (bench points 2,571 s, planted faults 698 s). A flow run on two
+threads was beside it for about 15 of its first 25 minutes. The run of 44ebe78 took
+6,007 s, and the project's CI ran commit 4a60c6a in 5,049 s. The target is 45
+minutes (2,700 s) and the 3,416 s of commit f935097, which signoff/pending
+lists (ci_time) until the project's CI shows it.
 
 The project needs `signoff`, the sign-off command installed on the machine,
 with ngspice 45 (BSIM-CMG through OSDI), xschem, Icarus Verilog, Yosys and the
