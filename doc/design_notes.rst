@@ -1163,6 +1163,17 @@ On the design of b8f5197 that gave the same slack, hold and violations at four
 digits (-0.1252 ns, +0.0228 ns, 0) in 879 s of wall time and 1754 s of CPU,
 with loop, duty and tuning points running beside it.
 
+7.31 Duty bench calling a moved function
+----------------------------------------
+
+When the duty and ratios benches were given one retuning function in
+benches/decks.py (commit 581cee9), the duty bench still called retuned()
+under its old local name, so every seed stopped with a NameError and the
+clean-clone run of 581cee9 failed at every duty point. Commit 913f5aa calls
+decks.retuned. A check of every bench, tool and model script for names that
+are used and never defined was then run by hand and passed. It is not part of
+CI.
+
 8. Logic
 ========
 
