@@ -123,7 +123,7 @@ def testbench(port_list, top=TOP, run_cycles=RUN_CYCLES):
         f"        for (int i = 0; i < {total}; i++)",
         "            if (observed[i] === 1'bx || observed[i] === 1'bz) unknown++;",
     ]
-    lines += [f"        if ($isunknown({name})) names = {{names, \" {name}\"}};" for name, _ in outputs]
+    lines += [f"        if ((^{name}) === 1'bx) names = {{names, \" {name}\"}};" for name, _ in outputs]
     lines += [
         "        cycle++;",
         f"        if ({LOCK} === 1'b1 && lock_cycle == 0) lock_cycle = cycle;",

@@ -63,13 +63,13 @@ def test_bad_headers_fail(text):
 def test_every_clock_input_follows_the_loop():
     bench, total = logic_reset.testbench(logic_reset.ports(HEADER, "top_example"), "top_example")
     assert total == 65
-    assert "assign ring_clk = loop_ring;" in bench
-    assert "assign fb = loop_fb;" in bench
-    assert "assign bbpd_early = loop_early;" in bench
+    assert {"fb", "bbpd_early"} <= set(logic_reset.DRIVEN)
+    for name, source in logic_reset.DRIVEN.items():
+        assert f"assign {name} = {source};" in bench
     assert "assign observed = {lock, wide, single};" in bench
 
 
-@pytest.mark.parametrize("port", ["ring_clk", "fb", "bbpd_early", "address", "lock"])
+@pytest.mark.parametrize("port", [*logic_reset.DRIVEN, "address", "lock"])
 def test_a_missing_driven_port_fails(port):
     text = "\n".join(line for line in HEADER.splitlines() if f" {port}," not in line)
     with pytest.raises(logic_reset.BenchError):

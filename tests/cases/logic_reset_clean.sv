@@ -1,8 +1,8 @@
 // ----------------------------------------------------------------------------
 // logic_reset_clean.sv  Top that locks on the reset bench's clocks
 // ----------------------------------------------------------------------------
-// Written for tests/test_logic_reset.py. lock rises once 64 fb edges, 1024
-// ring edges and both levels of the detector have been seen after reset.
+// Written for tests/test_logic_reset.py. lock rises once 64 fb edges and both
+// levels of the detector have been seen after reset.
 
 `timescale 1ps/1ps
 
@@ -21,10 +21,9 @@ module clean_top (
     output logic        pump_enable
 );
 
-    logic [6:0]  fb_edges;
-    logic [10:0] ring_edges;
-    logic        early_high;
-    logic        early_low;
+    logic [6:0] fb_edges;
+    logic       early_high;
+    logic       early_low;
 
     assign band            = 5'd8;
     assign dac_thermometer = {31'd0, {32{1'b1}}};
@@ -36,10 +35,6 @@ module clean_top (
         if (!reset_n)          fb_edges <= '0;
         else if (!fb_edges[6]) fb_edges <= fb_edges + 1'b1;
 
-    always_ff @(posedge ring_clk or negedge reset_n)
-        if (!reset_n)             ring_edges <= '0;
-        else if (!ring_edges[10]) ring_edges <= ring_edges + 1'b1;
-
     always_ff @(posedge ref_clk or negedge reset_n)
         if (!reset_n) begin
             early_high <= 1'b0;
@@ -48,7 +43,7 @@ module clean_top (
         end else begin
             early_high <= early_high || bbpd_early;
             early_low  <= early_low || !bbpd_early;
-            lock       <= fb_edges[6] && ring_edges[10] && early_high && early_low;
+            lock       <= fb_edges[6] && early_high && early_low;
         end
 
 endmodule

@@ -27,17 +27,17 @@ module logic_reset_loop #(
     logic [9:0] code_held  = 10'd512;
     int         ratio_held = 20;
 
+    // Unknown bits are found by reduction XOR, because Icarus 13 reads a
+    // concatenation over 64 bits as unknown in $isunknown.
     always @(band)
-        if (!$isunknown(band)) band_held = band;
+        if ((^band) !== 1'bx) band_held = band;
 
-    // Icarus 13 read a concatenation of these two buses as unknown when both
-    // were known, so each is tested on its own.
     always @(dac_thermometer or dac_binary)
-        if (!$isunknown(dac_thermometer) && !$isunknown(dac_binary))
+        if ((^{dac_thermometer, dac_binary}) !== 1'bx)
             code_held = 10'($countones(dac_thermometer) * 16 + dac_binary);
 
     always @(divider_ratio)
-        if (!$isunknown(divider_ratio) && divider_ratio >= 5'd2) ratio_held = divider_ratio;
+        if ((^divider_ratio) !== 1'bx && divider_ratio >= 5'd2) ratio_held = divider_ratio;
 
     // ------------------------------------------------------------ ring
     ring_model oscillator (
