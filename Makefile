@@ -65,8 +65,16 @@ blocks-decks: netlist
 logic-bench:
 	signoff sim $(CONFIG) logic --corner tt
 
-model-parameters:
-	$(PYTHON) model/parameters/make_parameters.py
+# The blocks bench at each corner, then the parameter files from its runs. A
+# dirty tree is refused, because the files name the commit that was run.
+model-parameters: netlist cosim
+	git diff --quiet HEAD || { echo "commit first: the parameter files name the commit that was run"; exit 1; }
+	for corner in tt ss ff; do \
+	  signoff sim $(CONFIG) blocks --corner $$corner || exit 1; \
+	  mkdir -p build/parameters/$$corner; \
+	  cp build/signoff/clockgen.sim.blocks/spec/blocks/$$corner/blocks.json build/parameters/$$corner/ || exit 1; \
+	done
+	$(PYTHON) model/parameters/make_parameters.py --commit HEAD build/parameters/{tt,ss,ff}/blocks.json
 
 # The longer transistor run does not fit the CI time, so it is run here and
 # its figures are recorded in doc/datasheet.rst.

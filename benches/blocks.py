@@ -22,6 +22,7 @@ import threading
 
 import numpy as np
 
+import band_table
 import decks
 import measure
 import spare
@@ -740,6 +741,7 @@ def main():
         print(f"* DAC span at band {band:2d}: {frequencies[band, 0] / 1e9:.4f} to {frequencies[band, 1023] / 1e9:.4f} "
               f"GHz, +-{50 * span / centre:.1f} % of the centre")
     print(f"* top of band 0 {frequencies[0, 1023] / 1e9:.4f} GHz, bottom of band 31 {frequencies[31, 0] / 1e9:.4f} GHz")
+    print("\n".join(band_table.report(corner.name, lows, highs)))
 
     late = {name: spare.submit(function, runner, tail) for name, function in (
         ("dac", dac), ("transconductor", fine_transconductor), ("bias", bias), ("filter", proportional_filter))}

@@ -11,9 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
-sys.path.insert(0, str(ROOT / "model" / "parameters"))
 import cold_start  # noqa: E402
-import make_parameters  # noqa: E402
 import simulation  # noqa: E402
 
 GOOD_LOG = """check lock pass N = 20, 1024 cycles within 25 ps
@@ -26,23 +24,6 @@ case done, 1 checks failed
 
 
 # ---------------------------------------------------------------- parameter files
-def test_committed_files_match_generator():
-    for corner, figures in make_parameters.RECORDED.items():
-        committed = json.loads((ROOT / "model" / "parameters" / f"{corner}.json").read_text())
-        assert committed == json.loads(json.dumps(make_parameters.parameters(corner, figures)))
-
-
-def test_table_holds_recorded_figures():
-    figures = make_parameters.RECORDED["tt"]
-    low, high = make_parameters.fit(figures)
-    assert low[31] == pytest.approx(1.316e9, rel=1e-6)
-    assert high[0] == pytest.approx(9.099e9, rel=1e-6)
-    assert low[7] + (high[7] - low[7]) * 357.9 / 1023 == pytest.approx(5e9, rel=1e-6)
-    assert make_parameters.steps_pct(low, high).max() == pytest.approx(9.04, rel=1e-4)
-    # bands fall in frequency as the band code rises
-    assert all(a > b for a, b in zip(low[:-1], low[1:]))
-
-
 def test_missing_key_fails(tmp_path):
     data = json.loads((ROOT / "model" / "parameters" / "tt.json").read_text())
     del data["kv_fine_per_v"]
@@ -69,12 +50,16 @@ def test_short_band_table_fails(tmp_path):
 
 
 def test_defaults_and_flat_file(tmp_path):
-    parameters = simulation.load_parameters(ROOT / "model" / "parameters" / "ss.json")
+    data = json.loads((ROOT / "tests" / "cases" / "loop_blocks.json").read_text())
+    del data["fb_duty"]
+    path = tmp_path / "p.json"
+    path.write_text(json.dumps(data))
+    parameters = simulation.load_parameters(path)
     assert parameters["fb_duty"] == [0.5] * 11
     simulation.write_flat(simulation.scaled(parameters, 0.5), tmp_path / "flat.txt")
     lines = {line.split()[0]: line.split()[1:] for line in (tmp_path / "flat.txt").read_text().splitlines()}
-    assert float(lines["band_low_hz"][31]) == pytest.approx(1.134e9 / 2, rel=1e-6)
-    assert float(lines["kv_fine_per_v"][0]) == pytest.approx(1.13)
+    assert float(lines["band_low_hz"][31]) == pytest.approx(574.5e6 / 2, rel=1e-6)
+    assert float(lines["kv_fine_per_v"][0]) == pytest.approx(1.69)
 
 
 # ---------------------------------------------------------------- log parsing
