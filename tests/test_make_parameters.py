@@ -114,3 +114,13 @@ def test_missing_run_and_unknown_commit_fail(tmp_path):
 def test_two_runs_of_one_corner_fail(tmp_path):
     assert make_parameters.main(["--commit", "HEAD", "--folder", str(tmp_path), str(KNOWN), str(KNOWN)]) == 1
 
+
+# ---------------------------------------------------------------- committed files
+@pytest.mark.parametrize("corner", make_parameters.CORNERS)
+def test_committed_file_is_the_generators(corner):
+    committed = json.loads((ROOT / "model" / "parameters" / f"{corner}.json").read_text())
+    again = make_parameters.parameters(*make_parameters.read_run(ROOT / "model" / "parameters" / f"{corner}.json"),
+                                       committed["commit"])
+    assert committed == json.loads(json.dumps(again))
+    assert committed["bench"] == "blocks" and committed["corner"] == corner
+    assert make_parameters.resolved(committed["commit"]) == committed["commit"]

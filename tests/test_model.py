@@ -91,8 +91,11 @@ def test_count_mismatch_fails():
 
 # ---------------------------------------------------------------- model blocks
 def test_model_blocks(tmp_path):
+    # The testbench expects fb high for exactly half the period at N = 11.
+    parameters = simulation.load_parameters(ROOT / "model" / "parameters" / "tt.json")
+    parameters["fb_duty"] = [0.5] * 11
     flat = tmp_path / "tt.txt"
-    simulation.write_flat(simulation.load_parameters(ROOT / "model" / "parameters" / "tt.json"), flat)
+    simulation.write_flat(parameters, flat)
     image = tmp_path / "blocks.vvp"
     sources = [str(ROOT / "model" / name) for name in simulation.MODEL_SOURCES[:5]]
     subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "model_blocks_tb"] + sources
