@@ -1413,6 +1413,85 @@ edge before the band moves (8.4), so both samples it compared already held the
 jumped code. The case now samples on the falling edge and keeps the last three
 samples, and the jump is the difference of the two before the band moved.
 
+9.5 Parameter files left behind by the circuit
+----------------------------------------------
+
+The logic bench ran on parameter files whose figures were typed in from the
+sign-off run of 8cfaa64. Their band tables were interpolated from the ends,
+least overlap, largest step and lock point of that run, the ff pump mismatch
+was the tt figure, and fb was high for exactly half the period. No later
+circuit change reached them. Against the blocks bench's band tables of the
+current design they were off by the amounts below (blocks bench, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest difference
+     - Where
+     - Run
+   * - tt
+     - 12.17%
+     - band 31, code 1023
+     - blocks bench of 89bdc2a, compared after the run
+   * - ss
+     - 16.30%
+     - band 15, code 0
+     - blocks bench of e6ef25d
+   * - ff
+     - 12.92%
+     - band 24, code 1023
+     - blocks bench of e6ef25d
+
+The files are now written by model/parameters/make_parameters.py from the
+block parameter file (blocks.json) of a blocks bench run at each corner, and
+each file names its commit and bench. Every figure that the model reads comes
+from that run, with the pump mismatch signed at vcm and code 20 and the fb
+duty measured at each N, as in the blocks bench's own model runs. Only the
+250 MHz reference is kept by the generator, because no bench measures it.
+`make model-parameters` runs the three corners and the generator on a clean
+tree. The tt file is from the run of 89bdc2a and the ss and ff files from the
+runs of e6ef25d, which differ only in the comparison below and in no circuit,
+deck or model.
+
+The blocks bench now compares its band table with the committed file of its
+corner (benches/band_table.py, row model_band_table, at most 1%). A circuit
+change that moves any band end by more than 1% of its frequency fails that
+row until the files are regenerated. The limit is the residual that the DAC
+search is built to leave. Within it the logic bench's search takes the
+circuit's band or an overlapping neighbour, and its lock code stays within
+about 65 LSB of the circuit's (1% over a DAC span of 16% to 39% of the band
+centre), well inside the 384 LSB between mid-code and either drift-tracking
+threshold (128 and 896).
+
+9.6 Temperature ramp case on the measured tables
+------------------------------------------------
+
+The logic bench on the generated files of b98b369 met every case but
+temperature_ramp_n20, which failed two checks (failures = 2). The case runs
+its band search at -40 C with the ring 5.64% fast, which is the ff table
+against the tt table at the tt band and code for 5 GHz, and ramps to 110 C
+with the ring 18.41% fast, which is the ss table (faster than tt at bands 4 to
+16, pending ring_band_ss). The search took band 9, which the tt run measures
+at 3.953 to 5.270 GHz (+-14.3% of its centre), where the interpolated table
+gave bands 7 and 8 about +-10.8%. Over the whole ramp the code stayed between
+215 and 811 and never reached the drift tracker's thresholds of 128 and 896,
+so no band step was asked for (two_steps_each_way, 0 steps each way).
+
+Band 9 has a DAC step of 1.288 MHz, about a quarter larger than the 1.02 to
+1.09 MHz of bands 7 and 8 in the old table. At the case's tracking gain of
+1 LSB a cycle (k_base = 0, pending drift_ramp_gain) the bang-bang limit cycle
+then reached 27.7 ps, over the 25 ps that a good cycle allows, where the old
+table gave 22.4 ps (lock_held, with lock never lost). A scratch run with the
+measured detector offset of 3.69 ps set back to the old 0.92 ps still reached
+25.2 ps, so the offset is not the cause.
+
+Neither failure is a limit of the specification missed by the circuit. The
+DAC span is wider than the architecture's +-12%, and the ramp's gain and
+drift are stand-ins of the case. The case needs a drift that crosses a
+threshold at the measured span and a bound that fits its own tracking gain.
+It is not changed here, and the files stay as generated.
+
 10. Mismatch benches
 ====================
 
