@@ -1456,13 +1456,14 @@ deck or model.
 
 The blocks bench now compares its band table with the committed file of its
 corner (benches/band_table.py, row model_band_table, at most 1%). A circuit
-change that moves any band end by more than 1% of its frequency fails that
-row until the files are regenerated. The limit is the residual that the DAC
-search is built to leave. Within it the logic bench's search takes the
-circuit's band or an overlapping neighbour, and its lock code stays within
-about 65 LSB of the circuit's (1% over a DAC span of 16% to 39% of the band
-centre), well inside the 384 LSB between mid-code and either drift-tracking
-threshold (128 and 896).
+change that moves any band end by more than 1% of its frequency fails that row
+until the files are regenerated. The ss point run again at b98b369 read 0.000%
+with a block parameter file identical to that of e6ef25d. The limit is the
+residual that the DAC search is built to leave. Within it the logic bench's
+search takes the circuit's band or an overlapping neighbour, and its lock code
+stays within about 65 LSB of the circuit's (1% over a DAC span of 16% to 39%
+of the band centre), well inside the 384 LSB between mid-code and either
+drift-tracking threshold (128 and 896).
 
 9.6 Temperature ramp case on the measured tables
 ------------------------------------------------

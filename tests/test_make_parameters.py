@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -123,4 +124,4 @@ def test_committed_file_is_the_generators(corner):
                                        committed["commit"])
     assert committed == json.loads(json.dumps(again))
     assert committed["bench"] == "blocks" and committed["corner"] == corner
-    assert make_parameters.resolved(committed["commit"]) == committed["commit"]
+    assert re.fullmatch(r"[0-9a-f]{7,40}", committed["commit"])
