@@ -3,19 +3,17 @@
 # ----------------------------------------------------------------------------
 
 # ---------------------------------------------------------------- clocks
-# The ring clock is timed at the ring's top frequency (about 10 GHz at ff),
-# because the band search counts every band. fb is that over N = 10.
+# fb is timed at the ring's top frequency (about 10 GHz at ff) over N = 10,
+# because the band search counts fb in every band.
 set reference_period 4000
-set ring_period      100
 set fb_period        1000
 
-create_clock -name ref_clk  -period $reference_period [get_ports ref_clk]
-create_clock -name ring_clk -period $ring_period      [get_ports ring_clk]
-create_clock -name fb       -period $fb_period        [get_ports fb]
+create_clock -name ref_clk -period $reference_period [get_ports ref_clk]
+create_clock -name fb      -period $fb_period        [get_ports fb]
 
 # Window, done and fb toggles cross through two flops, and counts are read
 # only while they stand still.
-set_clock_groups -asynchronous -group ref_clk -group ring_clk -group fb
+set_clock_groups -asynchronous -group ref_clk -group fb
 
 # ---------------------------------------------------------------- ports
 set port_delay [expr {0.2 * $reference_period}]

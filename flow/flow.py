@@ -28,7 +28,7 @@ CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "clock_generator_logic.sdc"
 TOP = "clock_generator_logic"
 CORNERS = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES"}
-CLOCKS = ("ref_clk", "ring_clk", "fb")
+CLOCKS = ("ref_clk", "fb")
 STAGES = ("results", "logs", "reports", "objects")
 # Detailed routing sets the flow's time (note 8.10). With four threads the
 # flow bench gave the slack and violations of one thread in 879 s of wall time
@@ -43,6 +43,8 @@ DRC_ENTRY = re.compile(r"^\s*violation type:", re.M)
 DRC_TOTAL = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?\s*$", re.M)
 UNANNOTATED = re.compile(r"^unannotated drivers = (\S+)\s*$", re.M)
 UNROUTED = re.compile(r"^\s*unrouted nets\s*=\s*(\d+)\s*$", re.M)
+CHECK_BLOCK = re.compile(r"^check setup begin\n(.*?)^check setup end$", re.M | re.S)
+CHECK_WARNING = re.compile(r"^Warning: There (?:is|are) (\d+) (unclocked register/latch pins?|unconstrained endpoints?)\.$")
 
 STA_SCRIPT = """\
 foreach library {{{libraries}}} {{ read_liberty $library }}
@@ -85,7 +87,15 @@ foreach clock {{{clocks}}} {{
 }}
 report_checks -path_delay max -group_path_count 3 -digits 3
 report_checks -path_delay min -group_path_count 3 -digits 3
-check_setup -verbose
+
+# An endpoint without a clock, such as a flop clocked by a data net, has no
+# slack at all, so it is listed and fails the bench.
+sta::redirect_string_begin
+check_setup -verbose -unconstrained_endpoints -no_clock
+set checks [sta::redirect_string_end]
+puts "check setup begin"
+puts -nonewline $checks
+puts "check setup end"
 """
 
 CHECK_SCRIPT = """\
@@ -140,6 +150,38 @@ def check_annotation(text):
         raise FlowError(f"expected one count of unannotated drivers, found {len(counts)}")
     if counts[0] != "0":
         raise FlowError(f"{counts[0]} loaded drivers have no parasitics from the SPEF")
+
+
+def untimed_endpoints(text):
+    """Pins that check_setup lists as unclocked or unconstrained, by kind."""
+    blocks = CHECK_BLOCK.findall(text)
+    if len(blocks) != 1:
+        raise FlowError(f"expected one check_setup report in the STA log, found {len(blocks)}")
+    found = {}
+    kind = None
+    for line in blocks[0].splitlines():
+        warning = CHECK_WARNING.match(line)
+        if warning:
+            kind = "unclocked" if warning.group(2).startswith("unclocked") else "unconstrained"
+            if kind in found:
+                raise FlowError(f"two {kind} reports in one check_setup")
+            found[kind] = {"count": int(warning.group(1)), "pins": []}
+        elif line.startswith("  ") and line.strip() and kind is not None:
+            found[kind]["pins"].append(line.strip())
+        else:
+            raise FlowError(f"check_setup line not understood: {line!r}")
+    for kind, entry in found.items():
+        if entry["count"] != len(entry["pins"]):
+            raise FlowError(f"check_setup counts {entry['count']} {kind} pins but lists {len(entry['pins'])}")
+    return {kind: entry["pins"] for kind, entry in found.items()}
+
+
+def check_endpoints(text):
+    """Every register clock pin and endpoint must be timed."""
+    untimed = untimed_endpoints(text)
+    if untimed:
+        listed = "; ".join(f"{kind}: {', '.join(pins[:5])}" for kind, pins in sorted(untimed.items()))
+        raise FlowError(f"untimed pins in the STA log ({listed})")
 
 
 def clock_slacks_ns(text):
@@ -242,6 +284,7 @@ def main():
     for corner, variable in CORNERS.items():
         log = time_corner(work, results, corner, variable)
         check_annotation(log)
+        check_endpoints(log)
         slacks[corner] = worst_slacks_ns(log)
         print(f"{corner:5s} corner:  setup {slacks[corner][0]:+.4f} ns  hold {slacks[corner][1]:+.4f} ns")
         by_clock = clock_slacks_ns(log)

@@ -45,7 +45,6 @@ module clock_generator_model
         .lock            (lock),
         .bbpd_early      (bbpd_early),
         .fb              (fb),
-        .ring_clk        (ring_clk),
         .band            (band),
         .dac_thermometer (dac_thermometer),
         .dac_binary      (dac_binary),

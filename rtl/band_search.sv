@@ -11,7 +11,6 @@ module band_search #(
     input  logic                    reset_n,
     input  logic                    start,
     input  logic                    abort,
-    input  logic [4:0]              divider_ratio,
     input  logic                    band_override_enable,
     input  logic [4:0]              band_override,
     input  logic                    code_override_enable,
@@ -19,9 +18,11 @@ module band_search #(
     input  logic                    step_down,
     input  logic                    step_up,
     input  logic [9:0]              jump_code,
+    input  logic                    step_settled,
 
     output logic                    count_start,
     output logic [8:0]              count_window,
+    input  logic                    count_busy,
     input  logic                    count_done,
     input  logic                    count_timeout,
     input  logic [15:0]             count_value,
@@ -44,7 +45,8 @@ module band_search #(
     localparam logic [16:0] ONE_FRACTION  = 17'd32768;
 
     typedef enum logic [2:0] {IDLE, SETTLE, COUNT, DIVIDE, RECORD, NEXT} state_t;
-    typedef enum logic [2:0] {BAND_STEP, DAC_STEP, VERIFY, GAIN_DOWN, GAIN_UP, NEIGHBOUR, RECENTRE} step_t;
+    typedef enum logic [2:0] {BAND_STEP, DAC_STEP, VERIFY, GAIN_DOWN, GAIN_UP, NEIGHBOUR, RECENTRE,
+                              LEARN} step_t;
 
     state_t      state;
     step_t       step;
@@ -62,21 +64,25 @@ module band_search #(
     logic signed [3:0][16:0] record;
     logic signed [16:0]      pivot;
     logic [3:0]              pending;
+    logic [9:0]              code_previous;
+    logic [9:0]              step_code;
+    logic [1:0]              step_back;
+    logic                    step_armed;
 
     // ------------------------------------------------------------ targets
-    // At lock the ring runs N times faster than ref. The band search keeps
-    // the slowest band that still reaches 0.953 of the target at mid-code,
-    // which places the target near the middle of that band's DAC span.
-    logic [15:0] band_target;
-    logic [15:0] band_threshold;
-    logic [15:0] dac_target;
+    // fb is counted, which runs at ref at lock for every N, so a window of W
+    // cycles targets W edges at 1/W per count. The band search keeps the
+    // slowest band that still reaches 0.953 of the target at mid-code, which
+    // places the target near the middle of that band's DAC span.
+    localparam logic [15:0] BAND_TARGET    = 16'(BAND_WINDOW);
+    localparam logic [15:0] BAND_THRESHOLD = BAND_TARGET - (BAND_TARGET >> 5) - (BAND_TARGET >> 6);
+    localparam logic [15:0] DAC_TARGET     = 16'(DAC_WINDOW);
+    localparam logic [15:0] VERIFY_MARGIN  = 16'd2;
+
     logic [15:0] verify_error;
 
-    assign band_target    = {4'd0, divider_ratio, 7'd0};
-    assign band_threshold = band_target - (band_target >> 5) - (band_target >> 6);
-    assign dac_target     = {3'd0, divider_ratio, 8'd0};
-    assign verify_error   = (count_value > band_target) ? count_value - band_target
-                                                         : band_target - count_value;
+    assign verify_error = (count_value > BAND_TARGET) ? count_value - BAND_TARGET
+                                                      : BAND_TARGET - count_value;
 
     // ------------------------------------------------------------ comparisons
     // Frequency falls as band rises and rises with the DAC code.
@@ -85,8 +91,8 @@ module band_search #(
     logic [4:0] band_next;
     logic [5:0] level_next;
 
-    assign band_keep  = count_value >= band_threshold;
-    assign level_keep = count_value <= dac_target;
+    assign band_keep  = count_value >= BAND_THRESHOLD;
+    assign level_keep = count_value <= DAC_TARGET;
     assign band_next  = band_keep  ? band      : band_found;
     assign level_next = level_keep ? code[9:4] : level_found;
 
@@ -171,6 +177,19 @@ module band_search #(
                             :                          rounded[11:0];
     end
 
+    // ------------------------------------------------------------ learned record
+    // After a locked step the loop settles at the code that holds N x fref in
+    // the new band, so (step_code - code) is the step back at that code. It
+    // replaces the counted record of the band left, as a ratio over the
+    // offset of the side where the step back will come.
+    logic signed [10:0] learned;
+    logic [15:0]        learned_magnitude;
+    logic [16:0]        learned_divisor;
+
+    assign learned           = $signed({1'b0, step_code}) - $signed({1'b0, jump_code});
+    assign learned_magnitude = learned[10] ? 16'(-learned) : 16'(learned);
+    assign learned_divisor   = ((step_back == 2'd2) ? offset_down : offset_up) + {7'd0, jump_code};
+
     // ------------------------------------------------------------ sequence
     task automatic measure(input step_t next_step, input logic [4:0] next_band,
                            input logic [9:0] next_code);
@@ -216,6 +235,10 @@ module band_search #(
             record           <= '0;
             pivot            <= '0;
             pending          <= '0;
+            code_previous    <= MID_CODE;
+            step_code        <= MID_CODE;
+            step_back        <= '0;
+            step_armed       <= 1'b0;
             operand          <= '0;
             divisor          <= 16'd1;
             remainder        <= '0;
@@ -226,17 +249,20 @@ module band_search #(
             done             <= 1'b0;
             failed           <= 1'b0;
         end else begin
-            count_start <= 1'b0;
-            done        <= 1'b0;
-            failed      <= 1'b0;
+            count_start   <= 1'b0;
+            done          <= 1'b0;
+            failed        <= 1'b0;
+            code_previous <= jump_code;
 
             if (abort) begin
-                state <= IDLE;
+                state      <= IDLE;
+                step_armed <= 1'b0;
             end else case (state)
                 IDLE:
                     if (start) begin
                         code_jump_valid <= '0;
                         level_found     <= '0;
+                        step_armed      <= 1'b0;
                         if (!band_override_enable) begin
                             band_found <= '0;
                             bit_index  <= 3'd4;
@@ -254,7 +280,12 @@ module band_search #(
                     // A drift step moves to a recorded neighbour at once. The
                     // records are then taken over by the new band, as ratios
                     // to it, in the divisions that follow.
+                    // The accumulator jumped on the edge before, so the code
+                    // before the step is the previous one.
                     end else if (step_down && band != 5'd0 && code_jump_valid[1]) begin
+                        step_code       <= code_previous;
+                        step_back       <= 2'd2;
+                        step_armed      <= 1'b1;
                         band            <= band - 1'b1;
                         band_found      <= band - 1'b1;
                         pivot           <= record[1];
@@ -265,6 +296,9 @@ module band_search #(
                         step            <= RECENTRE;
                         state           <= NEXT;
                     end else if (step_up && band != 5'd31 && code_jump_valid[2]) begin
+                        step_code       <= code_previous;
+                        step_back       <= 2'd1;
+                        step_armed      <= 1'b1;
                         band            <= band + 1'b1;
                         band_found      <= band + 1'b1;
                         pivot           <= record[2];
@@ -274,15 +308,23 @@ module band_search #(
                         neighbour       <= 2'd0;
                         step            <= RECENTRE;
                         state           <= NEXT;
+                    end else if (step_settled && step_armed) begin
+                        step_armed    <= 1'b0;
+                        neighbour     <= step_back;
+                        jump_negative <= learned[10];
+                        step          <= LEARN;
+                        divide({1'b0, learned_magnitude, 15'd0}, learned_divisor[15:0]);
                     end
 
+                // A count is started only on an idle counter, because a
+                // restart may come while the count before it still runs.
                 SETTLE:
-                    if (settle == 0) begin
+                    if (settle != 0) begin
+                        settle <= settle - 1'b1;
+                    end else if (!count_busy) begin
                         count_start  <= 1'b1;
                         count_window <= (step == DAC_STEP) ? DAC_WINDOW : BAND_WINDOW;
                         state        <= COUNT;
-                    end else begin
-                        settle <= settle - 1'b1;
                     end
 
                 COUNT:
@@ -316,11 +358,13 @@ module band_search #(
                                 end
                             end
 
-                            // A residual over 1% could let the detector read
-                            // the wrong sign once the loop closes.
+                            // Two counts (1.6%) pass every residual under 0.8%
+                            // with the count's own error. A search gone wrong
+                            // leaves more, and the detector could read the
+                            // wrong sign once the loop closes.
                             VERIFY: begin
                                 reference_count <= count_value;
-                                if (!code_override_enable && verify_error > {11'd0, divider_ratio})
+                                if (!code_override_enable && verify_error > VERIFY_MARGIN)
                                     finish(1'b0);
                                 else if (room_down)
                                     measure(GAIN_DOWN, band_found, code_found - GAIN_SPAN);
@@ -373,7 +417,9 @@ module band_search #(
                         record[neighbour]          <= jump_negative ? -$signed({1'b0, operand_clamped})
                                                                     :  $signed({1'b0, operand_clamped});
                         code_jump_valid[neighbour] <= 1'b1;
-                        if (neighbour != 2'd3) begin
+                        if (step == LEARN) begin
+                            state <= IDLE;
+                        end else if (neighbour != 2'd3) begin
                             neighbour <= neighbour + 1'b1;
                             state     <= NEXT;
                         end else if (step == RECENTRE) begin

@@ -14,7 +14,6 @@ module clock_generator_logic (
     output logic        lock,
     input  logic        bbpd_early,
     input  logic        fb,
-    input  logic        ring_clk,
     output logic [4:0]  band,
     output logic [62:0] dac_thermometer,
     output logic [3:0]  dac_binary,
@@ -81,24 +80,26 @@ module clock_generator_logic (
         .restart              (restart)
     );
 
-    // ------------------------------------------------------------ ring counter
-    logic        ring_count_start;
-    logic [8:0]  ring_count_window;
-    logic        ring_count_busy;
-    logic        ring_count_done;
-    logic        ring_count_timeout;
-    logic [15:0] ring_count;
+    // ------------------------------------------------------------ search counter
+    // The search has its own counter of fb, so a restart never waits on the
+    // lock detector's count.
+    logic        search_count_start;
+    logic [8:0]  search_count_window;
+    logic        search_count_busy;
+    logic        search_count_done;
+    logic        search_count_timeout;
+    logic [15:0] search_count;
 
-    frequency_counter #(.RIPPLE(1'b1)) ring_counter (
+    frequency_counter search_counter (
         .clk           (ref_clk),
         .reset_n       (rst_n),
-        .counted_clk   (ring_clk),
-        .start         (ring_count_start),
-        .window_cycles (ring_count_window),
-        .busy          (ring_count_busy),
-        .done          (ring_count_done),
-        .timeout       (ring_count_timeout),
-        .count         (ring_count)
+        .counted_clk   (fb),
+        .start         (search_count_start),
+        .window_cycles (search_count_window),
+        .busy          (search_count_busy),
+        .done          (search_count_done),
+        .timeout       (search_count_timeout),
+        .count         (search_count)
     );
 
     // ------------------------------------------------------------ band search
@@ -114,6 +115,7 @@ module clock_generator_logic (
     logic                    step_up;
     logic                    band_step_down;
     logic                    band_step_up;
+    logic                    step_settled;
     logic [19:0]             accumulator;
 
     band_search search (
@@ -121,7 +123,6 @@ module clock_generator_logic (
         .reset_n              (rst_n),
         .start                (search_start),
         .abort                (search_abort),
-        .divider_ratio        (divider_ratio),
         .band_override_enable (band_override_enable),
         .band_override        (band_override),
         .code_override_enable (code_override_enable),
@@ -129,11 +130,13 @@ module clock_generator_logic (
         .step_down            (band_step_down),
         .step_up              (band_step_up),
         .jump_code            (accumulator[19:10]),
-        .count_start          (ring_count_start),
-        .count_window         (ring_count_window),
-        .count_done           (ring_count_done),
-        .count_timeout        (ring_count_timeout),
-        .count_value          (ring_count),
+        .step_settled         (step_settled),
+        .count_start          (search_count_start),
+        .count_window         (search_count_window),
+        .count_busy           (search_count_busy),
+        .count_done           (search_count_done),
+        .count_timeout        (search_count_timeout),
+        .count_value          (search_count),
         .band                 (band),
         .code                 (search_code),
         .busy                 (search_busy),
@@ -151,7 +154,7 @@ module clock_generator_logic (
     logic        fb_count_timeout;
     logic [15:0] fb_count;
 
-    frequency_counter #(.RIPPLE(1'b0)) fb_counter (
+    frequency_counter fb_counter (
         .clk           (ref_clk),
         .reset_n       (rst_n),
         .counted_clk   (fb),
@@ -183,10 +186,12 @@ module clock_generator_logic (
     );
 
     // ------------------------------------------------------------ sequencer
-    logic       hold;
-    logic       tracking;
-    logic       code_load;
-    logic [9:0] code_value;
+    logic        jump_load;
+    logic [11:0] jump;
+    logic        hold;
+    logic        tracking;
+    logic        code_load;
+    logic [9:0]  code_value;
 
     startup_sequencer sequencer (
         .clk                 (ref_clk),
@@ -201,6 +206,8 @@ module clock_generator_logic (
         .search_code         (search_code),
         .lock                (lock),
         .loss_of_lock        (loss_of_lock),
+        .band_step           (jump_load),
+        .step_settled        (step_settled),
         .detector_enable     (detector_enable),
         .pump_enable         (pump_enable),
         .hold                (hold),
@@ -213,8 +220,6 @@ module clock_generator_logic (
     );
 
     // ------------------------------------------------------------ drift tracking
-    logic        jump_load;
-    logic [11:0] jump;
 
     drift_tracker drift (
         .enable          (drift_enable),

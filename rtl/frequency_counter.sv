@@ -6,7 +6,6 @@
 
 module frequency_counter #(
     parameter int WIDTH   = 16,
-    parameter bit RIPPLE  = 1'b0,
     parameter int TIMEOUT = 32
 ) (
     input  logic             clk,
@@ -41,31 +40,9 @@ module frequency_counter #(
             if (window_late && !window_sync[1]) done_toggle <= ~done_toggle;
         end
 
-    if (RIPPLE) begin : ripple_counter
-        // Only the first stage runs at the full rate of counted_clk. Each
-        // further stage is clocked by the stage before, so the count settles
-        // within a few hundred picoseconds of the last edge, long before the
-        // done toggle reaches the reference side.
-        for (genvar i = 0; i < WIDTH; i++) begin : stage
-            logic value;
-
-            if (i == 0) begin : first
-                always_ff @(posedge counted_clk or negedge reset_n)
-                    if (!reset_n)            value <= 1'b0;
-                    else if (window_sync[1]) value <= ~value;
-            end else begin : later
-                always_ff @(negedge stage[i-1].value or negedge reset_n)
-                    if (!reset_n) value <= 1'b0;
-                    else          value <= ~value;
-            end
-
-            assign edges[i] = value;
-        end
-    end else begin : synchronous_counter
-        always_ff @(posedge counted_clk or negedge reset_n)
-            if (!reset_n)            edges <= '0;
-            else if (window_sync[1]) edges <= edges + 1'b1;
-    end
+    always_ff @(posedge counted_clk or negedge reset_n)
+        if (!reset_n)            edges <= '0;
+        else if (window_sync[1]) edges <= edges + 1'b1;
 
     // ============================================================ reference domain
     typedef enum logic [1:0] {IDLE, OPEN, CLOSING} phase_t;

@@ -8,7 +8,8 @@ module startup_sequencer #(
     parameter int BIAS_CYCLES    = 250,
     parameter int CLOSE_SETTLE   = 8,
     parameter int CLOSE_LIMIT    = 1024,
-    parameter int ACQUIRE_LIMIT  = 2048
+    parameter int ACQUIRE_LIMIT  = 2048,
+    parameter int STEP_SETTLE    = 192
 ) (
     input  logic       clk,
     input  logic       reset_n,
@@ -24,6 +25,8 @@ module startup_sequencer #(
 
     input  logic       lock,
     input  logic       loss_of_lock,
+    input  logic       band_step,
+    output logic       step_settled,
     output logic       detector_enable,
 
     output logic       pump_enable,
@@ -40,10 +43,11 @@ module startup_sequencer #(
     localparam logic [9:0] MID_CODE      = 10'd512;
     localparam logic [9:0] CLOSE_MARGIN  = 10'd32;
 
-    typedef enum logic [2:0] {OFF, BIAS, LAUNCH, SEARCH, CLOSE, ACQUIRE, TRACK, FAILED} state_t;
+    typedef enum logic [3:0] {OFF, BIAS, LAUNCH, SEARCH, CLOSE, ACQUIRE, TRACK, RESETTLE, FAILED} state_t;
 
     state_t      state;
     logic [11:0] timer;
+    logic [1:0]  settled_delay;
 
     // ------------------------------------------------------------ fb edges
     // fb toggles a flop in its own domain, and a change of the synchronised
@@ -134,8 +138,21 @@ module startup_sequencer #(
                         timer <= timer - 1'b1;
                     end
 
+                // After a band step the loop runs at the acquisition gain
+                // for three 64-cycle windows, and tracking resumes from the
+                // last window's mean, the settled code of the new band.
                 TRACK:
-                    if (loss_of_lock) state <= LAUNCH;
+                    if (loss_of_lock) begin
+                        state <= LAUNCH;
+                    end else if (band_step) begin
+                        timer <= 12'(STEP_SETTLE - 1);
+                        state <= RESETTLE;
+                    end
+
+                RESETTLE:
+                    if (loss_of_lock)    state <= LAUNCH;
+                    else if (timer == 0) state <= TRACK;
+                    else                 timer <= timer - 1'b1;
 
                 FAILED: ;
 
@@ -145,8 +162,8 @@ module startup_sequencer #(
 
     // ------------------------------------------------------------ outputs
     assign search_start    = state == LAUNCH;
-    assign search_abort    = !enable || restart || (state == TRACK && loss_of_lock);
-    assign detector_enable = state == ACQUIRE || state == TRACK;
+    assign search_abort    = !enable || restart || ((state == TRACK || state == RESETTLE) && loss_of_lock);
+    assign detector_enable = state == ACQUIRE || state == TRACK || state == RESETTLE;
     assign tracking        = state == TRACK;
     assign hold            = state == FAILED;
     assign code_load       = state == OFF || state == BIAS || state == LAUNCH
@@ -154,6 +171,15 @@ module startup_sequencer #(
     assign code_value      = (state == CLOSE)                      ? closing_code
                            : (state == LAUNCH || state == SEARCH)  ? search_code
                            :                                         MID_CODE;
+
+    // The accumulator takes the window mean on the first tracking edge, so
+    // the settled code is out two edges after the state returns to TRACK.
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) settled_delay <= 2'b00;
+        else          settled_delay <= {settled_delay[0], state == RESETTLE && timer == 0 && !loss_of_lock
+                                                          && enable && !restart};
+
+    assign step_settled = settled_delay[1];
 
     // The pump changes state on the falling edge of ref, when no pump pulse
     // from a rising edge can be in flight.

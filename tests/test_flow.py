@@ -111,3 +111,34 @@ def test_annotated_log_passes():
 def test_driver_without_parasitics_or_no_count_fails(name):
     with pytest.raises(flow.FlowError):
         flow.check_annotation(case(name))
+
+
+# ---------------------------------------------------------------- untimed endpoints
+def test_timed_log_passes_the_endpoint_check():
+    assert flow.untimed_endpoints(case("flow_sta_timed.log")) == {}
+    flow.check_endpoints(case("flow_sta_timed.log"))
+
+
+def test_ripple_stage_is_listed_and_fails():
+    untimed = flow.untimed_endpoints(case("flow_sta_untimed.log"))
+    assert untimed["unclocked"] == ["ring_counter/ripple_counter.stage[1].later.value_reg/CLK"]
+    assert len(untimed["unconstrained"]) == 2
+    with pytest.raises(flow.FlowError, match="unclocked"):
+        flow.check_endpoints(case("flow_sta_untimed.log"))
+
+
+def test_unconstrained_endpoint_alone_fails():
+    assert flow.untimed_endpoints(case("flow_sta_unconstrained_only.log")) == {"unconstrained": ["lock"]}
+    with pytest.raises(flow.FlowError):
+        flow.check_endpoints(case("flow_sta_unconstrained_only.log"))
+
+
+@pytest.mark.parametrize("name", ["flow_sta_setup_garbled.log", "flow_sta_setup_miscount.log", "flow_sta_slow.log"])
+def test_garbled_miscounted_or_missing_check_setup_fails(name):
+    with pytest.raises(flow.FlowError):
+        flow.check_endpoints(case(name))
+
+
+def test_empty_log_fails_the_endpoint_check():
+    with pytest.raises(flow.FlowError):
+        flow.check_endpoints("")

@@ -11,6 +11,14 @@ module band_search_tb;
     localparam real FREF_HZ = 250e6;
     localparam int  BUDGET  = 3600;
 
+    // Counted records take two fb counts of about 128 (1/128 each) and a DAC
+    // gain from two counts about 8 apart, so they carry up to about 1.6% of
+    // frequency (about 70 LSB) and 12% of the jump. A learned record comes
+    // from codes alone, within its rounding.
+    localparam real COUNTED_SHARE = 0.15;
+    localparam real COUNTED_LSB   = 70.0;
+    localparam real LEARNED_LSB   = 2.0;
+
     // ------------------------------------------------------------ device
     logic                    clk = 1'b0;
     logic                    reset_n = 1'b0;
@@ -37,22 +45,28 @@ module band_search_tb;
     logic                    ring_clk;
     logic                    step_down = 1'b0;
     logic                    step_up = 1'b0;
+    logic                    step_settled = 1'b0;
+    logic                    fb = 1'b0;
+    logic [9:0]              settled_code = 10'd0;
+    bit                      code_settled = 1'b0;
+    logic [9:0]              jump_code;
 
     band_search dut (
         .clk                  (clk),
         .reset_n              (reset_n),
         .start                (start),
         .abort                (abort),
-        .divider_ratio        (divider_ratio),
         .band_override_enable (band_override_enable),
         .band_override        (band_override),
         .code_override_enable (code_override_enable),
         .code_override        (code_override),
         .step_down            (step_down),
         .step_up              (step_up),
-        .jump_code            (code),
+        .jump_code            (jump_code),
+        .step_settled         (step_settled),
         .count_start          (count_start),
         .count_window         (count_window),
+        .count_busy           (count_busy),
         .count_done           (count_done),
         .count_timeout        (count_timeout),
         .count_value          (count_value),
@@ -65,10 +79,10 @@ module band_search_tb;
         .code_jump_valid      (code_jump_valid)
     );
 
-    frequency_counter #(.RIPPLE(1'b1)) counter (
+    frequency_counter counter (
         .clk           (clk),
         .reset_n       (reset_n),
-        .counted_clk   (ring_clk),
+        .counted_clk   (fb),
         .start         (count_start),
         .window_cycles (count_window),
         .busy          (count_busy),
@@ -84,6 +98,20 @@ module band_search_tb;
     );
 
     always #(PERIOD / 2) clk = ~clk;
+
+    // feedback divider
+    int ring_edges = 0;
+
+    always @(posedge ring_clk) begin
+        ring_edges++;
+        if (ring_edges >= divider_ratio) ring_edges = 0;
+        if (ring_edges == 0)                 fb <= 1'b1;
+        if (ring_edges == divider_ratio / 2) fb <= 1'b0;
+    end
+
+    // The accumulator code is the search's own until a settled loop is
+    // played after a step.
+    assign jump_code = code_settled ? settled_code : code;
 
     // ------------------------------------------------------------ bookkeeping
     int    passed = 0;
@@ -128,7 +156,8 @@ module band_search_tb;
     endtask
 
     // Every valid record of the present band against the ring model at the
-    // present code, with the tolerances of the search's own records.
+    // present code. A record carried over a step also carries the error of
+    // the record stepped with.
     task automatic check_records(input int from_band, output real worst);
         int  neighbour_offset;
         real expected;
@@ -141,8 +170,7 @@ module band_search_tb;
                 expect_true(band + neighbour_offset >= 0 && band + neighbour_offset <= 31,
                             $sformatf("record %0d valid beyond the bands", i));
                 expected = ring.jump_lsb(band, code, band + neighbour_offset);
-                allowed  = (neighbour_offset == -1 || neighbour_offset == 1) ? 0.03 * $abs(expected) + 6.0
-                                                                             : 0.08 * $abs(expected) + 6.0;
+                allowed  = COUNTED_SHARE * 1.5 * $abs(expected) + COUNTED_LSB * 1.5;
                 expect_true($abs($signed(code_jump[i]) - expected) <= allowed,
                             $sformatf("after the step from band %0d, jump to band %0d is %0d, model %.1f",
                                       from_band, band + neighbour_offset, $signed(code_jump[i]), expected));
@@ -150,6 +178,49 @@ module band_search_tb;
                     worst = $abs($signed(code_jump[i]) - expected);
             end
         end
+    endtask
+
+    // A locked step from the present band at code from_code, after which the
+    // loop settles where the new band gives the old frequency. The learned
+    // record of the step back is carried to back_code, where that step would
+    // come, on the search's straight line of that side. It must give exactly
+    // that line, and its error against this ring, whose DAC bows, is returned.
+    task automatic learned_step(input bit down, input int from_code, input int back_code, output real worst);
+        int  first;
+        int  index;
+        int  waited;
+        real offset;
+        real line;
+        real expected;
+
+        first        = band;
+        index        = down ? 2 : 1;
+        code_settled = 1'b1;
+        settled_code = from_code;
+        next_cycle(2);
+        drift_step(down, waited);
+        expect_true(band == first + (down ? -1 : 1), $sformatf("band %0d after a step from %0d", band, first));
+        settled_code = from_code + $rtoi($floor(ring.jump_lsb(first, from_code, band) + 0.5));
+        next_cycle(2);
+        step_settled = 1'b1;
+        next_cycle();
+        step_settled = 1'b0;
+        for (waited = 1; waited < 100 && busy; waited++) next_cycle();
+        expect_true(!busy && code_jump_valid[index], $sformatf("no learned record %0d", index));
+
+        offset = (down ? real'(dut.scale_down) : real'(dut.scale_up)) - real'(dut.code_found);
+        line   = (from_code - int'(settled_code)) * (offset + back_code) / (offset + settled_code);
+        settled_code = back_code;
+        next_cycle();
+        expected = ring.jump_lsb(band, back_code, first);
+        expect_true($abs($signed(code_jump[index]) - line) <= LEARNED_LSB,
+                    $sformatf("learned jump from band %0d to %0d at code %0d is %0d, straight line %.1f",
+                              band, first, back_code, $signed(code_jump[index]), line));
+        expect_true($abs($signed(code_jump[index]) - expected) <= COUNTED_SHARE * $abs(expected) + COUNTED_LSB,
+                    $sformatf("learned jump from band %0d to %0d at code %0d is %0d, model %.1f",
+                              band, first, back_code, $signed(code_jump[index]), expected));
+        worst = $abs($signed(code_jump[index]) - expected);
+        code_settled = 1'b0;
     endtask
 
     // ------------------------------------------------------------ search run
@@ -182,6 +253,10 @@ module band_search_tb;
     real worst_error = 0.0;
     real worst_jump = 0.0;
     real worst_step = 0.0;
+    real worst_learned = 0.0;
+    int  restarts[3] = '{300, 1500, 3100};
+    string restart_names[3] = '{"band", "DAC", "record"};
+    logic [2:0] restart_steps[3] = '{3'd0, 3'd1, 3'd5};
     real step_error;
     int  first_band;
     real jump_expected;
@@ -216,10 +291,11 @@ module band_search_tb;
                 expect_true(code > 64 && code < 960, $sformatf("code %0d near a rail", code));
 
                 // The chosen band is the slowest that reaches 0.953 of the target.
-                expect_true(ring.frequency_hz(band, 512) >= 0.953 * ratio * FREF_HZ * 0.995,
+                // One count in 128 moves the threshold by 0.8%.
+                expect_true(ring.frequency_hz(band, 512) >= 0.953 * ratio * FREF_HZ * 0.99,
                             $sformatf("band %0d too slow at mid-code", band));
                 if (band < 31)
-                    expect_true(ring.frequency_hz(band + 1, 512) < 0.953 * ratio * FREF_HZ * 1.005,
+                    expect_true(ring.frequency_hz(band + 1, 512) < 0.953 * ratio * FREF_HZ * 1.01,
                                 $sformatf("band %0d fast enough, band %0d kept", band + 1, band));
 
                 for (int i = 0; i < 4; i++) begin
@@ -229,11 +305,7 @@ module band_search_tb;
                     end else begin
                         jump_expected = ring.jump_lsb(band, code, band + offset);
                         expect_true(code_jump_valid[i], $sformatf("record %0d missing", i));
-                        // The model's DAC bows, and the records use one
-                        // secant of 256 LSB, so jumps over two bands carry
-                        // up to about 6% from the bow alone.
-                        tolerance = (offset == -1 || offset == 1) ? 0.03 * $abs(jump_expected) + 6.0
-                                                                  : 0.08 * $abs(jump_expected) + 6.0;
+                        tolerance = COUNTED_SHARE * $abs(jump_expected) + COUNTED_LSB;
                         expect_true($abs($signed(code_jump[i]) - jump_expected) <= tolerance,
                                     $sformatf("jump to band %0d is %0d, model %.1f",
                                               band + offset, $signed(code_jump[i]), jump_expected));
@@ -399,8 +471,42 @@ module band_search_tb;
         code_override_enable = 1'b0;
         end_case();
 
+        begin_case("learned records after a locked step each way");
+        divider_ratio = 5'd16;
+        run_search(6000, cycles, success);
+        expect_true(success && &code_jump_valid, "search without four records");
+        learned_step(1'b1, 900, 128, step_error);
+        if (step_error > worst_learned) worst_learned = step_error;
+        run_search(6000, cycles, success);
+        learned_step(1'b0, 120, 896, step_error);
+        if (step_error > worst_learned) worst_learned = step_error;
+        end_case();
+
+        // A restart in the middle of each kind of count. The count under way
+        // runs on, and the new search must wait for it rather than read it.
+        foreach (restarts[r]) begin
+            begin_case($sformatf("restart in a %s count", restart_names[r]));
+            divider_ratio = 5'd20;
+            start = 1'b1;
+            next_cycle();
+            start = 1'b0;
+            next_cycle(restarts[r]);
+            expect_true(count_busy && dut.step == restart_steps[r],
+                        $sformatf("no %s count under way (step %0d)", restart_names[r], dut.step));
+            abort = 1'b1;
+            next_cycle();
+            abort         = 1'b0;
+            divider_ratio = 5'd12;
+            run_search(6000, cycles, success);
+            expect_true(success && $abs(error_pct(12)) < 1.0,
+                        $sformatf("success %0d, band %0d code %0d leaves %.3f%%", success, band, code, error_pct(12)));
+            expect_true(&code_jump_valid, $sformatf("records %b", code_jump_valid));
+            end_case();
+        end
+
         $display("slowest search %0d cycles, worst residual %.3f%%, worst record error %.1f LSB, %.1f LSB after steps",
                  slowest, worst_error, worst_jump, worst_step);
+        $display("worst learned record error %.1f LSB at the code of the step back", worst_learned);
         if (failed_cases) $fatal(0, "band_search checks failed");
         $finish(0);
     end

@@ -149,7 +149,10 @@ module clock_generator_logic_tb;
             if (loading) begin
                 steps++;
                 expected = ring.jump_lsb(band_before, accumulator_before, band_before + (rate > 0.0 ? 1 : -1));
-                expect_true($abs(moved - expected) <= 0.1 * $abs(expected) + 6.0,
+                // A counted record carries up to about 70 LSB and 12%. A
+                // learned one carries the ramp's drift over the 192 cycles
+                // of settling, about 30 LSB here.
+                expect_true($abs(moved - expected) <= 0.15 * $abs(expected) + 70.0,
                             $sformatf("accumulator %0d to %0d, model jump %.1f", accumulator_before,
                                       dut.accumulator[19:10], expected));
                 expect_true(dac_value <= code_before + 2 && dac_value + 2 >= code_before,

@@ -11,39 +11,26 @@ module frequency_counter_tb;
     localparam real FREF_HZ = 250e6;
 
     // ------------------------------------------------------------ devices
-    // One counter of each kind, both counting the same clock.
     logic        clk = 1'b0;
     logic        reset_n = 1'b0;
     logic        counted_clk = 1'b0;
     logic        start = 1'b0;
     logic [8:0]  window_cycles = 9'd128;
-    logic [1:0]  busy;
-    logic [1:0]  done;
-    logic [1:0]  timeout;
-    logic [15:0] count [2];
+    logic        busy;
+    logic        done;
+    logic        timeout;
+    logic [15:0] count;
 
-    frequency_counter #(.RIPPLE(1'b0)) synchronous_counter (
+    frequency_counter counter (
         .clk           (clk),
         .reset_n       (reset_n),
         .counted_clk   (counted_clk),
         .start         (start),
         .window_cycles (window_cycles),
-        .busy          (busy[0]),
-        .done          (done[0]),
-        .timeout       (timeout[0]),
-        .count         (count[0])
-    );
-
-    frequency_counter #(.RIPPLE(1'b1)) ripple_counter (
-        .clk           (clk),
-        .reset_n       (reset_n),
-        .counted_clk   (counted_clk),
-        .start         (start),
-        .window_cycles (window_cycles),
-        .busy          (busy[1]),
-        .done          (done[1]),
-        .timeout       (timeout[1]),
-        .count         (count[1])
+        .busy          (busy),
+        .done          (done),
+        .timeout       (timeout),
+        .count         (count)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -70,10 +57,10 @@ module frequency_counter_tb;
     endtask
 
     // ------------------------------------------------------------ one count
-    // Starts both counters and waits until each gave done or timeout.
-    int  finished [2];
-    bit  got_done [2];
-    bit  got_timeout [2];
+    // Starts the counter and waits for done or timeout.
+    int  finished;
+    bit  got_done;
+    bit  got_timeout;
     int  stayed_busy;
 
     task automatic measure(input int cycles, input int limit);
@@ -81,19 +68,16 @@ module frequency_counter_tb;
         start = 1'b1;
         next_cycle();
         start = 1'b0;
-        foreach (finished[i]) begin
-            finished[i]    = -1;
-            got_done[i]    = 1'b0;
-            got_timeout[i] = 1'b0;
-        end
+        finished    = -1;
+        got_done    = 1'b0;
+        got_timeout = 1'b0;
         for (int cycle = 1; cycle <= limit; cycle++) begin
-            for (int i = 0; i < 2; i++)
-                if (finished[i] < 0 && (done[i] || timeout[i])) begin
-                    finished[i]    = cycle;
-                    got_done[i]    = done[i];
-                    got_timeout[i] = timeout[i];
-                end
-            if (finished[0] >= 0 && finished[1] >= 0) break;
+            if (done || timeout) begin
+                finished    = cycle;
+                got_done    = done;
+                got_timeout = timeout;
+                break;
+            end
             next_cycle();
         end
         stayed_busy = busy;
@@ -101,15 +85,12 @@ module frequency_counter_tb;
 
     task automatic expect_count(input int cycles, input string label);
         real expected = cycles * counted_hz / FREF_HZ;
-        for (int i = 0; i < 2; i++) begin
-            expect_true(got_done[i] && !got_timeout[i],
-                        $sformatf("%s counter %0d: done %0d timeout %0d", label, i, got_done[i], got_timeout[i]));
-            expect_true(count[i] >= expected - 1.0 && count[i] <= expected + 1.0,
-                        $sformatf("%s counter %0d: %0d, expected %.2f", label, i, count[i], expected));
-            // Done crosses three counted-clock flops and three reference flops.
-            expect_true(finished[i] > cycles && finished[i] <= cycles + 4 + $ceil(3.0 * FREF_HZ / counted_hz),
-                        $sformatf("%s counter %0d: done after %0d cycles", label, i, finished[i]));
-        end
+        expect_true(got_done && !got_timeout, $sformatf("%s: done %0d timeout %0d", label, got_done, got_timeout));
+        expect_true(count >= expected - 1.0 && count <= expected + 1.0,
+                    $sformatf("%s: %0d, expected %.2f", label, count, expected));
+        // Done crosses three counted-clock flops and three reference flops.
+        expect_true(finished > cycles && finished <= cycles + 4 + $ceil(3.0 * FREF_HZ / counted_hz),
+                    $sformatf("%s: done after %0d cycles", label, finished));
     endtask
 
     real frequencies[6] = '{200e6, 251.3e6, 2.5e9, 4.99e9, 7.3e9, 9.7e9};
@@ -118,8 +99,8 @@ module frequency_counter_tb;
     initial begin
         next_cycle(3);
         begin_case("reset state");
-        expect_true(busy == 2'b00 && done == 2'b00 && timeout == 2'b00, "not idle in reset");
-        expect_true(count[0] == 0 && count[1] == 0, "count not 0");
+        expect_true(!busy && !done && !timeout, "not idle in reset");
+        expect_true(count == 0, "count not 0");
         end_case();
         reset_n = 1'b1;
         next_cycle(2);
@@ -170,11 +151,8 @@ module frequency_counter_tb;
         stopped = 1'b1;
         #20000;
         measure(128, 400);
-        for (int i = 0; i < 2; i++) begin
-            expect_true(got_timeout[i] && !got_done[i], $sformatf("counter %0d: no timeout", i));
-            expect_true(finished[i] > 128 && finished[i] <= 128 + 40,
-                        $sformatf("counter %0d: timeout after %0d cycles", i, finished[i]));
-        end
+        expect_true(got_timeout && !got_done, "no timeout");
+        expect_true(finished > 128 && finished <= 128 + 40, $sformatf("timeout after %0d cycles", finished));
         expect_true(stayed_busy == 0, "busy after the timeout");
         end_case();
 
@@ -195,11 +173,11 @@ module frequency_counter_tb;
         next_cycle(60);
         stopped = 1'b1;
         for (int cycle = 0; cycle < 250; cycle++) begin
-            expect_true(!done[0] && !done[1], "done from a stopped clock");
-            if (timeout == 2'b11) break;
+            expect_true(!done, "done from a stopped clock");
+            if (timeout) break;
             next_cycle();
         end
-        expect_true(busy == 2'b00, "still busy");
+        expect_true(!busy, "still busy");
         stopped = 1'b0;
         next_cycle(4);
         measure(128, 400);

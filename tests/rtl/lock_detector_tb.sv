@@ -27,7 +27,7 @@ module lock_detector_tb;
 
     lock_detector dut (.*);
 
-    frequency_counter #(.RIPPLE(1'b0)) counter (
+    frequency_counter counter (
         .clk           (clk),
         .reset_n       (reset_n),
         .counted_clk   (fb),

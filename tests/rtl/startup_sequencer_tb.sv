@@ -22,6 +22,8 @@ module startup_sequencer_tb;
     logic [9:0] search_code = 10'd512;
     logic       lock = 1'b0;
     logic       loss_of_lock = 1'b0;
+    logic       band_step = 1'b0;
+    logic       step_settled;
     logic       detector_enable;
     logic       pump_enable;
     logic       hold;
@@ -268,6 +270,35 @@ module startup_sequencer_tb;
         expect_true(starts == 0, "search inside the bias wait");
         next_cycle(100);
         expect_true(starts == 1, $sformatf("%0d starts", starts));
+        end_case();
+
+        // The accumulator takes the mean of the last acquisition window on the
+        // first tracking edge, and the settled pulse comes one edge later.
+        begin_case("band step resettles at the acquisition gain");
+        run_to_tracking();
+        `PULSE(band_step)
+        expect_true(!tracking && detector_enable && pump_enable && !code_load, "not resettling");
+        for (cycles = 0; cycles < 400 && !tracking; cycles++) begin
+            expect_true(!step_settled, "settled before tracking");
+            next_cycle();
+        end
+        expect_true(cycles == 192, $sformatf("tracking after %0d cycles", cycles));
+        next_cycle();
+        expect_true(step_settled && tracking, "no settled pulse on the second tracking edge");
+        next_cycle();
+        expect_true(!step_settled, "settled pulse longer than a cycle");
+        end_case();
+
+        begin_case("loss of lock while resettling restarts the search");
+        `PULSE(band_step)
+        next_cycle(50);
+        starts = 0;
+        lock   = 1'b0;
+        `PULSE(loss_of_lock)
+        next_cycle(2);
+        expect_true(starts == 1 && !detector_enable, $sformatf("%0d starts, detector %0d", starts, detector_enable));
+        next_cycle(300);
+        expect_true(!step_settled && !tracking, "settled or tracking after the loss");
         end_case();
 
         begin_case("pump switches on falling edges only");
