@@ -32,6 +32,12 @@ CASES += [
     ("relock_n10_to_n11", "tt", {}, "relock", ["+ratio=10", "+second=11"]),
     ("relock_n20_to_n14", "tt", {}, "relock", ["+ratio=20", "+second=14"]),
 
+    # icp_base written while a count of each kind runs (band, DAC, gain and neighbour record)
+    ("write_in_band_count", "tt", {}, "write_in_count", ["+ratio=20", "+step=0"]),
+    ("write_in_dac_count", "tt", {}, "write_in_count", ["+ratio=20", "+step=1"]),
+    ("write_in_gain_count", "tt", {}, "write_in_count", ["+ratio=20", "+step=3"]),
+    ("write_in_neighbour_count", "tt", {}, "write_in_count", ["+ratio=20", "+step=5"]),
+
     # every band at half its frequency, so no band reaches 5 GHz
     ("target_above_range", "tt", {"scale": 0.5}, "failure", ["+ratio=20"]),
 

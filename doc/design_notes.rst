@@ -1371,6 +1371,73 @@ of DFFHQNx1 is 69 to 77 ps in RVT and 42 to 47 ps in SLVT, with a setup of 15
 to 20 ps and 8 to 13 ps, so an SLVT first stage is the remaining way to a
 100 ps toggle at the slow corner. It has not been tried.
 
+8.16 Counted clock of the band search
+------------------------------------
+
+The ring counter of 8.8 was replaced by a second counter of fb, so no
+synthesised flop runs above fb's 1 GHz at the ring's top and no transistor
+cell is added to the loop deck. The two choices compare as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Counted clock
+     - Resolution over 128 cycles
+     - Band records
+     - Loop deck
+   * - fb
+     - 0.78% per count, N x fref at lock for every N
+     - counted to about 1.6%, then learned from settled codes
+     - unchanged
+   * - ring / 4 in a TSPC leaf
+     - 0.031% at N = 20 (0.8 LSB)
+     - counted to a few LSB
+     - one more transistor cell, whose operating point at ff failed in 8.13
+       and 8.14
+
+The band search and the DAC search need only the 0.78% that fb gives. The
+band threshold is 122 of 128 counts (0.953) and the DAC target 256 of a
+256-cycle window. The residual check allows two counts of 128 (1.6%), which
+passes every residual under 0.8% with the count's own error. In the band
+search testbench the slowest search took 3534 cycles and the worst residual
+was 0.358% over N = 10 to 20 at ring scales 0.75, 1.0 and 1.3 (commit
+5984046).
+
+8.17 Search reading a stale count
+---------------------------------
+
+A write accepted during a count restarted the band search, which started a
+new count at once. The counter ignored that start because the old window was
+still open, and the search then took the old count's done and value for its
+first step. Cold start to lock at N = 20, then icp_base = 20 and icp_base = 16
+with 255 window cycles left, ended at band 16 and code 1016, failed the
+residual check and stayed in calibration failed. The search now holds each
+count start until the counter is idle. The band search testbench restarts it
+in a band, a DAC and a record count, and the logic testbench and the logic
+bench write icp_base during a band, DAC, gain and neighbour count.
+
+8.18 Band records from fb counts
+--------------------------------
+
+With fb counted, each record is the ratio of two counts of about 128 and the
+DAC offset comes from two gain counts about 8 apart, so a record carries up
+to about 1.6% of frequency (about 70 LSB) and 12% of the jump. In the band
+search testbench the worst counted record was 110.6 LSB off the ring model,
+and 114.0 LSB after records were carried over drift steps (commit 5984046),
+against 33.3 LSB with the ring counted (8.1). Longer record windows would
+take the lock past 19 us.
+
+The records are therefore corrected in lock. After every drift step the
+sequencer runs the loop at the acquisition gain for three 64-cycle windows
+(RESETTLE) and resumes tracking from the last window's mean. That mean is the
+code at which the new band gives N x fref, so its difference from the code
+before the step is the step back at that code. It replaces the counted record
+of the band left, as a ratio over the DAC offset of the side where the step
+back will come. The learned record reproduces that straight line within
+2 LSB in the testbench, and was 43.8 LSB off at the code of the step back
+only because the testbench ring's DAC bows (0.01 x^2) against it. The first
+step away from the search band still carries the counted error.
+
 9. Real-number model
 ====================
 

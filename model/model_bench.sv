@@ -287,6 +287,39 @@ module model_bench;
         if (locked) figure("relock_us", lock_us);
     endtask
 
+    // A write of icp_base restarts the search while its counter still runs a
+    // count of the given step (0 band, 1 DAC, 3 gain, 5 neighbour record),
+    // two cycles after that count opened. The search must wait for the count
+    // and relock.
+    task automatic case_write_in_count(input int ratio, input int step);
+        bit         locked;
+        real        lock_us;
+        real        write_s;
+        logic [7:0] value;
+        int         waited;
+
+        start(ratio);
+        settle(LOCK_LIMIT, release_s, locked, lock_us);
+        check("lock", locked, $sformatf("N = %0d before the writes", ratio));
+
+        write_register(PUMP, 8'd20);
+        waited = 0;
+        while (!(model.logic_core.search.state == 3'd2 && model.logic_core.search.step == 3'(step)
+                 && model.logic_core.search_count_busy) && waited < LOCK_LIMIT) begin
+            @(posedge ref_clk);
+            waited++;
+        end
+        check("count_reached", waited < LOCK_LIMIT, $sformatf("no count of step %0d", step));
+        cycles(2);
+        write_register(PUMP, 8'd16);
+        write_s = $realtime * 1e-12;
+        settle(LOCK_LIMIT, write_s, locked, lock_us);
+        status(value);
+        check("relock", locked && lock_us <= RELOCK_LIMIT_US && value[2:0] == 3'b011,
+              $sformatf("step %0d: relock in %0.2f us, status %08b", step, lock_us, value));
+        if (locked) figure("relock_us", lock_us);
+    endtask
+
     // Calibration that cannot succeed must be flagged within the limit and
     // leave the loop open.
     task automatic case_failure(input int ratio);
@@ -522,6 +555,7 @@ module model_bench;
         string name;
         int    ratio;
         int    second;
+        int    step;
         real   drift_cold;
         real   drift_hot;
         int    leg_cycles;
@@ -529,6 +563,7 @@ module model_bench;
         if (!$value$plusargs("case=%s", name)) $fatal(1, "no +case=NAME");
         if (!$value$plusargs("ratio=%d", ratio)) ratio = 20;
         if (!$value$plusargs("second=%d", second)) second = 14;
+        if (!$value$plusargs("step=%d", step)) step = 0;
         if (!$value$plusargs("drift_cold=%f", drift_cold)) drift_cold = 0.0;
         if (!$value$plusargs("drift_hot=%f", drift_hot)) drift_hot = 0.0;
         if (!$value$plusargs("leg_cycles=%d", leg_cycles)) leg_cycles = 4000;
@@ -539,6 +574,7 @@ module model_bench;
         else if (name == "cold")    case_cold_start(ratio);
         else if (name == "refused") case_refused();
         else if (name == "relock")  case_relock(ratio, second);
+        else if (name == "write_in_count") case_write_in_count(ratio, step);
         else if (name == "failure") case_failure(ratio);
         else if (name == "rail")    case_rail();
         else if (name == "ramp")    case_ramp(ratio, drift_cold, drift_hot, leg_cycles);

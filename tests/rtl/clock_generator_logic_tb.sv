@@ -167,6 +167,30 @@ module clock_generator_logic_tb;
         end
     endtask
 
+    // A write of icp_base restarts the search while its counter still runs a
+    // count of the given step, two cycles after that count opened.
+    task automatic restart_in_count(input logic [2:0] step, input string name);
+        int         waited;
+        int         locked_after;
+        real        worst;
+        logic [7:0] status;
+
+        write_register(4'd3, 8'd20);
+        for (waited = 0; waited < LOCK_LIMIT; waited++) begin
+            if (dut.search.state == 3'd2 && dut.search.step == step && dut.search_count_busy) break;
+            next_cycle();
+        end
+        expect_true(waited < LOCK_LIMIT, $sformatf("no %s count", name));
+        next_cycle(2);
+        write_register(4'd3, 8'd16);
+        settle(LOCK_LIMIT, locked_after, worst);
+        read_register(4'd8, status);
+        expect_true(locked_after > 0 && status[2:0] == 3'b011,
+                    $sformatf("restart in a %s count: lock after %0d cycles, status %b, band %0d, code %0d",
+                              name, locked_after, status, band, dac_value));
+        $display("restart in a %s count: lock after %.2f us", name, locked_after * PERIOD * 1e-6);
+    endtask
+
     int         steps;
     int         cycles;
     real        worst_ps;
@@ -214,6 +238,14 @@ module clock_generator_logic_tb;
         expect_true(lock && value[4] && icp_code == 5'd20, $sformatf("lock %0d status %b icp_code %0d",
                                                                    lock, value, icp_code));
         write_register(4'd8, 8'h18);
+        end_case();
+
+        // Each kind of count: band, DAC, gain and neighbour record.
+        begin_case("icp_base written during every kind of count relocks");
+        restart_in_count(3'd0, "band");
+        restart_in_count(3'd1, "DAC");
+        restart_in_count(3'd3, "gain record");
+        restart_in_count(3'd5, "neighbour record");
         end_case();
 
         begin_case("write of N = 11 relocks");
