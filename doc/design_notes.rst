@@ -1403,6 +1403,31 @@ search testbench the slowest search took 3534 cycles and the worst residual
 was 0.358% over N = 10 to 20 at ring scales 0.75, 1.0 and 1.3 (commit
 5984046).
 
+The routed flow then met at both corners, as listed below (flow bench,
+`signoff sim`, commit 5984046, 799 s of wall time and 2032 s of CPU on four
+threads). check_setup lists no unclocked register pin and no unconstrained
+endpoint, which the flow bench now requires. With the SDC unit fault applied
+to a copy, setup slack fell to -3.947 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ref_clk setup
+     - ref_clk hold
+     - fb setup
+     - fb hold
+   * - slow
+     - +0.0608 ns
+     - +0.0531 ns
+     - +0.1048 ns
+     - +0.0577 ns
+   * - fast
+     - +1.0430 ns
+     - +0.0227 ns
+     - +0.5655 ns
+     - +0.0262 ns
+
 8.17 Search reading a stale count
 ---------------------------------
 
@@ -1437,6 +1462,24 @@ back will come. The learned record reproduces that straight line within
 2 LSB in the testbench, and was 43.8 LSB off at the code of the step back
 only because the testbench ring's DAC bows (0.01 x^2) against it. The first
 step away from the search band still carries the counted error.
+
+8.19 Temperature ramp outside the lock window
+---------------------------------------------
+
+With the band search counting fb, the logic bench's temperature ramp at N = 20
+(k_base = 0, four legs of 4000 cycles) held lock through five band steps, but
+the phase error reached 218.2 ps against the 25 ps window that the case holds
+for every cycle, so logic_bench counted one failure (logic bench, `signoff
+sim`, commit 915a600). The other 22 cases passed, among them the four writes
+of icp_base during a band, DAC, gain and neighbour count (relock in 15.79 to
+16.35 us). The first step away from the search band uses a counted record,
+which carries up to about 100 LSB (8.18), about 5.5 ps each at N = 20. In this
+ramp the code also moves about 0.4 LSB a cycle, so the 64-cycle mean that
+tracking resumes from after a step lags the code by about 13 LSB. Which of the
+two sets the 218.2 ps has not been run apart. The first step can only meet
+25 ps with a record of a few LSB, which fb counts within the lock time do not
+give, so the records would have to be learned by locked steps inside the
+calibration.
 
 9. Real-number model
 ====================
