@@ -46,7 +46,7 @@ module band_search_tb;
     logic                    step_down = 1'b0;
     logic                    step_up = 1'b0;
     logic                    step_settled = 1'b0;
-    logic                    fb = 1'b0;
+    logic                    fb;
     logic [9:0]              settled_code = 10'd0;
     bit                      code_settled = 1'b0;
     logic [9:0]              jump_code;
@@ -99,15 +99,11 @@ module band_search_tb;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    // feedback divider
-    int ring_edges = 0;
-
-    always @(posedge ring_clk) begin
-        ring_edges++;
-        if (ring_edges >= divider_ratio) ring_edges = 0;
-        if (ring_edges == 0)                 fb <= 1'b1;
-        if (ring_edges == divider_ratio / 2) fb <= 1'b0;
-    end
+    ring_divider divider (
+        .ring_clk (ring_clk),
+        .ratio    (divider_ratio),
+        .fb       (fb)
+    );
 
     // The accumulator code is the search's own until a settled loop is
     // played after a step.

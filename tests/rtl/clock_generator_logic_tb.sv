@@ -21,7 +21,7 @@ module clock_generator_logic_tb;
     logic [7:0]  read_data;
     logic        lock;
     logic        bbpd_early = 1'b0;
-    logic        fb = 1'b0;
+    logic        fb;
     logic        ring_clk;
     logic [4:0]  band;
     logic [62:0] dac_thermometer;
@@ -44,7 +44,6 @@ module clock_generator_logic_tb;
     logic [4:0] band_model;
     real        last_ref_ps = 0.0;
     real        phase_error_ps = 0.0;
-    int         ring_edges = 0;
 
     always_comb begin
         int ones;
@@ -61,12 +60,11 @@ module clock_generator_logic_tb;
         .ring_clk (ring_clk)
     );
 
-    always @(posedge ring_clk) begin
-        ring_edges++;
-        if (ring_edges >= divider_ratio) ring_edges = 0;
-        if (ring_edges == 0)                  fb <= 1'b1;
-        if (ring_edges == divider_ratio / 2)  fb <= 1'b0;
-    end
+    ring_divider divider (
+        .ring_clk (ring_clk),
+        .ratio    (divider_ratio),
+        .fb       (fb)
+    );
 
     always @(posedge ref_clk) begin
         last_ref_ps = $realtime;

@@ -62,3 +62,24 @@ module ring_model (
     end
 
 endmodule
+
+// ============================================================ feedback divider
+// fb high for the first N/2 of every N ring cycles
+module ring_divider (
+    input  logic       ring_clk,
+    input  logic [4:0] ratio,
+    output logic       fb
+);
+
+    int ring_edges = 0;
+
+    initial fb = 1'b0;
+
+    always @(posedge ring_clk) begin
+        ring_edges++;
+        if (ring_edges >= ratio)    ring_edges = 0;
+        if (ring_edges == 0)         fb <= 1'b1;
+        if (ring_edges == ratio / 2) fb <= 1'b0;
+    end
+
+endmodule
