@@ -21,7 +21,7 @@ module clock_generator_logic_tb;
     logic [7:0]  read_data;
     logic        lock;
     logic        bbpd_early = 1'b0;
-    logic        fb = 1'b0;
+    logic        fb;
     logic        ring_clk;
     logic [4:0]  band;
     logic [62:0] dac_thermometer;
@@ -44,7 +44,6 @@ module clock_generator_logic_tb;
     logic [4:0] band_model;
     real        last_ref_ps = 0.0;
     real        phase_error_ps = 0.0;
-    int         ring_edges = 0;
 
     always_comb begin
         int ones;
@@ -61,12 +60,11 @@ module clock_generator_logic_tb;
         .ring_clk (ring_clk)
     );
 
-    always @(posedge ring_clk) begin
-        ring_edges++;
-        if (ring_edges >= divider_ratio) ring_edges = 0;
-        if (ring_edges == 0)                  fb <= 1'b1;
-        if (ring_edges == divider_ratio / 2)  fb <= 1'b0;
-    end
+    ring_divider divider (
+        .ring_clk (ring_clk),
+        .ratio    (divider_ratio),
+        .fb       (fb)
+    );
 
     always @(posedge ref_clk) begin
         last_ref_ps = $realtime;
@@ -149,7 +147,10 @@ module clock_generator_logic_tb;
             if (loading) begin
                 steps++;
                 expected = ring.jump_lsb(band_before, accumulator_before, band_before + (rate > 0.0 ? 1 : -1));
-                expect_true($abs(moved - expected) <= 0.1 * $abs(expected) + 6.0,
+                // A counted record carries up to about 70 LSB and 12%. A
+                // learned one carries the ramp's drift over the 192 cycles
+                // of settling, about 30 LSB here.
+                expect_true($abs(moved - expected) <= 0.15 * $abs(expected) + 70.0,
                             $sformatf("accumulator %0d to %0d, model jump %.1f", accumulator_before,
                                       dut.accumulator[19:10], expected));
                 expect_true(dac_value <= code_before + 2 && dac_value + 2 >= code_before,
@@ -162,6 +163,30 @@ module clock_generator_logic_tb;
                          band_before, band, accumulator_before, dut.accumulator[19:10], expected, code_before, dac_value);
             end
         end
+    endtask
+
+    // A write of icp_base restarts the search while its counter still runs a
+    // count of the given step, two cycles after that count opened.
+    task automatic restart_in_count(input logic [2:0] step, input string name);
+        int         waited;
+        int         locked_after;
+        real        worst;
+        logic [7:0] status;
+
+        write_register(4'd3, 8'd20);
+        for (waited = 0; waited < LOCK_LIMIT; waited++) begin
+            if (dut.search.state == 3'd2 && dut.search.step == step && dut.search_count_busy) break;
+            next_cycle();
+        end
+        expect_true(waited < LOCK_LIMIT, $sformatf("no %s count", name));
+        next_cycle(2);
+        write_register(4'd3, 8'd16);
+        settle(LOCK_LIMIT, locked_after, worst);
+        read_register(4'd8, status);
+        expect_true(locked_after > 0 && status[2:0] == 3'b011,
+                    $sformatf("restart in a %s count: lock after %0d cycles, status %b, band %0d, code %0d",
+                              name, locked_after, status, band, dac_value));
+        $display("restart in a %s count: lock after %.2f us", name, locked_after * PERIOD * 1e-6);
     endtask
 
     int         steps;
@@ -211,6 +236,14 @@ module clock_generator_logic_tb;
         expect_true(lock && value[4] && icp_code == 5'd20, $sformatf("lock %0d status %b icp_code %0d",
                                                                    lock, value, icp_code));
         write_register(4'd8, 8'h18);
+        end_case();
+
+        // Each kind of count: band, DAC, gain and neighbour record.
+        begin_case("icp_base written during every kind of count relocks");
+        restart_in_count(3'd0, "band");
+        restart_in_count(3'd1, "DAC");
+        restart_in_count(3'd3, "gain record");
+        restart_in_count(3'd5, "neighbour record");
         end_case();
 
         begin_case("write of N = 11 relocks");
