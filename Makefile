@@ -10,7 +10,7 @@ LEAVES      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS    := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 COSIM       := build/cosim/integral_path_cosim.vvp
 
-.PHONY: all netlist cosim unit rtl-test synth-check loop loop-long tuning blocks-decks logic-bench model-parameters plots ratios signoff test clean
+.PHONY: all netlist cosim unit rtl-test synth-check loop loop-long start-check tuning blocks-decks logic-bench model-parameters plots ratios signoff test clean
 
 all: netlist cosim loop
 
@@ -72,6 +72,16 @@ model-parameters:
 # its figures are recorded in doc/datasheet.rst.
 loop-long: netlist cosim
 	LOOP_LONG=1 signoff sim $(CONFIG) loop --corner $(or $(CORNER),tt)
+
+# The loop deck's start with 2 fF on a new port, at each corner, outside CI.
+# Each log stays beside the folder that signoff empties on its next run.
+start-check: netlist cosim
+	@mkdir -p build/start-check
+	@status=0; for corner in tt ss ff; do \
+		signoff sim signoff/start_check.toml start --corner $$corner --out build/start-check/$$corner \
+			> build/start-check/$$corner.log 2>&1 || status=1; \
+		echo "== start check at $$corner exit $$?"; grep -E "^(\* (run|tail|from|first)|start_)" build/start-check/$$corner.log; \
+	done; exit $$status
 
 tuning: netlist
 	for corner in tt ss ff; do signoff sim $(CONFIG) tuning --corner $$corner || exit 1; done

@@ -26,6 +26,9 @@ LEVELS = ["ring_oscillator", "feedback_divider", "integral_dac", "clock_generato
 # KLU gave the same points and edges as Sparse and cut the tuning deck by 10 to
 # 24%. It breaks .noise, so it stays in these transient options.
 OPTIONS = ".options method=trap rshunt=1e8 klu"
+# Decks started from initial conditions have no operating point to hold up,
+# so they carry no node shunt.
+START_OPTIONS = ".options method=trap klu"
 
 
 def includes(corner, netlist_text, stand_ins=()):
@@ -68,14 +71,16 @@ def static_drivers(nets, values, supply="vdd_logic"):
     return "\n".join(lines)
 
 
-def transient(stop, waves, file_name, tmax="1p", extra=(), keep=()):
+def transient(stop, waves, file_name, tmax="1p", extra=(), keep=(), start=False):
     """Options, the transient and the control block that writes the waves and marks the end.
 
     tmax None leaves ngspice its own largest step. ngspice.run needs BENCH_DONE
     in the log, so a run that aborts is never read as finished. Only the waves
-    and the vectors in keep are saved, which the extra lines may use.
+    and the vectors in keep are saved, which the extra lines may use. start
+    runs the transient with uic from the deck's .ic lines, without a shunt.
     """
-    lines = [OPTIONS, f".tran 1p {stop:.6e}" + ("" if tmax is None else f" 0 {tmax}"), ".control",
+    tran = f".tran 1p {stop:.6e}" + ("" if tmax is None else f" 0 {tmax}") + (" uic" if start else "")
+    lines = [START_OPTIONS if start else OPTIONS, tran, ".control",
              "set wr_singlescale", "set wr_vecnames", saved(waves, keep), "run", f"wrdata {file_name} {waves}",
              *extra, "echo BENCH_DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -133,6 +138,15 @@ xfbb     0 vdd_logic fbb fbb_load {KIT_INVERTER}
 """
 
 
+def driver_levels(nets, values, vdd, supply="vdd_logic"):
+    """Node voltages of static_drivers at rest, for a deck started with uic."""
+    levels = {supply: vdd}
+    for net, value in zip(nets, values):
+        levels[f"set_{net}"] = 0.0 if value else vdd
+        levels[net] = vdd if value else 0.0
+    return levels
+
+
 def ring_start(ring):
     """A differential kick on the first ring node pair, so the ring starts at once."""
     return f".ic v({ring}.node1p)=0 v({ring}.node1n)=0.4"
@@ -159,3 +173,119 @@ def retuned(frequency, band, code, target, dac_step=DAC_STEP, band_lsb=BAND_LSB)
     if not 0 <= code <= 1023:
         raise BenchError(f"{frequency / 1e9:.3f} GHz cannot be brought to {target / 1e9:g} GHz from band {band}")
     return band, int(round(code))
+
+
+# ---------------------------------------------------------------- start from the slow blocks
+# The whole deck has no honest DC point (the ring's metastable point, floating
+# TSPC nodes), so it starts as silicon does: the blocks below are solved alone
+# at the preset code, with no dynamic node and no shunt, and their every node
+# is handed to the transient as .ic.
+SLOW_BLOCKS = ("xbias", "xfilter", "xpump", "xgm", "xdac")
+GATE_LINE = "xcg.xdac.vbias"
+START_PINS = THERMOMETER + BINARY + [f"icp{bit}" for bit in range(5)] + ["pump_enable"]
+
+
+def level_instances(text, names):
+    """The named instance lines of a SPICE level, each with its continuation lines."""
+    found, keep = {}, None
+    for line in text.split("\n"):
+        if line.startswith("+") and keep is not None:
+            found[keep].append(line)
+            continue
+        words = line.split()
+        keep = words[0] if words and words[0] in names else None
+        if keep is not None:
+            found[keep] = [line]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"the level holds no instance {', '.join(missing)}")
+    return "\n".join("\n".join(found[name]) for name in names)
+
+
+def start_subdeck(corner, netlist_text, stand_ins, code, tail, icp_code, title):
+    """Bias, filter, pump, transconductor and DAC at the preset code, the ring tail held at tail volts.
+
+    The pump is off and the PFD outputs rest low, as at the start of every
+    loop run. Node names match the loop deck's clock generator instance xcg.
+    """
+    level = (ROOT / "spice" / "clock_generator.spice").read_text()
+    levels = [1 - bit for bit in code_bits(code)] + [(icp_code >> bit) & 1 for bit in range(5)] + [0]
+    return f"""{title}
+{includes(corner, netlist_text, stand_ins)}
+
+vsupply vdd 0 {{vdd}}
+vlogic  vdd_logic 0 {{vdd}}
+
+.subckt start_blocks vdd vss {' '.join(START_PINS)}
+{level_instances(level, SLOW_BLOCKS)}
+vrest_up   up   vss 0
+vrest_upb  upb  vss {{vdd}}
+vrest_dn   dn   vss 0
+vrest_dnb  dnb  vss {{vdd}}
+vrest_tail tail vss {tail:.6g}
+.ends start_blocks
+
+xcg vdd 0 {' '.join(START_PINS)} start_blocks
+{static_drivers(START_PINS, levels)}
+
+.options method=trap
+.control
+set filetype=ascii
+op
+write start.raw
+echo BENCH_DONE
+.endc
+.end
+"""
+
+
+def start_conditions(values, extra=None, leave=()):
+    """.ic lines for every node of the clock generator and the supplies in an operating point, eight a line.
+
+    Nodes in leave are given elsewhere (the ring's kick).
+    """
+    chosen = {}
+    for vector, value in values.items():
+        if not (vector.startswith("v(") and vector.endswith(")")) or "#" in vector:
+            continue
+        node = vector[2:-1]
+        if node in leave:
+            continue
+        if node.startswith("xcg.") or node in START_PINS or node in ("vdd", "vdd_logic"):
+            chosen[node] = value
+    if "vdd" not in chosen or GATE_LINE not in chosen:
+        raise BenchError("the start operating point holds no supply or no DAC gate line")
+    chosen.update(extra or {})
+    items = [f"v({node})={value:.6g}" for node, value in chosen.items()]
+    return "\n".join(".ic " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8))
+
+
+# uic cannot set the devices' internal nodes (drain resistance and thermal
+# nodes), which start at 0 V. Charging them in the first 100 ps kicked the DAC
+# gate line 1.2 mV above its operating point, where its 4 us time constant
+# holds it. The sub-deck is therefore started once on its own, and each node
+# that moves less than JUMP_LIMIT in that start is set the same distance on the
+# other side of its operating point, so the deck's own start brings it back.
+START_JUMP = 0.2e-9
+JUMP_LIMIT = 5e-3
+
+
+def start_transient(subdeck, values):
+    """The sub-deck started with uic from its own operating point, writing every point to jump.raw."""
+    control = "op\nwrite start.raw\n"
+    if control not in subdeck or ".options method=trap\n" not in subdeck:
+        raise BenchError("the start sub-deck has no operating point to replace")
+    text = subdeck.replace(".options method=trap\n", start_conditions(values) + "\n.options method=trap klu\n")
+    return text.replace(control, f"tran 1p {START_JUMP:.3e} uic\nwrite jump.raw\n")
+
+
+def compensated(values, jumped):
+    """Operating point values less the jump of the sub-deck's own start, for the nodes that jump little."""
+    result = dict(values)
+    for vector, value in values.items():
+        if vector.startswith("v(") and "#" not in vector:
+            if vector not in jumped:
+                raise BenchError(f"the sub-deck's start holds no {vector}")
+            if abs(jumped[vector] - value) <= JUMP_LIMIT:
+                result[vector] = 2 * value - jumped[vector]
+    return result

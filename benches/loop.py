@@ -20,6 +20,7 @@ so the closed loop is split into two runs, and each figure names its run:
 
 import argparse
 import os
+import re
 import resource
 import sys
 import time
@@ -29,7 +30,7 @@ import numpy as np
 import decks
 import loop_measure
 import measure
-from ngspice import OPERATING_POINT_FAILED, ROOT, BenchError, Corner, leaf_netlist, run, seeded
+from ngspice import ROOT, BenchError, Corner, first_point, leaf_netlist, raw_point, run
 from vcd import read_bus
 
 # ---------------------------------------------------------------- loop settings
@@ -86,10 +87,14 @@ SWITCH_SETTLE    = 0.5e-9
 EARLIEST_FB      = 6.3e-9
 BRIDGE_EDGE      = 15e-12
 
-# The 100 MOhm node shunt runs the ring 0.41% fast at tt, so the whole deck
-# holds 1 GOhm through its transients. Its operating point is seeded from a
-# run with the 100 MOhm shunt, itself seeded from 10 MOhm.
-HELD_SHUNT = "rshunt=1e9"
+# ---------------------------------------------------------------- start
+# Every whole-deck run starts from the slow blocks' operating point at its
+# preset code (decks.start_subdeck), with the tail held at the ring's running
+# voltage. That voltage comes from the open-loop run once it has been made,
+# and from the ring bench fits of the band search before. The gate line is
+# read over the nanosecond before the first open-loop window.
+GATE_WINDOW = (OPEN_LOOP_WINDOW - 1.0e-9, OPEN_LOOP_WINDOW)
+running_tail = {"fit": {}, "deck": {}}
 
 BEHAVIOURAL_STEP = "20p"
 BEHAVIOURAL = ("ring_oscillator", "feedback_divider", "output_divider", "output_buffer")
@@ -172,10 +177,10 @@ xdrive_enable 0 vdd_logic set_enable pump_enable {decks.KIT_INVERTER}
 {dac_drivers([code for _, code, _ in settings], windows)}
 
 {decks.ring_start("xring")}
-{decks.transient(stop, "v(clk) v(vprop) v(vcm) i(vpump_sense)", "ring.txt")}"""
+{decks.transient(stop, "v(clk) v(vprop) v(vcm) i(vpump_sense) v(tail)", "ring.txt")}"""
     folder = corner.folder / "loop" / name
     LEDGER.run(with_klu(deck), folder, "ring")
-    data = measure.read_wrdata(folder / "ring.txt", ["v(clk)", "v(vprop)", "v(vcm)", "i(vpump_sense)"])
+    data = measure.read_wrdata(folder / "ring.txt", ["v(clk)", "v(vprop)", "v(vcm)", "i(vpump_sense)", "v(tail)"])
     measure.require_end(data["time"], stop, name)
     edges = measure.edge_times(data["time"], data["v(clk)"], corner.vdd / 2)
     frequencies, offsets, currents = [], [], []
@@ -184,6 +189,10 @@ xdrive_enable 0 vdd_logic set_enable pump_enable {decks.KIT_INVERTER}
         inside = (data["time"] > end - 0.5e-9) & (data["time"] <= end)
         offsets.append(float(np.mean(data["v(vprop)"][inside] - data["v(vcm)"][inside])))
         currents.append(float(np.mean(data["i(vpump_sense)"][inside])))
+    for (band, code, up), (_, _, _, end) in zip(settings, windows):
+        if not up:
+            inside = (data["time"] > end - cycles / TARGET) & (data["time"] <= end)
+            running_tail["fit"][(band, code)] = float(np.mean(data["v(tail)"][inside]))
     return frequencies, offsets, currents
 
 
@@ -327,8 +336,11 @@ def logic(code, close_edge, tracking=1, shift=0, switch=None):
     return "\n".join(lines)
 
 
-def sensed_levels(corner, netlist_text, stand_ins):
-    """Deck includes with a 0 V source between the tail and the ring, so the tail current can be read."""
+def sensed_levels(corner, netlist_text, stand_ins, level_edits=()):
+    """Deck includes with a 0 V source between the tail and the ring, so the tail current can be read.
+
+    level_edits are (old, new) replacements in the clock generator level, each found once.
+    """
     text = decks.includes(corner, netlist_text, stand_ins)
     top = ROOT / "spice" / "clock_generator.spice"
     line = f'.include "{top}"'
@@ -336,20 +348,24 @@ def sensed_levels(corner, netlist_text, stand_ins):
     level = top.read_text()
     if line not in text or level.count(ring) != 1:
         raise BenchError("the clock generator level has no single ring instance on its tail")
+    for old, new in level_edits:
+        if level.count(old) != 1:
+            raise BenchError(f"the clock generator level holds {level.count(old)} copies of {old!r}")
+        level = level.replace(old, new)
     return text.replace(line, level.replace(ring, "vtail_sense tail ring_tail 0\nxring    vdd vss ring_tail"))
 
 
 def loop_deck(corner, netlist_text, stand_ins, band, code, edges, stop, close_edge, name, parameters="",
-              tracking=1, shift=0, switch=None):
+              tracking=1, shift=0, switch=None, level_edits=(), start=""):
     therm = " ".join(decks.THERMOMETER)
     icp = [(ICP_CODE >> bit) & 1 for bit in range(5)]
     ratio = [(RATIO >> bit) & 1 for bit in range(5)]
     behavioural = "ring_oscillator" in stand_ins
-    waves = " ".join(WAVES) + ("" if behavioural else " v(xcg.clk)")
+    waves = " ".join(WAVES) + f" v({decks.GATE_LINE})" + ("" if behavioural else " v(xcg.clk)")
     vcd = (["eprvcd xcg.clk > clk.vcd"] if behavioural and close_edge > CLOSE_EDGE else []) + [
         f"eprvcd {' '.join(f'accumulator{bit}' for bit in reversed(range(20)))} > accumulator.vcd"]
     deck = f"""clock generator loop, {name}
-{sensed_levels(corner, netlist_text, stand_ins)}
+{sensed_levels(corner, netlist_text, stand_ins, level_edits)}
 {parameters}
 
 vsupply vdd 0 {{vdd}}
@@ -372,44 +388,84 @@ cload clk_out 0 20f
 
 {logic(code, close_edge, tracking, shift, switch)}
 
+* start from the slow blocks' operating point
+{start}
 {"" if behavioural else decks.ring_start("xcg.xring")}
-{decks.transient(stop, waves, "waves.txt", tmax=BEHAVIOURAL_STEP if behavioural else "1p", extra=vcd)}"""
+{decks.transient(stop, waves, "waves.txt", tmax=BEHAVIOURAL_STEP if behavioural else "1p", extra=vcd, start=True)}"""
     return with_klu(deck)
 
 
 # ---------------------------------------------------------------- runs
+def tail_voltage(band, code):
+    """Running tail voltage at a code, on the line through the two nearest codes measured in the band.
+
+    The whole deck's own figures are used once the open-loop run has made them.
+    """
+    for source in ("deck", "fit"):
+        known = sorted((abs(measured - code), measured, voltage)
+                       for (measured_band, measured), voltage in running_tail[source].items() if measured_band == band)
+        if len(known) > 1:
+            (_, first, low), (_, second, high) = known[:2]
+            return low + (high - low) * (code - first) / (second - first)
+        if known:
+            return known[0][2]
+    raise BenchError(f"no running tail voltage is known in band {band}")
+
+
+def start_levels(corner, band, values, tail):
+    """Initial voltages of the loop deck's drivers, which the slow blocks' sub-deck does not hold."""
+    levels = {}
+    for nets, bits in ((decks.BAND, decks.band_bits(band)),
+                       ([f"icp{bit}" for bit in range(5)], [(ICP_CODE >> bit) & 1 for bit in range(5)]),
+                       ([f"n{bit}" for bit in range(5)], [(RATIO >> bit) & 1 for bit in range(5)]),
+                       (["sel0", "sel1"], [0, 0])):
+        levels.update(decks.driver_levels(nets, bits, corner.vdd))
+    for net in ["pump_enable"] + decks.BINARY + decks.THERMOMETER:
+        if f"v({net})" not in values:
+            raise BenchError(f"the start operating point holds no level of {net}")
+        levels[f"logic_{net}"] = corner.vdd - values[f"v({net})"]
+    levels["xcg.ring_tail"] = tail
+    return levels
+
+
+def started(corner, netlist_text, stand_ins, band, code, folder, name):
+    """.ic lines of the slow blocks at the preset code, and the sub-deck's gate line voltage."""
+    tail = tail_voltage(band, code)
+    subdeck = decks.start_subdeck(corner, netlist_text, stand_ins, code, tail, ICP_CODE, f"loop start, {name}")
+    LEDGER.run(subdeck, folder, "start")
+    values = first_point(folder / "start.raw")
+    LEDGER.run(decks.start_transient(subdeck, values), folder, "start_jump")
+    jumped = raw_point(folder / "jump.raw", -1)
+    gate_vector = f"v({decks.GATE_LINE})"
+    gate = values[gate_vector]
+    print(f"* run {name}: started at code {code} from the slow blocks' operating point, tail held at "
+          f"{tail * 1e3:.2f} mV, DAC gate line {gate * 1e3:.3f} mV, {(jumped[gate_vector] - gate) * 1e3:+.3f} mV "
+          f"after the sub-deck's own start, set against it", flush=True)
+    kick = re.findall(r"v\(([^)]+)\)", decks.ring_start("xcg.xring"))
+    conditions = decks.start_conditions(decks.compensated(values, jumped), start_levels(corner, band, values, tail),
+                                        kick)
+    return conditions, gate
+
+
 def simulate(corner, netlist_text, stand_ins, band, code, edges, stop, close_edge, name, parameters="", **logic_options):
-    """One loop deck, its operating point seeded, the node shunt weakened to HELD_SHUNT for the transient."""
+    """One loop deck, started with uic from the slow blocks' operating point at its preset code."""
     folder = corner.folder / "loop" / name
     folder.mkdir(parents=True, exist_ok=True)
+    start, gate = started(corner, netlist_text, stand_ins, band, code, folder, name)
     deck = loop_deck(corner, netlist_text, stand_ins, band, code, edges, stop, close_edge, name, parameters,
-                     **logic_options)
-    if decks.OPTIONS not in deck or "rshunt=1e8" not in decks.OPTIONS:
-        raise BenchError("the deck options carry no 100 MOhm node shunt to seed from")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    start = time.monotonic()
-    deck = seeded(deck, folder, "loop")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    LEDGER.cpu += cpu
-    LEDGER.wall += time.monotonic() - start
-    print(f"* run {name} seed: {cpu:7.1f} s CPU", flush=True)
-    try:
-        log = LEDGER.run(deck.replace("rshunt=1e8", HELD_SHUNT), folder, "loop")
-    except BenchError:
-        # At ss the reworked DAC's operating point fails with the 1 GOhm hold
-        # even from the seed, and converges with the 100 MOhm it was seeded at.
-        held = folder / "loop.log"
-        if not (held.is_file() and OPERATING_POINT_FAILED.search(held.read_text())):
-            raise
-        held.rename(folder / "loop_held.log")
-        print(f"* run {name}: operating point failed with {HELD_SHUNT}, held at rshunt=1e8", flush=True)
-        log = LEDGER.run(deck, folder, "loop")
+                     start=start, **logic_options)
+    log = LEDGER.run(deck, folder, "loop")
     if "integral_path_cosim: code" not in log:
         raise BenchError(f"d_cosim did not load the integral path in {name}; see {folder / 'loop.log'}")
-    names = WAVES + ([] if "ring_oscillator" in stand_ins else ["v(xcg.clk)"])
+    gate_wave = f"v({decks.GATE_LINE})"
+    names = WAVES + [gate_wave] + ([] if "ring_oscillator" in stand_ins else ["v(xcg.clk)"])
     data = measure.read_wrdata(folder / "waves.txt", names)
     measure.require_end(data["time"], stop, name)
+    after = window_mean(data, gate_wave, *GATE_WINDOW)
+    last = window_mean(data, gate_wave, stop - 1.0e-9, stop)
+    print(f"* run {name}: DAC gate line {after * 1e3:.3f} mV over {GATE_WINDOW[0] * 1e9:.1f} to "
+          f"{GATE_WINDOW[1] * 1e9:.1f} ns ({(after - gate) * 1e3:+.3f} mV against the sub-deck), "
+          f"{last * 1e3:.3f} mV in the last ns", flush=True)
     return folder, data
 
 
@@ -458,6 +514,7 @@ def open_loop(corner, netlist, band, low_code, high_code):
         result[f"f_{key}"] = RATIO / (end - start)
         result[f"v_{key}"] = window_mean(data, "v(xcg.tail)", start, end)
         result[f"i_{key}"] = window_mean(data, "i(v.xcg.vtail_sense)", start, end)
+    running_tail["deck"].update({(band, low_code): result["v_low"], (band, high_code): result["v_high"]})
     result["fb"] = fb_rise[fb_rise < switch] - driver
     result["timing"] = loop_measure.divider_timing(clk, fb_rise, fb_fall, fbb_rise, fbb_fall, 1.0e-9)
     return result

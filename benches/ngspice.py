@@ -164,15 +164,26 @@ def scaled_ic(line, factor):
 
 def first_point(path):
     """Every vector's value at the first point of an ngspice ASCII raw file."""
+    return raw_point(path, 0)
+
+
+def raw_point(path, index):
+    """Every vector's value at one point (index as in a list) of an ngspice ASCII raw file."""
     try:
         lines = Path(path).read_text().split("\n")
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
         start = next(index for index, line in enumerate(lines) if line.startswith("Variables:")) + 1
         names = [lines[start + offset].split("\t")[2] for offset in range(count)]
+        chosen = range(points)[index]
         first = next(index for index, line in enumerate(lines) if line.startswith("Values:")) + 1
-        values = [float(lines[first].split()[1])] + [float(lines[first + offset]) for offset in range(1, count)]
+        block = [line for line in lines[first:] if line.strip()][chosen * count:(chosen + 1) * count]
+        head = block[0].split()
+        if int(head[0]) != chosen or len(block) != count:
+            raise ValueError(f"point {head[0]} where {chosen} was expected")
+        values = [float(head[1])] + [float(line) for line in block[1:]]
     except (OSError, StopIteration, IndexError, ValueError) as error:
-        raise BenchError(f"{path}: no readable first point ({error.__class__.__name__})") from error
+        raise BenchError(f"{path}: no readable point {index} ({error.__class__.__name__})") from error
     return dict(zip(names, values))
 
 

@@ -1,15 +1,19 @@
 # ----------------------------------------------------------------------------
-# test_seed.py  Seeding a failed operating point from a stronger node shunt
+# test_seed.py  Operating point seeds and the whole deck's start
 # ----------------------------------------------------------------------------
 
 import shutil
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import decks  # noqa: E402
+import loop  # noqa: E402
 import ngspice  # noqa: E402
+import start_check  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 DECK = """seed test
@@ -175,3 +179,147 @@ def test_deck_without_a_kick_names_only_the_shunt_seeds(monkeypatch, tmp_path):
     unkicked = DECK.replace(".ic v(xcg.xring.node1p)=0\n", "")
     with pytest.raises(ngspice.BenchError, match=r"\(1e7, 1e6 Ohm\)"):
         ngspice.seeded(unkicked, tmp_path, "loop")
+
+
+# ---------------------------------------------------------------- start from the slow blocks
+LEVEL = """.subckt top vdd vss a b
+xbias    vdd vss ib vcm bias
+xdac     vdd vss ib
++ t0 t1 tail integral_dac
+xring    vdd vss tail clk ring_oscillator
+.ends top
+"""
+
+
+def test_level_instances_keep_continuation_lines_in_the_asked_order():
+    text = decks.level_instances(LEVEL, ("xdac", "xbias"))
+    assert text.split("\n") == ["xdac     vdd vss ib", "+ t0 t1 tail integral_dac", "xbias    vdd vss ib vcm bias"]
+
+
+def test_level_without_an_asked_instance_fails():
+    with pytest.raises(ngspice.BenchError, match="xgm"):
+        decks.level_instances(LEVEL, ("xbias", "xgm"))
+
+
+def test_start_conditions_hold_the_clock_generator_supplies_and_pins_only():
+    values = {"time": 0.0, "v(vdd)": 0.7, "v(xcg.xdac.vbias)": 0.304, "v(xcg.vcm)": 0.35, "v(t0)": 0.0,
+              "v(set_t0)": 0.7, "v(xdrive_t0.n1)": 0.1, "i(v.xcg.vrest_tail)": 2e-3, "v(xcg.xdac.n1#body)": 0.2}
+    text = decks.start_conditions(values, {"logic_t0": 0.7})
+    assert text == ".ic v(vdd)=0.7 v(xcg.xdac.vbias)=0.304 v(xcg.vcm)=0.35 v(t0)=0 v(logic_t0)=0.7"
+
+
+def test_start_conditions_break_into_lines_of_eight():
+    values = {"v(vdd)": 0.7, f"v({decks.GATE_LINE})": 0.3, **{f"v(xcg.n{index})": 0.1 for index in range(10)}}
+    lines = decks.start_conditions(values).split("\n")
+    assert [line.count("v(") for line in lines] == [8, 4]
+
+
+@pytest.mark.parametrize("missing", ["v(vdd)", f"v({decks.GATE_LINE})"])
+def test_start_without_supply_or_gate_line_fails(missing):
+    values = {"v(vdd)": 0.7, f"v({decks.GATE_LINE})": 0.3}
+    del values[missing]
+    with pytest.raises(ngspice.BenchError):
+        decks.start_conditions(values)
+
+
+def test_driver_levels_put_the_source_opposite_the_pin():
+    levels = decks.driver_levels(["band0", "band1"], [1, 0], 0.63)
+    assert levels == {"vdd_logic": 0.63, "set_band0": 0.0, "band0": 0.63, "set_band1": 0.63, "band1": 0.0}
+
+
+def test_started_transient_has_uic_and_no_shunt():
+    text = decks.transient(5e-9, "v(a)", "a.txt", start=True)
+    assert ".tran 1p 5.000000e-09 0 1p uic" in text and "rshunt" not in text and "klu" in text
+    assert "uic" not in decks.transient(5e-9, "v(a)", "a.txt") and "rshunt=1e8" in decks.transient(5e-9, "v(a)", "a.txt")
+
+
+class SubdeckCorner:
+    header = Path("header.spice")
+
+
+def test_start_subdeck_sets_the_preset_code_and_holds_the_tail():
+    text = decks.start_subdeck(SubdeckCorner, "* leaves", (), 0x125, 0.3546, 20, "start test")
+    assert text.startswith("start test\n") and "vrest_tail tail vss 0.3546" in text
+    # code 0x125: units 18 on (pins low), binary 0101
+    assert "vset_t17 set_t17 0 {vdd}" in text and "vset_t18 set_t18 0 0" in text
+    assert "vset_b0 set_b0 0 {vdd}" in text and "vset_b1 set_b1 0 0" in text and "vset_b2 set_b2 0 {vdd}" in text
+    # icp 20 = 10100, and the pump off
+    assert "vset_icp2 set_icp2 0 0" in text and "vset_icp0 set_icp0 0 {vdd}" in text
+    assert "vset_pump_enable set_pump_enable 0 {vdd}" in text
+    assert "rshunt" not in text and "\nop\n" in text and "xring" not in text and "xdivider" not in text
+    for name in decks.SLOW_BLOCKS:
+        assert f"\n{name} " in text
+
+
+def test_tail_voltage_interpolates_and_prefers_the_whole_deck(monkeypatch):
+    monkeypatch.setattr(loop, "running_tail", {"fit": {(7, 256): 0.34, (7, 768): 0.38, (8, 512): 0.5}, "deck": {}})
+    assert loop.tail_voltage(7, 512) == pytest.approx(0.36)
+    assert loop.tail_voltage(7, 1024) == pytest.approx(0.40)
+    assert loop.tail_voltage(8, 100) == pytest.approx(0.5)
+    loop.running_tail["deck"].update({(7, 480): 0.350, (7, 544): 0.354})
+    assert loop.tail_voltage(7, 512) == pytest.approx(0.352)
+    with pytest.raises(ngspice.BenchError):
+        loop.tail_voltage(9, 512)
+
+
+def test_period_means_of_a_rising_current():
+    time = np.linspace(0, 10e-9, 10001)
+    current = 1e-3 + 1e-6 * time / 1e-9
+    clk = np.arange(0.05e-9, 10e-9, 0.2e-9)
+    means = start_check.period_means(time, current, clk, 2.0e-9, 10)
+    starts = [start for start, _, _ in means]
+    assert starts == pytest.approx([2.05e-9, 4.05e-9, 6.05e-9])
+    assert [value for _, value, _ in means] == pytest.approx([1e-3 + 3.05e-6, 1e-3 + 5.05e-6, 1e-3 + 7.05e-6], rel=1e-6)
+    assert means[0][2] == pytest.approx(5e9)
+
+
+def test_period_means_refuse_a_sparse_wave():
+    time = np.linspace(0, 10e-9, 20)
+    with pytest.raises(ngspice.BenchError):
+        start_check.period_means(time, time, np.arange(0.05e-9, 10e-9, 0.2e-9), 2.0e-9, 10)
+
+
+def test_probe_brings_the_divide_by_4_node_out_once():
+    netlist = f"* leaves\n{start_check.OUTPUT_DIVIDER}\nN1 div4 a b c\n.ends\n"
+    assert f"{start_check.OUTPUT_DIVIDER} div4\n" in start_check.probed(netlist)
+    with pytest.raises(ngspice.BenchError):
+        start_check.probed(netlist.replace("sel1", "select1"))
+
+
+def test_raw_point_reads_the_last_point(tmp_path):
+    raw = tmp_path / "jump.raw"
+    raw.write_text("Title: t\nNo. Variables: 3\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n"
+                   "\t2\tv(b)\tvoltage\nValues:\n 0\t0.0\n\t0.1\n\t0.2\n\n 1\t1e-12\n\t0.3\n\t0.4\n\n")
+    assert ngspice.raw_point(raw, -1) == {"time": 1e-12, "v(a)": 0.3, "v(b)": 0.4}
+    assert ngspice.raw_point(raw, 0) == {"time": 0.0, "v(a)": 0.1, "v(b)": 0.2}
+    raw.write_text(raw.read_text().replace("\t0.4\n", ""))
+    with pytest.raises(ngspice.BenchError):
+        ngspice.raw_point(raw, -1)
+
+
+def test_compensation_sets_slow_nodes_across_their_jump_and_leaves_fast_ones():
+    values = {"time": 0.0, "v(vdd)": 0.7, "v(xcg.xdac.vbias)": 0.3044, "v(xcg.xring.node1p)": 0.2,
+              "v(n.xcg.np2#di)": 0.3}
+    jumped = {"time": 2e-10, "v(vdd)": 0.7, "v(xcg.xdac.vbias)": 0.3056, "v(xcg.xring.node1p)": 0.05,
+              "v(n.xcg.np2#di)": 0.1}
+    result = decks.compensated(values, jumped)
+    assert result["v(xcg.xdac.vbias)"] == pytest.approx(0.3032)
+    assert result["v(vdd)"] == 0.7 and result["v(xcg.xring.node1p)"] == 0.2 and result["v(n.xcg.np2#di)"] == 0.3
+    del jumped["v(xcg.xdac.vbias)"]
+    with pytest.raises(ngspice.BenchError):
+        decks.compensated(values, jumped)
+
+
+def test_start_transient_replaces_the_operating_point():
+    subdeck = decks.start_subdeck(SubdeckCorner, "* leaves", (), 512, 0.35, 20, "start test")
+    text = decks.start_transient(subdeck, {"v(vdd)": 0.7, f"v({decks.GATE_LINE})": 0.3})
+    assert "\nop\n" not in text and "tran 1p 2.000e-10 uic\nwrite jump.raw" in text
+    assert ".ic v(vdd)=0.7 v(xcg.xdac.vbias)=0.3\n.options method=trap klu" in text
+    with pytest.raises(ngspice.BenchError):
+        decks.start_transient(subdeck.replace("op\n", ""), {})
+
+
+def test_kick_nodes_are_left_to_the_kick():
+    values = {"v(vdd)": 0.7, f"v({decks.GATE_LINE})": 0.3, "v(xcg.xring.node1p)": 0.17, "v(xcg.xring.node2p)": 0.17}
+    text = decks.start_conditions(values, leave=["xcg.xring.node1p"])
+    assert "node1p" not in text and "v(xcg.xring.node2p)=0.17" in text

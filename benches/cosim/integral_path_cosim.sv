@@ -136,9 +136,23 @@ module integral_path_cosim (
     // inverter. The DAC inputs are active low, so its bits leave as they are,
     // and the pump enable leaves inverted. The accumulator is a monitor on
     // digital nodes and is never bridged.
+    // Until the preset is loaded at 55 ps, the outputs carry the preset code
+    // and the pump off, so the DAC never sees the logic's reset state and a
+    // deck started from the preset's operating point stays on it.
     logic [87:0] dout;
+    logic        preset_out = 1'b1;
+    logic [62:0] preset_thermometer;
+    logic [3:0]  preset_binary;
 
-    assign dout        = {accumulator, ~pump_enable, dac_binary, dac_thermometer};
+    initial #55 preset_out = 1'b0;
+
+    always_comb
+        for (int index = 0; index < 63; index++)
+            preset_thermometer[index] = index < code_preset[9:4];
+
+    assign preset_binary = code_preset[3:0];
+    assign dout = preset_out ? {accumulator, 1'b1, preset_binary, preset_thermometer}
+                             : {accumulator, ~pump_enable, dac_binary, dac_thermometer};
     assign dout_high   = dout[87:64];
     assign dout_middle = dout[63:32];
     assign dout_low    = dout[31:0];
