@@ -74,13 +74,14 @@ loop-long: netlist cosim
 	LOOP_LONG=1 signoff sim $(CONFIG) loop --corner $(or $(CORNER),tt)
 
 # The loop deck's start with 2 fF on a new port, at each corner, outside CI.
-# Each log stays beside the folder that signoff empties on its next run.
 start-check: netlist cosim
 	@mkdir -p build/start-check
 	@status=0; for corner in tt ss ff; do \
 		signoff sim signoff/start_check.toml start --corner $$corner --out build/start-check/$$corner \
-			> build/start-check/$$corner.log 2>&1 || status=1; \
-		echo "== start check at $$corner exit $$?"; grep -E "^(\* (run|tail|from|first)|start_)" build/start-check/$$corner.log; \
+			> build/start-check/$$corner.log 2>&1; \
+		code=$$?; [ $$code = 0 ] || status=1; \
+		echo "== start check at $$corner, exit $$code"; \
+		cat build/start-check/$$corner/spec/start/$$corner/command.log; \
 	done; exit $$status
 
 tuning: netlist
