@@ -412,8 +412,12 @@ def tail_voltage(band, code):
     raise BenchError(f"no running tail voltage is known in band {band}")
 
 
-def start_levels(corner, band, values, tail):
-    """Initial voltages of the loop deck's drivers, which the slow blocks' sub-deck does not hold."""
+def start_levels(corner, band, values, tail, behavioural=False):
+    """Initial voltages of the loop deck's drivers, which the slow blocks' sub-deck does not hold.
+
+    The stand-in ring's tail sits between two voltage sources and has no
+    matrix entry of its own, where KLU refuses an .ic, so it is left out.
+    """
     levels = {}
     for nets, bits in ((decks.BAND, decks.band_bits(band)),
                        ([f"icp{bit}" for bit in range(5)], [(ICP_CODE >> bit) & 1 for bit in range(5)]),
@@ -424,7 +428,8 @@ def start_levels(corner, band, values, tail):
         if f"v({net})" not in values:
             raise BenchError(f"the start operating point holds no level of {net}")
         levels[f"logic_{net}"] = corner.vdd - values[f"v({net})"]
-    levels["xcg.ring_tail"] = tail
+    if not behavioural:
+        levels["xcg.ring_tail"] = tail
     return levels
 
 
@@ -442,8 +447,8 @@ def started(corner, netlist_text, stand_ins, band, code, folder, name):
           f"{tail * 1e3:.2f} mV, DAC gate line {gate * 1e3:.3f} mV, {(jumped[gate_vector] - gate) * 1e3:+.3f} mV "
           f"after the sub-deck's own start, set against it", flush=True)
     kick = re.findall(r"v\(([^)]+)\)", decks.ring_start("xcg.xring"))
-    conditions = decks.start_conditions(decks.compensated(values, jumped), start_levels(corner, band, values, tail),
-                                        kick)
+    levels = start_levels(corner, band, values, tail, "ring_oscillator" in stand_ins)
+    conditions = decks.start_conditions(decks.compensated(values, jumped), levels, kick)
     return conditions, gate
 
 
