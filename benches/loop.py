@@ -30,7 +30,7 @@ import numpy as np
 import decks
 import loop_measure
 import measure
-from ngspice import ROOT, BenchError, Corner, first_point, leaf_netlist, raw_point, run
+from ngspice import ROOT, BenchError, Corner, first_point, leaf_netlist, raw_point, run, solved
 from vcd import read_bus
 
 # ---------------------------------------------------------------- loop settings
@@ -110,10 +110,10 @@ class Ledger:
         self.cpu = 0.0
         self.wall = 0.0
 
-    def run(self, deck, folder, name):
+    def run(self, deck, folder, name, runner=None):
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         start = time.monotonic()
-        log = run(deck, folder, name)
+        log = runner(deck, folder, name) if runner else run(deck, folder, name)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
         wall = time.monotonic() - start
@@ -437,7 +437,8 @@ def started(corner, netlist_text, stand_ins, band, code, folder, name):
     """.ic lines of the slow blocks at the preset code, and the sub-deck's gate line voltage."""
     tail = tail_voltage(band, code)
     subdeck = decks.start_subdeck(corner, netlist_text, stand_ins, code, tail, ICP_CODE, f"loop start, {name}")
-    LEDGER.run(subdeck, folder, "start")
+    watched = [f"v({decks.GATE_LINE})", "i(v.xcg.vrest_tail)"]
+    LEDGER.run(subdeck, folder, "start", lambda deck, place, label: solved(deck, place, label, "start.raw", watched))
     values = first_point(folder / "start.raw")
     LEDGER.run(decks.start_transient(subdeck, values), folder, "start_jump")
     jumped = raw_point(folder / "jump.raw", -1)

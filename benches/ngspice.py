@@ -147,6 +147,47 @@ def seeded(deck_text, folder, name):
     return re.sub(r"(?m)^\.tran ", lambda _: nodeset + "\n.tran ", deck_text, count=1)
 
 
+# The bias core's operating point failed at ff (-40 C) without a shunt, and
+# from a .nodeset of its 100 MOhm answer, at the start-up node; 10 GOhm
+# converged. The weakest shunt that converges is kept, and its pull on each
+# node is estimated from a second solve at ten times its conductance.
+START_SHUNTS = (None, "rshunt=1e12", "rshunt=1e11", "rshunt=1e10")
+
+
+def solved(deck_text, folder, name, raw, watched=()):
+    """Run an operating point deck with the weakest shunt that converges, none if it can.
+
+    Where a shunt stays, the shift that it causes in each watched vector is
+    printed, one ninth of the shift between it and ten times its conductance.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if ".options method=trap\n" not in deck_text:
+        raise BenchError(f"deck {name} has no plain options line for a shunt")
+    for shunt in START_SHUNTS:
+        text = deck_text if shunt is None else deck_text.replace(".options method=trap\n",
+                                                                 f".options method=trap {shunt}\n")
+        log_text = _run_once(text, folder, name)
+        if not OPERATING_POINT_FAILED.search(log_text):
+            break
+        (folder / f"{name}.log").rename(folder / f"{name}_{shunt or 'unshunted'}.log".replace("=", ""))
+    else:
+        raise BenchError(f"the operating point of {name} failed with every shunt down to 10 GOhm; see {folder}")
+    _check(log_text, folder / f"{name}.sp", folder / f"{name}.log")
+    if shunt is None:
+        return log_text
+    values = first_point(folder / raw)
+    stronger = f"rshunt={float(shunt.split('=')[1]) / 10:g}"
+    check = _run_once(deck_text.replace(".options method=trap\n", f".options method=trap {stronger}\n"),
+                      folder, f"{name}_stronger")
+    _check(check, folder / f"{name}_stronger.sp", folder / f"{name}_stronger.log")
+    pulled = first_point(folder / raw)
+    shifts = ", ".join(f"{vector} {(pulled[vector] - values[vector]) / 9:+.3g}" for vector in watched)
+    print(f"* {name}: operating point solved with {shunt}, which shifts {shifts}")
+    _run_once(text, folder, name)
+    return log_text
+
+
 def scaled_ic(line, factor):
     """An .ic line with every value times factor; a {parameter expression} is scaled inside its braces."""
     def scale(match):

@@ -19,7 +19,7 @@ import numpy as np
 import decks
 import loop
 import measure
-from ngspice import BenchError, Corner, first_point, leaf_netlist
+from ngspice import BenchError, Corner, first_point, leaf_netlist, solved
 
 CODE        = 512
 PROBE       = "2f"
@@ -54,7 +54,8 @@ def lsb_current(corner, netlist, band, folder):
     for code in (CODE, CODE + LSB_SPAN):
         tail = loop.tail_voltage(band, CODE)
         deck = decks.start_subdeck(corner, netlist, (), code, tail, loop.ICP_CODE, f"start check LSB, {code}")
-        loop.LEDGER.run(deck, folder / f"lsb{code}", "start")
+        loop.LEDGER.run(deck, folder / f"lsb{code}", "start",
+                        lambda text, place, label: solved(text, place, label, "start.raw"))
         currents.append(tail_current(first_point(folder / f"lsb{code}" / "start.raw")))
     step = (currents[1] - currents[0]) / LSB_SPAN
     if step == 0:

@@ -1174,6 +1174,119 @@ decks.retuned. A check of every bench, tool and model script for names that
 are used and never defined was then run by hand and passed. It is not part of
 CI.
 
+7.32 Whole deck started from a point it never sits in
+------------------------------------------------------
+
+Every whole-deck run used to solve an operating point in which the d_cosim
+outputs were 0 (every DAC cell off, the pump on), the ring sat at its
+metastable point and the TSPC nodes leaned on the node shunt. The slow nodes
+then started away from where the running circuit holds them, and the tail
+current rose about 7 LSB over 80 ns (7.20). The shunt ran the ring 0.41% fast
+(7.10), and a 2.34 fF capacitor on a new port stopped the ff operating point
+from every seed (8.14).
+
+The loop decks now start as silicon does. The bias, proportional filter, pump,
+fine transconductor and DAC are solved alone at the run's preset code, with
+the pump off, the PFD outputs at rest and the ring tail held at its running
+voltage (decks.start_subdeck). That sub-deck has no dynamic node and needs no
+shunt. Its every node, supplies and logic pins included, is given as .ic, the
+transient runs with uic and no shunt, and the ring starts from its kick. The
+running tail voltage comes from the ring bench fits for the open-loop run and
+from the open-loop run for every later run. The d_cosim wrapper drives the
+preset code and the pump off from t = 0 until its own load at 55 ps. Nothing
+is judged before the open-loop window at 4.4 ns.
+
+Started so without more, the start check below (a scratch run at tt, not
+committed) left the DAC gate line 1.247 mV above its sub-deck value and the
+tail at 2163.2 uA against 2174.9 uA in the sub-deck, about 20 LSB low. The
+gate line's 100 kOhm and 40 pF hold such an error for 4 us, the whole run. uic cannot set the devices'
+internal drain and thermal nodes, which start at 0 V and are charged in the
+first 100 ps. The sub-deck is therefore started once on its own for 0.2 ns,
+and every node that moves less than 5 mV in that start is set the same
+distance on the other side of its operating point (decks.compensated). The
+table below gives the gate line in the whole deck after the start, against
+its sub-deck value (loop bench at commit d352109, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run
+     - tt
+     - ss
+     - ff
+   * - Gate line jump in the sub-deck's own start
+     - +1.307 mV
+     - +0.956 mV
+     - FF_JUMP
+   * - Open-loop run, 3.4 to 4.4 ns, against the sub-deck
+     - +0.004 mV
+     - +0.003 mV
+     - FF_OPEN
+   * - Settling run (stand-in ring), against the sub-deck
+     - -0.705 mV
+     - -0.492 mV
+     - FF_SETTLING
+
+The stand-in decks draw their tail through a behavioural load, whose start
+kicks the gate line less than the transistor ring does, so they start 0.5 to
+0.7 mV low. The offset holds through the run and the settling fit measures it
+with the rest of the stand-in's tail current, because the stand-in's frequency
+line runs through the currents that its own deck draws at the two codes.
+
+With this start the settling run settles at the open-loop lock code: at code
+288.21 against 288.19 at tt and 413.27 against 412.91 at ss, where 7.20 had
+found 9 LSB below. The transistor run moves at most 0.58 ps a cycle at tt and
+1.24 ps at ss near balance, so spur and power are measured at both corners
+(-51.48 and -56.02 dBc, 2.111 and 2.020 mW). model_agreement reads 13.89% at
+tt and 26.02% at ss, against 18.09% at ss in the sign-off run of 913f5aa. At
+ss the phase error still falls from 14.3 to 8.1 ps over cycles 73 to 87, after
+the gear shift, when the step is taken, so the step lands on a moving
+baseline. The sequence that takes the step only after the baseline has settled
+is not part of this change.
+
+`make start-check` runs the open-loop deck once more at each corner, at code
+512 in the loop bench's first band, with the output divider's divide-by-4 node
+brought out on a new port and loaded with 2 fF, the change of 8.14. No
+prescaler cell exists in this design, so the prescaler case has no cell to
+run. The table below gives its result (benches/start_check.py at commit
+d352109, schematic). The drift is the change of the mean tail current from the
+first to the last of three fb periods after 2 ns, and the LSB is the sub-deck's
+current step from code 512 to 544.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - First ring edge
+     - 8 ps
+     - SS_EDGE
+     - FF_EDGE
+   * - Gate line after the start, against the sub-deck
+     - +0.002 mV
+     - SS_GATE
+     - FF_GATE
+   * - Ring frequency, first and last fb period
+     - 5.32792, 5.32755 GHz
+     - SS_RING
+     - FF_RING
+   * - Tail current drift
+     - +0.029 uA (+0.05 LSB)
+     - SS_DRIFT
+     - FF_DRIFT
+   * - CPU
+     - 485 s
+     - SS_CPU
+     - FF_CPU
+
+The tuning, duty and ratios benches still start their ring decks from a
+seeded operating point with the 100 MOhm shunt, and the loop bench's ring
+fits do too (listed in signoff/pending as ring_deck_start).
+
 8. Logic
 ========
 

@@ -182,7 +182,7 @@ unless another run is named.
      - The 100 MOhm node shunt held through the transients ran the ring 0.41% fast at tt.
      - serious
      - The operating point is seeded from 10 MOhm and converges with 100 MOhm, and the transients hold 1 GOhm (design note 7.18). Where the operating point fails with 1 GOhm held (at ss with the reworked DAC), the run falls back to 100 MOhm and its log says so (commit cda7f3c).
-     - Lock code 370.55 at tt against 357.9 with 100 MOhm held. Covered now at tt, the other corners not yet run (loop_bench_shunt).
+     - Lock code 370.55 at tt against 357.9 with 100 MOhm held. The loop decks now hold no shunt and start from the slow blocks' operating point (design note 7.32); the ring fits and the tuning, duty and ratios decks still hold 100 MOhm (ring_deck_start).
    * - S13
      - chgtol=1e-16 in the loop deck costs about 12% of every whole-deck run, and its cause was unknown.
      - minor
