@@ -1188,8 +1188,13 @@ from every seed (8.14).
 The loop decks now start as silicon does. The bias, proportional filter, pump,
 fine transconductor and DAC are solved alone at the run's preset code, with
 the pump off, the PFD outputs at rest and the ring tail held at its running
-voltage (decks.start_subdeck). That sub-deck has no dynamic node and needs no
-shunt. Its every node, supplies and logic pins included, is given as .ic, the
+voltage (decks.start_subdeck). That sub-deck has no dynamic node, and at tt
+and ss it solves without a shunt. At ff (-40 C) it failed at the bias core's
+start-up node without one, from a .nodeset of its 100 MOhm answer and with
+1 TOhm and 100 GOhm, and converged with 10 GOhm. The weakest shunt that
+converges is kept (ngspice.solved), and its pull, a ninth of the shift from a
+second solve at 1 GOhm, is printed: 7 uV on the gate line and 0.09 uA of tail
+current at ff. Its every node, supplies and logic pins included, is given as .ic, the
 transient runs with uic and no shunt, and the ring starts from its kick. The
 running tail voltage comes from the ring bench fits for the open-loop run and
 from the open-loop run for every later run. The d_cosim wrapper drives the
@@ -1245,6 +1250,13 @@ the gear shift, when the step is taken, so the step lands on a moving
 baseline. The sequence that takes the step only after the baseline has settled
 is not part of this change.
 
+The start also saves CPU. The open-loop deck at tt took 312 s with its start
+(sub-deck, its own start and the run) against 373 s for the same deck seeded
+from 10 MOhm and held at 1 GOhm (35 s of seed and 338 s of run, a scratch run
+beside the ss start check). The loop bench took 33.8 CPU-minutes at tt and
+32.9 at ss, beside other bench points, in the range of the 30.5 to 33.1
+minutes of the clean-clone run of 25e43bc.
+
 `make start-check` runs the open-loop deck once more at each corner, at code
 512 in the loop bench's first band, with the output divider's divide-by-4 node
 brought out on a new port and loaded with 2 fF, the change of 8.14. No
@@ -1264,23 +1276,23 @@ current step from code 512 to 544.
      - ff
    * - First ring edge
      - 8 ps
-     - SS_EDGE
+     - 10 ps
      - FF_EDGE
    * - Gate line after the start, against the sub-deck
      - +0.002 mV
-     - SS_GATE
+     - +0.003 mV
      - FF_GATE
    * - Ring frequency, first and last fb period
      - 5.32792, 5.32755 GHz
-     - SS_RING
+     - 5.17443, 5.17327 GHz
      - FF_RING
    * - Tail current drift
      - +0.029 uA (+0.05 LSB)
-     - SS_DRIFT
+     - +0.082 uA (+0.14 LSB)
      - FF_DRIFT
    * - CPU
      - 485 s
-     - SS_CPU
+     - 391 s
      - FF_CPU
 
 The tuning, duty and ratios benches still start their ring decks from a

@@ -323,3 +323,56 @@ def test_kick_nodes_are_left_to_the_kick():
     values = {"v(vdd)": 0.7, f"v({decks.GATE_LINE})": 0.3, "v(xcg.xring.node1p)": 0.17, "v(xcg.xring.node2p)": 0.17}
     text = decks.start_conditions(values, leave=["xcg.xring.node1p"])
     assert "node1p" not in text and "v(xcg.xring.node2p)=0.17" in text
+
+
+OP_DECK = "op test\nv1 vdd 0 0.7\n.options method=trap\n.control\nop\nwrite start.raw\necho BENCH_DONE\n.endc\n.end\n"
+FAILED = "Error: The operating point could not be simulated successfully.\nBENCH_DONE\n"
+
+
+def fake_points(monkeypatch, converges_from, gate):
+    """Operating point runs that fail without a shunt under converges_from; gate gives v(a) per shunt."""
+    decks_run = []
+
+    def run_once(text, folder, name):
+        shunt = next((word for word in text.split() if word.startswith("rshunt=")), None)
+        decks_run.append((name, shunt))
+        conductance = 0.0 if shunt is None else 1 / float(shunt.split("=")[1])
+        if conductance < converges_from:
+            (Path(folder) / f"{name}.log").write_text(FAILED)
+            return FAILED
+        (Path(folder) / "start.raw").write_text(
+            "Title: t\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\tv(vdd)\tvoltage\n\t1\tv(a)\tvoltage\n"
+            f"Values:\n 0\t0.7\n\t{gate(conductance)}\n\n")
+        (Path(folder) / f"{name}.log").write_text("BENCH_DONE\n")
+        return "BENCH_DONE\n"
+
+    monkeypatch.setattr(ngspice, "_run_once", run_once)
+    return decks_run
+
+
+def test_operating_point_without_a_shunt_is_kept(monkeypatch, tmp_path):
+    runs = fake_points(monkeypatch, 0.0, lambda conductance: 0.3)
+    ngspice.solved(OP_DECK, tmp_path, "start", "start.raw", ["v(a)"])
+    assert runs == [("start", None)]
+
+
+def test_weakest_converging_shunt_is_kept_and_its_pull_printed(monkeypatch, tmp_path, capsys):
+    runs = fake_points(monkeypatch, 1e-10, lambda conductance: 0.3 - 1e6 * conductance)
+    ngspice.solved(OP_DECK, tmp_path, "start", "start.raw", ["v(a)"])
+    assert runs == [("start", None), ("start", "rshunt=1e12"), ("start", "rshunt=1e11"), ("start", "rshunt=1e10"),
+                    ("start_stronger", "rshunt=1e+09"), ("start", "rshunt=1e10")]
+    # 1 GOhm pulls v(a) 1 mV, 10 GOhm 0.1 mV: a ninth of the difference
+    assert "rshunt=1e10, which shifts v(a) -0.0001\n" in capsys.readouterr().out
+    assert ngspice.first_point(tmp_path / "start.raw")["v(a)"] == pytest.approx(0.3 - 1e-4)
+
+
+def test_operating_point_failing_with_every_shunt_fails(monkeypatch, tmp_path):
+    fake_points(monkeypatch, 1.0, lambda conductance: 0.3)
+    with pytest.raises(ngspice.BenchError, match="every shunt"):
+        ngspice.solved(OP_DECK, tmp_path, "start", "start.raw")
+
+
+def test_deck_without_plain_options_cannot_take_a_shunt(monkeypatch, tmp_path):
+    fake_points(monkeypatch, 0.0, lambda conductance: 0.3)
+    with pytest.raises(ngspice.BenchError):
+        ngspice.solved(OP_DECK.replace(".options method=trap\n", ""), tmp_path, "start", "start.raw")
