@@ -151,7 +151,10 @@ def seeded(deck_text, folder, name):
 # from a .nodeset of its 100 MOhm answer, at the start-up node; 10 GOhm
 # converged. The weakest shunt that converges is kept, and its pull on each
 # node is estimated from a second solve at ten times its conductance.
+# Each failed attempt costs about 2 minutes at ff, so a deck name that needed
+# a shunt once starts from that shunt afterwards.
 START_SHUNTS = (None, "rshunt=1e12", "rshunt=1e11", "rshunt=1e10")
+_start_shunt = {}
 
 
 def solved(deck_text, folder, name, raw, watched=()):
@@ -164,7 +167,9 @@ def solved(deck_text, folder, name, raw, watched=()):
     folder.mkdir(parents=True, exist_ok=True)
     if ".options method=trap\n" not in deck_text:
         raise BenchError(f"deck {name} has no plain options line for a shunt")
-    for shunt in START_SHUNTS:
+    with _seeded_lock:
+        first = _start_shunt.get(name, 0)
+    for shunt in START_SHUNTS[first:]:
         text = deck_text if shunt is None else deck_text.replace(".options method=trap\n",
                                                                  f".options method=trap {shunt}\n")
         log_text = _run_once(text, folder, name)
@@ -174,6 +179,8 @@ def solved(deck_text, folder, name, raw, watched=()):
     else:
         raise BenchError(f"the operating point of {name} failed with every shunt down to 10 GOhm; see {folder}")
     _check(log_text, folder / f"{name}.sp", folder / f"{name}.log")
+    with _seeded_lock:
+        _start_shunt[name] = START_SHUNTS.index(shunt)
     if shunt is None:
         return log_text
     values = first_point(folder / raw)

@@ -1194,7 +1194,9 @@ start-up node without one, from a .nodeset of its 100 MOhm answer and with
 1 TOhm and 100 GOhm, and converged with 10 GOhm. The weakest shunt that
 converges is kept (ngspice.solved), and its pull, a ninth of the shift from a
 second solve at 1 GOhm, is printed: 7 uV on the gate line and 0.09 uA of tail
-current at ff. Its every node, supplies and logic pins included, is given as .ic, the
+current at ff. The three failed attempts cost 364 s of CPU at ff, so every
+later sub-deck of the bench starts from the shunt that converged (commit
+after 1e6f5af; the runs in the tables below paid them for each sub-deck). Its every node, supplies and logic pins included, is given as .ic, the
 transient runs with uic and no shunt, and the ring starts from its kick. The
 running tail voltage comes from the ring bench fits for the open-loop run and
 from the open-loop run for every later run. The d_cosim wrapper drives the
@@ -1261,8 +1263,8 @@ minutes of the clean-clone run of 25e43bc.
 512 in the loop bench's first band, with the output divider's divide-by-4 node
 brought out on a new port and loaded with 2 fF, the change of 8.14. No
 prescaler cell exists in this design, so the prescaler case has no cell to
-run. The table below gives its result (benches/start_check.py at commit
-d352109, schematic). The drift is the change of the mean tail current from the
+run. The table below gives its result (benches/start_check.py, schematic, tt
+at commit 905c04f, ss at d352109 and ff at 1e6f5af). The drift is the change of the mean tail current from the
 first to the last of three fb periods after 2 ns, and the LSB is the sub-deck's
 current step from code 512 to 544.
 

@@ -351,22 +351,29 @@ def fake_points(monkeypatch, converges_from, gate):
 
 
 def test_operating_point_without_a_shunt_is_kept(monkeypatch, tmp_path):
+    monkeypatch.setattr(ngspice, "_start_shunt", {})
     runs = fake_points(monkeypatch, 0.0, lambda conductance: 0.3)
     ngspice.solved(OP_DECK, tmp_path, "start", "start.raw", ["v(a)"])
     assert runs == [("start", None)]
 
 
 def test_weakest_converging_shunt_is_kept_and_its_pull_printed(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(ngspice, "_start_shunt", {})
     runs = fake_points(monkeypatch, 1e-10, lambda conductance: 0.3 - 1e6 * conductance)
     ngspice.solved(OP_DECK, tmp_path, "start", "start.raw", ["v(a)"])
     assert runs == [("start", None), ("start", "rshunt=1e12"), ("start", "rshunt=1e11"), ("start", "rshunt=1e10"),
                     ("start_stronger", "rshunt=1e+09"), ("start", "rshunt=1e10")]
+    # the next deck of that name starts from the shunt that converged
+    runs.clear()
+    ngspice.solved(OP_DECK, tmp_path, "start", "start.raw", ["v(a)"])
+    assert runs[0] == ("start", "rshunt=1e10")
     # 1 GOhm pulls v(a) 1 mV, 10 GOhm 0.1 mV: a ninth of the difference
     assert "rshunt=1e10, which shifts v(a) -0.0001\n" in capsys.readouterr().out
     assert ngspice.first_point(tmp_path / "start.raw")["v(a)"] == pytest.approx(0.3 - 1e-4)
 
 
 def test_operating_point_failing_with_every_shunt_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(ngspice, "_start_shunt", {})
     fake_points(monkeypatch, 1.0, lambda conductance: 0.3)
     with pytest.raises(ngspice.BenchError, match="every shunt"):
         ngspice.solved(OP_DECK, tmp_path, "start", "start.raw")
