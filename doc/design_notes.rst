@@ -1196,7 +1196,7 @@ converges is kept (ngspice.solved), and its pull, a ninth of the shift from a
 second solve at 1 GOhm, is printed: 7 uV on the gate line and 0.09 uA of tail
 current at ff. The three failed attempts cost 364 s of CPU at ff, so every
 later sub-deck of the bench starts from the shunt that converged (commit
-after 1e6f5af; the runs in the tables below paid them for each sub-deck). Its every node, supplies and logic pins included, is given as .ic, the
+91f8390; the ff runs in the tables below paid them for each sub-deck). Its every node, supplies and logic pins included, is given as .ic, the
 transient runs with uic and no shunt, and the ring starts from its kick. The
 running tail voltage comes from the ring bench fits for the open-loop run and
 from the open-loop run for every later run. The d_cosim wrapper drives the
@@ -1212,7 +1212,8 @@ first 100 ps. The sub-deck is therefore started once on its own for 0.2 ns,
 and every node that moves less than 5 mV in that start is set the same
 distance on the other side of its operating point (decks.compensated). The
 table below gives the gate line in the whole deck after the start, against
-its sub-deck value (loop bench at commit d352109, schematic).
+its sub-deck value (loop bench, schematic, tt and ss at commit d352109, ff at
+1e6f5af).
 
 .. list-table::
    :header-rows: 1
@@ -1225,19 +1226,19 @@ its sub-deck value (loop bench at commit d352109, schematic).
    * - Gate line jump in the sub-deck's own start
      - +1.307 mV
      - +0.956 mV
-     - FF_JUMP
+     - +1.810 mV
    * - Open-loop run, 3.4 to 4.4 ns, against the sub-deck
      - +0.004 mV
      - +0.003 mV
-     - FF_OPEN
+     - +0.004 mV
    * - Settling run (stand-in ring), against the sub-deck
      - -0.705 mV
      - -0.492 mV
-     - FF_SETTLING
+     - +0.004 mV
 
 The stand-in decks draw their tail through a behavioural load, whose start
-kicks the gate line less than the transistor ring does, so they start 0.5 to
-0.7 mV low. The offset holds through the run and the settling fit measures it
+kicks the gate line less than the transistor ring does, so at tt and ss they
+start 0.5 to 0.7 mV low. The offset holds through the run and the settling fit measures it
 with the rest of the stand-in's tail current, because the stand-in's frequency
 line runs through the currents that its own deck draws at the two codes.
 
@@ -1279,23 +1280,23 @@ current step from code 512 to 544.
    * - First ring edge
      - 8 ps
      - 10 ps
-     - FF_EDGE
+     - not finished
    * - Gate line after the start, against the sub-deck
      - +0.002 mV
      - +0.003 mV
-     - FF_GATE
+     - not finished
    * - Ring frequency, first and last fb period
      - 5.32792, 5.32755 GHz
      - 5.17443, 5.17327 GHz
-     - FF_RING
+     - not finished
    * - Tail current drift
      - +0.029 uA (+0.05 LSB)
      - +0.082 uA (+0.14 LSB)
-     - FF_DRIFT
+     - not finished
    * - CPU
      - 485 s
      - 391 s
-     - FF_CPU
+     - not finished
 
 The tuning, duty and ratios benches still start their ring decks from a
 seeded operating point with the 100 MOhm shunt, and the loop bench's ring
