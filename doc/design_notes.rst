@@ -1196,7 +1196,9 @@ converges is kept (ngspice.solved), and its pull, a ninth of the shift from a
 second solve at 1 GOhm, is printed: 7 uV on the gate line and 0.09 uA of tail
 current at ff. The three failed attempts cost 364 s of CPU at ff, so every
 later sub-deck of the bench starts from the shunt that converged (commit
-91f8390; the ff runs in the tables below paid them for each sub-deck). Its every node, supplies and logic pins included, is given as .ic, the
+91f8390; the ff runs in the tables below paid them for each sub-deck, 1,065 s
+of the start check's 1,529 s). The ff loop point was not run to its end on
+this change, so its rows at ff are not recorded here. Its every node, supplies and logic pins included, is given as .ic, the
 transient runs with uic and no shunt, and the ring starts from its kick. The
 running tail voltage comes from the ring bench fits for the open-loop run and
 from the open-loop run for every later run. The d_cosim wrapper drives the
@@ -1280,23 +1282,23 @@ current step from code 512 to 544.
    * - First ring edge
      - 8 ps
      - 10 ps
-     - not finished
+     - 6 ps
    * - Gate line after the start, against the sub-deck
      - +0.002 mV
      - +0.003 mV
-     - not finished
+     - +0.002 mV
    * - Ring frequency, first and last fb period
      - 5.32792, 5.32755 GHz
      - 5.17443, 5.17327 GHz
-     - not finished
+     - 5.21451, 5.21443 GHz
    * - Tail current drift
      - +0.029 uA (+0.05 LSB)
      - +0.082 uA (+0.14 LSB)
-     - not finished
+     - -0.122 uA (-0.19 LSB)
    * - CPU
      - 485 s
      - 391 s
-     - not finished
+     - 1529 s
 
 The tuning, duty and ratios benches still start their ring decks from a
 seeded operating point with the 100 MOhm shunt, and the loop bench's ring
