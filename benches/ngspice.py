@@ -147,6 +147,54 @@ def seeded(deck_text, folder, name):
     return re.sub(r"(?m)^\.tran ", lambda _: nodeset + "\n.tran ", deck_text, count=1)
 
 
+# The bias core's operating point failed at ff (-40 C) without a shunt, and
+# from a .nodeset of its 100 MOhm answer, at the start-up node; 10 GOhm
+# converged. The weakest shunt that converges is kept, and its pull on each
+# node is estimated from a second solve at ten times its conductance.
+# Each failed attempt costs about 2 minutes at ff, so a deck name that needed
+# a shunt once starts from that shunt afterwards.
+START_SHUNTS = (None, "rshunt=1e12", "rshunt=1e11", "rshunt=1e10")
+_start_shunt = {}
+
+
+def solved(deck_text, folder, name, raw, watched=()):
+    """Run an operating point deck with the weakest shunt that converges, none if it can.
+
+    Where a shunt stays, the shift that it causes in each watched vector is
+    printed, one ninth of the shift between it and ten times its conductance.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if ".options method=trap\n" not in deck_text:
+        raise BenchError(f"deck {name} has no plain options line for a shunt")
+    with _seeded_lock:
+        first = _start_shunt.get(name, 0)
+    for shunt in START_SHUNTS[first:]:
+        text = deck_text if shunt is None else deck_text.replace(".options method=trap\n",
+                                                                 f".options method=trap {shunt}\n")
+        log_text = _run_once(text, folder, name)
+        if not OPERATING_POINT_FAILED.search(log_text):
+            break
+        (folder / f"{name}.log").rename(folder / f"{name}_{shunt or 'unshunted'}.log".replace("=", ""))
+    else:
+        raise BenchError(f"the operating point of {name} failed with every shunt down to 10 GOhm; see {folder}")
+    _check(log_text, folder / f"{name}.sp", folder / f"{name}.log")
+    with _seeded_lock:
+        _start_shunt[name] = START_SHUNTS.index(shunt)
+    if shunt is None:
+        return log_text
+    values = first_point(folder / raw)
+    stronger = f"rshunt={float(shunt.split('=')[1]) / 10:g}"
+    check = _run_once(deck_text.replace(".options method=trap\n", f".options method=trap {stronger}\n"),
+                      folder, f"{name}_stronger")
+    _check(check, folder / f"{name}_stronger.sp", folder / f"{name}_stronger.log")
+    pulled = first_point(folder / raw)
+    shifts = ", ".join(f"{vector} {(pulled[vector] - values[vector]) / 9:+.3g}" for vector in watched)
+    print(f"* {name}: operating point solved with {shunt}, which shifts {shifts}")
+    _run_once(text, folder, name)
+    return log_text
+
+
 def scaled_ic(line, factor):
     """An .ic line with every value times factor; a {parameter expression} is scaled inside its braces."""
     def scale(match):
@@ -164,15 +212,26 @@ def scaled_ic(line, factor):
 
 def first_point(path):
     """Every vector's value at the first point of an ngspice ASCII raw file."""
+    return raw_point(path, 0)
+
+
+def raw_point(path, index):
+    """Every vector's value at one point (index as in a list) of an ngspice ASCII raw file."""
     try:
         lines = Path(path).read_text().split("\n")
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
         start = next(index for index, line in enumerate(lines) if line.startswith("Variables:")) + 1
         names = [lines[start + offset].split("\t")[2] for offset in range(count)]
+        chosen = range(points)[index]
         first = next(index for index, line in enumerate(lines) if line.startswith("Values:")) + 1
-        values = [float(lines[first].split()[1])] + [float(lines[first + offset]) for offset in range(1, count)]
+        block = [line for line in lines[first:] if line.strip()][chosen * count:(chosen + 1) * count]
+        head = block[0].split()
+        if int(head[0]) != chosen or len(block) != count:
+            raise ValueError(f"point {head[0]} where {chosen} was expected")
+        values = [float(head[1])] + [float(line) for line in block[1:]]
     except (OSError, StopIteration, IndexError, ValueError) as error:
-        raise BenchError(f"{path}: no readable first point ({error.__class__.__name__})") from error
+        raise BenchError(f"{path}: no readable point {index} ({error.__class__.__name__})") from error
     return dict(zip(names, values))
 
 
