@@ -10,8 +10,10 @@ so the closed loop is split into two runs, and each figure names its run:
 - settling run: behavioural ring and dividers, fitted at this corner to the
   open-loop transistor run; the DAC, fine transconductor, bias, filter, PFD,
   pump, detector and the logic are the real ones. It starts 8 LSB below the
-  lock code at acquisition gain, shifts to tracking gain, and takes a step of
-  the reference phase.
+  lock code at acquisition gain, shifts gear and steps the gain down to the
+  tracking gain, is judged once the accumulator has stopped, and takes a step
+  of the reference phase, which the loop model of the block fits, loaded with
+  the run's state, is compared with.
 - transistor run: the whole transistor deck at the lock code and tracking
   gain, closed where the pump balances, then stepped late and then early, for
   the count of ring cycles per fb period, the sign of each correction, the
@@ -26,6 +28,7 @@ import time
 
 import numpy as np
 
+import block_fits
 import decks
 import loop_measure
 import measure
@@ -44,12 +47,22 @@ OPEN_LOOP_SPAN    = 32
 # ---------------------------------------------------------------- settling run
 SETTLING_ERROR     = 100e-12
 FREQUENCY_STEP     = 8
-ACQUISITION_CYCLES = 72
+ACQUISITION_CYCLES = 24
 SHIFT_SETTLE       = 8
-LOCK_WINDOW        = 8
 STEP               = 40e-12
 STEP_CYCLES        = 20
 DIRECTION_THRESHOLD = 15e-12
+# After the gear shift the gain steps through 2^-2 and 2^-4 to the tracking
+# gain, each rung held until the accumulator stops or for RUNG_CYCLES at most.
+# The tracking gain alone would take over 2,000 cycles to remove the 9 LSB
+# that the acquisition hunt can leave. The run fails its lock figure unless the
+# accumulator has stopped at the tracking gain within SETTLING_CAP cycles of
+# the gear shift, where the reference steps.
+LADDER          = (2, 4)
+RUNG_CYCLES     = 40
+SETTLED_WINDOW  = 16
+SETTLED_LIMIT   = 0.1
+SETTLING_CAP    = 96
 
 # ---------------------------------------------------------------- transistor run
 SEGMENTS        = (3, 3, 3)
@@ -285,7 +298,7 @@ def reference_source(edges, stop):
     return f"vreference_source reference_source 0 pwl({' '.join(points)})"
 
 
-def logic(code, close_edge, tracking=1, shift=0, switch=None):
+def logic(code, close_edge, tracking=1, shift=0, switch=None, ladder=()):
     """The integral path in d_cosim, behind kit inverters on both sides.
 
     ivlng hands d_cosim the output vector most significant bit first: the
@@ -303,6 +316,8 @@ def logic(code, close_edge, tracking=1, shift=0, switch=None):
                  f"+shift={shift}"]
     if switch is not None:
         arguments += [f"+switch={round(switch[0] * 1e12)}", f"+code2={switch[1]}"]
+    if ladder:
+        arguments += ["+ladder=" + "".join(f"{exponent:x}" for exponent in reversed(ladder)), f"+rung={RUNG_CYCLES}"]
     lines = [
         "* reference and early into the logic",
         f"xlogic_reference 0 vdd_logic ref logic_ref_n {decks.KIT_INVERTER}",
@@ -340,7 +355,7 @@ def sensed_levels(corner, netlist_text, stand_ins):
 
 
 def loop_deck(corner, netlist_text, stand_ins, band, code, edges, stop, close_edge, name, parameters="",
-              tracking=1, shift=0, switch=None):
+              tracking=1, shift=0, switch=None, ladder=()):
     therm = " ".join(decks.THERMOMETER)
     icp = [(ICP_CODE >> bit) & 1 for bit in range(5)]
     ratio = [(RATIO >> bit) & 1 for bit in range(5)]
@@ -370,7 +385,7 @@ cload clk_out 0 20f
 {decks.static_drivers([f"n{bit}" for bit in range(5)], ratio)}
 {decks.static_drivers(["sel0", "sel1"], [0, 0])}
 
-{logic(code, close_edge, tracking, shift, switch)}
+{logic(code, close_edge, tracking, shift, switch, ladder)}
 
 {"" if behavioural else decks.ring_start("xcg.xring")}
 {decks.transient(stop, waves, "waves.txt", tmax=BEHAVIOURAL_STEP if behavioural else "1p", extra=vcd)}"""
@@ -577,29 +592,30 @@ def settling(corner, band, lock_code, opened, slope, lines):
     lines.append(f"* stand-in ring at {preset}: {RATIO / (later[RATIO] - later[0]) / 1e9:.5f} GHz, "
                  f"{expected / 1e9:.5f} GHz on the line through the transistor deck's two codes")
 
-    # acquisition, gear shift, lock window, step
+    # acquisition, gear shift, gain ladder to the tracking gain, step
     shift = ACQUISITION_CYCLES
-    step_at = shift + SHIFT_SETTLE + LOCK_WINDOW
+    step_at = shift + SETTLING_CAP
     total = step_at + STEP_CYCLES
     edges = aligned_edges(fb, SETTLING_ERROR, total)
     # errors[k] belongs to edges[k + CLOSE_EDGE]
     edges = [edge + (STEP if index >= step_at + CLOSE_EDGE else 0.0) for index, edge in enumerate(edges)]
     stop = float(f"{edges[-1] + PERIOD / 2:.6e}")
     folder, data = simulate(corner, netlist_text, BEHAVIOURAL, band, preset, edges, stop, CLOSE_EDGE, "settling",
-                            parameters, tracking=0, shift=shift)
+                            parameters, tracking=0, shift=shift, ladder=LADDER)
     reference, errors = closed_errors(corner, data, edges)
     changes, times, values = accumulator(folder, data, reference, corner)
+    records = integral_records(folder)
     for index, error in enumerate(errors):
         change = "" if changes[index] is None else f", accumulator {changes[index]:+.4f} LSB"
         lines.append(f"* settling cycle {index:3d}: phase error {error * 1e12:8.2f} ps{change}")
+    lines += [f"* {line}" for line in gain_steps(folder)]
 
     # integral path in acquisition
     codes = [loop_measure.sample(times, values, edge) for edge in reference[1:shift + 2]]
     lines.append(f"* accumulator {codes[0]:.3f} at the first active edge, {max(codes):.3f} at most in acquisition, "
                  f"{loop_measure.sample(times, values, reference[shift + 3]):.3f} after the gear shift")
-    # The accumulator change at edge shift - 1 is the load of the window mean at
-    # the gear shift (doc/design_notes.rst 7.19), not a decision at acquisition
-    # gain, so it is not judged.
+    # The accumulator change at edge shift - 1 comes with the gear shift, not
+    # from a decision at acquisition gain, so it is not judged.
     acquisition = shift - 1
     wrong, judged, notes = loop_measure.wrong_direction(errors[:acquisition], changes[:acquisition], slope,
                                                         DIRECTION_THRESHOLD)
@@ -610,50 +626,142 @@ def settling(corner, band, lock_code, opened, slope, lines):
     lines.append(f"* wrong_direction_cycles is from the settling run, {judged} acquisition cycles judged")
     lines.append(f"wrong_direction_cycles = {wrong}")
 
-    window = errors[shift + SHIFT_SETTLE:step_at]
-    lines.append(f"* lock_error_ps is from the settling run, cycles {shift + SHIFT_SETTLE} to {step_at - 1}, "
-                 f"after the gear shift at cycle {shift}")
-    lines.append(f"lock_error_ps = {abs(measure.worst_magnitude(window)) * 1e12:.3f}")
-
+    # lock judged once the accumulator has stopped at the tracking gain
+    # Record n is printed after the reference edge of errors[n - 1], so the
+    # records before the step are those of cycles up to step_at.
+    first = records[0]["cycle"]
+    before = [record for record in records if record["cycle"] <= step_at]
+    point = loop_measure.settled_point(before, TRACKING_EXPONENT, SETTLED_WINDOW, SETTLED_LIMIT)
     held = loop_measure.held_response(data["time"], data["v(xcg.vprop)"], data["v(xcg.vcm)"],
                                       reference[1:][shift + SHIFT_SETTLE:])
     zero, gain = loop_measure.zero_error_response(errors[shift + SHIFT_SETTLE:], held)
     lines.append(f"* held vprop at zero phase error {zero * 1e3:+.4f} mV, {gain * 1e3 * 1e-12:.4f} mV per ps, "
                  f"so the pump balances at {-zero / gain * 1e12:+.2f} ps (settling run, tracking cycles)")
-    settled_code = loop_measure.sample(times, values, reference[step_at])
-    lines.append(f"* settling run holds {np.mean(window) * 1e12:+.2f} ps at code {settled_code:.3f} after the gear "
-                 f"shift, against the lock code {lock_code:.2f} of the open-loop transistor run")
-    return {"step": errors[step_at:], "zero": zero, "gain": gain, "settled": float(np.mean(window)),
-            "code": settled_code}
+    result = {"step": errors[step_at:], "zero": zero, "gain": gain, "settled": None}
+    if point is None:
+        lines.append(f"* lock_error_ps not measured: the accumulator's {SETTLED_WINDOW}-cycle mean did not stop "
+                     f"within {SETTLED_LIMIT} LSB at 2^-{TRACKING_EXPONENT} in the {SETTLING_CAP} cycles after the "
+                     f"gear shift")
+        return result
+    settled_cycle = before[point]["cycle"]
+    window = errors[settled_cycle - SETTLED_WINDOW:settled_cycle]
+    mean, ripple, worst = loop_measure.settled_error(window)
+    accumulators = [record["accumulator"] for record in before[point - SETTLED_WINDOW + 1:point + 1]]
+    lines.append(f"* settled after {settled_cycle - shift} cycles at tracking gain and its ladder "
+                 f"({settled_cycle} from the loop closing): the accumulator's {SETTLED_WINDOW}-cycle mean "
+                 f"{np.mean(accumulators):.4f} LSB moved under {SETTLED_LIMIT} LSB")
+    lines.append(f"* settled phase error {mean * 1e12:+.2f} ps, ripple +-{ripple * 1e12:.2f} ps, "
+                 f"cycles {settled_cycle - SETTLED_WINDOW} to {settled_cycle - 1}")
+    lines.append(f"* lock_error_ps is from the settling run, the largest error over those cycles")
+    lines.append(f"lock_error_ps = {worst * 1e12:.3f}")
+
+    # baseline and integral path state at the step
+    baseline = errors[step_at - SETTLED_WINDOW:step_at]
+    by_cycle = {record["cycle"]: record for record in records}
+    if first > step_at - SETTLED_WINDOW + 2 or step_at + 2 not in by_cycle:
+        raise BenchError("the integral path records do not cover the cycles around the step")
+    # The code decided at errors[n] drives the DAC from record n + 3 on.
+    codes = [by_cycle[cycle]["code"] for cycle in range(step_at + 2, step_at - 2, -1)]
+    code_mean = float(np.mean([by_cycle[cycle]["code"] for cycle in range(step_at - SETTLED_WINDOW + 3,
+                                                                          step_at + 3)]))
+    result.update(settled=float(np.mean(baseline)), code=by_cycle[step_at + 1]["accumulator"],
+                  state=dict(error_s=float(np.mean(baseline)), accumulator=by_cycle[step_at + 1]["accumulator"],
+                             residue=by_cycle[step_at + 2]["residue"], codes=tuple(codes), code_mean=code_mean))
+    lines.append(f"* settling run holds {np.mean(baseline) * 1e12:+.2f} ps before the step at accumulator "
+                 f"{result['code']:.4f}, mean code {code_mean:.3f}, against the lock code {lock_code:.2f} of the "
+                 f"open-loop transistor run")
+    return result
+
+
+def integral_records(folder):
+    """Per-cycle records of the integral path from a run's log."""
+    try:
+        log = (folder / "loop.log").read_text()
+    except OSError as error:
+        raise BenchError(f"no log of {folder.name}: {error}") from error
+    return loop_measure.cosim_records(log)
+
+
+def gain_steps(folder):
+    return [line.split(": ", 1)[1] for line in (folder / "loop.log").read_text().splitlines()
+            if "integral_path_cosim: gain step" in line]
 
 
 # ---------------------------------------------------------------- model comparison
-def model_agreement(corner, measured, settled, pump_current, fine_gain, slope, lines):
-    """Model step response with this bench's own fits against the settling run's response."""
+def model_parameters(blocks):
+    """Loop model at N = 20 from the block fits, as the blocks bench builds it."""
+    model = loop_model()
+    try:
+        return model, model.parameters_for(blocks, RATIO, model.BUDGET_JITTER_S, k_base=8, icp_base=16)
+    except model.ModelError as error:
+        raise BenchError(f"loop model: {error}") from error
+
+
+def loop_model():
     sys.path.insert(0, str(ROOT))
     try:
         from model import loop as model
     except ImportError as error:
         raise BenchError(f"the loop model cannot be imported ({error})") from error
-    parameters = model.LoopParameters(
-        fref_hz=REFERENCE, n=RATIO, fvco_hz=TARGET, icp_a=pump_current,
-        r_ohm=2000.0 * corner.params["res_factor"], c_ripple_f=250e-15 * corner.params["cap_factor"],
-        kv_fine_hz_per_v=fine_gain * TARGET, dac_step_hz=slope, k=TRACKING_EXPONENT,
-        # The noiseless step response decides by sign and never uses the jitter.
-        bbpd_jitter_s=model.BUDGET_JITTER_S,
-        # A decision reaches the DAC bits at the second rising reference edge after it.
-        latency_s=2 * PERIOD)
-    modelled = model.step_response(parameters, STEP, len(measured))
-    lines.append("* model step response: " + " ".join(f"{value * 1e12:.1f}" for value in modelled[:8]) + " ps ...")
-    lines.append(f"* model beta {parameters.beta:.4f} per cycle, Icp {pump_current * 1e6:.2f} uA, "
-                 f"Kv_fine {fine_gain * TARGET / 1e9:.3f} GHz/V, DAC step {slope / 1e6:.4f} MHz")
+    return model
+
+
+def model_agreement(settled, blocks, lines):
+    """The block-fit model from the settling run's state at the step, against the run's response."""
+    model, parameters = model_parameters(blocks)
+    lines.append(f"* model from the block fits: beta {parameters.beta:.4f} per cycle, Icp "
+                 f"{parameters.icp_a * 1e6:.2f} uA, Kv_fine {parameters.kv_fine_hz_per_v / 1e9:.3f} GHz/V, "
+                 f"DAC step {parameters.dac_step_hz / 1e6:.4f} MHz, BBPD offset "
+                 f"{parameters.bbpd_offset_s * 1e12:+.3f} ps, pump mismatch {parameters.pump_mismatch * 100:+.2f}%, "
+                 f"PFD reset {parameters.pfd_reset_s * 1e12:.1f} ps, k {parameters.k}")
+    if settled["settled"] is None:
+        lines.append("* agreement_pct not measured: the settling run's baseline had not settled at the step")
+        return
+    state = model.LoopState(**settled["state"])
+    measured = settled["step"]
+    try:
+        modelled = model.step_response(parameters, STEP, len(measured), start=state)
+    except model.ModelError as error:
+        raise BenchError(f"loop model: {error}") from error
+    lines.append(f"* model loaded at the step: accumulator {state.accumulator:.4f}, residue {state.residue:.4f}, "
+                 f"codes {', '.join(map(str, state.codes))}, balance code {model.balance_code(parameters, state):.3f}")
+    for index, (run_error, model_error) in enumerate(zip(measured, modelled)):
+        lines.append(f"* after the step, cycle {index:2d}: settling run {run_error * 1e12:8.2f} ps, "
+                     f"model {model_error * 1e12:8.2f} ps")
     lines.append("* agreement_pct is the settling run against the model, each less its error before the step")
-    figure = loop_measure.agreement(measured, modelled, settled, modelled[0] + STEP)
+    figure = loop_measure.agreement(measured, modelled, settled["settled"], state.error_s)
     lines.append(f"agreement_pct = {figure:.2f}")
 
 
+def model_beside(blocks, errors, records, segments, balance, lines, name):
+    """The block-fit model beside the transistor run's late and early steps (printed, not judged)."""
+    model, parameters = model_parameters(blocks)
+    settled, late, early = segments
+    by_cycle = {record["cycle"]: record for record in records}
+    if any(cycle not in by_cycle for cycle in range(1, settled + 3)):
+        raise BenchError(f"the {name} run's integral path records do not cover its first {settled + 2} cycles")
+    state = model.LoopState(error_s=float(np.mean(errors[:settled])),
+                            accumulator=by_cycle[settled + 1]["accumulator"],
+                            residue=by_cycle[settled + 2]["residue"],
+                            codes=tuple(by_cycle[cycle]["code"] for cycle in range(settled + 2, settled - 2, -1)),
+                            code_mean=float(np.mean([by_cycle[cycle]["code"] for cycle in range(1, settled + 3)])))
+    try:
+        modelled = model.step_response(parameters, -(LATE_START - balance), late + early, start=state,
+                                       steps={late: EARLY_STEP})
+    except model.ModelError as error:
+        raise BenchError(f"loop model: {error}") from error
+    measured = np.asarray(errors[settled:settled + late + early])
+    for index, (run_error, model_error) in enumerate(zip(measured, modelled)):
+        lines.append(f"* {name} run against the model, cycle {settled + index:2d}: {run_error * 1e12:8.2f} ps and "
+                     f"{model_error * 1e12:8.2f} ps")
+    for label, part in (("late", slice(0, late)), ("early", slice(late, late + early))):
+        difference = np.sqrt(np.mean((measured[part] - modelled[part]) ** 2))
+        lines.append(f"* {name} run's {label} step: model RMS difference {difference * 1e12:.2f} ps over "
+                     f"{part.stop - part.start} cycles")
+
+
 # ---------------------------------------------------------------- transistor run
-def transistor_cycles(corner, netlist, band, preset, fb, slope, zero, balance, lines, segments, name):
+def transistor_cycles(corner, netlist, band, preset, fb, slope, zero, balance, lines, segments, name, blocks):
     """The whole transistor deck at tracking gain: settled, then late, then early.
 
     The loop closes at balance, the phase error that the settling run predicts
@@ -685,6 +793,10 @@ def transistor_cycles(corner, netlist, band, preset, fb, slope, zero, balance, l
         change = "" if changes[index] is None else f", accumulator {changes[index] * 1024:+.0f}/1024 LSB"
         lines.append(f"* {name} cycle {index:2d}: phase error {error * 1e12:8.2f} ps, held vprop "
                      f"{(held[index] - zero) * 1e3:+.3f} mV{change}")
+    try:
+        model_beside(blocks, errors, integral_records(folder), segments, balance, lines, name)
+    except (BenchError, measure.MeasureError) as error:
+        lines.append(f"* no model beside the {name} run: {error}")
 
     miscounts, periods, notes = loop_measure.count_errors(clk, fb_edges, reference[1], RATIO)
     lines += [f"* {note}" for note in notes]
@@ -735,6 +847,11 @@ def main():
     print(f"* loop bench at {corner.describe()}", flush=True)
     lines = []
 
+    # block fits of the loop model, on idle cores while the ring bench runs
+    loop_model()
+    fits = block_fits.Runner(corner)
+    queued = block_fits.submit_model_fits(fits)
+
     # preset from the ring bench
     band, low, high, _, fine_gain, pump_current = band_search(corner, netlist)
     model_code = 256 + 512 * (TARGET - low) / (high - low)
@@ -771,8 +888,10 @@ def main():
     settled = settling(corner, band, lock_code, opened, slope, lines)
     print("\n".join(lines), flush=True)
     lines = []
+    blocks = block_fits.model_fits(fits, queued)
+    print(f"* block fits for the model: {sum(fits.cpu.values()):.1f} s CPU", flush=True)
     try:
-        model_agreement(corner, settled["step"], settled["settled"], pump_current, fine_gain, slope, lines)
+        model_agreement(settled, blocks, lines)
     finally:
         print("\n".join(lines), flush=True)
         lines = []
@@ -788,7 +907,8 @@ def main():
           f"{hold * 1e12:.2f} ps per LSB of the lock code's rounding", flush=True)
     name, segments = ("transistor_long", LONG_SEGMENTS) if os.environ.get("LOOP_LONG") else ("transistor", SEGMENTS)
     try:
-        transistor_cycles(corner, netlist, band, preset, fb, slope, settled["zero"], balance, lines, segments, name)
+        transistor_cycles(corner, netlist, band, preset, fb, slope, settled["zero"], balance, lines, segments, name,
+                          blocks)
     finally:
         print("\n".join(lines), flush=True)
     print(f"* loop bench total: {LEDGER.cpu / 60:.1f} CPU-minutes, {LEDGER.wall / 60:.1f} minutes in ngspice")

@@ -8,6 +8,7 @@ judge, so a short or garbled run never passes as a clean one.
 """
 
 import math
+import re
 
 import numpy as np
 
@@ -15,7 +16,10 @@ from measure import MeasureError
 
 
 def _finite(name, values):
-    values = np.asarray(values, dtype=float)
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name}: not a row of numbers") from error
     if values.ndim != 1 or not np.all(np.isfinite(values)):
         raise MeasureError(f"{name}: not a row of finite numbers")
     return values
@@ -232,3 +236,66 @@ def agreement(measured, modelled, measured_settled, modelled_settled):
     if scale == 0:
         raise MeasureError("agreement: the measured response is flat")
     return 100.0 * math.sqrt(np.mean((measured - modelled) ** 2)) / scale
+
+
+# ---------------------------------------------------------------- integral path log
+RECORD = re.compile(r"integral_path_cosim: cycle (\d+) tracking ([01]) k (\d+) accumulator (\d+) residue (\d+) "
+                    r"code (\d+)\s*$")
+
+
+def cosim_records(log, fraction_bits=10):
+    """Per-cycle records that the integral path wrapper prints, in cycle order.
+
+    Each record holds the cycle count since the loop closed, the tracking
+    flag, the gain exponent in force (0 while acquiring), the accumulator and
+    the delta-sigma residue in LSB, and the DAC code. A line that starts as a
+    record but does not parse, a repeated or missing cycle, or a log without
+    records fails.
+    """
+    records = []
+    for line in log.splitlines():
+        if "integral_path_cosim: cycle" not in line:
+            continue
+        found = RECORD.search(line.strip().strip('"'))
+        if not found:
+            raise MeasureError(f"unreadable integral path record '{line.strip()[:80]}'")
+        cycle, tracking, exponent, accumulator, residue, code = (int(value) for value in found.groups())
+        scale = 2.0 ** -fraction_bits
+        records.append({"cycle": cycle, "tracking": bool(tracking), "k": exponent, "accumulator": accumulator * scale,
+                        "residue": residue * scale, "code": code})
+    if not records:
+        raise MeasureError("the log holds no integral path record")
+    cycles = [record["cycle"] for record in records]
+    if cycles != list(range(cycles[0], cycles[0] + len(cycles))):
+        raise MeasureError("the integral path records skip or repeat a cycle")
+    return records
+
+
+def settled_point(records, exponent, window=16, limit=0.1):
+    """First record at which the accumulator has stopped at gain 2^-exponent.
+
+    Stopped means that the last window records are all tracking at that gain
+    and that their mean accumulator lies within limit LSB of the mean of the
+    window records before them. Returns the index into records, or None where
+    the accumulator never stopped.
+    """
+    if window < 1 or limit <= 0:
+        raise MeasureError("settled_point needs a window of one record or more and a positive limit")
+    values = _finite("accumulator", [record["accumulator"] for record in records])
+    final = [record["tracking"] and record["k"] == exponent for record in records]
+    for index in range(2 * window - 1, len(records)):
+        if not all(final[index - window + 1:index + 1]):
+            continue
+        recent = np.mean(values[index - window + 1:index + 1])
+        earlier = np.mean(values[index - 2 * window + 1:index - window + 1])
+        if abs(recent - earlier) < limit:
+            return index
+    return None
+
+
+def settled_error(errors):
+    """Mean, ripple (half the peak-to-peak) and largest magnitude of the phase error over settled cycles."""
+    errors = _finite("phase errors", errors)
+    if errors.size < 2:
+        raise MeasureError("settled_error needs two cycles or more")
+    return float(np.mean(errors)), float(np.ptp(errors) / 2), float(np.max(np.abs(errors)))

@@ -144,6 +144,8 @@ REQUIRED = {
     "icp_unit_a": float, "pump_mismatch": float, "r_ohm": float, "c_ripple_f": float, "bbpd_offset_s": float,
     "pfd_reset_s": float, "divider_delay_s": float, "fb_duty": list,
 }
+# The loop parameters need neither the divider's delay nor its duty.
+LOOP_KEYS = {key: kind for key, kind in REQUIRED.items() if key not in ("divider_delay_s", "fb_duty")}
 
 
 def read_blocks(path):
@@ -155,10 +157,11 @@ def read_blocks(path):
     return check_blocks(blocks, str(path))
 
 
-def check_blocks(blocks, source="parameters"):
+def check_blocks(blocks, source="parameters", required=None):
+    required = REQUIRED if required is None else required
     if not isinstance(blocks, dict):
         raise ModelError(f"{source}: not a JSON object")
-    for key, kind in REQUIRED.items():
+    for key, kind in required.items():
         if key not in blocks:
             raise ModelError(f"{source}: no {key}")
         value = blocks[key]
@@ -174,7 +177,7 @@ def check_blocks(blocks, source="parameters"):
     for key in ("band_low_hz", "band_high_hz"):
         if len(blocks[key]) != BANDS:
             raise ModelError(f"{source}: {key} holds {len(blocks[key])} bands, not {BANDS}")
-    if len(blocks["fb_duty"]) != len(RATIOS):
+    if "fb_duty" in required and len(blocks["fb_duty"]) != len(RATIOS):
         raise ModelError(f"{source}: fb_duty holds {len(blocks['fb_duty'])} values, not {len(RATIOS)}")
     for band, (low, high) in enumerate(zip(blocks["band_low_hz"], blocks["band_high_hz"])):
         if not 0 < low < high:
@@ -200,7 +203,7 @@ def parameters_for(blocks, n, bbpd_jitter_s, k_base=8, icp_base=16):
     two reference periods after the deciding edge: retiming on the falling
     edge, the accumulator on the next rising edge, the DAC register one edge later.
     """
-    blocks = check_blocks(blocks)
+    blocks = check_blocks(blocks, required=LOOP_KEYS)
     fref = float(blocks["fref_hz"])
     fvco = n * fref
     band = band_for(blocks, fvco)
@@ -319,7 +322,42 @@ def worst_over(values, largest=True):
 
 
 # ---------------------------------------------------------------- step response
-def step_response(p, step_s, cycles, linear=False):
+@dataclass
+class LoopState:
+    """State of a settled loop, as a transistor run holds it at the edge before a step.
+
+    error_s is the held timing error, accumulator and residue the integral
+    path's accumulator and delta-sigma residue in LSB, codes the DAC codes of
+    the last cycles, newest first, and code_mean the mean DAC code over the
+    settled cycles.
+    """
+    error_s: float
+    accumulator: float
+    residue: float
+    codes: tuple
+    code_mean: float
+
+
+def pump_charge(p, te):
+    """Net pump charge of one edge at timing error te, with the pump's mismatch and reset pulse."""
+    up = max(te, 0.0) + p.pfd_reset_s
+    down = max(-te, 0.0) + p.pfd_reset_s
+    return p.icp_a * ((1 + p.pump_mismatch / 2) * up - (1 - p.pump_mismatch / 2) * down)
+
+
+def balance_code(p, state):
+    """DAC code at which the ring runs at N fref with no charge on the filter.
+
+    A loop that holds te_h at a mean code c carries the pump charge q(te_h)
+    on its filter in every cycle, q / (1 - p) in the steady state, and the
+    proportional path's frequency then cancels the code's:
+
+        b = c + (R Kv_fine / fvco) q(te_h) / (T dac_step_hz / fvco)
+    """
+    return state.code_mean + p.r_ohm * p.kv_fine_hz_per_v / p.fvco_hz * pump_charge(p, state.error_s) / p.lsb_shift_s
+
+
+def step_response(p, step_s, cycles, linear=False, start=None, steps=None):
     """Timing error te at the detector per reference cycle after a reference phase step.
 
     step_s > 0 moves every reference edge from the first one on later by step_s,
@@ -328,35 +366,48 @@ def step_response(p, step_s, cycles, linear=False):
     offset, the accumulator keeps 10 fraction bits and the delta-sigma drives a
     whole code, and the pump carries its mismatch and reset pulse. With
     linear=True every path is linear (the BBPD at sqrt(2/pi) / sigma), as in
-    open_loop. The loop starts settled: the noiseless loop first runs 400
-    cycles, which are not returned, to find its own settled state.
+    open_loop. Without start the loop first runs 400 cycles, which are not
+    returned, to find its own settled state. With start (a LoopState) it
+    begins from that state, with its codes measured from balance_code.
+    steps maps later cycles to further steps of the reference.
     """
     if int(cycles) != cycles or cycles < 1:
         raise ModelError(f"cycles = {cycles!r} is not a count")
-    if not math.isfinite(step_s):
-        raise ModelError("step_s is not a number")
+    steps = dict(steps or {})
+    if not all(math.isfinite(value) for value in [step_s, *steps.values()]):
+        raise ModelError("a step is not a number")
     pole = p.ripple_pole
     whole, rest = p.latency_cycles()
-    lead = 0 if linear else 400
     proportional = p.r_ohm * p.kv_fine_hz_per_v / p.fvco_hz * (1 - pole)
     quantum = 2.0 ** -FRACTION_BITS
 
-    te, charge, accumulator, residue = 0.0, 0.0, 0.0, 0.0
+    te, charge, accumulator, residue, balance = 0.0, 0.0, 0.0, 0.0, 0.0
     register = [0.0] * (whole + 2)
+    lead = 0 if linear else 400
+    if start is not None:
+        if linear:
+            raise ModelError("a loaded state needs the noiseless loop")
+        if len(start.codes) < whole + 2 or not 0 <= start.residue < 1:
+            raise ModelError(f"the loaded state needs {whole + 2} codes and a residue from 0 to 1")
+        lead = 0
+        te, accumulator, residue = start.error_s, start.accumulator, start.residue
+        register = [float(code) for code in start.codes[:whole + 2]]
+        balance = balance_code(p, start)
+        charge = pump_charge(p, te) / (1 - pole)
+    steps[0] = steps.get(0, 0.0) + step_s
+
     errors = []
     for cycle in range(lead + cycles):
         if cycle == lead:
             errors = []
-            te -= step_s
+        te -= steps.get(cycle - lead, 0.0) if cycle >= lead else 0.0
         errors.append(te)
 
         # pump charge at this edge
         if linear:
             charge = charge * pole + p.icp_a * te
         else:
-            up = max(te, 0.0) + p.pfd_reset_s
-            down = max(-te, 0.0) + p.pfd_reset_s
-            charge = charge * pole + p.icp_a * ((1 + p.pump_mismatch / 2) * up - (1 - p.pump_mismatch / 2) * down)
+            charge = charge * pole + pump_charge(p, te)
 
         # decision, accumulator and delta-sigma
         if linear:
@@ -374,7 +425,7 @@ def step_response(p, step_s, cycles, linear=False):
         register = [code] + register[:-1]
 
         # ring over the coming period
-        applied = (1 - rest) * register[whole] + rest * register[whole + 1]
+        applied = (1 - rest) * register[whole] + rest * register[whole + 1] - balance
         te -= proportional * charge + p.lsb_shift_s * applied
 
     return np.array(errors)

@@ -254,3 +254,79 @@ def test_agreement_refuses_flat_short_and_garbled_input():
         loop_measure.agreement(garbled, decay(0.85), 2e-12, 2e-12)
     with pytest.raises(MeasureError):
         loop_measure.agreement(decay(0.85), decay(0.85), math.nan, 2e-12)
+
+
+# ---------------------------------------------------------------- integral path records
+def record_line(cycle, tracking, k, accumulator, residue=0, code=None):
+    code = int(accumulator) // 1024 if code is None else code
+    return (f"integral_path_cosim: cycle {cycle} tracking {tracking} k {k} accumulator {accumulator} "
+            f"residue {residue} code {code}")
+
+
+def test_cosim_records_known_answer():
+    log = "\n".join(["ngspice header", "integral_path_cosim: code 360, k 8",
+                     record_line(1, 0, 0, 368640, 0, 360), record_line(2, 1, 4, 369152, 512, 361)])
+    records = loop_measure.cosim_records(log)
+    assert [record["cycle"] for record in records] == [1, 2]
+    assert records[1]["accumulator"] == pytest.approx(360.5)
+    assert records[1]["residue"] == pytest.approx(0.5)
+    assert (records[0]["tracking"], records[1]["tracking"], records[1]["k"], records[1]["code"]) == (False, True, 4, 361)
+
+
+@pytest.mark.parametrize("log", [
+    "no records at all",
+    record_line(1, 0, 0, 368640) + "\n" + "integral_path_cosim: cycle 2 tracking 1 k 4 accumulator x",
+    record_line(1, 0, 0, 368640) + "\n" + record_line(3, 0, 0, 368640),
+    record_line(1, 0, 0, 368640) + "\n" + record_line(1, 0, 0, 368640),
+])
+def test_cosim_records_refuse_garbled_logs(log):
+    with pytest.raises(MeasureError):
+        loop_measure.cosim_records(log)
+
+
+def records_of(values, exponents):
+    return [{"cycle": index + 1, "tracking": exponent > 0, "k": exponent, "accumulator": value,
+             "residue": 0.0, "code": 300} for index, (value, exponent) in enumerate(zip(values, exponents))]
+
+
+def test_settled_point_waits_for_the_tracking_gain():
+    # a ramp at the ladder's gain, then flat at the tracking gain from record 40
+    values = [300 + 0.25 * min(index, 20) for index in range(80)]
+    exponents = [4] * 40 + [8] * 40
+    point = loop_measure.settled_point(records_of(values, exponents), 8, 16, 0.1)
+    # the first window of 16 records at the tracking gain ends at record 55
+    assert point == 55
+
+
+def test_settled_point_sees_a_moving_mean():
+    # a drift of 0.01 LSB a cycle moves the 16-cycle mean by 0.16 LSB, over the limit; half of it is under
+    fast = [300 + 0.01 * index for index in range(80)]
+    slow = [300 + 0.005 * index for index in range(80)]
+    assert loop_measure.settled_point(records_of(fast, [8] * 80), 8, 16, 0.1) is None
+    assert loop_measure.settled_point(records_of(slow, [8] * 80), 8, 16, 0.1) == 31
+
+
+def test_settled_point_refuses_a_wrong_gain_or_garbage():
+    values = [300.0] * 64
+    assert loop_measure.settled_point(records_of(values, [4] * 64), 8) is None
+    with pytest.raises(MeasureError):
+        loop_measure.settled_point(records_of([300.0, math.nan] * 32, [8] * 64), 8)
+    with pytest.raises(MeasureError):
+        loop_measure.settled_point(records_of(values, [8] * 64), 8, 16, 0.0)
+
+
+def test_settled_error_known_answer():
+    errors = np.array([-6.0, -4.0, -5.0, -3.0]) * 1e-12
+    mean, ripple, worst = loop_measure.settled_error(errors)
+    assert mean == pytest.approx(-4.5e-12)
+    assert ripple == pytest.approx(1.5e-12)
+    assert worst == pytest.approx(6e-12)
+    # the largest magnitude is found whichever sign it has
+    assert loop_measure.settled_error(-errors)[2] == pytest.approx(6e-12)
+    assert loop_measure.settled_error(errors[::-1])[:2] == pytest.approx((mean, ripple))
+
+
+@pytest.mark.parametrize("errors", [[1e-12], [1e-12, math.nan], "garbled"])
+def test_settled_error_refuses_short_or_garbled_input(errors):
+    with pytest.raises(MeasureError):
+        loop_measure.settled_error(errors)

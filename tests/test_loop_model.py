@@ -140,6 +140,74 @@ def test_step_response_follows_latency():
     assert abs(early[3] - delayed[3]) > 1e-14
 
 
+def loaded_state(p, error_s=-4e-12, code_mean=300.25):
+    """A settled state whose codes sit at their mean, with the accumulator there too."""
+    return loop.LoopState(error_s=error_s, accumulator=code_mean, residue=0.5, codes=(300, 301, 300, 300),
+                          code_mean=code_mean)
+
+
+def test_balance_code_known_answer():
+    p = proportional(icp=20e-6, dac_step=1.2e6, pfd_reset_s=30e-12, pump_mismatch=0.1)
+    state = loaded_state(p, error_s=5e-12)
+    charge = 20e-6 * (1.05 * 35e-12 - 0.95 * 30e-12)
+    expected = 300.25 + 2000.0 * p.kv_fine_hz_per_v / p.fvco_hz * charge / p.lsb_shift_s
+    assert loop.balance_code(p, state) == pytest.approx(expected, rel=1e-12)
+    # a held error of the other sign moves the balance the other way
+    assert loop.balance_code(p, loaded_state(p, error_s=-40e-12)) < 300.25 < loop.balance_code(p, state)
+
+
+def test_loaded_state_without_a_step_holds_its_error():
+    p = loop.parameters_for(blocks_file(), 20, 3.5e-12)
+    state = loop.LoopState(error_s=-6e-12, accumulator=300.0, residue=0.0, codes=(300, 300, 300, 300), code_mean=300.0)
+    held = loop.step_response(p, 0.0, 3, start=state)
+    assert held[0] == pytest.approx(-6e-12)
+    # the first cycles are set by the loaded state alone, before any decision reaches the DAC
+    assert held[1] == pytest.approx(-6e-12, abs=1e-15)
+
+
+def test_loaded_step_starts_from_the_held_error():
+    p = loop.parameters_for(blocks_file(), 20, 3.5e-12)
+    state = loaded_state(p, error_s=-5.5e-12)
+    errors = loop.step_response(p, 40e-12, 20, start=state)
+    assert errors[0] == pytest.approx(-45.5e-12)
+    # a later step the other way: both steps show at their cycles
+    both = loop.step_response(p, 40e-12, 20, start=state, steps={10: -40e-12})
+    assert both[:10] == pytest.approx(errors[:10])
+    assert both[10] - errors[10] == pytest.approx(40e-12)
+
+
+def test_loaded_accumulator_moves_the_held_error_by_its_lsb():
+    p = loop.parameters_for(blocks_file(), 20, 3.5e-12)
+    state = loop.LoopState(error_s=0.0, accumulator=300.0, residue=0.0, codes=(300, 300, 300, 300), code_mean=300.0)
+    raised = loop.LoopState(error_s=0.0, accumulator=301.0, residue=0.0, codes=(301, 301, 301, 301), code_mean=300.0)
+    # one LSB above the balance moves fb one LSB shift earlier on the first cycle
+    first = loop.step_response(p, 0.0, 2, start=state)
+    moved = loop.step_response(p, 0.0, 2, start=raised)
+    assert first[1] - moved[1] == pytest.approx(p.lsb_shift_s, rel=1e-6)
+
+
+@pytest.mark.parametrize("change", [dict(codes=(300,)), dict(residue=1.5), dict(residue=-0.1)])
+def test_garbled_loaded_state_fails(change):
+    p = loop.parameters_for(blocks_file(), 20, 3.5e-12)
+    state = loop.LoopState(**{**vars(loaded_state(p)), **change})
+    with pytest.raises(loop.ModelError):
+        loop.step_response(p, 40e-12, 5, start=state)
+
+
+def test_loaded_state_refuses_the_linear_loop():
+    p = loop.parameters_for(blocks_file(), 20, 3.5e-12)
+    with pytest.raises(loop.ModelError):
+        loop.step_response(p, 40e-12, 5, linear=True, start=loaded_state(p))
+
+
+def test_loop_parameters_need_no_divider_figures():
+    blocks = blocks_file()
+    del blocks["fb_duty"], blocks["divider_delay_s"]
+    assert loop.parameters_for(blocks, 20, 3.5e-12).n == 20
+    with pytest.raises(loop.ModelError):
+        loop.check_blocks(blocks)
+
+
 # ---------------------------------------------------------------- parameter file
 def test_tracking_exponent():
     assert [loop.tracking_exponent(n, 8) for n in range(10, 21)] == [10, 10, 9, 9, 9, 9, 9, 8, 8, 8, 8]
@@ -186,7 +254,7 @@ def test_garbled_parameter_file_fails(garble):
     blocks = copy.deepcopy(blocks_file())
     garble(blocks)
     with pytest.raises(loop.ModelError):
-        loop.parameters_for(blocks, 20, 3.5e-12)
+        loop.parameters_for(loop.check_blocks(blocks), 20, 3.5e-12)
 
 
 def test_unreadable_file_fails(tmp_path):

@@ -28,6 +28,9 @@ module integral_path_cosim (
     // and the sequencer's loop closing and gear shift, which this wrapper does
     // not contain. +shift counts reference cycles after the loop closes, and
     // +switch is the time in ps of a second code load (+code2), open loop only.
+    // +ladder holds the exponents of the gains between the gear shift and +k,
+    // one hex digit each, first gain in the lowest digit (0 for none), and
+    // +rung caps the cycles spent at each of them (0 for no cap).
     int code_preset     = 512;
     int gain_exponent   = 8;
     int tracking_preset = 0;
@@ -35,6 +38,8 @@ module integral_path_cosim (
     int shift_cycles    = 0;
     int switch_time     = 0;
     int code_second     = 512;
+    int ladder          = 0;
+    int rung_limit      = 0;
 
     initial begin
         void'($value$plusargs("code=%d", code_preset));
@@ -44,9 +49,11 @@ module integral_path_cosim (
         void'($value$plusargs("shift=%d", shift_cycles));
         void'($value$plusargs("switch=%d", switch_time));
         void'($value$plusargs("code2=%d", code_second));
-        $display("integral_path_cosim: code %0d, k %0d, tracking %0d, close %0d, shift %0d, switch %0d, code2 %0d",
+        void'($value$plusargs("ladder=%h", ladder));
+        void'($value$plusargs("rung=%d", rung_limit));
+        $display("integral_path_cosim: code %0d, k %0d, tracking %0d, close %0d, shift %0d, switch %0d, code2 %0d, ladder %0h",
                  code_preset, gain_exponent, tracking_preset, close_edge, shift_cycles, switch_time,
-                 code_second);
+                 code_second, ladder);
     end
 
     // ------------------------------------------------------------ reset and preset
@@ -108,18 +115,84 @@ module integral_path_cosim (
     always @(negedge ref_clock)
         tracking <= tracking_preset[0] || (shift_cycles > 0 && cycles >= shift_cycles);
 
-    // ------------------------------------------------------------ integral path
+    // ------------------------------------------------------------ gain ladder
+    // After the gear shift the gain steps through the ladder to 2^-k. Each
+    // step waits until the accumulator has stopped: the mean of its last 16
+    // cycles, all at the present gain, moves by under 0.1 LSB or under two
+    // decisions against the mean of the 16 before, whichever is larger,
+    // because a bang-bang loop dithers its mean by about two decisions. A
+    // rung that has not stopped within +rung cycles steps on all the same;
+    // the bench judges the last gain alone.
+    localparam int WINDOW = 16;
+
     logic [62:0] dac_thermometer;
     logic [3:0]  dac_binary;
     logic [9:0]  dac_code;
     logic [19:0] accumulator;
+    logic [3:0]  exponent;
+    int          rung          = 0;
+    int          rung_cycles   = 0;
+    int          history [2*WINDOW];
+    int          recorded      = 0;
 
+    function automatic int ladder_exponent(int index);
+        return (ladder >> (4 * index)) & 15;
+    endfunction
+
+    function automatic int ladder_length();
+        int count = 0;
+        while (count < 8 && ladder_exponent(count) != 0) count++;
+        return count;
+    endfunction
+
+    always @* begin
+        int chosen;
+        chosen   = (tracking && rung < ladder_length()) ? ladder_exponent(rung) : gain_exponent;
+        exponent = chosen[3:0];
+    end
+
+    always @(negedge ref_clock) begin
+        if (pump_enable && cycles > 0 && recorded < cycles) begin
+            int    recent, earlier;
+            real   moved, limit;
+            recorded = cycles;
+            for (int i = 2 * WINDOW - 1; i > 0; i--) history[i] = history[i - 1];
+            history[0] = accumulator;
+            $display("integral_path_cosim: cycle %0d tracking %0d k %0d accumulator %0d residue %0d code %0d",
+                     cycles, tracking, tracking ? exponent : 0, accumulator, integral.residue, dac_code);
+            if (tracking) rung_cycles++;
+            if (tracking && rung < ladder_length() && rung_limit > 0 && rung_cycles >= rung_limit) begin
+                rung++;
+                rung_cycles = 0;
+                $display("integral_path_cosim: gain step at cycle %0d to k %0d, not stopped",
+                         cycles, rung < ladder_length() ? ladder_exponent(rung) : gain_exponent);
+            end else if (tracking && rung < ladder_length() && rung_cycles >= WINDOW && cycles >= 2 * WINDOW) begin
+                recent  = 0;
+                earlier = 0;
+                for (int i = 0; i < WINDOW; i++) begin
+                    recent  += history[i];
+                    earlier += history[i + WINDOW];
+                end
+                moved = (recent - earlier) / (1024.0 * WINDOW);
+                limit = 2.0 / (1 << ladder_exponent(rung));
+                if (limit < 0.1) limit = 0.1;
+                if (moved < limit && moved > -limit) begin
+                    rung++;
+                    rung_cycles = 0;
+                    $display("integral_path_cosim: gain step at cycle %0d to k %0d",
+                             cycles, rung < ladder_length() ? ladder_exponent(rung) : gain_exponent);
+                end
+            end
+        end
+    end
+
+    // ------------------------------------------------------------ integral path
     integral_path integral (
         .clk             (ref_clock | load_pulse),
         .reset_n         (reset_n),
         .bbpd_early      (early),
         .tracking        (tracking),
-        .k               (gain_exponent[3:0]),
+        .k               (exponent),
         .hold            (!pump_enable),
         .code_load       (code_load),
         .code_value      (load_code[9:0]),
