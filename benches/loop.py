@@ -21,6 +21,7 @@ so the closed loop is split into two runs, and each figure names its run:
 """
 
 import argparse
+import json
 import os
 import resource
 import sys
@@ -890,6 +891,11 @@ def main():
     lines = []
     blocks = block_fits.model_fits(fits, queued)
     print(f"* block fits for the model: {sum(fits.cpu.values()):.1f} s CPU", flush=True)
+    # The block fits and the run's step go into the run folder, so a model
+    # change can be compared with the same transistor run.
+    comparison = {"blocks": blocks, "step": [float(value) for value in settled["step"]],
+                  "settled": settled["settled"], "state": settled.get("state")}
+    (corner.folder / "loop" / "comparison.json").write_text(json.dumps(comparison, indent=1) + "\n")
     try:
         model_agreement(settled, blocks, lines)
     finally:
