@@ -26,6 +26,7 @@ import os
 import resource
 import sys
 import time
+from pathlib import Path
 
 import numpy as np
 
@@ -841,8 +842,28 @@ def transistor_cycles(corner, netlist, band, preset, fb, slope, zero, balance, l
 
 
 # ---------------------------------------------------------------- main
+def compare_again(path):
+    """The model comparison once more, on the block fits and step that a loop bench run kept."""
+    try:
+        kept = json.loads(Path(path).read_text())
+        settled = {"step": np.array(kept["step"]), "settled": kept["settled"], "state": kept["state"]}
+        blocks = kept["blocks"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"{path}: not a kept comparison ({error})") from error
+    lines = []
+    try:
+        model_agreement(settled, blocks, lines)
+    finally:
+        print("\n".join(lines), flush=True)
+
+
 def main():
-    argparse.ArgumentParser(description=__doc__, epilog="LOOP_LONG=1 runs the longer transistor run").parse_args()
+    parser = argparse.ArgumentParser(description=__doc__, epilog="LOOP_LONG=1 runs the longer transistor run")
+    parser.add_argument("--comparison", help="compare the model again with the comparison.json of a run")
+    options = parser.parse_args()
+    if options.comparison:
+        compare_again(options.comparison)
+        return
     corner = Corner.from_environment()
     netlist = leaf_netlist(corner)
     print(f"* loop bench at {corner.describe()}", flush=True)
