@@ -634,7 +634,7 @@ def parameter_file(corner_name, frequencies, lows, highs, kv, pumped, filtered, 
         "corner": corner_name, "fref_hz": REFERENCE, "band_low_hz": lows, "band_high_hz": highs,
         "kv_fine_per_v": kv, "icp_unit_a": pumped["unit"], "pump_mismatch": pumped["mismatch_at_vcm"],
         "r_ohm": filtered["r"], "c_ripple_f": filtered["c"], "bbpd_offset_s": sampler["offset"],
-        "pfd_reset_s": detector["reset"],
+        "pfd_reset_s": detector["reset"], "pfd_late_s": detector["late"], "pfd_early_s": detector["early"],
         "measured_bands": {f"{band},{code}": value for (band, code), value in frequencies.items()},
         "dac_lsb_a": converter["lsb"], "bbpd_settle_s": sampler["settle"],
     }

@@ -1174,6 +1174,77 @@ decks.retuned. A check of every bench, tool and model script for names that
 are used and never defined was then run by hand and passed. It is not part of
 CI.
 
+7.32 Lock judged while the accumulator still moved
+--------------------------------------------------
+
+lock_error_ps was read 8 cycles after the gear shift, while the accumulator
+still held the window mean that the shift loads. At 7.53 ps per LSB held by
+the proportional path, the row passed only if that mean landed within about
+2.9 LSB, so the bench's choice of 72 acquisition cycles decided it. The
+settling run now acquires for 24 cycles at 1 LSB a cycle, which is shorter
+than the 64-cycle window, so the shift loads no mean. The gain then steps
+through 2^-2 and 2^-4 to the tracking gain 2^-8 (k = 8 at N = 20). The
+integral path wrapper (benches/cosim/integral_path_cosim.sv) steps each rung
+once the mean of the accumulator's last 16 cycles lies within 0.1 LSB, or two
+decisions, of the mean of the 16 before, and after 40 cycles at most. It
+prints the accumulator, residue and DAC code of every cycle. The bench judges
+the phase error over the first 16 cycles at the tracking gain whose
+accumulator mean lies within 0.1 LSB of the 16 before, and fails the row where
+that does not come within 96 cycles of the gear shift, where the reference
+steps. It prints the settled mean, the ripple (half the peak-to-peak) and the
+cycles taken.
+
+The table below gives the result of the loop bench at commit f24a786 (signoff
+sim, settling run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Gain steps (cycles after closing)
+     - Settled (cycles after the gear shift)
+     - Settled error, ripple, lock_error_ps
+   * - tt
+     - 2^-4 at 46, 2^-8 at 70
+     - 71
+     - +4.36 ps, +-0.49 ps, 4.914 ps
+
+At tt both rungs stepped on the first comparison that their windows allowed,
+before the accumulator had stopped: the 2^-2 rung compared a window that ended
+a rise with one that held the fall of the acquisition hunt, and the 2^-4 rung
+still moved 1/16 LSB a cycle. The accumulator then drifted 0.1 LSB over the
+70 cycles at 2^-8 (285.62 to 285.52), about 0.7 ps of held error. A rule that
+also asks the window before to agree would step later and costs about 16
+cycles a rung. It has not been run.
+
+7.33 Model compared with the transistors
+----------------------------------------
+
+agreement_pct compared the settling run with a model built from the loop
+bench's own ring fits (the pump current with its up switch forced, the fine
+gain from the same run and the open-loop DAC slope), without the pump
+mismatch, PFD reset and BBPD offset, and started from its own settled state.
+The model whose bandwidth, peaking and lock time are judged was never
+compared. The fits now live in benches/block_fits.py, which the blocks bench
+and the loop bench both call. The loop bench runs the ring, pump, PFD,
+detector, DAC, transconductor and filter decks on idle cores while its ring
+bench runs, and compares model/loop.py at N = 20 with those parameters. The
+model is loaded at the step with the settling run's accumulator, delta-sigma
+residue and last four DAC codes, and its balance code follows from the run's
+held error (model/loop.py, balance_code). The bench keeps the block fits and
+the step in comparison.json in its run folder, and benches/loop.py
+--comparison repeats the comparison on them. The model also runs beside the
+transistor run's late and early steps, printed only.
+
+The metric is unchanged: the RMS difference over the 20 cycles after the
+step, each sequence less its error before the step, as a percentage of the
+RMS of the transistor response (design review S2). At tt (commit f24a786) it
+reads 10.95%, against 13.58% with the loop bench's own fits. The model's beta
+is 0.191 a cycle (Icp 48.41 uA, Kv_fine 9.714 GHz/V), and the settling run
+removes the step faster in its first cycles (-35.89, -26.63, -20.47, -14.40 ps
+against -35.57, -27.29, -21.67, -16.02 ps), about 0.26 a cycle.
+
 8. Logic
 ========
 
