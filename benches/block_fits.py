@@ -628,9 +628,11 @@ def fine_gain(frequencies, dac_figures, transconductor):
 
 
 # ---------------------------------------------------------------- parameter file
-def parameter_file(corner_name, frequencies, lows, highs, kv, pumped, filtered, sampler, detector, converter):
+def parameter_file(corner_name, frequencies, lows, highs, kv, pumped, filtered, sampler, detector, converter,
+                   transconductor):
     """The loop model's block parameters from the fits above, without the divider's duty and delay."""
     return {
+        "fine_gm_s": transconductor["gm"],
         "corner": corner_name, "fref_hz": REFERENCE, "band_low_hz": lows, "band_high_hz": highs,
         "kv_fine_per_v": kv, "icp_unit_a": pumped["unit"], "pump_mismatch": pumped["mismatch_at_vcm"],
         "r_ohm": filtered["r"], "c_ripple_f": filtered["c"], "bbpd_offset_s": sampler["offset"],
@@ -654,7 +656,9 @@ def model_fits(runner, queued):
     late = {name: spare.submit(function, runner, tail) for name, function in (
         ("dac", dac), ("transconductor", fine_transconductor), ("filter", proportional_filter))}
     converter = spare.result(late["dac"])
-    kv, _ = fine_gain(frequencies, converter, spare.result(late["transconductor"]))
+    transconductor = spare.result(late["transconductor"])
+    kv, _ = fine_gain(frequencies, converter, transconductor)
     sampler = spare.result(queued["detector"])
     return parameter_file(runner.corner.name, frequencies, lows, highs, kv, spare.result(queued["pump"]),
-                          spare.result(late["filter"]), sampler, spare.result(queued["pfd"]), converter)
+                          spare.result(late["filter"]), sampler, spare.result(queued["pfd"]), converter,
+                          transconductor)

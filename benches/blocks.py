@@ -211,7 +211,7 @@ def main():
     print(f"output_ratio_errors = {sum(count != ratio for ratio, (counts, _) in outputs.items() for count in counts)}")
 
     blocks = parameter_file(corner.name, frequencies, lows, highs, kv, pumped, filtered, sampler, detector,
-                            converter)
+                            converter, transconductor)
     blocks.update({"divider_delay_s": divided["delay"], "fb_duty": [divided["duty"][ratio][0] for ratio in RATIOS],
                    "vcm_v": biased["vcm"]})
     path = corner.folder / "blocks.json"
