@@ -64,13 +64,16 @@ class LoopParameters:
     bbpd_offset_s: float = 0.0
     pump_mismatch: float = 0.0
     pfd_reset_s: float = 0.0
+    pfd_gain_up: float = 1.0
+    pfd_gain_down: float = 1.0
 
     def __post_init__(self):
         for field in fields(self):
             value = getattr(self, field.name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ModelError(f"{field.name} = {value!r} is not a finite number")
-        positive = ("fref_hz", "fvco_hz", "icp_a", "r_ohm", "c_ripple_f", "bbpd_jitter_s")
+        positive = ("fref_hz", "fvco_hz", "icp_a", "r_ohm", "c_ripple_f", "bbpd_jitter_s", "pfd_gain_up",
+                    "pfd_gain_down")
         for name in positive:
             if getattr(self, name) <= 0:
                 raise ModelError(f"{name} = {getattr(self, name)!r} must be positive")
@@ -144,6 +147,10 @@ REQUIRED = {
     "icp_unit_a": float, "pump_mismatch": float, "r_ohm": float, "c_ripple_f": float, "bbpd_offset_s": float,
     "pfd_reset_s": float, "divider_delay_s": float, "fb_duty": list,
 }
+# Figures that the model uses where the parameter file holds them
+OPTIONAL = ("pfd_late_s", "pfd_early_s", "fine_gm_s", "dac_lsb_a")
+# fb offset of the blocks bench's PFD run, whose pulse widening gives the PFD's gain
+PFD_STEP_S = 20e-12
 # The loop parameters need neither the divider's delay nor its duty.
 LOOP_KEYS = {key: kind for key, kind in REQUIRED.items() if key not in ("divider_delay_s", "fb_duty")}
 
@@ -196,6 +203,16 @@ def band_for(blocks, frequency):
     return min(held, key=lambda band: abs(frequency - (blocks["band_low_hz"][band] + blocks["band_high_hz"][band]) / 2))
 
 
+def fine_gain_at_band(gm_s, dac_step_hz, dac_lsb_a):
+    """Kv_fine at the band that holds fvco: the transconductor's current moves the ring as the DAC's does.
+
+        Kv_fine = gm dac_step_hz / I_lsb
+    """
+    if dac_lsb_a <= 0:
+        raise ModelError(f"dac_lsb_a = {dac_lsb_a!r} must be positive")
+    return gm_s * dac_step_hz / dac_lsb_a
+
+
 def parameters_for(blocks, n, bbpd_jitter_s, k_base=8, icp_base=16):
     """Loop parameters at ratio N from the block parameter file.
 
@@ -204,18 +221,26 @@ def parameters_for(blocks, n, bbpd_jitter_s, k_base=8, icp_base=16):
     edge, the accumulator on the next rising edge, the DAC register one edge later.
     """
     blocks = check_blocks(blocks, required=LOOP_KEYS)
+    for key in OPTIONAL:
+        value = blocks.get(key, 0.0)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ModelError(f"{key} = {value!r} is not a number")
     fref = float(blocks["fref_hz"])
     fvco = n * fref
     band = band_for(blocks, fvco)
+    dac_step = (blocks["band_high_hz"][band] - blocks["band_low_hz"][band]) / 1023
+    kv_fine = blocks["kv_fine_per_v"] * fvco
+    if "fine_gm_s" in blocks and "dac_lsb_a" in blocks:
+        kv_fine = fine_gain_at_band(blocks["fine_gm_s"], dac_step, blocks["dac_lsb_a"])
     return LoopParameters(
         fref_hz=fref, n=n, fvco_hz=fvco,
         icp_a=icp_code(n, icp_base) * blocks["icp_unit_a"],
         r_ohm=blocks["r_ohm"], c_ripple_f=blocks["c_ripple_f"],
-        kv_fine_hz_per_v=blocks["kv_fine_per_v"] * fvco,
-        dac_step_hz=(blocks["band_high_hz"][band] - blocks["band_low_hz"][band]) / 1023,
+        kv_fine_hz_per_v=kv_fine, dac_step_hz=dac_step,
         k=tracking_exponent(n, k_base), bbpd_jitter_s=bbpd_jitter_s, latency_s=2 / fref,
         bbpd_offset_s=blocks["bbpd_offset_s"], pump_mismatch=blocks["pump_mismatch"],
-        pfd_reset_s=blocks["pfd_reset_s"])
+        pfd_reset_s=blocks["pfd_reset_s"], pfd_gain_up=blocks.get("pfd_late_s", PFD_STEP_S) / PFD_STEP_S,
+        pfd_gain_down=blocks.get("pfd_early_s", PFD_STEP_S) / PFD_STEP_S)
 
 
 # ---------------------------------------------------------------- transfers
@@ -339,9 +364,15 @@ class LoopState:
 
 
 def pump_charge(p, te):
-    """Net pump charge of one edge at timing error te, with the pump's mismatch and reset pulse."""
-    up = max(te, 0.0) + p.pfd_reset_s
-    down = max(-te, 0.0) + p.pfd_reset_s
+    """Net pump charge of one edge at timing error te, with the pump's mismatch and reset pulse.
+
+    The PFD widens its up pulse by pfd_gain_up te for a late fb and its down
+    pulse by pfd_gain_down |te| for an early one:
+
+        q = Icp [(1 + m/2) (g_up max(te, 0) + t_reset) - (1 - m/2) (g_down max(-te, 0) + t_reset)]
+    """
+    up = p.pfd_gain_up * max(te, 0.0) + p.pfd_reset_s
+    down = p.pfd_gain_down * max(-te, 0.0) + p.pfd_reset_s
     return p.icp_a * ((1 + p.pump_mismatch / 2) * up - (1 - p.pump_mismatch / 2) * down)
 
 

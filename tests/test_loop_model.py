@@ -200,6 +200,43 @@ def test_loaded_state_refuses_the_linear_loop():
         loop.step_response(p, 40e-12, 5, linear=True, start=loaded_state(p))
 
 
+def test_pump_charge_follows_each_pfd_gain():
+    p = proportional(icp=20e-6, pfd_reset_s=30e-12, pfd_gain_up=0.9, pfd_gain_down=1.1)
+    assert loop.pump_charge(p, 20e-12) == pytest.approx(20e-6 * 0.9 * 20e-12)
+    assert loop.pump_charge(p, -20e-12) == pytest.approx(-20e-6 * 1.1 * 20e-12)
+    # swapped gains swap the charges
+    swapped = proportional(icp=20e-6, pfd_reset_s=30e-12, pfd_gain_up=1.1, pfd_gain_down=0.9)
+    assert loop.pump_charge(swapped, 20e-12) == pytest.approx(-loop.pump_charge(p, -20e-12))
+
+
+def test_pfd_gains_come_from_the_pulse_widening():
+    blocks = {**blocks_file(), "pfd_late_s": 18e-12, "pfd_early_s": 22e-12}
+    p = loop.parameters_for(blocks, 20, 3.5e-12)
+    assert (p.pfd_gain_up, p.pfd_gain_down) == pytest.approx((0.9, 1.1))
+    assert loop.parameters_for(blocks_file(), 20, 3.5e-12).pfd_gain_up == 1.0
+    for garbled in (-1e-12, "22p", float("nan")):
+        with pytest.raises(loop.ModelError):
+            loop.parameters_for({**blocks, "pfd_early_s": garbled}, 20, 3.5e-12)
+
+
+def test_fine_gain_at_band_known_answer():
+    # 2.72 mS moving the ring as 0.587 uA moves it by one 1.66 MHz DAC step
+    assert loop.fine_gain_at_band(2.72e-3, 1.66e6, 0.587e-6) == pytest.approx(7.692e9, rel=1e-3)
+    with pytest.raises(loop.ModelError):
+        loop.fine_gain_at_band(2.72e-3, 1.66e6, 0.0)
+
+
+def test_fine_gain_follows_the_band_that_holds_fvco():
+    blocks = {**blocks_file(), "fine_gm_s": 2.72e-3, "dac_lsb_a": 0.587e-6}
+    p = loop.parameters_for(blocks, 20, 3.5e-12)
+    assert p.kv_fine_hz_per_v == pytest.approx(2.72e-3 * p.dac_step_hz / 0.587e-6)
+    # twice the gm, twice the gain; without gm the bench's Kv_fine per volt stands
+    doubled = loop.parameters_for({**blocks, "fine_gm_s": 5.44e-3}, 20, 3.5e-12)
+    assert doubled.kv_fine_hz_per_v == pytest.approx(2 * p.kv_fine_hz_per_v)
+    plain = loop.parameters_for(blocks_file(), 20, 3.5e-12)
+    assert plain.kv_fine_hz_per_v == pytest.approx(blocks_file()["kv_fine_per_v"] * 20 * 250e6)
+
+
 def test_loop_parameters_need_no_divider_figures():
     blocks = blocks_file()
     del blocks["fb_duty"], blocks["divider_delay_s"]
