@@ -1194,8 +1194,8 @@ that does not come within 96 cycles of the gear shift, where the reference
 steps. It prints the settled mean, the ripple (half the peak-to-peak) and the
 cycles taken.
 
-The table below gives the result of the loop bench at commit f24a786 (signoff
-sim, settling run).
+The table below gives the result of the loop bench (signoff sim, settling
+run) at commit f24a786 (tt) and 8f185f7 (ss), which run the same sequence.
 
 .. list-table::
    :header-rows: 1
@@ -1209,6 +1209,10 @@ sim, settling run).
      - 2^-4 at 46, 2^-8 at 70
      - 71
      - +4.36 ps, +-0.49 ps, 4.914 ps
+   * - ss
+     - 2^-4 at 47, 2^-8 at 67
+     - 70
+     - +5.33 ps, +-0.81 ps, 6.290 ps
 
 At tt both rungs stepped on the first comparison that their windows allowed,
 before the accumulator had stopped: the 2^-2 rung compared a window that ended
@@ -1243,7 +1247,59 @@ RMS of the transistor response (design review S2). At tt (commit f24a786) it
 reads 10.95%, against 13.58% with the loop bench's own fits. The model's beta
 is 0.191 a cycle (Icp 48.41 uA, Kv_fine 9.714 GHz/V), and the settling run
 removes the step faster in its first cycles (-35.89, -26.63, -20.47, -14.40 ps
-against -35.57, -27.29, -21.67, -16.02 ps), about 0.26 a cycle.
+against -35.57, -27.29, -21.67, -16.02 ps), about 0.26 a cycle. At ss (commit
+8f185f7) the figure was 21.17%, over the limit: beta 0.151 against about 0.22
+in the run.
+
+Two things were left out of the model. The PFD widens its up pulse by 18.35 ps
+for a 20 ps late fb and its down pulse by 22.68 ps for a 20 ps early one at ss
+(18.76 and 22.03 ps at tt), which the blocks bench measured and the model did
+not use. The step is a late reference, so the pulses that remove it are the
+wider ones. The fine gain was the transconductor's gm times the ring's chord
+from code 0 to 1023 at band 8, per hertz of that band, while the loop runs at
+band 7 (tt), 10 (ss) and 8 (ff). At ss the chord at band 8 gives 2.42 MHz per
+uA at 5 GHz, while the open-loop run at band 10 moves 3.07 MHz per uA. The
+model now takes a gain for each PFD pulse from the blocks bench's widening
+(pump_charge) and the fine gain at the band that the model chooses for fvco,
+where the transconductor's current moves the ring as the DAC's current does
+(fine_gain_at_band, Kv_fine = gm dac_step / I_lsb). The table below gives each
+step on the kept settling run of 8f185f7 at ss, repeated with benches/loop.py
+--comparison, with gm (2.720 mS) and the PFD widening read from the same
+run's logs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Model
+     - beta
+     - PFD gains, up and down
+     - agreement_pct at ss
+   * - block fits, commit f24a786
+     - 0.151
+     - 1, 1
+     - 21.17%
+   * - with the PFD gains (scratch copy, not committed)
+     - 0.151
+     - 0.918, 1.134
+     - 16.25%
+   * - with the PFD gains and Kv_fine at the band, commit eea7ed6
+     - 0.176
+     - 0.918, 1.134
+     - 5.19%
+
+Beside the transistor run's late and early steps at ss the model of eea7ed6
+differs by 1.60 and 1.61 ps RMS over three cycles each, against 1.77 and
+1.34 ps before. The same change moves the judged model. With the loop bench's
+block fits at ss the bandwidth over N = 10 to 20 rises from 3.27 to 7.01 MHz
+to 4.12 to 8.13 MHz and the largest peaking falls from 0.99 to 0.62 dB. The
+blocks bench has not been run on eea7ed6.
+
+A pump-pulse run of the PFD deck at ss with the pump current sensed (a scratch
+copy of benches/blocks/pfd.sp) gave a charge of 45.8 uA times the offset of a
+late fb and 50.4 uA times that of an early one, against 43.1 and 53.3 uA from
+the pump deck's 47.0 uA and the PFD widening. The pump's dynamic charge thus
+stays within 6% of the model's and is not modelled apart.
 
 8. Logic
 ========
