@@ -1195,7 +1195,8 @@ steps. It prints the settled mean, the ripple (half the peak-to-peak) and the
 cycles taken.
 
 The table below gives the result of the loop bench (signoff sim, settling
-run) at commit f24a786 (tt) and 8f185f7 (ss), which run the same sequence.
+run) at commit f24a786 (tt), 8f185f7 (ss) and eea7ed6 (ff), which run the same
+sequence.
 
 .. list-table::
    :header-rows: 1
@@ -1213,6 +1214,10 @@ run) at commit f24a786 (tt) and 8f185f7 (ss), which run the same sequence.
      - 2^-4 at 47, 2^-8 at 67
      - 70
      - +5.33 ps, +-0.81 ps, 6.290 ps
+   * - ff
+     - 2^-4 at 46, 2^-8 at 69
+     - 72
+     - -3.58 ps, +-2.19 ps, 6.093 ps
 
 At tt both rungs stepped on the first comparison that their windows allowed,
 before the accumulator had stopped: the 2^-2 rung compared a window that ended
@@ -1300,6 +1305,21 @@ copy of benches/blocks/pfd.sp) gave a charge of 45.8 uA times the offset of a
 late fb and 50.4 uA times that of an early one, against 43.1 and 53.3 uA from
 the pump deck's 47.0 uA and the PFD widening. The pump's dynamic charge thus
 stays within 6% of the model's and is not modelled apart.
+
+At ff the change does not help. The loop bench at eea7ed6 gave 41.20%, and
+the same kept run gives 46.66% with the model of f24a786 and 40.14% with the
+PFD gains alone (scratch copy). The loop runs at band 8 there, the band of the
+old fine gain, so the fine gain barely moves (11.09 against 11.24 GHz/V), and
+the model's beta is 0.190 while the settling run removes the step at about
+0.26 a cycle (-38.47, -28.81, -21.38, -15.11 ps against -40.87, -32.42,
+-25.71, -20.37 ps). With the open-loop run's 2.02 MHz per uA the
+transconductor's 5.94 mS gives 12.0 GHz/V, which explains a factor of 1.08 of
+the 1.37 that is missing. The settled run at ff also dithers by +-2.19 ps, one
+LSB there being 6.04 ps, so the error before the step is less certain than at
+tt and ss. The rest of the proportional gain has not been found. A pump-pulse
+run through the transconductor into the transistor ring, which would give the
+dynamic gain of the whole proportional path, has not been built.
+
 
 8. Logic
 ========
