@@ -1303,6 +1303,152 @@ current step from code 512 to 544.
 The tuning, duty and ratios benches still start their ring decks from a
 seeded operating point with the 100 MOhm shunt, and the loop bench's ring
 fits do too (listed in signoff/pending as ring_deck_start).
+7.33 Lock judged while the accumulator still moved
+--------------------------------------------------
+
+lock_error_ps was read 8 cycles after the gear shift, while the accumulator
+still held the window mean that the shift loads. At 7.53 ps per LSB held by
+the proportional path, the row passed only if that mean landed within about
+2.9 LSB, so the bench's choice of 72 acquisition cycles decided it. The
+settling run now acquires for 24 cycles at 1 LSB a cycle, which is shorter
+than the 64-cycle window, so the shift loads no mean. The gain then steps
+through 2^-2 and 2^-4 to the tracking gain 2^-8 (k = 8 at N = 20). The
+integral path wrapper (benches/cosim/integral_path_cosim.sv) steps each rung
+once the mean of the accumulator's last 16 cycles lies within 0.1 LSB, or two
+decisions, of the mean of the 16 before, and after 40 cycles at most. It
+prints the accumulator, residue and DAC code of every cycle. The bench judges
+the phase error over the first 16 cycles at the tracking gain whose
+accumulator mean lies within 0.1 LSB of the 16 before, and fails the row where
+that does not come within 96 cycles of the gear shift, where the reference
+steps. It prints the settled mean, the ripple (half the peak-to-peak) and the
+cycles taken.
+
+The table below gives the result of the loop bench (signoff sim, settling
+run) at commit f24a786 (tt), 8f185f7 (ss) and eea7ed6 (ff), which run the same
+sequence.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Gain steps (cycles after closing)
+     - Settled (cycles after the gear shift)
+     - Settled error, ripple, lock_error_ps
+   * - tt
+     - 2^-4 at 46, 2^-8 at 70
+     - 71
+     - +4.36 ps, +-0.49 ps, 4.914 ps
+   * - ss
+     - 2^-4 at 47, 2^-8 at 67
+     - 70
+     - +5.33 ps, +-0.81 ps, 6.290 ps
+   * - ff
+     - 2^-4 at 46, 2^-8 at 69
+     - 72
+     - -3.58 ps, +-2.19 ps, 6.093 ps
+
+At tt both rungs stepped on the first comparison that their windows allowed,
+before the accumulator had stopped: the 2^-2 rung compared a window that ended
+a rise with one that held the fall of the acquisition hunt, and the 2^-4 rung
+still moved 1/16 LSB a cycle. The accumulator then drifted 0.1 LSB over the
+70 cycles at 2^-8 (285.62 to 285.52), about 0.7 ps of held error. A rule that
+also asks the window before to agree would step later and costs about 16
+cycles a rung. It has not been run.
+
+7.34 Model compared with the transistors
+----------------------------------------
+
+agreement_pct compared the settling run with a model built from the loop
+bench's own ring fits (the pump current with its up switch forced, the fine
+gain from the same run and the open-loop DAC slope), without the pump
+mismatch, PFD reset and BBPD offset, and started from its own settled state.
+The model whose bandwidth, peaking and lock time are judged was never
+compared. The fits now live in benches/block_fits.py, which the blocks bench
+and the loop bench both call. The loop bench runs the ring, pump, PFD,
+detector, DAC, transconductor and filter decks on idle cores while its ring
+bench runs, and compares model/loop.py at N = 20 with those parameters. The
+model is loaded at the step with the settling run's accumulator, delta-sigma
+residue and last four DAC codes, and its balance code follows from the run's
+held error (model/loop.py, balance_code). The bench keeps the block fits and
+the step in comparison.json in its run folder, and benches/loop.py
+--comparison repeats the comparison on them. The model also runs beside the
+transistor run's late and early steps, printed only.
+
+The metric is unchanged: the RMS difference over the 20 cycles after the
+step, each sequence less its error before the step, as a percentage of the
+RMS of the transistor response (design review S2). At tt (commit f24a786) it
+reads 10.95%, against 13.58% with the loop bench's own fits. The model's beta
+is 0.191 a cycle (Icp 48.41 uA, Kv_fine 9.714 GHz/V), and the settling run
+removes the step faster in its first cycles (-35.89, -26.63, -20.47, -14.40 ps
+against -35.57, -27.29, -21.67, -16.02 ps), about 0.26 a cycle. At ss (commit
+8f185f7) the figure was 21.17%, over the limit: beta 0.151 against about 0.22
+in the run.
+
+Two things were left out of the model. The PFD widens its up pulse by 18.35 ps
+for a 20 ps late fb and its down pulse by 22.68 ps for a 20 ps early one at ss
+(18.76 and 22.03 ps at tt), which the blocks bench measured and the model did
+not use. The step is a late reference, so the pulses that remove it are the
+wider ones. The fine gain was the transconductor's gm times the ring's chord
+from code 0 to 1023 at band 8, per hertz of that band, while the loop runs at
+band 7 (tt), 10 (ss) and 8 (ff). At ss the chord at band 8 gives 2.42 MHz per
+uA at 5 GHz, while the open-loop run at band 10 moves 3.07 MHz per uA. The
+model now takes a gain for each PFD pulse from the blocks bench's widening
+(pump_charge) and the fine gain at the band that the model chooses for fvco,
+where the transconductor's current moves the ring as the DAC's current does
+(fine_gain_at_band, Kv_fine = gm dac_step / I_lsb). The table below gives each
+step on the kept settling run of 8f185f7 at ss, repeated with benches/loop.py
+--comparison, with gm (2.720 mS) and the PFD widening read from the same
+run's logs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Model
+     - beta
+     - PFD gains, up and down
+     - agreement_pct at ss
+   * - block fits, commit f24a786
+     - 0.151
+     - 1, 1
+     - 21.17%
+   * - with the PFD gains (scratch copy, not committed)
+     - 0.151
+     - 0.918, 1.134
+     - 16.25%
+   * - with the PFD gains and Kv_fine at the band, commit eea7ed6
+     - 0.176
+     - 0.918, 1.134
+     - 5.19%
+
+Beside the transistor run's late and early steps at ss the model of eea7ed6
+differs by 1.60 and 1.61 ps RMS over three cycles each, against 1.77 and
+1.34 ps before. The same change moves the judged model. With the loop bench's
+block fits at ss the bandwidth over N = 10 to 20 rises from 3.27 to 7.01 MHz
+to 4.12 to 8.13 MHz and the largest peaking falls from 0.99 to 0.62 dB. The
+blocks bench has not been run on eea7ed6.
+
+A pump-pulse run of the PFD deck at ss with the pump current sensed (a scratch
+copy of benches/blocks/pfd.sp) gave a charge of 45.8 uA times the offset of a
+late fb and 50.4 uA times that of an early one, against 43.1 and 53.3 uA from
+the pump deck's 47.0 uA and the PFD widening. The pump's dynamic charge thus
+stays within 6% of the model's and is not modelled apart.
+
+At ff the change does not help. The loop bench at eea7ed6 gave 41.20%, and
+the same kept run gives 46.66% with the model of f24a786 and 40.14% with the
+PFD gains alone (scratch copy). The loop runs at band 8 there, the band of the
+old fine gain, so the fine gain barely moves (11.09 against 11.24 GHz/V), and
+the model's beta is 0.190 while the settling run removes the step at about
+0.26 a cycle (-38.47, -28.81, -21.38, -15.11 ps against -40.87, -32.42,
+-25.71, -20.37 ps). With the open-loop run's 2.02 MHz per uA the
+transconductor's 5.94 mS gives 12.0 GHz/V, which explains a factor of 1.08 of
+the 1.37 that is missing. The settled run at ff also dithers by +-2.19 ps, one
+LSB there being 6.04 ps, so the error before the step is less certain than at
+tt and ss. The rest of the proportional gain has not been found. A pump-pulse
+run through the transconductor into the transistor ring, which would give the
+dynamic gain of the whole proportional path, has not been built.
+
 
 8. Logic
 ========
