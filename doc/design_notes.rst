@@ -1464,8 +1464,8 @@ only because the testbench ring's DAC bows (0.01 x^2) against it. The first
 step away from the search band still carries the counted error.
 
 In the blocks bench's model runs the worst cold start over N = 10 to 20 locked
-in 16.894 us at tt and 16.63 us at ss, and band_step_disturbance read
-17.87 ps at tt (jumps +243 and -277 LSB) and 169.89 ps at ss (blocks bench,
+in 16.894 us at tt, 16.63 us at ss and 16.970 us at ff, and band_step_disturbance read
+17.87 ps at tt (jumps +243 and -277 LSB), 169.89 ps at ss and 73.38 ps at ff (blocks bench,
 `signoff sim`, commit 915a600, model). The ss figure keeps the cause of 8.12.
 
 8.19 Temperature ramp outside the lock window
