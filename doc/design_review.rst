@@ -244,3 +244,66 @@ each shown with the shortest run and fixed at its cause or listed.
      - serious
      - Tuning bench with a probe and one sweep at each held code, eight stage crossings a period and a 2 ps step (design note 7.13); one ngspice run at a time in the loop bench.
      - CI wall time in the README and design note 7.23. Pending (ci_time) where it exceeds 45 minutes.
+
+5. Findings on the landed loop, logic and flow
+==============================================
+
+The landed design was read again by three reviewers (circuits and benches,
+logic and model, structure and documents), who reported only faults that they
+could show. The table gives each case, its fix and the test or run that covers
+it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R14
+     - The bias core drops about 45 mV across its 6.2 kOhm and its output mirrors are undegenerated 4-fin devices, so under 10 mV per device the tail current at code 1023 spreads from 0.53 to 4.75 mA over 20 seeds at tt, and the bandwidth of a seed can leave 1.5 to 12 MHz.
+     - serious
+     - At least 150 mV across the defining resistor and on every output mirror's degeneration, each unit current within 10% for the worst of 20 seeds at tt.
+     - Not built. Pending (bias_mismatch_range).
+   * - R15
+     - Every whole-deck run solved a DC point that the circuit never sits in, with the d_cosim outputs at 0, the ring at its metastable point and a 100 MOhm to 1 GOhm shunt. The tail drifted about 7 LSB over 80 ns, and a 2.34 fF capacitor on a new port stopped the ff deck.
+     - serious
+     - The loop decks take .ic for every node of the bias, filter, pump, transconductor and DAC from a sub-deck solved at the preset code, run with uic and no node shunt, drive the presets from t = 0 and kick the ring (design note 7.32).
+     - make start-check starts the loop deck with 2 fF on a new port at tt, ss and ff, with the tail drifting +0.05, +0.14 and -0.19 LSB over three fb periods. The settling run now settles at the open-loop lock code. No prescaler cell exists, because the counter counts fb (R17). The ring decks of the tuning, duty and ratios benches still start from the seeded point. Partly covered, pending (ring_deck_start).
+   * - R16
+     - lock_error_ps was read 8 cycles after the gear shift, while the accumulator still carried the shift's window-mean load, so the number of acquisition cycles decided the row.
+     - serious
+     - The settling run steps the gain through 2^-2 and 2^-4 to 2^-8 and judges the error on the first 16 cycles at tracking gain whose mean moved under 0.1 LSB, failing the row after 96 cycles (design note 7.33).
+     - transistor_lock_typical and transistor_lock (loop bench), which print the settled mean, its ripple and the cycles taken. The rung rule can step before the accumulator has stopped (loop_acquisition_window). Covered, with that listed.
+   * - R17
+     - The frequency counter counted the ring in standard cells timed at 100 ps, so flow_setup_slack failed by 0.125 ns at the slow corner.
+     - serious
+     - The band and DAC searches count fb, and the drift records of the band left are learned from the settled codes after each locked step (design notes 8.16 and 8.18). flow/flow.py fails on an unclocked or unconstrained endpoint.
+     - flow_setup_slack +0.061 ns, flow_hold_slack +0.023 ns, no violations (flow bench of 5984046). The SDC unit fault is now a [[fault]] of flow_setup_slack. cold_start_lock 16.97 us at most (blocks bench of 915a600, model). The first step away from the search band uses a record counted on fb, up to 110.6 LSB off, so the temperature ramp case of the logic bench fails its 25 ps window. Covered, pending (logic_bench, band_step_records).
+   * - R18
+     - agreement_pct compared the settling run with a model built from the loop bench's own fits, without the offsets or the run's accumulator state, never with the judged model.
+     - serious
+     - One module of block fits (benches/block_fits.py) serves the blocks and loop benches. The model is loaded with the accumulator, residue and last DAC codes at the step and carries the PFD's pulse gains and Kv_fine at the band that holds fvco (design note 7.34).
+     - model_agreement (loop bench). Met at tt, 41.20% at ff against 20%, with the dynamic gain of the proportional path not measured. Pending (model_agreement).
+   * - R19
+     - A write accepted during a count restarted the band search, which read the stale count and ended in calibration failed.
+     - serious
+     - The band search starts a count only once the counter is idle (design note 8.17).
+     - The band search testbench reproduces the case without the wait, and the logic bench cases write_in_band_count, write_in_dac_count, write_in_gain_count and write_in_neighbour_count relock in 15.79 to 16.35 us. Covered.
+   * - R20
+     - The reset test sampled only in reset and 5 cycles after it, so a missing reset of band_search.code was never seen.
+     - serious
+     - The reset test runs the whole start-up around a ring, divider and detector model and checks all 94 output bits on every cycle for 6,000 cycles after the release, past lock at cycle 4125.
+     - logic_reset (0 unknown bits), and the fault band_search_code_reset, which reads 67. Covered.
+   * - R21
+     - The logic bench ran on parameter files typed from an early design.
+     - minor
+     - model/parameters/make_parameters.py writes the files from blocks bench runs, and the blocks bench prints the largest difference between its band table and the committed file of its corner (design note 9.5).
+     - model_band_table (blocks bench, at most 1%). Covered.
+   * - R22
+     - README, datasheet, pending list and design review give different values for the same figures, and three recorded attempts cite commits that are not in the repository.
+     - serious
+     - Results tables of README and datasheet generated from one sign-off run by a committed generator, and each attempt kept reproducible.
+     - Not built. Pending (datasheet_from_one_run).

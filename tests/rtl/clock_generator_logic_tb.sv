@@ -202,8 +202,9 @@ module clock_generator_logic_tb;
         next_cycle(3);
 
         begin_case("outputs known in reset");
-        expect_true(!$isunknown({read_data, lock, band, dac_thermometer, dac_binary, icp_code,
-                                 pump_enable, divider_ratio, output_select}), "unknown output");
+        // Reduction XOR, because $isunknown misreads a concatenation over 64 bits in Icarus.
+        expect_true((^{read_data, lock, band, dac_thermometer, dac_binary, icp_code,
+                       pump_enable, divider_ratio, output_select}) !== 1'bx, "unknown output");
         expect_true(!pump_enable && divider_ratio == 5'd20 && output_select == 2'd0 && icp_code == 5'd20,
                     "reset values");
         end_case();
