@@ -31,7 +31,6 @@ LOOP_SOURCES = (ROOT / "tests" / "rtl" / "ring_model.sv", ROOT / "tests" / "rtl"
 # clock input of the logic is listed, and a name that is no longer a port
 # stops the bench.
 DRIVEN = {
-    "ring_clk":   "loop_ring",
     "fb":         "loop_fb",
     "bbpd_early": "loop_early",
 }

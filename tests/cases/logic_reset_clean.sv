@@ -11,7 +11,6 @@ module clean_top (
     input  logic        reset_n,
     input  logic [1:0]  address,
     input  logic        fb,
-    input  logic        ring_clk,
     input  logic        bbpd_early,
     output logic        lock,
     output logic [4:0]  band,
