@@ -1449,6 +1449,19 @@ tt and ss. The rest of the proportional gain has not been found. A pump-pulse
 run through the transconductor into the transistor ring, which would give the
 dynamic gain of the whole proportional path, has not been built.
 
+7.35 Model agreement once the deck starts as silicon does
+---------------------------------------------------------
+
+The gap at ff in 7.34 came from the settling run, not from the model. With the
+loop decks started from the slow blocks' operating point (7.32) and the model
+of 7.34 on the same tree, the ff settling run removes the 40 ps step at the
+model's rate (-36.88, -29.09, -23.05, -16.92 ps against -36.87, -28.97,
+-22.69, -16.76 ps), and model_agreement reads 3.11% at ff (loop bench,
+`signoff sim`, commit c2cf138). The seeded start had left the tail current
+drifting through the settling run, which showed as the faster correction of
+0.26 a cycle. The sign-off run of commit f3394ce gives 7.76% at tt and 5.36% at
+ss, so the row is met at every corner without a change to its metric, and the
+dynamic gain of the proportional path needs no term of its own.
 
 8. Logic
 ========
@@ -1883,6 +1896,18 @@ DAC span is wider than the architecture's +-12%, and the ramp's gain and
 drift are stand-ins of the case. The case needs a drift that crosses a
 threshold at the measured span and a bound that fits its own tracking gain.
 It is not changed here, and the files stay as generated.
+
+9.7 Reset test stopped by a removed clock port
+----------------------------------------------
+
+The reset test drives every clock input of the logic from its loop model, and
+a name that is no longer a port stops the bench by design. When the band
+search moved to counting fb, the ring_clk port of clock_generator_logic went
+away, but the reset test still listed it, so logic_reset gave no figure in the
+sign-off run of commit f3394ce. The entry was removed, together with the port
+of the two test tops in tests/cases/. The bench then read 0 unknown bits, and
+67 with tests/faults/band_search_code_reset.patch applied to a copy
+(`signoff sim`, commit 3a1d1d8).
 
 10. Mismatch benches
 ====================

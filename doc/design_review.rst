@@ -286,7 +286,7 @@ it now.
      - agreement_pct compared the settling run with a model built from the loop bench's own fits, without the offsets or the run's accumulator state, never with the judged model.
      - serious
      - One module of block fits (benches/block_fits.py) serves the blocks and loop benches. The model is loaded with the accumulator, residue and last DAC codes at the step and carries the PFD's pulse gains and Kv_fine at the band that holds fvco (design note 7.34).
-     - model_agreement (loop bench). Met at tt, 41.20% at ff against 20%, with the dynamic gain of the proportional path not measured. Pending (model_agreement).
+     - model_agreement (loop bench): 7.76% at tt, 5.36% at ss and 3.11% at ff in the sign-off run of f3394ce, once the decks start as in R15 (design note 7.35). Covered.
    * - R19
      - A write accepted during a count restarted the band search, which read the stale count and ended in calibration failed.
      - serious

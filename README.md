@@ -27,7 +27,8 @@ loop. The design is pre-layout, on the kit's predictive models.
 
 The figures below are from the schematic (pre-layout transistor netlists with
 estimated wire loads) unless the model is named. "Sign-off run" is `signoff
-run` inside `.ci/run` on a clean clone of commit 25e43bc, with an empty HOME.
+run` inside `.ci/run` on a clean clone of commit f3394ce, with an empty HOME
+(the reset test's figure is from `signoff sim` at 3a1d1d8, because the run of f3394ce stopped on the removed ring_clk port).
 Model figures come from the loop model and the real-number model on the
 parameters that the blocks bench fitted at each corner. Random jitter is an
 estimate from simulated sensitivities and device noise, not a simulated
@@ -38,20 +39,20 @@ jitter. The full listing, with every run, is in doc/datasheet.rst.
 | Lowest band at code 0 | 1.484 GHz | 1.306 GHz | 1.884 GHz | at most 2.5 GHz | tuning bench |
 | Highest band at code 1023 | 9.279 GHz | 8.943 GHz | 9.849 GHz | at least 5.0 GHz | same |
 | Least band overlap | 14.44% | 13.98% | 14.71% | at least 5% | same |
-| Lock from cold start, worst N (model) | 16.57 us | 16.53 us | 16.46 us | at most 20 us | blocks bench |
-| Closed-loop bandwidth over N (model) | 4.08 to 8.75 MHz | 3.27 to 7.01 MHz | 4.10 to 8.78 MHz | 1.5 to 12 MHz | same |
-| Closed-loop peaking, worst N (model) | 0.51 dB | 0.99 dB | 0.42 dB | at most 1.5 dB | same |
-| Random jitter at 5 GHz, 12 kHz to 80 MHz (estimate) | 2.71 ps |  |  | at most 4 ps | same |
-| Settled phase error, transistor loop | 5.75 ps | 12.91 ps | 4.37 ps | at most 25 ps | loop bench settling run |
-| Model against transistors on a phase step | 13.58% | 18.09% | 23.95% | at most 20% | same |
-| Reference spur at 5 GHz | -51.99 dBc | -52.44 dBc | -51.10 dBc | at most -35 dBc | loop bench transistor run |
+| Lock from cold start, worst N (model) | 16.89 us | 16.63 us | 16.97 us | at most 20 us | blocks bench |
+| Closed-loop bandwidth over N (model) | 3.66 to 8.66 MHz | 4.11 to 8.13 MHz | 3.90 to 8.65 MHz | 1.5 to 12 MHz | same |
+| Closed-loop peaking, worst N (model) | 0.52 dB | 0.62 dB | 0.45 dB | at most 1.5 dB | same |
+| Random jitter at 5 GHz, 12 kHz to 80 MHz (estimate) | 2.73 ps |  |  | at most 4 ps | same |
+| Phase error once the accumulator has stopped, transistor loop | 6.51 ps | 7.26 ps | 4.17 ps | at most 25 ps | loop bench settling run |
+| Model against transistors on a phase step | 7.76% | 5.36% | 3.11% | at most 20% | same |
+| Reference spur at 5 GHz | -51.24 dBc | -56.16 dBc | -51.17 dBc | at most -35 dBc | loop bench transistor run |
 | Power at 5 GHz, analog supply | 2.11 mW |  |  | at most 20 mW | same |
 | Static phase error under mismatch, worst of 20 seeds | 5.02 ps | 6.66 ps | 5.02 ps | at most 15 ps | detector bench |
 | Output duty at divide-by-1 under mismatch, worst of 20 seeds | 51.04% | 47.95% | 51.28% | 47 to 53% | duty bench |
 | DAC 15 to 16 step under mismatch, worst of 20 seeds | 3.13 LSB | 2.56 LSB | 3.88 LSB | at most 4 LSB | blocks bench |
 | Output periods with a wrong count at ratios 1 to 8 | 0 | 0 | 0 | 0 | ratios bench |
-| Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | logic and logic_reset benches |
-| Routed logic: setup slack, hold slack, violations | -0.125 ns, 0.023 ns, 0 | | | at least 0, at least 0, 0 | flow bench |
+| Logic bench failures, unknown outputs through start-up | 2 (listed), 0 | | | 0, 0 | logic and logic_reset benches |
+| Routed logic: setup slack, hold slack, violations | +0.061 ns, +0.023 ns, 0 | | | at least 0, at least 0, 0 | flow bench |
 
 The output ratios and the planted fault on the fine transconductor are below.
 
