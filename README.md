@@ -94,13 +94,13 @@ The commands below are used.
 | `make model-parameters` | The blocks bench at tt, ss and ff on a clean tree, then model/parameters/*.json from its figures |
 | `make flow layout-plot` | The logic through the stock OpenROAD flow for ASAP7 in build/flow, timed at the slow and fast corners, about 12 minutes of CPU on four threads, then the plot of its routed layout |
 
-CI time of the last clean-clone run: 3,484 s for `.ci/run` on a clean clone of
-commit 25e43bc with an empty HOME on this machine's 8 cores, which ended with
-SIGNOFF OPEN (bench points 2,571 s, planted faults 698 s). A flow run on two
-threads was beside it for about 15 of its first 25 minutes. The run of 44ebe78 took
-6,007 s, and the project's CI ran commit 4a60c6a in 5,049 s. The target is 45
-minutes (2,700 s) and the 3,416 s of commit f935097, which signoff/pending
-lists (ci_time) until the project's CI shows it.
+CI time of the last clean-clone run: 5,173 s for `.ci/run` on a clean clone of
+commit f3394ce with an empty HOME on this machine's 8 cores (spec check
+3,626 s, planted faults 1,274 s), with a loop bench at ff beside it for its
+first 25 minutes. That run ended in SIGNOFF FAIL on the reset test, which
+still drove the removed ring_clk port. The fix (3a1d1d8, design note 9.7)
+changes only the reset bench and its test tops. The target is 45 minutes
+(2,700 s), which signoff/pending lists (ci_time).
 
 The project needs `signoff`, the sign-off command installed on the machine,
 with ngspice 45 (BSIM-CMG through OSDI), xschem, Icarus Verilog, Yosys and the
