@@ -164,3 +164,14 @@ test: unit rtl-test synth-check signoff
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------- datasheet
+# Results tables of the datasheet and README, and the wire study table, from
+# one signoff run's folder. The run does not record its commit, so give it.
+RUN   ?= build/signoff/clockgen
+PLACE ?= a clean-clone .ci/run
+.PHONY: datasheet
+datasheet:
+	@test -n "$(COMMIT)" || { echo "make datasheet needs COMMIT, the commit that the run signed off"; exit 1; }
+	$(PYTHON) tools/datasheet_tables.py --run $(RUN) --commit $(COMMIT) --place "$(PLACE)"
+	$(PYTHON) tools/wire_study_table.py $(RUN)/spec/values.csv "the sign-off run of commit $(COMMIT)" doc/wire_study.rst

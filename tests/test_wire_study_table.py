@@ -32,7 +32,7 @@ def test_change_has_the_sign_of_doubled_less_default():
 def test_holding_factor_follows_the_slowest_top_in_either_order():
     values = study.read_values(CASE)
     assert study.holding_factor(values) == pytest.approx(5.0 / 8.8)
-    values[("band_top_doubled_wire", "tt cwire=3e-16")] = 8.0
+    values[("band_top_doubled_wire", "tt cwire=3e-16")] = [8.0]
     assert study.holding_factor(values) == pytest.approx(5.0 / 8.0)
 
 
@@ -59,7 +59,7 @@ def test_garbled_or_absent_file_fails(tmp_path):
 def test_default_load_named_or_not_reads_the_same(tmp_path):
     named = tmp_path / "values.csv"
     named.write_text(CASE.read_text().replace("output_path_power,tt,", "output_path_power,tt cwire=1.5e-16,"))
-    assert study.read_values(named)[("output_path_power", "tt")] == 1.5
+    assert study.read_values(named)[("output_path_power", "tt")] == [1.5]
     twice = tmp_path / "twice.csv"
     twice.write_text(CASE.read_text() + "output_path_power,tt cwire=1.5e-16,1.7,u,schematic\n")
     with pytest.raises(study.TableError, match="twice"):

@@ -12,7 +12,6 @@ unmeasured is written as failed with the reason from its log. A table or
 values file that cannot be read stops the generator.
 """
 
-import csv
 import re
 import subprocess
 import sys
@@ -20,6 +19,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import signoff_values  # noqa: E402
+from signoff_values import ValuesError, by_row  # noqa: E402
 
 # name, transistors, supply, temperature, passives
 CROSSINGS = {
@@ -38,14 +40,12 @@ BENCHES = ("tuning", "detector", "duty", "blocks")
 CWIRE = "1.5e-16"
 
 TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
-VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 STATUS = re.compile(r"(not measured|measured|met|missed)( on the schematic)?( \(stretch\))?")
 ROW_LINE = re.compile(r"^row (\S+), ([^:]+): (.*)$")
 ERROR_WORDS = re.compile(r"error|fail|cannot|not measured|traceback|exception|abort|timed? ?out", re.I)
 
 
-class Garbled(Exception):
-    pass
+Garbled = ValuesError
 
 
 @dataclass
@@ -111,20 +111,7 @@ def read_table(path):
 
 def read_values(path):
     """{row name: [values]} of spec/values.csv, in the file's order."""
-    with open(path, newline="") as stream:
-        lines = list(csv.reader(stream))
-    if not lines or lines[0] != VALUES_HEADER:
-        raise Garbled(f"{path}: not a signoff values file")
-    groups = {}
-    for number, line in enumerate(lines[1:], start=2):
-        if len(line) != len(VALUES_HEADER):
-            raise Garbled(f"{path}:{number}: expected {len(VALUES_HEADER)} fields")
-        try:
-            value = float(line[2])
-        except ValueError:
-            raise Garbled(f"{path}:{number}: {line[2]!r} is not a number") from None
-        groups.setdefault(line[0], []).append(value)
-    return groups
+    return by_row(signoff_values.read_values(path))
 
 
 def row_lines(log_text):

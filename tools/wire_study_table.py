@@ -7,12 +7,14 @@
 usage: wire_study_table.py VALUES_CSV RUN_NAME OUTPUT
 """
 
-import csv
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import signoff_values  # noqa: E402
+from signoff_values import ValuesError as TableError, by_place  # noqa: E402
+
 CORNERS = ["tt", "ss", "ff"]
-DEFAULT = "cwire=1.5e-16"
 DOUBLED = "cwire=3e-16"
 TARGET_GHZ = 5.0
 # an extracted ring runs at this share of its schematic's frequency
@@ -28,39 +30,18 @@ QUANTITIES = [
 ]
 
 
-class TableError(Exception):
-    pass
-
-
 def read_values(path):
-    """{(row, where): value} of a values.csv."""
-    path = Path(path)
-    if not path.is_file():
-        raise TableError(f"{path} is missing")
-    values = {}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise TableError(f"{path} has no row, where and value columns")
-        for line in reader:
-            if line["value"] in ("", None):
-                continue
-            try:
-                value = float(line["value"])
-            except ValueError:
-                raise TableError(f"{path}: {line['row']} at {line['where']} reads {line['value']!r}") from None
-            # a row that names the default load is read as the corner's own
-            where = line["where"].replace(f" {DEFAULT}", "")
-            if where != line["where"] and (line["row"], where) in values:
-                raise TableError(f"{path}: {line['row']} at {where} is given twice")
-            values.setdefault((line["row"], where), value)
-    return values
+    """{(row, where): [values]} of a values.csv."""
+    return by_place(signoff_values.read_values(path))
 
 
 def figure(values, row, where):
-    if (row, where) not in values:
+    found = values.get((row, where))
+    if not found:
         raise TableError(f"no figure of {row} at {where}")
-    return values[(row, where)]
+    if len(found) != 1:
+        raise TableError(f"{row} at {where} gives {len(found)} figures")
+    return found[0]
 
 
 def pairs(values):

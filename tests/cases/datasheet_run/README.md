@@ -1,0 +1,6 @@
+# Test README
+
+<!-- BEGIN GENERATED results -->
+<!-- END GENERATED results -->
+
+Hand-written text below.
