@@ -32,7 +32,7 @@ finding exists now, or which part will bring it.
      - After the band search at ss, N = 10, a 5.1% residual holds 0.58 of a reference period of phase, so the BBPD reads the wrong sign and drives the code to a rail.
      - serious
      - Counter search of the DAC's upper bits after the band search. fb high for 45 to 55% of the period.
-     - The blocks bench measures fb duty at every N at each corner: at odd N it is 44.99 to 54.29% over the corners, depending on which half is high, 44.99% at N = 11 at ss (datasheet 4.3, pending fb_duty_odd_n). The logic bench locks the model at ss with N = 10 after the DAC search (case lock_ss_n10). Covered, with the duty listed.
+     - The blocks bench measures fb duty at every N at each corner: at odd N it is 44.995 to 54.287% over the corners in the CI run of 0685342, depending on which half is high (pending fb_duty_odd_n). The logic bench locks the model at ss with N = 10 after the DAC search (case lock_ss_n10). Covered, with the duty listed.
    * - R3
      - A write of N = 11 while locked at N = 10 moves the target beyond the hold range, and loss of lock never restarts the sequencer.
      - serious
@@ -42,17 +42,17 @@ finding exists now, or which part will bring it.
      - A fin-weighted binary DAC is non-monotonic under 10 mV per device: sigma of 30 to 59 LSB at the 511 to 512 step.
      - serious
      - 63 unit cells of 16 LSB under a thermometer code plus binary cells of 1, 2, 4 and 8 LSB.
-     - Built so, every cell scaled from one degenerated 1-fin source. The project row dac_step (blocks bench at db65145, 20 seeds) reads 4.54 LSB at tt and 6.08 LSB at ff against 4 LSB, taken with a 100 MOhm node shunt that reads the nominal step 0.46 LSB high. The DAC deck holds 1 GOhm from f8a09ce, and no seed figures with it are recorded yet. Pending.
+     - Built so, every cell scaled from one degenerated 1-fin source. The project row dac_step (blocks bench, 20 seeds) is met at every corner in the CI run of 0685342 (datasheet section 6.1). Covered now.
    * - R5
      - Peaking is about 2 dB at N = 10 with six fraction bits.
      - serious
      - 10 fraction bits, tracking gain 2^-k with k = k_base + round(2 log2(20/N)).
-     - The accumulator has 10 fraction bits. closed_loop_peaking (loop model on the blocks bench's parameters, at 3.5 and 1.75 ps at the detector) is at most 1.27 dB, at N = 12 at ss. Covered now.
+     - The accumulator has 10 fraction bits. closed_loop_peaking (loop model on the blocks bench's parameters) is met at every corner and N in the CI run of 0685342 (datasheet section 6.1). Covered now.
    * - R6
      - One LSB holds 5.5 ps at N = 20, so a model code off by 5 LSB gives 27 ps and the transistor loop cannot settle at tracking gain.
      - serious
      - The loop bench finds the deck's own code from two open-loop runs at the model code +- 32 LSB.
-     - The settling run's ring follows the transistor DAC's current, so a wrong code shows as an offset of the settled code (S7). The transistor run starts at the preset code from the open-loop run. At tt the settling run settles about 9 LSB below that code because of a tail current that rises over the first 80 ns of the run, which is open (loop_tail_drift). Partly covered, pending.
+     - The settling run's ring follows the transistor DAC's current, so a wrong code shows as an offset of the settled code (S7). The transistor run starts at the preset code from the open-loop run. Since the decks start from the slow blocks' operating point (R15), the settling run at tt holds a mean code of 288.63 against the open-loop lock code of 288.19 (loop bench in the CI run of 0685342). Covered now.
    * - R7
      - During acquisition about 28 uA returns through R into vcm, and a divider-fed vcm rises by 0.28 V at ss.
      - serious
@@ -62,7 +62,7 @@ finding exists now, or which part will bring it.
      - A drift-tracking band step with no code jump needs more than half a period of phase at N = 10.
      - serious
      - Calibration records the code equivalent of band steps, and band and code move on the same edge.
-     - Built so. The band search records bands B-2 to B+2, the jump is formed at the present code, and band and DAC bits change on the same edge (design note 8.4). The logic bench's ramp case holds lock and the 25 ps window over two band steps each way at N = 20, and the blocks bench prints band_step_ps at N = 20. N = 10 is not run with a step. Partly covered, pending (drift_ramp_corners).
+     - Built so. The band search records bands B-2 to B+2, the jump is formed at the present code, and band and DAC bits change on the same edge (design note 8.4). The logic bench's ramp case holds lock and the 25 ps window over two band steps each way at N = 18, and the blocks bench prints band_step_ps at N = 20. N = 10 is not run with a step. Partly covered, pending (drift_ramp_corners).
    * - R9
      - The delta-sigma carry wraps the code from 1023 to 0.
      - minor
@@ -77,7 +77,7 @@ finding exists now, or which part will bring it.
      - bbpd_early changes 50 to 100 ps after the rising reference edge, inside the capture window.
      - minor
      - Retime bbpd_early on the falling edge of ref.
-     - Built so and covered by the integral path testbench. Flow slack pending with the flow.
+     - Built so and covered by the integral path testbench. flow_setup_slack and flow_hold_slack are met in the CI run of 0685342 (datasheet section 6.1). Covered now.
    * - R12
      - The CI estimate left out reruns for the doubled-wire rows and faults.
      - minor
@@ -87,7 +87,7 @@ finding exists now, or which part will bring it.
      - The spur budget of -45 dBc did not follow from 9 ps of equivalent error.
      - minor
      - Budget corrected to -42 dBc.
-     - reference_spur (loop bench) was not measured in the transistor run of bd4d563 (S14). Pending.
+     - reference_spur (loop bench, transistor run) is met at every corner in the CI run of 0685342 (datasheet section 6.1). Covered now.
 
 2. Findings from a second reading of the plan
 =============================================
@@ -114,7 +114,7 @@ part exists. The table gives the case, the outcome and where it now stands.
      - An agreement figure taken as the RMS difference over 40 mostly settled cycles passes a model whose bandwidth is off by a factor of two (11.7% against the 20% row).
      - serious
      - Subtract each sequence's settled value and divide the RMS difference by the RMS of the transistor response over the same cycles. The factor-of-two case then reads 56%.
-     - The rule is built into the loop bench. model_agreement (settling run against model/loop.py): 3.84% at tt (S11). Covered now at tt.
+     - The rule is built into the loop bench. model_agreement (settling run against model/loop.py) is met at every corner in the CI run of 0685342 (datasheet section 6.1). Covered now.
    * - S3
      - At N = 10 the bang-bang loop hunts by about 5 LSB, lock is flagged at 11.5 us and the gain drops with the code 5 LSB off, which holds 55 ps and clears only after 23 us, while a lock_us taken from the flag passes.
      - serious
@@ -134,7 +134,7 @@ part exists. The table gives the case, the outcome and where it now stands.
      - The plan's CPU budget of 5 us per device per time point left out Newton iterations. The whole transistor deck takes about 30 to 45 ms a time point, so 80 reference cycles at 1 ps run for about four hours a corner.
      - serious
      - The loop bench uses the specification's two runs in place of one (settling run with behavioural oscillator and dividers fitted at the corner, nine reference cycles on transistors alone, ten at first), and the DAC and pump were cut to 315 and 80 transistors. The DAC now has 158 and the reworked pump 128.
-     - transistor_lock_typical and transistor_lock (loop bench), each figure naming its run. The bench's CPU time is still over its share (S16). Covered now at tt.
+     - transistor_lock_typical and transistor_lock (loop bench), each figure naming its run, met at every corner in the CI run of 0685342. The bench's CPU time is still over its share (S16). Covered now.
 
 3. Findings on the loop bench of commit 01a5bbd
 ===============================================
@@ -157,12 +157,12 @@ unless another run is named.
      - The settling run replaced the DAC and the fine transconductor by B-sources as well as the ring and dividers, and placed its oscillator exactly at the interpolated lock code, so a wrong lock code (R6) could not show.
      - serious
      - Only the ring and dividers are behavioural. The ring follows the tail current of the transistor DAC and transconductor on a line through the open-loop run's two codes, and the divider takes its edge delays, high count and fbb skew from that run (design note 7.15).
-     - Settling run. At tt the stand-in ring runs 0.4 MHz from the transistor line at code 363. The loop settles near code 361.6 against the open-loop lock code of 370.55, which is pending as loop_tail_drift under R6 (design note 7.20). Covered now.
+     - Settling run. At tt the stand-in ring runs 0.4 MHz from the transistor line at code 363. The loop settles near code 361.6 against the open-loop lock code of 370.55, a drift later removed by the start from the slow blocks (design note 7.20, R6 and R15). Covered now.
    * - S8
      - lock_error_ps was the proportional path holding the preset's rounding and the pump offset, because the accumulator moves at most 0.16 LSB in 40 cycles at tracking gain. The open-loop frequency was taken over less than one reference period, across a reference edge.
      - serious
      - The open-loop frequency is taken over 20 ring periods after vprop settles (design note 7.16). Lock is judged over cycles 80 to 87 of the settling run, after 72 cycles at acquisition gain and the gear shift.
-     - transistor_lock_typical and transistor_lock (settling run): 11.9 ps at tt. Covered now.
+     - transistor_lock_typical and transistor_lock (settling run), met at every corner in the CI run of 0685342 (datasheet section 6.1). Covered now.
    * - S9
      - wrong_sign_corrections judged only two cycles at tt with its 5 ps threshold, and its vprop check compared a window mean with zero while the pump balances near +3 ps.
      - serious
@@ -177,7 +177,7 @@ unless another run is named.
      - model_agreement had no figure, and a model with typed-in parameters would not follow the corner.
      - serious
      - The model's step response uses this bench's own fits at the corner (pump current and fine gain from the ring bench, DAC step from the open-loop run) on the same 40 ps step, each sequence less its error before the step.
-     - model_agreement (settling run against model/loop.py): 3.84% at tt. Covered now.
+     - model_agreement (settling run against model/loop.py), met at every corner in the CI run of 0685342. Covered now.
    * - S12
      - The 100 MOhm node shunt held through the transients ran the ring 0.41% fast at tt.
      - serious
@@ -192,17 +192,17 @@ unless another run is named.
      - The spur at ff (-44.0 dBc) came from the last five cycles of a transistor run that was still settling.
      - serious
      - The transistor run closes at the phase error where the pump balances at the preset code, and the spur is taken over its first three cycles, which must move by 1 ps a cycle or less. Otherwise spur and power are not printed and their rows fail.
-     - reference_spur (transistor run alone at tt, bd4d563): not measured, because the phase error moved 2.0 ps in the first cycle after closing and 0.14 ps in the second, over 1 ps a cycle. Mismatch seeds not run. Pending.
+     - reference_spur (transistor run), met at every corner in the CI run of 0685342 (datasheet section 6.1). Mismatch seeds not run (loop_spur_mismatch). Covered, with that listed.
    * - S15
      - power_mw counts the analog supply only, which neither the row nor the datasheet said.
      - minor
      - The bench's printed description and the datasheet say that the logic, its interface inverters and the reference driver are on another supply, which the deck does not measure yet.
-     - power (transistor run): not measured in that run. Logic power pending with the logic flow.
+     - power (transistor run), met at tt in the CI run of 0685342. The logic's supply is not simulated, and the flow's vectorless estimate stands in the datasheet's power table (loop_power_logic). Covered, with that listed.
    * - S16
      - The loop bench took 43 CPU-minutes at tt with up to three ngspice processes at once, beside bench points that signoff gives one core each.
      - serious
      - One ngspice run at a time, each printing its CPU time, one ring-bench run for band, code, fine gain and pump current, one open-loop run with a code switch, KLU, and eight transistor cycles (longer runs in make loop-long).
-     - 29.4 CPU-minutes at tt. Over the 25 CPU-minutes of a loop point on a loaded machine (load average about five), ss and ff not measured. Pending (loop_cpu_budget).
+     - Over the 25 CPU-minutes of a loop point at every corner in the CI run of 0685342. Pending (loop_cpu_budget).
 
 4. Findings on the netlists and benches of commit 01a5bbd
 =========================================================
@@ -223,7 +223,7 @@ each shown with the shortest run and fixed at its cause or listed.
      - One .noise run of the DAC with its bias at code 358, tail held at 0.35 V, gave 5.15, 1.08 and 0.31 nA/rtHz at 10 kHz, 1 MHz and 10 MHz. The base source's gate filter (20 kOhm, 2 pF) put its corner near 4 MHz, where the loop suppresses least, for about 24 ps rms against 4 ps. The fine transconductor's mirrors added noise, 200 uA sigma of offset and 0.9 mW.
      - serious
      - Every DAC source degenerated by 150 mV, one gate line for cells and base filtered at 40 kHz (100 kOhm, 40 pF), the transconductor's standing current halved with an 8x mirror (design notes 4.5, 5.5).
-     - random_jitter (blocks bench at tt, noise estimate from simulated sensitivities and device noise): 28.9 ps before, 2.74 ps in the blocks bench check run of commit 9a4163d. Covered.
+     - random_jitter (blocks bench at tt, noise estimate from simulated sensitivities and device noise): 28.9 ps before the fix, met in the CI run of 0685342 (datasheet section 6.1). Covered.
    * - S18
      - Off DAC cells steered about 0.4 mA into vss at code 358.
      - minor
@@ -233,7 +233,7 @@ each shown with the shortest run and fixed at its cause or listed.
      - Four PMOS in series from vdd to vprop left about 0.33 V of headroom at ss, and the up/down mismatch over vcm +- 100 mV reached 13.7% there.
      - serious
      - Gate-switched branches, degeneration and a replica trim of the sink (design note 3.6).
-     - pump_mismatch_pct in the blocks bench: 1.3% at tt in the check run of 9a4163d, and the sign-off run per corner. Mismatch seeds of the pump are listed (charge_pump_mismatch).
+     - pump_mismatch_pct in the blocks bench at every corner, 1.305% at tt in the CI run of 0685342. Mismatch seeds of the pump are listed (charge_pump_mismatch).
    * - S20
      - The datasheet gave the DAC step as 6.3 LSB and the fb duty as 49.6% against -4.57 to +5.80 LSB and 49.0% elsewhere, and the measured DAC step of 1.59 MHz and the divide check near 10 GHz at ff existed only in scratch runs.
      - minor
@@ -281,7 +281,7 @@ it now.
      - The frequency counter counted the ring in standard cells timed at 100 ps, so flow_setup_slack failed by 0.125 ns at the slow corner.
      - serious
      - The band and DAC searches count fb, and the drift records of the band left are learned from the settled codes after each locked step (design notes 8.16 and 8.18). flow/flow.py fails on an unclocked or unconstrained endpoint.
-     - The records of B-1 and B+1 are now learned by trial steps in lock before lock is shown, 0.18 to 0.82 LSB off in the logic bench but for one skipped trial step at ff, N = 14 (design notes 8.20 to 8.28). logic_bench passes, with the ramp case at N = 18 within 19.38 ps of its 25 ps window (logic bench of 21ea45c, model). flow_setup_slack +0.148 ns, flow_hold_slack +0.0176 ns, no violations (flow bench of 21ea45c). The SDC unit fault is a [[fault]] of flow_setup_slack. cold_start_lock 18.63 us at most (model/cold_start.py at 21ea45c). Bands beyond B-1 and B+1 still take a guessed record. Covered, pending (band_step_records).
+     - The records of B-1 and B+1 are now learned by trial steps in lock before lock is shown, 0.18 to 0.82 LSB off in the logic bench but for one skipped trial step at ff, N = 14 (design notes 8.20 to 8.28). logic_bench, flow_setup_slack, flow_hold_slack, flow_violations and cold_start_lock are met in the CI run of 0685342 (datasheet sections 6.1 and 6.4). The SDC unit fault is a [[fault]] of flow_setup_slack. Bands beyond B-1 and B+1 still take a guessed record. Covered, pending (band_step_records).
    * - R18
      - agreement_pct compared the settling run with a model built from the loop bench's own fits, without the offsets or the run's accumulator state, never with the judged model.
      - serious
@@ -306,4 +306,4 @@ it now.
      - README, datasheet, pending list and design review give different values for the same figures, and three recorded attempts cite commits that are not in the repository.
      - serious
      - Results tables of README and datasheet generated from one sign-off run by a committed generator, and each attempt kept reproducible.
-     - Not built. Pending (datasheet_from_one_run).
+     - tools/datasheet_tables.py (make datasheet) writes the results tables of both from the run folder, with tests/test_datasheet_tables.py. The three attempts (design notes 8.13 to 8.15) were never committed, so their notes say so, and the hazard they met is rerun by make start-check. Covered.
