@@ -441,10 +441,10 @@ After a step the loop resettles for 192 cycles at 2^-2 LSB a cycle, the record
 of the band left is learned again from the codes before and after the step,
 and the gain climbs back through the ladder. With the band steps of the
 model's parameter files, at most 10.1% (ss), a step lands at least 290 LSB
-inside the opposite threshold, so the band cannot step back and forth. No step is taken past band 0 or band 31, or to a band
-without a record. Status bit 5 is then set and the code goes on following the
-drift, and if it reaches a rail for a whole window lock is lost as with drift
-tracking off.
+inside the opposite threshold, so the band cannot step back and forth. No
+step is taken past band 0 or band 31, or to a band without a record. Status
+bit 5 is then set and the code goes on following the drift, and if it reaches
+a rail for a whole window lock is lost as with drift tracking off.
 
 5. Operating conditions
 =======================
@@ -452,8 +452,8 @@ tracking off.
 5.1 Recommended operating conditions
 ------------------------------------
 
-The conditions below are those of the sign-off corners. Every result of
-section 6 holds at each of these corners unless it names one corner.
+The conditions below are those of the sign-off corners. Section 6 gives every
+result at each of these corners unless it names one corner.
 
 .. list-table::
    :header-rows: 1
@@ -1252,11 +1252,13 @@ analog blocks exists, because nothing analog is drawn on this kit.
 10. Rows not met
 ================
 
-Three things are not met in the sign-off run of the tables above. The output
-duty under mismatch with the doubled wire load falls under 47% at ss. The
-stretch row of the band step disturbance is missed at ss. The logic's fb input
-has no port on the analog top level. Every row of the specification and every
-part of the project that is not met or not built stands in signoff/pending.
+The rows missed in the sign-off run are marked in the table of section 6.1.
+Every row of the specification and every part of the project that is not met
+or not built stands in signoff/pending with its reason, and the list is
+repeated below. Among them, the logic's fb input has no port to connect to on
+the analog top level (top_level_fb_port), so the logic and the circuit are
+joined only in the real-number model and in the loop bench's co-simulation of
+the integral path.
 
 .. BEGIN GENERATED pending
 
