@@ -826,7 +826,7 @@ band search first extrapolated from a band and its neighbour; at ss that
 overshot to band 11 where 10 was right, because 1/f rises faster at higher
 band codes, and it would have cost a third run. Bands four apart now bracket
 the answer. The first clean-clone run of the seed tests failed because the
-ignore list drops *.raw files, so the raw-file case is now
+ignore list drops ``*.raw`` files, so the raw-file case is now
 tests/cases/seed_raw.txt.
 
 7.13 Tuning sweep cost and the DAC bias after a code step
