@@ -46,7 +46,7 @@ above them are hand-written SPICE. The blocks are listed below.
      - Function
    * - bias
      - xschem/bias.sch
-     - Constant-gm reference, three 10 uA sinks, vcm buffer
+     - Bias currents of the pump, DAC and fine transconductor, and vcm
    * - proportional_filter
      - xschem/proportional_filter.sch
      - 2 kOhm from vprop to vcm, 250 fF ripple, 5 pF on vcm
@@ -381,14 +381,19 @@ is one reference period (4 ns).
    * - TRACK
      - Tracking gain 2^-k, lock shown
      - until a restart or a loss of lock
+   * - RESETTLE
+     - After a drift step (section 4.5), settles at 2^-2 LSB a cycle and learns the record of the band left, then climbs the ladder, lock shown
+     - 192 cycles, then 96
+   * - FAILED
+     - Calibration failed (status bit 2), code held, pump off
+     - until a restart or a change of enable
 
 The search time is from the band_search testbench over every N at ring scales
 0.75, 1.0 and 1.3 (make rtl-test on the logic of commit 0685342, behavioural
 ring). The time from reset to lock shown is given for each corner and N in the
 logic bench table of section 6.4. The sequencer stops in a failed state, with
 status bit 2 set, when the search cannot reach the target within 1.6% or no
-reference interval without an fb edge comes within 1024 cycles of CLOSE. It
-stays there until a restart or a change of enable.
+reference interval without an fb edge comes within 1024 cycles of CLOSE.
 
 4.2 Lock and loss of lock
 -------------------------
