@@ -83,6 +83,17 @@ def test_limit_is_judged_on_both_sides_in_either_order():
     assert (tables.within(3.9, lower), tables.within(3.9, upper)) == (False, True)
 
 
+def test_span_of_a_row_does_not_follow_the_file_order(run):
+    values = run / "spec" / "values.csv"
+    lines = values.read_text().splitlines()
+    low, high = (lines.index(f"closed_loop_bandwidth,ss,{value},MHz,schematic") for value in ("4.1147", "8.1307"))
+    lines[low], lines[high] = lines[high], lines[low]
+    values.write_text("\n".join(lines) + "\n")
+    _, readme = generate(run)
+    assert "| 4.1147 to 8.1307 MHz |" in readme_row(readme, "Closed-loop bandwidth")
+    assert tables.span([8.1307, 4.1147], "MHz") == tables.span([4.1147, 8.1307], "MHz") == "4.1147 to 8.1307 MHz"
+
+
 def test_missed_row_not_on_the_pending_list_is_not_called_listed(run):
     (run / "pending").write_text("band_step_stretch           the stretch row reads 220.69 ps at ss\n")
     _, readme = generate(run)
