@@ -11,24 +11,22 @@ bandwidth and peaking from it.
 """
 
 import collections
-import importlib.util
 import json
 import os
-import subprocess
 import sys
+import time
 
 import numpy as np
 
 import band_table
+import noise_estimate
 import measure
 import spare
-from block_fits import (KV_BAND, PUMP_CODE, RATIOS, REFERENCE, RING_BANDS, TOP_RATIO, Runner, band_fit,
-                        bang_bang_detector, bias, counts_per_period, dac, dac_mismatch, decision_point,
-                        differential_frequency, divider_top, duty_both_ways, echoed, feedback_divider, fill,
-                        fine_gain, fine_transconductor, fit_bands, half_periods, mismatch, monotone_cubic,
-                        output_divider, parameter_file, pfd, proportional_filter, pump, ring, step_pwl,
-                        transconductance, unit_current)
-from ngspice import ROOT, BenchError, Corner, leaf_netlist
+from block_decks import (GROUP, KV_BAND, PUMP_CODE, RATIOS, REFERENCE, RING_BANDS, TOP_RATIO, Runner,
+                         bang_bang_detector, bias, dac, dac_mismatch, divider_top, feedback_divider,
+                         fine_transconductor, output_divider, pfd, proportional_filter, pump, ring)
+from model_fit import band_fit, fine_gain, loop_model, parameter_file
+from ngspice import LEDGER, ROOT, BenchError, Corner, leaf_netlist, timed_process
 
 MODEL = ROOT / "model" / "loop.py"
 COLD_START = ROOT / "model" / "cold_start.py"
@@ -39,25 +37,16 @@ BAND_STEP = ROOT / "model" / "band_step.py"
 BAND_STEP_FAILED_CHECKS = 3
 BAND_STEP_NO_FIGURE = 1
 
-# ---------------------------------------------------------------- deck runner
+# ---------------------------------------------------------------- model runs
 ModelRun = collections.namedtuple("ModelRun", "stdout returncode cpu")
 
 
 def model_run(argv):
-    """A model script's run, with its output, exit code and own CPU time."""
-    process = subprocess.Popen(argv, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    output = process.stdout.read().decode(errors="replace")
-    process.stdout.close()
-    _, status, usage = os.wait4(process.pid, 0)
-    return ModelRun(output, os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime)
-
-
-def loop_model():
-    """model/loop.py under a name of its own, because benches/loop.py owns "loop"."""
-    spec = importlib.util.spec_from_file_location("loop_model", MODEL)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    """A model script's run, with its output, exit code and own CPU time, recorded under models."""
+    start = time.monotonic()
+    done = ModelRun(*timed_process(argv))
+    LEDGER.add("models", done.cpu, start, GROUP)
+    return done
 
 
 def lsb_figures(blocks):
@@ -75,22 +64,20 @@ def lsb_figures(blocks):
 
 def noise_decks(corner):
     """The runs of the noise estimate, which need no figure of this bench."""
-    import noise
-    return noise.runs(corner, leaf_netlist(corner), corner.folder / "noise")
+    return noise_estimate.runs(corner, leaf_netlist(corner), corner.folder / "noise")
 
 
 def jitter(corner, blocks, runs=None):
-    """Random jitter at N = 20 from benches/noise.py, with the loop parameters fitted here.
+    """Random jitter at N = 20 from benches/noise_estimate.py, with the loop parameters fitted here.
 
     The estimate runs at the noise bench's own lock band and code. At band 8,
     code 588, which the band fit gives for 5 GHz at tt, its ring analysis gave
     47 ns of jitter from the ring alone, so that operating point is not used.
     """
-    import noise
     model = loop_model()
     p = model.parameters_for(blocks, 20, model.BUDGET_JITTER_S)
     done = None if runs is None else spare.result(runs)
-    return noise.estimate(corner, leaf_netlist(corner), corner.folder / "noise", p, done=done)
+    return noise_estimate.estimate(corner, leaf_netlist(corner), corner.folder / "noise", p, done=done)
 
 
 def jitter_lines(corner, blocks, estimate=jitter):
@@ -101,13 +88,12 @@ def jitter_lines(corner, blocks, estimate=jitter):
     4.03 GHz and the estimate stopped, which took every other figure of the
     bench with it. A stopped estimate now leaves only random_jitter unmeasured.
     """
-    import noise
     try:
         found = estimate(corner, blocks)
     except BenchError as error:
         return [f"* random jitter not estimated: {error}"]
     return ["* random jitter at N = 20 with the loop parameters above, at the noise bench's lock band and code",
-            *noise.report(found)]
+            *noise_estimate.report(found)]
 
 
 # ---------------------------------------------------------------- main
@@ -223,9 +209,7 @@ def main():
 
     # An unstable loop is a result: its rows get no figure and fail, and the
     # cold start below still gives lock_us.
-    model_cpu = 0.0
     done = model_run([sys.executable, str(MODEL), str(path)])
-    model_cpu += done.cpu
     print(done.stdout.rstrip())
     stable = done.returncode == 0
     if done.returncode not in (0, loop_model().UNSTABLE):
@@ -233,7 +217,6 @@ def main():
 
     # cold start in the real-number model, which prints lock_us itself, also where an N does not lock
     done = model_run([sys.executable, str(COLD_START), str(path), "--folder", str(corner.folder / "cold_start")])
-    model_cpu += done.cpu
     print("\n".join(line if line.startswith("lock_us") else f"* {line}" for line in done.stdout.rstrip().split("\n")))
     if done.returncode not in (0, COLD_START_UNLOCKED):
         raise BenchError(f"model/cold_start.py exited {done.returncode}")
@@ -243,7 +226,6 @@ def main():
         print("* no band step run, because the cold start did not lock")
     else:
         done = model_run([sys.executable, str(BAND_STEP), str(path), "--folder", str(corner.folder / "band_step")])
-        model_cpu += done.cpu
         print("\n".join(line if line.startswith("band_step_ps") else f"* {line}" for line in done.stdout.rstrip().split("\n")))
         # band_step_ps is a stretch figure: a failed check prints it with the
         # failure, and a case without a figure leaves it unmeasured, but neither
@@ -252,7 +234,6 @@ def main():
             print("* band step case gave no band_step_ps")
         elif done.returncode not in (0, BAND_STEP_FAILED_CHECKS):
             raise BenchError(f"model/band_step.py exited {done.returncode}")
-    runner.cpu["models"] = model_cpu
 
     # random jitter at the typical corner only, outside the bench's CPU count
     if corner.name == "tt" and not stable:

@@ -4,6 +4,7 @@
 """Deck text shared by the benches."""
 
 import math
+import re
 from pathlib import Path
 
 from ngspice import ROOT, BenchError, first_point, raw_point, run, solved, thread_cpu
@@ -96,15 +97,110 @@ def saved(waves, keep=()):
     return "save " + " ".join([*waves.split(), *keep])
 
 
-def pwl(levels, windows, edge=20e-12):
-    """A PWL source that holds levels[i] through window i, with 20 ps transitions."""
-    points = [(0.0, levels[0])]
-    for index in range(1, len(windows)):
-        start = windows[index][2]
+# ---------------------------------------------------------------- PWL sources
+def step_pwl(levels, starts, edge=20e-12):
+    """PWL holding levels[i] (True for vdd) from starts[i], with 20 ps steps."""
+    points = [f"0 {'{vdd}' if levels[0] else '0'}"]
+    for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
-            points += [(start - edge, levels[index - 1]), (start, levels[index])]
-    text = " ".join(f"{time:.6e} {'{vdd}' if level else '0'}" for time, level in points)
-    return f"pwl({text})"
+            points += [f"{starts[index] - edge:.6e} {'{vdd}' if levels[index - 1] else '0'}",
+                       f"{starts[index]:.6e} {'{vdd}' if levels[index] else '0'}"]
+    return f"pwl({' '.join(points)})"
+
+
+def pwl(levels, windows, edge=20e-12):
+    """A PWL source that holds levels[i] through window i, whose start is windows[i][2]."""
+    return step_pwl(levels, [window[2] for window in windows], edge)
+
+
+def clock_pwl(segments, edge=20e-12, inverted=False):
+    """PWL of a clock given as (start, stop, frequency) segments, 50% duty, 20 ps edges."""
+    low, high = ("{vdd}", "0") if inverted else ("0", "{vdd}")
+    points = [f"0 {low}"]
+    for start, stop, frequency in segments:
+        period = 1 / frequency
+        time = start
+        while time + period <= stop + 1e-15:
+            points += [f"{time:.6e} {low}", f"{time + edge:.6e} {high}",
+                       f"{time + period / 2:.6e} {high}", f"{time + period / 2 + edge:.6e} {low}"]
+            time += period
+    return f"pwl({' '.join(points)})"
+
+
+def pulse_pwl(edges, width, inverted=False, edge=20e-12):
+    """PWL with one pulse of width from each edge time."""
+    low, high = ("{vdd}", "0") if inverted else ("0", "{vdd}")
+    points = [f"0 {low}"]
+    for time in edges:
+        points += [f"{time - edge / 2:.6e} {low}", f"{time + edge / 2:.6e} {high}",
+                   f"{time + width - edge / 2:.6e} {high}", f"{time + width + edge / 2:.6e} {low}"]
+    return f"pwl({' '.join(points)})"
+
+
+def toggle_source(name, edges, high_first=False, edge=20e-12):
+    """Voltage source that toggles at each of edges, with 20 ps transitions."""
+    level = int(high_first)
+    points = [(0.0, level)]
+    for time in edges:
+        points += [(time - edge / 2, level), (time + edge / 2, 1 - level)]
+        level = 1 - level
+    text = " ".join(f"{time:.6e} {'{vdd}' if value else '0'}" for time, value in points)
+    return f"v{name} {name} 0 pwl({text})"
+
+
+def reference_source(edges, stop, period):
+    """PWL of the reference before its driver: 20 ps edges, high for half a period or half the gap."""
+    points = ["0 0"]
+    for index, edge in enumerate(edges):
+        following = edges[index + 1] if index + 1 < len(edges) else edge + period
+        width = min(period, following - edge) / 2
+        for moment, level in ((edge - 10e-12, "0"), (edge + 10e-12, "{vdd}"), (edge + width - 10e-12, "{vdd}"),
+                              (edge + width + 10e-12, "0")):
+            if moment < stop:
+                points.append(f"{moment:.6e} {level}")
+    return f"vreference_source reference_source 0 pwl({' '.join(points)})"
+
+
+def kick_source(times, charges, node, width):
+    """Current source of triangular charge kicks into node, each width long."""
+    points = ["0 0"]
+    for start, charge in zip(times, charges):
+        peak = 2 * charge / width
+        points += [f"{start:.6e} 0", f"{start + width / 2:.6e} {peak:.6e}", f"{start + width:.6e} 0"]
+    return f"ikick 0 {node} pwl({' '.join(points)})"
+
+
+def dac_drivers(codes, windows):
+    """Each DAC input through its own kit inverter, stepping with the windows. Inputs are active low."""
+    bits = [code_bits(code) for code in codes]
+    lines = []
+    for index, net in enumerate(THERMOMETER + BINARY):
+        levels = [column[index] for column in bits]
+        lines.append(f"vset_{net} set_{net} 0 {pwl(levels, windows)}")
+        lines.append(f"xdrive_{net} 0 vdd_logic set_{net} {net} {KIT_INVERTER}")
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------- filter
+def filter_values(netlist_text):
+    """Nominal R and ripple C of the proportional filter, from its subcircuit in the bench netlist.
+
+    The corner's res_factor and cap_factor multiply them in every deck.
+    """
+    found = re.search(r"(?ims)^\.subckt\s+proportional_filter\s.*?^\.ends\b", netlist_text)
+    if found is None:
+        raise BenchError("the bench netlist holds no proportional_filter subcircuit")
+    values = {}
+    for device, nodes in (("R1", "vprop vcm"), ("C1", "vprop vss")):
+        line = re.search(rf"(?im)^{device}\s+{nodes}\s+'?([0-9.]+)([a-z]*)", found.group(0))
+        if line is None or line.group(2) not in SCALES:
+            raise BenchError(f"the proportional filter has no readable {device} from {nodes}")
+        values[device] = float(line.group(1)) * SCALES[line.group(2)]
+    return values["R1"], values["C1"]
+
+
+SCALES = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15}
 
 
 def ring_bench(corner, netlist, dac_inputs, stand_ins=(), pump=True):

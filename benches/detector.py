@@ -16,7 +16,6 @@ reset and settled long before the next slot, so the shorter slot only saves
 simulation time.
 """
 
-import resource
 import statistics
 import sys
 
@@ -26,7 +25,7 @@ import decks
 import matching
 import measure
 from mismatch import SEEDS, SIGMA, with_mismatch
-from ngspice import BenchError, Corner, run
+from ngspice import BenchError, Corner, children_cpu, run
 
 CLOCK = 200e-12
 SLOT_CYCLES = 4
@@ -35,7 +34,6 @@ SLOTS = 5
 ROUNDS = 3
 FIRST_SPAN = 20e-12
 WIDE_SPAN = 80e-12
-EDGE = 20e-12
 # Runs at different step limits can disagree by a fraction of a picosecond at
 # the flip, so decisions that mix within this span are taken as the flip itself.
 FLIP_TOLERANCE = 1.0e-12
@@ -51,17 +49,6 @@ TMAX = ("5p", "3p", "1p")
 
 
 # ---------------------------------------------------------------- sources
-def square(name, edges, high_first=False):
-    """PWL that toggles at each of edges, with 20 ps transitions."""
-    level = int(high_first)
-    points = [(0.0, level)]
-    for edge in edges:
-        points += [(edge - EDGE / 2, level), (edge + EDGE / 2, 1 - level)]
-        level = 1 - level
-    text = " ".join(f"{time:.6e} {'{vdd}' if value else '0'}" for time, value in points)
-    return f"v{name} {name} 0 pwl({text})"
-
-
 def fb_toggles(slots):
     """clk rising edges at which the output stage toggles fb, two per slot."""
     edges = []
@@ -108,17 +95,17 @@ vsupply vdd 0 {{vdd}}
 vlogic  vdd_logic 0 {{vdd}}
 
 * ring clock into the output stage
-{square("clock_source", clock, high_first=True)}
+{decks.toggle_source("clock_source", clock, high_first=True)}
 xclock     0 vdd_logic clock_source clk {decks.KIT_INVERTER}
-{square("clockb_source", clock)}
+{decks.toggle_source("clockb_source", clock)}
 xclockb    0 vdd_logic clockb_source clkb {decks.KIT_INVERTER}
-{square("end_source", end_of_cycle_edges(toggles), high_first=True)}
+{decks.toggle_source("end_source", end_of_cycle_edges(toggles), high_first=True)}
 xend       0 vdd_logic end_source end_of_cycle {decks.KIT_INVERTER}
 xend_b     0 vdd_logic end_of_cycle end_of_cycle_b {decks.KIT_INVERTER}
 xoutput    vdd 0 clk clkb end_of_cycle end_of_cycle_b fb fbb divider_output_stage
 
 * reference through its driver
-{square("reference_source", ref_source)}
+{decks.toggle_source("reference_source", ref_source)}
 xref_driver1 0 vdd_logic reference_source reference_mid {decks.KIT_INVERTER}
 xref_driver2 0 vdd_logic reference_mid ref {decks.KIT_INVERTER}
 
@@ -223,8 +210,7 @@ def main():
         print(f"* mean {statistics.fmean(errors) * 1e12:+.3f} ps, sigma {statistics.stdev(errors) * 1e12:.3f} ps")
         worst = measure.worst_magnitude(errors)
         print(f"* worst seed {SEEDS[errors.index(worst)]} at {worst * 1e12:+.3f} ps")
-        cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"* ngspice CPU {cpu.ru_utime + cpu.ru_stime:.1f} s")
+        print(f"* ngspice CPU {children_cpu():.1f} s")
         print(f"phase_error_ps = {abs(worst) * 1e12:.3f}")
     except (BenchError, measure.MeasureError) as error:
         print(f"detector bench failed: {error}", file=sys.stderr)

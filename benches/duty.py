@@ -156,7 +156,7 @@ def simulate(corner, netlist_text, band, code, seed, stop, state=None, name="dut
     rising, falling, folder, supply = edges(corner, netlist_text, band, code, seed, stop, state, name, window,
                                             label)
     frequency = measure.frequency(rising)
-    return frequency, matching.cycle_duties(rising, falling), folder, supply_power(corner, supply, rising)
+    return frequency, measure.cycle_duties(rising, falling), folder, supply_power(corner, supply, rising)
 
 
 def seed_run(corner, netlist, band, code, seed, state):
@@ -248,7 +248,7 @@ def main():
                              f"{ahead} cycles ahead of the duty's")
         print(f"* no mismatch: period steady from cycle {decayed} of the last {NOMINAL_WINDOW * 1e9:.1f} ns, "
               f"duty over its last {round(WINDOW * TARGET)} cycles")
-        cycles = matching.cycle_duties(rising[rising >= late], falling[falling >= late])
+        cycles = measure.cycle_duties(rising[rising >= late], falling[falling >= late])
         power = supply_power(corner, supply, rising[rising >= late])
         state = matching.last_point(folder / "state.raw")
         print(f"* no mismatch, band {band} code {code}: {frequency / 1e9:.4f} GHz, duty "
@@ -276,7 +276,7 @@ def main():
                   f"{frequency / 1e9:.3f} GHz, duty {duties[-1]:.3f}% "
                   f"(cycles {' '.join(f'{duty:.2f}' for duty in cycles)}), {cpu:.1f} s CPU")
         print(f"* mean {statistics.fmean(duties):.3f}%, sigma {statistics.stdev(duties):.3f}%")
-        worst = matching.worst_from_centre(duties, 50.0)
+        worst = measure.furthest_from(duties, 50.0)
         print(f"* worst seed {SEEDS[duties.index(worst)]}, furthest from 50% with its sign")
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"* ngspice CPU {cpu.ru_utime + cpu.ru_stime:.1f} s")

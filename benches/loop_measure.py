@@ -12,7 +12,7 @@ import re
 
 import numpy as np
 
-from measure import MeasureError
+from measure import MeasureError, cycles_per_period
 
 
 def _finite(name, values):
@@ -150,8 +150,8 @@ def count_errors(clk, fb, start, ratio):
     if clk.size == 0 or clk[-1] < periods[-1][1]:
         raise MeasureError("count_errors: the ring clock stops before the last fb edge")
     errors, notes = 0, []
-    for first, last in periods:
-        count = int(np.count_nonzero((clk > first) & (clk <= last)))
+    counts = cycles_per_period(clk, fb[fb >= start])
+    for (first, last), count in zip(periods, counts):
         if count != ratio:
             errors += 1
             notes.append(f"fb period from {first * 1e9:.3f} ns holds {count} ring cycles")

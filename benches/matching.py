@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # matching.py  Measurements of the detector and duty benches
 # ----------------------------------------------------------------------------
-"""Detector decision slots, the flip bracket and the worst seed.
+"""Detector decision slots, the flip bracket and the state kept in a raw file.
 
 Like measure.py, every function raises MeasureError rather than return a
 figure it could not measure.
@@ -81,30 +81,7 @@ def flip_bracket(offsets, decisions, tolerance=0.0):
     return min(last_early, first_late), max(last_early, first_late)
 
 
-# ---------------------------------------------------------------- seeds
-def worst_from_centre(values, centre):
-    """The value furthest from centre, signed, with the first one kept on a tie."""
-    values = np.asarray(values, dtype=float)
-    if values.size == 0 or not np.all(np.isfinite(values)):
-        raise MeasureError("worst_from_centre: no values, or one is not finite")
-    return float(values[np.argmax(np.abs(values - centre))])
-
-
-# ---------------------------------------------------------------- duty
-def cycle_duties(rising, falling):
-    """Percent of each complete period spent high, from rising edge to rising edge."""
-    rising, falling = np.asarray(rising, dtype=float), np.asarray(falling, dtype=float)
-    duties = []
-    for start, stop in zip(rising[:-1], rising[1:]):
-        fall = falling[(falling > start) & (falling < stop)]
-        if fall.size != 1:
-            raise MeasureError(f"cycle_duties: {fall.size} falling edges in the period at {start:.4g} s")
-        duties.append(100.0 * (fall[0] - start) / (stop - start))
-    if not duties:
-        raise MeasureError("cycle_duties: no complete period")
-    return duties
-
-
+# ---------------------------------------------------------------- raw files
 def last_point(path):
     """Node voltages at the last point of an ngspice binary raw file, device-internal nodes left out."""
     try:

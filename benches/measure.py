@@ -127,18 +127,35 @@ def decayed_cycle(edges, tolerance):
     return 0 if over.size == 0 else int(over[-1]) + 1
 
 
-def duty_cycle(rising, falling):
-    """Share of the period spent high, from complete high pulses."""
+def cycle_duties(rising, falling):
+    """Percent of each complete period spent high, from rising edge to rising edge."""
     rising, falling = np.asarray(rising, dtype=float), np.asarray(falling, dtype=float)
-    highs = []
+    duties = []
     for start, stop in zip(rising[:-1], rising[1:]):
         fall = falling[(falling > start) & (falling < stop)]
         if fall.size != 1:
-            raise MeasureError("duty_cycle: not exactly one falling edge in a period")
-        highs.append((fall[0] - start) / (stop - start))
-    if not highs:
-        raise MeasureError("duty_cycle: no complete period")
-    return float(np.mean(highs))
+            raise MeasureError(f"cycle_duties: {fall.size} falling edges in the period at {start:.4g} s")
+        duties.append(100.0 * (fall[0] - start) / (stop - start))
+    if not duties:
+        raise MeasureError("cycle_duties: no complete period")
+    return duties
+
+
+def duty_cycle(rising, falling):
+    """Share of the period spent high, the mean over complete high pulses."""
+    return float(np.mean(cycle_duties(rising, falling))) / 100.0
+
+
+def cycles_per_period(clock_rising, output_rising):
+    """clk rising edges inside each output period, from one output rising edge to the next."""
+    clock_rising = np.asarray(clock_rising, dtype=float)
+    output_rising = np.asarray(output_rising, dtype=float)
+    if output_rising.size < 2:
+        raise MeasureError(f"cycles_per_period: {output_rising.size} output edges, two or more needed")
+    if clock_rising.size == 0 or clock_rising[0] > output_rising[0]:
+        raise MeasureError("cycles_per_period: no clock edge before the first output edge")
+    return [int(np.sum((clock_rising > start) & (clock_rising <= end)))
+            for start, end in zip(output_rising[:-1], output_rising[1:])]
 
 
 # ---------------------------------------------------------------- phase
@@ -168,6 +185,14 @@ def worst_magnitude(values):
     if values.size == 0:
         raise MeasureError("worst_magnitude: no values")
     return float(values[np.argmax(np.abs(values))])
+
+
+def furthest_from(values, centre):
+    """The value furthest from centre, with its sign; the first one is kept on a tie."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("furthest_from: no values, or one is not finite")
+    return float(values[np.argmax(np.abs(values - centre))])
 
 
 # ---------------------------------------------------------------- tuning

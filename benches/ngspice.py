@@ -5,8 +5,10 @@
 
 import os
 import re
+import resource
 import subprocess
 import threading
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -240,21 +242,34 @@ def thread_cpu():
     return getattr(_usage, "cpu", 0.0)
 
 
+def timed_process(argv, cwd=None):
+    """Run a program to its end. Returns its output, exit code and own CPU seconds.
+
+    wait4 gives this process's own CPU time, which RUSAGE_CHILDREN mixes with
+    the runs of other threads.
+    """
+    process = subprocess.Popen(argv, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    output = process.stdout.read().decode(errors="replace")
+    process.stdout.close()
+    _, status, usage = os.wait4(process.pid, 0)
+    return output, os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
+
+
+def children_cpu():
+    """CPU seconds of every finished child process of the bench, ngspice runs included."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def _run_once(deck_text, folder, name):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
-    # wait4 gives this run's own CPU time, which RUSAGE_CHILDREN mixes with runs in other threads.
-    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT)
-    output = process.stdout.read().decode(errors="replace")
-    process.stdout.close()
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    _usage.cpu = thread_cpu() + usage.ru_utime + usage.ru_stime
+    output, returncode, cpu = timed_process(["ngspice", "-b", deck.name], folder)
+    _usage.cpu = thread_cpu() + cpu
     log.write_text(output)
-    if process.returncode != 0 and not OPERATING_POINT_FAILED.search(output):
-        raise BenchError(f"ngspice exited {process.returncode} on {deck}; see {log}")
+    if returncode != 0 and not OPERATING_POINT_FAILED.search(output):
+        raise BenchError(f"ngspice exited {returncode} on {deck}; see {log}")
     return output
 
 
@@ -266,6 +281,81 @@ def _check(log_text, deck, log):
     if "BENCH_DONE" not in log_text:
         raise BenchError(f"{deck} stopped before the end of its control block; see {log}")
     return log_text
+
+
+# ---------------------------------------------------------------- CPU record
+@dataclass
+class Record:
+    label: str
+    group: str
+    cpu: float
+    start: float
+    end: float
+    thread: str
+
+
+class Ledger:
+    """CPU and wall time of every run of a bench, from whichever thread ran it.
+
+    Times are kept from the ledger's creation, so the table shows which runs
+    overlapped.
+    """
+
+    def __init__(self):
+        self.begin = time.monotonic()
+        self.records = []
+        self.lock = threading.Lock()
+
+    def run(self, deck_text, folder, name, label=None, group="", runner=None, echo=True):
+        """run() (or runner) on one deck, recorded under label, by default the folder and deck name."""
+        folder = Path(folder)
+        cpu, start = thread_cpu(), time.monotonic()
+        log = (runner or run)(deck_text, folder, name)
+        self.add(label or f"{folder.name} ({name})", thread_cpu() - cpu, start, group, echo)
+        return log
+
+    def add(self, label, cpu, start, group="", echo=False):
+        """Record a piece of work that started at start (time.monotonic) and ends now."""
+        end = time.monotonic()
+        record = Record(label, group, cpu, start - self.begin, end - self.begin, threading.current_thread().name)
+        with self.lock:
+            self.records.append(record)
+        if echo:
+            print(f"* run {label}: {cpu:7.1f} s CPU, {end - start:7.1f} s wall", flush=True)
+        return record
+
+    def cpu(self, group=None):
+        """CPU seconds of the records of one group, or of all."""
+        with self.lock:
+            return sum(record.cpu for record in self.records if group is None or record.group == group)
+
+    def by_label(self, group=None):
+        """CPU seconds of each label, in the order of its first record."""
+        totals = {}
+        with self.lock:
+            for record in self.records:
+                if group is None or record.group == group:
+                    totals[record.label] = totals.get(record.label, 0.0) + record.cpu
+        return totals
+
+    def table(self):
+        """One line for each record, in the order of its start."""
+        with self.lock:
+            records = sorted(self.records, key=lambda record: record.start)
+        lines = [f"* {'run':<34} {'group':<8} {'CPU s':>8} {'wall s':>8} {'start s':>8} {'end s':>8}  thread"]
+        for record in records:
+            lines.append(f"* {record.label:<34} {record.group:<8} {record.cpu:8.1f} {record.end - record.start:8.1f} "
+                         f"{record.start:8.1f} {record.end:8.1f}  {record.thread}")
+        return lines
+
+    def total(self, bench):
+        with self.lock:
+            wall = sum(record.end - record.start for record in self.records)
+        return (f"* {bench} total: {self.cpu() / 60:.1f} CPU-minutes, {wall / 60:.1f} minutes in the runs, "
+                f"{(time.monotonic() - self.begin) / 60:.1f} minutes of wall time")
+
+
+LEDGER = Ledger()
 
 
 def measures(log):

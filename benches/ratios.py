@@ -20,14 +20,13 @@ selected count of clk cycles fails the bench.
 
 import os
 import re
-import resource
 import sys
 
 import numpy as np
 
 import decks
 import measure
-from ngspice import BenchError, Corner, leaf_netlist
+from ngspice import BenchError, Corner, children_cpu, leaf_netlist
 
 TARGET = 5.0e9
 LOAD = 20e-15
@@ -77,18 +76,6 @@ def transition_times(time, voltage, low, high, rising=True):
     return ends - starts
 
 
-def cycles_per_period(clock_rising, output_rising):
-    """clk rising edges inside each output period, from one output rising edge to the next."""
-    clock_rising = np.asarray(clock_rising, dtype=float)
-    output_rising = np.asarray(output_rising, dtype=float)
-    if output_rising.size < 2:
-        raise measure.MeasureError(f"cycles_per_period: {output_rising.size} output edges, two or more needed")
-    if clock_rising.size == 0 or clock_rising[0] > output_rising[0]:
-        raise measure.MeasureError("cycles_per_period: no clock edge before the first output edge")
-    return [int(np.sum((clock_rising > start) & (clock_rising <= end)))
-            for start, end in zip(output_rising[:-1], output_rising[1:])]
-
-
 def ratio_errors(counts, ratio):
     """Output periods that do not hold exactly ratio clk cycles."""
     if not counts:
@@ -115,7 +102,7 @@ def segment_figures(time, clock, output, vdd, ratio, first, last, periods=PERIOD
                                    f"{first:.4g} and {last:.4g} s, {periods + 1} needed")
     rising = rising[-(periods + 1):]
     start, end = rising[0], rising[-1]
-    counts = cycles_per_period(clock_rising, rising)
+    counts = measure.cycles_per_period(clock_rising, rising)
     # one clk period more, so that divide-by-1 has three clk edges
     lead = (end - start) / (periods * ratio)
     clock_inside = clock_rising[(clock_rising >= start - lead) & (clock_rising <= end)]
@@ -125,14 +112,6 @@ def segment_figures(time, clock, output, vdd, ratio, first, last, periods=PERIOD
     return dict(counts=counts, clock_hz=measure.frequency(clock_inside), output_hz=measure.frequency(rising),
                 duty_pct=100 * measure.duty_cycle(rising, falling), rise_s=float(np.mean(rise)),
                 fall_s=float(np.mean(fall)), slowest_rise_s=float(np.max(rise)), slowest_fall_s=float(np.max(fall)))
-
-
-def furthest_from(values, centre):
-    """The value furthest from centre, with its sign."""
-    values = np.asarray(values, dtype=float)
-    if values.size == 0 or not np.all(np.isfinite(values)):
-        raise measure.MeasureError("furthest_from: no values, or one is not finite")
-    return float(values[np.argmax(np.abs(values - centre))])
 
 
 # ---------------------------------------------------------------- deck
@@ -276,11 +255,10 @@ def main():
             print(f"divide{ratio}_duty_pct = {row['duty_pct']:.3f}")
             print(f"divide{ratio}_rise_ps = {row['rise_s'] * 1e12:.3f}")
             print(f"divide{ratio}_fall_ps = {row['fall_s'] * 1e12:.3f}")
-        worst = furthest_from([row["duty_pct"] for row in rows.values()], 50.0)
+        worst = measure.furthest_from([row["duty_pct"] for row in rows.values()], 50.0)
         slowest = max(max(row["slowest_rise_s"], row["slowest_fall_s"]) for row in rows.values())
         print(f"* duty furthest from 50% {worst:.3f}%, slowest 20 to 80% edge {slowest * 1e12:.2f} ps")
-        cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"* ngspice CPU {cpu.ru_utime + cpu.ru_stime:.1f} s")
+        print(f"* ngspice CPU {children_cpu():.1f} s")
         print(f"ratio_errors = {errors}")
         if errors:
             print(f"ratios bench failed: {errors} output periods without the selected count of clk cycles",

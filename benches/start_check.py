@@ -17,9 +17,11 @@ import sys
 import numpy as np
 
 import decks
-import loop
 import measure
-from ngspice import BenchError, Corner, first_point, leaf_netlist, solved
+from loop_ring import ring_fit, tail_voltage
+from loop_runs import simulate
+from loop_settings import FIRST_BAND, ICP_CODE, PERIOD, RATIO
+from ngspice import LEDGER, BenchError, Corner, first_point, leaf_netlist, solved
 
 CODE        = 512
 PROBE       = "2f"
@@ -52,10 +54,10 @@ def lsb_current(corner, netlist, band, folder):
     """DAC current of one LSB at CODE, from the slow blocks' sub-deck at CODE and CODE + LSB_SPAN."""
     currents = []
     for code in (CODE, CODE + LSB_SPAN):
-        tail = loop.tail_voltage(band, CODE)
-        deck = decks.start_subdeck(corner, netlist, (), code, tail, loop.ICP_CODE, f"start check LSB, {code}")
-        loop.LEDGER.run(deck, folder / f"lsb{code}", "start",
-                        lambda text, place, label: solved(text, place, label, "start.raw"))
+        tail = tail_voltage(band, CODE)
+        deck = decks.start_subdeck(corner, netlist, (), code, tail, ICP_CODE, f"start check LSB, {code}")
+        LEDGER.run(deck, folder / f"lsb{code}", "start",
+                   runner=lambda text, place, label: solved(text, place, label, "start.raw"))
         currents.append(tail_current(first_point(folder / f"lsb{code}" / "start.raw")))
     step = (currents[1] - currents[0]) / LSB_SPAN
     if step == 0:
@@ -78,29 +80,29 @@ def period_means(time, current, clk, first, ratio):
 def main():
     argparse.ArgumentParser(description=__doc__).parse_args()
     corner = Corner.from_environment()
-    band = loop.FIRST_BAND.get(corner.process)
+    band = FIRST_BAND.get(corner.process)
     if band is None:
         raise BenchError(f"no start band is known at process {corner.process}")
     print(f"* start check at {corner.describe()}, band {band}, code {CODE}, {PROBE} on the new port count_clock")
     print("* no prescaler cell exists in this design, so the prescaler case has no cell to run")
     netlist = leaf_netlist(corner)
-    (frequency,), _, _ = loop.ring_fit(corner, netlist, [(band, CODE, 0)], "start_tail")
-    print(f"* ring bench at code {CODE}: {frequency / 1e9:.4f} GHz, tail {loop.tail_voltage(band, CODE) * 1e3:.2f} mV")
+    (frequency,), _, _ = ring_fit(corner, netlist, [(band, CODE, 0)], "start_tail")
+    print(f"* ring bench at code {CODE}: {frequency / 1e9:.4f} GHz, tail {tail_voltage(band, CODE) * 1e3:.2f} mV")
 
     folder = corner.folder / "loop" / "start_check"
     lsb = lsb_current(corner, netlist, band, folder)
-    edges = [0.5e-9 + index * loop.PERIOD for index in range(PERIODS + 1)]
-    stop = float(f"{SETTLED + PERIODS * loop.PERIOD + 0.5e-9:.6e}")
-    _, data = loop.simulate(corner, probed(netlist), (), band, CODE, edges, stop, 10 ** 6, "start_check",
-                            level_edits=[PROBE_EDIT])
+    edges = [0.5e-9 + index * PERIOD for index in range(PERIODS + 1)]
+    stop = float(f"{SETTLED + PERIODS * PERIOD + 0.5e-9:.6e}")
+    _, data = simulate(corner, probed(netlist), (), band, CODE, edges, stop, 10 ** 6, "start_check",
+                       level_edits=[PROBE_EDIT])
     clk = measure.edge_times(data["time"], data["v(xcg.clk)"], corner.vdd / 2)
     fb = measure.edge_times(data["time"], data["v(xcg.fb)"], corner.vdd / 2)
-    if clk.size < loop.RATIO * PERIODS or fb.size < 3:
+    if clk.size < RATIO * PERIODS or fb.size < 3:
         raise BenchError(f"the ring did not start: {clk.size} ring and {fb.size} fb edges in {stop * 1e9:.1f} ns")
     print(f"* first ring edge at {clk[0] * 1e12:.0f} ps, fb periods "
           + " ".join(f"{period * 1e9:.4f}" for period in np.diff(fb)) + " ns")
 
-    means = period_means(data["time"], data["i(v.xcg.vtail_sense)"], clk, SETTLED, loop.RATIO)
+    means = period_means(data["time"], data["i(v.xcg.vtail_sense)"], clk, SETTLED, RATIO)
     if len(means) < 2:
         raise BenchError(f"{len(means)} settled fb periods, two or more needed for a drift")
     for start, current, rate in means:
@@ -110,7 +112,7 @@ def main():
           f"at code {CODE} in the start sub-deck")
     print(f"start_tail_drift_ua = {drift * 1e6:.4f}")
     print(f"start_tail_drift_lsb = {drift / lsb:.3f}")
-    print(f"* start check total: {loop.LEDGER.cpu:.1f} s CPU")
+    print(f"* start check total: {LEDGER.cpu():.1f} s CPU")
 
 
 if __name__ == "__main__":

@@ -24,7 +24,6 @@ Prints bottom_ghz, top_ghz, overlap_pct, largest_band_step_pct and
 common_mode_start.
 """
 
-import resource
 import sys
 
 import numpy as np
@@ -32,7 +31,7 @@ import numpy as np
 import decks
 import measure
 import spare
-from ngspice import BenchError, Corner, leaf_netlist
+from ngspice import BenchError, Corner, children_cpu, leaf_netlist
 
 GROUP = 8
 PERIODS = 2
@@ -317,7 +316,7 @@ def main():
     started = int(edges.size >= 6 and edges[-1] > stop - 3 / ranges[-1][0])
     print(f"* common-mode start at band 31 code 0: {edges.size} rising clk edges in {stop * 1e9:.2f} ns")
     print(f"common_mode_start = {started}")
-    print(f"* CPU of the ngspice runs: {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f} min")
+    print(f"* CPU of the ngspice runs: {children_cpu() / 60:.1f} min")
 
 
 if __name__ == "__main__":

@@ -15,7 +15,8 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import loop  # noqa: E402
+import loop_ring  # noqa: E402
+import loop_settings  # noqa: E402
 from ngspice import BenchError  # noqa: E402
 
 
@@ -33,12 +34,12 @@ def search(frequency, monkeypatch):
         return ([frequency(band, code) * (1 + 0.017 * up) for band, code, up in settings],
                 [0.1 * up for _, _, up in settings], [50e-6 * up for _, _, up in settings])
 
-    monkeypatch.setattr(loop, "ring_fit", ring_fit)
-    return loop.band_search(None, None), runs
+    monkeypatch.setattr(loop_ring, "ring_fit", ring_fit)
+    return loop_ring.band_search(None, None), runs
 
 
 def answer(frequency):
-    return max(band for band in range(32) if frequency(band, 512) >= loop.TARGET)
+    return max(band for band in range(32) if frequency(band, 512) >= loop_settings.TARGET)
 
 
 @pytest.mark.parametrize("top", [5.2e9, 6.0e9, 9.0e9, 12.0e9, 20.0e9, 30.0e9])
@@ -66,7 +67,7 @@ def test_ring_like_the_ss_corner_takes_two_runs(monkeypatch):
 
     (band, _, _, _, _, _), runs = search(frequency, monkeypatch)
     assert band == 10
-    assert runs == [list(loop.SURVEY), [10, 11, 10, 10, 10]]
+    assert runs == [list(loop_settings.SURVEY), [10, 11, 10, 10, 10]]
 
 
 def test_slowest_band_when_even_it_is_fast(monkeypatch):
@@ -88,15 +89,15 @@ def test_band_that_does_not_slow_down_fails(monkeypatch):
 def test_next_band_between_a_bracket():
     # 1/f straight in the band: 5 GHz falls at band 7.5
     measured = {band: 1 / (0.1e-9 + band * 0.0133333e-9) for band in (6, 10)}
-    assert loop.next_band(measured) == 7
+    assert loop_ring.next_band(measured) == 7
     # in either order of measurement
-    assert loop.next_band(dict(reversed(list(measured.items())))) == 7
+    assert loop_ring.next_band(dict(reversed(list(measured.items())))) == 7
 
 
 def test_next_band_extrapolates_both_ways():
     period = {band: 0.1e-9 + band * 0.0133333e-9 for band in range(32)}
-    assert loop.next_band({2: 1 / period[2], 6: 1 / period[6]}) == 7
-    assert loop.next_band({10: 1 / period[10], 14: 1 / period[14]}) == 7
+    assert loop_ring.next_band({2: 1 / period[2], 6: 1 / period[6]}) == 7
+    assert loop_ring.next_band({10: 1 / period[10], 14: 1 / period[14]}) == 7
 
 
 class Process:
@@ -112,13 +113,13 @@ def search_from(frequency, process, monkeypatch):
         return ([frequency(band, code) * (1 + 0.017 * up) for band, code, up in settings],
                 [0.1 * up for _, _, up in settings], [50e-6 * up for _, _, up in settings])
 
-    monkeypatch.setattr(loop, "ring_fit", ring_fit)
-    return loop.band_search(Process(process), None), runs
+    monkeypatch.setattr(loop_ring, "ring_fit", ring_fit)
+    return loop_ring.band_search(Process(process), None), runs
 
 
 def test_known_process_starts_at_its_band(monkeypatch):
     frequency = model(8.8e9, spread=0.1)
-    assert answer(frequency) == loop.FIRST_BAND["tt"] == 7
+    assert answer(frequency) == loop_settings.FIRST_BAND["tt"] == 7
     (band, _, _, _, _, _), runs = search_from(frequency, "tt", monkeypatch)
     assert band == 7 and runs == [[7, 8, 7, 7, 7]]
 
@@ -147,9 +148,9 @@ def test_ring_fit_deck_drives_every_band_bit_and_senses_the_pump(monkeypatch, tm
         header = tmp_path / "header.spice"
         folder = tmp_path
 
-    monkeypatch.setattr(loop.LEDGER, "run", capture)
+    monkeypatch.setattr(loop_ring.LEDGER, "run", capture)
     with pytest.raises(Captured):
-        loop.ring_fit(Corner(), "* leaves", [(7, 512, 0), (8, 512, 0), (7, 512, 1)], "band07")
+        loop_ring.ring_fit(Corner(), "* leaves", [(7, 512, 0), (8, 512, 0), (7, 512, 1)], "band07")
     deck = decks_run[0]
     for bit in range(5):
         assert f"xband_drive{bit} 0 vdd_logic band_set{bit} band{bit}" in deck

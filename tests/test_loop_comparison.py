@@ -11,6 +11,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import loop  # noqa: E402
+import loop_comparison  # noqa: E402
+import model_fit  # noqa: E402
+from loop_settings import RATIO, STEP  # noqa: E402
 from ngspice import BenchError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -19,8 +22,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 def kept(**change):
     blocks = json.loads((CASES / "loop_blocks.json").read_text())
     state = dict(error_s=-5e-12, accumulator=300.25, residue=0.5, codes=[300, 301, 300, 300], code_mean=300.25)
-    model, parameters = loop.model_parameters(blocks)
-    modelled = model.step_response(parameters, loop.STEP, 20, start=model.LoopState(**state))
+    model, parameters = model_fit.model_parameters(blocks, RATIO)
+    modelled = model.step_response(parameters, STEP, 20, start=model.LoopState(**state))
     values = {"blocks": blocks, "step": list(modelled), "settled": -5e-12, "state": state}
     values.update(change)
     return values
@@ -52,7 +55,7 @@ def test_a_run_twice_as_fast_reads_far_off(tmp_path, capsys):
 
 def test_unsettled_run_gives_no_figure(capsys):
     lines = []
-    loop.model_agreement({"settled": None, "step": [0.0] * 20}, kept()["blocks"], lines)
+    loop_comparison.model_agreement({"settled": None, "step": [0.0] * 20}, kept()["blocks"], lines)
     assert not any(line.startswith("agreement_pct") for line in lines)
     assert any("not measured" in line for line in lines)
 

@@ -114,50 +114,6 @@ def test_flip_bracket_refuses(offsets, decisions):
         matching.flip_bracket(offsets, decisions)
 
 
-# ---------------------------------------------------------------- worst seed
-@pytest.mark.parametrize("values, worst", [
-    ([49.0, 52.5], 52.5),
-    ([52.5, 49.0], 52.5),
-    ([47.2, 51.0], 47.2),
-    ([51.0, 47.2], 47.2),
-    ([50.4, 49.9, 49.1], 49.1),
-])
-def test_worst_from_centre_both_orders_and_sides(values, worst):
-    assert matching.worst_from_centre(values, 50.0) == worst
-
-
-@pytest.mark.parametrize("values", [[], [50.0, float("nan")]])
-def test_worst_from_centre_refuses(values):
-    with pytest.raises(MeasureError):
-        matching.worst_from_centre(values, 50.0)
-
-
-# ---------------------------------------------------------------- duty
-def square(duty, period=200e-12, cycles=5):
-    rises = [index * period for index in range(1, cycles + 1)]
-    return np.array(rises), np.array([rise + duty * period for rise in rises])
-
-
-def test_cycle_duties_known_answer():
-    rising, falling = square(0.3)
-    assert matching.cycle_duties(rising, falling) == pytest.approx([30.0] * 4)
-
-
-def test_cycle_duties_swapped_edges_give_the_complement():
-    rising, falling = square(0.3)
-    assert matching.cycle_duties(falling, rising) == pytest.approx([70.0] * 4)
-
-
-@pytest.mark.parametrize("rising, falling", [
-    ([1e-10, 3e-10], [4e-10]),
-    ([1e-10, 3e-10], [1.5e-10, 2e-10]),
-    ([1e-10], [1.5e-10]),
-])
-def test_cycle_duties_refuse(rising, falling):
-    with pytest.raises(MeasureError):
-        matching.cycle_duties(rising, falling)
-
-
 # ---------------------------------------------------------------- raw state
 def write_raw(path, names, rows, points=None):
     header = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",

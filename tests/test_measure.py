@@ -252,3 +252,67 @@ def test_average_power_known():
 def test_average_power_window_outside_run():
     with pytest.raises(measure.MeasureError):
         measure.average_power([0.0, 1e-9], [-1e-3, -1e-3], 0.7, 0, 2e-9)
+
+
+# ---------------------------------------------------------------- worst seed
+@pytest.mark.parametrize("values, worst", [
+    ([49.0, 52.5], 52.5),
+    ([52.5, 49.0], 52.5),
+    ([47.2, 51.0], 47.2),
+    ([51.0, 47.2], 47.2),
+    ([50.4, 49.9, 49.1], 49.1),
+])
+def test_furthest_from_both_orders_and_sides(values, worst):
+    assert measure.furthest_from(values, 50.0) == worst
+
+
+@pytest.mark.parametrize("values", [[], [50.0, float("nan")]])
+def test_furthest_from_refuses(values):
+    with pytest.raises(measure.MeasureError):
+        measure.furthest_from(values, 50.0)
+
+
+# ---------------------------------------------------------------- duty
+def duty_edges(duty, period=200e-12, cycles=5):
+    rises = [index * period for index in range(1, cycles + 1)]
+    return np.array(rises), np.array([rise + duty * period for rise in rises])
+
+
+def test_cycle_duties_known_answer():
+    rising, falling = duty_edges(0.3)
+    assert measure.cycle_duties(rising, falling) == pytest.approx([30.0] * 4)
+
+
+def test_cycle_duties_swapped_edges_give_the_complement():
+    rising, falling = duty_edges(0.3)
+    assert measure.cycle_duties(falling, rising) == pytest.approx([70.0] * 4)
+
+
+@pytest.mark.parametrize("rising, falling", [
+    ([1e-10, 3e-10], [4e-10]),
+    ([1e-10, 3e-10], [1.5e-10, 2e-10]),
+    ([1e-10], [1.5e-10]),
+])
+def test_cycle_duties_refuse(rising, falling):
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_duties(rising, falling)
+
+
+# ---------------------------------------------------------------- cycle count
+def test_cycles_per_period_known_answer():
+    clock = 0.1e-9 * np.arange(62)
+    output = np.array([0.05e-9, 2.05e-9, 4.05e-9, 5.95e-9])
+    assert measure.cycles_per_period(clock, output) == [20, 20, 19]
+
+
+def test_cycles_per_period_swapped_inputs_fail():
+    clock = 0.1e-9 * np.arange(1, 62)
+    with pytest.raises(measure.MeasureError):
+        measure.cycles_per_period(np.array([2.05e-9, 4.05e-9]), clock)
+
+
+def test_cycles_per_period_needs_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.cycles_per_period([1e-9, 2e-9], [1.5e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.cycles_per_period([], [1e-9, 2e-9])

@@ -16,7 +16,7 @@ budget = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(budget)
 
 sys.path.insert(0, str(ROOT / "benches"))
-import noise  # noqa: E402
+import noise_estimate  # noqa: E402
 from ngspice import BenchError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -181,7 +181,7 @@ def test_kick_fit_recovers_steps_under_an_alternating_period():
     edges = np.arange(count) * period + np.where(np.arange(count) % 2, 0.2e-12, 0.0)
     for kick, step in zip(kicks, steps):
         edges = edges + np.where(edges > kick, step, 0.0)
-    found, spread = noise.step_fit(edges, kicks, 1.6, 2)
+    found, spread = noise_estimate.step_fit(edges, kicks, 1.6, 2)
     assert found == pytest.approx(steps, abs=1e-16)
     assert spread < 1e-16
 
@@ -189,12 +189,12 @@ def test_kick_fit_recovers_steps_under_an_alternating_period():
 def test_fourier_fit_reproduces_a_harmonic():
     phases = np.arange(24) / 24 + 0.01
     values = 1.0 + 0.5 * np.sin(2 * np.pi * 2 * phases)
-    fitted = noise.fourier_fit(phases, values)(np.array([0.125, 0.375]))
+    fitted = noise_estimate.fourier_fit(phases, values)(np.array([0.125, 0.375]))
     assert fitted == pytest.approx([1.5, 0.5], abs=1e-9)
 
 
 def test_read_noise_keeps_device_totals():
-    frequency, columns = noise.read_noise(CASES / "noise_spectrum.txt")
+    frequency, columns = noise_estimate.read_noise(CASES / "noise_spectrum.txt")
     assert frequency == pytest.approx([1e3, 1e6, 1e9])
     assert sorted(columns) == ["n.xstage.nn1", "n.xstage.np1", "spectrum"]
     assert columns["n.xstage.np1"][1] == pytest.approx(2.0e-11)
@@ -204,22 +204,22 @@ def test_read_noise_keeps_device_totals():
                                   "wave_clock.txt"])
 def test_read_noise_rejects_bad_files(name):
     with pytest.raises(BenchError):
-        noise.read_noise(CASES / name)
+        noise_estimate.read_noise(CASES / name)
 
 
 def test_tail_groups():
-    assert noise.group_of("n.xdac.xt3.np1") == "dac_bias"
-    assert noise.group_of("n.xbias.nn6") == "dac_bias"
-    assert noise.group_of("n.xgm.np5") == "transconductor"
-    assert noise.group_of("r.xfilter.r1") == "filter_pump"
-    assert noise.group_of("n.xdrive_t12.nm0") == "dac_bias"
-    assert noise.group_of("n.xdrive_up.nm0") == "filter_pump"
-    assert noise.group_of("n.xring.xstage1.np1") is None
+    assert noise_estimate.group_of("n.xdac.xt3.np1") == "dac_bias"
+    assert noise_estimate.group_of("n.xbias.nn6") == "dac_bias"
+    assert noise_estimate.group_of("n.xgm.np5") == "transconductor"
+    assert noise_estimate.group_of("r.xfilter.r1") == "filter_pump"
+    assert noise_estimate.group_of("n.xdrive_t12.nm0") == "dac_bias"
+    assert noise_estimate.group_of("n.xdrive_up.nm0") == "filter_pump"
+    assert noise_estimate.group_of("n.xring.xstage1.np1") is None
 
 
 def test_missing_measure_fails():
     with pytest.raises(BenchError):
-        noise.measure_values("white = 1e-24\n", ["white", "drive"])
+        noise_estimate.measure_values("white = 1e-24\n", ["white", "drive"])
 
 
 def clock_wave(edges, period, step=1e-12, ramp=10e-12):
@@ -233,7 +233,7 @@ def clock_wave(edges, period, step=1e-12, ramp=10e-12):
 
 
 def test_ring_analysis_recovers_sensitivity_and_tail_gain():
-    kick_times, kick_charges, step_time, stop = noise.kick_schedule()
+    kick_times, kick_charges, step_time, stop = noise_estimate.kick_schedule()
     period, sensitivity, faster = 200e-12, 400.0, 0.99
     edges, time, shift = [], 0.3e-9, 0.0
     pending = list(zip(kick_times, kick_charges))
@@ -245,13 +245,13 @@ def test_ring_analysis_recovers_sensitivity_and_tail_gain():
     edges = np.array(edges)
     wave_time, clock = clock_wave(edges, period)
     data = {"time": wave_time, "v(clk)": clock}
-    data.update({f"v({node})": np.zeros(wave_time.size) for node in noise.NODES})
-    result = noise.ring_analysis(data, 0.35, kick_times, kick_charges, step_time, stop)
+    data.update({f"v({node})": np.zeros(wave_time.size) for node in noise_estimate.NODES})
+    result = noise_estimate.ring_analysis(data, 0.35, kick_times, kick_charges, step_time, stop)
     assert result["frequency"] == pytest.approx(1 / period, rel=1e-6)
-    assert result["isf"] == pytest.approx(np.full(noise.KICKS, sensitivity), rel=1e-3)
-    assert result["tail_gain"] == pytest.approx((1 / (period * faster) - 1 / period) / noise.TAIL_STEP, rel=1e-3)
+    assert result["isf"] == pytest.approx(np.full(noise_estimate.KICKS, sensitivity), rel=1e-3)
+    assert result["tail_gain"] == pytest.approx((1 / (period * faster) - 1 / period) / noise_estimate.TAIL_STEP, rel=1e-3)
 
 
 def test_noise_deck_with_klu_is_refused(tmp_path):
     with pytest.raises(BenchError):
-        noise.noise_run("title\n.options klu\n.end\n", tmp_path, "deck")
+        noise_estimate.noise_run("title\n.options klu\n.end\n", tmp_path, "deck")

@@ -104,12 +104,6 @@ def test_slowest_edge_in_both_orders():
         assert times.min() == pytest.approx(6e-12, abs=0.05e-12)
 
 
-@pytest.mark.parametrize("values", [[49.0, 52.5, 50.2], [50.2, 52.5, 49.0], [47.0, 52.0], [52.0, 47.0]])
-def test_furthest_from_in_both_orders(values):
-    expected = 52.5 if 52.5 in values else 47.0
-    assert ratios.furthest_from(values, 50.0) == expected
-
-
 # ---------------------------------------------------------------- missing or garbled input
 def test_runt_pulse_is_no_edge():
     time = np.arange(0.0, 1e-9, STEP)
@@ -138,19 +132,9 @@ def test_nan_in_the_waveform_fails():
         ratios.segment_figures(time, clock, output, VDD, 4, 0.0, time[-1])
 
 
-def test_cycles_per_period_needs_edges():
-    with pytest.raises(measure.MeasureError):
-        ratios.cycles_per_period([1e-9, 2e-9], [1.5e-9])
-    with pytest.raises(measure.MeasureError):
-        ratios.cycles_per_period([], [1e-9, 2e-9])
+def test_ratio_errors_needs_periods():
     with pytest.raises(measure.MeasureError):
         ratios.ratio_errors([], 4)
-
-
-@pytest.mark.parametrize("values", [[], [50.0, math.nan]])
-def test_furthest_from_refuses(values):
-    with pytest.raises(measure.MeasureError):
-        ratios.furthest_from(values, 50.0)
 
 
 # ---------------------------------------------------------------- deck

@@ -11,7 +11,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import decks  # noqa: E402
-import loop  # noqa: E402
+import loop_ring  # noqa: E402
 import ngspice  # noqa: E402
 import start_check  # noqa: E402
 
@@ -252,14 +252,14 @@ def test_start_subdeck_sets_the_preset_code_and_holds_the_tail():
 
 
 def test_tail_voltage_interpolates_and_prefers_the_whole_deck(monkeypatch):
-    monkeypatch.setattr(loop, "running_tail", {"fit": {(7, 256): 0.34, (7, 768): 0.38, (8, 512): 0.5}, "deck": {}})
-    assert loop.tail_voltage(7, 512) == pytest.approx(0.36)
-    assert loop.tail_voltage(7, 1024) == pytest.approx(0.40)
-    assert loop.tail_voltage(8, 100) == pytest.approx(0.5)
-    loop.running_tail["deck"].update({(7, 480): 0.350, (7, 544): 0.354})
-    assert loop.tail_voltage(7, 512) == pytest.approx(0.352)
+    monkeypatch.setattr(loop_ring, "running_tail", {"fit": {(7, 256): 0.34, (7, 768): 0.38, (8, 512): 0.5}, "deck": {}})
+    assert loop_ring.tail_voltage(7, 512) == pytest.approx(0.36)
+    assert loop_ring.tail_voltage(7, 1024) == pytest.approx(0.40)
+    assert loop_ring.tail_voltage(8, 100) == pytest.approx(0.5)
+    loop_ring.running_tail["deck"].update({(7, 480): 0.350, (7, 544): 0.354})
+    assert loop_ring.tail_voltage(7, 512) == pytest.approx(0.352)
     with pytest.raises(ngspice.BenchError):
-        loop.tail_voltage(9, 512)
+        loop_ring.tail_voltage(9, 512)
 
 
 def test_period_means_of_a_rising_current():

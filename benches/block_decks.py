@@ -1,28 +1,26 @@
 # ----------------------------------------------------------------------------
-# block_fits.py  Block decks and fits shared by the blocks and loop benches
+# block_decks.py  Leaf block decks and their runs
 # ----------------------------------------------------------------------------
-"""Leaf block decks of benches/blocks/ and the fits that the loop model takes from them.
-
-The blocks bench and the loop bench both call these, so the model that the
-loop bench compares with the transistors is the one whose bandwidth, peaking
-and lock time the blocks bench judges.
-"""
+"""Leaf block decks of benches/blocks/, run at the corner, each returning its figures."""
 
 import math
 import re
-import threading
 
 import numpy as np
 
 import decks
 import measure
 import spare
-from ngspice import ROOT, BenchError, run, thread_cpu
+from block_measure import (decision_point, differential_frequency, duty_both_ways, half_periods, mismatch,
+                           transconductance, unit_current)
+from ngspice import LEDGER, ROOT, BenchError
 
 DECKS = ROOT / "benches" / "blocks"
 REFERENCE = 250e6
 RATIOS = range(10, 21)
 PLACEHOLDER = re.compile(r"@[A-Z0-9_]+@")
+# ledger group of the block decks
+GROUP = "blocks"
 
 # Ring windows (band, code), all of code 0 first. A DAC code step kicks the
 # DAC's base current, which takes about 1 ns to settle, while a band step
@@ -41,8 +39,6 @@ CODE_GUESS = {0: 1.0, 1023: 1.15}
 
 PUMP_CODE = 20
 PUMP_JUDGED_CODES = range(10, 32)
-VPROP_SWING = 0.1
-GM_STEP = 0.02
 
 DUTY_CLOCK = 5e9
 DUTY_PERIODS = 1.25
@@ -90,23 +86,21 @@ def fill(name, corner, **values):
 
 
 class Runner:
-    """Runs the decks of one corner, from any thread, and keeps the CPU time of each."""
+    """Runs the decks of one corner from any thread, each recorded in the bench's ledger."""
 
-    def __init__(self, corner):
+    def __init__(self, corner, ledger=LEDGER):
         self.corner = corner
-        self.cpu = {}
-        self.lock = threading.Lock()
+        self.ledger = ledger
 
-    def run(self, name, text, label=None):
+    def run(self, name, text, label=None, account=None):
+        """One deck in its own folder, label by default the deck's name; account groups runs in the CPU list."""
         label = label or name
-        start = thread_cpu()
-        log = run(text, self.corner.folder / "blocks" / label, name)
-        self.add(label, thread_cpu() - start)
-        return log
+        return self.ledger.run(text, self.folder(label), name, label=account or label, group=GROUP, echo=False)
 
-    def add(self, label, seconds):
-        with self.lock:
-            self.cpu[label] = self.cpu.get(label, 0.0) + seconds
+    @property
+    def cpu(self):
+        """CPU seconds of each account of these decks."""
+        return self.ledger.by_label(GROUP)
 
     def folder(self, label):
         return self.corner.folder / "blocks" / label
@@ -128,167 +122,6 @@ def echoed(log, tag):
     return rows
 
 
-# ---------------------------------------------------------------- waveform sources
-def clock_pwl(segments, edge=20e-12, inverted=False):
-    """PWL of a clock given as (start, stop, frequency) segments, 50% duty, 20 ps edges."""
-    low, high = ("{vdd}", "0") if inverted else ("0", "{vdd}")
-    points = [f"0 {low}"]
-    for start, stop, frequency in segments:
-        period = 1 / frequency
-        time = start
-        while time + period <= stop + 1e-15:
-            points += [f"{time:.6e} {low}", f"{time + edge:.6e} {high}",
-                       f"{time + period / 2:.6e} {high}", f"{time + period / 2 + edge:.6e} {low}"]
-            time += period
-    return f"pwl({' '.join(points)})"
-
-
-def pulse_pwl(edges, width, inverted=False, edge=20e-12):
-    """PWL with one pulse of width from each edge time."""
-    low, high = ("{vdd}", "0") if inverted else ("0", "{vdd}")
-    points = [f"0 {low}"]
-    for time in edges:
-        points += [f"{time - edge / 2:.6e} {low}", f"{time + edge / 2:.6e} {high}",
-                   f"{time + width - edge / 2:.6e} {high}", f"{time + width + edge / 2:.6e} {low}"]
-    return f"pwl({' '.join(points)})"
-
-
-def step_pwl(levels, starts, edge=20e-12):
-    """PWL holding levels[i] (True for vdd) from starts[i], with 20 ps steps."""
-    points = [f"0 {'{vdd}' if levels[0] else '0'}"]
-    for index in range(1, len(levels)):
-        if levels[index] != levels[index - 1]:
-            points += [f"{starts[index] - edge:.6e} {'{vdd}' if levels[index - 1] else '0'}",
-                       f"{starts[index]:.6e} {'{vdd}' if levels[index] else '0'}"]
-    return f"pwl({' '.join(points)})"
-
-
-# ---------------------------------------------------------------- measurements
-def differential_frequency(time, plus, minus, first, last):
-    """Frequency from the zero crossings of plus - minus, both ways, between first and last.
-
-    A differential crossing keeps the buffer's duty error out, so one and a half
-    periods give a figure.
-    """
-    difference = np.asarray(plus, dtype=float) - np.asarray(minus, dtype=float)
-    crossings = np.sort(np.concatenate([measure.edge_times(time, difference, 0.0, rising=True),
-                                        measure.edge_times(time, difference, 0.0, rising=False)]))
-    crossings = crossings[(crossings >= first) & (crossings <= last)]
-    if crossings.size < 3:
-        raise measure.MeasureError(f"{crossings.size} crossings between {first:.4g} and {last:.4g} s, three needed")
-    return (crossings.size - 1) / (2 * (crossings[-1] - crossings[0]))
-
-
-def fit_bands(measured, bands=32):
-    """Frequency of every band, monotone cubic in the period over the band code.
-
-    The period rises smoothly with the band code, which counts the band
-    capacitance, but faster than one weight per bit would give (at tt the bits
-    alone predicted band 31 20% fast). measured maps band to frequency and must
-    hold the first and the last band.
-    """
-    codes = np.array(sorted(measured), dtype=float)
-    if codes.size < 3 or codes[0] != 0 or codes[-1] != bands - 1:
-        raise measure.MeasureError(f"band fit needs band 0, band {bands - 1} and one between")
-    periods = np.array([1 / measured[int(code)] for code in codes])
-    if np.any(~np.isfinite(periods)) or np.any(periods <= 0):
-        raise measure.MeasureError("a measured band frequency is not positive")
-    if np.any(np.diff(periods) <= 0):
-        raise measure.MeasureError("band frequencies do not fall as the band code rises")
-    return [float(1 / value) for value in monotone_cubic(codes, periods, np.arange(bands, dtype=float))]
-
-
-def monotone_cubic(x, y, at):
-    """Fritsch-Carlson monotone cubic through (x, y), evaluated at at."""
-    h = np.diff(x)
-    slopes = np.diff(y) / h
-    tangents = np.zeros_like(y)
-    tangents[0], tangents[-1] = slopes[0], slopes[-1]
-    for index in range(1, len(x) - 1):
-        if slopes[index - 1] * slopes[index] > 0:
-            w1 = 2 * h[index] + h[index - 1]
-            w2 = h[index] + 2 * h[index - 1]
-            tangents[index] = (w1 + w2) / (w1 / slopes[index - 1] + w2 / slopes[index])
-    segment = np.clip(np.searchsorted(x, at, side="right") - 1, 0, len(x) - 2)
-    t = (at - x[segment]) / h[segment]
-    h00, h10 = 2 * t ** 3 - 3 * t ** 2 + 1, t ** 3 - 2 * t ** 2 + t
-    h01, h11 = -2 * t ** 3 + 3 * t ** 2, t ** 3 - t ** 2
-    return (h00 * y[segment] + h10 * h[segment] * tangents[segment] + h01 * y[segment + 1]
-            + h11 * h[segment] * tangents[segment + 1])
-
-
-def mismatch(up, down):
-    """(Iup - Idn) over their mean."""
-    up, down = np.asarray(up, dtype=float), np.asarray(down, dtype=float)
-    mean = (up + down) / 2
-    if np.any(mean <= 0):
-        raise measure.MeasureError("pump current not positive")
-    return (up - down) / mean
-
-
-def unit_current(codes, currents):
-    """Least-squares current per code step through the origin."""
-    codes, currents = np.asarray(codes, dtype=float), np.asarray(currents, dtype=float)
-    if codes.size < 2 or codes.shape != currents.shape:
-        raise measure.MeasureError("unit_current needs two codes or more")
-    return float(np.dot(codes, currents) / np.dot(codes, codes))
-
-
-def decision_point(offsets, early):
-    """fb-against-ref offset at which the detector changes its decision.
-
-    offsets and early are per cycle. The point is midway between the highest
-    offset read early and the lowest read late, and the width between them is
-    returned too. The detector remembers its last decision, so the two can
-    overlap by a few tens of femtoseconds; the width is then negative.
-    Returns (point, width).
-    """
-    offsets, early = np.asarray(offsets, dtype=float), np.asarray(early, dtype=bool)
-    if offsets.size != early.size or offsets.size < 2:
-        raise measure.MeasureError("decision_point needs one decision per offset")
-    if early.all() or not early.any():
-        raise measure.MeasureError("the detector gave one decision at every offset")
-    highest_early, lowest_late = offsets[early].max(), offsets[~early].min()
-    return float((highest_early + lowest_late) / 2), float(lowest_late - highest_early)
-
-
-def half_periods(clock, rising, falling, ratio, start):
-    """The first two adjacent fb halves after start that hold floor(N/2) and ceil(N/2) clk cycles.
-
-    Returns (high, low, high_cycles, low_cycles), times in seconds.
-    """
-    clock = np.asarray(clock, dtype=float)
-    edges = sorted([(float(time), True) for time in rising] + [(float(time), False) for time in falling])
-    wanted = sorted((ratio // 2, ratio - ratio // 2))
-    for (first, up), (middle, _), (last, _) in zip(edges, edges[1:], edges[2:]):
-        if first < start:
-            continue
-        counts = [int(np.sum((clock > a) & (clock <= b))) for a, b in ((first, middle), (middle, last))]
-        if sorted(counts) != wanted:
-            continue
-        if up:
-            return middle - first, last - middle, counts[0], counts[1]
-        return last - middle, middle - first, counts[1], counts[0]
-    raise measure.MeasureError(f"no fb halves of {wanted[0]} and {wanted[1]} clk cycles after {start * 1e9:.3f} ns")
-
-
-def duty_both_ways(high, low, high_cycles, low_cycles, period):
-    """Duty as measured, and with the other half high, which odd N shows after another start.
-
-    Each half is its count of clk periods plus its own retiming error.
-    """
-    other_high = low_cycles * period + (high - high_cycles * period)
-    other_low = high_cycles * period + (low - low_cycles * period)
-    return high / (high + low), other_high / (other_high + other_low)
-
-
-def counts_per_period(clock, rising, first, last):
-    """clk cycles in every fb period that starts and ends between first and last."""
-    clock, rising = np.asarray(clock, dtype=float), np.asarray(rising, dtype=float)
-    inside = rising[(rising >= first) & (rising <= last)]
-    return [int(np.sum((clock > start) & (clock <= end))) for start, end in zip(inside[:-1], inside[1:])]
-
-
 # ---------------------------------------------------------------- blocks
 def ring(runner):
     """Ring frequency at the settings of RING_SETTINGS, with the tail voltage at each."""
@@ -301,10 +134,10 @@ def ring(runner):
         previous = code
     stop = float(f"{time:.6e}")
     starts = [0.0] + [start for _, _, start, _, _ in windows[1:]]
-    values = {f"BAND{bit}": step_pwl([not (band >> bit) & 1 for band, _ in RING_SETTINGS], starts)
+    values = {f"BAND{bit}": decks.step_pwl([not (band >> bit) & 1 for band, _ in RING_SETTINGS], starts)
               for bit in range(5)}
-    values["CODE_LOW"] = step_pwl([code >= 512 for _, code in RING_SETTINGS], starts)
-    values["CODE_HIGH"] = step_pwl([code == 1023 for _, code in RING_SETTINGS], starts)
+    values["CODE_LOW"] = decks.step_pwl([code >= 512 for _, code in RING_SETTINGS], starts)
+    values["CODE_HIGH"] = decks.step_pwl([code == 1023 for _, code in RING_SETTINGS], starts)
     runner.run("ring", fill("ring", runner.corner, STOP=f"{stop:.6e}", **values))
     data = measure.read_wrdata(runner.folder("ring") / "ring.txt", ["v(clk)", "v(clkb)", "v(tail)"])
     measure.require_end(data["time"], stop, "the ring run")
@@ -363,19 +196,19 @@ DAC_SHUNT = "rshunt=1e9"
 DAC_RETRY_SHUNT = "rshunt=1e10"
 
 
-def dac_run(runner, text, label):
+def dac_run(runner, text, label, account=None):
     """Currents of one DAC deck, retried with the weaker shunt where the DC sweep fails."""
     if DAC_SHUNT not in text:
         raise BenchError(f"the DAC deck has no {DAC_SHUNT} to retry from")
     try:
-        return dac_currents(runner.run("dac", text, label))
+        return dac_currents(runner.run("dac", text, label, account))
     except BenchError:
         log = runner.folder(label) / "dac.log"
         if not (log.is_file() and "timestep too small" in log.read_text().lower()):
             raise
         log.rename(runner.folder(label) / "dac_failed.log")
         print(f"* {label}: DC sweep failed with {DAC_SHUNT}, run again with {DAC_RETRY_SHUNT}")
-        return dac_currents(runner.run("dac", text.replace(DAC_SHUNT, DAC_RETRY_SHUNT), label))
+        return dac_currents(runner.run("dac", text.replace(DAC_SHUNT, DAC_RETRY_SHUNT), label, account))
 
 
 def dac(runner, tail):
@@ -392,27 +225,9 @@ def dac_mismatch(runner, tail):
             seeded = with_mismatch(text, seed, SIGMA)
         except MismatchError as error:
             raise BenchError(f"mismatch seed {seed}: {error}") from error
-        queued[seed] = spare.submit(dac_run, runner, seeded, f"dac_seed{seed:02d}")
+        queued[seed] = spare.submit(dac_run, runner, seeded, f"dac_seed{seed:02d}", "dac_seeds")
     steps = {seed: spare.result(task)["steps"][15, 16] for seed, task in queued.items()}
-    with runner.lock:
-        runner.cpu["dac_seeds"] = sum(runner.cpu.pop(f"dac_seed{seed:02d}") for seed in SEEDS)
     return steps, SIGMA
-
-
-def transconductance(currents, step=GM_STEP, swing=VPROP_SWING):
-    """Slope of the tail current against vprop - vcm at vcm, with its sign.
-
-    currents runs from vprop = vcm - swing to vcm + swing in steps of step. A
-    slope that falls as vprop rises is kept negative, so the model sees a
-    proportional path of the wrong sign and does not lock.
-    """
-    count = int(round(2 * swing / step)) + 1
-    if len(currents) != count:
-        raise BenchError(f"the transconductor deck gave {len(currents)} points, not {count}")
-    if not all(math.isfinite(value) for value in currents):
-        raise BenchError("the transconductor deck gave a current that is not a number")
-    middle = count // 2
-    return (currents[middle + 1] - currents[middle - 1]) / (2 * step)
 
 
 def fine_transconductor(runner, tail):
@@ -474,8 +289,8 @@ def bbpd_sweep(runner, label, offsets):
     feedback = [edge + offset for edge, offset in zip(reference, offsets)]
     stop = reference[-1] + 0.6 * BBPD_PERIOD
     width = 0.45 * BBPD_PERIOD
-    text = fill("bang_bang_detector", runner.corner, REF_SOURCE=pulse_pwl(reference, width),
-                FB_SOURCE=pulse_pwl(feedback, width), FBB_SOURCE=pulse_pwl(feedback, width, inverted=True),
+    text = fill("bang_bang_detector", runner.corner, REF_SOURCE=decks.pulse_pwl(reference, width),
+                FB_SOURCE=decks.pulse_pwl(feedback, width), FBB_SOURCE=decks.pulse_pwl(feedback, width, inverted=True),
                 STOP=f"{stop:.6e}")
     runner.run("bang_bang_detector", text, label)
     data = measure.read_wrdata(runner.folder(label) / "bbpd.txt", ["v(ref)", "v(fb)", "v(early)"])
@@ -553,9 +368,9 @@ def feedback_divider(runner):
 
 def divider_run(runner, label, segments, frequency, stop):
     starts = [start for _, start, _ in segments]
-    values = {f"N{bit}": step_pwl([not (ratio >> bit) & 1 for ratio, _, _ in segments], starts) for bit in range(5)}
-    values["CLOCK"] = clock_pwl([(CLOCK_LEAD / 2, stop, frequency)])
-    values["CLOCKB"] = clock_pwl([(CLOCK_LEAD / 2, stop, frequency)], inverted=True)
+    values = {f"N{bit}": decks.step_pwl([not (ratio >> bit) & 1 for ratio, _, _ in segments], starts) for bit in range(5)}
+    values["CLOCK"] = decks.clock_pwl([(CLOCK_LEAD / 2, stop, frequency)])
+    values["CLOCKB"] = decks.clock_pwl([(CLOCK_LEAD / 2, stop, frequency)], inverted=True)
     runner.run("feedback_divider", fill("feedback_divider", runner.corner, STOP=f"{stop:.6e}", **values), label)
     data = measure.read_wrdata(runner.folder(label) / "divider.txt", ["v(clk)", "v(fb)"])
     measure.require_end(data["time"], stop, f"the divider run {label}")
@@ -569,9 +384,10 @@ def divider_top(runner, frequency):
     half = runner.corner.vdd / 2
     clock = measure.edge_times(data["time"], data["v(clk)"], half)
     rising = measure.edge_times(data["time"], data["v(fb)"], half)
-    counts = counts_per_period(clock, rising, CLOCK_LEAD, stop)
-    if not counts:
+    inside = rising[(rising >= CLOCK_LEAD) & (rising <= stop)]
+    if inside.size < 2:
         raise BenchError("no whole fb period in the top-frequency run")
+    counts = measure.cycles_per_period(clock, inside)
     return sum(count != TOP_RATIO for count in counts), counts
 
 
@@ -583,10 +399,10 @@ def output_divider(runner):
         time += length
     stop = time
     starts = [start for _, start, _ in segments]
-    values = {f"SEL{bit}": step_pwl([not (select >> bit) & 1 for select, _, _ in segments], starts)
+    values = {f"SEL{bit}": decks.step_pwl([not (select >> bit) & 1 for select, _, _ in segments], starts)
               for bit in range(2)}
-    values["CLOCK"] = clock_pwl([(CLOCK_LEAD / 2, stop, OUTPUT_CLOCK)])
-    values["CLOCKB"] = clock_pwl([(CLOCK_LEAD / 2, stop, OUTPUT_CLOCK)], inverted=True)
+    values["CLOCK"] = decks.clock_pwl([(CLOCK_LEAD / 2, stop, OUTPUT_CLOCK)])
+    values["CLOCKB"] = decks.clock_pwl([(CLOCK_LEAD / 2, stop, OUTPUT_CLOCK)], inverted=True)
     runner.run("output_divider", fill("output_divider", runner.corner, STOP=f"{stop:.6e}", **values))
     data = measure.read_wrdata(runner.folder("output_divider") / "output.txt", ["v(clk)", "v(clk_out)"])
     measure.require_end(data["time"], stop, "the output divider run")
@@ -600,65 +416,7 @@ def output_divider(runner):
         inside = rising[(rising > end - 2 * ratio / OUTPUT_CLOCK - 0.1e-9) & (rising <= end)]
         if inside.size < 2:
             raise BenchError(f"fewer than two output edges at divide-by-{ratio}")
-        counts = [int(np.sum((clock > a) & (clock <= b))) for a, b in zip(inside[:-1], inside[1:])]
+        counts = measure.cycles_per_period(clock, inside)
         duty = measure.duty_cycle(inside, falling)
         results[ratio] = (counts, duty)
     return results
-
-
-# ---------------------------------------------------------------- parameters
-def band_fit(frequencies):
-    lows = fit_bands({band: value for (band, code), value in frequencies.items() if code == 0})
-    highs = fit_bands({band: value for (band, code), value in frequencies.items() if code == 1023})
-    return lows, highs
-
-
-def fine_gain(frequencies, dac_figures, transconductor):
-    """Kv_fine from the transconductor's gm and the ring's frequency against tail current at band 8.
-
-    The ring's slope is the chord from DAC code 0 to 1023, taken at the middle
-    of that span.
-    """
-    current = dac_figures["current"]
-    low, high = frequencies[KV_BAND, 0], frequencies[KV_BAND, 1023]
-    slope = (high - low) / (current[1023] - current[0])
-    if slope <= 0:
-        raise BenchError("the ring frequency does not rise with tail current")
-    return transconductor["gm"] * slope / ((low + high) / 2), slope
-
-
-# ---------------------------------------------------------------- parameter file
-def parameter_file(corner_name, frequencies, lows, highs, kv, pumped, filtered, sampler, detector, converter,
-                   transconductor):
-    """The loop model's block parameters from the fits above, without the divider's duty and delay."""
-    return {
-        "fine_gm_s": transconductor["gm"],
-        "corner": corner_name, "fref_hz": REFERENCE, "band_low_hz": lows, "band_high_hz": highs,
-        "kv_fine_per_v": kv, "icp_unit_a": pumped["unit"], "pump_mismatch": pumped["mismatch_at_vcm"],
-        "r_ohm": filtered["r"], "c_ripple_f": filtered["c"], "bbpd_offset_s": sampler["offset"],
-        "pfd_reset_s": detector["reset"], "pfd_late_s": detector["late"], "pfd_early_s": detector["early"],
-        "measured_bands": {f"{band},{code}": value for (band, code), value in frequencies.items()},
-        "dac_lsb_a": converter["lsb"], "bbpd_settle_s": sampler["settle"],
-    }
-
-
-def submit_model_fits(runner):
-    """Queue the decks whose fits the loop model takes, on idle cores; model_fits collects them."""
-    return {name: spare.submit(function, runner) for name, function in (
-        ("pump", pump), ("pfd", pfd), ("detector", bang_bang_detector), ("ring", ring))}
-
-
-def model_fits(runner, queued):
-    """Block parameters of the loop model from the queued decks and the DAC, transconductor and filter."""
-    frequencies, tails = spare.result(queued["ring"])
-    tail = (tails[KV_BAND, 0] + tails[KV_BAND, 1023]) / 2
-    lows, highs = band_fit(frequencies)
-    late = {name: spare.submit(function, runner, tail) for name, function in (
-        ("dac", dac), ("transconductor", fine_transconductor), ("filter", proportional_filter))}
-    converter = spare.result(late["dac"])
-    transconductor = spare.result(late["transconductor"])
-    kv, _ = fine_gain(frequencies, converter, transconductor)
-    sampler = spare.result(queued["detector"])
-    return parameter_file(runner.corner.name, frequencies, lows, highs, kv, spare.result(queued["pump"]),
-                          spare.result(late["filter"]), sampler, spare.result(queued["pfd"]), converter,
-                          transconductor)

@@ -1,0 +1,137 @@
+# ----------------------------------------------------------------------------
+# model_fit.py  Loop model parameters fitted to the block runs
+# ----------------------------------------------------------------------------
+"""The loop model's block parameters from the leaf block runs, for the blocks and loop benches."""
+
+import importlib.util
+
+import numpy as np
+
+import measure
+import spare
+from block_decks import (KV_BAND, REFERENCE, bang_bang_detector, dac, fine_transconductor, pfd, proportional_filter,
+                         pump, ring)
+from ngspice import ROOT, BenchError
+
+_loaded = {}
+
+
+# ---------------------------------------------------------------- model
+def model_module(name):
+    """model/NAME.py, loaded once under a name of its own, because benches/loop.py owns "loop"."""
+    if name not in _loaded:
+        spec = importlib.util.spec_from_file_location(f"{name}_model", ROOT / "model" / f"{name}.py")
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+        _loaded[name] = module
+    return _loaded[name]
+
+
+def loop_model():
+    return model_module("loop")
+
+
+def model_parameters(blocks, ratio):
+    """The loop model and its parameters at one N from the block fits, as the blocks bench builds them."""
+    model = loop_model()
+    try:
+        return model, model.parameters_for(blocks, ratio, model.BUDGET_JITTER_S, k_base=8, icp_base=16)
+    except model.ModelError as error:
+        raise BenchError(f"loop model: {error}") from error
+
+
+# ---------------------------------------------------------------- fits
+def fit_bands(measured, bands=32):
+    """Frequency of every band, monotone cubic in the period over the band code.
+
+    The period rises smoothly with the band code, which counts the band
+    capacitance, but faster than one weight per bit would give (at tt the bits
+    alone predicted band 31 20% fast). measured maps band to frequency and must
+    hold the first and the last band.
+    """
+    codes = np.array(sorted(measured), dtype=float)
+    if codes.size < 3 or codes[0] != 0 or codes[-1] != bands - 1:
+        raise measure.MeasureError(f"band fit needs band 0, band {bands - 1} and one between")
+    periods = np.array([1 / measured[int(code)] for code in codes])
+    if np.any(~np.isfinite(periods)) or np.any(periods <= 0):
+        raise measure.MeasureError("a measured band frequency is not positive")
+    if np.any(np.diff(periods) <= 0):
+        raise measure.MeasureError("band frequencies do not fall as the band code rises")
+    return [float(1 / value) for value in monotone_cubic(codes, periods, np.arange(bands, dtype=float))]
+
+
+def monotone_cubic(x, y, at):
+    """Fritsch-Carlson monotone cubic through (x, y), evaluated at at."""
+    h = np.diff(x)
+    slopes = np.diff(y) / h
+    tangents = np.zeros_like(y)
+    tangents[0], tangents[-1] = slopes[0], slopes[-1]
+    for index in range(1, len(x) - 1):
+        if slopes[index - 1] * slopes[index] > 0:
+            w1 = 2 * h[index] + h[index - 1]
+            w2 = h[index] + 2 * h[index - 1]
+            tangents[index] = (w1 + w2) / (w1 / slopes[index - 1] + w2 / slopes[index])
+    segment = np.clip(np.searchsorted(x, at, side="right") - 1, 0, len(x) - 2)
+    t = (at - x[segment]) / h[segment]
+    h00, h10 = 2 * t ** 3 - 3 * t ** 2 + 1, t ** 3 - 2 * t ** 2 + t
+    h01, h11 = -2 * t ** 3 + 3 * t ** 2, t ** 3 - t ** 2
+    return (h00 * y[segment] + h10 * h[segment] * tangents[segment] + h01 * y[segment + 1]
+            + h11 * h[segment] * tangents[segment + 1])
+
+
+def band_fit(frequencies):
+    lows = fit_bands({band: value for (band, code), value in frequencies.items() if code == 0})
+    highs = fit_bands({band: value for (band, code), value in frequencies.items() if code == 1023})
+    return lows, highs
+
+
+def fine_gain(frequencies, dac_figures, transconductor):
+    """Kv_fine from the transconductor's gm and the ring's frequency against tail current at band 8.
+
+    The ring's slope is the chord from DAC code 0 to 1023, taken at the middle
+    of that span.
+    """
+    current = dac_figures["current"]
+    low, high = frequencies[KV_BAND, 0], frequencies[KV_BAND, 1023]
+    slope = (high - low) / (current[1023] - current[0])
+    if slope <= 0:
+        raise BenchError("the ring frequency does not rise with tail current")
+    return transconductor["gm"] * slope / ((low + high) / 2), slope
+
+
+def parameter_file(corner_name, frequencies, lows, highs, kv, pumped, filtered, sampler, detector, converter,
+                   transconductor):
+    """The loop model's block parameters from the fits above, without the divider's duty and delay."""
+    return {
+        "fine_gm_s": transconductor["gm"],
+        "corner": corner_name, "fref_hz": REFERENCE, "band_low_hz": lows, "band_high_hz": highs,
+        "kv_fine_per_v": kv, "icp_unit_a": pumped["unit"], "pump_mismatch": pumped["mismatch_at_vcm"],
+        "r_ohm": filtered["r"], "c_ripple_f": filtered["c"], "bbpd_offset_s": sampler["offset"],
+        "pfd_reset_s": detector["reset"], "pfd_late_s": detector["late"], "pfd_early_s": detector["early"],
+        "measured_bands": {f"{band},{code}": value for (band, code), value in frequencies.items()},
+        "dac_lsb_a": converter["lsb"], "bbpd_settle_s": sampler["settle"],
+    }
+
+
+# ---------------------------------------------------------------- block runs of the fits
+def model_fits(runner):
+    """Block parameters of the loop model.
+
+    The ring deck, which the DAC, transconductor and filter decks wait for,
+    runs in the calling thread, and every other deck is queued for an idle core
+    as soon as its inputs exist.
+    """
+    queued = {name: spare.submit(function, runner) for name, function in (
+        ("pump", pump), ("pfd", pfd), ("detector", bang_bang_detector))}
+    frequencies, tails = ring(runner)
+    tail = (tails[KV_BAND, 0] + tails[KV_BAND, 1023]) / 2
+    lows, highs = band_fit(frequencies)
+    late = {name: spare.submit(function, runner, tail) for name, function in (
+        ("dac", dac), ("transconductor", fine_transconductor), ("filter", proportional_filter))}
+    converter = spare.result(late["dac"])
+    transconductor = spare.result(late["transconductor"])
+    kv, _ = fine_gain(frequencies, converter, transconductor)
+    sampler = spare.result(queued["detector"])
+    return parameter_file(runner.corner.name, frequencies, lows, highs, kv, spare.result(queued["pump"]),
+                          spare.result(late["filter"]), sampler, spare.result(queued["pfd"]), converter,
+                          transconductor)
