@@ -2060,6 +2060,101 @@ flow with the held record products of 8.28 (11,474 cells against 9,865), so
 the flow and its fault each take about 20 minutes and the fault sets the
 faults phase. The time is listed in signoff/pending (ci_time).
 
+7.45 Loop bench runs on idle cores
+----------------------------------
+
+The loop point's runs depend on each other as in 7.36. The ring bench run
+gives the band and the model code, the open-loop transistor run the lock
+code, the DAC slope and the fb edges, and the stand-in fits (settling_fit,
+settling_open) follow from that run. The balance run and the settling run
+each need only the stand-ins, and the transistor run needs the balance. The
+start probe and the block fits of the compared model need nothing, and only
+the comparisons after the transistor run ask for them. The longest chain is
+therefore the ring bench run, the open-loop run, the stand-in fits, the
+balance run and the transistor run, which stay in the bench's own thread.
+Every other run is queued in benches/spare.py as soon as its inputs exist.
+The start probe and the block fits are queued at the start, and the block
+fits run as one task whose ring deck runs first, so the DAC, transconductor
+and filter decks that wait for it follow on an idle core. Before, they were
+started only after the transistor run. The settling run is queued ahead of
+the waiting block fits once the stand-ins exist, before the balance run,
+where it was queued after it before. The runs, windows and seeds are
+unchanged, and the bench prints each run's CPU and wall time and a table of
+every run with its start and end.
+
+The table below gives each run of the loop bench at tt, `signoff sim` pinned
+to two cores beside the work of other benches, before (942b6f2) and after
+(6189481) the change, on the schematic. Times are in seconds from the start
+of the bench. The start and end of the 942b6f2 runs are read from the times
+of their logs, and those of 6189481 from the bench's own table. A deck's CPU
+follows the load of the machine (the transistor deck took 936 and 813 s), so
+the two columns differ by more than the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 24 24
+
+   * - Run (thread)
+     - Needs
+     - 942b6f2, CPU / wall, end
+     - 6189481, CPU / wall, start to end
+   * - start probe (idle core)
+     - nothing
+     - 6 / 6, 8
+     - 3 / 3, 2 to 6
+   * - block fits (idle core)
+     - nothing
+     - 221 CPU, 227 (ring deck), 1,523 (DAC, transconductor, filter)
+     - 163 CPU, 6 to 170
+   * - ring bench run, band07 (bench)
+     - nothing
+     - 173 / 176, 176
+     - 127 / 127, 0 to 127
+   * - open_loop (bench)
+     - band, model code
+     - 297 / 297, 473
+     - 247 / 248, 127 to 375
+   * - settling_fit, settling_open (bench)
+     - open_loop
+     - 37 / 37, 511
+     - 42 / 42, 375 to 418
+   * - balance (bench)
+     - stand-ins
+     - 68 / 68, 579
+     - 78 / 78, 418 to 496
+   * - settling (idle core)
+     - stand-ins
+     - 651 / 652, 1,233
+     - 531 / 532, 418 to 950
+   * - transistor (bench)
+     - balance, open_loop
+     - 939 / 940, 1,519
+     - 816 / 817, 496 to 1,313
+   * - whole point
+     -
+     - 36.2 CPU-minutes, 25.4 minutes
+     - 33.5 CPU-minutes, 21.9 minutes
+
+In both runs the point ends with the transistor run, so on two cores its wall
+time is the longest chain. The change saves the DAC, transconductor and filter
+decks after the transistor run (4 s at tt) and starts the settling run one
+balance run earlier, and the rest of the 3.5 minutes is the lighter load of
+the machine. Every figure of the point and of the blocks bench at tt was the
+same before and after the change (blocks bench of 942b6f2 and 6189481 at tt,
+same runs). On a machine with two idle cores the point takes the chain alone,
+about 22 minutes here and about 25.5 minutes with the CPU times of the CI run
+of 0685342 (126 s ring bench, 288 s open-loop, 23 and 19 s stand-ins, 81 s
+balance, 992 s transistor), against the 40.6 minutes of that run, in which no
+core was idle and the settling run and the block fits ran after the
+transistor run. On a full machine every queued run still runs in the bench's
+own thread, so the point takes the sum of its runs, 33 to 47 CPU-minutes.
+
+The split of the bench code left the runs unchanged. The run ledger of
+benches/ngspice.py records every run of a bench, the blocks bench's block
+decks under one group, so the loop bench counts its block fits in its total.
+The block decks moved from benches/block_fits.py to benches/block_decks.py,
+and the fits of the model to benches/model_fit.py, which both benches call.
+
 8. Logic
 ========
 
