@@ -10,15 +10,31 @@ LEAVES      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS    := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 COSIM       := build/cosim/integral_path_cosim.vvp
 
-.PHONY: all netlist cosim unit rtl-test synth-check loop loop-long start-check tuning blocks-decks logic-bench model-parameters plots ratios signoff test clean
+.PHONY: all python-packages netlist cosim unit rtl-test synth-check loop loop-long start-check tuning blocks-decks logic-bench model-parameters plots ratios signoff test clean
 
 all: netlist cosim loop
+
+# ---------------------------------------------------------------- python packages
+# A package of requirements.txt that the Python can't import is installed in
+# build/python, never in the system or the user site. The folder is exported
+# on PYTHONPATH, so it reaches the benches that signoff starts as python3.
+PACKAGES    := build/python
+PACKAGES_OK := $(PACKAGES)/.installed
+
+export PYTHONPATH   := $(abspath $(PACKAGES))$(if $(PYTHONPATH),:$(PYTHONPATH))
+export MPLCONFIGDIR := $(abspath build/matplotlib)
+
+python-packages: $(PACKAGES_OK)
+
+$(PACKAGES_OK): requirements.txt tools/python_packages.py
+	$(PYTHON) tools/python_packages.py --target $(PACKAGES) requirements.txt
+	@mkdir -p $(PACKAGES) && touch $@
 
 # ---------------------------------------------------------------- netlists
 netlist: $(NETLISTS)
 
 # Many xschem runs in one second need undo in memory, which xschemrc sets.
-build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/symbols/*.sym) tools/add_wire_load.py
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/symbols/*.sym) tools/add_wire_load.py | $(PACKAGES_OK)
 	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
 	HOME=$(abspath $(XSCHEM_HOME)) xschem -n -s -q -x --rcfile xschem/xschemrc -o build/xschem $<
 	$(PYTHON) tools/add_wire_load.py build/xschem/$*.spice $@
@@ -50,24 +66,24 @@ synth-check: $(RTL) tools/synth_check.ys
 
 # ---------------------------------------------------------------- measurements
 # tests/test_wire_load.py reads the built leaves.
-unit: netlist
+unit: netlist | $(PACKAGES_OK)
 	$(PYTHON) -m pytest -q tests
 
 # ---------------------------------------------------------------- benches
-loop: netlist cosim
+loop: netlist cosim | $(PACKAGES_OK)
 	signoff sim $(CONFIG) loop --corner tt
 
 # Every deck of benches/blocks/ at one corner, with the loop model after them.
 CORNER ?= tt
-blocks-decks: netlist
+blocks-decks: netlist | $(PACKAGES_OK)
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
 
-logic-bench:
+logic-bench: | $(PACKAGES_OK)
 	signoff sim $(CONFIG) logic --corner tt
 
 # The blocks bench at each corner, then the parameter files from its runs. A
 # dirty tree is refused, because the files name the commit that was run.
-model-parameters: netlist cosim
+model-parameters: netlist cosim | $(PACKAGES_OK)
 	git diff --quiet HEAD || { echo "commit first: the parameter files name the commit that was run"; exit 1; }
 	for corner in tt ss ff; do \
 	  signoff sim $(CONFIG) blocks --corner $$corner || exit 1; \
@@ -78,11 +94,11 @@ model-parameters: netlist cosim
 
 # The longer transistor run does not fit the CI time, so it is run here and
 # its figures are recorded in doc/datasheet.rst.
-loop-long: netlist cosim
+loop-long: netlist cosim | $(PACKAGES_OK)
 	LOOP_LONG=1 signoff sim $(CONFIG) loop --corner $(or $(CORNER),tt)
 
 # The loop deck's start with 2 fF on a new port, at each corner, outside CI.
-start-check: netlist cosim
+start-check: netlist cosim | $(PACKAGES_OK)
 	@mkdir -p build/start-check
 	@status=0; for corner in tt ss ff; do \
 		signoff sim signoff/start_check.toml start --corner $$corner --out build/start-check/$$corner \
@@ -92,16 +108,16 @@ start-check: netlist cosim
 		cat build/start-check/$$corner/spec/start/$$corner/command.log; \
 	done; exit $$status
 
-tuning: netlist
+tuning: netlist | $(PACKAGES_OK)
 	for corner in tt ss ff; do signoff sim $(CONFIG) tuning --corner $$corner || exit 1; done
 
-plots:
+plots: | $(PACKAGES_OK)
 	$(PYTHON) doc/plots/make_plots.py
 
 # Output ratios at every corner. RATIOS_CLOCK_GHZ=2.5 runs the ring at 2.5 GHz,
 # which CI leaves out for its time; its figures are recorded in doc/datasheet.rst.
 RATIOS_CLOCK_GHZ ?= 5
-ratios: netlist
+ratios: netlist | $(PACKAGES_OK)
 	for corner in tt ss ff; do \
 		RATIOS_CLOCK_GHZ=$(RATIOS_CLOCK_GHZ) signoff sim $(CONFIG) ratios --corner $$corner \
 			--out build/ratios/$(RATIOS_CLOCK_GHZ)ghz/$$corner || exit 1; \
@@ -109,7 +125,7 @@ ratios: netlist
 
 # random jitter estimate at tt alone, and its phase noise plot
 .PHONY: noise
-noise: netlist
+noise: netlist | $(PACKAGES_OK)
 	signoff sim signoff/noise_design.toml noise --corner tt
 	$(PYTHON) doc/plots/phase_noise.py build/signoff/noise_design.sim.noise/spec/noise/tt/noise/phase_noise.json \
 		"noise run of $$(git rev-parse --short HEAD)"
@@ -128,13 +144,13 @@ CROSSING_RUNS    := $(foreach crossing,$(CROSSINGS),$(addprefix crossings/$(cros
 
 .PHONY: crossings crossings-table $(CROSSING_RUNS)
 
-crossings: netlist
+crossings: netlist | $(PACKAGES_OK)
 	$(MAKE) -j 4 $(CROSSING_RUNS)
 	$(MAKE) crossings-table
 
 # A failing run does not stop the others. Its exit status, commit, CPU time
 # and log stay beside its folder, because signoff empties the folder first.
-$(CROSSING_RUNS): crossings/%:
+$(CROSSING_RUNS): crossings/%: | $(PACKAGES_OK)
 	@mkdir -p build/crossings/$(dir $*)
 	@echo "== $*"
 	@rm -f build/crossings/$*.status
@@ -145,19 +161,19 @@ $(CROSSING_RUNS): crossings/%:
 		echo $$? > build/crossings/$*.status; \
 		echo "== $* exit $$(cat build/crossings/$*.status)"
 
-crossings-table:
+crossings-table: | $(PACKAGES_OK)
 	$(PYTHON) tools/crossings_table.py build/crossings doc/crossings.rst
 # ---------------------------------------------------------------- layout of the logic
 # The stock ORFS flow in build/flow, on one core, then its layout plot.
 .PHONY: flow layout-plot
-flow:
+flow: | $(PACKAGES_OK)
 	$(PYTHON) flow/flow.py
 
-layout-plot:
+layout-plot: | $(PACKAGES_OK)
 	$(PYTHON) doc/plots/logic_layout.py build/flow "flow run of $$(git rev-parse --short HEAD)"
 
 # ---------------------------------------------------------------- sign-off
-signoff: netlist cosim
+signoff: netlist cosim | $(PACKAGES_OK)
 	signoff run $(CONFIG)
 
 test: unit rtl-test synth-check signoff
