@@ -62,33 +62,25 @@ def test_package_that_fails_on_import_is_missing(tmp_path):
 
 
 # ---------------------------------------------------------------- install
-def refuse_install(*arguments):
-    raise AssertionError("pip was started")
+def install_returning(result):
+    def install(*arguments):
+        if result is None:
+            raise AssertionError("pip was started")
+        return result
+    return install
 
 
 def test_nothing_is_installed_when_every_package_imports(tmp_path, monkeypatch):
-    monkeypatch.setattr(python_packages, "install", refuse_install)
+    monkeypatch.setattr(python_packages, "install", install_returning(None))
     path = write(tmp_path, "pytest==9.2.0\n")
     assert python_packages.main([str(path), "--target", str(tmp_path / "python")]) == 0
 
 
-def test_failed_pip_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(python_packages, "has_pip", lambda: True)
-    monkeypatch.setattr(python_packages, "install", lambda *arguments: 1)
-    path = write(tmp_path, "absent-package-for-test==1.0\n")
-    assert python_packages.main([str(path), "--target", str(tmp_path / "python")]) == 1
-
-
-def test_python_without_pip_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(python_packages, "has_pip", lambda: False)
-    monkeypatch.setattr(python_packages, "install", refuse_install)
-    path = write(tmp_path, "absent-package-for-test==1.0\n")
-    assert python_packages.main([str(path), "--target", str(tmp_path / "python")]) == 1
-
-
-def test_package_that_still_does_not_import_after_pip_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(python_packages, "has_pip", lambda: True)
-    monkeypatch.setattr(python_packages, "install", lambda *arguments: 0)
+# pip missing, pip failing, and pip ending well without an importable package
+@pytest.mark.parametrize("pip, install", [(False, None), (True, 1), (True, 0)])
+def test_package_left_missing_fails(tmp_path, monkeypatch, pip, install):
+    monkeypatch.setattr(python_packages, "has_pip", lambda: pip)
+    monkeypatch.setattr(python_packages, "install", install_returning(install))
     path = write(tmp_path, "absent-package-for-test==1.0\n")
     assert python_packages.main([str(path), "--target", str(tmp_path / "python")]) == 1
 
