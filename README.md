@@ -82,19 +82,61 @@ The sign-off run leaves its table in build/signoff/clockgen/spec/table.md.
 
 ## Use
 
-The commands below are used.
+The machine provides the EDA tools: `signoff`, the sign-off command, with
+ngspice 45 (BSIM-CMG through OSDI), xschem, Icarus Verilog, Yosys, the ASAP7
+kit under `$PDK_ROOT` and a Python 3.11 with pip as `python3`. The one
+prerequisite that the Makefile can't install is GNU make itself, which
+`.ci/run` installs with `apt-get install make`. The loop bench runs the
+integral path in ngspice through d_cosim, so `make` and `make test` need
+ngspice's ivlng.so and ivlng.vpi under /usr/local/lib/ngspice, or in the
+folder that `NGSPICE_LIBRARY` names.
 
-| Command | What it does |
+The Python packages are pinned in requirements.txt (pytest, numpy and
+matplotlib). Every target that starts Python first installs those that
+`python3` can't import into build/python with `pip --target`, and never into
+the system or the user site. The Makefile exports build/python on PYTHONPATH
+and sets MPLCONFIGDIR to build/matplotlib, so the folder reaches pytest, the
+plot scripts and the benches that signoff starts as `python3`. The wheels
+suit one Python, so `PYTHON`, when set, must be the Python that `python3`
+gives on PATH.
+
+The three commands below are the ones normally used. Their times are wall
+times.
+
+| Command | What it does | Time |
+|---|---|---|
+| `make` | Installs the missing Python packages, netlists the xschem leaves (adding one cwire capacitor to every local net), builds the logic for d_cosim and runs the loop bench at tt | 34.6 minutes on one core, measured on a fresh clone of 31e1e04 with its netlists and packages in place |
+| `make unit rtl-test synth-check` | The quick check: pytest on tests/, the logic testbenches in Icarus and the Yosys synthesis check | 6.3 minutes on one core, measured on a fresh clone of 31e1e04, plus 12 s where the packages are installed |
+| `make test` | What `.ci/run` calls: the quick check and the whole sign-off, `signoff run signoff/clockgen.toml` | 4,822 s (80.4 minutes) in `.ci/run` on a clean clone of 0685342 on 8 idle cores |
+
+Every target of the Makefile is listed below.
+
+| Target | What it does |
 |---|---|
-| `make` | Netlists the xschem leaves (adding one cwire capacitor to every local net), builds the logic for d_cosim and runs the loop bench at tt, about 35 minutes of CPU |
-| `make test` | What `.ci/run` calls: the measurement unit tests, the logic testbenches in Icarus, the synthesis check and the whole sign-off, `signoff run signoff/clockgen.toml` |
-| `make unit rtl-test synth-check` | The quick checks alone: pytest on tests/, the logic testbenches and the Yosys synthesis check |
-| `make noise` | The random jitter estimate at tt and its phase noise plot |
-| `make crossings` | Each block's shortest bench at the four corner crossings, four runs at a time, and their table in doc/crossings.rst (one part alone: `make crossings CROSSINGS=ss_cold BENCHES=duty`; the table alone: `make crossings-table`) |
-| `make ratios` | The output at every ratio at tt, ss and ff; `RATIOS_CLOCK_GHZ=2.5` runs the ring at 2.5 GHz, which CI leaves out |
-| `make start-check` | The loop deck's start from the slow blocks' operating point with 2 fF on a new port, at tt, ss and ff, with the tail drift over the settled cycles (design note 7.32) |
-| `make model-parameters` | The blocks bench at tt, ss and ff on a clean tree, then model/parameters/*.json from its figures |
-| `make flow layout-plot` | The logic through the stock OpenROAD flow for ASAP7 in build/flow, timed at the slow and fast corners, about 12 minutes of CPU on four threads, then the plot of its routed layout |
+| `all` | The default of `make`: `netlist`, `cosim` and `loop` |
+| `python-packages` | Installs the packages of requirements.txt that `python3` can't import into build/python |
+| `netlist` | Netlists every xschem leaf into build/netlist, with one cwire capacitor on every local net |
+| `cosim` | Builds the Icarus image of the integral path that d_cosim loads |
+| `unit` | pytest on tests/, after `netlist` because tests/test_wire_load.py reads the leaves |
+| `rtl-test` | The logic testbenches of tests/rtl/ in Icarus |
+| `synth-check` | Yosys with read_slang on rtl/, which fails on an unresolved module, a multiple driver or a latch |
+| `loop` | The loop bench at tt |
+| `loop-long` | The loop bench with the longer transistor run at `CORNER` (tt by default), which does not fit the CI time |
+| `blocks-decks` | The blocks bench at `CORNER` (tt by default), every deck of benches/blocks/ and the loop model after them |
+| `logic-bench` | The logic bench around the real-number model |
+| `tuning` | The tuning bench at tt, ss and ff |
+| `ratios` | The output at every ratio at tt, ss and ff. `RATIOS_CLOCK_GHZ=2.5` runs the ring at 2.5 GHz, which CI leaves out |
+| `start-check` | The loop deck's start from the slow blocks' operating point with 2 fF on a new port, at tt, ss and ff, with the tail drift over the settled cycles (design note 7.32) |
+| `model-parameters` | The blocks bench at tt, ss and ff on a clean tree, then model/parameters/*.json from its figures |
+| `noise` | The random jitter estimate at tt and its phase noise plot |
+| `crossings` | Each block's shortest bench at the four corner crossings, four runs at a time, and their table in doc/crossings.rst (one part alone with `CROSSINGS=ss_cold BENCHES=duty`) |
+| `crossings-table` | The table of doc/crossings.rst from the crossing folders present |
+| `flow` | The logic through the stock OpenROAD flow for ASAP7 in build/flow, timed at the slow and fast corners, about 12 minutes of CPU on four threads |
+| `layout-plot` | The plot of the routed layout that `flow` left |
+| `plots` | The datasheet plots in doc/plots/ from the tt bench folders of a sign-off run |
+| `signoff` | The whole sign-off, `signoff run signoff/clockgen.toml` |
+| `test` | `unit`, `rtl-test`, `synth-check` and `signoff` |
+| `clean` | Removes build/, the installed Python packages included |
 
 CI time of the last clean-clone run: 4,822 s for `.ci/run` on a clean clone of
 commit 0685342 with an empty HOME on this machine's 8 cores (spec check
@@ -103,14 +145,8 @@ duty_cycle_doubled_wire (46.89% at ss, doc/design_notes.rst 7.43), which is
 now listed in signoff/pending, and every planted fault was caught. The target
 is 45 minutes (2,700 s), which signoff/pending lists (ci_time).
 
-The project needs `signoff`, the sign-off command installed on the machine,
-with ngspice 45 (BSIM-CMG through OSDI), xschem, Icarus Verilog, Yosys and the
-ASAP7 kit under `$PDK_ROOT`. The Python packages are pytest, numpy and
-matplotlib. The loop bench runs the integral path in ngspice through d_cosim,
-so `make` and `make test` need ngspice's ivlng.so and ivlng.vpi under
-/usr/local/lib/ngspice, or in the folder that `NGSPICE_LIBRARY` names. Only a
-run whose last line is `SIGNOFF PASS` is signed off. While rows stand in
-signoff/pending the run ends in `SIGNOFF OPEN`.
+Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand
+in signoff/pending the run ends in `SIGNOFF OPEN`.
 
 ## Layout
 
