@@ -133,6 +133,7 @@ Every target of the Makefile is listed below.
 | `crossings-table` | The table of doc/crossings.rst from the crossing folders present |
 | `flow` | The logic through the stock OpenROAD flow for ASAP7 in build/flow, timed at the slow and fast corners, about 12 minutes of CPU on four threads |
 | `layout-plot` | The plot of the routed layout that `flow` left |
+| `datasheet` | The generated results tables of doc/datasheet.rst and of this README from a sign-off run's folder, `RUN=build/signoff/clockgen COMMIT=...` |
 | `plots` | The datasheet plots in doc/plots/ from the tt bench folders of a sign-off run |
 | `signoff` | The whole sign-off, `signoff run signoff/clockgen.toml` |
 | `test` | `unit`, `rtl-test`, `synth-check` and `signoff` |
