@@ -359,6 +359,7 @@ def logic(code, close_edge, tracking=1, shift=0, switch=None, ladder=()):
         f"xlogic_reference 0 vdd_logic ref logic_ref_n {decks.KIT_INVERTER}",
         f"xlogic_early 0 vdd_logic bbpd_early logic_early_n {decks.KIT_INVERTER}",
         f"xlogic_late 0 vdd_logic bbpd_late logic_late_n {decks.KIT_INVERTER}",
+        f"xlogic_fb 0 vdd_logic fb_out logic_fb_n {decks.KIT_INVERTER}",
         "alogic_inputs [logic_ref_n logic_early_n] [digital_ref_n digital_early_n] logic_adc",
         f"alogic [digital_ref_n digital_early_n] [{' '.join(monitors)} {digital}] integral_path",
         f'.model integral_path d_cosim simulation="ivlng" delay=20p sim_args=["{cosim}" '
@@ -419,7 +420,7 @@ xref_driver1 0 vdd_logic reference_source reference_mid {decks.KIT_INVERTER}
 xref_driver2 0 vdd_logic reference_mid ref {decks.KIT_INVERTER}
 
 xcg vdd 0 ref clk_out {' '.join(decks.BAND)} {therm} {' '.join(decks.BINARY)}
-+ icp0 icp1 icp2 icp3 icp4 pump_enable n0 n1 n2 n3 n4 sel0 sel1 bbpd_early bbpd_late clock_generator
++ icp0 icp1 icp2 icp3 icp4 pump_enable n0 n1 n2 n3 n4 sel0 sel1 bbpd_early bbpd_late fb_out clock_generator
 cload clk_out 0 20f
 
 * registers

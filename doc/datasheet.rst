@@ -125,10 +125,9 @@ swings from vss to vdd.
    * - bbpd_early, bbpd_late
      - output
      - Detector decision and its complement (bbpd_early to the logic)
-
-Note that fb is internal to clock_generator. The logic's fb input, which the
-band search, the lock detector and the sequencer count, has no port to connect
-to on this level yet (section 10).
+   * - fb_out
+     - output
+     - Divided clock through two kit inverters, to the logic input fb
 
 2.2 Logic
 ---------
@@ -1260,10 +1259,7 @@ analog blocks exists, because nothing analog is drawn on this kit.
 The rows missed in the sign-off run are marked in the table of section 6.1.
 Every row of the specification and every part of the project that is not met
 or not built stands in signoff/pending with its reason, and the list is
-repeated below. Among them, the logic's fb input has no port to connect to on
-the analog top level (top_level_fb_port), so the logic and the circuit are
-joined only in the real-number model and in the loop bench's co-simulation of
-the integral path.
+repeated below.
 
 .. BEGIN GENERATED pending
 

@@ -2748,13 +2748,13 @@ path to +0.0639 ns.
 ---------------------------------------
 
 Since the band search and the lock detector count fb (8.16), the logic has an
-fb input, but fb and fbb stay internal to spice/clock_generator.spice. The
-loop bench probes them inside the subcircuit (xcg.fb), and the logic bench
-takes fb from the real-number model, so no bench missed the port. Bringing fb
-out needs a buffer on the divider's output and the logic's pin as its load in
-the loop deck, which changes the deck that the loop rows judge. That change is
-not made, and the missing port is listed in signoff/pending
-(top_level_fb_port).
+fb input, but fb and fbb stayed internal to spice/clock_generator.spice. The
+loop bench probed them inside the subcircuit (xcg.fb), and the logic bench
+takes fb from the real-number model, so no bench missed the port. The top
+level now brings fb out as fb_out through two kit inverters, so the wire to the
+logic does not load the node that the PFD and the detector sample. The loop
+deck loads fb_out with the logic's input cell, a kit inverter, as it does
+bbpd_early.
 
 9. Real-number model
 ====================

@@ -10,7 +10,7 @@
 + b0 b1 b2 b3
 + icp0 icp1 icp2 icp3 icp4 pump_enable
 + n0 n1 n2 n3 n4 sel0 sel1
-+ bbpd_early bbpd_late
++ bbpd_early bbpd_late fb_out
 
 * bias and proportional path
 xbias    vdd vss ib_pump ib_dac ib_gm vcm bias
@@ -30,4 +30,10 @@ xring    vdd vss tail band0 band1 band2 band3 band4 clk clkb ring_oscillator
 xdivider vdd vss clk clkb n0 n1 n2 n3 n4 fb fbb feedback_divider
 xoutdiv  vdd vss clk clkb sel0 sel1 divided output_divider
 xoutbuf  vdd vss divided clk_out output_buffer
+
+* fb to the logic's counters
+* Two kit inverters keep the wire to the logic off the node that the PFD and
+* the detector sample.
+xfb_buffer1 vss vdd fb fb_mid INVx1_ASAP7_75t_R
+xfb_buffer2 vss vdd fb_mid fb_out INVx1_ASAP7_75t_R
 .ends clock_generator
