@@ -2851,6 +2851,12 @@ logic does not load the node that the PFD and the detector sample. The loop
 deck loads fb_out with the logic's input cell, a kit inverter, as it does
 bbpd_early.
 
+The loop bench at tt with the port (commit 2bfadf2, schematic, one core) met
+every row: settled phase error 6.758 ps against 6.505 ps without it, model
+agreement 8.86% against 7.76%, reference spur -48.72 dBc against -51.65 dBc,
+power 2.1111 mW, and no count or sign errors. The buffer's first inverter adds
+its gate to the fb node that the PFD and the detector share.
+
 9. Real-number model
 ====================
 
