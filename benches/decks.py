@@ -301,7 +301,10 @@ def compensated(values, jumped):
 # The tail is held at RING_TAIL_SHARE of vdd. At tt the DAC gate line moved
 # 13 uV from a 0.30 V to a 0.45 V tail, and the tail's own nodes settle within
 # the first ring cycles.
-DYNAMIC = ("xring", "xdivider", "xfb", "xfbb", "xoutdiv", "xoutbuf")
+# The output load leaves with the buffer that drives it. Alone on clk_out it
+# made the operating point singular, which only a 1 TOhm shunt solved after
+# about 50 s of failed stepping.
+DYNAMIC = ("xring", "xdivider", "xfb", "xfbb", "xoutdiv", "xoutbuf", "cload")
 RING_GATE_LINE = "xdac.vbias"
 RING_TAIL_SHARE = 0.6
 

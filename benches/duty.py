@@ -10,10 +10,12 @@ buffer into 20 fF. The run without mismatch uses the loop bench's lock code
 for 5 GHz at the default wire load, also with the doubled wire load.
 
 Mismatch in the bias and DAC mirrors moves the whole tail current, and at the
-lock code the seeds ran from 3.9 to 5.1 GHz at tt. Each seed therefore first
+lock code the seeds run from 1.4 to 9.3 GHz at tt. Each seed therefore first
 runs 6 cycles of 5 GHz at the lock code for its frequency, and is then retuned
 to 5 GHz in one step from the nominal DAC and band steps, which leaves a few
-percent. The seeds take idle cores beside each other where there are any.
+percent. A seed whose tail current in its slow blocks' operating point
+predicts a ring too slow for 6 cycles to hold three rising edges runs 12 or 24
+from the start. The seeds take idle cores beside each other where there are any.
 
 The run without mismatch starts as the loop decks do: its slow blocks from
 their operating point (decks.run_started), the rest with uic and the ring
@@ -58,6 +60,14 @@ FREQUENCY_STOP = 6 / TARGET
 # twice as long, up to 24 cycles.
 FREQUENCY_LIMIT = 24 / TARGET
 SEED_STOP = 7 / TARGET
+# A seed's frequency run starts twice as long, or four times, where its tail
+# current predicts fewer periods in its window than FREQUENCY_PERIODS, because
+# the 6-cycle run of such a seed ends with too few edges and is thrown away.
+# The eight seeds under 3.5 GHz at tt went as the tail current to the power
+# 0.86 to 0.93, and a seed that read 2.87 periods held too few edges.
+FREQUENCY_LEAD = 0.1e-9
+FREQUENCY_PERIODS = 2.7
+TAIL_EXPONENT = 0.9
 DECAY = 1e-3
 # Lock codes for 5 GHz of the loop bench at the default wire load
 LOCK = {"tt": (7, 358), "ss": (10, 423), "ff": (8, 395)}
@@ -122,19 +132,38 @@ echo BENCH_DONE
 """
 
 
-def edges(corner, netlist_text, band, code, seed, stop, state=None, name="duty", window=WINDOW, label=None):
-    """Edges of clk_out and the supply current over the last window; seed None runs without mismatch."""
+def slow_blocks(corner, netlist_text, band, code, seed, folder):
+    """Start values of the slow blocks at one setting under the seed's draws, and the ring tail current there.
+
+    The sub-deck holds no stop time, so one start serves every run of a seed at that setting.
+    """
+    text = deck(corner, netlist_text, band, code, 0.0, FREQUENCY_STOP, {})
+    text = text if seed is None else with_mismatch(text, seed)
+    values, _, _ = decks.slow_start(text, decks.RING_TAIL_SHARE * corner.vdd, folder)
+    if "i(vrest_tail)" not in values:
+        raise BenchError(f"the slow blocks' operating point in {folder} holds no tail current")
+    # The tail stays at its running value.
+    slow = {vector: value for vector, value in values.items()
+            if vector.startswith("v(") and "#" not in vector and vector != "v(tail)"}
+    return slow, values["i(vrest_tail)"]
+
+
+def edges(corner, netlist_text, band, code, seed, stop, state=None, name="duty", window=WINDOW, label=None,
+          slow=None):
+    """Edges of clk_out and the supply current over the last window; seed None runs without mismatch.
+
+    Without a state the ring is kicked. With one it starts from the settled
+    run, and its slow blocks from slow, or from their own operating point
+    under the seed's draws where slow is not given.
+    """
     folder = corner.folder / "duty" / (label or ("nominal" if seed is None else f"seed{seed}"))
     text = deck(corner, netlist_text, band, code, stop - window, stop, state)
     text = text if seed is None else with_mismatch(text, seed)
     if state is None:
         decks.run_started(text, corner.vdd, folder, name)
     else:
-        # The ring starts from the settled run, its slow blocks from their own
-        # operating point with this seed's draws. The tail stays at its running value.
-        slow, _, _ = decks.slow_start(text, decks.RING_TAIL_SHARE * corner.vdd, folder)
-        slow = {vector: value for vector, value in slow.items()
-                if vector.startswith("v(") and "#" not in vector and vector != "v(tail)"}
+        if slow is None:
+            slow, _ = slow_blocks(corner, netlist_text, band, code, seed, folder)
         text = deck(corner, netlist_text, band, code, stop - window, stop, {**state, **slow})
         run(text if seed is None else with_mismatch(text, seed), folder, name)
     data = measure.read_wrdata(folder / "out.txt", ["v(clk_out)", "i(vsupply)"])
@@ -151,21 +180,45 @@ def supply_power(corner, supply, rising):
     return measure.average_power(*supply, corner.vdd, rising[0], rising[-1])
 
 
-def simulate(corner, netlist_text, band, code, seed, stop, state=None, name="duty", window=WINDOW, label=None):
+def simulate(corner, netlist_text, band, code, seed, stop, state=None, name="duty", window=WINDOW, label=None,
+             slow=None):
     """Frequency, per-cycle duty and supply power of clk_out over the last window."""
     rising, falling, folder, supply = edges(corner, netlist_text, band, code, seed, stop, state, name, window,
-                                            label)
+                                            label, slow)
     frequency = measure.frequency(rising)
     return frequency, matching.cycle_duties(rising, falling), folder, supply_power(corner, supply, rising)
 
 
-def seed_run(corner, netlist, band, code, seed, state):
+def predicted_frequency(frequency, tail, nominal_tail):
+    """Ring frequency of a seed from its tail current against that of the run without mismatch."""
+    if not (frequency > 0 and tail > 0 and nominal_tail > 0):
+        raise measure.MeasureError(f"no frequency prediction from {frequency:g} Hz, tail {tail:g} A "
+                                   f"and nominal tail {nominal_tail:g} A")
+    return frequency * (tail / nominal_tail) ** TAIL_EXPONENT
+
+
+def frequency_stop(predicted):
+    """Stop time of a frequency run whose window holds FREQUENCY_PERIODS predicted periods, doubled from 6 cycles."""
+    stop = FREQUENCY_STOP
+    while stop < FREQUENCY_LIMIT and predicted * (stop - FREQUENCY_LEAD) < FREQUENCY_PERIODS:
+        stop *= 2
+    return stop
+
+
+def seed_run(corner, netlist, band, code, seed, state, nominal_tail, nominal_frequency):
     """Frequency of one seed at the lock code, its band, code, frequency and cycle duties once retuned, and CPU."""
     before = thread_cpu()
-    stop = FREQUENCY_STOP
+    folder = corner.folder / "duty" / f"seed{seed}"
+    slow, tail = slow_blocks(corner, netlist, band, code, seed, folder)
+    predicted = predicted_frequency(nominal_frequency, tail, nominal_tail)
+    stop = frequency_stop(predicted)
+    if stop > FREQUENCY_STOP:
+        print(f"* seed {seed}: tail {tail * 1e3:.4f} mA predicts {predicted / 1e9:.3f} GHz at the lock code, "
+              f"run for {stop * 1e9:.1f} ns")
     while True:
         try:
-            first, _, _, _ = simulate(corner, netlist, band, code, seed, stop, state, "frequency", stop - 0.1e-9)
+            first, _, _, _ = simulate(corner, netlist, band, code, seed, stop, state, "frequency",
+                                      stop - FREQUENCY_LEAD, slow=slow)
             break
         except measure.MeasureError:
             if stop >= FREQUENCY_LIMIT:
@@ -179,10 +232,12 @@ def seed_run(corner, netlist, band, code, seed, state):
         # is then taken at the nearest end of the range, as the loop would hold it.
         seed_band, seed_code = (0, 1023) if first < TARGET else (31, 0)
         print(f"* seed {seed}: {error}, run at band {seed_band} code {seed_code}")
+    slow, _ = slow_blocks(corner, netlist, seed_band, seed_code, seed, folder)
     stop, window = SEED_STOP, WINDOW
     while True:
         try:
-            frequency, cycles, _, _ = simulate(corner, netlist, seed_band, seed_code, seed, stop, state, window=window)
+            frequency, cycles, _, _ = simulate(corner, netlist, seed_band, seed_code, seed, stop, state,
+                                               window=window, slow=slow)
             break
         except measure.MeasureError:
             if stop >= FREQUENCY_LIMIT:
@@ -267,7 +322,11 @@ def main():
                   f"{statistics.fmean(tuned_cycles):.3f}%, supply {power * 1e3:.3f} mW")
 
         # each seed retuned to 5 GHz, on idle cores where there are any
-        queued = [spare.submit(seed_run, corner, netlist, band, code, seed, state) for seed in SEEDS]
+        _, nominal_tail = slow_blocks(corner, netlist, band, code, None, corner.folder / "duty" / "nominal_start")
+        print(f"* no mismatch, band {band} code {code}: tail {nominal_tail * 1e3:.4f} mA in the slow blocks' "
+              f"operating point")
+        queued = [spare.submit(seed_run, corner, netlist, band, code, seed, state, nominal_tail, frequency)
+                  for seed in SEEDS]
         duties = []
         for seed, task in zip(SEEDS, queued):
             first, seed_band, seed_code, frequency, cycles, cpu = spare.result(task)

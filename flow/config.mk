@@ -12,6 +12,12 @@ export VERILOG_FILES      = $(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/clock_generator_logic.sdc
 
+# ---------------------------------------------------------------- synthesis
+# The band search's four record products map to Booth multipliers. On their
+# array form the generic ABC pass inside synth spent about 420 s in its
+# equivalence sweep (&fraig), against 37 s for the whole synthesis here.
+export SYNTH_ARGS = -booth
+
 # ---------------------------------------------------------------- corners
 # The platform synthesises at its fast corner unless told otherwise.
 export CORNER            = WC

@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import duty  # noqa: E402
+import measure  # noqa: E402
 from ngspice import BenchError  # noqa: E402
 
 
@@ -52,3 +53,25 @@ def test_ring_that_never_reaches_5_ghz_fails(level):
     with pytest.raises(BenchError):
         duty.nominal_setting(frequency, 7, 358)
     assert len(frequency.settings) <= duty.NOMINAL_TRIES
+
+
+# ---------------------------------------------------------------- seed frequency runs
+def test_prediction_follows_the_tail_current():
+    assert duty.predicted_frequency(5e9, 2e-3, 2e-3) == pytest.approx(5e9)
+    assert duty.predicted_frequency(5e9, 1e-3, 2e-3) == pytest.approx(5e9 * 0.5 ** duty.TAIL_EXPONENT)
+    assert duty.predicted_frequency(5e9, 4e-3, 2e-3) == pytest.approx(5e9 * 2 ** duty.TAIL_EXPONENT)
+    assert 2.5e9 < duty.predicted_frequency(5e9, 1e-3, 2e-3) < 2.9e9
+
+
+@pytest.mark.parametrize("tail, nominal_tail", [(0.0, 2e-3), (-1e-3, 2e-3), (1e-3, 0.0), (float("nan"), 2e-3)])
+def test_prediction_from_a_missing_current_fails(tail, nominal_tail):
+    with pytest.raises(measure.MeasureError):
+        duty.predicted_frequency(5e9, tail, nominal_tail)
+
+
+@pytest.mark.parametrize("predicted, stop", [
+    (9.3e9, 1.2e-9), (5e9, 1.2e-9), (2.5e9, 1.2e-9), (2.4e9, 2.4e-9), (1.3e9, 2.4e-9), (1.1e9, 4.8e-9),
+    (0.3e9, 4.8e-9),
+])
+def test_frequency_run_holds_enough_periods(predicted, stop):
+    assert duty.frequency_stop(predicted) == pytest.approx(stop)

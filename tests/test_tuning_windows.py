@@ -194,6 +194,13 @@ def test_subdeck_keeps_the_slow_blocks_alone():
     assert lines.count(".options method=trap") == 1 and "op" in lines and lines[-2] == ".end"
 
 
+def test_subdeck_leaves_the_output_load_with_its_buffer():
+    output = RING_DECK.replace("xfb      0", "xoutbuf  vdd 0 divided clk_out output_buffer\n"
+                                           "cload    clk_out 0 2e-14\nxfb      0")
+    text = decks.ring_subdeck(output, 0.42)
+    assert "clk_out" not in text and "xfb " not in text and "xbias   vdd 0" in text
+
+
 @pytest.mark.parametrize("name", ["xring   vdd", "xdivider vdd", "xdac    vdd"])
 def test_subdeck_of_a_deck_without_a_block_fails(name):
     with pytest.raises(BenchError):
