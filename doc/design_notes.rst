@@ -2060,6 +2060,113 @@ flow with the held record products of 8.28 (11,474 cells against 9,865), so
 the flow and its fault each take about 20 minutes and the fault sets the
 faults phase. The time is listed in signoff/pending (ci_time).
 
+7.45 CPU of the duty bench by run
+---------------------------------
+
+The duty point at tt was profiled at commit 942b6f2 (`signoff sim`, both tt
+points side by side on two cores). It printed 1,171.6 s of ngspice CPU at
+the default wire load and 1,015.0 s with the doubled one, and its figures
+matched the CI run of 0685342. The run without mismatch took 123.1 s, and the
+seeds 32.6 to 44.9 s each, or 65.3 to 81.7 s for the six seeds (5, 8, 11, 12,
+13 and 17) that ran too slow at the lock code for the 6-cycle frequency run
+and ran it again for 12 cycles. The runs of seed 1, taken alone on one core
+from the CI decks, split as in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run of seed 1
+     - Simulated
+     - CPU
+   * - Sub-deck operating point, with its check at ten times the shunt
+     - op
+     - 0.20 s and 0.26 s
+   * - Sub-deck's own start
+     - 0.2 ns
+     - 0.71 s
+   * - Frequency run at the lock code
+     - 1.2 ns (6 cycles of 5 GHz)
+     - 15.7 s
+   * - Duty run once retuned, decay and window
+     - 0.6 ns and 0.8 ns
+     - 20.1 s in all
+
+A transient costs about 13 s of CPU per simulated ns once started, so the
+3-cycle decay of a duty run costs about 8 s and its 4-cycle window about 11 s.
+The frequency runs took 44% of a seed, and the duty window 32%.
+
+Three costs were removed, none of them in a judged window.
+
+- The output load (cload) stayed in the slow blocks' sub-deck after its
+  buffer had been taken out, which left clk_out on a capacitor alone. The
+  operating point was singular there and failed after about 48 s of gmin and
+  source stepping, and then solved with a 1 TOhm shunt, which 7.40 put down
+  to the shared DAC input nets. The load now leaves with the buffer
+  (decks.DYNAMIC). The sub-deck solves without a shunt, so the check at ten
+  times the shunt and the repeated solve are gone too. The ratios deck
+  carries the same load, and its tt point now took 174 s of CPU with
+  ratio_errors 0 (199.0 s at b698e4f, ratios bench, tree of d942771).
+- A seed's slow blocks are started once for each setting, and the runs at
+  that setting share the start.
+- The sub-deck's tail current predicts the seed's frequency at the lock code
+  as the nominal frequency times the ratio of tail currents to the power 0.9.
+  The eight seeds under 3.5 GHz at tt followed powers of 0.86 to 0.93. A
+  seed whose 1.1 ns window would hold under 2.7 predicted periods starts its
+  frequency run at 12 cycles, where the 6-cycle run would have ended with too
+  few edges. A seed that the prediction misses still runs again as before.
+
+The table below gives the bench at tt before and after (schematic, the two
+tt points side by side on two cores, commit 942b6f2 against d942771). The
+CPU of a run moved by up to a quarter with the load of the shared machine, so
+only the removed runs are a firm saving: 48 s of failed operating point in
+each point and about 16 s for each slow seed sent to its longer run at once
+(4 at the default wire load, 5 with the doubled one).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - ngspice CPU, default wire load
+     - 1,171.6 s
+     - 821.8 s
+   * - ngspice CPU, doubled wire load
+     - 1,015.0 s
+     - 788.7 s
+   * - Wall time of both points
+     - 1,172 s
+     - 826 s
+   * - Run without mismatch
+     - 123.1 s
+     - 61.9 s
+   * - Seed, fast and slow at the lock code
+     - 32.6 to 44.9 s, 65.3 to 81.7 s
+     - 27.1 to 36.3 s, 40.8 to 65.2 s
+   * - duty_pct, default and doubled wire load
+     - 49.030%, 49.043%
+     - 49.030%, 49.043%
+   * - power_mw, default and doubled wire load
+     - 2.0231, 2.0364
+     - 2.0231, 2.0364
+
+At the default wire load every seed printed the same band, code, frequency
+and duty as before. With the doubled wire load seeds 5, 8 and 12, which had
+read 2.284, 2.451 and 2.174 GHz from a 6-cycle run, now run 12 cycles at once
+and read 2.292, 2.457 and 2.181 GHz. Seed 8 was then retuned to code 798
+instead of 808, and its duty moved from 50.814% to 50.812%. Without the shunt
+seed 11 moved from 49.947% to 49.946% and the retuned run without mismatch
+from 4.9796 to 4.9795 GHz. The worst seeds and both power figures are
+unchanged.
+
+Two more cuts were tried and not kept. With a 2 ps largest step the frequency
+runs cost 6.3 to 11.2 s instead of about 16 s, but the frequencies moved by up
+to 0.13%, which moved the retuned code of 13 of the 19 seeds compared by 1 to 6
+LSB and seed 2 into band 12, so the duty windows would have run at other
+settings. The duty runs' 3-cycle decay was not shortened, because a seed run
+prints no figure that shows its decay complete, and its residual drift of
+about 0.1% a cycle would move the judged window's duty.
+
 8. Logic
 ========
 
@@ -2737,6 +2844,98 @@ bench, commit 3e9cdcb, two threads). The floorplan's repair now works through
 every endpoint, and after the clock trees the worst path is repaired (three
 cells resized, three buffers, one clone and 21 pin swaps), which brings the
 path to +0.0639 ns.
+
+8.32 Synthesis time of the record products
+------------------------------------------
+
+In the clean-clone CI run of commit 0685342 synthesis took 447.6 s of the
+flow's 1,212 s and 404.7 s of its fault copy's 1,232 s (four threads), where it
+took 95 s at 41cbe36 (8.30). Yosys itself used 15.7 s of it. The rest was
+the generic ABC pass that Yosys's synth runs at the end of its fine step,
+before the flow's own mapping with the speed script (12 s). On the flattened
+array multipliers of the four held record products (8.28) its equivalence
+sweep (&fraig -x) ran for minutes, and a synthesis with the stock settings had
+spent 3 minutes in that one ABC run when it was stopped.
+
+The flow now passes -booth to synth (SYNTH_ARGS in flow/config.mk), which maps
+every multiplier to a Booth-encoded one. The products and the logic's function
+are the same. The table below compares the synthesis step alone (ORFS synth
+target, one thread, commit 942b6f2 with the setting given). Without the generic
+ABC pass (-noabc) synthesis is as fast, but the flow's own mapping then gives
+8% more cells and area, so that setting was not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Wall
+     - Cells
+     - Cell area
+   * - stock (CI run of 0685342)
+     - 447.6 s
+     - 10,947
+     - 1,316.4 um2
+   * - -booth
+     - 37.4 s
+     - 10,563
+     - 1,301.8 um2
+   * - -noabc
+     - 39.8 s
+     - 11,840
+     - 1,428.3 um2
+
+The whole flow with -booth was run by the flow bench on two threads (commit
+d942771). The table below gives its steps, in seconds of wall time and CPU,
+against the CI run of 0685342 on four threads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 0685342, CI, 4 threads
+     - -booth, 2 threads
+   * - Synthesis
+     - 454 / 453 s
+     - 49 / 49 s
+   * - Floorplan
+     - 22 / 22 s
+     - 23 / 25 s
+   * - Placement
+     - 107 / 185 s
+     - 78 / 107 s
+   * - Clock trees and repair
+     - 16 / 20 s
+     - 15 / 19 s
+   * - Global route
+     - 46 / 149 s
+     - 73 / 137 s
+   * - Detailed route
+     - 491 / 1,829 s
+     - 835 / 1,629 s
+   * - Fill and final report
+     - 40 / 43 s
+     - 46 / 49 s
+   * - Total
+     - 1,212 / 2,736 s
+     - 1,152 / 2,050 s
+
+The synthesis check of `make synth-check` ran the same generic ABC pass and
+took 107.5 s in CI, 102 s of it in ABC. With -booth it takes 7.8 s and counts
+11,056 cells against 11,474.
+
+Every figure is still met. The setup slack is +0.1025 ns at the slow corner
+and +0.5619 ns at the fast one (+0.1480 and +0.5858 ns before), the hold
+slack +0.0417 and +0.0163 ns (+0.0511 and +0.0176 ns before), with no
+detailed-route violation, no unrouted net and no untimed pin. Detailed
+routing still takes 79% of the CPU, in its first two passes (about 600 s
+of CPU each) as in 8.30, and it now sets the flow's time alone. Cell
+padding in placement was not tried.
+
+The fault copy (tests/faults/flow_sdc_units.patch applied to a copy of the
+tree of d942771, flow/flow.py on two threads) still fails flow_setup_slack,
+at -3.3476 ns at the slow corner (-2.7877 ns in the CI run of 0685342). It
+took 1,267 s of wall time and 2,283 s of CPU, with synthesis at 36 s against
+the 412 s of that CI run.
 
 9. Real-number model
 ====================
