@@ -20,6 +20,7 @@ import sys
 import numpy as np
 
 import band_table
+import bias_seeds
 import measure
 import spare
 from block_fits import (KV_BAND, PUMP_CODE, RATIOS, REFERENCE, RING_BANDS, TOP_RATIO, Runner, band_fit,
@@ -142,6 +143,7 @@ def main():
     late = {name: spare.submit(function, runner, tail) for name, function in (
         ("dac", dac), ("transconductor", fine_transconductor), ("bias", bias), ("filter", proportional_filter))}
     late["top"] = spare.submit(divider_top, runner, frequencies[0, 1023])
+    seeds = bias_seeds.submit(runner, tail)
 
     pumped = spare.result(queued["pump"])
     print(f"* pump unit current {pumped['unit'] * 1e6:.4f} uA per code, vcm {pumped['vcm'] * 1e3:.1f} mV")
@@ -220,6 +222,7 @@ def main():
     path.write_text(json.dumps(blocks, indent=1) + "\n")
     print(f"* block parameter file {path}")
     print("\n".join(lsb_figures(blocks)))
+    print("\n".join(bias_seeds.report(loop_model(), blocks, converter, *bias_seeds.collect(runner, seeds))))
 
     # An unstable loop is a result: its rows get no figure and fail, and the
     # cold start below still gives lock_us.
