@@ -15,9 +15,9 @@ import math
 
 import bias_measure
 import spare
-from block_fits import PUMP_CODE, echoed, fill, transconductance
+from block_fits import PUMP_CODE, echoed, fill, queue_seeds, transconductance
 from measure import MeasureError
-from mismatch import SEEDS, SIGMA, MismatchError, with_mismatch
+from mismatch import SIGMA
 from ngspice import BenchError
 
 OUTPUTS = ("pump", "dac", "gm")
@@ -45,14 +45,8 @@ def run_seed(runner, text, label):
 def submit(runner, tail):
     """Queue the nominal run and one run per seed of SEEDS on idle cores; collect() waits for them."""
     text = fill("bias_seeds", runner.corner, TAIL=f"{tail:.4f}")
-    queued = {None: spare.submit(run_seed, runner, text, "bias_nominal")}
-    for seed in SEEDS:
-        try:
-            seeded = with_mismatch(text, seed, SIGMA)
-        except MismatchError as error:
-            raise BenchError(f"mismatch seed {seed}: {error}") from error
-        queued[seed] = spare.submit(run_seed, runner, seeded, f"bias_seed{seed:02d}")
-    return queued
+    nominal = spare.submit(run_seed, runner, text, "bias_nominal")
+    return {None: nominal, **queue_seeds(runner, text, run_seed, "bias_seed")}
 
 
 def collect(runner, queued):

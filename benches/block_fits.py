@@ -382,17 +382,23 @@ def dac(runner, tail):
     return dac_run(runner, fill("dac", runner.corner, TAIL=f"{tail:.4f}"), "dac")
 
 
-def dac_mismatch(runner, tail):
-    """The 15 to 16 step under SIGMA of delvtrand on every device, one run per seed of SEEDS."""
+def queue_seeds(runner, text, function, label):
+    """One run of function per seed of SEEDS, each on the deck with its own draws, queued on idle cores."""
     from mismatch import SEEDS, SIGMA, MismatchError, with_mismatch
-    text = fill("dac", runner.corner, TAIL=f"{tail:.4f}")
     queued = {}
     for seed in SEEDS:
         try:
             seeded = with_mismatch(text, seed, SIGMA)
         except MismatchError as error:
             raise BenchError(f"mismatch seed {seed}: {error}") from error
-        queued[seed] = spare.submit(dac_run, runner, seeded, f"dac_seed{seed:02d}")
+        queued[seed] = spare.submit(function, runner, seeded, f"{label}{seed:02d}")
+    return queued
+
+
+def dac_mismatch(runner, tail):
+    """The 15 to 16 step under SIGMA of delvtrand on every device, one run per seed of SEEDS."""
+    from mismatch import SEEDS, SIGMA
+    queued = queue_seeds(runner, fill("dac", runner.corner, TAIL=f"{tail:.4f}"), dac_run, "dac_seed")
     steps = {seed: spare.result(task)["steps"][15, 16] for seed, task in queued.items()}
     with runner.lock:
         runner.cpu["dac_seeds"] = sum(runner.cpu.pop(f"dac_seed{seed:02d}") for seed in SEEDS)
