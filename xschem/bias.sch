@@ -35,20 +35,20 @@ C {lab_pin.sym} 2120 -30 0 1 {name=l9 lab=source_p}
 C {lab_pin.sym} 2120 30 0 1 {name=l10 lab=vp}
 C {lab_pin.sym} 2080 0 0 0 {name=l11 lab=vp}
 C {lab_pin.sym} 2120 0 0 1 {name=l12 lab=vdd}
-T {nfin=16: 0.6 uA per fin, near weak inversion} 70 240 0 0 0.2 0.2 {}
-C {nfet.sym} 0 260 0 0 {name=NN1 model=nmos_lvt nfin=16}
+T {nfin=8: 1.25 uA per fin, moderate inversion} 70 240 0 0 0.2 0.2 {}
+C {nfet.sym} 0 260 0 0 {name=NN1 model=nmos_lvt nfin=8}
 C {lab_pin.sym} 20 230 0 1 {name=l13 lab=vn}
 C {lab_pin.sym} 20 290 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} -20 260 0 0 {name=l15 lab=vn}
 C {lab_pin.sym} 20 260 0 1 {name=l16 lab=vss}
-T {nfin=768 slvt: Vt step and density ratio put 170 mV on R1} 770 240 0 0 0.2 0.2 {}
-C {nfet.sym} 700 260 0 0 {name=NN2 model=nmos_slvt nfin=768}
+T {nfin=192 slvt: Vt step and density ratio put 160 mV on R1; more fins load the consumers' diodes and slow their start} 770 240 0 0 0.2 0.2 {}
+C {nfet.sym} 700 260 0 0 {name=NN2 model=nmos_slvt nfin=192}
 C {lab_pin.sym} 720 230 0 1 {name=l17 lab=vp}
 C {lab_pin.sym} 720 290 0 1 {name=l18 lab=degenerate}
 C {lab_pin.sym} 680 260 0 0 {name=l19 lab=vn}
 C {lab_pin.sym} 720 260 0 1 {name=l20 lab=vss}
-T {17k: 10 uA at tt, 170 mV, follows res_factor} 1470 240 0 0 0.2 0.2 {}
-C {resistor.sym} 1400 260 0 0 {name=R1 value=17k}
+T {15.8k: 10 uA at tt, 160 mV, follows res_factor} 1470 240 0 0 0.2 0.2 {}
+C {resistor.sym} 1400 260 0 0 {name=R1 value=15.8k}
 C {lab_pin.sym} 1400 230 0 1 {name=l21 lab=degenerate}
 C {lab_pin.sym} 1400 290 0 1 {name=l22 lab=vss}
 T {Start-up} -500 500 0 0 0.4 0.4 {}
@@ -77,34 +77,34 @@ C {lab_pin.sym} 2120 550 0 1 {name=l36 lab=vn}
 C {lab_pin.sym} 2080 520 0 0 {name=l37 lab=kick}
 C {lab_pin.sym} 2120 520 0 1 {name=l38 lab=vss}
 T {Current sinks} -500 760 0 0 0.4 0.4 {}
-T {nfin=768 slvt: copy of NN2 and R1, so NN2's offset cancels} 70 760 0 0 0.2 0.2 {}
-C {nfet.sym} 0 780 0 0 {name=NN5 model=nmos_slvt nfin=768}
+T {nfin=192 slvt: copy of NN2 and R1, so NN2's offset cancels} 70 760 0 0 0.2 0.2 {}
+C {nfet.sym} 0 780 0 0 {name=NN5 model=nmos_slvt nfin=192}
 C {lab_pin.sym} 20 750 0 1 {name=l39 lab=ib_pump}
 C {lab_pin.sym} 20 810 0 1 {name=l40 lab=sink_pump}
 C {lab_pin.sym} -20 780 0 0 {name=l41 lab=vn}
 C {lab_pin.sym} 20 780 0 1 {name=l42 lab=vss}
-T {17k: equal to R1, 170 mV} 770 760 0 0 0.2 0.2 {}
-C {resistor.sym} 700 780 0 0 {name=R5 value=17k}
+T {15.8k: equal to R1, 160 mV} 770 760 0 0 0.2 0.2 {}
+C {resistor.sym} 700 780 0 0 {name=R5 value=15.8k}
 C {lab_pin.sym} 700 750 0 1 {name=l43 lab=sink_pump}
 C {lab_pin.sym} 700 810 0 1 {name=l44 lab=vss}
-T {nfin=768 slvt: copy of NN2} 1470 760 0 0 0.2 0.2 {}
-C {nfet.sym} 1400 780 0 0 {name=NN6 model=nmos_slvt nfin=768}
+T {nfin=192 slvt: copy of NN2} 1470 760 0 0 0.2 0.2 {}
+C {nfet.sym} 1400 780 0 0 {name=NN6 model=nmos_slvt nfin=192}
 C {lab_pin.sym} 1420 750 0 1 {name=l45 lab=ib_dac}
 C {lab_pin.sym} 1420 810 0 1 {name=l46 lab=sink_dac}
 C {lab_pin.sym} 1380 780 0 0 {name=l47 lab=vn}
 C {lab_pin.sym} 1420 780 0 1 {name=l48 lab=vss}
-T {17k: equal to R1} 2170 760 0 0 0.2 0.2 {}
-C {resistor.sym} 2100 780 0 0 {name=R6 value=17k}
+T {15.8k: equal to R1} 2170 760 0 0 0.2 0.2 {}
+C {resistor.sym} 2100 780 0 0 {name=R6 value=15.8k}
 C {lab_pin.sym} 2100 750 0 1 {name=l49 lab=sink_dac}
 C {lab_pin.sym} 2100 810 0 1 {name=l50 lab=vss}
-T {nfin=768 slvt: copy of NN2} 2870 760 0 0 0.2 0.2 {}
-C {nfet.sym} 2800 780 0 0 {name=NN7 model=nmos_slvt nfin=768}
+T {nfin=192 slvt: copy of NN2} 2870 760 0 0 0.2 0.2 {}
+C {nfet.sym} 2800 780 0 0 {name=NN7 model=nmos_slvt nfin=192}
 C {lab_pin.sym} 2820 750 0 1 {name=l51 lab=ib_gm}
 C {lab_pin.sym} 2820 810 0 1 {name=l52 lab=sink_gm}
 C {lab_pin.sym} 2780 780 0 0 {name=l53 lab=vn}
 C {lab_pin.sym} 2820 780 0 1 {name=l54 lab=vss}
-T {17k: equal to R1} 3570 760 0 0 0.2 0.2 {}
-C {resistor.sym} 3500 780 0 0 {name=R7 value=17k}
+T {15.8k: equal to R1} 3570 760 0 0 0.2 0.2 {}
+C {resistor.sym} 3500 780 0 0 {name=R7 value=15.8k}
 C {lab_pin.sym} 3500 750 0 1 {name=l55 lab=sink_gm}
 C {lab_pin.sym} 3500 810 0 1 {name=l56 lab=vss}
 T {vcm buffer} -500 1020 0 0 0.4 0.4 {}
@@ -116,8 +116,8 @@ T {100k: equal to R2} 770 1020 0 0 0.2 0.2 {}
 C {resistor.sym} 700 1040 0 0 {name=R3 value=100k}
 C {lab_pin.sym} 700 1010 0 1 {name=l59 lab=vref}
 C {lab_pin.sym} 700 1070 0 1 {name=l60 lab=vss}
-T {nfin=32: 20 uA tail, twice NN1} 1470 1020 0 0 0.2 0.2 {}
-C {nfet.sym} 1400 1040 0 0 {name=NN8 model=nmos_lvt nfin=32}
+T {nfin=16: 20 uA tail, twice NN1} 1470 1020 0 0 0.2 0.2 {}
+C {nfet.sym} 1400 1040 0 0 {name=NN8 model=nmos_lvt nfin=16}
 C {lab_pin.sym} 1420 1010 0 1 {name=l61 lab=tail}
 C {lab_pin.sym} 1420 1070 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 1380 1040 0 0 {name=l63 lab=vn}
@@ -161,7 +161,7 @@ C {lab_pin.sym} 20 1590 0 1 {name=l86 lab=vcm}
 C {lab_pin.sym} -20 1560 0 0 {name=l87 lab=drive}
 C {lab_pin.sym} 20 1560 0 1 {name=l88 lab=vdd}
 T {nfin=192: 120 uA class-A sink, 12 times NN1} 770 1540 0 0 0.2 0.2 {}
-C {nfet.sym} 700 1560 0 0 {name=NN11 model=nmos_lvt nfin=192}
+C {nfet.sym} 700 1560 0 0 {name=NN11 model=nmos_lvt nfin=96}
 C {lab_pin.sym} 720 1530 0 1 {name=l89 lab=vcm}
 C {lab_pin.sym} 720 1590 0 1 {name=l90 lab=vss}
 C {lab_pin.sym} 680 1560 0 0 {name=l91 lab=vn}
