@@ -266,7 +266,7 @@ it now.
      - The bias core drops about 45 mV across its 6.2 kOhm and its output mirrors are undegenerated 4-fin devices, so under 10 mV per device the tail current at code 1023 spreads from 0.53 to 4.75 mA over 20 seeds at tt, and the bandwidth of a seed can leave 1.5 to 12 MHz.
      - serious
      - At least 150 mV across the defining resistor and on every output mirror's degeneration, each unit current within 10% for the worst of 20 seeds at tt.
-     - Built (design note 2.4): 170 mV on R1 and on every sink. The blocks bench's bias seeds give 15.18% at tt against 10% (bias_unit_current, pending), and the loop model over the seeds stays within 2.787 to 10.926 MHz and 0.763 dB (bias_seed_bandwidth, bias_seed_peaking, met at tt, b47f297).
+     - Built (design note 2.4): 160 mV on R1 and on every sink. The blocks bench's bias seeds give 16.89% at tt against 10% (bias_unit_current, pending), and the loop model over the seeds stays within 2.735 to 10.797 MHz and 0.788 dB (bias_seed_bandwidth, bias_seed_peaking, met at tt, 0001c8b).
    * - R15
      - Every whole-deck run solved a DC point that the circuit never sits in, with the d_cosim outputs at 0, the ring at its metastable point and a 100 MOhm to 1 GOhm shunt. The tail drifted about 7 LSB over 80 ns, and a 2.34 fF capacitor on a new port stopped the ff deck.
      - serious
