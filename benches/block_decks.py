@@ -215,17 +215,23 @@ def dac(runner, tail):
     return dac_run(runner, fill("dac", runner.corner, TAIL=f"{tail:.4f}"), "dac")
 
 
-def dac_mismatch(runner, tail):
-    """The 15 to 16 step under SIGMA of delvtrand on every device, one run per seed of SEEDS."""
+def queue_seeds(runner, text, function, label, account):
+    """One run of function per seed of SEEDS, each on the deck with its own draws, queued on idle cores."""
     from mismatch import SEEDS, SIGMA, MismatchError, with_mismatch
-    text = fill("dac", runner.corner, TAIL=f"{tail:.4f}")
     queued = {}
     for seed in SEEDS:
         try:
             seeded = with_mismatch(text, seed, SIGMA)
         except MismatchError as error:
             raise BenchError(f"mismatch seed {seed}: {error}") from error
-        queued[seed] = spare.submit(dac_run, runner, seeded, f"dac_seed{seed:02d}", "dac_seeds")
+        queued[seed] = spare.submit(function, runner, seeded, f"{label}{seed:02d}", account)
+    return queued
+
+
+def dac_mismatch(runner, tail):
+    """The 15 to 16 step under SIGMA of delvtrand on every device, one run per seed of SEEDS."""
+    from mismatch import SIGMA
+    queued = queue_seeds(runner, fill("dac", runner.corner, TAIL=f"{tail:.4f}"), dac_run, "dac_seed", "dac_seeds")
     steps = {seed: spare.result(task)["steps"][15, 16] for seed, task in queued.items()}
     return steps, SIGMA
 

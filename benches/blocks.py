@@ -19,6 +19,7 @@ import time
 import numpy as np
 
 import band_table
+import bias_seeds
 import noise_estimate
 import measure
 import spare
@@ -128,6 +129,7 @@ def main():
     late = {name: spare.submit(function, runner, tail) for name, function in (
         ("dac", dac), ("transconductor", fine_transconductor), ("bias", bias), ("filter", proportional_filter))}
     late["top"] = spare.submit(divider_top, runner, frequencies[0, 1023])
+    seeds = bias_seeds.submit(runner, tail)
 
     pumped = spare.result(queued["pump"])
     print(f"* pump unit current {pumped['unit'] * 1e6:.4f} uA per code, vcm {pumped['vcm'] * 1e3:.1f} mV")
@@ -206,6 +208,7 @@ def main():
     path.write_text(json.dumps(blocks, indent=1) + "\n")
     print(f"* block parameter file {path}")
     print("\n".join(lsb_figures(blocks)))
+    print("\n".join(bias_seeds.report(loop_model(), blocks, converter, *bias_seeds.collect(runner, seeds))))
 
     # An unstable loop is a result: its rows get no figure and fail, and the
     # cold start below still gives lock_us.

@@ -46,7 +46,7 @@ above them are hand-written SPICE. The blocks are listed below.
      - Function
    * - bias
      - xschem/bias.sch
-     - Bias currents of the pump, DAC and fine transconductor, and vcm
+     - Constant-gm reference with 160 mV on its 15.8 kOhm (lvt diode against a slvt device) and start-up, three 10 uA sinks that copy the degenerated device, vcm buffer (18 transistors)
    * - proportional_filter
      - xschem/proportional_filter.sch
      - 2 kOhm from vprop to vcm, 250 fF ripple, 5 pF on vcm
