@@ -51,8 +51,8 @@ def submit(runner, tail):
 
 def collect(runner, queued):
     """(nominal, {seed: figures}) of the queued runs, whose CPU time the ledger keeps under bias_seeds."""
-    nominal = checked(spare.result(queued[None]))
     found = {seed: spare.result(task) for seed, task in queued.items() if seed is not None}
+    nominal = checked(spare.result(queued[None]))
     return nominal, found
 
 

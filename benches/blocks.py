@@ -208,7 +208,13 @@ def main():
     path.write_text(json.dumps(blocks, indent=1) + "\n")
     print(f"* block parameter file {path}")
     print("\n".join(lsb_figures(blocks)))
-    print("\n".join(bias_seeds.report(loop_model(), blocks, converter, *bias_seeds.collect(runner, seeds))))
+
+    # A bias seed run that can't be read leaves its rows without a figure, so
+    # they fail, and the cold start below still gives lock_us.
+    try:
+        print("\n".join(bias_seeds.report(loop_model(), blocks, converter, *bias_seeds.collect(runner, seeds))))
+    except (BenchError, measure.MeasureError) as error:
+        print(f"* no bias seed figures: {error}")
 
     # An unstable loop is a result: its rows get no figure and fail, and the
     # cold start below still gives lock_us.

@@ -272,6 +272,31 @@ def retuned(frequency, band, code, target, dac_step=DAC_STEP, band_lsb=BAND_LSB)
     return band, int(round(code))
 
 
+def setting_near(frequency_at, band, code, target, tolerance, tries):
+    """Band, code and frequency within tolerance of target, from at most tries runs of frequency_at(band, code).
+
+    The first step takes the DAC and band steps of tt. Each later one takes
+    the DAC step, or the band step in DAC steps, from the last two settings.
+    """
+    dac_step, band_lsb, last = DAC_STEP, BAND_LSB, None
+    for _ in range(tries):
+        frequency = frequency_at(band, code)
+        if abs(frequency / target - 1) <= tolerance:
+            return band, code, frequency
+        if last:
+            last_band, last_code, last_frequency = last
+            change = math.log(frequency / last_frequency)
+            if band == last_band and code != last_code and change / (code - last_code) > 0:
+                dac_step = change / (code - last_code)
+            elif band != last_band:
+                steps = (dac_step * (code - last_code) - change) / (dac_step * (band - last_band))
+                band_lsb = steps if steps > 0 else band_lsb
+        last = band, code, frequency
+        band, code = retuned(frequency, band, code, target, dac_step, band_lsb)
+    raise BenchError(f"the ring is still at {frequency / 1e9:.4f} GHz after {tries} settings, "
+                     f"more than {100 * tolerance:g}% from {target / 1e9:g} GHz")
+
+
 # ---------------------------------------------------------------- start from the slow blocks
 # The whole deck has no honest DC point (the ring's metastable point, floating
 # TSPC nodes), so it starts as silicon does: the blocks below are solved alone

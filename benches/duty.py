@@ -37,7 +37,6 @@ the dividers and the output buffer there. The doubled wire load needs a higher
 code for 5 GHz, and the power figure shows what that costs.
 """
 
-import math
 import resource
 import statistics
 import sys
@@ -248,27 +247,8 @@ def seed_run(corner, netlist, band, code, seed, state, nominal_tail, nominal_fre
 
 
 def nominal_setting(frequency_at, band, code):
-    """Band, code and frequency within NOMINAL_TOLERANCE of 5 GHz, retuned from frequency_at(band, code).
-
-    The first step takes the DAC and band steps of tt. Each later one takes
-    the DAC step, or the band step in DAC steps, from the last two settings.
-    """
-    dac_step, band_lsb, last = decks.DAC_STEP, decks.BAND_LSB, None
-    for _ in range(NOMINAL_TRIES):
-        frequency = frequency_at(band, code)
-        if abs(frequency / TARGET - 1) <= NOMINAL_TOLERANCE:
-            return band, code, frequency
-        if last:
-            last_band, last_code, last_frequency = last
-            change = math.log(frequency / last_frequency)
-            if band == last_band and code != last_code and change / (code - last_code) > 0:
-                dac_step = change / (code - last_code)
-            elif band != last_band:
-                steps = (dac_step * (code - last_code) - change) / (dac_step * (band - last_band))
-                band_lsb = steps if steps > 0 else band_lsb
-        last = band, code, frequency
-        band, code = decks.retuned(frequency, band, code, TARGET, dac_step, band_lsb)
-    raise BenchError(f"the run without mismatch is still at {frequency / 1e9:.3f} GHz after {NOMINAL_TRIES} settings")
+    """Band, code and frequency within NOMINAL_TOLERANCE of 5 GHz, retuned from frequency_at(band, code)."""
+    return decks.setting_near(frequency_at, band, code, TARGET, NOMINAL_TOLERANCE, NOMINAL_TRIES)
 
 
 def main():

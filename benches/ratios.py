@@ -41,13 +41,15 @@ FIRST_SETTLE_CYCLES = 5
 SETTLE_CYCLES = 10
 LOW, HIGH = 0.2, 0.8
 # Band and code for each ring clock in this bench, and up to two retuning
-# steps (decks.retuned) where the ring lands further off than TOLERANCE. With
+# steps (decks.setting_near, the second on the DAC step that the first two
+# runs measured) where the ring lands further off than TOLERANCE. With
 # the start from the slow blocks, code 239 ran the tt ring at 4.9306 GHz and
-# code 297 at 5.0147 GHz, so tt starts from 287, and ss from 413 on the same
-# line through 4.9265 GHz at 371 and 5.0360 GHz at 433.
+# code 297 at 5.0147 GHz, so tt starts from 287. On the degenerated bias ss ran
+# 4.6729 GHz at code 413, 5.1502 GHz at 695 and 4.9411 GHz at 572 (CI run of
+# 1b621b0), so ss starts from 607.
 # RATIOS_CLOCK_GHZ = 2.5 runs the ring at 2.5 GHz (make ratios).
 CODES = {
-    5.0e9: {"tt": (7, 287), "ss": (10, 413), "ff": (8, 305)},
+    5.0e9: {"tt": (7, 287), "ss": (10, 607), "ff": (8, 305)},
     2.5e9: {"tt": (19, 400), "ss": (20, 591), "ff": (24, 336)},
 }
 TOLERANCE = 0.01
@@ -226,19 +228,17 @@ def main():
               f"per ratio, edges 20 to 80% of vdd")
 
         # up to two retuning steps where the ring lands off its clock
-        rows = simulate(corner, netlist, band, code, plan, stop, "first")
-        clock = rows[1]["clock_hz"]
-        print(f"* band {band} code {code}: clk {clock / 1e9:.4f} GHz")
-        for step in range(1, RETUNES + 1):
-            if abs(clock / target - 1) <= TOLERANCE:
-                break
-            band, code = decks.retuned(clock, band, code, target)
-            rows = simulate(corner, netlist, band, code, plan, stop, f"retuned{step}")
-            clock = rows[1]["clock_hz"]
-            print(f"* retuned to band {band} code {code}: clk {clock / 1e9:.4f} GHz")
-        if abs(clock / target - 1) > TOLERANCE:
-            raise BenchError(f"clk at {clock / 1e9:.4f} GHz after {RETUNES} retuning steps, "
-                             f"more than {100 * TOLERANCE:g}% from {target / 1e9:g} GHz")
+        runs = {}
+
+        def frequency_at(band, code):
+            name = "first" if not runs else f"retuned{len(runs)}"
+            runs[band, code] = simulate(corner, netlist, band, code, plan, stop, name)
+            clock = runs[band, code][1]["clock_hz"]
+            print(f"* {'band' if name == 'first' else 'retuned to band'} {band} code {code}: clk {clock / 1e9:.4f} GHz")
+            return clock
+
+        band, code, clock = decks.setting_near(frequency_at, band, code, target, TOLERANCE, 1 + RETUNES)
+        rows = runs[band, code]
 
         errors = 0
         for ratio, row in rows.items():

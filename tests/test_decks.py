@@ -2,6 +2,7 @@
 # test_decks.py  Tests of the deck sources and the filter values
 # ----------------------------------------------------------------------------
 
+import math
 import sys
 from pathlib import Path
 
@@ -52,3 +53,26 @@ def test_filter_values_keep_r_and_c_apart():
 def test_filter_values_refuse_a_missing_or_garbled_filter(netlist):
     with pytest.raises(BenchError):
         decks.filter_values(netlist)
+
+
+# ---------------------------------------------------------------- setting near a clock
+def ss_ring(band, code):
+    """Band 10 of the degenerated bias at ss: 4.6729 GHz at code 413 and 345 ppm a code, over tt's 240."""
+    return 4.6729e9 * math.exp(3.45e-4 * (code - 413)) * math.exp(-0.09 * (band - 10))
+
+
+def test_second_step_takes_the_measured_dac_step():
+    settings = []
+
+    def frequency_at(band, code):
+        settings.append((band, code))
+        return ss_ring(band, code)
+
+    band, code, found = decks.setting_near(frequency_at, 10, 413, 5e9, 0.01, 3)
+    assert abs(found / 5e9 - 1) <= 0.01
+    assert len(settings) == 3 and band == 10 and 600 <= code <= 615
+
+
+def test_tt_step_alone_overshoots_in_two_settings():
+    with pytest.raises(BenchError):
+        decks.setting_near(ss_ring, 10, 413, 5e9, 0.01, 2)

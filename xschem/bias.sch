@@ -77,7 +77,7 @@ C {lab_pin.sym} 2120 550 0 1 {name=l36 lab=vn}
 C {lab_pin.sym} 2080 520 0 0 {name=l37 lab=kick}
 C {lab_pin.sym} 2120 520 0 1 {name=l38 lab=vss}
 T {Current sinks} -500 760 0 0 0.4 0.4 {}
-T {nfin=192 slvt: copy of NN2 and R1, so NN2's offset cancels} 70 760 0 0 0.2 0.2 {}
+T {nfin=192 slvt: copy of NN2 and R1, so most of NN2's offset cancels} 70 760 0 0 0.2 0.2 {}
 C {nfet.sym} 0 780 0 0 {name=NN5 model=nmos_slvt nfin=192}
 C {lab_pin.sym} 20 750 0 1 {name=l39 lab=ib_pump}
 C {lab_pin.sym} 20 810 0 1 {name=l40 lab=sink_pump}
@@ -160,7 +160,7 @@ C {lab_pin.sym} 20 1530 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 20 1590 0 1 {name=l86 lab=vcm}
 C {lab_pin.sym} -20 1560 0 0 {name=l87 lab=drive}
 C {lab_pin.sym} 20 1560 0 1 {name=l88 lab=vdd}
-T {nfin=192: 120 uA class-A sink, 12 times NN1} 770 1540 0 0 0.2 0.2 {}
+T {nfin=96: 120 uA class-A sink, 12 times NN1} 770 1540 0 0 0.2 0.2 {}
 C {nfet.sym} 700 1560 0 0 {name=NN11 model=nmos_lvt nfin=96}
 C {lab_pin.sym} 720 1530 0 1 {name=l89 lab=vcm}
 C {lab_pin.sym} 720 1590 0 1 {name=l90 lab=vss}
