@@ -123,6 +123,13 @@ ratios: netlist | $(PACKAGES_OK)
 			--out build/ratios/$(RATIOS_CLOCK_GHZ)ghz/$$corner || exit 1; \
 	done
 
+# capacitance of each band bit at 5 GHz, switch on and off, at every corner
+.PHONY: band-capacitor
+band-capacitor: netlist | $(PACKAGES_OK)
+	for corner in tt ss ff; do \
+		signoff sim signoff/band_capacitor.toml band_capacitor --corner $$corner --out build/band_capacitor/$$corner || exit 1; \
+	done
+
 # random jitter estimate at tt alone, and its phase noise plot
 .PHONY: noise
 noise: netlist | $(PACKAGES_OK)
