@@ -123,6 +123,18 @@ ratios: netlist | $(PACKAGES_OK)
 			--out build/ratios/$(RATIOS_CLOCK_GHZ)ghz/$$corner || exit 1; \
 	done
 
+# The ring at the tt file's lock settings for N = 10 and 20 at -40, 25 and
+# 110 C, then model/parameters/temperature.json from the three runs. A dirty
+# tree is refused, because the file names the commit that was run.
+TEMPERATURE_RUN := build/ring_temperature
+.PHONY: ring-temperature
+ring-temperature: netlist | $(PACKAGES_OK)
+	git diff --quiet HEAD || { echo "commit first: the temperature file names the commit that was run"; exit 1; }
+	signoff sim signoff/ring_temperature.toml ring_temperature --corner tt --at temp=-40,25,110 \
+		--out $(TEMPERATURE_RUN) -j 1
+	$(PYTHON) model/parameters/make_temperature.py --commit HEAD \
+		$(TEMPERATURE_RUN)/spec/ring_temperature/*/ring_temperature.json
+
 # capacitance of each band bit at 5 GHz, switch on and off, at every corner
 .PHONY: band-capacitor
 band-capacitor: netlist | $(PACKAGES_OK)
