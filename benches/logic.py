@@ -10,6 +10,8 @@ starting with '*' for every failed check or fired assertion, and
 case prints something that cannot be parsed.
 """
 
+import json
+import math
 import os
 import sys
 from pathlib import Path
@@ -19,7 +21,13 @@ sys.path.insert(0, str(ROOT / "model"))
 import simulation  # noqa: E402
 
 PARAMETERS = ROOT / "model" / "parameters"
-RAMP_LEG_CYCLES = 6000
+TEMPERATURE = PARAMETERS / "temperature.json"
+RAMP_TEMPERATURES = (-40.0, 25.0, 110.0)
+# Reference cycles a ramp leg, by N. At N = 10 the loop, with half the pump
+# current, followed a drift of about 0.1 LSB a cycle and lost the window at
+# 0.12, so its legs are twice as long and the ramp asks 0.08 at most. N = 20
+# followed the 0.14 LSB a cycle of its 6000-cycle legs.
+RAMP_LEG_CYCLES = {10: 12000, 20: 6000}
 RAMP_K_BASE = 1
 
 # ---------------------------------------------------------------- cases
@@ -49,35 +57,50 @@ CASES += [
     ("ring_latched", "tt", {}, "failure", ["+ratio=20", "+ring_latched"]),
     ("upper_code_rail", "tt", {}, "rail", []),
 
-    # -40 to 110 C and back twice with drift tracking, ring drift from the corner files. At
-    # N = 18 the code crosses both drift thresholds over the ramp, where at N = 20 it does not.
-    ("temperature_ramp_n18", "tt", {}, "ramp",
-     ["+ratio=18", f"+leg_cycles={RAMP_LEG_CYCLES}", f"+k_base={RAMP_K_BASE}"]),
+    # -40 to 110 C and back twice with drift tracking, ring drift from the measured temperature file
+    *[(f"temperature_ramp_n{ratio}", "tt", {}, "ramp",
+       [f"+ratio={ratio}", f"+leg_cycles={legs}", f"+k_base={RAMP_K_BASE}"]) for ratio, legs in RAMP_LEG_CYCLES.items()],
 ]
 
 
-def ramp_drift(ratio, folder=PARAMETERS):
-    """Ring drift at -40 and 110 C for the ramp case.
+def ramp_drift(ratio, path=TEMPERATURE):
+    """Ring drift at -40 and 110 C against 25 C at ratio, with the band and code it was measured at.
 
-    The corner files stand for ff at -40 C, tt at 25 C and ss at 110 C. The
-    drift at each end is the ff or ss frequency against tt at the band and
-    code where the tt table holds N x fref, with the band the search takes.
+    The temperature file holds the transistor ring's frequency at the band and
+    code where the tt file locks each N. The model bench draws straight lines
+    through the drift at the three temperatures.
     """
-    files = {corner: simulation.load_parameters(Path(folder) / f"{corner}.json") for corner in ("tt", "ss", "ff")}
-    typical = files["tt"]
-    target = ratio * typical["fref_hz"]
-    middles = [low + (high - low) * 512 / 1023 for low, high in zip(typical["band_low_hz"], typical["band_high_hz"])]
-    bands = [band for band, middle in enumerate(middles) if middle >= 0.953 * target]
-    if not bands:
-        raise simulation.ModelError(f"no tt band reaches {target / 1e9:.3f} GHz")
-    band = max(bands)
-    low, high = typical["band_low_hz"][band], typical["band_high_hz"][band]
-    code = (target - low) / (high - low) * 1023
+    try:
+        data = json.loads(Path(path).read_text())
+        if [float(value) for value in data["temperatures_c"]] != list(RAMP_TEMPERATURES):
+            raise simulation.ModelError(f"{path}: temperatures {data['temperatures_c']} are not "
+                                        f"{', '.join(f'{value:g}' for value in RAMP_TEMPERATURES)} C")
+        found = [setting for setting in data["settings"] if setting["ratio"] == ratio]
+        if len(found) != 1:
+            raise simulation.ModelError(f"{path}: {len(found)} settings for N = {ratio}")
+        setting = found[0]
+        frequencies = [float(value) for value in setting["frequency_hz"]]
+        band, code = int(setting["band"]), int(setting["code"])
+    except (OSError, ValueError, TypeError, KeyError) as error:
+        raise simulation.ModelError(f"{path}: no readable temperature file ({error.__class__.__name__} {error})") from None
+    if len(frequencies) != len(RAMP_TEMPERATURES) or not all(math.isfinite(value) and value > 0
+                                                              for value in frequencies):
+        raise simulation.ModelError(f"{path}: N = {ratio} frequencies {frequencies} are not three positive values")
+    cold, typical, hot = frequencies
+    return cold / typical - 1, hot / typical - 1, band, code
 
-    def frequency(corner):
-        return files[corner]["band_low_hz"][band] + (files[corner]["band_high_hz"][band]
-                                                     - files[corner]["band_low_hz"][band]) * code / 1023
-    return frequency("ff") / target - 1, frequency("ss") / target - 1
+
+def stale_note(path=TEMPERATURE, parameters=PARAMETERS / "tt.json"):
+    """A note when the temperature file was measured at the settings of another tt file, else None."""
+    try:
+        measured = json.loads(Path(path).read_text()).get("parameters_commit")
+    except (OSError, ValueError, AttributeError) as error:
+        raise simulation.ModelError(f"{path}: {error}") from None
+    current = simulation.load_parameters(parameters).get("commit")
+    if measured == current:
+        return None
+    return (f"note: {Path(path).name} was measured at the lock settings of the tt file of commit {measured}, "
+            f"and the tt file is now of commit {current}")
 
 
 def folder():
@@ -111,10 +134,15 @@ def main():
         image = simulation.build(work)
         failures = 0
         cpu_s = 0.0
+        note = stale_note()
+        if note:
+            print(note)
         for name, corner, changes, case, options in CASES:
             if case == "ramp":
-                cold, hot = ramp_drift(int(options[0].split("=")[1]))
+                cold, hot, band, code = ramp_drift(int(options[0].split("=")[1]))
                 options = options + [f"+drift_cold={cold:.6f}", f"+drift_hot={hot:.6f}"]
+                print(f"  {name}: ring {100 * cold:+.3f}% at -40 C and {100 * hot:+.3f}% at 110 C against 25 C, "
+                      f"measured at band {band} code {code}")
             result = simulation.run_case(image, parameter_file(work, name, corner, changes), name, case, options, work)
             cpu_s += result.cpu_s
             figures = ", ".join(f"{key} {value:.4g}" for key, value in result.figures.items())

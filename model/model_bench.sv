@@ -465,9 +465,9 @@ module model_bench;
     endfunction
 
     // Temperature ramp from -40 to 110 C and back, twice, with drift tracking
-    // on. The ring's drift follows the corner files: drift_cold at -40 C,
-    // none at 25 C and drift_hot at 110 C, straight in between. The band
-    // search runs at -40 C. The tracking gain is 2^-k_base LSB a cycle,
+    // on. The ring's drift is its measured frequency against 25 C, drift_cold
+    // at -40 C and drift_hot at 110 C, with straight lines in between. The
+    // band search runs at -40 C. The tracking gain is 2^-k_base LSB a cycle,
     // because at the reset gain the code moves 1 LSB a microsecond and the
     // ramp would take milliseconds of simulated time. Once a cycle has left
     // the window or lock has dropped, the case has failed, and the ramp stops
@@ -487,6 +487,8 @@ module model_bench;
         int         since_step;
         int         ramped;
         int         after_failure;
+        int         lowest_code;
+        int         highest_code;
         real        step_error_s;
 
         drift = drift_at(-40.0, drift_cold, drift_hot);
@@ -508,6 +510,8 @@ module model_bench;
         worst_error_s = 0.0;
         step_error_s  = 0.0;
         since_step    = SETTLED_CYCLES;
+        lowest_code   = model.logic_core.accumulator[19:10];
+        highest_code  = lowest_code;
         for (int leg = 0; leg < 4 && after_failure < 256; leg++)
             for (int cycle = 1; cycle <= leg_cycles && after_failure < 256; cycle++) begin
                 temperature = (leg % 2 == 0) ? -40.0 + 150.0 * cycle / leg_cycles : 110.0 - 150.0 * cycle / leg_cycles;
@@ -522,11 +526,15 @@ module model_bench;
                 since_step = (model.band != previous_band) ? 0 : since_step + 1;
                 if (since_step < 256 && $abs(last_error_s) > step_error_s) step_error_s = $abs(last_error_s);
                 previous_band = model.band;
+                if (model.logic_core.accumulator[19:10] < lowest_code) lowest_code = model.logic_core.accumulator[19:10];
+                if (model.logic_core.accumulator[19:10] > highest_code) highest_code = model.logic_core.accumulator[19:10];
             end
         @(negedge ref_clk);
         status(value);
         figure("steps_slower", slower);
         figure("steps_faster", faster);
+        figure("lowest_code", lowest_code);
+        figure("highest_code", highest_code);
         figure("worst_error_ps", worst_error_s * 1e12);
         figure("worst_step_error_ps", step_error_s * 1e12);
         figure("drift_record_error_lsb", step_error_lsb);

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_drift.py  Ramp drift from the corner files and the band step runner
+# test_drift.py  Ramp drift from the temperature file and the band step runner
 # ----------------------------------------------------------------------------
 
 import json
@@ -16,57 +16,79 @@ import logic  # noqa: E402
 import simulation  # noqa: E402
 
 
-def write_corners(folder, ff_scale, ss_scale):
-    """tt with band b at 5.4 GHz / 1.07^b at code 0 and a 1.24 span; ff and ss scaled."""
-    typical = simulation.load_parameters(ROOT / "model" / "parameters" / "tt.json")
-    low = [5.4e9 / 1.07 ** band for band in range(32)]
-    typical["band_low_hz"] = low
-    typical["band_high_hz"] = [value * 1.24 for value in low]
-    for corner, scale in (("tt", 1.0), ("ff", ff_scale), ("ss", ss_scale)):
-        (folder / f"{corner}.json").write_text(json.dumps(simulation.scaled(typical, scale)))
+def write_temperature(folder, settings, temperatures=(-40, 25, 110), commit="5270666"):
+    """A temperature file with {ratio: (band, code, frequencies)}."""
+    data = {"generated": "test file", "parameters_commit": commit, "temperatures_c": list(temperatures),
+            "settings": [{"ratio": ratio, "band": band, "code": code, "frequency_hz": list(frequencies)}
+                         for ratio, (band, code, frequencies) in settings.items()]}
+    path = folder / "temperature.json"
+    path.write_text(json.dumps(data))
+    return path
 
 
 # ---------------------------------------------------------------- ramp drift
-def test_drift_is_the_corner_ratio(tmp_path):
-    write_corners(tmp_path, 1.10, 0.80)
-    cold, hot = logic.ramp_drift(20, tmp_path)
-    assert cold == pytest.approx(0.10, abs=1e-9)
-    assert hot == pytest.approx(-0.20, abs=1e-9)
+def test_drift_is_the_measured_frequency_against_25_c(tmp_path):
+    path = write_temperature(tmp_path, {10: (20, 584, (2.31e9, 2.2e9, 2.046e9)),
+                                        20: (8, 549, (4.32e9, 4.0e9, 3.6e9))})
+    cold, hot, band, code = logic.ramp_drift(10, path)
+    assert cold == pytest.approx(0.05, abs=1e-9) and hot == pytest.approx(-0.07, abs=1e-9)
+    assert (band, code) == (20, 584)
+    cold, hot, band, code = logic.ramp_drift(20, path)
+    assert cold == pytest.approx(0.08, abs=1e-9) and hot == pytest.approx(-0.10, abs=1e-9)
+    assert (band, code) == (8, 549)
 
 
 def test_drift_keeps_cold_and_hot_apart(tmp_path):
-    write_corners(tmp_path, 0.95, 1.30)
-    cold, hot = logic.ramp_drift(20, tmp_path)
-    assert cold == pytest.approx(-0.05, abs=1e-9)
-    assert hot == pytest.approx(0.30, abs=1e-9)
+    # a ring faster when hot keeps its signs
+    path = write_temperature(tmp_path, {20: (8, 549, (3.6e9, 4.0e9, 4.32e9))})
+    cold, hot, _, _ = logic.ramp_drift(20, path)
+    assert cold == pytest.approx(-0.10, abs=1e-9) and hot == pytest.approx(0.08, abs=1e-9)
 
 
-def test_drift_taken_at_the_search_band(tmp_path):
-    # ff faster by 10% at band 3 only; the 5 GHz target sits in band 3
-    write_corners(tmp_path, 1.0, 1.0)
-    fast = json.loads((tmp_path / "ff.json").read_text())
-    fast["band_low_hz"][3] *= 1.1
-    fast["band_high_hz"][3] *= 1.1
-    (tmp_path / "ff.json").write_text(json.dumps(fast))
-    low = 5.4e9 / 1.07 ** 3
-    middles = [5.4e9 / 1.07 ** band * (1 + 0.24 * 512 / 1023) for band in range(32)]
-    assert max(band for band, middle in enumerate(middles) if middle >= 0.953 * 5e9) == 3
-    assert low < 5e9 < low * 1.24
-    cold, hot = logic.ramp_drift(20, tmp_path)
-    assert cold == pytest.approx(0.10, abs=1e-9) and hot == pytest.approx(0.0, abs=1e-12)
-
-
-def test_missing_corner_file_fails(tmp_path):
-    write_corners(tmp_path, 1.0, 1.0)
-    (tmp_path / "ss.json").unlink()
+def test_missing_ratio_fails(tmp_path):
+    path = write_temperature(tmp_path, {10: (20, 584, (2.31e9, 2.2e9, 2.046e9))})
     with pytest.raises(simulation.ModelError):
-        logic.ramp_drift(20, tmp_path)
+        logic.ramp_drift(20, path)
 
 
-def test_target_above_every_band_fails(tmp_path):
-    write_corners(tmp_path, 1.0, 1.0)
+def test_other_temperatures_fail(tmp_path):
+    path = write_temperature(tmp_path, {20: (8, 549, (4.32e9, 4.0e9, 3.6e9))}, temperatures=(-40, 27, 110))
     with pytest.raises(simulation.ModelError):
-        logic.ramp_drift(200, tmp_path)
+        logic.ramp_drift(20, path)
+
+
+@pytest.mark.parametrize("frequencies", [(4.32e9, 4.0e9), (4.32e9, 0.0, 3.6e9), (4.32e9, float("nan"), 3.6e9),
+                                         (4.32e9, "4.0 GHz", 3.6e9)])
+def test_bad_frequencies_fail(tmp_path, frequencies):
+    path = write_temperature(tmp_path, {20: (8, 549, frequencies)})
+    with pytest.raises(simulation.ModelError):
+        logic.ramp_drift(20, path)
+
+
+def test_garbled_or_missing_file_fails(tmp_path):
+    path = write_temperature(tmp_path, {20: (8, 549, (4.32e9, 4.0e9, 3.6e9))})
+    path.write_text(path.read_text()[:-30])
+    with pytest.raises(simulation.ModelError):
+        logic.ramp_drift(20, path)
+    with pytest.raises(simulation.ModelError):
+        logic.ramp_drift(20, tmp_path / "absent.json")
+
+
+def test_stale_note_names_both_commits(tmp_path):
+    tt = ROOT / "model" / "parameters" / "tt.json"
+    current = json.loads(tt.read_text())["commit"]
+    path = write_temperature(tmp_path, {20: (8, 549, (4.32e9, 4.0e9, 3.6e9))}, commit=current)
+    assert logic.stale_note(path, tt) is None
+    path = write_temperature(tmp_path, {20: (8, 549, (4.32e9, 4.0e9, 3.6e9))}, commit="0000000")
+    note = logic.stale_note(path, tt)
+    assert "0000000" in note and current in note
+
+
+def test_committed_file_gives_every_ramp_ratio():
+    for name, _, _, case, options in logic.CASES:
+        if case == "ramp":
+            cold, hot, _, _ = logic.ramp_drift(int(options[0].split("=")[1]))
+            assert name.endswith(options[0].split("=")[1]) and cold != hot
 
 
 # ---------------------------------------------------------------- band step runner
