@@ -128,6 +128,7 @@ Every target of the Makefile is listed below.
 | `ratios` | The output at every ratio at tt, ss and ff. `RATIOS_CLOCK_GHZ=2.5` runs the ring at 2.5 GHz, which CI leaves out |
 | `start-check` | The loop deck's start from the slow blocks' operating point with 2 fF on a new port, at tt, ss and ff, with the tail drift over the settled cycles (design note 7.32) |
 | `model-parameters` | The blocks bench at tt, ss and ff on a clean tree, then model/parameters/*.json from its figures |
+| `ring-temperature` | The ring at the tt file's lock settings for N = 10 and 20 at -40, 25 and 110 C on a clean tree, then model/parameters/temperature.json, which the logic bench's ramp cases take |
 | `noise` | The random jitter estimate at tt and its phase noise plot |
 | `crossings` | Each block's shortest bench at the four corner crossings, four runs at a time, and their table in doc/crossings.rst (one part alone with `CROSSINGS=ss_cold BENCHES=duty`) |
 | `crossings-table` | The table of doc/crossings.rst from the crossing folders present |
