@@ -125,6 +125,7 @@ Every target of the Makefile is listed below.
 | `blocks-decks` | The blocks bench at `CORNER` (tt by default), every deck of benches/blocks/ and the loop model after them |
 | `logic-bench` | The logic bench around the real-number model |
 | `tuning` | The tuning bench at tt, ss and ff |
+| `band-capacitor` | The AC bench of the band capacitor cell at tt, ss and ff: each bit's capacitance at 5 GHz with its switch on and off, and its wRC |
 | `ratios` | The output at every ratio at tt, ss and ff. `RATIOS_CLOCK_GHZ=2.5` runs the ring at 2.5 GHz, which CI leaves out |
 | `start-check` | The loop deck's start from the slow blocks' operating point with 2 fF on a new port, at tt, ss and ff, with the tail drift over the settled cycles (design note 7.32) |
 | `model-parameters` | The blocks bench at tt, ss and ff on a clean tree, then model/parameters/*.json from its figures |
