@@ -15,8 +15,8 @@ C {ipin.sym} -400 -310 0 0 {name=p4 lab=b1}
 C {ipin.sym} -400 -280 0 0 {name=p5 lab=b2}
 C {ipin.sym} -400 -250 0 0 {name=p6 lab=b3}
 C {ipin.sym} -400 -220 0 0 {name=p7 lab=b4}
-T {10.5f: weight 1, 12f made the 15 to 16 step 10.1% at ss} 20 -135 0 0 0.2 0.2 {}
-C {capacitor.sym} 0 -120 0 0 {name=C0 value=10.5f}
+T {9f: weight 1, with CF the largest band step stays under 10% at ss} 20 -135 0 0 0.2 0.2 {}
+C {capacitor.sym} 0 -120 0 0 {name=C0 value=9f}
 C {lab_pin.sym} 0 -150 0 1 {name=l1 lab=node}
 C {lab_pin.sym} 0 -90 0 1 {name=l2 lab=plate0}
 T {nfin=28: wRC 0.2 at ss at 8.8 GHz, top of band 1, its fastest band} 40 -15 0 0 0.2 0.2 {}
@@ -25,8 +25,8 @@ C {lab_pin.sym} 0 -30 0 1 {name=l3 lab=plate0}
 C {lab_pin.sym} 0 30 0 1 {name=l4 lab=vss}
 C {lab_pin.sym} 0 0 0 1 {name=l5 lab=vss}
 C {lab_pin.sym} -40 0 0 0 {name=l6 lab=b0}
-T {21f: weight 2 of the band code} 420 -135 0 0 0.2 0.2 {}
-C {capacitor.sym} 400 -120 0 0 {name=C1 value=21f}
+T {18f: weight 2 of the band code} 420 -135 0 0 0.2 0.2 {}
+C {capacitor.sym} 400 -120 0 0 {name=C1 value=18f}
 C {lab_pin.sym} 400 -150 0 1 {name=l7 lab=node}
 C {lab_pin.sym} 400 -90 0 1 {name=l8 lab=plate1}
 T {nfin=48: wRC 0.2 at ss at 8.3 GHz, top of band 2, its fastest band} 440 -15 0 0 0.2 0.2 {}
@@ -35,8 +35,8 @@ C {lab_pin.sym} 400 -30 0 1 {name=l9 lab=plate1}
 C {lab_pin.sym} 400 30 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 400 0 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 360 0 0 0 {name=l12 lab=b1}
-T {42f: weight 4 of the band code} 820 -135 0 0 0.2 0.2 {}
-C {capacitor.sym} 800 -120 0 0 {name=C2 value=42f}
+T {36f: weight 4 of the band code} 820 -135 0 0 0.2 0.2 {}
+C {capacitor.sym} 800 -120 0 0 {name=C2 value=36f}
 C {lab_pin.sym} 800 -150 0 1 {name=l13 lab=node}
 C {lab_pin.sym} 800 -90 0 1 {name=l14 lab=plate2}
 T {nfin=88: wRC 0.2 at ss at 7.5 GHz, top of band 4, its fastest band} 840 -15 0 0 0.2 0.2 {}
@@ -45,8 +45,8 @@ C {lab_pin.sym} 800 -30 0 1 {name=l15 lab=plate2}
 C {lab_pin.sym} 800 30 0 1 {name=l16 lab=vss}
 C {lab_pin.sym} 800 0 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 760 0 0 0 {name=l18 lab=b2}
-T {84f: weight 8 of the band code} 1220 -135 0 0 0.2 0.2 {}
-C {capacitor.sym} 1200 -120 0 0 {name=C3 value=84f}
+T {72f: weight 8 of the band code} 1220 -135 0 0 0.2 0.2 {}
+C {capacitor.sym} 1200 -120 0 0 {name=C3 value=72f}
 C {lab_pin.sym} 1200 -150 0 1 {name=l19 lab=node}
 C {lab_pin.sym} 1200 -90 0 1 {name=l20 lab=plate3}
 T {nfin=132: wRC 0.2 at ss at 5.7 GHz, top of band 8, its fastest band} 1240 -15 0 0 0.2 0.2 {}
@@ -55,8 +55,8 @@ C {lab_pin.sym} 1200 -30 0 1 {name=l21 lab=plate3}
 C {lab_pin.sym} 1200 30 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 1200 0 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1160 0 0 0 {name=l24 lab=b3}
-T {168f: weight 16 of the band code} 1620 -135 0 0 0.2 0.2 {}
-C {capacitor.sym} 1600 -120 0 0 {name=C4 value=168f}
+T {144f: weight 16 of the band code} 1620 -135 0 0 0.2 0.2 {}
+C {capacitor.sym} 1600 -120 0 0 {name=C4 value=144f}
 C {lab_pin.sym} 1600 -150 0 1 {name=l25 lab=node}
 C {lab_pin.sym} 1600 -90 0 1 {name=l26 lab=plate4}
 T {nfin=160: wRC 0.2 at ss at 3.4 GHz, top of band 16, its fastest band} 1640 -15 0 0 0.2 0.2 {}
@@ -67,3 +67,7 @@ C {lab_pin.sym} 1600 0 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 1560 0 0 0 {name=l30 lab=b4}
 T {A bit at 1 connects its capacitor, so band 31 is the slowest.} 0 -300 0 0 0.25 0.25 {}
 T {About 7.3 kOhm per fin at ss. A switch with wRC 0.82 at 5 GHz showed 48 of 84 fF, so the band hid its capacitance at speed.} 0 -270 0 0 0.2 0.2 {}
+T {20f fixed: about 88 fF of ring and wire load alone made band 0 to 1 a 14.3% step at ss, 3.5% overlap} 2020 -135 0 0 0.2 0.2 {}
+C {capacitor.sym} 2000 -120 0 0 {name=CF value=20f}
+C {lab_pin.sym} 2000 -150 0 1 {name=l31 lab=node}
+C {lab_pin.sym} 2000 -90 0 1 {name=l32 lab=vss}
