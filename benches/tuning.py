@@ -51,8 +51,11 @@ MARGIN = 1.15
 # start counts as decayed from the first period after which no period differs
 # from the one before by more than DECAY, and a sweep whose start has not
 # decayed by the end of its lead fails. The code-1023 sweeps run from their
-# slowest band down and reach the top band last.
-LEAD_CYCLES = 10
+# slowest band down and reach the top band last. With the 28 to 160-fin band
+# switches, band 0 at tt runs 146 ps periods, and vprop recovers from its 5 mV
+# dip at the start over about 12 of them, each 0.02% shorter than the one
+# before, so 10 periods of lead were too few.
+LEAD_CYCLES = 16
 DECAY = 2e-4
 # A band far slower than its prediction (a band capacitor on the wrong bit, for
 # one) holds too few periods in its window. Those bands alone are run again,

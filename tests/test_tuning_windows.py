@@ -144,6 +144,25 @@ def test_start_decayed_before_the_first_window_passes(tmp_path):
     assert tuning.window_frequencies(tmp_path, [(0, 0.0, 8e-9 - 1e-12, 5.2e-9)])[0] == pytest.approx(1e9, rel=1e-4)
 
 
+def tt_band_zero(times):
+    """Band 0 at tt as the 28 to 160-fin switches run it: 146 ps, vprop recovering over about 1 ns."""
+    return 6.845e9 * (1 - 0.008 * np.exp(-times / 1.05e-9))
+
+
+@pytest.mark.parametrize("lead_cycles, decays", [(10, False), (tuning.LEAD_CYCLES, True)])
+def test_lead_holds_the_tt_start_of_band_zero(tmp_path, lead_cycles, decays):
+    period = 1 / 6.845e9
+    band, start, stop, first = tuning.sweep_windows([period], reverse=False)[0]
+    shift = (lead_cycles - tuning.LEAD_CYCLES) * period
+    window = (band, start + shift, stop + shift, first + shift)
+    stage_file(tmp_path, tt_band_zero, window[2] + 2e-12)
+    if decays:
+        assert tuning.window_frequencies(tmp_path, [window])[0] == pytest.approx(6.845e9, rel=1e-3)
+    else:
+        with pytest.raises((BenchError, measure.MeasureError)):
+            tuning.window_frequencies(tmp_path, [window])
+
+
 # ---------------------------------------------------------------- sweeps by step
 def test_bands_split_by_period():
     periods = [130e-12 + 18e-12 * band for band in range(32)]
