@@ -250,51 +250,77 @@ def ring_start(ring):
 
 
 # ---------------------------------------------------------------- retuning
-# DAC step as a share of the ring frequency, and one band step in DAC steps
-# (about 9% a band), both at tt
-DAC_STEP = 0.00024
-BAND_LSB = 360
+TOP_CODE = 1023
 
 
-def retuned(frequency, band, code, target, dac_step=DAC_STEP, band_lsb=BAND_LSB):
-    """Band and code that bring the ring from frequency to target, one prediction from the DAC and band steps.
+def checked_table(table):
+    """(lows, highs) of a band table: the ring at code 0 and 1023 of every band, both positive, highs above lows."""
+    try:
+        lows, highs = (list(map(float, ends)) for ends in table)
+    except (TypeError, ValueError):
+        raise BenchError("a band table is a pair of frequency lists, code 0 and code 1023") from None
+    if not lows or len(lows) != len(highs):
+        raise BenchError(f"a band table of {len(lows)} code-0 and {len(highs)} code-1023 frequencies")
+    for band, (low, high) in enumerate(zip(lows, highs)):
+        if not (math.isfinite(low) and math.isfinite(high) and 0 < low < high):
+            raise BenchError(f"band {band} of the table runs {low:g} Hz at code 0 and {high:g} Hz at code 1023")
+    return lows, highs
 
-    Band codes rise as frequency falls. The code is kept inside 100 to 923 by
-    moving to the next band.
+
+def table_frequency(table, band, code):
+    """Frequency of a setting, geometric in code between the band's two ends."""
+    lows, highs = checked_table(table)
+    if not (0 <= band < len(lows) and 0 <= code <= TOP_CODE):
+        raise BenchError(f"band {band} code {code} is not a setting of the table")
+    return lows[band] * (highs[band] / lows[band]) ** (code / TOP_CODE)
+
+
+def table_setting(table, target, scale=1.0):
+    """Band and code for target from the table with every frequency times scale.
+
+    Of the bands that reach target, the one that puts the code nearest the
+    middle is taken, which leaves a retuning step or a seed's bias codes on
+    both sides.
     """
-    code = code + math.log(target / frequency) / dac_step
-    while code > 923 and band > 0:
-        band, code = band - 1, code - band_lsb
-    while code < 100 and band < 31:
-        band, code = band + 1, code + band_lsb
-    if not 0 <= code <= 1023:
-        raise BenchError(f"{frequency / 1e9:.3f} GHz cannot be brought to {target / 1e9:g} GHz from band {band}")
-    return band, int(round(code))
+    lows, highs = checked_table(table)
+    if not (math.isfinite(scale) and scale > 0 and target > 0):
+        raise BenchError(f"no setting for {target:g} Hz on a table scaled by {scale:g}")
+    found = []
+    for band, (low, high) in enumerate(zip(lows, highs)):
+        low, high = low * scale, high * scale
+        if low <= target <= high:
+            code = int(round(TOP_CODE * math.log(target / low) / math.log(high / low)))
+            found.append((abs(code - TOP_CODE / 2), band, code))
+    if not found:
+        raise BenchError(f"{target / 1e9:g} GHz is outside the band table, {min(lows) * scale / 1e9:.3f} to "
+                         f"{max(highs) * scale / 1e9:.3f} GHz")
+    _, band, code = min(found)
+    return band, code
 
 
-def setting_near(frequency_at, band, code, target, tolerance, tries):
+def retuned(table, frequency, band, code, target):
+    """Band and code for target after the ring ran frequency at band and code, the table scaled to that run."""
+    return table_setting(table, target, frequency / table_frequency(table, band, code))
+
+
+def setting_near(frequency_at, table, target, tolerance, tries):
     """Band, code and frequency within tolerance of target, from at most tries runs of frequency_at(band, code).
 
-    The first step takes the DAC and band steps of tt. Each later one takes
-    the DAC step, or the band step in DAC steps, from the last two settings.
+    The first setting comes from the table. Each later one comes from the
+    table scaled to the last run, which holds a deck or corner whose ring
+    runs a few percent off the table's.
     """
-    dac_step, band_lsb, last = DAC_STEP, BAND_LSB, None
+    band, code = table_setting(table, target)
     for _ in range(tries):
         frequency = frequency_at(band, code)
         if abs(frequency / target - 1) <= tolerance:
             return band, code, frequency
-        if last:
-            last_band, last_code, last_frequency = last
-            change = math.log(frequency / last_frequency)
-            if band == last_band and code != last_code and change / (code - last_code) > 0:
-                dac_step = change / (code - last_code)
-            elif band != last_band:
-                steps = (dac_step * (code - last_code) - change) / (dac_step * (band - last_band))
-                band_lsb = steps if steps > 0 else band_lsb
-        last = band, code, frequency
-        band, code = retuned(frequency, band, code, target, dac_step, band_lsb)
-    raise BenchError(f"the ring is still at {frequency / 1e9:.4f} GHz after {tries} settings, "
-                     f"more than {100 * tolerance:g}% from {target / 1e9:g} GHz")
+        following = retuned(table, frequency, band, code, target)
+        if following == (band, code):
+            break
+        band, code = following
+    raise BenchError(f"the ring is still at {frequency / 1e9:.4f} GHz at band {band} code {code}, more than "
+                     f"{100 * tolerance:g}% from {target / 1e9:g} GHz")
 
 
 # ---------------------------------------------------------------- start from the slow blocks

@@ -6,13 +6,15 @@
 
 The ring runs with its DAC, fine transconductor, bias and filter, loaded by the
 feedback divider, and drives the output divider at divide-by-1 and the output
-buffer into 20 fF. The run without mismatch uses the loop bench's lock code
-for 5 GHz at the default wire load, also with the doubled wire load.
+buffer into 20 fF. The run without mismatch takes its band and code for
+5 GHz from a band table that the bench measures first (tuning.band_table),
+with probes of bands 0, 16 and 31 at code 0 and 1023, and is retuned from
+there.
 
 Mismatch in the bias and DAC mirrors moves the whole tail current, and at the
 lock code the seeds run from 1.4 to 9.3 GHz at tt. Each seed therefore first
 runs 6 cycles of 5 GHz at the lock code for its frequency, and is then retuned
-to 5 GHz in one step from the nominal DAC and band steps, which leaves a few
+to 5 GHz in one step on the band table scaled to that run, which leaves a few
 percent. A seed whose tail current in its slow blocks' operating point
 predicts a ring too slow for 6 cycles to hold three rising edges runs 12 or 24
 from the start. The seeds take idle cores beside each other where there are any.
@@ -45,6 +47,7 @@ import decks
 import matching
 import measure
 import spare
+import tuning
 from mismatch import SEEDS, SIGMA, with_mismatch
 from ngspice import BenchError, Corner, leaf_netlist, run, thread_cpu
 
@@ -68,13 +71,11 @@ FREQUENCY_LEAD = 0.1e-9
 FREQUENCY_PERIODS = 2.7
 TAIL_EXPONENT = 0.9
 DECAY = 1e-3
-# Lock codes for 5 GHz of the loop bench at the default wire load
-LOCK = {"tt": (7, 358), "ss": (10, 423), "ff": (8, 395)}
-# The lock codes hold at the sign-off corners alone. With ff transistors at
-# 110 C and 0.665 V the ff code ran the ring at 8.2 GHz, so a run without
-# mismatch more than 5% from 5 GHz is retuned and run again. Its frequency is
-# taken over the last 2.4 ns, three rising edges down to about 1 GHz, and its
-# duty over the last 0.8 ns as for the seeds.
+# The band table comes from the tuning deck, whose ring lacks the output
+# divider's load, so a run without mismatch more than 5% from 5 GHz is retuned
+# and run again. Its frequency is taken over the last 2.4 ns, three rising
+# edges down to about 1 GHz, and its duty over the last 0.8 ns as for the
+# seeds.
 NOMINAL_TOLERANCE = 0.05
 NOMINAL_TRIES = 5
 NOMINAL_WINDOW = 2.4e-9
@@ -204,7 +205,7 @@ def frequency_stop(predicted):
     return stop
 
 
-def seed_run(corner, netlist, band, code, seed, state, nominal_tail, nominal_frequency):
+def seed_run(corner, netlist, table, band, code, seed, state, nominal_tail, nominal_frequency):
     """Frequency of one seed at the lock code, its band, code, frequency and cycle duties once retuned, and CPU."""
     before = thread_cpu()
     folder = corner.folder / "duty" / f"seed{seed}"
@@ -225,7 +226,7 @@ def seed_run(corner, netlist, band, code, seed, state, nominal_tail, nominal_fre
             stop *= 2
             print(f"* seed {seed}: under three rising edges at the lock code, run again for {stop * 1e9:.1f} ns")
     try:
-        seed_band, seed_code = decks.retuned(first, band, code, TARGET)
+        seed_band, seed_code = decks.retuned(table, first, band, code, TARGET)
     except BenchError as error:
         # Its bias can leave a seed short of 5 GHz at every setting. Its duty
         # is then taken at the nearest end of the range, as the loop would hold it.
@@ -246,21 +247,19 @@ def seed_run(corner, netlist, band, code, seed, state, nominal_tail, nominal_fre
     return first, seed_band, seed_code, frequency, cycles, thread_cpu() - before
 
 
-def nominal_setting(frequency_at, band, code):
-    """Band, code and frequency within NOMINAL_TOLERANCE of 5 GHz, retuned from frequency_at(band, code)."""
-    return decks.setting_near(frequency_at, band, code, TARGET, NOMINAL_TOLERANCE, NOMINAL_TRIES)
+def nominal_setting(frequency_at, table):
+    """Band, code and frequency within NOMINAL_TOLERANCE of 5 GHz, from the band table and frequency_at(band, code)."""
+    return decks.setting_near(frequency_at, table, TARGET, NOMINAL_TOLERANCE, NOMINAL_TRIES)
 
 
 def main():
     try:
         corner = Corner.from_environment()
-        if corner.process not in LOCK:
-            raise BenchError(f"no lock code for process {corner.process}")
         netlist = leaf_netlist(corner)
-        band, code = LOCK[corner.process]
         print(f"* duty bench at {corner.describe()}")
         print(f"* mismatch: delvtrand of sigma {SIGMA * 1e3:g} mV on every device, seeds "
               f"{SEEDS.start} to {SEEDS.stop - 1}")
+        table = tuning.band_table(corner, netlist, "duty")
 
         # settled state without mismatch, at 5 GHz
         runs = {}
@@ -271,7 +270,7 @@ def main():
             print(f"* no mismatch, band {band} code {code}: {frequency / 1e9:.4f} GHz")
             return frequency
 
-        band, code, frequency = nominal_setting(frequency_at, band, code)
+        band, code, frequency = nominal_setting(frequency_at, table)
         rising, falling, folder, supply = runs[band, code]
         late = NOMINAL_STOP - WINDOW
         # The feedback divider's first stage alternates the ring period by
@@ -295,7 +294,7 @@ def main():
         for step in range(1, POWER_STEPS + 1):
             if abs(tuned / TARGET - 1.0) <= POWER_TOLERANCE:
                 break
-            tuned_band, tuned_code = decks.retuned(tuned, tuned_band, tuned_code, TARGET)
+            tuned_band, tuned_code = decks.retuned(table, tuned, tuned_band, tuned_code, TARGET)
             tuned, tuned_cycles, _, power = simulate(corner, netlist, tuned_band, tuned_code, None, SEED_STOP,
                                                      state, label=f"retuned{step}")
             print(f"* no mismatch retuned, band {tuned_band} code {tuned_code}: {tuned / 1e9:.4f} GHz, duty "
@@ -305,7 +304,7 @@ def main():
         _, nominal_tail = slow_blocks(corner, netlist, band, code, None, corner.folder / "duty" / "nominal_start")
         print(f"* no mismatch, band {band} code {code}: tail {nominal_tail * 1e3:.4f} mA in the slow blocks' "
               f"operating point")
-        queued = [spare.submit(seed_run, corner, netlist, band, code, seed, state, nominal_tail, frequency)
+        queued = [spare.submit(seed_run, corner, netlist, table, band, code, seed, state, nominal_tail, frequency)
                   for seed in SEEDS]
         duties = []
         for seed, task in zip(SEEDS, queued):

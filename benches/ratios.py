@@ -5,12 +5,14 @@
 """Command bench: clk_out into 20 fF at divide-by-8, 4, 2 and 1, clocked by the ring.
 
 The ring runs with its DAC, fine transconductor, bias and filter, loaded by the
-feedback divider, at a band and code for 5 GHz (2.5 GHz where RATIOS_CLOCK_GHZ
-is 2.5), and clocks the output divider, whose buffer drives 20 fF. The select
-bits come through kit inverters and step once per segment, slowest ratio
-first. The ring's duty settles for about 4 ns after its start-up kick, so
-divide-by-1, whose duty follows the ring's, comes last. A ring more than 1%
-off its clock is retuned and run again, at most twice.
+feedback divider, at a band and code for 5 GHz (or the clock that
+RATIOS_CLOCK_GHZ names), and clocks the output divider, whose buffer drives
+20 fF. The band and code come from a band table that the bench measures first
+(tuning.band_table). The select bits come through kit inverters and step once
+per segment, slowest ratio first. The ring's duty settles for about 4 ns after
+its start-up kick, so divide-by-1, whose duty follows the ring's, comes last.
+A ring more than 1% off its clock is retuned on the table scaled to its run
+and run again, at most twice.
 
 Each segment waits for the retimed select and then measures its last two
 output periods: clk cycles per output period, output frequency, duty at half
@@ -18,6 +20,7 @@ supply and 20 to 80% rise and fall times. A period without exactly the
 selected count of clk cycles fails the bench.
 """
 
+import math
 import os
 import re
 import sys
@@ -26,6 +29,7 @@ import numpy as np
 
 import decks
 import measure
+import tuning
 from ngspice import BenchError, Corner, children_cpu, leaf_netlist
 
 TARGET = 5.0e9
@@ -40,18 +44,8 @@ FIRST_SETTLE_CYCLES = 5
 # a new ratio showed 0.5 to 1.73 ns after its bits changed at 5 GHz (tt).
 SETTLE_CYCLES = 10
 LOW, HIGH = 0.2, 0.8
-# Band and code for each ring clock in this bench, and up to two retuning
-# steps (decks.setting_near, the second on the DAC step that the first two
-# runs measured) where the ring lands further off than TOLERANCE. With
-# the start from the slow blocks, code 239 ran the tt ring at 4.9306 GHz and
-# code 297 at 5.0147 GHz, so tt starts from 287. On the degenerated bias ss ran
-# 4.6729 GHz at code 413, 5.1502 GHz at 695 and 4.9411 GHz at 572 (CI run of
-# 1b621b0), so ss starts from 607.
+# Up to two retuning steps where the ring lands further off than TOLERANCE.
 # RATIOS_CLOCK_GHZ = 2.5 runs the ring at 2.5 GHz (make ratios).
-CODES = {
-    5.0e9: {"tt": (7, 287), "ss": (10, 607), "ff": (8, 305)},
-    2.5e9: {"tt": (19, 400), "ss": (20, 591), "ff": (24, 336)},
-}
 TOLERANCE = 0.01
 RETUNES = 2
 
@@ -203,14 +197,14 @@ def simulate(corner, netlist_text, band, code, plan, stop, label):
 
 
 def clock_target():
-    """The ring clock in Hz, 5 GHz unless RATIOS_CLOCK_GHZ names another clock of CODES."""
+    """The ring clock in Hz, 5 GHz unless RATIOS_CLOCK_GHZ names another."""
     text = os.environ.get("RATIOS_CLOCK_GHZ", "5")
     try:
         target = float(text) * 1e9
     except ValueError:
         raise BenchError(f"RATIOS_CLOCK_GHZ = {text!r} is not a number") from None
-    if target not in CODES:
-        raise BenchError(f"no band and code for a {text} GHz ring clock")
+    if not (math.isfinite(target) and target > 0):
+        raise BenchError(f"RATIOS_CLOCK_GHZ = {text!r} is not a clock")
     return target
 
 
@@ -218,14 +212,12 @@ def main():
     try:
         corner = Corner.from_environment()
         target = clock_target()
-        if corner.process not in CODES[target]:
-            raise BenchError(f"no band and code for {target / 1e9:g} GHz at process {corner.process}")
         netlist = leaf_netlist(corner)
-        band, code = CODES[target][corner.process]
         plan, stop = segments(target)
         print(f"* ratios bench at {corner.describe()}, ring at {target / 1e9:g} GHz")
         print(f"* 20 fF on clk_out, selects stepped through kit inverters, {PERIODS} output periods measured "
               f"per ratio, edges 20 to 80% of vdd")
+        table = tuning.band_table(corner, netlist, "ratios")
 
         # up to two retuning steps where the ring lands off its clock
         runs = {}
@@ -237,7 +229,7 @@ def main():
             print(f"* {'band' if name == 'first' else 'retuned to band'} {band} code {code}: clk {clock / 1e9:.4f} GHz")
             return clock
 
-        band, code, clock = decks.setting_near(frequency_at, band, code, target, TOLERANCE, 1 + RETUNES)
+        band, code, clock = decks.setting_near(frequency_at, table, target, TOLERANCE, 1 + RETUNES)
         rows = runs[band, code]
 
         errors = 0

@@ -217,9 +217,9 @@ def repair_periods(periods, frequencies, attempt):
     return {band: periods[band] * 2 ** attempt for band, frequency in frequencies.items() if frequency is None}
 
 
-def sweep(corner, netlist, windows, code, name, largest_step=LARGEST_STEP):
-    """Frequency of each window's band at one code."""
-    folder = corner.folder / "tuning" / name
+def sweep(corner, netlist, windows, code, name, largest_step=LARGEST_STEP, bench="tuning"):
+    """Frequency of each window's band at one code, run in the bench's folder."""
+    folder = corner.folder / bench / name
     steps = retry_steps(largest_step)
     for step, following in zip(steps, steps[1:] + [None]):
         try:
@@ -280,20 +280,41 @@ def common_mode(corner, netlist, stop):
     return measure.edge_times(data["time"], data["v(clk)"], corner.vdd / 2), stop
 
 
+def probe(corner, netlist, code=0, name="probe", bench="tuning"):
+    """Frequency of bands 0, 16 and 31 at one code, in windows sized by the guess."""
+    found = sweep(corner, netlist, probe_windows(), code, name, bench=bench)
+    if None in found.values():
+        raise BenchError(f"the probe held under {PERIODS} periods at band "
+                         f"{', '.join(str(band) for band, frequency in found.items() if frequency is None)}")
+    for band, frequency in found.items():
+        print(f"* probe band {band:2d} code {code}: {frequency / 1e9:6.3f} GHz")
+    return found
+
+
+def probed_table(low_probe, high_probe):
+    """Band table (code-0 and code-1023 frequency of every band) from the probes at both codes."""
+    lows, highs = ([1 / period for period in predicted_periods(found)] for found in (low_probe, high_probe))
+    decks.checked_table((lows, highs))
+    return lows, highs
+
+
+def band_table(corner, netlist, bench):
+    """Band table of the ring from probes at code 0 and 1023, on idle cores beside each other.
+
+    The quadratic through bands 0, 16 and 31 held every band of the ss sweep
+    within 2.4%, which the first retuning step takes up.
+    """
+    queued = [spare.submit(probe, corner, netlist, code, f"band_probe_code{code}", bench) for code in (0, 1023)]
+    return probed_table(*(spare.result(task) for task in queued))
+
+
 def main():
     corner = Corner.from_environment()
     netlist = leaf_netlist(corner)
     print(f"* tuning bench at {corner.describe()}")
 
-    probe = sweep(corner, netlist, probe_windows(), 0, "probe")
-    if None in probe.values():
-        raise BenchError(f"the probe held under {PERIODS} periods at band "
-                         f"{', '.join(str(band) for band, frequency in probe.items() if frequency is None)}")
-    for band, frequency in probe.items():
-        print(f"* probe band {band:2d} code 0: {frequency / 1e9:6.3f} GHz")
-
     # The sweeps and the common-mode start take idle cores beside each other.
-    periods = predicted_periods(probe)
+    periods = predicted_periods(probe(corner, netlist))
     stop = float(f"{decks.SETTLE + 12 * periods[-1]:.6e}")
     queued = {}
     for code in (0, 1023):

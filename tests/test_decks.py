@@ -56,23 +56,78 @@ def test_filter_values_refuse_a_missing_or_garbled_filter(netlist):
 
 
 # ---------------------------------------------------------------- setting near a clock
-def ss_ring(band, code):
-    """Band 10 of the degenerated bias at ss: 4.6729 GHz at code 413 and 345 ppm a code, over tt's 240."""
-    return 4.6729e9 * math.exp(3.45e-4 * (code - 413)) * math.exp(-0.09 * (band - 10))
+# Bands 0 to 3 of the ss sweep on the 28 to 160-fin band switches
+SS_TABLE = ([6.536e9, 5.716e9, 5.058e9, 4.558e9], [7.725e9, 6.763e9, 6.034e9, 5.320e9])
 
 
-def test_second_step_takes_the_measured_dac_step():
-    settings = []
-
+def table_ring(table, scale=1.0):
+    """A ring that runs the table's settings times scale, counting its runs."""
     def frequency_at(band, code):
-        settings.append((band, code))
-        return ss_ring(band, code)
+        frequency_at.settings.append((band, code))
+        return scale * decks.table_frequency(table, band, code)
+    frequency_at.settings = []
+    return frequency_at
 
-    band, code, found = decks.setting_near(frequency_at, 10, 413, 5e9, 0.01, 3)
+
+def test_table_frequency_known_answer():
+    assert decks.table_frequency(SS_TABLE, 0, 0) == pytest.approx(6.536e9)
+    assert decks.table_frequency(SS_TABLE, 0, 1023) == pytest.approx(7.725e9)
+    assert decks.table_frequency(SS_TABLE, 3, 1023) == pytest.approx(5.320e9)
+    assert decks.table_frequency(SS_TABLE, 1, 511.5) == pytest.approx(math.sqrt(5.716e9 * 6.763e9))
+
+
+def test_setting_known_answer():
+    # 5 GHz: band 3 at code 1023 ln(5 / 4.558) / ln(5.32 / 4.558) = 612; band 2 misses it
+    assert decks.table_setting(SS_TABLE, 5e9) == (3, 612)
+    # 6.6 GHz: band 0 at code 60, band 1 at 875, so band 1 is nearer the middle
+    assert decks.table_setting(SS_TABLE, 6.6e9) == (1, 875)
+
+
+def test_setting_scales_the_table():
+    band, code = decks.table_setting(SS_TABLE, 5e9, scale=1.05)
+    assert decks.table_frequency(SS_TABLE, band, code) * 1.05 == pytest.approx(5e9, rel=2e-4)
+    assert (band, code) != decks.table_setting(SS_TABLE, 5e9, scale=0.95)
+
+
+def test_retuned_moves_the_code_the_right_way():
+    fast_band, fast_code = decks.retuned(SS_TABLE, 5.15e9, 3, 605, 5e9)
+    slow_band, slow_code = decks.retuned(SS_TABLE, 4.85e9, 3, 605, 5e9)
+    assert fast_band == slow_band == 3
+    assert fast_code < 605 < slow_code
+    assert decks.table_frequency(SS_TABLE, 3, fast_code) * 5.15 / 5.0 == pytest.approx(
+        decks.table_frequency(SS_TABLE, 3, 605), rel=0.01)
+
+
+@pytest.mark.parametrize("scale", [1.0, 1.04, 0.96, 0.9])
+def test_setting_near_reaches_a_ring_off_its_table(scale):
+    ring = table_ring(SS_TABLE, scale)
+    band, code, found = decks.setting_near(ring, SS_TABLE, 5e9, 0.01, 3)
     assert abs(found / 5e9 - 1) <= 0.01
-    assert len(settings) == 3 and band == 10 and 600 <= code <= 615
+    assert ring.settings[-1] == (band, code)
+    assert len(ring.settings) == (1 if scale == 1.0 else 2)
 
 
-def test_tt_step_alone_overshoots_in_two_settings():
+@pytest.mark.parametrize("level", [2.0e9, 9.0e9])
+def test_setting_near_fails_where_no_setting_reaches(level):
     with pytest.raises(BenchError):
-        decks.setting_near(ss_ring, 10, 413, 5e9, 0.01, 2)
+        decks.setting_near(lambda band, code: level, SS_TABLE, 5e9, 0.01, 3)
+
+
+@pytest.mark.parametrize("target", [3.0e9, 8.0e9])
+def test_target_outside_the_table_fails(target):
+    with pytest.raises(BenchError):
+        decks.table_setting(SS_TABLE, target)
+
+
+@pytest.mark.parametrize("table", [
+    (SS_TABLE[1], SS_TABLE[0]),
+    (SS_TABLE[0][:3], SS_TABLE[1]),
+    ([], []),
+    ([6.5e9, float("nan"), 5.0e9, 4.5e9], SS_TABLE[1]),
+    ([6.5e9, -5.7e9, 5.0e9, 4.5e9], SS_TABLE[1]),
+    (SS_TABLE[0],),
+    None,
+])
+def test_garbled_table_fails(table):
+    with pytest.raises(BenchError):
+        decks.table_setting(table, 5e9)

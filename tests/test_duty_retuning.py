@@ -28,31 +28,29 @@ class Counted:
         return self.frequency(band, code)
 
 
-# ---------------------------------------------------------------- crossings
-@pytest.mark.parametrize("frequency, start", [
-    (ring(5.2e9, 0.77e9, 0.20), duty.LOCK["ss"]),
-    (ring(10.6e9, 2.82e9, 0.25), duty.LOCK["ff"]),
-])
-def test_crossing_ring_is_brought_to_5_ghz(frequency, start):
-    assert abs(frequency(*start) / duty.TARGET - 1) > 0.3
-    band, code, found = duty.nominal_setting(frequency, *start)
-    assert found == frequency(band, code)
+def table_of(frequency):
+    """Band table of a ring: every band at code 0 and 1023."""
+    return [frequency(band, 0) for band in range(32)], [frequency(band, 1023) for band in range(32)]
+
+
+# ---------------------------------------------------------------- run without mismatch
+@pytest.mark.parametrize("frequency", [ring(7.7e9, 1.15e9, 0.17), ring(10.6e9, 2.82e9, 0.25)])
+@pytest.mark.parametrize("scale, runs", [(1.0, 1), (0.97, 1), (0.85, 2), (1.12, 2)])
+def test_ring_off_its_table_is_brought_to_5_ghz(frequency, scale, runs):
+    deck = Counted(lambda band, code: scale * frequency(band, code))
+    band, code, found = duty.nominal_setting(deck, table_of(frequency))
+    assert found == deck.frequency(band, code)
     assert abs(found / duty.TARGET - 1) <= duty.NOMINAL_TOLERANCE
     assert 0 <= band <= 31 and 0 <= code <= 1023
-
-
-def test_ring_at_target_runs_once():
-    frequency = Counted(lambda band, code: 5.1e9)
-    assert duty.nominal_setting(frequency, 7, 358) == (7, 358, 5.1e9)
-    assert frequency.settings == [(7, 358)]
+    assert len(deck.settings) == runs
 
 
 @pytest.mark.parametrize("level", [2.0e9, 9.0e9])
 def test_ring_that_never_reaches_5_ghz_fails(level):
-    frequency = Counted(lambda band, code: level)
+    deck = Counted(lambda band, code: level)
     with pytest.raises(BenchError):
-        duty.nominal_setting(frequency, 7, 358)
-    assert len(frequency.settings) <= duty.NOMINAL_TRIES
+        duty.nominal_setting(deck, table_of(ring(7.7e9, 1.15e9, 0.17)))
+    assert len(deck.settings) <= duty.NOMINAL_TRIES
 
 
 # ---------------------------------------------------------------- seed frequency runs

@@ -168,14 +168,7 @@ def test_segments_leave_the_select_time_to_settle():
         assert settle >= 10 / ratios.TARGET * (1 - 1e-9)
 
 
-def test_retuned_moves_the_code_the_right_way():
-    band, code = decks.retuned(5.15e9, 7, 358, 5.0e9)
-    assert band == 7 and code == round(358 + math.log(5.0 / 5.15) / decks.DAC_STEP)
-    band, code = decks.retuned(4.8e9, 7, 900, 5.0e9)
-    assert band == 6 and code == round(900 + math.log(5.0 / 4.8) / decks.DAC_STEP - decks.BAND_LSB)
-
-
-@pytest.mark.parametrize("text, target", [(None, 5e9), ("5", 5e9), ("2.5", 2.5e9)])
+@pytest.mark.parametrize("text, target", [(None, 5e9), ("5", 5e9), ("2.5", 2.5e9), ("3", 3e9)])
 def test_clock_target(monkeypatch, text, target):
     if text is None:
         monkeypatch.delenv("RATIOS_CLOCK_GHZ", raising=False)
@@ -184,7 +177,7 @@ def test_clock_target(monkeypatch, text, target):
     assert ratios.clock_target() == target
 
 
-@pytest.mark.parametrize("text", ["3", "five", ""])
+@pytest.mark.parametrize("text", ["five", "", "0", "-5", "nan", "inf"])
 def test_clock_target_refuses(monkeypatch, text):
     monkeypatch.setenv("RATIOS_CLOCK_GHZ", text)
     with pytest.raises(BenchError):

@@ -32,6 +32,23 @@ def test_prediction_does_not_depend_on_probe_order():
     assert tuning.predicted_periods(forward) == pytest.approx(tuning.predicted_periods(backward))
 
 
+def test_probed_table_holds_both_codes_of_every_band():
+    low_probe = {band: ring(band) for band in tuning.PROBE_BANDS}
+    high_probe = {band: 1.2 * ring(band) for band in tuning.PROBE_BANDS}
+    lows, highs = tuning.probed_table(low_probe, high_probe)
+    assert len(lows) == len(highs) == 32
+    for band in (0, 7, 31):
+        assert lows[band] == pytest.approx(ring(band), rel=1e-9)
+        assert highs[band] == pytest.approx(1.2 * ring(band), rel=1e-9)
+
+
+def test_probed_table_with_the_codes_swapped_fails():
+    low_probe = {band: ring(band) for band in tuning.PROBE_BANDS}
+    high_probe = {band: 1.2 * ring(band) for band in tuning.PROBE_BANDS}
+    with pytest.raises(BenchError):
+        tuning.probed_table(high_probe, low_probe)
+
+
 @pytest.mark.parametrize("probe", [{0: 7e9, 16: 2e9}, {0: 7e9, 16: 2e9, 30: 1.3e9}, {}])
 def test_prediction_rejects_a_wrong_probe(probe):
     with pytest.raises(BenchError):
