@@ -12,7 +12,8 @@ with probes of bands 0, 16 and 31 at code 0 and 1023, and is retuned from
 there.
 
 Mismatch in the bias and DAC mirrors moves the whole tail current, and at the
-lock code the seeds run from 1.4 to 9.3 GHz at tt. Each seed therefore first
+lock code (the 5 GHz setting of the run without mismatch) the seeds ran from
+4.50 to 5.77 GHz at tt (signoff sim of ff2d9c8). Each seed therefore first
 runs 6 cycles of 5 GHz at the lock code for its frequency, and is then retuned
 to 5 GHz in one step on the band table scaled to that run, which leaves a few
 percent. A seed whose tail current in its slow blocks' operating point
