@@ -90,8 +90,8 @@ STAGE_NODES = [f"v(xring.node{index}{side})" for index in range(1, 5) for side i
 def probe_windows():
     """(band, start, stop, measured from) of bands 0, 16 and 31, in windows sized by the guess.
 
-    The probe leads with LEAD_CYCLES guessed periods of band 0, where the ss
-    start decayed at cycle 8 of the band's 7.6 GHz.
+    The probe leads with LEAD_CYCLES guessed periods of band 0, where the tt
+    start decayed at cycle 12 of the band's 6.8 GHz (signoff sim of 56c6a84).
     """
     windows, time = [], LEAD_CYCLES / TOP_GUESS
     for band in PROBE_BANDS:
