@@ -32,6 +32,23 @@ def test_prediction_does_not_depend_on_probe_order():
     assert tuning.predicted_periods(forward) == pytest.approx(tuning.predicted_periods(backward))
 
 
+def test_probed_table_holds_both_codes_of_every_band():
+    low_probe = {band: ring(band) for band in tuning.PROBE_BANDS}
+    high_probe = {band: 1.2 * ring(band) for band in tuning.PROBE_BANDS}
+    lows, highs = tuning.probed_table(low_probe, high_probe)
+    assert len(lows) == len(highs) == 32
+    for band in (0, 7, 31):
+        assert lows[band] == pytest.approx(ring(band), rel=1e-9)
+        assert highs[band] == pytest.approx(1.2 * ring(band), rel=1e-9)
+
+
+def test_probed_table_with_the_codes_swapped_fails():
+    low_probe = {band: ring(band) for band in tuning.PROBE_BANDS}
+    high_probe = {band: 1.2 * ring(band) for band in tuning.PROBE_BANDS}
+    with pytest.raises(BenchError):
+        tuning.probed_table(high_probe, low_probe)
+
+
 @pytest.mark.parametrize("probe", [{0: 7e9, 16: 2e9}, {0: 7e9, 16: 2e9, 30: 1.3e9}, {}])
 def test_prediction_rejects_a_wrong_probe(probe):
     with pytest.raises(BenchError):
@@ -142,6 +159,25 @@ def test_start_not_decayed_before_the_first_window_fails(tmp_path):
 def test_start_decayed_before_the_first_window_passes(tmp_path):
     stage_file(tmp_path, lambda times: 1e9 * (1 + 0.05 * np.exp(-times / 0.3e-9)), 8e-9)
     assert tuning.window_frequencies(tmp_path, [(0, 0.0, 8e-9 - 1e-12, 5.2e-9)])[0] == pytest.approx(1e9, rel=1e-4)
+
+
+def tt_band_zero(times):
+    """Band 0 at tt as the 28 to 160-fin switches run it: 146 ps, vprop recovering over about 1 ns."""
+    return 6.845e9 * (1 - 0.008 * np.exp(-times / 1.05e-9))
+
+
+@pytest.mark.parametrize("lead_cycles, decays", [(10, False), (tuning.LEAD_CYCLES, True)])
+def test_lead_holds_the_tt_start_of_band_zero(tmp_path, lead_cycles, decays):
+    period = 1 / 6.845e9
+    band, start, stop, first = tuning.sweep_windows([period], reverse=False)[0]
+    shift = (lead_cycles - tuning.LEAD_CYCLES) * period
+    window = (band, start + shift, stop + shift, first + shift)
+    stage_file(tmp_path, tt_band_zero, window[2] + 2e-12)
+    if decays:
+        assert tuning.window_frequencies(tmp_path, [window])[0] == pytest.approx(6.845e9, rel=1e-3)
+    else:
+        with pytest.raises((BenchError, measure.MeasureError)):
+            tuning.window_frequencies(tmp_path, [window])
 
 
 # ---------------------------------------------------------------- sweeps by step
