@@ -5,13 +5,14 @@
 
 import math
 import re
+import time
 
 import numpy as np
 
 import decks
 import measure
 import spare
-from block_measure import (decision_point, differential_frequency, duty_both_ways, half_periods, mismatch,
+from block_measure import (decision_point, duty_both_ways, half_periods, mismatch,
                            transconductance, unit_current)
 from ngspice import LEDGER, ROOT, BenchError
 
@@ -22,20 +23,39 @@ PLACEHOLDER = re.compile(r"@[A-Z0-9_]+@")
 # ledger group of the block decks
 GROUP = "blocks"
 
-# Ring windows (band, code), all of code 0 first. A DAC code step kicks the
-# DAC's base current, which takes about 1 ns to settle, while a band step
-# settles within 0.2 ns, so the code steps once, after its own long settle.
-RING_SETTINGS = [(8, 0), (0, 0), (4, 0), (16, 0), (31, 0), (31, 1023), (16, 1023), (8, 1023), (4, 1023), (0, 1023)]
-RING_BANDS = (0, 4, 8, 16, 31)
-RING_LEAD = 1.2e-9
-CODE_SETTLE = 1.0e-9
+# Every band runs at each end code in a ring deck of its own, 64 decks on idle
+# cores. A band's deck that stepped the code would save one start, but after a
+# step of every DAC bit the DAC's bias recovers over tens of nanoseconds (the
+# tuning bench read the top band 1.4% low after one), far longer than a start.
+RING_CODES = (0, 1023)
+RING_PROBE = (0, 16, 31)
 KV_BAND = 8
-RING_CYCLES = 1.5
-# Lower bounds of the ring frequency for the window lengths, as in the tuning
+# From the slow blocks' operating point the bias and vcm settle over 3 to 4 ns
+# whatever the band, and the slow bands' amplitude over about six periods. Each
+# deck therefore leads with 2.5 ns, and with six periods at least, which read
+# band 8 0.03% and band 0 at code 1023 0.02% under their settled frequencies
+# at tt. A start still moving by more than RING_DECAY of the period from one
+# period to the next at the end of its lead is run again with a longer one.
+RING_LEAD = 2.5e-9
+RING_LEAD_PERIODS = 6
+RING_PERIODS = 2
+RING_MARGIN = 1.15
+RING_DECAY = 5e-4
+RING_REPAIRS = 2
+# Largest steps as in the tuning bench: 2 ps under RING_SLOW_PERIOD, 4 ps from
+# there, a collapsed run again at 0.95 of its step and then at 1 ps. The
+# code-1023 period is taken as the code-0 one over RING_SPAN for that choice.
+RING_STEP = 2e-12
+RING_SLOW_STEP = 4e-12
+RING_SLOW_PERIOD = 380e-12
+RING_SPAN = 1.35
+RING_RETRY_SHARE = 0.95
+RING_LAST_STEP = 1e-12
+# Lower bounds of the ring frequency for the probe's windows, as in the tuning
 # bench: band 0 near 5.5 GHz at code 0, falling about 15% of that per band code.
 TOP_GUESS = 5.5e9
 BAND_SPREAD = 0.155
-CODE_GUESS = {0: 1.0, 1023: 1.15}
+STAGES = [f"stage{index}" for index in range(1, 5)]
 
 PUMP_CODE = 20
 PUMP_JUDGED_CODES = range(10, 32)
@@ -123,31 +143,143 @@ def echoed(log, tag):
 
 
 # ---------------------------------------------------------------- blocks
+def ring_text(corner, band, code, stop, step):
+    """benches/blocks/ring.sp at one band and end code."""
+    if code not in RING_CODES:
+        raise BenchError(f"the ring deck runs at code 0 or 1023, not {code}")
+    bands = {f"BAND{bit}": "0" if bit_set else "{vdd}" for bit, bit_set in enumerate(decks.band_bits(band))}
+    return fill("ring", corner, STOP=f"{stop:.6e}", STEP=f"{step * 1e12:g}p", CODE="{vdd}" if code else "0",
+                **bands)
+
+
+def ring_start(runner, code):
+    """Start values of the ring deck's slow blocks at one code, which every band's deck shares.
+
+    No node of the slow blocks depends on the band, so the sub-deck is solved
+    once for each code, and each deck sets its own band drivers' levels.
+    """
+    text = ring_text(runner.corner, 0, code, 1e-9, RING_STEP)
+    tail = decks.RING_TAIL_SHARE * runner.corner.vdd
+    values, gate, jump = runner.ledger.run(text, runner.folder(f"ring_start{code}"), "start", label="ring_start",
+                                           group=GROUP, echo=False,
+                                           runner=lambda deck, folder, _: decks.slow_start(deck, tail, folder))
+    print(f"* ring start at code {code}: DAC gate line {gate * 1e3:.3f} mV, {jump * 1e3:+.3f} mV in the sub-deck's "
+          f"own start, set against it", flush=True)
+    return values
+
+
+def band_start(values, band, vdd):
+    """The shared start values with the band drivers' own levels."""
+    levels = decks.driver_levels([f"band{bit}" for bit in range(5)], decks.band_bits(band), vdd)
+    chosen = dict(values)
+    for node, level in levels.items():
+        if f"v({node})" not in values:
+            raise BenchError(f"the ring start holds no v({node})")
+        chosen[f"v({node})"] = level
+    return chosen
+
+
+def ring_length(period, code, stretch=1):
+    """Lead, stop time and largest step of a deck whose period is at most period."""
+    lead = stretch * max(RING_LEAD, RING_LEAD_PERIODS * period)
+    stop = float(f"{lead + stretch * (RING_PERIODS + 0.25) * RING_MARGIN * period:.6e}")
+    shortest = period if code == 0 else period / RING_SPAN
+    return lead, stop, RING_STEP if shortest < RING_SLOW_PERIOD else RING_SLOW_STEP
+
+
+def ring_frequency(data, lead, stop, label):
+    """Frequency over the last RING_PERIODS periods of each stage crossing after lead, and the mean tail there.
+
+    Returns None for the frequency where the start had not decayed by lead or
+    the window holds too few periods.
+    """
+    first = measure.edge_times(data["time"], data["stage1"], 0.0)
+    ahead = first[first <= lead]
+    try:
+        decayed = measure.decayed_cycle(ahead, RING_DECAY)
+    except measure.MeasureError:
+        decayed = None
+    inside = (data["time"] > lead) & (data["time"] <= stop)
+    tail = float(np.mean(data["v(tail)"][inside]))
+    if decayed is None:
+        print(f"* {label}: start not decayed within the {ahead.size} edges of its lead")
+        return None, tail
+    crossings = [measure.edge_times(data["time"], data[wave], 0.0, rising) for wave in STAGES
+                 for rising in (True, False)]
+    try:
+        return measure.crossing_frequency(crossings, lead, stop, RING_PERIODS), tail
+    except measure.MeasureError:
+        print(f"* {label}: under {RING_PERIODS} periods after the lead")
+        return None, tail
+
+
+def ring_run(runner, values, band, code, period, stretch=1):
+    """One band at one code from the shared start; frequency (None where unmeasured) and tail voltage."""
+    lead, stop, step = ring_length(period, code, stretch)
+    label = f"ring_b{band:02d}_c{code}" + ("" if stretch == 1 else f"_x{stretch}")
+    start = decks.with_start(ring_text(runner.corner, band, code, stop, step),
+                             decks.ring_conditions(band_start(values, band, runner.corner.vdd)))
+    steps = [step, step * RING_RETRY_SHARE, RING_LAST_STEP]
+    for index, largest in enumerate(steps):
+        text = start if index == 0 else start.replace(f" 0 {step * 1e12:g}p uic", f" 0 {largest * 1e12:g}p uic")
+        try:
+            runner.run("ring", text, label, account="ring")
+            break
+        except BenchError:
+            log = runner.folder(label) / "ring.log"
+            if index == len(steps) - 1 or not (log.is_file() and "timestep too small" in log.read_text().lower()):
+                raise
+            log.rename(runner.folder(label) / f"ring_collapsed_{largest * 1e12:g}p.log")
+            print(f"* {label}: time step collapsed at {largest * 1e12:g} ps, run again at "
+                  f"{steps[index + 1] * 1e12:g} ps")
+    data = measure.read_wrdata(runner.folder(label) / "ring.txt", STAGES + ["v(tail)"])
+    measure.require_end(data["time"], stop, f"the ring run {label}")
+    return ring_frequency(data, lead, stop, label)
+
+
+def ring_measured(runner, values, band, code, period):
+    """ring_run, again with lead and window twice as long each time that it measures nothing."""
+    for attempt in range(RING_REPAIRS + 1):
+        frequency, tail = ring_run(runner, values, band, code, period, 2 ** attempt)
+        if frequency is not None:
+            return frequency, tail
+    raise BenchError(f"band {band} at code {code} unmeasured with a lead {2 ** RING_REPAIRS} times as long")
+
+
+def predicted_periods(probe, bands=32):
+    """Period of every band, quadratic in the band code through the probe's bands."""
+    fit = np.polyfit(list(probe), [1 / frequency for frequency in probe.values()], 2)
+    periods = [float(np.polyval(fit, band)) for band in range(bands)]
+    if min(periods) <= 0:
+        raise BenchError("the probe's bands give no usable prediction")
+    return periods
+
+
 def ring(runner):
-    """Ring frequency at the settings of RING_SETTINGS, with the tail voltage at each."""
-    windows, time, previous = [], RING_LEAD - decks.SETTLE, RING_SETTINGS[0][1]
-    for band, code in RING_SETTINGS:
-        guess = TOP_GUESS / (1 + BAND_SPREAD * band) * CODE_GUESS[code]
-        settle = CODE_SETTLE if code != previous else decks.SETTLE
-        windows.append((band, code, time, time + settle, time + settle + RING_CYCLES / guess))
-        time += settle + RING_CYCLES / guess
-        previous = code
-    stop = float(f"{time:.6e}")
-    starts = [0.0] + [start for _, _, start, _, _ in windows[1:]]
-    values = {f"BAND{bit}": decks.step_pwl([not (band >> bit) & 1 for band, _ in RING_SETTINGS], starts)
-              for bit in range(5)}
-    values["CODE_LOW"] = decks.step_pwl([code >= 512 for _, code in RING_SETTINGS], starts)
-    values["CODE_HIGH"] = decks.step_pwl([code == 1023 for _, code in RING_SETTINGS], starts)
-    runner.run("ring", fill("ring", runner.corner, STOP=f"{stop:.6e}", **values))
-    data = measure.read_wrdata(runner.folder("ring") / "ring.txt", ["v(clk)", "v(clkb)", "v(tail)"])
-    measure.require_end(data["time"], stop, "the ring run")
-    frequencies, tails = {}, {}
-    for band, code, _, settled, end in windows:
-        frequency = differential_frequency(data["time"], data["v(clk)"], data["v(clkb)"], settled, end)
-        inside = (data["time"] > end - 0.2e-9) & (data["time"] <= end)
-        frequencies[band, code] = frequency
-        tails[band, code] = float(np.mean(data["v(tail)"][inside]))
-        print(f"* ring band {band:2d} code {code:4d}: {frequency / 1e9:7.4f} GHz, tail {tails[band, code]:.3f} V")
+    """Frequency and tail voltage of every band at codes 0 and 1023, keyed (band, code).
+
+    The probe's bands at code 0 run first, in windows sized by the guess, and
+    size the other decks by their quadratic. A code-0 period bounds the same
+    band's code-1023 period.
+    """
+    began = time.monotonic()
+    starts = {code: spare.submit(ring_start, runner, code) for code in RING_CODES}
+    guessed = {band: (1 + BAND_SPREAD * band) / TOP_GUESS for band in RING_PROBE}
+    values = spare.result(starts[0])
+    queued = {(band, 0): spare.submit(ring_measured, runner, values, band, 0, guessed[band]) for band in RING_PROBE}
+    found = {key: spare.result(task) for key, task in queued.items()}
+    periods = predicted_periods({band: found[band, 0][0] for band in RING_PROBE})
+    values = {code: spare.result(task) for code, task in starts.items()}
+    queued = {(band, code): spare.submit(ring_measured, runner, values[code], band, code, periods[band])
+              for code in RING_CODES for band in range(32) if (band, code) not in found}
+    found.update({key: spare.result(task) for key, task in queued.items()})
+    frequencies = {key: found[key][0] for key in sorted(found)}
+    tails = {key: found[key][1] for key in sorted(found)}
+    for band in range(32):
+        print(f"* ring band {band:2d}: {frequencies[band, 0] / 1e9:7.4f} GHz at code 0, tail {tails[band, 0]:.3f} V; "
+              f"{frequencies[band, 1023] / 1e9:7.4f} GHz at code 1023, tail {tails[band, 1023]:.3f} V")
+    cpu = sum(seconds for label, seconds in runner.cpu.items() if label in ("ring", "ring_start"))
+    print(f"* ring decks: {len(found)} bands and codes, {cpu:.1f} s CPU, {time.monotonic() - began:.1f} s wall")
     return frequencies, tails
 
 

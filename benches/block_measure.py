@@ -15,21 +15,6 @@ VPROP_SWING = 0.1
 
 
 # ---------------------------------------------------------------- measurements
-def differential_frequency(time, plus, minus, first, last):
-    """Frequency from the zero crossings of plus - minus, both ways, between first and last.
-
-    A differential crossing keeps the buffer's duty error out, so one and a half
-    periods give a figure.
-    """
-    difference = np.asarray(plus, dtype=float) - np.asarray(minus, dtype=float)
-    crossings = np.sort(np.concatenate([measure.edge_times(time, difference, 0.0, rising=True),
-                                        measure.edge_times(time, difference, 0.0, rising=False)]))
-    crossings = crossings[(crossings >= first) & (crossings <= last)]
-    if crossings.size < 3:
-        raise measure.MeasureError(f"{crossings.size} crossings between {first:.4g} and {last:.4g} s, three needed")
-    return (crossings.size - 1) / (2 * (crossings[-1] - crossings[0]))
-
-
 def mismatch(up, down):
     """(Iup - Idn) over their mean."""
     up, down = np.asarray(up, dtype=float), np.asarray(down, dtype=float)

@@ -23,10 +23,10 @@ import bias_seeds
 import noise_estimate
 import measure
 import spare
-from block_decks import (GROUP, KV_BAND, PUMP_CODE, RATIOS, REFERENCE, RING_BANDS, TOP_RATIO, Runner,
+from block_decks import (GROUP, KV_BAND, PUMP_CODE, RATIOS, REFERENCE, TOP_RATIO, Runner,
                          bang_bang_detector, bias, dac, dac_mismatch, divider_top, feedback_divider,
                          fine_transconductor, output_divider, pfd, proportional_filter, pump, ring)
-from model_fit import band_fit, fine_gain, loop_model, parameter_file
+from model_fit import band_ends, fine_gain, loop_model, parameter_file
 from ngspice import LEDGER, ROOT, BenchError, Corner, leaf_netlist, timed_process
 
 MODEL = ROOT / "model" / "loop.py"
@@ -63,18 +63,14 @@ def lsb_figures(blocks):
     return lines
 
 
-def noise_decks(corner):
-    """The runs of the noise estimate, which need no figure of this bench."""
-    return noise_estimate.runs(corner, leaf_netlist(corner), corner.folder / "noise")
+def noise_decks(corner, lows, highs):
+    """The runs of the noise estimate at the band and code that the measured band table gives for 5 GHz."""
+    band, code = noise_estimate.lock_setting(lows, highs)
+    return noise_estimate.runs(corner, leaf_netlist(corner), corner.folder / "noise", band, code)
 
 
 def jitter(corner, blocks, runs=None):
-    """Random jitter at N = 20 from benches/noise_estimate.py, with the loop parameters fitted here.
-
-    The estimate runs at the noise bench's own lock band and code. At band 8,
-    code 588, which the band fit gives for 5 GHz at tt, its ring analysis gave
-    47 ns of jitter from the ring alone, so that operating point is not used.
-    """
+    """Random jitter at N = 20 from benches/noise_estimate.py, with the loop parameters fitted here."""
     model = loop_model()
     p = model.parameters_for(blocks, 20, model.BUDGET_JITTER_S)
     done = None if runs is None else spare.result(runs)
@@ -84,16 +80,14 @@ def jitter(corner, blocks, runs=None):
 def jitter_lines(corner, blocks, estimate=jitter):
     """The jitter estimate's report, or a note without jitter_ps where the estimate stops.
 
-    The estimate runs at the tt lock band and code, which hold 5 GHz at tt
-    alone. With tt transistors and the passives 20% high the ring ran there at
-    4.03 GHz and the estimate stopped, which took every other figure of the
-    bench with it. A stopped estimate now leaves only random_jitter unmeasured.
+    A stopped estimate leaves only random_jitter unmeasured, never the bench's
+    other figures.
     """
     try:
         found = estimate(corner, blocks)
     except BenchError as error:
         return [f"* random jitter not estimated: {error}"]
-    return ["* random jitter at N = 20 with the loop parameters above, at the noise bench's lock band and code",
+    return ["* random jitter at N = 20 with the loop parameters above, at the band and code of 5 GHz in the band table",
             *noise_estimate.report(found)]
 
 
@@ -105,26 +99,26 @@ def main():
     print(f"* blocks bench at {corner.describe()}")
 
     # Runs that need neither the ring's tail voltage nor the loop model wait
-    # for idle cores while the ring runs; the noise runs are the longest.
-    noise_runs = spare.submit(noise_decks, corner) if corner.name == "tt" else None
+    # for idle cores while the ring runs.
     queued = {name: spare.submit(function, runner) for name, function in (
         ("pump", pump), ("pfd", pfd), ("detector", bang_bang_detector), ("divider", feedback_divider),
         ("outputs", output_divider))}
 
     frequencies, tails = ring(runner)
     tail = (tails[KV_BAND, 0] + tails[KV_BAND, 1023]) / 2
-    lows, highs = band_fit(frequencies)
-    measured = ", ".join(map(str, RING_BANDS))
+    lows, highs = band_ends(frequencies)
     for band in range(32):
-        source = "measured" if band in RING_BANDS else f"monotone cubic in the period through bands {measured}"
-        print(f"* band {band:2d}: {lows[band] / 1e9:6.3f} to {highs[band] / 1e9:6.3f} GHz ({source})")
-    for band in RING_BANDS:
-        span = frequencies[band, 1023] - frequencies[band, 0]
-        centre = (frequencies[band, 1023] + frequencies[band, 0]) / 2
-        print(f"* DAC span at band {band:2d}: {frequencies[band, 0] / 1e9:.4f} to {frequencies[band, 1023] / 1e9:.4f} "
-              f"GHz, +-{50 * span / centre:.1f} % of the centre")
-    print(f"* top of band 0 {frequencies[0, 1023] / 1e9:.4f} GHz, bottom of band 31 {frequencies[31, 0] / 1e9:.4f} GHz")
+        print(f"* band {band:2d}: {lows[band] / 1e9:6.3f} to {highs[band] / 1e9:6.3f} GHz, DAC span "
+              f"+-{50 * (highs[band] - lows[band]) / ((highs[band] + lows[band]) / 2):.1f} % of the centre")
+    try:
+        overlap = f"least overlap of neighbouring bands {measure.band_overlap(list(zip(lows, highs))):.2f} %"
+    except measure.MeasureError as error:
+        overlap = f"no overlap figure ({error})"
+    print(f"* bottom of band 31 {lows[31] / 1e9:.4f} GHz, top of band 0 {highs[0] / 1e9:.4f} GHz, {overlap}")
     print("\n".join(band_table.report(corner.name, lows, highs)))
+
+    # The noise runs are the longest, so they go first to the idle cores.
+    noise_runs = spare.submit_first(noise_decks, corner, lows, highs) if corner.name == "tt" else None
 
     late = {name: spare.submit(function, runner, tail) for name, function in (
         ("dac", dac), ("transconductor", fine_transconductor), ("bias", bias), ("filter", proportional_filter))}

@@ -41,48 +41,18 @@ def model_parameters(blocks, ratio):
 
 
 # ---------------------------------------------------------------- fits
-def fit_bands(measured, bands=32):
-    """Frequency of every band, monotone cubic in the period over the band code.
-
-    The period rises smoothly with the band code, which counts the band
-    capacitance, but faster than one weight per bit would give (at tt the bits
-    alone predicted band 31 20% fast). measured maps band to frequency and must
-    hold the first and the last band.
-    """
-    codes = np.array(sorted(measured), dtype=float)
-    if codes.size < 3 or codes[0] != 0 or codes[-1] != bands - 1:
-        raise measure.MeasureError(f"band fit needs band 0, band {bands - 1} and one between")
-    periods = np.array([1 / measured[int(code)] for code in codes])
-    if np.any(~np.isfinite(periods)) or np.any(periods <= 0):
-        raise measure.MeasureError("a measured band frequency is not positive")
-    if np.any(np.diff(periods) <= 0):
-        raise measure.MeasureError("band frequencies do not fall as the band code rises")
-    return [float(1 / value) for value in monotone_cubic(codes, periods, np.arange(bands, dtype=float))]
-
-
-def monotone_cubic(x, y, at):
-    """Fritsch-Carlson monotone cubic through (x, y), evaluated at at."""
-    h = np.diff(x)
-    slopes = np.diff(y) / h
-    tangents = np.zeros_like(y)
-    tangents[0], tangents[-1] = slopes[0], slopes[-1]
-    for index in range(1, len(x) - 1):
-        if slopes[index - 1] * slopes[index] > 0:
-            w1 = 2 * h[index] + h[index - 1]
-            w2 = h[index] + 2 * h[index - 1]
-            tangents[index] = (w1 + w2) / (w1 / slopes[index - 1] + w2 / slopes[index])
-    segment = np.clip(np.searchsorted(x, at, side="right") - 1, 0, len(x) - 2)
-    t = (at - x[segment]) / h[segment]
-    h00, h10 = 2 * t ** 3 - 3 * t ** 2 + 1, t ** 3 - 2 * t ** 2 + t
-    h01, h11 = -2 * t ** 3 + 3 * t ** 2, t ** 3 - t ** 2
-    return (h00 * y[segment] + h10 * h[segment] * tangents[segment] + h01 * y[segment + 1]
-            + h11 * h[segment] * tangents[segment + 1])
-
-
-def band_fit(frequencies):
-    lows = fit_bands({band: value for (band, code), value in frequencies.items() if code == 0})
-    highs = fit_bands({band: value for (band, code), value in frequencies.items() if code == 1023})
-    return lows, highs
+def band_ends(frequencies, bands=32):
+    """band_low_hz and band_high_hz, every band measured at codes 0 and 1023; frequencies is keyed (band, code)."""
+    ends = []
+    for code in (0, 1023):
+        missing = [band for band in range(bands) if (band, code) not in frequencies]
+        if missing:
+            raise measure.MeasureError(f"no ring run of band {missing[0]} at code {code}")
+        values = [frequencies[band, code] for band in range(bands)]
+        if not all(np.isfinite(value) and value > 0 for value in values):
+            raise measure.MeasureError(f"a band frequency at code {code} is not positive")
+        ends.append([float(value) for value in values])
+    return ends[0], ends[1]
 
 
 def fine_gain(frequencies, dac_figures, transconductor):
@@ -101,7 +71,7 @@ def fine_gain(frequencies, dac_figures, transconductor):
 
 def parameter_file(corner_name, frequencies, lows, highs, kv, pumped, filtered, sampler, detector, converter,
                    transconductor):
-    """The loop model's block parameters from the fits above, without the divider's duty and delay."""
+    """The loop model's block parameters from the block runs, without the divider's duty and delay."""
     return {
         "fine_gm_s": transconductor["gm"],
         "corner": corner_name, "fref_hz": REFERENCE, "band_low_hz": lows, "band_high_hz": highs,
@@ -125,7 +95,7 @@ def model_fits(runner):
         ("pump", pump), ("pfd", pfd), ("detector", bang_bang_detector))}
     frequencies, tails = ring(runner)
     tail = (tails[KV_BAND, 0] + tails[KV_BAND, 1023]) / 2
-    lows, highs = band_fit(frequencies)
+    lows, highs = band_ends(frequencies)
     late = {name: spare.submit(function, runner, tail) for name, function in (
         ("dac", dac), ("transconductor", fine_transconductor), ("filter", proportional_filter))}
     converter = spare.result(late["dac"])

@@ -26,9 +26,6 @@ loop_model = model_module("loop")
 RATIO = 20
 REFERENCE = 250e6
 TARGET = RATIO * REFERENCE
-# lock band and code of the loop bench, sign-off run of 8cfaa64
-BAND = {"tt": 7, "ss": 10, "ff": 8}
-CODE = {"tt": 358, "ss": 424, "ff": 395}
 
 # ---------------------------------------------------------------- ring transient
 KICKS = 24
@@ -37,7 +34,9 @@ KICK_WIDTH = 2e-12
 KICK_SPACING = 4
 # edges this soon after a kick still carry its amplitude transient
 KICK_SETTLE = 1.6
-RING_LEAD = 1.6e-9
+# The ring deck starts from its slow blocks' operating point, and vcm and
+# vprop settle from that start over about 3 ns.
+RING_LEAD = 3.0e-9
 # With the divider as load the ring period alternates by about 0.4 ps between
 # odd and even cycles, so the kick fit carries a two-cycle pattern.
 PATTERN = 2
@@ -63,22 +62,45 @@ ICP_CODE = 20
 PUMP_ON_TIME = 33e-12
 
 
+# ---------------------------------------------------------------- lock setting
+def lock_setting(lows, highs, target=TARGET):
+    """Band and DAC code of target from a band table, as the loop's band search takes them.
+
+    The band is the highest band code whose mid-code frequency is still at or
+    above target, and the code lies on the line from code 0 to code 1023.
+    """
+    held = [band for band, (low, high) in enumerate(zip(lows, highs)) if (low + high) / 2 >= target]
+    if not held:
+        raise BenchError(f"no band reaches {target / 1e9:g} GHz at mid-code")
+    band = max(held)
+    low, high = lows[band], highs[band]
+    if not low < high:
+        raise BenchError(f"band {band} runs from {low / 1e9:.4f} to {high / 1e9:.4f} GHz")
+    code = round(1023 * (target - low) / (high - low))
+    if not 0 <= code <= 1023:
+        raise BenchError(f"band {band} ({low / 1e9:.4f} to {high / 1e9:.4f} GHz) does not hold "
+                         f"{target / 1e9:g} GHz")
+    return band, code
+
+
 # ---------------------------------------------------------------- ring sensitivity
-def ring_deck(corner, netlist_text, band, code, kick_times, kick_charges, step_time, stop):
+def ring_deck(corner, netlist_text, band, code, kick_times, kick_charges, step_time, stop, stimuli=True):
+    """The kicked ring deck, started with uic; without stimuli it is the deck for its slow blocks' start."""
     dac = [1 - bit for bit in decks.code_bits(code)]
     waves = "v(clk) " + " ".join(f"v({node})" for node in NODES)
+    sources = f"""* charge kicks on one ring node, then a step of tail current
+* (stimuli of the measurement, not stand-ins for a block)
+{decks.kick_source(kick_times, kick_charges, "xring.node1p", KICK_WIDTH)}
+istep 0 tail pwl(0 0 {step_time:.6e} 0 {step_time + 10e-12:.6e} {TAIL_STEP:.6e})
+""" if stimuli else ""
     return f"""ring sensitivity at band {band}, code {code}
 {decks.ring_bench(corner, netlist_text, decks.THERMOMETER + decks.BINARY, pump=False)}
 {decks.static_drivers(decks.THERMOMETER + decks.BINARY, dac)}
 {decks.static_drivers(decks.BAND, decks.band_bits(band))}
 
-* charge kicks on one ring node, then a step of tail current
-* (stimuli of the measurement, not stand-ins for a block)
-{decks.kick_source(kick_times, kick_charges, "xring.node1p", KICK_WIDTH)}
-istep 0 tail pwl(0 0 {step_time:.6e} 0 {step_time + 10e-12:.6e} {TAIL_STEP:.6e})
-
+{sources}
 {decks.ring_start("xring")}
-{decks.transient(stop, waves, "ring.txt")}"""
+{decks.transient(stop, waves, "ring.txt", start=True)}"""
 
 
 def step_fit(edges, kicks, settle, pattern):
@@ -123,7 +145,15 @@ def kick_schedule():
 def ring_sensitivity(corner, netlist_text, folder, band, code):
     """Impulse sensitivity of node1p, tail sensitivity and the node voltages over one cycle."""
     kick_times, kick_charges, step_time, stop = kick_schedule()
-    run(ring_deck(corner, netlist_text, band, code, kick_times, kick_charges, step_time, stop), folder, "ring")
+    # The kick source's node leaves the sub-deck with the ring, so the start
+    # is solved on the deck without its stimuli.
+    schedule = (kick_times, kick_charges, step_time, stop)
+    quiet = ring_deck(corner, netlist_text, band, code, *schedule, stimuli=False)
+    values, gate, jump = decks.slow_start(quiet, decks.RING_TAIL_SHARE * corner.vdd, folder)
+    run(decks.with_start(ring_deck(corner, netlist_text, band, code, *schedule), decks.ring_conditions(values)),
+        folder, "ring")
+    print(f"* noise ring deck: started from the slow blocks' operating point, DAC gate line {gate * 1e3:.3f} mV, "
+          f"{jump * 1e3:+.3f} mV in the sub-deck's own start, set against it", flush=True)
     data = measure.read_wrdata(Path(folder) / "ring.txt", ["v(clk)"] + [f"v({node})" for node in NODES])
     measure.require_end(data["time"], stop, "the ring sensitivity run")
     return ring_analysis(data, corner.vdd / 2, kick_times, kick_charges, step_time, stop)
@@ -452,15 +482,10 @@ LIMIT_PS = 4.0
 FREQUENCY_TOLERANCE = 0.05
 INTEGRAL_BUDGET_PS = 1.5
 
-def runs(corner, netlist_text, folder, band=None, code=None):
-    """The ring, stage, tail and edge runs of the estimate at the process's lock band and code."""
+def runs(corner, netlist_text, folder, band, code):
+    """The ring, stage, tail and edge runs of the estimate at the lock band and code."""
     started = thread_cpu()
     folder = Path(folder)
-    process = getattr(corner, "process", corner.name)
-    band = BAND.get(process) if band is None else band
-    code = CODE.get(process) if code is None else code
-    if band is None or code is None:
-        raise BenchError(f"no lock band and code known at process {process}; pass them")
     ring = ring_sensitivity(corner, netlist_text, folder / "ring", band, code)
     if abs(ring["frequency"] / TARGET - 1) > FREQUENCY_TOLERANCE:
         raise BenchError(f"the ring runs at {ring['frequency'] / 1e9:.4f} GHz at band {band}, code {code}, "
@@ -483,6 +508,8 @@ def estimate(corner, netlist_text, folder, loop_parameters, band=None, code=None
     p = loop_parameters
     if p.n != RATIO:
         raise BenchError(f"the estimate is made at N = {RATIO}, the loop parameters are at N = {p.n}")
+    if done is None and (band is None or code is None):
+        raise BenchError("the estimate needs a lock band and code, or the runs made at them")
     done = done or runs(corner, netlist_text, folder, band, code)
     band, code, ring, groups, edge = done["band"], done["code"], done["ring"], done["groups"], done["edge"]
     devices, densities, whites = done["devices"], done["densities"], done["whites"]

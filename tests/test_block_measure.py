@@ -2,7 +2,6 @@
 # test_block_measure.py  Known-answer tests of the block measurements
 # ----------------------------------------------------------------------------
 
-import math
 import sys
 from pathlib import Path
 
@@ -13,12 +12,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import block_measure  # noqa: E402
 import measure  # noqa: E402
 from ngspice import BenchError  # noqa: E402
-
-
-def differential(frequency, stop=3e-9, step=0.5e-12):
-    time = np.arange(0.0, stop, step)
-    phase = 2 * math.pi * frequency * time
-    return time, 0.35 + 0.3 * np.sin(phase), 0.35 - 0.3 * np.sin(phase)
 
 
 def fb_wave(clock_period, high_cycles, low_cycles, periods, start=0.1e-9, delay=30e-12, skew=0.0):
@@ -32,23 +25,6 @@ def fb_wave(clock_period, high_cycles, low_cycles, periods, start=0.1e-9, delay=
         falling.append(clock[cycle] + delay + skew)
         cycle += low_cycles
     return clock, np.array(rising), np.array(falling)
-
-# ---------------------------------------------------------------- ring frequency
-@pytest.mark.parametrize("frequency", [1.3e9, 5e9, 9.2e9])
-def test_differential_frequency(frequency):
-    time, plus, minus = differential(frequency)
-    assert block_measure.differential_frequency(time, plus, minus, 0.2e-9, 3e-9) == pytest.approx(frequency, rel=1e-4)
-
-
-def test_differential_frequency_needs_three_crossings():
-    time, plus, minus = differential(1e9)
-    with pytest.raises(measure.MeasureError):
-        block_measure.differential_frequency(time, plus, minus, 0.1e-9, 0.9e-9)
-
-
-def test_swapped_inputs_keep_the_frequency():
-    time, plus, minus = differential(4e9)
-    assert block_measure.differential_frequency(time, minus, plus, 0.1e-9, 2e-9) == pytest.approx(4e9, rel=1e-4)
 
 # ---------------------------------------------------------------- pump
 def test_mismatch_sign_and_size():

@@ -1,11 +1,10 @@
 # ----------------------------------------------------------------------------
-# test_model_fit.py  Known-answer tests of the band fit
+# test_model_fit.py  Known-answer tests of the band table
 # ----------------------------------------------------------------------------
 
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
@@ -13,28 +12,40 @@ import measure  # noqa: E402
 import model_fit  # noqa: E402
 
 
-# ---------------------------------------------------------------- band fit
-def test_band_fit_passes_through_measured_bands():
-    period = lambda band: 130e-12 + 9e-12 * band + 0.25e-12 * band ** 2
-    measured = {band: 1 / period(band) for band in (0, 2, 4, 8, 16, 31)}
-    fitted = model_fit.fit_bands(measured)
-    for band, frequency in measured.items():
-        assert fitted[band] == pytest.approx(frequency, rel=1e-12)
-    assert fitted[24] == pytest.approx(1 / period(24), rel=0.02)
-    assert all(a > b for a, b in zip(fitted[:-1], fitted[1:]))
+def measured(bands=32):
+    table = {}
+    for band in range(bands):
+        table[band, 0] = 5.6e9 / (1 + 0.09 * band)
+        table[band, 1023] = 1.25 * table[band, 0]
+    return table
 
 
-def test_monotone_cubic_is_exact_on_a_line():
-    x = np.array([0.0, 2.0, 4.0, 8.0, 16.0, 31.0])
-    assert model_fit.monotone_cubic(x, 3 * x + 1, np.arange(32.0)) == pytest.approx(3 * np.arange(32.0) + 1)
+# ---------------------------------------------------------------- band table
+def test_band_ends_are_the_measured_frequencies_in_band_order():
+    table = measured()
+    lows, highs = model_fit.band_ends(table)
+    assert len(lows) == len(highs) == 32
+    assert lows[0] == pytest.approx(5.6e9) and lows[31] == pytest.approx(5.6e9 / 3.79)
+    assert highs[31] == pytest.approx(1.25 * 5.6e9 / 3.79)
+    assert all(high > low for low, high in zip(lows, highs))
 
 
-@pytest.mark.parametrize("measured", [
-    {0: 8e9, 16: 3e9},
-    {0: 8e9, 8: 5e9, 16: 3e9},
-    {0: 8e9, 8: 9e9, 31: 1.3e9},
-    {0: 8e9, 8: -5e9, 31: 1.3e9},
+def test_band_ends_keep_codes_apart():
+    table = measured()
+    table[7, 0], table[7, 1023] = 3.1e9, 3.9e9
+    lows, highs = model_fit.band_ends(table)
+    assert (lows[7], highs[7]) == (3.1e9, 3.9e9)
+
+
+@pytest.mark.parametrize("change", [
+    lambda table: table.pop((13, 0)),
+    lambda table: table.pop((31, 1023)),
+    lambda table: table.update({(4, 0): 0.0}),
+    lambda table: table.update({(4, 1023): -2e9}),
+    lambda table: table.update({(20, 0): float("nan")}),
 ])
-def test_band_fit_refuses_bad_input(measured):
+def test_band_ends_refuse_a_missing_or_bad_band(change):
+    table = measured()
+    change(table)
     with pytest.raises(measure.MeasureError):
-        model_fit.fit_bands(measured)
+        model_fit.band_ends(table)

@@ -1,6 +1,6 @@
-blocks bench, ring frequency at a few bands and codes
+blocks bench, ring frequency at one band and DAC code
 * ----------------------------------------------------------------------------
-* ring.sp  Ring frequency at a few bands and DAC codes
+* ring.sp  Ring frequency at one band and DAC code
 * ----------------------------------------------------------------------------
 .include "@HEADER@"
 .include "@NETLIST@"
@@ -16,31 +16,29 @@ xbias   vdd 0 ib_pump ib_dac ib_gm vcm bias
 xfilter 0 vprop vcm proportional_filter
 xpump   vdd 0 0 vdd 0 vdd 0 0 0 vdd 0 vdd ib_pump vprop charge_pump
 
-* band bits, one kit inverter each, stepping with the windows
-vband_set0 band_set0 0 @BAND0@
-vband_set1 band_set1 0 @BAND1@
-vband_set2 band_set2 0 @BAND2@
-vband_set3 band_set3 0 @BAND3@
-vband_set4 band_set4 0 @BAND4@
-xband_drive0 0 vdd_logic band_set0 band0 INVx1_ASAP7_75t_R
-xband_drive1 0 vdd_logic band_set1 band1 INVx1_ASAP7_75t_R
-xband_drive2 0 vdd_logic band_set2 band2 INVx1_ASAP7_75t_R
-xband_drive3 0 vdd_logic band_set3 band3 INVx1_ASAP7_75t_R
-xband_drive4 0 vdd_logic band_set4 band4 INVx1_ASAP7_75t_R
+* band bits, one kit inverter each
+vset_band0 set_band0 0 @BAND0@
+vset_band1 set_band1 0 @BAND1@
+vset_band2 set_band2 0 @BAND2@
+vset_band3 set_band3 0 @BAND3@
+vset_band4 set_band4 0 @BAND4@
+xdrive_band0 0 vdd_logic set_band0 band0 INVx1_ASAP7_75t_R
+xdrive_band1 0 vdd_logic set_band1 band1 INVx1_ASAP7_75t_R
+xdrive_band2 0 vdd_logic set_band2 band2 INVx1_ASAP7_75t_R
+xdrive_band3 0 vdd_logic set_band3 band3 INVx1_ASAP7_75t_R
+xdrive_band4 0 vdd_logic set_band4 band4 INVx1_ASAP7_75t_R
 
-* DAC code 0, 512 or 1023: t0 to t31 in the low half, the rest in the high
-* half, one kit inverter for each group of eight inputs
-vset_code_low  set_code_low  0 @CODE_LOW@
-vset_code_high set_code_high 0 @CODE_HIGH@
-xdrive_group0 0 vdd_logic set_code_low code_group0 INVx1_ASAP7_75t_R
-xdrive_group1 0 vdd_logic set_code_low code_group1 INVx1_ASAP7_75t_R
-xdrive_group2 0 vdd_logic set_code_low code_group2 INVx1_ASAP7_75t_R
-xdrive_group3 0 vdd_logic set_code_low code_group3 INVx1_ASAP7_75t_R
-xdrive_group4 0 vdd_logic set_code_high code_group4 INVx1_ASAP7_75t_R
-xdrive_group5 0 vdd_logic set_code_high code_group5 INVx1_ASAP7_75t_R
-xdrive_group6 0 vdd_logic set_code_high code_group6 INVx1_ASAP7_75t_R
-xdrive_group7 0 vdd_logic set_code_high code_group7 INVx1_ASAP7_75t_R
-xdrive_group8 0 vdd_logic set_code_high code_group8 INVx1_ASAP7_75t_R
+* DAC code 0 or 1023, one kit inverter for each group of eight inputs
+vset_code set_code 0 @CODE@
+xdrive_group0 0 vdd_logic set_code code_group0 INVx1_ASAP7_75t_R
+xdrive_group1 0 vdd_logic set_code code_group1 INVx1_ASAP7_75t_R
+xdrive_group2 0 vdd_logic set_code code_group2 INVx1_ASAP7_75t_R
+xdrive_group3 0 vdd_logic set_code code_group3 INVx1_ASAP7_75t_R
+xdrive_group4 0 vdd_logic set_code code_group4 INVx1_ASAP7_75t_R
+xdrive_group5 0 vdd_logic set_code code_group5 INVx1_ASAP7_75t_R
+xdrive_group6 0 vdd_logic set_code code_group6 INVx1_ASAP7_75t_R
+xdrive_group7 0 vdd_logic set_code code_group7 INVx1_ASAP7_75t_R
+xdrive_group8 0 vdd_logic set_code code_group8 INVx1_ASAP7_75t_R
 
 * ring with its tail sources
 xdac  vdd 0 ib_dac
@@ -68,15 +66,19 @@ xdrive_n4 0 vdd_logic set_n4 n4 INVx1_ASAP7_75t_R
 * a differential kick on the first node pair starts the ring at once
 .ic v(xring.node1p)=0 v(xring.node1n)=0.4
 
-.options method=trap rshunt=1e8
-.tran 1p @STOP@
+.options method=trap klu
+.tran 1p @STOP@ 0 @STEP@ uic
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(clkb) v(tail)
+save v(xring.node1p) v(xring.node1n) v(xring.node2p) v(xring.node2n) v(xring.node3p) v(xring.node3n) v(xring.node4p) v(xring.node4n) v(tail)
 run
-wrdata ring.txt v(clk) v(clkb) v(tail)
+let stage1 = v(xring.node1p) - v(xring.node1n)
+let stage2 = v(xring.node2p) - v(xring.node2n)
+let stage3 = v(xring.node3p) - v(xring.node3n)
+let stage4 = v(xring.node4p) - v(xring.node4n)
+wrdata ring.txt stage1 stage2 stage3 stage4 v(tail)
 echo BENCH_DONE
 .endc
 .end

@@ -36,10 +36,10 @@ FREF_HZ = 250e6
 # ---------------------------------------------------------------- figures of the run
 # key: (values, where the blocks bench measures it)
 MEASURED = {
-    "band_low_hz":     (BANDS, "ring run at DAC code 0; bands 0, 4, 8, 16 and 31 measured, the others "
-                               "from the bench's monotone cubic in the period over the band code"),
-    "band_high_hz":    (BANDS, "ring run at DAC code 1023; bands 0, 4, 8, 16 and 31 measured, the others "
-                               "from the bench's monotone cubic in the period over the band code"),
+    "band_low_hz":     (BANDS, "every band measured at DAC code 0, each in a ring deck of its own started "
+                               "from its slow blocks' operating point without a node shunt"),
+    "band_high_hz":    (BANDS, "every band measured at DAC code 1023, each in a ring deck of its own started "
+                               "from its slow blocks' operating point without a node shunt"),
     "kv_fine_per_v":   (1, "fine transconductor gm at vcm times the ring's slope against tail current "
                            "at band 8, over the band's centre frequency"),
     "icp_unit_a":      (1, "pump current per code at vcm, least squares through the origin"),
