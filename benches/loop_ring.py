@@ -7,7 +7,6 @@ import numpy as np
 
 import decks
 import measure
-from loop_decks import with_klu
 from loop_settings import FIRST_BAND, PUMP_SETTLE, SURVEY, TARGET
 from ngspice import LEDGER, BenchError
 
@@ -33,16 +32,21 @@ def tail_voltage(band, code):
 
 
 # ---------------------------------------------------------------- ring bench fits
+# From the slow blocks' operating point, vcm and vprop settle over about 3 ns.
+START_LEAD = 3.0e-9
+
+
 def ring_fit(corner, netlist, settings, name, cycles=6):
     """Ring bench with one window per (band, code, pump_up) setting; pump_up holds the pump's up switch on.
 
     Each window measures the last `cycles` periods at 5 GHz after SETTLE, and
     a window with the pump up waits PUMP_SETTLE longer for vprop, which
-    follows the pump through the filter's R and ripple C. The first window starts after
-    a start-up interval for the ring's start-up. Returns the frequency, vprop - vcm and
-    the pump's output current of each window.
+    follows the pump through the filter's R and ripple C. The deck starts as
+    the tuning decks do, from its slow blocks' operating point with uic and
+    no node shunt, and its first window starts after START_LEAD. Returns the
+    frequency, vprop - vcm and the pump's output current of each window.
     """
-    windows, start = [], decks.LEAD
+    windows, start = [], START_LEAD
     for band, code, up in settings:
         length = decks.SETTLE + (PUMP_SETTLE if up else 0.0) + cycles / TARGET
         windows.append((band, code, start, start + length))
@@ -72,9 +76,10 @@ xdrive_enable 0 vdd_logic set_enable pump_enable {decks.KIT_INVERTER}
 {decks.dac_drivers([code for _, code, _ in settings], windows)}
 
 {decks.ring_start("xring")}
-{decks.transient(stop, "v(clk) v(vprop) v(vcm) i(vpump_sense) v(tail)", "ring.txt")}"""
+{decks.transient(stop, "v(clk) v(vprop) v(vcm) i(vpump_sense) v(tail)", "ring.txt", start=True)}"""
     folder = corner.folder / "loop" / name
-    LEDGER.run(with_klu(deck), folder, "ring")
+    LEDGER.run(deck, folder, "ring", runner=lambda text, where, deck_name: decks.run_started(text, corner.vdd, where,
+                                                                                            deck_name))
     data = measure.read_wrdata(folder / "ring.txt", ["v(clk)", "v(vprop)", "v(vcm)", "i(vpump_sense)", "v(tail)"])
     measure.require_end(data["time"], stop, name)
     edges = measure.edge_times(data["time"], data["v(clk)"], corner.vdd / 2)

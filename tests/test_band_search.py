@@ -138,17 +138,20 @@ class Captured(Exception):
 
 
 def test_ring_fit_deck_drives_every_band_bit_and_senses_the_pump(monkeypatch, tmp_path):
-    decks_run = []
+    decks_run, started = [], []
 
-    def capture(deck, folder, name):
+    def capture(deck, folder, name, runner=None):
         decks_run.append(deck)
+        runner(deck, folder, name)
         raise Captured
 
     class Corner:
         header = tmp_path / "header.spice"
         folder = tmp_path
+        vdd = 0.7
 
     monkeypatch.setattr(loop_ring.LEDGER, "run", capture)
+    monkeypatch.setattr(loop_ring.decks, "run_started", lambda deck, vdd, folder, name: started.append((vdd, name)))
     with pytest.raises(Captured):
         loop_ring.ring_fit(Corner(), "* leaves", [(7, 512, 0), (8, 512, 0), (7, 512, 1)], "band07")
     deck = decks_run[0]
@@ -158,3 +161,6 @@ def test_ring_fit_deck_drives_every_band_bit_and_senses_the_pump(monkeypatch, tm
     assert deck.count("vband_set3 band_set3 0 pwl(") == 1
     assert "vpump_sense pump_out vprop 0" in deck and "ib_pump pump_out charge_pump" in deck
     assert " klu" in deck.split(".control")[0]
+    # started from the slow blocks with uic, never with a node shunt
+    assert started == [(0.7, "ring")]
+    assert "rshunt" not in deck and deck.count(" uic\n") == 1
