@@ -32,11 +32,12 @@ RING_PROBE = (0, 16, 31)
 KV_BAND = 8
 # From the slow blocks' operating point the bias and vcm settle over 3 to 4 ns
 # whatever the band, and the slow bands' amplitude over about six periods. Each
-# deck therefore leads with 2.5 ns, and with six periods at least, which read
-# band 8 0.03% and band 0 at code 1023 0.02% under their settled frequencies
-# at tt. A start still moving by more than RING_DECAY of the period from one
-# period to the next at the end of its lead is run again with a longer one.
-RING_LEAD = 2.5e-9
+# deck therefore leads with 3 ns, and with six periods at least. At tt a 2.5 ns
+# lead left bands 11 to 13 changing their period by 0.06% a period, and 3 ns
+# read band 8 0.01% under its settled frequency. A start still moving by more
+# than RING_DECAY of the period from one period to the next at the end of its
+# lead is run again with a longer one.
+RING_LEAD = 3.0e-9
 RING_LEAD_PERIODS = 6
 RING_PERIODS = 2
 RING_MARGIN = 1.15

@@ -117,7 +117,7 @@ def test_ring_frequency_refuses_a_short_window_and_an_undecayed_start():
     lead, stop, _ = block_decks.ring_length(1 / 5e9, 0)
     assert block_decks.ring_frequency(ring_waves(5e9, stop), lead, lead + 1.5 / 5e9, "short")[0] is None
     # a start whose phase lags by 5 rad e^(-t/1 ns) still changes the period by
-    # about 0.3% a period at the end of the lead, and one of 0.2 rad by 0.01%
+    # about 0.2% a period at the end of the lead, and one of 0.2 rad by 0.01%
     assert block_decks.ring_frequency(ring_waves(5e9, stop, settle=5.0), lead, stop, "moving")[0] is None
     assert block_decks.ring_frequency(ring_waves(5e9, stop, settle=0.2), lead, stop, "settling")[0] == \
         pytest.approx(5e9, rel=1e-3)
