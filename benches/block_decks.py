@@ -31,14 +31,15 @@ RING_CODES = (0, 1023)
 RING_PROBE = (0, 16, 31)
 KV_BAND = 8
 # From the slow blocks' operating point the bias and vcm settle over 3 to 4 ns
-# whatever the band, and the slow bands' amplitude over about six periods. Each
-# deck therefore leads with 3 ns, and with six periods at least. At tt a 2.5 ns
-# lead left bands 11 to 13 changing their period by 0.06% a period, and 3 ns
-# read band 8 0.01% under its settled frequency. A start still moving by more
-# than RING_DECAY of the period from one period to the next at the end of its
-# lead is run again with a longer one.
+# whatever the band, and the ring's amplitude over about seven periods. Each
+# deck therefore leads with 3 ns, and with eight periods at least. At tt a
+# 2.5 ns lead left bands 11 to 13 changing their period by 0.06% a period,
+# six periods left bands 18 to 22 changing it by up to 0.07%, and 3 ns read
+# band 8 0.01% under its settled frequency. A start still moving by more than
+# RING_DECAY of the period from one period to the next at the end of its lead
+# is run again with a longer one.
 RING_LEAD = 3.0e-9
-RING_LEAD_PERIODS = 6
+RING_LEAD_PERIODS = 8
 RING_PERIODS = 2
 RING_MARGIN = 1.15
 RING_DECAY = 5e-4
