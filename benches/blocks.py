@@ -31,8 +31,10 @@ from ngspice import LEDGER, ROOT, BenchError, Corner, leaf_netlist, timed_proces
 
 MODEL = ROOT / "model" / "loop.py"
 COLD_START = ROOT / "model" / "cold_start.py"
-# exit status of model/cold_start.py when an N does not lock
+# exit status of model/cold_start.py when an N does not lock, and when an
+# assertion or a check other than lock fails
 COLD_START_UNLOCKED = 3
+COLD_START_FAILED_CHECKS = 1
 BAND_STEP = ROOT / "model" / "band_step.py"
 # exit status of model/band_step.py with its figure and a failed check, and without a figure
 BAND_STEP_FAILED_CHECKS = 3
@@ -219,9 +221,13 @@ def main():
         raise BenchError(f"model/loop.py exited {done.returncode}")
 
     # cold start in the real-number model, which prints lock_us itself, also where an N does not lock
+    # A failed assertion or check prints no lock_us, so that row fails with
+    # the failures listed, but it takes none of the bench's other rows with it.
     done = model_run([sys.executable, str(COLD_START), str(path), "--folder", str(corner.folder / "cold_start")])
     print("\n".join(line if line.startswith("lock_us") else f"* {line}" for line in done.stdout.rstrip().split("\n")))
-    if done.returncode not in (0, COLD_START_UNLOCKED):
+    if done.returncode == COLD_START_FAILED_CHECKS:
+        print("* no lock_us, because the cold start failed an assertion or a check")
+    elif done.returncode not in (0, COLD_START_UNLOCKED):
         raise BenchError(f"model/cold_start.py exited {done.returncode}")
 
     # drift-tracking band step in the real-number model, which prints band_step_ps itself
