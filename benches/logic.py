@@ -25,9 +25,11 @@ TEMPERATURE = PARAMETERS / "temperature.json"
 RAMP_TEMPERATURES = (-40.0, 25.0, 110.0)
 # Reference cycles a ramp leg, by N. At N = 10 the loop, with half the pump
 # current, followed a drift of about 0.1 LSB a cycle and lost the window at
-# 0.12, so its legs are twice as long and the ramp asks 0.08 at most. N = 20
-# followed the 0.14 LSB a cycle of its 6000-cycle legs.
-RAMP_LEG_CYCLES = {10: 12000, 20: 6000}
+# 0.12. On the measured band tables 12000-cycle legs asked 0.11 and lost the
+# window before any band step, so its legs are four times as long and the
+# ramp asks about 0.055. N = 20 followed the 0.14 LSB a cycle of its
+# 6000-cycle legs.
+RAMP_LEG_CYCLES = {10: 24000, 20: 6000}
 RAMP_K_BASE = 1
 
 # ---------------------------------------------------------------- cases

@@ -307,3 +307,35 @@ it now.
      - serious
      - Results tables of README and datasheet generated from one sign-off run by a committed generator, and each attempt kept reproducible.
      - tools/datasheet_tables.py (make datasheet) writes the results tables of both from the run folder, with tests/test_datasheet_tables.py. The three attempts (design notes 8.13 to 8.15) were never committed, so their notes say so, and the hazard they met is rerun by make start-check. Covered.
+
+6. Findings on the fourth landing
+=================================
+
+The band capacitor, the band table and the ramp case were read again at the
+netlists of commit 3b7b292. The table gives each case, its fix and the test or
+run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R23
+     - The band switches hid the band capacitance at the ring's frequency. With 2 to 32 lvt fins each bit's switch gave wRC 0.86 at 5 GHz at tt and 1.41 at ss, so bit 3 showed 57% of its capacitance at tt and 33% at ss, and the ring ran faster at ss than at tt in the middle bands (band 8 at code 0: 4.721 GHz at ss, 4.246 GHz at tt).
+     - serious
+     - Switches of 28 to 160 fins, each with wRC at most 0.2 at ss above the top of its fastest band. With the whole capacitance seen, the ss step from band 0 to 1 grew to 14.3% and the overlap fell to 3.47%, so the weights were scaled to 9 to 144 fF and a fixed 20 fF was added to each node (design note 5.7).
+     - make band-capacitor prints each bit's capacitance at 5 GHz with the switch on and off at tt, ss and ff (at least 94.2% on at ss). The tuning bench at ss, tt and ff gives every band at code 0 9.4 to 23.6% faster at tt than at ss and 11.3 to 30.1% faster at ff than at tt, with the least overlap 8.57% at ss. Covered.
+   * - R24
+     - The band table was 5 measured bands and 27 from a cubic, so model_band_table compared an interpolation with itself. The loop bench's ring fit, the blocks bench's ring run and the noise estimate's ring deck started with a 100 MOhm node shunt.
+     - serious
+     - The blocks bench runs one ring deck for each band and code, 64 in all, on idle cores, started from the slow blocks' operating point with no node shunt, and the parameter files are written from those bands. The loop bench's ring fit and the noise estimate start alike, and the noise estimate takes its band and code from the table.
+     - The blocks bench at tt, ss and ff (06f168a) measures all 64 and model_band_table reads 0.0000% at tt against the files written from them (349ba65). The loop bench at tt (06f168a) meets its eight rows with the ring fit started without a shunt, and the noise estimate runs at band 2, code 256, 1.953 ps. The ring decks cost 1,178 to 1,485 s of CPU a corner (blocks_bench_cpu). Covered.
+   * - R25
+     - The ramp case's stand-in drift joined the ff and ss tables through 0 at 25 C, so the ring was slowest at 25 C and two_steps_each_way failed by construction.
+     - serious
+     - make ring-temperature runs the ring at tt, 0.7 V and -40, 25 and 110 C at the tt file's settings for N = 10 and 20, and writes model/parameters/temperature.json. The ramp cases at N = 10 and 20 take their drift from it. The check is unchanged.
+     - The ring runs 10.89 to 11.74% slow at -40 C and 12.70 to 14.35% fast at 110 C, monotone (design note 9.10). Both ramp cases now cross a threshold and fail at a drift step that takes a guessed record, 38.7 and 50.3 LSB off, so logic_bench reads 6 failures and the two logic-bench faults can't be judged. Partly covered, pending (clockgen:spec:logic_bench, band_step_records).

@@ -160,8 +160,10 @@ module clock_generator_model
                 else fail(ICP_RANGE, $sformatf("icp_code %0d", icp_code));
 
             // The delta-sigma and one gain step move the code by a few LSB a cycle. A
-            // move of half the range with the pump on both cycles is a wrap.
-            if (released_edges > 1 && pump_enable && previous_pump)
+            // move of half the range with the pump on both cycles is a wrap,
+            // unless the band steps on that edge: at ss a drift step's jump is
+            // about half the range (488 to 646 LSB), and the next check judges it.
+            if (released_edges > 1 && pump_enable && previous_pump && band == previous_band)
                 assert (dac_code - previous_code < 512 && previous_code - dac_code < 512)
                     else fail(CODE_WRAP, $sformatf("code %0d after %0d", dac_code, previous_code));
 
