@@ -12,13 +12,13 @@ ring-temperature` runs the bench and then this script.
 
 import argparse
 import json
-import math
-import subprocess
 import sys
 from pathlib import Path
 
 FOLDER = Path(__file__).resolve().parent
 ROOT = FOLDER.parents[1]
+sys.path.insert(0, str(FOLDER))
+from make_parameters import ParameterError as TemperatureError, number, resolved  # noqa: E402
 
 GENERATOR = "model/parameters/make_temperature.py"
 BENCH = "ring_temperature"
@@ -29,17 +29,7 @@ TEMPERATURES = (-40.0, 25.0, 110.0)
 DIGITS = 7
 
 
-class TemperatureError(Exception):
-    pass
-
-
 # ---------------------------------------------------------------- reading
-def number(value, what):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise TemperatureError(f"{what} = {value!r} is not a finite number")
-    return float(value)
-
-
 def whole(value, what, low, high):
     if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
         raise TemperatureError(f"{what} = {value!r} is not a whole number from {low} to {high}")
@@ -141,15 +131,6 @@ def temperature_file(coefficients, commit, parameters_commit):
                             "code, one value for each of temperatures_c (transistors)",
         },
     }
-
-
-def resolved(commit, root=ROOT):
-    """The abbreviated name of a commit of this repository; anything else fails."""
-    result = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "--verify", "--quiet",
-                             f"{commit}^{{commit}}"], capture_output=True, text=True)
-    if result.returncode != 0 or not result.stdout.strip():
-        raise TemperatureError(f"{commit!r} is not a commit of this repository")
-    return result.stdout.strip()
 
 
 # ---------------------------------------------------------------- main
