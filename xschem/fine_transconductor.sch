@@ -14,77 +14,398 @@ C {ipin.sym} -400 -340 0 0 {name=p3 lab=vprop}
 C {ipin.sym} -400 -310 0 0 {name=p4 lab=vcm}
 C {iopin.sym} -400 -280 0 0 {name=p5 lab=ib}
 C {iopin.sym} -400 -250 0 0 {name=p6 lab=tail}
-T {nfin=2: diode for the 10 uA reference} 60 -75 0 0 0.2 0.2 {}
-C {pfet.sym} 0 -60 0 0 {name=NP1 model=pmos_lvt nfin=2}
-C {lab_pin.sym} 20 -90 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=ib}
-C {lab_pin.sym} 20 -60 0 1 {name=l3 lab=vdd}
-C {lab_pin.sym} -20 -60 0 0 {name=l4 lab=ib}
-T {nfin=16: 80 uA for the pair} 460 -75 0 0 0.2 0.2 {}
-C {pfet.sym} 400 -60 0 0 {name=NP2 model=pmos_lvt nfin=16}
-C {lab_pin.sym} 420 -90 0 1 {name=l5 lab=vdd}
-C {lab_pin.sym} 420 -30 0 1 {name=l6 lab=bias_n}
-C {lab_pin.sym} 420 -60 0 1 {name=l7 lab=vdd}
-C {lab_pin.sym} 380 -60 0 0 {name=l8 lab=ib}
-T {nfin=16: wide, low saturation voltage} 460 45 0 0 0.2 0.2 {}
-C {nfet.sym} 400 60 0 0 {name=NN1 model=nmos_lvt nfin=16}
-C {lab_pin.sym} 420 30 0 1 {name=l9 lab=bias_n}
-C {lab_pin.sym} 420 90 0 1 {name=l10 lab=vss}
-C {lab_pin.sym} 420 60 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 380 60 0 0 {name=l12 lab=bias_n}
-T {nfin=16: wide, the pair leaves it under 0.1 V} 860 45 0 0 0.2 0.2 {}
-C {nfet.sym} 800 60 0 0 {name=NN2 model=nmos_lvt nfin=16}
-C {lab_pin.sym} 820 30 0 1 {name=l13 lab=source}
-C {lab_pin.sym} 820 90 0 1 {name=l14 lab=vss}
-C {lab_pin.sym} 820 60 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 780 60 0 0 {name=l16 lab=bias_n}
-T {nfin=12: slvt for headroom at vcm, 3.3 uA per fin near weak inversion for more gm per uA} 1260 45 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 60 0 0 {name=NN3 model=nmos_slvt nfin=12}
-C {lab_pin.sym} 1220 30 0 1 {name=l17 lab=drain_p}
-C {lab_pin.sym} 1220 90 0 1 {name=l18 lab=source}
-C {lab_pin.sym} 1220 60 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 1180 60 0 0 {name=l20 lab=vprop}
-T {nfin=12: matches NN3} 1660 45 0 0 0.2 0.2 {}
-C {nfet.sym} 1600 60 0 0 {name=NN4 model=nmos_slvt nfin=12}
-C {lab_pin.sym} 1620 30 0 1 {name=l21 lab=drain_n}
-C {lab_pin.sym} 1620 90 0 1 {name=l22 lab=source}
-C {lab_pin.sym} 1620 60 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 1580 60 0 0 {name=l24 lab=vcm}
-T {nfin=6: diode load of the vprop side, keeps drain_p high enough for NN3 at vprop = vcm + 100 mV} 1260 -275 0 0 0.2 0.2 {}
-C {pfet.sym} 1200 -260 0 0 {name=NP3 model=pmos_lvt nfin=6}
-C {lab_pin.sym} 1220 -290 0 1 {name=l25 lab=vdd}
-C {lab_pin.sym} 1220 -230 0 1 {name=l26 lab=drain_p}
-C {lab_pin.sym} 1220 -260 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} 1180 -260 0 0 {name=l28 lab=drain_p}
-T {nfin=6: matches NP3} 1660 -275 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 -260 0 0 {name=NP4 model=pmos_lvt nfin=6}
-C {lab_pin.sym} 1620 -290 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 1620 -230 0 1 {name=l30 lab=drain_n}
-C {lab_pin.sym} 1620 -260 0 1 {name=l31 lab=vdd}
-C {lab_pin.sym} 1580 -260 0 0 {name=l32 lab=drain_n}
-T {nfin=48: 8 x NP3, sets Kv_fine, 320 uA at vprop = vcm} 2060 -275 0 0 0.2 0.2 {}
-C {pfet.sym} 2000 -260 0 0 {name=NP5 model=pmos_lvt nfin=48}
-C {lab_pin.sym} 2020 -290 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 2020 -230 0 1 {name=l34 lab=tail}
-C {lab_pin.sym} 2020 -260 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} 1980 -260 0 0 {name=l36 lab=drain_p}
-T {nfin=6: copies the vcm side} 2460 -275 0 0 0.2 0.2 {}
-C {pfet.sym} 2400 -260 0 0 {name=NP6 model=pmos_lvt nfin=6}
-C {lab_pin.sym} 2420 -290 0 1 {name=l37 lab=vdd}
-C {lab_pin.sym} 2420 -230 0 1 {name=l38 lab=sink_gate}
-C {lab_pin.sym} 2420 -260 0 1 {name=l39 lab=vdd}
-C {lab_pin.sym} 2380 -260 0 0 {name=l40 lab=drain_n}
-T {nfin=3: diode for the sink} 2460 45 0 0 0.2 0.2 {}
-C {nfet.sym} 2400 60 0 0 {name=NN5 model=nmos_lvt nfin=3}
-C {lab_pin.sym} 2420 30 0 1 {name=l41 lab=sink_gate}
-C {lab_pin.sym} 2420 90 0 1 {name=l42 lab=vss}
-C {lab_pin.sym} 2420 60 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 2380 60 0 0 {name=l44 lab=sink_gate}
-T {nfin=24: 8 x NN5, cancels NP5 at vprop = vcm} 2860 45 0 0 0.2 0.2 {}
-C {nfet.sym} 2800 60 0 0 {name=NN6 model=nmos_lvt nfin=24}
-C {lab_pin.sym} 2820 30 0 1 {name=l45 lab=tail}
-C {lab_pin.sym} 2820 90 0 1 {name=l46 lab=vss}
-C {lab_pin.sym} 2820 60 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 2780 60 0 0 {name=l48 lab=sink_gate}
+T {Pair current} -400 -20 0 0 0.4 0.4 {}
+T {2 x 1 fin: diode for the 10 uA reference; the diode's offsets set the pair current, so it is split as finely as its fins allow} 70 -20 0 0 0.2 0.2 {}
+C {pfet.sym} 0 0 0 0 {name=NP1_1 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 20 30 0 1 {name=l2 lab=ib}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=ib}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
+T {2 of 2, as NP1_1} 770 -20 0 0 0.2 0.2 {}
+C {pfet.sym} 700 0 0 0 {name=NP1_2 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 720 -30 0 1 {name=l5 lab=vdd}
+C {lab_pin.sym} 720 30 0 1 {name=l6 lab=ib}
+C {lab_pin.sym} 680 0 0 0 {name=l7 lab=ib}
+C {lab_pin.sym} 720 0 0 1 {name=l8 lab=vdd}
+T {8 x 2 fins: 80 uA for the pair, 8 times NP1 at the same current per fin} 70 240 0 0 0.2 0.2 {}
+C {pfet.sym} 0 260 0 0 {name=NP2_1 model=pmos_lvt nfin=2}
+C {lab_pin.sym} 20 230 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} 20 290 0 1 {name=l10 lab=bias_n}
+C {lab_pin.sym} -20 260 0 0 {name=l11 lab=ib}
+C {lab_pin.sym} 20 260 0 1 {name=l12 lab=vdd}
+T {2 of 8, as NP2_1} 770 240 0 0 0.2 0.2 {}
+C {pfet.sym} 700 260 0 0 {name=NP2_2 model=pmos_lvt nfin=2}
+C {lab_pin.sym} 720 230 0 1 {name=l13 lab=vdd}
+C {lab_pin.sym} 720 290 0 1 {name=l14 lab=bias_n}
+C {lab_pin.sym} 680 260 0 0 {name=l15 lab=ib}
+C {lab_pin.sym} 720 260 0 1 {name=l16 lab=vdd}
+T {3 of 8, as NP2_1} 1470 240 0 0 0.2 0.2 {}
+C {pfet.sym} 1400 260 0 0 {name=NP2_3 model=pmos_lvt nfin=2}
+C {lab_pin.sym} 1420 230 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} 1420 290 0 1 {name=l18 lab=bias_n}
+C {lab_pin.sym} 1380 260 0 0 {name=l19 lab=ib}
+C {lab_pin.sym} 1420 260 0 1 {name=l20 lab=vdd}
+T {4 of 8, as NP2_1} 2170 240 0 0 0.2 0.2 {}
+C {pfet.sym} 2100 260 0 0 {name=NP2_4 model=pmos_lvt nfin=2}
+C {lab_pin.sym} 2120 230 0 1 {name=l21 lab=vdd}
+C {lab_pin.sym} 2120 290 0 1 {name=l22 lab=bias_n}
+C {lab_pin.sym} 2080 260 0 0 {name=l23 lab=ib}
+C {lab_pin.sym} 2120 260 0 1 {name=l24 lab=vdd}
+T {5 of 8, as NP2_1} 2870 240 0 0 0.2 0.2 {}
+C {pfet.sym} 2800 260 0 0 {name=NP2_5 model=pmos_lvt nfin=2}
+C {lab_pin.sym} 2820 230 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} 2820 290 0 1 {name=l26 lab=bias_n}
+C {lab_pin.sym} 2780 260 0 0 {name=l27 lab=ib}
+C {lab_pin.sym} 2820 260 0 1 {name=l28 lab=vdd}
+T {6 of 8, as NP2_1} 3570 240 0 0 0.2 0.2 {}
+C {pfet.sym} 3500 260 0 0 {name=NP2_6 model=pmos_lvt nfin=2}
+C {lab_pin.sym} 3520 230 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 3520 290 0 1 {name=l30 lab=bias_n}
+C {lab_pin.sym} 3480 260 0 0 {name=l31 lab=ib}
+C {lab_pin.sym} 3520 260 0 1 {name=l32 lab=vdd}
+T {7 of 8, as NP2_1} 4270 240 0 0 0.2 0.2 {}
+C {pfet.sym} 4200 260 0 0 {name=NP2_7 model=pmos_lvt nfin=2}
+C {lab_pin.sym} 4220 230 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 4220 290 0 1 {name=l34 lab=bias_n}
+C {lab_pin.sym} 4180 260 0 0 {name=l35 lab=ib}
+C {lab_pin.sym} 4220 260 0 1 {name=l36 lab=vdd}
+T {8 of 8, as NP2_1} 4970 240 0 0 0.2 0.2 {}
+C {pfet.sym} 4900 260 0 0 {name=NP2_8 model=pmos_lvt nfin=2}
+C {lab_pin.sym} 4920 230 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 4920 290 0 1 {name=l38 lab=bias_n}
+C {lab_pin.sym} 4880 260 0 0 {name=l39 lab=ib}
+C {lab_pin.sym} 4920 260 0 1 {name=l40 lab=vdd}
+T {8 x 2 fins: wide, low saturation voltage; its offsets average over 8 devices} 70 500 0 0 0.2 0.2 {}
+C {nfet.sym} 0 520 0 0 {name=NN1_1 model=nmos_lvt nfin=2}
+C {lab_pin.sym} 20 490 0 1 {name=l41 lab=bias_n}
+C {lab_pin.sym} 20 550 0 1 {name=l42 lab=vss}
+C {lab_pin.sym} -20 520 0 0 {name=l43 lab=bias_n}
+C {lab_pin.sym} 20 520 0 1 {name=l44 lab=vss}
+T {2 of 8, as NN1_1} 770 500 0 0 0.2 0.2 {}
+C {nfet.sym} 700 520 0 0 {name=NN1_2 model=nmos_lvt nfin=2}
+C {lab_pin.sym} 720 490 0 1 {name=l45 lab=bias_n}
+C {lab_pin.sym} 720 550 0 1 {name=l46 lab=vss}
+C {lab_pin.sym} 680 520 0 0 {name=l47 lab=bias_n}
+C {lab_pin.sym} 720 520 0 1 {name=l48 lab=vss}
+T {3 of 8, as NN1_1} 1470 500 0 0 0.2 0.2 {}
+C {nfet.sym} 1400 520 0 0 {name=NN1_3 model=nmos_lvt nfin=2}
+C {lab_pin.sym} 1420 490 0 1 {name=l49 lab=bias_n}
+C {lab_pin.sym} 1420 550 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} 1380 520 0 0 {name=l51 lab=bias_n}
+C {lab_pin.sym} 1420 520 0 1 {name=l52 lab=vss}
+T {4 of 8, as NN1_1} 2170 500 0 0 0.2 0.2 {}
+C {nfet.sym} 2100 520 0 0 {name=NN1_4 model=nmos_lvt nfin=2}
+C {lab_pin.sym} 2120 490 0 1 {name=l53 lab=bias_n}
+C {lab_pin.sym} 2120 550 0 1 {name=l54 lab=vss}
+C {lab_pin.sym} 2080 520 0 0 {name=l55 lab=bias_n}
+C {lab_pin.sym} 2120 520 0 1 {name=l56 lab=vss}
+T {5 of 8, as NN1_1} 2870 500 0 0 0.2 0.2 {}
+C {nfet.sym} 2800 520 0 0 {name=NN1_5 model=nmos_lvt nfin=2}
+C {lab_pin.sym} 2820 490 0 1 {name=l57 lab=bias_n}
+C {lab_pin.sym} 2820 550 0 1 {name=l58 lab=vss}
+C {lab_pin.sym} 2780 520 0 0 {name=l59 lab=bias_n}
+C {lab_pin.sym} 2820 520 0 1 {name=l60 lab=vss}
+T {6 of 8, as NN1_1} 3570 500 0 0 0.2 0.2 {}
+C {nfet.sym} 3500 520 0 0 {name=NN1_6 model=nmos_lvt nfin=2}
+C {lab_pin.sym} 3520 490 0 1 {name=l61 lab=bias_n}
+C {lab_pin.sym} 3520 550 0 1 {name=l62 lab=vss}
+C {lab_pin.sym} 3480 520 0 0 {name=l63 lab=bias_n}
+C {lab_pin.sym} 3520 520 0 1 {name=l64 lab=vss}
+T {7 of 8, as NN1_1} 4270 500 0 0 0.2 0.2 {}
+C {nfet.sym} 4200 520 0 0 {name=NN1_7 model=nmos_lvt nfin=2}
+C {lab_pin.sym} 4220 490 0 1 {name=l65 lab=bias_n}
+C {lab_pin.sym} 4220 550 0 1 {name=l66 lab=vss}
+C {lab_pin.sym} 4180 520 0 0 {name=l67 lab=bias_n}
+C {lab_pin.sym} 4220 520 0 1 {name=l68 lab=vss}
+T {8 of 8, as NN1_1} 4970 500 0 0 0.2 0.2 {}
+C {nfet.sym} 4900 520 0 0 {name=NN1_8 model=nmos_lvt nfin=2}
+C {lab_pin.sym} 4920 490 0 1 {name=l69 lab=bias_n}
+C {lab_pin.sym} 4920 550 0 1 {name=l70 lab=vss}
+C {lab_pin.sym} 4880 520 0 0 {name=l71 lab=bias_n}
+C {lab_pin.sym} 4920 520 0 1 {name=l72 lab=vss}
+T {8 x 2 fins: copy of NN1, the pair leaves it under 0.1 V} 70 760 0 0 0.2 0.2 {}
+C {nfet.sym} 0 780 0 0 {name=NN2_1 model=nmos_lvt nfin=2}
+C {lab_pin.sym} 20 750 0 1 {name=l73 lab=source}
+C {lab_pin.sym} 20 810 0 1 {name=l74 lab=vss}
+C {lab_pin.sym} -20 780 0 0 {name=l75 lab=bias_n}
+C {lab_pin.sym} 20 780 0 1 {name=l76 lab=vss}
+T {2 of 8, as NN2_1} 770 760 0 0 0.2 0.2 {}
+C {nfet.sym} 700 780 0 0 {name=NN2_2 model=nmos_lvt nfin=2}
+C {lab_pin.sym} 720 750 0 1 {name=l77 lab=source}
+C {lab_pin.sym} 720 810 0 1 {name=l78 lab=vss}
+C {lab_pin.sym} 680 780 0 0 {name=l79 lab=bias_n}
+C {lab_pin.sym} 720 780 0 1 {name=l80 lab=vss}
+T {3 of 8, as NN2_1} 1470 760 0 0 0.2 0.2 {}
+C {nfet.sym} 1400 780 0 0 {name=NN2_3 model=nmos_lvt nfin=2}
+C {lab_pin.sym} 1420 750 0 1 {name=l81 lab=source}
+C {lab_pin.sym} 1420 810 0 1 {name=l82 lab=vss}
+C {lab_pin.sym} 1380 780 0 0 {name=l83 lab=bias_n}
+C {lab_pin.sym} 1420 780 0 1 {name=l84 lab=vss}
+T {4 of 8, as NN2_1} 2170 760 0 0 0.2 0.2 {}
+C {nfet.sym} 2100 780 0 0 {name=NN2_4 model=nmos_lvt nfin=2}
+C {lab_pin.sym} 2120 750 0 1 {name=l85 lab=source}
+C {lab_pin.sym} 2120 810 0 1 {name=l86 lab=vss}
+C {lab_pin.sym} 2080 780 0 0 {name=l87 lab=bias_n}
+C {lab_pin.sym} 2120 780 0 1 {name=l88 lab=vss}
+T {5 of 8, as NN2_1} 2870 760 0 0 0.2 0.2 {}
+C {nfet.sym} 2800 780 0 0 {name=NN2_5 model=nmos_lvt nfin=2}
+C {lab_pin.sym} 2820 750 0 1 {name=l89 lab=source}
+C {lab_pin.sym} 2820 810 0 1 {name=l90 lab=vss}
+C {lab_pin.sym} 2780 780 0 0 {name=l91 lab=bias_n}
+C {lab_pin.sym} 2820 780 0 1 {name=l92 lab=vss}
+T {6 of 8, as NN2_1} 3570 760 0 0 0.2 0.2 {}
+C {nfet.sym} 3500 780 0 0 {name=NN2_6 model=nmos_lvt nfin=2}
+C {lab_pin.sym} 3520 750 0 1 {name=l93 lab=source}
+C {lab_pin.sym} 3520 810 0 1 {name=l94 lab=vss}
+C {lab_pin.sym} 3480 780 0 0 {name=l95 lab=bias_n}
+C {lab_pin.sym} 3520 780 0 1 {name=l96 lab=vss}
+T {7 of 8, as NN2_1} 4270 760 0 0 0.2 0.2 {}
+C {nfet.sym} 4200 780 0 0 {name=NN2_7 model=nmos_lvt nfin=2}
+C {lab_pin.sym} 4220 750 0 1 {name=l97 lab=source}
+C {lab_pin.sym} 4220 810 0 1 {name=l98 lab=vss}
+C {lab_pin.sym} 4180 780 0 0 {name=l99 lab=bias_n}
+C {lab_pin.sym} 4220 780 0 1 {name=l100 lab=vss}
+T {8 of 8, as NN2_1} 4970 760 0 0 0.2 0.2 {}
+C {nfet.sym} 4900 780 0 0 {name=NN2_8 model=nmos_lvt nfin=2}
+C {lab_pin.sym} 4920 750 0 1 {name=l101 lab=source}
+C {lab_pin.sym} 4920 810 0 1 {name=l102 lab=vss}
+C {lab_pin.sym} 4880 780 0 0 {name=l103 lab=bias_n}
+C {lab_pin.sym} 4920 780 0 1 {name=l104 lab=vss}
+T {Input pair} -400 1020 0 0 0.4 0.4 {}
+T {nfin=12: slvt for headroom at vcm, 3.3 uA per fin near weak inversion for more gm per uA} 70 1020 0 0 0.2 0.2 {}
+C {nfet.sym} 0 1040 0 0 {name=NN3 model=nmos_slvt nfin=12}
+C {lab_pin.sym} 20 1010 0 1 {name=l105 lab=drain_p}
+C {lab_pin.sym} 20 1070 0 1 {name=l106 lab=source}
+C {lab_pin.sym} -20 1040 0 0 {name=l107 lab=vprop}
+C {lab_pin.sym} 20 1040 0 1 {name=l108 lab=vss}
+T {nfin=12: matches NN3} 770 1020 0 0 0.2 0.2 {}
+C {nfet.sym} 700 1040 0 0 {name=NN4 model=nmos_slvt nfin=12}
+C {lab_pin.sym} 720 1010 0 1 {name=l109 lab=drain_n}
+C {lab_pin.sym} 720 1070 0 1 {name=l110 lab=source}
+C {lab_pin.sym} 680 1040 0 0 {name=l111 lab=vcm}
+C {lab_pin.sym} 720 1040 0 1 {name=l112 lab=vss}
+T {Output mirrors} -400 1280 0 0 0.4 0.4 {}
+T {6 x 1 fin: diode load of the vprop side, keeps drain_p high enough for NN3 at vprop = vcm + 100 mV; split to its fins, as its offsets set the gain} 70 1280 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1300 0 0 {name=NP3_1 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 20 1270 0 1 {name=l113 lab=vdd}
+C {lab_pin.sym} 20 1330 0 1 {name=l114 lab=drain_p}
+C {lab_pin.sym} -20 1300 0 0 {name=l115 lab=drain_p}
+C {lab_pin.sym} 20 1300 0 1 {name=l116 lab=vdd}
+T {2 of 6, as NP3_1} 770 1280 0 0 0.2 0.2 {}
+C {pfet.sym} 700 1300 0 0 {name=NP3_2 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 720 1270 0 1 {name=l117 lab=vdd}
+C {lab_pin.sym} 720 1330 0 1 {name=l118 lab=drain_p}
+C {lab_pin.sym} 680 1300 0 0 {name=l119 lab=drain_p}
+C {lab_pin.sym} 720 1300 0 1 {name=l120 lab=vdd}
+T {3 of 6, as NP3_1} 1470 1280 0 0 0.2 0.2 {}
+C {pfet.sym} 1400 1300 0 0 {name=NP3_3 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 1420 1270 0 1 {name=l121 lab=vdd}
+C {lab_pin.sym} 1420 1330 0 1 {name=l122 lab=drain_p}
+C {lab_pin.sym} 1380 1300 0 0 {name=l123 lab=drain_p}
+C {lab_pin.sym} 1420 1300 0 1 {name=l124 lab=vdd}
+T {4 of 6, as NP3_1} 2170 1280 0 0 0.2 0.2 {}
+C {pfet.sym} 2100 1300 0 0 {name=NP3_4 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 2120 1270 0 1 {name=l125 lab=vdd}
+C {lab_pin.sym} 2120 1330 0 1 {name=l126 lab=drain_p}
+C {lab_pin.sym} 2080 1300 0 0 {name=l127 lab=drain_p}
+C {lab_pin.sym} 2120 1300 0 1 {name=l128 lab=vdd}
+T {5 of 6, as NP3_1} 2870 1280 0 0 0.2 0.2 {}
+C {pfet.sym} 2800 1300 0 0 {name=NP3_5 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 2820 1270 0 1 {name=l129 lab=vdd}
+C {lab_pin.sym} 2820 1330 0 1 {name=l130 lab=drain_p}
+C {lab_pin.sym} 2780 1300 0 0 {name=l131 lab=drain_p}
+C {lab_pin.sym} 2820 1300 0 1 {name=l132 lab=vdd}
+T {6 of 6, as NP3_1} 3570 1280 0 0 0.2 0.2 {}
+C {pfet.sym} 3500 1300 0 0 {name=NP3_6 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 3520 1270 0 1 {name=l133 lab=vdd}
+C {lab_pin.sym} 3520 1330 0 1 {name=l134 lab=drain_p}
+C {lab_pin.sym} 3480 1300 0 0 {name=l135 lab=drain_p}
+C {lab_pin.sym} 3520 1300 0 1 {name=l136 lab=vdd}
+T {8 x 6 fins: 8 x NP3, sets Kv_fine, 320 uA at vprop = vcm; its offsets average over 8 devices} 70 1540 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1560 0 0 {name=NP5_1 model=pmos_lvt nfin=6}
+C {lab_pin.sym} 20 1530 0 1 {name=l137 lab=vdd}
+C {lab_pin.sym} 20 1590 0 1 {name=l138 lab=tail}
+C {lab_pin.sym} -20 1560 0 0 {name=l139 lab=drain_p}
+C {lab_pin.sym} 20 1560 0 1 {name=l140 lab=vdd}
+T {2 of 8, as NP5_1} 770 1540 0 0 0.2 0.2 {}
+C {pfet.sym} 700 1560 0 0 {name=NP5_2 model=pmos_lvt nfin=6}
+C {lab_pin.sym} 720 1530 0 1 {name=l141 lab=vdd}
+C {lab_pin.sym} 720 1590 0 1 {name=l142 lab=tail}
+C {lab_pin.sym} 680 1560 0 0 {name=l143 lab=drain_p}
+C {lab_pin.sym} 720 1560 0 1 {name=l144 lab=vdd}
+T {3 of 8, as NP5_1} 1470 1540 0 0 0.2 0.2 {}
+C {pfet.sym} 1400 1560 0 0 {name=NP5_3 model=pmos_lvt nfin=6}
+C {lab_pin.sym} 1420 1530 0 1 {name=l145 lab=vdd}
+C {lab_pin.sym} 1420 1590 0 1 {name=l146 lab=tail}
+C {lab_pin.sym} 1380 1560 0 0 {name=l147 lab=drain_p}
+C {lab_pin.sym} 1420 1560 0 1 {name=l148 lab=vdd}
+T {4 of 8, as NP5_1} 2170 1540 0 0 0.2 0.2 {}
+C {pfet.sym} 2100 1560 0 0 {name=NP5_4 model=pmos_lvt nfin=6}
+C {lab_pin.sym} 2120 1530 0 1 {name=l149 lab=vdd}
+C {lab_pin.sym} 2120 1590 0 1 {name=l150 lab=tail}
+C {lab_pin.sym} 2080 1560 0 0 {name=l151 lab=drain_p}
+C {lab_pin.sym} 2120 1560 0 1 {name=l152 lab=vdd}
+T {5 of 8, as NP5_1} 2870 1540 0 0 0.2 0.2 {}
+C {pfet.sym} 2800 1560 0 0 {name=NP5_5 model=pmos_lvt nfin=6}
+C {lab_pin.sym} 2820 1530 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 2820 1590 0 1 {name=l154 lab=tail}
+C {lab_pin.sym} 2780 1560 0 0 {name=l155 lab=drain_p}
+C {lab_pin.sym} 2820 1560 0 1 {name=l156 lab=vdd}
+T {6 of 8, as NP5_1} 3570 1540 0 0 0.2 0.2 {}
+C {pfet.sym} 3500 1560 0 0 {name=NP5_6 model=pmos_lvt nfin=6}
+C {lab_pin.sym} 3520 1530 0 1 {name=l157 lab=vdd}
+C {lab_pin.sym} 3520 1590 0 1 {name=l158 lab=tail}
+C {lab_pin.sym} 3480 1560 0 0 {name=l159 lab=drain_p}
+C {lab_pin.sym} 3520 1560 0 1 {name=l160 lab=vdd}
+T {7 of 8, as NP5_1} 4270 1540 0 0 0.2 0.2 {}
+C {pfet.sym} 4200 1560 0 0 {name=NP5_7 model=pmos_lvt nfin=6}
+C {lab_pin.sym} 4220 1530 0 1 {name=l161 lab=vdd}
+C {lab_pin.sym} 4220 1590 0 1 {name=l162 lab=tail}
+C {lab_pin.sym} 4180 1560 0 0 {name=l163 lab=drain_p}
+C {lab_pin.sym} 4220 1560 0 1 {name=l164 lab=vdd}
+T {8 of 8, as NP5_1} 4970 1540 0 0 0.2 0.2 {}
+C {pfet.sym} 4900 1560 0 0 {name=NP5_8 model=pmos_lvt nfin=6}
+C {lab_pin.sym} 4920 1530 0 1 {name=l165 lab=vdd}
+C {lab_pin.sym} 4920 1590 0 1 {name=l166 lab=tail}
+C {lab_pin.sym} 4880 1560 0 0 {name=l167 lab=drain_p}
+C {lab_pin.sym} 4920 1560 0 1 {name=l168 lab=vdd}
+T {6 x 1 fin: matches NP3} 70 1800 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1820 0 0 {name=NP4_1 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 20 1790 0 1 {name=l169 lab=vdd}
+C {lab_pin.sym} 20 1850 0 1 {name=l170 lab=drain_n}
+C {lab_pin.sym} -20 1820 0 0 {name=l171 lab=drain_n}
+C {lab_pin.sym} 20 1820 0 1 {name=l172 lab=vdd}
+T {2 of 6, as NP4_1} 770 1800 0 0 0.2 0.2 {}
+C {pfet.sym} 700 1820 0 0 {name=NP4_2 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 720 1790 0 1 {name=l173 lab=vdd}
+C {lab_pin.sym} 720 1850 0 1 {name=l174 lab=drain_n}
+C {lab_pin.sym} 680 1820 0 0 {name=l175 lab=drain_n}
+C {lab_pin.sym} 720 1820 0 1 {name=l176 lab=vdd}
+T {3 of 6, as NP4_1} 1470 1800 0 0 0.2 0.2 {}
+C {pfet.sym} 1400 1820 0 0 {name=NP4_3 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 1420 1790 0 1 {name=l177 lab=vdd}
+C {lab_pin.sym} 1420 1850 0 1 {name=l178 lab=drain_n}
+C {lab_pin.sym} 1380 1820 0 0 {name=l179 lab=drain_n}
+C {lab_pin.sym} 1420 1820 0 1 {name=l180 lab=vdd}
+T {4 of 6, as NP4_1} 2170 1800 0 0 0.2 0.2 {}
+C {pfet.sym} 2100 1820 0 0 {name=NP4_4 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 2120 1790 0 1 {name=l181 lab=vdd}
+C {lab_pin.sym} 2120 1850 0 1 {name=l182 lab=drain_n}
+C {lab_pin.sym} 2080 1820 0 0 {name=l183 lab=drain_n}
+C {lab_pin.sym} 2120 1820 0 1 {name=l184 lab=vdd}
+T {5 of 6, as NP4_1} 2870 1800 0 0 0.2 0.2 {}
+C {pfet.sym} 2800 1820 0 0 {name=NP4_5 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 2820 1790 0 1 {name=l185 lab=vdd}
+C {lab_pin.sym} 2820 1850 0 1 {name=l186 lab=drain_n}
+C {lab_pin.sym} 2780 1820 0 0 {name=l187 lab=drain_n}
+C {lab_pin.sym} 2820 1820 0 1 {name=l188 lab=vdd}
+T {6 of 6, as NP4_1} 3570 1800 0 0 0.2 0.2 {}
+C {pfet.sym} 3500 1820 0 0 {name=NP4_6 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 3520 1790 0 1 {name=l189 lab=vdd}
+C {lab_pin.sym} 3520 1850 0 1 {name=l190 lab=drain_n}
+C {lab_pin.sym} 3480 1820 0 0 {name=l191 lab=drain_n}
+C {lab_pin.sym} 3520 1820 0 1 {name=l192 lab=vdd}
+T {6 x 1 fin: copies the vcm side, split as NP4} 70 2060 0 0 0.2 0.2 {}
+C {pfet.sym} 0 2080 0 0 {name=NP6_1 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 20 2050 0 1 {name=l193 lab=vdd}
+C {lab_pin.sym} 20 2110 0 1 {name=l194 lab=sink_gate}
+C {lab_pin.sym} -20 2080 0 0 {name=l195 lab=drain_n}
+C {lab_pin.sym} 20 2080 0 1 {name=l196 lab=vdd}
+T {2 of 6, as NP6_1} 770 2060 0 0 0.2 0.2 {}
+C {pfet.sym} 700 2080 0 0 {name=NP6_2 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 720 2050 0 1 {name=l197 lab=vdd}
+C {lab_pin.sym} 720 2110 0 1 {name=l198 lab=sink_gate}
+C {lab_pin.sym} 680 2080 0 0 {name=l199 lab=drain_n}
+C {lab_pin.sym} 720 2080 0 1 {name=l200 lab=vdd}
+T {3 of 6, as NP6_1} 1470 2060 0 0 0.2 0.2 {}
+C {pfet.sym} 1400 2080 0 0 {name=NP6_3 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 1420 2050 0 1 {name=l201 lab=vdd}
+C {lab_pin.sym} 1420 2110 0 1 {name=l202 lab=sink_gate}
+C {lab_pin.sym} 1380 2080 0 0 {name=l203 lab=drain_n}
+C {lab_pin.sym} 1420 2080 0 1 {name=l204 lab=vdd}
+T {4 of 6, as NP6_1} 2170 2060 0 0 0.2 0.2 {}
+C {pfet.sym} 2100 2080 0 0 {name=NP6_4 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 2120 2050 0 1 {name=l205 lab=vdd}
+C {lab_pin.sym} 2120 2110 0 1 {name=l206 lab=sink_gate}
+C {lab_pin.sym} 2080 2080 0 0 {name=l207 lab=drain_n}
+C {lab_pin.sym} 2120 2080 0 1 {name=l208 lab=vdd}
+T {5 of 6, as NP6_1} 2870 2060 0 0 0.2 0.2 {}
+C {pfet.sym} 2800 2080 0 0 {name=NP6_5 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 2820 2050 0 1 {name=l209 lab=vdd}
+C {lab_pin.sym} 2820 2110 0 1 {name=l210 lab=sink_gate}
+C {lab_pin.sym} 2780 2080 0 0 {name=l211 lab=drain_n}
+C {lab_pin.sym} 2820 2080 0 1 {name=l212 lab=vdd}
+T {6 of 6, as NP6_1} 3570 2060 0 0 0.2 0.2 {}
+C {pfet.sym} 3500 2080 0 0 {name=NP6_6 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 3520 2050 0 1 {name=l213 lab=vdd}
+C {lab_pin.sym} 3520 2110 0 1 {name=l214 lab=sink_gate}
+C {lab_pin.sym} 3480 2080 0 0 {name=l215 lab=drain_n}
+C {lab_pin.sym} 3520 2080 0 1 {name=l216 lab=vdd}
+T {3 x 1 fin: diode for the sink, split to its fins} 70 2320 0 0 0.2 0.2 {}
+C {nfet.sym} 0 2340 0 0 {name=NN5_1 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 20 2310 0 1 {name=l217 lab=sink_gate}
+C {lab_pin.sym} 20 2370 0 1 {name=l218 lab=vss}
+C {lab_pin.sym} -20 2340 0 0 {name=l219 lab=sink_gate}
+C {lab_pin.sym} 20 2340 0 1 {name=l220 lab=vss}
+T {2 of 3, as NN5_1} 770 2320 0 0 0.2 0.2 {}
+C {nfet.sym} 700 2340 0 0 {name=NN5_2 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 720 2310 0 1 {name=l221 lab=sink_gate}
+C {lab_pin.sym} 720 2370 0 1 {name=l222 lab=vss}
+C {lab_pin.sym} 680 2340 0 0 {name=l223 lab=sink_gate}
+C {lab_pin.sym} 720 2340 0 1 {name=l224 lab=vss}
+T {3 of 3, as NN5_1} 1470 2320 0 0 0.2 0.2 {}
+C {nfet.sym} 1400 2340 0 0 {name=NN5_3 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 1420 2310 0 1 {name=l225 lab=sink_gate}
+C {lab_pin.sym} 1420 2370 0 1 {name=l226 lab=vss}
+C {lab_pin.sym} 1380 2340 0 0 {name=l227 lab=sink_gate}
+C {lab_pin.sym} 1420 2340 0 1 {name=l228 lab=vss}
+T {8 x 3 fins: 8 x NN5, cancels NP5 at vprop = vcm; its offsets average over 8 devices} 70 2580 0 0 0.2 0.2 {}
+C {nfet.sym} 0 2600 0 0 {name=NN6_1 model=nmos_lvt nfin=3}
+C {lab_pin.sym} 20 2570 0 1 {name=l229 lab=tail}
+C {lab_pin.sym} 20 2630 0 1 {name=l230 lab=vss}
+C {lab_pin.sym} -20 2600 0 0 {name=l231 lab=sink_gate}
+C {lab_pin.sym} 20 2600 0 1 {name=l232 lab=vss}
+T {2 of 8, as NN6_1} 770 2580 0 0 0.2 0.2 {}
+C {nfet.sym} 700 2600 0 0 {name=NN6_2 model=nmos_lvt nfin=3}
+C {lab_pin.sym} 720 2570 0 1 {name=l233 lab=tail}
+C {lab_pin.sym} 720 2630 0 1 {name=l234 lab=vss}
+C {lab_pin.sym} 680 2600 0 0 {name=l235 lab=sink_gate}
+C {lab_pin.sym} 720 2600 0 1 {name=l236 lab=vss}
+T {3 of 8, as NN6_1} 1470 2580 0 0 0.2 0.2 {}
+C {nfet.sym} 1400 2600 0 0 {name=NN6_3 model=nmos_lvt nfin=3}
+C {lab_pin.sym} 1420 2570 0 1 {name=l237 lab=tail}
+C {lab_pin.sym} 1420 2630 0 1 {name=l238 lab=vss}
+C {lab_pin.sym} 1380 2600 0 0 {name=l239 lab=sink_gate}
+C {lab_pin.sym} 1420 2600 0 1 {name=l240 lab=vss}
+T {4 of 8, as NN6_1} 2170 2580 0 0 0.2 0.2 {}
+C {nfet.sym} 2100 2600 0 0 {name=NN6_4 model=nmos_lvt nfin=3}
+C {lab_pin.sym} 2120 2570 0 1 {name=l241 lab=tail}
+C {lab_pin.sym} 2120 2630 0 1 {name=l242 lab=vss}
+C {lab_pin.sym} 2080 2600 0 0 {name=l243 lab=sink_gate}
+C {lab_pin.sym} 2120 2600 0 1 {name=l244 lab=vss}
+T {5 of 8, as NN6_1} 2870 2580 0 0 0.2 0.2 {}
+C {nfet.sym} 2800 2600 0 0 {name=NN6_5 model=nmos_lvt nfin=3}
+C {lab_pin.sym} 2820 2570 0 1 {name=l245 lab=tail}
+C {lab_pin.sym} 2820 2630 0 1 {name=l246 lab=vss}
+C {lab_pin.sym} 2780 2600 0 0 {name=l247 lab=sink_gate}
+C {lab_pin.sym} 2820 2600 0 1 {name=l248 lab=vss}
+T {6 of 8, as NN6_1} 3570 2580 0 0 0.2 0.2 {}
+C {nfet.sym} 3500 2600 0 0 {name=NN6_6 model=nmos_lvt nfin=3}
+C {lab_pin.sym} 3520 2570 0 1 {name=l249 lab=tail}
+C {lab_pin.sym} 3520 2630 0 1 {name=l250 lab=vss}
+C {lab_pin.sym} 3480 2600 0 0 {name=l251 lab=sink_gate}
+C {lab_pin.sym} 3520 2600 0 1 {name=l252 lab=vss}
+T {7 of 8, as NN6_1} 4270 2580 0 0 0.2 0.2 {}
+C {nfet.sym} 4200 2600 0 0 {name=NN6_7 model=nmos_lvt nfin=3}
+C {lab_pin.sym} 4220 2570 0 1 {name=l253 lab=tail}
+C {lab_pin.sym} 4220 2630 0 1 {name=l254 lab=vss}
+C {lab_pin.sym} 4180 2600 0 0 {name=l255 lab=sink_gate}
+C {lab_pin.sym} 4220 2600 0 1 {name=l256 lab=vss}
+T {8 of 8, as NN6_1} 4970 2580 0 0 0.2 0.2 {}
+C {nfet.sym} 4900 2600 0 0 {name=NN6_8 model=nmos_lvt nfin=3}
+C {lab_pin.sym} 4920 2570 0 1 {name=l257 lab=tail}
+C {lab_pin.sym} 4920 2630 0 1 {name=l258 lab=vss}
+C {lab_pin.sym} 4880 2600 0 0 {name=l259 lab=sink_gate}
+C {lab_pin.sym} 4920 2600 0 1 {name=l260 lab=vss}
 T {NP5 sources and NN6 sinks copies of the two pair currents, which cancel at vprop = vcm.} 0 -460 0 0 0.25 0.25 {}
 T {The slope is twice that of one side. All standing tail current comes from the DAC base, behind its gate filter.} 0 -430 0 0 0.25 0.25 {}
