@@ -142,6 +142,11 @@ band-capacitor: netlist | $(PACKAGES_OK)
 		signoff sim signoff/band_capacitor.toml band_capacitor --corner $$corner --out build/band_capacitor/$$corner || exit 1; \
 	done
 
+# bias seeds and their loop figures at CORNER, without the 64 ring decks
+.PHONY: bias-check
+bias-check: netlist | $(PACKAGES_OK)
+	signoff sim signoff/bias_check.toml bias_check --corner $(CORNER) --out build/bias-check/$(CORNER)
+
 # random jitter estimate at tt alone, and its phase noise plot
 .PHONY: noise
 noise: netlist | $(PACKAGES_OK)
