@@ -257,14 +257,17 @@ def predicted_periods(probe, bands=32):
     return periods
 
 
-def ring(runner):
-    """Frequency and tail voltage of every band at codes 0 and 1023, keyed (band, code).
+def ring(runner, bands=None):
+    """Frequency and tail voltage of every band (or of bands) at codes 0 and 1023, keyed (band, code).
 
     The probe's bands at code 0 run first, in windows sized by the guess, and
     size the other decks by their quadratic. A code-0 period bounds the same
     band's code-1023 period.
     """
     began = time.monotonic()
+    chosen = sorted(set(range(32) if bands is None else bands))
+    if not chosen or not all(0 <= band < 32 for band in chosen):
+        raise BenchError(f"no ring deck for bands {bands}")
     starts = {code: spare.submit(ring_start, runner, code) for code in RING_CODES}
     guessed = {band: (1 + BAND_SPREAD * band) / TOP_GUESS for band in RING_PROBE}
     values = spare.result(starts[0])
@@ -273,11 +276,11 @@ def ring(runner):
     periods = predicted_periods({band: found[band, 0][0] for band in RING_PROBE})
     values = {code: spare.result(task) for code, task in starts.items()}
     queued = {(band, code): spare.submit(ring_measured, runner, values[code], band, code, periods[band])
-              for code in RING_CODES for band in range(32) if (band, code) not in found}
+              for code in RING_CODES for band in chosen if (band, code) not in found}
     found.update({key: spare.result(task) for key, task in queued.items()})
     frequencies = {key: found[key][0] for key in sorted(found)}
     tails = {key: found[key][1] for key in sorted(found)}
-    for band in range(32):
+    for band in chosen:
         print(f"* ring band {band:2d}: {frequencies[band, 0] / 1e9:7.4f} GHz at code 0, tail {tails[band, 0]:.3f} V; "
               f"{frequencies[band, 1023] / 1e9:7.4f} GHz at code 1023, tail {tails[band, 1023]:.3f} V")
     cpu = sum(seconds for label, seconds in runner.cpu.items() if label in ("ring", "ring_start"))

@@ -199,19 +199,24 @@ def filter_values(netlist_text):
     return values["R1"], values["C1"]
 
 
+# Divider ratio and pump code of the ring benches that run at 5 GHz
+LOAD_RATIO     = 20
+LOAD_PUMP_CODE = 20
+
 SCALES = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
           "f": 1e-15}
 
 
-def ring_bench(corner, netlist, dac_inputs, stand_ins=(), pump=True):
+def ring_bench(corner, netlist, dac_inputs, stand_ins=(), pump=True, ratio=LOAD_RATIO, pump_code=LOAD_PUMP_CODE):
     """Ring, DAC, transconductor, bias and filter, with the feedback divider as load.
 
     The pump is left out of the tuning sweep to save time, and its bias output
-    then has no load. The loop bench's fits keep it, to force vprop.
+    then has no load. The loop bench's fits keep it, to force vprop, and set
+    the divider ratio and pump code of the loop they fit.
     """
     therm = " ".join(dac_inputs)
     pump_lines = f"""xpump   vdd 0 up upb dn dnb pump_enable icp0 icp1 icp2 icp3 icp4 ib_pump vprop charge_pump
-{static_drivers(["icp0", "icp1", "icp2", "icp3", "icp4"], [0, 0, 1, 0, 1])}""" if pump else ""
+{static_drivers([f"icp{bit}" for bit in range(5)], [(pump_code >> bit) & 1 for bit in range(5)])}""" if pump else ""
     return f"""{includes(corner, netlist, stand_ins)}
 
 vsupply vdd 0 {{vdd}}
@@ -231,7 +236,7 @@ xring   vdd 0 tail {' '.join(BAND)} clk clkb ring_oscillator
 xdivider vdd 0 clk clkb n0 n1 n2 n3 n4 fb fbb feedback_divider
 xfb      0 vdd_logic fb fb_load {KIT_INVERTER}
 xfbb     0 vdd_logic fbb fbb_load {KIT_INVERTER}
-{static_drivers(["n0", "n1", "n2", "n3", "n4"], [0, 0, 1, 0, 1])}
+{static_drivers([f"n{bit}" for bit in range(5)], [(ratio >> bit) & 1 for bit in range(5)])}
 """
 
 

@@ -6,15 +6,15 @@
 import numpy as np
 
 import loop_measure
-from loop_settings import EARLY_STEP, LATE_START, RATIO, STEP
+from loop_settings import EARLY_STEP, LATE_START, STEP
 from model_fit import model_parameters
 from ngspice import BenchError
 
 
 # ---------------------------------------------------------------- model comparison
-def model_agreement(settled, blocks, lines):
-    """The block-fit model from the settling run's state at the step, against the run's response."""
-    model, parameters = model_parameters(blocks, RATIO)
+def model_agreement(settled, blocks, lines, ratio):
+    """The block-fit model at N = ratio from the settling run's state at the step, against the run's response."""
+    model, parameters = model_parameters(blocks, ratio)
     lines.append(f"* model from the block fits: beta {parameters.beta:.4f} per cycle, Icp "
                  f"{parameters.icp_a * 1e6:.2f} uA, Kv_fine {parameters.kv_fine_hz_per_v / 1e9:.3f} GHz/V, "
                  f"DAC step {parameters.dac_step_hz / 1e6:.4f} MHz, BBPD offset "
@@ -39,9 +39,9 @@ def model_agreement(settled, blocks, lines):
     lines.append(f"agreement_pct = {figure:.2f}")
 
 
-def model_beside(blocks, errors, records, segments, balance, lines, name):
-    """The block-fit model beside the transistor run's late and early steps (printed, not judged)."""
-    model, parameters = model_parameters(blocks, RATIO)
+def model_beside(blocks, errors, records, segments, balance, lines, name, ratio):
+    """The block-fit model at N = ratio beside the transistor run's late and early steps (printed, not judged)."""
+    model, parameters = model_parameters(blocks, ratio)
     settled, late, early = segments
     by_cycle = {record["cycle"]: record for record in records}
     if any(cycle not in by_cycle for cycle in range(1, settled + 3)):

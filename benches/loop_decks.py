@@ -4,8 +4,7 @@
 """The clock generator deck of the loop runs, with the integral path in d_cosim."""
 
 import decks
-from loop_settings import (BEHAVIOURAL_STEP, CLOSE_EDGE, ICP_CODE, PERIOD, RATIO, RUNG_CYCLES, TRACKING_EXPONENT,
-                           WAVES)
+from loop_settings import BEHAVIOURAL_STEP, CLOSE_EDGE, PERIOD, WAVES
 from ngspice import ROOT, BenchError
 
 
@@ -17,7 +16,20 @@ def with_klu(deck):
     return deck.replace(decks.OPTIONS, decks.OPTIONS + " klu", 1)
 
 
-def logic(code, close_edge, tracking=1, shift=0, switch=None, ladder=()):
+def ladder_arguments(ladder):
+    """+ladder and +lengths plusargs for rungs of (exponent, cycles), first rung in the lowest digits."""
+    if not ladder:
+        return []
+    if len(ladder) > 8:
+        raise BenchError(f"the gain ladder {ladder} holds more than the wrapper's 8 rungs")
+    if any(not 1 <= exponent <= 15 or not 1 <= cycles <= 0xfff for exponent, cycles in ladder):
+        raise BenchError(f"the gain ladder {ladder} holds an exponent outside 1 to 15 or a rung outside 1 to 4095")
+    exponents = "".join(f"{exponent:x}" for exponent, _ in reversed(ladder))
+    lengths = "".join(f"{cycles:03x}" for _, cycles in reversed(ladder))
+    return [f"+ladder={exponents}", f"+lengths={lengths}"]
+
+
+def logic(code, close_edge, setting, tracking=1, shift=0, switch=None, ladder=()):
     """The integral path in d_cosim, behind kit inverters on both sides.
 
     ivlng hands d_cosim the output vector most significant bit first: the
@@ -31,12 +43,11 @@ def logic(code, close_edge, tracking=1, shift=0, switch=None, ladder=()):
     driven = ["pump_enable"] + decks.BINARY[::-1] + decks.THERMOMETER[::-1]
     monitors = [f"accumulator{bit}" for bit in reversed(range(20))]
     digital = " ".join(f"digital_{net}" for net in driven)
-    arguments = [f"+code={code}", f"+k={TRACKING_EXPONENT}", f"+tracking={tracking}", f"+close={close_edge}",
-                 f"+shift={shift}"]
+    arguments = [f"+code={code}", f"+k={setting.tracking_exponent}", f"+tracking={tracking}",
+                 f"+close={close_edge}", f"+shift={shift}"]
     if switch is not None:
         arguments += [f"+switch={round(switch[0] * 1e12)}", f"+code2={switch[1]}"]
-    if ladder:
-        arguments += ["+ladder=" + "".join(f"{exponent:x}" for exponent in reversed(ladder)), f"+rung={RUNG_CYCLES}"]
+    arguments += ladder_arguments(ladder)
     lines = [
         "* reference and early into the logic",
         f"xlogic_reference 0 vdd_logic ref logic_ref_n {decks.KIT_INVERTER}",
@@ -81,11 +92,11 @@ def sensed_levels(corner, netlist_text, stand_ins, level_edits=()):
     return text.replace(line, level.replace(ring, "vtail_sense tail ring_tail 0\nxring    vdd vss ring_tail"))
 
 
-def loop_deck(corner, netlist_text, stand_ins, band, code, edges, stop, close_edge, name, parameters="",
+def loop_deck(corner, netlist_text, stand_ins, band, code, edges, stop, close_edge, name, setting, parameters="",
               tracking=1, shift=0, switch=None, level_edits=(), start="", ladder=()):
     therm = " ".join(decks.THERMOMETER)
-    icp = [(ICP_CODE >> bit) & 1 for bit in range(5)]
-    ratio = [(RATIO >> bit) & 1 for bit in range(5)]
+    icp = [(setting.icp_code >> bit) & 1 for bit in range(5)]
+    ratio = [(setting.ratio >> bit) & 1 for bit in range(5)]
     behavioural = "ring_oscillator" in stand_ins
     waves = " ".join(WAVES) + f" v({decks.GATE_LINE})" + ("" if behavioural else " v(xcg.clk)")
     vcd = (["eprvcd xcg.clk > clk.vcd"] if behavioural and close_edge > CLOSE_EDGE else []) + [
@@ -112,7 +123,7 @@ cload clk_out 0 20f
 {decks.static_drivers([f"n{bit}" for bit in range(5)], ratio)}
 {decks.static_drivers(["sel0", "sel1"], [0, 0])}
 
-{logic(code, close_edge, tracking, shift, switch, ladder)}
+{logic(code, close_edge, setting, tracking, shift, switch, ladder)}
 
 * start from the slow blocks' operating point
 {start}
@@ -121,7 +132,7 @@ cload clk_out 0 20f
     return with_klu(deck)
 
 
-def start_levels(corner, band, values, tail, behavioural=False):
+def start_levels(corner, band, values, tail, setting, behavioural=False):
     """Initial voltages of the loop deck's drivers, which the slow blocks' sub-deck does not hold.
 
     The stand-in ring's tail sits between two voltage sources and has no
@@ -129,8 +140,8 @@ def start_levels(corner, band, values, tail, behavioural=False):
     """
     levels = {}
     for nets, bits in ((decks.BAND, decks.band_bits(band)),
-                       ([f"icp{bit}" for bit in range(5)], [(ICP_CODE >> bit) & 1 for bit in range(5)]),
-                       ([f"n{bit}" for bit in range(5)], [(RATIO >> bit) & 1 for bit in range(5)]),
+                       ([f"icp{bit}" for bit in range(5)], [(setting.icp_code >> bit) & 1 for bit in range(5)]),
+                       ([f"n{bit}" for bit in range(5)], [(setting.ratio >> bit) & 1 for bit in range(5)]),
                        (["sel0", "sel1"], [0, 0])):
         levels.update(decks.driver_levels(nets, bits, corner.vdd))
     for net in ["pump_enable"] + decks.BINARY + decks.THERMOMETER:

@@ -271,26 +271,67 @@ def cosim_records(log, fraction_bits=10):
     return records
 
 
-def settled_point(records, exponent, window=16, limit=0.1):
-    """First record at which the accumulator has stopped at gain 2^-exponent.
+def rung_balance(accumulators, exponent, window, limit):
+    """The detector's balance over the last window cycles of a rung, and the cycle from which it held.
 
-    Stopped means that the last window records are all tracking at that gain
-    and that their mean accumulator lies within limit LSB of the mean of the
-    window records before them. Returns the index into records, or None where
-    the accumulator never stopped.
+    accumulators holds the accumulator (LSB) before the rung's first update
+    and after each of its updates. The balance is the net move over the
+    window in decisions of 2^-exponent LSB, divided by the window: +1 when
+    every decision raised the code, 0 when they cancel. The test scales
+    with the gain, so an accumulator still walking at 2^-8 fails it as
+    plainly as one walking at 2^-2. Returns the balance and the number of
+    the rung's cycles after which every window ending later stayed within
+    limit, or None where the last window does not.
     """
-    if window < 1 or limit <= 0:
-        raise MeasureError("settled_point needs a window of one record or more and a positive limit")
-    values = _finite("accumulator", [record["accumulator"] for record in records])
-    final = [record["tracking"] and record["k"] == exponent for record in records]
-    for index in range(2 * window - 1, len(records)):
-        if not all(final[index - window + 1:index + 1]):
-            continue
-        recent = np.mean(values[index - window + 1:index + 1])
-        earlier = np.mean(values[index - 2 * window + 1:index - window + 1])
-        if abs(recent - earlier) < limit:
-            return index
-    return None
+    values = _finite("accumulator", accumulators)
+    if not 1 <= exponent <= 15 or window < 2 or not 0 < limit < 1:
+        raise MeasureError(f"rung_balance: exponent {exponent}, window {window} or limit {limit} out of range")
+    cycles = values.size - 1
+    if cycles < window:
+        raise MeasureError(f"rung_balance: {cycles} cycles at 2^-{exponent}, fewer than the {window}-cycle window")
+    step = 2.0 ** -exponent
+    balances = [(values[end] - values[end - window]) / (window * step) for end in range(window, cycles + 1)]
+    settled = None
+    for end in range(cycles, window - 1, -1):
+        if abs(balances[end - window]) > limit:
+            break
+        settled = end
+    return float(balances[-1]), settled
+
+
+def ladder_settling(records, errors, rungs, first_cycle, limit):
+    """Each rung of the gain ladder judged on the detector's balance, with its phase error.
+
+    rungs holds (exponent, cycles, window) from the first tracking record,
+    whose cycle is first_cycle, and errors[n] is the phase error of record
+    n + 1. Every record of the ladder must be present and carry the rung's
+    exponent. Returns one dict for each rung: exponent, cycles, first and
+    last cycle, balance, settled (cycles into the rung, or None), and the
+    mean, ripple and largest error over the window.
+    """
+    errors = _finite("phase errors", errors)
+    by_cycle = {record["cycle"]: record for record in records}
+    judged, start = [], first_cycle
+    for exponent, cycles, window in rungs:
+        last = start + cycles - 1
+        wanted = range(start - 1, last + 1)
+        if any(cycle not in by_cycle for cycle in wanted):
+            raise MeasureError(f"the integral path records miss cycles {start - 1} to {last}")
+        for cycle in range(start, last + 1):
+            record = by_cycle[cycle]
+            if not record["tracking"] or record["k"] != exponent:
+                raise MeasureError(f"cycle {cycle} runs at k {record['k']} where the ladder holds 2^-{exponent}")
+        if last > errors.size:
+            raise MeasureError(f"{errors.size} phase errors, the ladder runs to cycle {last}")
+        balance, settled = rung_balance([by_cycle[cycle]["accumulator"] for cycle in wanted], exponent, window,
+                                        limit)
+        mean, ripple, worst = settled_error(errors[last - window:last])
+        judged.append({"exponent": exponent, "cycles": cycles, "first": start, "last": last, "window": window,
+                       "balance": balance, "settled": settled, "mean": mean, "ripple": ripple, "worst": worst})
+        start = last + 1
+    if not judged:
+        raise MeasureError("ladder_settling: no rung to judge")
+    return judged
 
 
 def settled_error(errors):

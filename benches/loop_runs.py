@@ -13,54 +13,57 @@ import measure
 from loop_comparison import model_beside
 from loop_decks import loop_deck, start_levels
 from loop_ring import running_tail, tail_voltage
-from loop_settings import (CLOSE_EDGE, EARLIEST_FB, EARLY_STEP, GATE_WINDOW, ICP_CODE, LATE_START, LEAST_JUDGED,
-                           OPEN_LOOP_WINDOW, PERIOD, PROBE_TAIL, RATIO, REFERENCE, SETTLED_DRIFT, SIGN_THRESHOLD,
-                           SWITCH_SETTLE, WAVES)
+from loop_settings import (CLOSE_EDGE, EARLIEST_FB, EARLY_STEP, GATE_WINDOW, LATE_START, LEAST_JUDGED, OPEN_LOOP_WINDOW,
+                           PERIOD, PROBE_TAIL, REFERENCE, SETTLED_DRIFT, SIGN_THRESHOLD, SWITCH_SETTLE, WAVES)
 from loop_waves import accumulator, closed_errors, integral_records, window_mean
 from ngspice import LEDGER, BenchError, first_point, raw_point, solved
 
 
 # ---------------------------------------------------------------- start
-def started(corner, netlist_text, stand_ins, band, code, folder, name):
+def started(corner, netlist_text, stand_ins, band, code, folder, name, setting):
     """.ic lines of the slow blocks at the preset code, and the sub-deck's gate line voltage."""
     tail = tail_voltage(band, code)
-    subdeck = decks.start_subdeck(corner, netlist_text, stand_ins, code, tail, ICP_CODE, f"loop start, {name}")
+    subdeck = decks.start_subdeck(corner, netlist_text, stand_ins, code, tail, setting.icp_code,
+                                  f"loop start, {name}, N = {setting.ratio}")
     watched = [f"v({decks.GATE_LINE})", "i(v.xcg.vrest_tail)"]
-    LEDGER.run(subdeck, folder, "start",
+    LEDGER.run(subdeck, folder, "start", label=f"{setting.tag}/{name} (start)",
                runner=lambda deck, place, label: solved(deck, place, label, "start.raw", watched))
     values = first_point(folder / "start.raw")
-    LEDGER.run(decks.start_transient(subdeck, values), folder, "start_jump")
+    LEDGER.run(decks.start_transient(subdeck, values), folder, "start_jump",
+               label=f"{setting.tag}/{name} (start_jump)")
     jumped = raw_point(folder / "jump.raw", -1)
     gate_vector = f"v({decks.GATE_LINE})"
     gate = values[gate_vector]
-    print(f"* run {name}: started at code {code} from the slow blocks' operating point, tail held at "
+    print(f"* run {setting.tag}/{name}: started at code {code} from the slow blocks' operating point, tail held at "
           f"{tail * 1e3:.2f} mV, DAC gate line {gate * 1e3:.3f} mV, {(jumped[gate_vector] - gate) * 1e3:+.3f} mV "
           f"after the sub-deck's own start, set against it", flush=True)
     kick = re.findall(r"v\(([^)]+)\)", decks.ring_start("xcg.xring"))
-    levels = start_levels(corner, band, values, tail, "ring_oscillator" in stand_ins)
+    levels = start_levels(corner, band, values, tail, setting, "ring_oscillator" in stand_ins)
     conditions = decks.start_conditions(decks.compensated(values, jumped), levels, kick)
     return conditions, gate
 
 
-def start_probe(corner, netlist_text):
+def start_probe(corner, netlist_text, setting):
     """The start sub-deck at code 512 with the tail at PROBE_TAIL, solved only for its node shunt.
 
     ngspice.solved keeps the weakest shunt that converged for the name start,
     and every later start sub-deck of the bench begins from it.
     """
     folder = corner.folder / "loop" / "start_probe"
-    subdeck = decks.start_subdeck(corner, netlist_text, (), 512, PROBE_TAIL, ICP_CODE, "loop start, node shunt probe")
+    subdeck = decks.start_subdeck(corner, netlist_text, (), 512, PROBE_TAIL, setting.icp_code,
+                                  "loop start, node shunt probe")
     LEDGER.run(subdeck, folder, "start", runner=lambda deck, place, label: solved(deck, place, label, "start.raw"))
 
 
-def simulate(corner, netlist_text, stand_ins, band, code, edges, stop, close_edge, name, parameters="", **logic_options):
-    """One loop deck, started with uic from the slow blocks' operating point at its preset code."""
-    folder = corner.folder / "loop" / name
+def simulate(corner, netlist_text, stand_ins, band, code, edges, stop, close_edge, name, setting, parameters="",
+             **logic_options):
+    """One loop deck at the ratio of setting, started with uic from the slow blocks' operating point at its preset code."""
+    folder = corner.folder / "loop" / setting.tag / name
     folder.mkdir(parents=True, exist_ok=True)
-    start, gate = started(corner, netlist_text, stand_ins, band, code, folder, name)
-    deck = loop_deck(corner, netlist_text, stand_ins, band, code, edges, stop, close_edge, name, parameters,
+    start, gate = started(corner, netlist_text, stand_ins, band, code, folder, name, setting)
+    deck = loop_deck(corner, netlist_text, stand_ins, band, code, edges, stop, close_edge, name, setting, parameters,
                      start=start, **logic_options)
-    log = LEDGER.run(deck, folder, "loop")
+    log = LEDGER.run(deck, folder, "loop", label=f"{setting.tag}/{name} (loop)")
     if "integral_path_cosim: code" not in log:
         raise BenchError(f"d_cosim did not load the integral path in {name}; see {folder / 'loop.log'}")
     gate_wave = f"v({decks.GATE_LINE})"
@@ -69,27 +72,27 @@ def simulate(corner, netlist_text, stand_ins, band, code, edges, stop, close_edg
     measure.require_end(data["time"], stop, name)
     after = window_mean(data, gate_wave, *GATE_WINDOW)
     last = window_mean(data, gate_wave, stop - 1.0e-9, stop)
-    print(f"* run {name}: DAC gate line {after * 1e3:.3f} mV over {GATE_WINDOW[0] * 1e9:.1f} to "
+    print(f"* run {setting.tag}/{name}: DAC gate line {after * 1e3:.3f} mV over {GATE_WINDOW[0] * 1e9:.1f} to "
           f"{GATE_WINDOW[1] * 1e9:.1f} ns ({(after - gate) * 1e3:+.3f} mV against the sub-deck), "
           f"{last * 1e3:.3f} mV in the last ns", flush=True)
     return folder, data
 
 
 # ---------------------------------------------------------------- open-loop run
-def open_loop(corner, netlist, band, low_code, high_code):
+def open_loop(corner, netlist, band, low_code, high_code, setting):
     """The whole deck with the pump never enabled, at low_code and then at high_code.
 
-    Each frequency is taken over 20 ring periods, one fb period, from
+    Each frequency is taken over N ring periods, one fb period, from
     OPEN_LOOP_WINDOW at low_code and from SWITCH_SETTLE after the code switch
     at high_code. Each window holds one reference edge near its start, with
-    the disturbance it brings. The even count also cancels the alternating
-    period of the divider's first stage. The logic loads a code only on a
+    the disturbance it brings. A whole fb period also cancels any pattern of
+    the divider's periods. The logic loads a code only on a
     rising clock, so the switch falls while the reference is low.
     """
     switch = OPEN_LOOP_WINDOW + PERIOD + 0.05e-9
     edges = [0.5e-9, 0.5e-9 + PERIOD, switch + SWITCH_SETTLE + 0.05e-9]
     stop = float(f"{switch + SWITCH_SETTLE + PERIOD + 0.3e-9:.6e}")
-    folder, data = simulate(corner, netlist, (), band, low_code, edges, stop, 10 ** 6, "open_loop",
+    folder, data = simulate(corner, netlist, (), band, low_code, edges, stop, 10 ** 6, "open_loop", setting,
                             switch=(switch, high_code))
     half = corner.vdd / 2
     reference = measure.edge_times(data["time"], data["v(ref)"], half)
@@ -108,10 +111,11 @@ def open_loop(corner, netlist, band, low_code, high_code):
     result = {"driver": driver, "switch": switch, "codes": (low_code, high_code)}
     for key, first in (("low", OPEN_LOOP_WINDOW), ("high", switch + SWITCH_SETTLE)):
         later = np.nonzero(clk >= first)[0]
-        if later.size < RATIO + 1:
-            raise BenchError(f"fewer than {RATIO + 1} ring edges after {first * 1e9:.2f} ns in the open-loop run")
-        start, end = clk[later[0]], clk[later[0] + RATIO]
-        result[f"f_{key}"] = RATIO / (end - start)
+        ratio = setting.ratio
+        if later.size < ratio + 1:
+            raise BenchError(f"fewer than {ratio + 1} ring edges after {first * 1e9:.2f} ns in the open-loop run")
+        start, end = clk[later[0]], clk[later[0] + ratio]
+        result[f"f_{key}"] = ratio / (end - start)
         result[f"v_{key}"] = window_mean(data, "v(xcg.tail)", start, end)
         result[f"i_{key}"] = window_mean(data, "i(v.xcg.vtail_sense)", start, end)
     running_tail["deck"].update({(band, low_code): result["v_low"], (band, high_code): result["v_high"]})
@@ -133,7 +137,7 @@ def aligned_edges(fb, error, cycles):
 
 
 # ---------------------------------------------------------------- transistor run
-def transistor_cycles(corner, netlist, band, preset, fb, slope, zero, balance, lines, segments, name, blocks):
+def transistor_cycles(corner, netlist, band, preset, fb, slope, zero, balance, lines, segments, name, blocks, setting):
     """The whole transistor deck at tracking gain: settled, then late, then early.
 
     The loop closes at balance, the phase error that the balance run predicts
@@ -155,7 +159,7 @@ def transistor_cycles(corner, netlist, band, preset, fb, slope, zero, balance, l
     edges = [edge + shift for edge, shift in zip(edges, shifts)]
     # The run ends just after the last falling reference edge, so the accumulator change of the edge before is seen.
     stop = float(f"{edges[-1] + PERIOD / 2 + 0.1e-9:.6e}")
-    folder, data = simulate(corner, netlist, (), band, preset, edges, stop, CLOSE_EDGE, name)
+    folder, data = simulate(corner, netlist, (), band, preset, edges, stop, CLOSE_EDGE, name, setting)
     reference, errors = closed_errors(corner, data, edges)
     half = corner.vdd / 2
     clk = measure.edge_times(data["time"], data["v(xcg.clk)"], half)
@@ -167,11 +171,11 @@ def transistor_cycles(corner, netlist, band, preset, fb, slope, zero, balance, l
         lines.append(f"* {name} cycle {index:2d}: phase error {error * 1e12:8.2f} ps, held vprop "
                      f"{(held[index] - zero) * 1e3:+.3f} mV{change}")
     try:
-        model_beside(blocks(), errors, integral_records(folder), segments, balance, lines, name)
+        model_beside(blocks(), errors, integral_records(folder), segments, balance, lines, name, setting.ratio)
     except (BenchError, measure.MeasureError) as error:
         lines.append(f"* no model beside the {name} run: {error}")
 
-    miscounts, periods, notes = loop_measure.count_errors(clk, fb_edges, reference[1], RATIO)
+    miscounts, periods, notes = loop_measure.count_errors(clk, fb_edges, reference[1], setting.ratio)
     lines += [f"* {note}" for note in notes]
     lines.append(f"* count_errors is from the {name} run, {periods} fb periods")
     lines.append(f"count_errors = {miscounts}")

@@ -3,14 +3,94 @@
 # ----------------------------------------------------------------------------
 """Loop, run and window settings of the loop bench, shared by its run modules."""
 
+import json
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+from ngspice import BenchError
+
+ROOT = Path(__file__).resolve().parents[1]
+
 # ---------------------------------------------------------------- loop settings
 REFERENCE         = 250e6
 PERIOD            = 1 / REFERENCE
-RATIO             = 20
-TARGET            = RATIO * REFERENCE
-ICP_CODE          = 20
-TRACKING_EXPONENT = 8
 OPEN_LOOP_SPAN    = 32
+RATIO_LIMITS      = (10, 20)
+DEFAULT_RATIO     = 20
+# N = 10 also runs at tt, beside the ratio the bench is set to.
+TYPICAL_RATIOS    = (10,)
+
+# Register reset values (rtl/register_block.sv)
+ICP_BASE          = 16
+K_BASE            = 8
+
+
+@dataclass(frozen=True)
+class LoopRatio:
+    """Settings of the loop runs that follow the divider ratio N."""
+
+    ratio: int
+
+    def __post_init__(self):
+        if not isinstance(self.ratio, int) or not RATIO_LIMITS[0] <= self.ratio <= RATIO_LIMITS[1]:
+            raise BenchError(f"N = {self.ratio!r} lies outside {RATIO_LIMITS[0]} to {RATIO_LIMITS[1]}")
+
+    @property
+    def target(self):
+        return self.ratio * REFERENCE
+
+    @property
+    def icp_code(self):
+        from model_fit import loop_model
+        return loop_model().icp_code(self.ratio, ICP_BASE)
+
+    @property
+    def tracking_exponent(self):
+        from model_fit import loop_model
+        return loop_model().tracking_exponent(self.ratio, K_BASE)
+
+    @property
+    def tag(self):
+        return f"n{self.ratio}"
+
+    @property
+    def survey(self):
+        """Four bands four apart around those that hold the target, for a process with no band table."""
+        first = min(SURVEY_BASE + round(SURVEY_SHIFT * (DEFAULT_RATIO - self.ratio)), 31 - 12)
+        return tuple(first + 4 * index for index in range(4))
+
+    def first_band(self, process):
+        """Band that the logic's search would pick from the committed band table of this process.
+
+        That is the slowest band whose mid-range frequency is still at or above
+        the target. A stale table costs runs, never the answer. None where the
+        process has no table.
+        """
+        try:
+            table = json.loads((BAND_TABLES / f"{process}.json").read_text())
+            lows, highs = table["band_low_hz"], table["band_high_hz"]
+        except (OSError, ValueError, KeyError, TypeError):
+            return None
+        held = [band for band, (low, high) in enumerate(zip(lows, highs)) if (low + high) / 2 >= self.target]
+        return max(held) if held else 0
+
+
+def loop_ratio(environment=os.environ):
+    """N of the loop bench, from LOOP_RATIO (default 20)."""
+    text = environment.get("LOOP_RATIO", str(DEFAULT_RATIO))
+    try:
+        value = int(text)
+    except ValueError as error:
+        raise BenchError(f"LOOP_RATIO = {text!r} is not a whole number") from error
+    return LoopRatio(value)
+
+
+def bench_ratios(ratio, process):
+    """Ratios that the loop bench runs at a process, the set ratio first."""
+    extra = TYPICAL_RATIOS if process == "tt" else ()
+    return (ratio,) + tuple(LoopRatio(value) for value in extra if value != ratio.ratio)
+
 
 # ---------------------------------------------------------------- settling run
 SETTLING_ERROR     = 100e-12
@@ -20,17 +100,19 @@ SHIFT_SETTLE       = 8
 STEP               = 40e-12
 STEP_CYCLES        = 20
 DIRECTION_THRESHOLD = 15e-12
-# After the gear shift the gain steps through 2^-2 and 2^-4 to the tracking
-# gain, each rung held until the accumulator stops or for RUNG_CYCLES at most.
-# The tracking gain alone would take over 2,000 cycles to remove the 9 LSB
-# that the acquisition hunt can leave. The run fails its lock figure unless the
-# accumulator has stopped at the tracking gain within SETTLING_CAP cycles of
-# the gear shift, where the reference steps.
-LADDER          = (2, 4)
-RUNG_CYCLES     = 40
-SETTLED_WINDOW  = 16
-SETTLED_LIMIT   = 0.1
-SETTLING_CAP    = 96
+# The acquisition is cut to ACQUISITION_CYCLES, where the sequencer waits for
+# the lock detector (256 cycles or more), to keep the run short. The gain
+# ladder then runs as the sequencer runs it (gain_ladder.py), and the tracking
+# gain is held for TRACKING_CYCLES before the reference steps.
+TRACKING_CYCLES = 32
+
+# Each rung is judged on the detector's balance over its last RUNG_WINDOW
+# cycles, and the tracking gain over TRACKING_WINDOW. BALANCE_LIMIT is the
+# lock detector's own bound, 16 net decisions in 32 cycles.
+RUNG_WINDOW     = 16
+TRACKING_WINDOW = 32
+BALANCE_LIMIT   = 0.5
+BASELINE_WINDOW = 16
 
 # ---------------------------------------------------------------- balance run
 # The settling run's tracking cycles, from which the pump's balance used to be
@@ -58,12 +140,13 @@ SETTLED_DRIFT   = 2e-12
 # period early, with no fb edge before the next one, brings it back.
 CLOSE_EDGE = 2
 
-# Bands that the band search surveys first, four apart, around those that hold 5 GHz.
-SURVEY = (2, 6, 10, 14)
-# Band of the sign-off run of commit 8cfaa64 at each process, where the search
-# starts without a survey. A wrong start costs runs, never the answer: the
-# confirming run decides, and the bands it measures predict the next.
-FIRST_BAND = {"tt": 7, "ss": 10, "ff": 8}
+# Survey of a process without a band table: four bands four apart from
+# SURVEY_BASE at N = 20, moved SURVEY_SHIFT bands slower for each step of N
+# below 20, as the bands that hold the target move.
+SURVEY_BASE  = 2
+SURVEY_SHIFT = 1.5
+BAND_TABLES  = ROOT / "model" / "parameters"
+
 PUMP_SETTLE = 1.0e-9
 
 # ---------------------------------------------------------------- open-loop run

@@ -9,16 +9,17 @@ import decks
 import loop_measure
 import measure
 from loop_runs import aligned_edges, simulate
-from loop_settings import (ACQUISITION_CYCLES, BALANCE_HOLD, BALANCE_SHIFT, BALANCE_STEP, BEHAVIOURAL, BRIDGE_EDGE,
-                           CLOSE_EDGE, DIRECTION_THRESHOLD, EARLIEST_FB, FREQUENCY_STEP, LADDER, LEAST_JUDGED,
-                           OPEN_LOOP_WINDOW, PERIOD, RATIO, SETTLED_LIMIT, SETTLED_WINDOW, SETTLING_CAP, SETTLING_ERROR,
-                           SHIFT_SETTLE, STEP, STEP_CYCLES, SWITCH_SETTLE, TRACKING_EXPONENT)
+from gain_ladder import loop_ladder
+from loop_settings import (ACQUISITION_CYCLES, BALANCE_HOLD, BALANCE_LIMIT, BALANCE_SHIFT, BALANCE_STEP,
+                           BASELINE_WINDOW, BEHAVIOURAL, BRIDGE_EDGE, CLOSE_EDGE, DIRECTION_THRESHOLD, EARLIEST_FB,
+                           FREQUENCY_STEP, LEAST_JUDGED, OPEN_LOOP_WINDOW, PERIOD, RUNG_WINDOW, SETTLING_ERROR,
+                           SHIFT_SETTLE, STEP, STEP_CYCLES, SWITCH_SETTLE, TRACKING_CYCLES, TRACKING_WINDOW)
 from loop_waves import accumulator, clock_edges, closed_errors, gain_steps, integral_records, window_mean
 from ngspice import BenchError, leaf_netlist
 
 
 # ---------------------------------------------------------------- stand-ins
-def stand_in_parameters(opened, timing, currents=None):
+def stand_in_parameters(opened, timing, ratio, currents=None):
     """Parameters of the behavioural ring and divider from the open-loop transistor run.
 
     currents holds the tail currents that the stand-in deck itself draws at
@@ -38,7 +39,7 @@ def stand_in_parameters(opened, timing, currents=None):
         "ring_v_low": opened["v_low"], "ring_v_high": opened["v_high"],
         "ring_control_low": currents[0], "ring_control_high": currents[1],
         "ring_f_low": opened["f_low"], "ring_f_high": opened["f_high"],
-        "div_high": timing["high"],
+        "div_factor": ratio, "div_high": timing["high"],
         "div_base_rise": base_rise, "div_base_fall": base_fall,
         "div_fb_rise": rise - base_rise, "div_fb_fall": fall - base_fall,
         "div_fbb_fall": complement_fall - base_rise, "div_fbb_rise": complement_rise - base_fall,
@@ -46,14 +47,14 @@ def stand_in_parameters(opened, timing, currents=None):
     return "\n".join(f".param {name}={value:.9g}" for name, value in values.items())
 
 
-def stand_ins(corner, band, lock_code, opened, slope, lines):
+def stand_ins(corner, band, lock_code, opened, slope, lines, setting):
     """Stand-in ring and divider fitted to the open-loop run, and their fb edges at the settling run's preset.
 
     Returns the stand-in netlist, its parameters, the fb edges less the
     reference driver's delay, and the preset code.
     """
     netlist_text = leaf_netlist(corner, [name for name in BEHAVIOURAL if name not in decks.LEVELS])
-    parameters = stand_in_parameters(opened, opened["timing"])
+    parameters = stand_in_parameters(opened, opened["timing"], setting.ratio)
     preset = int(round(lock_code)) - FREQUENCY_STEP
 
     # The stand-in deck's DAC and transconductor deliver slightly less current
@@ -64,23 +65,24 @@ def stand_ins(corner, band, lock_code, opened, slope, lines):
     edges = [0.5e-9, 0.5e-9 + PERIOD, opened["switch"] + SWITCH_SETTLE + 0.05e-9]
     stop = float(f"{opened['switch'] + SWITCH_SETTLE + PERIOD + 0.3e-9:.6e}")
     folder, data = simulate(corner, netlist_text, BEHAVIOURAL, band, low_code, edges, stop, 10 ** 6, "settling_fit",
-                            parameters, switch=(opened["switch"], high_code))
+                            setting, parameters, switch=(opened["switch"], high_code))
     clk = clock_edges(folder)
     currents = []
+    ratio = setting.ratio
     for first in (OPEN_LOOP_WINDOW, opened["switch"] + SWITCH_SETTLE):
         later = clk[clk >= first]
-        if later.size < RATIO + 1:
+        if later.size < ratio + 1:
             raise BenchError(f"the stand-in ring stopped before {first * 1e9:.2f} ns")
-        currents.append(window_mean(data, "i(v.xcg.vtail_sense)", later[0], later[RATIO]))
+        currents.append(window_mean(data, "i(v.xcg.vtail_sense)", later[0], later[ratio]))
     lines.append(f"* stand-in tail current {currents[0] * 1e6:.2f} uA at {low_code} and {currents[1] * 1e6:.2f} uA at "
                  f"{high_code}, against {opened['i_low'] * 1e6:.2f} and {opened['i_high'] * 1e6:.2f} uA on transistors")
-    parameters = stand_in_parameters(opened, opened["timing"], currents)
+    parameters = stand_in_parameters(opened, opened["timing"], ratio, currents)
 
     # fb timing of the stand-ins at the preset code
     edges = [0.5e-9 + index * PERIOD for index in range(3)]
     stop = float(f"{EARLIEST_FB + PERIOD + 0.3e-9:.6e}")
     folder, data = simulate(corner, netlist_text, BEHAVIOURAL, band, preset, edges, stop, 10 ** 6, "settling_open",
-                            parameters)
+                            setting, parameters)
     reference = measure.edge_times(data["time"], data["v(ref)"], corner.vdd / 2)
     driver = float(np.median(reference - np.array(edges)))
     fb = measure.edge_times(data["time"], data["v(xcg.fb)"], corner.vdd / 2) - driver
@@ -94,101 +96,113 @@ def stand_ins(corner, band, lock_code, opened, slope, lines):
                  f"{timing['fbb_rise'] * 1e12:+.1f} ps")
     later = clk[clk >= OPEN_LOOP_WINDOW]
     expected = opened["f_low"] + slope * (preset - low_code)
-    lines.append(f"* stand-in ring at {preset}: {RATIO / (later[RATIO] - later[0]) / 1e9:.5f} GHz, "
+    lines.append(f"* stand-in ring at {preset}: {ratio / (later[ratio] - later[0]) / 1e9:.5f} GHz, "
                  f"{expected / 1e9:.5f} GHz on the line through the transistor deck's two codes")
     return netlist_text, parameters, fb, preset
 
 
 # ---------------------------------------------------------------- settling run
-def settling(corner, band, lock_code, slope, stand, lines):
-    """Acquisition from FREQUENCY_STEP LSB below the lock code, the gear shift, then a reference phase step."""
+def settling(corner, band, lock_code, slope, stand, lines, setting, rungs):
+    """Acquisition from FREQUENCY_STEP LSB below the lock code, the sequencer's gain ladder, then a phase step.
+
+    rungs is the sequencer's ladder as gain_ladder.sequencer_ladder reads it.
+    Returns the figures of the run: lock_error (None unless every rung
+    settled), wrong_direction, and the step with the state before it.
+    """
     netlist_text, parameters, fb, preset = stand
-    lines.append(f"* settling run: behavioural ring and dividers, every other block transistors; "
-                 f"preset {preset} at acquisition gain")
+    tag = setting.tag
+    exponent = setting.tracking_exponent
+    ladder = loop_ladder(rungs, exponent)
+    lines.append(f"* {tag} settling run: behavioural ring and dividers, every other block transistors; "
+                 f"preset {preset} at acquisition gain, then "
+                 + ", ".join(f"2^-{gain} for {cycles}" for gain, cycles in ladder)
+                 + f" and 2^-{exponent} for {TRACKING_CYCLES} cycles")
 
     # acquisition, gear shift, gain ladder to the tracking gain, step
     shift = ACQUISITION_CYCLES
-    step_at = shift + SETTLING_CAP
+    step_at = shift + sum(cycles for _, cycles in ladder) + TRACKING_CYCLES
     total = step_at + STEP_CYCLES
     edges = aligned_edges(fb, SETTLING_ERROR, total)
     # errors[k] belongs to edges[k + CLOSE_EDGE]
     edges = [edge + (STEP if index >= step_at + CLOSE_EDGE else 0.0) for index, edge in enumerate(edges)]
     stop = float(f"{edges[-1] + PERIOD / 2:.6e}")
     folder, data = simulate(corner, netlist_text, BEHAVIOURAL, band, preset, edges, stop, CLOSE_EDGE, "settling",
-                            parameters, tracking=0, shift=shift, ladder=LADDER)
+                            setting, parameters, tracking=0, shift=shift, ladder=ladder)
     reference, errors = closed_errors(corner, data, edges)
     changes, times, values = accumulator(folder, data, reference, corner)
     records = integral_records(folder)
     for index, error in enumerate(errors):
         change = "" if changes[index] is None else f", accumulator {changes[index]:+.4f} LSB"
-        lines.append(f"* settling cycle {index:3d}: phase error {error * 1e12:8.2f} ps{change}")
-    lines += [f"* {line}" for line in gain_steps(folder)]
+        lines.append(f"* {tag} settling cycle {index:3d}: phase error {error * 1e12:8.2f} ps{change}")
+    lines += [f"* {tag} {line}" for line in gain_steps(folder)]
 
     # integral path in acquisition
     codes = [loop_measure.sample(times, values, edge) for edge in reference[1:shift + 2]]
-    lines.append(f"* accumulator {codes[0]:.3f} at the first active edge, {max(codes):.3f} at most in acquisition, "
-                 f"{loop_measure.sample(times, values, reference[shift + 3]):.3f} after the gear shift")
+    lines.append(f"* {tag} accumulator {codes[0]:.3f} at the first active edge, {max(codes):.3f} at most in "
+                 f"acquisition, {loop_measure.sample(times, values, reference[shift + 3]):.3f} after the gear shift")
     # The accumulator change at edge shift - 1 comes with the gear shift, not
     # from a decision at acquisition gain, so it is not judged.
     acquisition = shift - 1
     wrong, judged, notes = loop_measure.wrong_direction(errors[:acquisition], changes[:acquisition], slope,
                                                         DIRECTION_THRESHOLD)
-    lines += [f"* {note}" for note in notes]
+    lines += [f"* {tag} {note}" for note in notes]
     if judged < LEAST_JUDGED:
-        raise BenchError(f"{judged} acquisition cycles over {DIRECTION_THRESHOLD * 1e12:.0f} ps, "
-                         f"{LEAST_JUDGED} or more needed to judge the integral path")
-    lines.append(f"* wrong_direction_cycles is from the settling run, {judged} acquisition cycles judged")
-    lines.append(f"wrong_direction_cycles = {wrong}")
+        raise BenchError(f"{judged} acquisition cycles over {DIRECTION_THRESHOLD * 1e12:.0f} ps at N = "
+                         f"{setting.ratio}, {LEAST_JUDGED} or more needed to judge the integral path")
+    lines.append(f"* {tag} wrong_direction_cycles from the settling run: {wrong} of {judged} acquisition cycles")
 
-    # lock judged once the accumulator has stopped at the tracking gain
-    # Record n is printed after the reference edge of errors[n - 1], so the
-    # records before the step are those of cycles up to step_at.
-    first = records[0]["cycle"]
-    before = [record for record in records if record["cycle"] <= step_at]
-    point = loop_measure.settled_point(before, TRACKING_EXPONENT, SETTLED_WINDOW, SETTLED_LIMIT)
+    # every rung judged on the detector's balance, then the tracking gain
+    judged_rungs = [(gain, cycles, min(RUNG_WINDOW, cycles)) for gain, cycles in ladder]
+    judged_rungs.append((exponent, TRACKING_CYCLES, TRACKING_WINDOW))
     held = loop_measure.held_response(data["time"], data["v(xcg.vprop)"], data["v(xcg.vcm)"],
                                       reference[1:][shift + SHIFT_SETTLE:])
     zero, gain = loop_measure.zero_error_response(errors[shift + SHIFT_SETTLE:], held)
-    lines.append(f"* held vprop at zero phase error {zero * 1e3:+.4f} mV, {gain * 1e3 * 1e-12:.4f} mV per ps, "
-                 f"so the pump balances at {-zero / gain * 1e12:+.2f} ps (settling run, tracking cycles)")
-    result = {"step": errors[step_at:], "zero": zero, "gain": gain, "settled": None}
-    if point is None:
-        lines.append(f"* lock_error_ps not measured: the accumulator's {SETTLED_WINDOW}-cycle mean did not stop "
-                     f"within {SETTLED_LIMIT} LSB at 2^-{TRACKING_EXPONENT} in the {SETTLING_CAP} cycles after the "
-                     f"gear shift")
-        return result
-    settled_cycle = before[point]["cycle"]
-    window = errors[settled_cycle - SETTLED_WINDOW:settled_cycle]
-    mean, ripple, worst = loop_measure.settled_error(window)
-    accumulators = [record["accumulator"] for record in before[point - SETTLED_WINDOW + 1:point + 1]]
-    lines.append(f"* settled after {settled_cycle - shift} cycles at tracking gain and its ladder "
-                 f"({settled_cycle} from the loop closing): the accumulator's {SETTLED_WINDOW}-cycle mean "
-                 f"{np.mean(accumulators):.4f} LSB moved under {SETTLED_LIMIT} LSB")
-    lines.append(f"* settled phase error {mean * 1e12:+.2f} ps, ripple +-{ripple * 1e12:.2f} ps, "
-                 f"cycles {settled_cycle - SETTLED_WINDOW} to {settled_cycle - 1}")
-    lines.append(f"* lock_error_ps is from the settling run, the largest error over those cycles")
-    lines.append(f"lock_error_ps = {worst * 1e12:.3f}")
+    lines.append(f"* {tag} held vprop at zero phase error {zero * 1e3:+.4f} mV, {gain * 1e3 * 1e-12:.4f} mV per "
+                 f"ps, so the pump balances at {-zero / gain * 1e12:+.2f} ps (settling run, tracking cycles)")
+    result = {"step": errors[step_at:], "zero": zero, "gain": gain, "settled": None, "lock_error": None,
+              "wrong_direction": wrong}
+    rungs_judged = loop_measure.ladder_settling(records, errors, judged_rungs, shift + 1, BALANCE_LIMIT)
+    for index, rung in enumerate(rungs_judged):
+        name = "tracking" if index == len(rungs_judged) - 1 else f"rung {index}"
+        taken = ("unsettled" if rung["settled"] is None
+                 else f"settled after {rung['settled']} of {rung['cycles']} cycles")
+        lines.append(f"* {tag} {name} at 2^-{rung['exponent']}, cycles {rung['first']} to {rung['last']}: "
+                     f"balance {rung['balance']:+.3f} over the last {rung['window']} cycles, {taken}; "
+                     f"phase error {rung['mean'] * 1e12:+.2f} ps, ripple +-{rung['ripple'] * 1e12:.2f} ps, "
+                     f"largest {rung['worst'] * 1e12:.2f} ps")
+    unsettled = [index for index, rung in enumerate(rungs_judged) if rung["settled"] is None]
+    final = rungs_judged[-1]
+    if unsettled:
+        lines.append(f"* {tag} lock_error_ps not measured: rungs {', '.join(map(str, unsettled))} ended with the "
+                     f"detector's balance over {BALANCE_LIMIT}, so the accumulator was still moving")
+    else:
+        result["lock_error"] = final["worst"]
+        lines.append(f"* {tag} lock_error_ps from the settling run: the largest error over cycles "
+                     f"{final['last'] - final['window'] + 1} to {final['last']} at 2^-{exponent}, "
+                     f"{final['worst'] * 1e12:.3f} ps")
 
     # baseline and integral path state at the step
-    baseline = errors[step_at - SETTLED_WINDOW:step_at]
+    baseline = errors[step_at - BASELINE_WINDOW:step_at]
     by_cycle = {record["cycle"]: record for record in records}
-    if first > step_at - SETTLED_WINDOW + 2 or step_at + 2 not in by_cycle:
+    if records[0]["cycle"] > step_at - BASELINE_WINDOW + 2 or step_at + 2 not in by_cycle:
         raise BenchError("the integral path records do not cover the cycles around the step")
+    if unsettled:
+        return result
     # The code decided at errors[n] drives the DAC from record n + 3 on.
     codes = [by_cycle[cycle]["code"] for cycle in range(step_at + 2, step_at - 2, -1)]
-    code_mean = float(np.mean([by_cycle[cycle]["code"] for cycle in range(step_at - SETTLED_WINDOW + 3,
+    code_mean = float(np.mean([by_cycle[cycle]["code"] for cycle in range(step_at - BASELINE_WINDOW + 3,
                                                                           step_at + 3)]))
     result.update(settled=float(np.mean(baseline)), code=by_cycle[step_at + 1]["accumulator"],
                   state=dict(error_s=float(np.mean(baseline)), accumulator=by_cycle[step_at + 1]["accumulator"],
                              residue=by_cycle[step_at + 2]["residue"], codes=tuple(codes), code_mean=code_mean))
-    lines.append(f"* settling run holds {np.mean(baseline) * 1e12:+.2f} ps before the step at accumulator "
+    lines.append(f"* {tag} settling run holds {np.mean(baseline) * 1e12:+.2f} ps before the step at accumulator "
                  f"{result['code']:.4f}, mean code {code_mean:.3f}, against the lock code {lock_code:.2f} of the "
                  f"open-loop transistor run")
     return result
 
 
 # ---------------------------------------------------------------- balance run
-def balance_run(corner, band, preset, stand, scale, lines):
+def balance_run(corner, band, preset, stand, scale, lines, setting):
     """Held vprop at zero phase error and its slope, from a short stand-in run at the transistor run's preset.
 
     The loop closes at tracking gain on the stand-in fb edges, scaled by
@@ -202,7 +216,7 @@ def balance_run(corner, band, preset, stand, scale, lines):
                  f"{BALANCE_HOLD} cycles from the closing, {BALANCE_STEP} after a {BALANCE_SHIFT * 1e12:.0f} ps step "
                  f"early")
     _, data = simulate(corner, netlist_text, BEHAVIOURAL, band, preset, edges, stop, CLOSE_EDGE, "balance",
-                       parameters)
+                       setting, parameters)
     reference, errors = closed_errors(corner, data, edges)
     held = loop_measure.held_response(data["time"], data["v(xcg.vprop)"], data["v(xcg.vcm)"], reference[1:])
     for index, (error, value) in enumerate(zip(errors, held)):

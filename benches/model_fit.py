@@ -4,6 +4,7 @@
 """The loop model's block parameters from the leaf block runs, for the blocks and loop benches."""
 
 import importlib.util
+import json
 
 import numpy as np
 
@@ -83,19 +84,75 @@ def parameter_file(corner_name, frequencies, lows, highs, kv, pumped, filtered, 
     }
 
 
+# ---------------------------------------------------------------- loop bands
+def table_ends(process):
+    """band_low_hz and band_high_hz of the committed model parameter file of a process."""
+    path = ROOT / "model" / "parameters" / f"{process}.json"
+    try:
+        table = json.loads(path.read_text())
+        lows, highs = [float(value) for value in table["band_low_hz"]], [float(value) for value in table["band_high_hz"]]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"{path}: no band table ({error})") from error
+    if len(lows) != 32 or len(highs) != 32:
+        raise BenchError(f"{path}: the band table does not hold 32 bands")
+    return lows, highs
+
+
+def loop_bands(lows, highs, targets):
+    """Bands whose ends the loop model needs: the one the model takes at each target, its neighbours, KV_BAND.
+
+    The neighbours are measured too, because a band table a little off the
+    circuit can move the model's choice by one band.
+    """
+    model = loop_model()
+    table = {"band_low_hz": lows, "band_high_hz": highs}
+    bands = {KV_BAND}
+    for target in targets:
+        try:
+            band = model.band_for(table, target)
+        except model.ModelError as error:
+            raise BenchError(f"loop model: {error}") from error
+        bands.update(band + step for step in (-1, 0, 1) if 0 <= band + step < 32)
+    return sorted(bands)
+
+
+def merged_ends(frequencies, lows, highs, targets):
+    """Band ends with the measured bands in place of the table's, checked to give the model a measured band."""
+    lows, highs = list(lows), list(highs)
+    for band in range(32):
+        if (band, 0) in frequencies and (band, 1023) in frequencies:
+            lows[band], highs[band] = float(frequencies[band, 0]), float(frequencies[band, 1023])
+    model = loop_model()
+    for target in targets:
+        try:
+            band = model.band_for({"band_low_hz": lows, "band_high_hz": highs}, target)
+        except model.ModelError as error:
+            raise BenchError(f"loop model: {error}") from error
+        if (band, 0) not in frequencies or (band, 1023) not in frequencies:
+            raise BenchError(f"the model takes band {band} at {target / 1e9:.3f} GHz, which was not measured")
+    return lows, highs
+
+
 # ---------------------------------------------------------------- block runs of the fits
-def model_fits(runner):
+def model_fits(runner, targets=None):
     """Block parameters of the loop model.
 
     The ring deck, which the DAC, transconductor and filter decks wait for,
     runs in the calling thread, and every other deck is queued for an idle core
-    as soon as its inputs exist.
+    as soon as its inputs exist. With targets (ring frequencies) only the bands
+    that the model takes there are measured, and every other band's ends come
+    from the committed parameter file of the process.
     """
     queued = {name: spare.submit(function, runner) for name, function in (
         ("pump", pump), ("pfd", pfd), ("detector", bang_bang_detector))}
-    frequencies, tails = ring(runner)
+    if targets:
+        table = table_ends(runner.corner.process)
+        frequencies, tails = ring(runner, loop_bands(*table, targets))
+        lows, highs = merged_ends(frequencies, *table, targets)
+    else:
+        frequencies, tails = ring(runner)
+        lows, highs = band_ends(frequencies)
     tail = (tails[KV_BAND, 0] + tails[KV_BAND, 1023]) / 2
-    lows, highs = band_ends(frequencies)
     late = {name: spare.submit(function, runner, tail) for name, function in (
         ("dac", dac), ("transconductor", fine_transconductor), ("filter", proportional_filter))}
     converter = spare.result(late["dac"])

@@ -20,7 +20,7 @@ import decks
 import measure
 from loop_ring import ring_fit, tail_voltage
 from loop_runs import simulate
-from loop_settings import FIRST_BAND, ICP_CODE, PERIOD, RATIO
+from loop_settings import PERIOD, loop_ratio
 from ngspice import LEDGER, BenchError, Corner, first_point, leaf_netlist, solved
 
 CODE        = 512
@@ -55,7 +55,7 @@ def lsb_current(corner, netlist, band, folder):
     currents = []
     for code in (CODE, CODE + LSB_SPAN):
         tail = tail_voltage(band, CODE)
-        deck = decks.start_subdeck(corner, netlist, (), code, tail, ICP_CODE, f"start check LSB, {code}")
+        deck = decks.start_subdeck(corner, netlist, (), code, tail, loop_ratio().icp_code, f"start check LSB, {code}")
         LEDGER.run(deck, folder / f"lsb{code}", "start",
                    runner=lambda text, place, label: solved(text, place, label, "start.raw"))
         currents.append(tail_current(first_point(folder / f"lsb{code}" / "start.raw")))
@@ -80,13 +80,14 @@ def period_means(time, current, clk, first, ratio):
 def main():
     argparse.ArgumentParser(description=__doc__).parse_args()
     corner = Corner.from_environment()
-    band = FIRST_BAND.get(corner.process)
+    setting = loop_ratio()
+    band = setting.first_band(corner.process)
     if band is None:
         raise BenchError(f"no start band is known at process {corner.process}")
     print(f"* start check at {corner.describe()}, band {band}, code {CODE}, {PROBE} on the new port count_clock")
     print("* no prescaler cell exists in this design, so the prescaler case has no cell to run")
     netlist = leaf_netlist(corner)
-    (frequency,), _, _ = ring_fit(corner, netlist, [(band, CODE, 0)], "start_tail")
+    (frequency,), _, _ = ring_fit(corner, netlist, [(band, CODE, 0)], "start_tail", setting)
     print(f"* ring bench at code {CODE}: {frequency / 1e9:.4f} GHz, tail {tail_voltage(band, CODE) * 1e3:.2f} mV")
 
     folder = corner.folder / "loop" / "start_check"
@@ -94,15 +95,15 @@ def main():
     edges = [0.5e-9 + index * PERIOD for index in range(PERIODS + 1)]
     stop = float(f"{SETTLED + PERIODS * PERIOD + 0.5e-9:.6e}")
     _, data = simulate(corner, probed(netlist), (), band, CODE, edges, stop, 10 ** 6, "start_check",
-                       level_edits=[PROBE_EDIT])
+                       setting, level_edits=[PROBE_EDIT])
     clk = measure.edge_times(data["time"], data["v(xcg.clk)"], corner.vdd / 2)
     fb = measure.edge_times(data["time"], data["v(xcg.fb)"], corner.vdd / 2)
-    if clk.size < RATIO * PERIODS or fb.size < 3:
+    if clk.size < setting.ratio * PERIODS or fb.size < 3:
         raise BenchError(f"the ring did not start: {clk.size} ring and {fb.size} fb edges in {stop * 1e9:.1f} ns")
     print(f"* first ring edge at {clk[0] * 1e12:.0f} ps, fb periods "
           + " ".join(f"{period * 1e9:.4f}" for period in np.diff(fb)) + " ns")
 
-    means = period_means(data["time"], data["i(v.xcg.vtail_sense)"], clk, SETTLED, RATIO)
+    means = period_means(data["time"], data["i(v.xcg.vtail_sense)"], clk, SETTLED, setting.ratio)
     if len(means) < 2:
         raise BenchError(f"{len(means)} settled fb periods, two or more needed for a drift")
     for start, current, rate in means:

@@ -26,20 +26,23 @@ def model(top, spread=0.15, bend=0.0):
     return frequency
 
 
+TWENTY = loop_settings.LoopRatio(20)
+
+
 def search(frequency, monkeypatch):
     runs = []
 
-    def ring_fit(corner, netlist, settings, name, cycles=6):
+    def ring_fit(corner, netlist, settings, name, setting, cycles=6):
         runs.append([band for band, _, _ in settings])
         return ([frequency(band, code) * (1 + 0.017 * up) for band, code, up in settings],
                 [0.1 * up for _, _, up in settings], [50e-6 * up for _, _, up in settings])
 
     monkeypatch.setattr(loop_ring, "ring_fit", ring_fit)
-    return loop_ring.band_search(None, None), runs
+    return loop_ring.band_search(None, None, TWENTY), runs
 
 
-def answer(frequency):
-    return max(band for band in range(32) if frequency(band, 512) >= loop_settings.TARGET)
+def answer(frequency, target=TWENTY.target):
+    return max(band for band in range(32) if frequency(band, 512) >= target)
 
 
 @pytest.mark.parametrize("top", [5.2e9, 6.0e9, 9.0e9, 12.0e9, 20.0e9, 30.0e9])
@@ -67,7 +70,7 @@ def test_ring_like_the_ss_corner_takes_two_runs(monkeypatch):
 
     (band, _, _, _, _, _), runs = search(frequency, monkeypatch)
     assert band == 10
-    assert runs == [list(loop_settings.SURVEY), [10, 11, 10, 10, 10]]
+    assert runs == [list(TWENTY.survey), [10, 11, 10, 10, 10]]
 
 
 def test_slowest_band_when_even_it_is_fast(monkeypatch):
@@ -89,15 +92,17 @@ def test_band_that_does_not_slow_down_fails(monkeypatch):
 def test_next_band_between_a_bracket():
     # 1/f straight in the band: 5 GHz falls at band 7.5
     measured = {band: 1 / (0.1e-9 + band * 0.0133333e-9) for band in (6, 10)}
-    assert loop_ring.next_band(measured) == 7
+    assert loop_ring.next_band(measured, 5e9) == 7
     # in either order of measurement
-    assert loop_ring.next_band(dict(reversed(list(measured.items())))) == 7
+    assert loop_ring.next_band(dict(reversed(list(measured.items()))), 5e9) == 7
+    # 2.5 GHz falls at band 22.5
+    assert loop_ring.next_band({band: 1 / (0.1e-9 + band * 0.0133333e-9) for band in (20, 24)}, 2.5e9) == 22
 
 
 def test_next_band_extrapolates_both_ways():
     period = {band: 0.1e-9 + band * 0.0133333e-9 for band in range(32)}
-    assert loop_ring.next_band({2: 1 / period[2], 6: 1 / period[6]}) == 7
-    assert loop_ring.next_band({10: 1 / period[10], 14: 1 / period[14]}) == 7
+    assert loop_ring.next_band({2: 1 / period[2], 6: 1 / period[6]}, 5e9) == 7
+    assert loop_ring.next_band({10: 1 / period[10], 14: 1 / period[14]}, 5e9) == 7
 
 
 class Process:
@@ -105,23 +110,27 @@ class Process:
         self.process = name
 
 
-def search_from(frequency, process, monkeypatch):
+def search_from(frequency, process, monkeypatch, setting=TWENTY):
     runs = []
 
-    def ring_fit(corner, netlist, settings, name, cycles=6):
+    def ring_fit(corner, netlist, settings, name, fitted, cycles=6):
+        assert fitted == setting
         runs.append([band for band, _, _ in settings])
         return ([frequency(band, code) * (1 + 0.017 * up) for band, code, up in settings],
                 [0.1 * up for _, _, up in settings], [50e-6 * up for _, _, up in settings])
 
     monkeypatch.setattr(loop_ring, "ring_fit", ring_fit)
-    return loop_ring.band_search(Process(process), None), runs
+    return loop_ring.band_search(Process(process), None, setting), runs
 
 
-def test_known_process_starts_at_its_band(monkeypatch):
-    frequency = model(8.8e9, spread=0.1)
-    assert answer(frequency) == loop_settings.FIRST_BAND["tt"] == 7
-    (band, _, _, _, _, _), runs = search_from(frequency, "tt", monkeypatch)
-    assert band == 7 and runs == [[7, 8, 7, 7, 7]]
+@pytest.mark.parametrize("ratio, top, first", [(20, 6.2e9, 2), (10, 6.9e9, 17)])
+def test_known_process_starts_at_the_band_of_its_table(ratio, top, first, monkeypatch):
+    # tt's committed band table holds 5 GHz in band 2 and 2.5 GHz in band 17, each above its mid-range
+    setting = loop_settings.LoopRatio(ratio)
+    frequency = model(top, spread=0.1)
+    assert answer(frequency, setting.target) == setting.first_band("tt") == first
+    (band, _, _, _, _, _), runs = search_from(frequency, "tt", monkeypatch, setting)
+    assert band == first and runs == [[first, first + 1, first, first, first]]
 
 
 @pytest.mark.parametrize("top", [5.2e9, 6.0e9, 12.0e9, 30.0e9])
@@ -135,6 +144,11 @@ def test_wrong_start_band_still_finds_the_answer(top, process, monkeypatch):
 
 class Captured(Exception):
     pass
+
+
+def deck_level(deck, net):
+    """1 where the deck's static driver sets net high (its inverter's input at 0)."""
+    return 1 if f"vset_{net} set_{net} 0 0\n" in deck else 0
 
 
 def test_ring_fit_deck_drives_every_band_bit_and_senses_the_pump(monkeypatch, tmp_path):
@@ -153,13 +167,17 @@ def test_ring_fit_deck_drives_every_band_bit_and_senses_the_pump(monkeypatch, tm
     monkeypatch.setattr(loop_ring.LEDGER, "run", capture)
     monkeypatch.setattr(loop_ring.decks, "run_started", lambda deck, vdd, folder, name: started.append((vdd, name)))
     with pytest.raises(Captured):
-        loop_ring.ring_fit(Corner(), "* leaves", [(7, 512, 0), (8, 512, 0), (7, 512, 1)], "band07")
+        loop_ring.ring_fit(Corner(), "* leaves", [(7, 512, 0), (8, 512, 0), (7, 512, 1)], "band07",
+                           loop_settings.LoopRatio(10))
     deck = decks_run[0]
     for bit in range(5):
         assert f"xband_drive{bit} 0 vdd_logic band_set{bit} band{bit}" in deck
     # band 7 is 00111 and band 8 is 01000, so bit 3 goes high into the second window and back
     assert deck.count("vband_set3 band_set3 0 pwl(") == 1
     assert "vpump_sense pump_out vprop 0" in deck and "ib_pump pump_out charge_pump" in deck
+    # N = 10 and pump code 10 (01010) on the divider and pump
+    for net, level in (("n1", 1), ("n3", 1), ("n0", 0), ("n2", 0), ("icp1", 1), ("icp3", 1), ("icp4", 0)):
+        assert f"xdrive_{net} 0 vdd_logic set_{net} {net}" in deck and deck_level(deck, net) == level
     assert " klu" in deck.split(".control")[0]
     # started from the slow blocks with uic, never with a node shunt
     assert started == [(0.7, "ring")]

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import loop  # noqa: E402
 import loop_comparison  # noqa: E402
 import model_fit  # noqa: E402
-from loop_settings import RATIO, STEP  # noqa: E402
+from loop_settings import DEFAULT_RATIO, STEP  # noqa: E402
 from ngspice import BenchError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -22,9 +22,9 @@ CASES = Path(__file__).resolve().parent / "cases"
 def kept(**change):
     blocks = json.loads((CASES / "loop_blocks.json").read_text())
     state = dict(error_s=-5e-12, accumulator=300.25, residue=0.5, codes=[300, 301, 300, 300], code_mean=300.25)
-    model, parameters = model_fit.model_parameters(blocks, RATIO)
+    model, parameters = model_fit.model_parameters(blocks, DEFAULT_RATIO)
     modelled = model.step_response(parameters, STEP, 20, start=model.LoopState(**state))
-    values = {"blocks": blocks, "step": list(modelled), "settled": -5e-12, "state": state}
+    values = {"ratio": DEFAULT_RATIO, "blocks": blocks, "step": list(modelled), "settled": -5e-12, "state": state}
     values.update(change)
     return values
 
@@ -55,12 +55,12 @@ def test_a_run_twice_as_fast_reads_far_off(tmp_path, capsys):
 
 def test_unsettled_run_gives_no_figure(capsys):
     lines = []
-    loop_comparison.model_agreement({"settled": None, "step": [0.0] * 20}, kept()["blocks"], lines)
+    loop_comparison.model_agreement({"settled": None, "step": [0.0] * 20}, kept()["blocks"], lines, DEFAULT_RATIO)
     assert not any(line.startswith("agreement_pct") for line in lines)
     assert any("not measured" in line for line in lines)
 
 
-@pytest.mark.parametrize("text", ["{", json.dumps({"step": [1.0]})])
+@pytest.mark.parametrize("text", ["{", json.dumps({"step": [1.0]}), json.dumps(dict(kept(), ratio="twenty"))])
 def test_garbled_kept_comparison_fails(tmp_path, text):
     path = tmp_path / "comparison.json"
     path.write_text(text)

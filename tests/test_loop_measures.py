@@ -289,30 +289,99 @@ def records_of(values, exponents):
              "residue": 0.0, "code": 300} for index, (value, exponent) in enumerate(zip(values, exponents))]
 
 
-def test_settled_point_waits_for_the_tracking_gain():
-    # a ramp at the ladder's gain, then flat at the tracking gain from record 40
-    values = [300 + 0.25 * min(index, 20) for index in range(80)]
-    exponents = [4] * 40 + [8] * 40
-    point = loop_measure.settled_point(records_of(values, exponents), 8, 16, 0.1)
-    # the first window of 16 records at the tracking gain ends at record 55
-    assert point == 55
+def walk(decisions, exponent, start=300.0):
+    """Accumulator before a rung and after each decision (+1 up, -1 down) at 2^-exponent."""
+    return list(start + np.concatenate(([0.0], np.cumsum(decisions))) * 2.0 ** -exponent)
 
 
-def test_settled_point_sees_a_moving_mean():
-    # a drift of 0.01 LSB a cycle moves the 16-cycle mean by 0.16 LSB, over the limit; half of it is under
-    fast = [300 + 0.01 * index for index in range(80)]
-    slow = [300 + 0.005 * index for index in range(80)]
-    assert loop_measure.settled_point(records_of(fast, [8] * 80), 8, 16, 0.1) is None
-    assert loop_measure.settled_point(records_of(slow, [8] * 80), 8, 16, 0.1) == 31
+def dither(cycles):
+    return [1, 1, -1, -1] * (cycles // 4)
 
 
-def test_settled_point_refuses_a_wrong_gain_or_garbage():
-    values = [300.0] * 64
-    assert loop_measure.settled_point(records_of(values, [4] * 64), 8) is None
+def test_rung_balance_known_answer_in_both_directions():
+    # 12 of 16 decisions up is a net 8 of 16
+    decisions = [1, 1, 1, -1] * 4
+    assert loop_measure.rung_balance(walk(decisions, 8), 8, 16, 0.5) == (pytest.approx(0.5), 16)
+    assert loop_measure.rung_balance(walk([-d for d in decisions], 8), 8, 16, 0.5) == (pytest.approx(-0.5), 16)
+    # the same moves read at twice the gain are half the balance
+    assert loop_measure.rung_balance(walk(decisions, 8), 7, 16, 0.5)[0] == pytest.approx(0.25)
+
+
+def test_accumulator_still_moving_at_the_tracking_gain_fails():
+    # 1/256 LSB every cycle for 32 cycles: two 16-cycle means differ by 0.0625 LSB only
+    balance, settled = loop_measure.rung_balance(walk([1] * 32, 8), 8, 16, 0.5)
+    assert balance == pytest.approx(1.0)
+    assert settled is None
+    balance, settled = loop_measure.rung_balance(walk([-1] * 32, 10), 10, 32, 0.5)
+    assert balance == pytest.approx(-1.0)
+    assert settled is None
+
+
+def test_rung_cut_short_while_moving_fails():
+    # 2^-4 for the sequencer's 32 cycles, 24 of them still walking up
+    balance, settled = loop_measure.rung_balance(walk([1] * 24 + dither(8), 4), 4, 16, 0.5)
+    assert balance == pytest.approx(0.5) and settled == 32
+    balance, settled = loop_measure.rung_balance(walk([1] * 28 + dither(4), 4), 4, 16, 0.5)
+    assert balance == pytest.approx(0.75) and settled is None
+
+
+def test_settled_rung_passes_and_gives_its_cycles():
+    # 12 cycles walking down, then dithering: every window from cycle 18 on is within 0.5
+    balance, settled = loop_measure.rung_balance(walk([-1] * 12 + dither(20), 6), 6, 16, 0.5)
+    assert balance == pytest.approx(0.0)
+    assert settled == 18
+
+
+@pytest.mark.parametrize("values, exponent, window, limit", [
+    ([300.0, math.nan] * 17, 8, 16, 0.5),
+    ([300.0] * 10, 8, 16, 0.5),
+    ([], 8, 16, 0.5),
+    ("garbage", 8, 16, 0.5),
+    ([300.0] * 33, 0, 16, 0.5),
+    ([300.0] * 33, 8, 16, 0.0),
+])
+def test_rung_balance_refuses_garbled_or_short_input(values, exponent, window, limit):
     with pytest.raises(MeasureError):
-        loop_measure.settled_point(records_of([300.0, math.nan] * 32, [8] * 64), 8)
+        loop_measure.rung_balance(values, exponent, window, limit)
+
+
+def ladder_run(decisions_by_rung, shift=4):
+    """Records from the loop closing: shift acquisition cycles, then each rung's (exponent, decisions)."""
+    values, exponents = [300.0] * shift, [0] * shift
+    for exponent, decisions in decisions_by_rung:
+        moved = walk(decisions, exponent, values[-1])[1:]
+        values += moved
+        exponents += [exponent] * len(moved)
+    return records_of(values, exponents)
+
+
+def test_ladder_settling_judges_every_rung():
+    rungs = [(2, 24, 16), (4, 32, 16), (8, 32, 32)]
+    records = ladder_run([(2, [1] * 4 + dither(20)), (4, dither(32)), (8, [1] * 32)])
+    errors = np.concatenate((np.zeros(4 + 24 + 32), np.linspace(-3e-12, 3e-12, 32))) + 10e-12
+    judged = loop_measure.ladder_settling(records, errors, rungs, 5, 0.5)
+    assert [rung["exponent"] for rung in judged] == [2, 4, 8]
+    assert [(rung["first"], rung["last"]) for rung in judged] == [(5, 28), (29, 60), (61, 92)]
+    assert [rung["settled"] for rung in judged] == [16, 16, None]
+    assert judged[2]["balance"] == pytest.approx(1.0)
+    assert judged[0]["mean"] == pytest.approx(10e-12)
+    assert judged[2]["ripple"] == pytest.approx(3e-12)
+    assert judged[2]["worst"] == pytest.approx(13e-12)
+
+
+def test_ladder_settling_refuses_a_wrong_gain_or_missing_records():
+    rungs = [(4, 32, 16), (8, 32, 32)]
+    records = ladder_run([(4, dither(32)), (6, dither(32))])
+    errors = np.zeros(68)
     with pytest.raises(MeasureError):
-        loop_measure.settled_point(records_of(values, [8] * 64), 8, 16, 0.0)
+        loop_measure.ladder_settling(records, errors, rungs, 5, 0.5)
+    records = ladder_run([(4, dither(32)), (8, dither(32))])
+    with pytest.raises(MeasureError):
+        loop_measure.ladder_settling(records[:50], errors, rungs, 5, 0.5)
+    with pytest.raises(MeasureError):
+        loop_measure.ladder_settling(records, errors[:40], rungs, 5, 0.5)
+    with pytest.raises(MeasureError):
+        loop_measure.ladder_settling(records, errors, [], 5, 0.5)
 
 
 def test_settled_error_known_answer():

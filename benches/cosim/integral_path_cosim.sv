@@ -28,9 +28,9 @@ module integral_path_cosim (
     // and the sequencer's loop closing and gear shift, which this wrapper does
     // not contain. +shift counts reference cycles after the loop closes, and
     // +switch is the time in ps of a second code load (+code2), open loop only.
-    // +ladder holds the exponents of the gains between the gear shift and +k,
-    // one hex digit each, first gain in the lowest digit (0 for none), and
-    // +rung caps the cycles spent at each of them (0 for no cap).
+    // +ladder holds the exponents of the sequencer's rungs between the gear
+    // shift and +k, one hex digit each, first rung in the lowest digit, and
+    // +lengths the cycles of each rung, three hex digits each in the same order.
     int code_preset     = 512;
     int gain_exponent   = 8;
     int tracking_preset = 0;
@@ -39,7 +39,7 @@ module integral_path_cosim (
     int switch_time     = 0;
     int code_second     = 512;
     int ladder          = 0;
-    int rung_limit      = 0;
+    logic [95:0] lengths = '0;
 
     initial begin
         void'($value$plusargs("code=%d", code_preset));
@@ -50,10 +50,10 @@ module integral_path_cosim (
         void'($value$plusargs("switch=%d", switch_time));
         void'($value$plusargs("code2=%d", code_second));
         void'($value$plusargs("ladder=%h", ladder));
-        void'($value$plusargs("rung=%d", rung_limit));
-        $display("integral_path_cosim: code %0d, k %0d, tracking %0d, close %0d, shift %0d, switch %0d, code2 %0d, ladder %0h",
+        void'($value$plusargs("lengths=%h", lengths));
+        $display("integral_path_cosim: code %0d, k %0d, tracking %0d, close %0d, shift %0d, switch %0d, code2 %0d, ladder %0h, lengths %0h",
                  code_preset, gain_exponent, tracking_preset, close_edge, shift_cycles, switch_time,
-                 code_second, ladder);
+                 code_second, ladder, lengths);
     end
 
     // ------------------------------------------------------------ reset and preset
@@ -116,15 +116,8 @@ module integral_path_cosim (
         tracking <= tracking_preset[0] || (shift_cycles > 0 && cycles >= shift_cycles);
 
     // ------------------------------------------------------------ gain ladder
-    // After the gear shift the gain steps through the ladder to 2^-k. Each
-    // step waits until the accumulator has stopped: the mean of its last 16
-    // cycles, all at the present gain, moves by under 0.1 LSB or under two
-    // decisions against the mean of the 16 before, whichever is larger,
-    // because a bang-bang loop dithers its mean by about two decisions. A
-    // rung that has not stopped within +rung cycles steps on all the same;
-    // the bench judges the last gain alone.
-    localparam int WINDOW = 16;
-
+    // After the gear shift each rung holds its gain for exactly its length,
+    // as the sequencer's timers do, and then the gain is 2^-k.
     logic [62:0] dac_thermometer;
     logic [3:0]  dac_binary;
     logic [9:0]  dac_code;
@@ -132,16 +125,19 @@ module integral_path_cosim (
     logic [3:0]  exponent;
     int          rung          = 0;
     int          rung_cycles   = 0;
-    int          history [2*WINDOW];
     int          recorded      = 0;
 
     function automatic int ladder_exponent(int index);
         return (ladder >> (4 * index)) & 15;
     endfunction
 
+    function automatic int rung_length(int index);
+        return int'(lengths[12 * index +: 12]);
+    endfunction
+
     function automatic int ladder_length();
         int count = 0;
-        while (count < 8 && ladder_exponent(count) != 0) count++;
+        while (count < 8 && ladder_exponent(count) != 0 && rung_length(count) > 0) count++;
         return count;
     endfunction
 
@@ -153,30 +149,12 @@ module integral_path_cosim (
 
     always @(negedge ref_clock) begin
         if (pump_enable && cycles > 0 && recorded < cycles) begin
-            int    recent, earlier;
-            real   moved, limit;
             recorded = cycles;
-            for (int i = 2 * WINDOW - 1; i > 0; i--) history[i] = history[i - 1];
-            history[0] = accumulator;
             $display("integral_path_cosim: cycle %0d tracking %0d k %0d accumulator %0d residue %0d code %0d",
                      cycles, tracking, tracking ? exponent : 0, accumulator, integral.residue, dac_code);
-            if (tracking) rung_cycles++;
-            if (tracking && rung < ladder_length() && rung_limit > 0 && rung_cycles >= rung_limit) begin
-                rung++;
-                rung_cycles = 0;
-                $display("integral_path_cosim: gain step at cycle %0d to k %0d, not stopped",
-                         cycles, rung < ladder_length() ? ladder_exponent(rung) : gain_exponent);
-            end else if (tracking && rung < ladder_length() && rung_cycles >= WINDOW && cycles >= 2 * WINDOW) begin
-                recent  = 0;
-                earlier = 0;
-                for (int i = 0; i < WINDOW; i++) begin
-                    recent  += history[i];
-                    earlier += history[i + WINDOW];
-                end
-                moved = (recent - earlier) / (1024.0 * WINDOW);
-                limit = 2.0 / (1 << ladder_exponent(rung));
-                if (limit < 0.1) limit = 0.1;
-                if (moved < limit && moved > -limit) begin
+            if (tracking && rung < ladder_length()) begin
+                rung_cycles++;
+                if (rung_cycles >= rung_length(rung)) begin
                     rung++;
                     rung_cycles = 0;
                     $display("integral_path_cosim: gain step at cycle %0d to k %0d",
