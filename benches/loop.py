@@ -110,13 +110,18 @@ def lock_preset(corner, netlist, setting, probe, lines):
 
 
 def settled_at(corner, netlist, setting, rungs, probe):
-    """Preset, stand-ins and settling run of a second ratio, for its lock figures alone."""
+    """Preset, stand-ins and settling run of a second ratio, for its lock figures alone.
+
+    The run ends before the phase step, because the model comparison is
+    judged at the bench's own ratio alone.
+    """
     lines = []
     try:
         chain = lock_preset(corner, netlist, setting, probe, lines)
         stand = stand_ins(corner, chain["band"], chain["lock_code"], chain["opened"], chain["slope"], lines,
                           setting)
-        settled = settling(corner, chain["band"], chain["lock_code"], chain["slope"], stand, lines, setting, rungs)
+        settled = settling(corner, chain["band"], chain["lock_code"], chain["slope"], stand, lines, setting, rungs,
+                           step_cycles=0)
     except (BenchError, measure.MeasureError) as error:
         lines.append(f"* {setting.tag} run failed: {error}")
         return None, lines
@@ -217,7 +222,7 @@ def main():
     blocks = spare.result(fits)
     print(f"* block fits for the model: {LEDGER.cpu('blocks'):.1f} s CPU", flush=True)
     for ratio, result in results:
-        if result is None:
+        if result is None or not len(result["step"]):
             continue
         # The block fits and the run's step go into the run folder, so a model
         # change can be compared with the same transistor run.

@@ -102,12 +102,13 @@ def stand_ins(corner, band, lock_code, opened, slope, lines, setting):
 
 
 # ---------------------------------------------------------------- settling run
-def settling(corner, band, lock_code, slope, stand, lines, setting, rungs):
+def settling(corner, band, lock_code, slope, stand, lines, setting, rungs, step_cycles=STEP_CYCLES):
     """Acquisition from FREQUENCY_STEP LSB below the lock code, the sequencer's gain ladder, then a phase step.
 
     rungs is the sequencer's ladder as gain_ladder.sequencer_ladder reads it.
     Returns the figures of the run: lock_error (None unless every rung
-    settled), wrong_direction, and the step with the state before it.
+    settled), wrong_direction, and the step_cycles after the step with the
+    state before it. With no step cycles the run ends at the step.
     """
     netlist_text, parameters, fb, preset = stand
     tag = setting.tag
@@ -121,7 +122,7 @@ def settling(corner, band, lock_code, slope, stand, lines, setting, rungs):
     # acquisition, gear shift, gain ladder to the tracking gain, step
     shift = ACQUISITION_CYCLES
     step_at = shift + sum(cycles for _, cycles in ladder) + TRACKING_CYCLES
-    total = step_at + STEP_CYCLES
+    total = step_at + step_cycles
     edges = aligned_edges(fb, SETTLING_ERROR, total)
     # errors[k] belongs to edges[k + CLOSE_EDGE]
     edges = [edge + (STEP if index >= step_at + CLOSE_EDGE else 0.0) for index, edge in enumerate(edges)]
@@ -182,12 +183,12 @@ def settling(corner, band, lock_code, slope, stand, lines, setting, rungs):
                      f"{final['worst'] * 1e12:.3f} ps")
 
     # baseline and integral path state at the step
+    if unsettled or not step_cycles:
+        return result
     baseline = errors[step_at - BASELINE_WINDOW:step_at]
     by_cycle = {record["cycle"]: record for record in records}
     if records[0]["cycle"] > step_at - BASELINE_WINDOW + 2 or step_at + 2 not in by_cycle:
         raise BenchError("the integral path records do not cover the cycles around the step")
-    if unsettled:
-        return result
     # The code decided at errors[n] drives the DAC from record n + 3 on.
     codes = [by_cycle[cycle]["code"] for cycle in range(step_at + 2, step_at - 2, -1)]
     code_mean = float(np.mean([by_cycle[cycle]["code"] for cycle in range(step_at - BASELINE_WINDOW + 3,
