@@ -106,11 +106,12 @@ DIRECTION_THRESHOLD = 15e-12
 # gain is held for TRACKING_CYCLES before the reference steps.
 TRACKING_CYCLES = 32
 
-# Each rung is judged on the detector's balance over its last RUNG_WINDOW
-# cycles, and the tracking gain over TRACKING_WINDOW. BALANCE_LIMIT is the
-# lock detector's own bound, 16 net decisions in 32 cycles.
-RUNG_WINDOW     = 16
-TRACKING_WINDOW = 32
+# Each rung, the tracking gain's hold included, is judged on the detector's
+# balance over its last BALANCE_WINDOW cycles, against the lock detector's own
+# bound of 16 net decisions in 32 cycles. A shorter window sits inside one run
+# of the bang-bang limit cycle, whose period is some 40 cycles at N = 20, and
+# fails a settled loop.
+BALANCE_WINDOW  = 32
 BALANCE_LIMIT   = 0.5
 BASELINE_WINDOW = 16
 

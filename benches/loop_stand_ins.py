@@ -8,12 +8,12 @@ import numpy as np
 import decks
 import loop_measure
 import measure
-from loop_runs import aligned_edges, simulate
 from gain_ladder import loop_ladder
+from loop_runs import aligned_edges, simulate
 from loop_settings import (ACQUISITION_CYCLES, BALANCE_HOLD, BALANCE_LIMIT, BALANCE_SHIFT, BALANCE_STEP,
-                           BASELINE_WINDOW, BEHAVIOURAL, BRIDGE_EDGE, CLOSE_EDGE, DIRECTION_THRESHOLD, EARLIEST_FB,
-                           FREQUENCY_STEP, LEAST_JUDGED, OPEN_LOOP_WINDOW, PERIOD, RUNG_WINDOW, SETTLING_ERROR,
-                           SHIFT_SETTLE, STEP, STEP_CYCLES, SWITCH_SETTLE, TRACKING_CYCLES, TRACKING_WINDOW)
+                           BALANCE_WINDOW, BASELINE_WINDOW, BEHAVIOURAL, BRIDGE_EDGE, CLOSE_EDGE, DIRECTION_THRESHOLD,
+                           EARLIEST_FB, FREQUENCY_STEP, LEAST_JUDGED, OPEN_LOOP_WINDOW, PERIOD, SETTLING_ERROR,
+                           SHIFT_SETTLE, STEP, STEP_CYCLES, SWITCH_SETTLE, TRACKING_CYCLES)
 from loop_waves import accumulator, clock_edges, closed_errors, gain_steps, integral_records, window_mean
 from ngspice import BenchError, leaf_netlist
 
@@ -153,8 +153,8 @@ def settling(corner, band, lock_code, slope, stand, lines, setting, rungs, step_
     lines.append(f"* {tag} wrong_direction_cycles from the settling run: {wrong} of {judged} acquisition cycles")
 
     # every rung judged on the detector's balance, then the tracking gain
-    judged_rungs = [(gain, cycles, min(RUNG_WINDOW, cycles)) for gain, cycles in ladder]
-    judged_rungs.append((exponent, TRACKING_CYCLES, TRACKING_WINDOW))
+    judged_rungs = [(gain, cycles, min(BALANCE_WINDOW, cycles))
+                    for gain, cycles in ladder + ((exponent, TRACKING_CYCLES),)]
     held = loop_measure.held_response(data["time"], data["v(xcg.vprop)"], data["v(xcg.vcm)"],
                                       reference[1:][shift + SHIFT_SETTLE:])
     zero, gain = loop_measure.zero_error_response(errors[shift + SHIFT_SETTLE:], held)

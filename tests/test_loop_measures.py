@@ -332,6 +332,13 @@ def test_settled_rung_passes_and_gives_its_cycles():
     assert settled == 18
 
 
+def test_settled_limit_cycle_passes_a_window_of_the_lock_detector():
+    # runs of 20 decisions each way: a 16-cycle window sits inside one run, 32 cycles hold both
+    decisions = [1] * 12 + [-1] * 20
+    assert loop_measure.rung_balance(walk(decisions, 6), 6, 32, 0.5) == (pytest.approx(-0.25), 32)
+    assert loop_measure.rung_balance(walk(decisions, 6), 6, 16, 0.5) == (pytest.approx(-1.0), None)
+
+
 @pytest.mark.parametrize("values, exponent, window, limit", [
     ([300.0, math.nan] * 17, 8, 16, 0.5),
     ([300.0] * 10, 8, 16, 0.5),
