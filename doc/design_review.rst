@@ -339,3 +339,35 @@ run that covers it now.
      - serious
      - make ring-temperature runs the ring at tt, 0.7 V and -40, 25 and 110 C at the tt file's settings for N = 10 and 20, and writes model/parameters/temperature.json. The ramp cases at N = 10 and 20 take their drift from it. The check is unchanged.
      - The ring runs 10.89 to 11.74% slow at -40 C and 12.70 to 14.35% fast at 110 C, monotone (design note 9.10). Both ramp cases now cross a threshold and fail at a drift step that takes a guessed record, 38.7 and 50.3 LSB off, so logic_bench reads 6 failures and the two logic-bench faults can't be judged. Partly covered, pending (clockgen:spec:logic_bench, band_step_records).
+
+7. Findings on the fifth landing
+================================
+
+The bias seeds, the loop bench's settling judgement and its ratio were read
+again at the netlists and benches of commit 3c30feb. The table gives each
+case, its fix and the test or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R26
+     - The settled-lock test could not fail at the tracking gain. At 2^-8 the accumulator moves at most 1/256 LSB a cycle, so two 16-cycle means differ by at most 0.0625 LSB, under the 0.1 LSB limit, and the 2^-4 rung was cut after 40 cycles whether or not it had stopped.
+     - serious
+     - The settling run takes the sequencer's own gain ladder from a run of rtl/startup_sequencer.sv and judges every rung, and a 32-cycle hold at the tracking gain, on the detector's balance over its last 32 cycles against the lock detector's bound of 0.5. A rung over the bound leaves lock_error_ps unprinted, so the lock rows fail (design note 7.48).
+     - tests/test_loop_measures.py feeds the judgement an accumulator still moving at the tracking gain and a rung cut short while moving, which both fail, and a settled one, which passes, and tests/test_gain_ladder.py reads the ladder from the RTL. transistor_lock_typical and transistor_lock (loop bench). Covered.
+   * - R27
+     - The bias spread its unit currents by 16.89% over 20 seeds at tt (DAC sink, seed 11), because the seed deck puts 10 mV on every device whatever its size, and the fine transconductor's single mirrors moved its gm to x0.595.
+     - serious
+     - The core, sink and mirror devices of the bias and the transconductor's pair and mirrors are built of separately placed parallel devices with their fins kept (design note 2.6).
+     - The blocks bench at 3aa5627 reads bias_unit_current 7.07% at tt, 5.30% at ss and 8.69% at ff, bias_seed_bandwidth 2.404 to 7.046, 1.729 to 4.479 and 2.824 to 9.722 MHz, bias_seed_peaking at most 1.199 dB, a band table move of at most 14.57% (27.14% before) with 2.5 to 5.0 GHz covered by every seed, and random jitter 1.956 ps at tt. Covered.
+   * - R33
+     - The loop bench ran at N = 20 alone, with seven places that assumed it. Patched to N = 10 at tt, the loop settled at 19.1 ps, with the error still drifting when it was judged.
+     - serious
+     - N is a setting of the loop bench (LOOP_RATIO), with the pump code, tracking exponent, first band, ring fit drivers, stand-in divider and fit windows taken from it. At tt the bench runs N = 10 beside N = 20, and lock_error_ps is the worse of the two (design note 7.48).
+     - tests/test_loop_settings.py. The loop bench with LOOP_RATIO=10 at tt (c28d273) ends its tracking rung at a balance of -0.625, so the lock rows fail at tt. With rungs three times as long every rung settles at 5.171 ps (doc/attempts/longer_rungs.patch), but the lock time at N = 10 would pass 20 us. Pending (clockgen:spec:transistor_lock_typical, clockgen:spec:transistor_lock).

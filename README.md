@@ -141,12 +141,13 @@ Every target of the Makefile is listed below.
 | `test` | `unit`, `rtl-test`, `synth-check` and `signoff` |
 | `clean` | Removes build/, the installed Python packages included |
 
-CI time of the last clean-clone run: 4,822 s for `.ci/run` on a clean clone of
-commit 0685342 with an empty HOME on this machine's 8 cores (spec check
-3,222 s, planted faults 1,237 s). That run ended in SIGNOFF FAIL on one row,
-duty_cycle_doubled_wire (46.89% at ss, doc/design_notes.rst 7.43), which is
-now listed in signoff/pending, and every planted fault was caught. The target
-is 45 minutes (2,700 s), which signoff/pending lists (ci_time).
+CI time of the last clean-clone run: 8,313 s for `.ci/run` on a clean clone of
+commit 3c30feb with an empty HOME on this machine's 8 cores (spec check
+5,965 s, planted faults 2,142 s), while two design runs shared the cores. That
+run ended in SIGNOFF OPEN: logic_bench and bias_unit_current missed and the
+two logic-bench faults could not be judged, all as signoff/pending listed
+them, and the other six planted faults were caught. The target is 45 minutes
+(2,700 s), which signoff/pending lists (ci_time).
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand
 in signoff/pending the run ends in `SIGNOFF OPEN`.
