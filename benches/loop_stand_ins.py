@@ -102,6 +102,18 @@ def stand_ins(corner, band, lock_code, opened, slope, lines, setting):
 
 
 # ---------------------------------------------------------------- settling run
+# A run that ends at the step still needs the integral path's record of the
+# last tracking cycle, which comes one reference edge after its phase error.
+RECORD_TAIL = 2
+
+
+def settling_cycles(step_at, step_cycles):
+    """Reference edges of a settling run with step_cycles after the step at step_at."""
+    if step_at < 1 or step_cycles < 0:
+        raise BenchError(f"a settling run with its step at cycle {step_at} and {step_cycles} cycles after it")
+    return step_at + max(step_cycles, RECORD_TAIL)
+
+
 def settling(corner, band, lock_code, slope, stand, lines, setting, rungs, step_cycles=STEP_CYCLES):
     """Acquisition from FREQUENCY_STEP LSB below the lock code, the sequencer's gain ladder, then a phase step.
 
@@ -122,10 +134,11 @@ def settling(corner, band, lock_code, slope, stand, lines, setting, rungs, step_
     # acquisition, gear shift, gain ladder to the tracking gain, step
     shift = ACQUISITION_CYCLES
     step_at = shift + sum(cycles for _, cycles in ladder) + TRACKING_CYCLES
-    total = step_at + step_cycles
+    total = settling_cycles(step_at, step_cycles)
     edges = aligned_edges(fb, SETTLING_ERROR, total)
     # errors[k] belongs to edges[k + CLOSE_EDGE]
-    edges = [edge + (STEP if index >= step_at + CLOSE_EDGE else 0.0) for index, edge in enumerate(edges)]
+    edges = [edge + (STEP if step_cycles and index >= step_at + CLOSE_EDGE else 0.0)
+             for index, edge in enumerate(edges)]
     stop = float(f"{edges[-1] + PERIOD / 2:.6e}")
     folder, data = simulate(corner, netlist_text, BEHAVIOURAL, band, preset, edges, stop, CLOSE_EDGE, "settling",
                             setting, parameters, tracking=0, shift=shift, ladder=ladder)
@@ -160,8 +173,8 @@ def settling(corner, band, lock_code, slope, stand, lines, setting, rungs, step_
     zero, gain = loop_measure.zero_error_response(errors[shift + SHIFT_SETTLE:], held)
     lines.append(f"* {tag} held vprop at zero phase error {zero * 1e3:+.4f} mV, {gain * 1e3 * 1e-12:.4f} mV per "
                  f"ps, so the pump balances at {-zero / gain * 1e12:+.2f} ps (settling run, tracking cycles)")
-    result = {"step": errors[step_at:], "zero": zero, "gain": gain, "settled": None, "lock_error": None,
-              "wrong_direction": wrong}
+    result = {"step": errors[step_at:step_at + step_cycles], "zero": zero, "gain": gain, "settled": None,
+              "lock_error": None, "wrong_direction": wrong}
     rungs_judged = loop_measure.ladder_settling(records, errors, judged_rungs, shift + 1, BALANCE_LIMIT)
     for index, rung in enumerate(rungs_judged):
         name = "tracking" if index == len(rungs_judged) - 1 else f"rung {index}"

@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import loop_decks  # noqa: E402
 import loop_settings  # noqa: E402
+import loop_stand_ins  # noqa: E402
 import model_fit  # noqa: E402
 from ngspice import BenchError  # noqa: E402
 
@@ -77,3 +78,14 @@ def test_merged_ends_take_the_measured_bands_and_refuse_an_unmeasured_choice():
     assert merged_highs[7] == pytest.approx(highs[7] * 1.001)
     with pytest.raises(BenchError):
         model_fit.merged_ends(measured, lows, highs, [2.5e9])
+
+
+def test_settling_run_that_ends_at_the_step_keeps_the_last_tracking_record():
+    assert loop_stand_ins.settling_cycles(221, 0) == 223
+    assert loop_stand_ins.settling_cycles(221, 20) == 241
+
+
+@pytest.mark.parametrize("step_at, step_cycles", [(0, 20), (221, -1)])
+def test_settling_cycles_refuse_a_run_with_no_ladder_or_negative_step(step_at, step_cycles):
+    with pytest.raises(BenchError):
+        loop_stand_ins.settling_cycles(step_at, step_cycles)
