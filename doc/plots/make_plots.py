@@ -51,10 +51,10 @@ def tuning_curves():
 
 def lock_transient():
     log = (LOOP / "command.log").read_text()
-    errors = [float(value) for value in re.findall(r"(?m)^\* settling cycle\s+\d+: phase error\s+(\S+) ps", log)]
+    errors = [float(value) for value in re.findall(r"(?m)^\* n20 settling cycle\s+\d+: phase error\s+(\S+) ps", log)]
     if not errors:
         raise SystemExit(f"{LOOP / 'command.log'}: no settling cycles")
-    data = measure.read_wrdata(LOOP / "loop/settling/waves.txt", ["v(xcg.vprop)", "v(xcg.vcm)"])
+    data = measure.read_wrdata(LOOP / "loop/n20/settling/waves.txt", ["v(xcg.vprop)", "v(xcg.vcm)"])
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=False)
     top.plot(np.arange(len(errors)), errors, "o-", markersize=3)
     top.axhline(0, color="black", linewidth=0.5)

@@ -141,13 +141,20 @@ Every target of the Makefile is listed below.
 | `test` | `unit`, `rtl-test`, `synth-check` and `signoff` |
 | `clean` | Removes build/, the installed Python packages included |
 
-CI time of the last clean-clone run: 8,313 s for `.ci/run` on a clean clone of
-commit 3c30feb with an empty HOME on this machine's 8 cores (spec check
-5,965 s, planted faults 2,142 s), while two design runs shared the cores. That
-run ended in SIGNOFF OPEN: logic_bench and bias_unit_current missed and the
-two logic-bench faults could not be judged, all as signoff/pending listed
-them, and the other six planted faults were caught. The target is 45 minutes
-(2,700 s), which signoff/pending lists (ci_time).
+CI time of the last clean-clone run: 6,815 s for `.ci/run` on a clean clone of
+commit f75cc55 with an empty HOME on this machine's 8 cores (spec check
+5,656 s, planted faults 962 s), while design runs shared the cores for part of
+it. That run ended in SIGNOFF FAIL. The sequencer's fixed gain rungs left the
+transistor loop unsettled at tt and ss, so transistor_lock_typical,
+transistor_lock and model_agreement gave no figure there. The N = 10 settling
+run stopped one record short and gave no integral_direction figure at tt, and
+the patch of the transconductor swap fault no longer matched the split input
+pair. Those rows are now listed in signoff/pending and the patch is redrawn,
+with no clean-clone run since. logic_bench and its two faults missed as
+listed, and the other five planted faults were caught. The results table above
+is still that of 0685342, because tools/datasheet_tables.py refuses a run with
+a missing figure. The target is 45 minutes (2,700 s), which signoff/pending
+lists (ci_time).
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand
 in signoff/pending the run ends in `SIGNOFF OPEN`.
