@@ -146,11 +146,12 @@ commit f75cc55 with an empty HOME on this machine's 8 cores (spec check
 5,656 s, planted faults 962 s), while design runs shared the cores for part of
 it. That run ended in SIGNOFF FAIL. The sequencer's fixed gain rungs left the
 transistor loop unsettled at tt and ss, so transistor_lock_typical,
-transistor_lock and model_agreement gave no figure there. The N = 10 settling
-run stopped one record short and gave no integral_direction figure at tt, and
-the patch of the transconductor swap fault no longer matched the split input
-pair. Those rows are now listed in signoff/pending and the patch is redrawn,
-with no clean-clone run since. logic_bench and its two faults missed as
+transistor_lock and model_agreement gave no figure there, and those rows are
+now listed in signoff/pending. The N = 10 settling run stopped one record short
+and gave no integral_direction figure at tt, and the patch of the
+transconductor swap fault no longer matched the split input pair. Both are
+repaired (integral_direction 0 at tt in a loop bench run, the fault caught by
+the blocks bench at tt on a patched copy), with no clean-clone run since. logic_bench and its two faults missed as
 listed, and the other five planted faults were caught. The results table above
 is still that of 0685342, because tools/datasheet_tables.py refuses a run with
 a missing figure. The target is 45 minutes (2,700 s), which signoff/pending
