@@ -32,14 +32,14 @@ RING_PROBE = (0, 16, 31)
 KV_BAND = 8
 # From the slow blocks' operating point the bias and vcm settle over 3 to 4 ns
 # whatever the band, and the ring's amplitude over about seven periods. Each
-# deck therefore leads with 3 ns, and with eight periods at least. At tt a
-# 2.5 ns lead left bands 11 to 13 changing their period by 0.06% a period,
+# deck therefore warms up for 3 ns, and with eight periods at least. At tt a
+# 2.5 ns warm-up left bands 11 to 13 changing their period by 0.06% a period,
 # six periods left bands 18 to 22 changing it by up to 0.07%, and 3 ns read
 # band 8 0.01% under its settled frequency. A start still moving by more than
-# RING_DECAY of the period from one period to the next at the end of its lead
+# RING_DECAY of the period from one period to the next at the end of its warmup
 # is run again with a longer one.
-RING_LEAD = 3.0e-9
-RING_LEAD_PERIODS = 8
+RING_WARMUP = 3.0e-9
+RING_WARMUP_PERIODS = 8
 RING_PERIODS = 2
 RING_MARGIN = 1.15
 RING_DECAY = 5e-4
@@ -72,7 +72,7 @@ OUTPUT_CLOCK = 5e9
 OUTPUT_SELECTS = (0, 1, 2, 3)
 OUTPUT_SETTLE = 1.2e-9
 OUTPUT_PERIODS = 2.2
-CLOCK_LEAD = 0.3e-9
+CLOCK_WARMUP = 0.3e-9
 
 # The detector resets within 500 ps, so it is clocked at 1 GHz here to keep the
 # offset sweeps short. The inputs' own drivers make fb about 3 ps early at the
@@ -182,42 +182,42 @@ def band_start(values, band, vdd):
 
 
 def ring_length(period, code, stretch=1):
-    """Lead, stop time and largest step of a deck whose period is at most period."""
-    lead = stretch * max(RING_LEAD, RING_LEAD_PERIODS * period)
-    stop = float(f"{lead + stretch * (RING_PERIODS + 0.25) * RING_MARGIN * period:.6e}")
+    """Warm-up, stop time and largest step of a deck whose period is at most period."""
+    warmup = stretch * max(RING_WARMUP, RING_WARMUP_PERIODS * period)
+    stop = float(f"{warmup + stretch * (RING_PERIODS + 0.25) * RING_MARGIN * period:.6e}")
     shortest = period if code == 0 else period / RING_SPAN
-    return lead, stop, RING_STEP if shortest < RING_SLOW_PERIOD else RING_SLOW_STEP
+    return warmup, stop, RING_STEP if shortest < RING_SLOW_PERIOD else RING_SLOW_STEP
 
 
-def ring_frequency(data, lead, stop, label):
-    """Frequency over the last RING_PERIODS periods of each stage crossing after lead, and the mean tail there.
+def ring_frequency(data, warmup, stop, label):
+    """Frequency over the last RING_PERIODS periods of each stage crossing after warmup, and the mean tail there.
 
-    Returns None for the frequency where the start had not decayed by lead or
+    Returns None for the frequency where the start had not decayed by warmup or
     the window holds too few periods.
     """
     first = measure.edge_times(data["time"], data["stage1"], 0.0)
-    ahead = first[first <= lead]
+    ahead = first[first <= warmup]
     try:
         decayed = measure.decayed_cycle(ahead, RING_DECAY)
     except measure.MeasureError:
         decayed = None
-    inside = (data["time"] > lead) & (data["time"] <= stop)
+    inside = (data["time"] > warmup) & (data["time"] <= stop)
     tail = float(np.mean(data["v(tail)"][inside]))
     if decayed is None:
-        print(f"* {label}: start not decayed within the {ahead.size} edges of its lead")
+        print(f"* {label}: start not decayed within the {ahead.size} edges of its warmup")
         return None, tail
     crossings = [measure.edge_times(data["time"], data[wave], 0.0, rising) for wave in STAGES
                  for rising in (True, False)]
     try:
-        return measure.crossing_frequency(crossings, lead, stop, RING_PERIODS), tail
+        return measure.crossing_frequency(crossings, warmup, stop, RING_PERIODS), tail
     except measure.MeasureError:
-        print(f"* {label}: under {RING_PERIODS} periods after the lead")
+        print(f"* {label}: under {RING_PERIODS} periods after the warmup")
         return None, tail
 
 
 def ring_run(runner, values, band, code, period, stretch=1):
     """One band at one code from the shared start; frequency (None where unmeasured) and tail voltage."""
-    lead, stop, step = ring_length(period, code, stretch)
+    warmup, stop, step = ring_length(period, code, stretch)
     label = f"ring_b{band:02d}_c{code}" + ("" if stretch == 1 else f"_x{stretch}")
     start = decks.with_start(ring_text(runner.corner, band, code, stop, step),
                              decks.ring_conditions(band_start(values, band, runner.corner.vdd)))
@@ -236,16 +236,16 @@ def ring_run(runner, values, band, code, period, stretch=1):
                   f"{steps[index + 1] * 1e12:g} ps")
     data = measure.read_wrdata(runner.folder(label) / "ring.txt", STAGES + ["v(tail)"])
     measure.require_end(data["time"], stop, f"the ring run {label}")
-    return ring_frequency(data, lead, stop, label)
+    return ring_frequency(data, warmup, stop, label)
 
 
 def ring_measured(runner, values, band, code, period):
-    """ring_run, again with lead and window twice as long each time that it measures nothing."""
+    """ring_run, again with warmup and window twice as long each time that it measures nothing."""
     for attempt in range(RING_REPAIRS + 1):
         frequency, tail = ring_run(runner, values, band, code, period, 2 ** attempt)
         if frequency is not None:
             return frequency, tail
-    raise BenchError(f"band {band} at code {code} unmeasured with a lead {2 ** RING_REPAIRS} times as long")
+    raise BenchError(f"band {band} at code {code} unmeasured with a warmup {2 ** RING_REPAIRS} times as long")
 
 
 def predicted_periods(probe, bands=32):
@@ -488,7 +488,7 @@ def bang_bang_detector(runner):
 
 def feedback_divider(runner):
     """fb duty at every N from a 5 GHz clock, N stepping every 1.25 fb periods; clk to fb delay."""
-    segments, time = [], CLOCK_LEAD
+    segments, time = [], CLOCK_WARMUP
     for ratio in RATIOS:
         length = DUTY_PERIODS * ratio / DUTY_CLOCK
         segments.append((ratio, time, time + length))
@@ -502,7 +502,7 @@ def feedback_divider(runner):
     for ratio, start, _ in segments:
         high, low, high_cycles, low_cycles = half_periods(clock, rising, falling, ratio, start)
         duty[ratio] = duty_both_ways(high, low, high_cycles, low_cycles, 1 / DUTY_CLOCK)
-    for edge in rising[rising > CLOCK_LEAD]:
+    for edge in rising[rising > CLOCK_WARMUP]:
         before = clock[clock <= edge]
         if before.size:
             delays.append(edge - before[-1])
@@ -512,8 +512,8 @@ def feedback_divider(runner):
 def divider_run(runner, label, segments, frequency, stop):
     starts = [start for _, start, _ in segments]
     values = {f"N{bit}": decks.step_pwl([not (ratio >> bit) & 1 for ratio, _, _ in segments], starts) for bit in range(5)}
-    values["CLOCK"] = decks.clock_pwl([(CLOCK_LEAD / 2, stop, frequency)])
-    values["CLOCKB"] = decks.clock_pwl([(CLOCK_LEAD / 2, stop, frequency)], inverted=True)
+    values["CLOCK"] = decks.clock_pwl([(CLOCK_WARMUP / 2, stop, frequency)])
+    values["CLOCKB"] = decks.clock_pwl([(CLOCK_WARMUP / 2, stop, frequency)], inverted=True)
     runner.run("feedback_divider", fill("feedback_divider", runner.corner, STOP=f"{stop:.6e}", **values), label)
     data = measure.read_wrdata(runner.folder(label) / "divider.txt", ["v(clk)", "v(fb)"])
     measure.require_end(data["time"], stop, f"the divider run {label}")
@@ -522,12 +522,12 @@ def divider_run(runner, label, segments, frequency, stop):
 
 def divider_top(runner, frequency):
     """Ring cycles in every whole fb period at the given clock, N = 20 from the start."""
-    stop = CLOCK_LEAD + TOP_PERIODS * TOP_RATIO / frequency
-    _, data = divider_run(runner, "divider_top", [(TOP_RATIO, CLOCK_LEAD, stop)], frequency, stop)
+    stop = CLOCK_WARMUP + TOP_PERIODS * TOP_RATIO / frequency
+    _, data = divider_run(runner, "divider_top", [(TOP_RATIO, CLOCK_WARMUP, stop)], frequency, stop)
     half = runner.corner.vdd / 2
     clock = measure.edge_times(data["time"], data["v(clk)"], half)
     rising = measure.edge_times(data["time"], data["v(fb)"], half)
-    inside = rising[(rising >= CLOCK_LEAD) & (rising <= stop)]
+    inside = rising[(rising >= CLOCK_WARMUP) & (rising <= stop)]
     if inside.size < 2:
         raise BenchError("no whole fb period in the top-frequency run")
     counts = measure.cycles_per_period(clock, inside)
@@ -535,7 +535,7 @@ def divider_top(runner, frequency):
 
 
 def output_divider(runner):
-    segments, time = [], CLOCK_LEAD
+    segments, time = [], CLOCK_WARMUP
     for select in OUTPUT_SELECTS:
         length = OUTPUT_SETTLE + OUTPUT_PERIODS * 2 ** select / OUTPUT_CLOCK
         segments.append((select, time, time + length))
@@ -544,8 +544,8 @@ def output_divider(runner):
     starts = [start for _, start, _ in segments]
     values = {f"SEL{bit}": decks.step_pwl([not (select >> bit) & 1 for select, _, _ in segments], starts)
               for bit in range(2)}
-    values["CLOCK"] = decks.clock_pwl([(CLOCK_LEAD / 2, stop, OUTPUT_CLOCK)])
-    values["CLOCKB"] = decks.clock_pwl([(CLOCK_LEAD / 2, stop, OUTPUT_CLOCK)], inverted=True)
+    values["CLOCK"] = decks.clock_pwl([(CLOCK_WARMUP / 2, stop, OUTPUT_CLOCK)])
+    values["CLOCKB"] = decks.clock_pwl([(CLOCK_WARMUP / 2, stop, OUTPUT_CLOCK)], inverted=True)
     runner.run("output_divider", fill("output_divider", runner.corner, STOP=f"{stop:.6e}", **values))
     data = measure.read_wrdata(runner.folder("output_divider") / "output.txt", ["v(clk)", "v(clk_out)"])
     measure.require_end(data["time"], stop, "the output divider run")

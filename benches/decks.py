@@ -15,7 +15,7 @@ BINARY = ["b0", "b1", "b2", "b3"]
 BAND = [f"band{index}" for index in range(5)]
 
 # ring-bench windows: start-up interval, settling after each step
-LEAD = 1.0e-9
+WARMUP = 1.0e-9
 SETTLE = 0.2e-9
 
 LEVELS = ["ring_oscillator", "feedback_divider", "integral_dac", "clock_generator"]

@@ -33,7 +33,7 @@ def tail_voltage(band, code):
 
 # ---------------------------------------------------------------- ring bench fits
 # From the slow blocks' operating point, vcm and vprop settle over about 3 ns.
-START_LEAD = 3.0e-9
+START_WARMUP = 3.0e-9
 
 
 def ring_fit(corner, netlist, settings, name, setting, cycles=6):
@@ -44,11 +44,11 @@ def ring_fit(corner, netlist, settings, name, setting, cycles=6):
     after SETTLE, and a window with the pump up waits PUMP_SETTLE longer for
     vprop, which follows the pump through the filter's R and ripple C. The deck starts as
     the tuning decks do, from its slow blocks' operating point with uic and
-    no node shunt, and its first window starts after START_LEAD. Returns the
+    no node shunt, and its first window starts after START_WARMUP. Returns the
     frequency, vprop - vcm and the pump's output current of each window.
     """
     target = setting.target
-    windows, start = [], START_LEAD
+    windows, start = [], START_WARMUP
     for band, code, up in settings:
         length = decks.SETTLE + (PUMP_SETTLE if up else 0.0) + cycles / target
         windows.append((band, code, start, start + length))

@@ -36,7 +36,7 @@ KICK_SPACING = 4
 KICK_SETTLE = 1.6
 # The ring deck starts from its slow blocks' operating point, and vcm and
 # vprop settle from that start over about 3 ns.
-RING_LEAD = 3.0e-9
+RING_WARMUP = 3.0e-9
 # With the divider as load the ring period alternates by about 0.4 ps between
 # odd and even cycles, so the kick fit carries a two-cycle pattern.
 PATTERN = 2
@@ -134,7 +134,7 @@ def kick_schedule():
     sensitivity average out the kick's own second-order effect.
     """
     period = 1 / TARGET
-    first = RING_LEAD + 3 * period
+    first = RING_WARMUP + 3 * period
     times = [first + index * (KICK_SPACING + 1 / KICKS) * period for index in range(KICKS)]
     charges = [KICK_CHARGE * (1 if index % 2 == 0 else -1) for index in range(KICKS)]
     step = times[-1] + (KICK_SETTLE + TAIL_WINDOW + 0.5) * period
@@ -164,7 +164,7 @@ def ring_analysis(data, threshold, kick_times, kick_charges, step_time, stop):
     edges = measure.edge_times(data["time"], data["v(clk)"], threshold)
 
     # frequency and bias points from the kick-free cycles before the first kick
-    quiet = edges[(edges > RING_LEAD - period) & (edges < kick_times[0])]
+    quiet = edges[(edges > RING_WARMUP - period) & (edges < kick_times[0])]
     if quiet.size < 3:
         raise BenchError(f"{quiet.size} clk edges before the first kick, three needed")
     frequency = measure.frequency(quiet)
@@ -173,7 +173,7 @@ def ring_analysis(data, threshold, kick_times, kick_charges, step_time, stop):
     bias = {node: np.interp(start + phases / frequency, data["time"], data[f"v({node})"]) for node in NODES}
 
     # impulse sensitivity of node1p
-    kicked = edges[(edges > RING_LEAD - period) & (edges < step_time)]
+    kicked = edges[(edges > RING_WARMUP - period) & (edges < step_time)]
     shifts, spread = step_fit(kicked, kick_times, KICK_SETTLE, PATTERN)
     isf = shifts / np.array(kick_charges)
     kick_phases = []

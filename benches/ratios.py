@@ -100,8 +100,8 @@ def segment_figures(time, clock, output, vdd, ratio, first, last, periods=PERIOD
     start, end = rising[0], rising[-1]
     counts = measure.cycles_per_period(clock_rising, rising)
     # one clk period more, so that divide-by-1 has three clk edges
-    lead = (end - start) / (periods * ratio)
-    clock_inside = clock_rising[(clock_rising >= start - lead) & (clock_rising <= end)]
+    warmup = (end - start) / (periods * ratio)
+    clock_inside = clock_rising[(clock_rising >= start - warmup) & (clock_rising <= end)]
     edges = (time >= start) & (time <= end)
     rise = transition_times(time[edges], output[edges], LOW * vdd, HIGH * vdd)
     fall = transition_times(time[edges], output[edges], LOW * vdd, HIGH * vdd, rising=False)

@@ -39,11 +39,11 @@ RATIOS = (10, 20)
 BAND_SHARE = 122 / 128
 MID_CODE = 512
 
-# Windows: LEAD_CYCLES periods for the start, then PERIODS + 1/4 periods, each
+# Windows: WARMUP_CYCLES periods for the start, then PERIODS + 1/4 periods, each
 # sized for a ring at SLOW_SHARE of the tt table. The band capacitor's switches
 # grew after the table was made, and at 25 C the ring ran 22% under it at the
 # N = 20 setting. The start counts as decayed as in the tuning bench.
-LEAD_CYCLES = 12
+WARMUP_CYCLES = 12
 PERIODS = 4
 SLOW_SHARE = 0.6
 DECAY = 2e-4
@@ -74,10 +74,10 @@ def lock_setting(parameters, ratio):
 
 # ---------------------------------------------------------------- deck
 def windows(table_hz):
-    """End of the lead and end of the run, from the table's frequency."""
+    """End of the warmup and end of the run, from the table's frequency."""
     period = 1 / (SLOW_SHARE * table_hz)
-    lead = LEAD_CYCLES * period
-    return lead, float(f"{lead + (PERIODS + 0.25) * period:.6e}")
+    warmup = WARMUP_CYCLES * period
+    return warmup, float(f"{warmup + (PERIODS + 0.25) * period:.6e}")
 
 
 def deck(corner, netlist_text, band, code, stop):
@@ -95,22 +95,22 @@ def deck(corner, netlist_text, band, code, stop):
 
 
 # ---------------------------------------------------------------- measurement
-def settled_frequency(path, lead, stop):
+def settled_frequency(path, warmup, stop):
     """Ring frequency over the last PERIODS periods of every stage crossing, once the start has decayed.
 
     Returns the frequency and the cycle at which the start decayed. A start
-    that has not decayed by the end of the lead fails.
+    that has not decayed by the end of the warmup fails.
     """
     data = measure.read_wrdata(path, STAGES)
     measure.require_end(data["time"], stop, f"the run of {Path(path).parent.name}")
     first = measure.edge_times(data["time"], data[STAGES[0]], 0.0)
     decayed = measure.decayed_cycle(first, DECAY)
-    before = int(np.count_nonzero(first <= lead))
+    before = int(np.count_nonzero(first <= warmup))
     if decayed > before - 1:
-        raise measure.MeasureError(f"the start decayed at cycle {decayed}, after the {before - 1} cycles of the lead")
+        raise measure.MeasureError(f"the start decayed at cycle {decayed}, after the {before - 1} cycles of the warmup")
     crossings = [measure.edge_times(data["time"], data[wave], 0.0, rising) for wave in STAGES
                  for rising in (True, False)]
-    return measure.crossing_frequency(crossings, lead, stop, PERIODS), decayed
+    return measure.crossing_frequency(crossings, warmup, stop, PERIODS), decayed
 
 
 # ---------------------------------------------------------------- bench
@@ -124,11 +124,11 @@ def main():
     settings = []
     for ratio in RATIOS:
         band, code, table_hz = lock_setting(parameters, ratio)
-        lead, stop = windows(table_hz)
+        warmup, stop = windows(table_hz)
         name = f"n{ratio}"
         folder = corner.folder / "ring_temperature" / name
         decks.run_started(deck(corner, netlist, band, code, stop), corner.vdd, folder, name)
-        frequency, decayed = settled_frequency(folder / "stages.txt", lead, stop)
+        frequency, decayed = settled_frequency(folder / "stages.txt", warmup, stop)
         print(f"* N = {ratio}: band {band} code {code}, {frequency / 1e9:.5f} GHz against {table_hz / 1e9:.5f} GHz "
               f"in the tt table, start decayed at cycle {decayed}")
         settings.append({"ratio": ratio, "band": band, "code": code, "frequency_hz": frequency})

@@ -47,15 +47,15 @@ PROBE_CYCLES = 3.0
 # + 1/4 periods (eight crossing types) with a margin on the predicted period.
 SETTLE_PERIODS = 0.5
 MARGIN = 1.15
-# Each sweep leads with LEAD_CYCLES predicted periods of its first band. The
+# Each sweep warms up for WARMUP_CYCLES predicted periods of its first band. The
 # start counts as decayed from the first period after which no period differs
 # from the one before by more than DECAY, and a sweep whose start has not
-# decayed by the end of its lead fails. The code-1023 sweeps run from their
+# decayed by the end of its warmup fails. The code-1023 sweeps run from their
 # slowest band down and reach the top band last. With the 28 to 160-fin band
 # switches, band 0 at tt runs 146 ps periods, and vprop recovers from its 5 mV
 # dip at the start over about 12 of them, each 0.02% shorter than the one
-# before, so 10 periods of lead were too few.
-LEAD_CYCLES = 16
+# before, so 10 periods of warmup were too few.
+WARMUP_CYCLES = 16
 DECAY = 2e-4
 # A band far slower than its prediction (a band capacitor on the wrong bit, for
 # one) holds too few periods in its window. Those bands alone are run again,
@@ -90,10 +90,10 @@ STAGE_NODES = [f"v(xring.node{index}{side})" for index in range(1, 5) for side i
 def probe_windows():
     """(band, start, stop, measured from) of bands 0, 16 and 31, in windows sized by the guess.
 
-    The probe leads with LEAD_CYCLES guessed periods of band 0, where the tt
+    The probe warms up for WARMUP_CYCLES guessed periods of band 0, where the tt
     start decayed at cycle 12 of the band's 6.8 GHz (signoff sim of 56c6a84).
     """
-    windows, time = [], LEAD_CYCLES / TOP_GUESS
+    windows, time = [], WARMUP_CYCLES / TOP_GUESS
     for band in PROBE_BANDS:
         length = decks.SETTLE + PROBE_CYCLES * (1 + BAND_SPREAD * band) / TOP_GUESS
         windows.append((band, time, time + length, time + decks.SETTLE))
@@ -120,7 +120,7 @@ def sweep_windows(periods, margin=MARGIN, reverse=False):
     if not isinstance(periods, dict):
         periods = dict(enumerate(periods))
     order = sorted(periods, reverse=reverse)
-    windows, time = [], LEAD_CYCLES * periods[order[0]]
+    windows, time = [], WARMUP_CYCLES * periods[order[0]]
     for band in order:
         period = periods[band]
         settle = SETTLE_PERIODS * period
@@ -196,13 +196,13 @@ def window_frequencies(folder, windows):
     measure.require_end(data["time"], float(f"{stop:.6e}"), f"the run in {folder.name}")
     crossings = [measure.edge_times(data["time"], data[wave], 0.0, rising) for wave in STAGES for rising in (True, False)]
     first_band = measure.edge_times(data["time"], data[STAGES[0]], 0.0)
-    lead = first_band[first_band <= windows[0][3]]
+    warmup = first_band[first_band <= windows[0][3]]
     decayed = measure.decayed_cycle(first_band[first_band <= windows[0][2]], DECAY)
-    if decayed > lead.size - 1:
-        raise BenchError(f"the start of {folder.name} decayed at cycle {decayed}, after the {lead.size - 1} cycles "
+    if decayed > warmup.size - 1:
+        raise BenchError(f"the start of {folder.name} decayed at cycle {decayed}, after the {warmup.size - 1} cycles "
                          f"ahead of its first window")
     print(f"* {folder.name}: start decayed at cycle {decayed} of band {windows[0][0]}, first window after cycle "
-          f"{lead.size - 1}")
+          f"{warmup.size - 1}")
     frequencies = []
     for _, _, stop, first in windows:
         try:

@@ -414,13 +414,13 @@ def step_response(p, step_s, cycles, linear=False, start=None, steps=None):
 
     te, charge, accumulator, residue, balance = 0.0, 0.0, 0.0, 0.0, 0.0
     register = [0.0] * (whole + 2)
-    lead = 0 if linear else 400
+    warmup = 0 if linear else 400
     if start is not None:
         if linear:
             raise ModelError("a loaded state needs the noiseless loop")
         if len(start.codes) < whole + 2 or not 0 <= start.residue < 1:
             raise ModelError(f"the loaded state needs {whole + 2} codes and a residue from 0 to 1")
-        lead = 0
+        warmup = 0
         te, accumulator, residue = start.error_s, start.accumulator, start.residue
         register = [float(code) for code in start.codes[:whole + 2]]
         balance = balance_code(p, start)
@@ -428,10 +428,10 @@ def step_response(p, step_s, cycles, linear=False, start=None, steps=None):
     steps[0] = steps.get(0, 0.0) + step_s
 
     errors = []
-    for cycle in range(lead + cycles):
-        if cycle == lead:
+    for cycle in range(warmup + cycles):
+        if cycle == warmup:
             errors = []
-        te -= steps.get(cycle - lead, 0.0) if cycle >= lead else 0.0
+        te -= steps.get(cycle - warmup, 0.0) if cycle >= warmup else 0.0
         errors.append(te)
 
         # pump charge at this edge

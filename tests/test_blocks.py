@@ -81,16 +81,16 @@ def test_band_start_takes_the_band_drivers_levels():
         block_decks.band_start(values, 9, 0.7)
 
 
-def test_ring_length_leads_with_time_or_periods_and_picks_the_step():
-    lead, stop, step = block_decks.ring_length(150e-12, 0)
-    assert lead == pytest.approx(block_decks.RING_LEAD) and step == block_decks.RING_STEP
-    assert stop == pytest.approx(lead + 2.25 * block_decks.RING_MARGIN * 150e-12, rel=1e-6)
-    lead, _, step = block_decks.ring_length(1.2e-9, 0)
-    assert lead == pytest.approx(block_decks.RING_LEAD_PERIODS * 1.2e-9) and step == block_decks.RING_SLOW_STEP
+def test_ring_length_warms_up_with_time_or_periods_and_picks_the_step():
+    warmup, stop, step = block_decks.ring_length(150e-12, 0)
+    assert warmup == pytest.approx(block_decks.RING_WARMUP) and step == block_decks.RING_STEP
+    assert stop == pytest.approx(warmup + 2.25 * block_decks.RING_MARGIN * 150e-12, rel=1e-6)
+    warmup, _, step = block_decks.ring_length(1.2e-9, 0)
+    assert warmup == pytest.approx(block_decks.RING_WARMUP_PERIODS * 1.2e-9) and step == block_decks.RING_SLOW_STEP
     # a code-0 period just over the split is fast enough at code 1023 for the short step
     assert block_decks.ring_length(400e-12, 0)[2] == block_decks.RING_SLOW_STEP
     assert block_decks.ring_length(400e-12, 1023)[2] == block_decks.RING_STEP
-    assert block_decks.ring_length(150e-12, 0, stretch=2)[0] == pytest.approx(2 * block_decks.RING_LEAD)
+    assert block_decks.ring_length(150e-12, 0, stretch=2)[0] == pytest.approx(2 * block_decks.RING_WARMUP)
 
 
 def ring_waves(frequency, stop, settle=None, tail=0.36):
@@ -107,19 +107,19 @@ def ring_waves(frequency, stop, settle=None, tail=0.36):
 
 @pytest.mark.parametrize("frequency", [1.4e9, 5e9, 8.3e9])
 def test_ring_frequency_known_answer(frequency):
-    lead, stop, _ = block_decks.ring_length(1 / frequency, 0)
-    found, tail = block_decks.ring_frequency(ring_waves(frequency, stop), lead, stop, "test")
+    warmup, stop, _ = block_decks.ring_length(1 / frequency, 0)
+    found, tail = block_decks.ring_frequency(ring_waves(frequency, stop), warmup, stop, "test")
     assert found == pytest.approx(frequency, rel=1e-4)
     assert tail == pytest.approx(0.36)
 
 
 def test_ring_frequency_refuses_a_short_window_and_an_undecayed_start():
-    lead, stop, _ = block_decks.ring_length(1 / 5e9, 0)
-    assert block_decks.ring_frequency(ring_waves(5e9, stop), lead, lead + 1.5 / 5e9, "short")[0] is None
+    warmup, stop, _ = block_decks.ring_length(1 / 5e9, 0)
+    assert block_decks.ring_frequency(ring_waves(5e9, stop), warmup, warmup + 1.5 / 5e9, "short")[0] is None
     # a start whose phase lags by 5 rad e^(-t/1 ns) still changes the period by
-    # about 0.2% a period at the end of the lead, and one of 0.2 rad by 0.01%
-    assert block_decks.ring_frequency(ring_waves(5e9, stop, settle=5.0), lead, stop, "moving")[0] is None
-    assert block_decks.ring_frequency(ring_waves(5e9, stop, settle=0.2), lead, stop, "settling")[0] == \
+    # about 0.2% a period at the end of the warmup, and one of 0.2 rad by 0.01%
+    assert block_decks.ring_frequency(ring_waves(5e9, stop, settle=5.0), warmup, stop, "moving")[0] is None
+    assert block_decks.ring_frequency(ring_waves(5e9, stop, settle=0.2), warmup, stop, "settling")[0] == \
         pytest.approx(5e9, rel=1e-3)
 
 

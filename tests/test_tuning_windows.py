@@ -60,7 +60,7 @@ def test_windows_hold_the_measured_periods(reverse):
     periods = [1 / ring(band) for band in range(32)]
     windows = tuning.sweep_windows(periods, reverse=reverse)
     assert sorted(band for band, *_ in windows) == list(range(32))
-    assert windows[0][1] == pytest.approx(tuning.LEAD_CYCLES * periods[31 if reverse else 0])
+    assert windows[0][1] == pytest.approx(tuning.WARMUP_CYCLES * periods[31 if reverse else 0])
     for (band, start, stop, first), following in zip(windows, windows[1:] + [None]):
         assert first - start == pytest.approx(tuning.SETTLE_PERIODS * periods[band])
         assert stop - first >= (tuning.PERIODS + 0.25) * periods[band]
@@ -80,7 +80,7 @@ def test_probe_windows_hold_the_slow_cold_ring(band, frequency):
 def test_windows_of_some_bands_only():
     windows = tuning.sweep_windows({8: 200e-12, 3: 100e-12})
     assert [band for band, *_ in windows] == [3, 8]
-    assert windows[0][1] == pytest.approx(tuning.LEAD_CYCLES * 100e-12)
+    assert windows[0][1] == pytest.approx(tuning.WARMUP_CYCLES * 100e-12)
     assert windows[1][2] - windows[1][1] == pytest.approx(2 * (windows[0][2] - windows[0][1]))
 
 
@@ -166,11 +166,11 @@ def tt_band_zero(times):
     return 6.845e9 * (1 - 0.008 * np.exp(-times / 1.05e-9))
 
 
-@pytest.mark.parametrize("lead_cycles, decays", [(10, False), (tuning.LEAD_CYCLES, True)])
+@pytest.mark.parametrize("lead_cycles, decays", [(10, False), (tuning.WARMUP_CYCLES, True)])
 def test_lead_holds_the_tt_start_of_band_zero(tmp_path, lead_cycles, decays):
     period = 1 / 6.845e9
     band, start, stop, first = tuning.sweep_windows([period], reverse=False)[0]
-    shift = (lead_cycles - tuning.LEAD_CYCLES) * period
+    shift = (lead_cycles - tuning.WARMUP_CYCLES) * period
     window = (band, start + shift, stop + shift, first + shift)
     stage_file(tmp_path, tt_band_zero, window[2] + 2e-12)
     if decays:
@@ -275,4 +275,4 @@ def test_collapsed_sweep_retries_a_little_shorter_then_at_one_picosecond():
 
 
 def test_probe_leads_with_the_guessed_cycles():
-    assert tuning.probe_windows()[0][1] == pytest.approx(tuning.LEAD_CYCLES / tuning.TOP_GUESS)
+    assert tuning.probe_windows()[0][1] == pytest.approx(tuning.WARMUP_CYCLES / tuning.TOP_GUESS)
