@@ -108,11 +108,30 @@ def test_report_disagreeing_with_the_limit_fails(run):
 
 
 # ---------------------------------------------------------------- missing or garbled input
-def test_missing_figure_fails(run):
+def test_missing_figure_of_a_failed_row_not_listed_fails(run):
     values = run / "spec" / "values.csv"
     values.write_text(values.read_text().replace("duty_cycle_doubled_wire,ss cwire=3e-16,46.89,%,schematic\n", ""))
+    pending = run / "pending"
+    pending.write_text("".join(line for line in pending.read_text().splitlines(keepends=True)
+                               if not line.startswith("clockgen:spec:duty_cycle_doubled_wire")))
     with pytest.raises(SystemExit, match="no figure of duty_cycle_doubled_wire at ss cwire=3e-16"):
         generate(run)
+
+
+def test_missing_figure_of_a_met_row_fails(run):
+    values = run / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("band_top,ss,8.9322,GHz,schematic\n", ""))
+    with pytest.raises(SystemExit, match="no figure of band_top at ss"):
+        generate(run)
+
+
+def test_missing_figure_of_a_failed_listed_row_reads_no_figure(run):
+    values = run / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("duty_cycle_doubled_wire,ss cwire=3e-16,46.89,%,schematic\n", ""))
+    _, readme = generate(run)
+    assert readme_row(readme, "Output duty cycle with every") == (
+        "| Output duty cycle with every wire load doubled | 49.043 % | no figure | 51.639 % | 47 to 53 % "
+        "| wire study | missed, listed |")
 
 
 @pytest.mark.parametrize("old, new", [

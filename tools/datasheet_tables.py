@@ -188,17 +188,23 @@ def results(rows, corners, run, pending, project):
     found = []
     for row in rows:
         cells, missed = {}, False
+        reported = run.statuses.get(row.name)
+        listed = f"{project}:spec:{row.name}" in pending
         for corner in row.corners or corners:
             values = run.values.get((row.name, point_of(corner, row.load)))
+            # A bench that gives no figure fails the row, which the table
+            # shows only where the run failed it and the row is listed.
+            if not values and reported == "fail" and listed:
+                missed, cells[corner] = True, "no figure"
+                continue
             if not values:
                 raise TableError(f"no figure of {row.name} at {point_of(corner, row.load)}")
             missed |= not all(within(value, row) for value in values)
             cells[corner] = span(values, row.unit)
-        reported = run.statuses.get(row.name)
         if reported is not None and (reported == "fail") != missed:
             raise TableError(f"{row.name} is {reported} in report.json against its limit here")
         status = "missed" if missed else "met"
-        if missed and f"{project}:spec:{row.name}" in pending:
+        if missed and listed:
             status = "missed, listed"
         if row.stretch:
             status += " (stretch)"
