@@ -370,4 +370,4 @@ case, its fix and the test or run that covers it now.
      - The loop bench ran at N = 20 alone, with seven places that assumed it. Patched to N = 10 at tt, the loop settled at 19.1 ps, with the error still drifting when it was judged.
      - serious
      - N is a setting of the loop bench (LOOP_RATIO), with the pump code, tracking exponent, first band, ring fit drivers, stand-in divider and fit windows taken from it. At tt the bench runs N = 10 beside N = 20, and lock_error_ps is the worse of the two (design note 7.48).
-     - tests/test_loop_settings.py. The loop bench with LOOP_RATIO=10 at tt (c28d273) ends its tracking rung at a balance of -0.625. In the clean-clone CI of f75cc55 the N = 10 run beside N = 20 gave no figure, one integral path record short, which 478c68a repairs without a sign-off run since. With rungs three times as long every rung settles at 5.171 ps (doc/attempts/longer_rungs.patch), but the lock time at N = 10 would pass 20 us. Pending (clockgen:spec:transistor_lock_typical, clockgen:spec:transistor_lock).
+     - tests/test_loop_settings.py. The loop bench with LOOP_RATIO=10 at tt (c28d273) ends its tracking rung at a balance of -0.625. In the clean-clone CI of f75cc55 the N = 10 run beside N = 20 gave no figure, one integral path record short. 478c68a repairs it, and the loop bench at tt on that tree gives integral_direction 0 at both ratios and N = 10 rungs that end unsettled (design note 7.49), with no clean-clone run since. With rungs three times as long every rung settles at 5.171 ps (doc/attempts/longer_rungs.patch), but the lock time at N = 10 would pass 20 us. Pending (clockgen:spec:transistor_lock_typical, clockgen:spec:transistor_lock).

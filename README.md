@@ -153,8 +153,10 @@ transconductor swap fault no longer matched the split input pair. Both are
 repaired (integral_direction 0 at tt in a loop bench run, the fault caught by
 the blocks bench at tt on a patched copy), with no clean-clone run since. logic_bench and its two faults missed as
 listed, and the other five planted faults were caught. The results table above
-is still that of 0685342, because tools/datasheet_tables.py refuses a run with
-a missing figure. The target is 45 minutes (2,700 s), which signoff/pending
+is still that of 0685342. tools/datasheet_tables.py refuses the run of f75cc55,
+because integral_direction has no figure at tt there and is no longer listed,
+and the clean-clone run of e9c4bed that the tables wait for had not ended when
+this was written. The target is 45 minutes (2,700 s), which signoff/pending
 lists (ci_time).
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand
