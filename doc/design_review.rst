@@ -243,7 +243,7 @@ each shown with the shortest run and fixed at its cause or listed.
      - The whole CI took 7,083 s of 7,200 s with two benches; the tuning sweep stepped at 1 ps and read its code-1023 windows before the DAC bias had settled.
      - serious
      - Tuning bench with a probe and one sweep at each held code, eight stage crossings a period and a 2 ps step (design note 7.13); one ngspice run at a time in the loop bench.
-     - CI wall time in the README and design note 7.23. Pending (ci_time) where it exceeds 45 minutes.
+     - CI wall time in the README and the ci_time row of signoff/pending, which stays while it exceeds 45 minutes.
 
 5. Findings on the landed loop, logic and flow
 ==============================================
