@@ -23,10 +23,11 @@ PLACEHOLDER = re.compile(r"@[A-Z0-9_]+@")
 # ledger group of the block decks
 GROUP = "blocks"
 
-# Every band runs at each end code in a ring deck of its own, 64 decks on idle
-# cores. A band's deck that stepped the code would save one start, but after a
-# step of every DAC bit the DAC's bias recovers over tens of nanoseconds (the
-# tuning bench read the top band 1.4% low after one), far longer than a start.
+# Every band runs at each end code in a ring deck of its own, 64 decks shared
+# by the bench's own thread and its spare ones. A band's deck that stepped the
+# code would save one start, but after a step of every DAC bit the DAC's bias
+# recovers over tens of nanoseconds (the tuning bench read the top band 1.4%
+# low after one), far longer than a start.
 RING_CODES = (0, 1023)
 RING_PROBE = (0, 16, 31)
 KV_BAND = 8
@@ -272,12 +273,12 @@ def ring(runner, bands=None):
     guessed = {band: (1 + BAND_SPREAD * band) / TOP_GUESS for band in RING_PROBE}
     values = spare.result(starts[0])
     queued = {(band, 0): spare.submit(ring_measured, runner, values, band, 0, guessed[band]) for band in RING_PROBE}
-    found = {key: spare.result(task) for key, task in queued.items()}
+    found = dict(zip(queued, spare.gather(queued.values())))
     periods = predicted_periods({band: found[band, 0][0] for band in RING_PROBE})
     values = {code: spare.result(task) for code, task in starts.items()}
     queued = {(band, code): spare.submit(ring_measured, runner, values[code], band, code, periods[band])
               for code in RING_CODES for band in chosen if (band, code) not in found}
-    found.update({key: spare.result(task) for key, task in queued.items()})
+    found.update(zip(queued, spare.gather(queued.values())))
     frequencies = {key: found[key][0] for key in sorted(found)}
     tails = {key: found[key][1] for key in sorted(found)}
     for band in chosen:
@@ -353,7 +354,7 @@ def dac(runner, tail):
 
 
 def queue_seeds(runner, text, function, label, account):
-    """One run of function per seed of SEEDS, each on the deck with its own draws, queued on idle cores."""
+    """One run of function per seed of SEEDS, each on the deck with its own draws, queued for spare threads."""
     from mismatch import SEEDS, SIGMA, MismatchError, with_mismatch
     queued = {}
     for seed in SEEDS:
@@ -369,7 +370,7 @@ def dac_mismatch(runner, tail):
     """The 15 to 16 step under SIGMA of delvtrand on every device, one run per seed of SEEDS."""
     from mismatch import SIGMA
     queued = queue_seeds(runner, fill("dac", runner.corner, TAIL=f"{tail:.4f}"), dac_run, "dac_seed", "dac_seeds")
-    steps = {seed: spare.result(task)["steps"][15, 16] for seed, task in queued.items()}
+    steps = {seed: found["steps"][15, 16] for seed, found in zip(queued, spare.gather(queued.values()))}
     return steps, SIGMA
 
 

@@ -29,6 +29,11 @@ from block_decks import (GROUP, KV_BAND, PUMP_CODE, RATIOS, REFERENCE, TOP_RATIO
 from model_fit import band_ends, fine_gain, loop_model, parameter_file
 from ngspice import LEDGER, ROOT, BenchError, Corner, leaf_netlist, timed_process
 
+# Threads reserved beside the bench's own, which the 64 ring decks share. On
+# a full machine no core shows idle, and without them the decks ran one after
+# another.
+RING_THREADS = 2
+
 MODEL = ROOT / "model" / "loop.py"
 COLD_START = ROOT / "model" / "cold_start.py"
 # exit status of model/cold_start.py when an N does not lock, and when an
@@ -100,8 +105,9 @@ def main():
     runner = Runner(corner)
     print(f"* blocks bench at {corner.describe()}")
 
-    # Runs that need neither the ring's tail voltage nor the loop model wait
-    # for idle cores while the ring runs.
+    # Runs that need neither the ring's tail voltage nor the loop model go to
+    # spare threads while the ring runs.
+    spare.reserve(RING_THREADS)
     queued = {name: spare.submit(function, runner) for name, function in (
         ("pump", pump), ("pfd", pfd), ("detector", bang_bang_detector), ("divider", feedback_divider),
         ("outputs", output_divider))}
@@ -119,7 +125,7 @@ def main():
     print(f"* bottom of band 31 {lows[31] / 1e9:.4f} GHz, top of band 0 {highs[0] / 1e9:.4f} GHz, {overlap}")
     print("\n".join(band_table.report(corner.name, lows, highs)))
 
-    # The noise runs are the longest, so they go first to the idle cores.
+    # The noise runs are the longest, so they go first to the spare threads.
     noise_runs = spare.submit_first(noise_decks, corner, lows, highs) if corner.name == "tt" else None
 
     late = {name: spare.submit(function, runner, tail) for name, function in (

@@ -21,8 +21,9 @@ so the closed loop is split into two runs, and each figure names its run:
 
 A short stand-in run at the transistor run's preset gives the pump's balance,
 so the transistor run need not wait for the settling run. At tt a second
-ratio runs its band search, open-loop run and settling run on idle cores, and
-lock_error_ps and wrong_direction_cycles are the worse of the two ratios.
+ratio runs its band search, open-loop run and settling run on a thread of its
+own, and lock_error_ps and wrong_direction_cycles are the worse of the two
+ratios.
 """
 
 import argparse
@@ -46,6 +47,11 @@ from loop_settings import (FREQUENCY_STEP, LONG_SEGMENTS, OPEN_LOOP_SPAN, PERIOD
 from loop_stand_ins import balance_run, settling, stand_ins
 from model_fit import loop_model, model_fits
 from ngspice import LEDGER, BenchError, Corner, leaf_netlist
+
+# Threads reserved for the start probe and block fits and for the settling
+# run, with one more for each second ratio's chain. On a full machine no core
+# shows idle, and without them the chains ran one after another.
+RESERVED_THREADS = 2
 
 
 # ---------------------------------------------------------------- kept comparison
@@ -148,13 +154,16 @@ def main():
           + ", ".join(f"2^-{exponent} for {cycles} cycles" for exponent, cycles in rungs)
           + ", then the tracking gain", flush=True)
 
-    # Runs off the longest chain wait for idle cores: the second ratio's
-    # settling chain first, then the start sub-deck's node shunt, and the
-    # block fits, which only the comparisons need.
+    # chains beside the bench's own thread
+    # The second ratio's chain is the longest of them, so it is queued ahead of
+    # the start probe and the block fits before the threads are reserved. The
+    # probe's thread then takes the block fits' ring decks, and a thread is
+    # free again when the settling run is queued.
     loop_model()
     probe = spare.submit(start_probe, corner, netlist, setting)
-    others = [(other, spare.submit(settled_at, corner, netlist, other, rungs, probe)) for other in ratios[1:]]
+    others = [(other, spare.submit_first(settled_at, corner, netlist, other, rungs, probe)) for other in ratios[1:]]
     fits = spare.submit(model_fits, Runner(corner), [ratio.target for ratio in ratios])
+    spare.reserve(RESERVED_THREADS + len(ratios) - 1)
 
     # preset from the ring bench and the open-loop run
     lines = []
@@ -165,7 +174,7 @@ def main():
     band, lock_code, preset, opened, slope = (chain[key] for key in ("band", "lock_code", "preset", "opened", "slope"))
     low_code = chain["low_code"]
 
-    # stand-ins, then the settling run on an idle core and the pump's balance here
+    # stand-ins, then the settling run on a reserved thread and the pump's balance here
     # The settling run needs only the stand-ins, and the balance run and the
     # transistor run after it are the longer chain, so the settling run is
     # queued ahead of every block fit still waiting. fb at the preset code

@@ -1,16 +1,22 @@
 # ----------------------------------------------------------------------------
-# spare.py  Independent bench runs on idle cores
+# spare.py  Independent bench runs on reserved threads and idle cores
 # ----------------------------------------------------------------------------
-"""Queue of independent runs that take only cores the machine leaves idle.
+"""Queue of independent runs, on reserved threads and on cores the machine leaves idle.
 
 signoff gives each bench point one core. A bench queues runs that do not
 depend on each other with submit(), and asks for each result in its own order.
 A run still queued when its result is asked for runs at once in the bench's
-own thread, so a bench never waits on an idle core. A queued run starts in a
-spare thread only while the machine has an idle core, at most one for each
-poll, so a full machine sees the same runs as a bench without the queue. Each
-run writes its own folder, and its figures do not depend on the thread that
-ran it.
+own thread, so a bench never waits on an idle core. gather() does the same for
+a list of runs, taking each one still queued in turn.
+
+A bench may reserve() a few threads, a constant of the bench. A reserved
+thread takes the next queued run as soon as it is free, whatever the load of
+the machine. Beyond them a queued run starts in a spare thread only while the
+machine has an idle core, at most one for each poll. While the sign-off runs
+its bench points side by side the machine shows no idle core, so without a
+reservation a bench with independent chains ran them one after another and
+set the sign-off's wall time. Each run writes its own folder, and its figures
+do not depend on the thread that ran it.
 """
 
 import os
@@ -94,6 +100,7 @@ class Task:
     def __init__(self, function, args, kwargs):
         self.function, self.args, self.kwargs = function, args, kwargs
         self.state = "queued"
+        self.reserved = False
         self.done = threading.Event()
         self.value = self.error = None
         self.thread = None
@@ -109,15 +116,24 @@ class Task:
 
 
 class Spare:
-    """Runs submitted calls on idle cores; result() runs a call itself where none has started it."""
+    """Runs submitted calls on reserved threads and idle cores; result() runs a call itself where none has started it."""
 
     def __init__(self, threads=SPARE_THREADS, poll=POLL_SECONDS, idle=None):
         self.threads, self.poll = threads, poll
         self.idle = idle or self._measured_idle
         self.lock = threading.Lock()
         self.queue, self.running = [], 0
+        self.reserved = self.holding = 0
         self.dispatcher = None
         self.last = None
+
+    def reserve(self, count):
+        """Let count spare threads take queued calls at once, whatever the machine's load."""
+        if not 0 <= count <= self.threads:
+            raise SpareError(f"{count} reserved threads, 0 to {self.threads} allowed")
+        with self.lock:
+            self.reserved = count
+            self._start_reserved()
 
     def submit(self, function, *args, **kwargs):
         return self._enqueue(Task(function, args, kwargs), first=False)
@@ -129,6 +145,7 @@ class Spare:
     def _enqueue(self, task, first):
         with self.lock:
             self.queue.insert(0 if first else len(self.queue), task)
+            self._start_reserved()
             if self.dispatcher is None:
                 self.dispatcher = threading.Thread(target=self._dispatch, name="spare-dispatch", daemon=True)
                 self.dispatcher.start()
@@ -146,6 +163,25 @@ class Spare:
         if task.error is not None:
             raise task.error
         return task.value
+
+    def gather(self, tasks):
+        """Results of tasks in their order; this thread runs each one still queued while the others run elsewhere.
+
+        A failed call stops the inline runs, and its error is raised once
+        every call ahead of it has its result.
+        """
+        tasks = list(tasks)
+        while True:
+            with self.lock:
+                task = next((task for task in tasks if task.state == "queued"), None)
+                if task is None:
+                    break
+                self.queue.remove(task)
+                task.state = "inline"
+            task.execute()
+            if task.error is not None:
+                break
+        return [self.result(task) for task in tasks]
 
     def drop(self, task):
         """Forget a task whose result is not needed; one already running ends on its own."""
@@ -179,13 +215,26 @@ class Spare:
                 self.running += 1
             threading.Thread(target=self._spare, args=(task,), name=f"spare-{id(task):x}", daemon=True).start()
 
+    def _start_reserved(self):
+        """Queued calls onto the free reserved threads; the caller holds the lock."""
+        while self.queue and self.holding < self.reserved:
+            task = self.queue.pop(0)
+            task.state, task.reserved = "reserved", True
+            self.holding += 1
+            self.running += 1
+            threading.Thread(target=self._spare, args=(task,), name=f"reserved-{id(task):x}", daemon=True).start()
+
     def _spare(self, task):
         try:
             task.execute()
         finally:
             with self.lock:
                 self.running -= 1
+                if task.reserved:
+                    self.holding -= 1
+                    self._start_reserved()
 
 
 POOL = Spare()
-submit, submit_first, result, drop = POOL.submit, POOL.submit_first, POOL.result, POOL.drop
+submit, submit_first, result, gather, drop = POOL.submit, POOL.submit_first, POOL.result, POOL.gather, POOL.drop
+reserve = POOL.reserve
