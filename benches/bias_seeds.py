@@ -43,7 +43,7 @@ def run_seed(runner, text, label, account="bias_seeds"):
 
 
 def submit(runner, tail):
-    """Queue the nominal run and one run per seed of SEEDS on idle cores; collect() waits for them."""
+    """Queue the nominal run and one run per seed of SEEDS for spare threads; collect() waits for them."""
     text = fill("bias_seeds", runner.corner, TAIL=f"{tail:.4f}")
     nominal = spare.submit(run_seed, runner, text, "bias_nominal")
     return {None: nominal, **queue_seeds(runner, text, run_seed, "bias_seed", "bias_seeds")}

@@ -138,7 +138,7 @@ def model_fits(runner, targets=None):
     """Block parameters of the loop model.
 
     The ring deck, which the DAC, transconductor and filter decks wait for,
-    runs in the calling thread, and every other deck is queued for an idle core
+    runs in the calling thread, and every other deck is queued for a spare thread
     as soon as its inputs exist. With targets (ring frequencies) only the bands
     that the model takes there are measured, and every other band's ends come
     from the committed parameter file of the process.
