@@ -31,8 +31,10 @@ from ngspice import LEDGER, ROOT, BenchError, Corner, leaf_netlist, timed_proces
 
 # Threads reserved beside the bench's own, which the 64 ring decks share. On
 # a full machine no core shows idle, and without them the decks ran one after
-# another.
-RING_THREADS = 2
+# another. The fine-transconductor fault reruns this bench at its three
+# corners one after another, with the flow fault beside it, so five threads
+# keep each of those points near a sixth of its CPU time.
+RING_THREADS = 5
 
 MODEL = ROOT / "model" / "loop.py"
 COLD_START = ROOT / "model" / "cold_start.py"
