@@ -51,8 +51,14 @@ RTL_TESTS   := integral_path register_block frequency_counter band_search \
                lock_detector startup_sequencer drift_tracker clock_generator_logic
 RTL_IMAGES  := $(addprefix build/rtl/,$(addsuffix _tb.vvp,$(RTL_TESTS)))
 
+# The testbenches run side by side (band_search and clock_generator_logic take
+# about 110 s and 73 s, the rest under 3 s), each into its own log, which is
+# printed in the list's order; any that fails fails the target.
 rtl-test: $(RTL_IMAGES)
-	@status=0; for image in $^; do echo "== $$image"; vvp -n $$image || status=1; done; exit $$status
+	@mkdir -p build/rtl/logs; pids=""; \
+	for image in $^; do vvp -n $$image > build/rtl/logs/$$(basename $$image .vvp).log 2>&1 & pids="$$pids $$!"; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for image in $^; do echo "== $$image"; cat build/rtl/logs/$$(basename $$image .vvp).log; done; exit $$status
 
 build/rtl/%_tb.vvp: tests/rtl/%_tb.sv tests/rtl/ring_model.sv tests/rtl/case_tasks.svh $(RTL)
 	@mkdir -p build/rtl
