@@ -173,3 +173,20 @@ def test_missing_files_and_markers_fail(run, tmp_path):
         generate(run)
     with pytest.raises(ValuesError, match="missing"):
         tables.read_pending(tmp_path / "nokit_pending")
+
+
+# ---------------------------------------------------------------- budget keys
+def test_budget_keys_leave_the_table_for_one_sentence(run):
+    datasheet, readme = generate(run)
+    pending = datasheet.split(".. BEGIN GENERATED pending")[1]
+    assert "   * - band_step_stretch\n" in pending
+    assert "   * - ci_time" not in pending
+    assert "doc/design_notes.rst: ``ci_time``." in pending
+    assert "`ci_time`" in readme
+
+
+def test_budget_section_ends_at_the_next_heading(tmp_path):
+    listed = tmp_path / "pending"
+    listed.write_text("# ---------------- CPU and CI time budgets\nci_time   took 6,000 s against 2,700 s\n\n"
+                      "# ---------------- loop bench\nloop_cpu_budget   not a budget here by its heading\n")
+    assert tables.budget_keys(listed) == ["ci_time"]
