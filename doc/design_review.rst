@@ -271,7 +271,7 @@ it now.
      - Every whole-deck run solved a DC point that the circuit never sits in, with the d_cosim outputs at 0, the ring at its metastable point and a 100 MOhm to 1 GOhm shunt. The tail drifted about 7 LSB over 80 ns, and a 2.34 fF capacitor on a new port stopped the ff deck.
      - serious
      - The loop decks take .ic for every node of the bias, filter, pump, transconductor and DAC from a sub-deck solved at the preset code, run with uic and no node shunt, drive the presets from t = 0 and kick the ring (design note 7.32).
-     - make start-check starts the loop deck with 2 fF on a new port at tt, ss and ff, with the tail drifting +0.05, +0.14 and -0.19 LSB over three fb periods. The settling run now settles at the open-loop lock code. No prescaler cell exists, because the counter counts fb (R17). The tuning, duty and ratios decks now start alike, from a sub-deck of the slow blocks, with no node shunt, and are judged once the start has decayed, counted in cycles (design note 7.40). The loop bench's ring fit, the blocks bench's ring run and the noise estimate's ring deck still hold the 100 MOhm shunt. Partly covered, pending (ring_deck_start).
+     - make start-check starts the loop deck with 2 fF on a new port at tt, ss and ff, with the tail drifting +0.05, +0.14 and -0.19 LSB over three fb periods. The settling run now settles at the open-loop lock code. No prescaler cell exists, because the counter counts fb (R17). The tuning, duty and ratios decks now start alike, from a sub-deck of the slow blocks, with no node shunt, and are judged once the start has decayed, counted in cycles (design note 7.40). The loop bench's ring fit, the blocks bench's ring decks and the noise estimate's ring deck start alike, with no node shunt (R24). Covered.
    * - R16
      - lock_error_ps was read 8 cycles after the gear shift, while the accumulator still carried the shift's window-mean load, so the number of acquisition cycles decided the row.
      - serious
@@ -371,3 +371,49 @@ case, its fix and the test or run that covers it now.
      - serious
      - N is a setting of the loop bench (LOOP_RATIO), with the pump code, tracking exponent, first band, ring fit drivers, stand-in divider and fit windows taken from it. At tt the bench runs N = 10 beside N = 20, and lock_error_ps is the worse of the two (design note 7.48).
      - tests/test_loop_settings.py. The loop bench with LOOP_RATIO=10 at tt (c28d273) ends its tracking rung at a balance of -0.625. In the clean-clone CI of f75cc55 the N = 10 run beside N = 20 gave no figure, one integral path record short. 478c68a repairs it, and the loop bench at tt on that tree gives integral_direction 0 at both ratios and N = 10 rungs that end unsettled (design note 7.49), with no clean-clone run since. With rungs three times as long every rung settles at 5.171 ps (doc/attempts/longer_rungs.patch), but the lock time at N = 10 would pass 20 us. Pending (clockgen:spec:transistor_lock_typical, clockgen:spec:transistor_lock).
+
+8. Findings on the sixth landing
+================================
+
+The logic and the loop model were run through cases that the project's
+testbenches did not hold, and the README, datasheet and pending list were read
+against the sign-off runs. Writes of N during every count, reset at every
+calibration state, every N from 10 to 20 at tt, refused writes and an override
+with the right band all held. The table gives each case that failed, its fix
+and the test or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R28
+     - icp_base 1 to 4 never lock and never flag failure: from cold start at N = 10 or 20 the sequencer cycles acquisition, time-out and relaunch. icp_base 25 at N = 20 gives about 14.3 MHz of bandwidth, k_base 0 is unstable at every N in the loop model and k_base 5 peaks at 2.7 to 5.5 dB.
+     - serious
+     - Accept only the icp_base and k_base ranges in which bandwidth, peaking and lock hold at every corner and N, from a sweep of the loop model, and flag calibration failed after a bounded number of launches.
+     - Not built: the register block accepts icp_base 1 to 25 and k_base 0 to 10. Pending (register_ranges, calibration_launch_bound).
+   * - R29
+     - A second drift step in the same direction takes the guessed record of the band two away and disturbs the phase by 60 to 152 ps (tt, N = 20, band 8 to 7 to 6).
+     - serious
+     - Count the new neighbour's record in lock after each drift step before another step that way is allowed.
+     - Not built. The logic bench's ramp cases at N = 10 and 20 fail at that step, 38.7 and 50.3 LSB off (R25). Pending (clockgen:spec:logic_bench, band_step_records).
+   * - R30
+     - An override with a wrong band cycles search and acquisition for over 100 us while reporting calibration done, and never sets failed; the detector's balance declares lock and the fb count sends the sequencer back to launch every 5.4 us.
+     - minor
+     - Bound the launches of any cause before calibration failed, and judge the fb count before lock in override mode too.
+     - Not built. Pending (calibration_launch_bound).
+   * - R31
+     - fb missing for 1 to 3 reference cycles, an extra fb or reference edge, and a reference stopped for 10 periods leave lock high with no flag.
+     - minor
+     - Loss of lock on a reference period with no fb edge or with two, and a watchdog in the fb domain for a stopped reference.
+     - Not built. Pending (fb_loss_of_lock).
+   * - R32
+     - README and datasheet results came from the sign-off run of 0685342, two design changes old, and two failures of an earlier run were delisted without a recorded run.
+     - serious
+     - Results tables and their pending keys generated from the latest clean-clone sign-off run; a row leaves signoff/pending only with the run that shows it met.
+     - Open: the tables still come from the sign-off run of 0685342; tools/datasheet_tables.py regenerates them from a sign-off run's folder, and no clean-clone run of the present design has ended within the CI time since.
+
