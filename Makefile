@@ -206,7 +206,15 @@ layout-plot: | $(PACKAGES_OK)
 signoff: netlist cosim | $(PACKAGES_OK)
 	signoff run $(CONFIG)
 
-test: unit rtl-test synth-check signoff
+# The sign-off starts first, in the background, and the unit tests, logic
+# testbenches and synthesis check run beside its first bench points; its log
+# is followed from then on. Any of them failing fails the target.
+test: netlist cosim | $(PACKAGES_OK)
+	@mkdir -p build; status=0; \
+	signoff run $(CONFIG) > build/signoff.log 2>&1 & signoff_pid=$$!; \
+	$(MAKE) --no-print-directory unit rtl-test synth-check || status=1; \
+	echo "== signoff run $(CONFIG)"; tail -n +1 -f --pid=$$signoff_pid build/signoff.log; \
+	wait $$signoff_pid || status=1; exit $$status
 
 clean:
 	rm -rf build

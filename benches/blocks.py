@@ -32,9 +32,11 @@ from ngspice import LEDGER, ROOT, BenchError, Corner, leaf_netlist, timed_proces
 # Threads reserved beside the bench's own, which the 64 ring decks share. On
 # a full machine no core shows idle, and without them the decks ran one after
 # another. The fine-transconductor fault reruns this bench at its three
-# corners one after another, with the flow fault beside it, so five threads
-# keep each of those points near a sixth of its CPU time.
-RING_THREADS = 5
+# corners one after another, beside the flow fault and the band capacitor
+# fault's three tuning points. With five threads that chain set the planted
+# faults' 1,624 s in the clean-clone CI of fe0df01 (453, 564 and about 600 s);
+# seven give it eight of the machine's cores.
+RING_THREADS = 7
 
 MODEL = ROOT / "model" / "loop.py"
 COLD_START = ROOT / "model" / "cold_start.py"

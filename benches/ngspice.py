@@ -154,9 +154,31 @@ def seeded(deck_text, folder, name):
 # converged. The weakest shunt that converges is kept, and its pull on each
 # node is estimated from a second solve at ten times its conductance.
 # Each failed attempt costs about 2 minutes at ff, so a deck name that needed
-# a shunt once starts from that shunt afterwards.
+# a shunt once starts from that shunt afterwards. Runs of one name that start
+# together wait for the first one's ladder: in the clean-clone CI of fe0df01
+# the loop point at ff climbed it three times side by side and the blocks
+# point twice, about 270 s of CPU each time, all ending on 10 GOhm.
 START_SHUNTS = (None, "rshunt=1e12", "rshunt=1e11", "rshunt=1e10")
 _start_shunt = {}
+_start_probes = {}
+
+
+def _ladder_start(name):
+    """Where name's shunt ladder starts, and whether this run is the one that climbs it first.
+
+    While a run of the name climbs the ladder, later runs of it wait for its
+    answer. A climb that ends in an error answers nothing, and the next
+    waiting run climbs the ladder itself.
+    """
+    while True:
+        with _seeded_lock:
+            if name in _start_shunt:
+                return _start_shunt[name], False
+            probe = _start_probes.get(name)
+            if probe is None:
+                _start_probes[name] = threading.Event()
+                return 0, True
+        probe.wait()
 
 
 def solved(deck_text, folder, name, raw, watched=()):
@@ -169,20 +191,24 @@ def solved(deck_text, folder, name, raw, watched=()):
     folder.mkdir(parents=True, exist_ok=True)
     if ".options method=trap\n" not in deck_text:
         raise BenchError(f"deck {name} has no plain options line for a shunt")
-    with _seeded_lock:
-        first = _start_shunt.get(name, 0)
-    for shunt in START_SHUNTS[first:]:
-        text = deck_text if shunt is None else deck_text.replace(".options method=trap\n",
-                                                                 f".options method=trap {shunt}\n")
-        log_text = _run_once(text, folder, name)
-        if not OPERATING_POINT_FAILED.search(log_text):
-            break
-        (folder / f"{name}.log").rename(folder / f"{name}_{shunt or 'unshunted'}.log".replace("=", ""))
-    else:
-        raise BenchError(f"the operating point of {name} failed with every shunt down to 10 GOhm; see {folder}")
-    _check(log_text, folder / f"{name}.sp", folder / f"{name}.log")
-    with _seeded_lock:
-        _start_shunt[name] = START_SHUNTS.index(shunt)
+    first, climbing = _ladder_start(name)
+    try:
+        for shunt in START_SHUNTS[first:]:
+            text = deck_text if shunt is None else deck_text.replace(".options method=trap\n",
+                                                                     f".options method=trap {shunt}\n")
+            log_text = _run_once(text, folder, name)
+            if not OPERATING_POINT_FAILED.search(log_text):
+                break
+            (folder / f"{name}.log").rename(folder / f"{name}_{shunt or 'unshunted'}.log".replace("=", ""))
+        else:
+            raise BenchError(f"the operating point of {name} failed with every shunt down to 10 GOhm; see {folder}")
+        _check(log_text, folder / f"{name}.sp", folder / f"{name}.log")
+        with _seeded_lock:
+            _start_shunt[name] = START_SHUNTS.index(shunt)
+    finally:
+        if climbing:
+            with _seeded_lock:
+                _start_probes.pop(name).set()
     if shunt is None:
         return log_text
     values = first_point(folder / raw)

@@ -35,6 +35,11 @@ from ngspice import BenchError, Corner, children_cpu, leaf_netlist
 
 GROUP = 8
 PERIODS = 2
+# A thread reserved beside the bench's own for the four sweeps and the
+# common-mode start. On a full machine no core shows idle, and the band
+# capacitor fault's three tuning points, run one after another, took 510, 560
+# and about 550 s in the clean-clone CI of fe0df01 with the sweeps in turn.
+SWEEP_THREADS = 1
 PROBE_BANDS = (0, 16, 31)
 # Guessed ring for the probe's windows: band 0 near 5.5 GHz, falling about 15%
 # of that per band code. At ss and -40 C band 31 ran at 0.77 GHz against the
@@ -313,8 +318,10 @@ def main():
     netlist = leaf_netlist(corner)
     print(f"* tuning bench at {corner.describe()}")
 
-    # The sweeps and the common-mode start take idle cores beside each other.
+    # The sweeps and the common-mode start take the reserved thread and idle
+    # cores beside each other.
     periods = predicted_periods(probe(corner, netlist))
+    spare.reserve(SWEEP_THREADS)
     stop = float(f"{decks.SETTLE + 12 * periods[-1]:.6e}")
     queued = {}
     for code in (0, 1023):
