@@ -75,10 +75,10 @@ def test_only_the_marked_sections_change_and_a_rerun_changes_nothing(run):
 
 # ---------------------------------------------------------------- status
 def test_limit_is_judged_on_both_sides_in_either_order():
-    row = tables.Row("duty", "duty", "", "%", 47, 53, None, None, False)
+    row = tables.Row("duty", "duty", "duty_pct", "", "%", 47, 53, None, None, False)
     assert [tables.within(value, row) for value in (46.9, 47.0, 53.0, 53.1)] == [False, True, True, False]
-    lower = tables.Row("top", "tuning", "", "GHz", 5.0, None, None, None, False)
-    upper = tables.Row("jitter", "blocks", "", "ps", None, 4.0, None, None, False)
+    lower = tables.Row("top", "tuning", "top_ghz", "", "GHz", 5.0, None, None, None, False)
+    upper = tables.Row("jitter", "blocks", "jitter_ps", "", "ps", None, 4.0, None, None, False)
     assert (tables.within(4.9, lower), tables.within(4.9, upper)) == (False, False)
     assert (tables.within(3.9, lower), tables.within(3.9, upper)) == (False, True)
 
@@ -132,6 +132,36 @@ def test_missing_figure_of_a_failed_listed_row_reads_no_figure(run):
     assert readme_row(readme, "Output duty cycle with every") == (
         "| Output duty cycle with every wire load doubled | 49.043 % | no figure | 51.639 % | 47 to 53 % "
         "| wire study | missed, listed |")
+
+
+def without_doubled_wire_duty_at_ss(run, log_text):
+    """The run with no recorded duty at ss and doubled wire, and the bench log of that point holding log_text."""
+    values = run / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("duty_cycle_doubled_wire,ss cwire=3e-16,46.89,%,schematic\n", ""))
+    folder = run / "spec" / "duty" / "ss_cwire_3e-16"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(log_text)
+
+
+def test_figure_of_a_failed_listed_row_missing_from_the_values_is_read_from_its_bench_log(run):
+    without_doubled_wire_duty_at_ss(run, "* duty bench\nduty_pct = 46.5\nduty_pct = 52.25\n")
+    _, readme = generate(run)
+    assert readme_row(readme, "Output duty cycle with every") == (
+        "| Output duty cycle with every wire load doubled | 49.043 % | 46.5 to 52.25 % (bench log) | 51.639 % "
+        "| 47 to 53 % | wire study | missed, listed |")
+
+
+def test_bench_log_without_the_figure_reads_no_figure(run):
+    without_doubled_wire_duty_at_ss(run, "* duty bench\npower_mw = 2.1\n")
+    _, readme = generate(run)
+    assert "| 49.043 % | no figure | 51.639 % |" in readme_row(readme, "Output duty cycle with every")
+
+
+@pytest.mark.parametrize("log_text", ["duty_pct = forty\n", "* the bench stopped before any figure\n"])
+def test_garbled_bench_log_of_a_missing_figure_fails(run, log_text):
+    without_doubled_wire_duty_at_ss(run, log_text)
+    with pytest.raises(SystemExit):
+        generate(run)
 
 
 @pytest.mark.parametrize("old, new", [

@@ -56,6 +56,7 @@ class TableError(ValuesError):
 class Row:
     name: str
     bench: str
+    figure: str
     about: str
     unit: str
     low: object
@@ -83,7 +84,7 @@ def read_config(path):
             if "figure" not in spec or "." not in spec["figure"]:
                 raise TableError(f"spec row {spec.get('name')} names no bench figure")
             at = spec.get("at", {})
-            rows.append(Row(spec["name"], spec["figure"].split(".")[0], spec.get("about", spec["name"]),
+            rows.append(Row(spec["name"], *spec["figure"].split(".", 1), spec.get("about", spec["name"]),
                             spec.get("unit", ""), spec.get("min"), spec.get("max"), spec.get("corners"),
                             at.get("cwire"), bool(spec.get("stretch"))))
     if not corners or not rows:
@@ -160,6 +161,12 @@ class Run:
             raise TableError(f"{self.log(bench, point)}: no figure {name}")
         return found
 
+    def logged(self, bench, point, name):
+        """Values of a figure in a bench point's log, none where the point has no log or no such line."""
+        if not self.log(bench, point).is_file():
+            return []
+        return self.figures(bench, point).get(name, [])
+
     def text(self, relative):
         path = self.folder / "spec" / relative
         if not path.is_file():
@@ -210,8 +217,12 @@ def results(rows, corners, run, pending, project):
             values = run.values.get((row.name, point_of(corner, row.load)))
             # A bench that gives no figure fails the row, which the table
             # shows only where the run failed it and the row is listed.
+            # signoff then records none of the row's corners, so a figure
+            # that the bench printed at another corner is read from its log.
             if not values and reported == "fail" and listed:
-                missed, cells[corner] = True, "no figure"
+                logged = run.logged(row.bench, point_of(corner, row.load).replace(" cwire=", "_cwire_"), row.figure)
+                missed = True
+                cells[corner] = f"{span(logged, row.unit)} (bench log)" if logged else "no figure"
                 continue
             if not values:
                 raise TableError(f"no figure of {row.name} at {point_of(corner, row.load)}")
@@ -391,7 +402,9 @@ def datasheet_sections(run, corners, found, pending, run_name, budgets=()):
     timing, layout = flow_tables(run)
     sections = {
         "results": [f"The table below gives every row that signoff judges, from {run_name}. "
-                    "A row marked listed stands in signoff/pending with its reason (section 10).", ""]
+                    "A row marked listed stands in signoff/pending with its reason (section 10). Where a "
+                    "corner of a row gave no figure, signoff records none of its corners, and a figure marked "
+                    "(bench log) is read from that corner's bench log.", ""]
         + rst_table(["Row", "Quantity", "Limit", *corners, "Source", "Status"], results_rows,
                     [14, 30, 11, 9, 9, 9, 9, 9]),
         "loop": [f"The table below gives the loop's operating point at 5 GHz from the loop bench in {run_name}.", ""]
@@ -431,7 +444,9 @@ def readme_sections(corners, found, pending, run_name):
              result.source, result.status] for result in found]
     unmet = ", ".join(f"`{key}`" for key in pending)
     return {
-        "results": note + [f"The table below gives every row that signoff judges, from {run_name}.", ""]
+        "results": note + [f"The table below gives every row that signoff judges, from {run_name}. A figure "
+                           "marked (bench log) is read from its bench's log, since another corner of its row "
+                           "gave no figure and signoff then records none.", ""]
         + md_table(["Quantity", *corners, "Limit", "Source", "Status"], rows)
         + ["", f"The rows not yet met and the parts not yet built stand in signoff/pending: {unmet}."],
     }
