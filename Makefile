@@ -118,7 +118,8 @@ tuning: netlist | $(PACKAGES_OK)
 	for corner in tt ss ff; do signoff sim $(CONFIG) tuning --corner $$corner || exit 1; done
 
 plots: | $(PACKAGES_OK)
-	$(PYTHON) doc/plots/make_plots.py
+	@test -n "$(COMMIT)" || { echo "make plots needs COMMIT, the commit that the run signed off"; exit 1; }
+	$(PYTHON) doc/plots/make_plots.py $(RUN)/spec "sign-off run of $(COMMIT)"
 
 # Output ratios at every corner. RATIOS_CLOCK_GHZ=2.5 runs the ring at 2.5 GHz,
 # which CI leaves out for its time; its figures are recorded in doc/datasheet.rst.

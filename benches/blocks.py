@@ -33,10 +33,12 @@ from ngspice import LEDGER, ROOT, BenchError, Corner, leaf_netlist, timed_proces
 # a full machine no core shows idle, and without them the decks ran one after
 # another. The fine-transconductor fault reruns this bench at its three
 # corners one after another, beside the flow fault and the band capacitor
-# fault's three tuning points. With five threads that chain set the planted
-# faults' 1,624 s in the clean-clone CI of fe0df01 (453, 564 and about 600 s);
-# seven give it eight of the machine's cores.
-RING_THREADS = 7
+# fault's three tuning points. With five threads that chain took 453, 564 and
+# about 600 s in the clean-clone CI of fe0df01 (faults 1,624 s, spec check
+# 4,940 s). Seven, with a thread reserved by the tuning bench, took 489, 496
+# and about 500 s in that of 5728303, but the spec check, bound by CPU, took
+# 5,221 s, since more runs side by side cost more CPU each, so five are kept.
+RING_THREADS = 5
 
 MODEL = ROOT / "model" / "loop.py"
 COLD_START = ROOT / "model" / "cold_start.py"

@@ -35,11 +35,12 @@ from ngspice import BenchError, Corner, children_cpu, leaf_netlist
 
 GROUP = 8
 PERIODS = 2
-# A thread reserved beside the bench's own for the four sweeps and the
-# common-mode start. On a full machine no core shows idle, and the band
-# capacitor fault's three tuning points, run one after another, took 510, 560
-# and about 550 s in the clean-clone CI of fe0df01 with the sweeps in turn.
-SWEEP_THREADS = 1
+# Threads reserved beside the bench's own for the four sweeps and the
+# common-mode start. One took the band capacitor fault's three tuning points
+# from 510, 560 and about 550 s (clean-clone CI of fe0df01) to 623, 453 and
+# about 450 s (that of 5728303), while the spec check, bound by CPU, grew with
+# the runs side by side, so none is reserved and the sweeps take idle cores.
+SWEEP_THREADS = 0
 PROBE_BANDS = (0, 16, 31)
 # Guessed ring for the probe's windows: band 0 near 5.5 GHz, falling about 15%
 # of that per band code. At ss and -40 C band 31 ran at 0.77 GHz against the
