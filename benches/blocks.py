@@ -37,8 +37,9 @@ from ngspice import LEDGER, ROOT, BenchError, Corner, leaf_netlist, timed_proces
 # about 600 s in the clean-clone CI of fe0df01 (faults 1,624 s, spec check
 # 4,940 s). Seven, with a thread reserved by the tuning bench, took 489, 496
 # and about 500 s in that of 5728303, but the spec check, bound by CPU, took
-# 5,221 s, since more runs side by side cost more CPU each, so five are kept.
-RING_THREADS = 5
+# 5,221 s, since more runs side by side cost more CPU each. Seven are what
+# the last clean-clone run measured, and fewer are not yet rerun.
+RING_THREADS = 7
 
 MODEL = ROOT / "model" / "loop.py"
 COLD_START = ROOT / "model" / "cold_start.py"

@@ -39,8 +39,9 @@ PERIODS = 2
 # common-mode start. One took the band capacitor fault's three tuning points
 # from 510, 560 and about 550 s (clean-clone CI of fe0df01) to 623, 453 and
 # about 450 s (that of 5728303), while the spec check, bound by CPU, grew with
-# the runs side by side, so none is reserved and the sweeps take idle cores.
-SWEEP_THREADS = 0
+# the runs side by side. One is what the last clean-clone run measured, and
+# none is not yet rerun.
+SWEEP_THREADS = 1
 PROBE_BANDS = (0, 16, 31)
 # Guessed ring for the probe's windows: band 0 near 5.5 GHz, falling about 15%
 # of that per band code. At ss and -40 C band 31 ran at 0.77 GHz against the

@@ -157,8 +157,8 @@ check beside it, and runs of one deck name share the slow blocks' shunt
 ladder at ff (doc/design_notes.rst 7.50 and 7.52); the clean-clone run of
 fe0df01 took 6,768 s before the last two. The run of 5728303 also reserved
 two more threads for the blocks bench and one for the tuning bench, which
-cost more CPU in the spec check than they saved in the faults; the next
-commit takes them back, and no clean-clone run of it was made. The target is 45 minutes
+cost more CPU in the spec check than they saved in the faults; they stay
+until a clean-clone run without them is made. The target is 45 minutes
 (2,700 s), which signoff/pending lists (ci_time).
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand
