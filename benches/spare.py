@@ -105,14 +105,16 @@ class Task:
         self.value = self.error = None
         self.thread = None
 
-    def execute(self):
+    def execute(self, finish=True):
+        """Run the call; finish=False leaves done unset, for a pool that settles its counts first."""
         self.thread = threading.current_thread().name
         try:
             self.value = self.function(*self.args, **self.kwargs)
         except BaseException as error:  # handed to whoever asks for the result
             self.error = error
         finally:
-            self.done.set()
+            if finish:
+                self.done.set()
 
 
 class Spare:
@@ -225,14 +227,16 @@ class Spare:
             threading.Thread(target=self._spare, args=(task,), name=f"reserved-{id(task):x}", daemon=True).start()
 
     def _spare(self, task):
+        """Run a task on this thread; its counts are settled before anyone waiting on it wakes."""
         try:
-            task.execute()
+            task.execute(finish=False)
         finally:
             with self.lock:
                 self.running -= 1
                 if task.reserved:
                     self.holding -= 1
                     self._start_reserved()
+            task.done.set()
 
 
 POOL = Spare()

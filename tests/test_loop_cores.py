@@ -32,11 +32,21 @@ def test_impossible_counts_fail(pinned, running):
         spare.reserved_idle(pinned, running)
 
 
+def polled_until(condition, tries=500):
+    """True once condition holds, trying a fixed number of times: a loaded machine only makes it slower."""
+    for _ in range(tries):
+        if condition():
+            return True
+        time.sleep(0.01)
+    return False
+
+
 def test_two_pinned_cores_run_one_call_beside_the_bench():
     pool = spare.Spare(poll=0.01)
     pool.idle = lambda: spare.reserved_idle(2, pool.running)
     release = threading.Event()
     tasks = [pool.submit(lambda: (release.wait(5), threading.current_thread().name)[1]) for _ in range(2)]
+    assert polled_until(lambda: tasks[0].state == "spare")
     time.sleep(0.2)
     assert [task.state for task in tasks] == ["spare", "queued"]
     release.set()
@@ -52,6 +62,7 @@ def test_first_call_takes_the_next_idle_core():
     fits = [pool.submit(release.wait, 5) for _ in range(2)]
     settling = pool.submit_first(release.wait, 5)
     ready.set()
+    assert polled_until(lambda: settling.state == "spare")
     time.sleep(0.2)
     assert settling.state == "spare"
     assert [task.state for task in fits] == ["queued", "queued"]

@@ -219,6 +219,21 @@ def test_an_error_in_a_reserved_call_reaches_the_caller():
     assert pool.holding == 0
 
 
+def test_a_finished_spare_call_is_done_only_once_its_counts_are_settled():
+    # The pool's lock is held while the call returns: its waiter must not
+    # wake before the thread has given back its reserved place.
+    pool = spare.Spare(poll=60.0, idle=lambda: 0.0)
+    pool.reserve(1)
+    go = threading.Event()
+    task = pool.submit(go.wait)
+    with pool.lock:
+        go.set()
+        time.sleep(0.1)
+        assert not task.done.is_set()
+    assert wait_for(task.done.is_set)
+    assert pool.holding == 0 and pool.running == 0
+
+
 @pytest.mark.parametrize("count", [-1, spare.SPARE_THREADS + 1])
 def test_impossible_reservations_fail(count):
     with pytest.raises(spare.SpareError):
