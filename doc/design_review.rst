@@ -400,7 +400,7 @@ and the test or run that covers it now.
      - A second drift step in the same direction takes the guessed record of the band two away and disturbs the phase by 60 to 152 ps (tt, N = 20, band 8 to 7 to 6).
      - serious
      - Count the new neighbour's record in lock after each drift step before another step that way is allowed.
-     - Not built. The logic bench's ramp cases at N = 10 and 20 fail at that step, 38.7 and 50.3 LSB off (R25). Pending (clockgen:spec:logic_bench, band_step_records).
+     - Not built. The logic bench's ramp cases at N = 10 and 20 fail at that step, 38.7 and 50.3 LSB off (R25). The window needs a record within about 2.6 LSB at N = 10 and 4.6 LSB at N = 20, and a step in lock to count the record is taken on the same guess, so it disturbs the phase as the drift step does (design note 8.34). Pending (clockgen:spec:logic_bench, band_step_records).
    * - R30
      - An override with a wrong band cycles search and acquisition for over 100 us while reporting calibration done, and never sets failed; the detector's balance declares lock and the fb count sends the sequencer back to launch every 5.4 us.
      - minor
