@@ -47,7 +47,7 @@ $(COSIM): rtl/integral_path.sv benches/cosim/integral_path_cosim.sv tools/build_
 
 # Every testbench is built from all of rtl/ and the ring model, with its own top.
 RTL         := $(wildcard rtl/*.sv)
-RTL_TESTS   := integral_path register_block frequency_counter band_search \
+RTL_TESTS   := integral_path register_block frequency_counter band_search fb_monitor \
                lock_detector startup_sequencer drift_tracker clock_generator_logic
 RTL_IMAGES  := $(addprefix build/rtl/,$(addsuffix _tb.vvp,$(RTL_TESTS)))
 

@@ -170,13 +170,29 @@ module clock_generator_logic (
         .count         (fb_count)
     );
 
+    // ------------------------------------------------------------ fb monitor
+    logic fb_fault;
+    logic reference_lost;
+
+    fb_monitor monitor (
+        .ref_clk        (ref_clk),
+        .fb             (fb),
+        .reset_n        (rst_n),
+        .fault          (fb_fault),
+        .reference_lost (reference_lost)
+    );
+
     // ------------------------------------------------------------ lock detector
-    // Lock is shown once the trial steps of the calibration are over.
+    // Lock is shown once the trial steps of the calibration are over. The
+    // watchdog's flag drops the lock output at once while ref is stopped,
+    // and the reference domain sees only the lock it clocks itself.
     logic detector_enable;
     logic detector_lock;
     logic lock_enable;
+    logic lock_shown;
 
-    assign lock = detector_lock && lock_enable;
+    assign lock_shown = detector_lock && lock_enable;
+    assign lock       = lock_shown && !reference_lost;
 
     lock_detector detector (
         .clk           (ref_clk),
@@ -190,6 +206,7 @@ module clock_generator_logic (
         .count_done    (fb_count_done),
         .count_timeout (fb_count_timeout),
         .count_value   (fb_count),
+        .fb_fault      (fb_fault),
         .lock          (detector_lock),
         .loss_of_lock  (loss_of_lock)
     );
@@ -250,7 +267,7 @@ module clock_generator_logic (
     drift_tracker drift (
         .enable          (drift_enable),
         .tracking        (tracking),
-        .lock            (lock),
+        .lock            (lock_shown),
         .search_busy     (search_busy),
         .band            (band),
         .code            (accumulator[19:10]),

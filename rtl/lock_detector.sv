@@ -17,6 +17,7 @@ module lock_detector (
     input  logic        count_done,
     input  logic        count_timeout,
     input  logic [15:0] count_value,
+    input  logic        fb_fault,
 
     output logic        lock,
     output logic        loss_of_lock
@@ -119,7 +120,7 @@ module lock_detector (
                     end
                     if (count_done || count_timeout) counting <= 1'b0;
 
-                    if (fb_wrong || (window_end && rail_held && at_rail)) begin
+                    if (fb_wrong || fb_fault || (window_end && rail_held && at_rail)) begin
                         lock         <= 1'b0;
                         loss_of_lock <= 1'b1;
                         good_windows <= '0;

@@ -22,6 +22,7 @@ module clock_generator_logic_tb;
     logic        lock;
     logic        bbpd_early = 1'b0;
     logic        fb;
+    logic        fb_divided;
     logic        ring_clk;
     logic [4:0]  band;
     logic [62:0] dac_thermometer;
@@ -33,7 +34,28 @@ module clock_generator_logic_tb;
 
     clock_generator_logic dut (.*);
 
-    always #(PERIOD / 2) ref_clk = ~ref_clk;
+    // A held period keeps ref low, and an extra pulse sits in the low half
+    // of a period. Both are asked for while ref is high.
+    int ref_hold  = 0;
+    bit ref_extra = 1'b0;
+
+    initial forever begin
+        if (ref_extra) begin
+            ref_extra = 1'b0;
+            #750 ref_clk = 1'b1;
+            #500 ref_clk = 1'b0;
+            #750;
+        end else begin
+            #(PERIOD / 2);
+        end
+        if (ref_hold > 0) begin
+            ref_hold--;
+            #(PERIOD / 2);
+        end else begin
+            ref_clk = 1'b1;
+            #(PERIOD / 2) ref_clk = 1'b0;
+        end
+    end
 
     // ------------------------------------------------------------ loop around the logic
     // The ring follows band and DAC code. The proportional path is averaged
@@ -63,8 +85,15 @@ module clock_generator_logic_tb;
     ring_divider divider (
         .ring_clk (ring_clk),
         .ratio    (divider_ratio),
-        .fb       (fb)
+        .fb       (fb_divided)
     );
+
+    // The divider's output can lose one edge or gain one on its way to the
+    // logic and the detector.
+    bit fb_held  = 1'b0;
+    bit fb_extra = 1'b0;
+
+    assign fb = (fb_divided && !fb_held) || fb_extra;
 
     always @(posedge ref_clk) begin
         last_ref_ps = $realtime;
@@ -196,6 +225,45 @@ module clock_generator_logic_tb;
     logic [7:0] value;
     logic [7:0] code_low;
     logic [7:0] code_high;
+    real        held_ps;
+
+    // A fault on fb or ref while locked must drop lock within a few cycles,
+    // flag the loss and relock. Lock may not be high again before the loss.
+    task automatic fault_relocks(input string name, input int fall_limit);
+        int  fell;
+        int  locked_after;
+        real worst;
+        bit  relocked_early;
+
+        fell = -1;
+        relocked_early = 1'b0;
+        for (int cycle = 0; cycle < fall_limit + 20; cycle++) begin
+            next_cycle();
+            if (fell < 0 && !lock) fell = cycle;
+            if (fell >= 0 && lock) relocked_early = 1'b1;
+        end
+        read_register(4'd8, value);
+        expect_true(fell >= 0 && fell < fall_limit && !relocked_early && value[3],
+                    $sformatf("%s: lock fell after %0d cycles, back early %0d, status %b", name, fell,
+                              relocked_early, value));
+        settle(LOCK_LIMIT, locked_after, worst);
+        read_register(4'd8, value);
+        expect_true(locked_after > 0 && value[2:0] == 3'b011,
+                    $sformatf("%s: relock after %0d cycles, status %b", name, locked_after, value));
+        $display("%s: lock fell after %0d cycles, relock after %.2f us", name, fell,
+                 locked_after * PERIOD * 1e-6);
+        write_register(4'd8, 8'h18);
+    endtask
+
+    // fb edges within 100 ps of ref, before and after it
+    int close_early = 0;
+    int close_late  = 0;
+
+    always @(posedge fb) begin
+        #0;
+        if (phase_error_ps < 0.0 && phase_error_ps > -100.0) close_early++;
+        if (phase_error_ps >= 0.0 && phase_error_ps < 100.0) close_late++;
+    end
 
     // ------------------------------------------------------------ cases
     initial begin
@@ -392,6 +460,60 @@ module clock_generator_logic_tb;
         write_register(4'd0, 8'h01);
         settle(LOCK_LIMIT, cycles, worst_ps);
         expect_true(cycles > 0, "no lock after the overrides");
+        end_case();
+
+        // Faults on fb and ref while locked at N = 20
+        begin_case("long locked run with fb on both sides of ref keeps lock");
+        write_register(4'd8, 8'h38);
+        close_early = 0;
+        close_late  = 0;
+        cycles      = 0;
+        repeat (20000) begin
+            next_cycle();
+            if (!lock) cycles++;
+        end
+        read_register(4'd8, value);
+        expect_true(cycles == 0 && !value[3], $sformatf("%0d cycles without lock, status %b", cycles, value));
+        expect_true(close_early > 1000 && close_late > 1000,
+                    $sformatf("%0d fb edges within 100 ps before ref, %0d after", close_early, close_late));
+        $display("long run: %0d fb edges within 100 ps before ref, %0d after, %0d cycles without lock",
+                 close_early, close_late, cycles);
+        end_case();
+
+        begin_case("fb held for one reference period loses lock and relocks");
+        @(negedge fb_divided);
+        fb_held = 1'b1;
+        @(negedge fb_divided);
+        fb_held = 1'b0;
+        fault_relocks("fb held", 6);
+        end_case();
+
+        begin_case("an extra fb edge loses lock and relocks");
+        @(negedge fb_divided);
+        #500 fb_extra = 1'b1;
+        #300 fb_extra = 1'b0;
+        fault_relocks("extra fb edge", 6);
+        end_case();
+
+        begin_case("an extra ref edge loses lock and relocks");
+        @(posedge ref_clk);
+        ref_extra = 1'b1;
+        fault_relocks("extra ref edge", 6);
+        end_case();
+
+        // Lock must fall while ref is still stopped, within a few fb periods
+        // of its last edge.
+        begin_case("ref held for 10 periods drops lock at once, flags the loss and relocks");
+        @(posedge ref_clk);
+        ref_hold = 10;
+        held_ps  = $realtime;
+        wait (!lock);
+        held_ps = $realtime - held_ps;
+        expect_true(ref_hold > 0 && held_ps < 40000.0,
+                    $sformatf("lock fell %.1f ns after the last ref edge", held_ps / 1000.0));
+        $display("reference held: lock fell %.1f ns after the last ref edge", held_ps / 1000.0);
+        wait (ref_hold == 0);
+        fault_relocks("ref held", 6);
         end_case();
 
         if (failed) $fatal(0, "clock_generator_logic checks failed");

@@ -24,6 +24,7 @@ module lock_detector_tb;
     logic        lock;
     logic        loss_of_lock;
     logic        fb = 1'b0;
+    logic        fb_fault = 1'b0;
 
     lock_detector dut (.*);
 
@@ -206,6 +207,21 @@ module lock_detector_tb;
             expect_true(losses == 1, $sformatf("rail %0d: %0d losses", rail, losses));
             code = 10'd512;
         end
+        end_case();
+
+        begin_case("fb fault loses lock only while locked");
+        losses = 0;
+        restart_detector();
+        drive_windows(16, 100, lock_cycle);
+        fb_fault = 1'b1;
+        next_cycle();
+        fb_fault = 1'b0;
+        drive_windows(16, 200, lock_cycle);
+        expect_true(lock && losses == 0, $sformatf("fault before lock: lock %0d, %0d losses", lock, losses));
+        fb_fault = 1'b1;
+        next_cycle();
+        fb_fault = 1'b0;
+        expect_true(!lock && losses == 1, $sformatf("fault in lock: lock %0d, %0d losses", lock, losses));
         end_case();
 
         begin_case("enable low clears lock without a loss");
