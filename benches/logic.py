@@ -57,6 +57,11 @@ CASES += [
     ("target_below_range", "tt", {"scale": 3.0}, "failure", ["+ratio=10"]),
 
     ("ring_latched", "tt", {}, "failure", ["+ratio=20", "+ring_latched"]),
+
+    # fb held low for one reference period, one extra fb pulse, ref held low for 10 periods, all while locked
+    ("fb_missing_edge", "tt", {}, "fault", ["+ratio=20", "+fault=fb_held"]),
+    ("fb_extra_edge", "tt", {}, "fault", ["+ratio=10", "+fault=fb_extra"]),
+    ("reference_stopped", "tt", {}, "fault", ["+ratio=20", "+fault=ref_held"]),
     ("upper_code_rail", "tt", {}, "rail", []),
 
     # -40 to 110 C and back twice with drift tracking, ring drift from the measured temperature file

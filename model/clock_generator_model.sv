@@ -23,7 +23,8 @@ module clock_generator_model
 
     // ------------------------------------------------------------ internal buses
     logic        bbpd_early;
-    logic        fb;
+    logic        fb_divided;
+    wire         fb;
     logic        ring_clk;
     logic [4:0]  band;
     logic [62:0] dac_thermometer;
@@ -89,11 +90,15 @@ module clock_generator_model
         .dac_code        (dac_code)
     );
 
+    // fb is a net of its own after the divider, so a bench can force a
+    // fault onto it while the divider runs on.
     feedback_divider_model feedback_divider (
         .ring_clk      (ring_clk),
         .divider_ratio (divider_ratio),
-        .fb            (fb)
+        .fb            (fb_divided)
     );
+
+    assign fb = fb_divided;
 
     output_divider_model output_divider (
         .ring_clk      (ring_clk),

@@ -48,7 +48,9 @@ module model_bench;
     );
 
     // ------------------------------------------------------------ reference
+    // A held period keeps ref low.
     real period_ps;
+    int  ref_hold = 0;
 
     initial begin
         string path;
@@ -56,7 +58,9 @@ module model_bench;
         load(path);
         period_ps = 1e12 / fref_hz;
         forever begin
-            #(period_ps / 2) ref_clk = 1'b1;
+            #(period_ps / 2);
+            if (ref_hold > 0) ref_hold--;
+            else              ref_clk = 1'b1;
             #(period_ps / 2) ref_clk = 1'b0;
         end
     end
@@ -394,6 +398,81 @@ module model_bench;
         if (locked) figure("relock_us", lock_us);
     endtask
 
+    // A fault on fb or ref while locked: fb held low for one reference
+    // period, one extra fb pulse, or ref held low for 10 periods. The fault
+    // is forced onto the model's fb net after the divider, so the logic, the
+    // pump and the detector all see the same edges. Lock must fall within 4
+    // periods of a fault on fb, and within 10 periods of the last ref edge
+    // while ref is still held. The loss must be flagged, and the loop must
+    // relock within the cold-start limit of the end of the fault.
+    task automatic case_fault(input int ratio, input string fault);
+        bit         locked;
+        real        lock_us;
+        real        begin_s;
+        real        end_s;
+        real        fell_s;
+        bit         begun;
+        bit         held_at_fall;
+        int         fall_periods;
+        logic [7:0] value;
+
+        start(ratio);
+        settle(LOCK_LIMIT, release_s, locked, lock_us);
+        check("lock", locked, $sformatf("N = %0d before the fault", ratio));
+
+        begun        = 1'b0;
+        held_at_fall = 1'b0;
+        fell_s       = -1.0;
+        fall_periods = (fault == "ref_held") ? 10 : 4;
+        fork
+            begin
+                if (fault == "fb_held") begin
+                    @(negedge model.fb_divided);
+                    force model.fb = 1'b0;
+                    begin_s = $realtime * 1e-12;
+                    begun   = 1'b1;
+                    @(negedge model.fb_divided);
+                    release model.fb;
+                end else if (fault == "fb_extra") begin
+                    @(negedge model.fb_divided);
+                    #(period_ps / 8) force model.fb = 1'b1;
+                    begin_s = $realtime * 1e-12;
+                    begun   = 1'b1;
+                    #(period_ps / 16) release model.fb;
+                end else begin
+                    @(posedge ref_clk);
+                    ref_hold = 10;
+                    begin_s  = $realtime * 1e-12;
+                    begun    = 1'b1;
+                    wait (ref_hold == 0);
+                end
+                end_s = $realtime * 1e-12;
+            end
+            begin
+                wait (begun);
+                for (int step = 0; step < 64 * 40 && lock === 1'b1; step++) #(period_ps / 40);
+                if (lock !== 1'b1) begin
+                    fell_s       = $realtime * 1e-12 - begin_s;
+                    held_at_fall = ref_hold > 0;
+                end
+            end
+        join
+        cycles(4);
+        status(value);
+        if (fell_s >= 0.0) figure("lock_fall_ns", fell_s * 1e9);
+        check("lock_fell", fell_s >= 0.0 && fell_s <= fall_periods * period_ps * 1e-12
+                           && (fault != "ref_held" || held_at_fall),
+              $sformatf("%s: lock fell %0.2f ns after the fault began, ref held then %0d", fault, fell_s * 1e9,
+                        held_at_fall));
+        check("loss_flagged", value[3] == 1'b1, $sformatf("%s: status %08b", fault, value));
+
+        settle(LOCK_LIMIT, end_s, locked, lock_us);
+        status(value);
+        check("relock", locked && lock_us > 0.0 && lock_us <= RELOCK_LIMIT_US && value[2:0] == 3'b011,
+              $sformatf("%s: relock in %0.2f us, status %08b", fault, lock_us, value));
+        if (locked) figure("relock_us", lock_us);
+    endtask
+
     // Calibration that cannot succeed must be flagged within the limit and
     // leave the loop open.
     task automatic case_failure(input int ratio);
@@ -661,6 +740,7 @@ module model_bench;
         real   drift_hot;
         int    leg_cycles;
         int    k_base;
+        string fault;
 
         if (!$value$plusargs("case=%s", name)) $fatal(1, "no +case=NAME");
         if (!$value$plusargs("ratio=%d", ratio)) ratio = 20;
@@ -670,6 +750,7 @@ module model_bench;
         if (!$value$plusargs("drift_hot=%f", drift_hot)) drift_hot = 0.0;
         if (!$value$plusargs("leg_cycles=%d", leg_cycles)) leg_cycles = 4000;
         if (!$value$plusargs("k_base=%d", k_base)) k_base = 0;
+        if (!$value$plusargs("fault=%s", fault)) fault = "fb_held";
         latched = $test$plusargs("ring_latched");
         wait (loaded);
 
@@ -682,6 +763,7 @@ module model_bench;
         else if (name == "rail")    case_rail();
         else if (name == "ramp")    case_ramp(ratio, drift_cold, drift_hot, leg_cycles, k_base);
         else if (name == "band_step") case_band_step(ratio);
+        else if (name == "fault")   case_fault(ratio, fault);
         else $fatal(1, "unknown case %s", name);
 
         model.report();
