@@ -52,7 +52,7 @@ RTL_TESTS   := integral_path register_block frequency_counter band_search fb_mon
 RTL_IMAGES  := $(addprefix build/rtl/,$(addsuffix _tb.vvp,$(RTL_TESTS)))
 
 # The testbenches run side by side (band_search and clock_generator_logic take
-# about 110 s and 73 s, the rest under 3 s), each into its own log, which is
+# about 110 s and 106 s, the rest under 3 s), each into its own log, which is
 # printed in the list's order; any that fails fails the target.
 rtl-test: $(RTL_IMAGES)
 	@mkdir -p build/rtl/logs; pids=""; \

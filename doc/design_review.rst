@@ -410,7 +410,7 @@ and the test or run that covers it now.
      - fb missing for 1 to 3 reference cycles, an extra fb or reference edge, and a reference stopped for 10 periods leave lock high with no flag.
      - minor
      - Loss of lock on a reference period with no fb edge or with two, and a watchdog in the fb domain for a stopped reference.
-     - Not built. Pending (fb_loss_of_lock).
+     - Covered: rtl/fb_monitor.sv. tests/rtl/fb_monitor_tb.sv covers fb edges 8 ps and up to 200 ps on either side of ref over 10000 cycles with no fault, a missing and an extra fb edge, an extra ref edge, ref held for 10 periods (watchdog after 7 fb edges) and free-running fb from 0.3 to 2.8 times ref without a trip. tests/rtl/clock_generator_logic_tb.sv covers 20000 locked cycles with no false loss, and fb held for one period, an extra fb edge, an extra ref edge and ref held for 10 periods, each dropping lock, setting status bit 3 and relocking. The logic bench cases fb_missing_edge, fb_extra_edge and reference_stopped run the same faults on the real-number model.
    * - R32
      - README and datasheet results came from the sign-off run of 0685342, two design changes old, and two failures of an earlier run were delisted without a recorded run.
      - serious

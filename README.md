@@ -79,7 +79,7 @@ The table below gives every row that signoff judges, from the sign-off run of co
 | Supply power of ring, DAC, bias, filter, dividers and output buffer at 5 GHz, no mismatch (transistors) | 2.1495 mW | 1.8754 mW | 2.4955 mW | at most 20 mW | schematic | met (stretch) |
 | Supply power of ring, DAC, bias, filter, dividers and output buffer at 5 GHz with every wire load doubled (transistors) | 2.1823 mW | 1.9063 mW | 2.5246 mW | at most 20 mW | wire study | met (stretch) |
 
-The rows not yet met and the parts not yet built stand in signoff/pending: `fb_duty_odd_n`, `clockgen:spec:transistor_lock_typical`, `clockgen:spec:transistor_lock`, `clockgen:spec:model_agreement`, `clockgen:spec:logic_bench`, `clockgen:faults:band_search_comparison_logic_bench`, `clockgen:faults:drift_jump_side_logic_bench`, `band_step_records`, `lock_time_budget`, `drift_ramp_gain`, `drift_ramp_corners`, `band_step_stretch`, `charge_pump_mismatch`, `dac_span`, `loop_acquisition_window`, `loop_spur_mismatch`, `loop_power_logic`, `loop_model_blocks_rerun`, `loop_long_run`, `register_ranges`, `calibration_launch_bound`, `fb_loss_of_lock`, `crossing_ss_cold_operating_point`, `crossing_ff_hot_low_band_bottom`, `crossing_rc_high_bandwidth`, `crossing_duty`, `crossing_random_jitter`, `blocks_bench_cpu`, `matching_cpu_budget`, `flow_cpu_budget`, `loop_cpu_budget`, `ci_time`.
+The rows not yet met and the parts not yet built stand in signoff/pending: `fb_duty_odd_n`, `clockgen:spec:transistor_lock_typical`, `clockgen:spec:transistor_lock`, `clockgen:spec:model_agreement`, `clockgen:spec:logic_bench`, `clockgen:faults:band_search_comparison_logic_bench`, `clockgen:faults:drift_jump_side_logic_bench`, `band_step_records`, `lock_time_budget`, `drift_ramp_gain`, `drift_ramp_corners`, `band_step_stretch`, `charge_pump_mismatch`, `dac_span`, `loop_acquisition_window`, `loop_spur_mismatch`, `loop_power_logic`, `loop_model_blocks_rerun`, `loop_long_run`, `register_ranges`, `calibration_launch_bound`, `crossing_ss_cold_operating_point`, `crossing_ff_hot_low_band_bottom`, `crossing_rc_high_bandwidth`, `crossing_duty`, `crossing_random_jitter`, `blocks_bench_cpu`, `matching_cpu_budget`, `flow_cpu_budget`, `loop_cpu_budget`, `ci_time`.
 
 <!-- END GENERATED results -->
 
