@@ -184,8 +184,9 @@ module clock_generator_logic (
 
     // ------------------------------------------------------------ lock detector
     // Lock is shown once the trial steps of the calibration are over. The
-    // watchdog's flag drops the lock output at once while ref is stopped,
-    // and the reference domain sees only the lock it clocks itself.
+    // watchdog's flag drops the lock output at once while ref is stopped.
+    // The drift tracker takes the lock before that gate, because the flag
+    // changes with fb.
     logic detector_enable;
     logic detector_lock;
     logic lock_enable;

@@ -66,10 +66,11 @@ module fb_monitor #(
     // ------------------------------------------------------------ watchdog
     // The watchdog trips on the fourth fb edge in a row that finds the
     // reference count unchanged. In lock an fb edge can read the count as it
-    // changes and take the old value, but never twice in a row, and before
-    // lock fb runs at most about three times faster than ref (N = 10).
-    // The flag holds until the reference domain has seen it, so lock cannot
-    // rise again before the detector has dropped it.
+    // changes and take the old value, but never twice in a row. Before lock
+    // fb can run up to about four times faster than ref, and a trip there
+    // only holds down a lock that is already low. The flag holds until the
+    // reference domain has seen it, so lock cannot rise again before the
+    // detector has dropped it.
     logic [1:0] ref_meta;
     logic [1:0] ref_seen;
     logic [1:0] ref_previous;
