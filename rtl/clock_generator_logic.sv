@@ -215,6 +215,7 @@ module clock_generator_logic (
         .enable              (enable),
         .restart             (restart),
         .fb                  (fb),
+        .code_override_enable (code_override_enable),
         .search_start        (search_start),
         .search_abort        (search_abort),
         .search_done         (search_done),

@@ -50,14 +50,21 @@ module register_block (
     localparam logic [3:0] READ_HIGH    = 4'd11;
 
     // ------------------------------------------------------------ write checks
+    // Outside these ranges the loop model misses its bandwidth or peaking
+    // limit, or is unstable, at some corner and N, so such writes are refused.
+    localparam logic [7:0] PUMP_LOW  = 8'd14;
+    localparam logic [7:0] PUMP_HIGH = 8'd24;
+    localparam logic [7:0] GAIN_LOW  = 8'd8;
+    localparam logic [7:0] GAIN_HIGH = 8'd10;
+
     logic ratio_valid;
     logic pump_valid;
     logic gain_valid;
     logic refused;
 
-    assign ratio_valid = write_data >= 8'd10 && write_data <= 8'd20;
-    assign pump_valid  = write_data >= 8'd1  && write_data <= 8'd25;
-    assign gain_valid  = write_data <= 8'd10;
+    assign ratio_valid = write_data >= 8'd10     && write_data <= 8'd20;
+    assign pump_valid  = write_data >= PUMP_LOW  && write_data <= PUMP_HIGH;
+    assign gain_valid  = write_data >= GAIN_LOW  && write_data <= GAIN_HIGH;
 
     assign refused = write && ((address == RATIO && !ratio_valid)
                             || (address == PUMP  && !pump_valid)

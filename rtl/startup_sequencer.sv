@@ -12,13 +12,20 @@ module startup_sequencer #(
     parameter int STEP_SETTLE    = 192,
     parameter int TRIAL_CYCLES   = 64,
     parameter int TRIAL_RUNG     = 64,
-    parameter int LADDER_CYCLES  = 32
+    parameter int LADDER_CYCLES  = 32,
+    parameter int CHECK_CYCLES   = 320,
+    // A launch that fails before lock is shown takes at most about 11 us
+    // (search, close and a 2048-cycle acquisition), and a good calibration
+    // has needed one launch. Four give a marginal start three more tries and
+    // still flag failure within about 45 us.
+    parameter int LAUNCH_LIMIT   = 4
 ) (
     input  logic        clk,
     input  logic        reset_n,
     input  logic        enable,
     input  logic        restart,
     input  logic        fb,
+    input  logic        code_override_enable,
 
     output logic        search_start,
     output logic        search_abort,
@@ -57,8 +64,8 @@ module startup_sequencer #(
     localparam logic [9:0] CLOSE_MARGIN = 10'd32;
     localparam logic [3:0] SETTLE_GAIN  = 4'd2;
 
-    typedef enum logic [3:0] {OFF, BIAS, LAUNCH, SEARCH, CLOSE, ACQUIRE, TRIAL_SETTLE, TRIAL_WAIT, LADDER,
-                              TRACK, RESETTLE, FAILED} state_t;
+    typedef enum logic [3:0] {OFF, BIAS, LAUNCH, SEARCH, CLOSE, ACQUIRE, CHECK, TRIAL_SETTLE, TRIAL_WAIT,
+                              LADDER, TRACK, RESETTLE, FAILED} state_t;
 
     state_t      state;
     logic [11:0] timer;
@@ -66,6 +73,7 @@ module startup_sequencer #(
     logic        rung;
     logic [1:0]  ladder;
     logic        ladder_shown;
+    logic [2:0]  launches;
 
     // ------------------------------------------------------------ fb edges
     // fb toggles a flop in its own domain, and a change of the synchronised
@@ -171,6 +179,20 @@ module startup_sequencer #(
         state        <= LADDER;
     endtask
 
+    // ------------------------------------------------------------ launch bound
+    // Every launch that ends before lock is shown counts, whatever its cause.
+    // A loss after lock was shown starts a new calibration with a fresh count.
+    task automatic relaunch(input logic counted);
+        if (counted && launches >= 3'(LAUNCH_LIMIT)) begin
+            calibration_done   <= 1'b0;
+            calibration_failed <= 1'b1;
+            state              <= FAILED;
+        end else begin
+            launches <= counted ? launches + 1'b1 : 3'd1;
+            state    <= LAUNCH;
+        end
+    endtask
+
     // ------------------------------------------------------------ states
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
@@ -180,6 +202,7 @@ module startup_sequencer #(
             rung                <= 1'b0;
             ladder              <= '0;
             ladder_shown        <= 1'b0;
+            launches            <= 3'd1;
             trial_up            <= 1'b0;
             trial_down          <= 1'b0;
             settled_code        <= MID_CODE;
@@ -199,12 +222,14 @@ module startup_sequencer #(
                 calibration_failed <= 1'b0;
             end else if (restart && state != OFF && state != BIAS) begin
                 state              <= LAUNCH;
+                launches           <= 3'd1;
                 calibration_done   <= 1'b0;
                 calibration_failed <= 1'b0;
             end else case (state)
                 OFF: begin
-                    timer <= 12'(BIAS_CYCLES - 1);
-                    state <= BIAS;
+                    timer    <= 12'(BIAS_CYCLES - 1);
+                    launches <= 3'd1;
+                    state    <= BIAS;
                 end
 
                 BIAS:
@@ -235,22 +260,40 @@ module startup_sequencer #(
                     end
 
                 // An acquisition that never locks is handled as a loss of
-                // lock and starts the search again.
+                // lock and starts the search again. With the code override
+                // the search has not checked the frequency, so the detector's
+                // first fb count is awaited before the trial steps.
                 ACQUIRE:
-                    if (lock) begin
+                    if (lock && code_override_enable) begin
+                        timer <= 12'(CHECK_CYCLES - 1);
+                        state <= CHECK;
+                    end else if (lock) begin
                         trial <= 3'd0;
                         rung  <= 1'b0;
                         state <= TRIAL_SETTLE;
                     end else if (timer == 0) begin
                         acquisition_timeout <= 1'b1;
-                        state               <= LAUNCH;
+                        relaunch(1'b1);
+                    end else begin
+                        timer <= timer - 1'b1;
+                    end
+
+                // The count opens one cycle after lock and closes within
+                // 256 + 32 cycles, and a wrong count drops lock.
+                CHECK:
+                    if (loss_of_lock || !lock) begin
+                        relaunch(1'b1);
+                    end else if (timer == 0) begin
+                        trial <= 3'd0;
+                        rung  <= 1'b0;
+                        state <= TRIAL_SETTLE;
                     end else begin
                         timer <= timer - 1'b1;
                     end
 
                 TRIAL_SETTLE:
                     if (loss_of_lock) begin
-                        state <= LAUNCH;
+                        relaunch(1'b1);
                     end else if (settle_count == 8'(rung ? TRIAL_RUNG + 2 * TRIAL_CYCLES : TRIAL_CYCLES)) begin
                         settled_code <= last_code;
                         step_settled <= trial != 3'd0;
@@ -262,7 +305,7 @@ module startup_sequencer #(
                 // learns the record of the band left, and is busy meanwhile.
                 TRIAL_WAIT:
                     if (loss_of_lock) begin
-                        state <= LAUNCH;
+                        relaunch(1'b1);
                     end else if (timer != 0) begin
                         timer <= timer - 1'b1;
                     end else if (!search_busy) begin
@@ -286,7 +329,7 @@ module startup_sequencer #(
 
                 LADDER:
                     if (loss_of_lock) begin
-                        state <= LAUNCH;
+                        relaunch(!ladder_shown);
                     end else if (timer != 0) begin
                         timer <= timer - 1'b1;
                     end else if (ladder == 2'd2) begin
@@ -300,7 +343,7 @@ module startup_sequencer #(
                 // the settling gain and climbs back to the tracking gain.
                 TRACK:
                     if (loss_of_lock) begin
-                        state <= LAUNCH;
+                        relaunch(1'b0);
                     end else if (band_step) begin
                         rung  <= 1'b0;
                         state <= RESETTLE;
@@ -308,7 +351,7 @@ module startup_sequencer #(
 
                 RESETTLE:
                     if (loss_of_lock) begin
-                        state <= LAUNCH;
+                        relaunch(1'b0);
                     end else if (settle_count == 8'(STEP_SETTLE)) begin
                         settled_code <= carried_code;
                         step_settled <= 1'b1;
@@ -328,7 +371,7 @@ module startup_sequencer #(
                           || state == RESETTLE;
     assign search_start    = state == LAUNCH;
     assign search_abort    = !enable || restart || (closed && loss_of_lock);
-    assign detector_enable = state == ACQUIRE || closed;
+    assign detector_enable = state == ACQUIRE || state == CHECK || closed;
     assign lock_enable     = state == TRACK || state == RESETTLE || (state == LADDER && ladder_shown);
     assign tracking        = state == TRACK;
     assign loop_tracking   = closed;

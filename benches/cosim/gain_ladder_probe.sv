@@ -17,6 +17,7 @@ module gain_ladder_probe;
     logic        enable = 1'b1;
     logic        restart = 1'b0;
     logic        fb = 1'b0;
+    logic        code_override_enable = 1'b0;
     logic        search_start;
     logic        search_abort;
     logic        search_done = 1'b1;

@@ -317,12 +317,14 @@ module clock_generator_logic_tb;
         // Drift tracking at the acquisition gain, so the ramps stay short. The
         // steps stay within the searched band's neighbours, whose records the
         // trial steps learned. The testbench ring's band steps run from 3 to 7%
-        // unequally, so a band two away has no useful first guess.
+        // unequally, so a band two away has no useful first guess. The register
+        // refuses k_base 0, so it is forced here and written back to 8 after
+        // the band override cases.
         begin_case("drift tracking steps the band both ways while locked");
         write_register(4'd0, 8'h00);
         ring.scale = 1.0;
         write_register(4'd1, 8'd20);
-        write_register(4'd4, 8'd0);
+        force dut.registers.k_base = 4'd0;
         write_register(4'd0, 8'h05);
         settle(LOCK_LIMIT, cycles, worst_ps);
         expect_true(cycles > 0, "no lock");
@@ -387,6 +389,7 @@ module clock_generator_logic_tb;
         expect_true(band == 5'd0 && value[5], $sformatf("band %0d, status %b", band, value));
         write_register(4'd0, 8'h00);
         ring.scale = 1.0;
+        release dut.registers.k_base;
         write_register(4'd4, 8'd8);
         write_register(4'd8, 8'h38);
         write_register(4'd0, 8'h01);

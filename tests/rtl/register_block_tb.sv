@@ -89,8 +89,8 @@ module register_block_tb;
     endfunction
 
     int ratios_refused[7] = '{0, 9, 21, 31, 32, 148, 255};
-    int pumps_refused[5]  = '{0, 26, 31, 64, 255};
-    int gains_refused[4]  = '{11, 15, 16, 200};
+    int pumps_refused[7]  = '{0, 1, 13, 25, 31, 64, 255};
+    int gains_refused[7]  = '{0, 5, 7, 11, 15, 16, 200};
 
     // ------------------------------------------------------------ cases
     initial begin
@@ -176,30 +176,31 @@ module register_block_tb;
         end
         end_case();
 
-        begin_case("icp_base 1 to 25 accepted, 0 and above 25 refused");
+        begin_case("icp_base 14 to 24 accepted, 13 and 25 refused");
         write_register(4'd8, 8'h10);
-        for (int value = 1; value <= 25; value++) begin
+        for (int value = 14; value <= 24; value++) begin
             write_register(4'd3, value);
             expect_true(icp_base == value && restart_seen, $sformatf("icp_base %0d", value));
         end
         expect_refused(1'b0, "flag set by accepted writes");
         foreach (pumps_refused[i]) begin
             write_register(4'd3, pumps_refused[i]);
-            expect_true(icp_base == 5'd25 && !restart_seen, $sformatf("icp_base %0d", icp_base));
+            expect_true(icp_base == 5'd24 && !restart_seen,
+                        $sformatf("write of %0d left icp_base %0d", pumps_refused[i], icp_base));
             expect_refused(1'b1, "refused write not flagged");
         end
         end_case();
 
-        begin_case("k_base 0 to 10 accepted, above refused");
+        begin_case("k_base 8 to 10 accepted, 7 and 11 refused");
         write_register(4'd8, 8'h10);
-        for (int value = 0; value <= 10; value++) begin
+        for (int value = 10; value >= 8; value--) begin
             write_register(4'd4, value);
             expect_true(k_base == value && !restart_seen, $sformatf("k_base %0d", value));
         end
         expect_refused(1'b0, "flag set by accepted writes");
         foreach (gains_refused[i]) begin
             write_register(4'd4, gains_refused[i]);
-            expect_true(k_base == 4'd10, $sformatf("k_base %0d", k_base));
+            expect_true(k_base == 4'd8, $sformatf("write of %0d left k_base %0d", gains_refused[i], k_base));
             expect_refused(1'b1, "refused write not flagged");
         end
         end_case();
@@ -218,7 +219,7 @@ module register_block_tb;
         begin_case("icp_code over icp_base and N");
         for (int ratio = 10; ratio <= 20; ratio++) begin
             write_register(4'd1, ratio);
-            for (int base = 1; base <= 25; base++) begin
+            for (int base = 14; base <= 24; base++) begin
                 write_register(4'd3, base);
                 expect_true(icp_code == pump_model(base, ratio),
                             $sformatf("icp_base %0d N %0d gave %0d, model %0d",
@@ -230,7 +231,7 @@ module register_block_tb;
         begin_case("tracking exponent over k_base and N");
         for (int ratio = 10; ratio <= 20; ratio++) begin
             write_register(4'd1, ratio);
-            for (int base = 0; base <= 10; base++) begin
+            for (int base = 8; base <= 10; base++) begin
                 write_register(4'd4, base);
                 expect_true(k == gain_model(base, ratio),
                             $sformatf("k_base %0d N %0d gave %0d, model %0d",

@@ -15,6 +15,7 @@ module startup_sequencer_tb;
     logic       enable = 1'b1;
     logic       restart = 1'b0;
     logic       fb = 1'b0;
+    logic       code_override_enable = 1'b0;
     logic       search_start;
     logic       search_abort;
     logic       search_done = 1'b0;
@@ -365,6 +366,119 @@ module startup_sequencer_tb;
         expect_true(starts == 1 && !detector_enable, $sformatf("%0d starts, detector %0d", starts, detector_enable));
         next_cycle(300);
         expect_true(!step_settled && !tracking, "settled or tracking after the loss");
+        end_case();
+
+        // ------------------------------------------------------------ launch bound
+        begin_case("launches that time out end in failure at the bound");
+        starts = 0;
+        `PULSE(restart)
+        next_cycle(3);
+        for (int launch = 1; launch <= dut.LAUNCH_LIMIT; launch++) begin
+            `PULSE(search_done)
+            `WAIT_FOR(acquisition_timeout, 3200, cycles)
+            expect_true(cycles >= 0, $sformatf("no timeout in launch %0d", launch));
+            expect_true(!calibration_failed || launch == dut.LAUNCH_LIMIT, $sformatf("failed at launch %0d", launch));
+            next_cycle(3);
+        end
+        expect_true(calibration_failed && !calibration_done && hold && !pump_enable && !detector_enable,
+                    "not failed and holding after the last launch");
+        expect_true(starts == dut.LAUNCH_LIMIT, $sformatf("%0d launches", starts));
+        next_cycle(3000);
+        expect_true(starts == dut.LAUNCH_LIMIT && calibration_failed, "launched again after the failure");
+        end_case();
+
+        // One launch each: a time-out, a loss of lock in the trial steps, a
+        // loss on the gain ladder before lock is shown and, with the code
+        // override, a loss from the first fb count.
+        begin_case("a launch of every cause counts");
+        starts = 0;
+        `PULSE(restart)
+        next_cycle(3);
+        `PULSE(search_done)
+        `WAIT_FOR(acquisition_timeout, 3200, cycles)
+        next_cycle(3);
+
+        `PULSE(search_done)
+        `WAIT_FOR(pump_enable, 1100, cycles)
+        next_cycle(30);
+        lock = 1'b1;
+        next_cycle(100);
+        expect_true(loop_tracking && !lock_enable, "not in the trial steps");
+        lock = 1'b0;
+        `PULSE(loss_of_lock)
+        next_cycle(3);
+
+        neighbour_valid = 2'b00;
+        `PULSE(search_done)
+        `WAIT_FOR(pump_enable, 1100, cycles)
+        next_cycle(30);
+        lock = 1'b1;
+        `WAIT_FOR(gain_override && gain_exponent == 4'd4, 200, cycles)
+        expect_true(cycles >= 0 && !lock_enable, "not on the ladder before lock is shown");
+        lock = 1'b0;
+        `PULSE(loss_of_lock)
+        neighbour_valid = 2'b11;
+        next_cycle(3);
+        expect_true(!calibration_failed && starts == 4, $sformatf("%0d launches, failed %0d", starts, calibration_failed));
+
+        code_override_enable = 1'b1;
+        `PULSE(search_done)
+        `WAIT_FOR(pump_enable, 1100, cycles)
+        next_cycle(30);
+        lock = 1'b1;
+        next_cycle(260);
+        expect_true(!loop_tracking && detector_enable && !lock_enable, "trial steps before the fb count");
+        lock = 1'b0;
+        `PULSE(loss_of_lock)
+        next_cycle(2);
+        code_override_enable = 1'b0;
+        expect_true(calibration_failed && hold && starts == 4, $sformatf("%0d launches, failed %0d", starts,
+                                                                         calibration_failed));
+        end_case();
+
+        begin_case("lock shown in tracking starts a fresh count");
+        starts = 0;
+        `PULSE(restart)
+        next_cycle(3);
+        for (int launch = 1; launch < dut.LAUNCH_LIMIT; launch++) begin
+            `PULSE(search_done)
+            `WAIT_FOR(acquisition_timeout, 3200, cycles)
+            next_cycle(3);
+        end
+        run_to_tracking();
+        lock = 1'b0;
+        `PULSE(loss_of_lock)
+        next_cycle(3);
+        expect_true(!calibration_failed && starts == dut.LAUNCH_LIMIT + 1, $sformatf("%0d launches", starts));
+        for (int launch = 1; launch < dut.LAUNCH_LIMIT; launch++) begin
+            `PULSE(search_done)
+            `WAIT_FOR(acquisition_timeout, 3200, cycles)
+            next_cycle(3);
+        end
+        expect_true(!calibration_failed, "failed before the bound after tracking");
+        `PULSE(search_done)
+        `WAIT_FOR(acquisition_timeout, 3200, cycles)
+        next_cycle(3);
+        expect_true(calibration_failed && starts == 2 * dut.LAUNCH_LIMIT, $sformatf("%0d launches, failed %0d",
+                                                                                  starts, calibration_failed));
+        end_case();
+
+        begin_case("code override waits for the first fb count");
+        `PULSE(restart)
+        code_override_enable = 1'b1;
+        next_cycle(5);
+        `PULSE(search_done)
+        `WAIT_FOR(pump_enable, 1100, cycles)
+        next_cycle(30);
+        lock = 1'b1;
+        `WAIT_FOR(loop_tracking, 400, cycles)
+        expect_true(cycles >= 318 && cycles <= 322, $sformatf("trial steps %0d cycles after lock", cycles));
+        `WAIT_FOR(tracking, 1000, cycles)
+        expect_true(tracking && lock_enable, "no tracking after the count");
+        code_override_enable = 1'b0;
+        lock = 1'b0;
+        `PULSE(loss_of_lock)
+        next_cycle(3);
         end_case();
 
         begin_case("pump switches on falling edges only");
