@@ -4,7 +4,8 @@
 # ----------------------------------------------------------------------------
 """Runs the logic closed around the real-number model, case by case, in Icarus.
 
-Prints one line per case, the band steps of the ramp case, a line
+Prints the loop model's figures over the accepted icp_base and k_base
+ranges, one line per case, the band steps of the ramp case, a line
 starting with '*' for every failed check or fired assertion, and
 `failures = K`. Exits non-zero when the model cannot be built or run, or a
 case prints something that cannot be parsed.
@@ -18,6 +19,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+import register_ranges  # noqa: E402
 import simulation  # noqa: E402
 
 PARAMETERS = ROOT / "model" / "parameters"
@@ -31,6 +33,10 @@ RAMP_TEMPERATURES = (-40.0, 25.0, 110.0)
 # 6000-cycle legs.
 RAMP_LEG_CYCLES = {10: 24000, 20: 6000}
 RAMP_K_BASE = 1
+# cold_start_lock limit, us
+COLD_START_LIMIT_US = 20
+ICP_LOW, ICP_HIGH = register_ranges.ICP_BASE_RANGE
+K_LOW, K_HIGH = register_ranges.K_BASE_RANGE
 
 # ---------------------------------------------------------------- cases
 # (name, corner file, changed parameters, case, options)
@@ -40,7 +46,9 @@ CASES += [
     # fb high for the longest duty of the divider block run
     ("lock_ss_n10_fb_duty_54", "ss", {"fb_duty": [0.542] * 11}, "lock", ["+ratio=10"]),
 
-    ("refused_writes", "tt", {}, "refused", []),
+    ("refused_writes", "tt", {}, "refused",
+     [f"+pump_below={ICP_LOW - 1}", f"+pump_above={ICP_HIGH + 1}", f"+gain_below={K_LOW - 1}",
+      f"+gain_above={K_HIGH + 1}"]),
     ("relock_n10_to_n11", "tt", {}, "relock", ["+ratio=10", "+second=11"]),
     ("relock_n20_to_n14", "tt", {}, "relock", ["+ratio=20", "+second=14"]),
 
@@ -57,12 +65,26 @@ CASES += [
     ("target_below_range", "tt", {"scale": 3.0}, "failure", ["+ratio=10"]),
 
     ("ring_latched", "tt", {}, "failure", ["+ratio=20", "+ring_latched"]),
+
+    # band 16 runs at about 2.93 GHz at code 480, against 5 GHz
+    ("wrong_band_override", "tt", {}, "override", ["+ratio=20", "+band=16", "+code=480"]),
     ("upper_code_rail", "tt", {}, "rail", []),
 
     # -40 to 110 C and back twice with drift tracking, ring drift from the measured temperature file
     *[(f"temperature_ramp_n{ratio}", "tt", {}, "ramp",
        [f"+ratio={ratio}", f"+leg_cycles={legs}", f"+k_base={RAMP_K_BASE}"]) for ratio, legs in RAMP_LEG_CYCLES.items()],
 ]
+
+
+# Ends of the accepted register ranges, each at the N where the loop model
+# finds it hardest: the lowest icp_base at N = 10 (lowest bandwidth), the
+# highest at N = 20 (highest bandwidth) and the highest k_base at N = 20, the
+# only N at which it slows the tracking gain. The lowest k_base is the reset
+# value of the lock cases above.
+CASES += [(f"lock_{corner}_n{ratio}_{name}_{value}", corner, {}, "lock",
+           [f"+ratio={ratio}", f"+{name}={value}", f"+lock_limit_us={COLD_START_LIMIT_US}"])
+          for name, value, ratio in (("icp_base", ICP_LOW, 10), ("icp_base", ICP_HIGH, 20), ("k_base", K_HIGH, 20))
+          for corner in ("tt", "ss", "ff")]
 
 
 def ramp_drift(ratio, path=TEMPERATURE):
@@ -139,6 +161,7 @@ def main():
         note = stale_note()
         if note:
             print(note)
+        print("\n".join(register_ranges.report(register_ranges.read_corners(PARAMETERS))))
         for name, corner, changes, case, options in CASES:
             if case == "ramp":
                 cold, hot, band, code = ramp_drift(int(options[0].split("=")[1]))
@@ -156,7 +179,7 @@ def main():
             for what, detail in result.failures():
                 print(f"* {name}: {what} {detail}")
             failures += len(result.failures())
-    except simulation.ModelError as error:
+    except (simulation.ModelError, register_ranges.ModelError) as error:
         print(f"logic bench error: {error}", file=sys.stderr)
         return 1
     print(f"CPU time of the simulations: {cpu_s:.1f} s")

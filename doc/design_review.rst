@@ -395,7 +395,7 @@ and the test or run that covers it now.
      - icp_base 1 to 4 never lock and never flag failure: from cold start at N = 10 or 20 the sequencer cycles acquisition, time-out and relaunch. icp_base 25 at N = 20 gives about 14.3 MHz of bandwidth, k_base 0 is unstable at every N in the loop model and k_base 5 peaks at 2.7 to 5.5 dB.
      - serious
      - Accept only the icp_base and k_base ranges in which bandwidth, peaking and lock hold at every corner and N, from a sweep of the loop model, and flag calibration failed after a bounded number of launches.
-     - Not built: the register block accepts icp_base 1 to 25 and k_base 0 to 10. Pending (register_ranges, calibration_launch_bound).
+     - The register block accepts icp_base 14 to 24 and k_base 8 to 10 (register_block testbench: every value inside accepted, 13, 25, 7 and 11 refused). The logic bench sweeps the loop model over the ranges at N = 10 to 20 on the tt, ss and ff files: register_range_bandwidth 1.8242 to 11.6462 MHz, register_range_peaking 1.3772 dB, and icp_base 13, icp_base 25 and k_base 7 each miss a limit. Its cases lock icp_base 14 at N = 10, and icp_base 24 and k_base 10 at N = 20, at all three files in 15.55 to 19.36 us, and refuse 13, 25, 7 and 11 (refused_writes). A start that cannot lock ends in calibration failed after four launches (R30). Covered.
    * - R29
      - A second drift step in the same direction takes the guessed record of the band two away and disturbs the phase by 60 to 152 ps (tt, N = 20, band 8 to 7 to 6).
      - serious
@@ -405,7 +405,7 @@ and the test or run that covers it now.
      - An override with a wrong band cycles search and acquisition for over 100 us while reporting calibration done, and never sets failed; the detector's balance declares lock and the fb count sends the sequencer back to launch every 5.4 us.
      - minor
      - Bound the launches of any cause before calibration failed, and judge the fb count before lock in override mode too.
-     - Not built. Pending (calibration_launch_bound).
+     - The sequencer sets calibration failed at the fourth launch that ends before lock is shown, of any cause, and with the code override waits in CHECK for the detector's first fb count before the trial steps (startup_sequencer testbench: launches that time out, one launch of each cause, a fresh count after tracking, the override check). Logic bench case wrong_band_override (band 16, code 480, N = 20, tt file): calibration failed after 4 launches and 22.7 us, lock never shown, loop held open. Covered.
    * - R31
      - fb missing for 1 to 3 reference cycles, an extra fb or reference edge, and a reference stopped for 10 periods leave lock high with no flag.
      - minor

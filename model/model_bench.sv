@@ -8,12 +8,15 @@ module model_bench;
 
     import model_parameters::*;
 
-    localparam logic [3:0] CONTROL = 4'd0;
-    localparam logic [3:0] RATIO   = 4'd1;
-    localparam logic [3:0] OUTPUT  = 4'd2;
-    localparam logic [3:0] PUMP    = 4'd3;
-    localparam logic [3:0] GAIN    = 4'd4;
-    localparam logic [3:0] STATUS  = 4'd8;
+    localparam logic [3:0] CONTROL   = 4'd0;
+    localparam logic [3:0] RATIO     = 4'd1;
+    localparam logic [3:0] OUTPUT    = 4'd2;
+    localparam logic [3:0] PUMP      = 4'd3;
+    localparam logic [3:0] GAIN      = 4'd4;
+    localparam logic [3:0] BAND      = 4'd5;
+    localparam logic [3:0] CODE_LOW  = 4'd6;
+    localparam logic [3:0] CODE_HIGH = 4'd7;
+    localparam logic [3:0] STATUS    = 4'd8;
 
     localparam real LOCK_WINDOW_S   = 25e-12;
     localparam int  SETTLED_CYCLES  = 1024;
@@ -142,6 +145,19 @@ module model_bench;
         address = STATUS;
     endtask
 
+    // A k_base that the register refuses is forced at the edge where a write
+    // would have taken it.
+    logic [3:0] forced_gain;
+
+    task automatic force_gain(input logic [3:0] value);
+        @(negedge ref_clk);
+        @(posedge ref_clk);
+        #1;
+        forced_gain = value;
+        force model.logic_core.registers.k_base = forced_gain;
+        @(negedge ref_clk);
+    endtask
+
     task automatic cycles(input int count);
         repeat (count) @(posedge ref_clk);
     endtask
@@ -245,6 +261,11 @@ module model_bench;
             if (!trial && $abs(jump - due) > step_error_lsb) step_error_lsb = $abs(jump - due);
         end
 
+    // Launches of the band search, of any cause
+    int launch_count = 0;
+
+    always @(posedge ref_clk) if (model.logic_core.search_start === 1'b1) launch_count++;
+
     task automatic status(output logic [7:0] value);
         read_register(STATUS, value);
     endtask
@@ -261,7 +282,9 @@ module model_bench;
     endtask
 
     // ------------------------------------------------------------ cases
-    task automatic case_lock(input int ratio);
+    // icp_base and k_base are written before the bias wait ends. A lock
+    // limit above zero is checked against the lock time from reset.
+    task automatic case_lock(input int ratio, input int icp_base, input int k_base, input real limit_us);
         bit         locked;
         real        lock_us;
         logic [7:0] value;
@@ -269,9 +292,15 @@ module model_bench;
         int         edges;
 
         start(ratio);
+        if (icp_base != 16) write_register(PUMP, 8'(icp_base));
+        if (k_base != 8)    write_register(GAIN, 8'(k_base));
         settle(LOCK_LIMIT, release_s, locked, lock_us);
-        check("lock", locked, $sformatf("N = %0d, %0d cycles within 25 ps", ratio, good_cycles));
+        check("lock", locked, $sformatf("N = %0d, icp_base %0d, k_base %0d, %0d cycles within 25 ps", ratio,
+                                        icp_base, k_base, good_cycles));
         if (locked) figure("lock_us", lock_us);
+        if (limit_us > 0)
+            check("lock_time", locked && lock_us <= limit_us, $sformatf("lock in %0.2f us against %0.1f us",
+                                                                         lock_us, limit_us));
         if (locked) figure("record_error_lsb", record_error_lsb());
 
         // hold the settled run a second length
@@ -306,12 +335,17 @@ module model_bench;
         else        figure("waited_us", LOCK_LIMIT * period_ps * 1e-6);
     endtask
 
-    task automatic case_refused();
+    // One value past each end of the icp_base and k_base ranges
+    task automatic case_refused(input int pump_below, input int pump_above, input int gain_below, input int gain_above);
         bit         locked;
         real        lock_us;
         logic [7:0] value;
         logic [7:0] readback;
+        int         refused_pumps [2];
+        int         refused_gains [2];
 
+        refused_pumps = '{pump_below, pump_above};
+        refused_gains = '{gain_below, gain_above};
         start(20);
         settle(LOCK_LIMIT, release_s, locked, lock_us);
         check("lock", locked, "N = 20 before the writes");
@@ -322,16 +356,23 @@ module model_bench;
         check("refused_ratio", value[4] && readback == 8'd20, $sformatf("status %08b, N %0d", value, readback));
         write_register(STATUS, 8'b0001_0000);
 
-        write_register(PUMP, 8'd26);
-        status(value);
-        read_register(PUMP, readback);
-        check("refused_pump", value[4] && readback == 8'd16, $sformatf("status %08b, icp_base %0d", value, readback));
-        write_register(STATUS, 8'b0001_0000);
+        foreach (refused_pumps[i]) begin
+            write_register(PUMP, 8'(refused_pumps[i]));
+            status(value);
+            read_register(PUMP, readback);
+            check($sformatf("refused_pump_%0d", refused_pumps[i]), value[4] && readback == 8'd16,
+                  $sformatf("status %08b, icp_base %0d", value, readback));
+            write_register(STATUS, 8'b0001_0000);
+        end
 
-        write_register(GAIN, 8'd11);
-        status(value);
-        read_register(GAIN, readback);
-        check("refused_gain", value[4] && readback == 8'd8, $sformatf("status %08b, k_base %0d", value, readback));
+        foreach (refused_gains[i]) begin
+            write_register(GAIN, 8'(refused_gains[i]));
+            status(value);
+            read_register(GAIN, readback);
+            check($sformatf("refused_gain_%0d", refused_gains[i]), value[4] && readback == 8'd8,
+                  $sformatf("status %08b, k_base %0d", value, readback));
+            if (i == 0) write_register(STATUS, 8'b0001_0000);
+        end
 
         cycles(256);
         status(value);
@@ -423,8 +464,55 @@ module model_bench;
               $sformatf("lock seen %0d, pump seen %0d", locked_ever, pump_ever));
     endtask
 
+    // A band and code from the override registers that cannot give the
+    // target. The search does not check an overridden code, so the sequencer
+    // must flag calibration failed within its launch bound, never show lock,
+    // and hold with the loop open.
+    task automatic case_override(input int ratio, input int band, input int code);
+        logic [7:0] value;
+        bit         locked_ever;
+        int         launches;
+        int         waited;
+        int         later;
+
+        start(ratio);
+        write_register(BAND, 8'(band));
+        write_register(CODE_LOW, 8'(code % 256));
+        write_register(CODE_HIGH, 8'(code / 256));
+        write_register(CONTROL, 8'h19);
+        locked_ever = 1'b0;
+        launches    = launch_count;
+        waited      = 0;
+        value       = 8'd0;
+        while (!value[2] && waited < LOCK_LIMIT) begin
+            @(posedge ref_clk);
+            #1;
+            value = read_data;
+            locked_ever |= lock;
+            waited++;
+        end
+        check("failure_flagged", value[2] == 1'b1, $sformatf("status %08b after %0d cycles", value, waited));
+        if (value[2]) figure("failure_us", waited * period_ps * 1e-6);
+        launches = launch_count - launches;
+        check("launch_bound", launches <= model.logic_core.sequencer.LAUNCH_LIMIT,
+              $sformatf("%0d launches against %0d", launches, model.logic_core.sequencer.LAUNCH_LIMIT));
+
+        later = launch_count;
+        repeat (1000) begin
+            @(posedge ref_clk);
+            #1;
+            locked_ever |= lock;
+        end
+        later = launch_count - later;
+        status(value);
+        check("lock_never_shown", !locked_ever, locked_ever ? "lock seen" : "lock low throughout");
+        check("held", later == 0 && !model.pump_enable && value[2:0] == 3'b100,
+              $sformatf("%0d launches after the failure, pump %0d, status %08b", later, model.pump_enable, value));
+    endtask
+
     // The ring drifts slow with the full tracking gain and drift tracking off,
-    // so the code runs into its upper rail, where it must stay.
+    // so the code runs into its upper rail, where it must stay. The register
+    // refuses k_base 0, so it is forced.
     task automatic case_rail();
         bit         locked;
         real        lock_us;
@@ -435,7 +523,7 @@ module model_bench;
         start(20);
         settle(LOCK_LIMIT, release_s, locked, lock_us);
         check("lock", locked, "N = 20 before the drift");
-        write_register(GAIN, 8'd0);
+        force_gain(4'd0);
 
         highest     = 0;
         rail_cycles = 0;
@@ -469,7 +557,8 @@ module model_bench;
     // at -40 C and drift_hot at 110 C, with straight lines in between. The
     // band search runs at -40 C. The tracking gain is 2^-k_base LSB a cycle,
     // because at the reset gain the code moves 1 LSB a microsecond and the
-    // ramp would take milliseconds of simulated time. Once a cycle has left
+    // ramp would take milliseconds of simulated time. The register refuses so
+    // low a k_base, so it is forced. Once a cycle has left
     // the window or lock has dropped, the case has failed, and the ramp stops
     // 256 cycles later.
     task automatic case_ramp(input int ratio, input real drift_cold, input real drift_hot, input int leg_cycles,
@@ -493,7 +582,7 @@ module model_bench;
 
         drift = drift_at(-40.0, drift_cold, drift_hot);
         start(ratio);
-        write_register(GAIN, 8'(k_base));
+        force_gain(4'(k_base));
         write_register(CONTROL, 8'h05);
         settle(LOCK_LIMIT, release_s, locked, lock_us);
         check("lock", locked, $sformatf("N = %0d at -40 C, %0d cycles within 25 ps", ratio, good_cycles));
@@ -551,7 +640,8 @@ module model_bench;
     endtask
 
     // One band step to a slower band and one back at the reset gain. Each
-    // threshold is approached to 10 LSB at 1 LSB a cycle, then the gain is
+    // threshold is approached to 10 LSB at 1 LSB a cycle (k_base 0, forced
+    // because the register refuses it), then the gain is
     // restored and the drift moves the code at half the tracking slew until
     // the step. The disturbance is the largest phase error over the 1024
     // cycles after the step, taken against its mean over the 64 cycles before
@@ -566,12 +656,13 @@ module model_bench;
         int  accumulator_now;
         int  waited;
 
-        write_register(GAIN, 8'd0);
+        force_gain(4'd0);
         band_before = model.band;
         while (to_slower ? model.logic_core.accumulator[19:10] > 10'd138 : model.logic_core.accumulator[19:10] < 10'd886) begin
             @(posedge ref_clk);
             drift += (to_slower ? 0.25 : -0.25) * drift_per_lsb();
         end
+        release model.logic_core.registers.k_base;
         write_register(GAIN, 8'd8);
         cycles(SETTLED_CYCLES);
         approached    = model.band == band_before;
@@ -661,6 +752,14 @@ module model_bench;
         real   drift_hot;
         int    leg_cycles;
         int    k_base;
+        int    icp_base;
+        real   lock_limit_us;
+        int    band;
+        int    code;
+        int    pump_below;
+        int    pump_above;
+        int    gain_below;
+        int    gain_above;
 
         if (!$value$plusargs("case=%s", name)) $fatal(1, "no +case=NAME");
         if (!$value$plusargs("ratio=%d", ratio)) ratio = 20;
@@ -669,13 +768,22 @@ module model_bench;
         if (!$value$plusargs("drift_cold=%f", drift_cold)) drift_cold = 0.0;
         if (!$value$plusargs("drift_hot=%f", drift_hot)) drift_hot = 0.0;
         if (!$value$plusargs("leg_cycles=%d", leg_cycles)) leg_cycles = 4000;
-        if (!$value$plusargs("k_base=%d", k_base)) k_base = 0;
+        if (!$value$plusargs("k_base=%d", k_base)) k_base = 8;
+        if (!$value$plusargs("icp_base=%d", icp_base)) icp_base = 16;
+        if (!$value$plusargs("lock_limit_us=%f", lock_limit_us)) lock_limit_us = 0.0;
+        if (!$value$plusargs("band=%d", band)) band = 16;
+        if (!$value$plusargs("code=%d", code)) code = 512;
+        if (!$value$plusargs("pump_below=%d", pump_below)) pump_below = 13;
+        if (!$value$plusargs("pump_above=%d", pump_above)) pump_above = 25;
+        if (!$value$plusargs("gain_below=%d", gain_below)) gain_below = 7;
+        if (!$value$plusargs("gain_above=%d", gain_above)) gain_above = 11;
         latched = $test$plusargs("ring_latched");
         wait (loaded);
 
-        if      (name == "lock")    case_lock(ratio);
+        if      (name == "lock")    case_lock(ratio, icp_base, k_base, lock_limit_us);
         else if (name == "cold")    case_cold_start(ratio);
-        else if (name == "refused") case_refused();
+        else if (name == "refused") case_refused(pump_below, pump_above, gain_below, gain_above);
+        else if (name == "override") case_override(ratio, band, code);
         else if (name == "relock")  case_relock(ratio, second);
         else if (name == "write_in_count") case_write_in_count(ratio, step);
         else if (name == "failure") case_failure(ratio);
@@ -685,6 +793,7 @@ module model_bench;
         else $fatal(1, "unknown case %s", name);
 
         model.report();
+        figure("launches", launch_count);
         figure("simulated_us", $realtime * 1e-6);
         $display("case done, %0d checks failed", failed_checks);
         $finish;

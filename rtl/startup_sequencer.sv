@@ -14,10 +14,10 @@ module startup_sequencer #(
     parameter int TRIAL_RUNG     = 64,
     parameter int LADDER_CYCLES  = 32,
     parameter int CHECK_CYCLES   = 320,
-    // A launch that fails before lock is shown takes at most about 11 us
-    // (search, close and a 2048-cycle acquisition), and a good calibration
-    // has needed one launch. Four give a marginal start three more tries and
-    // still flag failure within about 45 us.
+    // Launches that end before lock is shown, of any cause. Every start of
+    // the logic bench locks at its first launch, so four leave three more
+    // for a start that is upset, and a wrong band override (band 16, code 480
+    // at N = 20) is still flagged within 23 us.
     parameter int LAUNCH_LIMIT   = 4
 ) (
     input  logic        clk,
