@@ -152,8 +152,10 @@ commit 696fc51 with an empty HOME on this machine's 8 idle cores (spec check
 listed in signoff/pending, and the results tables above come from that run.
 That run's `make unit` failed the four tests of tests/test_committed_tables.py,
 as it must, because its commit added two rows and took three keys off the
-pending list before the tables were written from it; the tables committed
-since pass them. The benches reserve threads for their independent runs,
+pending list before the tables were written from it. The clean-clone run of
+f3bfca7, with the tables written, took 5,687 s (spec check 4,186 s, faults
+1,480 s), passed every test and exited 0, with every figure equal to that of
+696fc51. The benches reserve threads for their independent runs,
 `make test` starts the sign-off first with the quick check beside it, and
 runs of one deck name share the slow blocks' shunt ladder at ff
 (doc/design_notes.rst 7.50 and 7.52). The target is 45 minutes (2,700 s),
