@@ -164,24 +164,40 @@ noise: netlist | $(PACKAGES_OK)
 # ---------------------------------------------------------------- corner crossings
 # Each block's shortest bench at the crossings of the specification's ranges,
 # run outside CI. One crossing or bench alone: make crossings CROSSINGS=ss_cold
-# BENCHES=duty. make crossings-table rebuilds the table from the folders present.
+# BENCHES=duty. make crossings-tuning runs the tuning bench at every crossing
+# of supply and temperature with tt, ss and ff transistors, the passives as
+# each process's sign-off corner takes them. make crossings-table rebuilds the
+# table from the folders present.
 CROSSINGS        ?= ss_cold ff_hot_low rc_high rc_low
 BENCHES          ?= tuning detector duty blocks
-CROSSING_ss_cold    := --corner ss --at temp=-40 --at cwire=1.5e-16
-CROSSING_ff_hot_low := --corner ff --at temp=110 --at vdd=0.665 --at cwire=1.5e-16
-CROSSING_rc_high    := --corner tt --at res_factor=1.2 --at cap_factor=1.2 --at cwire=1.5e-16
-CROSSING_rc_low     := --corner tt --at res_factor=0.8 --at cap_factor=0.8 --at cwire=1.5e-16
+TUNING_CROSSINGS := ss_cold ss_cold_high ss_hot_high ff_cold_low ff_hot_low ff_hot_high \
+                    tt_cold_low tt_cold_high tt_hot_low tt_hot_high
+CROSSING_ss_cold      := --corner ss --at temp=-40 --at cwire=1.5e-16
+CROSSING_ss_cold_high := --corner ss --at temp=-40 --at vdd=0.735 --at cwire=1.5e-16
+CROSSING_ss_hot_high  := --corner ss --at vdd=0.735 --at cwire=1.5e-16
+CROSSING_ff_cold_low  := --corner ff --at vdd=0.665 --at cwire=1.5e-16
+CROSSING_ff_hot_low   := --corner ff --at temp=110 --at vdd=0.665 --at cwire=1.5e-16
+CROSSING_ff_hot_high  := --corner ff --at temp=110 --at cwire=1.5e-16
+CROSSING_tt_cold_low  := --corner tt --at temp=-40 --at vdd=0.665 --at cwire=1.5e-16
+CROSSING_tt_cold_high := --corner tt --at temp=-40 --at vdd=0.735 --at cwire=1.5e-16
+CROSSING_tt_hot_low   := --corner tt --at temp=110 --at vdd=0.665 --at cwire=1.5e-16
+CROSSING_tt_hot_high  := --corner tt --at temp=110 --at vdd=0.735 --at cwire=1.5e-16
+CROSSING_rc_high      := --corner tt --at res_factor=1.2 --at cap_factor=1.2 --at cwire=1.5e-16
+CROSSING_rc_low       := --corner tt --at res_factor=0.8 --at cap_factor=0.8 --at cwire=1.5e-16
 CROSSING_RUNS    := $(foreach crossing,$(CROSSINGS),$(addprefix crossings/$(crossing)/,$(BENCHES)))
-
-.PHONY: crossings crossings-table $(CROSSING_RUNS)
-
+TUNING_RUNS      := $(addprefix crossings/,$(addsuffix /tuning,$(TUNING_CROSSINGS)))
+.PHONY: crossings crossings-tuning crossings-table $(sort $(CROSSING_RUNS) $(TUNING_RUNS))
 crossings: netlist | $(PACKAGES_OK)
 	$(MAKE) -j 4 $(CROSSING_RUNS)
 	$(MAKE) crossings-table
 
+crossings-tuning: netlist | $(PACKAGES_OK)
+	$(MAKE) -j 4 $(TUNING_RUNS)
+	$(MAKE) crossings-table
+
 # A failing run does not stop the others. Its exit status, commit, CPU time
 # and log stay beside its folder, because signoff empties the folder first.
-$(CROSSING_RUNS): crossings/%: | $(PACKAGES_OK)
+$(sort $(CROSSING_RUNS) $(TUNING_RUNS)): crossings/%: | $(PACKAGES_OK)
 	@mkdir -p build/crossings/$(dir $*)
 	@echo "== $*"
 	@rm -f build/crossings/$*.status

@@ -25,16 +25,32 @@ from signoff_values import ValuesError, by_row  # noqa: E402
 
 # name, transistors, supply, temperature, passives
 CROSSINGS = {
-    "ss_cold":    ("ss", "0.665", "-40", "1.2"),
-    "ff_hot_low": ("ff", "0.665", "110", "0.8"),
-    "rc_high":    ("tt", "0.70",  "25",  "1.2"),
-    "rc_low":     ("tt", "0.70",  "25",  "0.8"),
+    "ss_cold":      ("ss", "0.665", "-40", "1.2"),
+    "ss_cold_high": ("ss", "0.735", "-40", "1.2"),
+    "ss_hot_high":  ("ss", "0.735", "110", "1.2"),
+    "ff_cold_low":  ("ff", "0.665", "-40", "0.8"),
+    "ff_hot_low":   ("ff", "0.665", "110", "0.8"),
+    "ff_hot_high":  ("ff", "0.735", "110", "0.8"),
+    "tt_cold_low":  ("tt", "0.665", "-40", "1.0"),
+    "tt_cold_high": ("tt", "0.735", "-40", "1.0"),
+    "tt_hot_low":   ("tt", "0.665", "110", "1.0"),
+    "tt_hot_high":  ("tt", "0.735", "110", "1.0"),
+    "rc_high":      ("tt", "0.70",  "25",  "1.2"),
+    "rc_low":       ("tt", "0.70",  "25",  "0.8"),
 }
 TITLES = {
-    "ss_cold":    "Slow and cold",
-    "ff_hot_low": "Fast and hot at low supply",
-    "rc_high":    "Passives high, typical transistors",
-    "rc_low":     "Passives low, typical transistors",
+    "ss_cold":      "Slow and cold",
+    "ss_cold_high": "Slow and cold at high supply",
+    "ss_hot_high":  "Slow and hot at high supply",
+    "ff_cold_low":  "Fast and cold at low supply",
+    "ff_hot_low":   "Fast and hot at low supply",
+    "ff_hot_high":  "Fast and hot at high supply",
+    "tt_cold_low":  "Typical and cold at low supply",
+    "tt_cold_high": "Typical and cold at high supply",
+    "tt_hot_low":   "Typical and hot at low supply",
+    "tt_hot_high":  "Typical and hot at high supply",
+    "rc_high":      "Passives high, typical transistors",
+    "rc_low":       "Passives low, typical transistors",
 }
 BENCHES = ("tuning", "detector", "duty", "blocks")
 CWIRE = "1.5e-16"
