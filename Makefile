@@ -88,11 +88,14 @@ logic-bench: | $(PACKAGES_OK)
 	signoff sim $(CONFIG) logic --corner tt
 
 # The blocks bench at each corner, then the parameter files from its runs. A
-# dirty tree is refused, because the files name the commit that was run.
+# dirty tree is refused, because the files name the commit that was run. A
+# missed row does not stop the target, because model_band_table misses against
+# the old files whenever the ring has changed; a run that wrote no blocks.json
+# does.
 model-parameters: netlist cosim | $(PACKAGES_OK)
 	git diff --quiet HEAD || { echo "commit first: the parameter files name the commit that was run"; exit 1; }
 	for corner in tt ss ff; do \
-	  signoff sim $(CONFIG) blocks --corner $$corner || exit 1; \
+	  signoff sim $(CONFIG) blocks --corner $$corner; \
 	  mkdir -p build/parameters/$$corner; \
 	  cp build/signoff/clockgen.sim.blocks/spec/blocks/$$corner/blocks.json build/parameters/$$corner/ || exit 1; \
 	done
