@@ -175,18 +175,20 @@ CROSSINGS        ?= ss_cold ff_hot_low rc_high rc_low
 BENCHES          ?= tuning detector duty blocks
 TUNING_CROSSINGS := ss_cold ss_cold_high ss_hot_high ff_cold_low ff_hot_low ff_hot_high \
                     tt_cold_low tt_cold_high tt_hot_low tt_hot_high
-CROSSING_ss_cold      := --corner ss --at temp=-40 --at cwire=1.5e-16
+# Every crossing sets temp, vdd and cwire, so that rows with their own
+# supply or temperature points run at the crossing alone.
+CROSSING_ss_cold      := --corner ss --at temp=-40 --at vdd=0.665 --at cwire=1.5e-16
 CROSSING_ss_cold_high := --corner ss --at temp=-40 --at vdd=0.735 --at cwire=1.5e-16
-CROSSING_ss_hot_high  := --corner ss --at vdd=0.735 --at cwire=1.5e-16
-CROSSING_ff_cold_low  := --corner ff --at vdd=0.665 --at cwire=1.5e-16
+CROSSING_ss_hot_high  := --corner ss --at temp=110 --at vdd=0.735 --at cwire=1.5e-16
+CROSSING_ff_cold_low  := --corner ff --at temp=-40 --at vdd=0.665 --at cwire=1.5e-16
 CROSSING_ff_hot_low   := --corner ff --at temp=110 --at vdd=0.665 --at cwire=1.5e-16
-CROSSING_ff_hot_high  := --corner ff --at temp=110 --at cwire=1.5e-16
+CROSSING_ff_hot_high  := --corner ff --at temp=110 --at vdd=0.735 --at cwire=1.5e-16
 CROSSING_tt_cold_low  := --corner tt --at temp=-40 --at vdd=0.665 --at cwire=1.5e-16
 CROSSING_tt_cold_high := --corner tt --at temp=-40 --at vdd=0.735 --at cwire=1.5e-16
 CROSSING_tt_hot_low   := --corner tt --at temp=110 --at vdd=0.665 --at cwire=1.5e-16
 CROSSING_tt_hot_high  := --corner tt --at temp=110 --at vdd=0.735 --at cwire=1.5e-16
-CROSSING_rc_high      := --corner tt --at res_factor=1.2 --at cap_factor=1.2 --at cwire=1.5e-16
-CROSSING_rc_low       := --corner tt --at res_factor=0.8 --at cap_factor=0.8 --at cwire=1.5e-16
+CROSSING_rc_high      := --corner tt --at temp=25 --at vdd=0.70 --at res_factor=1.2 --at cap_factor=1.2 --at cwire=1.5e-16
+CROSSING_rc_low       := --corner tt --at temp=25 --at vdd=0.70 --at res_factor=0.8 --at cap_factor=0.8 --at cwire=1.5e-16
 CROSSING_RUNS    := $(foreach crossing,$(CROSSINGS),$(addprefix crossings/$(crossing)/,$(BENCHES)))
 TUNING_RUNS      := $(addprefix crossings/,$(addsuffix /tuning,$(TUNING_CROSSINGS)))
 .PHONY: crossings crossings-tuning crossings-table $(sort $(CROSSING_RUNS) $(TUNING_RUNS))
