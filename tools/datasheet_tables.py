@@ -32,7 +32,8 @@ LOOP_POINT = [
     ("preset_band", "Band at 5 GHz", "", "{:.0f}"),
     ("lock_code", "Integral code at lock (open-loop runs)", "LSB", "{:.2f}"),
     ("dac_step_mhz", "DAC step at the lock code", "MHz", "{:.4g}"),
-    ("fine_gain_per_volt", "Fine transconductor gain", "GHz/V", "{:.4g}"),
+    ("fine_gain_per_volt", "Fine transconductor gain, relative to the ring frequency, pump up current held on",
+     "per V of vprop - vcm", "{:.4g}"),
     ("pump_current_ua", "Charge pump current at the reset code", "uA", "{:.4g}"),
 ]
 CASE_LINE = re.compile(r"^case (\S+): (\d+) checks, (\d+) failed(.*)$")
