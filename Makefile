@@ -10,7 +10,7 @@ LEAVES      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS    := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 COSIM       := build/cosim/integral_path_cosim.vvp
 
-.PHONY: all python-packages netlist cosim unit rtl-test synth-check loop loop-long start-check tuning blocks-decks logic-bench model-parameters plots ratios signoff test clean
+.PHONY: all python-packages netlist cosim unit rtl-test synth-check loop loop-long start-check power-up tuning blocks-decks logic-bench model-parameters plots ratios signoff test clean
 
 all: netlist cosim loop
 
@@ -113,6 +113,33 @@ start-check: netlist cosim | $(PACKAGES_OK)
 		echo "== start check at $$corner, exit $$code"; \
 		cat build/start-check/$$corner/spec/start/$$corner/command.log; \
 	done; exit $$status
+
+# The bias and the integral DAC from a supply ramp, at each corner and two
+# crossings, three runs at a time, outside CI. Each run's log, exit status and
+# CPU time stay beside its folder, and the figures follow in the list's order.
+POWER_UP_RUNS := tt ss ff ss_cold ff_hot
+POWER_UP_tt      := --corner tt
+POWER_UP_ss      := --corner ss
+POWER_UP_ff      := --corner ff
+POWER_UP_ss_cold := --corner ss --at temp=-40
+POWER_UP_ff_hot  := --corner ff --at temp=110 --at vdd=0.735
+
+power-up: netlist | $(PACKAGES_OK)
+	@mkdir -p build/power-up
+	@$(MAKE) --no-print-directory -j 3 $(addprefix power-up/,$(POWER_UP_RUNS))
+	@status=0; for run in $(POWER_UP_RUNS); do \
+		code=$$(cat build/power-up/$$run.status); [ $$code = 0 ] || status=1; \
+		echo "== power-up $$run ($$(cat build/power-up/$$run.commit)), exit $$code, CPU $$(cat build/power-up/$$run.time) s"; \
+		cat build/power-up/$$run/spec/power_up/*/command.log; \
+	done; exit $$status
+
+.PHONY: $(addprefix power-up/,$(POWER_UP_RUNS))
+$(addprefix power-up/,$(POWER_UP_RUNS)): power-up/%: | $(PACKAGES_OK)
+	@git describe --always --dirty --abbrev=7 > build/power-up/$*.commit
+	@/usr/bin/time -f "%U %S" -o build/power-up/$*.cpu \
+		signoff sim signoff/power_up.toml power_up $(POWER_UP_$*) --out build/power-up/$* -j 1 \
+		> build/power-up/$*.log 2>&1; echo $$? > build/power-up/$*.status
+	@tail -n 1 build/power-up/$*.cpu | awk '{ printf "%.1f\n", $$1 + $$2 }' > build/power-up/$*.time
 
 tuning: netlist | $(PACKAGES_OK)
 	for corner in tt ss ff; do signoff sim $(CONFIG) tuning --corner $$corner || exit 1; done

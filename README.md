@@ -133,6 +133,7 @@ Every target of the Makefile is listed below.
 | `band-capacitor` | The AC bench of the band capacitor cell at tt, ss and ff: each bit's capacitance at 5 GHz with its switch on and off, and its wRC |
 | `ratios` | The output at every ratio at tt, ss and ff. `RATIOS_CLOCK_GHZ=2.5` runs the ring at 2.5 GHz, which CI leaves out |
 | `start-check` | The loop deck's start from the slow blocks' operating point with 2 fF on a new port, at tt, ss and ff, with the tail drift over the settled cycles (design note 7.32) |
+| `power-up` | The bias and the integral DAC at code 512 from a 1 ns supply ramp, at tt, ss and ff, at ss at -40 C and at ff at 110 C and 0.735 V, three runs at a time, with the time after the ramp from which the DAC current stays within 1% of its operating point |
 | `model-parameters` | The blocks bench at tt, ss and ff on a clean tree, then model/parameters/*.json from its figures |
 | `ring-temperature` | The ring at the tt file's lock settings for N = 10 and 20 at -40, 25 and 110 C on a clean tree, then model/parameters/temperature.json, which the logic bench's ramp cases take |
 | `noise` | The random jitter estimate at tt and its phase noise plot |
