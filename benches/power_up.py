@@ -52,8 +52,9 @@ START_SPAN  = 10e-9
 
 # ---------------------------------------------------------------- operating point
 # At -40 C the operating point gives NaN on every node without a node shunt,
-# also from a .nodeset of the shunted answer, and converged at ff with
-# 100 GOhm and 10 GOhm (1 TOhm failed after 146 s). The weakest shunt that
+# also from a .nodeset of the shunted answer. It converged with 100 GOhm at ff
+# (1 TOhm failed after 146 s of CPU) and only with 10 GOhm at ss, and either
+# shunt moved the DAC current by less than 0.01%. The weakest shunt that
 # converges is kept, and its pull is estimated from a second solve at ten
 # times its conductance. The transient itself never carries a shunt.
 OP_SHUNTS = (None, 1e11, 1e10)
