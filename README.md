@@ -133,11 +133,13 @@ Every target of the Makefile is listed below.
 | `band-capacitor` | The AC bench of the band capacitor cell at tt, ss and ff: each bit's capacitance at 5 GHz with its switch on and off, and its wRC |
 | `ratios` | The output at every ratio at tt, ss and ff. `RATIOS_CLOCK_GHZ=2.5` runs the ring at 2.5 GHz, which CI leaves out |
 | `start-check` | The loop deck's start from the slow blocks' operating point with 2 fF on a new port, at tt, ss and ff, with the tail drift over the settled cycles (design note 7.32) |
+| `bias-check` | The bias seeds and their loop figures at `CORNER` (tt by default), without the 64 ring decks |
 | `power-up` | The bias and the integral DAC at code 512 from a 1 ns supply ramp, at tt, ss and ff, at ss at -40 C and at ff at 110 C and 0.735 V, three runs at a time, with the time after the ramp from which the DAC current stays within 1% of its operating point |
 | `model-parameters` | The blocks bench at tt, ss and ff on a clean tree, then model/parameters/*.json from its figures |
 | `ring-temperature` | The ring at the tt file's lock settings for N = 10 and 20 at -40, 25 and 110 C on a clean tree, then model/parameters/temperature.json, which the logic bench's ramp cases take |
 | `noise` | The random jitter estimate at tt and its phase noise plot |
 | `crossings` | Each block's shortest bench at the four corner crossings, four runs at a time, and their table in doc/crossings.rst (one part alone with `CROSSINGS=ss_cold BENCHES=duty`) |
+| `crossings-tuning` | The tuning bench at every crossing of 0.665 and 0.735 V and -40 and 110 C with tt, ss and ff transistors, the passives as each process's sign-off corner takes them, four runs at a time, and the table of doc/crossings.rst |
 | `crossings-table` | The table of doc/crossings.rst from the crossing folders present |
 | `flow` | The logic through the stock OpenROAD flow for ASAP7 in build/flow, timed at the slow and fast corners, about 12 minutes of CPU on four threads |
 | `layout-plot` | The plot of the routed layout that `flow` left |
