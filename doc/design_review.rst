@@ -327,8 +327,8 @@ run that covers it now.
    * - R23
      - The band switches hid the band capacitance at the ring's frequency. With 2 to 32 lvt fins each bit's switch gave wRC 0.86 at 5 GHz at tt and 1.41 at ss, so bit 3 showed 57% of its capacitance at tt and 33% at ss, and the ring ran faster at ss than at tt in the middle bands (band 8 at code 0: 4.721 GHz at ss, 4.246 GHz at tt).
      - serious
-     - Switches of 28 to 160 fins, each with wRC at most 0.2 at ss above the top of its fastest band. With the whole capacitance seen, the ss step from band 0 to 1 grew to 14.3% and the overlap fell to 3.47%, so the weights were scaled to 9 to 144 fF and a fixed 20 fF was added to each node (design note 5.7).
-     - make band-capacitor prints each bit's capacitance at 5 GHz with the switch on and off at tt, ss and ff (at least 94.2% on at ss). The tuning bench at ss, tt and ff gives every band at code 0 9.4 to 23.6% faster at tt than at ss and 11.3 to 30.1% faster at ff than at tt, with the least overlap 8.57% at ss. Covered.
+     - Switches of 28 to 160 fins, each with wRC at most 0.2 at ss above the top of its fastest band. With the whole capacitance seen, the ss step from band 0 to 1 grew to 14.3% and the overlap fell to 3.47%, so the weights were scaled to 9 to 144 fF and a fixed 20 fF was added to each node (design note 5.7). R34 later set them to 10.5 to 168 fF and 15 fF.
+     - make band-capacitor prints each bit's capacitance at 5 GHz with the switch on and off at tt, ss and ff (at least 92.3% on at ss, cell of de0d11e). The blocks bench's band tables of 03f094f give every band at code 0 8.4 to 24.1% faster at tt than at ss and 10.2 to 30.9% faster at ff than at tt, and the tuning bench the least overlap 6.35% at ss (signoff sim on de0d11e). Covered.
    * - R24
      - The band table was 5 measured bands and 27 from a cubic, so model_band_table compared an interpolation with itself. The loop bench's ring fit, the blocks bench's ring run and the noise estimate's ring deck started with a 100 MOhm node shunt.
      - serious
