@@ -123,9 +123,9 @@ def search_from(frequency, process, monkeypatch, setting=TWENTY):
     return loop_ring.band_search(Process(process), None, setting), runs
 
 
-@pytest.mark.parametrize("ratio, top, first", [(20, 6.2e9, 2), (10, 6.9e9, 17)])
+@pytest.mark.parametrize("ratio, top, first", [(20, 6.2e9, 2), (10, 6.4e9, 15)])
 def test_known_process_starts_at_the_band_of_its_table(ratio, top, first, monkeypatch):
-    # tt's committed band table holds 5 GHz in band 2 and 2.5 GHz in band 17, each above its mid-range
+    # tt's committed band table holds 5 GHz in band 2 and 2.5 GHz in band 15, each above its mid-range
     setting = loop_settings.LoopRatio(ratio)
     frequency = model(top, spread=0.1)
     assert answer(frequency, setting.target) == setting.first_band("tt") == first
