@@ -94,6 +94,43 @@ def test_span_of_a_row_does_not_follow_the_file_order(run):
     assert tables.span([8.1307, 4.1147], "MHz") == tables.span([4.1147, 8.1307], "MHz") == "4.1147 to 8.1307 MHz"
 
 
+def test_row_pinned_at_settings_spans_every_point_of_its_corner(run):
+    # The case lists the 0.735 V point before the 0.665 V one.
+    _, readme = generate(run)
+    assert readme_row(readme, "Lowest band at the lowest integral code, fast") == (
+        "| Lowest band at the lowest integral code, fast transistors at 110 C and both supply ends (transistors) "
+        "|  |  | 2.3457 to 2.4092 GHz | at most 2.5 GHz | schematic | met |")
+
+
+def test_points_of_a_row_follow_signoff_names_in_key_order():
+    assert tables.points_of("ff", {"vdd": [0.665, 0.735], "temp": 110}) == [
+        "ff temp=110 vdd=0.665", "ff temp=110 vdd=0.735"]
+    assert tables.points_of("tt", {"cwire": 3.0e-16}) == ["tt cwire=3e-16"]
+    assert tables.points_of("ss", {}) == ["ss"]
+    assert tables.folder_of("ff temp=110 vdd=0.665") == "ff_temp_110_vdd_0.665"
+    assert tables.folder_of("tt cwire=3e-16") == "tt_cwire_3e-16"
+
+
+@pytest.mark.parametrize("point", ["0.665", "0.735"])
+def test_pinned_row_missing_one_point_fails(run, point):
+    values = run / "spec" / "values.csv"
+    text = values.read_text()
+    line = next(line for line in text.splitlines(keepends=True) if f"ff temp=110 vdd={point}," in line)
+    values.write_text(text.replace(line, ""))
+    with pytest.raises(SystemExit, match=f"no figure of band_bottom_fast_hot at ff temp=110 vdd={point}"):
+        generate(run)
+
+
+@pytest.mark.parametrize("point", ["0.665", "0.735"])
+def test_pinned_row_over_its_limit_at_either_point_is_missed(run, point):
+    values = run / "spec" / "values.csv"
+    text = values.read_text()
+    line = next(line for line in text.splitlines(keepends=True) if f"ff temp=110 vdd={point}," in line)
+    values.write_text(text.replace(line, line.replace(",2.", ",5.")))
+    with pytest.raises(SystemExit, match="band_bottom_fast_hot is pass in report.json against its limit here"):
+        generate(run)
+
+
 def test_missed_row_not_on_the_pending_list_is_not_called_listed(run):
     (run / "pending").write_text("band_step_stretch           the stretch row reads 220.69 ps at ss\n")
     _, readme = generate(run)

@@ -63,7 +63,7 @@ class Row:
     low: object
     high: object
     corners: list
-    load: object
+    at: dict
     stretch: bool
 
 
@@ -87,7 +87,7 @@ def read_config(path):
             at = spec.get("at", {})
             rows.append(Row(spec["name"], *spec["figure"].split(".", 1), spec.get("about", spec["name"]),
                             spec.get("unit", ""), spec.get("min"), spec.get("max"), spec.get("corners"),
-                            at.get("cwire"), bool(spec.get("stretch"))))
+                            at, bool(spec.get("stretch"))))
     if not corners or not rows:
         raise TableError(f"{path}: no corners or no spec rows")
     return corners, rows
@@ -186,8 +186,23 @@ def read_statuses(path):
         raise TableError(f"{path}: no spec items ({error})") from None
 
 
-def point_of(corner, load):
-    return corner if load is None else f"{corner} cwire={load:g}"
+def points_of(corner, at):
+    """Points of a row at one corner as values.csv names them, one for each setting of its at table.
+
+    signoff names a point by its corner and then its settings in the order of
+    their keys, 'ff temp=110 vdd=0.665', and a list of values gives a point
+    for each value.
+    """
+    points = [corner]
+    for key in sorted(at):
+        values = at[key] if isinstance(at[key], list) else [at[key]]
+        points = [f"{point} {key}={value:g}" for point in points for value in values]
+    return points
+
+
+def folder_of(point):
+    """Bench folder of a point: 'ff temp=110 vdd=0.665' runs in ff_temp_110_vdd_0.665."""
+    return point.replace(" ", "_").replace("=", "_")
 
 
 def within(value, row):
@@ -199,7 +214,7 @@ def source_of(row):
         return "RTL"
     if row.bench == "flow":
         return "routed logic"
-    if row.load is not None:
+    if "cwire" in row.at:
         return "wire study"
     if "(model)" in row.about:
         return "model"
@@ -215,18 +230,21 @@ def results(rows, corners, run, pending, project):
         reported = run.statuses.get(row.name)
         listed = f"{project}:spec:{row.name}" in pending
         for corner in row.corners or corners:
-            values = run.values.get((row.name, point_of(corner, row.load)))
+            points = points_of(corner, row.at)
+            per_point = [run.values.get((row.name, point)) for point in points]
+            values = [value for point_values in per_point for value in point_values or []]
             # A bench that gives no figure fails the row, which the table
             # shows only where the run failed it and the row is listed.
             # signoff then records none of the row's corners, so a figure
             # that the bench printed at another corner is read from its log.
-            if not values and reported == "fail" and listed:
-                logged = run.logged(row.bench, point_of(corner, row.load).replace(" cwire=", "_cwire_"), row.figure)
+            if not all(per_point) and reported == "fail" and listed:
+                logged = [value for point in points for value in run.logged(row.bench, folder_of(point), row.figure)]
                 missed = True
                 cells[corner] = f"{span(logged, row.unit)} (bench log)" if logged else "no figure"
                 continue
-            if not values:
-                raise TableError(f"no figure of {row.name} at {point_of(corner, row.load)}")
+            if not all(per_point):
+                missing = points[[bool(point_values) for point_values in per_point].index(False)]
+                raise TableError(f"no figure of {row.name} at {missing}")
             missed |= not all(within(value, row) for value in values)
             cells[corner] = span(values, row.unit)
         if reported is not None and (reported == "fail") != missed:
