@@ -116,7 +116,7 @@ times.
 |---|---|---|
 | `make` | Installs the missing Python packages, netlists the xschem leaves (adding one cwire capacitor to every local net), builds the logic for d_cosim and runs the loop bench at tt | 34.6 minutes on one core, measured on a fresh clone of 31e1e04 with its netlists and packages in place |
 | `make unit rtl-test synth-check` | The quick check: pytest on tests/, the logic testbenches in Icarus and the Yosys synthesis check | 6.3 minutes on one core, measured on a fresh clone of 31e1e04, plus 12 s where the packages are installed |
-| `make test` | What `.ci/run` calls: the whole sign-off, `signoff run signoff/clockgen.toml`, with the quick check beside its first bench points | 5,764 s in `.ci/run` on a clean clone of 696fc51 on 8 idle cores |
+| `make test` | What `.ci/run` calls: the whole sign-off, `signoff run signoff/clockgen.toml`, with the quick check beside its first bench points | 7,112 s in `.ci/run` on a clean clone of 543d0f0 on 8 idle cores |
 
 Every target of the Makefile is listed below.
 
@@ -159,10 +159,10 @@ commit 543d0f0 with an empty HOME on this machine's 8 idle cores (spec check
 listed in signoff/pending, and the results tables above come from that run.
 That run's `make unit` failed the four tests of tests/test_committed_tables.py,
 as it must, because its commit added four rows and changed the pending list
-before the tables were written from it. On the commit that holds the tables
-`make unit` (965 tests), `make rtl-test` (23 testbenches) and `make
-synth-check` (11,217 cells) passed; no clean-clone `.ci/run` of that commit has
-been run. The benches reserve
+before the tables were written from it. On a clean clone of fcdc177, which
+holds the tables, with an empty HOME, `make unit` (965 tests), `make rtl-test`
+(23 testbenches) and `make synth-check` (11,217 cells) passed; no whole
+`.ci/run` of that commit has been run. The benches reserve
 threads for their independent runs, `make test` starts the sign-off first
 with the quick check beside it, and runs of one deck name share the slow
 blocks' shunt ladder at ff (doc/design_notes.rst 7.50, 7.52 and 7.53). The
