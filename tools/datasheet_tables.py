@@ -189,9 +189,10 @@ def read_statuses(path):
 def points_of(corner, at):
     """Points of a row at one corner as values.csv names them, one for each setting of its at table.
 
-    signoff names a point by its corner and then its settings in the order of
-    their keys, 'ff temp=110 vdd=0.665', and a list of values gives a point
-    for each value.
+    signoff names a point by its corner and then its settings, as in 'ff
+    temp=110 vdd=0.665'; the settings are sorted here by key, which gives that
+    order for the rows of signoff/clockgen.toml, and a list of values gives a
+    point for each value.
     """
     points = [corner]
     for key in sorted(at):
