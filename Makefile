@@ -42,13 +42,13 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/symbols/*.
 # ---------------------------------------------------------------- logic
 cosim: $(COSIM)
 
-$(COSIM): rtl/integral_path.sv benches/cosim/integral_path_cosim.sv tools/build_cosim.sh
+$(COSIM): rtl/integral_path.sv rtl/gain_ladder.sv benches/cosim/integral_path_cosim.sv tools/build_cosim.sh
 	bash tools/build_cosim.sh build/cosim
 
 # Every testbench is built from all of rtl/ and the ring model, with its own top.
 RTL         := $(wildcard rtl/*.sv)
 RTL_TESTS   := integral_path register_block frequency_counter band_search fb_monitor \
-               lock_detector startup_sequencer drift_tracker clock_generator_logic
+               lock_detector gain_ladder startup_sequencer drift_tracker clock_generator_logic
 RTL_IMAGES  := $(addprefix build/rtl/,$(addsuffix _tb.vvp,$(RTL_TESTS)))
 
 # The testbenches run side by side (band_search and clock_generator_logic take

@@ -151,7 +151,9 @@ def main():
           flush=True)
     rungs = sequencer_ladder(corner.folder / "loop" / "gain_ladder")
     print("* gain ladder of rtl/startup_sequencer.sv from lock: "
-          + ", ".join(f"2^-{exponent} for {cycles} cycles" for exponent, cycles in rungs)
+          + "".join(f"2^-{exponent} for {cycles} cycles, " for exponent, cycles in rungs.fixed)
+          + "then " + ", ".join(f"2^-{exponent}" for exponent in rungs.exponents)
+          + f", each rung stepped on a balanced window after {rungs.least} to {rungs.bound} cycles"
           + ", then the tracking gain", flush=True)
 
     # chains beside the bench's own thread

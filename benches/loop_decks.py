@@ -29,13 +29,15 @@ def ladder_arguments(ladder):
     return [f"+ladder={exponents}", f"+lengths={lengths}"]
 
 
-def logic(code, close_edge, setting, tracking=1, shift=0, switch=None, ladder=()):
+def logic(code, close_edge, setting, tracking=1, shift=0, switch=None, ladder=(), climb=False):
     """The integral path in d_cosim, behind kit inverters on both sides.
 
     ivlng hands d_cosim the output vector most significant bit first: the
     accumulator monitor (bits 87 to 68), the inverted pump enable, then the
     binary and thermometer bits, which the kit inverters turn active low.
     switch is (time, code) of a second code load in an open-loop run.
+    ladder holds the fixed rungs after the gear shift, and climb runs the
+    sequencer's gain ladder after them.
     """
     cosim = ROOT / "build" / "cosim" / "integral_path_cosim.vvp"
     if not cosim.is_file():
@@ -48,6 +50,8 @@ def logic(code, close_edge, setting, tracking=1, shift=0, switch=None, ladder=()
     if switch is not None:
         arguments += [f"+switch={round(switch[0] * 1e12)}", f"+code2={switch[1]}"]
     arguments += ladder_arguments(ladder)
+    if climb:
+        arguments.append("+climb=1")
     lines = [
         "* reference and early into the logic",
         f"xlogic_reference 0 vdd_logic ref logic_ref_n {decks.KIT_INVERTER}",
@@ -93,7 +97,7 @@ def sensed_levels(corner, netlist_text, stand_ins, level_edits=()):
 
 
 def loop_deck(corner, netlist_text, stand_ins, band, code, edges, stop, close_edge, name, setting, parameters="",
-              tracking=1, shift=0, switch=None, level_edits=(), start="", ladder=()):
+              tracking=1, shift=0, switch=None, level_edits=(), start="", ladder=(), climb=False):
     therm = " ".join(decks.THERMOMETER)
     icp = [(setting.icp_code >> bit) & 1 for bit in range(5)]
     ratio = [(setting.ratio >> bit) & 1 for bit in range(5)]
@@ -123,7 +127,7 @@ cload clk_out 0 20f
 {decks.static_drivers([f"n{bit}" for bit in range(5)], ratio)}
 {decks.static_drivers(["sel0", "sel1"], [0, 0])}
 
-{logic(code, close_edge, setting, tracking, shift, switch, ladder)}
+{logic(code, close_edge, setting, tracking, shift, switch, ladder, climb)}
 
 * start from the slow blocks' operating point
 {start}

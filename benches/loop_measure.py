@@ -271,6 +271,53 @@ def cosim_records(log, fraction_bits=10):
     return records
 
 
+GAIN_STEP = re.compile(r"integral_path_cosim: gain step at cycle (\d+) to k (\d+)\s*$")
+LADDER_END = re.compile(r"integral_path_cosim: ladder (done|failed) at cycle (\d+)( at k \d+)?\s*$")
+
+
+def ladder_rungs(log, first_cycle, first_exponent, last_cycle):
+    """Rungs (exponent, cycles) that the integral path wrapper ran from first_cycle to last_cycle, and the ladder's end.
+
+    Each gain step line ends a rung at its cycle and names the next rung's
+    exponent, so rungs at one exponent stay apart. The end is ("done", cycle)
+    where the gain ladder handed over to tracking, ("failed", cycle) where a
+    rung reached its bound, or None where it had not ended by last_cycle.
+    Steps and ends from last_cycle on are left out. A line that starts as a
+    step or an end but does not parse, steps out of order or before the
+    run, or a done that ends no rung, fails.
+    """
+    steps, end = [], None
+    for line in log.splitlines():
+        text = line.strip().strip('"')
+        if "integral_path_cosim: gain step" in text:
+            found = GAIN_STEP.search(text)
+            if not found:
+                raise MeasureError(f"unreadable gain step '{text[:80]}'")
+            steps.append((int(found.group(1)), int(found.group(2))))
+        elif "integral_path_cosim: ladder" in text:
+            found = LADDER_END.search(text)
+            if not found or end is not None:
+                raise MeasureError(f"unreadable or second ladder end '{text[:80]}'")
+            end = (found.group(1), int(found.group(2)))
+    if not first_cycle <= last_cycle or not 0 <= first_exponent <= 15:
+        raise MeasureError(f"ladder_rungs: cycles {first_cycle} to {last_cycle} at 2^-{first_exponent}")
+    cycles = [cycle for cycle, _ in steps]
+    if cycles != sorted(set(cycles)) or any(cycle < first_cycle for cycle in cycles):
+        raise MeasureError(f"gain steps at cycles {cycles} out of order or before cycle {first_cycle}")
+    steps = [(cycle, exponent) for cycle, exponent in steps if cycle < last_cycle]
+    cycles = [cycle for cycle, _ in steps]
+    if end is not None and end[1] >= last_cycle:
+        end = None
+    if end is not None and end[0] == "done" and end[1] not in cycles:
+        raise MeasureError(f"the ladder was done at cycle {end[1]}, where no rung ended")
+    rungs, start, exponent = [], first_cycle, first_exponent
+    for cycle, following in steps:
+        rungs.append((exponent, cycle - start + 1))
+        start, exponent = cycle + 1, following
+    rungs.append((exponent, last_cycle - start + 1))
+    return rungs, end
+
+
 def rung_balance(accumulators, exponent, window, limit):
     """The detector's balance over the last window cycles of a rung, and the cycle from which it held.
 

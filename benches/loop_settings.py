@@ -101,9 +101,10 @@ STEP               = 40e-12
 STEP_CYCLES        = 20
 DIRECTION_THRESHOLD = 15e-12
 # The acquisition is cut to ACQUISITION_CYCLES, where the sequencer waits for
-# the lock detector (256 cycles or more), to keep the run short. The gain
-# ladder then runs as the sequencer runs it (gain_ladder.py), and the tracking
-# gain is held for TRACKING_CYCLES before the reference steps.
+# the lock detector (256 cycles or more), to keep the run short. The wrapper
+# then runs the sequencer's fixed rungs and its own rtl/gain_ladder.sv on the
+# decisions (gain_ladder.py), and the reference steps TRACKING_CYCLES after
+# the longest ladder, so the tracking gain is held that long or longer.
 TRACKING_CYCLES = 32
 
 # Each rung, the tracking gain's hold included, is judged on the detector's

@@ -114,26 +114,31 @@ def settling_cycles(step_at, step_cycles):
     return step_at + max(step_cycles, RECORD_TAIL)
 
 
-def settling(corner, band, lock_code, slope, stand, lines, setting, rungs, step_cycles=STEP_CYCLES):
+def settling(corner, band, lock_code, slope, stand, lines, setting, ladder, step_cycles=STEP_CYCLES):
     """Acquisition from FREQUENCY_STEP LSB below the lock code, the sequencer's gain ladder, then a phase step.
 
-    rungs is the sequencer's ladder as gain_ladder.sequencer_ladder reads it.
-    Returns the figures of the run: lock_error (None unless every rung
-    settled), wrong_direction, and the step_cycles after the step with the
-    state before it. With no step cycles the run ends at the step.
+    ladder is the sequencer's ladder as gain_ladder.sequencer_ladder reads
+    it. The wrapper holds its fixed rungs and then runs rtl/gain_ladder.sv on
+    the detector's decisions, and the step comes after the longest ladder
+    and TRACKING_CYCLES. Returns the figures of the run: lock_error (None
+    unless the ladder reached tracking and every rung settled),
+    wrong_direction, and the step_cycles after the step with the state before
+    it. With no step cycles the run ends at the step.
     """
     netlist_text, parameters, fb, preset = stand
     tag = setting.tag
     exponent = setting.tracking_exponent
-    ladder = loop_ladder(rungs, exponent)
+    fixed = loop_ladder(ladder.fixed, exponent)
     lines.append(f"* {tag} settling run: behavioural ring and dividers, every other block transistors; "
                  f"preset {preset} at acquisition gain, then "
-                 + ", ".join(f"2^-{gain} for {cycles}" for gain, cycles in ladder)
-                 + f" and 2^-{exponent} for {TRACKING_CYCLES} cycles")
+                 + "".join(f"2^-{gain} for {cycles}, " for gain, cycles in fixed)
+                 + "the gain ladder at " + ", ".join(f"2^-{min(gain, exponent)}" for gain in ladder.exponents)
+                 + f", each rung {ladder.least} to {ladder.bound} cycles, and 2^-{exponent} for "
+                 f"{TRACKING_CYCLES} cycles or more")
 
-    # acquisition, gear shift, gain ladder to the tracking gain, step
+    # acquisition, gear shift, fixed rungs, gain ladder to the tracking gain, step
     shift = ACQUISITION_CYCLES
-    step_at = shift + sum(cycles for _, cycles in ladder) + TRACKING_CYCLES
+    step_at = shift + ladder.longest() + TRACKING_CYCLES
     total = settling_cycles(step_at, step_cycles)
     edges = aligned_edges(fb, SETTLING_ERROR, total)
     # errors[k] belongs to edges[k + CLOSE_EDGE]
@@ -141,7 +146,7 @@ def settling(corner, band, lock_code, slope, stand, lines, setting, rungs, step_
              for index, edge in enumerate(edges)]
     stop = float(f"{edges[-1] + PERIOD / 2:.6e}")
     folder, data = simulate(corner, netlist_text, BEHAVIOURAL, band, preset, edges, stop, CLOSE_EDGE, "settling",
-                            setting, parameters, tracking=0, shift=shift, ladder=ladder)
+                            setting, parameters, tracking=0, shift=shift, ladder=fixed, climb=True)
     reference, errors = closed_errors(corner, data, edges)
     changes, times, values = accumulator(folder, data, reference, corner)
     records = integral_records(folder)
@@ -166,8 +171,17 @@ def settling(corner, band, lock_code, slope, stand, lines, setting, rungs, step_
     lines.append(f"* {tag} wrong_direction_cycles from the settling run: {wrong} of {judged} acquisition cycles")
 
     # every rung judged on the detector's balance, then the tracking gain
-    judged_rungs = [(gain, cycles, min(BALANCE_WINDOW, cycles))
-                    for gain, cycles in ladder + ((exponent, TRACKING_CYCLES),)]
+    first_exponent = fixed[0][0] if fixed else min(ladder.exponents[0], exponent)
+    try:
+        rungs, end = loop_measure.ladder_rungs((folder / "loop.log").read_text(), shift + 1, first_exponent,
+                                               step_at)
+    except OSError as error:
+        raise BenchError(f"no log of the settling run: {error}") from error
+    climbed = end is not None and end[0] == "done"
+    if climbed and len(rungs) != len(fixed) + len(ladder.exponents) + 1:
+        raise BenchError(f"the settling run ran {len(rungs)} rungs to the step, where the sequencer runs "
+                         f"{len(fixed)} fixed rungs, {len(ladder.exponents)} of its ladder and tracking")
+    judged_rungs = [(gain, cycles, min(BALANCE_WINDOW, cycles)) for gain, cycles in rungs]
     held = loop_measure.held_response(data["time"], data["v(xcg.vprop)"], data["v(xcg.vcm)"],
                                       reference[1:][shift + SHIFT_SETTLE:])
     zero, gain = loop_measure.zero_error_response(errors[shift + SHIFT_SETTLE:], held)
@@ -177,16 +191,26 @@ def settling(corner, band, lock_code, slope, stand, lines, setting, rungs, step_
               "lock_error": None, "wrong_direction": wrong}
     rungs_judged = loop_measure.ladder_settling(records, errors, judged_rungs, shift + 1, BALANCE_LIMIT)
     for index, rung in enumerate(rungs_judged):
-        name = "tracking" if index == len(rungs_judged) - 1 else f"rung {index}"
+        if climbed and index == len(rungs_judged) - 1:
+            name = "tracking"
+        elif index < len(fixed):
+            name = f"fixed rung {index}"
+        else:
+            name = f"ladder rung {index - len(fixed)}"
         taken = ("unsettled" if rung["settled"] is None
                  else f"settled after {rung['settled']} of {rung['cycles']} cycles")
-        lines.append(f"* {tag} {name} at 2^-{rung['exponent']}, cycles {rung['first']} to {rung['last']}: "
-                     f"balance {rung['balance']:+.3f} over the last {rung['window']} cycles, {taken}; "
-                     f"phase error {rung['mean'] * 1e12:+.2f} ps, ripple +-{rung['ripple'] * 1e12:.2f} ps, "
-                     f"largest {rung['worst'] * 1e12:.2f} ps")
+        lines.append(f"* {tag} {name} at 2^-{rung['exponent']}, cycles {rung['first']} to {rung['last']} "
+                     f"({rung['cycles']} cycles): balance {rung['balance']:+.3f} over the last {rung['window']} "
+                     f"cycles, {taken}; phase error {rung['mean'] * 1e12:+.2f} ps, ripple "
+                     f"+-{rung['ripple'] * 1e12:.2f} ps, largest {rung['worst'] * 1e12:.2f} ps")
     unsettled = [index for index, rung in enumerate(rungs_judged) if rung["settled"] is None]
     final = rungs_judged[-1]
-    if unsettled:
+    if not climbed:
+        ended = (f"a rung reached its bound of {ladder.bound} cycles at cycle {end[1]}" if end is not None
+                 else f"the ladder had not reached tracking by the step at cycle {step_at}")
+        lines.append(f"* {tag} lock_error_ps not measured: {ended}, so calibration would be flagged failed")
+        unsettled = unsettled or [len(rungs_judged) - 1]
+    elif unsettled:
         lines.append(f"* {tag} lock_error_ps not measured: rungs {', '.join(map(str, unsettled))} ended with the "
                      f"detector's balance over {BALANCE_LIMIT}, so the accumulator was still moving")
     else:

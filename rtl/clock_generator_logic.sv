@@ -234,6 +234,8 @@ module clock_generator_logic (
         .restart             (restart),
         .fb                  (fb),
         .code_override_enable (code_override_enable),
+        .bbpd_early          (bbpd_early),
+        .k                   (k),
         .search_start        (search_start),
         .search_abort        (search_abort),
         .search_done         (search_done),
@@ -299,8 +301,8 @@ module clock_generator_logic (
         end
 
     // ------------------------------------------------------------ integral path
-    // The sequencer sets the gain while the loop settles after a step. On
-    // the ladder to tracking no rung is slower than the tracking gain.
+    // The sequencer sets the gain while the loop settles after a step. Its
+    // ladder to tracking already holds no rung slower than the tracking gain.
     assign loop_k = (!gain_override)                            ? k
                   : (gain_exponent <= 4'd2 || gain_exponent < k) ? gain_exponent
                   :                                                k;

@@ -12,7 +12,6 @@ module startup_sequencer #(
     parameter int STEP_SETTLE    = 192,
     parameter int TRIAL_CYCLES   = 64,
     parameter int TRIAL_RUNG     = 64,
-    parameter int LADDER_CYCLES  = 32,
     parameter int CHECK_CYCLES   = 320,
     // Launches that end before lock is shown, of any cause. Every start of
     // the logic bench locks at its first launch, so four leave three more
@@ -26,6 +25,8 @@ module startup_sequencer #(
     input  logic        restart,
     input  logic        fb,
     input  logic        code_override_enable,
+    input  logic        bbpd_early,
+    input  logic [3:0]  k,
 
     output logic        search_start,
     output logic        search_abort,
@@ -71,7 +72,6 @@ module startup_sequencer #(
     logic [11:0] timer;
     logic [2:0]  trial;
     logic        rung;
-    logic [1:0]  ladder;
     logic        ladder_shown;
     logic [2:0]  launches;
 
@@ -170,12 +170,10 @@ module startup_sequencer #(
 
     // At 2^-2 LSB a cycle the accumulator dithers by about half an LSB, which
     // a tracking gain of 2^-10 would hold as a phase offset for microseconds.
-    // The gain therefore steps through 2^-4, 2^-6 and 2^-8 for 32 cycles each
-    // on the way to tracking.
+    // The gain therefore climbs through 2^-4, 2^-6 and 2^-8 on the way to
+    // tracking, each rung held until the detector's window is balanced.
     task automatic climb(input logic shown);
-        ladder       <= 2'd0;
         ladder_shown <= shown;
-        timer        <= 12'(LADDER_CYCLES - 1);
         state        <= LADDER;
     endtask
 
@@ -192,6 +190,21 @@ module startup_sequencer #(
             state    <= LAUNCH;
         end
     endtask
+    // ------------------------------------------------------------ gain ladder
+    logic [3:0] ladder_exponent;
+    logic       ladder_done;
+    logic       ladder_failed;
+
+    gain_ladder ladder (
+        .clk        (clk),
+        .reset_n    (reset_n),
+        .run        (state == LADDER),
+        .bbpd_early (bbpd_early),
+        .k          (k),
+        .exponent   (ladder_exponent),
+        .done       (ladder_done),
+        .failed     (ladder_failed)
+    );
 
     // ------------------------------------------------------------ states
     always_ff @(posedge clk or negedge reset_n)
@@ -200,7 +213,6 @@ module startup_sequencer #(
             timer               <= '0;
             trial               <= '0;
             rung                <= 1'b0;
-            ladder              <= '0;
             ladder_shown        <= 1'b0;
             launches            <= 3'd1;
             trial_up            <= 1'b0;
@@ -330,13 +342,12 @@ module startup_sequencer #(
                 LADDER:
                     if (loss_of_lock) begin
                         relaunch(!ladder_shown);
-                    end else if (timer != 0) begin
-                        timer <= timer - 1'b1;
-                    end else if (ladder == 2'd2) begin
+                    end else if (ladder_failed) begin
+                        calibration_done   <= 1'b0;
+                        calibration_failed <= 1'b1;
+                        state              <= FAILED;
+                    end else if (ladder_done) begin
                         state <= TRACK;
-                    end else begin
-                        ladder <= ladder + 1'b1;
-                        timer  <= 12'(LADDER_CYCLES - 1);
                     end
 
                 // After a drift step the loop settles for three windows at
@@ -376,7 +387,7 @@ module startup_sequencer #(
     assign tracking        = state == TRACK;
     assign loop_tracking   = closed;
     assign gain_override   = closed && state != TRACK;
-    assign gain_exponent   = (state == LADDER)                                    ? 4'd4 + {1'b0, ladder, 1'b0}
+    assign gain_exponent   = (state == LADDER)                                    ? ladder_exponent
                            : (settling && rung && settle_count < 8'(TRIAL_RUNG)) ? 4'd0
                            :                                                       SETTLE_GAIN;
     assign hold            = state == FAILED;

@@ -406,3 +406,41 @@ def test_settled_error_known_answer():
 def test_settled_error_refuses_short_or_garbled_input(errors):
     with pytest.raises(MeasureError):
         loop_measure.settled_error(errors)
+
+
+def ladder_log(*lines):
+    return "\n".join(["integral_path_cosim: cycle 5 tracking 1 k 2 accumulator 0 residue 0 code 0", *lines])
+
+
+def test_ladder_rungs_known_answer():
+    log = ladder_log("integral_path_cosim: gain step at cycle 20 to k 4",
+                     '"integral_path_cosim: gain step at cycle 52 to k 8"',
+                     "integral_path_cosim: gain step at cycle 116 to k 8",
+                     "integral_path_cosim: ladder done at cycle 116")
+    assert loop_measure.ladder_rungs(log, 5, 2, 150) == ([(2, 16), (4, 32), (8, 64), (8, 34)], ("done", 116))
+    rungs, end = loop_measure.ladder_rungs(log, 5, 2, 100)
+    assert rungs == [(2, 16), (4, 32), (8, 48)] and end is None
+
+
+def test_ladder_rungs_failed_and_unfinished():
+    log = ladder_log("integral_path_cosim: gain step at cycle 20 to k 4",
+                     "integral_path_cosim: ladder failed at cycle 148 at k 4")
+    assert loop_measure.ladder_rungs(log, 5, 2, 200) == ([(2, 16), (4, 180)], ("failed", 148))
+    log = ladder_log("integral_path_cosim: gain step at cycle 20 to k 4")
+    assert loop_measure.ladder_rungs(log, 5, 2, 60) == ([(2, 16), (4, 40)], None)
+
+
+@pytest.mark.parametrize("lines, last", [
+    (["integral_path_cosim: gain step at cycle 20 to k x"], 100),
+    (["integral_path_cosim: gain step at cycle 52 to k 8", "integral_path_cosim: gain step at cycle 20 to k 4"], 100),
+    (["integral_path_cosim: gain step at cycle 20 to k 4", "integral_path_cosim: gain step at cycle 20 to k 6"], 100),
+    (["integral_path_cosim: gain step at cycle 3 to k 4"], 100),
+    (["integral_path_cosim: gain step at cycle 20 to k 4", "integral_path_cosim: ladder done at cycle 30"], 100),
+    (["integral_path_cosim: ladder done at cycle"], 100),
+    (["integral_path_cosim: gain step at cycle 20 to k 4", "integral_path_cosim: ladder done at cycle 20",
+      "integral_path_cosim: ladder failed at cycle 40 at k 4"], 100),
+    ([], 4),
+])
+def test_ladder_rungs_refuse_garbled_steps(lines, last):
+    with pytest.raises(MeasureError):
+        loop_measure.ladder_rungs(ladder_log(*lines), 5, 2, last)

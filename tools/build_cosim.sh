@@ -29,6 +29,7 @@ mkdir -p "$output"
 iverilog -g2012 -Wall -s integral_path_cosim \
     -o "$output/integral_path_cosim.vvp" \
     "$root/benches/cosim/integral_path_cosim.sv" \
-    "$root/rtl/integral_path.sv"
+    "$root/rtl/integral_path.sv" \
+    "$root/rtl/gain_ladder.sv"
 
 echo "$output/integral_path_cosim.vvp"

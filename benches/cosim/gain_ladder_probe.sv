@@ -6,7 +6,9 @@
 
 // No neighbour band is valid, so the sequencer climbs straight from the
 // settle after lock. fb never toggles, so the loop closes after the close
-// settle. Each line gives the gain in force at one reference edge.
+// settle. The detector's decisions alternate, which balances every window of
+// the gain ladder, or with +held=1 stay early, which holds its first rung to
+// the bound. Each line gives the gain in force at one reference edge.
 module gain_ladder_probe;
 
     localparam int PERIOD = 4000;
@@ -18,6 +20,8 @@ module gain_ladder_probe;
     logic        restart = 1'b0;
     logic        fb = 1'b0;
     logic        code_override_enable = 1'b0;
+    logic        bbpd_early = 1'b0;
+    logic [3:0]  k = 4'd15;
     logic        search_start;
     logic        search_abort;
     logic        search_done = 1'b1;
@@ -51,6 +55,13 @@ module gain_ladder_probe;
 
     always #(PERIOD / 2) clk = ~clk;
 
+    // ------------------------------------------------------------ decisions
+    int held = 0;
+
+    initial void'($value$plusargs("held=%d", held));
+
+    always @(posedge clk) #(PERIOD / 8) bbpd_early <= held != 0 || !bbpd_early;
+
     // ------------------------------------------------------------ lock
     // Lock is asserted once the loop acquires and held from then on.
     always @(negedge clk)
@@ -62,14 +73,14 @@ module gain_ladder_probe;
 
     always @(posedge clk) begin
         edges++;
-        if (loop_tracking) begin
-            $display("gain_ladder_probe: edge %0d override %0d exponent %0d tracking %0d",
-                     edges, gain_override, gain_exponent, tracking);
-            if (tracking) after++;
+        if (loop_tracking || calibration_failed) begin
+            $display("gain_ladder_probe: edge %0d override %0d exponent %0d tracking %0d ladder %0d failed %0d",
+                     edges, gain_override, gain_exponent, tracking, sequencer.ladder.run, calibration_failed);
+            if (tracking || calibration_failed) after++;
         end
         if (after == 4) $finish;
         if (edges == LIMIT) begin
-            $display("gain_ladder_probe: no tracking after %0d edges", LIMIT);
+            $display("gain_ladder_probe: no tracking or failure after %0d edges", LIMIT);
             $finish;
         end
     end

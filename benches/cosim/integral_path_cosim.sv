@@ -28,9 +28,11 @@ module integral_path_cosim (
     // and the sequencer's loop closing and gear shift, which this wrapper does
     // not contain. +shift counts reference cycles after the loop closes, and
     // +switch is the time in ps of a second code load (+code2), open loop only.
-    // +ladder holds the exponents of the sequencer's rungs between the gear
-    // shift and +k, one hex digit each, first rung in the lowest digit, and
-    // +lengths the cycles of each rung, three hex digits each in the same order.
+    // +ladder holds the exponents of the sequencer's fixed rungs between the
+    // gear shift and its gain ladder, one hex digit each, first rung in the
+    // lowest digit, and +lengths the cycles of each rung, three hex digits
+    // each in the same order. +climb=1 then runs the sequencer's own
+    // gain_ladder on the decisions until it hands over to 2^-k.
     int code_preset     = 512;
     int gain_exponent   = 8;
     int tracking_preset = 0;
@@ -39,6 +41,7 @@ module integral_path_cosim (
     int switch_time     = 0;
     int code_second     = 512;
     int ladder          = 0;
+    int climb           = 0;
     logic [95:0] lengths = '0;
 
     initial begin
@@ -51,9 +54,10 @@ module integral_path_cosim (
         void'($value$plusargs("code2=%d", code_second));
         void'($value$plusargs("ladder=%h", ladder));
         void'($value$plusargs("lengths=%h", lengths));
-        $display("integral_path_cosim: code %0d, k %0d, tracking %0d, close %0d, shift %0d, switch %0d, code2 %0d, ladder %0h, lengths %0h",
+        void'($value$plusargs("climb=%d", climb));
+        $display("integral_path_cosim: code %0d, k %0d, tracking %0d, close %0d, shift %0d, switch %0d, code2 %0d, ladder %0h, lengths %0h, climb %0d",
                  code_preset, gain_exponent, tracking_preset, close_edge, shift_cycles, switch_time,
-                 code_second, ladder, lengths);
+                 code_second, ladder, lengths, climb);
     end
 
     // ------------------------------------------------------------ reset and preset
@@ -116,13 +120,22 @@ module integral_path_cosim (
         tracking <= tracking_preset[0] || (shift_cycles > 0 && cycles >= shift_cycles);
 
     // ------------------------------------------------------------ gain ladder
-    // After the gear shift each rung holds its gain for exactly its length,
-    // as the sequencer's timers do, and then the gain is 2^-k.
+    // After the gear shift each fixed rung holds its gain for exactly its
+    // length, as the sequencer's timers do. The gain ladder then runs as in
+    // the sequencer, and a ladder that fails keeps its last gain.
     logic [62:0] dac_thermometer;
     logic [3:0]  dac_binary;
     logic [9:0]  dac_code;
     logic [19:0] accumulator;
     logic [3:0]  exponent;
+    logic [3:0]  used_exponent = '0;
+    logic [3:0]  climb_exponent;
+    logic [3:0]  failed_exponent = '0;
+    logic        climb_run;
+    logic        climb_done;
+    logic        climb_failed;
+    logic        climbed       = 1'b0;
+    logic        climb_stopped = 1'b0;
     int          rung          = 0;
     int          rung_cycles   = 0;
     int          recorded      = 0;
@@ -141,25 +154,66 @@ module integral_path_cosim (
         return count;
     endfunction
 
+    assign climb_run = climb != 0 && tracking && rung >= ladder_length() && !climbed && !climb_stopped;
+
+    gain_ladder climber (
+        .clk        (ref_clock | load_pulse),
+        .reset_n    (reset_n),
+        .run        (climb_run),
+        .bbpd_early (early),
+        .k          (gain_exponent[3:0]),
+        .exponent   (climb_exponent),
+        .done       (climb_done),
+        .failed     (climb_failed)
+    );
+
     always @* begin
         int chosen;
-        chosen   = (tracking && rung < ladder_length()) ? ladder_exponent(rung) : gain_exponent;
+        if (!tracking)                   chosen = gain_exponent;
+        else if (rung < ladder_length()) chosen = ladder_exponent(rung);
+        else if (climb_stopped)          chosen = failed_exponent;
+        else if (climb_run)              chosen = climb_exponent;
+        else                             chosen = gain_exponent;
         exponent = chosen[3:0];
+    end
+
+    // The gain and the rung end of each edge are kept for its record, because
+    // the ladder's exponent changes on the edge that it steps.
+    logic rung_end = 1'b0;
+    logic failure_shown = 1'b0;
+
+    always @(posedge ref_clock) begin
+        used_exponent <= exponent;
+        rung_end      <= climb_run && climber.window_end && climber.balanced;
+        if (climb_run && climb_done) climbed <= 1'b1;
+        if (climb_run && climb_failed) begin
+            climb_stopped   <= 1'b1;
+            failed_exponent <= climb_exponent;
+        end
     end
 
     always @(negedge ref_clock) begin
         if (pump_enable && cycles > 0 && recorded < cycles) begin
             recorded = cycles;
             $display("integral_path_cosim: cycle %0d tracking %0d k %0d accumulator %0d residue %0d code %0d",
-                     cycles, tracking, tracking ? exponent : 0, accumulator, integral.residue, dac_code);
+                     cycles, tracking, tracking ? used_exponent : 0, accumulator, integral.residue, dac_code);
             if (tracking && rung < ladder_length()) begin
                 rung_cycles++;
                 if (rung_cycles >= rung_length(rung)) begin
                     rung++;
                     rung_cycles = 0;
-                    $display("integral_path_cosim: gain step at cycle %0d to k %0d",
-                             cycles, rung < ladder_length() ? ladder_exponent(rung) : gain_exponent);
+                    $display("integral_path_cosim: gain step at cycle %0d to k %0d", cycles,
+                             rung < ladder_length() ? ladder_exponent(rung) : climb != 0 ? climb_exponent
+                                                                                         : gain_exponent);
                 end
+            end else if (rung_end) begin
+                $display("integral_path_cosim: gain step at cycle %0d to k %0d", cycles,
+                         climbed ? gain_exponent : climb_exponent);
+                if (climbed) $display("integral_path_cosim: ladder done at cycle %0d", cycles);
+            end
+            if (climb_stopped && !failure_shown) begin
+                failure_shown = 1'b1;
+                $display("integral_path_cosim: ladder failed at cycle %0d at k %0d", cycles, failed_exponent);
             end
         end
     end

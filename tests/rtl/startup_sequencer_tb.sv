@@ -16,6 +16,8 @@ module startup_sequencer_tb;
     logic       restart = 1'b0;
     logic       fb = 1'b0;
     logic       code_override_enable = 1'b0;
+    logic       bbpd_early = 1'b0;
+    logic [3:0] k = 4'd8;
     logic       search_start;
     logic       search_abort;
     logic       search_done = 1'b0;
@@ -63,6 +65,13 @@ module startup_sequencer_tb;
             end
         end
     end
+
+    // ------------------------------------------------------------ detector
+    // The decisions alternate, so every window of the gain ladder is
+    // balanced, unless they are held to one side.
+    bit early_held = 1'b0;
+
+    always @(posedge clk) #(DRIVE / 2) bbpd_early <= early_held ? 1'b1 : !bbpd_early;
 
     // ------------------------------------------------------------ monitors
     // fb edges per reference interval, and the rising edges of pump_enable
@@ -134,6 +143,18 @@ module startup_sequencer_tb;
         if (gain_override && gain_exponent == 4'd0) rung_cycles++;
         if (loop_tracking && !tracking && lock_enable && !gain_override) shown_in_trials++;
     end
+
+    // Gains of the ladder, one for each edge
+    int ladder_gains [$];
+
+    always @(posedge clk)
+        if (gain_override && gain_exponent > 4'd2) ladder_gains.push_back(gain_exponent);
+
+    function automatic int gain_cycles(input int value);
+        int count = 0;
+        foreach (ladder_gains[index]) if (ladder_gains[index] == value) count++;
+        return count;
+    endfunction
 
     int cycles;
     int starts;
@@ -479,6 +500,53 @@ module startup_sequencer_tb;
         lock = 1'b0;
         `PULSE(loss_of_lock)
         next_cycle(3);
+        // The ladder after a band step, with the decisions held early for
+        // the first rung's first window and balanced after it.
+        begin_case("unbalanced window holds the first rung");
+        lock = 1'b0;
+        `PULSE(restart)
+        run_to_tracking();
+        `PULSE(band_step)
+        `WAIT_FOR(step_settled, 400, cycles)
+        early_held = 1'b1;
+        ladder_gains.delete();
+        next_cycle(32);
+        early_held = 1'b0;
+        `WAIT_FOR(tracking, 300, cycles)
+        expect_true(ladder_gains.size() == 128 && gain_cycles(4) == 64 && gain_cycles(6) == 32
+                    && gain_cycles(8) == 32, $sformatf("%0d ladder cycles, %0d at 2^-4", ladder_gains.size(),
+                                                       gain_cycles(4)));
+        expect_true(tracking && !calibration_failed, "not tracking after the ladder");
+        end_case();
+
+        begin_case("tracking gain follows the last rung");
+        k = 4'd6;
+        `PULSE(band_step)
+        `WAIT_FOR(step_settled, 400, cycles)
+        ladder_gains.delete();
+        `WAIT_FOR(tracking, 300, cycles)
+        expect_true(ladder_gains.size() == 96 && gain_cycles(4) == 32 && gain_cycles(6) == 64,
+                    $sformatf("%0d ladder cycles, %0d at 2^-6", ladder_gains.size(), gain_cycles(6)));
+        expect_true(tracking && !gain_override, "tracking gain not handed back");
+        k = 4'd8;
+        end_case();
+
+        begin_case("ladder unbalanced for four windows fails calibration");
+        `PULSE(band_step)
+        `WAIT_FOR(step_settled, 400, cycles)
+        early_held = 1'b1;
+        ladder_gains.delete();
+        `WAIT_FOR(calibration_failed, 300, cycles)
+        expect_true(cycles == 128 && gain_cycles(4) == 128, $sformatf("failed after %0d cycles, %0d at 2^-4",
+                                                                      cycles, gain_cycles(4)));
+        next_cycle(2);
+        expect_true(hold && !pump_enable && !tracking && !detector_enable, "not holding after the failure");
+        early_held = 1'b0;
+        starts = 0;
+        lock = 1'b0;
+        `PULSE(restart)
+        next_cycle();
+        expect_true(starts == 1 && !calibration_failed, "restart after the failure");
         end_case();
 
         begin_case("pump switches on falling edges only");
