@@ -34,6 +34,16 @@ class SequencerLadder:
         """Cycles from the gear shift to the end of a ladder whose every rung reaches its bound."""
         return sum(cycles for _, cycles in self.fixed) + len(self.exponents) * self.bound
 
+    def covered(self, windows):
+        """Cycles from the gear shift to the end of a ladder of windows windows in all, at most the longest.
+
+        Each rung lasts one window or more, so fewer windows than rungs cover
+        no ladder and are refused.
+        """
+        if windows < len(self.exponents):
+            raise MeasureError(f"{windows} windows cannot cover a ladder of {len(self.exponents)} rungs")
+        return min(sum(cycles for _, cycles in self.fixed) + windows * self.least, self.longest())
+
 
 # ---------------------------------------------------------------- probe output
 def parse_probe(text):
@@ -85,9 +95,9 @@ def sequencer_ladder_from(balanced, held):
     """The ladder from a probe run on balanced decisions and one on decisions held early.
 
     Balanced, every rung must last one window, the least length, and the run
-    must reach tracking. Held, the first rung must last longer, to its bound,
-    and the run must end in calibration failed. Both must show the same fixed
-    rungs.
+    must reach tracking. Held, every rung must last longer, to its bound, and
+    the run must still reach tracking, not calibration failed. Both must show
+    the same fixed rungs and ladder exponents.
     """
     fixed, ladder, failed = parse_probe(balanced)
     if failed or not ladder:
@@ -101,9 +111,13 @@ def sequencer_ladder_from(balanced, held):
     held_fixed, held_ladder, held_failed = parse_probe(held)
     if held_fixed != fixed:
         raise MeasureError(f"the fixed rungs differ between the probe runs: {fixed} and {held_fixed}")
-    if not held_failed or len(held_ladder) != 1 or held_ladder[0][0] != exponents[0]:
-        raise MeasureError("with decisions held early the first rung did not end in calibration failed")
-    least, bound = lengths.pop(), held_ladder[0][1]
+    if held_failed or tuple(exponent for exponent, _ in held_ladder) != exponents:
+        raise MeasureError("with decisions held early the sequencer did not step every rung at its bound to "
+                           "tracking")
+    bounds = {cycles for _, cycles in held_ladder}
+    if len(bounds) != 1:
+        raise MeasureError(f"with decisions held early the ladder's rungs differ in length: {held_ladder}")
+    least, bound = lengths.pop(), bounds.pop()
     if bound <= least:
         raise MeasureError(f"the ladder's bound of {bound} cycles is no longer than its least length of {least}")
     return SequencerLadder(fixed, exponents, least, bound)

@@ -272,7 +272,7 @@ def cosim_records(log, fraction_bits=10):
 
 
 GAIN_STEP = re.compile(r"integral_path_cosim: gain step at cycle (\d+) to k (\d+)\s*$")
-LADDER_END = re.compile(r"integral_path_cosim: ladder (done|failed) at cycle (\d+)( at k \d+)?\s*$")
+LADDER_END = re.compile(r"integral_path_cosim: ladder (done) at cycle (\d+)\s*$")
 
 
 def ladder_rungs(log, first_cycle, first_exponent, last_cycle):
@@ -280,8 +280,8 @@ def ladder_rungs(log, first_cycle, first_exponent, last_cycle):
 
     Each gain step line ends a rung at its cycle and names the next rung's
     exponent, so rungs at one exponent stay apart. The end is ("done", cycle)
-    where the gain ladder handed over to tracking, ("failed", cycle) where a
-    rung reached its bound, or None where it had not ended by last_cycle.
+    where the gain ladder handed over to tracking, or None where it had not
+    ended by last_cycle.
     Steps and ends from last_cycle on are left out. A line that starts as a
     step or an end but does not parse, steps out of order or before the
     run, or a done that ends no rung, fails.

@@ -103,8 +103,14 @@ DIRECTION_THRESHOLD = 15e-12
 # The acquisition is cut to ACQUISITION_CYCLES, where the sequencer waits for
 # the lock detector (256 cycles or more), to keep the run short. The wrapper
 # then runs the sequencer's fixed rungs and its own rtl/gain_ladder.sv on the
-# decisions (gain_ladder.py), and the reference steps TRACKING_CYCLES after
-# the longest ladder, so the tracking gain is held that long or longer.
+# decisions (gain_ladder.py). The run covers a ladder of LADDER_WINDOWS
+# 32-cycle windows of the 12 that the sequencer allows, and the reference
+# steps TRACKING_CYCLES after it. The longest ladder of the loop bench at tt,
+# ss and ff took 6 windows (ss, N = 20, doc/design_notes.rst 7.54), and each
+# window costs 170 to 185 s of CPU, so the run covers 7 and not all 12. A
+# ladder that leaves less than TRACKING_CYCLES at the tracking gain before the
+# step gives no lock_error_ps, so the lock rows fail.
+LADDER_WINDOWS  = 7
 TRACKING_CYCLES = 32
 
 # Each rung, the tracking gain's hold included, is judged on the detector's

@@ -13,7 +13,7 @@ from loop_runs import aligned_edges, simulate
 from loop_settings import (ACQUISITION_CYCLES, BALANCE_HOLD, BALANCE_LIMIT, BALANCE_SHIFT, BALANCE_STEP,
                            BALANCE_WINDOW, BASELINE_WINDOW, BEHAVIOURAL, BRIDGE_EDGE, CLOSE_EDGE, DIRECTION_THRESHOLD,
                            EARLIEST_FB, FREQUENCY_STEP, LEAST_JUDGED, OPEN_LOOP_WINDOW, PERIOD, SETTLING_ERROR,
-                           SHIFT_SETTLE, STEP, STEP_CYCLES, SWITCH_SETTLE, TRACKING_CYCLES)
+                           LADDER_WINDOWS, SHIFT_SETTLE, STEP, STEP_CYCLES, SWITCH_SETTLE, TRACKING_CYCLES)
 from loop_waves import accumulator, clock_edges, closed_errors, gain_steps, integral_records, window_mean
 from ngspice import BenchError, leaf_netlist
 
@@ -119,9 +119,10 @@ def settling(corner, band, lock_code, slope, stand, lines, setting, ladder, step
 
     ladder is the sequencer's ladder as gain_ladder.sequencer_ladder reads
     it. The wrapper holds its fixed rungs and then runs rtl/gain_ladder.sv on
-    the detector's decisions, and the step comes after the longest ladder
-    and TRACKING_CYCLES. Returns the figures of the run: lock_error (None
-    unless the ladder reached tracking and every rung settled),
+    the detector's decisions, and the step comes after a ladder of
+    LADDER_WINDOWS windows and TRACKING_CYCLES. Returns the figures of the
+    run: lock_error (None unless the ladder reached tracking TRACKING_CYCLES
+    or more before the step and every rung settled),
     wrong_direction, and the step_cycles after the step with the state before
     it. With no step cycles the run ends at the step.
     """
@@ -133,12 +134,13 @@ def settling(corner, band, lock_code, slope, stand, lines, setting, ladder, step
                  f"preset {preset} at acquisition gain, then "
                  + "".join(f"2^-{gain} for {cycles}, " for gain, cycles in fixed)
                  + "the gain ladder at " + ", ".join(f"2^-{min(gain, exponent)}" for gain in ladder.exponents)
-                 + f", each rung {ladder.least} to {ladder.bound} cycles, and 2^-{exponent} for "
+                 + f", each rung {ladder.least} to {ladder.bound} cycles, the run covering "
+                 f"{LADDER_WINDOWS} windows of {ladder.least} cycles, and 2^-{exponent} for "
                  f"{TRACKING_CYCLES} cycles or more")
 
     # acquisition, gear shift, fixed rungs, gain ladder to the tracking gain, step
     shift = ACQUISITION_CYCLES
-    step_at = shift + ladder.longest() + TRACKING_CYCLES
+    step_at = shift + ladder.covered(LADDER_WINDOWS) + TRACKING_CYCLES
     total = settling_cycles(step_at, step_cycles)
     edges = aligned_edges(fb, SETTLING_ERROR, total)
     # errors[k] belongs to edges[k + CLOSE_EDGE]
@@ -177,7 +179,7 @@ def settling(corner, band, lock_code, slope, stand, lines, setting, ladder, step
                                                step_at)
     except OSError as error:
         raise BenchError(f"no log of the settling run: {error}") from error
-    climbed = end is not None and end[0] == "done"
+    climbed = end is not None and end[0] == "done" and end[1] <= step_at - TRACKING_CYCLES
     if climbed and len(rungs) != len(fixed) + len(ladder.exponents) + 1:
         raise BenchError(f"the settling run ran {len(rungs)} rungs to the step, where the sequencer runs "
                          f"{len(fixed)} fixed rungs, {len(ladder.exponents)} of its ladder and tracking")
@@ -206,9 +208,11 @@ def settling(corner, band, lock_code, slope, stand, lines, setting, ladder, step
     unsettled = [index for index, rung in enumerate(rungs_judged) if rung["settled"] is None]
     final = rungs_judged[-1]
     if not climbed:
-        ended = (f"a rung reached its bound of {ladder.bound} cycles at cycle {end[1]}" if end is not None
-                 else f"the ladder had not reached tracking by the step at cycle {step_at}")
-        lines.append(f"* {tag} lock_error_ps not measured: {ended}, so calibration would be flagged failed")
+        ended = (f"the ladder reached tracking at cycle {end[1]}, fewer than {TRACKING_CYCLES} cycles before "
+                 f"the step at cycle {step_at}" if end is not None
+                 else f"the ladder had not reached tracking by the step at cycle {step_at}, after "
+                 f"{LADDER_WINDOWS} windows")
+        lines.append(f"* {tag} lock_error_ps not measured: {ended}")
         unsettled = unsettled or [len(rungs_judged) - 1]
     elif unsettled:
         lines.append(f"* {tag} lock_error_ps not measured: rungs {', '.join(map(str, unsettled))} ended with the "

@@ -360,7 +360,7 @@ case, its fix and the test or run that covers it now.
      - The settled-lock test could not fail at the tracking gain. At 2^-8 the accumulator moves at most 1/256 LSB a cycle, so two 16-cycle means differ by at most 0.0625 LSB, under the 0.1 LSB limit, and the 2^-4 rung was cut after 40 cycles whether or not it had stopped.
      - serious
      - The settling run takes the sequencer's own gain ladder from a run of rtl/startup_sequencer.sv and judges every rung, and a 32-cycle hold at the tracking gain, on the detector's balance over its last 32 cycles against the lock detector's bound of 0.5. A rung over the bound leaves lock_error_ps unprinted, so the lock rows fail (design note 7.48).
-     - tests/test_loop_measures.py feeds the judgement an accumulator still moving at the tracking gain and a rung cut short while moving, which both fail, and a settled one, which passes, and tests/test_gain_ladder.py reads the ladder from the RTL. In the clean-clone CI of f75cc55 the sequencer's fixed rungs end unsettled at tt and ss at N = 20, so transistor_lock_typical, transistor_lock and model_agreement give no figure there, and ff settles at 3.719 ps (design note 7.49). The test is covered, the rows are pending (clockgen:spec:transistor_lock_typical, clockgen:spec:transistor_lock, clockgen:spec:model_agreement).
+     - tests/test_loop_measures.py feeds the judgement an accumulator still moving at the tracking gain and a rung cut short while moving, which both fail, and a settled one, which passes, and tests/test_gain_ladder.py reads the ladder from the RTL. In the clean-clone CI of f75cc55 the sequencer's fixed rungs end unsettled at tt and ss at N = 20, so transistor_lock_typical, transistor_lock and model_agreement give no figure there, and ff settles at 3.719 ps (design note 7.49). The sequencer's rungs now step on the detector's balance (rtl/gain_ladder.sv), and in the loop bench at 067c3ea every rung settles at tt, ss and ff (design note 7.54). Covered.
    * - R27
      - The bias spread its unit currents by 16.89% over 20 seeds at tt (DAC sink, seed 11), because the seed deck puts 10 mV on every device whatever its size, and the fine transconductor's single mirrors moved its gm to x0.595.
      - serious
@@ -370,7 +370,7 @@ case, its fix and the test or run that covers it now.
      - The loop bench ran at N = 20 alone, with seven places that assumed it. Patched to N = 10 at tt, the loop settled at 19.1 ps, with the error still drifting when it was judged.
      - serious
      - N is a setting of the loop bench (LOOP_RATIO), with the pump code, tracking exponent, first band, ring fit drivers, stand-in divider and fit windows taken from it. At tt the bench runs N = 10 beside N = 20, and lock_error_ps is the worse of the two (design note 7.48).
-     - tests/test_loop_settings.py. The loop bench with LOOP_RATIO=10 at tt (c28d273) ends its tracking rung at a balance of -0.625. In the clean-clone CI of f75cc55 the N = 10 run beside N = 20 gave no figure, one integral path record short. 478c68a repairs it, and the loop bench at tt on that tree gives integral_direction 0 at both ratios and N = 10 rungs that end unsettled (design note 7.49), with no clean-clone run since. With rungs three times as long every rung settles at 5.171 ps (doc/attempts/longer_rungs.patch), but the lock time at N = 10 would pass 20 us. Pending (clockgen:spec:transistor_lock_typical, clockgen:spec:transistor_lock).
+     - tests/test_loop_settings.py. The loop bench with LOOP_RATIO=10 at tt (c28d273) ends its tracking rung at a balance of -0.625. In the clean-clone CI of f75cc55 the N = 10 run beside N = 20 gave no figure, one integral path record short. 478c68a repairs it, and the loop bench at tt on that tree gives integral_direction 0 at both ratios and N = 10 rungs that end unsettled (design note 7.49), with no clean-clone run since. With rungs three times as long every rung settles at 5.171 ps (doc/attempts/longer_rungs.patch), but the lock time at N = 10 would pass 20 us. With rungs stepped on the detector's balance every N = 10 rung settles, at 5.032 ps (loop bench at 067c3ea, design note 7.54). Covered.
 
 8. Findings on the sixth landing
 ================================

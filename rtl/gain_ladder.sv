@@ -16,8 +16,7 @@ module gain_ladder #(
     input  logic [3:0] k,
 
     output logic [3:0] exponent,
-    output logic       done,
-    output logic       failed
+    output logic       done
 );
 
     localparam int CYCLE_BITS  = $clog2(WINDOW);
@@ -56,9 +55,14 @@ module gain_ladder #(
     assign last_rung   = rung == RUNG_BITS'(RUNGS - 1);
     assign last_window = windows == WINDOW_BITS'(WINDOWS - 1);
 
-    // A rung still unbalanced after WINDOWS windows fails the ladder.
-    assign done   = window_end && balanced && last_rung;
-    assign failed = window_end && !balanced && last_window;
+    // A rung steps on a balanced window, or after WINDOWS windows whether or
+    // not the last was balanced: the lock detector, not the ladder, judges
+    // lock in tracking, and a slow limit cycle at a weak pump (the loop model
+    // at ss, N = 10, icp_base 14) holds a rung unbalanced for longer.
+    logic step;
+
+    assign step = window_end && (balanced || last_window);
+    assign done = step && last_rung;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
@@ -77,10 +81,10 @@ module gain_ladder #(
         end else begin
             cycle       <= '0;
             early_count <= '0;
-            if (balanced) begin
+            if (step) begin
                 windows <= '0;
                 if (!last_rung) rung <= rung + 1'b1;
-            end else if (!last_window) begin
+            end else begin
                 windows <= windows + 1'b1;
             end
         end

@@ -171,7 +171,8 @@ module startup_sequencer #(
     // At 2^-2 LSB a cycle the accumulator dithers by about half an LSB, which
     // a tracking gain of 2^-10 would hold as a phase offset for microseconds.
     // The gain therefore climbs through 2^-4, 2^-6 and 2^-8 on the way to
-    // tracking, each rung held until the detector's window is balanced.
+    // tracking, each rung held until the detector's window is balanced or
+    // for at most four windows (rtl/gain_ladder.sv).
     task automatic climb(input logic shown);
         ladder_shown <= shown;
         state        <= LADDER;
@@ -190,10 +191,10 @@ module startup_sequencer #(
             state    <= LAUNCH;
         end
     endtask
+
     // ------------------------------------------------------------ gain ladder
     logic [3:0] ladder_exponent;
     logic       ladder_done;
-    logic       ladder_failed;
 
     gain_ladder ladder (
         .clk        (clk),
@@ -202,8 +203,7 @@ module startup_sequencer #(
         .bbpd_early (bbpd_early),
         .k          (k),
         .exponent   (ladder_exponent),
-        .done       (ladder_done),
-        .failed     (ladder_failed)
+        .done       (ladder_done)
     );
 
     // ------------------------------------------------------------ states
@@ -342,10 +342,6 @@ module startup_sequencer #(
                 LADDER:
                     if (loss_of_lock) begin
                         relaunch(!ladder_shown);
-                    end else if (ladder_failed) begin
-                        calibration_done   <= 1'b0;
-                        calibration_failed <= 1'b1;
-                        state              <= FAILED;
                     end else if (ladder_done) begin
                         state <= TRACK;
                     end

@@ -25,13 +25,16 @@ def probe_text(gains, first=300):
 
 BALANCED = probe_text([(1, 2, 0, 0, 0)] * 5 + [(1, 4, 0, 1, 0)] * 3 + [(1, 6, 0, 1, 0)] * 3
                       + [(0, 2, 1, 0, 0)] * 4)
-HELD = probe_text([(1, 2, 0, 0, 0)] * 5 + [(1, 4, 0, 1, 0)] * 12 + [(0, 2, 0, 0, 1)] * 4)
+HELD = probe_text([(1, 2, 0, 0, 0)] * 5 + [(1, 4, 0, 1, 0)] * 12 + [(1, 6, 0, 1, 0)] * 12
+                  + [(0, 2, 1, 0, 0)] * 4)
 
 
 # ---------------------------------------------------------------- probe output
 def test_parse_probe_known_answer():
     assert gain_ladder.parse_probe("VCD info\n" + BALANCED) == (((2, 5),), ((4, 3), (6, 3)), False)
-    assert gain_ladder.parse_probe(HELD) == (((2, 5),), ((4, 12),), True)
+    assert gain_ladder.parse_probe(HELD) == (((2, 5),), ((4, 12), (6, 12)), False)
+    failed = probe_text([(1, 2, 0, 0, 0)] * 5 + [(1, 4, 0, 1, 0)] * 12 + [(0, 2, 0, 0, 1)] * 4)
+    assert gain_ladder.parse_probe(failed) == (((2, 5),), ((4, 12),), True)
 
 
 @pytest.mark.parametrize("text", [
@@ -54,6 +57,11 @@ def test_ladder_from_balanced_and_held_runs():
     ladder = gain_ladder.sequencer_ladder_from(BALANCED, HELD)
     assert ladder == gain_ladder.SequencerLadder(((2, 5),), (4, 6), 3, 12)
     assert ladder.longest() == 5 + 2 * 12
+    assert ladder.covered(2) == 5 + 2 * 3
+    assert ladder.covered(5) == 5 + 5 * 3
+    assert ladder.covered(9) == 5 + 2 * 12
+    with pytest.raises(MeasureError):
+        ladder.covered(1)
 
 
 @pytest.mark.parametrize("balanced, held", [
@@ -61,9 +69,15 @@ def test_ladder_from_balanced_and_held_runs():
     (BALANCED, BALANCED),
     (probe_text([(1, 2, 0, 0, 0)] * 5 + [(1, 4, 0, 1, 0)] * 3 + [(1, 6, 0, 1, 0)] * 4 + [(0, 2, 1, 0, 0)]), HELD),
     (probe_text([(1, 2, 0, 0, 0)] * 5 + [(1, 6, 0, 1, 0)] * 3 + [(1, 4, 0, 1, 0)] * 3 + [(0, 2, 1, 0, 0)]), HELD),
-    (BALANCED, probe_text([(1, 2, 0, 0, 0)] * 4 + [(1, 4, 0, 1, 0)] * 12 + [(0, 2, 0, 0, 1)])),
-    (BALANCED, probe_text([(1, 2, 0, 0, 0)] * 5 + [(1, 4, 0, 1, 0)] * 3 + [(0, 2, 0, 0, 1)])),
-    (BALANCED, probe_text([(1, 2, 0, 0, 0)] * 5 + [(1, 6, 0, 1, 0)] * 12 + [(0, 2, 0, 0, 1)])),
+    (BALANCED, probe_text([(1, 2, 0, 0, 0)] * 4 + [(1, 4, 0, 1, 0)] * 12 + [(1, 6, 0, 1, 0)] * 12
+                          + [(0, 2, 1, 0, 0)])),
+    (BALANCED, probe_text([(1, 2, 0, 0, 0)] * 5 + [(1, 4, 0, 1, 0)] * 3 + [(1, 6, 0, 1, 0)] * 3
+                          + [(0, 2, 1, 0, 0)])),
+    (BALANCED, probe_text([(1, 2, 0, 0, 0)] * 5 + [(1, 4, 0, 1, 0)] * 12 + [(0, 2, 0, 0, 1)])),
+    (BALANCED, probe_text([(1, 2, 0, 0, 0)] * 5 + [(1, 4, 0, 1, 0)] * 12 + [(1, 6, 0, 1, 0)] * 11
+                          + [(0, 2, 1, 0, 0)])),
+    (BALANCED, probe_text([(1, 2, 0, 0, 0)] * 5 + [(1, 6, 0, 1, 0)] * 12 + [(1, 4, 0, 1, 0)] * 12
+                          + [(0, 2, 1, 0, 0)])),
 ])
 def test_ladder_refuses_runs_that_disagree(balanced, held):
     with pytest.raises(MeasureError):
@@ -118,10 +132,11 @@ def test_wrapper_ladder_holds_at_the_tracking_gain(tmp_path):
     assert end == ("done", 189)
 
 
-def test_wrapper_ladder_fails_at_its_bound(tmp_path):
-    log = wrapper_log(tmp_path, wrapper_arguments(10) + ["+held=400"])
-    rungs, end = loop_measure.ladder_rungs(log, 25, 2, 390)
-    assert rungs == [(2, 69), (4, 297)]
-    assert end == ("failed", 93 + 128)
+def test_wrapper_ladder_steps_at_its_bound(tmp_path):
+    log = wrapper_log(tmp_path, wrapper_arguments(10) + ["+held=600", "+last=600"])
+    rungs, end = loop_measure.ladder_rungs(log, 25, 2, 590)
+    assert rungs == [(2, 69), (4, 128), (6, 128), (8, 128), (10, 113)]
+    assert end == ("done", 93 + 3 * 128)
     records = loop_measure.cosim_records(log)
-    assert all(record["k"] == 4 for record in records if 94 <= record["cycle"] <= 390)
+    assert all(record["k"] == 4 for record in records if 95 <= record["cycle"] <= 93 + 128)
+    assert all(record["k"] == 10 for record in records if 93 + 3 * 128 + 2 <= record["cycle"] <= 590)

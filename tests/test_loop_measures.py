@@ -422,10 +422,7 @@ def test_ladder_rungs_known_answer():
     assert rungs == [(2, 16), (4, 32), (8, 48)] and end is None
 
 
-def test_ladder_rungs_failed_and_unfinished():
-    log = ladder_log("integral_path_cosim: gain step at cycle 20 to k 4",
-                     "integral_path_cosim: ladder failed at cycle 148 at k 4")
-    assert loop_measure.ladder_rungs(log, 5, 2, 200) == ([(2, 16), (4, 180)], ("failed", 148))
+def test_ladder_rungs_unfinished():
     log = ladder_log("integral_path_cosim: gain step at cycle 20 to k 4")
     assert loop_measure.ladder_rungs(log, 5, 2, 60) == ([(2, 16), (4, 40)], None)
 
@@ -439,6 +436,8 @@ def test_ladder_rungs_failed_and_unfinished():
     (["integral_path_cosim: ladder done at cycle"], 100),
     (["integral_path_cosim: gain step at cycle 20 to k 4", "integral_path_cosim: ladder done at cycle 20",
       "integral_path_cosim: ladder failed at cycle 40 at k 4"], 100),
+    (["integral_path_cosim: gain step at cycle 20 to k 4", "integral_path_cosim: ladder failed at cycle 148 at k 4"],
+     200),
     ([], 4),
 ])
 def test_ladder_rungs_refuse_garbled_steps(lines, last):

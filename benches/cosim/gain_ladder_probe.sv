@@ -7,8 +7,8 @@
 // No neighbour band is valid, so the sequencer climbs straight from the
 // settle after lock. fb never toggles, so the loop closes after the close
 // settle. The detector's decisions alternate, which balances every window of
-// the gain ladder, or with +held=1 stay early, which holds its first rung to
-// the bound. Each line gives the gain in force at one reference edge.
+// the gain ladder, or with +held=1 stay early, which holds every rung to its
+// bound. Each line gives the gain in force at one reference edge.
 module gain_ladder_probe;
 
     localparam int PERIOD = 4000;

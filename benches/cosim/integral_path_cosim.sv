@@ -122,7 +122,7 @@ module integral_path_cosim (
     // ------------------------------------------------------------ gain ladder
     // After the gear shift each fixed rung holds its gain for exactly its
     // length, as the sequencer's timers do. The gain ladder then runs as in
-    // the sequencer, and a ladder that fails keeps its last gain.
+    // the sequencer, each rung stepped on a balanced window or at its bound.
     logic [62:0] dac_thermometer;
     logic [3:0]  dac_binary;
     logic [9:0]  dac_code;
@@ -130,12 +130,9 @@ module integral_path_cosim (
     logic [3:0]  exponent;
     logic [3:0]  used_exponent = '0;
     logic [3:0]  climb_exponent;
-    logic [3:0]  failed_exponent = '0;
     logic        climb_run;
     logic        climb_done;
-    logic        climb_failed;
     logic        climbed       = 1'b0;
-    logic        climb_stopped = 1'b0;
     int          rung          = 0;
     int          rung_cycles   = 0;
     int          recorded      = 0;
@@ -154,7 +151,7 @@ module integral_path_cosim (
         return count;
     endfunction
 
-    assign climb_run = climb != 0 && tracking && rung >= ladder_length() && !climbed && !climb_stopped;
+    assign climb_run = climb != 0 && tracking && rung >= ladder_length() && !climbed;
 
     gain_ladder climber (
         .clk        (ref_clock | load_pulse),
@@ -163,15 +160,13 @@ module integral_path_cosim (
         .bbpd_early (early),
         .k          (gain_exponent[3:0]),
         .exponent   (climb_exponent),
-        .done       (climb_done),
-        .failed     (climb_failed)
+        .done       (climb_done)
     );
 
     always @* begin
         int chosen;
         if (!tracking)                   chosen = gain_exponent;
         else if (rung < ladder_length()) chosen = ladder_exponent(rung);
-        else if (climb_stopped)          chosen = failed_exponent;
         else if (climb_run)              chosen = climb_exponent;
         else                             chosen = gain_exponent;
         exponent = chosen[3:0];
@@ -180,16 +175,11 @@ module integral_path_cosim (
     // The gain and the rung end of each edge are kept for its record, because
     // the ladder's exponent changes on the edge that it steps.
     logic rung_end = 1'b0;
-    logic failure_shown = 1'b0;
 
     always @(posedge ref_clock) begin
         used_exponent <= exponent;
-        rung_end      <= climb_run && climber.window_end && climber.balanced;
+        rung_end      <= climb_run && climber.step;
         if (climb_run && climb_done) climbed <= 1'b1;
-        if (climb_run && climb_failed) begin
-            climb_stopped   <= 1'b1;
-            failed_exponent <= climb_exponent;
-        end
     end
 
     always @(negedge ref_clock) begin
@@ -210,10 +200,6 @@ module integral_path_cosim (
                 $display("integral_path_cosim: gain step at cycle %0d to k %0d", cycles,
                          climbed ? gain_exponent : climb_exponent);
                 if (climbed) $display("integral_path_cosim: ladder done at cycle %0d", cycles);
-            end
-            if (climb_stopped && !failure_shown) begin
-                failure_shown = 1'b1;
-                $display("integral_path_cosim: ladder failed at cycle %0d at k %0d", cycles, failed_exponent);
             end
         end
     end

@@ -6,6 +6,7 @@
 
 // Both inputs arrive inverted, as through the deck's kit inverters. The
 // decisions alternate, or stay early for the first +held reference edges.
+// The run ends after +last reference edges, 400 unless given.
 module cosim_driver;
 
     logic [1:0]  din = 2'b11;
@@ -14,11 +15,13 @@ module cosim_driver;
     logic [31:0] dout_low;
     int          edges = 0;
     int          held  = 0;
+    int          last  = 400;
 
     integral_path_cosim wrapper (.*);
 
     initial begin
         void'($value$plusargs("held=%d", held));
+        void'($value$plusargs("last=%d", last));
         #1000;
         forever begin
             din[1] = 1'b0;
@@ -32,7 +35,7 @@ module cosim_driver;
         #100;
         edges++;
         din[0] = (edges < held) ? 1'b0 : edges[0];
-        if (edges == 400) $finish;
+        if (edges == last) $finish;
     end
 
 endmodule

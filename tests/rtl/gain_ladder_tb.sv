@@ -17,7 +17,6 @@ module gain_ladder_tb;
     logic [3:0] k = 4'd10;
     logic [3:0] exponent;
     logic       done;
-    logic       ladder_failed;
 
     gain_ladder dut (
         .clk        (clk),
@@ -26,8 +25,7 @@ module gain_ladder_tb;
         .bbpd_early (bbpd_early),
         .k          (k),
         .exponent   (exponent),
-        .done       (done),
-        .failed     (ladder_failed)
+        .done       (done)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -52,17 +50,15 @@ module gain_ladder_tb;
         position = (position + 1) % 32;
     end
 
-    // Gains in force at each edge while the ladder runs, with the edge of
-    // done and failed, counted from the edge that starts the run.
+    // Gains in force at each edge while the ladder runs, with the edges of
+    // done, counted from the edge that starts the run.
     int exponents [$];
     int done_edges [$];
-    int failed_edges [$];
 
     always @(posedge clk)
         if (run) begin
             exponents.push_back(exponent);
             if (done) done_edges.push_back(exponents.size());
-            if (ladder_failed) failed_edges.push_back(exponents.size());
         end
 
     // Starts the ladder on a window boundary of the decision pattern.
@@ -73,7 +69,6 @@ module gain_ladder_tb;
         #DRIVE;
         exponents.delete();
         done_edges.delete();
-        failed_edges.delete();
         run = 1'b1;
     endtask
 
@@ -93,8 +88,7 @@ module gain_ladder_tb;
         next_cycle(2);
 
         begin_case("idle ladder at the first rung");
-        expect_true(exponent == 4'd4 && !done && !ladder_failed, $sformatf("exponent %0d, done %0d, failed %0d",
-                                                                          exponent, done, ladder_failed));
+        expect_true(exponent == 4'd4 && !done, $sformatf("exponent %0d, done %0d", exponent, done));
         end_case();
 
         begin_case("balanced windows step every rung after 32 cycles");
@@ -105,7 +99,6 @@ module gain_ladder_tb;
                     done_edges.size() ? done_edges[0] : -1));
         expect_true(rung_length(4) == 32 && rung_length(6) == 32 && rung_length(8) == 36,
                     $sformatf("rungs of %0d, %0d and %0d cycles", rung_length(4), rung_length(6), rung_length(8)));
-        expect_true(failed_edges.size() == 0, "failed on balanced windows");
         end_case();
 
         begin_case("no step before the window is full");
@@ -138,37 +131,36 @@ module gain_ladder_tb;
         early_per_window = 16;
         next_cycle(40);
         expect_true(rung_length(4) == 96, $sformatf("first rung of %0d cycles", rung_length(4)));
-        expect_true(exponent == 4'd6 && failed_edges.size() == 0, $sformatf("exponent %0d", exponent));
+        expect_true(exponent == 4'd6 && done_edges.size() == 0, $sformatf("exponent %0d", exponent));
         end_case();
 
-        begin_case("rung unbalanced for four windows fails");
+        begin_case("rung unbalanced for four windows steps on at the bound");
         early_per_window = 0;
         start_ladder();
         next_cycle(140);
-        expect_true(failed_edges.size() >= 1 && failed_edges[0] == 128,
-                    $sformatf("failed at edge %0d", failed_edges.size() ? failed_edges[0] : -1));
-        expect_true(done_edges.size() == 0 && rung_length(4) == 140, "left the first rung");
+        expect_true(rung_length(4) == 128 && exponent == 4'd6 && done_edges.size() == 0,
+                    $sformatf("first rung of %0d cycles, exponent %0d", rung_length(4), exponent));
         end_case();
 
-        begin_case("bound counted per rung");
+        begin_case("bound counted per rung, done at the last rung's bound");
         early_per_window = 32;
         start_ladder();
         next_cycle(96);
         early_per_window = 16;
         next_cycle(32);
         early_per_window = 0;
-        next_cycle(110);
-        expect_true(failed_edges.size() == 0 && exponent == 4'd6, $sformatf("failed %0d times, exponent %0d",
-                                                                          failed_edges.size(), exponent));
-        next_cycle(30);
-        expect_true(failed_edges.size() == 1 && failed_edges[0] == 256,
-                    $sformatf("failed at edge %0d", failed_edges.size() ? failed_edges[0] : -1));
+        next_cycle(140);
+        expect_true(rung_length(4) == 128 && rung_length(6) == 128 && exponent == 4'd8,
+                    $sformatf("rungs of %0d and %0d cycles, exponent %0d", rung_length(4), rung_length(6), exponent));
+        next_cycle(130);
+        expect_true(done_edges.size() >= 1 && done_edges[0] == 384,
+                    $sformatf("done at edge %0d", done_edges.size() ? done_edges[0] : -1));
         end_case();
 
         begin_case("run low restarts the ladder");
         run = 1'b0;
         next_cycle();
-        expect_true(exponent == 4'd4 && !ladder_failed, $sformatf("exponent %0d", exponent));
+        expect_true(exponent == 4'd4 && !done, $sformatf("exponent %0d", exponent));
         end_case();
 
         begin_case("no rung slower than the tracking gain");

@@ -531,22 +531,17 @@ module startup_sequencer_tb;
         k = 4'd8;
         end_case();
 
-        begin_case("ladder unbalanced for four windows fails calibration");
+        begin_case("rungs unbalanced for four windows step on at the bound");
         `PULSE(band_step)
         `WAIT_FOR(step_settled, 400, cycles)
         early_held = 1'b1;
         ladder_gains.delete();
-        `WAIT_FOR(calibration_failed, 300, cycles)
-        expect_true(cycles == 128 && gain_cycles(4) == 128, $sformatf("failed after %0d cycles, %0d at 2^-4",
-                                                                      cycles, gain_cycles(4)));
-        next_cycle(2);
-        expect_true(hold && !pump_enable && !tracking && !detector_enable, "not holding after the failure");
+        `WAIT_FOR(tracking, 500, cycles)
+        expect_true(cycles >= 0 && gain_cycles(4) == 128 && gain_cycles(6) == 128 && gain_cycles(8) == 128,
+                    $sformatf("tracking after %0d cycles, %0d, %0d and %0d at 2^-4, 2^-6 and 2^-8", cycles,
+                              gain_cycles(4), gain_cycles(6), gain_cycles(8)));
+        expect_true(tracking && !calibration_failed && !hold, "failed or holding after the ladder's bound");
         early_held = 1'b0;
-        starts = 0;
-        lock = 1'b0;
-        `PULSE(restart)
-        next_cycle();
-        expect_true(starts == 1 && !calibration_failed, "restart after the failure");
         end_case();
 
         begin_case("pump switches on falling edges only");
