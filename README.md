@@ -159,9 +159,10 @@ commit 98bcc36 with an empty HOME on this machine's 8 idle cores (spec check
 listed in signoff/pending, and the results tables above come from that run.
 That run's `make unit` failed two tests of tests/test_committed_tables.py, as
 it must, because its commit took three rows off the pending list before the
-tables were written from it. The quick check of the commit that holds the
-tables is described in doc/design_notes.rst 7.54; no whole `.ci/run` of
-that commit has been run. The benches reserve
+tables were written from it. On a clean clone of 78b4b47, which holds the
+tables, with an empty HOME, `make unit` (991 tests), `make rtl-test` (10
+testbenches) and `make synth-check` (11,217 cells) passed; no whole
+`.ci/run` of that commit has been run. The benches reserve
 threads for their independent runs, `make test` starts the sign-off first
 with the quick check beside it, and runs of one deck name share the slow
 blocks' shunt ladder at ff (doc/design_notes.rst 7.50, 7.52 to 7.54). The
